@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the specification and the plan. Each finding below is a failing case worked through the plan, with the fix taken and the test or run that covers it. A second review of the plan added cases S1 to S3. Where the covering test is not built yet, the row says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A preamp pair of one npn13G2 a side has 3.7 mV sigma of ΔVbe, because the kit draws its IS mismatch once per instance. The worst of 112 comparators at 2.8 sigma then exceeds the 8 mV threshold limit, and the follower pair shifts all seven thresholds of an ADC.
+     - serious
+     - Preamp, follower, latch and bandgap pairs are arrays of separate unit instances, at least 8 a side for preamp and follower. The threshold budget is 7.3 mV at 2.8 sigma. No instance sets ``mm_ok``.
+     - ``tests/test_pair_mismatch.py`` (one-pair deck, ΔVbe sigma for 1 and 8 units over fixed seeds). The adc bench under ``threshold_mismatch`` is not built yet.
+   * - R2
+     - The nearer sample was given the reference S_AVE tri(p), half of S_AVE at a quarter-UI phase, so the coefficients settled near h1 - h0/2 and the inner eye closed.
+     - serious
+     - D(p) = S_AVE tri(p) / tri(p_near).
+     - ``tests/test_backend.py``: synthetic pulse of known h0(p) and h1(p), phase frozen in each bin, nearer coefficient within 0.25 LSB of h1(p). The logic-bench case waits for the RTL.
+   * - R3
+     - The late sample was adapted on the transition before its bit, where its triangle reference is wrong, and the eye fell to half.
+     - serious
+     - The early sample adapts when d[n] differs from d[n-1], the late one when d[n+1] differs from d[n].
+     - ``tests/test_backend.py``: ideal triangle at the quarter-UI phase, late coefficient within 10 mV of zero.
+   * - R4
+     - A coefficient fixed point exists on any channel, and noise crosses zero more often than data, so the sequencer could neither fail a calibration nor reject silence.
+     - serious
+     - ACQUIRE needs S_AVE of at least 50 mV and a crossing count in a window. ADAPT needs an eye measure under its threshold and updates in every visited bin.
+     - Logic-bench cases (30 dB channel, idle line, ±50 ppm, 10 us loss of signal). Not built yet.
+   * - R5
+     - A latch retimes only an edge that arrives while it is opaque, so with 20 to 32 ps of divider delay ADC 1's first 1:2 sampled during its code change.
+     - serious
+     - Master-slave retimers in a chain I to Q to Ib to Qb, each on the edge opposite to its comparators' update.
+     - Retimer for ADC 0 in the lane, checked there by comparing its first 1:2 outputs with the encoder codes. The deser bench over all four ADCs with the divider delay swept by ±30% is not built yet.
+   * - R6
+     - The preamp sat two Vbe and three taps below the CTLE output, leaving 0.30 to 0.36 V for its tail at cold, and its collectors saw more than 1.6 V.
+     - major
+     - Ladders fed at their centre tap, cascoded preamp, rppd tails where the common mode is fixed, and a headroom table at cold and fast in each sizing note.
+     - Sizing notes in ``doc/sizing``. The lane prints the worst Vce and lowest tail voltage at its operating point. Rows ``adc_device_voltage`` and ``deser_device_voltage`` wait for their benches.
+   * - R7
+     - The phase moves up to 0.101 UI a word, and a first-order filter across words lags a ramp by 0.15 UI, which cut the inner eye from 121 to 46 mV.
+     - major
+     - Per-quarter phase from the word's own mean plus the word-to-word slope, with no filter in the decision path.
+     - ``tests/test_backend.py``: ±200 ppm with 0.3 UIpp at 10 MHz, each bit's decision phase within 0.03 UI of the true phase. The logic-bench ramp waits for the RTL.
+   * - R8
+     - A run of 80 us measured against its own final value never reports more than 80 us, so a mu eight times too small passed.
+     - major
+     - Runs of 240 us, final value the mean of the last 80 us, failure where the band is not held.
+     - Model bench, not built yet.
+   * - R9
+     - Twelve copies of a deser deck count the shared clock chain twelve times, or a source-fed deck never.
+     - major
+     - Every block on its own supply source, energy as current times copies from one table, the chain counted once.
+     - The lane deck gives each block kind its own supply. The energy sum and its unit test are not built yet.
+   * - R10
+     - Word-wide sums on a kit with no full-adder cell come to 40k to 55k cells, and the coefficient loop takes 12 to 18 ns at the slow corner against 7.6 ns.
+     - major
+     - A 25k cell budget counted by Yosys first, and adaptation on a declared subset of transitions with a declared latency L copied into the model.
+     - The back end model carries L and the subset as configuration. The flow script and the cell count are not built yet.
+   * - R11
+     - The RTL decides whole 128 UI words, so a 200 UI lane cannot give 32 lead-in plus 127 counted bits.
+     - major
+     - The lane runs for the flight time plus two words plus two samples.
+     - ``tests/test_backend.py`` packing test (two words give at least 159 bits). The lane prints ``bits_counted`` and ``lead_in_bits``.
+   * - R12
+     - npn13G2 takes no model parameter from ``le``, so a planted slip written as ``le`` changed nothing.
+     - minor
+     - The planted preamp fault sets every unit of one input side to Nx = 2.
+     - The fault's run under ``threshold_corners``, which waits for the adc bench.
+   * - S1
+     - Separate 2 GHz and 1 GHz dividers per ADC have no common start state, so ADC 1's second 1:2 can group its samples 4 UI away from ADC 0's and the fixed permutation fails.
+     - serious
+     - Divide once to 2 GHz and 1 GHz and retime those clocks from ADC to ADC like the 4 GHz clock.
+     - The deser bench with sample order checked across all four ADCs from different divider start states. Not built yet.
+   * - S2
+     - Nothing makes the 500 MHz, 250 MHz and 125 MHz clocks or defines where the logic captures the CMOS outputs, so the logic's capture edge can fall on the demultiplexer's output change.
+     - serious
+     - One shared divider from 1 GHz to 125 MHz with its CML-to-CMOS converter. The logic's clock and capture edge are stated, and the measured output delays become the flow's input constraints.
+     - The deser bench and the flow's input constraints. Not built yet.
+   * - S3
+     - Coefficients that start at zero already lie about 1 LSB from their true values, so a frozen or very slow adaptation reads a convergence time of 0.
+     - major
+     - Each offset runs from two presets more than 1 LSB above and below the expected coefficients. Both runs must reach the same final values, and both are timed against them.
+     - Model bench, not built yet.

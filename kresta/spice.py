@@ -1,0 +1,92 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+osdi '{pdk}/libs.tech/ngspice/osdi/psp103.osdi'
+osdi '{pdk}/libs.tech/ngspice/osdi/r3_cmc.osdi'
+"""
+
+VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.I)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def prepare(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=PDK))
+    return folder
+
+
+def run(deck_text, folder, name, timeout=3600):
+    """Run one deck in batch mode and return its log; any ngspice error fails."""
+    folder = prepare(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited {result.returncode} on {deck}; see {log}")
+    for line in text.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "fatal" in low or "simulation interrupted" in low \
+                or "timestep too small" in low or "no such vector" in low:
+            raise SpiceError(f"{deck}: {line.strip()} (see {log})")
+    return text
+
+
+def values(log_text, names):
+    """Pick 'name = number' lines from a log; every name asked for must be there once."""
+    found = {}
+    for line in log_text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            found.setdefault(match.group(1).lower(), []).append(match.group(2))
+    picked = {}
+    for name in names:
+        got = found.get(name.lower())
+        if not got:
+            raise SpiceError(f"no value printed for {name}")
+        value = float(got[-1])
+        if value != value:
+            raise SpiceError(f"{name} is not a number")
+        picked[name] = value
+    return picked
+
+
+CORNERS = {
+    "typical": dict(mos="tt", rc="typ", dio="tt", temp=27, vdd=2.5, vdd_lo=1.2),
+    "slow": dict(mos="ss", rc="wcs", dio="ss", temp=105, vdd=2.375, vdd_lo=1.14),
+    "cold": dict(mos="ss", rc="wcs", dio="ss", temp=0, vdd=2.375, vdd_lo=1.14),
+    "fast": dict(mos="ff", rc="bcs", dio="ff", temp=0, vdd=2.625, vdd_lo=1.26),
+}
+
+
+def corner_header(corner):
+    """The sign-off header's lines for a hand run outside the sign-off command."""
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner}")
+    c = CORNERS[corner]
+    models = PDK / "libs.tech/ngspice/models"
+    return "\n".join([
+        f"* {corner}",
+        f".lib {models}/cornerMOSlv.lib mos_{c['mos']}",
+        f".lib {models}/cornerMOShv.lib mos_{c['mos']}",
+        f".lib {models}/cornerRES.lib res_{c['rc']}",
+        f".lib {models}/cornerCAP.lib cap_{c['rc']}",
+        f".lib {models}/cornerHBT.lib hbt_{c['rc']}",
+        f".lib {models}/cornerDIO.lib dio_{c['dio']}",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+        f".param vdd_lo={c['vdd_lo']}",
+        ""])
