@@ -50,7 +50,7 @@ Ack [ck] [ckd] kr_adc
 B1 c1 vss v=v(inp)-v(inn)+0.150
 B2 c2 vss v=v(inp)-v(inn)+0.100
 B3 c3 vss v=v(inp)-v(inn)+0.050
-B4 c4 vss v=v(inp)-v(inn)
+B4 c4 vss v=v(inp)-v(inn)-0.001
 B5 c5 vss v=v(inp)-v(inn)-0.050
 B6 c6 vss v=v(inp)-v(inn)-0.100
 B7 c7 vss v=v(inp)-v(inn)-0.150

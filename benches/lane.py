@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from kresta import spice, netlist  # noqa: E402
+from kresta import lanecore  # noqa: E402
+
+UI = 62.5e-12
+SAMPLE = UI / 2
+WORD_SAMPLES = 256
+
+
+def arguments():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--behavioural", action="store_true",
+                        help="behavioural stand-ins in place of the transistor blocks")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--model-words", type=int, default=400)
+    return parser.parse_args()
+
+
+def netlists(args):
+    """Header text and the cells' text, as sign-off gives them or for a hand run."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    cells = os.environ.get("SIGNOFF_NETLIST")
+    if args.behavioural:
+        header_text = spice.corner_header(args.corner)
+        cells_text = (ROOT / "benches/behavioural/blocks.sp").read_text()
+    elif header and cells:
+        header_text = Path(header).read_text()
+        cells_text = Path(cells).read_text() + "\n" + (ROOT / "spice/flash_adc.sp").read_text()
+    else:
+        header_text = spice.corner_header(args.corner)
+        leaves = ["bias", "rx_frontend", "clock_buffer", "comparator", "encoder",
+                  "demux_cml", "divider_cml", "retimer", "flash_adc"]
+        cells_text = "\n".join((ROOT / f"spice/{name}.sp").read_text() for name in leaves)
+    cells_text += "\n" + (ROOT / "spice/rx_lane.sp").read_text()
+    return header_text, cells_text
+
+
+def vdd_of(header_text):
+    for line in header_text.splitlines():
+        if line.startswith(".param vdd="):
+            return float(line.split("=")[1])
+    raise SystemExit("header gives no vdd")
+
+
+def main():
+    args = arguments()
+    if not args.dir:
+        raise SystemExit("no run folder: set SIGNOFF_DIR or --dir")
+    folder = Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header_text, cells_text = netlists(args)
+    (folder / "header.spice").write_text(header_text)
+    (folder / "cells.spice").write_text(cells_text)
+    (folder / "ch14.sp").write_text((ROOT / "benches/ch14.sp").read_text())
+    vdd = vdd_of(header_text)
+    started = time.time()
+
+    lane = lanecore.Lane(folder, vdd, behavioural=args.behavioural, seed=args.seed)
+
+    # CHANNEL LOSS
+    loss = lane.channel_loss()
+    print(f"channel_loss_db = {loss:.3f}")
+
+    # OPERATING POINT AND LINEAR RESPONSE
+    op = lane.operating_point(cells_text)
+    print(f"vce_max_v = {op['vce_max']:.4f}")
+    print(f"tail_min_v = {op['tail_min']:.4f}")
+    print(f"# worst vce at {op['vce_max_at']}, lowest tail at {op['tail_min_at']}")
+    response = lane.linear_response()
+
+    # THRESHOLDS AND LINK MODEL
+    thresholds = lane.thresholds()
+    print("# thresholds mV: " + " ".join(f"{t:.1f}" for t in thresholds))
+    trained = lane.train(response, thresholds, words=args.model_words)
+    print("# trained alpha mV: " + " ".join(f"{a:.1f}" for a in trained["alpha"])
+          + f", S_AVE {trained['s_ave']:.1f} mV, {trained['model_bits']} model bits without error")
+
+    # TRANSISTOR LANE
+    timing = lane.timing(response, lane.clock_delay())
+    print(f"# pulse main {timing['main_mv']:.1f} mV, first post-cursor {timing['post_mv']:.1f} mV, "
+          f"clock delay {timing['clock_delay'] * 1e12:.1f} ps")
+    waves = lane.transient(timing)
+    result = lane.decide(waves, timing, trained)
+
+    print(f"start_phase_ui = {result['start_phase_ui']:.3f}")
+    print(f"demux_mismatches = {result['demux_mismatches']}")
+    print(f"errors = {result['errors']}")
+    print(f"bits_counted = {result['bits_counted']}")
+    print(f"lead_in_bits = {result['lead_in_bits']}")
+    print(f"inner_eye_mv = {result['inner_eye_mv']:.2f}")
+    print(f"# cpu seconds {time.time() - started:.0f}")
+    if result["demux_mismatches"]:
+        raise SystemExit("ADC 0's first 1:2 outputs differ from its encoder codes")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,353 @@
+from pathlib import Path
+
+import numpy as np
+
+from kresta import spice, netlist, prbs, sources, capture, linkmodel
+
+UI = 62.5e-12
+SAMPLE = UI / 2
+CLOCK_PERIOD = 2 * UI
+PPM = 200.0
+PAD = "150f"
+WORD_SAMPLES = 256
+LEAD_IN = 8
+DATA_START = 100e-12
+SUPPLIES = ["vcc_bias", "vcc_fe", "vcc_ck", "vcc_adc", "vcc_div", "vcc_dmx"]
+LANE_INSTANCE = ("Xlane rxp rxn ckip ckin ckqp ckqn vcc_bias vcc_fe vcc_ck vcc_adc "
+                 "vcc_div vcc_dmx 0 rx_lane")
+NOMINAL_THRESHOLDS = [-150.0, -100.0, -50.0, 0.0, 50.0, 100.0, 150.0]
+
+CAPTURED = (
+    [f"xlane.k{k}{s}" for k in range(4) for s in "pn"]
+    + [f"xlane.a{k}b{j}{s}" for k in range(4) for j in range(3) for s in "pn"]
+    + [f"xlane.d{j}q{i}{s}" for j in range(3) for i in range(2) for s in "pn"]
+    + ["xlane.rtp", "xlane.rtn", "xlane.o0p", "xlane.o0n"]
+)
+
+
+class Lane:
+    def __init__(self, folder, vdd, behavioural=False, seed=1):
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.behavioural = behavioural
+        self.seed = seed
+        self.clock_cm = vdd - 1.0
+        self.clock_swing = 0.5
+        self.driver_cm = None
+
+    # DECK PIECES
+    def supplies(self):
+        return "\n".join(f"V{name} {name} 0 {self.vdd}" for name in SUPPLIES)
+
+    def front(self):
+        return "\n".join([
+            "Rdp drvp txp 50",
+            "Rdn drvn txn 50",
+            f"Cptp txp 0 {PAD}",
+            f"Cptn txn 0 {PAD}",
+            "Xch txp txn rxp rxn 0 ch14",
+            f"Cprp rxp 0 {PAD}",
+            f"Cprn rxn 0 {PAD}",
+        ])
+
+    def clock_inputs(self):
+        return "\n".join([
+            "Rcip ckip_s ckip 50", "Rcin ckin_s ckin 50",
+            "Rcqp ckqp_s ckqp 50", "Rcqn ckqn_s ckqn 50",
+        ])
+
+    def static_clocks(self):
+        high = self.clock_cm + self.clock_swing / 2
+        low = self.clock_cm - self.clock_swing / 2
+        return "\n".join([
+            f"Vcip ckip_s 0 {high}", f"Vcin ckin_s 0 {low}",
+            f"Vcqp ckqp_s 0 {high}", f"Vcqn ckqn_s 0 {low}",
+        ])
+
+    def deck(self, title, body, control):
+        return "\n".join([
+            title,
+            ".include header.spice",
+            ".include cells.spice",
+            ".include ch14.sp",
+            self.supplies(),
+            self.front(),
+            self.clock_inputs(),
+            LANE_INSTANCE,
+            body,
+            ".control",
+            control,
+            ".endc",
+            ".end",
+            ""])
+
+    # CHANNEL LOSS
+    def channel_loss(self):
+        deck = "\n".join([
+            "kresta channel loss",
+            ".include ch14.sp",
+            "Vsp sp 0 dc 0 ac 1",
+            "Vsn sn 0 dc 0 ac -1",
+            "Rsp sp inp 50", "Rsn sn inn 50",
+            "Xch inp inn outp outn 0 ch14",
+            "Rlp outp 0 50", "Rln outn 0 50",
+            ".control",
+            "ac lin 3 7.9e9 8.1e9",
+            "let s21 = db(v(outp)-v(outn))",
+            "meas ac s21_db find s21 at=8e9",
+            "print s21_db",
+            ".endc", ".end", ""])
+        log = spice.run(deck, self.folder, "channel_loss")
+        return -spice.values(log, ["s21_db"])["s21_db"]
+
+    # OPERATING POINT
+    def operating_point(self, cells_text):
+        idle = "\n".join(["Vdrvp drvp 0 {}".format(self.guess_driver_cm()),
+                          "Vdrvn drvn 0 {}".format(self.guess_driver_cm())])
+        control = "op\nprint all > op.txt"
+        log = spice.run(self.deck("kresta lane operating point", idle + "\n" + self.static_clocks(),
+                                  control), self.folder, "operating_point")
+        voltages = read_print_all(self.folder / "op.txt")
+        devices = netlist.transistors(cells_text, LANE_INSTANCE)
+        if not devices and not self.behavioural:
+            raise spice.SpiceError("no npn13G2 found in the lane")
+        worst, worst_at = (-1.0, None) if devices else (float("nan"), "none (behavioural)")
+        tail, tail_at = 1e9, None
+        vbn = "xlane.vbn"
+        for device in devices:
+            vce = node_voltage(voltages, device.collector) - node_voltage(voltages, device.emitter)
+            if vce > worst:
+                worst, worst_at = vce, device.name
+            if device.base == vbn and vce < tail:
+                tail, tail_at = vce, device.name
+        if tail_at is None:
+            if not self.behavioural:
+                raise spice.SpiceError("no tail transistor on vbn found")
+            tail, tail_at = float("nan"), "none (behavioural)"
+        self.voltages = voltages
+        vterm = voltages.get("xlane.xfe.vterm")
+        if vterm is not None:
+            self.driver_cm = vterm
+        return {"vce_max": worst, "vce_max_at": worst_at, "tail_min": tail, "tail_min_at": tail_at,
+                "log": log}
+
+    def guess_driver_cm(self):
+        return self.driver_cm if self.driver_cm is not None else self.vdd - 0.8
+
+    # LINEAR RESPONSE
+    def linear_response(self, step=50e6, top=50e9):
+        """Driver open-circuit differential voltage to ADC 0's input, through channel, pads and front end."""
+        cm = self.guess_driver_cm()
+        body = "\n".join([f"Vdrvp drvp 0 dc {cm} ac 0.5", f"Vdrvn drvn 0 dc {cm} ac -0.5",
+                          self.static_clocks()])
+        points = int(round(top / step))
+        control = "\n".join([
+            f"ac lin {points} {step} {top}",
+            "let h = v(xlane.o0p)-v(xlane.o0n)",
+            "let hr = real(h)",
+            "let hi = imag(h)",
+            "set wr_singlescale",
+            "wrdata response.txt hr hi",
+        ])
+        spice.run(self.deck("kresta lane linear response", body, control), self.folder, "response")
+        data = np.loadtxt(self.folder / "response.txt")
+        if data.ndim != 2 or data.shape[0] != points or data.shape[1] < 3:
+            raise spice.SpiceError(f"response.txt has shape {data.shape}, expected {points} rows")
+        frequency = data[:, 0]
+        if not np.allclose(np.diff(frequency), step, rtol=1e-6):
+            raise spice.SpiceError("response frequencies are not on the expected grid")
+        return frequency, data[:, 1] + 1j * data[:, 2]
+
+    # TIMING
+    def pulse(self, response, resolution=0.5e-12):
+        """Pulse response at the ADC input to one 800 mVppd bit with 20 ps edges."""
+        frequency, h = response
+        step = frequency[1] - frequency[0]
+        top = 1.0 / (2 * resolution)
+        grid = np.arange(0.0, top + step / 2, step)
+        spectrum = np.zeros(len(grid), dtype=complex)
+        spectrum[0] = h[0].real
+        spectrum[1:len(h) + 1] = h
+        # one UI of +0.8 V open circuit with linear 20 ps edges
+        edge = 20e-12
+        f = grid
+        shape = 0.8 * UI * np.sinc(f * UI) * np.sinc(f * edge) * np.exp(-1j * np.pi * f * UI)
+        wave = np.fft.irfft(spectrum * shape, n=2 * (len(grid) - 1)) / resolution
+        times = np.arange(len(wave)) * resolution
+        return times, wave
+
+    def timing(self, response, clock_delay):
+        times, wave = self.pulse(response)
+        peak = int(np.argmax(wave))
+        t_peak = times[peak]
+        main = wave[peak]
+        post = np.interp(t_peak + UI, times, wave)
+        # samples a quarter UI from the eye centre, counted from the first bit
+        first_sample = DATA_START + t_peak + UI / 4
+        period = CLOCK_PERIOD / (1 + PPM * 1e-6)
+        start = first_sample - clock_delay
+        while start < 100e-12:
+            start += period
+        arrival = start + clock_delay
+        stop = arrival + (2 * WORD_SAMPLES + 2) * SAMPLE * (1 + 1e-4) + 4 * CLOCK_PERIOD
+        return {"t_peak": t_peak, "main_mv": 1e3 * main, "post_mv": 1e3 * post,
+                "clock_start": start, "first_sample": arrival, "stop": stop,
+                "period": period, "clock_delay": clock_delay}
+
+
+    # LINK MODEL
+    def train(self, response, thresholds, words=400):
+        """Adapt alpha[0..7] and S_AVE on the link model with this corner's response and thresholds."""
+        frequency, h = response
+        pulse = linkmodel.pulse_from_response(frequency, h, swing_mv=800.0)
+        result = linkmodel.run_link(pulse, words=words, thresholds_mv=np.tile(thresholds, (4, 1)),
+                                    ppm=PPM, start_phase_ui=0.25, seed=self.seed)
+        if result.errors:
+            raise spice.SpiceError(f"link model made {result.errors} errors while adapting")
+        return {"alpha": result.final_alpha_mv, "s_ave": result.final_s_ave_mv,
+                "model_errors": result.errors, "model_bits": result.bits_compared}
+
+    # THRESHOLDS
+    def thresholds(self):
+        if self.behavioural:
+            return np.array(NOMINAL_THRESHOLDS)
+        return self.measured_thresholds()
+
+    # CLOCK DELAY
+    def clock_delay(self):
+        """Delay from the bench I clock's rising crossing to ADC 0's comparator clock pins."""
+        period = CLOCK_PERIOD / (1 + PPM * 1e-6)
+        stop = 12 * period
+        cm = self.guess_driver_cm()
+        body = "\n".join([f"Vdrvp drvp 0 {cm}", f"Vdrvn drvn 0 {cm}",
+                          self.clock_sources(first_edge=period / 2, stop=stop)])
+        control = "\n".join([
+            f"tran 0.5p {stop} 0 0.5p",
+            "set wr_singlescale", "set wr_vecnames",
+            "wrdata clock_delay.txt v(ckip_s) v(ckin_s) v(xlane.k0p) v(xlane.k0n)",
+        ])
+        spice.run(self.deck("kresta lane clock delay", body, control), self.folder, "clock_delay")
+        times, vectors = capture.read_wrdata(self.folder / "clock_delay.txt")
+        source = capture.rising_edges(times, vectors["v(ckip_s)"], vectors["v(ckin_s)"])
+        pins = capture.rising_edges(times, vectors["v(xlane.k0p)"], vectors["v(xlane.k0n)"])
+        source = source[source > stop / 2]
+        delays = [pins[pins > edge][0] - edge for edge in source if np.any(pins > edge)]
+        if len(delays) < 3:
+            raise spice.SpiceError("clock delay run gave too few edges")
+        delay = float(np.median(delays))
+        if np.ptp(delays) > 2e-12:
+            raise spice.SpiceError(f"clock delay not settled: {np.ptp(delays) * 1e12:.1f} ps spread")
+        return delay
+
+    def clock_sources(self, first_edge, stop):
+        period = sources.clock_period(ppm=PPM)
+        text = ""
+        for name, delay in (("i", 0.0), ("q", period / 4)):
+            text += sources.clock_pwl(f"vc{name}", stop, self.clock_swing, self.clock_cm,
+                                      delay=first_edge + delay, ppm=PPM,
+                                      positive=f"ck{name}p_s", negative=f"ck{name}n_s")
+        return text
+
+    # TRANSIENT
+    def transient(self, timing):
+        stop = timing["stop"]
+        bits = prbs.prbs7(int(stop / UI) + 8, seed=0x7F)
+        cm = self.guess_driver_cm()
+        body = "\n".join([sources.data_pwl(bits, start=DATA_START, idle=0, vcm=cm),
+                          self.clock_sources(first_edge=timing["clock_start"], stop=stop)])
+        control = "\n".join([
+            f"tran 1p {stop} 0 1p",
+            "set wr_singlescale", "set wr_vecnames",
+            "wrdata lane.txt " + " ".join(f"v({name})" for name in CAPTURED),
+        ])
+        spice.run(self.deck("kresta lane", body, control), self.folder, "lane")
+        self.sent = bits
+        return capture.read_wrdata(self.folder / "lane.txt")
+
+    # DECISION
+    def decide(self, table, timing, trained):
+        times, vectors = table
+        streams = []
+        for k in range(4):
+            edges = capture.rising_edges(times, vectors[f"v(xlane.k{k}p)"], vectors[f"v(xlane.k{k}n)"])
+            bits = [f"v(xlane.a{k}b{j}" for j in range(3)]
+            edges = edges[edges > timing["first_sample"] - 4 * CLOCK_PERIOD]
+            instants, codes = read_on_edges(times, vectors, edges, bits, CLOCK_PERIOD)
+            streams.append((instants, codes))
+        sample_times, samples, _ = capture.interleave(streams)
+        first = capture.first_sample_after(sample_times, timing["first_sample"] - SAMPLE / 2)
+        words = capture.pack_words(capture.to_samples(samples), start=first)
+        if len(words) < 2:
+            raise spice.SpiceError(f"only {len(words)} whole words captured")
+        codes = (np.concatenate(words[:2]) + 7) // 2
+        decisions, y_mv, eye = linkmodel.decide_codes(codes, trained["alpha"], trained["s_ave"],
+                                                      skip_bits=LEAD_IN + 7)
+        received = [1 if d > 0 else 0 for d in decisions]
+        check = prbs.check_prbs7(received, lead_in=LEAD_IN)
+        demux = self.demux_check(times, vectors, streams[0], timing)
+        start_phase = ((sample_times[first] - DATA_START - timing["t_peak"]) / UI) % 0.5
+        return {"errors": check.errors, "bits_counted": check.bits_counted,
+                "lead_in_bits": check.lead_in_bits, "inverted": check.inverted, "inner_eye_mv": eye,
+                "demux_mismatches": len(demux["mismatches"]), "demux_compared": demux["compared"],
+                "start_phase_ui": start_phase, "decisions": decisions, "y_mv": y_mv, "codes": codes}
+
+    def demux_check(self, times, vectors, adc0, timing):
+        edges = capture.rising_edges(times, vectors["v(xlane.rtp)"], vectors["v(xlane.rtn)"])
+        edges = edges[edges > adc0[0][0]]
+        outputs = []
+        for i in range(2):
+            bits = [f"v(xlane.d{j}q{i}" for j in range(3)]
+            outputs.append(read_on_edges(times, vectors, edges, bits, 2 * CLOCK_PERIOD)[1])
+        instants, codes = adc0
+        return capture.check_demux(codes, outputs[0], outputs[1])
+
+
+def read_print_all(path):
+    """Node voltages from ngspice's 'print all' listing of an operating point."""
+    voltages = {}
+    for line in Path(path).read_text().splitlines():
+        parts = line.split("=")
+        if len(parts) != 2:
+            continue
+        name = parts[0].strip().lower()
+        if name.endswith("#branch"):
+            continue
+        voltages[name] = float(parts[1])
+    if not voltages:
+        raise spice.SpiceError(f"{path} lists no node voltage")
+    return voltages
+
+
+def node_voltage(voltages, name):
+    if name in ("0", "gnd"):
+        return 0.0
+    if name not in voltages:
+        raise spice.SpiceError(f"no operating-point voltage for {name}")
+    return voltages[name]
+
+
+def read_on_edges(times, vectors, edges, bits, period, swing=0.3):
+    """Codes held between clock edges, each read half a period after its update.
+
+    The update delay is the median delay from a clock edge to the bit transitions that follow
+    it, so the read lands mid-code whatever the block's clock-to-output delay. Each code is
+    returned with the instant of the edge that sampled it.
+    """
+    changes = []
+    for name in bits:
+        plus, minus = vectors[name + "p)"], vectors[name + "n)"]
+        changes.extend(capture.rising_edges(times, plus, minus))
+        changes.extend(capture.rising_edges(times, minus, plus))
+    changes = np.sort(np.array(changes))
+    if len(changes) < 8 or len(edges) < 4:
+        raise spice.SpiceError(f"too few transitions on {bits[0]}... to place the read instants")
+    index = np.searchsorted(edges, changes) - 1
+    valid = index >= 0
+    delay = float(np.median(changes[valid] - edges[index[valid]]))
+    if not 0 <= delay < period:
+        raise spice.SpiceError(f"update delay {delay * 1e12:.1f} ps is outside one period")
+    reads = edges + delay + period / 2
+    keep = reads < times[-1]
+    codes = capture.read_codes(times, [vectors[name + "p)"] for name in bits],
+                               [vectors[name + "n)"] for name in bits], reads[keep], swing)
+    return edges[keep], codes

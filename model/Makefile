@@ -1,0 +1,14 @@
+CXX ?= g++
+CXXFLAGS ?= -O2 -std=c++17 -fPIC -Wall -Wextra
+OUT := ../build/model
+
+.PHONY: all clean
+
+all: $(OUT)/libkresta.so
+
+$(OUT)/libkresta.so: kr_backend.cpp kr_backend.h
+	mkdir -p $(OUT)
+	$(CXX) $(CXXFLAGS) -shared -o $@ kr_backend.cpp
+
+clean:
+	rm -f $(OUT)/libkresta.so

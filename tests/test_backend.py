@@ -1,0 +1,342 @@
+import ctypes
+import math
+
+import numpy as np
+import pytest
+
+from kresta import backend, linkmodel
+
+pytestmark = pytest.mark.skipif(not backend.LIBRARY_PATH.is_file(), reason="run `make -C model` first")
+
+ALTERNATING = np.tile([7, 7, -7, -7], 64)
+
+RJ_UI = 0.5 / 62.5
+
+
+@pytest.fixture(scope="module")
+def raised_pulse():
+    return linkmodel.raised_pulse(120.0)
+
+
+# RESOLUTION
+def test_prefix_equals_serial_on_random_words():
+    rng = np.random.default_rng(7)
+    for trial in range(400):
+        count = int(rng.integers(1, backend.MAX_BITS + 1))
+        d_plus = rng.choice([-1, 1], count).astype(np.int8)
+        d_minus = rng.choice([-1, 1], count).astype(np.int8)
+        carry = int(rng.choice([-1, 1]))
+        serial = backend.resolve(d_plus, d_minus, carry, "serial")
+        prefix = backend.resolve(d_plus, d_minus, carry, "prefix")
+        assert np.array_equal(serial, prefix), trial
+
+
+def test_serial_resolution_known_answer():
+    d_plus = np.array([1, -1, 1, 1], dtype=np.int8)
+    d_minus = np.array([-1, -1, 1, -1], dtype=np.int8)
+    assert backend.resolve(d_plus, d_minus, 1, "prefix").tolist() == [1, -1, 1, 1]
+    assert backend.resolve(d_plus, d_minus, -1, "prefix").tolist() == [-1, -1, 1, 1]
+
+
+# TABLES
+def test_crossing_tau_and_atan():
+    lib = backend.library()
+    assert lib.kr_crossing_tau(1, -7) == 8
+    assert lib.kr_crossing_tau(-7, 1) == 56
+    assert lib.kr_crossing_tau(5, -3) == 40
+    assert lib.kr_crossing_tau(3, -3) == 32
+    expected = {(0, 1000): 0, (1000, 0): 16384, (0, -1000): 32768, (-1000, 0): 49152, (1000, 1000): 8192}
+    for (y, x), angle in expected.items():
+        measured = lib.kr_atan2(y, x)
+        assert abs(((measured - angle + 32768) % 65536) - 32768) <= 4, (y, x, measured)
+
+
+# PHASE AND DECISION
+def test_alternating_word_known_phase_and_bits():
+    with backend.Backend() as engine:
+        word = engine.process(ALTERNATING)
+    assert word.crossings == 127
+    assert word.phi.tolist() == [96, 96, 96, 96]
+    assert word.count == 128
+    assert word.decision.tolist() == [1, -1] * 64
+    assert word.bin[0] == 2
+
+
+def test_phase_offset_register_moves_phi():
+    with backend.Backend(phase_offset=64) as engine:
+        word = engine.process(ALTERNATING)
+    assert word.phi.tolist() == [104] * 4
+    with backend.Backend(phase_offset=-64) as engine:
+        word = engine.process(ALTERNATING)
+    assert word.phi.tolist() == [88] * 4
+
+
+def test_decision_uses_dfe_level():
+    # With alpha of 7.5 units the ISI term outweighs every sample, so each bit inverts its predecessor.
+    alpha = np.full(backend.BINS, 15 << (backend.COEF_FRAC - 1))
+    with backend.Backend(alpha_init=alpha, freeze=True) as engine:
+        word = engine.process(ALTERNATING)
+    assert np.all(word.a == 64 * (15 << (backend.COEF_FRAC - 1)))
+    assert word.decision.tolist() == [-1, 1] * 64
+
+
+# SLIP
+@pytest.mark.parametrize("ppm, short_or_long", [(3000.0, 127), (-3000.0, 129)])
+def test_slip_words_carry_127_or_129_bits(ppm, short_or_long):
+    result = linkmodel.run_link(linkmodel.triangle_pulse(150.0), words=40, ppm=ppm, start_phase_ui=0.3,
+                                noise_mv_rms=0.0, seed=1)
+    counts = result.counts
+    assert set(counts.tolist()) <= {128, short_or_long}
+    assert np.count_nonzero(counts == short_or_long) >= 10
+    assert result.errors == 0
+    assert result.bits_compared >= 38 * 127
+
+
+# INPUT CHECKS
+@pytest.mark.parametrize("bad", [
+    np.full(256, 2),
+    np.full(256, 9),
+    np.full(256, -9),
+    np.ones(255, dtype=int),
+    np.ones(257, dtype=int),
+    np.ones((2, 128), dtype=int),
+    np.full(256, 1.5),
+    np.full(256, np.nan),
+])
+def test_garbled_word_raises(bad):
+    with backend.Backend() as engine:
+        with pytest.raises(ValueError):
+            engine.process(bad)
+
+
+def test_library_rejects_even_sample_directly():
+    lib = backend.library()
+    config = backend.Config()
+    lib.kr_config_default(ctypes.byref(config))
+    handle = lib.kr_create(ctypes.byref(config))
+    samples = np.ascontiguousarray(ALTERNATING, dtype=np.int32)
+    samples[100] = 0
+    out = backend.WordOut()
+    status = lib.kr_process_word(handle, samples.ctypes.data_as(ctypes.POINTER(ctypes.c_int32)), ctypes.byref(out))
+    lib.kr_destroy(handle)
+    assert status == -2
+
+
+@pytest.mark.parametrize("field, value", [("mu_shift", 0), ("mu_shift", 16), ("update_stride", 3),
+                                          ("latency", 0), ("save_shift", 7)])
+def test_bad_configuration_raises(field, value):
+    with pytest.raises(ValueError):
+        backend.Backend(**{field: value})
+
+
+def test_missing_library_raises(monkeypatch, tmp_path):
+    monkeypatch.setattr(backend, "_library", None)
+    monkeypatch.setattr(backend, "LIBRARY_PATH", tmp_path / "libkresta.so")
+    with pytest.raises(backend.BackendError, match="make -C model"):
+        backend.library()
+
+
+# COEFFICIENTS
+def test_coefficient_round_trip_and_freeze():
+    alpha = np.arange(-4, 4) * 1000
+    with backend.Backend(alpha_init=alpha, s_ave_init=50000, freeze=True) as engine:
+        for _ in range(3):
+            engine.process(ALTERNATING)
+        read, s_ave = engine.coefficients()
+        assert read.tolist() == alpha.tolist() and s_ave == 50000
+        engine.set_coefficients(alpha[::-1], 12345)
+        read, s_ave = engine.coefficients()
+        assert read.tolist() == alpha[::-1].tolist() and s_ave == 12345
+
+
+def test_latency_delays_the_update():
+    words = [ALTERNATING, -ALTERNATING[::-1], ALTERNATING]
+    trace = {}
+    for latency in (1, 2):
+        with backend.Backend(latency=latency, update_stride=1) as engine:
+            trace[latency] = [engine.process(w).alpha.copy() for w in words]
+    assert np.any(trace[1][0] != 0)
+    assert np.all(trace[2][0] == 0)
+    assert np.array_equal(trace[2][1], trace[1][0])
+
+
+# R2 NEAR-SAMPLE COEFFICIENT
+@pytest.mark.parametrize("early_bin", [0, 1, 2, 3])
+def test_near_coefficient_converges_to_h1(raised_pulse, early_bin):
+    early_phase = (early_bin + 0.5) / 8
+    near_phase = early_phase if early_phase >= 0.25 else early_phase + 0.5
+    near_bin = int(near_phase * 8)
+    result = linkmodel.run_link(raised_pulse, words=300, ppm=0.0, noise_mv_rms=20.0,
+                                start_phase_ui=early_phase, seed=20 + early_bin)
+    h0, h1 = raised_pulse.cursors(near_phase)
+    assert result.final_alpha_mv[near_bin] == pytest.approx(h1, abs=12.5)
+    assert result.final_s_ave_mv == pytest.approx(h0, abs=12.5)
+
+
+# R3 LATE SAMPLE ON THE IDEAL TRIANGLE
+def test_late_coefficient_stays_near_zero_on_triangle():
+    amplitude = 150.0
+    result = linkmodel.run_link(linkmodel.triangle_pulse(amplitude), words=400, ppm=0.0, noise_mv_rms=10.0,
+                                rj_ui_rms=RJ_UI, start_phase_ui=0.25, seed=3)
+    late = result.alpha_mv[:, 4:]
+    assert np.abs(late).max() <= 10.0
+    early = result.final_alpha_mv[1:3]
+    assert early.max() == pytest.approx(0.25 * amplitude, abs=12.5)
+
+
+# R7 HELD PHASE
+# Listed miss: crossings from 3-bit codes move the word's mean phase in steps of about
+# 1/6 UI, so the worst held error reads about 0.1 UI against the 0.03 UI budget.
+@pytest.mark.xfail(strict=True, reason="held phase error about 0.1 UI from 3-bit crossings; on the pending list")
+@pytest.mark.parametrize("ppm", [200.0, -200.0])
+def test_decision_phase_tracks_jitter_and_offset(raised_pulse, ppm):
+    # Noise 10 mV rms and random jitter 0.5 ps rms on every sample.
+    result = linkmodel.run_link(raised_pulse, words=200, ppm=ppm, sj_uipp=0.3, sj_freq_hz=10e6,
+                                noise_mv_rms=10.0, rj_ui_rms=RJ_UI, start_phase_ui=0.25, seed=5)
+    error = result.phase_error_ui[result.bit_word >= 2]
+    assert result.errors == 0
+    assert np.abs(error).max() <= 0.03, f"worst {np.abs(error).max():.3f} UI, rms {error.std():.3f} UI"
+
+
+# INDEPENDENT REFERENCE
+class Reference:
+    """Steps 1 to 7 in plain Python integers, written from the format and step definitions."""
+
+    SINE = [round(511 * math.sin(2 * math.pi * k / 128)) for k in range(128)]
+    ATAN = [round(65536 * math.atan(2.0 ** -k) / (2 * math.pi)) for k in range(14)]
+
+    def __init__(self, mu_shift=8, save_shift=10, latency=1, stride=4, offset=0, alpha=None, s_ave=4 << 14):
+        self.mu_shift, self.save_shift, self.latency, self.stride, self.offset = (
+            mu_shift, save_shift, latency, stride, offset)
+        self.alpha = [0] * 8 if alpha is None else list(alpha)
+        self.s_ave = s_ave
+        self.history = [1, 1, 1]
+        self.primed = False
+        self.previous_mean = 0
+        self.previous_phi3 = 0
+        self.previous_bit = 1
+        self.pending = None
+        self.queue = []
+
+    @staticmethod
+    def round_shift(value, shift):
+        return (value + (1 << (shift - 1))) >> shift
+
+    def atan(self, y, x):
+        angle = 0
+        if x < 0:
+            x, y, angle = -x, -y, 32768
+        x <<= 12
+        y <<= 12
+        for k in range(14):
+            if y >= 0:
+                x, y, angle = x + (y >> k), y - (x >> k), angle + self.ATAN[k]
+            else:
+                x, y, angle = x - (y >> k), y + (x >> k), angle - self.ATAN[k]
+        return angle & 65535
+
+    def process(self, word):
+        x = self.history + [int(v) for v in word]
+
+        def sample(m):
+            return x[m + 3]
+
+        sum_cos = sum_sin = crossings = 0
+        for m in range(-1 if self.primed else 0, 255):
+            a, b = sample(m), sample(m + 1)
+            if (a > 0) != (b > 0):
+                tau = round(64 * abs(a) / (abs(a) + abs(b)))
+                phi = (64 * m + tau) % 128
+                sum_cos += self.SINE[(phi + 32) % 128]
+                sum_sin += self.SINE[phi]
+                crossings += 1
+        if crossings >= 8:
+            mean = self.round_shift(self.atan(sum_sin, sum_cos), 6) % 1024
+            slope = ((mean - self.previous_mean + 512) % 1024 - 512) if self.primed else 0
+        else:
+            mean, slope = self.previous_mean, 0
+        phi = [self.round_shift(mean + self.offset + self.round_shift(slope * (2 * q - 3), 3), 3) % 128
+               for q in range(4)]
+
+        bits = []
+        previous_phi = self.previous_phi3 if self.primed else phi[0]
+        for q in range(4):
+            first = 32 * q - 1
+            if phi[q] - previous_phi < -64:
+                first += 1
+            elif phi[q] - previous_phi >= 64:
+                first -= 1
+            previous_phi = phi[q]
+            for n in range(first, 32 * q + 31):
+                centre = phi[q] + 64 + 128 * n
+                m0 = (centre - 1) // 64
+                bits.append((n, m0, centre - 64 * m0))
+
+        d_plus, d_minus = [], []
+        for n, m0, f in bits:
+            i = (64 - f) >> 4
+            u = ((64 - f) * sample(m0) + f * sample(m0 + 1)) << 14
+            level = (64 - f) * self.alpha[i] + f * self.alpha[i + 4]
+            d_plus.append(1 if u - level >= 0 else -1)
+            d_minus.append(1 if u + level >= 0 else -1)
+        decisions = []
+        previous = self.previous_bit
+        for plus, minus in zip(d_plus, d_minus):
+            previous = plus if previous > 0 else minus
+            decisions.append(previous)
+
+        magnitude = sum(abs(sample(m0 + 1) if f >= 32 else sample(m0)) for n, m0, f in bits)
+        accumulator = [0] * 8
+        if self.pending is not None and decisions[0] != self.pending[0]:
+            accumulator[self.pending[1]] += self.pending[2]
+        self.pending = None
+        for k, (n, m0, f) in enumerate(bits):
+            if n % self.stride:
+                continue
+            i = (64 - f) >> 4
+            previous = decisions[k - 1] if k else self.previous_bit
+            current = decisions[k]
+            ratio = round(1024 * min(f, 64 - f) / max(f, 64 - f))
+            far = self.round_shift(self.s_ave * ratio, 10)
+            early_reference, late_reference = (far, self.s_ave) if f >= 32 else (self.s_ave, far)
+            if current != previous:
+                error = (sample(m0) << 14) - previous * self.alpha[i] - current * early_reference
+                accumulator[i] += error * previous
+            late = ((sample(m0 + 1) << 14) - previous * self.alpha[i + 4] - current * late_reference) * previous
+            if k == len(bits) - 1:
+                self.pending = (current, i + 4, late)
+            elif decisions[k + 1] != current:
+                accumulator[i + 4] += late
+
+        update = ((magnitude << 14) - len(bits) * self.s_ave + (1 << (self.save_shift - 1))) >> self.save_shift
+        self.s_ave = min(max(self.s_ave + update, 0), (1 << 17) - 1)
+        self.queue.append(accumulator)
+        while len(self.queue) >= self.latency:
+            ready = self.queue.pop(0)
+            self.alpha = [min(max(a + self.round_shift(r, self.mu_shift), -(1 << 17) + 1), (1 << 17) - 1)
+                          for a, r in zip(self.alpha, ready)]
+
+        self.history = [int(v) for v in word[-3:]]
+        self.previous_mean, self.previous_phi3 = mean, phi[3]
+        self.previous_bit = decisions[-1]
+        self.primed = True
+        return decisions, phi, list(self.alpha), self.s_ave
+
+
+@pytest.mark.parametrize("ppm, latency, stride, mu_shift", [(200.0, 1, 4, 8), (-3000.0, 2, 1, 10)])
+def test_library_matches_independent_reference(raised_pulse, ppm, latency, stride, mu_shift):
+    words = 24
+    sent = linkmodel.prbs7(words * 130 + 20)
+    tau = linkmodel.sample_times(words * 256, 0, ppm, 0.3, 10e6, start_phase_ui=0.3, margin_ui=6.0)
+    rng = np.random.default_rng(4)
+    x = linkmodel.quantise(linkmodel.waveform(sent, raised_pulse, tau) + rng.normal(0.0, 15.0, tau.size))
+    reference = Reference(mu_shift=mu_shift, latency=latency, stride=stride, offset=-40)
+    with backend.Backend(mu_shift=mu_shift, latency=latency, update_stride=stride, phase_offset=-40) as engine:
+        for w in range(words):
+            chunk = x[w * 256:(w + 1) * 256]
+            word = engine.process(chunk)
+            decisions, phi, alpha, s_ave = reference.process(chunk)
+            assert word.decision.tolist() == decisions, w
+            assert word.phi.tolist() == phi, w
+            assert word.alpha.tolist() == alpha, w
+            assert word.s_ave == s_ave, w

@@ -1,0 +1,105 @@
+# Digital back end model
+
+The back end takes one word of 256 blind samples (128 UI at two samples a UI) and returns the word's decided bits, the decision-point values and the adapted coefficients. We keep it in C++ with integer arithmetic only (`model/kr_backend.cpp`), so that the RTL in `kr_phase`, `kr_dfe` and `kr_adapt` can be compared with it bit for bit. The desired-waveform adaptation follows Abiri et al., "A 5Gb/s Adaptive DFE for 2x Blind ADC-Based CDR in 65nm CMOS", ISSCC (adaptation engine and desired waveform generator), with the two corrections of the design review: the reference is scaled at the nearer sample's phase, and the late sample adapts on the transition after its bit.
+
+`make -C model` builds `build/model/libkresta.so`. Python reaches it through `kresta/backend.py`, which raises an error naming the make command if the library is missing, and `kresta/linkmodel.py` wraps it in a short link model.
+
+## Fixed-point formats
+
+Every quantity below is an integer. These are the only formats, and the header `kr_backend.h` repeats them.
+
+| quantity | format | width | unit or range |
+|---|---|---|---|
+| sample x | odd integer | 4 bits signed | -7..7, 25 mV a unit (x = 2c - 7) |
+| crossing phase phi, PHI | unsigned | 7 bits | 1/128 UI |
+| tau (table) | unsigned | 7 bits | 1/64 of a sample, 0..64 |
+| cos, sin (table) | signed | 10 bits | amplitude 511, 128 entries a UI |
+| crossing sums | signed | 18 bits | 256 x 511 at most |
+| word mean, slope, phase offset | fine phase | 10 bits | 1/1024 UI, slope and offset signed |
+| CORDIC angle | unsigned | 16 bits | 1/65536 UI, 14 iterations, inputs shifted up by 12 |
+| interpolation fraction f | unsigned | 7 bits | 1..64, weight of the later sample in 1/64 |
+| alpha[0..7] | signed Q.14 | 18 bits | x units, saturated at ±(2^17 - 1), about ±200 mV |
+| S_AVE | unsigned Q.14 | 17 bits | x units |
+| tri ratio (table) | unsigned | 11 bits | tri(p_far)/tri(p_near) in 1/1024, 33 entries |
+| u[n], A[n] | signed Q.20 | 24 bits | x units, exact products of the interpolation |
+| coefficient accumulator | signed | 26 bits at stride 4, 28 at stride 1 | Q.14 times decision |
+| bit centre | signed | 15 bits | 1/128 UI from sample 0 of the word |
+
+One coefficient LSB is 25 mV / 2^14, about 1.5 µV, so an update of mu e with mu = 2^-10 and an error of a tenth of a unit still moves alpha by about 1.6 LSB. Shifts that drop bits round half up (add half, then shift arithmetically).
+
+We chose 1/128 UI for the decision phase. Its rounding error is at most 1/256 UI (0.004 UI), which leaves 0.013 UI of the 0.03 UI held-phase budget for the slope error after the 0.013 UI that a quarter holds at the highest phase rate. 1/64 UI would take 0.008 UI, which is a quarter of the budget. The word mean and the slope are kept at 1/1024 UI so that the extrapolation to the quarter centres adds no further rounding.
+
+## Processing a word
+
+Samples m = -3..-1 are the last three samples of the previous word. After reset they read +1 and the pair across the word boundary is not used.
+
+1. Crossings. Every pair m = -1..254 with x[m] and x[m+1] of opposite sign is a crossing. tau = round(64 |x[m]| / (|x[m]| + |x[m+1]|)) comes from a 4 by 4 table and phi = (64 m + tau) mod 128.
+2. Phase. The sums of cos(phi) and sin(phi) give the word mean through the CORDIC, rounded to 1/1024 UI. The slope is the wrapped difference from the previous word's mean. With fewer crossings than `min_crossings` the word keeps the previous mean and a slope of zero. Quarter q takes PHI_q = mean + phase_offset + slope (2q - 3)/8, rounded to 1/128 UI.
+3. Decision. Bit n of quarter q is centred at c = PHI_q + 64 + 128 n in 1/128 UI. Its samples are m0 = floor((c - 1)/64) and m0 + 1, with f = c - 64 m0 in 1..64, so the early sample sits at p0 = (64 - f)/128 UI after the crossing and lies in bin i = (64 - f) >> 4, and the late sample in bin i + 4. Then u = (64 - f) x[m0] + f x[m0+1], A = (64 - f) alpha[i] + f alpha[i+4], d+ = sign(u - A) and d- = sign(u + A), where sign(0) is +1.
+4. Resolution. Each bit is the map (d+, d-) of its predecessor. A Kogge-Stone scan composes the maps in log2(129) levels and the previous word's last bit is the carry-in. `kr_resolve_serial` holds the plain loop for comparison.
+5. Slip. Quarter q normally decides bits n = 32q - 1 .. 32q + 30. When PHI_q is below the previous quarter's PHI by more than half a UI the phase has wrapped forward and the quarter's first bit is dropped. When it is above by half a UI or more the quarter starts one bit earlier. A word then carries 127 or 129 bits, and `count` and `slip` say which.
+6. Desired waveform. The nearer sample is the late one when f >= 32. S_AVE += round((2^14 sum |x_near| - count S_AVE) / 2^save_shift) once a word, over all bits. The nearer sample's reference is S_AVE and the other sample's is round(S_AVE ratio / 1024) with ratio = tri(p_far)/tri(p_near) from the table indexed by min(f, 64 - f).
+7. Adaptation. Only bits with n = 0 modulo `update_stride` are candidates. The early sample adds e d[n-1] to its bin's accumulator when d[n] differs from d[n-1], and the late sample when d[n+1] differs from d[n], where e = (2^14 x - d[n-1] alpha[bin]) - d[n] D. The late term of the word's last bit is stored and added in the next word if that word's first bit differs. At the end of the word each accumulator is rounded, shifted down by `mu_shift` and added to its alpha `latency` words later.
+
+All steps of a word use the alpha and S_AVE that were valid at its start. The slow averages (crossing vector and crossing count, gain 1/16 a word) feed only the register outputs `slow_phase` and `slow_crossings`.
+
+We select the adapting subset by bit position rather than by taking the first K transitions of a quarter. A bit that is the first late candidate after a run without transitions always has d[n-1] = d[n], so a first-K rule correlates d[n-1] with d[n] and pulls the late coefficients off zero (-6 mV on the ideal triangle). The stride does not look at the data.
+
+Loop gain sets the usable mu. With the phase frozen, one bin takes about 128 / (2 stride) updates a word, so the gain is about 2^-mu_shift x 64 / stride a word. It must stay well under 1/2 with a latency of one word, so a stride of 4 allows mu down to 2^-6 and a stride of 1 allows 2^-8.
+
+## Configuration
+
+| field | default | range | meaning |
+|---|---|---|---|
+| mu_shift | 8 | 1..15 | mu = 2^-mu_shift |
+| save_shift | 10 | 8..15 | S_AVE gain 2^-save_shift a bit |
+| latency | 1 | 1..8 | L, words from accumulation to use of an update |
+| update_stride | 4 | 1, 2, 4 .. 32 | bits with n = 0 mod stride adapt |
+| freeze | 0 | 0, 1 | holds alpha and S_AVE |
+| phase_offset | 0 | signed | added to the word mean, 1/1024 UI |
+| min_crossings | 8 | 1..256 | fewer crossings hold the previous mean |
+| alpha_init[8] | 0 | ±(2^17 - 1) | Q.14 |
+| s_ave_init | 4 units | 0..2^17 - 1 | Q.14 |
+
+A configuration outside these ranges makes `kr_create` return a null pointer.
+
+## C interface
+
+| function | purpose |
+|---|---|
+| `void kr_config_default(kr_config *)` | fills the defaults above |
+| `kr_state *kr_create(const kr_config *)` | new state after reset, null for a bad configuration |
+| `void kr_destroy(kr_state *)` | frees the state |
+| `void kr_reset(kr_state *)` | back to the configured initial values |
+| `int kr_process_word(kr_state *, const int32_t x[256], kr_word_out *)` | one word, 0 or -2 for a sample that is even or outside -7..7 |
+| `void kr_get_coefficients(const kr_state *, int32_t alpha[8], int32_t *s_ave)` | reads the coefficients |
+| `void kr_set_coefficients(kr_state *, const int32_t alpha[8], int32_t s_ave)` | overrides them and drops pending updates |
+| `void kr_set_freeze(kr_state *, int32_t)`, `void kr_set_phase_offset(kr_state *, int32_t)` | register writes |
+| `kr_resolve_prefix`, `kr_resolve_serial`, `kr_atan2`, `kr_crossing_tau` | kernels for the testbench |
+
+Each word returns the bit count, the decisions, u[n], A[n], the bit centre and early bin of every bit, PHI of the four quarters, the word mean and slope, the slip, the crossing count, the numbers of early and late updates, alpha[0..7], S_AVE and the two slow averages. The inner eye is y[n] = u[n] - d[n-1] A[n].
+
+## Link model
+
+`run_link(pulse, words, thresholds_mv, ppm, sj_uipp, sj_freq_hz, rj_ui_rms, noise_mv_rms, seed, start_phase_ui, ...)` sums PRBS7 bits through a pulse response, samples it blindly at 2x with the frequency offset, sinusoidal and random jitter, adds amplitude noise from a seeded generator, quantises sample m against ADC m mod 4's seven thresholds and runs the back end word by word. Positive ppm makes the sampling clock fast, so a word spans fewer than 128 data bits and its slip words carry 127. The pulse is a `Pulse` or a pair of frequency grid and complex response (channel times front end), from which `pulse_from_response` forms the pulse of an 800 mVppd driver bit with 20 ps edges. The result holds the alpha and S_AVE traces, the final coefficients, the decisions, the error count against the sent bits at the best lag, and the error of every decision instant against the true bit centre. The true centre lies half a UI after the point where an isolated transition of the pulse crosses zero. `phase_bias_ui` is the mean of that error, the value to take out with the phase offset register.
+
+`decide_codes(codes, alpha_mv, s_ave_mv, adapt=False, skip_bits=0, ...)` decides captured ADC codes (0..7) with given coefficients, frozen or adapting, and returns the decisions, y[n] in mV and the inner eye over the bits after `skip_bits`.
+
+A run of 30000 words (240 µs) on a synthetic 14 dB skin-loss response behind a one-zero, two-pole CTLE, at +200 ppm with 0.3 UIpp of sinusoidal jitter at 10 MHz, 0.5 ps rms random jitter and 5 mV rms noise, took 11 s of CPU on one core. Every coefficient stayed within 12.5 mV of its final value (mean of the last 80 µs) after word 57, and the 3.8 million bits after the first two words were error-free. This response is not ch14.
+
+## Verification
+
+The tests are in `tests/test_backend.py` and `tests/test_linkmodel.py`. Together they take about 6 s.
+
+| check | case | result |
+|---|---|---|
+| bit exactness | independent Python copy of steps 1 to 7 written from this note, 24 words at +200 ppm (stride 4, L = 1) and at -3000 ppm (stride 1, L = 2, mu = 2^-10) | decisions, PHI, alpha and S_AVE identical every word |
+| resolution | Kogge-Stone scan against the serial loop, 400 random words of 1 to 129 bits | equal |
+| slip | triangle input at ±3000 ppm for 40 words | 127 (+) or 129 (-) bits in slip words, no bit errors across them |
+| garbled input | even, out of range, 255 or 257 samples, 2-D, non-integer, NaN | raises |
+| R2 | raised-cosine pulse (120 mV peak, 1.6 UI tail), 0 ppm, 20 mV rms noise, early sample at the centre of bins 0 to 3 | nearer coefficient within 1.8 mV of h1(p) in bins 2 to 5 |
+| R3 | ideal 150 mV triangle at the quarter-UI phase, 10 mV rms noise, 400 words | late coefficients within 2.3 mV of zero, early near 0.25 x 150 mV |
+| R7 | raised-cosine pulse, ±200 ppm, 0.3 UIpp at 10 MHz, 10 mV rms noise, 0.5 ps rms random jitter, 200 words | fails: worst 0.098 UI, rms 0.025 UI against 0.03 UI |
+| R11 | two captured words at +200 ppm decided with trained coefficients | at least 159 bits, bits 32 to 158 error-free |
+
+The R7 case fails on the crossing estimate, not on the extrapolation. With 3-bit samples the two codes around a crossing take only a few distinct values for a given edge, so the word mean moves in steps of about 1/6 UI as the true phase moves. Without noise the word mean is off by up to 0.1 UI even at a fixed phase, and noise only partly dithers the steps (0.023 UI rms at 10 mV, 0.016 UI at 20 mV). The held-phase budget of 0.03 UI therefore does not hold with these ADCs, and the inner eye and BER rows must carry the larger phase error. The decisions stayed error-free in these runs.
