@@ -54,6 +54,7 @@ Xadc3 o3p o3n k3p k3n vbg a3b0p a3b0n a3b1p a3b1n a3b2p a3b2n vcc_adc vss vbn fl
 * The retimer takes ADC 0's clock swapped, so it moves on the edge opposite
 * to the comparators' update.
 Xdiv cip cin dvp dvn vcc_div vss vbn divider_cml
+Xdivq cqp cqn dqp dqn vcc_div vss vbn divider_cml ; dummy, so that Q carries the same load as I
 Xret dvp dvn k0n k0p rtp rtn vcc_div vss vbn retimer
 Cwdvp dvp vss 10f ; 150 um divider to retimer
 Cwdvn dvn vss 10f

@@ -1,0 +1,104 @@
+# Flash ADC sizing
+
+Each flash ADC has two rsil ladders, one per input polarity, seven comparators and one encoder. The follower output (inp or inn) drives tap 3 of its ladder. A PMOS source feeds tap 0 and an HBT sink draws the same current from tap 6, so tap j sits (j - 3) x 25 mV below the follower and the follower carries only the difference between the two currents. Comparator k (k = -3 to 3) compares p-tap 3+k with n-tap 3-k, flips at a differential input of 50k mV, and drives thermometer bit k+4 of the encoder.
+
+All figures come from the schematic. The thresholds at every corner come from the threshold deck (adc_thresholds in the unit benches), and the tap delay, input capacitance, codes and clocked thresholds from the flash ADC testbench (flash_adc in the unit benches), at the corner named. Both benches drive each input through 50 ohm, bias the block from the bias block and load each encoder output with 20 fF (one demux_cml data pair and 100 um of wire).
+
+## Ladder current
+
+The ladder current must hold 25 mV a tap at every corner, so it is set by vbg over a resistor of the ladder's own material. An error amplifier holds node rf at vbg across Rref, which sets Iref = vbg / Rref = 0.25 mA in Mref. The top sources are PMOS copies of Mref at six times its width, and a second copy (Mb) sets a diode-connected tail unit whose base drives six matched units under each ladder. A tap step is then 6 x vbg x Rseg / Rref.
+
+The kit's resistor corners move the sheet resistance and leave the contact resistance alone, so two rsil resistors of different shapes do not keep their ratio. Every rsil in the ADC is therefore the same 100 ohm unit (w=1u l=13.1u): six in parallel make a segment and 48 in series make Rref.
+
+| device | size | reason |
+|---|---|---|
+| ladder segment | rsil unit, m=6, 16.7 ohm | 25 mV at 1.5 mA |
+| Rref | 48 rsil units in series, 4.8 k | 0.25 mA at vbg = 1.2 V |
+| Mref, Mb | sg13_hv_pmos w=40u l=0.5u | W/L of 80 keeps pg near 1.44 V, so the error amplifier's output device keeps 0.76 V of Vce at cold |
+| top sources | sg13_hv_pmos w=240u l=0.5u | six times Mref, 1.5 mA. The short channel keeps the drain capacitance on tap 0 small |
+| top source resistors | rppd w=4u l=2.2u, 160 ohm | hide the drain capacitance from tap 0 |
+| Rd, Rdb | rppd 2.44 k and 3.5 k | bring the Vsd of Mref and Mb near that of the top sources, because the short channel makes the mirror ratio depend on Vsd |
+| error amplifier | 4 + 4 npn13G2 units, rppd tail 19 k (20 uA), PMOS mirror w=4u l=2u | 1.8 mV sigma pair, input common mode fixed at vbg |
+| Cc | cap_cmim 52u x 52u, 4 pF, pg to vcc | dominant pole of the reference loop, below the mirror pole near 160 MHz |
+| bottom sinks | 6 tail units a ladder, own rppd each | matched to the diode-connected unit Qd |
+
+The reference loop has been checked only by transient runs, in which rf stays within 0.21 mV of vbg at every corner. No loop-gain analysis has been run.
+
+The ADC draws 37.97 mA at typical. The ladders take 3.0 mA and the reference 0.52 mA, so four ADCs use 14.1 mA of ladder current against the 11 mA planned for them.
+
+## Tap delay
+
+Each tap loads the ladder with one comparator input of 66 fF, so the outer taps (three segments out) would lag the centre tap by 6 R C, about 7 ps. Each comparator input therefore reaches its tap through rsil units that bring every input to the delay of an outer tap: 100 ohm on tap 3, 50 ohm on taps 2 and 4, and 16.7 ohm on taps 1 and 5. The base current through them is the same on both inputs of a comparator, so it adds no offset.
+
+| figure (typical) | value |
+|---|---|
+| delay from pins to centre comparator, 4 GHz | 6.54 ps |
+| delay from pins to outer comparators | 7.91 ps |
+| tap delay spread | 1.37 ps |
+| input capacitance a pin, 4 GHz | 0.37 pF |
+
+The spread is close to its 1.5 ps limit. Most of what is left comes from the top source's drain capacitance on tap 0.
+
+## Thresholds
+
+The threshold deck holds the clock in track and ramps the differential input from -200 to 200 mV and back over 160 ns, reading each preamp's output zero crossing against the input at the pins. The mean of the rising and falling crossings cancels the preamp's lag and the thermal memory of its input pair (about 1.1 to 1.9 mV each way). A true dc sweep was tried first and dropped, because each slave latch holds near its metastable point and every point fell back to gmin stepping (more than 5 minutes for a single comparator).
+
+| threshold (mV) | nominal | typical | slow | cold | fast |
+|---|---|---|---|---|---|
+| th_1 | -150 | -150.30 | -150.24 | -151.01 | -149.86 |
+| th_2 | -100 | -99.93 | -99.74 | -100.41 | -99.66 |
+| th_3 | -50 | -49.85 | -49.65 | -50.08 | -49.74 |
+| th_4 | 0 | 0.00 | 0.00 | 0.00 | 0.00 |
+| th_5 | 50 | 49.87 | 49.67 | 50.10 | 49.76 |
+| th_6 | 100 | 100.03 | 99.82 | 100.48 | 99.78 |
+| th_7 | 150 | 150.66 | 150.51 | 151.29 | 150.34 |
+| worst error | | 0.66 | 0.51 | 1.29 | 0.34 |
+
+These are nominal devices. The mismatch run belongs to the adc bench, with the follower pair in front of the ladder.
+
+## Clocked thresholds and codes
+
+The flash ADC testbench clocks the ADC at 8 GHz and steps the input through every code, holding each for two samples, then walks each threshold with 1 mV steps from 5 mV below to 5 mV above and back. A clocked threshold is the mean of the rising and falling crossings, and half their difference is the hysteresis.
+
+| threshold (mV) | ramp | clocked | difference | hysteresis |
+|---|---|---|---|---|
+| th_1 | -150.30 | -149.61 | 0.69 | 0.85 |
+| th_2 | -99.93 | -98.71 | 1.22 | 1.31 |
+| th_3 | -49.85 | -47.80 | 2.05 | 0.81 |
+| th_4 | 0.00 | 2.11 | 2.11 | 1.31 |
+| th_5 | 49.87 | 52.00 | 2.13 | 0.82 |
+| th_6 | 100.03 | 102.37 | 2.34 | 0.83 |
+| th_7 | 150.66 | 153.5 to 154.5 | about 3.4 | 1.5 to 2.5 |
+
+The rising crossing of th_7 lay above the top of its staircase (155 mV). Comparator 7 stayed low up to 155 mV and went high on the 157 mV lead-in step of the falling staircase, so only a range is given. The deck's summary print failed on that missing crossing, and the table above was read from the crossings the run logged. The print has since been split into one line a threshold, and the deck has not been run again after that edit.
+
+The clocked thresholds sit 0.7 to 3.4 mV above the ramp thresholds at typical, growing towards the top of the range. The cause has not been isolated. The comparator testbench shows a related effect, a dynamic offset of 2 to 3 mV after a full-scale sample of the other sign. Until it is understood, the lane's link model should take its thresholds from a clocked measurement, or add this difference to the ramp figures.
+
+All 16 codes were decoded correctly (second sample of each two-sample step through every code, including full-scale steps of 350 mV). An earlier version of the ladder, with 0.5 pF of PMOS drain behind 250 ohm on tap 0, failed 3 of these 16 on the outer comparators, because that capacitance took current from the ladder for two samples after each full-scale step.
+
+## Headroom
+
+Extremes over the threshold deck's ramp (±200 mV differential).
+
+| quantity | cold | fast | rule |
+|---|---|---|---|
+| bottom sink Vce, min | 1.087 V | 1.319 V | |
+| bottom sink Vce, max | 1.283 V | 1.516 V | at most 1.6 V |
+| top source Vsd, min | 0.564 V | 0.559 V | |
+| error amplifier tail resistor, min | 0.472 V | 0.469 V | at least 0.4 V |
+| error amplifier Vce, output side | 0.762 V | 1.106 V | at most 1.6 V |
+| error amplifier Vce, diode side | 0.557 V | 0.877 V | at most 1.6 V |
+| Mref Vsd | 0.515 V | 0.741 V | |
+
+The error amplifier's diode-side device falls to 0.33 V of Vce at slow (105 C), where the mirror PMOS needs more Vsg. The loop still holds rf within 0.21 mV of vbg there.
+
+Comparator headroom is given in the comparator's own note.
+
+## Not done
+
+- The clocked thresholds differ from the ramp thresholds by up to about 3.4 mV, cause not isolated.
+- The th_7 staircase is too narrow for the clocked threshold and should reach 8 mV above nominal.
+- Ladder current is 14.1 mA for four ADCs against 11 mA planned.
+- The reference loop has no ac loop-gain check.
+- The encoder outputs are loaded by a capacitor, not by the demux_cml inputs.
+- No mismatch run of the thresholds is made here.

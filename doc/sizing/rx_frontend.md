@@ -1,0 +1,101 @@
+# rx_frontend
+
+The front end terminates the line, equalises it with one emitter-degenerated CTLE pair and drives the four flash ADCs through four emitter-follower pairs. The input is DC-coupled. Each pin goes through a 50 ohm untrimmed rppd to an on-chip VTERM, and the CTLE bases sit on the pins, so the input common mode is VTERM. The CTLE collectors feed all four follower pairs, and follower pair k drives the two ladder centre taps of ADC k (outkp to the p ladder, outkn to the n ladder).
+
+All figures below come from the schematic.
+
+## Topology and sizes
+
+| part | size | current at typical | reason |
+|---|---|---|---|
+| termination | rppd w=10u l=1.67u, one a side | none at DC | 50 ohm (measured 50.35 ohm a side at 20 MHz) |
+| VTERM divider | rppd 600 ohm over 1900 ohm | 1.0 mA | VTERM = 0.76 vcc |
+| VTERM decoupling | 4 x cap_cmim 60u x 60u | | about 22 pF |
+| CTLE input | 8 unit npn13G2 a side | 2 mA a side | unit instances for matching, input capacitance under 80 fF |
+| CTLE tails | 8 tail units a side | 2 mA a side | split tails so the degeneration can be an RC |
+| series degeneration | rppd 48 ohm a side (w=10u) | | sets the high-frequency gain |
+| RC degeneration | rppd 260 ohm with 0.5 pF cap_cmim between the two tails | | sets the low-frequency gain, zero near 1.2 GHz |
+| CTLE loads | rppd 92 ohm a side (w=6u) | | 0.18 V drop puts the follower outputs near vcc - 1 V |
+| followers | 4 pairs, 8 unit npn13G2 a side | 2 mA a side | threshold budget of the ADC, 350 fF of ladder load |
+| follower tails | 8 tail units a side | 2 mA a side | |
+| wire loads | 12 fF a pin, 15 fF a CTLE collector, 5 fF a tail node, 20 fF an output | | length estimates beside each |
+
+The supply current is 21.2 mA at typical (budget 22 mA): 4 mA in the CTLE, 16 mA in the followers and 1 mA in the divider.
+
+VTERM must track vcc, so it is taken from vcc by a divider. The CTLE's collector level is tied to vcc by the ADC common mode, so a fixed VTERM would either starve the CTLE tails at cold or push the CTLE above 1.6 V of Vce at the fast corner. At 0.76 vcc both limits hold with margin (see Headroom). The driver's common mode must equal VTERM, because the input is DC-coupled and the divider has a Thevenin resistance of about 460 ohm.
+
+| corner | VTERM | CTLE collector level | follower output level |
+|---|---|---|---|
+| typical | 1.900 V | 2.313 V | 1.495 V (vcc - 1.005 V) |
+| cold | 1.805 V | 2.190 V | 1.341 V (vcc - 1.034 V) |
+| fast | 1.995 V | 2.436 V | 1.598 V (vcc - 1.027 V) |
+
+## Testbenches
+
+Every testbench takes vbn from an instance of the bias block and gives the front end, the bias block and the ladder stand-ins their own supply sources. The driver is 50 ohm a side with its common mode at 0.76 vcc, and each pin has the fixed 150 fF pad.
+
+Each output is loaded by a stand-in for one flash ADC's input side, because the flash ADC netlist is not used here yet. It is a 7-tap ladder of 18 ohm rsil segments (w=2u l=3.86u) fed at tap 3, with 1.4 mA from a current source at the top to a sink at the bottom, and a 50 fF capacitor for each comparator input at every tap.
+
+- `benches/unit/rx_frontend_ac.sp` measures the differential gain from the pads to out0, the input capacitance and the differential S11 against 100 ohm. Cin is the imaginary part of the single-ended input admittance over omega, less the 150 fF pad.
+- `benches/unit/rx_frontend_pulse.sp` sends one 62.5 ps pulse of 800 mV open circuit (400 mV into 100 ohm, 20 ps edges) through the 14 dB channel (the ch14 subcircuit, with its reference at VTERM) and reads the cursors at out0 at the peak and one UI either side.
+- `benches/unit/rx_frontend_tran.sp` sends the first 48 bits of PRBS7 through the same driver and channel and reports swings and the operating point.
+
+As a cross-check, the ac response of the first testbench was multiplied in Python with the ch14 stripline of the channel model (pads, driver and the front end's own input impedance included) and transformed to a pulse. That script was hand-run and is not in the project. It agrees with the transient pulse within 1.5 mV on every cursor at typical.
+
+## Results at typical
+
+Figures at typical (tt, 2.5 V, 27 C), schematic.
+
+| quantity | value | testbench |
+|---|---|---|
+| gain at 100 MHz, pads to out0 | -6.52 dB | rx_frontend_ac |
+| gain at 8 GHz | +1.22 dB | rx_frontend_ac |
+| peaking at 8 GHz over 100 MHz | 7.74 dB | rx_frontend_ac |
+| peak gain | +1.40 dB at 6.6 GHz | rx_frontend_ac |
+| bandwidth, 3 dB under the peak | 13.2 GHz | rx_frontend_ac |
+| bandwidth, 3 dB under the 100 MHz gain | 25.3 GHz | rx_frontend_ac |
+| input capacitance a side, pad excluded | 53 fF at 8 GHz, 44 fF at 2 GHz | rx_frontend_ac |
+| worst differential return loss, 100 MHz to 8 GHz, 150 fF pads | 12.2 dB (at 8 GHz) | rx_frontend_ac |
+| pulse main cursor at the pads | 164.8 mV (41% of 400 mV) | rx_frontend_pulse |
+| pulse main cursor at the ADC input | 144.6 mV | rx_frontend_pulse |
+| first pre-cursor | 15.0 mV | rx_frontend_pulse |
+| first post-cursor | 19.8 mV (13.7% of the main cursor) | rx_frontend_pulse |
+| second post-cursor | -12.4 mV | rx_frontend_pulse |
+| pulse peak | 144.6 mV | rx_frontend_pulse |
+| PRBS swing at the ADC input, differential | +186 to -218 mV (pads +246 to -388 mV) | rx_frontend_tran |
+| supply current | 21.2 mA | rx_frontend_ac |
+
+## Corners
+
+Figures from the ac and pulse testbenches at each corner, schematic.
+
+| corner | gain 100 MHz | peaking at 8 GHz | bandwidth under peak | Cin at 8 GHz | worst RL | main cursor | first post-cursor | supply |
+|---|---|---|---|---|---|---|---|---|
+| typical | -6.52 dB | 7.74 dB | 13.2 GHz | 53 fF | 12.2 dB | 144.6 mV | 19.8 mV (13.7%) | 21.2 mA |
+| slow | -6.70 dB | 6.30 dB | 10.3 GHz | 55 fF | 11.8 dB | 144.4 mV | 29.5 mV (20.5%) | 19.1 mA |
+| cold | -6.48 dB | 7.57 dB | 11.8 GHz | 55 fF | 11.8 dB | 156.5 mV | 25.0 mV (16.0%) | 19.3 mA |
+| fast | -6.45 dB | 8.09 dB | 16.2 GHz | 50 fF | 12.6 dB | 135.9 mV | 14.9 mV (11.0%) | 23.7 mA |
+
+The termination follows rppd (45 to 55 ohm), which moves the pad cursor by about 4%. The CTLE gain holds because its loads and degeneration are all rppd and its currents follow rppd too. At slow the peaking falls to 6.3 dB and the post-cursor grows to 20%, well inside the 40% that the DFE is meant to take.
+
+## Headroom
+
+Figures from `benches/unit/rx_frontend_tran.sp` at cold (2.375 V, 0 C, wcs) and fast (2.625 V, 0 C, bcs), schematic. Operating point values are with no differential input. Transient values are the extremes over the PRBS run after the channel delay, which includes a run of six equal bits. Tail Vce is measured from the tail collector to the top of its emitter resistor. Units in parallel share their nodes, so one value stands for every unit of a group, and the four follower pairs print the same values.
+
+| device | limit | cold, operating point | cold, transient | fast, operating point | fast, transient |
+|---|---|---|---|---|---|
+| CTLE pair Vce | at most 1.6 V | 1.23 V | 1.03 to 1.51 V | 1.28 V | 1.10 to 1.53 V |
+| CTLE tail Vce | at least 0.4 V | 0.75 V | 0.62 V lowest | 0.94 V | 0.82 V lowest |
+| follower Vce | at most 1.6 V | 1.03 V | 1.16 V highest | 1.03 V | 1.13 V highest |
+| follower tail Vce | 0.4 to 1.6 V | 1.23 V | 1.10 to 1.33 V | 1.48 V | 1.38 to 1.56 V |
+
+At cold the PRBS swing at the ADC input reaches +215 to -246 mV, so the outermost code clips on long runs, as allowed. At typical the CTLE pair spans 1.04 to 1.50 V and its tails keep at least 0.74 V.
+
+## Not done
+
+- The outputs are loaded by a ladder stand-in, not by the flash ADC netlist.
+- No mismatch run. The offset of the CTLE pair and the followers is not simulated.
+- No noise analysis, so the input-referred noise for the model is still to come.
+- The slow corner was run in ac and in the pulse testbench but not in the PRBS transient.
+- The return loss is from the schematic. The specification's row is judged on the extracted layout, which is not drawn yet.
+- The follower tails reach 1.56 V of Vce at the fast corner on the highest data swing, 40 mV from the kit's 1.6 V.
