@@ -10,8 +10,8 @@ model:
 	$(MAKE) -C model
 
 channel:
-	$(PYTHON) -m kresta.channel --write benches/ch14.sp
-	$(PYTHON) -m kresta.channel --write benches/ch18.sp --length-of ch18
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m kresta.channel --write benches/ch14.sp --write benches/ch18.sp \
+		--plot doc/figures/channel_loss.png --run-folder build/channel
 
 test: model
 	$(PYTHON) -m pytest -q tests
@@ -19,8 +19,9 @@ test: model
 lane: model
 	signoff sim signoff/kresta.toml lane --corner $(CORNER)
 
+SWAP ?=
 lane-behavioural: model
-	$(PYTHON) benches/lane.py --behavioural --corner $(CORNER) --dir build/lane-behavioural/$(CORNER)
+	$(PYTHON) benches/lane.py --behavioural --swap "$(SWAP)" --corner $(CORNER) --dir build/lane-behavioural/$(CORNER)
 
 signoff: model
 	signoff run signoff/kresta.toml

@@ -24,6 +24,8 @@ def arguments():
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--behavioural", action="store_true",
                         help="behavioural stand-ins in place of the transistor blocks")
+    parser.add_argument("--swap", default="",
+                        help="with --behavioural, comma-separated blocks taken as transistors")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--model-words", type=int, default=400)
     return parser.parse_args()
@@ -35,7 +37,9 @@ def netlists(args):
     cells = os.environ.get("SIGNOFF_NETLIST")
     if args.behavioural:
         header_text = spice.corner_header(args.corner)
-        cells_text = (ROOT / "benches/behavioural/blocks.sp").read_text()
+        swapped = [name for name in args.swap.split(",") if name]
+        cells_text = without_subckts((ROOT / "benches/behavioural/blocks.sp").read_text(), swapped)
+        cells_text += "\n".join((ROOT / f"spice/{name}.sp").read_text() for name in swapped)
     elif header and cells:
         header_text = Path(header).read_text()
         cells_text = Path(cells).read_text() + "\n" + (ROOT / "spice/flash_adc.sp").read_text()
@@ -46,6 +50,20 @@ def netlists(args):
         cells_text = "\n".join((ROOT / f"spice/{name}.sp").read_text() for name in leaves)
     cells_text += "\n" + (ROOT / "spice/rx_lane.sp").read_text()
     return header_text, cells_text
+
+
+def without_subckts(text, names):
+    """The text less the named subcircuit definitions."""
+    kept, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    return "\n".join(kept) + "\n"
 
 
 def vdd_of(header_text):

@@ -16,7 +16,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A preamp pair of one npn13G2 a side has 3.7 mV sigma of ΔVbe, because the kit draws its IS mismatch once per instance. The worst of 112 comparators at 2.8 sigma then exceeds the 8 mV threshold limit, and the follower pair shifts all seven thresholds of an ADC.
      - serious
      - Preamp, follower, latch and bandgap pairs are arrays of separate unit instances, at least 8 a side for preamp and follower. The threshold budget is 7.3 mV at 2.8 sigma. No instance sets ``mm_ok``.
-     - ``tests/test_pair_mismatch.py`` (one-pair deck, ΔVbe sigma for 1 and 8 units over fixed seeds). The adc bench under ``threshold_mismatch`` is not built yet.
+     - ``tests/test_pair_mismatch.py`` (one-pair deck, ΔVbe sigma for 1 and 8 units over 32 fixed seeds at typical). It reads 4.60 mV for one unit a side and 2.09 mV for eight, against 4.8 and 1.7 mV expected, because the kit's per-instance area also scales the series resistances and the Vbe slope at 0.25 mA is 33.9 mV per neper. With 1.7 mV for both preamp and follower pairs, the 2.8-sigma budget comes to about 8.8 mV, over the 8 mV limit. That estimate was not run. The adc bench under ``threshold_mismatch`` is not built yet.
    * - R2
      - The nearer sample was given the reference S_AVE tri(p), half of S_AVE at a quarter-UI phase, so the coefficients settled near h1 - h0/2 and the inner eye closed.
      - serious

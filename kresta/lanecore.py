@@ -4,6 +4,8 @@ import numpy as np
 
 from kresta import spice, netlist, prbs, sources, capture, linkmodel
 
+ROOT = Path(__file__).resolve().parents[1]
+
 UI = 62.5e-12
 SAMPLE = UI / 2
 CLOCK_PERIOD = 2 * UI
@@ -11,7 +13,7 @@ PPM = 200.0
 PAD = "150f"
 WORD_SAMPLES = 256
 LEAD_IN = 8
-DATA_START = 100e-12
+MAX_STEP = "2p"
 SUPPLIES = ["vcc_bias", "vcc_fe", "vcc_ck", "vcc_adc", "vcc_div", "vcc_dmx"]
 LANE_INSTANCE = ("Xlane rxp rxn ckip ckin ckqp ckqn vcc_bias vcc_fe vcc_ck vcc_adc "
                  "vcc_div vcc_dmx 0 rx_lane")
@@ -74,6 +76,7 @@ class Lane:
             self.front(),
             self.clock_inputs(),
             LANE_INSTANCE,
+            ".include lane_nodeset.sp" if (self.folder / "lane_nodeset.sp").exists() else "",
             body,
             ".control",
             control,
@@ -104,11 +107,13 @@ class Lane:
     def operating_point(self, cells_text):
         idle = "\n".join(["Vdrvp drvp 0 {}".format(self.guess_driver_cm()),
                           "Vdrvn drvn 0 {}".format(self.guess_driver_cm())])
-        control = "op\nprint all > op.txt"
+        control = "op\nprint all > op.txt\nwrnodev lane_op.ic"
         log = spice.run(self.deck("kresta lane operating point", idle + "\n" + self.static_clocks(),
                                   control), self.folder, "operating_point")
         voltages = read_print_all(self.folder / "op.txt")
         devices = netlist.transistors(cells_text, LANE_INSTANCE)
+        self.devices = devices
+        self.write_nodeset(self.folder / "lane_op.ic", self.folder / "lane_nodeset.sp")
         if not devices and not self.behavioural:
             raise spice.SpiceError("no npn13G2 found in the lane")
         worst, worst_at = (-1.0, None) if devices else (float("nan"), "none (behavioural)")
@@ -132,7 +137,8 @@ class Lane:
                 "log": log}
 
     def guess_driver_cm(self):
-        return self.driver_cm if self.driver_cm is not None else self.vdd - 0.8
+        # the front end's termination divider sits at 0.76 vcc
+        return self.driver_cm if self.driver_cm is not None else 0.76 * self.vdd
 
     # LINEAR RESPONSE
     def linear_response(self, step=50e6, top=50e9):
@@ -182,16 +188,18 @@ class Lane:
         t_peak = times[peak]
         main = wave[peak]
         post = np.interp(t_peak + UI, times, wave)
-        # samples a quarter UI from the eye centre, counted from the first bit
-        first_sample = DATA_START + t_peak + UI / 4
-        period = CLOCK_PERIOD / (1 + PPM * 1e-6)
-        start = first_sample - clock_delay
-        while start < 100e-12:
-            start += period
-        arrival = start + clock_delay
-        stop = arrival + (2 * WORD_SAMPLES + 2) * SAMPLE * (1 + 1e-4) + 4 * CLOCK_PERIOD
+        # The clocks cross zero at t = 0, so the transient starts from an operating point with no
+        # differential on the AC-coupled clock inputs. The data start is placed so that ADC 0's
+        # samples fall a quarter UI after the eye centre.
+        period = sources.clock_period(ppm=PPM)
+        cycle = 0
+        while cycle * period + clock_delay - t_peak - UI / 4 < 100e-12:
+            cycle += 1
+        data_start = cycle * period + clock_delay - t_peak - UI / 4
+        first_sample = data_start + t_peak + UI / 4
+        stop = first_sample + (2 * WORD_SAMPLES + 2) * SAMPLE * (1 + 1e-4) + 4 * CLOCK_PERIOD
         return {"t_peak": t_peak, "main_mv": 1e3 * main, "post_mv": 1e3 * post,
-                "clock_start": start, "first_sample": arrival, "stop": stop,
+                "clock_start": 0.0, "data_start": data_start, "first_sample": first_sample, "stop": stop,
                 "period": period, "clock_delay": clock_delay}
 
 
@@ -213,6 +221,19 @@ class Lane:
             return np.array(NOMINAL_THRESHOLDS)
         return self.measured_thresholds()
 
+    def measured_thresholds(self):
+        """The seven thresholds of a flash ADC at this corner, referred to its input, in mV."""
+        deck = (ROOT / "benches/unit/adc_thresholds.sp").read_text()
+        log = spice.run(deck, self.folder, "thresholds")
+        names = [f"th_{k}" for k in range(1, 8)]
+        found = spice.values(log, names)
+        thresholds = np.array([found[name] for name in names])
+        if np.any(np.diff(thresholds) <= 0):
+            raise spice.SpiceError(f"thresholds do not rise: {thresholds}")
+        if np.max(np.abs(thresholds - NOMINAL_THRESHOLDS)) > 25.0:
+            raise spice.SpiceError(f"thresholds more than half an LSB from nominal: {thresholds}")
+        return thresholds
+
     # CLOCK DELAY
     def clock_delay(self):
         """Delay from the bench I clock's rising crossing to ADC 0's comparator clock pins."""
@@ -220,7 +241,7 @@ class Lane:
         stop = 12 * period
         cm = self.guess_driver_cm()
         body = "\n".join([f"Vdrvp drvp 0 {cm}", f"Vdrvn drvn 0 {cm}",
-                          self.clock_sources(first_edge=period / 2, stop=stop)])
+                          self.clock_sources(first_edge=0.0, stop=stop)])
         control = "\n".join([
             f"tran 0.5p {stop} 0 0.5p",
             "set wr_singlescale", "set wr_vecnames",
@@ -249,20 +270,39 @@ class Lane:
         return text
 
     # TRANSIENT
+    # The operating point is solved once with the default sparse solver, which converges where
+    # KLU does not, and every later deck starts from it as a nodeset on the HBT terminals (KLU
+    # refuses a nodeset on a device's internal nodes). KLU runs the transient about 2.4 times
+    # faster.
     def transient(self, timing):
         stop = timing["stop"]
         bits = prbs.prbs7(int(stop / UI) + 8, seed=0x7F)
         cm = self.guess_driver_cm()
-        body = "\n".join([sources.data_pwl(bits, start=DATA_START, idle=0, vcm=cm),
+        body = "\n".join([sources.data_pwl(bits, start=timing["data_start"], idle=0, vcm=cm),
                           self.clock_sources(first_edge=timing["clock_start"], stop=stop)])
         control = "\n".join([
-            f"tran 1p {stop} 0 1p",
+            "option klu",
+            f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
             "set wr_singlescale", "set wr_vecnames",
             "wrdata lane.txt " + " ".join(f"v({name})" for name in CAPTURED),
         ])
         spice.run(self.deck("kresta lane", body, control), self.folder, "lane")
         self.sent = bits
         return capture.read_wrdata(self.folder / "lane.txt")
+
+    def write_nodeset(self, source, target):
+        terminals = set()
+        for device in self.devices:
+            terminals.update((device.collector, device.base, device.emitter))
+        lines = []
+        for line in Path(source).read_text().splitlines():
+            if line.startswith(".ic v("):
+                name = line[len(".ic v("):line.index(")")]
+                if name in terminals:
+                    lines.append(".nodeset" + line[3:])
+        if self.devices and not lines:
+            raise spice.SpiceError(f"{source} holds no HBT terminal voltage")
+        Path(target).write_text("\n".join(lines) + "\n")
 
     # DECISION
     def decide(self, table, timing, trained):
@@ -285,7 +325,7 @@ class Lane:
         received = [1 if d > 0 else 0 for d in decisions]
         check = prbs.check_prbs7(received, lead_in=LEAD_IN)
         demux = self.demux_check(times, vectors, streams[0], timing)
-        start_phase = ((sample_times[first] - DATA_START - timing["t_peak"]) / UI) % 0.5
+        start_phase = ((sample_times[first] - timing["data_start"] - timing["t_peak"]) / UI) % 0.5
         return {"errors": check.errors, "bits_counted": check.bits_counted,
                 "lead_in_bits": check.lead_in_bits, "inverted": check.inverted, "inner_eye_mv": eye,
                 "demux_mismatches": len(demux["mismatches"]), "demux_compared": demux["compared"],

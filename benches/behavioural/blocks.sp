@@ -1,7 +1,7 @@
 * Behavioural stand-ins with the ports of the transistor blocks. They close the lane
 * before any transistor block exists and are never used by a sign-off row.
 
-.model kr_adc adc_bridge(in_low=-1e-4 in_high=1e-4 rise_delay=1e-12 fall_delay=1e-12)
+.model kr_adc adc_bridge(in_low=-1e-9 in_high=1e-9 rise_delay=1e-12 fall_delay=1e-12)
 .model kr_dff d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
 .model kr_and d_and(rise_delay=1e-12 fall_delay=1e-12)
 .model kr_or d_or(rise_delay=1e-12 fall_delay=1e-12)

@@ -12,7 +12,7 @@ These are the levels and conventions that every block in `spice/` is designed ag
 | vbn | about 0.93 V at typical | base bias of every HBT tail; from `bias` |
 | vbg | about 1.2 V | bandgap output, ladder current reference; from `bias` |
 
-A tail unit is one npn13G2 (Nx=1) with its own rppd emitter resistor, w=1u l=1.5u (455 ohm at typical). With its base on vbn it sinks 0.25 mA at every corner. The bias block sets this current from vbg over an rppd resistor, so tail currents follow rppd and CML swings (tail current times rppd load) hold their value over the resistor corners. A tail of N units is N such instances, or one instance with m=N where matching does not matter.
+A tail unit is one npn13G2 (Nx=1) with its own rppd emitter resistor, w=1u l=1.5u (455 ohm at typical). With its base on vbn it sinks 0.25 mA at typical. The bias block sets this current from vbg over an rppd resistor, so tail currents follow rppd (229 uA at cold, 280 uA at fast) and CML swings (tail current times rppd load) hold their value over the resistor corners. A tail of N units is N such instances, or one instance with m=N where matching does not matter.
 
 ## Signal levels
 
