@@ -119,6 +119,9 @@ def main():
     print(f"bits_counted = {result['bits_counted']}")
     print(f"lead_in_bits = {result['lead_in_bits']}")
     print(f"inner_eye_mv = {result['inner_eye_mv']:.2f}")
+    np.savez(folder / "lane_result.npz", alpha_trace=trained["alpha_trace"],
+             s_ave_trace=trained["s_ave_trace"], y_mv=result["y_mv"], decisions=result["decisions"],
+             codes=result["codes"], thresholds=thresholds, frequency=response[0], response=response[1])
     print(f"# cpu seconds {time.time() - started:.0f}")
     if result["demux_mismatches"]:
         raise SystemExit("ADC 0's first 1:2 outputs differ from its encoder codes")

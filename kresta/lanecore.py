@@ -141,7 +141,7 @@ class Lane:
         return self.driver_cm if self.driver_cm is not None else 0.76 * self.vdd
 
     # LINEAR RESPONSE
-    def linear_response(self, step=50e6, top=50e9):
+    def linear_response(self, step=80e6, top=32e9):
         """Driver open-circuit differential voltage to ADC 0's input, through channel, pads and front end."""
         cm = self.guess_driver_cm()
         body = "\n".join([f"Vdrvp drvp 0 dc {cm} ac 0.5", f"Vdrvn drvn 0 dc {cm} ac -0.5",
@@ -213,7 +213,8 @@ class Lane:
         if result.errors:
             raise spice.SpiceError(f"link model made {result.errors} errors while adapting")
         return {"alpha": result.final_alpha_mv, "s_ave": result.final_s_ave_mv,
-                "model_errors": result.errors, "model_bits": result.bits_compared}
+                "model_errors": result.errors, "model_bits": result.bits_compared,
+                "alpha_trace": result.alpha_mv, "s_ave_trace": result.s_ave_mv}
 
     # THRESHOLDS
     def thresholds(self):
@@ -243,7 +244,8 @@ class Lane:
         body = "\n".join([f"Vdrvp drvp 0 {cm}", f"Vdrvn drvn 0 {cm}",
                           self.clock_sources(first_edge=0.0, stop=stop)])
         control = "\n".join([
-            f"tran 0.5p {stop} 0 0.5p",
+            "option klu",
+            f"tran 1p {stop} 0 1p",
             "set wr_singlescale", "set wr_vecnames",
             "wrdata clock_delay.txt v(ckip_s) v(ckin_s) v(xlane.k0p) v(xlane.k0n)",
         ])

@@ -87,6 +87,10 @@ Each word returns the bit count, the decisions, u[n], A[n], the bit centre and e
 
 A run of 30000 words (240 µs) on a synthetic 14 dB skin-loss response behind a one-zero, two-pole CTLE, at +200 ppm with 0.3 UIpp of sinusoidal jitter at 10 MHz, 0.5 ps rms random jitter and 5 mV rms noise, took 11 s of CPU on one core. Every coefficient stayed within 12.5 mV of its final value (mean of the last 80 µs) after word 57, and the 3.8 million bits after the first two words were error-free. This response is not ch14.
 
+## Convergence runs
+
+The convergence row is run by the model bench, which is not built yet. It must keep this rule. Coefficients that start at zero already lie near 1 LSB of their final values, so a frozen or very slow adaptation could read a convergence time of 0. Each offset is therefore run from two presets, more than 1 LSB above and below the expected coefficients. Both runs must reach the same final values (the mean of their last 80 us), and both are timed against those values.
+
 ## Verification
 
 The tests are in `tests/test_backend.py` and `tests/test_linkmodel.py`. Together they take about 6 s.
@@ -99,7 +103,7 @@ The tests are in `tests/test_backend.py` and `tests/test_linkmodel.py`. Together
 | garbled input | even, out of range, 255 or 257 samples, 2-D, non-integer, NaN | raises |
 | R2 | raised-cosine pulse (120 mV peak, 1.6 UI tail), 0 ppm, 20 mV rms noise, early sample at the centre of bins 0 to 3 | nearer coefficient within 1.8 mV of h1(p) in bins 2 to 5 |
 | R3 | ideal 150 mV triangle at the quarter-UI phase, 10 mV rms noise, 400 words | late coefficients within 2.3 mV of zero, early near 0.25 x 150 mV |
-| R7 | raised-cosine pulse, ±200 ppm, 0.3 UIpp at 10 MHz, 10 mV rms noise, 0.5 ps rms random jitter, 200 words | fails: worst 0.098 UI, rms 0.025 UI against 0.03 UI |
+| R7 | raised-cosine pulse, ±200 ppm, 0.3 UIpp at 10 MHz, 10 mV rms noise, 0.5 ps rms random jitter, 200 words | fails (kept as a strict expected failure): worst 0.098 UI, rms 0.025 UI against 0.03 UI |
 | R11 | two captured words at +200 ppm decided with trained coefficients | at least 159 bits, bits 32 to 158 error-free |
 
 The R7 case fails on the crossing estimate, not on the extrapolation. With 3-bit samples the two codes around a crossing take only a few distinct values for a given edge, so the word mean moves in steps of about 1/6 UI as the true phase moves. Without noise the word mean is off by up to 0.1 UI even at a fixed phase, and noise only partly dithers the steps (0.023 UI rms at 10 mV, 0.016 UI at 20 mV). The held-phase budget of 0.03 UI therefore does not hold with these ADCs, and the inner eye and BER rows must carry the larger phase error. The decisions stayed error-free in these runs.

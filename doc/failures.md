@@ -13,6 +13,30 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Subset biased the late coefficients.** Taking the first K transitions of a quarter means that the first late candidate after a run without transitions always has d[n-1] = d[n], which pulled the late coefficient to about -6 mV on the ideal triangle. The subset is now chosen by bit position (n a multiple of the stride), independent of the data.
 - **Bits at the word end needed the next word.** With bits centred at PHI + 1/2 + n for n = 0..127, bit 127 needs samples 256 and 257. Bits are numbered n = -1..126 (and -2 when a slip adds a bit), and the back end keeps the previous word's last three samples.
 
+## Bias and front end
+
+- **Bandgap temperature coefficient.** With the core run at 1.2 V the bandgap drifted +490 ppm/K, because Vbe here falls only about 1.1 mV/K. The core runs at its zero-TC point of 1.04 V and an rppd divider lifts it to 1.2 V (10 ppm/K).
+- **Replica tail over 1.6 V.** With the beta helper directly on its collector the replica tail sat at 1.67 V Vce. A diode-connected level shift in series brings it to 0.8 V.
+- **vbn helper over 1.6 V at fast.** With its collector on vcc the vbn helper exceeded 1.6 V at fast. A 150 ohm rppd collector resistor brings it to 1.57 V. A larger resistor gave more margin but made the cold front-end transient crawl.
+- **Loads on vbg moved every tail.** Current drawn from vbg added to the current copied into the replica, so 20 uA on vbg shifted every tail by 8%. vbg has its own two-stage buffer.
+- **vbg buffer rang.** Its first cut had 34 degrees of phase margin, because the 1 kohm nulling resistor was below 1/gm of the output device and left a right-half-plane zero near 31 MHz. With 4 kohm and a wider mirror the margin is at least 77 degrees.
+- **Channel return on ground.** In the front-end bench an earlier channel's shunt branches pulled the pad common mode about 100 mV below VTERM, and the CTLE reached 1.63 V Vce at fast. The bench driver runs at VTERM (0.76 vcc) and the channel in use has no DC path to its return.
+
+## Comparator and flash ADC
+
+- **Ladder current followed two resistor kinds.** Ladder current taken from vbn units follows rppd while the taps are rsil, so the outer thresholds moved 11 mV at cold and fast. The ladder current now comes from a vbg over rsil loop, within 1.3 mV at every corner.
+- **Ratio lost between resistor shapes.** The kit's corners scale sheet resistance but not contacts, so segments and reference of different shapes lost their ratio by about 3%. Every rsil is built from one 100 ohm unit.
+- **Error amplifier starved.** The top PMOS needed 1.6 V of Vsg, which left the error amplifier 0.38 V of Vce. PMOS W/L was raised to 80.
+- **Tap delay spread.** The spread was 7 ps (6RC with 66 fF a pin), then 5.2 ps with the PMOS drain on tap 0. rsil equalisers in series with the inner taps and a series resistor at the top source give 1.37 ps.
+- **Codes lost after full-scale steps.** 0.5 pF of PMOS drain behind 250 ohm took current from the ladder for about two samples after each full-scale step, and 3 of 16 codes failed. A short-channel PMOS (L = 0.5 um) behind 160 ohm fails none.
+- **Mirror ratio.** With unequal Vsd the PMOS mirror ratio was off by about 2%. Drain resistors equalise it.
+
+## Encoder and demultiplexer
+
+- **demux tail at cold.** With Nx=1 clock pairs the tails fell to 0.378 V at each clock crossing, because the shared emitter drops about 0.13 V while both sides conduct. Clock pairs of Nx=3 give 0.431 V at cold.
+- **Encoder slow at 105 C.** With every gate at 0.5 mA the slow corner took 67.3 ps to a valid code, because the 600 ohm outputs drive about 30 fF. b1 and b0 at 0.75 mA with 400 ohm loads bring it to 53.3 ps.
+- **Lower device straight into a load.** In the encoder's AND and OR gates and the b2 buffer it would see about 1.7 V Vce at fast. Cascodes with their base on vcc fix it.
+
 ## Clocks
 
 - **Re-bias reference over 1.6 V.** The first clock-input re-bias reference was a tail unit under a resistor from vcc, which sat at 1.80 V Vce at typical. It is now an rppd divider, and the highest Vce in the clock blocks is 1.43 to 1.48 V.

@@ -42,3 +42,12 @@ Each ADC has two rsil ladders, one per polarity, with taps 0 to 6 and the follow
 - Resistors and capacitors are the kit's (rppd, rsil, rhigh, cap_cmim). Estimated wire loads are plain capacitors named Cw..., each with its length estimate beside it.
 - MOS devices carry as, ad, ps and pd.
 - Each device has the reason for its size in a short comment beside it.
+
+## Clock chain below 4 GHz
+
+Only ADC 0's retimed 4 GHz clock is built so far. The rest of the chain must keep these rules, so that the fixed permutation table holds after every power-up:
+
+- The 4 GHz clock is divided once to 2 GHz and once to 1 GHz. Those clocks are retimed from ADC to ADC (I to Q to Ib to Qb) like the 4 GHz clock, never divided again per ADC, because dividers without a common start state can group one ADC's samples 4 or 8 UI away from another's.
+- One shared divider takes 1 GHz down to 500, 250 and 125 MHz, and one cml2cmos converter hands the 125 MHz clock to the logic.
+- The logic's clock and its capturing edge are stated with the demux_cmos output timing, and the deserialiser bench's measured output delays become the flow's input constraints.
+- The deserialiser bench checks sample order across all four ADCs from different divider start states.
