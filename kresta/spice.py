@@ -90,3 +90,17 @@ def corner_header(corner):
         f".param vdd={c['vdd']}",
         f".param vdd_lo={c['vdd_lo']}",
         ""])
+
+
+def main():
+    import argparse
+    parser = argparse.ArgumentParser(description="write a corner's header and .spiceinit for a hand run")
+    parser.add_argument("corner")
+    parser.add_argument("folder")
+    args = parser.parse_args()
+    folder = prepare(args.folder)
+    (folder / "header.spice").write_text(corner_header(args.corner))
+
+
+if __name__ == "__main__":
+    main()

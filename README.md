@@ -14,7 +14,23 @@ kresta is the receive half of a 16 GBd NRZ port on IHP SG13G2. It is an ADC-base
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic: no block has been drawn yet. The lane figures come from the lane bench (`benches/lane.py`) at the typical corner, every block of the data path as transistors, run by hand with the same corner models that `make lane CORNER=typical` uses. That run simulated 2 words plus 2 samples after the flight time, so it shows no low error rate.
+
+| figure | value | bench, corner | specification |
+|---|---|---|---|
+| bit errors | 0 | lane, typical | 0 over at least 127 bits |
+| PRBS7 bits counted | 241 | lane, typical | at least 127 |
+| lead-in bits | 15 | lane, typical | at most 32 |
+| channel loss at 8 GHz, pads excluded | 14.23 dB | lane (ac of its own channel), typical | at least 14 dB |
+| inner eye at the decision point after the DFE | 104.9 mV | lane, typical | at least 75 mV (row held at slow) |
+| ADC 0 first 1:2 outputs against its encoder codes | no mismatch | lane, typical | |
+| sampling phase at the first counted word | 0.250 UI from the eye centre | lane, typical | a quarter UI |
+| highest npn13G2 Vce at the operating point | 1.45 V | lane, typical | at most 1.6 V |
+| lowest tail Vce at the operating point | 0.52 V | lane, typical | at least 0.4 V |
+| main cursor, first post-cursor at the ADC input | 134.7 mV, 26.1 mV | lane (ac, pulse), typical | 120 to 160 mV, at most 40% |
+| worst return loss, 100 MHz to 8 GHz, pads included | 12.2 dB | benches/unit/rx_frontend_ac.sp, typical | at least 9 dB (extracted layout, not drawn yet) |
+
+The lane at the slow, cold and fast corners, and every row not listed here, stand in `signoff/pending` with their reasons.
 
 ## Sign-off
 
