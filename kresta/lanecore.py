@@ -35,7 +35,6 @@ class Lane:
         self.seed = seed
         self.clock_cm = vdd - 1.0
         self.clock_swing = 0.5
-        self.driver_cm = None
 
     # DECK PIECES
     def supplies(self):
@@ -103,13 +102,28 @@ class Lane:
         log = spice.run(deck, self.folder, "channel_loss")
         return -spice.values(log, ["s21_db"])["s21_db"]
 
-    # OPERATING POINT
-    def operating_point(self, cells_text):
-        idle = "\n".join(["Vdrvp drvp 0 {}".format(self.guess_driver_cm()),
-                          "Vdrvn drvn 0 {}".format(self.guess_driver_cm())])
-        control = "op\nprint all > op.txt\nwrnodev lane_op.ic"
-        log = spice.run(self.deck("kresta lane operating point", idle + "\n" + self.static_clocks(),
-                                  control), self.folder, "operating_point")
+    # OPERATING POINT AND LINEAR RESPONSE
+    # One ngspice session solves the operating point and runs the ac sweep from it, because a
+    # second deck started from a nodeset can take as long again to converge at the slow corner.
+    def operating_point(self, cells_text, step=80e6, top=32e9):
+        cm = self.guess_driver_cm()
+        body = "\n".join([f"Vdrvp drvp 0 dc {cm} ac 0.5", f"Vdrvn drvn 0 dc {cm} ac -0.5",
+                          self.static_clocks()])
+        points = int(round(top / step))
+        control = "\n".join([
+            "op",
+            "print all > op.txt",
+            "wrnodev lane_op.ic",
+            f"ac lin {points} {step} {top}",
+            "let h = v(xlane.o0p)-v(xlane.o0n)",
+            "let hr = real(h)",
+            "let hi = imag(h)",
+            "set wr_singlescale",
+            "wrdata response.txt hr hi",
+        ])
+        log = spice.run(self.deck("kresta lane operating point", body, control), self.folder,
+                        "operating_point")
+        self.response_grid = (points, step)
         voltages = read_print_all(self.folder / "op.txt")
         devices = netlist.transistors(cells_text, LANE_INSTANCE)
         self.devices = devices
@@ -129,33 +143,19 @@ class Lane:
             if not self.behavioural:
                 raise spice.SpiceError("no tail transistor on vbn found")
             tail, tail_at = float("nan"), "none (behavioural)"
-        self.voltages = voltages
         vterm = voltages.get("xlane.xfe.vterm")
-        if vterm is not None:
-            self.driver_cm = vterm
+        if vterm is not None and abs(vterm - cm) > 0.02:
+            raise spice.SpiceError(f"driver common mode {cm:.3f} V is off VTERM {vterm:.3f} V")
         return {"vce_max": worst, "vce_max_at": worst_at, "tail_min": tail, "tail_min_at": tail_at,
                 "log": log}
 
     def guess_driver_cm(self):
         # the front end's termination divider sits at 0.76 vcc
-        return self.driver_cm if self.driver_cm is not None else 0.76 * self.vdd
+        return 0.76 * self.vdd
 
-    # LINEAR RESPONSE
-    def linear_response(self, step=80e6, top=32e9):
+    def linear_response(self):
         """Driver open-circuit differential voltage to ADC 0's input, through channel, pads and front end."""
-        cm = self.guess_driver_cm()
-        body = "\n".join([f"Vdrvp drvp 0 dc {cm} ac 0.5", f"Vdrvn drvn 0 dc {cm} ac -0.5",
-                          self.static_clocks()])
-        points = int(round(top / step))
-        control = "\n".join([
-            f"ac lin {points} {step} {top}",
-            "let h = v(xlane.o0p)-v(xlane.o0n)",
-            "let hr = real(h)",
-            "let hi = imag(h)",
-            "set wr_singlescale",
-            "wrdata response.txt hr hi",
-        ])
-        spice.run(self.deck("kresta lane linear response", body, control), self.folder, "response")
+        points, step = self.response_grid
         data = np.loadtxt(self.folder / "response.txt")
         if data.ndim != 2 or data.shape[0] != points or data.shape[1] < 3:
             raise spice.SpiceError(f"response.txt has shape {data.shape}, expected {points} rows")

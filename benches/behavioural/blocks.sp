@@ -18,7 +18,7 @@ Vbg vbg vss 1.2
 .subckt rx_frontend inp inn vcc vss vbn out0p out0n out1p out1n out2p out2n out3p out3n
 Rtp inp vterm 50
 Rtn inn vterm 50
-Vterm vterm vss 1.7
+Bvterm vterm vss v=0.76*v(vcc)
 Cip inp vss 60f
 Cin inn vss 60f
 Bdiff vd vss v=v(inp)-v(inn)
