@@ -130,19 +130,11 @@ class Lane:
         self.write_nodeset(self.folder / "lane_op.ic", self.folder / "lane_nodeset.sp")
         if not devices and not self.behavioural:
             raise spice.SpiceError("no npn13G2 found in the lane")
-        worst, worst_at = (-1.0, None) if devices else (float("nan"), "none (behavioural)")
-        tail, tail_at = 1e9, None
-        vbn = "xlane.vbn"
-        for device in devices:
-            vce = node_voltage(voltages, device.collector) - node_voltage(voltages, device.emitter)
-            if vce > worst:
-                worst, worst_at = vce, device.name
-            if device.base == vbn and vce < tail:
-                tail, tail_at = vce, device.name
-        if tail_at is None:
-            if not self.behavioural:
-                raise spice.SpiceError("no tail transistor on vbn found")
-            tail, tail_at = float("nan"), "none (behavioural)"
+        if devices:
+            worst, worst_at, tail, tail_at = headroom(devices, voltages, "xlane.vbn")
+        else:
+            worst = tail = float("nan")
+            worst_at = tail_at = "none (behavioural)"
         vterm = voltages.get("xlane.xfe.vterm")
         if vterm is not None and abs(vterm - cm) > 0.02:
             raise spice.SpiceError(f"driver common mode {cm:.3f} V is off VTERM {vterm:.3f} V")
@@ -342,6 +334,23 @@ class Lane:
             outputs.append(read_on_edges(times, vectors, edges, bits, 2 * CLOCK_PERIOD)[1])
         instants, codes = adc0
         return capture.check_demux(codes, outputs[0], outputs[1])
+
+
+def headroom(devices, voltages, tail_bias):
+    """Highest Vce of any transistor, and lowest Vce of the tails whose base is on tail_bias."""
+    worst, worst_at = None, None
+    tail, tail_at = None, None
+    for device in devices:
+        vce = node_voltage(voltages, device.collector) - node_voltage(voltages, device.emitter)
+        if worst is None or vce > worst:
+            worst, worst_at = vce, device.name
+        if device.base == tail_bias and (tail is None or vce < tail):
+            tail, tail_at = vce, device.name
+    if worst is None:
+        raise spice.SpiceError("no transistor to judge")
+    if tail is None:
+        raise spice.SpiceError(f"no tail transistor on {tail_bias}")
+    return worst, worst_at, tail, tail_at
 
 
 def read_print_all(path):

@@ -1,0 +1,139 @@
+import numpy as np
+import pytest
+
+from kresta import lanecore, netlist, spice
+
+UI = lanecore.UI
+PERIOD = lanecore.CLOCK_PERIOD
+
+CELLS = """
+.subckt pair a b out vcc vss bias
+XQ1 out a tail vss npn13G2 Nx=1
+XQ2 vcc b tail vss npn13G2 Nx=1
+XQt tail bias e vss npn13G2 Nx=1
+XRe e vss vss rppd w=1e-6 l=1.5e-6
+.ends
+.subckt top in1 in2 vcc vss
+Xb vcc vss bn bias_block
+Xp in1 in2 o vcc vss bn pair
+.ends
+.subckt bias_block vcc vss vbn
+XR vcc vbn vss rppd w=1e-6 l=10e-6
+XQd vbn vbn vss vss npn13G2 Nx=1
+.ends
+"""
+
+
+# NETLIST FLATTENING
+def test_transistors_flatten_to_ngspice_names():
+    devices = netlist.transistors(CELLS, "Xtop p n supply 0 top")
+    names = {device.name: device for device in devices}
+    assert set(names) == {"xtop.xb.xqd", "xtop.xp.xq1", "xtop.xp.xq2", "xtop.xp.xqt"}
+    assert names["xtop.xp.xq1"].collector == "xtop.o"
+    assert names["xtop.xp.xq1"].base == "p"
+    assert names["xtop.xp.xq2"].collector == "supply"
+    assert names["xtop.xp.xqt"].base == "xtop.bn"
+    assert names["xtop.xp.xqt"].emitter == "xtop.xp.e"
+    assert names["xtop.xb.xqd"].emitter == "0"
+
+
+def test_transistors_reject_wrong_port_count_and_unknown_cell():
+    with pytest.raises(ValueError):
+        netlist.transistors(CELLS, "Xtop p n supply top")
+    with pytest.raises(ValueError):
+        netlist.transistors(CELLS, "Xtop p n supply 0 nothing")
+    with pytest.raises(ValueError):
+        netlist.transistors(".subckt open a\nXQ a a a a npn13G2\n", "X1 n open")
+
+
+# OPERATING POINT
+def test_print_all_listing(tmp_path):
+    listing = tmp_path / "op.txt"
+    listing.write_text("a = 1.000000e+00\nx1.mid = 3.3e-01\nv1#branch = -3.3e-04\n")
+    voltages = lanecore.read_print_all(listing)
+    assert voltages == {"a": 1.0, "x1.mid": 0.33}
+    assert lanecore.node_voltage(voltages, "0") == 0.0
+    with pytest.raises(spice.SpiceError):
+        lanecore.node_voltage(voltages, "x1.gone")
+    listing.write_text("nothing here\n")
+    with pytest.raises(spice.SpiceError):
+        lanecore.read_print_all(listing)
+
+
+def test_headroom_picks_worst_in_both_orders():
+    devices = netlist.transistors(CELLS, "Xtop p n supply 0 top")
+    voltages = {"xtop.o": 2.0, "p": 1.5, "supply": 2.5, "n": 1.5, "xtop.xp.tail": 0.7,
+                "xtop.bn": 0.93, "xtop.xp.e": 0.11}
+    worst, worst_at, tail, tail_at = lanecore.headroom(devices, voltages, "xtop.bn")
+    assert worst == pytest.approx(1.8) and worst_at == "xtop.xp.xq2"
+    assert tail == pytest.approx(0.59) and tail_at == "xtop.xp.xqt"
+    reordered = lanecore.headroom(list(reversed(devices)), voltages, "xtop.bn")
+    assert reordered == (worst, worst_at, tail, tail_at)
+    voltages["xtop.o"] = 2.6
+    assert lanecore.headroom(devices, voltages, "xtop.bn")[1] == "xtop.xp.xq1"
+    with pytest.raises(spice.SpiceError):
+        lanecore.headroom(devices, voltages, "no_such_bias")
+    del voltages["xtop.xp.e"]
+    with pytest.raises(spice.SpiceError):
+        lanecore.headroom(devices, voltages, "xtop.bn")
+
+
+# CODE READS
+def clocked_codes(codes, delay, step=0.5e-12, swing=0.3, first_edge=100e-12):
+    """A clock and three CML bits that change `delay` after each rising edge."""
+    count = len(codes)
+    stop = first_edge + (count + 1) * PERIOD
+    times = np.arange(0.0, stop, step)
+    clock = np.sin(2 * np.pi * (times - first_edge) / PERIOD)
+    vectors = {"v(ckp)": 1.0 + 0.2 * clock, "v(ckn)": 1.0 - 0.2 * clock}
+    index = np.clip(np.floor((times - first_edge - delay) / PERIOD).astype(int), 0, count - 1)
+    held = np.array(codes)[index]
+    for bit in range(3):
+        level = np.where((held >> bit) & 1, 1.0, -1.0)
+        edges = np.convolve(level, np.ones(20) / 20, mode="same")  # 10 ps edges
+        vectors[f"v(b{bit}p)"] = 2.35 + swing / 2 * edges
+        vectors[f"v(b{bit}n)"] = 2.35 - swing / 2 * edges
+    return times, vectors
+
+
+def test_codes_read_mid_hold_whatever_the_delay():
+    codes = [0, 7, 3, 4, 1, 6, 2, 5, 5, 0, 7, 1]
+    for delay in (20e-12, 60e-12, 100e-12):
+        times, vectors = clocked_codes(codes, delay)
+        edges = np.array([t for t in np.arange(100e-12, times[-1], PERIOD)])
+        instants, read = lanecore.read_on_edges(times, vectors, edges,
+                                                [f"v(b{bit}" for bit in range(3)], PERIOD)
+        assert list(read[1:len(codes) - 1]) == codes[1:len(codes) - 1]
+        assert np.allclose(instants, edges[:len(instants)])
+
+
+def test_swapped_bit_pair_reads_inverted_code():
+    codes = [0, 7, 3, 4, 1, 6, 2, 5]
+    times, vectors = clocked_codes(codes, 40e-12)
+    vectors["v(b0p)"], vectors["v(b0n)"] = vectors["v(b0n)"], vectors["v(b0p)"]
+    edges = np.arange(100e-12, times[-1], PERIOD)
+    _, read = lanecore.read_on_edges(times, vectors, edges, [f"v(b{bit}" for bit in range(3)], PERIOD)
+    assert list(read[1:7]) == [code ^ 1 for code in codes[1:7]]
+
+
+def test_too_few_transitions_fail():
+    times, vectors = clocked_codes([3] * 8, 40e-12)
+    edges = np.arange(100e-12, times[-1], PERIOD)
+    with pytest.raises(spice.SpiceError):
+        lanecore.read_on_edges(times, vectors, edges, [f"v(b{bit}" for bit in range(3)], PERIOD)
+
+
+# TIMING
+def test_timing_puts_first_sample_a_quarter_ui_after_the_peak(tmp_path):
+    lane = lanecore.Lane(tmp_path, 2.5)
+    frequency = np.arange(1, 401) * 80e6
+    delay = 1.5e-9
+    response = (frequency, 0.2 * np.exp(-(frequency / 10e9) ** 2 - 2j * np.pi * frequency * delay))
+    timing = lane.timing(response, clock_delay=16e-12)
+    # a delayed Gaussian low-pass keeps the pulse symmetric about the bit's centre
+    assert timing["t_peak"] == pytest.approx(delay + UI / 2, abs=1e-12)
+    assert timing["first_sample"] - timing["data_start"] == pytest.approx(timing["t_peak"] + UI / 4)
+    period = lanecore.sources.clock_period(ppm=lanecore.PPM)
+    cycles = (timing["first_sample"] - 16e-12) / period
+    assert cycles == pytest.approx(round(cycles), abs=1e-6)
+    assert timing["data_start"] >= 100e-12
