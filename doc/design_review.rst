@@ -36,12 +36,12 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A latch retimes only an edge that arrives while it is opaque, so with 20 to 32 ps of divider delay ADC 1's first 1:2 sampled during its code change.
      - serious
      - Master-slave retimers in a chain I to Q to Ib to Qb, each on the edge opposite to its comparators' update.
-     - Retimer for ADC 0 in the lane, checked there by comparing its first 1:2 outputs with the encoder codes. The deser bench over all four ADCs with the divider delay swept by ±30% is not built yet.
+     - Retimer for ADC 0 in the lane, checked there by comparing its first 1:2 outputs with the encoder codes (no mismatch at typical). ``benches/unit/retimer.sp`` swept the divider delay from 5.6 to 41.2 ps with added wire load at typical, cold and fast, and the retimed edge moved by at most 0.6 ps. The deser bench over all four ADCs with the divider delay swept by ±30% is not built yet.
    * - R6
      - The preamp sat two Vbe and three taps below the CTLE output, leaving 0.30 to 0.36 V for its tail at cold, and its collectors saw more than 1.6 V.
      - major
      - Ladders fed at their centre tap, cascoded preamp, rppd tails where the common mode is fixed, and a headroom table at cold and fast in each sizing note.
-     - Sizing notes in ``doc/sizing``. The lane prints the worst Vce and lowest tail voltage at its operating point. Rows ``adc_device_voltage`` and ``deser_device_voltage`` wait for their benches.
+     - Sizing notes in ``doc/sizing``. The lane prints the worst Vce and lowest tail voltage at its operating point: 1.45 V and 0.52 V at typical, 1.57 V and 0.61 V at fast, 1.29 V and 0.34 V at cold. The cold tail, a comparator slave latch, misses the 0.4 V rule and is on the pending list. Rows ``adc_device_voltage`` and ``deser_device_voltage`` wait for their benches.
    * - R7
      - The phase moves up to 0.101 UI a word, and a first-order filter across words lags a ramp by 0.15 UI, which cut the inner eye from 121 to 46 mV.
      - major
