@@ -30,7 +30,14 @@ Every figure is from the schematic: no block has been drawn yet. The lane figure
 | main cursor, first post-cursor at the ADC input | 134.7 mV, 26.1 mV | lane (ac, pulse), typical | 120 to 160 mV, at most 40% |
 | worst return loss, 100 MHz to 8 GHz, pads included | 12.2 dB | benches/unit/rx_frontend_ac.sp, typical | at least 9 dB (extracted layout, not drawn yet) |
 
-The lane at the slow, cold and fast corners, and every row not listed here, stand in `signoff/pending` with their reasons.
+The results at the other corners are in the datasheet (`doc/datasheet.md`). Every row not met yet stands in `signoff/pending` with its reason.
+
+| figure | file | made by |
+|---|---|---|
+| channel loss, ch14 and ch18, reference and SPICE form | `doc/figures/channel_loss.png` | `make channel` |
+| eye at ADC 0's input | `doc/figures/lane_eye.png` | `benches/plots.py` on the typical lane run |
+| link-model training of alpha[0..7] and S_AVE | `doc/figures/training.png` | `benches/plots.py` on the typical lane run |
+| decision values after the DFE | `doc/figures/decisions.png` | `benches/plots.py` on the typical lane run |
 
 ## Sign-off
 
@@ -38,7 +45,7 @@ The project is signed off by the `signoff` command, which must be installed on t
 
 ## Use
 
-On a fresh chip machine, from the repository root:
+On a fresh chip machine, from the repository root, install the Python packages once with `python3 -m pip install -r requirements.txt`, then:
 
 | command | what it does |
 |---|---|
@@ -48,7 +55,7 @@ On a fresh chip machine, from the repository root:
 | `make channel` | writes `benches/ch14.sp` and `benches/ch18.sp` from the channel model |
 | `make signoff` | runs the whole sign-off, as CI does |
 
-Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest is needed (`requirements.txt`), with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`.
+The tools needed are Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest (`requirements.txt`), g++, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. A lane run takes about 30 to 50 minutes of one core at each corner; the corners run side by side in sign-off.
 
 ## Layout of the repository
 
