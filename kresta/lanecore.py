@@ -14,6 +14,7 @@ PAD = "150f"
 WORD_SAMPLES = 256
 LEAD_IN = 8
 MAX_STEP = "2p"
+CLOCK_START = -sources.EDGE_TIME / 2
 SUPPLIES = ["vcc_bias", "vcc_fe", "vcc_ck", "vcc_adc", "vcc_div", "vcc_dmx"]
 LANE_INSTANCE = ("Xlane rxp rxn ckip ckin ckqp ckqn vcc_bias vcc_fe vcc_ck vcc_adc "
                  "vcc_div vcc_dmx 0 rx_lane")
@@ -58,11 +59,12 @@ class Lane:
         ])
 
     def static_clocks(self):
+        # I high and Q low, the state in which the transients start
         high = self.clock_cm + self.clock_swing / 2
         low = self.clock_cm - self.clock_swing / 2
         return "\n".join([
             f"Vcip ckip_s 0 {high}", f"Vcin ckin_s 0 {low}",
-            f"Vcqp ckqp_s 0 {high}", f"Vcqn ckqn_s 0 {low}",
+            f"Vcqp ckqp_s 0 {low}", f"Vcqn ckqn_s 0 {high}",
         ])
 
     def deck(self, title, body, control):
@@ -180,18 +182,18 @@ class Lane:
         t_peak = times[peak]
         main = wave[peak]
         post = np.interp(t_peak + UI, times, wave)
-        # The clocks cross zero at t = 0, so the transient starts from an operating point with no
-        # differential on the AC-coupled clock inputs. The data start is placed so that ADC 0's
-        # samples fall a quarter UI after the eye centre.
+        # The transients start in the state that the operating point solves, I fully high and Q
+        # low, so their own operating point converges at once from its nodeset. The data start
+        # is placed so that ADC 0's samples fall a quarter UI after the eye centre.
         period = sources.clock_period(ppm=PPM)
         cycle = 0
-        while cycle * period + clock_delay - t_peak - UI / 4 < 100e-12:
+        while cycle * period + CLOCK_START + clock_delay - t_peak - UI / 4 < 100e-12:
             cycle += 1
-        data_start = cycle * period + clock_delay - t_peak - UI / 4
+        data_start = cycle * period + CLOCK_START + clock_delay - t_peak - UI / 4
         first_sample = data_start + t_peak + UI / 4
         stop = first_sample + (2 * WORD_SAMPLES + 2) * SAMPLE * (1 + 1e-4) + 4 * CLOCK_PERIOD
         return {"t_peak": t_peak, "main_mv": 1e3 * main, "post_mv": 1e3 * post,
-                "clock_start": 0.0, "data_start": data_start, "first_sample": first_sample, "stop": stop,
+                "clock_start": CLOCK_START, "data_start": data_start, "first_sample": first_sample, "stop": stop,
                 "period": period, "clock_delay": clock_delay}
 
 
@@ -231,10 +233,10 @@ class Lane:
     def clock_delay(self):
         """Delay from the bench I clock's rising crossing to ADC 0's comparator clock pins."""
         period = CLOCK_PERIOD / (1 + PPM * 1e-6)
-        stop = 12 * period
+        stop = 20 * period
         cm = self.guess_driver_cm()
         body = "\n".join([f"Vdrvp drvp 0 {cm}", f"Vdrvn drvn 0 {cm}",
-                          self.clock_sources(first_edge=0.0, stop=stop)])
+                          self.clock_sources(first_edge=CLOCK_START, stop=stop)])
         control = "\n".join([
             "option klu",
             f"tran 1p {stop} 0 1p",
@@ -245,7 +247,8 @@ class Lane:
         times, vectors = capture.read_wrdata(self.folder / "clock_delay.txt")
         source = capture.rising_edges(times, vectors["v(ckip_s)"], vectors["v(ckin_s)"])
         pins = capture.rising_edges(times, vectors["v(xlane.k0p)"], vectors["v(xlane.k0n)"])
-        source = source[source > stop / 2]
+        # the clock inputs are AC-coupled, so only edges after their offset has decayed count
+        source = source[source > stop - 6 * period]
         delays = [pins[pins > edge][0] - edge for edge in source if np.any(pins > edge)]
         if len(delays) < 3:
             raise spice.SpiceError("clock delay run gave too few edges")

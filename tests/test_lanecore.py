@@ -134,6 +134,6 @@ def test_timing_puts_first_sample_a_quarter_ui_after_the_peak(tmp_path):
     assert timing["t_peak"] == pytest.approx(delay + UI / 2, abs=1e-12)
     assert timing["first_sample"] - timing["data_start"] == pytest.approx(timing["t_peak"] + UI / 4)
     period = lanecore.sources.clock_period(ppm=lanecore.PPM)
-    cycles = (timing["first_sample"] - 16e-12) / period
+    cycles = (timing["first_sample"] - 16e-12 - lanecore.CLOCK_START) / period
     assert cycles == pytest.approx(round(cycles), abs=1e-6)
     assert timing["data_start"] >= 100e-12
