@@ -46,7 +46,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The phase moves up to 0.101 UI a word, and a first-order filter across words lags a ramp by 0.15 UI, which cut the inner eye from 121 to 46 mV.
      - major
      - Per-quarter phase from the word's own mean plus the word-to-word slope, with no filter in the decision path.
-     - ``tests/test_backend.py``: ±200 ppm with 0.3 UIpp at 10 MHz, each bit's decision phase within 0.03 UI of the true phase. The logic-bench ramp waits for the RTL.
+     - ``tests/test_backend.py``: ±200 ppm with 0.3 UIpp at 10 MHz, each bit's decision phase within 0.03 UI of the true phase. It fails, with a worst error of 0.098 UI (0.025 UI rms) and no bit errors, because crossings taken from 3-bit codes move the word's mean phase in steps of about 1/6 UI. The test stays in as a strict expected failure and the miss is on the pending list. The logic-bench ramp waits for the RTL.
    * - R8
      - A run of 80 us measured against its own final value never reports more than 80 us, so a mu eight times too small passed.
      - major
