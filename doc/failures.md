@@ -46,7 +46,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 
 ## Lane bench
 
-- **Offset on the coupling capacitors at start.** The transient started from an operating point with the clock held at full differential, so the AC-coupled clock inputs began with an offset that takes about 3 ns to decay, and the first samples came about 1 ns in. The first counted sample now lies after the flight time, more than 2.3 ns in, where the offset has decayed (tau about 0.6 ns). A start at a clock crossing, tried first, removed the offset but left every latch balanced at t = 0 (next notes).
+- **Offset on the coupling capacitors at start.** The clock inputs are AC-coupled (tau about 0.6 ns), so a transient that starts from an operating point with the clock at full differential carries an offset on the coupling capacitors at first. The first counted sample lies after the flight time, more than 2.3 ns in, where the offset has decayed to about 2%. A start at a clock crossing, tried first to avoid the offset, left every latch balanced at t = 0 (next notes).
 - **Operating point solved four times.** The full lane's operating point takes 5 to 14 minutes, and each deck (ac, clock delay, transient) solved it again. One session now solves it and runs the ac sweep, and the transients start from it as a nodeset on the HBT terminals. KLU refuses a nodeset on a device's internal nodes, so only terminals are given.
 - **Transient start at a clock crossing.** With the clocks crossing zero at t = 0 every latch clock pair started balanced, and at the slow corner the transient's own operating point did not converge from the nodeset in over 7 minutes. The transients now start with I fully high and Q low, the state that the operating point solves, and the AC-coupled clock inputs lose the resulting offset (tau about 0.6 ns) well before the first counted sample.
 - **Behavioural comparator undecided at idle.** With the line idle at exactly 0 V differential, the behavioural middle comparator sat inside its digital bridge's undecided band and gave an unknown code. The stand-in carries a 1 mV offset, as a real comparator would, and its band is 1 nV wide.
