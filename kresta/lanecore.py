@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kresta import spice, netlist, prbs, sources, capture, linkmodel
+from kresta import spice, netlist, prbs, sources, capture, linkmodel, measure
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -341,18 +341,15 @@ class Lane:
 
 def headroom(devices, voltages, tail_bias):
     """Highest Vce of any transistor, and lowest Vce of the tails whose base is on tail_bias."""
-    worst, worst_at = None, None
-    tail, tail_at = None, None
-    for device in devices:
-        vce = node_voltage(voltages, device.collector) - node_voltage(voltages, device.emitter)
-        if worst is None or vce > worst:
-            worst, worst_at = vce, device.name
-        if device.base == tail_bias and (tail is None or vce < tail):
-            tail, tail_at = vce, device.name
-    if worst is None:
+    vce = {device.name: node_voltage(voltages, device.collector) - node_voltage(voltages, device.emitter)
+           for device in devices}
+    if not vce:
         raise spice.SpiceError("no transistor to judge")
-    if tail is None:
+    tails = {device.name: vce[device.name] for device in devices if device.base == tail_bias}
+    if not tails:
         raise spice.SpiceError(f"no tail transistor on {tail_bias}")
+    worst_at, worst = measure.worst_vce(vce)
+    tail_at, tail = measure.lowest_tail(tails)
     return worst, worst_at, tail, tail_at
 
 

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from kresta import backend
+from kresta import backend, measure
 
 UI_S = 62.5e-12
 DEFAULT_THRESHOLDS_MV = np.tile(50.0 * np.arange(-3, 4), (4, 1))
@@ -290,12 +290,7 @@ def eye_values(word, previous=1):
 
 def inner_eye(decisions, y_mv):
     """Lowest y among ones less highest y among zeros, mV."""
-    decisions = np.asarray(decisions)
-    y_mv = np.asarray(y_mv, dtype=float)
-    ones, zeros = y_mv[decisions > 0], y_mv[decisions < 0]
-    if ones.size == 0 or zeros.size == 0:
-        raise ValueError("inner eye needs both ones and zeros")
-    return float(ones.min() - zeros.max())
+    return measure.inner_eye(y_mv, decisions)
 
 
 def decide_codes(codes, alpha_mv, s_ave_mv, adapt=False, skip_bits=0, mu_shift=8, save_shift=10, latency=1,
