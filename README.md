@@ -14,23 +14,25 @@ kresta is the receive half of a 16 GBd NRZ port on IHP SG13G2. It is an ADC-base
 
 ## Results
 
-Every figure is from the schematic: no block has been drawn yet. The lane figures come from the lane bench (`benches/lane.py`) at the typical corner, every block of the data path as transistors, run by hand with the same corner models that `make lane CORNER=typical` uses. That run simulated 2 words plus 2 samples after the flight time, so it shows no low error rate.
+Every figure is from the schematic: no block has been drawn yet. The lane figures come from the lane bench (`benches/lane.py`) as `signoff run signoff/kresta.toml` ran it on a clean clone, every block of the data path as transistors. Each run simulated 2 words plus 2 samples after the flight time, so it shows no low error rate.
 
-| figure | value | bench, corner | specification |
-|---|---|---|---|
-| bit errors | 0 | lane, typical | 0 over at least 127 bits |
-| PRBS7 bits counted | 241 | lane, typical | at least 127 |
-| lead-in bits | 15 | lane, typical | at most 32 |
-| channel loss at 8 GHz, pads excluded | 14.23 dB | lane (ac of its own channel), typical | at least 14 dB |
-| inner eye at the decision point after the DFE | 104.9 mV | lane, typical | at least 75 mV (row held at slow) |
-| ADC 0 first 1:2 outputs against its encoder codes | no mismatch | lane, typical | |
-| sampling phase at the first counted word | 0.250 UI from the eye centre | lane, typical | a quarter UI |
-| highest npn13G2 Vce at the operating point | 1.45 V | lane, typical | at most 1.6 V |
-| lowest tail Vce at the operating point | 0.52 V | lane, typical | at least 0.4 V |
-| main cursor, first post-cursor at the ADC input | 134.7 mV, 26.1 mV | lane (ac, pulse), typical | 120 to 160 mV, at most 40% |
-| worst return loss, 100 MHz to 8 GHz, pads included | 12.2 dB | benches/unit/rx_frontend_ac.sp, typical | at least 9 dB (extracted layout, not drawn yet) |
+| figure | typical | slow | cold | fast | specification |
+|---|---|---|---|---|---|
+| bit errors | 0 | 0 | 0 | 0 | 0 over at least 127 bits |
+| PRBS7 bits counted | 241 | 241 | 241 | 241 | at least 127 |
+| lead-in bits | 15 | 15 | 15 | 15 | at most 32 |
+| channel loss at 8 GHz, pads excluded | 14.23 dB | 14.23 dB | 14.23 dB | 14.23 dB | at least 14 dB |
+| inner eye at the decision point after the DFE | 104.8 mV | 93.7 mV | 104.0 mV | 149.2 mV | at least 75 mV at slow |
+| ADC 0 first 1:2 outputs against its encoder codes | no mismatch | no mismatch | no mismatch | no mismatch | |
+| sampling phase at the first counted word | 0.251 UI | 0.251 UI | 0.250 UI | 0.250 UI | a quarter UI from the eye centre |
+| highest npn13G2 Vce at the operating point | 1.45 V | 1.33 V | 1.29 V | 1.57 V | at most 1.6 V |
+| lowest tail Vce at the operating point | 0.52 V | 0.50 V | 0.34 V | 0.61 V | at least 0.4 V |
+| main cursor at the ADC input | 134.4 mV | 127.1 mV | 143.6 mV | 129.5 mV | 120 to 160 mV |
+| first post-cursor at the ADC input | 25.8 mV | 38.5 mV | 32.5 mV | 18.1 mV | at most 40% of the main cursor |
 
-The results at the other corners are in the datasheet (`doc/datasheet.md`). Every row not met yet stands in `signoff/pending` with its reason.
+The lowest tail at cold, a comparator slave latch, misses the 0.4 V headroom rule and is on the pending list. The front end's return loss from its own block deck (`benches/unit/rx_frontend_ac.sp`, schematic, pads included) is 12.2 dB at typical and 11.8 dB at slow and cold, against the 9 dB row, which is judged on the extracted layout once it is drawn.
+
+The block figures are in the datasheet (`doc/datasheet.md`). Every row not met yet stands in `signoff/pending` with its reason.
 
 | figure | file | made by |
 |---|---|---|
