@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -46,7 +47,7 @@ def run(deck_text, folder, name, timeout=3600):
 
 
 def values(log_text, names):
-    """Pick 'name = number' lines from a log; every name asked for must be there once."""
+    """Pick 'name = number' lines from a log; every name asked for must be there, and the last value printed under it counts."""
     found = {}
     for line in log_text.splitlines():
         match = VALUE.match(line)
@@ -58,8 +59,8 @@ def values(log_text, names):
         if not got:
             raise SpiceError(f"no value printed for {name}")
         value = float(got[-1])
-        if value != value:
-            raise SpiceError(f"{name} is not a number")
+        if not math.isfinite(value):
+            raise SpiceError(f"{name} is not a finite number")
         picked[name] = value
     return picked
 

@@ -137,3 +137,12 @@ def test_timing_puts_first_sample_a_quarter_ui_after_the_peak(tmp_path):
     cycles = (timing["first_sample"] - 16e-12 - lanecore.CLOCK_START) / period
     assert cycles == pytest.approx(round(cycles), abs=1e-6)
     assert timing["data_start"] >= 100e-12
+
+
+# PRINTED VALUES
+def test_printed_values_must_be_there_and_finite():
+    log = "th_1 = -150.3\nth_2 = 1e500\nth_3 = nan\nth_1 = -150.1\n"
+    assert spice.values(log, ["th_1"]) == {"th_1": -150.1}
+    for name in ("th_2", "th_3", "th_4"):
+        with pytest.raises(spice.SpiceError):
+            spice.values(log, [name])
