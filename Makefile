@@ -2,18 +2,35 @@ CORNER ?= typical
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all model channel test lane lane-behavioural signoff clean
+.PHONY: all model rtl logic channel test lane lane-behavioural signoff clean
 
 all: model
 
 model:
 	$(MAKE) -C model
 
+VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
+RTL_SOURCES = $(wildcard rtl/kr_*.sv)
+
+rtl: build/rtl/libkresta_rtl.so
+
+build/rtl/libkresta_rtl.so: $(RTL_SOURCES) rtl/verilator/kr_harness.cpp
+	mkdir -p build/rtl
+	verilator --cc --build -j 2 -O3 -Mdir build/rtl/obj --top-module kr_top -Wno-fatal -Wno-lint -Wno-style \
+		-CFLAGS "-fPIC -O1" $(RTL_SOURCES) > build/rtl/build.log
+	$(CXX) -shared -fPIC -O1 -std=c++17 -I build/rtl/obj -I $(VERILATOR_ROOT_DIR)/include \
+		-I $(VERILATOR_ROOT_DIR)/include/vltstd rtl/verilator/kr_harness.cpp \
+		-Wl,--whole-archive build/rtl/obj/libVkr_top.a build/rtl/obj/libverilated.a -Wl,--no-whole-archive \
+		-pthread -o $@
+
+logic: model
+	signoff sim signoff/kresta.toml logic
+
 channel:
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m kresta.channel --write benches/ch14.sp --write benches/ch18.sp \
 		--plot doc/figures/channel_loss.png --run-folder build/channel
 
-test: model
+test: model rtl
 	$(PYTHON) -m pytest -q tests
 
 lane: model

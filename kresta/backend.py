@@ -160,7 +160,7 @@ def resolve(d_plus, d_minus, carry, method="prefix"):
 
 
 class Backend:
-    def __init__(self, mu_shift=8, save_shift=10, latency=1, update_stride=4, freeze=False,
+    def __init__(self, mu_shift=8, save_shift=10, latency=2, update_stride=4, freeze=False,
                  phase_offset=0, min_crossings=8, alpha_init=None, s_ave_init=4 << COEF_FRAC):
         self._lib = library()
         config = Config()

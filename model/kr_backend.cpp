@@ -124,7 +124,7 @@ void kr_config_default(kr_config *config)
     std::memset(config, 0, sizeof(*config));
     config->mu_shift = 8;
     config->save_shift = 10;
-    config->latency = 1;
+    config->latency = 2;
     config->update_stride = 4;
     config->freeze = 0;
     config->phase_offset = 0;
