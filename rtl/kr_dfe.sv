@@ -127,23 +127,29 @@ module kr_dfe (
     end
 
     // PACKING
+    // Slot 33q + j holds bit 33q + j - shift[q], where shift[q] sums the first slots of quarters 0 to q.
     logic [128:0] packed_bits;
     logic [7:0]   count;
 
     always_comb begin : packing
-        int position;
-        packed_bits = '0;
-        position = 0;
-        for (int q = 0; q < 4; q++) begin
-            for (int j = 0; j < 33; j++) begin
-                if (slot_valid[33 * q + j]) begin
-                    if (position < 129)
-                        packed_bits[position] = resolved[33 * q + j];
-                    position = position + 1;
-                end
-            end
+        logic [3:0] shift [0:3];
+        logic [7:0] start [1:3];
+        logic [3:0] offset_k;
+        int quarter;
+        shift[0] = {2'd0, in_first[1:0]};
+        for (int q = 1; q < 4; q++)
+            shift[q] = shift[q - 1] + {2'd0, in_first[2 * q +: 2]};
+        for (int q = 1; q < 4; q++)
+            start[q] = 8'(33 * q) - {4'd0, shift[q - 1]};
+        for (int k = 0; k < 129; k++) begin
+            quarter = 0;
+            for (int q = 1; q < 4; q++)
+                if (8'(k) >= start[q])
+                    quarter = q;
+            offset_k = shift[quarter];
+            packed_bits[k] = (k + offset_k < SLOTS) ? resolved[k + offset_k] : 1'b0;
         end
-        count = 8'(position);
+        count = 8'(SLOTS) - {4'd0, shift[3]};
     end
 
     // EYE MEASURE

@@ -38,7 +38,7 @@ module kr_prbs (
         last = 1'b0;
         history_next = '0;
         for (int k = 0; k < 129; k++) begin
-            if (k < count) begin
+            if (k < 127 || (k == 127 && count >= 8'd128) || (k == 128 && count >= 8'd129)) begin
                 current = stream[7 + k];
                 if (current ^ stream[1 + k] ^ stream[k])
                     word_errors = word_errors + 8'd1;
@@ -50,8 +50,10 @@ module kr_prbs (
             end
         end
 
+        // a word carries 127, 128 or 129 bits
         for (int i = 0; i < 7; i++)
-            history_next[i] = stream[7 + count - 1 - i];
+            history_next[i] = count[1:0] == 2'b01 ? stream[135 - i] : count[1:0] == 2'b00 ? stream[134 - i]
+                                                                    : stream[133 - i];
     end
 
     always_ff @(posedge clk or negedge rst_n) begin

@@ -20,6 +20,7 @@ RESULTS = os.environ.get("LOGIC_RESULTS", "logic_results.jsonl")
 RESET, ACQUIRE, ADAPT, LOCKED, NO_SIGNAL, ADAPT_FAIL = range(6)
 LOSS_WORDS = 1250  # 10 us of words at 125 MHz
 RAMP_PPM = -781.25  # 0.1 UI a word
+NEAR_TOLERANCE_MV = 5.0
 
 _pulses = {}
 
@@ -92,6 +93,10 @@ class Lane:
         dut = self.dut
         Clock(dut.clk_250, 4, unit="ns").start(start_high=True)
         Clock(dut.clk_125, 8, unit="ns").start(start_high=True)
+        await self.reset()
+
+    async def reset(self):
+        dut = self.dut
         dut.rst_n.value = 0
         self.idle_bus()
         dut.din.value = IDLE_BEAT
@@ -356,6 +361,30 @@ async def phase_ramp(dut):
     record.check(np.all((steps >= 1) & (steps <= 6)), f"quarter steps from {steps.min()} to {steps.max()}")
     errors, bits = bit_errors(lane, sent, 200)
     record.check(errors == 0, f"{errors} bit errors in {bits} bits of the ramp")
+    record.save()
+
+
+@cocotb.test()
+async def near_coefficient(dut):
+    # raised-cosine pulse of known h0(p) and h1(p), phase held in one early bin a run
+    record = Record("near_coefficient")
+    lane = Lane(dut)
+    await lane.start()
+    raised = linkmodel.raised_pulse(120.0)
+    for early_bin in range(4):
+        early_phase = (early_bin + 0.5) / 8
+        near_phase = early_phase if early_phase >= 0.25 else early_phase + 0.5
+        near_bin = int(near_phase * 8)
+        x, _ = link_samples(raised, 300, 0.0, sj_uipp=0.0, noise_mv=20.0, seed=21 + early_bin,
+                            start_phase_ui=early_phase)
+        await lane.reset()
+        await lane.run(x)
+        compare_with_model(record, lane, x)
+        h0, h1 = raised.cursors(near_phase)
+        alpha_mv = float(backend.coefficient_mv(lane.reports[-1]["alpha"][near_bin]))
+        record.figures[f"bin_{near_bin}_error_mv"] = alpha_mv - h1
+        record.check(abs(alpha_mv - h1) <= NEAR_TOLERANCE_MV,
+                     f"bin {near_bin}: alpha {alpha_mv:.1f} mV against h1 {h1:.1f} mV")
     record.save()
 
 
