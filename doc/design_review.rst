@@ -21,7 +21,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The nearer sample was given the reference S_AVE tri(p), half of S_AVE at a quarter-UI phase, so the coefficients settled near h1 - h0/2 and the inner eye closed.
      - serious
      - D(p) = S_AVE tri(p) / tri(p_near).
-     - ``tests/test_backend.py``: synthetic pulse of known h0(p) and h1(p), phase frozen in each bin, nearer coefficient within 0.25 LSB of h1(p). The logic-bench case waits for the RTL.
+     - ``tests/test_backend.py``: synthetic pulse of known h0(p) and h1(p), phase frozen in each bin, nearer coefficient within 0.25 LSB of h1(p). The logic bench runs the same pulse through the RTL, nearer coefficient within 5 mV of h1(p) in each bin.
    * - R3
      - The late sample was adapted on the transition before its bit, where its triangle reference is wrong, and the eye fell to half.
      - serious
@@ -31,7 +31,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A coefficient fixed point exists on any channel, and noise crosses zero more often than data, so the sequencer could neither fail a calibration nor reject silence.
      - serious
      - ACQUIRE needs S_AVE of at least 50 mV and a crossing count in a window. ADAPT needs an eye measure under its threshold and updates in every visited bin.
-     - Logic-bench cases (30 dB channel, idle line, ±50 ppm, 10 us loss of signal). Not built yet.
+     - Logic-bench cases: a 30 dB channel ends in ADAPT_FAIL, an idle line with 5 mV rms of noise ends in NO_SIGNAL, ±50 ppm locks only with all eight bins trained, and a 10 us loss of signal returns through ACQUIRE to LOCKED.
    * - R5
      - A latch retimes only an edge that arrives while it is opaque, so with 20 to 32 ps of divider delay ADC 1's first 1:2 sampled during its code change.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The phase moves up to 0.101 UI a word, and a first-order filter across words lags a ramp by 0.15 UI, which cut the inner eye from 121 to 46 mV.
      - major
      - Per-quarter phase from the word's own mean plus the word-to-word slope, with no filter in the decision path.
-     - ``tests/test_backend.py``: ±200 ppm with 0.3 UIpp at 10 MHz, each bit's decision phase within 0.03 UI of the true phase. It fails, with a worst error of 0.098 UI (0.025 UI rms) and no bit errors, because crossings taken from 3-bit codes move the word's mean phase in steps of about 1/6 UI. The test stays in as a strict expected failure and the miss is on the pending list. The logic-bench ramp waits for the RTL.
+     - ``tests/test_backend.py``: ±200 ppm with 0.3 UIpp at 10 MHz, each bit's decision phase within 0.03 UI of the true phase. It fails, with a worst error of 0.098 UI (0.025 UI rms) and no bit errors, because crossings taken from 3-bit codes move the word's mean phase in steps of about 1/6 UI. The test stays in as a strict expected failure and the miss is on the pending list. The logic-bench ramp of 0.1 UI a word matches the model on every word and decides without bit errors.
    * - R8
      - A run of 80 us measured against its own final value never reports more than 80 us, so a mu eight times too small passed.
      - major
@@ -61,7 +61,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Word-wide sums on a kit with no full-adder cell come to 40k to 55k cells, and the coefficient loop takes 12 to 18 ns at the slow corner against 7.6 ns.
      - major
      - A 25k cell budget counted by Yosys first, and adaptation on a declared subset of transitions with a declared latency L copied into the model.
-     - The back end model carries L and the subset as configuration. The flow script and the cell count are not built yet.
+     - The back end model carries L and the subset as configuration, and the logic uses its defaults (L = 2, stride 4) bit for bit. SIZE_SENTENCE The flow script is not built yet.
    * - R11
      - The RTL decides whole 128 UI words, so a 200 UI lane cannot give 32 lead-in plus 127 counted bits.
      - major

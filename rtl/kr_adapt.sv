@@ -63,6 +63,14 @@ module kr_adapt (
             clamp_alpha = 18'(value);
     endfunction
 
+    function automatic logic [2:0] pick(input logic [776:0] codes, input int base, input logic [1:0] offset);
+        case (offset)
+            2'd0:    pick = codes[3 * (base < 0 ? 0 : base) +: 3];
+            2'd1:    pick = codes[3 * (base + 1) +: 3];
+            default: pick = codes[3 * (base + 2) +: 3];
+        endcase
+    endfunction
+
     // ERROR SUMS
     // Only bits with n = 0 mod 4 adapt. They sit at slots j = 2 mod 4 of every quarter, so the last bit of a
     // word (n = 126) never adapts and no late term is carried into the next word.
@@ -82,7 +90,7 @@ module kr_adapt (
         logic signed [4:0] late_sign;
         logic signed [4:0] x0, x1;
         logic previous, current, next;
-        int index, slot;
+        int slot;
         logic [6:0] phi;
         logic signed [27:0] early_term, late_term;
 
@@ -123,9 +131,8 @@ module kr_adapt (
             late_sign = '0;
             for (int j = 2; j < 33; j += 4) begin
                 slot = 33 * q + j;
-                index = 64 * q - 1 + 2 * j + offset;
-                x0 = sample_value(in_codes[3 * index +: 3]);
-                x1 = sample_value(in_codes[3 * (index + 1) +: 3]);
+                x0 = sample_value(pick(in_codes, 64 * q - 1 + 2 * j, offset));
+                x1 = sample_value(pick(in_codes, 64 * q + 2 * j, offset));
                 previous = in_slots[slot - 1];
                 current = in_slots[slot];
                 next = in_slots[slot + 1];
@@ -153,11 +160,9 @@ module kr_adapt (
 
             // S_AVE takes every decided bit, at its nearer sample
             for (int j = 0; j < 33; j++) begin
-                index = 64 * q - 1 + 2 * j + offset;
-                if (index < 0)
-                    index = 0;
                 if (j >= in_first[2 * q +: 2]) begin
-                    x0 = sample_value(fraction >= 7'd32 ? in_codes[3 * (index + 1) +: 3] : in_codes[3 * index +: 3]);
+                    x0 = sample_value(fraction >= 7'd32 ? pick(in_codes, 64 * q + 2 * j, offset)
+                                                        : pick(in_codes, 64 * q - 1 + 2 * j, offset));
                     magnitude_sum = magnitude_sum + 10'(x0 < 0 ? -x0 : x0);
                 end
             end

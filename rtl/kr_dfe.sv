@@ -81,16 +81,21 @@ module kr_dfe (
     logic [SLOTS-1:0]    slot_valid /* verilator public_flat_rd */;
     logic [1:0]          slot_map [0:SLOTS-1];
 
+    // samples m0 and m0 + 1 of slot j, with m0 = 2n + offset; the one unused case of base -1 reads sample 0
+    function automatic logic [2:0] pick(input logic [776:0] codes, input int base, input logic [1:0] offset);
+        case (offset)
+            2'd0:    pick = codes[3 * (base < 0 ? 0 : base) +: 3];
+            2'd1:    pick = codes[3 * (base + 1) +: 3];
+            default: pick = codes[3 * (base + 2) +: 3];
+        endcase
+    endfunction
+
     always_comb begin : decisions
-        int index;
         logic signed [4:0] early, late;
         for (int q = 0; q < 4; q++) begin
             for (int j = 0; j < 33; j++) begin
-                index = 64 * q - 1 + 2 * j + offset[q];
-                if (index < 0)
-                    index = 0;
-                early = sample_value(in_codes[3 * index +: 3]);
-                late = sample_value(in_codes[3 * (index + 1) +: 3]);
+                early = sample_value(pick(in_codes, 64 * q - 1 + 2 * j, offset[q]));
+                late = sample_value(pick(in_codes, 64 * q + 2 * j, offset[q]));
                 slot_u[33 * q + j] = 13'(early * $signed({1'b0, 7'd64 - fraction[q]})) +
                                      13'(late * $signed({1'b0, fraction[q]}));
                 slot_valid[33 * q + j] = j >= in_first[2 * q +: 2];
@@ -147,7 +152,10 @@ module kr_dfe (
                 if (8'(k) >= start[q])
                     quarter = q;
             offset_k = shift[quarter];
-            packed_bits[k] = (k + offset_k < SLOTS) ? resolved[k + offset_k] : 1'b0;
+            packed_bits[k] = 1'b0;
+            for (int d = 0; d <= 8; d++)
+                if (offset_k == 4'(d) && k + d < SLOTS)
+                    packed_bits[k] = resolved[k + d];
         end
         count = 8'(SLOTS) - {4'd0, shift[3]};
     end

@@ -45,7 +45,7 @@ All steps of a word use the alpha and S_AVE that were valid at its start. The sl
 
 We select the adapting subset by bit position rather than by taking the first K transitions of a quarter. A bit that is the first late candidate after a run without transitions always has d[n-1] = d[n], so a first-K rule correlates d[n-1] with d[n] and pulls the late coefficients off zero (-6 mV on the ideal triangle). The stride does not look at the data.
 
-Loop gain sets the usable mu. With the phase frozen, one bin takes about 128 / (2 stride) updates a word, so the gain is about 2^-mu_shift x 64 / stride a word. It must stay well under 1/2 with a latency of one word, so a stride of 4 allows mu down to 2^-6 and a stride of 1 allows 2^-8.
+Loop gain sets the usable mu. With the phase frozen, one bin takes about 128 / (2 stride) updates a word, so the gain is about 2^-mu_shift x 64 / stride a word. It must stay well under 1/2 with a latency of one word, so a stride of 4 allows mu down to 2^-6 and a stride of 1 allows 2^-8. The logic decides a word while the previous one is still being accumulated, so the default latency is L = 2, the logic's own. With two words the loop rings above a gain of 1/4, and the default mu of 2^-8 at a stride of 4 gives 1/16.
 
 ## Configuration
 
@@ -53,7 +53,7 @@ Loop gain sets the usable mu. With the phase frozen, one bin takes about 128 / (
 |---|---|---|---|
 | mu_shift | 8 | 1..15 | mu = 2^-mu_shift |
 | save_shift | 10 | 8..15 | S_AVE gain 2^-save_shift a bit |
-| latency | 1 | 1..8 | L, words from accumulation to use of an update |
+| latency | 2 | 1..8 | L, words from accumulation to use of an update |
 | update_stride | 4 | 1, 2, 4 .. 32 | bits with n = 0 mod stride adapt |
 | freeze | 0 | 0, 1 | holds alpha and S_AVE |
 | phase_offset | 0 | signed | added to the word mean, 1/1024 UI |
@@ -85,7 +85,7 @@ Each word returns the bit count, the decisions, u[n], A[n], the bit centre and e
 
 `decide_codes(codes, alpha_mv, s_ave_mv, adapt=False, skip_bits=0, ...)` decides captured ADC codes (0..7) with given coefficients, frozen or adapting, and returns the decisions, y[n] in mV and the inner eye over the bits after `skip_bits`.
 
-A run of 30000 words (240 µs) on a synthetic 14 dB skin-loss response behind a one-zero, two-pole CTLE, at +200 ppm with 0.3 UIpp of sinusoidal jitter at 10 MHz, 0.5 ps rms random jitter and 5 mV rms noise, took 11 s of CPU on one core. Every coefficient stayed within 12.5 mV of its final value (mean of the last 80 µs) after word 57, and the 3.8 million bits after the first two words were error-free. This response is not ch14.
+A run of 30000 words (240 µs, L = 1) on a synthetic 14 dB skin-loss response behind a one-zero, two-pole CTLE, at +200 ppm with 0.3 UIpp of sinusoidal jitter at 10 MHz, 0.5 ps rms random jitter and 5 mV rms noise, took 11 s of CPU on one core. Every coefficient stayed within 12.5 mV of its final value (mean of the last 80 µs) after word 57, and the 3.8 million bits after the first two words were error-free. This response is not ch14.
 
 ## Convergence runs
 
