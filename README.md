@@ -55,16 +55,19 @@ On a fresh chip machine, from the repository root, install the Python packages o
 | `make lane CORNER=typical` | runs the transistor lane at one corner through `signoff sim` |
 | `make lane-behavioural` | runs the same lane with behavioural stand-ins in `benches/behavioural` |
 | `make channel` | writes `benches/ch14.sp` and `benches/ch18.sp` from the channel model |
+| `make rtl` | builds the Verilator decider of the logic, `build/rtl/libkresta_rtl.so` |
+| `make logic` | runs the logic bench (cocotb on Icarus and Verilator) through `signoff sim` |
 | `make signoff` | runs the whole sign-off, as CI does |
 
-The tools needed are Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest (`requirements.txt`), g++, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. A lane run takes about 30 to 50 minutes of one core at each corner; the corners run side by side in sign-off.
+The tools needed are Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (`requirements.txt`), g++, ngspice 45, Icarus Verilog 13, Verilator 5, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. A lane run takes about 30 to 50 minutes of one core at each corner; the corners run side by side in sign-off.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one leaf block a file (bias, rx_frontend, clock_buffer, comparator, encoder, demux_cml, divider_cml, retimer), and the levels above, flash_adc and rx_lane |
-| `benches/` | the lane bench (`lane.py`), the channel decks, block decks in `benches/unit/` and behavioural stand-ins |
+| `benches/` | the lane bench (`lane.py`), the logic bench (`logic/`), the channel decks, block decks in `benches/unit/` and behavioural stand-ins |
+| `rtl/` | the logic in SystemVerilog, one module a file, and the Verilator harness of its decider |
 | `model/` | the C++ back end, bit-exact to the logic's steps |
 | `kresta/` | Python for the channel, sources, code capture, measurement, the link model and the lane |
 | `tests/` | unit tests, run by `make test` |
