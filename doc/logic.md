@@ -126,7 +126,19 @@ The logic bench (`benches/logic/run.py`, run by sign-off as bench `logic`) drive
 
 The 30 dB case raises the front end's gain until its pulse peaks as high as the 14 dB one (135 mV). With the gain of the 14 dB case its S_AVE stays under 2 units and the sequencer rightly reports NO_SIGNAL.
 
-RESULTS_PLACEHOLDER
+We ran the bench with `signoff sim signoff/kresta.toml logic` (RTL, no corner). It printed failures = 0 and unknown_outputs = 0 and took 133 CPU s, both simulator builds included. Every compared word agreed with the model: 16,532 words on Verilator and 32 on Icarus.
+
+| case | result |
+|---|---|
+| +200 ppm, -200 ppm | LOCKED at word 520 (4.2 us) in both, no bit errors after lock, 32,121 and 32,134 PRBS bits without error |
+| 30 dB channel | ADAPT from word 8, ADAPT_FAIL at word 4104 at the 4096-word time-out |
+| idle line | NO_SIGNAL at the 2048-word time-out, never ADAPT |
+| +50 ppm, -50 ppm | LOCKED at words 1288 and 520, all eight bins trained |
+| 10 us loss of signal | LOCKED before the gap, ACQUIRE first after it, LOCKED again at the end |
+| phase ramp | mean quarter step 3.20 of 1/128 UI, no bit errors |
+| nearer coefficient | alpha minus h1(p) from -1.4 to +3.6 mV over the four bins |
+
+With the DFE's hypotheses swapped (fault `dfe_hypotheses_swapped`, run on a patched copy by the bench script), the bench counted 15,773 failed checks. The ±200 ppm loops alone do not see that fault, because on this channel d+ and d- agree on every bit. A copy whose decision count has no reset makes the Icarus case report one unknown output (`tests/test_logic_bench.py`).
 
 ## Verilator decider
 
