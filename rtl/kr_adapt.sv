@@ -63,8 +63,8 @@ module kr_adapt (
             clamp_alpha = 18'(value);
     endfunction
 
-    function automatic logic [2:0] pick(input logic [776:0] codes, input int base, input logic [1:0] offset);
-        case (offset)
+    function automatic logic [2:0] pick(input logic [776:0] codes, input int base, input logic [1:0] step);
+        case (step)
             2'd0:    pick = codes[3 * (base < 0 ? 0 : base) +: 3];
             2'd1:    pick = codes[3 * (base + 1) +: 3];
             default: pick = codes[3 * (base + 2) +: 3];

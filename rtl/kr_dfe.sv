@@ -61,7 +61,7 @@ module kr_dfe (
             early_bin[q] = lead[5:4];
             alpha_early = 19'($signed(alpha[18 * early_bin[q] +: 18]));
             alpha_late = 19'($signed(alpha[18 * (early_bin[q] + 4) +: 18]));
-            level[q] = 26'(alpha_early * $signed({1'b0, lead})) + 26'(alpha_late * $signed({1'b0, fraction[q]}));
+            level[q] = (26'(alpha_early) <<< 6) + 26'((alpha_late - alpha_early) * $signed({1'b0, fraction[q]}));
             above_plus[q] = 13'((27'(level[q]) + 27'sd16383) >>> 14);
             above_minus[q] = 13'((-27'(level[q]) + 27'sd16383) >>> 14);
 
@@ -81,9 +81,9 @@ module kr_dfe (
     logic [SLOTS-1:0]    slot_valid /* verilator public_flat_rd */;
     logic [1:0]          slot_map [0:SLOTS-1];
 
-    // samples m0 and m0 + 1 of slot j, with m0 = 2n + offset; the one unused case of base -1 reads sample 0
-    function automatic logic [2:0] pick(input logic [776:0] codes, input int base, input logic [1:0] offset);
-        case (offset)
+    // samples m0 and m0 + 1 of slot j, with m0 = 2n + step; the one unused case of base -1 reads sample 0
+    function automatic logic [2:0] pick(input logic [776:0] codes, input int base, input logic [1:0] step);
+        case (step)
             2'd0:    pick = codes[3 * (base < 0 ? 0 : base) +: 3];
             2'd1:    pick = codes[3 * (base + 1) +: 3];
             default: pick = codes[3 * (base + 2) +: 3];
@@ -96,8 +96,8 @@ module kr_dfe (
             for (int j = 0; j < 33; j++) begin
                 early = sample_value(pick(in_codes, 64 * q - 1 + 2 * j, offset[q]));
                 late = sample_value(pick(in_codes, 64 * q + 2 * j, offset[q]));
-                slot_u[33 * q + j] = 13'(early * $signed({1'b0, 7'd64 - fraction[q]})) +
-                                     13'(late * $signed({1'b0, fraction[q]}));
+                // (64 - f) x0 + f x1 with a single product
+                slot_u[33 * q + j] = (13'(early) <<< 6) + 13'((late - early) * $signed({1'b0, fraction[q]}));
                 slot_valid[33 * q + j] = j >= in_first[2 * q +: 2];
                 // an unused slot passes its predecessor through unchanged
                 if (!slot_valid[33 * q + j])

@@ -101,35 +101,88 @@ module kr_phase (
 
     assign samples = {word_codes, history};
 
-    always_comb begin : crossing_sums
+    // one term per pair m = -1..254, summed as balanced trees
+    logic signed [10:0] cos_0 [0:255], sin_0 [0:255];
+    logic               cross_0 [0:255];
+
+    always_comb begin : crossing_terms
         logic [2:0] a, b;
         logic [5:0] tau;
-        logic signed [10:0] cos_term, sin_term;
-        sum_cos = '0;
-        sum_sin = '0;
-        crossings = '0;
-        tau = '0;
-        cos_term = '0;
-        sin_term = '0;
         for (int m = -1; m < 255; m++) begin
             a = samples[3 * (m + 3) +: 3];
             b = samples[3 * (m + 4) +: 3];
-            if (a[2] != b[2] && (m >= 0 || primed)) begin
-                tau = tau_table(magnitude_index(a), magnitude_index(b));
-                cos_term = (tau < 6'd32) ? $signed({2'b0, sine_quarter(6'd32 - tau)})
-                                         : -$signed({2'b0, sine_quarter(tau - 6'd32)});
-                sin_term = (tau < 6'd32) ? $signed({2'b0, sine_quarter(tau)})
-                                         : $signed({2'b0, sine_quarter(6'(7'd64 - {1'b0, tau}))});
+            tau = tau_table(magnitude_index(a), magnitude_index(b));
+            cross_0[m + 1] = a[2] != b[2] && (m >= 0 || primed);
+            cos_0[m + 1] = '0;
+            sin_0[m + 1] = '0;
+            if (cross_0[m + 1]) begin
+                cos_0[m + 1] = (tau < 6'd32) ? $signed({2'b0, sine_quarter(6'd32 - tau)})
+                                             : -$signed({2'b0, sine_quarter(tau - 6'd32)});
+                sin_0[m + 1] = (tau < 6'd32) ? $signed({2'b0, sine_quarter(tau)})
+                                             : $signed({2'b0, sine_quarter(6'(7'd64 - {1'b0, tau}))});
                 // an odd pair sits half a UI on, which turns the phasor round
                 if (m[0]) begin
-                    cos_term = -cos_term;
-                    sin_term = -sin_term;
+                    cos_0[m + 1] = -cos_0[m + 1];
+                    sin_0[m + 1] = -sin_0[m + 1];
                 end
-                sum_cos = sum_cos + 19'(cos_term);
-                sum_sin = sum_sin + 19'(sin_term);
-                crossings = crossings + 9'd1;
             end
         end
+    end
+
+    logic signed [11:0] cos_1 [0:127], sin_1 [0:127];
+    logic signed [12:0] cos_2 [0:63],  sin_2 [0:63];
+    logic signed [13:0] cos_3 [0:31],  sin_3 [0:31];
+    logic signed [14:0] cos_4 [0:15],  sin_4 [0:15];
+    logic signed [15:0] cos_5 [0:7],   sin_5 [0:7];
+    logic signed [16:0] cos_6 [0:3],   sin_6 [0:3];
+    logic signed [17:0] cos_7 [0:1],   sin_7 [0:1];
+    logic [1:0] count_1 [0:127];
+    logic [2:0] count_2 [0:63];
+    logic [3:0] count_3 [0:31];
+    logic [4:0] count_4 [0:15];
+    logic [5:0] count_5 [0:7];
+    logic [6:0] count_6 [0:3];
+    logic [7:0] count_7 [0:1];
+
+    always_comb begin : crossing_trees
+        for (int i = 0; i < 128; i++) begin
+            cos_1[i] = 12'(cos_0[2 * i]) + 12'(cos_0[2 * i + 1]);
+            sin_1[i] = 12'(sin_0[2 * i]) + 12'(sin_0[2 * i + 1]);
+            count_1[i] = {1'b0, cross_0[2 * i]} + {1'b0, cross_0[2 * i + 1]};
+        end
+        for (int i = 0; i < 64; i++) begin
+            cos_2[i] = 13'(cos_1[2 * i]) + 13'(cos_1[2 * i + 1]);
+            sin_2[i] = 13'(sin_1[2 * i]) + 13'(sin_1[2 * i + 1]);
+            count_2[i] = 3'(count_1[2 * i]) + 3'(count_1[2 * i + 1]);
+        end
+        for (int i = 0; i < 32; i++) begin
+            cos_3[i] = 14'(cos_2[2 * i]) + 14'(cos_2[2 * i + 1]);
+            sin_3[i] = 14'(sin_2[2 * i]) + 14'(sin_2[2 * i + 1]);
+            count_3[i] = 4'(count_2[2 * i]) + 4'(count_2[2 * i + 1]);
+        end
+        for (int i = 0; i < 16; i++) begin
+            cos_4[i] = 15'(cos_3[2 * i]) + 15'(cos_3[2 * i + 1]);
+            sin_4[i] = 15'(sin_3[2 * i]) + 15'(sin_3[2 * i + 1]);
+            count_4[i] = 5'(count_3[2 * i]) + 5'(count_3[2 * i + 1]);
+        end
+        for (int i = 0; i < 8; i++) begin
+            cos_5[i] = 16'(cos_4[2 * i]) + 16'(cos_4[2 * i + 1]);
+            sin_5[i] = 16'(sin_4[2 * i]) + 16'(sin_4[2 * i + 1]);
+            count_5[i] = 6'(count_4[2 * i]) + 6'(count_4[2 * i + 1]);
+        end
+        for (int i = 0; i < 4; i++) begin
+            cos_6[i] = 17'(cos_5[2 * i]) + 17'(cos_5[2 * i + 1]);
+            sin_6[i] = 17'(sin_5[2 * i]) + 17'(sin_5[2 * i + 1]);
+            count_6[i] = 7'(count_5[2 * i]) + 7'(count_5[2 * i + 1]);
+        end
+        for (int i = 0; i < 2; i++) begin
+            cos_7[i] = 18'(cos_6[2 * i]) + 18'(cos_6[2 * i + 1]);
+            sin_7[i] = 18'(sin_6[2 * i]) + 18'(sin_6[2 * i + 1]);
+            count_7[i] = 8'(count_6[2 * i]) + 8'(count_6[2 * i + 1]);
+        end
+        sum_cos = 19'(cos_7[0]) + 19'(cos_7[1]);
+        sum_sin = 19'(sin_7[0]) + 19'(sin_7[1]);
+        crossings = 9'(count_7[0]) + 9'(count_7[1]);
     end
 
     logic               valid_1, freeze_1, primed_1;
