@@ -61,7 +61,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Word-wide sums on a kit with no full-adder cell come to 40k to 55k cells, and the coefficient loop takes 12 to 18 ns at the slow corner against 7.6 ns.
      - major
      - A 25k cell budget counted by Yosys first, and adaptation on a declared subset of transitions with a declared latency L copied into the model.
-     - The back end model carries L and the subset as configuration, and the logic uses its defaults (L = 2, stride 4) bit for bit. SIZE_SENTENCE The flow script is not built yet.
+     - The back end model carries L and the subset as configuration, and the logic uses its defaults (L = 2, stride 4) bit for bit. Yosys counts about 158,000 generic cells (kr_phase 68,000 to 81,000, kr_dfe 50,000, kr_adapt 30,000), six times the 25k budget, which is on the pending list. The flow script is not built yet.
    * - R11
      - The RTL decides whole 128 UI words, so a 200 UI lane cannot give 32 lead-in plus 127 counted bits.
      - major

@@ -146,4 +146,22 @@ With the DFE's hypotheses swapped (fault `dfe_hypotheses_swapped`, run on a patc
 
 ## Size
 
-SIZE_PLACEHOLDER
+Each module was synthesised alone by Yosys (`read_slang`, then `synth -flatten`) to generic cells. The default ABC script did not finish kr_phase within 25 minutes, so kr_phase was mapped with a short script (`strash; dc2; map`), which gave 20% more cells than the default on kr_dfe (59,906 against 50,034).
+
+| module | cells | flip-flops |
+|---|---|---|
+| kr_phase | 81,054 (short script), about 68,000 scaled to the default | 1,852 |
+| kr_dfe | 50,034 | 1,233 |
+| kr_adapt | 29,760 | 584 |
+| kr_seq | 4,657 | 339 |
+| kr_prbs | 2,545 | 89 |
+| kr_regs | 1,561 | 310 |
+| kr_top's own registers | 1,566 | 1,566 |
+
+The logic comes to about 158,000 generic cells, six times the 25k budget. Mapped to the kit's typical library, kr_adapt takes 25,761 cells (0.87 of its generic count), so the kit count is near 140,000. The word-wide steps set the size:
+
+- kr_phase forms 256 crossing terms and two 256-term sums, and runs a 14-step CORDIC on 34-bit values within one word.
+- kr_dfe decides 132 slots a word, each with a product, two comparisons and a share of the prefix.
+- kr_adapt sums |x| over every bit for S_AVE and rounds and clamps eight accumulators by a variable shift.
+
+Meeting the budget needs a smaller form of these steps, copied into the model, and this is listed as open. The timing of the coefficient loop and the flow are not run yet.
