@@ -126,7 +126,7 @@ The logic bench (`benches/logic/run.py`, run by sign-off as bench `logic`) drive
 
 The 30 dB case raises the front end's gain until its pulse peaks as high as the 14 dB one (135 mV). With the gain of the 14 dB case its S_AVE stays under 2 units and the sequencer rightly reports NO_SIGNAL.
 
-We ran the bench with `signoff sim signoff/kresta.toml logic` (RTL, no corner). It printed failures = 0 and unknown_outputs = 0 and took 133 CPU s, both simulator builds included. Every compared word agreed with the model: 16,532 words on Verilator and 32 on Icarus.
+We ran the bench with `signoff sim signoff/kresta.toml logic` (RTL, no corner). It printed failures = 0 and unknown_outputs = 0 and took 106 CPU s, both simulator builds included. Every compared word agreed with the model: 16,532 words on Verilator and 32 on Icarus.
 
 | case | result |
 |---|---|
@@ -138,7 +138,7 @@ We ran the bench with `signoff sim signoff/kresta.toml logic` (RTL, no corner). 
 | phase ramp | mean quarter step 3.20 of 1/128 UI, no bit errors |
 | nearer coefficient | alpha minus h1(p) from -1.4 to +3.6 mV over the four bins |
 
-With the DFE's hypotheses swapped (fault `dfe_hypotheses_swapped`, run on a patched copy by the bench script), the bench counted 15,773 failed checks. The ±200 ppm loops alone do not see that fault, because on this channel d+ and d- agree on every bit. A copy whose decision count has no reset makes the Icarus case report one unknown output (`tests/test_logic_bench.py`).
+With the DFE's hypotheses swapped (fault `dfe_hypotheses_swapped`, run on a patched copy by the bench script), the bench counted 17,018 failed checks, in the 30 dB, idle, -50 ppm, loss-of-signal and nearer-coefficient cases. The ±200 ppm loops alone do not see that fault, because on this channel d+ and d- agree on every bit. A copy whose decision count has no reset makes the Icarus case report one unknown output (`tests/test_logic_bench.py`).
 
 ## Verilator decider
 
