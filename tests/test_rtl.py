@@ -1,7 +1,13 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from kresta import backend, linkmodel, rtl
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "logic"))
+from stimulus import link_samples as lane_samples, lossy_response  # noqa: E402
 
 pytestmark = pytest.mark.skipif(not (backend.LIBRARY_PATH.is_file() and rtl.LIBRARY_PATH.is_file()),
                                 reason="run `make model rtl` first")
@@ -83,3 +89,19 @@ def test_missing_library_raises(monkeypatch, tmp_path):
     monkeypatch.setattr(rtl, "_library", None)
     with pytest.raises(rtl.RtlError, match="make rtl"):
         rtl.library()
+
+
+# R4 +50 PPM
+def test_lock_at_50_ppm_needs_the_default_window():
+    x, _ = lane_samples(linkmodel.pulse_from_response(*lossy_response(14.0)), 1600, 50.0, seed=15)
+    trained = {}
+    for window in (256, 16):
+        with rtl.Rtl() as engine:
+            engine.write(rtl.ADAPT_WINDOW, (64 << 16) | window)
+            words = engine.run(x)
+        states = [w.state for w in words]
+        first = states.index(rtl.STATES.index("LOCKED"))
+        trained[window] = words[first].trained
+    assert trained[256] == 0xFF
+    # a 16-word window passes while the phase still sits in a few bins, which the logic bench must reject
+    assert trained[16] != 0xFF
