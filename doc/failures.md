@@ -57,4 +57,4 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Swapped hypotheses unseen on the open eye.** With the DFE's two hypotheses swapped, the ±200 ppm closed loops on the 14 dB channel still matched the model on every word, so d+ and d- agreed on every bit there: the eye is open by more than the DFE level. The 30 dB, idle, -50 ppm, loss-of-signal and nearer-coefficient cases catch the fault.
 - **Phase ramp steps.** A first check held each quarter's phase step on the 0.1 UI ramp to 2 to 5 of 1/128 UI, but steps of 1 and 6 occur, because the slope is the difference of two word means that move in steps of about 1/6 UI (the held-phase miss of the back end). The check now bounds the mean step (2.9 to 3.5) and every step (1 to 6).
 - **Variable part-selects in synthesis.** Samples were first selected as `in_codes[3 * index +: 3]` with an index that held the quarter's sample offset, which Yosys builds as a shifter across all 777 bits for each of 264 selects. The first count used 19.6 GB before it was stopped. Each select is now a three-way choice between constant part-selects, and the packed decision bus a choice among nine constant shifts.
-- **Size over the budget.** The word-wide steps come to about 158,000 generic cells against 25,000 (see the logic note). Single products for u and the DFE level and balanced trees for the crossing sums cut kr_dfe from 68,000 to 50,000 cells, but the crossing sums alone take about 60,000 cells in kr_phase. This stays open on the pending list.
+- **Size over the budget.** The word-wide steps come to about 158,000 generic cells against 25,000 (see the logic note). Single products for u and the DFE level cut kr_dfe from 68,000 to 50,000 cells. In kr_phase the crossing terms and sums, now balanced trees, take most of the cells: leaving out both CORDICs saves only about 12,000 of 81,000. This stays open on the pending list.
