@@ -32,6 +32,8 @@ Every figure is from the schematic: no block has been drawn yet. The lane figure
 
 The lowest tail at cold, a comparator slave latch, misses the 0.4 V headroom rule and is on the pending list. The front end's return loss from its own block deck (`benches/unit/rx_frontend_ac.sp`, schematic, pads included) is 12.2 dB at typical and 11.8 dB at slow and cold, against the 9 dB row, which is judged on the extracted layout once it is drawn.
 
+The logic bench (`benches/logic/run.py`, RTL on Icarus and Verilator, no corner) closes the RTL around the link model and compares every word with the C++ back end. It gave 0 failed checks and 0 unknown outputs after reset in 106 CPU s. The logic and its size are described in `doc/logic.md`.
+
 The block figures are in the datasheet (`doc/datasheet.md`). Every row not met yet stands in `signoff/pending` with its reason.
 
 | figure | file | made by |
@@ -55,16 +57,19 @@ On a fresh chip machine, from the repository root, install the Python packages o
 | `make lane CORNER=typical` | runs the transistor lane at one corner through `signoff sim` |
 | `make lane-behavioural` | runs the same lane with behavioural stand-ins in `benches/behavioural` |
 | `make channel` | writes `benches/ch14.sp` and `benches/ch18.sp` from the channel model |
+| `make rtl` | builds the Verilator decider of the logic, `build/rtl/libkresta_rtl.so` |
+| `make logic` | runs the logic bench (cocotb on Icarus and Verilator) through `signoff sim` |
 | `make signoff` | runs the whole sign-off, as CI does |
 
-The tools needed are Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest (`requirements.txt`), g++, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. A lane run takes about 30 to 50 minutes of one core at each corner; the corners run side by side in sign-off.
+The tools needed are Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (`requirements.txt`), g++, ngspice 45, Icarus Verilog 13, Verilator 5, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. A lane run takes about 30 to 50 minutes of one core at each corner; the corners run side by side in sign-off.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one leaf block a file (bias, rx_frontend, clock_buffer, comparator, encoder, demux_cml, divider_cml, retimer), and the levels above, flash_adc and rx_lane |
-| `benches/` | the lane bench (`lane.py`), the channel decks, block decks in `benches/unit/` and behavioural stand-ins |
+| `benches/` | the lane bench (`lane.py`), the logic bench (`logic/`), the channel decks, block decks in `benches/unit/` and behavioural stand-ins |
+| `rtl/` | the logic in SystemVerilog, one module a file, and the Verilator harness of its decider |
 | `model/` | the C++ back end, bit-exact to the logic's steps |
 | `kresta/` | Python for the channel, sources, code capture, measurement, the link model and the lane |
 | `tests/` | unit tests, run by `make test` |
