@@ -1,0 +1,447 @@
+import ctypes
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import skrf
+from skrf.vectorFitting import VectorFitting
+from pyibisami.ami.model import AMIModel, AMIModelInitializer
+
+from kresta import channel, measure
+
+LIBRARY_PATH = Path(__file__).resolve().parent.parent / "build" / "model" / "libkresta_ami.so"
+ROOT_NAME = "kresta_ami"
+
+UI_S = 62.5e-12
+SAMPLES_PER_UI = 32
+ROW_UI = 160
+LSB_MV = 50.0
+WORD_S = 128 * UI_S
+DRIVER_STEP_V = 0.8             # open-circuit differential step, each polarity
+PAD_F = 150e-15
+SOURCE_OHMS = 50.0
+MIN_RJ_PS = 0.5
+BINS = 8
+
+BACK_END = {"mu_shift": 8, "save_shift": 10, "latency": 1, "update_stride": 4}
+
+# The encoder's code-error rate a sample has not been measured at any corner yet, so the BER
+# estimate carries it as zero until the encoder deck gives it.
+CODE_ERROR_PER_SAMPLE = 0.0
+
+
+class AmiError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    """Block measurements that the model takes at one corner."""
+
+    frequency: np.ndarray           # Hz, front-end ac sweep
+    response: np.ndarray            # ADC 0 input over pad voltage, differential
+    thresholds_mv: np.ndarray       # 4 x 7
+    noise_mv: float                 # rms at the ADC input
+    rj_ps: float = MIN_RJ_PS
+    term_ohms: float = 50.0         # input resistance a side
+    cin_f: float = 0.0              # input capacitance a side, pad excluded
+
+    def check(self):
+        thresholds = np.asarray(self.thresholds_mv, dtype=float)
+        if thresholds.shape != (4, 7) or not np.all(np.isfinite(thresholds)):
+            raise AmiError("thresholds must be 4 x 7 finite values in mV")
+        if np.any(np.diff(thresholds, axis=1) <= 0):
+            raise AmiError("each ADC's thresholds must rise")
+        frequency = np.asarray(self.frequency, dtype=float)
+        response = np.asarray(self.response, dtype=complex)
+        if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 20:
+            raise AmiError("front-end response needs matching frequency and value arrays")
+        if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(response)):
+            raise AmiError("front-end response must be finite on a rising grid")
+        if not (np.isfinite(self.noise_mv) and self.noise_mv >= 0):
+            raise AmiError("noise must be a finite non-negative rms value")
+        if not (np.isfinite(self.rj_ps) and self.rj_ps >= MIN_RJ_PS):
+            raise AmiError(f"random jitter must be at least {MIN_RJ_PS} ps rms")
+        if not (self.term_ohms > 0 and self.cin_f >= 0):
+            raise AmiError("input termination and capacitance must be positive")
+
+
+# FRONT END FIT
+def fit_front_end(frequency, response, real_poles=2, complex_poles=6, limit=0.02):
+    """Vector fit of the front end's transfer function, returned as poles, residues and a constant."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"),
+                           s=response.reshape(-1, 1, 1), z0=50)
+    fitter = VectorFitting(network)
+    fitter.vector_fit(n_poles_real=real_poles, n_poles_cmplx=complex_poles, fit_proportional=False,
+                      fit_constant=True)
+    poles = np.asarray(fitter.poles)
+    residues = np.asarray(fitter.residues)[0]
+    constant = float(np.asarray(fitter.constant_coeff)[0])
+    fitted = evaluate_fit(poles, residues, constant, frequency)
+    error = float(np.sqrt(np.mean(np.abs(fitted - response) ** 2)) / np.max(np.abs(response)))
+    if not np.isfinite(error) or error > limit:
+        raise AmiError(f"front-end fit error {error:.3f} of the peak, above {limit}")
+    if np.any(poles.real >= 0):
+        raise AmiError("front-end fit has an unstable pole")
+    return {"poles": poles, "residues": residues, "constant": constant, "error": error}
+
+
+def evaluate_fit(poles, residues, constant, frequency):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    value = np.full(s.shape, constant, dtype=complex)
+    for pole, residue in zip(poles, residues):
+        value += residue / (s - pole)
+        if pole.imag > 0:
+            value += np.conj(residue) / (s - np.conj(pole))
+    return value
+
+
+# CHANNEL
+def channel_impulse(name, corner, step=UI_S / SAMPLES_PER_UI, points=ROW_UI * SAMPLES_PER_UI,
+                    edge_s=channel.EDGE_TIME):
+    """Discrete impulse from the driver's open-circuit voltage to the receiver's pad voltage.
+
+    The line is one side of the uncoupled pair with its two pads, driven through 50 ohm and loaded by
+    the receiver's own input (termination and input capacitance), so the differential ratio is the
+    same as one side's.
+    """
+    if name not in channel.CHANNELS:
+        raise AmiError(f"unknown channel {name}")
+    frequency = np.fft.rfftfreq(points, step)
+    grid = frequency.copy()
+    grid[0] = 1e6
+    line = channel.CHANNELS[name].network(grid).a
+    omega = 2 * np.pi * grid
+    pad = np.zeros((grid.size, 2, 2), dtype=complex)
+    pad[:, 0, 0] = pad[:, 1, 1] = 1.0
+    pad[:, 1, 0] = 1j * omega * PAD_F
+    source = np.zeros_like(pad)
+    source[:, 0, 0] = source[:, 1, 1] = 1.0
+    source[:, 0, 1] = SOURCE_OHMS
+    total = source @ pad @ line @ pad
+    load = 1.0 / (1.0 / corner.term_ohms + 1j * omega * corner.cin_f)
+    ratio = 1.0 / (total[:, 0, 0] + total[:, 0, 1] / load)
+    ratio[0] = ratio[0].real
+    ratio *= np.sinc(frequency * edge_s)
+    return np.fft.irfft(ratio, n=points)
+
+
+# PARAMETERS
+def ami_parameters(corner, fit, ppm=200.0, sj_uipp=0.0, sj_freq_hz=10e6, seed=1, start_ui=0.25, **back_end):
+    """The AMI_Init parameter tree for one corner."""
+    corner.check()
+    settings = dict(BACK_END, **back_end)
+    thresholds = np.asarray(corner.thresholds_mv, dtype=float).reshape(-1)
+    keep = np.asarray(fit["poles"]).imag >= 0
+    poles = np.asarray(fit["poles"])[keep]
+    residues = np.asarray(fit["residues"])[keep]
+    return {
+        "root_name": ROOT_NAME,
+        "fe_pole_re": [float(v) for v in poles.real],
+        "fe_pole_im": [float(v) for v in poles.imag],
+        "fe_residue_re": [float(v) for v in residues.real],
+        "fe_residue_im": [float(v) for v in residues.imag],
+        "fe_constant": float(fit["constant"]),
+        "thresholds_mv": [float(v) for v in thresholds],
+        "noise_mv": float(corner.noise_mv),
+        "rj_ps": float(corner.rj_ps),
+        "ppm": float(ppm),
+        "sj_uipp": float(sj_uipp),
+        "sj_freq_hz": float(sj_freq_hz),
+        "start_ui": float(start_ui),
+        "seed": int(seed),
+        **{key: int(value) for key, value in settings.items()},
+    }
+
+
+class RunConfig(ctypes.Structure):
+    _fields_ = [
+        ("words", ctypes.c_int32),
+        ("ppm", ctypes.c_double),
+        ("sj_uipp", ctypes.c_double),
+        ("sj_freq_hz", ctypes.c_double),
+        ("start_ui", ctypes.c_double),
+        ("amplitude_v", ctypes.c_double),
+        ("seed", ctypes.c_uint64),
+        ("mu_shift", ctypes.c_int32),
+        ("preset", ctypes.c_int32),
+        ("alpha_mv", ctypes.c_double * BINS),
+        ("s_ave_mv", ctypes.c_double),
+    ]
+
+
+class RunResult(ctypes.Structure):
+    _fields_ = [
+        ("alpha_mv", ctypes.POINTER(ctypes.c_double)),
+        ("s_ave_mv", ctypes.POINTER(ctypes.c_double)),
+        ("bits", ctypes.POINTER(ctypes.c_int32)),
+        ("errors", ctypes.POINTER(ctypes.c_int32)),
+        ("p_wrong", ctypes.POINTER(ctypes.c_double)),
+        ("phase_error_ui", ctypes.POINTER(ctypes.c_double)),
+    ]
+
+
+@dataclass
+class Run:
+    ppm: float
+    alpha_mv: np.ndarray            # words x 8
+    s_ave_mv: np.ndarray
+    bits: np.ndarray
+    errors: np.ndarray
+    p_wrong: np.ndarray
+    phase_error_ui: np.ndarray
+
+    @property
+    def times_us(self):
+        """End of each word in us, on the sampling clock."""
+        return (np.arange(self.bits.size) + 1) * WORD_S / (1 + self.ppm * 1e-6) * 1e6
+
+
+class Model:
+    """libkresta_ami.so loaded through pyibis-ami, set up for one corner and channel."""
+
+    def __init__(self, corner, channel_name="ch14", fit=None, library=LIBRARY_PATH, **settings):
+        if not Path(library).is_file():
+            raise AmiError(f"{library} is missing; build it with `make lib`")
+        self.corner = corner
+        self.fit = fit if fit is not None else fit_front_end(corner.frequency, corner.response)
+        self.parameters = ami_parameters(corner, self.fit, **settings)
+        self.impulse = channel_impulse(channel_name, corner)
+        self.ami = AMIModel(str(library))
+        initializer = AMIModelInitializer(self.parameters)
+        initializer.sample_interval = UI_S / SAMPLES_PER_UI
+        initializer.bit_time = UI_S
+        initializer.channel_response = list(self.impulse)
+        self.ami.initialize(initializer)
+        if not self.handle:
+            raise AmiError(f"AMI_Init refused the parameters: {self.ami.msg}")
+        self.library = ctypes.CDLL(str(library))
+        self.library.kr_ami_run.argtypes = [ctypes.c_void_p, ctypes.POINTER(RunConfig), ctypes.POINTER(RunResult)]
+        self.library.kr_ami_run.restype = ctypes.c_int
+        self.library.kr_ami_pulse.argtypes = [ctypes.c_void_p, ctypes.POINTER(ctypes.c_double), ctypes.c_int32]
+        self.library.kr_ami_pulse.restype = ctypes.c_int32
+        self.library.AMI_GetWave.argtypes = [ctypes.POINTER(ctypes.c_double), ctypes.c_long,
+                                             ctypes.POINTER(ctypes.c_double), ctypes.POINTER(ctypes.c_char_p),
+                                             ctypes.c_void_p]
+        self.library.AMI_GetWave.restype = ctypes.c_long
+
+    @property
+    def handle(self):
+        return ctypes.cast(self.ami._ami_mem_handle, ctypes.c_void_p).value
+
+    def pulse_mv(self):
+        """The pulse that long runs use, mV at the ADC input, SAMPLES_PER_UI points a UI."""
+        count = self.library.kr_ami_pulse(self.handle, None, 0)
+        values = (ctypes.c_double * count)()
+        self.library.kr_ami_pulse(self.handle, values, count)
+        return np.array(values[:]) * DRIVER_STEP_V * 1e3
+
+    def run(self, words, ppm, sj_uipp=0.0, sj_freq_hz=10e6, start_ui=0.25, seed=1, preset_mv=None,
+            s_ave_mv=None, mu_shift=None):
+        config = RunConfig()
+        config.words = int(words)
+        config.ppm = float(ppm)
+        config.sj_uipp = float(sj_uipp)
+        config.sj_freq_hz = float(sj_freq_hz)
+        config.start_ui = float(start_ui)
+        config.amplitude_v = DRIVER_STEP_V
+        config.seed = int(seed)
+        config.mu_shift = int(self.parameters["mu_shift"] if mu_shift is None else mu_shift)
+        if preset_mv is not None:
+            preset = np.asarray(preset_mv, dtype=float)
+            if preset.shape != (BINS,):
+                raise AmiError("a preset needs eight coefficients")
+            config.preset = 1
+            for index, value in enumerate(preset):
+                config.alpha_mv[index] = value
+            config.s_ave_mv = 100.0 if s_ave_mv is None else float(s_ave_mv)
+        arrays = {
+            "alpha_mv": np.zeros(words * BINS), "s_ave_mv": np.zeros(words),
+            "bits": np.zeros(words, dtype=np.int32), "errors": np.zeros(words, dtype=np.int32),
+            "p_wrong": np.zeros(words), "phase_error_ui": np.zeros(words),
+        }
+        result = RunResult()
+        for name, array in arrays.items():
+            kind = ctypes.c_int32 if array.dtype == np.int32 else ctypes.c_double
+            setattr(result, name, array.ctypes.data_as(ctypes.POINTER(kind)))
+        status = self.library.kr_ami_run(self.handle, ctypes.byref(config), ctypes.byref(result))
+        if status != 0:
+            raise AmiError(f"kr_ami_run returned {status}")
+        return Run(ppm=float(ppm), alpha_mv=arrays["alpha_mv"].reshape(words, BINS), s_ave_mv=arrays["s_ave_mv"],
+                   bits=arrays["bits"], errors=arrays["errors"], p_wrong=arrays["p_wrong"],
+                   phase_error_ui=arrays["phase_error_ui"])
+
+    def get_wave(self, wave, bits_per_call=128):
+        """AMI_GetWave over a whole wave, in calls of bits_per_call UI: the decision-point wave and the
+        clock times, each call's list ended by -1 as the model writes it."""
+        wave = np.asarray(wave, dtype=float)
+        chunk = bits_per_call * SAMPLES_PER_UI
+        output = np.empty_like(wave)
+        clocks = []
+        buffer = (ctypes.c_double * (bits_per_call + 8))()
+        parameters = ctypes.c_char_p()
+        for start in range(0, wave.size, chunk):
+            piece = np.ascontiguousarray(wave[start:start + chunk])
+            status = self.library.AMI_GetWave(piece.ctypes.data_as(ctypes.POINTER(ctypes.c_double)), piece.size,
+                                              buffer, ctypes.byref(parameters), ctypes.c_void_p(self.handle))
+            if status != 1:
+                raise AmiError("AMI_GetWave failed")
+            output[start:start + piece.size] = piece
+            for value in buffer:
+                if value < 0:
+                    break
+                clocks.append(value)
+        return output, np.array(clocks)
+
+    def close(self):
+        self.ami = None
+
+
+# CONVERGENCE
+def convergence(times_us, alpha_mv, final_mv=None, band_mv=LSB_MV, hold_us=80.0):
+    """Last time any coefficient lies outside band_mv of its final value.
+
+    The final value is the mean over the last hold_us unless given. Returns (time_us, held, final_mv);
+    held is False when the band is broken inside the last hold_us, and the time is then the run length.
+    """
+    times = np.asarray(times_us, dtype=float)
+    alpha = np.asarray(alpha_mv, dtype=float)
+    if alpha.ndim != 2 or times.ndim != 1 or alpha.shape[0] != times.size or times.size < 2:
+        raise ValueError("coefficient trace must be words x bins with one time a word")
+    if not (np.all(np.isfinite(alpha)) and np.all(np.isfinite(times))) or np.any(np.diff(times) <= 0):
+        raise ValueError("coefficient trace and times must be finite, times rising")
+    if times[-1] <= hold_us:
+        raise ValueError(f"a run of {times[-1]:.1f} us is too short to judge a {hold_us} us hold")
+    tail = times > times[-1] - hold_us
+    final = alpha[tail].mean(axis=0) if final_mv is None else np.asarray(final_mv, dtype=float)
+    outside = np.any(np.abs(alpha - final) > band_mv, axis=1)
+    if np.any(outside & tail):
+        return float(times[-1]), False, final
+    if not np.any(outside):
+        return 0.0, True, final
+    return float(times[np.nonzero(outside)[0][-1]]), True, final
+
+
+def settle_pair(runs, presets, band_mv=LSB_MV, hold_us=80.0, agree_mv=LSB_MV / 2):
+    """Two runs from presets on either side, timed against their common final values.
+
+    Returns (time_us, ok, note). Both runs must reach finals within agree_mv of each other, every
+    coefficient of each preset must start more than band_mv from the common final, and each run must
+    hold its band over the last hold_us.
+    """
+    finals = []
+    for run in runs:
+        _, _, final = convergence(run.times_us, run.alpha_mv, band_mv=band_mv, hold_us=hold_us)
+        finals.append(final)
+    spread = float(np.max(np.abs(finals[0] - finals[1])))
+    common = (finals[0] + finals[1]) / 2
+    worst, ok, notes = 0.0, True, []
+    if spread > agree_mv:
+        ok = False
+        notes.append(f"finals differ by {spread:.1f} mV")
+    for run, preset in zip(runs, presets):
+        distance = float(np.min(np.abs(np.asarray(preset) - common)))
+        if distance <= band_mv:
+            ok = False
+            notes.append(f"a preset starts only {distance:.1f} mV from the final")
+        time_us, held, _ = convergence(run.times_us, run.alpha_mv, final_mv=common, band_mv=band_mv,
+                                       hold_us=hold_us)
+        worst = max(worst, time_us)
+        if not held:
+            ok = False
+            notes.append(f"band not held over the last {hold_us:g} us")
+    return worst, ok, "; ".join(notes)
+
+
+def preset_pair(expected_mv, offset_mv=1.5 * LSB_MV, limit_mv=195.0):
+    """Presets offset_mv above and below the expected coefficients, inside the coefficient range."""
+    expected = np.asarray(expected_mv, dtype=float)
+    return np.clip(expected + offset_mv, -limit_mv, limit_mv), np.clip(expected - offset_mv, -limit_mv, limit_mv)
+
+
+def expected_coefficients(pulse_mv, per_ui=SAMPLES_PER_UI):
+    """Coefficients that the adaptation settles to on this pulse, bin by bin.
+
+    Bin i's early sample sits (56 - 16 i)/128 UI before the bit centre and its late sample half a UI
+    after that. The late sample adapts whatever the bit before, so it settles to h1. The early sample
+    adapts only on a transition, so it settles to h1 - h0 + D, with D the desired waveform scaled
+    from the nearer sample. S_AVE is taken as the mean main cursor of the nearer samples.
+    """
+    from kresta.linkmodel import Pulse
+    pulse = Pulse(np.asarray(pulse_mv, dtype=float), per_ui, 0.0)
+
+    def triangle(p):
+        return 1.0 - abs(2.0 * p - 1.0)
+
+    fractions = [56 - 16 * i for i in range(4)]
+    early = [0.5 - f / 128 for f in fractions]
+    late = [0.5 + (64 - f) / 128 for f in fractions]
+    near = [lp if f >= 32 else ep for f, ep, lp in zip(fractions, early, late)]
+    s_ave = np.mean([pulse.cursors(p)[0] for p in near])
+    coefficients = []
+    for ep, np_ in zip(early, near):
+        h0, h1 = pulse.cursors(ep)
+        coefficients.append(h1 - h0 + s_ave * triangle(ep) / triangle(np_))
+    coefficients += [pulse.cursors(lp)[1] for lp in late]
+    return np.array(coefficients)
+
+
+# BER
+def ber_estimate(run, after_us):
+    """Estimated BER from a run's per-decision error probabilities after after_us.
+
+    The sum assumes the previous decision right, so it is doubled to bound DFE error propagation,
+    and each decision's two samples add the encoder's code-error rate.
+    """
+    keep = run.times_us > after_us
+    bits = int(run.bits[keep].sum())
+    if bits == 0:
+        raise ValueError("no decisions after convergence")
+    mean = float(run.p_wrong[keep].sum()) / bits
+    return 2.0 * (mean + 2.0 * CODE_ERROR_PER_SAMPLE), bits
+
+
+def ber_exponent(ber, floor=1e-300):
+    """-log10 of an estimate; an estimate under floor reads as the floor."""
+    if not np.isfinite(ber) or ber < 0:
+        raise ValueError("BER estimate must be finite and non-negative")
+    return float(-np.log10(max(ber, floor)))
+
+
+def errors_after(run, after_us):
+    keep = run.times_us > after_us
+    return int(run.errors[keep].sum()), int(run.bits[keep].sum())
+
+
+# AMI EYE
+def decisions_from_wave(output, clock_times, step=UI_S / SAMPLES_PER_UI):
+    """Decision values read at each clock time plus half a UI."""
+    index = np.floor((np.asarray(clock_times) + UI_S / 2) / step + 1e-6).astype(np.int64)
+    index = index[index < len(output)]
+    return np.asarray(output)[index]
+
+
+def inner_eye(corner, channel_name="ch14", start_ui=0.0, bits=2048, ppm=200.0, seed=1, skip_bits=1024, fit=None,
+              sj_uipp=0.0):
+    """Inner eye in mV of the AMI model through AMI_GetWave, each decision value labelled by the bit sent.
+
+    A PRBS7 at the driver goes through the channel to the pad at SAMPLES_PER_UI points a UI. start_ui
+    moves the receiver's first sample. Decisions before skip_bits are left out while the model adapts.
+    """
+    from scipy.signal import fftconvolve
+    from kresta.linkmodel import prbs7, align
+    model = Model(corner, channel_name, fit=fit, ppm=ppm, seed=seed, start_ui=start_ui, sj_uipp=sj_uipp)
+    sent = prbs7(bits + 256)
+    drive = np.repeat(sent.astype(float) * DRIVER_STEP_V, SAMPLES_PER_UI)
+    wave = fftconvolve(drive, model.impulse)[:drive.size]
+    output, clocks = model.get_wave(wave)
+    y_mv = 1e3 * decisions_from_wave(output, clocks)
+    decided = np.where(y_mv >= 0, 1, -1)
+    if decided.size <= skip_bits + 127:
+        raise AmiError(f"only {decided.size} decisions for {bits} bits")
+    lag, _ = align(decided, sent, skip=skip_bits, max_lag=sent.size - decided.size)
+    labels = sent[lag:lag + decided.size]
+    return measure.inner_eye(y_mv[skip_bits:], labels[skip_bits:])

@@ -1,0 +1,166 @@
+from pathlib import Path
+
+import numpy as np
+
+from kresta import spice
+
+ROOT = Path(__file__).resolve().parents[1]
+
+PAD = "150f"
+AC_POINTS_PER_DECADE = 40
+AC_START = 10e6
+AC_STOP = 80e9
+NOISE_START = 10e6
+NOISE_STOP = 40e9
+GAIN_FREQUENCY = 100e6
+CIN_FREQUENCY = 2e9
+NOISE_SKIPPED = ("xadc1.", "xadc2.", "xadc3.", "a1b", "a2b", "a3b")
+
+
+def frontend_deck(title, control, nodeset=None, adcs=4):
+    """Bias, front end and its flash ADCs with their clocks held in track, fed through 50 ohm and pads."""
+    return "\n".join([
+        title,
+        ".include header.spice",
+        ".include cells.spice",
+        ".param vterm = {0.76*vdd}",
+        "",
+        "* SUPPLIES AND BIAS",
+        "Vccfe vccfe 0 {vdd}",
+        "Vccbias vccbias 0 {vdd}",
+        "Vccadc vccadc 0 {vdd}",
+        "Xbias vccbias 0 vbn vbg bias",
+        "",
+        "* DRIVER AND PADS",
+        "Vsp srcp 0 dc {vterm} ac 0.5",
+        "Vsn srcn 0 dc {vterm} ac 0.5 180",
+        "Rsp srcp padp 50",
+        "Rsn srcn padn 50",
+        f"Cpadp padp 0 {PAD}",
+        f"Cpadn padn 0 {PAD}",
+        "Xfe padp padn vccfe 0 vbn out0p out0n out1p out1n out2p out2n out3p out3n rx_frontend",
+        "",
+        "* ADC LOADS",
+        "* Each ADC's clock is held in track through 50 ohm, as in its threshold deck.",
+        "Vckp ckps 0 {vdd-1.15}",
+        "Vckn ckns 0 {vdd-0.85}",
+        "Rckp ckps ckp 50",
+        "Rckn ckns ckn 50",
+    ] + [f"Xadc{k} out{k}p out{k}n ckp ckn vbg a{k}b0p a{k}b0n a{k}b1p a{k}b1n a{k}b2p a{k}b2n vccadc 0 vbn flash_adc"
+         for k in range(adcs)]
+      + [f"Ca{k}b{j}{s} a{k}b{j}{s} 0 20f" for k in range(adcs) for j in range(3) for s in "pn"]
+      + ([f".include {nodeset}"] if nodeset else [])
+      + ["", ".control", control, ".endc", ".end", ""])
+
+
+def ac_control():
+    return "\n".join([
+        "option klu",
+        "op",
+        "wrnodev frontend_op.ic",
+        f"ac dec {AC_POINTS_PER_DECADE} {AC_START:g} {AC_STOP:g}",
+        "let vin = v(padp) - v(padn)",
+        "let h = (v(out0p) - v(out0n)) / vin",
+        "let pre = (v(xadc0.xc4.pap) - v(xadc0.xc4.pan)) / (v(out0p) - v(out0n))",
+        "let zin = vin / (-i(vsp))",
+        "let hr = real(h)",
+        "let hi = imag(h)",
+        "let zr = real(zin)",
+        "let zi = imag(zin)",
+        "let pr = real(pre)",
+        "let pim = imag(pre)",
+        "set wr_singlescale",
+        "wrdata frontend_ac.txt hr hi zr zi pr pim",
+    ])
+
+
+def noise_control():
+    return "\n".join([
+        f"noise v(xadc0.xc4.pap, xadc0.xc4.pan) vsp dec 20 {NOISE_START:g} {NOISE_STOP:g}",
+        "setplot noise2",
+        "print onoise_total",
+    ])
+
+
+def read_ac(path):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] < 7 or data.shape[0] < 20:
+        raise spice.SpiceError(f"{path} has shape {data.shape}, expected at least 20 rows of 7 columns")
+    if not np.all(np.isfinite(data)):
+        raise spice.SpiceError(f"{path} holds a value that is not finite")
+    frequency = data[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise spice.SpiceError(f"{path} frequencies do not rise")
+    return frequency, data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4], data[:, 5] + 1j * data[:, 6]
+
+
+def input_side(frequency, zin):
+    """Input resistance and capacitance a side from the differential input impedance, pad excluded."""
+    admittance = 2.0 / zin
+    resistance = 1.0 / np.interp(GAIN_FREQUENCY, frequency, admittance.real)
+    susceptance = np.interp(CIN_FREQUENCY, frequency, admittance.imag)
+    capacitance = susceptance / (2 * np.pi * CIN_FREQUENCY) - 150e-15
+    if not (resistance > 0 and capacitance > 0):
+        raise spice.SpiceError(f"input side reads {resistance:.1f} ohm and {capacitance * 1e15:.1f} fF")
+    return float(resistance), float(capacitance)
+
+
+def referred_noise_mv(onoise_v, frequency, preamp_gain):
+    """Noise at the preamp output referred to the ADC input by the preamp's gain at GAIN_FREQUENCY."""
+    gain = abs(np.interp(GAIN_FREQUENCY, frequency, preamp_gain.real)
+               + 1j * np.interp(GAIN_FREQUENCY, frequency, preamp_gain.imag))
+    if not (np.isfinite(onoise_v) and onoise_v > 0) or not gain > 0.5:
+        raise spice.SpiceError(f"noise {onoise_v} V rms or preamp gain {gain:.2f} out of range")
+    return float(onoise_v / gain * 1e3), float(gain)
+
+
+def measure_frontend(folder):
+    """ac response, input side and referred noise of the front end with its ADC loads."""
+    spice.run(frontend_deck("kresta model front end ac", ac_control()), folder, "frontend_ac")
+    frequency, h, zin, preamp = read_ac(Path(folder) / "frontend_ac.txt")
+    term, cin = input_side(frequency, zin)
+    # .noise runs on the default solver, since KLU breaks it. The solver starts from the KLU operating
+    # point, and ADC 1 to 3 are left out, because with all four it takes minutes. At typical the
+    # preamp output noise was 1.948 mV with ADC 0 alone against 1.941 mV with all four.
+    write_nodeset(Path(folder) / "frontend_op.ic", Path(folder) / "frontend_nodeset.sp", skip=NOISE_SKIPPED)
+    log = spice.run(frontend_deck("kresta model front end noise", noise_control(), "frontend_nodeset.sp", adcs=1),
+                    folder, "frontend_noise")
+    onoise = spice.values(log, ["onoise_total"])["onoise_total"]
+    noise_mv, gain = referred_noise_mv(onoise, frequency, preamp)
+    return {"frequency": frequency, "response": h, "term_ohms": term, "cin_f": cin, "noise_mv": noise_mv,
+            "preamp_gain": gain}
+
+
+def write_nodeset(source, target, skip=()):
+    lines = [".nodeset" + line[3:] for line in Path(source).read_text().splitlines()
+             if line.startswith(".ic v(") and not line[len(".ic v("):].startswith(tuple(skip))]
+    if not lines:
+        raise spice.SpiceError(f"{source} holds no node voltage")
+    Path(target).write_text("\n".join(lines) + "\n")
+
+
+def measure_corner(folder, header_text, cells_text, vdd, rj_ps=0.5):
+    """The model's block measurements at one corner: front end, thresholds and noise."""
+    from kresta import ami, lanecore
+    folder = write_inputs(folder, header_text, cells_text)
+    frontend = measure_frontend(folder)
+    # one ADC's thresholds stand for all four until each ADC's own are measured
+    thresholds = np.tile(lanecore.Lane(folder, vdd).measured_thresholds(), (4, 1))
+    corner = ami.Corner(frequency=frontend["frequency"], response=frontend["response"], thresholds_mv=thresholds,
+                        noise_mv=frontend["noise_mv"], rj_ps=rj_ps, term_ohms=frontend["term_ohms"],
+                        cin_f=frontend["cin_f"])
+    return corner, frontend
+
+
+def hand_netlists(corner):
+    """Header and cells for a run outside the sign-off command."""
+    leaves = ["bias", "rx_frontend", "clock_buffer", "comparator", "encoder", "demux_cml", "divider_cml", "retimer",
+              "flash_adc"]
+    return spice.corner_header(corner), "\n".join((ROOT / f"spice/{name}.sp").read_text() for name in leaves)
+
+
+def write_inputs(folder, header_text, cells_text):
+    folder = spice.prepare(folder)
+    (folder / "header.spice").write_text(header_text)
+    (folder / "cells.spice").write_text(cells_text)
+    return folder

@@ -1,0 +1,726 @@
+#include "kr_ami.h"
+#include "kr_backend.h"
+
+#include <algorithm>
+#include <cmath>
+#include <complex>
+#include <cstdlib>
+#include <cstring>
+#include <deque>
+#include <map>
+#include <random>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+using Complex = std::complex<double>;
+
+const double UNIT_MV = 25.0;
+const int ADCS = 4;
+const int LEVELS = 7;
+const int STEPS_PER_SAMPLE = KR_PHASE_STEPS / 2;
+
+// The decision-point wave is delayed by a little more than a word, because a bit is decided only
+// once the last sample of its word has arrived.
+const double OUTPUT_DELAY_UI = 136.0;
+
+// PARAMETER TREE
+struct Parameters {
+    std::map<std::string, std::vector<std::string>> leaves;
+    std::string error;
+
+    bool has(const std::string &name) const { return leaves.count(name) != 0; }
+
+    std::vector<double> numbers(const std::string &name, size_t count)
+    {
+        std::vector<double> values;
+        auto found = leaves.find(name);
+        if (found == leaves.end()) {
+            error += "missing parameter " + name + "; ";
+            return std::vector<double>(count, 0.0);
+        }
+        for (const std::string &text : found->second) {
+            char *end = nullptr;
+            double value = std::strtod(text.c_str(), &end);
+            if (end == text.c_str() || *end != '\0' || !std::isfinite(value)) {
+                error += "parameter " + name + " has a value that is not a number; ";
+                return std::vector<double>(count, 0.0);
+            }
+            values.push_back(value);
+        }
+        if (count && values.size() != count) {
+            error += "parameter " + name + " needs " + std::to_string(count) + " values; ";
+            return std::vector<double>(count, 0.0);
+        }
+        return values;
+    }
+
+    double number(const std::string &name) { return numbers(name, 1)[0]; }
+};
+
+void tokenise(const std::string &text, std::vector<std::string> &tokens)
+{
+    size_t i = 0;
+    while (i < text.size()) {
+        char c = text[i];
+        if (std::isspace(static_cast<unsigned char>(c))) {
+            ++i;
+        } else if (c == '(' || c == ')') {
+            tokens.emplace_back(1, c);
+            ++i;
+        } else if (c == '"') {
+            size_t end = text.find('"', i + 1);
+            if (end == std::string::npos)
+                end = text.size();
+            tokens.push_back("\"" + text.substr(i + 1, end - i - 1));
+            i = end + 1;
+        } else {
+            size_t end = i;
+            while (end < text.size() && !std::isspace(static_cast<unsigned char>(text[end])) && text[end] != '(' &&
+                   text[end] != ')')
+                ++end;
+            tokens.push_back(text.substr(i, end - i));
+            i = end;
+        }
+    }
+}
+
+// A quoted value holding several numbers counts as that list of numbers.
+bool parse_branch(const std::vector<std::string> &tokens, size_t &at, Parameters &out)
+{
+    if (at >= tokens.size() || tokens[at] != "(")
+        return false;
+    ++at;
+    if (at >= tokens.size() || tokens[at] == "(" || tokens[at] == ")")
+        return false;
+    std::string name = tokens[at++];
+    std::vector<std::string> values;
+    bool branch = false;
+    while (at < tokens.size() && tokens[at] != ")") {
+        if (tokens[at] == "(") {
+            branch = true;
+            if (!parse_branch(tokens, at, out))
+                return false;
+        } else {
+            std::string token = tokens[at++];
+            if (!token.empty() && token[0] == '"') {
+                std::istringstream words(token.substr(1));
+                std::string word;
+                while (words >> word)
+                    values.push_back(word);
+            } else {
+                values.push_back(token);
+            }
+        }
+    }
+    if (at >= tokens.size())
+        return false;
+    ++at;
+    if (!branch)
+        out.leaves[name] = values;
+    return true;
+}
+
+// FRONT END
+// Each pole p with residue r adds r / (s - p). The state follows the input as a straight line
+// between points, which keeps the filter exact for the piecewise-linear waves that the tools pass.
+struct Section {
+    Complex a, b0, b1, residue, state;
+    double weight;  // 2 for a complex pair, 1 for a real pole
+};
+
+struct FrontEnd {
+    std::vector<Section> sections;
+    double constant = 0.0;
+    double previous_input = 0.0;
+    bool started = false;
+
+    void build(const std::vector<double> &pole_re, const std::vector<double> &pole_im,
+               const std::vector<double> &res_re, const std::vector<double> &res_im, double d, double step)
+    {
+        sections.clear();
+        constant = d;
+        for (size_t k = 0; k < pole_re.size(); ++k) {
+            if (pole_im[k] < 0)
+                continue;
+            Complex p(pole_re[k], pole_im[k]);
+            Section s;
+            s.a = std::exp(p * step);
+            Complex i0 = (s.a - 1.0) / p;
+            Complex i1 = (s.a - 1.0 - p * step) / (p * p * step);
+            s.b0 = i0 - i1;
+            s.b1 = i1;
+            s.residue = Complex(res_re[k], res_im[k]);
+            s.state = 0.0;
+            s.weight = pole_im[k] > 0 ? 2.0 : 1.0;
+            sections.push_back(s);
+        }
+        reset();
+    }
+
+    void reset()
+    {
+        for (Section &s : sections)
+            s.state = 0.0;
+        previous_input = 0.0;
+        started = false;
+    }
+
+    double step(double input)
+    {
+        double output = constant * input;
+        for (Section &s : sections) {
+            if (started)
+                s.state = s.a * s.state + s.b0 * previous_input + s.b1 * input;
+            output += s.weight * (s.residue * s.state).real();
+        }
+        previous_input = input;
+        started = true;
+        return output;
+    }
+};
+
+int64_t floor_div(int64_t value, int64_t divisor)
+{
+    int64_t quotient = value / divisor;
+    if (value % divisor != 0 && (value < 0) != (divisor < 0))
+        --quotient;
+    return quotient;
+}
+
+double upper_tail(double z) { return 0.5 * std::erfc(z / std::sqrt(2.0)); }
+
+struct Decision {
+    double time;
+    double y_v;
+};
+
+struct Model {
+    double step = 0.0;
+    double ui = 0.0;
+    int samples_per_ui = 0;
+    FrontEnd front_end;
+    std::vector<double> impulse;  // front-end output for the channel impulse
+    std::vector<double> pulse;    // one UI of unit drive
+    double thresholds_mv[ADCS][LEVELS];
+    double noise_mv = 0.0;
+    double rj_ui = 0.0;
+    double ppm = 0.0;
+    double sj_uipp = 0.0;
+    double sj_freq_hz = 0.0;
+    double start_ui = 0.0;
+    uint64_t seed = 1;
+    kr_config config;
+    kr_state *backend = nullptr;
+    std::mt19937_64 random;
+    std::normal_distribution<double> normal{0.0, 1.0};
+
+    // GETWAVE STREAM
+    int64_t input_index = 0;
+    double last_value = 0.0;
+    int64_t next_sample = 0;
+    std::vector<int32_t> word;
+    int64_t word_index = 0;
+    std::deque<Decision> decisions;
+    double held_y = 0.0;
+    int previous_bit = 1;
+    std::string parameters_out;
+    std::string message;
+
+    ~Model()
+    {
+        if (backend)
+            kr_destroy(backend);
+    }
+
+    double sample_time_ui(double m) const
+    {
+        double nominal = m * 0.5 / (1.0 + ppm * 1e-6);
+        return start_ui + nominal - 0.5 * sj_uipp * std::sin(2.0 * M_PI * sj_freq_hz * nominal * ui);
+    }
+
+    int32_t quantise(double value_mv, int64_t m) const
+    {
+        const double *levels = thresholds_mv[m & 3];
+        int32_t code = 0;
+        for (int k = 0; k < LEVELS; ++k)
+            code += value_mv > levels[k] ? 1 : 0;
+        return 2 * code - 7;
+    }
+};
+
+Model *start_model(double *impulse, long row_size, double step, double ui, const char *text, std::string &error)
+{
+    Parameters parameters;
+    std::vector<std::string> tokens;
+    tokenise(text ? text : "", tokens);
+    size_t at = 0;
+    if (!parse_branch(tokens, at, parameters) || at != tokens.size()) {
+        error = "AMI parameter string is not a well-formed tree";
+        return nullptr;
+    }
+    if (!(step > 0) || !(ui > 0) || row_size < 2) {
+        error = "sample interval, bit time and row size must be positive";
+        return nullptr;
+    }
+    double ratio = ui / step;
+    if (std::fabs(ratio - std::round(ratio)) > 1e-6 || std::round(ratio) < 4) {
+        error = "bit time must be at least four whole sample intervals";
+        return nullptr;
+    }
+
+    Model *model = new Model();
+    model->step = step;
+    model->ui = ui;
+    model->samples_per_ui = int(std::round(ratio));
+
+    std::vector<double> pole_re = parameters.numbers("fe_pole_re", 0);
+    size_t poles = pole_re.size();
+    std::vector<double> pole_im = parameters.numbers("fe_pole_im", poles);
+    std::vector<double> res_re = parameters.numbers("fe_residue_re", poles);
+    std::vector<double> res_im = parameters.numbers("fe_residue_im", poles);
+    double constant = parameters.number("fe_constant");
+    std::vector<double> thresholds = parameters.numbers("thresholds_mv", ADCS * LEVELS);
+    model->noise_mv = parameters.number("noise_mv");
+    model->rj_ui = parameters.number("rj_ps") * 1e-12 / ui;
+    model->ppm = parameters.number("ppm");
+    model->sj_uipp = parameters.number("sj_uipp");
+    model->sj_freq_hz = parameters.number("sj_freq_hz");
+    model->start_ui = parameters.number("start_ui");
+    model->seed = uint64_t(parameters.number("seed"));
+    kr_config_default(&model->config);
+    model->config.mu_shift = int32_t(parameters.number("mu_shift"));
+    model->config.save_shift = int32_t(parameters.number("save_shift"));
+    model->config.latency = int32_t(parameters.number("latency"));
+    model->config.update_stride = int32_t(parameters.number("update_stride"));
+
+    if (!parameters.error.empty()) {
+        error = parameters.error;
+        delete model;
+        return nullptr;
+    }
+    for (size_t k = 0; k < poles; ++k) {
+        if (!(pole_re[k] < 0)) {
+            error = "front-end pole in the right half plane";
+            delete model;
+            return nullptr;
+        }
+    }
+    for (int a = 0; a < ADCS; ++a) {
+        for (int k = 0; k < LEVELS; ++k) {
+            model->thresholds_mv[a][k] = thresholds[a * LEVELS + k];
+            if (k && !(thresholds[a * LEVELS + k] > thresholds[a * LEVELS + k - 1])) {
+                error = "thresholds of ADC " + std::to_string(a) + " do not rise";
+                delete model;
+                return nullptr;
+            }
+        }
+    }
+    if (model->noise_mv < 0 || model->rj_ui < 0) {
+        error = "noise and jitter must not be negative";
+        delete model;
+        return nullptr;
+    }
+
+    model->backend = kr_create(&model->config);
+    if (!model->backend) {
+        error = "back-end configuration rejected";
+        delete model;
+        return nullptr;
+    }
+    model->front_end.build(pole_re, pole_im, res_re, res_im, constant, step);
+    model->random.seed(model->seed);
+
+    // IMPULSE AND PULSE
+    model->impulse.resize(size_t(row_size));
+    for (long k = 0; k < row_size; ++k)
+        model->impulse[size_t(k)] = model->front_end.step(impulse[k]);
+    model->front_end.reset();
+    std::memcpy(impulse, model->impulse.data(), sizeof(double) * size_t(row_size));
+    int span = model->samples_per_ui;
+    std::vector<double> full(size_t(row_size + span), 0.0);
+    double running = 0.0, peak = 0.0;
+    for (size_t j = 0; j < full.size(); ++j) {
+        if (j < size_t(row_size))
+            running += model->impulse[j];
+        if (j >= size_t(span) && j - size_t(span) < size_t(row_size))
+            running -= model->impulse[j - size_t(span)];
+        full[j] = running;
+        peak = std::max(peak, std::fabs(running));
+    }
+
+    // The flight time and the far tail, under 1e-3 of the peak, are cut from the pulse that long
+    // runs use, which keeps each sample's sum to about 20 cursors. GetWave keeps the whole response.
+    size_t first = 0, last = full.size() - 1;
+    while (first < full.size() && std::fabs(full[first]) < 1e-3 * peak)
+        ++first;
+    while (last > first && std::fabs(full[last]) < 1e-3 * peak)
+        --last;
+    first = first > size_t(2 * span) ? first - size_t(2 * span) : 0;
+    last = std::min(full.size() - 1, last + size_t(span));
+    model->pulse.assign(full.begin() + long(first), full.begin() + long(last) + 1);
+    return model;
+}
+
+// BACK END
+void decide_word(Model *model, double word_start_ui_sample)
+{
+    kr_word_out out;
+    if (kr_process_word(model->backend, model->word.data(), &out) != KR_OK)
+        return;
+    for (int k = 0; k < out.count; ++k) {
+        double position = word_start_ui_sample + double(out.centre[k]) / STEPS_PER_SAMPLE;
+        double time = model->sample_time_ui(position) * model->ui;
+        int previous = k ? out.decision[k - 1] : model->previous_bit;
+        double y = (double(out.u[k]) - previous * double(out.a[k])) / double(1 << KR_EYE_FRAC) * UNIT_MV * 1e-3;
+        model->decisions.push_back({time, y});
+    }
+    model->previous_bit = out.decision[out.count - 1];
+}
+
+// PRBS7
+struct Prbs7 {
+    uint32_t state = 0x7F;
+    int next()
+    {
+        int bit = ((state >> 6) ^ (state >> 5)) & 1;
+        state = ((state << 1) | uint32_t(bit)) & 0x7F;
+        return bit ? 1 : -1;
+    }
+};
+
+double crossing_offset(const std::vector<double> &pulse, int per_ui)
+{
+    size_t peak = 0;
+    for (size_t j = 1; j < pulse.size(); ++j)
+        if (pulse[j] > pulse[peak])
+            peak = j;
+    double found = -1.0;
+    for (size_t j = peak > size_t(per_ui) ? peak - size_t(per_ui) : 0; j < peak; ++j) {
+        double a = pulse[j] - (j + per_ui < pulse.size() ? pulse[j + per_ui] : 0.0);
+        double b = pulse[j + 1] - (j + 1 + per_ui < pulse.size() ? pulse[j + 1 + per_ui] : 0.0);
+        if (a < 0 && b >= 0)
+            found = (double(j) + a / (a - b)) / per_ui;
+    }
+    return found;
+}
+
+}  // namespace
+
+extern "C" {
+
+long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sample_interval, double bit_time,
+              char *AMI_parameters_in, char **AMI_parameters_out, void **AMI_memory_handle, char **msg)
+{
+    (void)aggressors;
+    static thread_local std::string failure;
+    std::string error;
+    Model *model = start_model(impulse_matrix, row_size, sample_interval, bit_time, AMI_parameters_in, error);
+    if (!model) {
+        failure = "kresta_ami: " + error;
+        if (msg)
+            *msg = const_cast<char *>(failure.c_str());
+        if (AMI_parameters_out)
+            *AMI_parameters_out = const_cast<char *>("(kresta_ami)");
+        if (AMI_memory_handle)
+            *AMI_memory_handle = nullptr;
+        return 0;
+    }
+    model->message = "kresta_ami: front end of " + std::to_string(model->front_end.sections.size()) +
+                     " sections, blind 2x back end ready";
+    model->parameters_out = "(kresta_ami)";
+    if (msg)
+        *msg = const_cast<char *>(model->message.c_str());
+    if (AMI_parameters_out)
+        *AMI_parameters_out = const_cast<char *>(model->parameters_out.c_str());
+    *AMI_memory_handle = model;
+    return 1;
+}
+
+long AMI_GetWave(double *wave, long wave_size, double *clock_times, char **AMI_parameters_out, void *AMI_memory)
+{
+    Model *model = static_cast<Model *>(AMI_memory);
+    if (!model || !wave || wave_size <= 0)
+        return 0;
+    int64_t first = model->input_index;
+
+    // FRONT END
+    std::vector<double> filtered(static_cast<size_t>(wave_size));
+    for (long k = 0; k < wave_size; ++k)
+        filtered[size_t(k)] = model->front_end.step(wave[k]);
+
+    // BLIND SAMPLING
+    // Sample m is taken at its own instant by straight-line interpolation between wave points.
+    while (true) {
+        double when = model->sample_time_ui(double(model->next_sample));
+        if (model->rj_ui > 0)
+            when += model->rj_ui * model->normal(model->random);
+        double position = when * model->samples_per_ui;
+        int64_t below = int64_t(std::floor(position));
+        if (below + 1 >= first + wave_size)
+            break;
+        double fraction = position - double(below);
+        double a = below < first ? (below == first - 1 ? model->last_value : 0.0) : filtered[size_t(below - first)];
+        double b = below + 1 < first ? 0.0 : filtered[size_t(below + 1 - first)];
+        double value_mv = 1e3 * (a + (b - a) * fraction);
+        if (below < 0)
+            value_mv = 0.0;
+        if (model->noise_mv > 0)
+            value_mv += model->noise_mv * model->normal(model->random);
+        model->word.push_back(model->quantise(value_mv, model->next_sample));
+        ++model->next_sample;
+        if (model->word.size() == KR_WORD_SAMPLES) {
+            decide_word(model, double(model->word_index * KR_WORD_SAMPLES));
+            model->word.clear();
+            ++model->word_index;
+        }
+    }
+    model->last_value = filtered[size_t(wave_size - 1)];
+
+    // DECISION-POINT WAVE
+    // Each decision holds for one UI around its instant, shifted by the output delay, so a tool
+    // that samples at clock time plus half a UI reads the decision value.
+    double delay = OUTPUT_DELAY_UI * model->ui;
+    double half = 0.5 * model->ui;
+    long clocks = 0;
+    for (long k = 0; k < wave_size; ++k) {
+        double time = double(first + k) * model->step;
+        while (!model->decisions.empty() && model->decisions.front().time + delay - half <= time) {
+            const Decision &next = model->decisions.front();
+            model->held_y = next.y_v;
+            if (clock_times)
+                clock_times[clocks++] = next.time + delay - half;
+            model->decisions.pop_front();
+        }
+        wave[k] = model->held_y;
+    }
+    if (clock_times)
+        clock_times[clocks] = -1.0;
+    model->input_index += wave_size;
+
+    int32_t alpha[KR_BINS], s_ave;
+    kr_get_coefficients(model->backend, alpha, &s_ave);
+    std::ostringstream text;
+    text << "(kresta_ami (alpha_mv";
+    for (int bin = 0; bin < KR_BINS; ++bin)
+        text << ' ' << double(alpha[bin]) / (1 << KR_COEF_FRAC) * UNIT_MV;
+    text << ") (s_ave_mv " << double(s_ave) / (1 << KR_COEF_FRAC) * UNIT_MV << "))";
+    model->parameters_out = text.str();
+    if (AMI_parameters_out)
+        *AMI_parameters_out = const_cast<char *>(model->parameters_out.c_str());
+    return 1;
+}
+
+long AMI_Close(void *AMI_memory)
+{
+    delete static_cast<Model *>(AMI_memory);
+    return 1;
+}
+
+int32_t kr_ami_samples_per_ui(void *handle)
+{
+    Model *model = static_cast<Model *>(handle);
+    return model ? model->samples_per_ui : 0;
+}
+
+int32_t kr_ami_pulse(void *handle, double *pulse, int32_t capacity)
+{
+    Model *model = static_cast<Model *>(handle);
+    if (!model)
+        return -1;
+    int32_t count = int32_t(model->pulse.size());
+    for (int32_t k = 0; k < count && k < capacity; ++k)
+        pulse[k] = model->pulse[size_t(k)];
+    return count;
+}
+
+int kr_ami_run(void *handle, const kr_run_config *run, kr_run_result *result)
+{
+    Model *model = static_cast<Model *>(handle);
+    if (!model || !run || !result || run->words < 3)
+        return KR_ERR_NULL;
+
+    kr_config config = model->config;
+    config.mu_shift = run->mu_shift;
+    if (run->preset) {
+        for (int bin = 0; bin < KR_BINS; ++bin)
+            config.alpha_init[bin] = int32_t(std::lround(run->alpha_mv[bin] / UNIT_MV * (1 << KR_COEF_FRAC)));
+        config.s_ave_init = int32_t(std::lround(run->s_ave_mv / UNIT_MV * (1 << KR_COEF_FRAC)));
+    }
+    kr_state *backend = kr_create(&config);
+    if (!backend)
+        return KR_ERR_CONFIG;
+
+    // PULSE IN UI
+    const std::vector<double> &pulse = model->pulse;
+    int per_ui = model->samples_per_ui;
+    double origin = crossing_offset(pulse, per_ui);
+    if (origin < 0) {
+        kr_destroy(backend);
+        return KR_ERR_CONFIG;
+    }
+    double pulse_ui = double(pulse.size() - 1) / per_ui;
+    double margin = std::ceil(pulse_ui) + 2.0;
+    double step_ui = 0.5 / (1.0 + run->ppm * 1e-6);
+    double sigma_t_ui = model->rj_ui;
+    double amplitude_mv = run->amplitude_v * 1e3;
+
+    int64_t samples = int64_t(run->words) * KR_WORD_SAMPLES;
+    int64_t bit_count = int64_t(margin + samples * step_ui + run->sj_uipp + 64);
+    std::vector<int8_t> bits(static_cast<size_t>(bit_count));
+    Prbs7 prbs;
+    for (auto &bit : bits)
+        bit = int8_t(prbs.next());
+
+    auto data_time = [&](double m) {
+        double nominal = m * step_ui;
+        double tau = margin + origin + run->start_ui + nominal;
+        if (run->sj_uipp != 0.0)
+            tau -= 0.5 * run->sj_uipp * std::sin(2.0 * M_PI * run->sj_freq_hz * nominal * model->ui);
+        return tau;
+    };
+
+    // Code probabilities of one sample. A threshold more than TAIL_Z sigma away counts as certain,
+    // which leaves out terms under 2e-33.
+    const double TAIL_Z = 12.0;
+    auto code_probabilities = [&](double v, double sigma, const double *t, double *p) {
+        for (int c = 0; c < 8; ++c) {
+            double low = c == 0 ? -INFINITY : t[c - 1];
+            double high = c == 7 ? INFINITY : t[c];
+            double z_low = sigma > 0 ? (low - v) / sigma : (low - v) * INFINITY;
+            double z_high = sigma > 0 ? (high - v) / sigma : (high - v) * INFINITY;
+            double value;
+            if (z_low >= TAIL_Z || z_high <= -TAIL_Z)
+                value = 0.0;
+            else if (z_low > 0)
+                value = upper_tail(z_low) - (z_high >= TAIL_Z ? 0.0 : upper_tail(z_high));
+            else if (z_high < 0)
+                value = upper_tail(-z_high) - (z_low <= -TAIL_Z ? 0.0 : upper_tail(-z_low));
+            else
+                value = 1.0 - (z_low <= -TAIL_Z ? 0.0 : upper_tail(-z_low)) - (z_high >= TAIL_Z ? 0.0 : upper_tail(z_high));
+            p[c] = value > 0 ? value : 0.0;
+        }
+    };
+    // value and slope (mV and mV a UI) of the noiseless wave at data time tau
+    // PRBS7 repeats every 127 bits, so once every cursor is inside the pattern the noiseless wave
+    // repeats too. One period is summed on the pulse's own grid, and every cursor shares the
+    // interpolation fraction, which makes the table exact for straight-line interpolation.
+    const int64_t PERIOD = 127;
+    int64_t pulse_points = int64_t(pulse.size());
+    int64_t base = PERIOD * int64_t(std::ceil(pulse_ui / double(PERIOD)));
+    std::vector<double> period(size_t(PERIOD * per_ui + 1), 0.0);
+    for (size_t j = 0; j < period.size(); ++j) {
+        int64_t point = base * per_ui + int64_t(j);
+        for (int64_t k = (point - pulse_points) / per_ui; k * per_ui <= point; ++k) {
+            int64_t offset = point - k * per_ui;
+            if (k < 0 || offset >= pulse_points)
+                continue;
+            period[j] += bits[size_t(k % PERIOD)] * pulse[size_t(offset)];
+        }
+    }
+    // value (mV) and slope (pulse units a UI) of the noiseless wave at data time tau
+    auto wave_at = [&](double tau, double &slope) {
+        double position = std::fmod(tau - double(base), double(PERIOD)) * per_ui;
+        if (position < 0)
+            position += double(PERIOD * per_ui);
+        int64_t j = int64_t(std::floor(position));
+        if (j >= PERIOD * per_ui)
+            j -= PERIOD * per_ui;
+        double fraction = position - double(j);
+        double low = period[size_t(j)], high = period[size_t(j + 1)];
+        slope = (high - low) * per_ui;
+        return (low + (high - low) * fraction) * amplitude_mv;
+    };
+
+    std::mt19937_64 random(run->seed);
+    std::normal_distribution<double> normal(0.0, 1.0);
+    std::vector<int32_t> x(KR_WORD_SAMPLES);
+    // noiseless values and slopes of this word and the one before, for the error probabilities
+    std::vector<double> probability(2 * KR_WORD_SAMPLES * 8, 0.0);
+    kr_word_out out;
+
+    for (int32_t w = 0; w < run->words; ++w) {
+        std::copy(probability.begin() + KR_WORD_SAMPLES * 8, probability.end(), probability.begin());
+        for (int i = 0; i < KR_WORD_SAMPLES; ++i) {
+            int64_t m = int64_t(w) * KR_WORD_SAMPLES + i;
+            double tau = data_time(double(m));
+            double s;
+            double value = wave_at(tau, s);
+            double rise = s * amplitude_mv * sigma_t_ui;
+            code_probabilities(value, std::sqrt(model->noise_mv * model->noise_mv + rise * rise),
+                               model->thresholds_mv[m & 3], &probability[size_t(i + KR_WORD_SAMPLES) * 8]);
+            // random jitter moves the sample along the local slope
+            double noisy = value;
+            if (sigma_t_ui > 0)
+                noisy -= s * amplitude_mv * sigma_t_ui * normal(random);
+            if (model->noise_mv > 0)
+                noisy += model->noise_mv * normal(random);
+            x[size_t(i)] = model->quantise(noisy, m);
+        }
+
+        int32_t alpha_before[KR_BINS], s_ave_before;
+        kr_get_coefficients(backend, alpha_before, &s_ave_before);
+        if (kr_process_word(backend, x.data(), &out) != KR_OK) {
+            kr_destroy(backend);
+            return KR_ERR_SAMPLE;
+        }
+
+        // DECISIONS AGAINST THE BITS SENT
+        int32_t errors = 0;
+        double p_sum = 0.0, worst_phase = 0.0;
+        for (int k = 0; k < out.count; ++k) {
+            int32_t centre = out.centre[k];
+            double position = double(int64_t(w) * KR_WORD_SAMPLES) + double(centre) / STEPS_PER_SAMPLE;
+            double relative = data_time(position) - origin - 0.5;
+            int64_t index = int64_t(std::llround(relative));
+            double phase = relative - double(index);
+            if (std::fabs(phase) > worst_phase)
+                worst_phase = std::fabs(phase);
+            if (index < 1 || index >= bit_count)
+                continue;
+            int sent = bits[size_t(index)];
+            int before = bits[size_t(index - 1)];
+            if (out.decision[k] != sent)
+                ++errors;
+
+            // exact probability over the two samples' eight codes each, previous bit right
+            int64_t m0 = floor_div(centre - 1, STEPS_PER_SAMPLE);
+            int32_t f = ((centre - 1) & (STEPS_PER_SAMPLE - 1)) + 1;
+            int32_t early = (STEPS_PER_SAMPLE - f) >> 4;
+            int64_t level = int64_t(STEPS_PER_SAMPLE - f) * alpha_before[early] + int64_t(f) * alpha_before[early + 4];
+            const double *p_code[2];
+            bool known = m0 + KR_WORD_SAMPLES >= 0 && int64_t(w) * KR_WORD_SAMPLES + m0 >= 0;
+            for (int s = 0; s < 2; ++s)
+                p_code[s] = &probability[size_t(m0 + s + KR_WORD_SAMPLES) * 8];
+            if (!known)
+                continue;
+            double p_wrong = 0.0;
+            for (int c0 = 0; c0 < 8; ++c0) {
+                if (p_code[0][c0] == 0.0)
+                    continue;
+                for (int c1 = 0; c1 < 8; ++c1) {
+                    int64_t u = (int64_t(STEPS_PER_SAMPLE - f) * (2 * c0 - 7) + int64_t(f) * (2 * c1 - 7))
+                                << KR_COEF_FRAC;
+                    int decided = (u - before * level) >= 0 ? 1 : -1;
+                    if (decided != sent)
+                        p_wrong += p_code[0][c0] * p_code[1][c1];
+                }
+            }
+            p_sum += p_wrong;
+        }
+
+        for (int bin = 0; bin < KR_BINS; ++bin)
+            result->alpha_mv[size_t(w) * KR_BINS + bin] = double(out.alpha[bin]) / (1 << KR_COEF_FRAC) * UNIT_MV;
+        result->s_ave_mv[w] = double(out.s_ave) / (1 << KR_COEF_FRAC) * UNIT_MV;
+        result->bits[w] = out.count;
+        result->errors[w] = errors;
+        result->p_wrong[w] = p_sum;
+        result->phase_error_ui[w] = worst_phase;
+    }
+    kr_destroy(backend);
+    return KR_OK;
+}
+
+}  // extern "C"
