@@ -94,6 +94,9 @@ def ber_runs(model, seed):
               f"{run.phase_error_ui[run.times_us > after].max():.3f} UI")
         if not held:
             print(f"# {ppm:+.0f} ppm: coefficients did not hold their band, estimate taken over the last {HOLD_US} us")
+        if ber < ami.BER_FLOOR:
+            print(f"# {ppm:+.0f} ppm: estimate under {ami.BER_FLOOR:g}, below the smallest terms the sum keeps, "
+                  f"read as {ami.ber_exponent(ber):.0f}")
         exponents.append(exponent)
     return min(exponents)
 
@@ -117,7 +120,10 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     header_text, cells_text = netlists(args.corner)
 
+    mark = os.times()
     corner, frontend = modelblocks.measure_corner(folder, header_text, cells_text, vdd_of(header_text), RJ_PS)
+    spent = os.times()
+    print(f"# block measurements took {spent.children_user + spent.children_system - mark.children_user - mark.children_system:.1f} CPU s in ngspice")
     fit = ami.fit_front_end(corner.frequency, corner.response)
     print(f"# front end: {20 * np.log10(abs(corner.response[0])):.2f} dB at {corner.frequency[0] / 1e6:.0f} MHz, "
           f"fit error {fit['error']:.4f} of the peak, input {corner.term_ohms:.1f} ohm and "
@@ -130,7 +136,9 @@ def main():
     pulse = model.pulse_mv()
     print(f"# pulse main cursor {pulse.max():.1f} mV at the ADC input (model)")
 
+    mark = time.process_time()
     worst, failed, expected = convergence_runs(model, args.seed)
+    print(f"# convergence runs took {time.process_time() - mark:.1f} CPU s")
     print("# expected alpha mV " + " ".join(f"{v:.1f}" for v in expected))
     if failed:
         print("# failed convergence at " + ", ".join(f"{p:+.0f}" for p in failed) + " ppm, each counted as the run length")

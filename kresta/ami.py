@@ -170,6 +170,7 @@ class RunConfig(ctypes.Structure):
         ("preset", ctypes.c_int32),
         ("alpha_mv", ctypes.c_double * BINS),
         ("s_ave_mv", ctypes.c_double),
+        ("phase_offset", ctypes.c_int32),
     ]
 
 
@@ -240,7 +241,7 @@ class Model:
         return np.array(values[:]) * DRIVER_STEP_V * 1e3
 
     def run(self, words, ppm, sj_uipp=0.0, sj_freq_hz=10e6, start_ui=0.25, seed=1, preset_mv=None,
-            s_ave_mv=None, mu_shift=None):
+            s_ave_mv=None, mu_shift=None, phase_offset_ui=0.0):
         config = RunConfig()
         config.words = int(words)
         config.ppm = float(ppm)
@@ -250,6 +251,7 @@ class Model:
         config.amplitude_v = DRIVER_STEP_V
         config.seed = int(seed)
         config.mu_shift = int(self.parameters["mu_shift"] if mu_shift is None else mu_shift)
+        config.phase_offset = int(round(phase_offset_ui * 1024))
         if preset_mv is not None:
             preset = np.asarray(preset_mv, dtype=float)
             if preset.shape != (BINS,):
@@ -404,8 +406,12 @@ def ber_estimate(run, after_us):
     return 2.0 * (mean + 2.0 * CODE_ERROR_PER_SAMPLE), bits
 
 
-def ber_exponent(ber, floor=1e-300):
-    """-log10 of an estimate; an estimate under floor reads as the floor."""
+BER_FLOOR = 1e-30
+
+
+def ber_exponent(ber, floor=BER_FLOOR):
+    """-log10 of an estimate. Terms under about 2e-33 are left out of the sum, so an estimate under
+    floor reads as the floor."""
     if not np.isfinite(ber) or ber < 0:
         raise ValueError("BER estimate must be finite and non-negative")
     return float(-np.log10(max(ber, floor)))

@@ -8,7 +8,6 @@
 #include <cstring>
 #include <deque>
 #include <map>
-#include <random>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -190,6 +189,59 @@ int64_t floor_div(int64_t value, int64_t divisor)
     return quotient;
 }
 
+// SEEDED GAUSSIAN
+// xoshiro256** with the polar method, about four times faster than the standard library's pair,
+// which takes most of a long run otherwise
+struct Gaussian {
+    uint64_t state[4];
+    bool cached = false;
+    double spare = 0.0;
+
+    explicit Gaussian(uint64_t seed)
+    {
+        for (uint64_t &word : state) {
+            seed += 0x9e3779b97f4a7c15ULL;
+            uint64_t z = seed;
+            z = (z ^ (z >> 30)) * 0xbf58476d1ce4e5b9ULL;
+            z = (z ^ (z >> 27)) * 0x94d049bb133111ebULL;
+            word = z ^ (z >> 31);
+        }
+    }
+
+    static uint64_t rotate(uint64_t x, int k) { return (x << k) | (x >> (64 - k)); }
+
+    double uniform()
+    {
+        uint64_t result = rotate(state[1] * 5, 7) * 9;
+        uint64_t t = state[1] << 17;
+        state[2] ^= state[0];
+        state[3] ^= state[1];
+        state[1] ^= state[2];
+        state[0] ^= state[3];
+        state[2] ^= t;
+        state[3] = rotate(state[3], 45);
+        return double(result >> 11) * 0x1.0p-53;
+    }
+
+    double operator()()
+    {
+        if (cached) {
+            cached = false;
+            return spare;
+        }
+        double u, v, r;
+        do {
+            u = 2.0 * uniform() - 1.0;
+            v = 2.0 * uniform() - 1.0;
+            r = u * u + v * v;
+        } while (r >= 1.0 || r == 0.0);
+        double scale = std::sqrt(-2.0 * std::log(r) / r);
+        spare = v * scale;
+        cached = true;
+        return u * scale;
+    }
+};
+
 double upper_tail(double z) { return 0.5 * std::erfc(z / std::sqrt(2.0)); }
 
 struct Decision {
@@ -214,8 +266,7 @@ struct Model {
     uint64_t seed = 1;
     kr_config config;
     kr_state *backend = nullptr;
-    std::mt19937_64 random;
-    std::normal_distribution<double> normal{0.0, 1.0};
+    Gaussian normal{1};
 
     // GETWAVE STREAM
     int64_t input_index = 0;
@@ -331,7 +382,7 @@ Model *start_model(double *impulse, long row_size, double step, double ui, const
         return nullptr;
     }
     model->front_end.build(pole_re, pole_im, res_re, res_im, constant, step);
-    model->random.seed(model->seed);
+    model->normal = Gaussian(model->seed);
 
     // IMPULSE AND PULSE
     model->impulse.resize(size_t(row_size));
@@ -456,7 +507,7 @@ long AMI_GetWave(double *wave, long wave_size, double *clock_times, char **AMI_p
     while (true) {
         double when = model->sample_time_ui(double(model->next_sample));
         if (model->rj_ui > 0)
-            when += model->rj_ui * model->normal(model->random);
+            when += model->rj_ui * model->normal();
         double position = when * model->samples_per_ui;
         int64_t below = int64_t(std::floor(position));
         if (below + 1 >= first + wave_size)
@@ -468,7 +519,7 @@ long AMI_GetWave(double *wave, long wave_size, double *clock_times, char **AMI_p
         if (below < 0)
             value_mv = 0.0;
         if (model->noise_mv > 0)
-            value_mv += model->noise_mv * model->normal(model->random);
+            value_mv += model->noise_mv * model->normal();
         model->word.push_back(model->quantise(value_mv, model->next_sample));
         ++model->next_sample;
         if (model->word.size() == KR_WORD_SAMPLES) {
@@ -544,6 +595,7 @@ int kr_ami_run(void *handle, const kr_run_config *run, kr_run_result *result)
 
     kr_config config = model->config;
     config.mu_shift = run->mu_shift;
+    config.phase_offset = run->phase_offset;
     if (run->preset) {
         for (int bin = 0; bin < KR_BINS; ++bin)
             config.alpha_init[bin] = int32_t(std::lround(run->alpha_mv[bin] / UNIT_MV * (1 << KR_COEF_FRAC)));
@@ -634,8 +686,7 @@ int kr_ami_run(void *handle, const kr_run_config *run, kr_run_result *result)
         return (low + (high - low) * fraction) * amplitude_mv;
     };
 
-    std::mt19937_64 random(run->seed);
-    std::normal_distribution<double> normal(0.0, 1.0);
+    Gaussian normal(run->seed);
     std::vector<int32_t> x(KR_WORD_SAMPLES);
     // noiseless values and slopes of this word and the one before, for the error probabilities
     std::vector<double> probability(2 * KR_WORD_SAMPLES * 8, 0.0);
@@ -654,9 +705,9 @@ int kr_ami_run(void *handle, const kr_run_config *run, kr_run_result *result)
             // random jitter moves the sample along the local slope
             double noisy = value;
             if (sigma_t_ui > 0)
-                noisy -= s * amplitude_mv * sigma_t_ui * normal(random);
+                noisy -= s * amplitude_mv * sigma_t_ui * normal();
             if (model->noise_mv > 0)
-                noisy += model->noise_mv * normal(random);
+                noisy += model->noise_mv * normal();
             x[size_t(i)] = model->quantise(noisy, m);
         }
 

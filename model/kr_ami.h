@@ -29,6 +29,7 @@ typedef struct {
     int32_t preset;               /* nonzero loads alpha_mv and s_ave_mv */
     double alpha_mv[8];
     double s_ave_mv;
+    int32_t phase_offset;         /* decision phase register, 1/1024 UI */
 } kr_run_config;
 
 typedef struct {
