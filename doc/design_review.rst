@@ -51,7 +51,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A run of 80 us measured against its own final value never reports more than 80 us, so a mu eight times too small passed.
      - major
      - Runs of 240 us, final value the mean of the last 80 us, failure where the band is not held.
-     - Model bench, not built yet.
+     - ``tests/test_ami.py``: synthetic traces settling at 40 us (reads 40), at 120 us (reads 120, over the limit) and never (fails), and the model bench's ``converge_us``. The model run with mu divided by 8 does not fail: from presets 75 mV off, the coefficients still enter the 1 LSB band within a few us, so the case stays in as a strict expected failure and is on the pending list.
    * - R9
      - Twelve copies of a deser deck count the shared clock chain twelve times, or a source-fed deck never.
      - major
@@ -86,4 +86,4 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Coefficients that start at zero already lie about 1 LSB from their true values, so a frozen or very slow adaptation reads a convergence time of 0.
      - major
      - Each offset runs from two presets more than 1 LSB above and below the expected coefficients. Both runs must reach the same final values, and both are timed against them.
-     - Model bench, not built yet.
+     - Model bench (``converge_us``): presets 1.5 LSB either side of the coefficients expected from the pulse, finals within half an LSB of each other, each preset checked to start more than 1 LSB from the common final. ``tests/test_ami.py`` covers the pair rule in both orders, finals that differ and a preset inside the band.

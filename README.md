@@ -40,10 +40,11 @@ The block figures are in the datasheet (`doc/datasheet.md`). Every row not met y
 | eye at ADC 0's input | `doc/figures/lane_eye.png` | `benches/plots.py` on the typical lane run |
 | link-model training of alpha[0..7] and S_AVE | `doc/figures/training.png` | `benches/plots.py` on the typical lane run |
 | decision values after the DFE | `doc/figures/decisions.png` | `benches/plots.py` on the typical lane run |
+| model BER estimate against the decision-phase offset, typical | `doc/figures/model_bathtub.png` | `benches/model_plots.py` |
 
 ## Sign-off
 
-The project is signed off by the `signoff` command, which must be installed on the machine (it comes with the chip machine image). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`, which holds every row of the specification not met yet and every cell, bench and fault not built yet, each with its reason. CI (`.ci/run`) builds the back end, runs the tests and then `signoff run` on each configuration in `signoff/`.
+The project is signed off by the `signoff` command, which must be installed on the machine (it comes with the chip machine image). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`, which holds every row of the specification not met yet and every cell, bench and fault not built yet, each with its reason. CI (`.ci/run`) builds the libraries and the IBIS-AMI files (`make all`), runs the tests and then `signoff run` on each configuration in `signoff/`.
 
 ## Use
 
@@ -51,21 +52,25 @@ On a fresh chip machine, from the repository root, install the Python packages o
 
 | command | what it does |
 |---|---|
-| `make test` | builds the back end library and runs the unit tests |
+| `make lib` | builds the back end library and the IBIS-AMI library `libkresta_ami.so` in `build/model` |
+| `make ibis` | measures the front end at typical and writes `kresta_ami.ami` and `kresta_ami.ibs` beside the library |
+| `make test` | builds the libraries and runs the unit tests |
+| `make model SJ=0.3UI FOFF=200ppm` | measures the blocks at `CORNER`, runs the link model through the AMI library and prints its figures |
+| `make ami-eye CHANNEL=ch14` | measures the blocks at `CORNER` and prints the AMI model's inner eye through `AMI_GetWave` |
 | `make lane CORNER=typical` | runs the transistor lane at one corner through `signoff sim` |
 | `make lane-behavioural` | runs the same lane with behavioural stand-ins in `benches/behavioural` |
 | `make channel` | writes `benches/ch14.sp` and `benches/ch18.sp` from the channel model |
 | `make signoff` | runs the whole sign-off, as CI does |
 
-The tools needed are Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest (`requirements.txt`), g++, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. A lane run takes about 30 to 50 minutes of one core at each corner; the corners run side by side in sign-off.
+The tools needed are Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest and pyibis-ami (`requirements.txt`), g++, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. A lane run takes about 30 to 50 minutes of one core at each corner; the corners run side by side in sign-off.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one leaf block a file (bias, rx_frontend, clock_buffer, comparator, encoder, demux_cml, divider_cml, retimer), and the levels above, flash_adc and rx_lane |
-| `benches/` | the lane bench (`lane.py`), the channel decks, block decks in `benches/unit/` and behavioural stand-ins |
-| `model/` | the C++ back end, bit-exact to the logic's steps |
+| `benches/` | the lane bench (`lane.py`), the model bench (`model.py`), the channel decks, block decks in `benches/unit/` and behavioural stand-ins |
+| `model/` | the C++ back end, bit-exact to the logic's steps, the IBIS-AMI library built on it and its configurator |
 | `kresta/` | Python for the channel, sources, code capture, measurement, the link model and the lane |
 | `tests/` | unit tests, run by `make test` |
 | `doc/` | interfaces, sizing notes, design review table, failures, datasheet and figures |

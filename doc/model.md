@@ -1,0 +1,67 @@
+# IBIS-AMI model
+
+The model is `libkresta_ami.so`, an IBIS-AMI receiver built by `make lib` from `model/kr_ami.cpp` and the same back end as the logic's reference (`model/kr_backend.cpp`, steps 1 to 7 of the kresta architecture, Digital back end). It exports the standard `AMI_Init`, `AMI_GetWave` and `AMI_Close`. Every parameter comes from block simulations at the corner being modelled, so a figure from it is a model figure on schematic blocks until the front end is drawn.
+
+## Operation
+
+`AMI_Init` takes the channel's impulse response and the parameter tree. It builds the front end as a state-space filter from the vector fit's poles and residues, discretised for a wave that is a straight line between points, and returns the impulse with the front end applied. It also forms the pulse of one UI at the ADC input.
+
+`AMI_GetWave` filters the pad wave through the front end, then samples it blindly at two samples a UI on its own clock, with the frequency offset, the sinusoidal jitter and seeded random jitter. Each sample gets seeded Gaussian noise and is quantised against the seven thresholds of its own ADC (sample m belongs to ADC m mod 4). Words of 256 samples go through the back end. The returned wave holds each decision value (u - d[n-1] A) for one UI around its decision instant, delayed by 136 UI because a bit is decided only when its word is complete. The clock times are those instants less half a UI, and each call's list ends with -1. `AMI_parameters_out` gives alpha[0..7] and S_AVE after the call.
+
+Long runs do not pass a waveform. `kr_ami_run`, in the same library and on the same handle, sends PRBS7 through the pulse that `AMI_Init` formed and returns per-word coefficients, errors and error probabilities. Because PRBS7 repeats every 127 bits, the noiseless wave is summed once over a period, so a 240 us run costs about 3 CPU s. The flight time and the tail under 1e-3 of the peak are cut from that pulse, while `AMI_GetWave` keeps the whole response.
+
+## Parameters
+
+| parameter | meaning | source at the corner |
+|---|---|---|
+| `fe_pole_re`, `fe_pole_im`, `fe_residue_re`, `fe_residue_im`, `fe_constant` | front end from pad to ADC 0 input | scikit-rf vector fit (2 real and 6 complex poles) of the ac response of bias, front end and four flash ADCs, clocks held in track |
+| `thresholds_mv` | 4 x 7 thresholds at the ADC input | `Lane.measured_thresholds()`, one ADC's seven tiled to all four for now |
+| `noise_mv` | Gaussian noise at the ADC input, rms | `.noise` at ADC 0's centre preamp output, 10 MHz to 40 GHz, divided by the preamp gain at 100 MHz |
+| `rj_ps` | random jitter of every sample, rms | 0.5 ps, the specification's floor |
+| `ppm`, `sj_uipp`, `sj_freq_hz` | frequency offset and sinusoidal jitter | run settings |
+| `start_ui`, `seed` | first sampling instant and noise seed | run settings |
+| `mu_shift`, `save_shift`, `latency`, `update_stride` | back-end registers | 8, 10, 1 and 4 |
+
+The channel impulse runs from the driver's open-circuit voltage (800 mV each polarity, 50 ohm a side, 20 ps edges) to the pad, with 150 fF pads at both ends and the receiver's own measured input (termination and input capacitance) as the load. The `.noise` deck keeps ADC 0 alone, because the default solver needs minutes on all four. At typical the preamp output noise was 1.948 mV with one ADC and 1.941 mV with four.
+
+`make ibis` runs `model/configure.py`, which measures the typical corner and calls `pyibisami.ami.config.mk_model()` to write `kresta_ami.ami` and `kresta_ami.ibs` in `build/model`. C_comp is the schematic front end's input capacitance a side plus the 150 fF pad (43.7 fF plus 150 fF at typical). It takes the rl bench's extracted figure once the front end is drawn.
+
+## Convergence
+
+Each offset of ±50, 100, 150 and 200 ppm runs twice for 240 us, once from presets 1.5 LSB (75 mV) above the coefficients expected from the pulse and once from 1.5 LSB below. The expected late coefficient is h1 at its phase. The expected early coefficient is h1 - h0 + D, because it adapts only on transitions. No training pattern and no sinusoidal jitter are used, but the noise and random jitter are.
+
+- The final value of a run is the mean of its last 80 us.
+- Both runs must reach finals within half an LSB of each other, and each preset must start more than 1 LSB from their common final.
+- The figure is the last time any coefficient lies outside 1 LSB of the common final, the worse of the two runs.
+- A run whose band is broken in its last 80 us fails, and a failed offset is counted as 240 us.
+
+The band of 1 LSB is wide against the presets. A run with mu divided by 8 settles in 2.4 us and one with mu divided by 128 in 39 us, so the slow-adaptation case of the review still passes and stays a listed miss in `tests/test_ami.py`.
+
+## BER estimate
+
+The estimate is statistical and is made on two runs of 160 us at +200 and -200 ppm, each with 0.3 UIpp of sinusoidal jitter at 10 MHz, from zero coefficients. Only decisions after the run's own convergence time count. It assumes the following:
+
+- Each sample carries Gaussian noise of sigma_n (the `.noise` figure) and random jitter of sigma_t (0.5 ps), which enters as the wave's local slope times sigma_t. The two add in quadrature.
+- For every decision the model sums, over the eight codes of each of its two samples, the exact probability that the interpolated value with the coefficients of that moment gives the wrong bit, with the previous bit taken as right.
+- DFE error propagation is bounded by doubling that mean.
+- Each sample adds the encoder's code-error rate, held as 0 until the encoder deck measures it at slow.
+- Terms under about 2e-33 are left out, so an estimate under 1e-30 reads as 30 in `ber_exponent`.
+
+With 40 mV of noise on a synthetic corner, the summed probability came within 5% of the errors counted in the same run, which checks the sum without the doubling.
+
+## Results
+
+Model figures on schematic block measurements, from the model bench (`benches/model.py`) as `signoff sim signoff/kresta.toml model` ran it.
+
+| figure | typical | slow | specification |
+|---|---|---|---|
+| noise at the ADC input, rms | 0.402 mV | SLOW_NOISE | stated |
+| random jitter, rms | 0.5 ps | 0.5 ps | at least 0.5 ps |
+| convergence, worst of ±50 to ±200 ppm | 0.54 us | SLOW_CONVERGE | at most 80 us |
+| BER estimate, worst of ±200 ppm | under 1e-30 | SLOW_BER | under 1e-12 |
+| ch18 errors after convergence (stretch) | 0 in 2,559,488 bits | SLOW_CH18 | 0 |
+| bench CPU | 229 s | SLOW_CPU | about 120 s |
+
+Each 160 us run decides about 2.56 million bits, so its counted errors prove no low error rate by themselves. The bench costs more than its budget, because the threshold deck takes about 64 CPU s and the front-end decks about 40 s before the model runs.
+
+`doc/figures/model_bathtub.png` shows the estimate against an offset of the decision-phase register, at typical, +200 ppm and 0.3 UIpp.
