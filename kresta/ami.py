@@ -224,6 +224,8 @@ class Model:
         self.library.kr_ami_run.restype = ctypes.c_int
         self.library.kr_ami_pulse.argtypes = [ctypes.c_void_p, ctypes.POINTER(ctypes.c_double), ctypes.c_int32]
         self.library.kr_ami_pulse.restype = ctypes.c_int32
+        self.library.kr_ami_pulse_start.argtypes = [ctypes.c_void_p]
+        self.library.kr_ami_pulse_start.restype = ctypes.c_int32
         self.library.AMI_GetWave.argtypes = [ctypes.POINTER(ctypes.c_double), ctypes.c_long,
                                              ctypes.POINTER(ctypes.c_double), ctypes.POINTER(ctypes.c_char_p),
                                              ctypes.c_void_p]
@@ -239,6 +241,13 @@ class Model:
         values = (ctypes.c_double * count)()
         self.library.kr_ami_pulse(self.handle, values, count)
         return np.array(values[:]) * DRIVER_STEP_V * 1e3
+
+    def crossing_ui(self):
+        """Where an isolated transition of the drive's first bit crosses zero at the ADC input, in UI
+        from the start of the wave."""
+        from kresta.linkmodel import Pulse
+        pulse = Pulse(self.pulse_mv(), SAMPLES_PER_UI, 0.0)
+        return self.library.kr_ami_pulse_start(self.handle) / SAMPLES_PER_UI + pulse.crossing_offset()
 
     def run(self, words, ppm, sj_uipp=0.0, sj_freq_hz=10e6, start_ui=0.25, seed=1, preset_mv=None,
             s_ave_mv=None, mu_shift=None, phase_offset_ui=0.0):
@@ -430,16 +439,19 @@ def decisions_from_wave(output, clock_times, step=UI_S / SAMPLES_PER_UI):
     return np.asarray(output)[index]
 
 
-def inner_eye(corner, channel_name="ch14", start_ui=0.0, bits=2048, ppm=200.0, seed=1, skip_bits=1024, fit=None,
+def inner_eye(corner, channel_name="ch14", phase_ui=0.25, bits=2048, ppm=200.0, seed=1, skip_bits=1024, fit=None,
               sj_uipp=0.0):
     """Inner eye in mV of the AMI model through AMI_GetWave, each decision value labelled by the bit sent.
 
-    A PRBS7 at the driver goes through the channel to the pad at SAMPLES_PER_UI points a UI. start_ui
-    moves the receiver's first sample. Decisions before skip_bits are left out while the model adapts.
+    A PRBS7 at the driver goes through the channel to the pad at SAMPLES_PER_UI points a UI. The first
+    sample falls phase_ui after the eye centre, the lane's start phase. Decisions before skip_bits are
+    left out while the model adapts.
     """
     from scipy.signal import fftconvolve
     from kresta.linkmodel import prbs7, align
-    model = Model(corner, channel_name, fit=fit, ppm=ppm, seed=seed, start_ui=start_ui, sj_uipp=sj_uipp)
+    probe = Model(corner, channel_name, fit=fit, ppm=ppm, seed=seed)
+    start = probe.crossing_ui() + 0.5 + phase_ui
+    model = Model(corner, channel_name, fit=probe.fit, ppm=ppm, seed=seed, start_ui=start, sj_uipp=sj_uipp)
     sent = prbs7(bits + 256)
     drive = np.repeat(sent.astype(float) * DRIVER_STEP_V, SAMPLES_PER_UI)
     wave = fftconvolve(drive, model.impulse)[:drive.size]

@@ -256,6 +256,7 @@ struct Model {
     FrontEnd front_end;
     std::vector<double> impulse;  // front-end output for the channel impulse
     std::vector<double> pulse;    // one UI of unit drive
+    size_t pulse_start = 0;
     double thresholds_mv[ADCS][LEVELS];
     double noise_mv = 0.0;
     double rj_ui = 0.0;
@@ -412,6 +413,7 @@ Model *start_model(double *impulse, long row_size, double step, double ui, const
     first = first > size_t(2 * span) ? first - size_t(2 * span) : 0;
     last = std::min(full.size() - 1, last + size_t(span));
     model->pulse.assign(full.begin() + long(first), full.begin() + long(last) + 1);
+    model->pulse_start = first;
     return model;
 }
 
@@ -585,6 +587,12 @@ int32_t kr_ami_pulse(void *handle, double *pulse, int32_t capacity)
     for (int32_t k = 0; k < count && k < capacity; ++k)
         pulse[k] = model->pulse[size_t(k)];
     return count;
+}
+
+int32_t kr_ami_pulse_start(void *handle)
+{
+    Model *model = static_cast<Model *>(handle);
+    return model ? int32_t(model->pulse_start) : -1;
 }
 
 int kr_ami_run(void *handle, const kr_run_config *run, kr_run_result *result)
