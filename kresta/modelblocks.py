@@ -14,10 +14,9 @@ NOISE_START = 10e6
 NOISE_STOP = 40e9
 GAIN_FREQUENCY = 100e6
 CIN_FREQUENCY = 2e9
-NOISE_SKIPPED = ("xadc1.", "xadc2.", "xadc3.", "a1b", "a2b", "a3b")
 
 
-def frontend_deck(title, control, nodeset=None, adcs=4):
+def frontend_deck(title, control, adcs=4):
     """Bias, front end and its flash ADCs with their clocks held in track, fed through 50 ohm and pads."""
     return "\n".join([
         title,
@@ -49,15 +48,12 @@ def frontend_deck(title, control, nodeset=None, adcs=4):
     ] + [f"Xadc{k} out{k}p out{k}n ckp ckn vbg a{k}b0p a{k}b0n a{k}b1p a{k}b1n a{k}b2p a{k}b2n vccadc 0 vbn flash_adc"
          for k in range(adcs)]
       + [f"Ca{k}b{j}{s} a{k}b{j}{s} 0 20f" for k in range(adcs) for j in range(3) for s in "pn"]
-      + ([f".include {nodeset}"] if nodeset else [])
       + ["", ".control", control, ".endc", ".end", ""])
 
 
 def ac_control():
     return "\n".join([
         "option klu",
-        "op",
-        "wrnodev frontend_op.ic",
         f"ac dec {AC_POINTS_PER_DECADE} {AC_START:g} {AC_STOP:g}",
         "let vin = v(padp) - v(padn)",
         "let h = (v(out0p) - v(out0n)) / vin",
@@ -119,24 +115,15 @@ def measure_frontend(folder):
     spice.run(frontend_deck("kresta model front end ac", ac_control()), folder, "frontend_ac")
     frequency, h, zin, preamp = read_ac(Path(folder) / "frontend_ac.txt")
     term, cin = input_side(frequency, zin)
-    # .noise runs on the default solver, since KLU breaks it. The solver starts from the KLU operating
-    # point, and ADC 1 to 3 are left out, because with all four it takes minutes. At typical the
-    # preamp output noise was 1.948 mV with ADC 0 alone against 1.941 mV with all four.
-    write_nodeset(Path(folder) / "frontend_op.ic", Path(folder) / "frontend_nodeset.sp", skip=NOISE_SKIPPED)
-    log = spice.run(frontend_deck("kresta model front end noise", noise_control(), "frontend_nodeset.sp", adcs=1),
-                    folder, "frontend_noise")
+    # .noise runs on the default solver, since KLU breaks it, with ADC 0 alone, because with all four
+    # the default solver takes minutes. At typical the preamp output noise was 1.948 mV with ADC 0
+    # alone against 1.941 mV with all four. A nodeset from the KLU operating point is not given: it
+    # saved time at typical but pushed the slow corner into 600 s of gmin stepping.
+    log = spice.run(frontend_deck("kresta model front end noise", noise_control(), adcs=1), folder, "frontend_noise")
     onoise = spice.values(log, ["onoise_total"])["onoise_total"]
     noise_mv, gain = referred_noise_mv(onoise, frequency, preamp)
     return {"frequency": frequency, "response": h, "term_ohms": term, "cin_f": cin, "noise_mv": noise_mv,
             "preamp_gain": gain}
-
-
-def write_nodeset(source, target, skip=()):
-    lines = [".nodeset" + line[3:] for line in Path(source).read_text().splitlines()
-             if line.startswith(".ic v(") and not line[len(".ic v("):].startswith(tuple(skip))]
-    if not lines:
-        raise spice.SpiceError(f"{source} holds no node voltage")
-    Path(target).write_text("\n".join(lines) + "\n")
 
 
 def measure_corner(folder, header_text, cells_text, vdd, rj_ps=0.5):

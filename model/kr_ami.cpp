@@ -403,8 +403,8 @@ Model *start_model(double *impulse, long row_size, double step, double ui, const
         peak = std::max(peak, std::fabs(running));
     }
 
-    // The flight time and the far tail, under 1e-3 of the peak, are cut from the pulse that long
-    // runs use, which keeps each sample's sum to about 20 cursors. GetWave keeps the whole response.
+    // The flight time and both ends under 1e-3 of the peak are cut from the pulse that long runs
+    // use, which also drops the wrap-around of the channel's FFT. GetWave keeps the whole response.
     size_t first = 0, last = full.size() - 1;
     while (first < full.size() && std::fabs(full[first]) < 1e-3 * peak)
         ++first;
@@ -418,19 +418,20 @@ Model *start_model(double *impulse, long row_size, double step, double ui, const
 }
 
 // BACK END
-void decide_word(Model *model, double word_start_ui_sample)
+bool decide_word(Model *model, double first_sample)
 {
     kr_word_out out;
     if (kr_process_word(model->backend, model->word.data(), &out) != KR_OK)
-        return;
+        return false;
     for (int k = 0; k < out.count; ++k) {
-        double position = word_start_ui_sample + double(out.centre[k]) / STEPS_PER_SAMPLE;
+        double position = first_sample + double(out.centre[k]) / STEPS_PER_SAMPLE;
         double time = model->sample_time_ui(position) * model->ui;
         int previous = k ? out.decision[k - 1] : model->previous_bit;
         double y = (double(out.u[k]) - previous * double(out.a[k])) / double(1 << KR_EYE_FRAC) * UNIT_MV * 1e-3;
         model->decisions.push_back({time, y});
     }
     model->previous_bit = out.decision[out.count - 1];
+    return true;
 }
 
 // PRBS7
@@ -525,7 +526,8 @@ long AMI_GetWave(double *wave, long wave_size, double *clock_times, char **AMI_p
         model->word.push_back(model->quantise(value_mv, model->next_sample));
         ++model->next_sample;
         if (model->word.size() == KR_WORD_SAMPLES) {
-            decide_word(model, double(model->word_index * KR_WORD_SAMPLES));
+            if (!decide_word(model, double(model->word_index * KR_WORD_SAMPLES)))
+                return 0;
             model->word.clear();
             ++model->word_index;
         }

@@ -75,15 +75,6 @@ def test_ac_file_garbled(tmp_path, sweep, bad):
         modelblocks.read_ac(path)
 
 
-def test_nodeset_leaves_out_the_skipped_nodes(tmp_path):
-    (tmp_path / "op.ic").write_text(".ic v(out0p) = 1.4\n.ic v(xadc1.tp0) = 1.5\n.ic v(a2b0p) = 2.1\n")
-    modelblocks.write_nodeset(tmp_path / "op.ic", tmp_path / "nodeset.sp", skip=modelblocks.NOISE_SKIPPED)
-    assert (tmp_path / "nodeset.sp").read_text() == ".nodeset v(out0p) = 1.4\n"
-    (tmp_path / "empty.ic").write_text("* nothing\n")
-    with pytest.raises(spice.SpiceError):
-        modelblocks.write_nodeset(tmp_path / "empty.ic", tmp_path / "nodeset.sp")
-
-
 def test_deck_loads_each_follower_with_its_adc():
     deck = modelblocks.frontend_deck("title", "op")
     assert deck.splitlines()[0] == "title"
