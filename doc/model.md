@@ -60,12 +60,12 @@ Model figures on schematic block measurements, from the model bench (`benches/mo
 | convergence, worst of ±50 to ±200 ppm | 0.54 us | 0.59 us | at most 80 us |
 | BER estimate, worst of ±200 ppm | under 1e-30 | under 1e-30 | under 1e-12 |
 | ch18 errors after convergence (stretch) | 0 in 2,559,488 bits | 0 in 2,559,488 bits | 0 |
-| bench CPU | 229 s | 679 s | about 120 s |
+| bench CPU | 228 s | 180 s | about 120 s |
 
-Each 160 us run decides about 2.56 million bits, so its counted errors prove no low error rate by themselves. The model runs take about 55 CPU s of each corner. The rest is ngspice: the threshold deck takes about 64 CPU s, and at slow the `.noise` deck's operating point on the default solver needs gmin stepping, which takes most of the 679 s.
+Each 160 us run decides about 2.56 million bits, so its counted errors prove no low error rate by themselves. The model runs take about 50 CPU s of each corner. The rest is ngspice (175 s at typical and 133 s at slow on a loaded machine): the threshold deck takes about 64 CPU s, and the `.noise` deck's operating point on the default solver takes 30 to 80 s.
 
 `make model SJ=0.3UI FOFF=200ppm` at typical gave no errors in 3,839,232 bits after convergence, a worst decision phase of 0.089 UI from the bit centre and an AMI inner eye of 104.3 mV through `AMI_GetWave` (4,096 bits, the first 1,024 left out).
 
 With the planted fault `ctle_cap_unit_slip` (the CTLE degeneration capacitor's width entered in nanometres) the bench at typical read a main cursor of 71.4 mV, a BER estimate of 8.4e-2 (`ber_exponent` 1.08, about 107,000 errors counted in 2.56 million bits), no convergence at any offset and 177,862 errors on ch18, so `spec:ber` catches it.
 
-`doc/figures/model_bathtub.png` shows the estimate against an offset of the decision-phase register, at typical, +200 ppm and 0.3 UIpp.
+`doc/figures/model_bathtub.png` shows the estimate against an offset of the decision-phase register, made by `benches/model_plots.py` at typical (model on schematic block measurements, +200 ppm, 0.3 UIpp at 10 MHz). Each point starts from settled coefficients, adapts again for 1,500 words with the offset in place and counts the next 2,500 words (about 320,000 decisions). The estimate stays under 1e-30 from -0.40 to +0.15 UI and passes 1e-12 between +0.15 and +0.20 UI.
