@@ -50,3 +50,10 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Operating point solved four times.** The full lane's operating point takes 5 to 14 minutes, and each deck (ac, clock delay, transient) solved it again. One session now solves it and runs the ac sweep, and the transients start from it as a nodeset on the HBT terminals. KLU refuses a nodeset on a device's internal nodes, so only terminals are given.
 - **Transient start at a clock crossing.** With the clocks crossing zero at t = 0 every latch clock pair started balanced, and at the slow corner the transient's own operating point did not converge from the nodeset in over 7 minutes. The transients now start with I fully high and Q low, the state that the operating point solves, and the AC-coupled clock inputs lose the resulting offset (tau about 0.6 ns) well before the first counted sample.
 - **Behavioural comparator undecided at idle.** With the line idle at exactly 0 V differential, the behavioural middle comparator sat inside its digital bridge's undecided band and gave an unknown code. The stand-in carries a 1 mV offset, as a real comparator would, and its band is 1 nV wide.
+
+## Model
+
+- **Presets inside the band.** The first presets sat 1.5 LSB from h1 at each bin's phase, but the early coefficients adapt only on transitions and settle near h1 - h0 + D instead, so one preset started 1.3 mV from its final value and timed nothing. The expected early coefficient now includes that term (within 5 mV of the finals at typical), and a preset that starts within 1 LSB of the common final fails the run.
+- **Noise operating point.** With the front end and all four ADCs the default solver needed over four minutes for the `.noise` operating point. ADC 0 alone gives the same noise within 0.5%. A nodeset from the KLU operating point cut typical to 14 s but sent slow into 600 s of gmin stepping, so the noise deck runs without one.
+- **Long-run cost.** Summing the 76 UI pulse for every sample took about 5 CPU s for a 240 us run at typical, 80 s for the sixteen convergence runs. Because PRBS7 repeats every 127 bits, one period of the noiseless wave is summed once and read by interpolation, which with a faster seeded Gaussian brings a run to about 3 s.
+
