@@ -13,9 +13,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kresta import ami, modelblocks, spice  # noqa: E402
+from kresta import ami, modelblocks  # noqa: E402
 
-LEAVES = ["bias", "rx_frontend", "clock_buffer", "comparator", "encoder", "demux_cml", "divider_cml", "retimer"]
 CONVERGENCE_PPM = [50.0, -50.0, 100.0, -100.0, 150.0, -150.0, 200.0, -200.0]
 CONVERGENCE_US = 240.0
 BER_US = 160.0
@@ -38,13 +37,9 @@ def netlists(corner):
     """Header and cells as sign-off gives them, or from the repository for a hand run."""
     header = os.environ.get("SIGNOFF_HEADER")
     cells = os.environ.get("SIGNOFF_NETLIST")
-    if header and cells:
-        header_text = Path(header).read_text()
-        cells_text = Path(cells).read_text()
-    else:
-        header_text = spice.corner_header(corner)
-        cells_text = "\n".join((ROOT / f"spice/{name}.sp").read_text() for name in LEAVES)
-    return header_text, cells_text + "\n" + (ROOT / "spice/flash_adc.sp").read_text()
+    if not (header and cells):
+        return modelblocks.hand_netlists(corner)
+    return Path(header).read_text(), Path(cells).read_text() + "\n" + (ROOT / "spice/flash_adc.sp").read_text()
 
 
 def vdd_of(header_text):

@@ -1,5 +1,4 @@
 import ctypes
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -393,9 +392,9 @@ def expected_coefficients(pulse_mv, per_ui=SAMPLES_PER_UI):
     near = [lp if f >= 32 else ep for f, ep, lp in zip(fractions, early, late)]
     s_ave = np.mean([pulse.cursors(p)[0] for p in near])
     coefficients = []
-    for ep, np_ in zip(early, near):
-        h0, h1 = pulse.cursors(ep)
-        coefficients.append(h1 - h0 + s_ave * triangle(ep) / triangle(np_))
+    for early_phase, near_phase in zip(early, near):
+        h0, h1 = pulse.cursors(early_phase)
+        coefficients.append(h1 - h0 + s_ave * triangle(early_phase) / triangle(near_phase))
     coefficients += [pulse.cursors(lp)[1] for lp in late]
     return np.array(coefficients)
 

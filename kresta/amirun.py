@@ -7,7 +7,6 @@ import re  # noqa: E402
 import time  # noqa: E402
 from pathlib import Path  # noqa: E402
 
-import numpy as np  # noqa: E402
 
 from kresta import ami, modelblocks, spice  # noqa: E402
 
@@ -75,7 +74,10 @@ def main():
     args = parser.parse_args()
     Path(args.dir).mkdir(parents=True, exist_ok=True)
     started = time.process_time()
-    link(args) if args.action == "link" else eye(args)
+    if args.action == "link":
+        link(args)
+    else:
+        eye(args)
     times = os.times()
     print(f"# cpu seconds {time.process_time() - started + times.children_user + times.children_system:.0f}")
 
