@@ -89,7 +89,7 @@ A run of 30000 words (240 µs) on a synthetic 14 dB skin-loss response behind a 
 
 ## Convergence runs
 
-The convergence row is run by the model bench, which is not built yet. It must keep this rule. Coefficients that start at zero already lie near 1 LSB of their final values, so a frozen or very slow adaptation could read a convergence time of 0. Each offset is therefore run from two presets, more than 1 LSB above and below the expected coefficients. Both runs must reach the same final values (the mean of their last 80 us), and both are timed against those values.
+The convergence row is run by the model bench (`benches/model.py`, described in `doc/model.md`), which keeps this rule. Coefficients that start at zero already lie near 1 LSB of their final values, so a frozen or very slow adaptation could read a convergence time of 0. Each offset is therefore run from two presets, more than 1 LSB above and below the expected coefficients. Both runs must reach the same final values (the mean of their last 80 us), and both are timed against those values.
 
 ## Verification
 

@@ -65,4 +65,4 @@ The figures come from the typical lane run through `benches/plots.py`. The train
 
 ## Not yet covered
 
-The lane closes at all four corners on the schematic. The rows and parts that are not met or not built are listed, each with its reason, in `signoff/pending`. Among them are energy, the AMI model, the deserialiser below the first 1:2, the RTL, the front-end layout and the model bench.
+The lane closes at all four corners on the schematic. The rows and parts that are not met or not built are listed, each with its reason, in `signoff/pending`. Among them are energy, the AMI eye against the transistor eye, the deserialiser below the first 1:2, the RTL and the front-end layout. The model's own rows (convergence, BER and the ch18 stretch row) are met at typical and slow on schematic block measurements (`doc/model.md`).

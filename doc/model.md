@@ -14,7 +14,7 @@ Long runs do not pass a waveform. `kr_ami_run`, in the same library and on the s
 
 | parameter | meaning | source at the corner |
 |---|---|---|
-| `fe_pole_re`, `fe_pole_im`, `fe_residue_re`, `fe_residue_im`, `fe_constant` | front end from pad to ADC 0 input | scikit-rf vector fit (2 real and 6 complex poles) of the ac response of bias, front end and four flash ADCs, clocks held in track |
+| `fe_pole_re`, `fe_pole_im`, `fe_residue_re`, `fe_residue_im`, `fe_constant` | front end from pad to ADC 0 input | scikit-rf vector fit of order 14 (started as 2 real poles and 6 complex pairs) of the ac response of bias, front end and four flash ADCs, clocks held in track |
 | `thresholds_mv` | 4 x 7 thresholds at the ADC input | `Lane.measured_thresholds()`, one ADC's seven tiled to all four for now |
 | `noise_mv` | Gaussian noise at the ADC input, rms | `.noise` at ADC 0's centre preamp output, 10 MHz to 40 GHz, divided by the preamp gain at 100 MHz |
 | `rj_ps` | random jitter of every sample, rms | 0.5 ps, the specification's floor |
