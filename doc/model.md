@@ -64,7 +64,7 @@ Model figures on schematic block measurements, from the model bench (`benches/mo
 
 Each 160 us run decides about 2.56 million bits, so its counted errors prove no low error rate by themselves. The model runs take about 50 CPU s of each corner. The rest is ngspice (175 s at typical and 133 s at slow on a loaded machine): the threshold deck takes about 64 CPU s, and the `.noise` deck's operating point on the default solver takes 30 to 80 s.
 
-`make model SJ=0.3UI FOFF=200ppm` at typical gave no errors in 3,839,232 bits after convergence, a worst decision phase of 0.089 UI from the bit centre and an AMI inner eye of 104.3 mV through `AMI_GetWave` (4,096 bits, the first 1,024 left out).
+`make model SJ=0.3UI FOFF=200ppm` at typical gave no errors in 3,839,232 bits after convergence, a worst decision phase of 0.089 UI from the bit centre and an AMI inner eye of 104.3 mV through `AMI_GetWave` (2,048 bits with the sinusoidal jitter, the first 1,024 left out). `make ami-eye CHANNEL=ch14` at typical, with the first sample a quarter UI after the eye centre as in the lane and no sinusoidal jitter, gave 65.5 mV over 4,096 bits (the first 1,024 left out). Both eyes label each decision value by the bit sent.
 
 With the planted fault `ctle_cap_unit_slip` (the CTLE degeneration capacitor's width entered in nanometres) the bench at typical read a main cursor of 71.4 mV, a BER estimate of 8.4e-2 (`ber_exponent` 1.08, about 107,000 errors counted in 2.56 million bits), no convergence at any offset and 177,862 errors on ch18, so `spec:ber` catches it.
 
