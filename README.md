@@ -34,12 +34,12 @@ The lowest tail at cold, a comparator slave latch, misses the 0.4 V headroom rul
 
 The model bench (`benches/model.py`) measures the front end, thresholds and noise at the corner on the schematic and runs the IBIS-AMI model (`doc/model.md`). Its figures are model figures.
 
-| figure | typical | slow | specification |
-|---|---|---|---|
-| convergence, worst of ±50 to ±200 ppm from two presets | 0.54 us | 0.59 us | at most 80 us |
-| estimated BER at ±200 ppm with 0.3 UIpp at 10 MHz | under 1e-30 | under 1e-30 | under 1e-12 |
-| noise and random jitter assumed, rms | 0.402 mV, 0.5 ps | 0.445 mV, 0.5 ps | stated |
-| ch18 errors after convergence (stretch) | 0 in 2,559,488 bits | 0 in 2,559,488 bits | 0 |
+| figure | typical | slow | cold | fast | specification |
+|---|---|---|---|---|---|
+| convergence, worst of ±50 to ±200 ppm from two presets | 0.54 us | 0.59 us | 0.52 us | 0.58 us | at most 80 us |
+| estimated BER at ±200 ppm with 0.3 UIpp at 10 MHz | under 1e-30 | under 1e-30 | under 1e-30 | under 1e-30 | under 1e-12 |
+| noise assumed, rms (random jitter 0.5 ps rms) | 0.402 mV | 0.445 mV | 0.387 mV | 0.387 mV | stated |
+| ch18 errors after convergence (stretch) | 0 | 0 | 0 | 0 | 0 |
 
 The block figures are in the datasheet (`doc/datasheet.md`). Every row not met yet stands in `signoff/pending` with its reason.
 

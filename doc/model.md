@@ -53,16 +53,16 @@ With 40 mV of noise on a synthetic corner, the summed probability came within 5%
 
 Model figures on schematic block measurements, from the model bench (`benches/model.py`) as `signoff sim signoff/kresta.toml model` ran it.
 
-| figure | typical | slow | specification |
-|---|---|---|---|
-| noise at the ADC input, rms | 0.402 mV | 0.445 mV | stated |
-| random jitter, rms | 0.5 ps | 0.5 ps | at least 0.5 ps |
-| convergence, worst of ±50 to ±200 ppm | 0.54 us | 0.59 us | at most 80 us |
-| BER estimate, worst of ±200 ppm | under 1e-30 | under 1e-30 | under 1e-12 |
-| ch18 errors after convergence (stretch) | 0 in 2,559,488 bits | 0 in 2,559,488 bits | 0 |
-| bench CPU | 228 s | 180 s | about 120 s |
+| figure | typical | slow | cold | fast | specification |
+|---|---|---|---|---|---|
+| noise at the ADC input, rms | 0.402 mV | 0.445 mV | 0.387 mV | 0.387 mV | stated |
+| random jitter, rms | 0.5 ps | 0.5 ps | 0.5 ps | 0.5 ps | at least 0.5 ps |
+| convergence, worst of ±50 to ±200 ppm | 0.54 us | 0.59 us | 0.52 us | 0.58 us | at most 80 us |
+| BER estimate, worst of ±200 ppm | under 1e-30 | under 1e-30 | under 1e-30 | under 1e-30 | under 1e-12 |
+| ch18 errors after convergence (stretch) | 0 | 0 | 0 | 0 | 0 |
+| bench CPU | 228 s | 180 s | 169 s | 179 s | about 120 s |
 
-Each 160 us run decides about 2.56 million bits, so its counted errors prove no low error rate by themselves. The model runs take about 50 CPU s of each corner. The rest is ngspice (175 s at typical and 133 s at slow on a loaded machine): the threshold deck takes about 64 CPU s, and the `.noise` deck's operating point on the default solver takes 30 to 80 s.
+Each 160 us run decides about 2.56 million bits (2,559,488 on ch18 at typical), so its counted errors prove no low error rate by themselves. The model runs take about 50 CPU s of each corner. The rest is ngspice (175 s at typical and 133 s at slow, on a machine shared with other runs): the threshold deck takes about 64 CPU s, and the `.noise` deck's operating point on the default solver takes 30 to 80 s.
 
 `make model SJ=0.3UI FOFF=200ppm` at typical gave no errors in 3,839,232 bits after convergence, a worst decision phase of 0.089 UI from the bit centre and an AMI inner eye of 104.3 mV through `AMI_GetWave` (2,048 bits with the sinusoidal jitter, the first 1,024 left out). `make ami-eye CHANNEL=ch14` at typical, with the first sample a quarter UI after the eye centre as in the lane and no sinusoidal jitter, gave 65.5 mV over 4,096 bits (the first 1,024 left out). Both eyes label each decision value by the bit sent.
 
