@@ -1,12 +1,13 @@
 CORNER ?= typical
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
+export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all model rtl logic channel test lane lane-behavioural signoff clean
+.PHONY: all lib ibis model ami-eye rtl logic channel test lane lane-behavioural signoff clean
 
-all: model
+all: lib ibis
 
-model:
+lib:
 	$(MAKE) -C model
 
 VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
@@ -23,24 +24,36 @@ build/rtl/libkresta_rtl.so: $(RTL_SOURCES) rtl/verilator/kr_harness.cpp
 		-Wl,--whole-archive build/rtl/obj/libVkr_top.a build/rtl/obj/libverilated.a -Wl,--no-whole-archive \
 		-pthread -o $@
 
-logic: model
+logic: lib
 	signoff sim signoff/kresta.toml logic
 
+ibis: lib
+	$(PYTHON) model/configure.py
+
+SJ ?= 0.3UI
+FOFF ?= 200ppm
+model: lib
+	$(PYTHON) -m kresta.amirun link --sj $(SJ) --foff $(FOFF) --corner $(CORNER) --dir build/model-run/$(CORNER)
+
+CHANNEL ?= ch14
+ami-eye: lib
+	$(PYTHON) -m kresta.amirun eye --channel $(CHANNEL) --corner $(CORNER) --dir build/ami-eye/$(CORNER)
+
 channel:
-	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m kresta.channel --write benches/ch14.sp --write benches/ch18.sp \
+	$(PYTHON) -m kresta.channel --write benches/ch14.sp --write benches/ch18.sp \
 		--plot doc/figures/channel_loss.png --run-folder build/channel
 
-test: model rtl
+test: lib rtl
 	$(PYTHON) -m pytest -q tests
 
-lane: model
+lane: lib
 	signoff sim signoff/kresta.toml lane --corner $(CORNER)
 
 SWAP ?=
-lane-behavioural: model
+lane-behavioural: lib
 	$(PYTHON) benches/lane.py --behavioural --swap "$(SWAP)" --corner $(CORNER) --dir build/lane-behavioural/$(CORNER)
 
-signoff: model
+signoff: lib
 	signoff run signoff/kresta.toml
 
 clean:

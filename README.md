@@ -34,6 +34,15 @@ The lowest tail at cold, a comparator slave latch, misses the 0.4 V headroom rul
 
 The logic bench (`benches/logic/run.py`, RTL on Icarus and Verilator, no corner) closes the RTL around the link model and compares every word with the C++ back end. It gave 0 failed checks and 0 unknown outputs after reset in 106 CPU s. The logic and its size are described in `doc/logic.md`.
 
+The model bench (`benches/model.py`) measures the front end, thresholds and noise at the corner on the schematic and runs the IBIS-AMI model (`doc/model.md`). Its figures are model figures.
+
+| figure | typical | slow | cold | fast | specification |
+|---|---|---|---|---|---|
+| convergence, worst of ±50 to ±200 ppm from two presets | 0.54 us | 0.59 us | 0.52 us | 0.58 us | at most 80 us |
+| estimated BER at ±200 ppm with 0.3 UIpp at 10 MHz | under 1e-30 | under 1e-30 | under 1e-30 | under 1e-30 | under 1e-12 |
+| noise assumed, rms (random jitter 0.5 ps rms) | 0.402 mV | 0.445 mV | 0.387 mV | 0.387 mV | stated |
+| ch18 errors after convergence (stretch) | 0 | 0 | 0 | 0 | 0 |
+
 The block figures are in the datasheet (`doc/datasheet.md`). Every row not met yet stands in `signoff/pending` with its reason.
 
 | figure | file | made by |
@@ -42,10 +51,11 @@ The block figures are in the datasheet (`doc/datasheet.md`). Every row not met y
 | eye at ADC 0's input | `doc/figures/lane_eye.png` | `benches/plots.py` on the typical lane run |
 | link-model training of alpha[0..7] and S_AVE | `doc/figures/training.png` | `benches/plots.py` on the typical lane run |
 | decision values after the DFE | `doc/figures/decisions.png` | `benches/plots.py` on the typical lane run |
+| model BER estimate against the decision-phase offset, typical | `doc/figures/model_bathtub.png` | `benches/model_plots.py` |
 
 ## Sign-off
 
-The project is signed off by the `signoff` command, which must be installed on the machine (it comes with the chip machine image). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`, which holds every row of the specification not met yet and every cell, bench and fault not built yet, each with its reason. CI (`.ci/run`) builds the back end, runs the tests and then `signoff run` on each configuration in `signoff/`.
+The project is signed off by the `signoff` command, which must be installed on the machine (it comes with the chip machine image). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`, which holds every row of the specification not met yet and every cell, bench and fault not built yet, each with its reason. CI (`.ci/run`) builds the libraries and the IBIS-AMI files (`make all`), runs the tests and then `signoff run` on each configuration in `signoff/`.
 
 ## Use
 
@@ -53,7 +63,11 @@ On a fresh chip machine, from the repository root, install the Python packages o
 
 | command | what it does |
 |---|---|
-| `make test` | builds the back end library and runs the unit tests |
+| `make lib` | builds the back end library and the IBIS-AMI library `libkresta_ami.so` in `build/model` |
+| `make ibis` | measures the front end at typical and writes `kresta_ami.ami` and `kresta_ami.ibs` beside the library |
+| `make test` | builds the libraries and runs the unit tests |
+| `make model SJ=0.3UI FOFF=200ppm` | measures the blocks at `CORNER`, runs the link model through the AMI library and prints its figures |
+| `make ami-eye CHANNEL=ch14` | measures the blocks at `CORNER` and prints the AMI model's inner eye through `AMI_GetWave` |
 | `make lane CORNER=typical` | runs the transistor lane at one corner through `signoff sim` |
 | `make lane-behavioural` | runs the same lane with behavioural stand-ins in `benches/behavioural` |
 | `make channel` | writes `benches/ch14.sp` and `benches/ch18.sp` from the channel model |
@@ -61,16 +75,16 @@ On a fresh chip machine, from the repository root, install the Python packages o
 | `make logic` | runs the logic bench (cocotb on Icarus and Verilator) through `signoff sim` |
 | `make signoff` | runs the whole sign-off, as CI does |
 
-The tools needed are Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (`requirements.txt`), g++, ngspice 45, Icarus Verilog 13, Verilator 5, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. A lane run takes about 30 to 50 minutes of one core at each corner; the corners run side by side in sign-off.
+The tools needed are Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest, cocotb and pyibis-ami (`requirements.txt`), g++, ngspice 45, Icarus Verilog 13, Verilator 5, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. A lane run takes about 30 to 50 minutes of one core at each corner; the corners run side by side in sign-off.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one leaf block a file (bias, rx_frontend, clock_buffer, comparator, encoder, demux_cml, divider_cml, retimer), and the levels above, flash_adc and rx_lane |
-| `benches/` | the lane bench (`lane.py`), the logic bench (`logic/`), the channel decks, block decks in `benches/unit/` and behavioural stand-ins |
+| `benches/` | the lane bench (`lane.py`), the model bench (`model.py`), the logic bench (`logic/`), the channel decks, block decks in `benches/unit/` and behavioural stand-ins |
 | `rtl/` | the logic in SystemVerilog, one module a file, and the Verilator harness of its decider |
-| `model/` | the C++ back end, bit-exact to the logic's steps |
+| `model/` | the C++ back end, bit-exact to the logic's steps, the IBIS-AMI library built on it and its configurator |
 | `kresta/` | Python for the channel, sources, code capture, measurement, the link model and the lane |
 | `tests/` | unit tests, run by `make test` |
 | `doc/` | interfaces, sizing notes, design review table, failures, datasheet and figures |

@@ -58,3 +58,10 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Phase ramp steps.** A first check held each quarter's phase step on the 0.1 UI ramp to 2 to 5 of 1/128 UI, but steps of 1 and 6 occur, because the slope is the difference of two word means that move in steps of about 1/6 UI (the held-phase miss of the back end). The check now bounds the mean step (2.9 to 3.5) and every step (1 to 6).
 - **Variable part-selects in synthesis.** Samples were first selected as `in_codes[3 * index +: 3]` with an index that held the quarter's sample offset, which Yosys builds as a shifter across all 777 bits for each of 264 selects. The first count used 19.6 GB before it was stopped. Each select is now a three-way choice between constant part-selects, and the packed decision bus a choice among nine constant shifts.
 - **Size over the budget.** The word-wide steps come to about 158,000 generic cells against 25,000 (see the logic note). Single products for u and the DFE level cut kr_dfe from 68,000 to 50,000 cells. In kr_phase the crossing terms and sums, now balanced trees, take most of the cells: leaving out both CORDICs saves only about 12,000 of 81,000. This stays open on the pending list.
+
+## Model
+
+- **Presets inside the band.** The first presets sat 1.5 LSB from h1 at each bin's phase, but the early coefficients adapt only on transitions and settle near h1 - h0 + D instead, so one preset started 1.3 mV from its final value and timed nothing. The expected early coefficient now includes that term (within 5 mV of the finals at typical), and a preset that starts within 1 LSB of the common final fails the run.
+- **Noise operating point.** With the front end and all four ADCs the default solver needed over four minutes for the `.noise` operating point. ADC 0 alone gives the same noise within 0.5%. A nodeset from the KLU operating point cut typical to 14 s but sent slow into 600 s of gmin stepping, so the noise deck runs without one.
+- **Long-run cost.** Summing the 76 UI pulse for every sample took about 5 CPU s for a 240 us run at typical, 80 s for the sixteen convergence runs. Because PRBS7 repeats every 127 bits, one period of the noiseless wave is summed once and read by interpolation, which with a faster seeded Gaussian brings a run to about 3 s.
+
