@@ -6,7 +6,6 @@ import pytest
 
 from kresta import backend, linkmodel
 
-pytestmark = pytest.mark.skipif(not backend.LIBRARY_PATH.is_file(), reason="run `make -C model` first")
 
 ALTERNATING = np.tile([7, 7, -7, -7], 64)
 

@@ -5,7 +5,6 @@ import pytest
 
 from kresta import backend, linkmodel
 
-pytestmark = pytest.mark.skipif(not backend.LIBRARY_PATH.is_file(), reason="run `make -C model` first")
 
 RJ_UI = 0.5 / 62.5
 

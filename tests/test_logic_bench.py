@@ -10,10 +10,6 @@ sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
 import run  # noqa: E402
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("verilator") is None,
-                                reason="Icarus and Verilator are needed")
-
-
 def figures(output):
     values = {}
     for line in output.splitlines():
@@ -21,7 +17,6 @@ def figures(output):
         if equals and name.isidentifier():
             values[name] = float(number)
     return values
-
 
 def test_reset_case_reports_a_missing_reset(tmp_path):
     copy = tmp_path / "project"
@@ -38,7 +33,6 @@ def test_reset_case_reports_a_missing_reset(tmp_path):
     assert values["unknown_outputs"] == 1
     assert values["failures"] == 1
     assert "decision_count" in result.stdout
-
 
 def test_missing_simulator_stops_the_bench(monkeypatch, tmp_path):
     monkeypatch.setattr(run.shutil, "which", lambda name: None)

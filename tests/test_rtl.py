@@ -9,8 +9,6 @@ from kresta import backend, linkmodel, rtl
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "logic"))
 from stimulus import link_samples as lane_samples, lossy_response  # noqa: E402
 
-pytestmark = pytest.mark.skipif(not (backend.LIBRARY_PATH.is_file() and rtl.LIBRARY_PATH.is_file()),
-                                reason="run `make model rtl` first")
 
 
 def link_samples(words, ppm, seed):

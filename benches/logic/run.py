@@ -71,7 +71,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", args.dir)).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    subprocess.run(["make", "-s", "-C", str(ROOT), "model"], check=True)
+    subprocess.run(["make", "-s", "-C", str(ROOT), "lib"], check=True)
     failures = 0
     unknown = None
     lines = []
