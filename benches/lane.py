@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -73,6 +73,15 @@ def vdd_of(header_text):
     raise SystemExit("header gives no vdd")
 
 
+def cpu_seconds():
+    """User and system time of this process and of the ngspice runs it waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
 def main():
     args = arguments()
     if not args.dir:
@@ -84,7 +93,12 @@ def main():
     (folder / "cells.spice").write_text(cells_text)
     (folder / "ch14.sp").write_text((ROOT / "benches/ch14.sp").read_text())
     vdd = vdd_of(header_text)
-    started = time.time()
+
+    # Exact parallel duplicates are joined only where no mismatch library is loaded.
+    if not netlist.loads_mismatch(header_text):
+        merged, removed = netlist.merge_parallel(cells_text, header_text)
+        (folder / "cells.spice").write_text(merged)
+        print(f"# {removed} parallel duplicate kit instances joined by m")
 
     lane = lanecore.Lane(folder, vdd, behavioural=args.behavioural, seed=args.seed)
 
@@ -97,21 +111,26 @@ def main():
     print(f"vce_max_v = {op['vce_max']:.4f}")
     print(f"tail_min_v = {op['tail_min']:.4f}")
     print(f"# worst vce at {op['vce_max_at']}, lowest tail at {op['tail_min_at']}")
+    print(f"# operating point solved with {op['solver']}")
     response = lane.linear_response()
 
     # THRESHOLDS AND LINK MODEL
     thresholds = lane.thresholds()
-    print("# thresholds mV: " + " ".join(f"{t:.1f}" for t in thresholds))
+    for adc, row in enumerate(thresholds):
+        print(f"# ADC {adc} thresholds mV: " + " ".join(f"{t:.1f}" for t in row))
     trained = lane.train(response, thresholds, words=args.model_words)
     print("# trained alpha mV: " + " ".join(f"{a:.1f}" for a in trained["alpha"])
           + f", S_AVE {trained['s_ave']:.1f} mV, {trained['model_bits']} model bits without error")
 
     # TRANSISTOR LANE
-    timing = lane.timing(response, lane.clock_delay())
+    timing = lane.timing(response, lane.clock_delay(cells_text))
     print(f"# pulse main {timing['main_mv']:.1f} mV, first post-cursor {timing['post_mv']:.1f} mV, "
           f"clock delay {timing['clock_delay'] * 1e12:.1f} ps")
     waves = lane.transient(timing)
-    result = lane.decide(waves, timing, trained)
+    try:
+        result = lane.decide(waves, timing, trained)
+    except ValueError as error:
+        raise SystemExit(f"lane bits not compared: {error}")
 
     print(f"start_phase_ui = {result['start_phase_ui']:.3f}")
     print(f"demux_mismatches = {result['demux_mismatches']}")
@@ -119,10 +138,13 @@ def main():
     print(f"bits_counted = {result['bits_counted']}")
     print(f"lead_in_bits = {result['lead_in_bits']}")
     print(f"inner_eye_mv = {result['inner_eye_mv']:.2f}")
+    print(f"# decisions aligned with the sent bits at lag {result['lag']}")
+    print(f"capture_setup_ps = {result['capture_setup_ps']:.1f}")
+    print(f"capture_hold_ps = {result['capture_hold_ps']:.1f}")
     np.savez(folder / "lane_result.npz", alpha_trace=trained["alpha_trace"],
              s_ave_trace=trained["s_ave_trace"], y_mv=result["y_mv"], decisions=result["decisions"],
-             codes=result["codes"], thresholds=thresholds, frequency=response[0], response=response[1])
-    print(f"# cpu seconds {time.time() - started:.0f}")
+             codes=result["codes"], sent=lane.sent, thresholds=thresholds, frequency=response[0], response=response[1])
+    print(f"cpu_s = {cpu_seconds():.0f}")
     if result["demux_mismatches"]:
         raise SystemExit("ADC 0's first 1:2 outputs differ from its encoder codes")
 

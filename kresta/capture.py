@@ -23,7 +23,7 @@ def read_wrdata(path, names=None, *, complex_values=False):
     if not lines:
         raise CaptureError(f"{path} is empty")
     header = lines[0].split()
-    if header[0] not in ("time", "frequency"):
+    if header[0] not in ("time", "frequency", "v-sweep", "i-sweep"):
         raise CaptureError(f"{path} has no wr_vecnames header")
     if len(lines) < 2:
         raise CaptureError(f"{path} has a header and no rows")
@@ -207,3 +207,29 @@ def check_demux(encoder_codes, q0_codes, q1_codes, *, offsets=range(-4, 9)):
         raise CaptureError("no offset overlaps the encoder record")
     _, first, second, compared, mismatches = best
     return {"offset_q0": first, "offset_q1": second, "compared": compared, "mismatches": mismatches}
+
+
+def crossings(times, positive, negative):
+    """Times where positive - negative crosses zero in either direction."""
+    return np.sort(np.concatenate([rising_edges(times, positive, negative),
+                                   rising_edges(times, negative, positive)]))
+
+
+def capture_margins(times, clock_p, clock_n, pairs):
+    """Worst setup and hold, in seconds, of data pairs at every crossing of a clock pair.
+
+    The first 1:2 captures on both clock crossings, one path on each. Setup is the time from
+    the last data transition before a crossing to it, hold the time from a crossing to the
+    next transition. Crossings without a transition on both sides are left out.
+    """
+    edges = crossings(times, clock_p, clock_n)
+    changes = np.sort(np.concatenate([crossings(times, plus, minus) for plus, minus in pairs]))
+    if len(edges) < 2 or len(changes) < 2:
+        raise CaptureError("too few clock crossings or data transitions to time the capture")
+    after = np.searchsorted(changes, edges, side="right")
+    inside = (after > 0) & (after < len(changes))
+    if not np.any(inside):
+        raise CaptureError("no clock crossing lies between two data transitions")
+    setup = edges[inside] - changes[after[inside] - 1]
+    hold = changes[after[inside]] - edges[inside]
+    return float(setup.min()), float(hold.min())

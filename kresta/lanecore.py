@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kresta import spice, netlist, prbs, sources, capture, linkmodel, measure
+from kresta import spice, netlist, prbs, sources, capture, linkmodel, measure, thresholds as adc
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -12,7 +12,7 @@ CLOCK_PERIOD = 2 * UI
 PPM = 200.0
 PAD = "150f"
 WORD_SAMPLES = 256
-LEAD_IN = 8
+LEAD_IN = 16
 MAX_STEP = "2p"
 CLOCK_START = -sources.EDGE_TIME / 2
 SUPPLIES = ["vcc_bias", "vcc_fe", "vcc_ck", "vcc_adc", "vcc_div", "vcc_dmx"]
@@ -26,6 +26,12 @@ CAPTURED = (
     + [f"xlane.d{j}q{i}{s}" for j in range(3) for i in range(2) for s in "pn"]
     + ["xlane.rtp", "xlane.rtn", "xlane.o0p", "xlane.o0n"]
 )
+AC_PAIRS = {"vpad": ("rxp", "rxn"), **{f"vadc{k}": (f"xlane.o{k}p", f"xlane.o{k}n") for k in range(4)}}
+
+# rx_lane instances that make up the I clock path to ADC 0's comparators
+CLOCK_PATH = ["xbias", "xrcki", "xrcki2", "xcki", "cwcip", "cwcin", "xck0", "xck2", "xdiv",
+              "cwk0p", "cwk0n", "cwk2p", "cwk2n", "cwdvp", "cwdvn", "xadc0"]
+CLOCK_PATH_PORTS = "ckip ckin o0p o0n vcc_bias vcc_ck vcc_adc vcc_div vss"
 
 
 class Lane:
@@ -67,7 +73,7 @@ class Lane:
             f"Vcqp ckqp_s 0 {low}", f"Vcqn ckqn_s 0 {high}",
         ])
 
-    def deck(self, title, body, control):
+    def deck(self, title, body, control, saved=(), nodeset=False):
         return "\n".join([
             title,
             ".include header.spice",
@@ -77,7 +83,8 @@ class Lane:
             self.front(),
             self.clock_inputs(),
             LANE_INSTANCE,
-            ".include lane_nodeset.sp" if (self.folder / "lane_nodeset.sp").exists() else "",
+            ".include lane_nodeset.sp" if nodeset else "",
+            ".save " + " ".join(f"v({name})" for name in saved) if saved else "",
             body,
             ".control",
             control,
@@ -105,34 +112,33 @@ class Lane:
         return -spice.values(log, ["s21_db"])["s21_db"]
 
     # OPERATING POINT AND LINEAR RESPONSE
-    # One ngspice session solves the operating point and runs the ac sweep from it, because a
-    # second deck started from a nodeset can take as long again to converge at the slow corner.
     def operating_point(self, cells_text, step=80e6, top=32e9):
         cm = self.guess_driver_cm()
         body = "\n".join([f"Vdrvp drvp 0 dc {cm} ac 0.5", f"Vdrvn drvn 0 dc {cm} ac -0.5",
                           self.static_clocks()])
         points = int(round(top / step))
+        differences = [f"let {name} = v({plus})-v({minus})" for name, (plus, minus) in AC_PAIRS.items()]
         control = "\n".join([
-            "op",
-            "print all > op.txt",
-            "wrnodev lane_op.ic",
+            "option keepopinfo",
             f"ac lin {points} {step} {top}",
-            "let h = v(xlane.o0p)-v(xlane.o0n)",
-            "let hr = real(h)",
-            "let hi = imag(h)",
-            "set wr_singlescale",
-            "wrdata response.txt hr hi",
+            *differences,
+            "set wr_singlescale", "set wr_vecnames",
+            "wrdata ac.txt " + " ".join(AC_PAIRS),
+            "setplot op1",
+            "print all > op.txt",
         ])
-        log = spice.run(self.deck("kresta lane operating point", body, control), self.folder,
-                        "operating_point")
+        log, self.op_solver = solve(lambda solver: self.deck("kresta lane operating point", body,
+                                                            with_solver(control, solver)),
+                                    self.folder, "operating_point")
         self.response_grid = (points, step)
         voltages = read_print_all(self.folder / "op.txt")
+        self.voltages = voltages
         devices = netlist.transistors(cells_text, LANE_INSTANCE)
         self.devices = devices
-        self.write_nodeset(self.folder / "lane_op.ic", self.folder / "lane_nodeset.sp")
         if not devices and not self.behavioural:
             raise spice.SpiceError("no npn13G2 found in the lane")
         if devices:
+            self.write_nodeset(voltages, self.folder / "lane_nodeset.sp")
             worst, worst_at, tail, tail_at = headroom(devices, voltages, "xlane.vbn")
         else:
             worst = tail = float("nan")
@@ -141,7 +147,7 @@ class Lane:
         if vterm is not None and abs(vterm - cm) > 0.02:
             raise spice.SpiceError(f"driver common mode {cm:.3f} V is off VTERM {vterm:.3f} V")
         return {"vce_max": worst, "vce_max_at": worst_at, "tail_min": tail, "tail_min_at": tail_at,
-                "log": log}
+                "log": log, "solver": self.op_solver}
 
     def guess_driver_cm(self):
         # the front end's termination divider sits at 0.76 vcc
@@ -150,13 +156,12 @@ class Lane:
     def linear_response(self):
         """Driver open-circuit differential voltage to ADC 0's input, through channel, pads and front end."""
         points, step = self.response_grid
-        data = np.loadtxt(self.folder / "response.txt")
-        if data.ndim != 2 or data.shape[0] != points or data.shape[1] < 3:
-            raise spice.SpiceError(f"response.txt has shape {data.shape}, expected {points} rows")
-        frequency = data[:, 0]
-        if not np.allclose(np.diff(frequency), step, rtol=1e-6):
+        frequency, vectors = capture.read_wrdata(self.folder / "ac.txt", list(AC_PAIRS), complex_values=True)
+        if len(frequency) != points:
+            raise spice.SpiceError(f"ac.txt has {len(frequency)} rows, expected {points}")
+        if not np.allclose(np.diff(frequency.real), step, rtol=1e-6):
             raise spice.SpiceError("response frequencies are not on the expected grid")
-        return frequency, data[:, 1] + 1j * data[:, 2]
+        return frequency.real, vectors["vadc0"]
 
     # TIMING
     def pulse(self, response, resolution=0.5e-12):
@@ -202,7 +207,7 @@ class Lane:
         """Adapt alpha[0..7] and S_AVE on the link model with this corner's response and thresholds."""
         frequency, h = response
         pulse = linkmodel.pulse_from_response(frequency, h, swing_mv=800.0)
-        result = linkmodel.run_link(pulse, words=words, thresholds_mv=np.tile(thresholds, (4, 1)),
+        result = linkmodel.run_link(pulse, words=words, thresholds_mv=thresholds,
                                     ppm=PPM, start_phase_ui=0.25, seed=self.seed)
         if result.errors:
             raise spice.SpiceError(f"link model made {result.errors} errors while adapting")
@@ -212,38 +217,50 @@ class Lane:
 
     # THRESHOLDS
     def thresholds(self):
+        """Each ADC's seven thresholds (4 x 7, mV), with its comparators' clocks held in track."""
         if self.behavioural:
-            return np.array(NOMINAL_THRESHOLDS)
-        return self.measured_thresholds()
-
-    def measured_thresholds(self):
-        """The seven thresholds of a flash ADC at this corner, referred to its input, in mV."""
-        deck = (ROOT / "benches/unit/adc_thresholds.sp").read_text()
-        log = spice.run(deck, self.folder, "thresholds")
-        names = [f"th_{k}" for k in range(1, 8)]
-        found = spice.values(log, names)
-        thresholds = np.array([found[name] for name in names])
-        if np.any(np.diff(thresholds) <= 0):
-            raise spice.SpiceError(f"thresholds do not rise: {thresholds}")
-        if np.max(np.abs(thresholds - NOMINAL_THRESHOLDS)) > 25.0:
-            raise spice.SpiceError(f"thresholds more than half an LSB from nominal: {thresholds}")
-        return thresholds
+            return np.tile(NOMINAL_THRESHOLDS, (4, 1))
+        # the master tracks while ckn is high, so the driver's high level goes to ckn
+        levels = [self.voltages["xlane.k0p"], self.voltages["xlane.k0n"]]
+        table = adc.adc_thresholds(self.folder, self.vdd, self.guess_driver_cm(), clock_high=max(levels),
+                                   clock_low=min(levels))
+        if np.any(np.diff(table, axis=1) <= 0):
+            raise spice.SpiceError(f"thresholds do not rise: {table}")
+        if np.max(np.abs(table - NOMINAL_THRESHOLDS)) > 25.0:
+            raise spice.SpiceError(f"a threshold lies more than half an LSB from nominal: {table}")
+        return table
 
     # CLOCK DELAY
-    def clock_delay(self):
-        """Delay from the bench I clock's rising crossing to ADC 0's comparator clock pins."""
+    def clock_delay(self, cells_text):
+        """Delay from the bench I clock's rising crossing to ADC 0's comparator clock pins.
+
+        The deck holds the I clock path alone (input termination, clock buffer, the ADC 0 and
+        ADC 2 drivers, the divider's input and ADC 0 with its comparators), cut from rx_lane, with
+        ADC 0's input held at its operating point.
+        """
         period = CLOCK_PERIOD / (1 + PPM * 1e-6)
         stop = 20 * period
-        cm = self.guess_driver_cm()
-        body = "\n".join([f"Vdrvp drvp 0 {cm}", f"Vdrvn drvn 0 {cm}",
-                          self.clock_sources(first_edge=CLOCK_START, stop=stop)])
+        lines = netlist.excerpt(cells_text, "rx_lane", CLOCK_PATH)
+        inputs = [self.voltages["xlane.o0p"], self.voltages["xlane.o0n"]]
+        body = "\n".join([
+            f".subckt clock_path {CLOCK_PATH_PORTS}", *lines, ".ends clock_path",
+            *(f"V{name} {name} 0 {self.vdd}" for name in ("vcc_bias", "vcc_ck", "vcc_adc", "vcc_div")),
+            self.clock_inputs().splitlines()[0], self.clock_inputs().splitlines()[1],
+            f"Vo0p o0p_s 0 {inputs[0]}", f"Vo0n o0n_s 0 {inputs[1]}",
+            "Ro0p o0p_s o0p 50", "Ro0n o0n_s o0n 50",
+            f"Xlane ckip ckin o0p o0n vcc_bias vcc_ck vcc_adc vcc_div 0 clock_path",
+            self.clock_sources(first_edge=CLOCK_START, stop=stop, quadrature=False),
+            ".save v(ckip_s) v(ckin_s) v(xlane.k0p) v(xlane.k0n)",
+        ])
         control = "\n".join([
-            "option klu",
-            f"tran 1p {stop} 0 1p",
+            f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
             "set wr_singlescale", "set wr_vecnames",
             "wrdata clock_delay.txt v(ckip_s) v(ckin_s) v(xlane.k0p) v(xlane.k0n)",
         ])
-        spice.run(self.deck("kresta lane clock delay", body, control), self.folder, "clock_delay")
+        solve(lambda solver: "\n".join(["kresta clock delay", ".include header.spice",
+                                         ".include cells.spice", body, ".control",
+                                         with_solver(control, solver), ".endc", ".end", ""]),
+              self.folder, "clock_delay")
         times, vectors = capture.read_wrdata(self.folder / "clock_delay.txt")
         source = capture.rising_edges(times, vectors["v(ckip_s)"], vectors["v(ckin_s)"])
         pins = capture.rising_edges(times, vectors["v(xlane.k0p)"], vectors["v(xlane.k0n)"])
@@ -257,20 +274,19 @@ class Lane:
             raise spice.SpiceError(f"clock delay not settled: {np.ptp(delays) * 1e12:.1f} ps spread")
         return delay
 
-    def clock_sources(self, first_edge, stop):
+    def clock_sources(self, first_edge, stop, quadrature=True):
         period = sources.clock_period(ppm=PPM)
         text = ""
-        for name, delay in (("i", 0.0), ("q", period / 4)):
+        for name, delay in (("i", 0.0), ("q", period / 4))[:2 if quadrature else 1]:
             text += sources.clock_pwl(f"vc{name}", stop, self.clock_swing, self.clock_cm,
                                       delay=first_edge + delay, ppm=PPM,
                                       positive=f"ck{name}p_s", negative=f"ck{name}n_s")
         return text
 
     # TRANSIENT
-    # The operating point is solved once with the default sparse solver, which converges where
-    # KLU does not, and every later deck starts from it as a nodeset on the HBT terminals (KLU
-    # refuses a nodeset on a device's internal nodes). KLU runs the transient about 2.4 times
-    # faster.
+    # The transient solves its own operating point with KLU and no nodeset, because a nodeset
+    # slows every later solve. Where KLU does not converge it is run again from a nodeset on
+    # the HBT terminals taken from the operating point (KLU refuses one on internal nodes).
     def transient(self, timing):
         stop = timing["stop"]
         bits = prbs.prbs7(int(stop / UI) + 8, seed=0x7F)
@@ -283,22 +299,26 @@ class Lane:
             "set wr_singlescale", "set wr_vecnames",
             "wrdata lane.txt " + " ".join(f"v({name})" for name in CAPTURED),
         ])
-        spice.run(self.deck("kresta lane", body, control), self.folder, "lane")
+        try:
+            spice.run(self.deck("kresta lane", body, control, saved=CAPTURED), self.folder, "lane")
+            self.transient_start = "klu"
+        except spice.SpiceError:
+            if not (self.folder / "lane_nodeset.sp").exists():
+                raise
+            spice.run(self.deck("kresta lane", body, control, saved=CAPTURED, nodeset=True),
+                      self.folder, "lane_nodeset")
+            self.transient_start = "klu from nodeset"
         self.sent = bits
         return capture.read_wrdata(self.folder / "lane.txt")
 
-    def write_nodeset(self, source, target):
+    def write_nodeset(self, voltages, target):
         terminals = set()
         for device in self.devices:
             terminals.update((device.collector, device.base, device.emitter))
-        lines = []
-        for line in Path(source).read_text().splitlines():
-            if line.startswith(".ic v("):
-                name = line[len(".ic v("):line.index(")")]
-                if name in terminals:
-                    lines.append(".nodeset" + line[3:])
+        lines = [f".nodeset v({name})={voltages[name]:.6g}" for name in sorted(terminals)
+                 if name in voltages]
         if self.devices and not lines:
-            raise spice.SpiceError(f"{source} holds no HBT terminal voltage")
+            raise spice.SpiceError("the operating point holds no HBT terminal voltage")
         Path(target).write_text("\n".join(lines) + "\n")
 
     # DECISION
@@ -317,16 +337,22 @@ class Lane:
         if len(words) < 2:
             raise spice.SpiceError(f"only {len(words)} whole words captured")
         codes = (np.concatenate(words[:2]) + 7) // 2
-        decisions, y_mv, eye = linkmodel.decide_codes(codes, trained["alpha"], trained["s_ave"],
-                                                      skip_bits=LEAD_IN + 7)
-        received = [1 if d > 0 else 0 for d in decisions]
-        check = prbs.check_prbs7(received, lead_in=LEAD_IN)
+        decisions, y_mv = linkmodel.decide_codes(codes, trained["alpha"], trained["s_ave"])
+        compared = measure.compare_with_sent(decisions, y_mv, self.sent, LEAD_IN)
         demux = self.demux_check(times, vectors, streams[0], timing)
+        margins = self.capture_margins(times, vectors, streams[0][0][0])
         start_phase = ((sample_times[first] - timing["data_start"] - timing["t_peak"]) / UI) % 0.5
-        return {"errors": check.errors, "bits_counted": check.bits_counted,
-                "lead_in_bits": check.lead_in_bits, "inverted": check.inverted, "inner_eye_mv": eye,
+        return {**compared, **margins,
                 "demux_mismatches": len(demux["mismatches"]), "demux_compared": demux["compared"],
                 "start_phase_ui": start_phase, "decisions": decisions, "y_mv": y_mv, "codes": codes}
+
+    def capture_margins(self, times, vectors, start):
+        """Setup and hold of ADC 0's encoder outputs at the first 1:2's capture edges."""
+        keep = times >= start
+        pairs = [(vectors[f"v(xlane.a0b{j}p)"][keep], vectors[f"v(xlane.a0b{j}n)"][keep]) for j in range(3)]
+        setup, hold = capture.capture_margins(times[keep], vectors["v(xlane.rtp)"][keep],
+                                              vectors["v(xlane.rtn)"][keep], pairs)
+        return {"capture_setup_ps": setup * 1e12, "capture_hold_ps": hold * 1e12}
 
     def demux_check(self, times, vectors, adc0, timing):
         edges = capture.rising_edges(times, vectors["v(xlane.rtp)"], vectors["v(xlane.rtn)"])
@@ -337,6 +363,22 @@ class Lane:
             outputs.append(read_on_edges(times, vectors, edges, bits, 2 * CLOCK_PERIOD)[1])
         instants, codes = adc0
         return capture.check_demux(codes, outputs[0], outputs[1])
+
+
+def with_solver(control, solver):
+    return ("option klu\n" if solver == "klu" else "") + control
+
+
+def solve(deck_for, folder, name):
+    """Run deck_for("klu"), and deck_for("sparse") where KLU fails; returns the log and the solver."""
+    try:
+        return spice.run(deck_for("klu"), folder, name), "klu"
+    except spice.SpiceError as error:
+        first = str(error)
+    try:
+        return spice.run(deck_for("sparse"), folder, name + "_sparse"), "sparse"
+    except spice.SpiceError as error:
+        raise spice.SpiceError(f"{name} failed with KLU ({first}) and with the sparse solver ({error})") from None
 
 
 def headroom(devices, voltages, tail_bias):

@@ -293,11 +293,11 @@ def inner_eye(decisions, y_mv):
     return measure.inner_eye(y_mv, decisions)
 
 
-def decide_codes(codes, alpha_mv, s_ave_mv, adapt=False, skip_bits=0, mu_shift=8, save_shift=10, latency=1,
+def decide_codes(codes, alpha_mv, s_ave_mv, adapt=False, mu_shift=8, save_shift=10, latency=1,
                  update_stride=4, phase_offset=0):
     """Decide captured ADC codes (0..7, sample m from ADC m mod 4) with given coefficients.
 
-    Returns decisions, y in mV and the inner eye in mV over the bits after skip_bits.
+    Returns the decisions (+1 or -1) and their decision values y in mV.
     """
     codes = np.asarray(codes)
     if codes.ndim != 1 or codes.size == 0 or codes.size % backend.WORD_SAMPLES:
@@ -319,4 +319,4 @@ def decide_codes(codes, alpha_mv, s_ave_mv, adapt=False, skip_bits=0, mu_shift=8
     engine.close()
     decisions = np.concatenate(decisions)
     y_mv = np.concatenate(y_values)
-    return decisions, y_mv, inner_eye(decisions[skip_bits:], y_mv[skip_bits:])
+    return decisions, y_mv

@@ -6,7 +6,7 @@ import numpy as np
 from kresta.capture import read_wrdata
 from kresta.channel import NYQUIST, channel_loss_db
 
-__all__ = ["inner_eye", "parse_values", "worst_vce", "lowest_tail", "channel_loss_db", "channel_loss_from_file"]
+__all__ = ["inner_eye", "find_lag", "score_bits", "compare_with_sent", "parse_values", "worst_vce", "lowest_tail", "channel_loss_db", "channel_loss_from_file"]
 
 
 # EYE
@@ -89,3 +89,70 @@ def channel_loss_from_file(path, vector="vd", *, frequency=NYQUIST, source_volts
     response = vectors[vector]
     rows = np.column_stack([scale, response.real, response.imag])
     return channel_loss_db(rows, frequency=frequency, source_volts=source_volts)
+
+
+# BITS AGAINST THE SENT SEQUENCE
+
+def find_lag(decisions, sent, lead_in, lags):
+    """The lag at which decisions[i] best matches sent[i + lag], over the bits after lead_in.
+
+    The match is the correlation of the +-1 streams. The winner must reach 0.5 and lead the
+    runner-up by 0.5, so fewer than about a quarter of the bits may be wrong. Lags should span
+    less than one period of the sent sequence, which would otherwise repeat itself.
+    """
+    decided = _signs(decisions, "decisions")
+    sent = _signs(sent, "sent bits")
+    tail = decided[lead_in:]
+    if tail.size < 2:
+        raise ValueError(f"{decided.size} decisions leave nothing after a lead-in of {lead_in}")
+    if np.all(tail == tail[0]):
+        raise ValueError(f"the decided stream is constant ({'ones' if tail[0] > 0 else 'zeros'})")
+    scores = {}
+    for lag in lags:
+        window = sent[lead_in + lag:lead_in + lag + tail.size]
+        if lag >= 0 and window.size == tail.size:
+            scores[lag] = float(np.mean(window * tail))
+    if len(scores) < 2:
+        raise ValueError("fewer than two candidate lags fit in the sent sequence")
+    ranked = sorted(scores, key=scores.get, reverse=True)
+    best, second = scores[ranked[0]], scores[ranked[1]]
+    if best < 0.5 or best - second < 0.5:
+        worst = min(scores, key=scores.get)
+        hint = f", and {scores[worst]:.2f} at lag {worst} (inverted?)" if scores[worst] < -0.5 else ""
+        raise ValueError(f"no clear lag: correlation {best:.2f} at lag {ranked[0]}, "
+                         f"{second:.2f} at lag {ranked[1]}{hint}")
+    return ranked[0]
+
+
+def score_bits(decisions, values, sent, lag, lead_in):
+    """Errors after the lead-in and the inner eye, each value labelled by the bit sent."""
+    decided = _signs(decisions, "decisions")
+    sent = _signs(sent, "sent bits")
+    values = np.asarray(values, dtype=float)
+    if values.shape != decided.shape:
+        raise ValueError(f"{values.size} values against {decided.size} decisions")
+    labels = sent[lag:lag + decided.size]
+    if lag < 0 or labels.size != decided.size:
+        raise ValueError(f"lag {lag} runs past the {sent.size} sent bits")
+    counted = slice(lead_in, None)
+    return {"errors": int(np.count_nonzero(decided[counted] != labels[counted])),
+            "bits_counted": int(decided.size - lead_in), "lead_in_bits": int(lead_in), "lag": int(lag),
+            "inner_eye_mv": inner_eye(values[counted], labels[counted])}
+
+
+def compare_with_sent(decisions, values, sent, lead_in, max_lag=126):
+    """find_lag over lags 0 to max_lag, then score_bits at that lag."""
+    lag = find_lag(decisions, sent, lead_in, range(max_lag + 1))
+    return score_bits(decisions, values, sent, lag, lead_in)
+
+
+def _signs(bits, what):
+    """Bits given as 0/1 or -1/+1, as -1/+1."""
+    array = np.asarray(bits)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{what} must be a non-empty sequence")
+    if np.all(np.isin(array, (0, 1))):
+        return 2 * array.astype(int) - 1
+    if np.all(np.isin(array, (-1, 1))):
+        return array.astype(int)
+    raise ValueError(f"{what} must be 0/1 or -1/+1")

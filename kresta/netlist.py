@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass
 
 KIT_DEVICES = {"npn13g2", "npn13g2l", "npn13g2v", "rppd", "rsil", "rhigh", "cap_cmim",
@@ -85,3 +86,94 @@ def transistors(text, top_instances):
 
     walk("", lambda n: n, [line.split() for line in logical_lines(top_instances)])
     return found
+
+
+# PARALLEL DUPLICATES
+MISMATCH_LIBRARY = re.compile(r"(?im)^\s*\.(lib\s+\S+\s+\S*(_mm|_mismatch|_stat)\s*$|param\s.*mc_(mm|pr)_switch\s*=\s*1)")
+
+
+def loads_mismatch(header_text):
+    return bool(MISMATCH_LIBRARY.search(header_text))
+
+
+def merge_parallel(text, header_text):
+    """The cells' text with exact parallel duplicates of leaf kit instances joined by m.
+
+    Two instances are duplicates when they sit in the same subcircuit on the same nodes with the
+    same kit model and the same parameters other than m. The joined instance keeps the first
+    one's name and carries the sum of their m. Returns the text and the number of instances
+    removed.
+    """
+    if loads_mismatch(header_text):
+        raise ValueError("the header loads a mismatch library, where every unit draws its own area")
+    lines = logical_lines(text)
+    groups = {}
+    order = []
+    inside = False
+    for index, line in enumerate(lines):
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            inside = True
+            scope = index
+        elif key == ".ends":
+            inside = False
+        if not inside or key[0] != "x":
+            order.append(("line", index))
+            continue
+        nodes, model = instance_parts(words)
+        if model not in KIT_DEVICES:
+            order.append(("line", index))
+            continue
+        params = [w for w in words[1:] if "=" in w]
+        multiplier = [w.split("=", 1)[1] for w in params if w.split("=", 1)[0].lower() == "m"]
+        rest = tuple(sorted(w.lower() for w in params if w.split("=", 1)[0].lower() != "m"))
+        signature = (scope, tuple(n.lower() for n in nodes), model, rest)
+        if signature not in groups:
+            groups[signature] = (index, [])
+            order.append(("group", signature))
+        groups[signature][1].append(multiplier[0] if multiplier else "1")
+
+    merged, removed = [], 0
+    for kind, item in order:
+        if kind == "line":
+            merged.append(lines[item])
+            continue
+        first, multipliers = groups[item]
+        if len(multipliers) == 1:
+            merged.append(lines[first])
+            continue
+        removed += len(multipliers) - 1
+        words = [w for w in lines[first].split() if w.split("=", 1)[0].lower() != "m"]
+        merged.append(" ".join(words) + " m=" + total(multipliers))
+    return "\n".join(merged) + "\n", removed
+
+
+def total(multipliers):
+    try:
+        return f"{sum(float(m) for m in multipliers):g}"
+    except ValueError:
+        return "{" + "+".join(f"({m.strip('{}')})" for m in multipliers) + "}"
+
+
+def excerpt(text, subckt, names):
+    """Instance lines of one subcircuit, picked by name in the order given."""
+    subckts = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            current = words[1].lower()
+            subckts[current] = {}
+        elif key == ".ends":
+            current = None
+        elif current is not None and key[0] in "xcrl":
+            subckts[current][key] = line
+    if subckt.lower() not in subckts:
+        raise ValueError(f"no subcircuit {subckt}")
+    body = subckts[subckt.lower()]
+    missing = [name for name in names if name.lower() not in body]
+    if missing:
+        raise ValueError(f"{subckt} has no {', '.join(missing)}")
+    return [body[name.lower()] for name in names]

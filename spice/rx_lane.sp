@@ -68,30 +68,30 @@ Xd2 a0b2p a0b2n rtp rtn d2q0p d2q0n d2q1p d2q1n vcc_dmx vss vbn demux_cml units=
 
 * STATIC CLOCK FOR LOAD REPLICAS
 * The second 1:2 level and the other ADCs' demultiplexers are represented by
-* their inputs only, so their clock pairs are held at the lower level.
+* their input stages only, with their clock pairs held at fixed levels.
 XRhp1 vcc_dmx holdp vss rppd w=1e-6 l=10e-6 ; hold p about vcc - 0.85 V
 XRhp2 holdp vss vss rppd w=1e-6 l=19.4e-6
 XRhn1 vcc_dmx holdn vss rppd w=1e-6 l=10e-6 ; hold n about vcc - 1.15 V
 XRhn2 holdn vss vss rppd w=1e-6 l=11.7e-6
 
 * SECOND-LEVEL INPUTS ON ADC 0
-Xl00 d0q0p d0q0n holdp holdn l00a l00b l00c l00d vcc_dmx vss vbn demux_cml units=6
-Xl01 d0q1p d0q1n holdp holdn l01a l01b l01c l01d vcc_dmx vss vbn demux_cml units=6
-Xl10 d1q0p d1q0n holdp holdn l10a l10b l10c l10d vcc_dmx vss vbn demux_cml units=6
-Xl11 d1q1p d1q1n holdp holdn l11a l11b l11c l11d vcc_dmx vss vbn demux_cml units=6
-Xl20 d2q0p d2q0n holdp holdn l20a l20b l20c l20d vcc_dmx vss vbn demux_cml units=6
-Xl21 d2q1p d2q1n holdp holdn l21a l21b l21c l21d vcc_dmx vss vbn demux_cml units=6
+Xl00 d0q0p d0q0n holdp holdn vcc_dmx vss vbn demux_cml_input units=6
+Xl01 d0q1p d0q1n holdp holdn vcc_dmx vss vbn demux_cml_input units=6
+Xl10 d1q0p d1q0n holdp holdn vcc_dmx vss vbn demux_cml_input units=6
+Xl11 d1q1p d1q1n holdp holdn vcc_dmx vss vbn demux_cml_input units=6
+Xl20 d2q0p d2q0n holdp holdn vcc_dmx vss vbn demux_cml_input units=6
+Xl21 d2q1p d2q1n holdp holdn vcc_dmx vss vbn demux_cml_input units=6
 
 * REPLICA FIRST 1:2 INPUTS ON ADC 1 TO 3
-Xr10 a1b0p a1b0n holdp holdn r10a r10b r10c r10d vcc_dmx vss vbn demux_cml units=12
-Xr11 a1b1p a1b1n holdp holdn r11a r11b r11c r11d vcc_dmx vss vbn demux_cml units=12
-Xr12 a1b2p a1b2n holdp holdn r12a r12b r12c r12d vcc_dmx vss vbn demux_cml units=12
-Xr20 a2b0p a2b0n holdp holdn r20a r20b r20c r20d vcc_dmx vss vbn demux_cml units=12
-Xr21 a2b1p a2b1n holdp holdn r21a r21b r21c r21d vcc_dmx vss vbn demux_cml units=12
-Xr22 a2b2p a2b2n holdp holdn r22a r22b r22c r22d vcc_dmx vss vbn demux_cml units=12
-Xr30 a3b0p a3b0n holdp holdn r30a r30b r30c r30d vcc_dmx vss vbn demux_cml units=12
-Xr31 a3b1p a3b1n holdp holdn r31a r31b r31c r31d vcc_dmx vss vbn demux_cml units=12
-Xr32 a3b2p a3b2n holdp holdn r32a r32b r32c r32d vcc_dmx vss vbn demux_cml units=12
+Xr10 a1b0p a1b0n holdp holdn vcc_dmx vss vbn demux_cml_input units=12
+Xr11 a1b1p a1b1n holdp holdn vcc_dmx vss vbn demux_cml_input units=12
+Xr12 a1b2p a1b2n holdp holdn vcc_dmx vss vbn demux_cml_input units=12
+Xr20 a2b0p a2b0n holdp holdn vcc_dmx vss vbn demux_cml_input units=12
+Xr21 a2b1p a2b1n holdp holdn vcc_dmx vss vbn demux_cml_input units=12
+Xr22 a2b2p a2b2n holdp holdn vcc_dmx vss vbn demux_cml_input units=12
+Xr30 a3b0p a3b0n holdp holdn vcc_dmx vss vbn demux_cml_input units=12
+Xr31 a3b1p a3b1n holdp holdn vcc_dmx vss vbn demux_cml_input units=12
+Xr32 a3b2p a3b2n holdp holdn vcc_dmx vss vbn demux_cml_input units=12
 
 * ENCODER OUTPUT ROUTES
 Cwa0b0p a0b0p vss 10f ; 150 um encoder to demultiplexer

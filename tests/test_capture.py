@@ -290,3 +290,72 @@ def test_demux_inconsistent_offset_reported():
 def test_demux_rejects_short_records():
     with pytest.raises(CaptureError):
         capture.check_demux(ENCODER, [1, 2], [3, 4])
+
+
+
+# CAPTURE SETUP AND HOLD
+HALF = 125e-12
+
+
+def capture_case(flip_times, swap=False, step=0.25e-12, count=12):
+    """A 4 GHz clock pair crossing every 125 ps from 62.5 ps, and three bit pairs.
+
+    flip_times(edge_index, bit) gives the time after crossing edge_index at which that bit
+    toggles, once in every 125 ps.
+    """
+    times = np.arange(0.0, (count + 1) * HALF, step)
+    clock_p = 0.15 * np.sin(2 * np.pi * (times - HALF / 2) / (2 * HALF))
+    clock_n = -clock_p
+    if swap:
+        clock_p, clock_n = clock_n, clock_p
+    pairs = []
+    for bit in range(3):
+        level = np.ones_like(times)
+        for index in range(count):
+            level[times >= HALF / 2 + index * HALF + flip_times(index, bit)] *= -1
+        pairs.append((2.35 + 0.15 * level, 2.35 - 0.15 * level))
+    return times, clock_p, clock_n, pairs
+
+
+def spread(index, bit):
+    return (30e-12, 60e-12, 85e-12)[bit]
+
+
+def test_capture_margins_known_answer():
+    setup, hold = capture.capture_margins(*capture_case(spread))
+    assert setup == pytest.approx(40e-12, abs=0.3e-12)
+    assert hold == pytest.approx(30e-12, abs=0.3e-12)
+
+
+def test_capture_margins_setup_and_hold_not_swapped():
+    setup, hold = capture.capture_margins(*capture_case(lambda index, bit: (40e-12, 60e-12, 95e-12)[bit]))
+    assert setup == pytest.approx(30e-12, abs=0.3e-12)
+    assert hold == pytest.approx(40e-12, abs=0.3e-12)
+
+
+def test_capture_margins_both_clock_crossings_capture():
+    straight = capture.capture_margins(*capture_case(spread))
+    swapped = capture.capture_margins(*capture_case(spread, swap=True))
+    assert swapped == pytest.approx(straight, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("late", [2, 8])
+def test_capture_margins_pick_the_worst_edge(late):
+    def flips(index, bit):
+        if index == late and bit == 2:
+            return 110e-12
+        if index == late + 1 and bit == 0:
+            return 12e-12
+        return spread(index, bit)
+    setup, hold = capture.capture_margins(*capture_case(flips))
+    assert setup == pytest.approx(15e-12, abs=0.3e-12)
+    assert hold == pytest.approx(12e-12, abs=0.3e-12)
+
+
+def test_capture_margins_need_transitions_and_edges():
+    times, clock_p, clock_n, pairs = capture_case(spread)
+    flat = [(np.full_like(times, 2.5), np.full_like(times, 2.2))] * 3
+    with pytest.raises(CaptureError):
+        capture.capture_margins(times, clock_p, clock_n, flat)
+    with pytest.raises(CaptureError):
+        capture.capture_margins(times, np.ones_like(times), np.zeros_like(times), pairs)

@@ -146,3 +146,52 @@ def test_printed_values_must_be_there_and_finite():
     for name in ("th_2", "th_3", "th_4"):
         with pytest.raises(spice.SpiceError):
             spice.values(log, [name])
+
+
+# SOLVER FALLBACK
+def test_klu_failure_falls_back_to_the_sparse_solver(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(deck, folder, name, timeout=3600):
+        decks.append((name, deck))
+        if "option klu" in deck:
+            raise spice.SpiceError("op: iteration limit reached")
+        return "done"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    log, solver = lanecore.solve(lambda s: lanecore.with_solver("op", s), tmp_path, "point")
+    assert (log, solver) == ("done", "sparse")
+    assert [name for name, _ in decks] == ["point", "point_sparse"]
+    assert "option klu" not in decks[1][1]
+
+
+def test_klu_is_kept_where_it_converges_and_both_failing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name, timeout=3600: "fine")
+    assert lanecore.solve(lambda s: lanecore.with_solver("op", s), tmp_path, "point") == ("fine", "klu")
+
+    def broken(deck, folder, name, timeout=3600):
+        raise spice.SpiceError("no convergence")
+
+    monkeypatch.setattr(spice, "run", broken)
+    with pytest.raises(spice.SpiceError, match="KLU .* sparse"):
+        lanecore.solve(lambda s: lanecore.with_solver("op", s), tmp_path, "point")
+
+
+def test_transient_retries_from_the_nodeset(tmp_path, monkeypatch):
+    lane = lanecore.Lane(tmp_path, 2.5)
+    (tmp_path / "lane_nodeset.sp").write_text(".nodeset v(xlane.vbn)=0.9\n")
+    decks = []
+
+    def fake_run(deck, folder, name, timeout=3600):
+        decks.append(deck)
+        if ".include lane_nodeset.sp" not in deck:
+            raise spice.SpiceError("tran: timestep too small")
+        (tmp_path / "lane.txt").write_text("time v(a)\n0 1\n1e-12 1\n")
+        return "done"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    timing = {"stop": 2e-9, "data_start": 200e-12, "clock_start": lanecore.CLOCK_START}
+    lane.transient(timing)
+    assert len(decks) == 2 and lane.transient_start == "klu from nodeset"
+    assert all(".save v(xlane.rtp)" in deck.replace("\n", " ") or "v(xlane.rtp)" in deck for deck in decks)
+    assert ".nodeset" not in decks[0] and "lane_nodeset" not in decks[0]

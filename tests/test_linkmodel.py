@@ -81,12 +81,11 @@ def test_two_captured_words_give_159_bits(raised_pulse):
                                  margin_ui=6.0)
     x = linkmodel.quantise(linkmodel.waveform(sent, raised_pulse, tau))
     codes = (x + 7) // 2
-    decisions, y_mv, eye = linkmodel.decide_codes(codes, trained.final_alpha_mv, trained.final_s_ave_mv,
-                                                  skip_bits=32)
+    decisions, y_mv = linkmodel.decide_codes(codes, trained.final_alpha_mv, trained.final_s_ave_mv)
     assert decisions.size >= 159
     lag, errors = linkmodel.align(decisions[:159], sent, skip=32, max_lag=20)
     assert errors == 0
-    assert eye > 0
+    assert linkmodel.inner_eye(decisions[32:], y_mv[32:]) > 0
     with pytest.raises(ValueError):
         linkmodel.decide_codes(codes[:300], trained.final_alpha_mv, trained.final_s_ave_mv)
     with pytest.raises(ValueError):

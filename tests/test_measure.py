@@ -1,9 +1,11 @@
 import math
 import pathlib
 
+import numpy as np
 import pytest
 
 from kresta import channel, measure
+from kresta.prbs import prbs7
 from kresta.capture import CaptureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -118,3 +120,78 @@ def test_loss_from_ngspice(tmp_path):
     run = channel.run_ngspice(deck, tmp_path)
     loss = measure.channel_loss_from_file(run / "ac.txt")
     assert 14.0 <= loss <= 14.3
+
+
+# BITS AGAINST THE SENT SEQUENCE
+SENT = prbs7(300, seed=0x7F)
+
+
+def decided_from(sent, lag, count=256, flips=()):
+    decided = 2 * np.array(sent[lag:lag + count]) - 1
+    for index in flips:
+        decided[index] = -decided[index]
+    return decided
+
+
+def test_shifted_prbs_reports_its_lag():
+    for lag in (0, 5, 23, 40):
+        decided = decided_from(SENT, lag)
+        assert measure.find_lag(decided, SENT, 16, range(44)) == lag
+        result = measure.compare_with_sent(decided, 30.0 * decided, SENT, 16, max_lag=44)
+        assert result["lag"] == lag and result["errors"] == 0
+        assert result["bits_counted"] == 240 and result["lead_in_bits"] == 16
+        assert result["inner_eye_mv"] == pytest.approx(60.0)
+
+
+def test_errors_counted_after_the_lead_in_only():
+    decided = decided_from(SENT, 7, flips=(3, 20, 100, 101))
+    result = measure.compare_with_sent(decided, 10.0 * decided, SENT, 16, max_lag=44)
+    assert result["lag"] == 7
+    assert result["errors"] == 3
+    # each wrong decision carries its value to the wrong side of the eye
+    assert result["inner_eye_mv"] == pytest.approx(-20.0)
+
+
+def test_eye_labelled_by_sent_bit():
+    decided = decided_from(SENT, 0)
+    values = 40.0 * decided
+    one = 16 + int(np.argmax(decided[16:] > 0))
+    zero = 16 + int(np.argmax(decided[16:] < 0))
+    values[one] = 5.0
+    result = measure.score_bits(decided, values, SENT, 0, 16)
+    assert result["errors"] == 0 and result["inner_eye_mv"] == pytest.approx(45.0)
+
+    # a one decided as zero moves its own value below the zeros' highest
+    values[one], decided[one] = -50.0, -1
+    result = measure.score_bits(decided, values, SENT, 0, 16)
+    assert result["errors"] == 1 and result["inner_eye_mv"] == pytest.approx(-10.0)
+    values[zero] = 60.0
+    assert measure.score_bits(decided, values, SENT, 0, 16)["inner_eye_mv"] == pytest.approx(-110.0)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_constant_stream_fails(level):
+    with pytest.raises(ValueError, match="constant"):
+        measure.find_lag([level] * 256, SENT, 16, range(44))
+
+
+def test_random_stream_has_no_clear_lag():
+    rng = np.random.default_rng(3)
+    with pytest.raises(ValueError, match="no clear lag"):
+        measure.find_lag(rng.integers(0, 2, 256), SENT, 16, range(44))
+
+
+def test_inverted_stream_fails():
+    with pytest.raises(ValueError, match="inverted"):
+        measure.find_lag(-decided_from(SENT, 9), SENT, 16, range(44))
+
+
+def test_garbled_bits_and_short_sequences_fail():
+    with pytest.raises(ValueError):
+        measure.find_lag([0, 1, 2, 1] * 64, SENT, 16, range(44))
+    with pytest.raises(ValueError):
+        measure.score_bits(decided_from(SENT, 0), np.zeros(255), SENT, 0, 16)
+    with pytest.raises(ValueError):
+        measure.score_bits(decided_from(SENT, 0), np.zeros(256), SENT, 60, 16)
+    with pytest.raises(ValueError):
+        measure.find_lag(decided_from(SENT, 0, count=10), SENT, 16, range(44))

@@ -1,0 +1,84 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kresta import capture, netlist, spice
+
+CASE = Path(__file__).resolve().parent / "cases/parallel_pair.sp"
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not spice.PDK.is_dir(),
+                                   reason="ngspice and the IHP kit are needed")
+
+BENCH = """kresta parallel merge check
+.include header.spice
+.include cells.spice
+Vcc vcc 0 2.5
+Vbn vbn 0 0.92
+Vip ip 0 pulse(1.6 1.8 100p 20p 20p 180p 400p)
+Vin in 0 pulse(1.8 1.6 100p 20p 20p 180p 400p)
+Rip ip inp 50
+Rin in inn 50
+X1 inp inn outp outn vcc 0 vbn two_pairs
+.save v(outp) v(outn) v(x1.mp) v(x1.mn)
+.control
+op
+print v(outp) v(outn) v(x1.mp) v(x1.mn) > op.txt
+tran 1p 1n 0 2p
+set wr_singlescale
+set wr_vecnames
+wrdata tran.txt v(outp) v(outn) v(x1.mp) v(x1.mn)
+.endc
+.end
+"""
+
+
+def test_duplicates_join_with_summed_m():
+    merged, removed = netlist.merge_parallel(CASE.read_text(), spice.corner_header("typical"))
+    lines = [line for line in merged.splitlines() if line.startswith("X")]
+    assert removed == 7
+    assert "XQpa outn inp tail vss npn13G2 Nx=1 m=3" in lines
+    assert "XQt1 tail vbn te vss npn13G2 Nx=2 m=2" in lines
+    assert "XRlp vcc outp vss rppd w=1e-6 l=4.37e-6 m=2" in lines
+    # subcircuit calls and unequal devices stay as they are
+    assert "Xa inp inn mp mn vcc vss vbn parallel_pair" in lines
+    assert "XRt te vss vss rppd w=2e-6 l=1.5e-6" in lines
+
+
+def test_m_given_as_expression_or_number_adds():
+    text = (".subckt s a b vss\nXQ1 a b vss vss npn13G2 Nx=1 m={k}\nXQ2 a b vss vss npn13G2 Nx=1 m=2\n"
+            "XQ3 a b vss vss npn13G2 Nx=2\n.ends\n")
+    merged, removed = netlist.merge_parallel(text, "")
+    assert removed == 1
+    assert "XQ1 a b vss vss npn13G2 Nx=1 m={(k)+(2)}" in merged
+    assert "XQ3 a b vss vss npn13G2 Nx=2" in merged
+
+
+def test_merge_refuses_a_mismatch_library():
+    header = spice.corner_header("typical").replace("hbt_typ", "hbt_typ_mismatch")
+    with pytest.raises(ValueError, match="mismatch"):
+        netlist.merge_parallel(CASE.read_text(), header)
+    with pytest.raises(ValueError, match="mismatch"):
+        netlist.merge_parallel(CASE.read_text(), ".param mc_mm_switch=1\n")
+
+
+@needs_ngspice
+def test_merged_netlist_gives_the_same_operating_point_and_transient(tmp_path):
+    header = spice.corner_header("typical")
+    results = []
+    for name, cells in (("plain", CASE.read_text()), ("merged", netlist.merge_parallel(CASE.read_text(), header)[0])):
+        folder = spice.prepare(tmp_path / name)
+        (folder / "header.spice").write_text(header)
+        (folder / "cells.spice").write_text(cells)
+        log = spice.run(BENCH, folder, "bench")
+        op = [float(line.split("=")[1]) for line in (folder / "op.txt").read_text().splitlines() if "=" in line]
+        assert len(op) == 4, log[-500:]
+        times, vectors = capture.read_wrdata(folder / "tran.txt")
+        results.append((np.array(op), times, vectors))
+    (op_a, times_a, wave_a), (op_b, times_b, wave_b) = results
+    assert np.max(np.abs(op_a - op_b)) < 1e-4
+    assert np.ptp(wave_a["v(outp)"] - wave_a["v(outn)"]) > 0.1
+    for name in wave_a:
+        other = np.interp(times_a, times_b, wave_b[name])
+        assert np.max(np.abs(wave_a[name] - other)) < 1e-4, name
