@@ -48,6 +48,7 @@ def netlists(args):
         leaves = ["bias", "rx_frontend", "clock_buffer", "comparator", "encoder",
                   "demux_cml", "divider_cml", "retimer", "flash_adc"]
         cells_text = "\n".join((ROOT / f"spice/{name}.sp").read_text() for name in leaves)
+    cells_text += "\n" + (ROOT / "spice/demux_cml_input.sp").read_text()
     cells_text += "\n" + (ROOT / "spice/rx_lane.sp").read_text()
     return header_text, cells_text
 
