@@ -115,7 +115,8 @@ def main():
     print(f"# operating point solved with {op['solver']}")
     response = lane.linear_response()
 
-    # THRESHOLDS AND LINK MODEL
+    # CLOCK DELAY, THRESHOLDS AND LINK MODEL
+    clock_delay = lane.clock_delay(cells_text)
     thresholds = lane.thresholds()
     for adc, row in enumerate(thresholds):
         print(f"# ADC {adc} thresholds mV: " + " ".join(f"{t:.1f}" for t in row))
@@ -124,7 +125,7 @@ def main():
           + f", S_AVE {trained['s_ave']:.1f} mV, {trained['model_bits']} model bits without error")
 
     # TRANSISTOR LANE
-    timing = lane.timing(response, lane.clock_delay(cells_text))
+    timing = lane.timing(response, clock_delay)
     print(f"# pulse main {timing['main_mv']:.1f} mV, first post-cursor {timing['post_mv']:.1f} mV, "
           f"clock delay {timing['clock_delay'] * 1e12:.1f} ps")
     waves = lane.transient(timing)

@@ -220,10 +220,11 @@ class Lane:
         """Each ADC's seven thresholds (4 x 7, mV), with its comparators' clocks held in track."""
         if self.behavioural:
             return np.tile(NOMINAL_THRESHOLDS, (4, 1))
-        # the master tracks while ckn is high, so the driver's high level goes to ckn
-        levels = [self.voltages["xlane.k0p"], self.voltages["xlane.k0n"]]
-        table = adc.adc_thresholds(self.folder, self.vdd, self.guess_driver_cm(), clock_high=max(levels),
-                                   clock_low=min(levels))
+        # The master tracks while ckn is high. The clock inputs are AC-coupled, so the levels
+        # come from the clock delay run rather than from the operating point.
+        high, low = self.clock_levels
+        table = adc.adc_thresholds(self.folder, self.vdd, self.guess_driver_cm(), clock_high=high,
+                                   clock_low=low)
         if np.any(np.diff(table, axis=1) <= 0):
             raise spice.SpiceError(f"thresholds do not rise: {table}")
         if np.max(np.abs(table - NOMINAL_THRESHOLDS)) > 25.0:
@@ -270,6 +271,9 @@ class Lane:
         if len(delays) < 3:
             raise spice.SpiceError("clock delay run gave too few edges")
         delay = float(np.median(delays))
+        settled = times > stop - 6 * period
+        self.clock_levels = (float(np.percentile(vectors["v(xlane.k0p)"][settled], 98)),
+                             float(np.percentile(vectors["v(xlane.k0p)"][settled], 2)))
         if np.ptp(delays) > 2e-12:
             raise spice.SpiceError(f"clock delay not settled: {np.ptp(delays) * 1e12:.1f} ps spread")
         return delay

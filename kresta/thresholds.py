@@ -47,8 +47,9 @@ def deck(vdd, common_mode, clock_high, clock_low, solver="klu"):
     sweep would be slow here because every slave latch holds with no input and sits near its
     metastable point at each step.
     """
+    # The operating point is solved with no differential input, where KLU converges.
     stop = SETTLE_S + 2 * RAMP_S
-    corners = [(0.0, -1.0), (SETTLE_S, -1.0), (SETTLE_S + RAMP_S, 1.0), (stop, -1.0)]
+    corners = [(0.0, 0.0), (SETTLE_S / 2, -1.0), (SETTLE_S, -1.0), (SETTLE_S + RAMP_S, 1.0), (stop, -1.0)]
     drive = {"p": 1.0, "n": -1.0}
     sources = []
     for side, sign in drive.items():
@@ -87,8 +88,8 @@ def crossings(times, difference):
     return times[index] - a * (times[index + 1] - times[index]) / (b - a)
 
 
-def referred(times, vectors, turn):
-    """4 x 7 thresholds in mV from a ramp up to `turn` and back, referred to ADC 0's input.
+def referred(times, vectors, start, turn):
+    """4 x 7 thresholds in mV from a ramp up from `start` to `turn` and back, referred to ADC 0's input.
 
     Each preamp output must cross zero once on the way up and once on the way down, and the
     threshold is the mean of ADC 0's differential input at the two crossings, less its mean at
@@ -96,7 +97,7 @@ def referred(times, vectors, turn):
     goes because the link model's signal is an ac response, which carries none.
     """
     times = np.asarray(times, dtype=float)
-    if times.ndim != 1 or len(times) < 3 or not times[0] < turn < times[-1]:
+    if times.ndim != 1 or len(times) < 3 or not times[0] <= start < turn < times[-1]:
         raise ThresholdError("the ramp does not turn inside the record")
     missing = [name for name in vectors_needed() if name not in vectors]
     if missing:
@@ -105,7 +106,7 @@ def referred(times, vectors, turn):
 
     def up_and_down(difference, what):
         found = crossings(times, difference)
-        up, down = found[found < turn], found[found >= turn]
+        up, down = found[(found >= start) & (found < turn)], found[found >= turn]
         if len(up) != 1 or len(down) != 1:
             raise ThresholdError(f"{what} crosses zero {len(up)} times on the way up and "
                                  f"{len(down)} times on the way down")
@@ -135,9 +136,14 @@ def adc_thresholds(folder, vdd, common_mode, clock_high=None, clock_low=None):
     low = vdd - 1.15 if clock_low is None else clock_low
     if not high > low:
         raise ThresholdError("the clock high level must lie above the low level")
-    try:
-        spice.run(deck(vdd, common_mode, high, low, "klu"), folder, "thresholds")
-    except spice.SpiceError:
-        spice.run(deck(vdd, common_mode, high, low, "sparse"), folder, "thresholds_sparse")
+    failures = []
+    for name, solver in (("thresholds", "klu"), ("thresholds_sparse", "sparse")):
+        try:
+            spice.run(deck(vdd, common_mode, high, low, solver), folder, name)
+            break
+        except spice.SpiceError as error:
+            failures.append(str(error))
+    else:
+        raise ThresholdError("threshold deck failed with KLU and with the sparse solver: " + "; ".join(failures))
     times, vectors = capture.read_wrdata(folder / "thresholds.txt")
-    return referred(times, vectors, SETTLE_S + RAMP_S)
+    return referred(times, vectors, SETTLE_S, SETTLE_S + RAMP_S)

@@ -174,26 +174,78 @@ def test_near_coefficient_converges_to_h1(raised_pulse, early_bin):
 
 
 # R3 LATE SAMPLE ON THE IDEAL TRIANGLE
-def test_late_coefficient_stays_near_zero_on_triangle():
-    amplitude = 150.0
-    result = linkmodel.run_link(linkmodel.triangle_pulse(amplitude), words=400, ppm=0.0, noise_mv_rms=10.0,
-                                rj_ui_rms=RJ_UI, start_phase_ui=0.25, seed=3)
+# At the quarter-UI phase the old fault's reference happens to equal h0, so the triangle is
+# also run at 0.125 and 0.375 UI, where that fault moves the late coefficients by tens of mV.
+@pytest.mark.parametrize("phase", [0.125, 0.25, 0.375])
+def test_late_coefficient_stays_near_zero_on_triangle(phase):
+    pulse = linkmodel.triangle_pulse(150.0)
+    result = linkmodel.run_link(pulse, words=400, ppm=0.0, noise_mv_rms=10.0, rj_ui_rms=RJ_UI,
+                                start_phase_ui=phase, seed=3)
     late = result.alpha_mv[:, 4:]
     assert np.abs(late).max() <= 10.0
-    early = result.final_alpha_mv[1:3]
-    assert early.max() == pytest.approx(0.25 * amplitude, abs=12.5)
+
+    # the sample nearer the centre settles at its own h1, its neighbouring bin sharing the jitter
+    near = phase if abs(phase - 0.5) <= abs(phase + 0.5 - 0.5) else phase + 0.5
+    h0, h1 = pulse.cursors(near)
+    bin_ = round(near * 8)
+    assert result.final_alpha_mv[bin_ - 1:bin_ + 1].max() == pytest.approx(h1, abs=12.5)
+    assert result.final_s_ave_mv == pytest.approx(h0, abs=12.5)
+
+
+# PHASE RAMP
+def alternating_word(phase):
+    """A word of period-4 samples whose crossings all sit at `phase` (1/128 UI, a multiple of 8
+    other than 0 and 64), each exact in the crossing table."""
+    shift, tau = divmod(phase, 64)
+    fractions = {8: (1, 7), 16: (1, 3), 24: (3, 5), 32: (1, 1), 40: (5, 3), 48: (3, 1), 56: (7, 1)}
+    a, p = fractions[tau]
+    period = np.array([p, a, -p, -a]) if shift == 1 else np.array([a, -p, -a, p])
+    return np.tile(period, 64)
+
+
+def test_quarter_phases_follow_mean_and_slope_on_a_ramp():
+    lib = backend.library()
+    for tau in range(8, 64, 8):
+        word = alternating_word(64 + tau)
+        assert lib.kr_crossing_tau(int(word[1]), int(word[2])) == tau
+    # 0.1 UI a word, each word held at the nearest phase that the table gives exactly
+    targets = [round(12.8 * k / 8) * 8 % 128 for k in range(24)]
+    phases = [t if t % 64 else t + 8 for t in targets]
+    with backend.Backend() as engine:
+        words = [engine.process(alternating_word(phase)) for phase in phases]
+    checked = 0
+    for k in range(2, len(phases)):
+        slope = (phases[k] - phases[k - 1] + 64) % 128 - 64
+        for q in range(4):
+            expected = phases[k] + slope * (2 * q - 3) / 8
+            error = (words[k].phi[q] - expected + 64) % 128 - 64
+            assert abs(error) <= 1.0, (k, q, words[k].phi.tolist(), expected)
+            checked += 1
+    assert checked == 88
 
 
 # R7 HELD PHASE
+def held_phase_run(raised_pulse, ppm):
+    # Noise 10 mV rms and random jitter 0.5 ps rms on every sample.
+    result = linkmodel.run_link(raised_pulse, words=200, ppm=ppm, sj_uipp=0.3, sj_freq_hz=10e6,
+                                noise_mv_rms=10.0, rj_ui_rms=RJ_UI, start_phase_ui=0.25, seed=5)
+    return result, result.phase_error_ui[result.bit_word >= 2]
+
+
+@pytest.mark.parametrize("ppm", [200.0, -200.0])
+def test_held_phase_error_bounded(raised_pulse, ppm):
+    result, error = held_phase_run(raised_pulse, ppm)
+    assert result.errors == 0
+    assert np.abs(error).max() <= 0.11
+    assert np.sqrt(np.mean(error ** 2)) <= 0.03
+
+
 # Listed miss: crossings from 3-bit codes move the word's mean phase in steps of about
 # 1/6 UI, so the worst held error reads about 0.1 UI against the 0.03 UI budget.
 @pytest.mark.xfail(strict=True, reason="held phase error about 0.1 UI from 3-bit crossings; on the pending list")
 @pytest.mark.parametrize("ppm", [200.0, -200.0])
 def test_decision_phase_tracks_jitter_and_offset(raised_pulse, ppm):
-    # Noise 10 mV rms and random jitter 0.5 ps rms on every sample.
-    result = linkmodel.run_link(raised_pulse, words=200, ppm=ppm, sj_uipp=0.3, sj_freq_hz=10e6,
-                                noise_mv_rms=10.0, rj_ui_rms=RJ_UI, start_phase_ui=0.25, seed=5)
-    error = result.phase_error_ui[result.bit_word >= 2]
+    result, error = held_phase_run(raised_pulse, ppm)
     assert result.errors == 0
     assert np.abs(error).max() <= 0.03, f"worst {np.abs(error).max():.3f} UI, rms {error.std():.3f} UI"
 
