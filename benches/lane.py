@@ -145,7 +145,7 @@ def main():
     print(f"capture_hold_ps = {result['capture_hold_ps']:.1f}")
     np.savez(folder / "lane_result.npz", alpha_trace=trained["alpha_trace"],
              s_ave_trace=trained["s_ave_trace"], y_mv=result["y_mv"], decisions=result["decisions"],
-             codes=result["codes"], sent=lane.sent, thresholds=thresholds, frequency=response[0], response=response[1])
+             codes=result["codes"], sent=lane.sent, lag=result["lag"], thresholds=thresholds, frequency=response[0], response=response[1])
     print(f"cpu_s = {cpu_seconds():.0f}")
     if result["demux_mismatches"]:
         raise SystemExit("ADC 0's first 1:2 outputs differ from its encoder codes")

@@ -50,11 +50,12 @@ def training(result, target, title):
 
 def decisions(result, target, title, skip):
     y = result["y_mv"][skip:]
-    d = result["decisions"][skip:]
+    lag = int(result["lag"])
+    sent = result["sent"][lag + skip:lag + skip + len(y)]
     bits = np.arange(len(y)) + skip
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axis.plot(bits[d > 0], y[d > 0], ".", ms=3, label="decided 1")
-    axis.plot(bits[d < 0], y[d < 0], ".", ms=3, label="decided 0")
+    axis.plot(bits[sent == 1], y[sent == 1], ".", ms=3, label="sent 1")
+    axis.plot(bits[sent == 0], y[sent == 0], ".", ms=3, label="sent 0")
     axis.axhline(0, color="0.5", lw=0.5)
     axis.set_xlabel("bit")
     axis.set_ylabel("u - d[n-1] A (mV)")
@@ -69,7 +70,7 @@ def main():
     parser.add_argument("folder", help="run folder of a lane run")
     parser.add_argument("--out", default=str(ROOT / "doc/figures"))
     parser.add_argument("--label", required=True, help="run named in the titles")
-    parser.add_argument("--skip", type=int, default=15)
+    parser.add_argument("--skip", type=int, default=16)
     args = parser.parse_args()
     folder = Path(args.folder)
     out = Path(args.out)

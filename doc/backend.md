@@ -83,7 +83,7 @@ Each word returns the bit count, the decisions, u[n], A[n], the bit centre and e
 
 `run_link(pulse, words, thresholds_mv, ppm, sj_uipp, sj_freq_hz, rj_ui_rms, noise_mv_rms, seed, start_phase_ui, ...)` sums PRBS7 bits through a pulse response, samples it blindly at 2x with the frequency offset, sinusoidal and random jitter, adds amplitude noise from a seeded generator, quantises sample m against ADC m mod 4's seven thresholds and runs the back end word by word. Positive ppm makes the sampling clock fast, so a word spans fewer than 128 data bits and its slip words carry 127. The pulse is a `Pulse` or a pair of frequency grid and complex response (channel times front end), from which `pulse_from_response` forms the pulse of an 800 mVppd driver bit with 20 ps edges. The result holds the alpha and S_AVE traces, the final coefficients, the decisions, the error count against the sent bits at the best lag, and the error of every decision instant against the true bit centre. The true centre lies half a UI after the point where an isolated transition of the pulse crosses zero. `phase_bias_ui` is the mean of that error, the value to take out with the phase offset register.
 
-`decide_codes(codes, alpha_mv, s_ave_mv, adapt=False, skip_bits=0, ...)` decides captured ADC codes (0..7) with given coefficients, frozen or adapting, and returns the decisions, y[n] in mV and the inner eye over the bits after `skip_bits`.
+`decide_codes(codes, alpha_mv, s_ave_mv, adapt=False, ...)` decides captured ADC codes (0..7) with given coefficients, frozen or adapting, and returns the decisions and their decision values y[n] in mV. It is the one place where the lane's codes are decided, so the RTL decider can take its place.
 
 A run of 30000 words (240 µs) on a synthetic 14 dB skin-loss response behind a one-zero, two-pole CTLE, at +200 ppm with 0.3 UIpp of sinusoidal jitter at 10 MHz, 0.5 ps rms random jitter and 5 mV rms noise, took 11 s of CPU on one core. Every coefficient stayed within 12.5 mV of its final value (mean of the last 80 µs) after word 57, and the 3.8 million bits after the first two words were error-free. This response is not ch14.
 

@@ -47,6 +47,10 @@ Each failure met while building the lane, with its cause and the fix taken.
 ## Lane bench
 
 - **Offset on the coupling capacitors at start.** The clock inputs are AC-coupled (tau about 0.6 ns), so a transient that starts from an operating point with the clock at full differential carries an offset on the coupling capacitors at first. The first counted sample lies after the flight time, more than 2.3 ns in, where the offset has decayed to about 2%. A start at a clock crossing, tried first to avoid the offset, left every latch balanced at t = 0 (next notes).
-- **Operating point solved four times.** The full lane's operating point takes 5 to 14 minutes, and each deck (ac, clock delay, transient) solved it again. One session now solves it and runs the ac sweep, and the transients start from it as a nodeset on the HBT terminals. KLU refuses a nodeset on a device's internal nodes, so only terminals are given.
+- **Operating point solved four times.** The full lane's operating point takes 5 to 14 minutes with the default sparse solver, and each deck (ac, clock delay, transient) solved it again. The ac analysis now runs alone with KLU and keepopinfo, which keeps its operating point for the headroom listing, and the sparse solver is run where KLU fails. The transient solves its own operating point with KLU and no nodeset, because a nodeset on every HBT terminal slows each later solve. A nodeset from the ac run's operating point is the transient's fallback.
 - **Transient start at a clock crossing.** With the clocks crossing zero at t = 0 every latch clock pair started balanced, and at the slow corner the transient's own operating point did not converge from the nodeset in over 7 minutes. The transients now start with I fully high and Q low, the state that the operating point solves, and the AC-coupled clock inputs lose the resulting offset (tau about 0.6 ns) well before the first counted sample.
 - **Behavioural comparator undecided at idle.** With the line idle at exactly 0 V differential, the behavioural middle comparator sat inside its digital bridge's undecided band and gave an unknown code. The stand-in carries a 1 mV offset, as a real comparator would, and its band is 1 nV wide.
+- **Replica subcircuit missing from the sign-off netlist.** The netlist that sign-off writes holds only each listed cell's own subcircuit, so a second subcircuit placed in demux_cml.sp was dropped and the lane stopped on an unknown subcircuit. The replica input stage (demux_cml_input) has its own file, which the lane includes beside rx_lane.
+- **Threshold sweep stalled.** A dc sweep of the front end and four flash ADCs fell back to gmin stepping at every step, because each slave latch holds with no input and sits near its metastable point. The thresholds come from a slow ramp up and back instead (60 ns each way), and the mean of the two crossings cancels the ramp's lag.
+- **Threshold deck failed with KLU on the merged netlist.** With the source at full differential at t = 0 the deck's operating point failed under KLU, and the sparse solver took minutes. The ramp now starts from zero differential, where KLU converges in seconds.
+- **No track state in the operating point.** The clock inputs are AC-coupled, so the static clocks of the lane's operating point leave each comparator clock pair balanced (1.455 V on both pins at typical). The threshold deck takes its clock levels from the clock delay run instead.
