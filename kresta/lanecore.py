@@ -223,8 +223,10 @@ class Lane:
         # The master tracks while ckn is high. The clock inputs are AC-coupled, so the levels
         # come from the clock delay run rather than from the operating point.
         high, low = self.clock_levels
+        terminals = {node for device in self.devices for node in (device.collector, device.base, device.emitter)}
+        start = {node: self.voltages[node] for node in terminals if adc.in_deck(node) and node in self.voltages}
         table = adc.adc_thresholds(self.folder, self.vdd, self.guess_driver_cm(), clock_high=high,
-                                   clock_low=low)
+                                   clock_low=low, clock_rest=self.voltages["xlane.k0p"], nodeset=start)
         if np.any(np.diff(table, axis=1) <= 0):
             raise spice.SpiceError(f"thresholds do not rise: {table}")
         if np.max(np.abs(table - NOMINAL_THRESHOLDS)) > 25.0:

@@ -27,6 +27,13 @@ class ThresholdError(RuntimeError):
     pass
 
 
+def in_deck(node):
+    """Whether a node of the lane is also a node of this deck, under the same name."""
+    return (node.startswith(("xlane.xbias.", "xlane.xfe.", "xlane.xadc"))
+            or node in ("xlane.vbn", "xlane.vbg")
+            or any(node == ADC_INPUT.format(adc=adc, side=side) for adc in range(ADCS) for side in "pn"))
+
+
 def preamp_node(adc, comparator, side):
     return PREAMP.format(adc=adc, comparator=comparator, side=side)
 
@@ -40,14 +47,16 @@ def vectors_needed():
     return names
 
 
-def deck(vdd, common_mode, clock_high, clock_low, solver="klu"):
+def deck(vdd, common_mode, clock_high, clock_low, solver="klu", clock_rest=None, nodeset=None):
     """Bias, front end and four flash ADCs, every comparator's master held in track.
 
     The input goes from -SWING_V to +SWING_V open circuit and back through 50 ohm a side. A dc
     sweep would be slow here because every slave latch holds with no input and sits near its
     metastable point at each step.
     """
-    # The operating point is solved with no differential input, where KLU converges.
+    # The operating point is solved with no differential input and, where clock_rest is given,
+    # both clock pins at that level, the lane's own operating point with its AC-coupled clocks.
+    # Input and clocks then move to their starting levels within the first half of SETTLE_S.
     stop = SETTLE_S + 2 * RAMP_S
     corners = [(0.0, 0.0), (SETTLE_S / 2, -1.0), (SETTLE_S, -1.0), (SETTLE_S + RAMP_S, 1.0), (stop, -1.0)]
     drive = {"p": 1.0, "n": -1.0}
@@ -55,7 +64,9 @@ def deck(vdd, common_mode, clock_high, clock_low, solver="klu"):
     for side, sign in drive.items():
         points = " ".join(f"{time:.6g} {common_mode + sign * level * SWING_V / 2:.6g}" for time, level in corners)
         sources += [f"Vs{side} s{side} 0 pwl({points})", f"Rs{side} s{side} rx{side} 50"]
-    clocks = []
+    rest = (clock_high + clock_low) / 2 if clock_rest is None else clock_rest
+    clocks = [f"Vck{name} ck_{name} 0 pwl(0 {rest:.6g} {SETTLE_S / 2:.6g} {level:.6g})"
+              for name, level in (("high", clock_high), ("low", clock_low))]
     for adc in range(ADCS):
         clocks += [f"Rk{adc}p ck_low xk{adc}p 50", f"Rk{adc}n ck_high xk{adc}n 50"]
     names = vectors_needed()
@@ -66,13 +77,10 @@ def deck(vdd, common_mode, clock_high, clock_low, solver="klu"):
         TOP,
         *(f"V{name} {name} 0 {vdd}" for name in ("vcc_bias", "vcc_fe", "vcc_adc")),
         *sources,
-        f"Vckh ck_high 0 {clock_high}",
-        f"Vckl ck_low 0 {clock_low}",
         *clocks,
+        *(f".nodeset v({name})={value:.6g}" for name, value in sorted((nodeset or {}).items())),
         "Xlane rxp rxn xk0p xk0n xk1p xk1n xk2p xk2n xk3p xk3n vcc_bias vcc_fe vcc_adc 0 threshold_top",
         f".save {' '.join(names)}",
-        # trapezoidal integration stalls on the bias block in long static runs
-        ".option method=gear",
         ".control",
         "option klu" if solver == "klu" else "",
         f"tran 20p {stop:.6g} 0 200p",
@@ -122,28 +130,35 @@ def referred(times, vectors, start, turn):
     return table
 
 
-def adc_thresholds(folder, vdd, common_mode, clock_high=None, clock_low=None):
+def adc_thresholds(folder, vdd, common_mode, clock_high=None, clock_low=None, clock_rest=None, nodeset=None):
     """The seven thresholds of each flash ADC at the header's corner, follower included, in mV.
 
     The folder must hold header.spice and cells.spice (bias, rx_frontend, flash_adc and its
     leaves). The source drives the front end's own input at common_mode through 50 ohm a side,
     and each threshold is given as ADC 0's differential input at which that comparator's
     preamp output is zero. The clock levels default to the comparator deck's, vcc - 0.85 V
-    and vcc - 1.15 V. KLU is tried first and the default sparse solver where it fails.
+    and vcc - 1.15 V. clock_rest and nodeset (node name to volts, in the lane's names) may
+    come from the lane's operating point. KLU is tried first, then KLU from the nodeset where
+    one is given, then the default sparse solver.
     """
     folder = Path(folder)
     high = vdd - 0.85 if clock_high is None else clock_high
     low = vdd - 1.15 if clock_low is None else clock_low
     if not high > low:
         raise ThresholdError("the clock high level must lie above the low level")
+    attempts = [("thresholds", "klu", None)]
+    if nodeset:
+        attempts.append(("thresholds_nodeset", "klu", nodeset))
+    attempts.append(("thresholds_sparse", "sparse", None))
     failures = []
-    for name, solver in (("thresholds", "klu"), ("thresholds_sparse", "sparse")):
+    for name, solver, start in attempts:
         try:
-            spice.run(deck(vdd, common_mode, high, low, solver), folder, name)
+            spice.run(deck(vdd, common_mode, high, low, solver, clock_rest, start), folder, name)
             break
         except spice.SpiceError as error:
             failures.append(str(error))
     else:
-        raise ThresholdError("threshold deck failed with KLU and with the sparse solver: " + "; ".join(failures))
+        raise ThresholdError("threshold deck failed with KLU, from a nodeset and with the sparse solver: "
+                             + "; ".join(failures))
     times, vectors = capture.read_wrdata(folder / "thresholds.txt")
     return referred(times, vectors, SETTLE_S, SETTLE_S + RAMP_S)

@@ -89,6 +89,33 @@ def test_klu_failure_falls_back_to_the_sparse_solver(tmp_path, monkeypatch):
     table = thresholds.adc_thresholds(tmp_path, 2.5, 1.9)
     assert names == ["thresholds", "thresholds_sparse"]
     assert np.max(np.abs(table - TRUE)) < 0.2
+    names.clear()
+    thresholds.adc_thresholds(tmp_path, 2.5, 1.9, nodeset={"xlane.vbn": 0.9})
+    assert names == ["thresholds", "thresholds_nodeset", "thresholds_sparse"]
+
+
+def test_nodeset_run_carries_the_nodeset_and_rest_levels(tmp_path, monkeypatch):
+    decks = {}
+
+    def fake_run(deck, folder, name, timeout=3600):
+        decks[name] = deck
+        if name == "thresholds":
+            raise spice.SpiceError("Timestep too small")
+        times, vectors = ramp_record()
+        header = ["time"] + list(vectors)
+        rows = np.column_stack([times] + [vectors[name] for name in vectors])
+        np.savetxt(tmp_path / "thresholds.txt", rows, header=" ".join(header), comments="")
+        return ""
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    thresholds.adc_thresholds(tmp_path, 2.5, 1.9, clock_high=1.6, clock_low=1.3, clock_rest=1.45,
+                              nodeset={"xlane.vbn": 0.9})
+    assert list(decks) == ["thresholds", "thresholds_nodeset"]
+    assert ".nodeset v(xlane.vbn)=0.9" in decks["thresholds_nodeset"]
+    assert ".nodeset" not in decks["thresholds"]
+    assert "Vckhigh ck_high 0 pwl(0 1.45 1e-09 1.6)" in decks["thresholds"]
+    assert thresholds.in_deck("xlane.xadc2.xc1.pap") and thresholds.in_deck("xlane.o3n")
+    assert not thresholds.in_deck("xlane.k0p") and not thresholds.in_deck("xlane.xck0.mid")
 
 
 def test_both_solvers_failing_fails(tmp_path, monkeypatch):
