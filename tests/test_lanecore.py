@@ -195,3 +195,18 @@ def test_transient_retries_from_the_nodeset(tmp_path, monkeypatch):
     assert len(decks) == 2 and lane.transient_start == "klu from nodeset"
     assert all(".save v(xlane.rtp)" in deck.replace("\n", " ") or "v(xlane.rtp)" in deck for deck in decks)
     assert ".nodeset" not in decks[0] and "lane_nodeset" not in decks[0]
+
+
+# CAPTURE TIMING
+def test_capture_margins_read_adc0_encoder_and_retimed_clock(tmp_path):
+    from test_capture import capture_case, spread
+    times, clock_p, clock_n, pairs = capture_case(spread)
+    vectors = {"v(xlane.rtp)": clock_p, "v(xlane.rtn)": clock_n}
+    for bit, (plus, minus) in enumerate(pairs):
+        vectors[f"v(xlane.a0b{bit}p)"], vectors[f"v(xlane.a0b{bit}n)"] = plus, minus
+    margins = lanecore.Lane(tmp_path, 2.5).capture_margins(times, vectors, 100e-12)
+    assert margins["capture_setup_ps"] == pytest.approx(40.0, abs=0.3)
+    assert margins["capture_hold_ps"] == pytest.approx(30.0, abs=0.3)
+    del vectors["v(xlane.a0b2n)"]
+    with pytest.raises(KeyError):
+        lanecore.Lane(tmp_path, 2.5).capture_margins(times, vectors, 100e-12)
