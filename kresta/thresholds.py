@@ -1,3 +1,4 @@
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -47,7 +48,7 @@ def vectors_needed():
     return names
 
 
-def deck(vdd, common_mode, clock_high, clock_low, solver="klu", clock_rest=None, nodeset=None):
+def deck(vdd, common_mode, clock_high, clock_low, solver="klu", clock_rest=None, nodeset=None, method="gear"):
     """Bias, front end and four flash ADCs, every comparator's master held in track.
 
     The input goes from -SWING_V to +SWING_V open circuit and back through 50 ohm a side. A dc
@@ -55,8 +56,8 @@ def deck(vdd, common_mode, clock_high, clock_low, solver="klu", clock_rest=None,
     metastable point at each step.
     """
     # The operating point is solved with no differential input and, where clock_rest is given,
-    # both clock pins at that level, the lane's own operating point with its AC-coupled clocks.
-    # Input and clocks then move to their starting levels within the first half of SETTLE_S.
+    # both clock pins at that level, as in the lane's own operating point with its AC-coupled
+    # clocks. Input and clocks reach their starting levels within the first half of SETTLE_S.
     stop = SETTLE_S + 2 * RAMP_S
     corners = [(0.0, 0.0), (SETTLE_S / 2, -1.0), (SETTLE_S, -1.0), (SETTLE_S + RAMP_S, 1.0), (stop, -1.0)]
     drive = {"p": 1.0, "n": -1.0}
@@ -64,9 +65,11 @@ def deck(vdd, common_mode, clock_high, clock_low, solver="klu", clock_rest=None,
     for side, sign in drive.items():
         points = " ".join(f"{time:.6g} {common_mode + sign * level * SWING_V / 2:.6g}" for time, level in corners)
         sources += [f"Vs{side} s{side} 0 pwl({points})", f"Rs{side} s{side} rx{side} 50"]
-    rest = (clock_high + clock_low) / 2 if clock_rest is None else clock_rest
-    clocks = [f"Vck{name} ck_{name} 0 pwl(0 {rest:.6g} {SETTLE_S / 2:.6g} {level:.6g})"
-              for name, level in (("high", clock_high), ("low", clock_low))]
+    if clock_rest is None:
+        clocks = [f"Vckhigh ck_high 0 {clock_high:.6g}", f"Vcklow ck_low 0 {clock_low:.6g}"]
+    else:
+        clocks = [f"Vck{name} ck_{name} 0 pwl(0 {clock_rest:.6g} {SETTLE_S / 2:.6g} {level:.6g})"
+                  for name, level in (("high", clock_high), ("low", clock_low))]
     for adc in range(ADCS):
         clocks += [f"Rk{adc}p ck_low xk{adc}p 50", f"Rk{adc}n ck_high xk{adc}n 50"]
     names = vectors_needed()
@@ -81,6 +84,7 @@ def deck(vdd, common_mode, clock_high, clock_low, solver="klu", clock_rest=None,
         *(f".nodeset v({name})={value:.6g}" for name, value in sorted((nodeset or {}).items())),
         "Xlane rxp rxn xk0p xk0n xk1p xk1n xk2p xk2n xk3p xk3n vcc_bias vcc_fe vcc_adc 0 threshold_top",
         f".save {' '.join(names)}",
+        f".option method={method}",
         ".control",
         "option klu" if solver == "klu" else "",
         f"tran 20p {stop:.6g} 0 200p",
@@ -130,7 +134,8 @@ def referred(times, vectors, start, turn):
     return table
 
 
-def adc_thresholds(folder, vdd, common_mode, clock_high=None, clock_low=None, clock_rest=None, nodeset=None):
+def adc_thresholds(folder, vdd, common_mode, clock_high=None, clock_low=None, clock_rest=None, nodeset=None,
+                   timeout=400):
     """The seven thresholds of each flash ADC at the header's corner, follower included, in mV.
 
     The folder must hold header.spice and cells.spice (bias, rx_frontend, flash_adc and its
@@ -138,27 +143,34 @@ def adc_thresholds(folder, vdd, common_mode, clock_high=None, clock_low=None, cl
     and each threshold is given as ADC 0's differential input at which that comparator's
     preamp output is zero. The clock levels default to the comparator deck's, vcc - 0.85 V
     and vcc - 1.15 V. clock_rest and nodeset (node name to volts, in the lane's names) may
-    come from the lane's operating point. KLU is tried first, then KLU from the nodeset where
-    one is given, then the default sparse solver.
+    come from the lane's operating point. KLU is tried with the clocks apart from the start
+    and gear integration, then from clock_rest with the trapezoidal method, then from
+    clock_rest and the nodeset, and the default sparse solver last. Each attempt is given
+    timeout seconds.
     """
     folder = Path(folder)
     high = vdd - 0.85 if clock_high is None else clock_high
     low = vdd - 1.15 if clock_low is None else clock_low
     if not high > low:
         raise ThresholdError("the clock high level must lie above the low level")
-    attempts = [("thresholds", "klu", None)]
-    if nodeset:
-        attempts.append(("thresholds_nodeset", "klu", nodeset))
-    attempts.append(("thresholds_sparse", "sparse", None))
+    # Which start runs differs from corner to corner. At typical and slow the trapezoidal
+    # method stops at the ramp's first corner and a start from the rest level stops within
+    # 60 ps, while at cold gear stops at the start and the operating point with the clocks
+    # apart needs minutes of gmin stepping.
+    attempts = [("thresholds", "klu", None, None, "gear")]
+    if clock_rest is not None:
+        attempts.append(("thresholds_rest", "klu", clock_rest, None, "trap"))
+        if nodeset:
+            attempts.append(("thresholds_nodeset", "klu", clock_rest, nodeset, "trap"))
+    attempts.append(("thresholds_sparse", "sparse", None, None, "gear"))
     failures = []
-    for name, solver, start in attempts:
+    for name, solver, rest, start, method in attempts:
         try:
-            spice.run(deck(vdd, common_mode, high, low, solver, clock_rest, start), folder, name)
+            spice.run(deck(vdd, common_mode, high, low, solver, rest, start, method), folder, name, timeout=timeout)
             break
-        except spice.SpiceError as error:
-            failures.append(str(error))
+        except (spice.SpiceError, subprocess.TimeoutExpired) as error:
+            failures.append(f"{name}: {error}")
     else:
-        raise ThresholdError("threshold deck failed with KLU, from a nodeset and with the sparse solver: "
-                             + "; ".join(failures))
+        raise ThresholdError("threshold deck failed every way: " + "; ".join(failures))
     times, vectors = capture.read_wrdata(folder / "thresholds.txt")
     return referred(times, vectors, SETTLE_S, SETTLE_S + RAMP_S)

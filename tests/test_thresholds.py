@@ -77,6 +77,7 @@ def test_klu_failure_falls_back_to_the_sparse_solver(tmp_path, monkeypatch):
 
     def fake_run(deck, folder, name, timeout=3600):
         names.append(name)
+        assert timeout == 400
         if "option klu" in deck:
             raise spice.SpiceError("Timestep too small")
         times, vectors = ramp_record()
@@ -90,8 +91,8 @@ def test_klu_failure_falls_back_to_the_sparse_solver(tmp_path, monkeypatch):
     assert names == ["thresholds", "thresholds_sparse"]
     assert np.max(np.abs(table - TRUE)) < 0.2
     names.clear()
-    thresholds.adc_thresholds(tmp_path, 2.5, 1.9, nodeset={"xlane.vbn": 0.9})
-    assert names == ["thresholds", "thresholds_nodeset", "thresholds_sparse"]
+    thresholds.adc_thresholds(tmp_path, 2.5, 1.9, clock_rest=1.5, nodeset={"xlane.vbn": 0.9})
+    assert names == ["thresholds", "thresholds_rest", "thresholds_nodeset", "thresholds_sparse"]
 
 
 def test_nodeset_run_carries_the_nodeset_and_rest_levels(tmp_path, monkeypatch):
@@ -99,7 +100,7 @@ def test_nodeset_run_carries_the_nodeset_and_rest_levels(tmp_path, monkeypatch):
 
     def fake_run(deck, folder, name, timeout=3600):
         decks[name] = deck
-        if name == "thresholds":
+        if name in ("thresholds", "thresholds_rest"):
             raise spice.SpiceError("Timestep too small")
         times, vectors = ramp_record()
         header = ["time"] + list(vectors)
@@ -110,10 +111,13 @@ def test_nodeset_run_carries_the_nodeset_and_rest_levels(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run)
     thresholds.adc_thresholds(tmp_path, 2.5, 1.9, clock_high=1.6, clock_low=1.3, clock_rest=1.45,
                               nodeset={"xlane.vbn": 0.9})
-    assert list(decks) == ["thresholds", "thresholds_nodeset"]
+    assert list(decks) == ["thresholds", "thresholds_rest", "thresholds_nodeset"]
     assert ".nodeset v(xlane.vbn)=0.9" in decks["thresholds_nodeset"]
-    assert ".nodeset" not in decks["thresholds"]
-    assert "Vckhigh ck_high 0 pwl(0 1.45 1e-09 1.6)" in decks["thresholds"]
+    assert ".nodeset" not in decks["thresholds"] + decks["thresholds_rest"]
+    assert "Vckhigh ck_high 0 1.6\n" in decks["thresholds"]
+    assert "Vckhigh ck_high 0 pwl(0 1.45 1e-09 1.6)" in decks["thresholds_rest"]
+    assert ".option method=gear" in decks["thresholds"]
+    assert ".option method=trap" in decks["thresholds_rest"]
     assert thresholds.in_deck("xlane.xadc2.xc1.pap") and thresholds.in_deck("xlane.o3n")
     assert not thresholds.in_deck("xlane.k0p") and not thresholds.in_deck("xlane.xck0.mid")
 
@@ -123,7 +127,7 @@ def test_both_solvers_failing_fails(tmp_path, monkeypatch):
         raise spice.SpiceError("no convergence")
 
     monkeypatch.setattr(spice, "run", broken)
-    with pytest.raises(thresholds.ThresholdError, match="KLU"):
+    with pytest.raises(thresholds.ThresholdError, match="every way"):
         thresholds.adc_thresholds(tmp_path, 2.5, 1.9)
     with pytest.raises(thresholds.ThresholdError):
         thresholds.adc_thresholds(tmp_path, 2.5, 1.9, clock_high=1.2, clock_low=1.4)

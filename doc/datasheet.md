@@ -14,7 +14,7 @@ Every figure below is from the schematic (no layout has been drawn), in ngspice 
 | vcc_bias, vcc_fe, vcc_ck, vcc_adc, vcc_div, vcc_dmx | supply | 2.5 V, one per block kind |
 | vss | supply | ground |
 
-ADC codes, ADC 0's first 1:2 outputs and the retimed 4 GHz clock are probed as inner nets by the lane bench.
+ADC codes, ADC 0's first 1:2 outputs and the retimed 4 GHz clock are probed as inner nets by the lane bench. The replica demultiplexers are demux_cml_input, the first latch of each path of demux_cml with the same loads, data pairs and tails, with their clocks held.
 
 ## Blocks at typical
 
@@ -27,8 +27,9 @@ ADC codes, ADC 0's first 1:2 outputs and the retimed 4 GHz clock are probed as i
 | flash_adc (ladders, reference loop, 7 comparators, encoder) | 4 | 37.97 mA | benches/unit/flash_adc.sp, typical |
 | comparator | 28 | 4.02 mA | benches/unit/comparator.sp, typical |
 | encoder | 4 | 5.74 mA | benches/unit/encoder.sp, typical |
-| demux_cml (units=12) | 3 active, 9 replica inputs | 2.94 mA | benches/unit/demux_cml.sp, typical |
-| demux_cml (units=6) | 6 second-level inputs | 1.50 mA | benches/unit/demux_cml.sp, typical |
+| demux_cml (units=12) | 3 | 2.94 mA | benches/unit/demux_cml.sp, typical |
+| demux_cml_input (units=12) | 9 replica first 1:2 inputs on ADC 1 to 3 | not run alone | |
+| demux_cml_input (units=6) | 6 second-level inputs on ADC 0 | not run alone | |
 | divider_cml | 1, and 1 dummy on Q | 4.26 mA | benches/unit/divider_cml.sp, typical |
 | retimer | 1 | 8.39 mA | benches/unit/retimer.sp, typical |
 
