@@ -54,4 +54,4 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Threshold sweep stalled.** A dc sweep of the front end and four flash ADCs fell back to gmin stepping at every step, because each slave latch holds with no input and sits near its metastable point. The thresholds come from a slow ramp up and back instead (60 ns each way), and the mean of the two crossings cancels the ramp's lag.
 - **Threshold deck failed with KLU on the merged netlist.** With the source at full differential at t = 0 the deck's operating point failed under KLU, and the sparse solver took minutes. The ramp now starts from zero differential, where KLU converges in seconds.
 - **No track state in the operating point.** The clock inputs are AC-coupled, so the static clocks of the lane's operating point leave each comparator clock pair balanced (1.455 V on both pins at typical). The threshold deck takes its clock levels from the clock delay run instead.
-- **Threshold deck stopped at cold.** At cold the threshold deck's operating point needed gmin stepping and its transient stopped at 25.6 ps (time step too small in the bias block and in an encoder gate), with KLU, from the nodeset and with gear integration. Started in the lane's own operating-point state (zero input, both clock pins at their rest level) and integrated with the default trapezoidal method, it runs through in about two minutes.
+- **Threshold deck stopped at some corners.** The threshold deck's transient stops with a time step too small at one corner or another, depending on its start and integration method. With gear and the clocks apart from t = 0 it runs at typical and slow, while at cold its operating point needs minutes of gmin stepping. With the trapezoidal method it stops at the ramp's first corner at slow, and started from the clocks' rest level it stops within 60 ps at typical and slow but runs at cold. The cause was not found. The deck tries the start that runs at typical and slow first and the one that runs at cold next, each with a time limit, then a nodeset and the sparse solver.
