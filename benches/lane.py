@@ -102,6 +102,10 @@ def main():
         print(f"# {removed} parallel duplicate kit instances joined by m")
 
     lane = lanecore.Lane(folder, vdd, behavioural=args.behavioural, seed=args.seed)
+    stages = {}
+
+    def stage(name):
+        stages[name] = cpu_seconds() - sum(stages.values())
 
     # CHANNEL LOSS
     loss = lane.channel_loss()
@@ -113,22 +117,27 @@ def main():
     print(f"tail_min_v = {op['tail_min']:.4f}")
     print(f"# worst vce at {op['vce_max_at']}, lowest tail at {op['tail_min_at']}")
     print(f"# operating point solved with {op['solver']}")
+    stage("operating point and ac")
     response = lane.linear_response()
 
     # CLOCK DELAY, THRESHOLDS AND LINK MODEL
     clock_delay = lane.clock_delay(cells_text)
+    stage("clock delay")
     thresholds = lane.thresholds()
+    stage("thresholds")
     for adc, row in enumerate(thresholds):
         print(f"# ADC {adc} thresholds mV: " + " ".join(f"{t:.1f}" for t in row))
     trained = lane.train(response, thresholds, words=args.model_words)
     print("# trained alpha mV: " + " ".join(f"{a:.1f}" for a in trained["alpha"])
           + f", S_AVE {trained['s_ave']:.1f} mV, {trained['model_bits']} model bits without error")
+    stage("link model")
 
     # TRANSISTOR LANE
     timing = lane.timing(response, clock_delay)
     print(f"# pulse main {timing['main_mv']:.1f} mV, first post-cursor {timing['post_mv']:.1f} mV, "
           f"clock delay {timing['clock_delay'] * 1e12:.1f} ps")
     waves = lane.transient(timing)
+    stage("transient")
     try:
         result = lane.decide(waves, timing, trained)
     except ValueError as error:
@@ -146,6 +155,8 @@ def main():
     np.savez(folder / "lane_result.npz", alpha_trace=trained["alpha_trace"],
              s_ave_trace=trained["s_ave_trace"], y_mv=result["y_mv"], decisions=result["decisions"],
              codes=result["codes"], sent=lane.sent, lag=result["lag"], thresholds=thresholds, frequency=response[0], response=response[1])
+    stage("decision")
+    print("# cpu s by stage: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in stages.items()))
     print(f"cpu_s = {cpu_seconds():.0f}")
     if result["demux_mismatches"]:
         raise SystemExit("ADC 0's first 1:2 outputs differ from its encoder codes")

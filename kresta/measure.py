@@ -97,20 +97,21 @@ def find_lag(decisions, sent, lead_in, lags):
     """The lag at which decisions[i] best matches sent[i + lag], over the bits after lead_in.
 
     The match is the correlation of the +-1 streams. The winner must reach 0.5 and lead the
-    runner-up by 0.5, so fewer than about a quarter of the bits may be wrong. Lags should span
-    less than one period of the sent sequence, which would otherwise repeat itself.
+    runner-up by 0.5, so fewer than about a quarter of the bits may be wrong. A lag may be as
+    low as -lead_in. Lags should span less than one period of the sent sequence, which would
+    otherwise repeat itself.
     """
     decided = _signs(decisions, "decisions")
     sent = _signs(sent, "sent bits")
     tail = decided[lead_in:]
-    if tail.size < 2:
+    if lead_in < 0 or tail.size < 2:
         raise ValueError(f"{decided.size} decisions leave nothing after a lead-in of {lead_in}")
     if np.all(tail == tail[0]):
         raise ValueError(f"the decided stream is constant ({'ones' if tail[0] > 0 else 'zeros'})")
     scores = {}
     for lag in lags:
         window = sent[lead_in + lag:lead_in + lag + tail.size]
-        if lag >= 0 and window.size == tail.size:
+        if lead_in + lag >= 0 and window.size == tail.size:
             scores[lag] = float(np.mean(window * tail))
     if len(scores) < 2:
         raise ValueError("fewer than two candidate lags fit in the sent sequence")
@@ -125,24 +126,24 @@ def find_lag(decisions, sent, lead_in, lags):
 
 
 def score_bits(decisions, values, sent, lag, lead_in):
-    """Errors after the lead-in and the inner eye, each value labelled by the bit sent."""
+    """Errors after the lead-in and the inner eye there, each value labelled by the bit sent."""
     decided = _signs(decisions, "decisions")
     sent = _signs(sent, "sent bits")
     values = np.asarray(values, dtype=float)
     if values.shape != decided.shape:
         raise ValueError(f"{values.size} values against {decided.size} decisions")
-    labels = sent[lag:lag + decided.size]
-    if lag < 0 or labels.size != decided.size:
-        raise ValueError(f"lag {lag} runs past the {sent.size} sent bits")
-    counted = slice(lead_in, None)
-    return {"errors": int(np.count_nonzero(decided[counted] != labels[counted])),
-            "bits_counted": int(decided.size - lead_in), "lead_in_bits": int(lead_in), "lag": int(lag),
-            "inner_eye_mv": inner_eye(values[counted], labels[counted])}
+    counted = decided.size - lead_in
+    labels = sent[lead_in + lag:lead_in + lag + counted]
+    if lead_in + lag < 0 or counted < 1 or labels.size != counted:
+        raise ValueError(f"lag {lag} runs outside the {sent.size} sent bits")
+    return {"errors": int(np.count_nonzero(decided[lead_in:] != labels)),
+            "bits_counted": int(counted), "lead_in_bits": int(lead_in), "lag": int(lag),
+            "inner_eye_mv": inner_eye(values[lead_in:], labels)}
 
 
-def compare_with_sent(decisions, values, sent, lead_in, max_lag=126):
-    """find_lag over lags 0 to max_lag, then score_bits at that lag."""
-    lag = find_lag(decisions, sent, lead_in, range(max_lag + 1))
+def compare_with_sent(decisions, values, sent, lead_in, max_lag=110):
+    """find_lag over lags -lead_in to max_lag, then score_bits at that lag."""
+    lag = find_lag(decisions, sent, lead_in, range(-lead_in, max_lag + 1))
     return score_bits(decisions, values, sent, lag, lead_in)
 
 

@@ -143,6 +143,15 @@ def test_shifted_prbs_reports_its_lag():
         assert result["inner_eye_mv"] == pytest.approx(60.0)
 
 
+def test_decisions_that_start_before_the_first_sent_bit():
+    sent = SENT[3:]
+    decided = decided_from(SENT, 0)
+    result = measure.compare_with_sent(decided, 20.0 * decided, sent, 16, max_lag=40)
+    assert result["lag"] == -3 and result["errors"] == 0 and result["bits_counted"] == 240
+    with pytest.raises(ValueError):
+        measure.score_bits(decided, decided, sent, -17, 16)
+
+
 def test_errors_counted_after_the_lead_in_only():
     decided = decided_from(SENT, 7, flips=(3, 20, 100, 101))
     result = measure.compare_with_sent(decided, 10.0 * decided, SENT, 16, max_lag=44)
