@@ -292,7 +292,8 @@ class Lane:
     # TRANSIENT
     # The transient solves its own operating point with KLU and no nodeset, because a nodeset
     # slows every later solve. Where KLU does not converge it is run again from a nodeset on
-    # the HBT terminals taken from the operating point (KLU refuses one on internal nodes).
+    # the HBT terminals taken from the operating point (KLU refuses one on internal nodes),
+    # and then with the sparse solver, which the behavioural stand-ins need.
     def transient(self, timing):
         stop = timing["stop"]
         bits = prbs.prbs7(int(stop / UI) + 8, seed=0x7F)
@@ -300,20 +301,24 @@ class Lane:
         body = "\n".join([sources.data_pwl(bits, start=timing["data_start"], idle=0, vcm=cm),
                           self.clock_sources(first_edge=timing["clock_start"], stop=stop)])
         control = "\n".join([
-            "option klu",
             f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
             "set wr_singlescale", "set wr_vecnames",
             "wrdata lane.txt " + " ".join(f"v({name})" for name in CAPTURED),
         ])
-        try:
-            spice.run(self.deck("kresta lane", body, control, saved=CAPTURED), self.folder, "lane")
-            self.transient_start = "klu"
-        except spice.SpiceError:
-            if not (self.folder / "lane_nodeset.sp").exists():
-                raise
-            spice.run(self.deck("kresta lane", body, control, saved=CAPTURED, nodeset=True),
-                      self.folder, "lane_nodeset")
-            self.transient_start = "klu from nodeset"
+        attempts = [("lane", "klu", False)]
+        if (self.folder / "lane_nodeset.sp").exists():
+            attempts += [("lane_nodeset", "klu", True), ("lane_sparse", "sparse", True)]
+        failures = []
+        for name, solver, nodeset in attempts:
+            try:
+                spice.run(self.deck("kresta lane", body, with_solver(control, solver), saved=CAPTURED,
+                                    nodeset=nodeset), self.folder, name)
+                self.transient_start = name
+                break
+            except spice.SpiceError as error:
+                failures.append(str(error))
+        else:
+            raise spice.SpiceError("lane transient failed every way: " + "; ".join(failures))
         self.sent = bits
         return capture.read_wrdata(self.folder / "lane.txt")
 

@@ -192,9 +192,30 @@ def test_transient_retries_from_the_nodeset(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run)
     timing = {"stop": 2e-9, "data_start": 200e-12, "clock_start": lanecore.CLOCK_START}
     lane.transient(timing)
-    assert len(decks) == 2 and lane.transient_start == "klu from nodeset"
+    assert len(decks) == 2 and lane.transient_start == "lane_nodeset"
     assert all(".save v(xlane.rtp)" in deck.replace("\n", " ") or "v(xlane.rtp)" in deck for deck in decks)
     assert ".nodeset" not in decks[0] and "lane_nodeset" not in decks[0]
+    assert all("option klu" in deck for deck in decks)
+
+
+def test_transient_falls_back_to_the_sparse_solver_and_fails_loudly(tmp_path, monkeypatch):
+    lane = lanecore.Lane(tmp_path, 2.5)
+    timing = {"stop": 2e-9, "data_start": 200e-12, "clock_start": lanecore.CLOCK_START}
+    names = []
+
+    def broken(deck, folder, name, timeout=3600):
+        names.append(name)
+        raise spice.SpiceError("tran: timestep too small")
+
+    monkeypatch.setattr(spice, "run", broken)
+    with pytest.raises(spice.SpiceError, match="every way"):
+        lane.transient(timing)
+    assert names == ["lane"]
+    (tmp_path / "lane_nodeset.sp").write_text(".nodeset v(xlane.vbn)=0.9\n")
+    names.clear()
+    with pytest.raises(spice.SpiceError):
+        lane.transient(timing)
+    assert names == ["lane", "lane_nodeset", "lane_sparse"]
 
 
 # CAPTURE TIMING
