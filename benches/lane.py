@@ -18,6 +18,14 @@ SAMPLE = UI / 2
 WORD_SAMPLES = 256
 
 
+# With demux_cml behavioural, the replicas take its stand-in whole, as they did before they
+# were cut to their input stages.
+BEHAVIOURAL_INPUT_STAGE = """.subckt demux_cml_input dp dn ckp ckn vcc vss vbn units=12
+X1 dp dn ckp ckn q0p q0n q1p q1n vcc vss vbn demux_cml units={units}
+.ends demux_cml_input
+"""
+
+
 def arguments():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
@@ -48,7 +56,10 @@ def netlists(args):
         leaves = ["bias", "rx_frontend", "clock_buffer", "comparator", "encoder",
                   "demux_cml", "divider_cml", "retimer", "flash_adc"]
         cells_text = "\n".join((ROOT / f"spice/{name}.sp").read_text() for name in leaves)
-    cells_text += "\n" + (ROOT / "spice/demux_cml_input.sp").read_text()
+    if args.behavioural and "demux_cml" not in args.swap.split(","):
+        cells_text += "\n" + BEHAVIOURAL_INPUT_STAGE
+    else:
+        cells_text += "\n" + (ROOT / "spice/demux_cml_input.sp").read_text()
     cells_text += "\n" + (ROOT / "spice/rx_lane.sp").read_text()
     return header_text, cells_text
 
