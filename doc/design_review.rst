@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification and the plan. Each finding below is a failing case worked through the plan, with the fix taken and the test or run that covers it. A second review of the plan added cases S1 to S3. Where the covering test is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before design by reviewers who had only the specification and the plan. Each finding below is a failing case worked through the plan, with the fix taken and the test or run that covers it. A second review of the plan added cases S1 to S3, and a review of the first lane added cases from L1 on, of which L3, L4, L6 and L7 are below. Where the covering test is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,23 @@ The plan was reviewed before design by reviewers who had only the specification 
      - major
      - Each offset runs from two presets more than 1 LSB above and below the expected coefficients. Both runs must reach the same final values, and both are timed against them.
      - Model bench, not built yet.
+   * - L3
+     - The inner eye labelled each value by its own decision, so it was positive by construction, and the PRBS checker passed an all-zero stream. The lane never compared the decided bits with the bits sent.
+     - serious
+     - The decided bits are compared with the bits sent at the lag of highest correlation, which must stand clear of every other lag. Each decision value is labelled by the bit sent. A constant or unaligned stream stops the run.
+     - ``tests/test_measure.py``: random decisions have no clear lag and, at a given lag, a negative eye and errors; all-zero and all-one streams fail; a shifted PRBS reports its lag. The lane gave 0 errors over 240 bits at typical, slow and cold.
+   * - L4
+     - One lane corner cost about 3,200 CPU s, which puts CI on a 2-core machine past its time limit.
+     - serious
+     - The ac analysis alone with KLU and keepopinfo (sparse solver as fallback), no nodeset on the transient, the clock delay from the clock path alone at 2 ps, only the captured vectors saved, replica demultiplexers as their input stages, and exact parallel duplicates merged without the mismatch library.
+     - ``tests/test_merge.py`` (merged and unmerged decks agree within 0.1 mV) and the solver fallback tests in ``tests/test_lanecore.py``. The lane prints ``cpu_s``: 1,333 s at typical, 1,331 s at slow and 1,794 s at cold on a shared machine, over the 1,300 s aimed for. ``.ci/run`` prints its wall time, the benches' CPU and a projection for 2 cores.
+   * - L6
+     - The R3 triangle test ran at the one phase where the old fault is hidden, and removing the slope term of R7 passed every behavioural test.
+     - major
+     - Tests at the phases that show each fault.
+     - ``tests/test_backend.py``: the triangle at 0.125, 0.25 and 0.375 UI, a phase ramp of 0.1 UI a word on words whose crossings are exact in the table (each quarter within 1/128 UI of mean plus slope), and bounds on the R7 run (worst at most 0.11 UI, rms at most 0.03 UI) beside the listed miss at 0.03 UI.
+   * - L7
+     - The link model quantised every ADC with one ADC's thresholds from a deck without the follower.
+     - major
+     - Each ADC's seven thresholds measured at the corner through the front end, follower included, referred to ADC 0's input and given to the link model.
+     - ``tests/test_thresholds.py`` on a synthetic ramp with known thresholds. The lane prints each ADC's thresholds, -151.5 to 151.0 mV at typical. The threshold budget itself waits for the adc bench.
