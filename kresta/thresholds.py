@@ -155,8 +155,7 @@ def adc_thresholds(folder, vdd, common_mode, clock_high=None, clock_low=None, cl
         raise ThresholdError("the clock high level must lie above the low level")
     # Which start runs differs from corner to corner. At typical and slow the trapezoidal
     # method stops at the ramp's first corner and a start from the rest level stops within
-    # 60 ps, while at cold gear stops at the start and the operating point with the clocks
-    # apart needs minutes of gmin stepping.
+    # 60 ps, while at cold gear with the clocks apart stops at its first time point.
     attempts = [("thresholds", "klu", None, None, "gear")]
     if clock_rest is not None:
         attempts.append(("thresholds_rest", "klu", clock_rest, None, "trap"))
