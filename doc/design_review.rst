@@ -91,12 +91,12 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The inner eye labelled each value by its own decision, so it was positive by construction, and the PRBS checker passed an all-zero stream. The lane never compared the decided bits with the bits sent.
      - serious
      - The decided bits are compared with the bits sent at the lag of highest correlation, which must stand clear of every other lag. Each decision value is labelled by the bit sent. A constant or unaligned stream stops the run.
-     - ``tests/test_measure.py``: random decisions have no clear lag and, at a given lag, a negative eye and errors; all-zero and all-one streams fail; a shifted PRBS reports its lag. The lane gave 0 errors over 240 bits at typical, slow and cold.
+     - ``tests/test_measure.py``: random decisions have no clear lag and, at a given lag, a negative eye and errors; all-zero and all-one streams fail; a shifted PRBS reports its lag. The lane gave 0 errors over 240 bits at all four corners.
    * - L4
      - One lane corner cost about 3,200 CPU s, which puts CI on a 2-core machine past its time limit.
      - serious
      - The ac analysis alone with KLU and keepopinfo (sparse solver as fallback), no nodeset on the transient, the clock delay from the clock path alone at 2 ps, only the captured vectors saved, replica demultiplexers as their input stages, and exact parallel duplicates merged without the mismatch library.
-     - ``tests/test_merge.py`` (merged and unmerged decks agree within 0.1 mV) and the solver fallback tests in ``tests/test_lanecore.py``. The lane prints ``cpu_s``: 1,333 s at typical, 1,331 s at slow and 1,794 s at cold on a shared machine, over the 1,300 s aimed for. ``.ci/run`` prints its wall time, the benches' CPU and a projection for 2 cores.
+     - ``tests/test_merge.py`` (merged and unmerged decks agree within 0.1 mV) and the solver fallback tests in ``tests/test_lanecore.py``. The lane prints ``cpu_s``: 1,333 and 1,420 s at typical, 1,331 s at slow, 1,794 s at cold and 1,707 s at fast on a shared machine, over the 1,300 s aimed for, with 92% of it in the transient. ``.ci/run`` prints its wall time, the benches' CPU and a projection for 2 cores.
    * - L6
      - The R3 triangle test ran at the one phase where the old fault is hidden, and removing the slope term of R7 passed every behavioural test.
      - major

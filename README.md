@@ -14,23 +14,23 @@ kresta is the receive half of a 16 GBd NRZ port on IHP SG13G2. It is an ADC-base
 
 ## Results
 
-Every figure is from the schematic: no block has been drawn yet. The lane figures come from the lane bench (`benches/lane.py`), every block of the data path as transistors. The typical, slow and cold columns are from `signoff sim signoff/kresta.toml lane` at each corner with the present bench, which compares the decided bits with the bits sent and labels each decision value by the bit sent. The fast column is from an earlier `signoff run` on a clean clone, whose bench checked the stream by its own PRBS7 register, and was not run again. Each run simulated 2 words plus 2 samples after the flight time, so it shows no low error rate.
+Every figure is from the schematic: no block has been drawn yet. The lane figures come from the lane bench (`benches/lane.py`), every block of the data path as transistors, run as `signoff sim signoff/kresta.toml lane` at each corner. The bench compares the decided bits with the bits sent and labels each decision value by the bit sent. Each run simulated 2 words plus 2 samples after the flight time, so it shows no low error rate.
 
-| figure | typical | slow | cold | fast (earlier bench) | specification |
+| figure | typical | slow | cold | fast | specification |
 |---|---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 | 0 over at least 127 bits |
-| bits counted | 240 | 240 | 240 | 241 | at least 127 |
-| lead-in bits | 16 | 16 | 16 | 15 | at most 32 |
+| bits counted | 240 | 240 | 240 | 240 | at least 127 |
+| lead-in bits | 16 | 16 | 16 | 16 | at most 32 |
 | channel loss at 8 GHz, pads excluded | 14.23 dB | 14.23 dB | 14.23 dB | 14.23 dB | at least 14 dB |
-| inner eye at the decision point after the DFE | 105.5 mV | 96.8 mV | 105.8 mV | 149.2 mV | at least 75 mV at slow |
+| inner eye at the decision point after the DFE | 105.5 mV | 96.8 mV | 105.8 mV | 151.6 mV | at least 75 mV at slow |
 | ADC 0 first 1:2 outputs against its encoder codes | no mismatch | no mismatch | no mismatch | no mismatch | |
-| capture setup and hold at ADC 0's first 1:2 | 27.0 and 72.9 ps | 14.4 and 75.6 ps | 26.5 and 73.4 ps | | |
-| sampling phase at the first counted word | 0.258 UI | 0.260 UI | 0.257 UI | 0.250 UI | a quarter UI from the eye centre |
-| highest npn13G2 Vce at the operating point | 1.45 V | 1.34 V | 1.29 V | 1.57 V | at most 1.6 V |
+| capture setup and hold at ADC 0's first 1:2 | 27.0 and 72.9 ps | 14.4 and 75.6 ps | 26.5 and 73.4 ps | 37.5 and 71.5 ps | |
+| sampling phase at the first counted word | 0.258 UI | 0.260 UI | 0.257 UI | 0.256 UI | a quarter UI from the eye centre |
+| highest npn13G2 Vce at the operating point | 1.45 V | 1.34 V | 1.29 V | 1.58 V | at most 1.6 V |
 | lowest tail Vce at the operating point | 0.52 V | 0.52 V | 0.34 V | 0.61 V | at least 0.4 V |
 | main cursor at the ADC input | 134.4 mV | 127.2 mV | 143.6 mV | 129.5 mV | 120 to 160 mV |
 | first post-cursor at the ADC input | 25.7 mV | 38.4 mV | 32.5 mV | 18.1 mV | at most 40% of the main cursor |
-| CPU time of the lane bench | 1333 s | 1331 s | 1794 s | 1774 s (wall time) | |
+| CPU time of the lane bench | 1333 s | 1331 s | 1794 s | 1707 s | |
 
 The lowest tail at cold, a comparator slave latch, misses the 0.4 V headroom rule and is on the pending list. The front end's return loss from its own block deck (`benches/unit/rx_frontend_ac.sp`, schematic, pads included) is 12.2 dB at typical and 11.8 dB at slow and cold, against the 9 dB row, which is judged on the extracted layout once it is drawn.
 

@@ -37,31 +37,31 @@ The sizing notes in `doc/sizing` give each block's sizes, measured figures and h
 
 ## Lane results
 
-Lane bench (`benches/lane.py`), every block of the data path as transistors, schematic. The typical, slow and cold columns come from `signoff sim signoff/kresta.toml lane` at each corner with the present bench. The fast column comes from the earlier `signoff run signoff/kresta.toml` on a clean clone, whose bench checked the PRBS7 stream by its own register and labelled each decision value by its decision, and it was not run again. Each run carries 2 words plus 2 samples after the flight time, so it proves no low error rate.
+Lane bench (`benches/lane.py`), every block of the data path as transistors, schematic, run as `signoff sim signoff/kresta.toml lane` at each corner with the present bench. Each run carries 2 words plus 2 samples after the flight time, so it proves no low error rate.
 
 The decided bits are compared with the bits sent, at the lag where the two streams correlate best. That correlation must reach 0.5 and lead every other lag by 0.5, and a constant or unaligned stream stops the run. Errors are counted after a lead-in of 16 bits. Each decision value is labelled by the bit that was sent, so a closed eye reads negative. Capture setup is the shortest time from a transition of ADC 0's encoder outputs to the next crossing of the retimed 4 GHz clock at the first 1:2, and capture hold the shortest time from a crossing to the next transition. Each ADC's seven thresholds are measured at the corner through the front end, follower included, and are referred to ADC 0's input. The link model quantises each ADC with its own thresholds. CPU time is that of the bench and of its ngspice runs, on a machine shared with other jobs, where two identical runs can differ by 8 to 26%.
 
-| figure | typical | slow | cold | fast (earlier bench) | specification |
+| figure | typical | slow | cold | fast | specification |
 |---|---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 | 0 |
-| bits counted against the bits sent | 240 | 240 | 240 | 241 (PRBS7 register) | at least 127 |
-| lead-in bits | 16 | 16 | 16 | 15 | at most 32 |
-| lag of the decisions behind the bits sent | 0 | 0 | 0 | | |
+| bits counted against the bits sent | 240 | 240 | 240 | 240 | at least 127 |
+| lead-in bits | 16 | 16 | 16 | 16 | at most 32 |
+| lag of the decisions behind the bits sent | 0 | 0 | 0 | 0 | |
 | channel loss at 8 GHz | 14.23 dB | 14.23 dB | 14.23 dB | 14.23 dB | at least 14 dB |
-| inner eye after the DFE | 105.5 mV | 96.8 mV | 105.8 mV | 149.2 mV | at least 75 mV (at slow) |
+| inner eye after the DFE | 105.5 mV | 96.8 mV | 105.8 mV | 151.6 mV | at least 75 mV (at slow) |
 | ADC 0 first 1:2 against encoder codes | no mismatch | no mismatch | no mismatch | no mismatch | |
-| capture setup at ADC 0's first 1:2 | 27.0 ps | 14.4 ps | 26.5 ps | | |
-| capture hold at ADC 0's first 1:2 | 72.9 ps | 75.6 ps | 73.4 ps | | |
-| sampling phase at the first counted word | 0.258 UI | 0.260 UI | 0.257 UI | 0.250 UI | a quarter UI |
+| capture setup at ADC 0's first 1:2 | 27.0 ps | 14.4 ps | 26.5 ps | 37.5 ps | |
+| capture hold at ADC 0's first 1:2 | 72.9 ps | 75.6 ps | 73.4 ps | 71.5 ps | |
+| sampling phase at the first counted word | 0.258 UI | 0.260 UI | 0.257 UI | 0.256 UI | a quarter UI |
 | main cursor at the ADC input | 134.4 mV | 127.2 mV | 143.6 mV | 129.5 mV | 120 to 160 mV |
 | first post-cursor at the ADC input | 25.7 mV | 38.4 mV | 32.5 mV | 18.1 mV | at most 40% of main |
-| thresholds th_1 .. th_7, each of the four ADCs (mV) | -151.5 .. 151.0 | -151.0 .. 150.6 | -151.9 .. 151.6 | -149.9 .. 150.3 (one ADC, no follower) | k x 50 mV |
-| clock delay, bench pin to ADC 0 clock | 15.9 ps | 20.8 ps | 18.6 ps | 12.7 ps | |
-| highest Vce at the operating point | 1.45 V | 1.34 V | 1.29 V | 1.57 V | at most 1.6 V |
+| thresholds th_1 .. th_7, each of the four ADCs (mV) | -151.5 .. 151.0 | -151.0 .. 150.6 | -151.9 .. 151.6 | -151.5 .. 150.9 | k x 50 mV |
+| clock delay, bench pin to ADC 0 clock | 15.9 ps | 20.8 ps | 18.6 ps | 12.4 ps | |
+| highest Vce at the operating point | 1.45 V | 1.34 V | 1.29 V | 1.58 V | at most 1.6 V |
 | lowest tail Vce at the operating point | 0.52 V | 0.52 V | 0.34 V | 0.61 V | at least 0.4 V |
-| CPU time of the run | 1333 s | 1331 s | 1794 s | 1774 s (wall time of the bench) | |
+| CPU time of the run | 1333 s, 1420 s | 1331 s | 1794 s | 1707 s | |
 
-The four ADCs gave the same thresholds to 0.1 mV at each corner, as they should without the mismatch library. The cold run measured its thresholds with the trapezoidal method from the clocks' rest level, the start that the threshold deck now tries second. The capture setup at slow, 14.4 ps, is short of the 25 ps that finding L1 of the kresta design review asks for, and the encoder change that L1 calls for is where it is to be met. The cold tail (a comparator slave latch) misses the 0.4 V headroom rule and is on the pending list. The link model adapted the eight coefficients over 400 words (51 200 samples) at +200 ppm with no errors at each corner before the lane was decided. At typical the trained coefficients were 5.0, 21.8, 50.1, 27.5, 21.1, 10.9, 3.7 and -3.0 mV with S_AVE 128.5 mV.
+The typical corner was run twice with the same figures. The second run, on the final bench, spent 35 s on the operating point and ac analysis, 32 s on the clock delay, 44 s on the thresholds and 1,310 s on the transient. The four ADCs gave the same thresholds to 0.1 mV at each corner, as they should without the mismatch library. The cold run measured its thresholds with the trapezoidal method from the clocks' rest level, the start that the threshold deck now tries second. The capture setup at slow, 14.4 ps, is short of the 25 ps that finding L1 of the kresta design review asks for, and the encoder change that L1 calls for is where it is to be met. The cold tail (a comparator slave latch) misses the 0.4 V headroom rule and is on the pending list. The link model adapted the eight coefficients over 400 words (51 200 samples) at +200 ppm with no errors at each corner before the lane was decided. At typical the trained coefficients were 5.0, 21.8, 50.1, 27.5, 21.1, 10.9, 3.7 and -3.0 mV with S_AVE 128.5 mV.
 
 ![eye at ADC 0 input](figures/lane_eye.png)
 ![training](figures/training.png)
