@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +16,14 @@ from kresta import lanecore  # noqa: E402
 UI = 62.5e-12
 SAMPLE = UI / 2
 WORD_SAMPLES = 256
+
+
+# With demux_cml behavioural, the replicas take its stand-in whole, as they did before they
+# were cut to their input stages.
+BEHAVIOURAL_INPUT_STAGE = """.subckt demux_cml_input dp dn ckp ckn vcc vss vbn units=12
+X1 dp dn ckp ckn q0p q0n q1p q1n vcc vss vbn demux_cml units={units}
+.ends demux_cml_input
+"""
 
 
 def arguments():
@@ -48,6 +56,10 @@ def netlists(args):
         leaves = ["bias", "rx_frontend", "clock_buffer", "comparator", "encoder",
                   "demux_cml", "divider_cml", "retimer", "flash_adc"]
         cells_text = "\n".join((ROOT / f"spice/{name}.sp").read_text() for name in leaves)
+    if args.behavioural and "demux_cml" not in args.swap.split(","):
+        cells_text += "\n" + BEHAVIOURAL_INPUT_STAGE
+    else:
+        cells_text += "\n" + (ROOT / "spice/demux_cml_input.sp").read_text()
     cells_text += "\n" + (ROOT / "spice/rx_lane.sp").read_text()
     return header_text, cells_text
 
@@ -73,6 +85,15 @@ def vdd_of(header_text):
     raise SystemExit("header gives no vdd")
 
 
+def cpu_seconds():
+    """User and system time of this process and of the ngspice runs it waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
 def main():
     args = arguments()
     if not args.dir:
@@ -84,9 +105,18 @@ def main():
     (folder / "cells.spice").write_text(cells_text)
     (folder / "ch14.sp").write_text((ROOT / "benches/ch14.sp").read_text())
     vdd = vdd_of(header_text)
-    started = time.time()
+
+    # Exact parallel duplicates are joined only where no mismatch library is loaded.
+    if not netlist.loads_mismatch(header_text):
+        merged, removed = netlist.merge_parallel(cells_text, header_text)
+        (folder / "cells.spice").write_text(merged)
+        print(f"# {removed} parallel duplicate kit instances joined by m")
 
     lane = lanecore.Lane(folder, vdd, behavioural=args.behavioural, seed=args.seed)
+    stages = {}
+
+    def stage(name):
+        stages[name] = cpu_seconds() - sum(stages.values())
 
     # CHANNEL LOSS
     loss = lane.channel_loss()
@@ -97,21 +127,32 @@ def main():
     print(f"vce_max_v = {op['vce_max']:.4f}")
     print(f"tail_min_v = {op['tail_min']:.4f}")
     print(f"# worst vce at {op['vce_max_at']}, lowest tail at {op['tail_min_at']}")
+    print(f"# operating point solved with {op['solver']}")
+    stage("operating point and ac")
     response = lane.linear_response()
 
-    # THRESHOLDS AND LINK MODEL
+    # CLOCK DELAY, THRESHOLDS AND LINK MODEL
+    clock_delay = lane.clock_delay(cells_text)
+    stage("clock delay")
     thresholds = lane.thresholds()
-    print("# thresholds mV: " + " ".join(f"{t:.1f}" for t in thresholds))
+    stage("thresholds")
+    for adc, row in enumerate(thresholds):
+        print(f"# ADC {adc} thresholds mV: " + " ".join(f"{t:.1f}" for t in row))
     trained = lane.train(response, thresholds, words=args.model_words)
     print("# trained alpha mV: " + " ".join(f"{a:.1f}" for a in trained["alpha"])
           + f", S_AVE {trained['s_ave']:.1f} mV, {trained['model_bits']} model bits without error")
+    stage("link model")
 
     # TRANSISTOR LANE
-    timing = lane.timing(response, lane.clock_delay())
+    timing = lane.timing(response, clock_delay)
     print(f"# pulse main {timing['main_mv']:.1f} mV, first post-cursor {timing['post_mv']:.1f} mV, "
           f"clock delay {timing['clock_delay'] * 1e12:.1f} ps")
     waves = lane.transient(timing)
-    result = lane.decide(waves, timing, trained)
+    stage("transient")
+    try:
+        result = lane.decide(waves, timing, trained)
+    except ValueError as error:
+        raise SystemExit(f"lane bits not compared: {error}")
 
     print(f"start_phase_ui = {result['start_phase_ui']:.3f}")
     print(f"demux_mismatches = {result['demux_mismatches']}")
@@ -119,10 +160,15 @@ def main():
     print(f"bits_counted = {result['bits_counted']}")
     print(f"lead_in_bits = {result['lead_in_bits']}")
     print(f"inner_eye_mv = {result['inner_eye_mv']:.2f}")
+    print(f"# decisions aligned with the sent bits at lag {result['lag']}")
+    print(f"capture_setup_ps = {result['capture_setup_ps']:.1f}")
+    print(f"capture_hold_ps = {result['capture_hold_ps']:.1f}")
     np.savez(folder / "lane_result.npz", alpha_trace=trained["alpha_trace"],
              s_ave_trace=trained["s_ave_trace"], y_mv=result["y_mv"], decisions=result["decisions"],
-             codes=result["codes"], thresholds=thresholds, frequency=response[0], response=response[1])
-    print(f"# cpu seconds {time.time() - started:.0f}")
+             codes=result["codes"], sent=lane.sent, lag=result["lag"], thresholds=thresholds, frequency=response[0], response=response[1])
+    stage("decision")
+    print("# cpu s by stage: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in stages.items()))
+    print(f"cpu_s = {cpu_seconds():.0f}")
     if result["demux_mismatches"]:
         raise SystemExit("ADC 0's first 1:2 outputs differ from its encoder codes")
 
