@@ -115,6 +115,8 @@ def main():
 
     print(f"start_phase_ui = {result['start_phase_ui']:.3f}")
     print(f"demux_mismatches = {result['demux_mismatches']}")
+    print(f"capture_setup_ps = {result['capture_setup'] * 1e12:.1f}")
+    print(f"capture_hold_ps = {result['capture_hold'] * 1e12:.1f}")
     print(f"errors = {result['errors']}")
     print(f"bits_counted = {result['bits_counted']}")
     print(f"lead_in_bits = {result['lead_in_bits']}")

@@ -19,6 +19,8 @@ SUPPLIES = ["vcc_bias", "vcc_fe", "vcc_ck", "vcc_adc", "vcc_div", "vcc_dmx"]
 LANE_INSTANCE = ("Xlane rxp rxn ckip ckin ckqp ckqn vcc_bias vcc_fe vcc_ck vcc_adc "
                  "vcc_div vcc_dmx 0 rx_lane")
 NOMINAL_THRESHOLDS = [-150.0, -100.0, -50.0, 0.0, 50.0, 100.0, 150.0]
+# The encoder's two Gray flip-flops put each code two clock periods behind its sampling edge.
+ENCODER_LATENCY = 2
 
 CAPTURED = (
     [f"xlane.k{k}{s}" for k in range(4) for s in "pn"]
@@ -309,7 +311,8 @@ class Lane:
             edges = capture.rising_edges(times, vectors[f"v(xlane.k{k}p)"], vectors[f"v(xlane.k{k}n)"])
             bits = [f"v(xlane.a{k}b{j}" for j in range(3)]
             edges = edges[edges > timing["first_sample"] - 4 * CLOCK_PERIOD]
-            instants, codes = read_on_edges(times, vectors, edges, bits, CLOCK_PERIOD)
+            instants, codes = read_on_edges(times, vectors, edges, bits, CLOCK_PERIOD,
+                                            latency=ENCODER_LATENCY)
             streams.append((instants, codes))
         sample_times, samples, _ = capture.interleave(streams)
         first = capture.first_sample_after(sample_times, timing["first_sample"] - SAMPLE / 2)
@@ -322,11 +325,22 @@ class Lane:
         received = [1 if d > 0 else 0 for d in decisions]
         check = prbs.check_prbs7(received, lead_in=LEAD_IN)
         demux = self.demux_check(times, vectors, streams[0], timing)
+        setup, hold = self.capture_margins(times, vectors, timing)
         start_phase = ((sample_times[first] - timing["data_start"] - timing["t_peak"]) / UI) % 0.5
         return {"errors": check.errors, "bits_counted": check.bits_counted,
                 "lead_in_bits": check.lead_in_bits, "inverted": check.inverted, "inner_eye_mv": eye,
                 "demux_mismatches": len(demux["mismatches"]), "demux_compared": demux["compared"],
+                "capture_setup": setup, "capture_hold": hold,
                 "start_phase_ui": start_phase, "decisions": decisions, "y_mv": y_mv, "codes": codes}
+
+    def capture_margins(self, times, vectors, timing):
+        """Setup and hold of ADC 0's code at its first 1:2, which captures on both edges of
+        the retimed clock."""
+        start = timing["first_sample"]
+        edges = capture.crossings(times, vectors["v(xlane.rtp)"], vectors["v(xlane.rtn)"])
+        changes = np.concatenate([capture.crossings(times, vectors[f"v(xlane.a0b{j}p)"],
+                                                    vectors[f"v(xlane.a0b{j}n)"]) for j in range(3)])
+        return capture.setup_hold(changes[changes > start], edges[edges > start - CLOCK_PERIOD])
 
     def demux_check(self, times, vectors, adc0, timing):
         edges = capture.rising_edges(times, vectors["v(xlane.rtp)"], vectors["v(xlane.rtn)"])
@@ -377,13 +391,17 @@ def node_voltage(voltages, name):
     return voltages[name]
 
 
-def read_on_edges(times, vectors, edges, bits, period, swing=0.3):
+def read_on_edges(times, vectors, edges, bits, period, swing=0.3, latency=0):
     """Codes held between clock edges, each read half a period after its update.
 
     The update delay is the median delay from a clock edge to the bit transitions that follow
-    it, so the read lands mid-code whatever the block's clock-to-output delay. Each code is
-    returned with the instant of the edge that sampled it.
+    it, so the read lands mid-code whatever the block's clock-to-output delay. That delay is
+    known only to within a period, so a block whose output follows its sampling edge by whole
+    periods more gives them as latency. Each code is returned with the instant of the edge
+    that sampled it.
     """
+    if isinstance(latency, bool) or not isinstance(latency, int) or latency < 0:
+        raise spice.SpiceError(f"latency must be a whole number of periods, got {latency!r}")
     changes = []
     for name in bits:
         plus, minus = vectors[name + "p)"], vectors[name + "n)"]
@@ -399,6 +417,7 @@ def read_on_edges(times, vectors, edges, bits, period, swing=0.3):
         raise spice.SpiceError(f"update delay {delay * 1e12:.1f} ps is outside one period")
     reads = edges + delay + period / 2
     keep = reads < times[-1]
+    keep[:latency] = False
     codes = capture.read_codes(times, [vectors[name + "p)"] for name in bits],
                                [vectors[name + "n)"] for name in bits], reads[keep], swing)
-    return edges[keep], codes
+    return edges[np.nonzero(keep)[0] - latency], codes

@@ -1,0 +1,371 @@
+#!/usr/bin/env python3
+"""Encoder deck: codes, bubbles, late comparators, flip-flop timing, headroom and the
+imbalance sweep, behind seven comparators and the ADC clock driver and its branch.
+
+usage: benches/unit/encoder.py CORNER FOLDER [--no-sweep]
+"""
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from kresta import capture, netlist, spice  # noqa: E402
+
+PERIOD = 125e-12
+FIRST_EDGE = 400e-12
+OVERDRIVE = 25e-3
+LATE = 0.5e-3
+SWEEP = [10.0 ** -k for k in range(3, 16)]
+VALID = 0.15
+STEP = "1p"
+
+ENCODER = ("Xenc t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n kbp kbn "
+           "b0p b0n b1p b1n b2p b2n vcce 0 vbn encoder")
+
+
+# PATTERNS
+
+def thermometer(code):
+    return [1 if k < code else 0 for k in range(7)]
+
+
+def value(bits):
+    return sum(bits)
+
+
+def gray_binary(bits):
+    """The code the encoder must give for a pattern, from the majority-corrected bits."""
+    padded = [1] + list(bits) + [0]
+    c = [1 if padded[k - 1] + padded[k] + padded[k + 1] >= 2 else 0 for k in range(1, 8)]
+    g2 = c[3]
+    g1 = c[1] & (1 - c[5])
+    g0 = (c[0] & (1 - c[2])) | (c[4] & (1 - c[6]))
+    b2 = g2
+    b1 = b2 ^ g1
+    b0 = b1 ^ g0
+    return 4 * b2 + 2 * b1 + b0
+
+
+def samples(sweep):
+    """Every sample as (kind, overdrives of the seven comparators, allowed codes)."""
+    rows = []
+
+    def plain(code, kind="code"):
+        bits = thermometer(code)
+        rows.append((kind, [OVERDRIVE if b else -OVERDRIVE for b in bits], {code}))
+
+    for code in [0, 1, 2, 3, 4, 5, 6, 7, 6, 5, 4, 3, 2, 1, 0, 7, 0, 3, 4, 3]:
+        plain(code)
+
+    # single bubbles, one bit flipped away from the code boundary
+    for code in range(8):
+        for k in range(7):
+            if k in (code - 1, code):
+                continue
+            bits = thermometer(code)
+            bits[k] ^= 1
+            rows.append(("bubble", [OVERDRIVE if b else -OVERDRIVE for b in bits],
+                         {code - 1, code, code + 1} & set(range(8))))
+
+    # late t2, t4 and t6, each after a full-scale sample the other way
+    for k in (2, 4, 6):
+        for sign in (1, -1):
+            plain(7 if sign < 0 else 0, "fill")
+            drives = [OVERDRIVE if j < k - 1 else -OVERDRIVE for j in range(7)]
+            drives[k - 1] = sign * LATE
+            rows.append((f"late_t{k}", drives, {k - 1, k}))
+        plain(k, "fill")
+
+    # imbalance on t4 by decades
+    if sweep:
+        for amplitude in sweep:
+            for sign in (1, -1):
+                plain(3 if sign > 0 else 4, "fill")
+                drives = [OVERDRIVE if j < 3 else -OVERDRIVE for j in range(7)]
+                drives[3] = sign * amplitude
+                rows.append((f"sweep {sign * amplitude:.0e}", drives, {3, 4}))
+    plain(0, "fill")
+    plain(0, "fill")
+    plain(0, "fill")
+    return rows
+
+
+# DECK
+
+def stimulus(rows, edge_time=20e-12):
+    """PWL for each comparator's differential input, each step centred on the falling clock
+    edge ahead of its sample, so the preamp has half a period to settle."""
+    lines = []
+    for k in range(7):
+        points = [(0.0, rows[0][1][k])]
+        for n in range(1, len(rows)):
+            centre = FIRST_EDGE + n * PERIOD - PERIOD / 2
+            points.append((centre - edge_time / 2, rows[n - 1][1][k]))
+            points.append((centre + edge_time / 2, rows[n][1][k]))
+        text = " ".join(f"{t * 1e12:.3f}p {v:.15g}" for t, v in points)
+        lines.append(f"Vd{k + 1} vd{k + 1} 0 pwl({text})")
+        lines.append(f"Ep{k + 1} sp{k + 1} cm vd{k + 1} 0 0.5")
+        lines.append(f"En{k + 1} sn{k + 1} cm vd{k + 1} 0 -0.5")
+        lines.append(f"Rtp{k + 1} sp{k + 1} ip{k + 1} 18")
+        lines.append(f"Rtn{k + 1} sn{k + 1} in{k + 1} 18")
+        lines.append(f"Xc{k + 1} ip{k + 1} in{k + 1} ksp ksn t{k + 1}p t{k + 1}n vcc 0 vbn comparator")
+        lines.append(f"Cwt{k + 1}p t{k + 1}p 0 8f")
+        lines.append(f"Cwt{k + 1}n t{k + 1}n 0 8f")
+    return "\n".join(lines)
+
+
+def clock(stop, vdd, swing=0.5, tree=35e-12):
+    """Bench 8 GHz clock through 50 ohm a side with 20 ps edges, timed so that the spine rises
+    near FIRST_EDGE after a guessed tree delay. It starts from its common mode, so the
+    AC-coupled clock inputs begin at their own mean and need no settling."""
+    points_p, points_n = [(0.0, 0.0)], [(0.0, 0.0)]
+    crossing = FIRST_EDGE - tree - 2 * PERIOD
+    points_p += [(crossing - PERIOD / 2 - 10e-12, 0.0), (crossing - PERIOD / 2, -1.0)]
+    level = -1.0
+    t = crossing - 10e-12
+    while t < stop:
+        points_p += [(t, level), (t + 20e-12, -level)]
+        level = -level
+        t += PERIOD / 2
+    text_p = " ".join(f"{t * 1e12:.3f}p {vdd - 1.0 + swing / 2 * v:.6f}" for t, v in points_p)
+    text_n = " ".join(f"{t * 1e12:.3f}p {vdd - 1.0 - swing / 2 * v:.6f}" for t, v in points_p)
+    return "\n".join([
+        f"Vckp cksp 0 pwl({text_p})",
+        f"Vckn cksn 0 pwl({text_n})",
+        "Rckp cksp ckip 50", "Rckn cksn ckin 50",
+        "Cpkp ckip 0 150f", "Cpkn ckin 0 150f",
+        "XRck1 ckip ckim 0 rppd w=4e-6 l=0.5e-6",
+        "XRck2 ckim ckin 0 rppd w=4e-6 l=0.5e-6",
+        "Xcki ckip ckin cip cin vcck 0 vbn clock_buffer units=24",
+        "Cwcip cip 0 15f", "Cwcin cin 0 15f",
+        "Xspine cip cin ksp ksn vcck 0 vbn clock_buffer units=52",
+        "Cwksp ksp 0 20f", "Cwksn ksn 0 20f",
+        "Xbranch cip cin kbp kbn vcck 0 vbn clock_buffer units=24",
+        "Cwkbp kbp 0 15f", "Cwkbn kbn 0 15f",
+    ])
+
+
+def loads():
+    lines = ["Vckh ckh vccd -0.85", "Vckl ckl vccd -1.15", "Rckh ckh rkp 50", "Rckl ckl rkn 50"]
+    for j in range(3):
+        lines.append(f"Xld{j} b{j}p b{j}n rkp rkn l{j}0p l{j}0n l{j}1p l{j}1n vccd 0 vbn demux_cml units=12")
+        lines.append(f"Cwb{j}p b{j}p 0 10f")
+        lines.append(f"Cwb{j}n b{j}n 0 10f")
+    return "\n".join(lines)
+
+
+def deck(rows, saved, vdd):
+    stop = FIRST_EDGE + (len(rows) + 3) * PERIOD
+    return "\n".join([
+        "encoder testbench",
+        ".include header.spice",
+        ".include cells.spice",
+        "Vcc vcc 0 {vdd}", "Vcce vcce 0 {vdd}", "Vccb vccb 0 {vdd}", "Vcck vcck 0 {vdd}", "Vccd vccd 0 {vdd}",
+        "Xbias vccb 0 vbn vbg bias",
+        "Vcm cm 0 {vdd-1.0}",
+        clock(stop, vdd),
+        stimulus(rows),
+        ENCODER,
+        loads(),
+        ".control",
+        "option klu",
+        f"tran {STEP} {stop * 1e12:.1f}p 0 {STEP}",
+        "let icc_ma = -mean(i(vcce))*1e3",
+        "print icc_ma",
+        "set wr_singlescale", "set wr_vecnames",
+        "wrdata encoder.txt " + " ".join(f"v({name})" for name in saved),
+        ".endc", ".end", ""])
+
+
+# MEASUREMENT
+
+def crossings(times, difference):
+    """Every zero crossing of a differential waveform, either direction."""
+    up = capture.rising_edges(times, difference, np.zeros_like(difference))
+    down = capture.rising_edges(times, -difference, np.zeros_like(difference))
+    return np.sort(np.concatenate([up, down]))
+
+
+def margins(transitions, edges):
+    """Least time from a transition to the next edge (setup) and from an edge to the next
+    transition (hold)."""
+    transitions = np.asarray(transitions)
+    edges = np.asarray(edges)
+    if len(transitions) == 0 or len(edges) < 2:
+        raise ValueError("no transitions or edges to compare")
+    after = np.searchsorted(edges, transitions)
+    inside = (after > 0) & (after < len(edges))
+    if not np.any(inside):
+        raise ValueError("no transition lies between two edges")
+    setup = edges[after[inside]] - transitions[inside]
+    hold = transitions[inside] - edges[after[inside] - 1]
+    return float(setup.min()), float(hold.min())
+
+
+def code_at(times, vectors, instant):
+    level = [np.interp(instant, times, vectors[f"v(b{j}p)"] - vectors[f"v(b{j}n)"]) for j in range(3)]
+    code = sum((1 << j) for j in range(3) if level[j] > 0)
+    return code, min(abs(x) for x in level)
+
+
+def window(times, vectors, start, middle, stop):
+    """Span around middle over which every output bit holds at least VALID on its side."""
+    mask = (times >= start) & (times <= stop)
+    t = times[mask]
+    signs = []
+    worst = np.full(len(t), np.inf)
+    for j in range(3):
+        d = (vectors[f"v(b{j}p)"] - vectors[f"v(b{j}n)"])[mask]
+        side = np.sign(np.interp(middle, t, d))
+        worst = np.minimum(worst, side * d)
+        signs.append(side)
+    good = worst >= VALID
+    centre = int(np.searchsorted(t, middle))
+    if not good[min(centre, len(good) - 1)]:
+        return None
+    left = centre
+    while left > 0 and good[left - 1]:
+        left -= 1
+    right = centre
+    while right < len(good) - 1 and good[right + 1]:
+        right += 1
+    return t[left], t[right]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("corner")
+    parser.add_argument("folder")
+    parser.add_argument("--no-sweep", action="store_true")
+    parser.add_argument("--read-at", type=float, default=95e-12,
+                        help="capture instant after the sampling edge two periods on")
+    args = parser.parse_args()
+    folder = spice.prepare(args.folder)
+    (folder / "header.spice").write_text(spice.corner_header(args.corner))
+    cells = "\n".join(p.read_text() for p in sorted((ROOT / "spice").glob("*.sp")))
+    (folder / "cells.spice").write_text(cells)
+
+    for code in range(8):
+        if gray_binary(thermometer(code)) != code:
+            raise SystemExit(f"reference decoder gives {gray_binary(thermometer(code))} for code {code}")
+    rows = samples(not args.no_sweep)
+    devices = netlist.transistors(cells, ENCODER)
+    nodes = set()
+    for device in devices:
+        nodes.update((device.collector, device.emitter))
+    nodes.discard("0")
+    inner = ["xenc.kp", "xenc.kn", "xenc.c4p", "xenc.c4n", "xenc.g1p", "xenc.g1n", "xenc.g0p",
+             "xenc.g0n", "xenc.f1g2p", "xenc.f1g2n", "xenc.f1g1p", "xenc.f1g1n", "xenc.f1g0p",
+             "xenc.f1g0n"]
+    saved = (["cksp", "cksn", "ksp", "ksn", "kbp", "kbn", "vcce"] + [f"b{j}{s}" for j in range(3) for s in "pn"]
+             + [f"t{k}{s}" for k in range(1, 8) for s in "pn"] + inner)
+    saved += sorted(nodes - set(saved))
+    log = spice.run(deck(rows, saved, spice.CORNERS[args.corner]["vdd"]), folder, "encoder", timeout=7200)
+    current = spice.values(log, ["icc_ma"])["icc_ma"]
+    times, vectors = capture.read_wrdata(folder / "encoder.txt")
+
+    def diff(name):
+        return vectors[f"v({name}p)"] - vectors[f"v({name}n)"]
+
+    spine = capture.rising_edges(times, vectors["v(ksp)"], vectors["v(ksn)"])
+    branch = capture.rising_edges(times, vectors["v(xenc.kp)"], vectors["v(xenc.kn)"])
+    source = capture.rising_edges(times, vectors["v(cksp)"], vectors["v(cksn)"])
+    first = spine[np.argmin(np.abs(spine - FIRST_EDGE))]
+    tree = first - source[source < first][-1]
+    spine = spine[spine >= first - 1e-12]
+    skew = float(np.median([branch[np.argmin(np.abs(branch - e))] - e for e in spine[:20]]))
+    print(f"clock_tree_to_spine_ps = {tree * 1e12:.2f}")
+    print(f"branch_minus_spine_ps = {skew * 1e12:.2f}")
+
+    # codes at the capture instant
+    errors = 0
+    starts, ends = [], []
+    deterministic = []
+    for n, (kind, drives, allowed) in enumerate(rows):
+        if n + 3 >= len(spine):
+            break
+        edge = spine[n]
+        read = edge + 2 * PERIOD + args.read_at
+        code, margin = code_at(times, vectors, read)
+        ok = code in allowed and margin >= VALID
+        if kind == "bubble":
+            bits = [1 if d > 0 else 0 for d in drives]
+            if code != gray_binary(bits):
+                ok = False
+        if kind != "fill" or not ok:
+            print(f"# sample {n} {kind} code {code} margin {margin * 1e3:.0f} mV allowed {sorted(allowed)}"
+                  + ("" if ok else " ERROR"))
+        errors += 0 if ok else 1
+        span = window(times, vectors, edge + 2 * PERIOD - 20e-12, read, edge + 3 * PERIOD + 60e-12)
+        if kind in ("code", "bubble", "fill"):
+            deterministic.append(n)
+            if span is None:
+                print(f"# sample {n} has no valid window around the capture")
+                errors += 1
+            else:
+                starts.append(span[0] - edge)
+                ends.append(span[1] - edge)
+    print(f"codes_checked = {len(rows)}")
+    print(f"code_errors = {errors}")
+    print(f"code_valid_from_ps = {max(starts) * 1e12:.1f}")
+    print(f"code_valid_to_ps = {min(ends) * 1e12:.1f}")
+    print(f"code_valid_mid_ps = {(max(starts) + min(ends)) / 2 * 1e12:.1f}")
+    print(f"icc_ma = {current:.3f}")
+
+    # flip-flop timing on the deterministic samples
+    spans = [(spine[n] - PERIOD / 2, spine[n] + PERIOD * 1.5) for n in deterministic]
+
+    def kept(moments):
+        return np.array([m for m in moments if any(a <= m < b for a, b in spans)])
+
+    for stage, names in (("ff1", ["xenc.c4", "xenc.g1", "xenc.g0"]),
+                         ("ff2", ["xenc.f1g2", "xenc.f1g1", "xenc.f1g0"])):
+        moments = np.concatenate([crossings(times, diff(name)) for name in names])
+        if stage == "ff2":
+            spans_late = [(a + PERIOD, b + PERIOD) for a, b in spans]
+            moments = np.array([m for m in moments if any(a <= m < b for a, b in spans_late)])
+        else:
+            moments = kept(moments)
+        setup, hold = margins(np.sort(moments), branch)
+        print(f"{stage}_setup_ps = {setup * 1e12:.1f}")
+        print(f"{stage}_hold_ps = {hold * 1e12:.1f}")
+
+    # headroom
+    def node(name):
+        return np.zeros_like(times) if name == "0" else vectors[f"v({name})"]
+
+    vce_max, vce_at, tail_min, tail_at = 0.0, "", 10.0, ""
+    for device in devices:
+        vce = node(device.collector) - node(device.emitter)
+        if vce.max() > vce_max:
+            vce_max, vce_at = float(vce.max()), device.name
+        if device.base == "vbn" and vce.min() < tail_min:
+            tail_min, tail_at = float(vce.min()), device.name
+    print(f"vce_max_v = {vce_max:.3f}")
+    print(f"tail_min_v = {tail_min:.3f}")
+    print(f"# highest vce at {vce_at}, lowest tail at {tail_at}")
+
+    # regeneration: when the first flip-flop's g2 output settles, against the imbalance
+    for n, (kind, drives, allowed) in enumerate(rows):
+        if not kind.startswith("sweep") and not kind.startswith("late"):
+            continue
+        edge = spine[n]
+        bit = int(kind[6]) if kind.startswith("late") else 4
+        t4 = diff(f"t{bit}")
+        f1 = diff("xenc.f1g2" if bit == 4 else "xenc.f1g1")
+        mask = (times > edge) & (times < edge + 2 * PERIOD)
+        settle_t4 = times[mask][np.nonzero(np.abs(t4[mask]) < 0.15)[0][-1]] - edge \
+            if np.any(np.abs(t4[mask]) < 0.15) else float("nan")
+        settle_f1 = times[mask][np.nonzero(np.abs(f1[mask]) < 0.15)[0][-1]] - edge \
+            if np.any(np.abs(f1[mask]) < 0.15) else float("nan")
+        code, margin = code_at(times, vectors, edge + 2 * PERIOD + args.read_at)
+        print(f"# {kind}: t{bit} settles {settle_t4 * 1e12:.1f} ps, first flip-flop {settle_f1 * 1e12:.1f} ps, "
+              f"code {code}, margin {margin * 1e3:.0f} mV")
+
+
+if __name__ == "__main__":
+    main()
