@@ -2,7 +2,8 @@
 """Encoder deck: codes, bubbles, late comparators, flip-flop timing, headroom and the
 imbalance sweep, behind seven comparators and the ADC clock driver and its branch.
 
-usage: benches/unit/encoder.py CORNER FOLDER [--no-sweep]
+usage: benches/unit/encoder.py CORNER FOLDER [--calibrate | --sweep-at VOLTS]
+       benches/unit/encoder.py --density RESPONSE THRESHOLD_MV
 """
 import argparse
 import sys
@@ -19,9 +20,9 @@ PERIOD = 125e-12
 FIRST_EDGE = 400e-12
 OVERDRIVE = 25e-3
 LATE = 0.5e-3
-SWEEP = [10.0 ** -k for k in range(3, 16)]
 VALID = 0.15
 STEP = "1p"
+EARLY = 10e-12
 
 ENCODER = ("Xenc t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n kbp kbn "
            "b0p b0n b1p b1n b2p b2n vcce 0 vbn encoder")
@@ -50,7 +51,7 @@ def gray_binary(bits):
     return 4 * b2 + 2 * b1 + b0
 
 
-def samples(sweep):
+def samples():
     """Every sample as (kind, overdrives of the seven comparators, allowed codes)."""
     rows = []
 
@@ -80,17 +81,25 @@ def samples(sweep):
             rows.append((f"late_t{k}", drives, {k - 1, k}))
         plain(k, "fill")
 
-    # imbalance on t4 by decades
-    if sweep:
-        for amplitude in sweep:
-            for sign in (1, -1):
-                plain(3 if sign > 0 else 4, "fill")
-                drives = [OVERDRIVE if j < 3 else -OVERDRIVE for j in range(7)]
-                drives[3] = sign * amplitude
-                rows.append((f"sweep {sign * amplitude:.0e}", drives, {3, 4}))
     plain(0, "fill")
     plain(0, "fill")
     plain(0, "fill")
+    return rows
+
+
+def imbalance_samples(centre, offsets, kind, bit=4):
+    """Bit t(bit) at centre + offset, each after the same two samples of code bit - 1, so
+    every one sees the same history and the comparator's memory of it shifts its balance
+    point alike."""
+    rows = []
+    for offset in offsets:
+        before = [OVERDRIVE if j < bit - 1 else -OVERDRIVE for j in range(7)]
+        for _ in range(2):
+            rows.append(("fill", before, {bit - 1}))
+        drives = list(before)
+        drives[bit - 1] = centre + offset
+        label = f"{kind}_t{bit}" if kind == "late" else kind
+        rows.append((f"{label} {offset:+.0e}", drives, {bit - 1, bit}))
     return rows
 
 
@@ -236,11 +245,35 @@ def window(times, vectors, start, middle, stop):
     return t[left], t[right]
 
 
+def density(response_path, threshold_mv, samples=400 * 256, half_width_mv=2.0, ppm=200.0):
+    """Samples a mV near a threshold: PRBS7 at the ADC input, through a lane's own linear
+    response (its response.txt), sampled blindly at 2x with the lane's clock offset."""
+    from kresta import linkmodel
+    data = np.loadtxt(response_path)
+    pulse = linkmodel.pulse_from_response(data[:, 0], data[:, 1] + 1j * data[:, 2], swing_mv=800.0)
+    margin = float(np.ceil(pulse.stop_ui - pulse.start_ui)) + 2.0
+    bits = linkmodel.prbs7(int(margin + samples * 0.5 * (1 + ppm * 1e-6) + 64))
+    tau = linkmodel.sample_times(samples, 0, ppm, 0.0, 10e6, margin_ui=margin)
+    values = linkmodel.waveform(bits, pulse, tau)
+    near = np.count_nonzero(np.abs(values - threshold_mv) < half_width_mv)
+    if near < 20:
+        raise SystemExit(f"only {near} samples within {half_width_mv} mV of {threshold_mv} mV")
+    return near / samples / (2 * half_width_mv), near
+
+
 def main():
+    if len(sys.argv) > 1 and sys.argv[1] == "--density":
+        found, near = density(sys.argv[2], float(sys.argv[3]))
+        print(f"samples_per_mv = {found:.3e}")
+        print(f"# {near} of {400 * 256} samples within 2 mV")
+        return
     parser = argparse.ArgumentParser()
     parser.add_argument("corner")
     parser.add_argument("folder")
-    parser.add_argument("--no-sweep", action="store_true")
+    parser.add_argument("--calibrate", action="store_true",
+                        help="only t4 from -4 to +4 mV, to find the comparator's balance point")
+    parser.add_argument("--sweep-at", type=float,
+                        help="only t4 at this balance point plus and minus 1 mV down to 10 nV")
     parser.add_argument("--read-at", type=float, default=95e-12,
                         help="capture instant after the sampling edge two periods on")
     args = parser.parse_args()
@@ -252,13 +285,23 @@ def main():
     for code in range(8):
         if gray_binary(thermometer(code)) != code:
             raise SystemExit(f"reference decoder gives {gray_binary(thermometer(code))} for code {code}")
-    rows = samples(not args.no_sweep)
+    ending = [("fill", [-OVERDRIVE] * 7, {0})] * 3
+    if args.calibrate:
+        rows = imbalance_samples(0.0, [k * 1e-3 for k in range(-4, 5)], "calibrate") + ending
+    elif args.sweep_at is not None:
+        rows = (imbalance_samples(args.sweep_at, [s * 10.0 ** -k for k in range(3, 9) for s in (1, -1)],
+                                  "sweep")
+                + imbalance_samples(args.sweep_at, [1e-6, -1e-6], "late", bit=2)
+                + imbalance_samples(args.sweep_at, [1e-6, -1e-6], "late", bit=6)
+                + imbalance_samples(args.sweep_at, [1e-6, -1e-6], "late", bit=4) + ending)
+    else:
+        rows = samples()
     devices = netlist.transistors(cells, ENCODER)
     nodes = set()
     for device in devices:
         nodes.update((device.collector, device.emitter))
     nodes.discard("0")
-    inner = ["xenc.kp", "xenc.kn", "xenc.c4p", "xenc.c4n", "xenc.g1p", "xenc.g1n", "xenc.g0p",
+    inner = ["xc2.mp", "xc2.mn", "xc4.mp", "xc4.mn", "xc6.mp", "xc6.mn", "xenc.kp", "xenc.kn", "xenc.c4p", "xenc.c4n", "xenc.g1p", "xenc.g1n", "xenc.g0p",
              "xenc.g0n", "xenc.f1g2p", "xenc.f1g2n", "xenc.f1g1p", "xenc.f1g1n", "xenc.f1g0p",
              "xenc.f1g0n"]
     saved = (["cksp", "cksn", "ksp", "ksn", "kbp", "kbn", "vcce"] + [f"b{j}{s}" for j in range(3) for s in "pn"]
@@ -349,22 +392,29 @@ def main():
     print(f"tail_min_v = {tail_min:.3f}")
     print(f"# highest vce at {vce_at}, lowest tail at {tail_at}")
 
-    # regeneration: when the first flip-flop's g2 output settles, against the imbalance
+    # regeneration: the comparator master's early output measures each sample's imbalance
     for n, (kind, drives, allowed) in enumerate(rows):
-        if not kind.startswith("sweep") and not kind.startswith("late"):
+        if not kind.startswith(("sweep", "calibrate", "late")):
             continue
         edge = spine[n]
         bit = int(kind[6]) if kind.startswith("late") else 4
-        t4 = diff(f"t{bit}")
-        f1 = diff("xenc.f1g2" if bit == 4 else "xenc.f1g1")
-        mask = (times > edge) & (times < edge + 2 * PERIOD)
-        settle_t4 = times[mask][np.nonzero(np.abs(t4[mask]) < 0.15)[0][-1]] - edge \
-            if np.any(np.abs(t4[mask]) < 0.15) else float("nan")
-        settle_f1 = times[mask][np.nonzero(np.abs(f1[mask]) < 0.15)[0][-1]] - edge \
-            if np.any(np.abs(f1[mask]) < 0.15) else float("nan")
+        early = float(np.interp(edge + EARLY, times, diff(f"xc{bit}.m")))
         code, margin = code_at(times, vectors, edge + 2 * PERIOD + args.read_at)
-        print(f"# {kind}: t{bit} settles {settle_t4 * 1e12:.1f} ps, first flip-flop {settle_f1 * 1e12:.1f} ps, "
-              f"code {code}, margin {margin * 1e3:.0f} mV")
+
+        def settle(wave, start, stop):
+            mask = (times > start) & (times < stop)
+            weak = np.nonzero(np.abs(wave[mask]) < 0.15)[0]
+            return times[mask][weak[-1]] - edge if len(weak) else start - edge
+
+        comparator = settle(diff(f"t{bit}"), edge, edge + PERIOD + 10e-12)
+        flop = settle(diff("xenc.f1g2" if bit == 4 else "xenc.f1g1"), edge + PERIOD,
+                      edge + 2 * PERIOD + 10e-12)
+        name = kind.split()[0]
+        print(f"{name}_{n}_input = {drives[bit - 1]:.12e}")
+        print(f"{name}_{n}_master = {early:.9e}")
+        print(f"# {kind}: input {drives[bit - 1] * 1e3:.9f} mV, master at +{EARLY * 1e12:.0f} ps "
+              f"{early * 1e3:.6f} mV, t{bit} settles {comparator * 1e12:.1f} ps, first flip-flop "
+              f"{flop * 1e12:.1f} ps, code {code}, margin {margin * 1e3:.0f} mV")
 
 
 if __name__ == "__main__":
