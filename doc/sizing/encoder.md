@@ -52,16 +52,90 @@ Points that are not obvious from the netlist:
 
 `benches/unit/encoder.py CORNER FOLDER` writes and runs the deck. Seven comparators take their differential inputs from bench sources through 18 ohm, each step centred on the falling clock edge ahead of its sample. A bench clock (8 GHz, 50 ohm a side, 20 ps edges, 150 fF pads, 100 ohm termination) drives a `units=24` input buffer, which drives the spine (`units=52` with the seven comparators and 20 fF of wire) and the encoder's branch (`units=24` with 15 fF of wire). Each output drives a replica demux_cml input (`units=12`, clock held) and 10 fF of route. The bias comes from the bias block.
 
-The samples are the codes 0 to 7 and back with some full-scale jumps, all 42 single-bubble patterns, a late t2, t4 and t6 (0.5 mV after a full-scale sample the other way, in both directions), and at slow the imbalance sweep. Every other comparator has 25 mV of overdrive. Each code is read two periods and 95 ps after its sampling edge at the spine. It must lie within one LSB of the intended code, a bubble must give exactly what the majority and Gray formulas give, and every bit must be at least 0.15 V from zero. The deck also prints the span over which every bit holds 0.15 V on its side around that instant, the least setup and hold at each flip-flop's master input against the branch clock at the latches (over the deterministic samples), and the highest and lowest Vce over the whole transient.
+The main run takes the codes 0 to 7 and back with some full-scale jumps, all 42 single-bubble patterns and a late t2, t4 and t6 (0.5 mV after a 25 mV sample the other way, in both directions). Every other comparator has 25 mV of overdrive. A comparator remembers its last decision by 2 to 5 mV, so 0.5 mV after a sample the other way is not late at all. The imbalance runs (`--calibrate`, then `--sweep-at`) therefore first find the comparator's balance point after a fixed history of two 25 mV samples the other way, and then place t4, and a late t2, t4 and t6, at that point plus small offsets. Each code is read two periods and 95 ps after its sampling edge at the spine. It must lie within one LSB of the intended code, a bubble must give exactly what the majority and Gray formulas give, and every bit must be at least 0.15 V from zero. The deck also prints the span over which every bit holds 0.15 V on its side around that instant, the least setup and hold at each flip-flop's master input against the branch clock at the latches (over the deterministic samples), and the highest and lowest Vce over the whole transient.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic, the encoder deck (`benches/unit/encoder.py`) at the corner named. Times are measured from the spine's rising edge at the comparators (the sampling edge). The code window is the span around the read instant over which every output bit holds at least 0.15 V on its side, so it is a little narrower than the span between zero crossings.
+
+| figure | typical | slow | cold | fast |
+|---|---|---|---|---|
+| supply current (mA) | ICC_TYP | 20.08 | 20.35 | 25.05 |
+| samples checked, code errors | 80, 0 | 132, 0 | 80, 0 | 80, 0 |
+| branch edge after spine edge (ps) | 1.23 | 1.59 | 1.21 | 1.07 |
+| code valid from (ps) | 294.3 | 307.2 | 301.6 | 286.0 |
+| code valid to (ps) | 388.5 | 391.9 | 390.4 | 385.8 |
+| middle of the code (ps) | 341.4 | 349.6 | 346.0 | 335.9 |
+| branch edge to code valid, clock-to-output (ps) | 43.1 | 55.6 | 50.4 | 34.9 |
+| first flip-flop, setup / hold (ps) | 92.4 / 14.0 | 82.0 / 18.5 | 87.0 / 16.5 | 96.5 / 11.1 |
+| second flip-flop, setup / hold (ps) | 117.6 / 7.3 | 115.3 / 9.5 | 116.3 / 8.5 | 119.2 / 5.8 |
+
+The first flip-flop's hold is the comparator's delay plus one summing gate, less the branch's lag behind the spine. The second flip-flop's hold is the first one's clock-to-output delay, as in any chain of master-slave flip-flops on one clock. Every bubble pattern decoded to the code that the majority and Gray formulas give, which lies within one LSB of the code it sits in.
+
+The slow run also carried an early form of the imbalance sweep, 52 samples around zero, which the comparator decided at its normal delay (see the last section). The typical and fast runs have 80 samples.
+
+ADC 0's first 1:2 captures on both edges of the retimed 4 GHz clock, which follows Q's falling edge, 93.75 ps after ADC 0's sampling edge, by the retimer's delay. In the lane at typical (lane bench, schematic) the capture had LANE_SETUP ps of setup and LANE_HOLD ps of hold, measured between the zero crossings of ADC 0's code bits and the retimed clock's crossings. The lane was not run at the other corners. There the retimer's own figures (13.3 ps typical, 15.5 ps cold, 8.4 ps fast, slow not run), the branch's lag and the windows above give these estimates. They take the code window at 0.15 V, so they understate the margins between zero crossings.
+
+| corner | capture (ps) | setup (ps) | hold (ps) |
+|---|---|---|---|
+| typical | 358.3 | 64.0 | 30.2 |
+| slow (retimer delay taken as 17.5 ps, cold plus 2 ps) | 362.8 | 55.6 | 29.1 |
+| cold | 360.5 | 58.9 | 29.9 |
+| fast | 353.2 | 67.2 | 32.6 |
 
 ## Headroom
 
-HEADROOM_TABLE
+Measured over the whole transient of the encoder deck, schematic, on every npn13G2 in the encoder. A tail is a device whose base is on vbn.
+
+| corner | highest Vce (device) | lowest tail Vce (device) |
+|---|---|---|
+| cold (2.375 V, 0 C, ss) | 1.213 V (xqb2a) | 0.430 V (xqb0t1) |
+| fast (2.625 V, 0 C, ff) | 1.391 V (xc6c.xqt) | 0.679 V (xm1g0.xqt1) |
+| slow (2.375 V, 105 C, ss) | 1.235 V (xc1a.xqt) | 0.466 V (xm1g0.xqt1) |
+| typical | 1.292 V (xc6c.xqt) | 0.588 V (xm1g0.xqt1) |
+
+At typical, slow and fast the highest Vce is on a summing pair's tail unit, whose collector sits one Vbe and the 0.3 V series drop below vcc, and the lowest tail is in a first flip-flop master at a crossing of its rebiased clock. At cold the b0 XOR's tail is lowest, at a crossing of its lower input, with 30 mV to spare.
 
 ## Code errors from an undecided comparator
 
-SWEEP_TEXT
+An undecided comparator moves one Gray bit, which either resolves inside the comparator and the two flip-flops or reaches the first 1:2 too small for its latches. Both of the codes it can resolve to are within one LSB, so only an unresolved bit is an error.
+
+### Imbalance sweep at slow
+
+After two samples at 25 mV below its threshold, comparator 4's balance point at slow lies at +4.574 mV (`--calibrate`, nine inputs from -4 to +4 mV). Its master's differential output 10 ps after the sampling edge is linear in the input there, 9.8 mV for each mV, and crosses zero at that point. The sweep (`--sweep-at 4.57423e-3`) then put t4 at that point plus and minus 1 mV, 0.1 mV and so on to 10 nV, each after the same history, and t2, t4 and t6 at the point plus and minus 1 uV.
+
+| bit and offset from the balance point | master 10 ps after the edge (mV) | code at the capture | least bit margin (mV) |
+|---|---|---|---|
+| t4 +1e-3 V | +8.200 | 4 | 274 |
+| t4 -1e-3 V | -11.202 | 3 | 295 |
+| t4 +1e-4 V | +0.172 | 3 | 295 |
+| t4 -1e-4 V | -1.551 | 3 | 294 |
+| t4 +1e-5 V | -0.262 | 3 | 295 |
+| t4 -1e-5 V | -0.317 | 3 | 295 |
+| t4 +1e-6 V | -0.091 | 3 | 295 |
+| t4 -1e-6 V | -0.010 | 3 | 295 |
+| t4 +1e-7 V | +0.093 | 3 | 295 |
+| t4 -1e-7 V | +0.180 | 3 | 295 |
+| t4 +1e-8 V | +0.267 | 3 | 296 |
+| t4 -1e-8 V | +0.352 | 3 | 292 |
+| t2 +1e-6 V | +20.652 | 2 | 285 |
+| t2 -1e-6 V | +20.094 | 2 | 283 |
+| t6 +1e-6 V | -0.874 | 5 | 295 |
+| t6 -1e-6 V | -0.766 | 5 | 291 |
+| t4 +1e-6 V | +1.612 | 3 | 295 |
+| t4 -1e-6 V | +1.642 | 3 | 294 |
+
+Every sample gave a consistent code with at least 274 mV on every bit at the capture. The t2 and t6 samples took t4's balance point. For t6 it was within about 0.1 mV of its own, but t2's lay about 2 mV lower (its master stood at +20 mV), so the t2 samples were not late. The master's sign 10 ps after the edge does not settle the decision either: samples with up to +0.35 mV there still resolved low. Below about 0.1 mV the sweep no longer sets the imbalance. The master's output 10 ps after the edge wanders between -0.32 and +0.35 mV from sample to sample, about ±35 uV at the input, because the comparator's memory reaches further back than the two samples that were held fixed. So the smallest imbalance that gave a consistent code is every one we could set, and in each the comparator's output had settled long before the first flip-flop closed at 125 ps. A direct bound from the sweep alone (2 x 35 uV x the sample density) is far too loose to be useful, so the rate below rests on the regeneration.
+
+### Regeneration and rate
+
+The flip-flop latch's regeneration time constant is 5.85 ps at slow and 4.64 ps at typical (`benches/unit/encoder_latch.sp`, from 1 mV to 100 mV after the clock edge). The comparator master grows from 10 to 30 mV in 8 ps at slow in the sweep, about 7.3 ps. A bit that is still undecided is amplified by regeneration in these phases before the 1:2 must see it:
+
+| phase | time (ps) | time constant (ps) | e-folds |
+|---|---|---|---|
+| comparator master, 10 ps after the edge to the end of its hold | 52 | 7.3 | 7.1 |
+| comparator slave, until its change reaches the first flip-flop | 22 | 7.3 | 3.0 |
+| first flip-flop master, slave, and second flip-flop master, 45 ps each after the clock transition | 135 | 5.85 | 23.1 |
+| total | | | 33.2 |
+
+An error needs the bit at the 1:2 to stay under the 1:2 latch's offset, about 4 mV. Referred to the comparator input through the master's 9.8 mV per mV and e^33.2 = 2.6e14, that is a window of 4 / (9.8 x 2.6e14) = 1.6e-15 mV on each side of the threshold. SAMPLE_DENSITY_TEXT
