@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Encoder deck: codes, bubbles, late comparators, flip-flop timing, headroom and the
-imbalance sweep, behind seven comparators and the ADC clock driver and its branch.
-
-usage: benches/unit/encoder.py CORNER FOLDER [--calibrate | --sweep-at VOLTS]
-       benches/unit/encoder.py --density RESPONSE THRESHOLD_MV
-"""
 import argparse
 import sys
 from pathlib import Path

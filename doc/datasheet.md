@@ -24,9 +24,10 @@ ADC codes, ADC 0's first 1:2 outputs and the retimed 4 GHz clock are probed as i
 | rx_frontend | 1 | 21.2 mA | benches/unit/rx_frontend_tran.sp, typical |
 | clock_buffer, input (units=24) | 2 | 6.04 mA | benches/unit/clock_buffer.sp, typical |
 | clock_buffer, ADC driver (units=52) | 4 | 13.07 mA | benches/unit/clock_buffer.sp, typical |
+| clock_buffer, encoder branch (units=24) | 4 | 6.04 mA | benches/unit/clock_buffer.sp, typical (as the input buffer) |
 | flash_adc (ladders, reference loop, 7 comparators, encoder) | 4 | 37.97 mA | benches/unit/flash_adc.sp, typical |
 | comparator | 28 | 4.02 mA | benches/unit/comparator.sp, typical |
-| encoder | 4 | 5.74 mA | benches/unit/encoder.sp, typical |
+| encoder | 4 | 22.40 mA | benches/unit/encoder.py, typical |
 | demux_cml (units=12) | 3 active, 9 replica inputs | 2.94 mA | benches/unit/demux_cml.sp, typical |
 | demux_cml (units=6) | 6 second-level inputs | 1.50 mA | benches/unit/demux_cml.sp, typical |
 | divider_cml | 1, and 1 dummy on Q | 4.26 mA | benches/unit/divider_cml.sp, typical |

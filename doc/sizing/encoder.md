@@ -60,7 +60,7 @@ All figures come from the schematic, the encoder deck (`benches/unit/encoder.py`
 
 | figure | typical | slow | cold | fast |
 |---|---|---|---|---|
-| supply current (mA) | ICC_TYP | 20.08 | 20.35 | 25.05 |
+| supply current (mA) | 22.40 | 20.08 | 20.35 | 25.05 |
 | samples checked, code errors | 80, 0 | 132, 0 | 80, 0 | 80, 0 |
 | branch edge after spine edge (ps) | 1.23 | 1.59 | 1.21 | 1.07 |
 | code valid from (ps) | 294.3 | 307.2 | 301.6 | 286.0 |
@@ -138,4 +138,11 @@ The flip-flop latch's regeneration time constant is 5.85 ps at slow and 4.64 ps 
 | first flip-flop master, slave, and second flip-flop master, 45 ps each after the clock transition | 135 | 5.85 | 23.1 |
 | total | | | 33.2 |
 
-An error needs the bit at the 1:2 to stay under the 1:2 latch's offset, about 4 mV. Referred to the comparator input through the master's 9.8 mV per mV and e^33.2 = 2.6e14, that is a window of 4 / (9.8 x 2.6e14) = 1.6e-15 mV on each side of the threshold. SAMPLE_DENSITY_TEXT
+An error needs the bit at the 1:2 to stay under the 1:2 latch's offset, about 4 mV. Referred to the comparator input through the master's 9.8 mV per mV and e^33.2 = 2.6e14, that is a window of 4 / (9.8 x 2.6e14) = 1.6e-15 mV on each side of the threshold. The sample density near each threshold comes from PRBS7 at 800 mVppd through the channel and the front end to ADC 0's input, sampled blind at 2x with the clock 200 ppm fast, 102,400 samples counted within 2 mV of each threshold (`--density` on the response of `benches/unit/adc_input_response.sp`, which loads the front end with ladder stand-ins, schematic):
+
+| threshold (mV) | -150 | -100 | -50 | 0 | 50 | 100 | 150 |
+|---|---|---|---|---|---|---|---|
+| samples a mV at slow (1e-3) | 1.34 | 1.88 | 1.83 | 1.60 | 1.81 | 1.87 | 1.33 |
+| samples a mV at typical (1e-3) | 1.68 | 2.27 | 1.58 | 1.45 | 1.61 | 2.21 | 1.56 |
+
+Each count holds 540 to 930 samples, so each density carries about 4% of counting noise. At slow the centre threshold alone gives 2 x 1.60e-3 x 1.6e-15 = 5.1e-18 code errors a sample. Every comparator moves its own Gray bit through the same regeneration, so all seven give 2 x 11.65e-3 x 1.6e-15 = 3.7e-17 a sample. The model carries this as its code-error term: 3.7e-17 a sample at slow, an estimate from the schematic that leaves out noise and mismatch between the latch halves.
