@@ -1,5 +1,3 @@
-* Bubble-corrected thermometer to Gray, two Gray flip-flops, then Gray to binary, all in CML.
-
 * One switching pair with its own tail unit. The a side steers into qn, so a high a pulls
 * the gate output high. A series resistor drops 0.3 V so that the tail stays under 1.6 V
 * Vce at fast with its pair on the upper level.

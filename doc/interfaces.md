@@ -19,7 +19,7 @@ A tail unit is one npn13G2 (Nx=1) with its own rppd emitter resistor, w=1u l=1.5
 | class | common mode | swing | used by |
 |---|---|---|---|
 | CML data (upper level) | vcc - 0.15 V | 0.3 V single-ended, high level at vcc | comparator outputs, encoder in and out, demux data in and out, divider output |
-| CML clock (lower level) | one Vbe below the upper level, about vcc - 1.0 V | at least 0.3 V single-ended | every latch clock pair: comparators, retimer, divider, demux |
+| CML clock (lower level) | one Vbe below the upper level, about vcc - 1.0 V | at least 0.3 V single-ended | every latch clock pair: comparators, retimer, divider, demux, encoder flip-flops |
 | ADC input | front-end follower output, about vcc - 1.0 V | 400 mVppd full scale | ladder centre taps |
 
 Latches are series-gated: the clock pair sits under the data pair, so clock nets are one Vbe below data nets. Blocks that drive clocks (clock_buffer, retimer) end in emitter followers.
