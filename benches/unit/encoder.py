@@ -186,29 +186,6 @@ def deck(rows, saved, vdd):
 
 # MEASUREMENT
 
-def crossings(times, difference):
-    """Every zero crossing of a differential waveform, either direction."""
-    up = capture.rising_edges(times, difference, np.zeros_like(difference))
-    down = capture.rising_edges(times, -difference, np.zeros_like(difference))
-    return np.sort(np.concatenate([up, down]))
-
-
-def margins(transitions, edges):
-    """Least time from a transition to the next edge (setup) and from an edge to the next
-    transition (hold)."""
-    transitions = np.asarray(transitions)
-    edges = np.asarray(edges)
-    if len(transitions) == 0 or len(edges) < 2:
-        raise ValueError("no transitions or edges to compare")
-    after = np.searchsorted(edges, transitions)
-    inside = (after > 0) & (after < len(edges))
-    if not np.any(inside):
-        raise ValueError("no transition lies between two edges")
-    setup = edges[after[inside]] - transitions[inside]
-    hold = transitions[inside] - edges[after[inside] - 1]
-    return float(setup.min()), float(hold.min())
-
-
 def code_at(times, vectors, instant):
     level = [np.interp(instant, times, vectors[f"v(b{j}p)"] - vectors[f"v(b{j}n)"]) for j in range(3)]
     code = sum((1 << j) for j in range(3) if level[j] > 0)
@@ -361,13 +338,14 @@ def main():
 
     for stage, names in (("ff1", ["xenc.c4", "xenc.g1", "xenc.g0"]),
                          ("ff2", ["xenc.f1g2", "xenc.f1g1", "xenc.f1g0"])):
-        moments = np.concatenate([crossings(times, diff(name)) for name in names])
+        moments = np.concatenate([capture.crossings(times, vectors[f"v({name}p)"], vectors[f"v({name}n)"])
+                                  for name in names])
         if stage == "ff2":
             spans_late = [(a + PERIOD, b + PERIOD) for a, b in spans]
             moments = np.array([m for m in moments if any(a <= m < b for a, b in spans_late)])
         else:
             moments = kept(moments)
-        setup, hold = margins(np.sort(moments), branch)
+        setup, hold = capture.setup_hold(moments, branch)
         print(f"{stage}_setup_ps = {setup * 1e12:.1f}")
         print(f"{stage}_hold_ps = {hold * 1e12:.1f}")
 
