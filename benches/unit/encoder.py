@@ -121,12 +121,12 @@ def stimulus(rows, edge_time=20e-12):
     return "\n".join(lines)
 
 
-def clock(stop, vdd, swing=0.5, tree=35e-12):
+def clock(stop, vdd, swing=0.5, tree=35e-12, shift=0.0, capture=False):
     """Bench 8 GHz clock through 50 ohm a side with 20 ps edges, timed so that the spine rises
     near FIRST_EDGE after a guessed tree delay. It starts from its common mode, so the
     AC-coupled clock inputs begin at their own mean and need no settling."""
     points_p, points_n = [(0.0, 0.0)], [(0.0, 0.0)]
-    crossing = FIRST_EDGE - tree - 2 * PERIOD
+    crossing = FIRST_EDGE - tree - 2 * PERIOD + shift
     points_p += [(crossing - PERIOD / 2 - 10e-12, 0.0), (crossing - PERIOD / 2, -1.0)]
     level = -1.0
     t = crossing - 10e-12
@@ -136,6 +136,27 @@ def clock(stop, vdd, swing=0.5, tree=35e-12):
         t += PERIOD / 2
     text_p = " ".join(f"{t * 1e12:.3f}p {vdd - 1.0 + swing / 2 * v:.6f}" for t, v in points_p)
     text_n = " ".join(f"{t * 1e12:.3f}p {vdd - 1.0 - swing / 2 * v:.6f}" for t, v in points_p)
+    if shift:
+        # Q: input buffer, ADC 1's spine with its comparator load, its encoder branch with
+        # the retimer's clock input, and a dummy divider as on I
+        return "\n".join([
+            f"Vcqp cqsp 0 pwl({text_p})",
+            f"Vcqn cqsn 0 pwl({text_n})",
+            "Rcqp cqsp ckqp 50", "Rcqn cqsn ckqn 50",
+            "Cpqp ckqp 0 150f", "Cpqn ckqn 0 150f",
+            "XRcq1 ckqp ckqm 0 rppd w=4e-6 l=0.5e-6",
+            "XRcq2 ckqm ckqn 0 rppd w=4e-6 l=0.5e-6",
+            "Xckq ckqp ckqn cqp cqn vcck 0 vbn clock_buffer units=24",
+            "Cwcqp cqp 0 15f", "Cwcqn cqn 0 15f",
+            "Xspineq cqp cqn kqp kqn vcck 0 vbn clock_buffer units=52",
+            "Cwkqp kqp 0 20f", "Cwkqn kqn 0 20f",
+            "Xbranchq cqp cqn eqp eqn vcck 0 vbn clock_buffer units=24",
+            "Cweqp eqp 0 15f", "Cweqn eqn 0 15f",
+            "Xdivq cqp cqn dqp dqn vccd 0 vbn divider_cml",
+            "Xret dvp dvn eqn eqp rtp rtn vccd 0 vbn retimer",
+            "Cwdvp dvp 0 10f", "Cwdvn dvn 0 10f",
+            "Cwrtp rtp 0 15f", "Cwrtn rtn 0 15f",
+        ] + [f"Xcq{k} ip4 in4 kqp kqn cq{k}p cq{k}n vcc 0 vbn comparator" for k in range(7)])
     return "\n".join([
         f"Vckp cksp 0 pwl({text_p})",
         f"Vckn cksn 0 pwl({text_n})",
@@ -149,19 +170,20 @@ def clock(stop, vdd, swing=0.5, tree=35e-12):
         "Cwksp ksp 0 20f", "Cwksn ksn 0 20f",
         "Xbranch cip cin kbp kbn vcck 0 vbn clock_buffer units=24",
         "Cwkbp kbp 0 15f", "Cwkbn kbn 0 15f",
-    ])
+    ] + (["Xdiv cip cin dvp dvn vccd 0 vbn divider_cml"] if capture else []))
 
 
-def loads():
+def loads(capture=False):
     lines = ["Vckh ckh vccd -0.85", "Vckl ckl vccd -1.15", "Rckh ckh rkp 50", "Rckl ckl rkn 50"]
+    clock_pair = "rtp rtn" if capture else "rkp rkn"
     for j in range(3):
-        lines.append(f"Xld{j} b{j}p b{j}n rkp rkn l{j}0p l{j}0n l{j}1p l{j}1n vccd 0 vbn demux_cml units=12")
+        lines.append(f"Xld{j} b{j}p b{j}n {clock_pair} l{j}0p l{j}0n l{j}1p l{j}1n vccd 0 vbn demux_cml units=12")
         lines.append(f"Cwb{j}p b{j}p 0 10f")
         lines.append(f"Cwb{j}n b{j}n 0 10f")
     return "\n".join(lines)
 
 
-def deck(rows, saved, vdd):
+def deck(rows, saved, vdd, capture=False):
     stop = FIRST_EDGE + (len(rows) + 3) * PERIOD
     return "\n".join([
         "encoder testbench",
@@ -170,10 +192,11 @@ def deck(rows, saved, vdd):
         "Vcc vcc 0 {vdd}", "Vcce vcce 0 {vdd}", "Vccb vccb 0 {vdd}", "Vcck vcck 0 {vdd}", "Vccd vccd 0 {vdd}",
         "Xbias vccb 0 vbn vbg bias",
         "Vcm cm 0 {vdd-1.0}",
-        clock(stop, vdd),
+        clock(stop, vdd, capture=capture),
+        clock(stop, vdd, shift=PERIOD / 4) if capture else "",
         stimulus(rows),
         ENCODER,
-        loads(),
+        loads(capture),
         ".control",
         "option klu",
         f"tran {STEP} {stop * 1e12:.1f}p 0 {STEP}",
@@ -241,6 +264,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("corner")
     parser.add_argument("folder")
+    parser.add_argument("--capture", action="store_true",
+                        help="codes only, captured by a first 1:2 on the retimed clock from Q's branch")
     parser.add_argument("--calibrate", action="store_true",
                         help="only t4 from -4 to +4 mV, to find the comparator's balance point")
     parser.add_argument("--sweep-at", type=float,
@@ -265,6 +290,8 @@ def main():
                 + imbalance_samples(args.sweep_at, [1e-6, -1e-6], "late", bit=2)
                 + imbalance_samples(args.sweep_at, [1e-6, -1e-6], "late", bit=6)
                 + imbalance_samples(args.sweep_at, [1e-6, -1e-6], "late", bit=4) + ending)
+    elif args.capture:
+        rows = samples()[:20] + [("fill", [-OVERDRIVE] * 7, {0})] * 3
     else:
         rows = samples()
     devices = netlist.transistors(cells, ENCODER)
@@ -278,7 +305,9 @@ def main():
     saved = (["cksp", "cksn", "ksp", "ksn", "kbp", "kbn", "vcce"] + [f"b{j}{s}" for j in range(3) for s in "pn"]
              + [f"t{k}{s}" for k in range(1, 8) for s in "pn"] + inner)
     saved += sorted(nodes - set(saved))
-    log = spice.run(deck(rows, saved, spice.CORNERS[args.corner]["vdd"]), folder, "encoder", timeout=7200)
+    if args.capture:
+        saved += ["rtp", "rtn"]
+    log = spice.run(deck(rows, saved, spice.CORNERS[args.corner]["vdd"], args.capture), folder, "encoder", timeout=7200)
     current = spice.values(log, ["icc_ma"])["icc_ma"]
     times, vectors = capture.read_wrdata(folder / "encoder.txt")
 
@@ -348,6 +377,18 @@ def main():
         setup, hold = capture.setup_hold(moments, branch)
         print(f"{stage}_setup_ps = {setup * 1e12:.1f}")
         print(f"{stage}_hold_ps = {hold * 1e12:.1f}")
+
+    # capture at the first 1:2, on both edges of the retimed clock
+    if args.capture:
+        start = spine[0] + 2 * PERIOD
+        edges = capture.crossings(times, vectors["v(rtp)"], vectors["v(rtn)"])
+        changes = np.concatenate([capture.crossings(times, vectors[f"v(b{j}p)"], vectors[f"v(b{j}n)"])
+                                  for j in range(3)])
+        setup, hold = capture.setup_hold(changes[changes > start], edges[edges > start - PERIOD])
+        after = [((e - spine[0]) % PERIOD) * 1e12 for e in edges[edges > start]][:6]
+        print(f"capture_setup_ps = {setup * 1e12:.1f}")
+        print(f"capture_hold_ps = {hold * 1e12:.1f}")
+        print("# capture edges after a sampling edge (ps): " + " ".join(f"{a:.1f}" for a in after))
 
     # headroom
     def node(name):
