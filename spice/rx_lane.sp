@@ -66,13 +66,12 @@ Xadc2 o2p o2n k2p k2n e2p e2n vbg a2b0p a2b0n a2b1p a2b1n a2b2p a2b2n vcc_adc vs
 Xadc3 o3p o3n k3p k3n e3p e3n vbg a3b0p a3b0n a3b1p a3b1n a3b2p a3b2n vcc_adc vss vbn flash_adc
 
 * 4 GHZ CLOCK FOR ADC 0
-* The retimer moves on Q's falling edge, taken from ADC 1's encoder branch swapped, about
-* 107 ps after ADC 0's sampling edge. ADC 0's code is valid from about 294 to 389 ps after
-* that edge, and I's falling edge would capture it with about 30 ps of setup at typical and
-* less at slow. A branch clock keeps the comparators' spines at their own load.
+* The retimer moves on I's falling edge, taken from ADC 0's encoder branch swapped, so the
+* capture follows the same clock as the encoder's flip-flops and the comparators' spine
+* keeps its own load.
 Xdiv cip cin dvp dvn vcc_div vss vbn divider_cml
 Xdivq cqp cqn dqp dqn vcc_div vss vbn divider_cml ; dummy, so that Q carries the same load as I
-Xret dvp dvn e1n e1p rtp rtn vcc_div vss vbn retimer
+Xret dvp dvn e0n e0p rtp rtn vcc_div vss vbn retimer
 Cwdvp dvp vss 10f ; 150 um divider to retimer
 Cwdvn dvn vss 10f
 Cwrtp rtp vss 15f ; 200 um to three demultiplexers

@@ -154,8 +154,6 @@ def clock(stop, vdd, swing=0.5, tree=35e-12, shift=0.0, capture=False):
             "Cweqp eqp 0 15f", "Cweqn eqn 0 15f",
             "Xdivq cqp cqn dqp dqn vccd 0 vbn divider_cml",
             "Xret dvp dvn eqn eqp rtp rtn vccd 0 vbn retimer",
-            "Cwdvp dvp 0 10f", "Cwdvn dvn 0 10f",
-            "Cwrtp rtp 0 15f", "Cwrtn rtn 0 15f",
         ] + [f"Xcq{k} ip4 in4 kqp kqn cq{k}p cq{k}n vcc 0 vbn comparator" for k in range(7)])
     return "\n".join([
         f"Vckp cksp 0 pwl({text_p})",
@@ -170,7 +168,10 @@ def clock(stop, vdd, swing=0.5, tree=35e-12, shift=0.0, capture=False):
         "Cwksp ksp 0 20f", "Cwksn ksn 0 20f",
         "Xbranch cip cin kbp kbn vcck 0 vbn clock_buffer units=24",
         "Cwkbp kbp 0 15f", "Cwkbn kbn 0 15f",
-    ] + (["Xdiv cip cin dvp dvn vccd 0 vbn divider_cml"] if capture else []))
+    ] + (["Xdiv cip cin dvp dvn vccd 0 vbn divider_cml",
+          "Cwdvp dvp 0 10f", "Cwdvn dvn 0 10f",
+          "Cwrtp rtp 0 15f", "Cwrtn rtn 0 15f"] if capture else [])
+      + (["Xret dvp dvn kbn kbp rtp rtn vccd 0 vbn retimer"] if capture == "i" else []))
 
 
 def loads(capture=False):
@@ -183,7 +184,7 @@ def loads(capture=False):
     return "\n".join(lines)
 
 
-def deck(rows, saved, vdd, capture=False):
+def deck(rows, saved, vdd, capture=False, klu=True):
     stop = FIRST_EDGE + (len(rows) + 3) * PERIOD
     return "\n".join([
         "encoder testbench",
@@ -193,12 +194,12 @@ def deck(rows, saved, vdd, capture=False):
         "Xbias vccb 0 vbn vbg bias",
         "Vcm cm 0 {vdd-1.0}",
         clock(stop, vdd, capture=capture),
-        clock(stop, vdd, shift=PERIOD / 4) if capture else "",
+        clock(stop, vdd, shift=PERIOD / 4) if capture == "q" else "",
         stimulus(rows),
         ENCODER,
         loads(capture),
         ".control",
-        "option klu",
+        "option klu" if klu else "",
         f"tran {STEP} {stop * 1e12:.1f}p 0 {STEP}",
         "let icc_ma = -mean(i(vcce))*1e3",
         "print icc_ma",
@@ -264,8 +265,9 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("corner")
     parser.add_argument("folder")
-    parser.add_argument("--capture", action="store_true",
-                        help="codes only, captured by a first 1:2 on the retimed clock from Q's branch")
+    parser.add_argument("--capture", choices=["i", "q"],
+                        help="codes only, captured by a first 1:2 on the clock retimed on the falling "
+                             "edge of I's (ADC 0's) or Q's (ADC 1's) encoder branch")
     parser.add_argument("--calibrate", action="store_true",
                         help="only t4 from -4 to +4 mV, to find the comparator's balance point")
     parser.add_argument("--sweep-at", type=float,
@@ -307,7 +309,14 @@ def main():
     saved += sorted(nodes - set(saved))
     if args.capture:
         saved += ["rtp", "rtn"]
-    log = spice.run(deck(rows, saved, spice.CORNERS[args.corner]["vdd"], args.capture), folder, "encoder", timeout=7200)
+    vdd = spice.CORNERS[args.corner]["vdd"]
+    try:
+        log = spice.run(deck(rows, saved, vdd, args.capture), folder, "encoder", timeout=7200)
+    except spice.SpiceError as error:
+        # KLU's operating point is fragile with every latch balanced at the start, so the
+        # sparse solver gets one more try.
+        print(f"# KLU run failed ({error}), rerun with the sparse solver")
+        log = spice.run(deck(rows, saved, vdd, args.capture, klu=False), folder, "encoder", timeout=7200)
     current = spice.values(log, ["icc_ma"])["icc_ma"]
     times, vectors = capture.read_wrdata(folder / "encoder.txt")
 

@@ -1,6 +1,6 @@
 # kresta receive lane datasheet
 
-kresta receives 16 GBd NRZ on IHP SG13G2. The input is terminated to an on-chip VTERM, equalised by one emitter-degenerated HBT CTLE stage and buffered by four emitter-follower pairs into four interleaved 3-bit flash ADCs. The ADCs sample blind at two samples per UI on quadrature 8 GHz clocks, with no phase adjustment. Each encoder corrects single bubbles and retimes its Gray bits with two flip-flops on a clock branch of its own before forming binary, so a code leaves it two clock periods after its sample. ADC 0's codes pass a CML 1:2 clocked by a 4 GHz clock, divided from I and retimed on Q's falling edge, near the middle of each code. The codes are decided by a back end that interpolates the decision point between the two samples of each bit and applies a speculative one-tap DFE with eight phase-binned coefficients, adapted by the desired-waveform technique.
+kresta receives 16 GBd NRZ on IHP SG13G2. The input is terminated to an on-chip VTERM, equalised by one emitter-degenerated HBT CTLE stage and buffered by four emitter-follower pairs into four interleaved 3-bit flash ADCs. The ADCs sample blind at two samples per UI on quadrature 8 GHz clocks, with no phase adjustment. Each encoder corrects single bubbles and retimes its Gray bits with two flip-flops on a clock branch of its own before forming binary, so a code leaves it two clock periods after its sample. ADC 0's codes pass a CML 1:2 clocked by a 4 GHz clock, divided from I and retimed on the falling edge of ADC 0's encoder clock. The codes are decided by a back end that interpolates the decision point between the two samples of each bit and applies a speculative one-tap DFE with eight phase-binned coefficients, adapted by the desired-waveform technique.
 
 Every figure below is from the schematic (no layout has been drawn), in ngspice 45 with the kit's models, and names the run that made it.
 

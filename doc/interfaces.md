@@ -30,7 +30,7 @@ Latches are series-gated: the clock pair sits under the data pair, so clock nets
 - A comparator takes its sample at the rising edge of ckp - ckn. The master latch tracks while the clock is low and holds while it is high, and the slave passes the held value while the clock is high, so the output settles one clock-to-output delay after the rising edge and holds for one 125 ps period.
 - Each ADC has two clock drivers on its own I or Q nets. The spine drives the comparators, and a smaller branch drives the encoder's flip-flops (ports ckep and cken of flash_adc), so the spine keeps its load.
 - The encoder retimes its three Gray bits with two master-slave flip-flops on the rising edges of the branch, so a code sampled at edge n leaves the encoder after edge n + 2. Its binary code is valid from 294 to 389 ps after the sampling edge at typical (encoder deck), and the lane reads each code two periods behind its sampling edge.
-- ADC 0's first 1:2 is clocked by the 4 GHz clock from the divider, retimed by a flip-flop clocked on Q's falling edge, taken from ADC 1's encoder branch with the pair swapped. It captures about 107 ps after an edge of ADC 0's clock, near the middle of the code.
+- ADC 0's first 1:2 is clocked by the 4 GHz clock from the divider, retimed by a flip-flop clocked on I's falling edge, taken from ADC 0's encoder branch with the pair swapped, so the capture and the encoder's flip-flops follow the same clock.
 
 ## Comparator thresholds
 

@@ -74,14 +74,15 @@ The first flip-flop's hold is the comparator's delay plus one summing gate, less
 
 The slow run also carried an early form of the imbalance sweep, 52 samples around zero, which the comparator decided at its normal delay (see the last section). The typical and fast runs have 80 samples.
 
-ADC 0's first 1:2 captures on both edges of the retimed 4 GHz clock, which follows Q's falling edge, 93.75 ps after ADC 0's sampling edge, by the retimer's delay. In the lane at typical (lane bench, schematic) the capture had LANE_SETUP ps of setup and LANE_HOLD ps of hold, measured between the zero crossings of ADC 0's code bits and the retimed clock's crossings. The lane was not run at the other corners. There the retimer's own figures (13.3 ps typical, 15.5 ps cold, 8.4 ps fast, slow not run), the branch's lag and the windows above give these estimates. They take the code window at 0.15 V, so they understate the margins between zero crossings.
+ADC 0's first 1:2 captures on both edges of the retimed 4 GHz clock, which follows the falling edge of ADC 0's encoder branch by the retimer's delay. The deck's `--capture i` run builds that path as the lane has it: the divider on I, the retimer clocked from the branch with the pair swapped, and three demux_cml (`units=12`) on the encoder outputs clocked by the retimed clock. It takes the first 20 samples, the plain codes, and measures setup and hold between the zero crossings of the code bits and the retimed clock's crossings, on both edges. The deck has the comparators, not the ladders and front end, ahead of the encoder. `--capture q` clocks the retimer from Q's branch instead, with Q's own input buffer, spine and comparators.
 
-| corner | capture (ps) | setup (ps) | hold (ps) |
-|---|---|---|---|
-| typical | 358.3 | 64.0 | 30.2 |
-| slow (retimer delay taken as 17.5 ps, cold plus 2 ps) | 362.8 | 55.6 | 29.1 |
-| cold | 360.5 | 58.9 | 29.9 |
-| fast | 353.2 | 67.2 | 32.6 |
+| figure | typical | slow | cold | fast |
+|---|---|---|---|---|
+| capture after the sampling edge, modulo 125 ps (ps) | CAP_AT |
+| capture setup (ps) | CAP_SETUP |
+| capture hold (ps) | CAP_HOLD |
+
+On Q's falling edge at slow the capture fell 116.0 ps after the sampling edge, with 70.0 ps of setup and 34.1 ps of hold, so I's edge leaves the larger least margin. The lane was not run to completion with the retimed encoder.
 
 ## Headroom
 
