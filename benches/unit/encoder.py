@@ -121,13 +121,13 @@ def stimulus(rows, edge_time=20e-12):
     return "\n".join(lines)
 
 
-def clock(stop, vdd, swing=0.5, tree=35e-12, shift=0.0, capture=False):
+def clock(stop, vdd, swing=0.5, tree=35e-12, shift=0.0, capture=False, start=0.0):
     """Bench 8 GHz clock through 50 ohm a side with 20 ps edges, timed so that the spine rises
     near FIRST_EDGE after a guessed tree delay. It starts from its common mode, so the
     AC-coupled clock inputs begin at their own mean and need no settling."""
-    points_p, points_n = [(0.0, 0.0)], [(0.0, 0.0)]
+    points_p = [(0.0, start)]
     crossing = FIRST_EDGE - tree - 2 * PERIOD + shift
-    points_p += [(crossing - PERIOD / 2 - 10e-12, 0.0), (crossing - PERIOD / 2, -1.0)]
+    points_p += [(crossing - PERIOD / 2 - 10e-12, start), (crossing - PERIOD / 2, -1.0)]
     level = -1.0
     t = crossing - 10e-12
     while t < stop:
@@ -184,7 +184,7 @@ def loads(capture=False):
     return "\n".join(lines)
 
 
-def deck(rows, saved, vdd, capture=False, klu=True):
+def deck(rows, saved, vdd, capture=False, klu=True, start=0.0):
     stop = FIRST_EDGE + (len(rows) + 3) * PERIOD
     return "\n".join([
         "encoder testbench",
@@ -193,7 +193,7 @@ def deck(rows, saved, vdd, capture=False, klu=True):
         "Vcc vcc 0 {vdd}", "Vcce vcce 0 {vdd}", "Vccb vccb 0 {vdd}", "Vcck vcck 0 {vdd}", "Vccd vccd 0 {vdd}",
         "Xbias vccb 0 vbn vbg bias",
         "Vcm cm 0 {vdd-1.0}",
-        clock(stop, vdd, capture=capture),
+        clock(stop, vdd, capture=capture, start=start),
         clock(stop, vdd, shift=PERIOD / 4) if capture == "q" else "",
         stimulus(rows),
         ENCODER,
@@ -268,6 +268,9 @@ def main():
     parser.add_argument("--capture", choices=["i", "q"],
                         help="codes only, captured by a first 1:2 on the clock retimed on the falling "
                              "edge of I's (ADC 0's) or Q's (ADC 1's) encoder branch")
+    parser.add_argument("--clock-start", type=float, default=0.0,
+                        help="clock level at the operating point, a fraction of the swing; a small "
+                             "value keeps the latches off balance where the operating point fails")
     parser.add_argument("--calibrate", action="store_true",
                         help="only t4 from -4 to +4 mV, to find the comparator's balance point")
     parser.add_argument("--sweep-at", type=float,
@@ -311,12 +314,14 @@ def main():
         saved += ["rtp", "rtn"]
     vdd = spice.CORNERS[args.corner]["vdd"]
     try:
-        log = spice.run(deck(rows, saved, vdd, args.capture), folder, "encoder", timeout=7200)
+        log = spice.run(deck(rows, saved, vdd, args.capture, start=args.clock_start), folder, "encoder",
+                        timeout=7200)
     except spice.SpiceError as error:
         # KLU's operating point is fragile with every latch balanced at the start, so the
         # sparse solver gets one more try.
         print(f"# KLU run failed ({error}), rerun with the sparse solver")
-        log = spice.run(deck(rows, saved, vdd, args.capture, klu=False), folder, "encoder", timeout=7200)
+        log = spice.run(deck(rows, saved, vdd, args.capture, klu=False, start=args.clock_start), folder,
+                        "encoder", timeout=7200)
     current = spice.values(log, ["icc_ma"])["icc_ma"]
     times, vectors = capture.read_wrdata(folder / "encoder.txt")
 

@@ -72,15 +72,15 @@ All figures come from the schematic, the encoder deck (`benches/unit/encoder.py`
 
 The first flip-flop's hold is the comparator's delay plus one summing gate, less the branch's lag behind the spine. The second flip-flop's hold is the first one's clock-to-output delay, as in any chain of master-slave flip-flops on one clock. Every bubble pattern decoded to the code that the majority and Gray formulas give, which lies within one LSB of the code it sits in.
 
-The slow run also carried an early form of the imbalance sweep, 52 samples around zero, which the comparator decided at its normal delay (see the last section). The typical and fast runs have 80 samples.
+The slow run also carried an early form of the imbalance sweep, 52 samples around zero, which the comparator decided at its normal delay (see the last section). The other runs have 80 samples.
 
 ADC 0's first 1:2 captures on both edges of the retimed 4 GHz clock, which follows the falling edge of ADC 0's encoder branch by the retimer's delay. The deck's `--capture i` run builds that path as the lane has it: the divider on I, the retimer clocked from the branch with the pair swapped, and three demux_cml (`units=12`) on the encoder outputs clocked by the retimed clock. It takes the first 20 samples, the plain codes, and measures setup and hold between the zero crossings of the code bits and the retimed clock's crossings, on both edges. The deck has the comparators, not the ladders and front end, ahead of the encoder. `--capture q` clocks the retimer from Q's branch instead, with Q's own input buffer, spine and comparators.
 
 | figure | typical | slow | cold | fast |
 |---|---|---|---|---|
-| capture after the sampling edge, modulo 125 ps (ps) | CAP_AT |
-| capture setup (ps) | CAP_SETUP |
-| capture hold (ps) | CAP_HOLD |
+| capture after the sampling edge, modulo 125 ps (ps) | 82.0 | 88.2 | COLDCAP_AT | 77.6 |
+| capture setup (ps) | 44.8 | 40.7 | COLDCAP_SETUP | 47.5 |
+| capture hold (ps) | 64.3 | 63.7 | COLDCAP_HOLD | 64.8 |
 
 On Q's falling edge at slow the capture fell 116.0 ps after the sampling edge, with 70.0 ps of setup and 34.1 ps of hold, so I's edge leaves the larger least margin. The lane was not run to completion with the retimed encoder.
 
