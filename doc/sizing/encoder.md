@@ -78,11 +78,11 @@ ADC 0's first 1:2 captures on both edges of the retimed 4 GHz clock, which follo
 
 | figure | typical | slow | cold | fast |
 |---|---|---|---|---|
-| capture after the sampling edge, modulo 125 ps (ps) | 82.0 | 88.2 | COLDCAP_AT | 77.6 |
-| capture setup (ps) | 44.8 | 40.7 | COLDCAP_SETUP | 47.5 |
-| capture hold (ps) | 64.3 | 63.7 | COLDCAP_HOLD | 64.8 |
+| capture after the sampling edge, modulo 125 ps (ps) | 82.0 | 88.2 | not run | 77.6 |
+| capture setup (ps) | 44.8 | 40.7 | not run | 47.5 |
+| capture hold (ps) | 64.3 | 63.7 | not run | 64.8 |
 
-On Q's falling edge at slow the capture fell 116.0 ps after the sampling edge, with 70.0 ps of setup and 34.1 ps of hold, so I's edge leaves the larger least margin. The lane was not run to completion with the retimed encoder.
+At cold the capture deck's operating point did not converge, with KLU or the sparse solver, from the clock at its common mode or at 10% or 100% of its swing, so cold has no capture figure yet. On Q's falling edge at slow the capture fell 116.0 ps after the sampling edge, with 70.0 ps of setup and 34.1 ps of hold, so I's edge leaves the larger least margin. The lane was not run to completion with the retimed encoder.
 
 ## Headroom
 
