@@ -139,8 +139,8 @@ def main():
     for adc, row in enumerate(thresholds):
         print(f"# ADC {adc} thresholds mV: " + " ".join(f"{t:.1f}" for t in row))
     trained = lane.train(response, thresholds, words=args.model_words)
-    print("# trained alpha mV: " + " ".join(f"{a:.1f}" for a in trained["alpha"])
-          + f", S_AVE {trained['s_ave']:.1f} mV, {trained['model_bits']} model bits without error")
+    print("# alpha mV found by the RTL on the link model: " + " ".join(f"{a:.1f}" for a in trained["alpha_mv"])
+          + f", S_AVE {trained['s_ave_mv']:.1f} mV, {trained['model_bits']} model bits without error")
     stage("link model")
 
     # TRANSISTOR LANE
@@ -156,8 +156,6 @@ def main():
 
     print(f"start_phase_ui = {result['start_phase_ui']:.3f}")
     print(f"demux_mismatches = {result['demux_mismatches']}")
-    print(f"capture_setup_ps = {result['capture_setup'] * 1e12:.1f}")
-    print(f"capture_hold_ps = {result['capture_hold'] * 1e12:.1f}")
     print(f"errors = {result['errors']}")
     print(f"bits_counted = {result['bits_counted']}")
     print(f"lead_in_bits = {result['lead_in_bits']}")

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kresta import spice, netlist, prbs, sources, capture, linkmodel, measure, thresholds as adc
+from kresta import backend, rtl, spice, netlist, prbs, sources, capture, linkmodel, measure, thresholds as adc
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -213,7 +213,16 @@ class Lane:
                                     ppm=PPM, start_phase_ui=0.25, seed=self.seed)
         if result.errors:
             raise spice.SpiceError(f"link model made {result.errors} errors while adapting")
-        return {"alpha": result.final_alpha_mv, "s_ave": result.final_s_ave_mv,
+
+        # RTL ON THE MODEL'S SAMPLES
+        # The logic adapts from reset on the same samples; the C++ back end ran beside it only
+        # to count the model's errors, and the two must agree bit for bit.
+        alpha, s_ave = rtl.adapt(result.samples)
+        if not (np.array_equal(alpha, result.final_alpha) and int(s_ave) == int(result.final_s_ave)):
+            raise spice.SpiceError(f"RTL coefficients {list(alpha)}, {s_ave} differ from the back end's "
+                                   f"{list(result.final_alpha)}, {result.final_s_ave}")
+        return {"alpha": alpha, "s_ave": int(s_ave),
+                "alpha_mv": backend.coefficient_mv(alpha), "s_ave_mv": float(backend.coefficient_mv(s_ave)),
                 "model_errors": result.errors, "model_bits": result.bits_compared,
                 "alpha_trace": result.alpha_mv, "s_ave_trace": result.s_ave_mv}
 
@@ -351,7 +360,7 @@ class Lane:
         if len(words) < 2:
             raise spice.SpiceError(f"only {len(words)} whole words captured")
         codes = (np.concatenate(words[:2]) + 7) // 2
-        decisions, y_mv = linkmodel.decide_codes(codes, trained["alpha"], trained["s_ave"])
+        decisions, y_mv = rtl_decide(codes, trained["alpha"], trained["s_ave"])
         compared = measure.compare_with_sent(decisions, y_mv, self.sent, LEAD_IN)
         demux = self.demux_check(times, vectors, streams[0], timing)
         margins = self.capture_margins(times, vectors, streams[0][0][0])
@@ -393,6 +402,18 @@ def solve(deck_for, folder, name):
         return spice.run(deck_for("sparse"), folder, name + "_sparse"), "sparse"
     except spice.SpiceError as error:
         raise spice.SpiceError(f"{name} failed with KLU ({first}) and with the sparse solver ({error})") from None
+
+
+def rtl_decide(codes, alpha, s_ave):
+    """Decisions and decision values (mV) of captured codes 0..7 by the RTL, coefficients in Q.14."""
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size == 0 or codes.size % backend.WORD_SAMPLES:
+        raise spice.SpiceError(f"codes must be whole words of {backend.WORD_SAMPLES} samples")
+    if not np.issubdtype(codes.dtype, np.integer) or codes.min() < 0 or codes.max() > 7:
+        raise spice.SpiceError("codes must be integers 0..7")
+    x = (2 * codes.astype(np.int64) - 7).reshape(-1, backend.WORD_SAMPLES)
+    decisions, y = rtl.decide(x, alpha, s_ave)
+    return decisions, y / float(1 << backend.EYE_FRAC) * backend.UNIT_MV
 
 
 def headroom(devices, voltages, tail_bias):

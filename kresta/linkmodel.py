@@ -171,6 +171,7 @@ class LinkResult:
     crossings: np.ndarray
     words: int
     cpu_s: float
+    samples: np.ndarray           # words x 256, the x values the back end took
 
 
 def align(decisions, sent, skip=0, max_lag=None):
@@ -229,7 +230,7 @@ def run_link(pulse, words=400, thresholds_mv=None, ppm=200.0, sj_uipp=0.0, sj_fr
     s_ave_trace = np.zeros(words)
     counts = np.zeros(words, dtype=np.int32)
     crossings = np.zeros(words, dtype=np.int32)
-    decisions, bit_word, phase_error, y_values = [], [], [], []
+    decisions, bit_word, phase_error, y_values, samples = [], [], [], [], []
     step = 0.5 / (1.0 + ppm * 1e-6)
     previous = 1
 
@@ -244,6 +245,7 @@ def run_link(pulse, words=400, thresholds_mv=None, ppm=200.0, sj_uipp=0.0, sj_fr
         if noise_mv_rms > 0:
             values = values + rng.normal(0.0, noise_mv_rms, count)
         x = quantise(values, thresholds_mv, first)
+        samples.append(x)
 
         for offset in range(chunk):
             word_index = chunk_start + offset
@@ -276,7 +278,8 @@ def run_link(pulse, words=400, thresholds_mv=None, ppm=200.0, sj_uipp=0.0, sj_fr
         final_alpha=alpha, final_s_ave=s_ave, decisions=decisions, bit_word=bit_word,
         phase_error_ui=phase_error, phase_bias_ui=float(phase_error[skip:].mean()),
         y_mv=np.concatenate(y_values), errors=errors, bits_compared=int(decisions.size - skip), lag=lag, counts=counts, crossings=crossings, words=words,
-        cpu_s=time.process_time() - start)
+        cpu_s=time.process_time() - start,
+        samples=np.concatenate(samples).reshape(words, backend.WORD_SAMPLES))
 
 
 # DECISION OF CAPTURED CODES

@@ -245,3 +245,21 @@ def test_capture_margins_read_adc0_encoder_and_retimed_clock(tmp_path):
     del vectors["v(xlane.a0b2n)"]
     with pytest.raises(KeyError):
         lanecore.Lane(tmp_path, 2.5).capture_margins(times, vectors, 100e-12)
+
+
+# RTL DECIDER
+def test_rtl_decider_matches_the_back_end():
+    from kresta import backend, linkmodel
+    trained = linkmodel.run_link(linkmodel.raised_pulse(120.0), words=24, seed=3)
+    codes = ((trained.samples[-2:].reshape(-1) + 7) // 2).astype(np.int64)
+    decisions, y_mv = lanecore.rtl_decide(codes, trained.final_alpha, trained.final_s_ave)
+    expected, expected_y = linkmodel.decide_codes(codes, backend.coefficient_mv(trained.final_alpha),
+                                                  float(backend.coefficient_mv(trained.final_s_ave)))
+    assert np.array_equal(decisions, expected)
+    assert np.allclose(y_mv, expected_y, atol=1e-9)
+
+
+@pytest.mark.parametrize("codes", [np.zeros(300, dtype=np.int64), np.full(256, 8), np.full(256, 3.0)])
+def test_rtl_decider_refuses_garbled_codes(codes):
+    with pytest.raises(spice.SpiceError):
+        lanecore.rtl_decide(codes, np.zeros(8, dtype=np.int64), 4 << 14)
