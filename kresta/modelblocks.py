@@ -128,11 +128,11 @@ def measure_frontend(folder):
 
 def measure_corner(folder, header_text, cells_text, vdd, rj_ps=0.5):
     """The model's block measurements at one corner: front end, thresholds and noise."""
-    from kresta import ami, lanecore
+    from kresta import ami, thresholds as adc
     folder = write_inputs(folder, header_text, cells_text)
     frontend = measure_frontend(folder)
-    # one ADC's thresholds stand for all four until each ADC's own are measured
-    thresholds = np.tile(lanecore.Lane(folder, vdd).measured_thresholds(), (4, 1))
+    # each ADC's own thresholds, follower included, with the driver at VTERM (0.76 vcc)
+    thresholds = adc.adc_thresholds(folder, vdd, 0.76 * vdd)
     corner = ami.Corner(frequency=frontend["frequency"], response=frontend["response"], thresholds_mv=thresholds,
                         noise_mv=frontend["noise_mv"], rj_ps=rj_ps, term_ohms=frontend["term_ohms"],
                         cin_f=frontend["cin_f"])
