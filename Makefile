@@ -3,7 +3,7 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all lib ibis model ami-eye rtl logic channel test lane lane-behavioural signoff clean
+.PHONY: all lib ibis model ami-eye rtl logic channel test lane lane-behavioural crossed signoff clean
 
 all: lib ibis
 
@@ -52,6 +52,10 @@ lane: lib
 SWAP ?=
 lane-behavioural: lib
 	$(PYTHON) benches/lane.py --behavioural --swap "$(SWAP)" --corner $(CORNER) --dir build/lane-behavioural/$(CORNER)
+
+DECKS ?= bias,clock_buffer,demux_cml,divider_cml,retimer
+crossed:
+	$(PYTHON) -m kresta.crossed --decks $(DECKS)
 
 signoff: lib
 	signoff run signoff/kresta.toml

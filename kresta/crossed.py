@@ -25,8 +25,8 @@ CROSSED = {
                                vdd_lo=1.26),
 }
 
-DECKS = ["bias", "clock_buffer", "demux_cml", "divider_cml", "retimer", "comparator", "encoder",
-         "flash_adc", "rx_frontend_ac"]
+DECKS = ["bias", "clock_buffer", "demux_cml", "divider_cml", "retimer", "comparator", "flash_adc",
+         "rx_frontend_ac"]
 
 
 def header(name):

@@ -1,0 +1,27 @@
+import pytest
+
+from kresta import crossed
+
+
+def lines(name):
+    return crossed.header(name).splitlines()
+
+
+def test_passives_cross_the_transistors():
+    text = lines("slow_passives_fast")
+    assert any(line.endswith("cornerHBT.lib hbt_wcs") for line in text)
+    assert any(line.endswith("cornerMOSlv.lib mos_ss") for line in text)
+    assert any(line.endswith("cornerRES.lib res_bcs") for line in text)
+    assert any(line.endswith("cornerCAP.lib cap_bcs") for line in text)
+    assert ".temp 105" in text and ".param vdd=2.375" in text
+
+
+def test_fast_hot_low_supply():
+    text = lines("fast_hot_low")
+    assert any(line.endswith("cornerHBT.lib hbt_bcs") for line in text)
+    assert ".temp 105" in text and ".param vdd=2.375" in text and ".param vdd_lo=1.14" in text
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(KeyError):
+        crossed.header("nokit_corner")

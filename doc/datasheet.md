@@ -70,6 +70,34 @@ The typical corner was run twice with the same figures. The second run, on the f
 
 The figures come from the earlier typical lane run through `benches/plots.py`, and were not drawn again from the present bench. The training trace is the link model's, with the response and thresholds that the lane measured at typical.
 
+## Crossed corners
+
+Each block deck below was run once at the slow and cold corners and at three crossings that the specification's ranges allow, with `make crossed` (`kresta/crossed.py`, schematic, outside CI). Fast-hot-low is ff transistors and passives at 2.375 V and 105 C. Slow-passives-fast is ss transistors (MOS ss, HBT wcs) with bcs resistors and capacitors at 2.375 V and 105 C, and fast-passives-slow is ff transistors with wcs passives at 2.625 V and 0 C, so each crossing sits at the supply and temperature of its transistor corner. Every deck ran to the end at every corner.
+
+| block and figure | slow | cold | fast hot low | slow, passives fast | fast, passives slow | rule |
+|---|---|---|---|---|---|---|
+| bias: vbg (V) | 1.209 | 1.207 | 1.194 | 1.217 | 1.191 | |
+| bias: tail unit current (uA) | 224 | 229 | 275 | 274 | 228 | |
+| bias: highest Vce (V) | 1.29 | 1.25 | 1.40 | 1.26 | 1.58 | at most 1.6 |
+| bias: vbg buffer tail (V) | 0.575 | 0.451 | 0.571 | 0.576 | 0.448 | at least 0.4 |
+| clock_buffer: ADC 0 clock swing (V) | 0.336 | 0.344 | 0.339 | 0.341 | 0.341 | at least 0.3 |
+| clock_buffer: skew of the four ADC clocks (ps) | 0.39 | 0.32 | 0.05 | 0.08 | 0.19 | |
+| clock_buffer: lowest tail, input buffer (V) | 0.930 | 0.836 | 0.948 | 0.909 | 1.049 | at least 0.4 |
+| clock_buffer: highest Vce (V) | 1.34 | 1.44 | 1.31 | 1.35 | 1.48 | at most 1.6 |
+| demux_cml: error-free data window over 900 bits (ps) | 115 | 115 | 125 | 125 | 115 | |
+| demux_cml: lowest tail (V) | 0.623 | 0.431 | 0.635 | 0.596 | 0.697 | at least 0.4 |
+| demux_cml: highest Vce (V) | 1.19 | 1.31 | 1.18 | 1.20 | 1.31 | at most 1.6 |
+| divider_cml: clock to output (ps) | 11.3 | 10.2 | 7.2 | 9.3 | 7.8 | |
+| divider_cml: output swing (V) | 0.312 | 0.323 | 0.322 | 0.319 | 0.323 | at least 0.3 |
+| divider_cml: clock swing at its clock pair (V) | 0.278 | 0.291 | 0.283 | 0.267 | 0.303 | |
+| divider_cml: lowest tail (V) | 0.682 | 0.619 | 0.734 | 0.663 | 0.835 | at least 0.4 |
+| retimer: delay from ADC 0's falling clock edge (ps) | 21.2 | 19.0 | 13.6 | 18.4 | 13.8 | |
+| retimer: setup of the divider output (ps) | 61.1 | 61.2 | 62.0 | 61.7 | 61.7 | at least 25 |
+| retimer: output swing (V) | 0.331 | 0.337 | 0.341 | 0.339 | 0.337 | at least 0.3 |
+| retimer: lowest tail (V) | 0.680 | 0.618 | 0.732 | 0.658 | 0.837 | at least 0.4 |
+
+No block stopped working or broke a headroom rule at a crossing. The closest margins are the bias block's vbn helper at 1.58 V Vce with fast transistors and slow passives (the same device sits at 1.57 V at the fast corner), and the divider's internal clock pair at 0.267 V with slow transistors and fast passives, against 0.290 V at typical. The divider still divides there with 0.319 V at its output. The comparator, encoder, flash ADC and front-end decks were changed after these runs and were not run at the crossings. Their rows at the crossings are open on the pending list.
+
 ## Not yet covered
 
 The lane closes at all four corners on the schematic. The rows and parts that are not met or not built are listed, each with its reason, in `signoff/pending`. Among them are energy, the AMI eye against the transistor eye, the deserialiser below the first 1:2, the RTL and the front-end layout. The model's own rows (convergence, BER and the ch18 stretch row) are met at typical and slow on schematic block measurements (`doc/model.md`).
