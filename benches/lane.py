@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kresta import spice, netlist  # noqa: E402
-from kresta import lanecore  # noqa: E402
+from kresta import lanecore, ami  # noqa: E402
 
 UI = 62.5e-12
 SAMPLE = UI / 2
@@ -156,8 +156,6 @@ def main():
 
     print(f"start_phase_ui = {result['start_phase_ui']:.3f}")
     print(f"demux_mismatches = {result['demux_mismatches']}")
-    print(f"capture_setup_ps = {result['capture_setup'] * 1e12:.1f}")
-    print(f"capture_hold_ps = {result['capture_hold'] * 1e12:.1f}")
     print(f"errors = {result['errors']}")
     print(f"bits_counted = {result['bits_counted']}")
     print(f"lead_in_bits = {result['lead_in_bits']}")
@@ -169,6 +167,17 @@ def main():
              s_ave_trace=trained["s_ave_trace"], y_mv=result["y_mv"], decisions=result["decisions"],
              codes=result["codes"], sent=lane.sent, lag=result["lag"], thresholds=thresholds, frequency=response[0], response=response[1])
     stage("decision")
+
+    # AMI AGREEMENT
+    try:
+        agreement = lane.ami_agreement(result, timing, trained, thresholds)
+    except ami.AmiError as error:
+        raise SystemExit(f"AMI eye not compared: {error}")
+    print(f"ami_eye_mv = {agreement['inner_eye_mv']:.2f}")
+    print(f"ami_eye_error_pct = {agreement['error_pct']:.2f}")
+    print(f"# AMI model: {agreement['errors']} errors in {agreement['bits_counted']} bits at lag {agreement['lag']}, "
+          f"front-end fit error {agreement['fit_error']:.4f} of the peak")
+    stage("AMI agreement")
     print("# cpu s by stage: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in stages.items()))
     print(f"cpu_s = {cpu_seconds():.0f}")
     if result["demux_mismatches"]:

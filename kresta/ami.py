@@ -22,6 +22,7 @@ PAD_F = 150e-15
 SOURCE_OHMS = 50.0
 MIN_RJ_PS = 0.5
 BINS = 8
+OUTPUT_DELAY_UI = 136           # decision-point wave behind its decisions
 
 BACK_END = {"mu_shift": 8, "save_shift": 10, "latency": 1, "update_stride": 4}
 
@@ -129,10 +130,26 @@ def channel_impulse(name, corner, step=UI_S / SAMPLES_PER_UI, points=ROW_UI * SA
 
 
 # PARAMETERS
-def ami_parameters(corner, fit, ppm=200.0, sj_uipp=0.0, sj_freq_hz=10e6, seed=1, start_ui=0.25, **back_end):
-    """The AMI_Init parameter tree for one corner."""
+def ami_parameters(corner, fit, ppm=200.0, sj_uipp=0.0, sj_freq_hz=10e6, seed=1, start_ui=0.25, preset_mv=None,
+                   s_ave_mv=None, freeze=False, rj_ps=None, **back_end):
+    """The AMI_Init parameter tree for one corner.
+
+    rj_ps replaces the corner's random jitter only where a run must match a jitter-free
+    simulation. A preset needs both the eight coefficients and S_AVE.
+    """
     corner.check()
     settings = dict(BACK_END, **back_end)
+    if rj_ps is None:
+        rj_ps = corner.rj_ps
+    if not (np.isfinite(rj_ps) and rj_ps >= 0):
+        raise AmiError("random jitter must be finite and non-negative")
+    preset = {}
+    if preset_mv is not None or s_ave_mv is not None:
+        alpha = np.asarray(preset_mv if preset_mv is not None else [], dtype=float)
+        if alpha.shape != (BINS,) or s_ave_mv is None or not np.all(np.isfinite(alpha)) \
+                or not np.isfinite(s_ave_mv):
+            raise AmiError("a preset needs eight finite coefficients and a finite S_AVE")
+        preset = {"alpha_preset_mv": [float(v) for v in alpha], "s_ave_preset_mv": float(s_ave_mv)}
     thresholds = np.asarray(corner.thresholds_mv, dtype=float).reshape(-1)
     keep = np.asarray(fit["poles"]).imag >= 0
     poles = np.asarray(fit["poles"])[keep]
@@ -146,13 +163,15 @@ def ami_parameters(corner, fit, ppm=200.0, sj_uipp=0.0, sj_freq_hz=10e6, seed=1,
         "fe_constant": float(fit["constant"]),
         "thresholds_mv": [float(v) for v in thresholds],
         "noise_mv": float(corner.noise_mv),
-        "rj_ps": float(corner.rj_ps),
+        "rj_ps": float(rj_ps),
         "ppm": float(ppm),
         "sj_uipp": float(sj_uipp),
         "sj_freq_hz": float(sj_freq_hz),
         "start_ui": float(start_ui),
         "seed": int(seed),
         **{key: int(value) for key, value in settings.items()},
+        **preset,
+        "freeze": int(bool(freeze)),
     }
 
 
@@ -203,13 +222,13 @@ class Run:
 class Model:
     """libkresta_ami.so loaded through pyibis-ami, set up for one corner and channel."""
 
-    def __init__(self, corner, channel_name="ch14", fit=None, library=LIBRARY_PATH, **settings):
+    def __init__(self, corner, channel_name="ch14", fit=None, library=LIBRARY_PATH, impulse=None, **settings):
         if not Path(library).is_file():
             raise AmiError(f"{library} is missing; build it with `make lib`")
         self.corner = corner
         self.fit = fit if fit is not None else fit_front_end(corner.frequency, corner.response)
         self.parameters = ami_parameters(corner, self.fit, **settings)
-        self.impulse = channel_impulse(channel_name, corner)
+        self.impulse = channel_impulse(channel_name, corner) if impulse is None else np.asarray(impulse, dtype=float)
         self.ami = AMIModel(str(library))
         initializer = AMIModelInitializer(self.parameters)
         initializer.sample_interval = UI_S / SAMPLES_PER_UI
@@ -462,3 +481,107 @@ def inner_eye(corner, channel_name="ch14", phase_ui=0.25, bits=2048, ppm=200.0, 
     lag, _ = align(decided, sent, skip=skip_bits, max_lag=sent.size - decided.size)
     labels = sent[lag:lag + decided.size]
     return measure.inner_eye(y_mv[skip_bits:], labels[skip_bits:])
+
+
+# LANE AGREEMENT
+def pad_impulse(frequency, pad, step=UI_S / SAMPLES_PER_UI, edge_s=channel.EDGE_TIME):
+    """Discrete impulse from the driver's open-circuit voltage to the pad voltage, from an ac sweep.
+
+    The sweep must run on a uniform grid from one grid step up, with a step that divides the
+    sampling rate into a whole number of points. The response above the sweep is taken as zero.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    pad = np.asarray(pad, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != pad.shape or frequency.size < 20:
+        raise AmiError("pad response needs matching frequency and value arrays")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(pad))):
+        raise AmiError("pad response must be finite")
+    grid_step = frequency[0]
+    if not (grid_step > 0 and np.allclose(np.diff(frequency), grid_step, rtol=1e-6)):
+        raise AmiError("pad response must lie on a uniform grid starting one step above zero")
+    points = 1.0 / (grid_step * step)
+    if abs(points - round(points)) > 1e-6 * points or frequency[-1] >= 0.5 / step:
+        raise AmiError(f"a {grid_step / 1e6:g} MHz grid does not fit sampling at {step * 1e12:g} ps")
+    points = int(round(points))
+    spectrum = np.zeros(points // 2 + 1, dtype=complex)
+    # The lowest point's magnitude stands in for DC, because the line's delay has already
+    # turned its phase there.
+    spectrum[0] = np.abs(pad[0])
+    spectrum[1:pad.size + 1] = pad
+    spectrum *= np.sinc(np.fft.rfftfreq(points, step) * edge_s)
+    return np.fft.irfft(spectrum, n=points)
+
+
+def lane_eye(frequency, pad, adc, thresholds_mv, alpha_mv, s_ave_mv, sent, first_sample_ui, decided, ppm,
+             lead_in, first_adc=0, latency=2, library=LIBRARY_PATH):
+    """Inner eye in mV of the AMI model run under a transistor lane's own conditions.
+
+    The channel is the lane's pad voltage over the driver's open-circuit voltage, and the front
+    end is a fit of ADC 0's input over the pad voltage, both from the lane's ac sweep. The first
+    sample falls first_sample_ui after the start of bit 0 of sent, on ADC first_adc. The
+    coefficients and S_AVE are preset and frozen as in the lane's decision, and the first
+    decided values are labelled by the bit sent after the lane's own lead-in and lag search.
+    """
+    sent = np.asarray(sent)
+    if sent.ndim != 1 or sent.size < 128 or not np.all(np.isin(sent, (0, 1))):
+        raise AmiError("sent bits must be at least 128 values of 0 or 1")
+    if not (np.isfinite(first_sample_ui) and first_sample_ui > 0):
+        raise AmiError(f"first sample at {first_sample_ui} UI is not after the data start")
+    if int(decided) <= lead_in + 127:
+        raise AmiError(f"{decided} decided bits leave too few after a lead-in of {lead_in}")
+    if first_adc not in range(4):
+        raise AmiError(f"first sample's ADC {first_adc} is not 0 to 3")
+    frequency = np.asarray(frequency, dtype=float)
+    pad = np.asarray(pad, dtype=complex)
+    adc = np.asarray(adc, dtype=complex)
+    impulse = pad_impulse(frequency, pad)
+    if adc.shape != pad.shape or not np.all(np.isfinite(adc)) or np.any(pad == 0):
+        raise AmiError("the ADC response must be finite and match the pad response, which must not vanish")
+
+    # FRONT END AND CHANNEL
+    response = adc / pad
+    fit = fit_front_end(frequency, response)
+    thresholds = np.roll(np.asarray(thresholds_mv, dtype=float), -first_adc, axis=0)
+    # The transient is noiseless, so the model's noise is zero here. Its random jitter is zero
+    # too, below the floor that Corner.check keeps for model figures.
+    corner = Corner(frequency=frequency, response=response, thresholds_mv=thresholds, noise_mv=0.0)
+    model = Model(corner, fit=fit, library=library, impulse=impulse, ppm=ppm, start_ui=first_sample_ui,
+                  preset_mv=alpha_mv, s_ave_mv=s_ave_mv, freeze=True, rj_ps=0.0, latency=latency)
+
+    # DRIVE
+    # Words end only on whole words and the output lags by OUTPUT_DELAY_UI, so the wave runs on
+    # past the sent bits, holding the last bit as the lane's source does.
+    words = int(np.ceil(decided / 127.0)) + 1
+    length_ui = first_sample_ui + words * 128 / (1 + ppm * 1e-6) + OUTPUT_DELAY_UI + 4
+    held = np.full(max(0, int(np.ceil(length_ui)) - sent.size), sent[-1])
+    levels = (2.0 * np.concatenate([sent, held]) - 1.0) * DRIVER_STEP_V
+    drive = np.repeat(levels, SAMPLES_PER_UI)
+    # A boundary point takes the mean of its two bits, which centres each edge on its boundary
+    # as in the lane's source (idle at zero before bit 0).
+    drive[::SAMPLES_PER_UI] = (levels + np.concatenate([[0.0], levels[:-1]])) / 2
+    from scipy.signal import fftconvolve
+    wave = fftconvolve(drive, model.impulse)[:drive.size]
+
+    # DECISIONS
+    output, clocks = model.get_wave(wave)
+    y_mv = 1e3 * decisions_from_wave(output, clocks)
+    if y_mv.size < decided:
+        raise AmiError(f"the model decided {y_mv.size} bits, fewer than the lane's {decided}")
+    y_mv = y_mv[:int(decided)]
+    decisions = np.where(y_mv >= 0, 1, -1)
+    try:
+        compared = measure.compare_with_sent(decisions, y_mv, sent, lead_in)
+    except ValueError as error:
+        raise AmiError(f"AMI decisions not matched to the sent bits: {error}") from None
+    model.close()
+    return {"inner_eye_mv": compared["inner_eye_mv"], "errors": compared["errors"], "lag": compared["lag"],
+            "bits_counted": compared["bits_counted"], "fit_error": fit["error"]}
+
+
+def eye_error_pct(ami_mv, transistor_mv):
+    """Distance of the AMI eye from the transistor eye, in percent of the transistor eye."""
+    if not (np.isfinite(ami_mv) and np.isfinite(transistor_mv)):
+        raise AmiError("both eyes must be finite")
+    if transistor_mv <= 0:
+        raise AmiError(f"the transistor eye is closed ({transistor_mv:.2f} mV), so there is no height to compare")
+    return 100.0 * abs(ami_mv - transistor_mv) / abs(transistor_mv)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kresta import spice, netlist, prbs, sources, capture, linkmodel, measure, thresholds as adc
+from kresta import spice, netlist, prbs, sources, capture, linkmodel, measure, ami, thresholds as adc
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -21,6 +21,7 @@ LANE_INSTANCE = ("Xlane rxp rxn ckip ckin ckqp ckqn vcc_bias vcc_fe vcc_ck vcc_a
 NOMINAL_THRESHOLDS = [-150.0, -100.0, -50.0, 0.0, 50.0, 100.0, 150.0]
 # The encoder's two Gray flip-flops put each code two clock periods behind its sampling edge.
 ENCODER_LATENCY = 2
+DECISION_LATENCY = 2
 
 CAPTURED = (
     [f"xlane.k{k}{s}" for k in range(4) for s in "pn"]
@@ -345,20 +346,37 @@ class Lane:
             instants, codes = read_on_edges(times, vectors, edges, bits, CLOCK_PERIOD,
                                             latency=ENCODER_LATENCY)
             streams.append((instants, codes))
-        sample_times, samples, _ = capture.interleave(streams)
+        sample_times, samples, owners = capture.interleave(streams)
         first = capture.first_sample_after(sample_times, timing["first_sample"] - SAMPLE / 2)
         words = capture.pack_words(capture.to_samples(samples), start=first)
         if len(words) < 2:
             raise spice.SpiceError(f"only {len(words)} whole words captured")
         codes = (np.concatenate(words[:2]) + 7) // 2
-        decisions, y_mv = linkmodel.decide_codes(codes, trained["alpha"], trained["s_ave"])
+        decisions, y_mv = linkmodel.decide_codes(codes, trained["alpha"], trained["s_ave"],
+                                                 latency=DECISION_LATENCY)
         compared = measure.compare_with_sent(decisions, y_mv, self.sent, LEAD_IN)
         demux = self.demux_check(times, vectors, streams[0], timing)
         margins = self.capture_margins(times, vectors, streams[0][0][0])
         start_phase = ((sample_times[first] - timing["data_start"] - timing["t_peak"]) / UI) % 0.5
         return {**compared, **margins,
                 "demux_mismatches": len(demux["mismatches"]), "demux_compared": demux["compared"],
-                "start_phase_ui": start_phase, "decisions": decisions, "y_mv": y_mv, "codes": codes}
+                "start_phase_ui": start_phase, "decisions": decisions, "y_mv": y_mv, "codes": codes,
+                "first_sample": float(sample_times[first]), "first_adc": int(owners[first])}
+
+    # AMI AGREEMENT
+    def ami_agreement(self, result, timing, trained, thresholds):
+        """The AMI model's inner eye on this lane's channel, front end, thresholds, start phase and bits."""
+        path = self.folder / "ac.txt"
+        if not path.is_file():
+            raise ami.AmiError(f"{path} is missing, so the AMI model has no channel or front end")
+        frequency, vectors = capture.read_wrdata(path, list(AC_PAIRS), complex_values=True)
+        eye = ami.lane_eye(frequency.real, vectors["vpad"], vectors["vadc0"], thresholds, trained["alpha"],
+                           trained["s_ave"], self.sent,
+                           first_sample_ui=(result["first_sample"] - timing["data_start"]) / UI,
+                           decided=len(result["decisions"]), ppm=PPM, lead_in=LEAD_IN,
+                           first_adc=result["first_adc"], latency=DECISION_LATENCY)
+        eye["error_pct"] = ami.eye_error_pct(eye["inner_eye_mv"], result["inner_eye_mv"])
+        return eye
 
     def capture_margins(self, times, vectors, start):
         """Setup and hold of ADC 0's encoder outputs at the first 1:2's capture edges."""

@@ -348,6 +348,17 @@ Model *start_model(double *impulse, long row_size, double step, double ui, const
     model->config.latency = int32_t(parameters.number("latency"));
     model->config.update_stride = int32_t(parameters.number("update_stride"));
 
+    // PRESET AND FREEZE
+    if (parameters.has("alpha_preset_mv") || parameters.has("s_ave_preset_mv")) {
+        std::vector<double> preset = parameters.numbers("alpha_preset_mv", KR_BINS);
+        for (int bin = 0; bin < KR_BINS; ++bin)
+            model->config.alpha_init[bin] = int32_t(std::lround(preset[size_t(bin)] / UNIT_MV * (1 << KR_COEF_FRAC)));
+        model->config.s_ave_init =
+            int32_t(std::lround(parameters.number("s_ave_preset_mv") / UNIT_MV * (1 << KR_COEF_FRAC)));
+    }
+    if (parameters.has("freeze"))
+        model->config.freeze = parameters.number("freeze") != 0.0 ? 1 : 0;
+
     if (!parameters.error.empty()) {
         error = parameters.error;
         delete model;

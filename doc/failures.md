@@ -59,6 +59,8 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **No track state in the operating point.** The clock inputs are AC-coupled, so the static clocks of the lane's operating point leave each comparator clock pair balanced (1.455 V on both pins at typical). The threshold deck takes its clock levels from the clock delay run instead.
 - **Threshold deck stopped at some corners.** The threshold deck's transient stops with a time step too small at one corner or another, depending on its start and integration method. With gear and the clocks apart from t = 0 it runs at typical and slow, while at cold its operating point needs minutes of gmin stepping. With the trapezoidal method it stops at the ramp's first corner at slow, and started from the clocks' rest level it stops within 60 ps at typical and slow but runs at cold. The cause was not found. The deck tries the start that runs at typical and slow first and the one that runs at cold next, each with a time limit, then a nodeset and the sparse solver.
 
+- **Lane bench stopped after its decision.** Two leftover lines printed the capture margins under keys that the decision no longer returns, so the bench raised KeyError before it saved its result. They were removed, and the margins print once under their present names.
+
 ## Logic
 
 - **30 dB channel read as silence.** With the front end of the 14 dB case, the 30 dB pulse peaks at 41 mV and S_AVE settles near 1.9 units, under the 2-unit floor of ACQUIRE, so the sequencer reported NO_SIGNAL where the case needs ADAPT_FAIL. The case now raises the front end's gain until the pulse peaks at 135 mV, as the 14 dB one does, so only the pulse's shape keeps it from adapting. It then ends in ADAPT_FAIL on the eye measure.
@@ -72,4 +74,5 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Presets inside the band.** The first presets sat 1.5 LSB from h1 at each bin's phase, but the early coefficients adapt only on transitions and settle near h1 - h0 + D instead, so one preset started 1.3 mV from its final value and timed nothing. The expected early coefficient now includes that term (within 5 mV of the finals at typical), and a preset that starts within 1 LSB of the common final fails the run.
 - **Noise operating point.** With the front end and all four ADCs the default solver needed over four minutes for the `.noise` operating point. ADC 0 alone gives the same noise within 0.5%. A nodeset from the KLU operating point cut typical to 14 s but sent slow into 600 s of gmin stepping, so the noise deck runs without one.
 - **Long-run cost.** Summing the 76 UI pulse for every sample took about 5 CPU s for a 240 us run at typical, 80 s for the sixteen convergence runs. Because PRBS7 repeats every 127 bits, one period of the noiseless wave is summed once and read by interpolation, which with a faster seeded Gaussian brings a run to about 3 s.
-
+- **AMI eye above the link model's.** On the same pulse the model's eye first read 194.4 mV against the link model's 173.3 mV. Each bit's wave points began with its own first point, so every edge sat half a wave step (about 1 ps) late. A boundary point now takes the mean of its two bits, which centres the edge, and both eyes read 173.3 mV.
+- **Pad response at DC.** The channel impulse first took the real part of the 80 MHz point as DC, which is 0.15 rather than 0.45 on ch14, because the line's 2.4 ns flight time turns the phase by 70 degrees there. The lowest point's magnitude is used instead.

@@ -21,6 +21,7 @@ Long runs do not pass a waveform. `kr_ami_run`, in the same library and on the s
 | `ppm`, `sj_uipp`, `sj_freq_hz` | frequency offset and sinusoidal jitter | run settings |
 | `start_ui`, `seed` | first sampling instant in UI from the start of the wave, and noise seed | run settings |
 | `mu_shift`, `save_shift`, `latency`, `update_stride` | back-end registers | 8, 10, 1 and 4 |
+| `alpha_preset_mv`, `s_ave_preset_mv`, `freeze` | optional starting coefficients and S_AVE, and a hold on adaptation | run settings, absent by default |
 
 The channel impulse runs from the driver's open-circuit voltage (800 mV each polarity, 50 ohm a side, 20 ps edges) to the pad, with 150 fF pads at both ends and the receiver's own measured input (termination and input capacitance) as the load. The `.noise` deck keeps ADC 0 alone, because the default solver needs minutes on all four. At typical the preamp output noise was 1.948 mV with one ADC and 1.941 mV with four.
 
@@ -48,6 +49,26 @@ The estimate is statistical and is made on two runs of 160 us at +200 and -200 p
 - Terms under about 2e-33 are left out, so an estimate under 1e-30 reads as 30 in `ber_exponent`.
 
 With 40 mV of noise on a synthetic corner, the summed probability came within 5% of the errors counted in the same run, which checks the sum without the doubling.
+
+## Agreement with the lane
+
+The lane bench compares the model's inner eye with the transistor lane's on the same run. After its decision it calls `Lane.ami_agreement`, which reads the lane's own ac sweep and calls `kresta.ami.lane_eye` and then `kresta.ami.eye_error_pct`. The bench prints `ami_eye_mv` and `ami_eye_error_pct`, which is 100 |eye_ami - eye_transistor| / eye_transistor. A transistor eye that is closed (zero or negative) gives no height to compare, so the bench stops there.
+
+The model runs under the lane's conditions:
+
+- The channel is the lane's pad voltage over the driver's open-circuit voltage, taken from the ac sweep (80 MHz to 32 GHz in 80 MHz steps) and zero above it. The lowest point's magnitude stands in for DC, because the line's flight time (about 2.4 ns on ch14) has already turned its phase at 80 MHz.
+- The front end is a vector fit of ADC 0's input over the pad voltage from the same sweep, so it is the front end of this corner and this netlist.
+- The thresholds are the lane's own 4 x 7, turned so that the model's sample 0 uses the ADC of the lane's first counted sample.
+- The sampling clock runs at the lane's +200 ppm, and the first sample falls at the lane's first counted sample, measured from the start of bit 0.
+- The drive is the lane's PRBS7 (seed 0x7F) at 800 mV each polarity with 20 ps edges centred on the bit boundaries, held at its last bit after the lane's bits end.
+- The coefficients and S_AVE are preset to the values trained on the link model and frozen, with the decision latency of 2 words that the lane uses.
+- Noise and random jitter are zero, because the ngspice transient is noiseless. The zero jitter lies below the 0.5 ps floor that the corner check keeps for model figures.
+
+The first decisions, as many as the lane decided, are labelled by the bit sent after the lane's lead-in of 16 bits and its own lag search. The AMI part costs about 1 CPU s.
+
+On a synthetic two-pole line with a peaking front end and uneven thresholds, the model's eye equals the link model's eye on the lane's own pulse to within 0.01 mV at three start phases and first ADCs (171.1, 174.1 and 177.1 mV). The test allows 2%, because one code that flips near a threshold moves the eye by tens of millivolts.
+
+`make lane-behavioural CORNER=typical`, which has behavioural stand-ins for the blocks, gave a lane eye of 177.93 mV and an AMI eye of 176.36 mV (0.89%) over 240 bits, with no errors on either side and a front-end fit error under 1e-8 of the peak. The transistor lane has not yet been run with the comparison.
 
 ## Results
 
