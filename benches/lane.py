@@ -176,7 +176,7 @@ def main():
     print(f"ami_eye_mv = {agreement['inner_eye_mv']:.2f}")
     print(f"ami_eye_error_pct = {agreement['error_pct']:.2f}")
     print(f"# AMI model: {agreement['errors']} errors in {agreement['bits_counted']} bits at lag {agreement['lag']}, "
-          f"front-end fit error {agreement['fit_error']:.4f} of the peak")
+          f"front-end fit error {agreement['fit_error']:.1e} of the peak")
     stage("AMI agreement")
     print("# cpu s by stage: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in stages.items()))
     print(f"cpu_s = {cpu_seconds():.0f}")

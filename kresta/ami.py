@@ -549,8 +549,8 @@ def lane_eye(frequency, pad, adc, thresholds_mv, alpha_mv, s_ave_mv, sent, first
                   preset_mv=alpha_mv, s_ave_mv=s_ave_mv, freeze=True, rj_ps=0.0, latency=latency)
 
     # DRIVE
-    # Words end only on whole words and the output lags by OUTPUT_DELAY_UI, so the wave runs on
-    # past the sent bits, holding the last bit as the lane's source does.
+    # A bit is decided only when its word is complete, and the output lags by OUTPUT_DELAY_UI,
+    # so the wave runs on past the sent bits and holds the last one as the lane's source does.
     words = int(np.ceil(decided / 127.0)) + 1
     length_ui = first_sample_ui + words * 128 / (1 + ppm * 1e-6) + OUTPUT_DELAY_UI + 4
     held = np.full(max(0, int(np.ceil(length_ui)) - sent.size), sent[-1])
