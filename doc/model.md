@@ -68,7 +68,7 @@ The first decisions, as many as the lane decided, are labelled by the bit sent a
 
 On a synthetic two-pole line with a peaking front end and uneven thresholds, the model's eye equals the link model's eye on the lane's own pulse to within 0.01 mV at three start phases and first ADCs (171.1, 174.1 and 177.1 mV). The test allows 2%, because one code that flips near a threshold moves the eye by tens of millivolts.
 
-`make lane-behavioural CORNER=typical`, which has behavioural stand-ins for the blocks, gave a lane eye of 177.93 mV and an AMI eye of 176.36 mV (0.88%) over 240 bits, with no errors on either side and a front-end fit error under 1e-8 of the peak. With the schematic front end in place of its stand-in (`SWAP=rx_frontend`, typical) the lane eye was 156.22 mV and the AMI eye 135.90 mV, an error of 13.0% against the specification's 20%, again without errors over 240 bits. The model's front end is linear while the transient's is not, which the first run cannot show. The whole transistor lane has not yet been run with the comparison.
+`make lane-behavioural CORNER=typical`, which has behavioural stand-ins for the blocks, gave a lane eye of 177.93 mV and an AMI eye of 176.36 mV (0.88%) over 240 bits, with no errors on either side and a front-end fit error under 1e-8 of the peak. With the schematic front end in place of its stand-in (`SWAP=rx_frontend`, typical) the lane eye was 156.22 mV and the AMI eye 135.90 mV, an error of 13.0% against the specification's 20%, again without errors over 240 bits. The cause of this difference has not been studied. Note that the model's front end is a linear fit of the ac response, while the transient's is not linear. The whole transistor lane has not yet been run with the comparison.
 
 ## Results
 
