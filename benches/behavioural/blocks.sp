@@ -44,7 +44,7 @@ Bn outn vss v=v(vcc)-1.0-0.2*v(dl)
 .ends
 
 * code taken at the rising clock edge, thermometer to Gray to binary
-.subckt flash_adc inp inn ckp ckn vbg b0p b0n b1p b1n b2p b2n vcc vss vbn
+.subckt flash_adc inp inn ckp ckn ckep cken vbg b0p b0n b1p b1n b2p b2n vcc vss vbn
 Bck ck vss v=v(ckp)-v(ckn)
 Ack [ck] [ckd] kr_adc
 B1 c1 vss v=v(inp)-v(inn)+0.150

@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from kresta import adcbench, capture, netlist, spice  # noqa: E402
+
+LEAVES = ["bias", "rx_frontend", "clock_buffer", "comparator", "encoder", "demux_cml", "flash_adc"]
+
+
+def arguments():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    return parser.parse_args()
+
+
+def netlists(corner):
+    """Header and cells as sign-off gives them, or the corner's own for a hand run."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    cells = os.environ.get("SIGNOFF_NETLIST")
+    if header and cells:
+        header_text = Path(header).read_text()
+        cells_text = Path(cells).read_text() + "\n" + (ROOT / "spice/flash_adc.sp").read_text()
+    else:
+        header_text = spice.corner_header(corner)
+        cells_text = "\n".join((ROOT / f"spice/{name}.sp").read_text() for name in LEAVES)
+    return header_text, cells_text
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    args = arguments()
+    if not args.dir:
+        raise SystemExit("no run folder: set SIGNOFF_DIR or --dir")
+    folder = Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header_text, cells_text = netlists(args.corner)
+    (folder / "header.spice").write_text(header_text)
+    (folder / "cells.spice").write_text(cells_text)
+    vdd = adcbench.vdd_of(header_text)
+    bench = adcbench.Bench(folder, vdd)
+    devices = netlist.transistors(cells_text, bench.instances())
+    if not devices:
+        raise spice.SpiceError("no npn13G2 found in the bench")
+    started = time.time()
+
+    # OPERATING POINT AND DRIVE SCALE
+    op = bench.operating_point(devices)
+    print(f"# driver to follower input gain {op['gain']:.4f}, worst Vce at {op['vce_max_at']}")
+    print(f"# lowest latch tail {op['tail_min']:.3f} V at {op['tail_min_at']}")
+
+    # CLOCKED RUN
+    plan = adcbench.Plan()
+    table = bench.transient(plan, op["drive"], devices)
+    result = adcbench.evaluate(plan, table["times"], table["vectors"])
+    vce_max = max(op["vce_max"], table["vce_max"])
+
+    print("# thresholds mV: " + " ".join(f"{t:.2f}" for t in result["thresholds"]))
+    print(f"threshold_error_mv = {result['threshold_error']:.3f}")
+    print(f"vce_max_v = {vce_max:.4f}")
+    print(f"# transient worst Vce {table['vce_max']:.4f} V at {table['vce_max_at']}")
+    print(f"dynamic_errors = {result['dynamic_errors']}")
+    print(f"dynamic_offset_mv = {result['dynamic_offset']:.3f}")
+    print(f"# dynamic thresholds of comparator 4 after +200 mV and -200 mV: "
+          f"{result['after_high']:.2f} and {result['after_low']:.2f} mV, static {result['static_centre']:.2f} mV")
+    print(f"# wall seconds {time.time() - started:.0f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    main()
