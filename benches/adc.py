@@ -58,25 +58,35 @@ def main():
         raise spice.SpiceError("no npn13G2 found in the bench")
     started = time.time()
 
-    # OPERATING POINT AND DRIVE SCALE
-    op = bench.operating_point(devices)
-    print(f"# driver to follower input gain {op['gain']:.4f}, worst Vce at {op['vce_max_at']}")
-    print(f"# lowest latch tail {op['tail_min']:.3f} V at {op['tail_min_at']}")
+    # DRIVE TABLE
+    gain, to_drive = bench.drive_table()
+    print(f"# drive to follower input gain {gain:.4f}")
 
     # CLOCKED RUN
-    plan = adcbench.Plan()
-    table = bench.transient(plan, op["drive"], devices)
+    # The mismatch runs only need the thresholds, so they skip the dynamic test.
+    mismatch = "mismatch" in header_text.lower()
+    plan = adcbench.Plan(dynamic=not mismatch)
+    table = bench.transient(plan, to_drive, devices)
     result = adcbench.evaluate(plan, table["times"], table["vectors"])
-    vce_max = max(op["vce_max"], table["vce_max"])
 
     print("# thresholds mV: " + " ".join(f"{t:.2f}" for t in result["thresholds"]))
     print(f"threshold_error_mv = {result['threshold_error']:.3f}")
-    print(f"vce_max_v = {vce_max:.4f}")
-    print(f"# transient worst Vce {table['vce_max']:.4f} V at {table['vce_max_at']}")
-    print(f"dynamic_errors = {result['dynamic_errors']}")
-    print(f"dynamic_offset_mv = {result['dynamic_offset']:.3f}")
-    print(f"# dynamic thresholds of comparator 4 after +200 mV and -200 mV: "
-          f"{result['after_high']:.2f} and {result['after_low']:.2f} mV, static {result['static_centre']:.2f} mV")
+    print(f"vce_max_v = {table['vce_max']:.4f}")
+    print(f"# worst Vce at {table['vce_max_at']}, {table['vce_op_max']:.4f} V at the operating point")
+    print(f"tail_op_v = {table['tail_op']:.4f}")
+    print(f"tail_min_v = {table['tail_min']:.4f}")
+    print(f"# lowest latch tail {table['tail_op']:.3f} V at the balanced clock of the operating point "
+          f"({table['tail_op_at']}), {table['tail_min']:.3f} V over the run ({table['tail_min_at']})")
+    if result["outside"]:
+        print("# thresholds outside their window, error at least as printed: comparators "
+              + " ".join(str(k) for k in result["outside"]))
+    if plan.dynamic:
+        print(f"dynamic_errors = {result['dynamic_errors']}")
+        print(f"dynamic_offset_mv = {result['dynamic_offset']:.3f}")
+        print(f"# dynamic thresholds of comparator 4 after +200 mV and -200 mV: {result['after_high']:.2f} "
+              f"and {result['after_low']:.2f} mV, static {result['static_centre']:.2f} mV")
+    else:
+        print("# mismatch run: the dynamic test runs with nominal devices only")
     print(f"# wall seconds {time.time() - started:.0f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 

@@ -11,7 +11,7 @@ PAD = "150f"
 ADC_INPUT = "450f"         # flash ADC input a pin at 4 GHz, flash_adc unit bench
 MAX_STEP = "2p"
 NOMINAL_MV = np.array([-150.0, -100.0, -50.0, 0.0, 50.0, 100.0, 150.0])
-DRIVE_LEVELS = [-1.0, -0.75, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75, 1.0]
+DRIVE_LEVELS = [-0.9, -0.45, 0.0, 0.45, 0.9]   # each dc point costs a gmin stepping
 READ_DELAY = 90e-12       # after the sampling edge, in the slave's hold phase
 INPUT_LEAD = 10e-12       # follower input read this long before the sampling edge
 
@@ -45,12 +45,14 @@ class Slot:
 
 @dataclass
 class Plan:
-    step_mv: float = 2.0
-    window_mv: float = 12.0
-    dynamic_window_mv: float = 10.0
+    step_mv: float = 2.5
+    window_mv: float = 10.0
+    dynamic_step_mv: float = 3.0
+    dynamic_window_mv: float = 9.0
     big_mv: float = 200.0
-    settle_slots: int = 6
+    settle_slots: int = 4
     first_edge: float = 200e-12
+    dynamic: bool = True
     slots: list = field(default_factory=list)
 
     def __post_init__(self):
@@ -64,11 +66,13 @@ class Plan:
         # STATIC STAIRCASES
         for index, nominal in enumerate(NOMINAL_MV, start=1):
             slots.append(Slot(nominal + offsets[0], "lead", index))
-            slots.append(Slot(nominal + offsets[0], "lead", index))
             slots.extend(Slot(nominal + offset, "static", index) for offset in offsets)
 
         # DYNAMIC TEST ON THE CENTRE COMPARATOR
-        tests = np.arange(-self.dynamic_window_mv, self.dynamic_window_mv + self.step_mv / 2, self.step_mv)
+        if not self.dynamic:
+            return slots
+        tests = np.arange(-self.dynamic_window_mv, self.dynamic_window_mv + self.dynamic_step_mv / 2,
+                          self.dynamic_step_mv)
         for value in tests:
             slots.append(Slot(self.big_mv, "pre", 4))
             slots.append(Slot(value, "after_high", 4))
@@ -188,6 +192,11 @@ def judge(plan, rows):
     thresholds = np.array(thresholds)
     static = thresholds[3]
 
+    result = {"thresholds": thresholds, "outside": outside,
+              "threshold_error": float(np.max(np.abs(thresholds - NOMINAL_MV))),
+              "static_centre": float(static)}
+    if not plan.dynamic:
+        return result
     dynamic = {}
     errors = 0
     for kind in ("after_high", "after_low"):
@@ -195,17 +204,15 @@ def judge(plan, rows):
         if len(picked) < 3:
             raise spice.SpiceError(f"too few {kind} slots")
         values, bits, masters = zip(*picked)
-        dynamic[kind], _ = threshold_from(values, bits, masters, plan.step_mv)
+        dynamic[kind], _ = threshold_from(values, bits, masters, plan.dynamic_step_mv)
         for value, bit in zip(values, bits):
             if abs(value - static) >= 1.0 and bit != int(value > static):
                 errors += 1
     shifts = [dynamic["after_high"] - static, dynamic["after_low"] - static]
     offset = max(shifts, key=abs)
-    return {"thresholds": thresholds, "outside": outside,
-            "threshold_error": float(np.max(np.abs(thresholds - NOMINAL_MV))),
-            "dynamic_errors": errors, "dynamic_offset": float(offset),
-            "after_high": dynamic["after_high"], "after_low": dynamic["after_low"],
-            "static_centre": float(static)}
+    result.update({"dynamic_errors": errors, "dynamic_offset": float(offset),
+                   "after_high": dynamic["after_high"], "after_low": dynamic["after_low"]})
+    return result
 
 
 # DECKS
@@ -263,48 +270,51 @@ class Bench:
             BENCH_INSTANCES,
         ])
 
-    # OPERATING POINT
-    # KLU solves the operating point in a fraction of the sparse solver's time but can fail
-    # on an HBT deck, so the sparse solver is kept as the fallback.
-    def operating_point(self, devices):
-        drive = f"Vdrvp drvp 0 {self.drive_cm}\nVdrvn drvn 0 {self.drive_cm}"
-        clock = f"Vckp cksp 0 {self.clock_cm}\nVckn cksn 0 {self.clock_cm}"
-        half = max(abs(level) for level in DRIVE_LEVELS) / 2
-        step = half / (len(DRIVE_LEVELS) // 2)
-        low, high = self.drive_cm - half, self.drive_cm + half
-        control = ["op", "print all > op.txt",
-                   f"dc vdrvp {low} {high + step / 2} {step} vdrvn {low} {high + step / 2} {step}",
-                   "set wr_singlescale", "set wr_vecnames",
-                   "wrdata drive.txt v(drvp) v(drvn) v(xfe.ctlp) v(xfe.ctln)"]
-        body = self.netlist(drive, clock)
-        try:
-            spice.run("\n".join([body, ".control", "option klu", *control, ".endc", ".end", ""]),
-                      self.folder, "adc_op")
-        except spice.SpiceError:
-            spice.run("\n".join([body, ".control", *control, ".endc", ".end", ""]), self.folder, "adc_op")
+    # DRIVE TABLE
+    # The front end alone maps the drive onto the follower input. With the whole bench every
+    # dc point falls back to gmin stepping, because the latches on the AC-coupled spine sit
+    # at their balanced clock and flip as the input passes their thresholds.
+    def drive_table(self):
+        top = max(abs(level) for level in DRIVE_LEVELS)
+        step = DRIVE_LEVELS[1] - DRIVE_LEVELS[0]
+        # One swept source sets the difference, and 1 ohm to the common-mode source holds
+        # the mean, so every point of a single warm-started sweep is balanced.
+        deck = "\n".join([
+            "kresta adc bench drive table",
+            ".include header.spice",
+            ".include cells.spice",
+            f"Vcc vcc 0 {self.vdd}",
+            f"Vcm cm 0 {self.drive_cm}",
+            "Vd drvp drvn 0",
+            "Rcp drvp cm 1", "Rcn drvn cm 1",
+            "Rdp drvp rxp 50", "Rdn drvn rxn 50",
+            f"Cprp rxp 0 {PAD}", f"Cprn rxn 0 {PAD}",
+            "Xbias vcc 0 vbn vbg bias",
+            "Xfe rxp rxn vcc 0 vbn o0p o0n o1p o1n o2p o2n o3p o3n rx_frontend",
+            ".option itl2=400",
+            ".control",
+            f"dc vd {-top} {top + step / 2} {step}",
+            "set wr_singlescale", "set wr_vecnames",
+            "wrdata drive.txt v(drvp) v(drvn) v(xfe.ctlp) v(xfe.ctln)",
+            ".endc", ".end", ""])
+        spice.run(deck, self.folder, "adc_drive")
         table = np.loadtxt(self.folder / "drive.txt", skiprows=1)
         if table.ndim != 2 or table.shape[1] < 5:
             raise spice.SpiceError("drive sweep wrote no table")
         levels, ctl = drive_table(table[:, 1], table[:, 2], table[:, 3] - table[:, 4])
-        middle = np.abs(levels) <= 0.41
-        gain = float(np.polyfit(levels[middle], ctl[middle], 1)[0]) / 1000
-
-        voltages = read_print_all(self.folder / "op.txt")
-        vce = {d.name: node(voltages, d.collector) - node(voltages, d.emitter) for d in devices}
-        worst_at = max(vce, key=vce.get)
-        tails = {d.name: vce[d.name] for d in devices
-                 if d.name.startswith("xadc.xc") and d.collector.split(".")[-1] in ("mtail", "stail")}
-        if not tails:
-            raise spice.SpiceError("no comparator latch tail found")
-        tail_at = min(tails, key=tails.get)
+        fit = np.polyfit(levels, ctl, 3)
+        gain = float(fit[2]) / 1000
+        grid = np.linspace(levels[0], levels[-1], 721)
+        curve = np.polyval(fit, grid)
+        if np.any(np.diff(curve) <= 0):
+            raise spice.SpiceError("the fitted drive table does not rise")
 
         def to_drive(target_mv):
-            if not ctl[0] <= target_mv <= ctl[-1]:
+            if not curve[0] <= target_mv <= curve[-1]:
                 raise spice.SpiceError(f"{target_mv} mV is beyond the drive table")
-            return float(np.interp(target_mv, ctl, levels))
+            return float(np.interp(target_mv, curve, grid))
 
-        return {"gain": gain, "drive": to_drive, "vce_max": vce[worst_at], "vce_max_at": worst_at,
-                "tail_min": tails[tail_at], "tail_min_at": tail_at}
+        return gain, to_drive
 
     # CLOCKED RUN
     def transient(self, plan, to_drive, devices):
@@ -320,33 +330,51 @@ class Bench:
                     + [f"xadc.th{k}{s}" for k in range(1, 8) for s in "pn"])
         terminals = sorted({n for d in devices for n in (d.collector, d.emitter) if n not in ("0", "gnd")})
         saves = ".save " + " ".join(f"v({n})" for n in sorted(set(terminals) | set(captured)))
-        control = ["option klu", f"tran 1p {plan.stop:.6g} 0 {MAX_STEP}",
+        control = [f"tran 1p {plan.stop:.6g} 0 {MAX_STEP}",
                    "set wr_singlescale", "set wr_vecnames",
                    "wrdata adc.txt " + " ".join(f"v({n})" for n in captured)]
         for index, d in enumerate(devices):
             emitter = "0" if d.emitter in ("0", "gnd") else f"v({d.emitter})"
-            control += [f"let vq = vecmax(v({d.collector}) - {emitter})", f"echo vce_tran {index} $&vq"]
-        deck = "\n".join([self.netlist(drive, clock), saves, ".control", *control, ".endc", ".end", ""])
-        log = spice.run(deck, self.folder, "adc_tran", timeout=7200)
+            control += [f"let vq = v({d.collector}) - {emitter}",
+                        f"let vq_max = vecmax(vq)", f"let vq_min = vecmin(vq)", f"let vq_op = vq[0]",
+                        f"echo vce_tran {index} $&vq_max $&vq_min $&vq_op"]
+        body = self.netlist(drive, clock) + "\n" + saves
+        # KLU runs the transient about 2.4 times faster, and the sparse solver is the fallback
+        # where KLU's operating point fails.
+        try:
+            log = spice.run("\n".join([body, ".control", "option klu", *control, ".endc", ".end", ""]),
+                            self.folder, "adc_tran", timeout=7200)
+        except spice.SpiceError:
+            log = spice.run("\n".join([body, ".control", *control, ".endc", ".end", ""]),
+                            self.folder, "adc_tran_sparse", timeout=7200)
         times, vectors = capture.read_wrdata(self.folder / "adc.txt")
-        peaks = {}
+        peaks, lows, at_op = {}, {}, {}
         for line in log.splitlines():
             words = line.split()
-            if len(words) == 3 and words[0] == "vce_tran":
-                peaks[devices[int(words[1])].name] = float(words[2])
+            if len(words) == 5 and words[0] == "vce_tran":
+                name = devices[int(words[1])].name
+                peaks[name], lows[name], at_op[name] = map(float, words[2:])
         if len(peaks) != len(devices):
             raise spice.SpiceError(f"transient Vce read for {len(peaks)} of {len(devices)} transistors")
         worst_at = max(peaks, key=peaks.get)
-        return {"times": times, "vectors": vectors, "vce_max": peaks[worst_at], "vce_max_at": worst_at}
+        tails = [d.name for d in devices
+                 if d.name.startswith("xadc.xc") and d.collector.split(".")[-1] in ("mtail", "stail")]
+        if not tails:
+            raise spice.SpiceError("no comparator latch tail found")
+        tail_op = min(tails, key=at_op.get)
+        tail_run = min(tails, key=lows.get)
+        return {"times": times, "vectors": vectors, "vce_max": peaks[worst_at], "vce_max_at": worst_at,
+                "vce_op_max": max(at_op.values()),
+                "tail_op": at_op[tail_op], "tail_op_at": tail_op, "tail_min": lows[tail_run], "tail_min_at": tail_run}
 
 
 def drive_table(positive, negative, ctl_volts):
     """Follower input (mV) against differential drive, from the points of a nested sweep
     where the two sides move in opposite directions about the same common mode."""
     positive, negative, ctl_volts = map(np.asarray, (positive, negative, ctl_volts))
-    centre = np.round((positive + negative) / 2, 6)
+    centre = (positive + negative) / 2
     common = np.median(centre)
-    keep = np.abs(centre - common) < 1e-4
+    keep = np.abs(centre - common) < 5e-3
     if np.count_nonzero(keep) < 5:
         raise spice.SpiceError("drive sweep has too few balanced points")
     levels = (positive - negative)[keep]

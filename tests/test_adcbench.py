@@ -61,11 +61,11 @@ def test_threshold_beyond_the_window_reads_at_least_the_window():
 
 def test_dynamic_shift_sign_and_errors():
     plan = adcbench.Plan()
-    result = adcbench.judge(plan, synthetic_rows(plan, adcbench.NOMINAL_MV, dynamic_shift=3.0))
-    assert result["after_high"] == pytest.approx(3.0, abs=1e-6)
-    assert result["after_low"] == pytest.approx(-3.0, abs=1e-6)
-    assert abs(result["dynamic_offset"]) == pytest.approx(3.0, abs=1e-6)
-    # test samples at +2 mV after +200 mV and -2 mV after -200 mV are decided wrong
+    result = adcbench.judge(plan, synthetic_rows(plan, adcbench.NOMINAL_MV, dynamic_shift=3.5))
+    assert result["after_high"] == pytest.approx(3.5, abs=1e-6)
+    assert result["after_low"] == pytest.approx(-3.5, abs=1e-6)
+    assert abs(result["dynamic_offset"]) == pytest.approx(3.5, abs=1e-6)
+    # test samples at +3 mV after +200 mV and -3 mV after -200 mV are decided wrong
     assert result["dynamic_errors"] == 2
 
 
@@ -112,3 +112,11 @@ def test_vdd_from_header_and_missing_vdd():
     assert adcbench.vdd_of("* x\n.param vdd=2.375\n") == 2.375
     with pytest.raises(spice.SpiceError):
         adcbench.vdd_of(".param vdd_lo=1.2\n")
+
+
+def test_plan_without_dynamic_test_reads_thresholds_only():
+    plan = adcbench.Plan(dynamic=False)
+    assert not [slot for slot in plan.slots if slot.kind in ("pre", "after_high", "after_low")]
+    result = adcbench.judge(plan, synthetic_rows(plan, adcbench.NOMINAL_MV + 1.5))
+    assert result["threshold_error"] == pytest.approx(1.5, abs=1e-6)
+    assert "dynamic_errors" not in result

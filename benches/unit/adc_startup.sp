@@ -3,8 +3,9 @@
 .include cells.spice
 
 * SUPPLY
-* Every node starts at zero (uic) and the supply rises over 20 ns, as in the lane's start-up.
-Vcc vcc 0 dc {vdd} pwl(0 0 20n {vdd})
+* The transient starts with every node at zero (uic) and the supply rises over 100 ns, as in
+* the bias block's own start-up run.
+Vcc vcc 0 dc {vdd} pwl(0 0 100n {vdd})
 Xbias vcc 0 vbn vbg bias
 
 * FRONT END
@@ -36,20 +37,25 @@ Cb1n b1n 0 20f
 Cb2p b2p 0 20f
 Cb2n b2n 0 20f
 
+* With a 2 ns step limit an encoder device stalls the step on the ramp.
+.option method=gear
+
 .control
-tran 0.2n 1.5u 0 2n uic
+tran 0.1n 1.5u 0 0.1n uic
+let span_p = v(x1.tp0) - v(x1.tp6)
+let span_n = v(x1.tn0) - v(x1.tn6)
 
 * FINAL VALUES
 meas tran rf_end find v(x1.rf) at=1.5u
-meas tran span_p_end find v(x1.tp0) - v(x1.tp6) at=1.5u
-meas tran span_n_end find v(x1.tn0) - v(x1.tn6) at=1.5u
+meas tran span_p_end find span_p at=1.5u
+meas tran span_n_end find span_n at=1.5u
 meas tran vbg_end find v(vbg) at=1.5u
 
 * TIME TO 99 PER CENT
 * Each reference is timed to its last entry into the band 1% around its final value.
 let rf_band = abs(v(x1.rf) / rf_end - 1) - 0.01
-let span_p_band = abs((v(x1.tp0) - v(x1.tp6)) / span_p_end - 1) - 0.01
-let span_n_band = abs((v(x1.tn0) - v(x1.tn6)) / span_n_end - 1) - 0.01
+let span_p_band = abs(span_p / span_p_end - 1) - 0.01
+let span_n_band = abs(span_n / span_n_end - 1) - 0.01
 let vbg_band = abs(v(vbg) / vbg_end - 1) - 0.01
 meas tran t_rf when rf_band=0 fall=last
 meas tran t_span_p when span_p_band=0 fall=last
