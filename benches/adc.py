@@ -77,6 +77,10 @@ def main():
     print(f"tail_min_v = {table['tail_min']:.4f}")
     print(f"# lowest latch tail {table['tail_op']:.3f} V at the balanced clock of the operating point "
           f"({table['tail_op_at']}), {table['tail_min']:.3f} V over the run ({table['tail_min_at']})")
+    spine = table["vectors"]["v(xadc.sckp)"] - table["vectors"]["v(xadc.sckn)"]
+    late = table["times"] > table["times"][-1] / 2
+    print(f"# clock spine at {table['vectors']['v(xadc.ckref)'][0]:.3f} V (vcc - "
+          f"{vdd - table['vectors']['v(xadc.ckref)'][0]:.3f} V), {np.ptp(spine[late]):.3f} V peak to peak differential")
     if result["outside"]:
         print("# thresholds outside their window, error at least as printed: comparators "
               + " ".join(str(k) for k in result["outside"]))

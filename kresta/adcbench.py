@@ -291,13 +291,16 @@ class Bench:
             f"Cprp rxp 0 {PAD}", f"Cprn rxn 0 {PAD}",
             "Xbias vcc 0 vbn vbg bias",
             "Xfe rxp rxn vcc 0 vbn o0p o0n o1p o1n o2p o2n o3p o3n rx_frontend",
-            ".option itl2=400",
             ".control",
+            "option klu",
             f"dc vd {-top} {top + step / 2} {step}",
             "set wr_singlescale", "set wr_vecnames",
             "wrdata drive.txt v(drvp) v(drvn) v(xfe.ctlp) v(xfe.ctln)",
             ".endc", ".end", ""])
-        spice.run(deck, self.folder, "adc_drive")
+        try:
+            spice.run(deck, self.folder, "adc_drive")
+        except spice.SpiceError:
+            spice.run(deck.replace("option klu\n", ""), self.folder, "adc_drive_sparse")
         table = np.loadtxt(self.folder / "drive.txt", skiprows=1)
         if table.ndim != 2 or table.shape[1] < 5:
             raise spice.SpiceError("drive sweep wrote no table")
@@ -325,7 +328,7 @@ class Bench:
         corners = clock_points(plan)
         clock = (sources.pwl_source("vckp", "cksp", "0", [(t, self.clock_cm + half * v) for t, v in corners])
                  + sources.pwl_source("vckn", "cksn", "0", [(t, self.clock_cm - half * v) for t, v in corners]))
-        captured = (["xadc.sckp", "xadc.sckn", "xfe.ctlp", "xfe.ctln"]
+        captured = (["xadc.sckp", "xadc.sckn", "xadc.ckref", "xfe.ctlp", "xfe.ctln"]
                     + [f"xadc.xc{k}.m{s}" for k in range(1, 8) for s in "pn"]
                     + [f"xadc.th{k}{s}" for k in range(1, 8) for s in "pn"])
         terminals = sorted({n for d in devices for n in (d.collector, d.emitter) if n not in ("0", "gnd")})

@@ -1,6 +1,19 @@
 # Flash ADC sizing
 
-Each flash ADC has two rsil ladders, one per input polarity, seven comparators and one encoder. The follower output (inp or inn) drives tap 3 of its ladder. A PMOS source feeds tap 0 and an HBT sink draws the same current from tap 6, so tap j sits (j - 3) x 25 mV below the follower and the follower carries only the difference between the two currents. Comparator k (k = -3 to 3) compares p-tap 3+k with n-tap 3-k, flips at a differential input of 50k mV, and drives thermometer bit k+4 of the encoder.
+Each flash ADC has two rsil ladders, one per input polarity, seven comparators, two dummy preamps and one encoder. The follower output (inp or inn) drives tap 3 of its ladder. A PMOS source feeds the top of the ladder and an HBT sink draws the same current from its bottom, so tap j sits (j - 3) x 25 mV below the follower and the follower carries only the difference between the two currents. Comparator k (k = -3 to 3) compares p-tap 3+k with n-tap 3-k, flips at a differential input of 50k mV, and drives thermometer bit k+4 of the encoder.
+
+Each ladder has one more segment at each end (taps t and 7), which feed the dummy preamps. The dummies sit where comparators k = -4 and k = 4 would be, so the end comparators have a neighbour on both sides in the averaging network. Every preamp output is tied to its neighbours' through 155 ohm of rppd, equal to the preamp loads. Near a comparator's threshold its neighbours sit 50 mV away, where their gain is about 0.4 of the peak, so part of each preamp's offset is shared with the preamps around it.
+
+The clock spine is AC-coupled at the ADC's clock input and re-biased near 0.6 vcc, so the latch tails keep their headroom at cold whatever level the clock driver has.
+
+| port | direction | use |
+|---|---|---|
+| inp, inn | in | follower outputs, tap 3 of each ladder |
+| ckp, ckn | in | the comparators' clock, from the ADC clock driver, AC-coupled inside |
+| ckep, cken | in | the encoder flip-flops' own clock branch. Not connected inside yet, so the ADC clock driver's spine keeps its load |
+| vbg | in | bandgap for the ladder current |
+| b0p ... b2n | out | encoder outputs, upper CML level |
+| vcc, vss, vbn | supply, bias | 2.5 V, 0 V, tail base bias |
 
 All figures come from the schematic. The thresholds at every corner come from the threshold deck (adc_thresholds in the unit benches), and the tap delay, input capacitance, codes and clocked thresholds from the flash ADC testbench (flash_adc in the unit benches), at the corner named. Both benches drive each input through 50 ohm, bias the block from the bias block and load each encoder output with 20 fF (one demux_cml data pair and 100 um of wire).
 
@@ -21,6 +34,9 @@ The kit's resistor corners move the sheet resistance and leave the contact resis
 | error amplifier | 4 + 4 npn13G2 units, rppd tail 19 k (20 uA), PMOS mirror w=4u l=2u | 1.8 mV sigma pair, input common mode fixed at vbg |
 | Cc | cap_cmim 52u x 52u, 4 pF, pg to vcc | dominant pole of the reference loop, below the mirror pole near 160 MHz |
 | bottom sinks | 6 tail units a ladder, own rppd each | matched to the diode-connected unit Qd |
+| end segments | one rsil segment above tap 0 and one below tap 6 | taps for the dummy preamps, 25 mV beyond the ends. They take 25 mV from the top source's Vsd and the sinks' Vce |
+| dummy preamps | copy of the comparator's preamp, 8 units a side | neighbours of the end comparators in the averaging network |
+| averaging resistors | rppd w=4u l=2.1u, 155 ohm, between neighbouring preamp outputs | same unit as the preamp loads, so the ratio holds at every corner |
 
 The reference loop has been checked only by transient runs, in which rf stays within 0.21 mV of vbg at every corner. No loop-gain analysis has been run.
 
@@ -28,7 +44,7 @@ The ADC draws 37.97 mA at typical. The ladders take 3.0 mA and the reference 0.5
 
 ## Tap delay
 
-Each tap loads the ladder with one comparator input of 66 fF, so the outer taps (three segments out) would lag the centre tap by 6 R C, about 7 ps. Each comparator input therefore reaches its tap through rsil units that bring every input to the delay of an outer tap: 100 ohm on tap 3, 50 ohm on taps 2 and 4, and 16.7 ohm on taps 1 and 5. The base current through them is the same on both inputs of a comparator, so it adds no offset.
+Each tap loads the ladder with one preamp input of 66 fF, and the dummy preamps load the end taps as much. Tap 0 then lags tap 3 by 9 R C (6 R C from the comparators and 3 R C from the dummy), about 10 ps. Each comparator input therefore reaches its tap through rsil units that bring every input to the delay of an outer tap: 150 ohm on tap 3, 83 ohm on taps 2 and 4, and 33 ohm on taps 1 and 5, built from the 100 ohm unit in series and parallel. The base current through them is the same on both inputs of a comparator, so it adds no offset.
 
 | figure (typical) | value |
 |---|---|

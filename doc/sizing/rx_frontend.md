@@ -16,7 +16,7 @@ All figures below come from the schematic.
 | series degeneration | rppd 48 ohm a side (w=10u) | | sets the high-frequency gain |
 | RC degeneration | rppd 260 ohm with 0.5 pF cap_cmim between the two tails | | sets the low-frequency gain, zero near 1.2 GHz |
 | CTLE loads | rppd 92 ohm a side (w=6u) | | 0.18 V drop puts the follower outputs near vcc - 1 V |
-| followers | 4 pairs, 8 unit npn13G2 a side | 2 mA a side | threshold budget of the ADC, 350 fF of ladder load |
+| followers | 4 pairs, 32 unit npn13G2 a side | 2 mA a side | threshold budget of the ADC. At 62 uA a unit the pair's dVbe sigma is near 0.6 mV, and the units add only their Cbc to the CTLE output |
 | follower tails | 8 tail units a side | 2 mA a side | |
 | wire loads | 12 fF a pin, 15 fF a CTLE collector, 5 fF a tail node, 20 fF an output | | length estimates beside each |
 
