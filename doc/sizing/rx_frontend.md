@@ -42,9 +42,27 @@ Each output is loaded by a stand-in for one flash ADC's input side, because the 
 
 As a cross-check, the ac response of the first testbench was multiplied in Python with the ch14 stripline of the channel model (pads, driver and the front end's own input impedance included) and transformed to a pulse. That script was hand-run and is not in the project. It agrees with the transient pulse within 1.5 mV on every cursor at typical.
 
+## Followers of 32 units
+
+The followers were raised from 8 to 32 units a side for the ADC threshold budget. Their collectors sit on vcc, so every unit adds its Cbc to the CTLE output, and 96 more units a side on each CTLE collector load its 92 ohm with roughly 0.2 pF. The ac testbench at typical, schematic, gives the following against the 8-unit figures in the table below.
+
+| quantity | 8 units | 32 units |
+|---|---|---|
+| gain at 100 MHz, pads to out0 | -6.52 dB | -6.52 dB |
+| gain at 8 GHz | +1.22 dB | -2.82 dB |
+| peaking at 8 GHz over 100 MHz | 7.74 dB | 3.70 dB |
+| peak gain | +1.40 dB at 6.6 GHz | -0.31 dB at 4.3 GHz |
+| bandwidth, 3 dB under the 100 MHz gain | 25.3 GHz | 14.3 GHz |
+| input capacitance a side at 8 GHz, pad excluded | 53 fF | 42 fF |
+| worst differential return loss to 8 GHz | 12.2 dB | 12.7 dB |
+| follower output level | 1.495 V | 1.537 V |
+| supply current | 21.2 mA | 21.2 mA |
+
+So the follower's input capacitance is not small in this kit. The peaking falls below the architecture's 6 to 9 dB, and the lane's eye has not been rerun with these followers. The remaining figures in this note are from the 8-unit followers.
+
 ## Results at typical
 
-Figures at typical (tt, 2.5 V, 27 C), schematic.
+Figures at typical (tt, 2.5 V, 27 C), schematic, with followers of 8 units a side.
 
 | quantity | value | testbench |
 |---|---|---|
@@ -94,7 +112,9 @@ At cold the PRBS swing at the ADC input reaches +215 to -246 mV, so the outermos
 ## Not done
 
 - The outputs are loaded by a ladder stand-in, not by the flash ADC netlist.
-- No mismatch run. The offset of the CTLE pair and the followers is not simulated.
+- No mismatch run here. The follower's share of the ADC thresholds is measured in the adc bench.
+- With 32-unit followers the CTLE peaks 3.7 dB at 8 GHz, under the architecture's 6 to 9 dB. The CTLE needs retuning (less degeneration capacitance or smaller loads) or the followers need their Cbc hidden, for example by a collector that follows the base.
+- The pulse, transient and corner figures were not rerun with 32-unit followers.
 - No noise analysis, so the input-referred noise for the model is still to come.
 - The slow corner was run in ac and in the pulse testbench but not in the PRBS transient.
 - The return loss is from the schematic. The specification's row is judged on the extracted layout, which is not drawn yet.
