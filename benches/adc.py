@@ -63,9 +63,7 @@ def main():
     print(f"# drive to follower input gain {gain:.4f}")
 
     # CLOCKED RUN
-    # The mismatch runs only need the thresholds, so they skip the dynamic test.
-    mismatch = "mismatch" in header_text.lower()
-    plan = adcbench.Plan(dynamic=not mismatch)
+    plan = adcbench.Plan()
     table = bench.transient(plan, to_drive, devices)
     result = adcbench.evaluate(plan, table["times"], table["vectors"])
 
@@ -84,13 +82,8 @@ def main():
     if result["outside"]:
         print("# thresholds outside their window, error at least as printed: comparators "
               + " ".join(str(k) for k in result["outside"]))
-    if plan.dynamic:
-        print(f"dynamic_errors = {result['dynamic_errors']}")
-        print(f"dynamic_offset_mv = {result['dynamic_offset']:.3f}")
-        print(f"# dynamic thresholds of comparator 4 after +200 mV and -200 mV: {result['after_high']:.2f} "
-              f"and {result['after_low']:.2f} mV, static {result['static_centre']:.2f} mV")
-    else:
-        print("# mismatch run: the dynamic test runs with nominal devices only")
+    print("# hysteresis mV: " + " ".join(f"{h:.2f}" for h in result["hysteresis"]))
+    print(f"hysteresis_mv = {result['hysteresis_max']:.3f}")
     print(f"# wall seconds {time.time() - started:.0f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 

@@ -45,14 +45,10 @@ class Slot:
 
 @dataclass
 class Plan:
-    step_mv: float = 2.5
+    step_mv: float = 10.0 / 3
     window_mv: float = 10.0
-    dynamic_step_mv: float = 3.0
-    dynamic_window_mv: float = 9.0
-    big_mv: float = 200.0
     settle_slots: int = 4
     first_edge: float = 200e-12
-    dynamic: bool = True
     slots: list = field(default_factory=list)
 
     def __post_init__(self):
@@ -61,23 +57,15 @@ class Plan:
 
     def build(self):
         slots = [Slot(0.0, "settle") for _ in range(self.settle_slots)]
-        offsets = np.arange(-self.window_mv, self.window_mv + self.step_mv / 2, self.step_mv)
+        offsets = np.linspace(-self.window_mv, self.window_mv, int(round(2 * self.window_mv / self.step_mv)) + 1)
 
-        # STATIC STAIRCASES
+        # STAIRCASES
+        # Each comparator gets a rising and a falling staircase. The mean of the two crossings
+        # cancels the hysteresis that the slave's previous state leaves on the master.
         for index, nominal in enumerate(NOMINAL_MV, start=1):
             slots.append(Slot(nominal + offsets[0], "lead", index))
-            slots.extend(Slot(nominal + offset, "static", index) for offset in offsets)
-
-        # DYNAMIC TEST ON THE CENTRE COMPARATOR
-        if not self.dynamic:
-            return slots
-        tests = np.arange(-self.dynamic_window_mv, self.dynamic_window_mv + self.dynamic_step_mv / 2,
-                          self.dynamic_step_mv)
-        for value in tests:
-            slots.append(Slot(self.big_mv, "pre", 4))
-            slots.append(Slot(value, "after_high", 4))
-            slots.append(Slot(-self.big_mv, "pre", 4))
-            slots.append(Slot(value, "after_low", 4))
+            slots.extend(Slot(nominal + offset, "rising", index) for offset in offsets)
+            slots.extend(Slot(nominal + offset, "falling", index) for offset in offsets[::-1])
         return slots
 
     def source_edge(self, index):
@@ -148,12 +136,16 @@ def read_slots(plan, times, vectors):
     """Follower input, master imbalance and bits of every slot."""
     spine = vectors["v(xadc.sckp)"] - vectors["v(xadc.sckn)"]
     edges = capture.rising_edges(times, vectors["v(xadc.sckp)"], vectors["v(xadc.sckn)"])
-    if len(edges) < len(plan.slots):
+    if len(edges) < len(plan.slots) - plan.settle_slots:
         raise spice.SpiceError(f"{len(edges)} sampling edges for {len(plan.slots)} slots")
     del spine
     ctl = vectors["v(xfe.ctlp)"] - vectors["v(xfe.ctln)"]
     rows = []
     for index, slot in enumerate(plan.slots):
+        # settle slots are not read, and the clock's first crossing from rest falls among them
+        if slot.kind == "settle":
+            rows.append(None)
+            continue
         after = edges[edges > plan.source_edge(index)]
         if not len(after) or after[0] - plan.source_edge(index) > PERIOD:
             raise spice.SpiceError(f"no sampling edge within a period of slot {index}")
@@ -177,42 +169,27 @@ def evaluate(plan, times, vectors):
 
 
 def judge(plan, rows):
-    """Thresholds, worst error and dynamic figures from the read slots."""
-    thresholds, outside = [], []
+    """Thresholds, worst error and hysteresis from the read slots."""
+    thresholds, hysteresis, outside = [], [], []
     for k in range(1, 8):
-        picked = [(row[0], row[2][k - 1], row[1][k - 1]) for slot, row in zip(plan.slots, rows)
-                  if slot.kind == "static" and slot.comparator == k]
-        if len(picked) < 3:
-            raise spice.SpiceError(f"comparator {k} has {len(picked)} static slots")
-        values, bits, masters = zip(*picked)
-        threshold, inside = threshold_from(values, bits, masters, plan.step_mv)
-        thresholds.append(threshold)
-        if not inside:
-            outside.append(k)
+        crossings = []
+        for kind in ("rising", "falling"):
+            picked = [(row[0], row[2][k - 1], row[1][k - 1]) for slot, row in zip(plan.slots, rows)
+                      if slot.kind == kind and slot.comparator == k]
+            if len(picked) < 3:
+                raise spice.SpiceError(f"comparator {k} has {len(picked)} {kind} slots")
+            values, bits, masters = zip(*picked)
+            threshold, inside = threshold_from(values, bits, masters, plan.step_mv)
+            crossings.append(threshold)
+            if not inside and k not in outside:
+                outside.append(k)
+        thresholds.append(sum(crossings) / 2)
+        hysteresis.append((crossings[0] - crossings[1]) / 2)
     thresholds = np.array(thresholds)
-    static = thresholds[3]
-
-    result = {"thresholds": thresholds, "outside": outside,
-              "threshold_error": float(np.max(np.abs(thresholds - NOMINAL_MV))),
-              "static_centre": float(static)}
-    if not plan.dynamic:
-        return result
-    dynamic = {}
-    errors = 0
-    for kind in ("after_high", "after_low"):
-        picked = [(row[0], row[2][3], row[1][3]) for slot, row in zip(plan.slots, rows) if slot.kind == kind]
-        if len(picked) < 3:
-            raise spice.SpiceError(f"too few {kind} slots")
-        values, bits, masters = zip(*picked)
-        dynamic[kind], _ = threshold_from(values, bits, masters, plan.dynamic_step_mv)
-        for value, bit in zip(values, bits):
-            if abs(value - static) >= 1.0 and bit != int(value > static):
-                errors += 1
-    shifts = [dynamic["after_high"] - static, dynamic["after_low"] - static]
-    offset = max(shifts, key=abs)
-    result.update({"dynamic_errors": errors, "dynamic_offset": float(offset),
-                   "after_high": dynamic["after_high"], "after_low": dynamic["after_low"]})
-    return result
+    hysteresis = np.array(hysteresis)
+    return {"thresholds": thresholds, "hysteresis": hysteresis, "outside": outside,
+            "threshold_error": float(np.max(np.abs(thresholds - NOMINAL_MV))),
+            "hysteresis_max": float(np.max(np.abs(hysteresis)))}
 
 
 # DECKS

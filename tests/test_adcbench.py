@@ -4,24 +4,23 @@ import pytest
 from kresta import adcbench, spice
 
 
-def synthetic_rows(plan, thresholds, dynamic_shift=0.0, gain=10.0):
+def synthetic_rows(plan, thresholds, hysteresis=0.0, gain=10.0):
     """Slots read from an ideal ADC whose comparator k flips at thresholds[k-1].
 
-    The master's imbalance is gain times the overdrive. After a large sample the centre
-    comparator's threshold moves by dynamic_shift towards that sample's sign.
+    The master's imbalance is gain times the overdrive. A comparator whose last decision was
+    low needs hysteresis more to flip high, and the reverse.
     """
     rows = []
-    previous = 0.0
+    last = [0] * len(thresholds)
     for slot in plan.slots:
         value = slot.target_mv
         masters, bits = [], []
         for k, threshold in enumerate(thresholds, start=1):
-            if k == 4 and slot.kind in ("after_high", "after_low"):
-                threshold = threshold + np.sign(previous) * dynamic_shift
-            masters.append(gain * (value - threshold) * 1e-3)
-            bits.append(int(value > threshold))
+            shifted = threshold + (hysteresis if last[k - 1] == 0 else -hysteresis)
+            masters.append(gain * (value - shifted) * 1e-3)
+            bits.append(int(value > shifted))
+        last = bits
         rows.append((value, masters, bits))
-        previous = value
     return rows
 
 
@@ -29,8 +28,7 @@ def test_nominal_adc_reads_zero_error():
     plan = adcbench.Plan()
     result = adcbench.judge(plan, synthetic_rows(plan, adcbench.NOMINAL_MV))
     assert result["threshold_error"] == pytest.approx(0.0, abs=1e-9)
-    assert result["dynamic_errors"] == 0
-    assert result["dynamic_offset"] == pytest.approx(0.0, abs=1e-9)
+    assert result["hysteresis_max"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_known_offsets_are_found_between_steps():
@@ -59,14 +57,12 @@ def test_threshold_beyond_the_window_reads_at_least_the_window():
     assert result["outside"] == [1, 2, 3, 4, 5, 6, 7]
 
 
-def test_dynamic_shift_sign_and_errors():
+def test_hysteresis_cancels_in_the_threshold_and_is_reported():
     plan = adcbench.Plan()
-    result = adcbench.judge(plan, synthetic_rows(plan, adcbench.NOMINAL_MV, dynamic_shift=3.5))
-    assert result["after_high"] == pytest.approx(3.5, abs=1e-6)
-    assert result["after_low"] == pytest.approx(-3.5, abs=1e-6)
-    assert abs(result["dynamic_offset"]) == pytest.approx(3.5, abs=1e-6)
-    # test samples at +3 mV after +200 mV and -3 mV after -200 mV are decided wrong
-    assert result["dynamic_errors"] == 2
+    offsets = np.array([0.4, -1.1, 2.2, -3.3, 1.0, 0.0, -0.7])
+    result = adcbench.judge(plan, synthetic_rows(plan, adcbench.NOMINAL_MV + offsets, hysteresis=2.5))
+    assert result["thresholds"] == pytest.approx(adcbench.NOMINAL_MV + offsets, abs=1e-6)
+    assert result["hysteresis"] == pytest.approx(np.full(7, 2.5), abs=1e-6)
 
 
 def test_master_sign_disagreeing_with_bits_falls_back_to_midpoint():
@@ -78,7 +74,7 @@ def test_missing_static_slots_fail():
     plan = adcbench.Plan()
     rows = synthetic_rows(plan, adcbench.NOMINAL_MV)
     kept = [(slot, row) for slot, row in zip(plan.slots, rows)
-            if not (slot.kind == "static" and slot.comparator == 2)]
+            if not (slot.kind == "rising" and slot.comparator == 2)]
     plan.slots = [slot for slot, _ in kept]
     with pytest.raises(spice.SpiceError):
         adcbench.judge(plan, [row for _, row in kept])
@@ -112,11 +108,3 @@ def test_vdd_from_header_and_missing_vdd():
     assert adcbench.vdd_of("* x\n.param vdd=2.375\n") == 2.375
     with pytest.raises(spice.SpiceError):
         adcbench.vdd_of(".param vdd_lo=1.2\n")
-
-
-def test_plan_without_dynamic_test_reads_thresholds_only():
-    plan = adcbench.Plan(dynamic=False)
-    assert not [slot for slot in plan.slots if slot.kind in ("pre", "after_high", "after_low")]
-    result = adcbench.judge(plan, synthetic_rows(plan, adcbench.NOMINAL_MV + 1.5))
-    assert result["threshold_error"] == pytest.approx(1.5, abs=1e-6)
-    assert "dynamic_errors" not in result

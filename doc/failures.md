@@ -21,6 +21,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Loads on vbg moved every tail.** Current drawn from vbg added to the current copied into the replica, so 20 uA on vbg shifted every tail by 8%. vbg has its own two-stage buffer.
 - **vbg buffer rang.** Its first cut had 34 degrees of phase margin, because the 1 kohm nulling resistor was below 1/gm of the output device and left a right-half-plane zero near 31 MHz. With 4 kohm and a wider mirror the margin is at least 77 degrees.
 - **Channel return on ground.** In the front-end bench an earlier channel's shunt branches pulled the pad common mode about 100 mV below VTERM, and the CTLE reached 1.63 V Vce at fast. The bench driver runs at VTERM (0.76 vcc) and the channel in use has no DC path to its return.
+- **Follower Cbc on the CTLE output.** Followers of 32 units a side, taken for the threshold budget on the view that their input capacitance is small, cut the CTLE's peaking at 8 GHz from 7.7 dB to 3.7 dB and its bandwidth from 25 to 14 GHz, because each unit's Cbc sits between the CTLE output and vcc. Not fixed yet.
 
 ## Comparator and flash ADC
 
@@ -33,7 +34,6 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Master loads of 100 ohm.** With 0.2 V of master swing, the slave's track pair turning on at the sampling edge kicked the master back towards the slave's previous state and flipped a 2 mV decision. The master keeps 0.3 V of swing.
 - **Latch tails from the clock driver's level.** The comparators took the ADC clock driver's level directly, which left every latch tail 0.34 V at cold. The spine is AC-coupled at the flash ADC's clock input and re-biased from a divider near 0.6 vcc.
 - **Start-up run stalled on the supply ramp.** A supply ramp with a 2 ns step limit stopped on a timestep too small in an encoder device near 2.1 V of supply, with and without initial conditions at zero. The start-up deck limits the step to 0.1 ns.
-- **Follower Cbc on the CTLE output.** Followers of 32 units a side, taken for the threshold budget on the view that their input capacitance is small, cut the CTLE's peaking at 8 GHz from 7.7 dB to 3.7 dB and its bandwidth from 25 to 14 GHz, because each unit's Cbc sits between the CTLE output and vcc. Not fixed yet.
 - **Every dc point fell back to gmin stepping.** A dc sweep of the bench input, with or without KLU and with the front end alone, solved each point by gmin stepping (about 15 s a point), so the adc bench maps its drive from five points and a cubic fit, and takes the operating point from the first point of its transient.
 - **Codes lost after full-scale steps.** 0.5 pF of PMOS drain behind 250 ohm took current from the ladder for about two samples after each full-scale step, and 3 of 16 codes failed. A short-channel PMOS (L = 0.5 um) behind 160 ohm fails none.
 - **Mirror ratio.** With unequal Vsd the PMOS mirror ratio was off by about 2%. Drain resistors equalise it.
