@@ -110,6 +110,19 @@ The error amplifier's diode-side device falls to 0.33 V of Vce at slow (105 C), 
 
 Comparator headroom is given in the comparator's own note.
 
+## Start-up
+
+The reference loop has no zero-current state, but it is slew-limited, so it was timed after a supply ramp. The start-up deck (adc_startup in the unit benches) ramps the supply from 0 to 2.375 V over 100 ns with every node at zero, at the cold corner (ss, 0 C, wcs), schematic, with the bias block, the front end and one flash ADC with its clock held balanced. Each reference is timed to its last entry into a band 1% around its value at 1.5 us.
+
+| reference | final value | within 1% at |
+|---|---|---|
+| vbg | 1.207 V | 254 ns |
+| rf, ladder current reference | 1.207 V | 389 ns |
+| p ladder span, tap 0 to tap 6 | 149.7 mV | 394 ns |
+| n ladder span, tap 0 to tap 6 | 149.7 mV | 394 ns |
+
+So the ladders are within 1% about 290 ns after the supply reaches its value. The deck limits the time step to 0.1 ns, because with 2 ns an encoder device stalled the step on the ramp.
+
 ## Not done
 
 - The clocked thresholds differ from the ramp thresholds by up to about 3.4 mV, cause not isolated.
