@@ -87,8 +87,23 @@ The highest Vce belongs to the switching pair when its collector is at vcc. Ever
 
 Note that the lower CML level cannot be taken straight to a series-gated clock pair with a unit tail under it at cold. The ADC driver output sits at 1.302 V at cold. A clock unit at 0.5 mA has a Vbe near 0.88 V at 0 C with the wcs models (0.85 V at 0.25 mA and 0.91 V at 1 mA, measured on one npn13G2), and the unit degeneration drops 0.12 V, so the tail keeps about 0.31 V against the 0.4 V rule. This is why the clock inputs of this block, `divider_cml` and `retimer` are AC-coupled and rebiased inside.
 
+## Driving the ADC spine
+
+The ADC driver's output no longer reaches the comparators' clock pairs directly. The flash ADC couples it through 2 pF of cap_cmim a side and re-biases the spine from a divider near 0.6 vcc (the flash ADC note gives the sizes), so the driver sees the coupling capacitor's bottom plate and, through it, the spine's latch clock pairs. The latch tails then depend on the divider and no longer on this block's output level.
+
+Figures from the adc bench, schematic, one flash ADC on one ADC driver fed by an input buffer through the 100 ohm termination. The latch tail figure is the lowest tail unit of all 14 comparator latches at the operating point, where the AC-coupled spine holds the clock balanced, which is the clock crossing, and over the clocked run.
+
+| quantity | cold | typical | fast | rule |
+|---|---|---|---|---|
+| spine level | 1.424 V (vcc - 0.951 V) | 1.516 V (vcc - 0.984 V) | FAST_SPINE | |
+| spine swing, differential | 0.603 V pp | 0.614 V pp | FAST_SWING | master and slave fully switched |
+| master latch tail, lowest | 0.437 V | 0.557 V | FAST_MASTER | at least 0.4 V |
+| slave latch tail, lowest | 0.462 V | 0.582 V | FAST_SLAVE | at least 0.4 V |
+
+The cold and typical figures come from the first adc bench runs, which read the thresholds with rising staircases only. The circuit and clock were the same as in the final bench.
+
 ## Not done
 
 - The mismatch run covers five seeds at typical only.
-- The latch clock load is an RC stand-in, not fourteen comparator instances.
+- The block's own testbench still loads it with an RC stand-in. The adc bench carries the fourteen latch clock pairs through the flash ADC's spine.
 - The slow corner was not run.
