@@ -8,7 +8,7 @@ from kresta import capture, sources, spice
 PERIOD = 125e-12
 EDGE = 20e-12
 PAD = "150f"
-ADC_INPUT = "450f"         # flash ADC input a pin at 4 GHz, flash_adc unit bench
+ADC_INPUT = "450f"         # flash ADC input a pin, estimated from 0.37 pF before the dummy preamps
 MAX_STEP = "2p"
 NOMINAL_MV = np.array([-150.0, -100.0, -50.0, 0.0, 50.0, 100.0, 150.0])
 DRIVE_LEVELS = [-0.9, -0.45, 0.0, 0.45, 0.9]   # each dc point costs a gmin stepping
@@ -39,8 +39,8 @@ def vdd_of(header_text):
 @dataclass
 class Slot:
     target_mv: float          # differential at the follower input
-    kind: str                 # settle, lead, static, pre, after_high, after_low
-    comparator: int = 0       # 1 to 7 for a static slot
+    kind: str                 # settle, lead, rising, falling
+    comparator: int = 0       # 1 to 7
 
 
 @dataclass
@@ -134,11 +134,9 @@ def threshold_from(values, bits, masters, step):
 
 def read_slots(plan, times, vectors):
     """Follower input, master imbalance and bits of every slot."""
-    spine = vectors["v(xadc.sckp)"] - vectors["v(xadc.sckn)"]
     edges = capture.rising_edges(times, vectors["v(xadc.sckp)"], vectors["v(xadc.sckn)"])
     if len(edges) < len(plan.slots) - plan.settle_slots:
         raise spice.SpiceError(f"{len(edges)} sampling edges for {len(plan.slots)} slots")
-    del spine
     ctl = vectors["v(xfe.ctlp)"] - vectors["v(xfe.ctln)"]
     rows = []
     for index, slot in enumerate(plan.slots):

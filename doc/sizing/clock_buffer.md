@@ -95,12 +95,12 @@ Figures from the adc bench, schematic, one flash ADC on one ADC driver fed by an
 
 | quantity | cold | typical | fast | rule |
 |---|---|---|---|---|
-| spine level | 1.424 V (vcc - 0.951 V) | 1.516 V (vcc - 0.984 V) | FAST_SPINE | |
-| spine swing, differential | 0.603 V pp | 0.614 V pp | FAST_SWING | master and slave fully switched |
-| master latch tail, lowest | 0.437 V | 0.557 V | FAST_MASTER | at least 0.4 V |
-| slave latch tail, lowest | 0.462 V | 0.582 V | FAST_SLAVE | at least 0.4 V |
+| spine level | 1.434 V (vcc - 0.941 V) | 1.522 V (vcc - 0.978 V) | 1.613 V (vcc - 1.012 V) | |
+| spine swing, differential | 0.602 V pp | 0.612 V pp | 0.630 V pp | master and slave fully switched |
+| master latch tail, lowest | 0.436 V | 0.555 V | 0.632 V | at least 0.4 V |
+| slave latch tail, lowest | 0.462 V | 0.581 V | 0.655 V | at least 0.4 V |
 
-The cold and typical figures come from the first adc bench runs, which read the thresholds with rising staircases only. The circuit and clock were the same as in the final bench.
+The figures are from the adc bench runs at each corner listed in the flash ADC note. At slow the spine sits at 1.398 V (vcc - 0.977 V) and the lowest latch tail keeps 0.476 V.
 
 ## Not done
 

@@ -55,46 +55,52 @@ Each tap loads the ladder with one preamp input of 66 fF, and the dummy preamps 
 
 The spread is close to its 1.5 ps limit. Most of what is left comes from the top source's drain capacitance on tap 0.
 
+## Clock input
+
+| device | size | reason |
+|---|---|---|
+| coupling capacitors | cap_cmim 36.5u x 36.5u, 2 pF a side | about ten times the spine's 14 latch clock pairs and wire |
+| bottom plates | 20 fF a side, on the driver side | |
+| re-bias resistors | rppd w=2u l=3.5u, 500 ohm a side | corner near 160 MHz. The clock pairs' base current drops only a few mV across them |
+| divider | rppd 1.6 k over 2.6 k, 0.6 mA | spine near 0.6 vcc, which keeps every latch tail above 0.4 V at cold |
+| divider decoupling | cap_cmim 26u x 26u, 1 pF to vcc | holds the spine level to vcc at the clock rate |
+
+At DC the coupling capacitors leave both spine lines on the divider, so the operating point has every latch clock balanced. That is the clock crossing, where the tails are lowest. The adc bench starts its clock from rest at that balance, so the coupling capacitors start charged to their running level.
+
 ## Thresholds
 
-The threshold deck holds the clock in track and ramps the differential input from -200 to 200 mV and back over 160 ns, reading each preamp's output zero crossing against the input at the pins. The mean of the rising and falling crossings cancels the preamp's lag and the thermal memory of its input pair (about 1.1 to 1.9 mV each way). A true dc sweep was tried first and dropped, because each slave latch holds near its metastable point and every point fell back to gmin stepping (more than 5 minutes for a single comparator).
+The thresholds come from the adc bench (benches/adc.py, the `adc` command bench in signoff), schematic. It carries the bias block, the front end with its 150 fF pads behind a 50 ohm driver, one flash ADC on an ADC clock driver fed from an input buffer through the 100 ohm termination (the encoder flip-flops' clock port on a driver of its own), and a demux_cml input on each encoder output. The other three follower outputs are each loaded with 450 fF, which stands for a flash ADC's input, because three more ADCs would triple the bench's cost.
+
+A threshold is taken at the follower's input (the CTLE output, ctlp - ctln), so the follower pair's offset counts. A first deck maps the drive onto the follower input from five dc points of the front end alone. The clocked run then gives each comparator a rising and a falling staircase of seven steps of 3.3 mV from 10 mV below to 10 mV above its nominal threshold, one sample a step at 8 GHz. Each sample's bit is read from the thermometer output in the slave's hold phase, and the follower input is read 10 ps before the sampling edge. Between the last sample below and the first above, the crossing is interpolated on the master latch's imbalance at the sampling edge, or taken midway where that imbalance disagrees with the bits. The threshold is the mean of the rising and falling crossings, and the hysteresis is half their difference.
 
 | threshold (mV) | nominal | typical | slow | cold | fast |
 |---|---|---|---|---|---|
-| th_1 | -150 | -150.30 | -150.24 | -151.01 | -149.86 |
-| th_2 | -100 | -99.93 | -99.74 | -100.41 | -99.66 |
-| th_3 | -50 | -49.85 | -49.65 | -50.08 | -49.74 |
-| th_4 | 0 | 0.00 | 0.00 | 0.00 | 0.00 |
-| th_5 | 50 | 49.87 | 49.67 | 50.10 | 49.76 |
-| th_6 | 100 | 100.03 | 99.82 | 100.48 | 99.78 |
-| th_7 | 150 | 150.66 | 150.51 | 151.29 | 150.34 |
-| worst error | | 0.66 | 0.51 | 1.29 | 0.34 |
+| th_1 | -150 | -147.78 | -145.79 | -148.57 | -148.17 |
+| th_2 | -100 | -101.71 | -102.50 | -102.63 | -102.02 |
+| th_3 | -50 | -50.63 | -51.80 | -52.01 | -50.73 |
+| th_4 | 0 | 1.92 | -1.12 | -0.76 | 1.20 |
+| th_5 | 50 | 52.06 | 49.23 | 52.07 | 52.48 |
+| th_6 | 100 | 101.47 | 98.57 | 101.72 | 101.88 |
+| th_7 | 150 | 147.61 | 144.33 | 146.51 | 147.20 |
+| worst error | | 2.39 | 5.67 | 3.49 | 2.80 |
+| largest hysteresis | | 2.47 | 2.26 | 1.85 | 1.60 |
+| CPU seconds | | 431 | 448 | 490 | 488 |
 
-These are nominal devices. The mismatch run belongs to the adc bench, with the follower pair in front of the ladder.
+At slow the outer thresholds sit 4 to 6 mV inside their nominal values, so the span is about 3.5% short there. The earlier threshold deck, without averaging, put th_7 at 150.51 mV at slow, so the averaging network together with the preamp's lower gain at 105 C is the likely cause. It has not been isolated.
 
-## Clocked thresholds and codes
+The typical, slow and cold runs were made before the front end's follower tails got their 75 ohm drop. That resistor sits in the tail current's path and leaves the thresholds alone, and the fast run was repeated with it (2.80 mV before and after).
 
-The flash ADC testbench clocks the ADC at 8 GHz and steps the input through every code, holding each for two samples, then walks each threshold with 1 mV steps from 5 mV below to 5 mV above and back. A clocked threshold is the mean of the rising and falling crossings, and half their difference is the hysteresis.
+The highest Vce in the bench is 1.556 V at typical, 1.507 V at slow and cold (all three before the follower tail drop, on follower tail and CTLE units) and 1.591 V at fast (the bias block's vbn helper, xbias.xqf).
 
-| threshold (mV) | ramp | clocked | difference | hysteresis |
-|---|---|---|---|---|
-| th_1 | -150.30 | -149.61 | 0.69 | 0.85 |
-| th_2 | -99.93 | -98.71 | 1.22 | 1.31 |
-| th_3 | -49.85 | -47.80 | 2.05 | 0.81 |
-| th_4 | 0.00 | 2.11 | 2.11 | 1.31 |
-| th_5 | 49.87 | 52.00 | 2.13 | 0.82 |
-| th_6 | 100.03 | 102.37 | 2.34 | 0.83 |
-| th_7 | 150.66 | 153.5 to 154.5 | about 3.4 | 1.5 to 2.5 |
+These are nominal devices. With the mismatch library loaded, the 16-sample run (threshold_mismatch) was not made, because one sample costs about 7 CPU minutes on this bench.
 
-The rising crossing of th_7 lay above the top of its staircase (155 mV). Comparator 7 stayed low up to 155 mV and went high on the 157 mV lead-in step of the falling staircase, so only a range is given. The deck's summary print failed on that missing crossing, and the table above was read from the crossings the run logged. The print has since been split into one line a threshold, and the deck has not been run again after that edit.
+The hysteresis is the master's memory of the slave's previous state. When the slave turns on at the sampling edge, its track pair kicks the master towards the decision it holds, and a master that has just tracked a small input can be turned round. In the staircase this shows as a master imbalance of +1.6 mV at the sampling edge followed by a low decision.
 
-The clocked thresholds sit 0.7 to 3.4 mV above the ramp thresholds at typical, growing towards the top of the range. The cause has not been isolated. The comparator testbench shows a related effect, a dynamic offset of 2 to 3 mV after a full-scale sample of the other sign. Until it is understood, the lane's link model should take its thresholds from a clocked measurement, or add this difference to the ramp figures.
-
-All 16 codes were decoded correctly (second sample of each two-sample step through every code, including full-scale steps of 350 mV). An earlier version of the ladder, with 0.5 pF of PMOS drain behind 250 ohm on tap 0, failed 3 of these 16 on the outer comparators, because that capacitance took current from the ladder for two samples after each full-scale step.
+The adc bench has no test of a ±1 mV sample after a ±200 mV sample. Through the front end, a full-scale sample overshoots to about ±330 mV at the follower input and leaves about 130 mV of its response at the next sampling edge, so the next sample is far from ±1 mV at the ADC. The comparator's own deck gives that test (see the comparator note), and a pre-distorted drive would be needed to repeat it here.
 
 ## Headroom
 
-Extremes over the threshold deck's ramp (±200 mV differential).
+Extremes over the threshold deck's ramp (±200 mV differential), on the earlier ladder without end segments. The end segments take 25 mV more from the sink's Vce and the top source's Vsd.
 
 | quantity | cold | fast | rule |
 |---|---|---|---|
@@ -108,7 +114,13 @@ Extremes over the threshold deck's ramp (±200 mV differential).
 
 The error amplifier's diode-side device falls to 0.33 V of Vce at slow (105 C), where the mirror PMOS needs more Vsg. The loop still holds rf within 0.21 mV of vbg there.
 
-Comparator headroom is given in the comparator's own note.
+The comparator latch tails on the re-biased spine, from the adc bench at the operating point (the clock crossing) and over the clocked run:
+
+| quantity | cold | typical | fast | rule |
+|---|---|---|---|---|
+| master latch tail, lowest | 0.436 V | 0.555 V | 0.632 V | at least 0.4 V |
+| slave latch tail, lowest | 0.462 V | 0.581 V | 0.655 V | at least 0.4 V |
+| highest Vce in the flash ADC | 1.292 V | 1.448 V | 1.532 V | at most 1.6 V |
 
 ## Start-up
 
@@ -125,9 +137,11 @@ So the ladders are within 1% about 290 ns after the supply reaches its value. Th
 
 ## Not done
 
-- The clocked thresholds differ from the ramp thresholds by up to about 3.4 mV, cause not isolated.
-- The th_7 staircase is too narrow for the clocked threshold and should reach 8 mV above nominal.
-- Ladder current is 14.1 mA for four ADCs against 11 mA planned.
+- The 16-sample mismatch run of the adc bench was not made.
+- The tap delay spread was not measured after the equalisers were changed for the dummy preamps (flash_adc_ac in the unit benches does it).
+- The threshold deck and the flash ADC testbench in the unit benches were not rerun on this design, and their headroom table above is from the earlier ladder without end segments.
+- Each comparator shows up to 2.5 mV of hysteresis in the adc bench.
+- Ladder current is 14.1 mA for four ADCs against 11 mA planned, and the spine dividers add 2.4 mA.
 - The reference loop has no ac loop-gain check.
-- The encoder outputs are loaded by a capacitor, not by the demux_cml inputs.
-- No mismatch run of the thresholds is made here.
+- The encoder flip-flops' clock port is not connected inside yet.
+- The adc bench at cold gives 0.389 V on an encoder tail unit (xadc.xenc.xqb1t1).

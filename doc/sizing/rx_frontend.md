@@ -18,6 +18,7 @@ All figures below come from the schematic.
 | CTLE loads | rppd 92 ohm a side (w=6u) | | 0.18 V drop puts the follower outputs near vcc - 1 V |
 | followers | 4 pairs, 32 unit npn13G2 a side | 2 mA a side | threshold budget of the ADC. At 62 uA a unit the pair's dVbe sigma is near 0.6 mV, and the units add only their Cbc to the CTLE output |
 | follower tails | 8 tail units a side | 2 mA a side | |
+| follower tail drop | rppd w=8u l=2u, 75 ohm, between each output and its tail units | | 0.15 V off the tail units' Vce. The 32-unit followers sit about 40 mV higher, and without it the tails reached 1.65 V at fast in the adc bench |
 | wire loads | 12 fF a pin, 15 fF a CTLE collector, 5 fF a tail node, 20 fF an output | | length estimates beside each |
 
 The supply current is 21.2 mA at typical (budget 22 mA): 4 mA in the CTLE, 16 mA in the followers and 1 mA in the divider.
