@@ -149,7 +149,7 @@ XRbn sckn ckref vss rppd w=2e-6 l=3.5e-6
 XRrt vcc ckref vss rppd w=1e-6 l=5.85e-6       ; 1.6 k over 2.6 k
 XRrb ckref vss vss rppd w=1e-6 l=9.7e-6
 XCref ckref vcc cap_cmim w=26e-6 l=26e-6       ; 1 pF, holds ckref to vcc at the clock rate
-Cwsp sckp vss 20f                              ; 300 um spine along nine preamps
+Cwsp sckp vss 20f                              ; 300 um spine along seven comparators
 Cwsn sckn vss 20f
 
 * TAP DELAY EQUALISERS
