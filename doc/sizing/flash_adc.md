@@ -122,6 +122,10 @@ The comparator latch tails on the re-biased spine, from the adc bench at the ope
 | slave latch tail, lowest | 0.462 V | 0.581 V | 0.655 V | at least 0.4 V |
 | highest Vce in the flash ADC | 1.292 V | 1.448 V | 1.532 V | at most 1.6 V |
 
+## Planted fault
+
+The patch preamp_side_nx2 in tests/faults (a deliberate test bug) sets every unit of the comparator preamp's inp side to Nx = 2. At typical, schematic, the adc bench then finds all seven thresholds more than 10 mV below nominal, outside their staircases, and prints at least 12.5 mV, so threshold_corners fails as it should. Only the typical corner was run with the fault.
+
 ## Start-up
 
 The reference loop has no zero-current state, but it is slew-limited, so it was timed after a supply ramp. The start-up deck (adc_startup in the unit benches) ramps the supply from 0 to 2.375 V over 100 ns with every node at zero, at the cold corner (ss, 0 C, wcs), schematic, with the bias block, the front end and one flash ADC with its clock held balanced. Each reference is timed to its last entry into a band 1% around its value at 1.5 us.
