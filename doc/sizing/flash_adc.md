@@ -46,14 +46,15 @@ The ADC draws 37.97 mA at typical. The ladders take 3.0 mA and the reference 0.5
 
 Each tap loads the ladder with one preamp input of 66 fF, and the dummy preamps load the end taps as much. Tap 0 then lags tap 3 by 9 R C (6 R C from the comparators and 3 R C from the dummy), about 10 ps. Each comparator input therefore reaches its tap through rsil units that bring every input to the delay of an outer tap: 150 ohm on tap 3, 83 ohm on taps 2 and 4, and 33 ohm on taps 1 and 5, built from the 100 ohm unit in series and parallel. The base current through them is the same on both inputs of a comparator, so it adds no offset.
 
-| figure (typical) | value |
+| figure (typical, flash_adc_ac in the unit benches, schematic) | value |
 |---|---|
-| delay from pins to centre comparator, 4 GHz | 6.54 ps |
-| delay from pins to outer comparators | 7.91 ps |
-| tap delay spread | 1.37 ps |
-| input capacitance a pin, 4 GHz | 0.37 pF |
+| delay from pins to centre comparator, 4 GHz | 10.37 ps |
+| delay from pins to outer comparator 1 | 11.03 ps |
+| tap delay spread over the seven comparators | 2.30 ps |
+| input capacitance a pin, 4 GHz | 0.43 pF |
+| supply current | 50.0 mA |
 
-The spread is close to its 1.5 ps limit. Most of what is left comes from the top source's drain capacitance on tap 0.
+The spread is over its 1.5 ps limit. The equalisers were sized by Elmore delay alone and have not been trimmed against this measurement.
 
 ## Clock input
 
@@ -92,7 +93,7 @@ The typical, slow and cold runs were made before the front end's follower tails 
 
 The highest Vce in the bench is 1.556 V at typical, 1.507 V at slow and cold (all three before the follower tail drop, on follower tail and CTLE units) and 1.591 V at fast (the bias block's vbn helper, xbias.xqf).
 
-These are nominal devices. With the mismatch library loaded, the 16-sample run (threshold_mismatch) was not made, because one sample costs about 7 CPU minutes on this bench.
+These are nominal devices. With the mismatch library loaded, only the first two of the 16 fixed-seed samples at typical were run, because one sample costs about 7.5 CPU minutes on this bench. They give 7.51 mV (th_6 at 107.51 mV, sample 1) and 3.56 mV (sample 2), against the limit of 8 mV.
 
 The hysteresis is the master's memory of the slave's previous state. When the slave turns on at the sampling edge, its track pair kicks the master towards the decision it holds, and a master that has just tracked a small input can be turned round. In the staircase this shows as a master imbalance of +1.6 mV at the sampling edge followed by a low decision.
 
@@ -124,7 +125,7 @@ The comparator latch tails on the re-biased spine, from the adc bench at the ope
 
 ## Planted fault
 
-The patch preamp_side_nx2 in tests/faults (a deliberate test bug) sets every unit of the comparator preamp's inp side to Nx = 2. At typical, schematic, the adc bench then finds all seven thresholds more than 10 mV below nominal, outside their staircases, and prints at least 12.5 mV, so threshold_corners fails as it should. Only the typical corner was run with the fault.
+The patch preamp_side_nx2 in tests/faults (a deliberate test bug) sets every unit of the comparator preamp's inp side to Nx = 2. At typical, schematic, the adc bench then finds all seven thresholds more than 10 mV below nominal, outside their staircases, and prints 12.5 mV as a lower bound, so threshold_corners fails as it should. Only the typical corner was run with the fault.
 
 ## Start-up
 
@@ -141,8 +142,8 @@ So the ladders are within 1% about 290 ns after the supply reaches its value. Th
 
 ## Not done
 
-- The 16-sample mismatch run of the adc bench was not made.
-- The tap delay spread was not measured after the equalisers were changed for the dummy preamps (flash_adc_ac in the unit benches does it).
+- Only 2 of the 16 mismatch samples of the adc bench were run.
+- The tap delay spread is 2.30 ps against 1.5 ps.
 - The threshold deck and the flash ADC testbench in the unit benches were not rerun on this design, and their headroom table above is from the earlier ladder without end segments.
 - Each comparator shows up to 2.5 mV of hysteresis in the adc bench.
 - Ladder current is 14.1 mA for four ADCs against 11 mA planned, and the spine dividers add 2.4 mA.
