@@ -89,9 +89,9 @@ A threshold is taken at the follower's input (the CTLE output, ctlp - ctln), so 
 
 At slow the outer thresholds sit 4 to 6 mV inside their nominal values, so the span is about 3.5% short there. The earlier threshold deck, without averaging, put th_7 at 150.51 mV at slow, so the averaging network together with the preamp's lower gain at 105 C is the likely cause. It has not been isolated.
 
-The typical, slow and cold runs were made before the front end's follower tails got their 75 ohm drop. That resistor sits in the tail current's path and leaves the thresholds alone, and the fast run was repeated with it (2.80 mV before and after).
+The slow and cold runs were made before the front end's follower tails got their 75 ohm drop. That resistor sits in the tail current's path and leaves the thresholds alone, and the typical and fast runs were repeated with it (2.39 and 2.80 mV before and after).
 
-The highest Vce in the bench is 1.556 V at typical, 1.507 V at slow and cold (all three before the follower tail drop, on follower tail and CTLE units) and 1.591 V at fast (the bias block's vbn helper, xbias.xqf).
+The highest Vce in the bench is 1.505 V at typical (a CTLE input unit), 1.507 V at slow and cold (before the follower tail drop, on follower tail and CTLE units) and 1.591 V at fast (the bias block's vbn helper, xbias.xqf).
 
 These are nominal devices. With the mismatch library loaded, only the first two of the 16 fixed-seed samples at typical were run, because one sample costs about 7.5 CPU minutes on this bench. They give 7.51 mV (th_6 at 107.51 mV, sample 1) and 3.56 mV (sample 2), against the limit of 8 mV.
 
