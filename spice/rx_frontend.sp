@@ -76,7 +76,7 @@ Cwctlp ctlp vss 15f ; 80 um to the four follower bases
 Cwctln ctln vss 15f ; 80 um to the four follower bases
 
 * FOLLOWERS
-XQf0p1 vcc ctlp out0p vss npn13G2 Nx=1 ; follower unit, 32 a side keep its share of the threshold error near 0.6 mV
+XQf0p1 vcc ctlp out0p vss npn13G2 Nx=1 ; follower unit, 16 a side, the most whose Cbc leaves the CTLE 6.5 dB of peaking
 XQf0p2 vcc ctlp out0p vss npn13G2 Nx=1
 XQf0p3 vcc ctlp out0p vss npn13G2 Nx=1
 XQf0p4 vcc ctlp out0p vss npn13G2 Nx=1
@@ -92,22 +92,6 @@ XQf0p13 vcc ctlp out0p vss npn13G2 Nx=1
 XQf0p14 vcc ctlp out0p vss npn13G2 Nx=1
 XQf0p15 vcc ctlp out0p vss npn13G2 Nx=1
 XQf0p16 vcc ctlp out0p vss npn13G2 Nx=1
-XQf0p17 vcc ctlp out0p vss npn13G2 Nx=1
-XQf0p18 vcc ctlp out0p vss npn13G2 Nx=1
-XQf0p19 vcc ctlp out0p vss npn13G2 Nx=1
-XQf0p20 vcc ctlp out0p vss npn13G2 Nx=1
-XQf0p21 vcc ctlp out0p vss npn13G2 Nx=1
-XQf0p22 vcc ctlp out0p vss npn13G2 Nx=1
-XQf0p23 vcc ctlp out0p vss npn13G2 Nx=1
-XQf0p24 vcc ctlp out0p vss npn13G2 Nx=1
-XQf0p25 vcc ctlp out0p vss npn13G2 Nx=1
-XQf0p26 vcc ctlp out0p vss npn13G2 Nx=1
-XQf0p27 vcc ctlp out0p vss npn13G2 Nx=1
-XQf0p28 vcc ctlp out0p vss npn13G2 Nx=1
-XQf0p29 vcc ctlp out0p vss npn13G2 Nx=1
-XQf0p30 vcc ctlp out0p vss npn13G2 Nx=1
-XQf0p31 vcc ctlp out0p vss npn13G2 Nx=1
-XQf0p32 vcc ctlp out0p vss npn13G2 Nx=1
 XQft0p1 ftc0p vbn eft0p1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft0p1 eft0p1 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XQft0p2 ftc0p vbn eft0p2 vss npn13G2 Nx=1
@@ -126,7 +110,7 @@ XQft0p8 ftc0p vbn eft0p8 vss npn13G2 Nx=1
 XRft0p8 eft0p8 vss vss rppd w=1e-6 l=1.5e-6
 XRfd0p out0p ftc0p vss rppd w=8e-6 l=2e-6 ; 75 ohm, drops 0.15 V so the tail units stay under 1.6 V at fast
 Cwout0p out0p vss 20f ; 100 um to the ADC ladder tap
-XQf0n1 vcc ctln out0n vss npn13G2 Nx=1 ; follower unit, 32 a side keep its share of the threshold error near 0.6 mV
+XQf0n1 vcc ctln out0n vss npn13G2 Nx=1 ; follower unit, 16 a side, the most whose Cbc leaves the CTLE 6.5 dB of peaking
 XQf0n2 vcc ctln out0n vss npn13G2 Nx=1
 XQf0n3 vcc ctln out0n vss npn13G2 Nx=1
 XQf0n4 vcc ctln out0n vss npn13G2 Nx=1
@@ -142,22 +126,6 @@ XQf0n13 vcc ctln out0n vss npn13G2 Nx=1
 XQf0n14 vcc ctln out0n vss npn13G2 Nx=1
 XQf0n15 vcc ctln out0n vss npn13G2 Nx=1
 XQf0n16 vcc ctln out0n vss npn13G2 Nx=1
-XQf0n17 vcc ctln out0n vss npn13G2 Nx=1
-XQf0n18 vcc ctln out0n vss npn13G2 Nx=1
-XQf0n19 vcc ctln out0n vss npn13G2 Nx=1
-XQf0n20 vcc ctln out0n vss npn13G2 Nx=1
-XQf0n21 vcc ctln out0n vss npn13G2 Nx=1
-XQf0n22 vcc ctln out0n vss npn13G2 Nx=1
-XQf0n23 vcc ctln out0n vss npn13G2 Nx=1
-XQf0n24 vcc ctln out0n vss npn13G2 Nx=1
-XQf0n25 vcc ctln out0n vss npn13G2 Nx=1
-XQf0n26 vcc ctln out0n vss npn13G2 Nx=1
-XQf0n27 vcc ctln out0n vss npn13G2 Nx=1
-XQf0n28 vcc ctln out0n vss npn13G2 Nx=1
-XQf0n29 vcc ctln out0n vss npn13G2 Nx=1
-XQf0n30 vcc ctln out0n vss npn13G2 Nx=1
-XQf0n31 vcc ctln out0n vss npn13G2 Nx=1
-XQf0n32 vcc ctln out0n vss npn13G2 Nx=1
 XQft0n1 ftc0n vbn eft0n1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft0n1 eft0n1 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XQft0n2 ftc0n vbn eft0n2 vss npn13G2 Nx=1
@@ -176,7 +144,7 @@ XQft0n8 ftc0n vbn eft0n8 vss npn13G2 Nx=1
 XRft0n8 eft0n8 vss vss rppd w=1e-6 l=1.5e-6
 XRfd0n out0n ftc0n vss rppd w=8e-6 l=2e-6 ; 75 ohm, drops 0.15 V so the tail units stay under 1.6 V at fast
 Cwout0n out0n vss 20f ; 100 um to the ADC ladder tap
-XQf1p1 vcc ctlp out1p vss npn13G2 Nx=1 ; follower unit, 32 a side keep its share of the threshold error near 0.6 mV
+XQf1p1 vcc ctlp out1p vss npn13G2 Nx=1 ; follower unit, 16 a side, the most whose Cbc leaves the CTLE 6.5 dB of peaking
 XQf1p2 vcc ctlp out1p vss npn13G2 Nx=1
 XQf1p3 vcc ctlp out1p vss npn13G2 Nx=1
 XQf1p4 vcc ctlp out1p vss npn13G2 Nx=1
@@ -192,22 +160,6 @@ XQf1p13 vcc ctlp out1p vss npn13G2 Nx=1
 XQf1p14 vcc ctlp out1p vss npn13G2 Nx=1
 XQf1p15 vcc ctlp out1p vss npn13G2 Nx=1
 XQf1p16 vcc ctlp out1p vss npn13G2 Nx=1
-XQf1p17 vcc ctlp out1p vss npn13G2 Nx=1
-XQf1p18 vcc ctlp out1p vss npn13G2 Nx=1
-XQf1p19 vcc ctlp out1p vss npn13G2 Nx=1
-XQf1p20 vcc ctlp out1p vss npn13G2 Nx=1
-XQf1p21 vcc ctlp out1p vss npn13G2 Nx=1
-XQf1p22 vcc ctlp out1p vss npn13G2 Nx=1
-XQf1p23 vcc ctlp out1p vss npn13G2 Nx=1
-XQf1p24 vcc ctlp out1p vss npn13G2 Nx=1
-XQf1p25 vcc ctlp out1p vss npn13G2 Nx=1
-XQf1p26 vcc ctlp out1p vss npn13G2 Nx=1
-XQf1p27 vcc ctlp out1p vss npn13G2 Nx=1
-XQf1p28 vcc ctlp out1p vss npn13G2 Nx=1
-XQf1p29 vcc ctlp out1p vss npn13G2 Nx=1
-XQf1p30 vcc ctlp out1p vss npn13G2 Nx=1
-XQf1p31 vcc ctlp out1p vss npn13G2 Nx=1
-XQf1p32 vcc ctlp out1p vss npn13G2 Nx=1
 XQft1p1 ftc1p vbn eft1p1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft1p1 eft1p1 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XQft1p2 ftc1p vbn eft1p2 vss npn13G2 Nx=1
@@ -226,7 +178,7 @@ XQft1p8 ftc1p vbn eft1p8 vss npn13G2 Nx=1
 XRft1p8 eft1p8 vss vss rppd w=1e-6 l=1.5e-6
 XRfd1p out1p ftc1p vss rppd w=8e-6 l=2e-6 ; 75 ohm, drops 0.15 V so the tail units stay under 1.6 V at fast
 Cwout1p out1p vss 20f ; 100 um to the ADC ladder tap
-XQf1n1 vcc ctln out1n vss npn13G2 Nx=1 ; follower unit, 32 a side keep its share of the threshold error near 0.6 mV
+XQf1n1 vcc ctln out1n vss npn13G2 Nx=1 ; follower unit, 16 a side, the most whose Cbc leaves the CTLE 6.5 dB of peaking
 XQf1n2 vcc ctln out1n vss npn13G2 Nx=1
 XQf1n3 vcc ctln out1n vss npn13G2 Nx=1
 XQf1n4 vcc ctln out1n vss npn13G2 Nx=1
@@ -242,22 +194,6 @@ XQf1n13 vcc ctln out1n vss npn13G2 Nx=1
 XQf1n14 vcc ctln out1n vss npn13G2 Nx=1
 XQf1n15 vcc ctln out1n vss npn13G2 Nx=1
 XQf1n16 vcc ctln out1n vss npn13G2 Nx=1
-XQf1n17 vcc ctln out1n vss npn13G2 Nx=1
-XQf1n18 vcc ctln out1n vss npn13G2 Nx=1
-XQf1n19 vcc ctln out1n vss npn13G2 Nx=1
-XQf1n20 vcc ctln out1n vss npn13G2 Nx=1
-XQf1n21 vcc ctln out1n vss npn13G2 Nx=1
-XQf1n22 vcc ctln out1n vss npn13G2 Nx=1
-XQf1n23 vcc ctln out1n vss npn13G2 Nx=1
-XQf1n24 vcc ctln out1n vss npn13G2 Nx=1
-XQf1n25 vcc ctln out1n vss npn13G2 Nx=1
-XQf1n26 vcc ctln out1n vss npn13G2 Nx=1
-XQf1n27 vcc ctln out1n vss npn13G2 Nx=1
-XQf1n28 vcc ctln out1n vss npn13G2 Nx=1
-XQf1n29 vcc ctln out1n vss npn13G2 Nx=1
-XQf1n30 vcc ctln out1n vss npn13G2 Nx=1
-XQf1n31 vcc ctln out1n vss npn13G2 Nx=1
-XQf1n32 vcc ctln out1n vss npn13G2 Nx=1
 XQft1n1 ftc1n vbn eft1n1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft1n1 eft1n1 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XQft1n2 ftc1n vbn eft1n2 vss npn13G2 Nx=1
@@ -276,7 +212,7 @@ XQft1n8 ftc1n vbn eft1n8 vss npn13G2 Nx=1
 XRft1n8 eft1n8 vss vss rppd w=1e-6 l=1.5e-6
 XRfd1n out1n ftc1n vss rppd w=8e-6 l=2e-6 ; 75 ohm, drops 0.15 V so the tail units stay under 1.6 V at fast
 Cwout1n out1n vss 20f ; 100 um to the ADC ladder tap
-XQf2p1 vcc ctlp out2p vss npn13G2 Nx=1 ; follower unit, 32 a side keep its share of the threshold error near 0.6 mV
+XQf2p1 vcc ctlp out2p vss npn13G2 Nx=1 ; follower unit, 16 a side, the most whose Cbc leaves the CTLE 6.5 dB of peaking
 XQf2p2 vcc ctlp out2p vss npn13G2 Nx=1
 XQf2p3 vcc ctlp out2p vss npn13G2 Nx=1
 XQf2p4 vcc ctlp out2p vss npn13G2 Nx=1
@@ -292,22 +228,6 @@ XQf2p13 vcc ctlp out2p vss npn13G2 Nx=1
 XQf2p14 vcc ctlp out2p vss npn13G2 Nx=1
 XQf2p15 vcc ctlp out2p vss npn13G2 Nx=1
 XQf2p16 vcc ctlp out2p vss npn13G2 Nx=1
-XQf2p17 vcc ctlp out2p vss npn13G2 Nx=1
-XQf2p18 vcc ctlp out2p vss npn13G2 Nx=1
-XQf2p19 vcc ctlp out2p vss npn13G2 Nx=1
-XQf2p20 vcc ctlp out2p vss npn13G2 Nx=1
-XQf2p21 vcc ctlp out2p vss npn13G2 Nx=1
-XQf2p22 vcc ctlp out2p vss npn13G2 Nx=1
-XQf2p23 vcc ctlp out2p vss npn13G2 Nx=1
-XQf2p24 vcc ctlp out2p vss npn13G2 Nx=1
-XQf2p25 vcc ctlp out2p vss npn13G2 Nx=1
-XQf2p26 vcc ctlp out2p vss npn13G2 Nx=1
-XQf2p27 vcc ctlp out2p vss npn13G2 Nx=1
-XQf2p28 vcc ctlp out2p vss npn13G2 Nx=1
-XQf2p29 vcc ctlp out2p vss npn13G2 Nx=1
-XQf2p30 vcc ctlp out2p vss npn13G2 Nx=1
-XQf2p31 vcc ctlp out2p vss npn13G2 Nx=1
-XQf2p32 vcc ctlp out2p vss npn13G2 Nx=1
 XQft2p1 ftc2p vbn eft2p1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft2p1 eft2p1 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XQft2p2 ftc2p vbn eft2p2 vss npn13G2 Nx=1
@@ -326,7 +246,7 @@ XQft2p8 ftc2p vbn eft2p8 vss npn13G2 Nx=1
 XRft2p8 eft2p8 vss vss rppd w=1e-6 l=1.5e-6
 XRfd2p out2p ftc2p vss rppd w=8e-6 l=2e-6 ; 75 ohm, drops 0.15 V so the tail units stay under 1.6 V at fast
 Cwout2p out2p vss 20f ; 100 um to the ADC ladder tap
-XQf2n1 vcc ctln out2n vss npn13G2 Nx=1 ; follower unit, 32 a side keep its share of the threshold error near 0.6 mV
+XQf2n1 vcc ctln out2n vss npn13G2 Nx=1 ; follower unit, 16 a side, the most whose Cbc leaves the CTLE 6.5 dB of peaking
 XQf2n2 vcc ctln out2n vss npn13G2 Nx=1
 XQf2n3 vcc ctln out2n vss npn13G2 Nx=1
 XQf2n4 vcc ctln out2n vss npn13G2 Nx=1
@@ -342,22 +262,6 @@ XQf2n13 vcc ctln out2n vss npn13G2 Nx=1
 XQf2n14 vcc ctln out2n vss npn13G2 Nx=1
 XQf2n15 vcc ctln out2n vss npn13G2 Nx=1
 XQf2n16 vcc ctln out2n vss npn13G2 Nx=1
-XQf2n17 vcc ctln out2n vss npn13G2 Nx=1
-XQf2n18 vcc ctln out2n vss npn13G2 Nx=1
-XQf2n19 vcc ctln out2n vss npn13G2 Nx=1
-XQf2n20 vcc ctln out2n vss npn13G2 Nx=1
-XQf2n21 vcc ctln out2n vss npn13G2 Nx=1
-XQf2n22 vcc ctln out2n vss npn13G2 Nx=1
-XQf2n23 vcc ctln out2n vss npn13G2 Nx=1
-XQf2n24 vcc ctln out2n vss npn13G2 Nx=1
-XQf2n25 vcc ctln out2n vss npn13G2 Nx=1
-XQf2n26 vcc ctln out2n vss npn13G2 Nx=1
-XQf2n27 vcc ctln out2n vss npn13G2 Nx=1
-XQf2n28 vcc ctln out2n vss npn13G2 Nx=1
-XQf2n29 vcc ctln out2n vss npn13G2 Nx=1
-XQf2n30 vcc ctln out2n vss npn13G2 Nx=1
-XQf2n31 vcc ctln out2n vss npn13G2 Nx=1
-XQf2n32 vcc ctln out2n vss npn13G2 Nx=1
 XQft2n1 ftc2n vbn eft2n1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft2n1 eft2n1 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XQft2n2 ftc2n vbn eft2n2 vss npn13G2 Nx=1
@@ -376,7 +280,7 @@ XQft2n8 ftc2n vbn eft2n8 vss npn13G2 Nx=1
 XRft2n8 eft2n8 vss vss rppd w=1e-6 l=1.5e-6
 XRfd2n out2n ftc2n vss rppd w=8e-6 l=2e-6 ; 75 ohm, drops 0.15 V so the tail units stay under 1.6 V at fast
 Cwout2n out2n vss 20f ; 100 um to the ADC ladder tap
-XQf3p1 vcc ctlp out3p vss npn13G2 Nx=1 ; follower unit, 32 a side keep its share of the threshold error near 0.6 mV
+XQf3p1 vcc ctlp out3p vss npn13G2 Nx=1 ; follower unit, 16 a side, the most whose Cbc leaves the CTLE 6.5 dB of peaking
 XQf3p2 vcc ctlp out3p vss npn13G2 Nx=1
 XQf3p3 vcc ctlp out3p vss npn13G2 Nx=1
 XQf3p4 vcc ctlp out3p vss npn13G2 Nx=1
@@ -392,22 +296,6 @@ XQf3p13 vcc ctlp out3p vss npn13G2 Nx=1
 XQf3p14 vcc ctlp out3p vss npn13G2 Nx=1
 XQf3p15 vcc ctlp out3p vss npn13G2 Nx=1
 XQf3p16 vcc ctlp out3p vss npn13G2 Nx=1
-XQf3p17 vcc ctlp out3p vss npn13G2 Nx=1
-XQf3p18 vcc ctlp out3p vss npn13G2 Nx=1
-XQf3p19 vcc ctlp out3p vss npn13G2 Nx=1
-XQf3p20 vcc ctlp out3p vss npn13G2 Nx=1
-XQf3p21 vcc ctlp out3p vss npn13G2 Nx=1
-XQf3p22 vcc ctlp out3p vss npn13G2 Nx=1
-XQf3p23 vcc ctlp out3p vss npn13G2 Nx=1
-XQf3p24 vcc ctlp out3p vss npn13G2 Nx=1
-XQf3p25 vcc ctlp out3p vss npn13G2 Nx=1
-XQf3p26 vcc ctlp out3p vss npn13G2 Nx=1
-XQf3p27 vcc ctlp out3p vss npn13G2 Nx=1
-XQf3p28 vcc ctlp out3p vss npn13G2 Nx=1
-XQf3p29 vcc ctlp out3p vss npn13G2 Nx=1
-XQf3p30 vcc ctlp out3p vss npn13G2 Nx=1
-XQf3p31 vcc ctlp out3p vss npn13G2 Nx=1
-XQf3p32 vcc ctlp out3p vss npn13G2 Nx=1
 XQft3p1 ftc3p vbn eft3p1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft3p1 eft3p1 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XQft3p2 ftc3p vbn eft3p2 vss npn13G2 Nx=1
@@ -426,7 +314,7 @@ XQft3p8 ftc3p vbn eft3p8 vss npn13G2 Nx=1
 XRft3p8 eft3p8 vss vss rppd w=1e-6 l=1.5e-6
 XRfd3p out3p ftc3p vss rppd w=8e-6 l=2e-6 ; 75 ohm, drops 0.15 V so the tail units stay under 1.6 V at fast
 Cwout3p out3p vss 20f ; 100 um to the ADC ladder tap
-XQf3n1 vcc ctln out3n vss npn13G2 Nx=1 ; follower unit, 32 a side keep its share of the threshold error near 0.6 mV
+XQf3n1 vcc ctln out3n vss npn13G2 Nx=1 ; follower unit, 16 a side, the most whose Cbc leaves the CTLE 6.5 dB of peaking
 XQf3n2 vcc ctln out3n vss npn13G2 Nx=1
 XQf3n3 vcc ctln out3n vss npn13G2 Nx=1
 XQf3n4 vcc ctln out3n vss npn13G2 Nx=1
@@ -442,22 +330,6 @@ XQf3n13 vcc ctln out3n vss npn13G2 Nx=1
 XQf3n14 vcc ctln out3n vss npn13G2 Nx=1
 XQf3n15 vcc ctln out3n vss npn13G2 Nx=1
 XQf3n16 vcc ctln out3n vss npn13G2 Nx=1
-XQf3n17 vcc ctln out3n vss npn13G2 Nx=1
-XQf3n18 vcc ctln out3n vss npn13G2 Nx=1
-XQf3n19 vcc ctln out3n vss npn13G2 Nx=1
-XQf3n20 vcc ctln out3n vss npn13G2 Nx=1
-XQf3n21 vcc ctln out3n vss npn13G2 Nx=1
-XQf3n22 vcc ctln out3n vss npn13G2 Nx=1
-XQf3n23 vcc ctln out3n vss npn13G2 Nx=1
-XQf3n24 vcc ctln out3n vss npn13G2 Nx=1
-XQf3n25 vcc ctln out3n vss npn13G2 Nx=1
-XQf3n26 vcc ctln out3n vss npn13G2 Nx=1
-XQf3n27 vcc ctln out3n vss npn13G2 Nx=1
-XQf3n28 vcc ctln out3n vss npn13G2 Nx=1
-XQf3n29 vcc ctln out3n vss npn13G2 Nx=1
-XQf3n30 vcc ctln out3n vss npn13G2 Nx=1
-XQf3n31 vcc ctln out3n vss npn13G2 Nx=1
-XQf3n32 vcc ctln out3n vss npn13G2 Nx=1
 XQft3n1 ftc3n vbn eft3n1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft3n1 eft3n1 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XQft3n2 ftc3n vbn eft3n2 vss npn13G2 Nx=1
