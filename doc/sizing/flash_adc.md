@@ -76,28 +76,29 @@ A threshold is taken at the follower's input (the CTLE output, ctlp - ctln), so 
 
 | threshold (mV) | nominal | typical | slow | cold | fast |
 |---|---|---|---|---|---|
-| th_1 | -150 | -147.78 | -145.79 | -148.57 | -148.17 |
-| th_2 | -100 | -101.71 | -102.50 | -102.63 | -102.02 |
-| th_3 | -50 | -50.63 | -51.80 | -52.01 | -50.73 |
-| th_4 | 0 | 1.92 | -1.12 | -0.76 | 1.20 |
-| th_5 | 50 | 52.06 | 49.23 | 52.07 | 52.48 |
-| th_6 | 100 | 101.47 | 98.57 | 101.72 | 101.88 |
-| th_7 | 150 | 147.61 | 144.33 | 146.51 | 147.20 |
-| worst error | | 2.39 | 5.67 | 3.49 | 2.80 |
-| largest hysteresis | | 2.47 | 2.26 | 1.85 | 1.60 |
-| CPU seconds | | 431 | 448 | 490 | 488 |
+| th_1 | -150 | -147.00 | -145.97 | -148.58 | -147.43 |
+| th_2 | -100 | -100.96 | -101.68 | -103.34 | -101.21 |
+| th_3 | -50 | -50.71 | -51.81 | -51.88 | -50.80 |
+| th_4 | 0 | 0.97 | 0.73 | 0.82 | 1.17 |
+| th_5 | 50 | 52.10 | 52.46 | 52.10 | 52.51 |
+| th_6 | 100 | 101.54 | 100.69 | 101.79 | 101.94 |
+| th_7 | 150 | 146.84 | 144.51 | 147.09 | 148.30 |
+| worst error | | 3.16 | 5.50 | 3.34 | 2.57 |
+| largest hysteresis | | 1.20 | 2.27 | 2.42 | 1.37 |
+| highest Vce (V) | | 1.515 | 1.413 | 1.518 | 1.591 |
+| CPU seconds | | 293 | 285 | 332 | 340 |
 
-At slow the outer thresholds sit 4 to 6 mV inside their nominal values, so the span is about 3.5% short there. The earlier threshold deck, without averaging, put th_7 at 150.51 mV at slow, so the averaging network together with the preamp's lower gain at 105 C is the likely cause. It has not been isolated.
+These runs have followers of 16 units a side and a 3 ps step cap. At slow th_7 sits 5.5 mV inside its nominal value, so the span is about 3% short there. The earlier threshold deck, without averaging, put th_7 at 150.51 mV at slow, so the averaging network together with the preamp's lower gain at 105 C is the likely cause. It has not been isolated.
 
-The slow and cold runs were made before the front end's follower tails got their 75 ohm drop. That resistor sits in the tail current's path and leaves the thresholds alone, and the typical and fast runs were repeated with it (2.39 and 2.80 mV before and after).
-
-The highest Vce in the bench is 1.505 V at typical (a CTLE input unit), 1.507 V at slow and cold (before the follower tail drop, on follower tail and CTLE units) and 1.591 V at fast (the bias block's vbn helper, xbias.xqf).
-
-These are nominal devices. With the mismatch library loaded, only the first two of the 16 fixed-seed samples at typical were run, because one sample costs about 7.5 CPU minutes on this bench. They give 7.51 mV (th_6 at 107.51 mV, sample 1) and 3.56 mV (sample 2), against the limit of 8 mV.
+The highest Vce at fast is on the bias block's vbn helper (xbias.xqf), 9 mV from the kit's 1.6 V. At the other corners it is on a CTLE input unit (xfe.xqcp1).
 
 The hysteresis is the master's memory of the slave's previous state. When the slave turns on at the sampling edge, its track pair kicks the master towards the decision it holds, and a master that has just tracked a small input can be turned round. In the staircase this shows as a master imbalance of +1.6 mV at the sampling edge followed by a low decision.
 
 The adc bench has no test of a ±1 mV sample after a ±200 mV sample. Through the front end, a full-scale sample overshoots to about ±330 mV at the follower input and leaves about 130 mV of its response at the next sampling edge, so the next sample is far from ±1 mV at the ADC. The comparator's own deck gives that test (see the comparator note), and a pre-distorted drive would be needed to repeat it here.
+
+## Bench cost
+
+Nearly all of a sample's cost is the clocked transient of 13.9 ns on 930 npn13G2, whose operating point under KLU falls back to gmin stepping. With a 3 ps step cap the typical run takes 5,991 timepoints against 8,215 with 2 ps, every threshold and hysteresis agrees within 0.01 mV, and the highest Vce is the same. A coarser staircase was tried by reading the saved 2 ps runs with steps left out. Four steps of 6.7 mV moved single thresholds by up to 2.2 mV (th_2 at cold), so the staircase keeps its seven steps. A sample costs about 5 CPU minutes at typical (431 s before, with 32-unit followers and a 2 ps cap).
 
 ## Headroom
 
@@ -125,7 +126,7 @@ The comparator latch tails on the re-biased spine, from the adc bench at the ope
 
 ## Planted fault
 
-The patch preamp_side_nx2 in tests/faults (a deliberate test bug) sets every unit of the comparator preamp's inp side to Nx = 2. At typical, schematic, the adc bench then finds all seven thresholds more than 10 mV below nominal, outside their staircases, and prints 12.5 mV as a lower bound, so threshold_corners fails as it should. Only the typical corner was run with the fault.
+The patch preamp_side_nx2 in tests/faults (a deliberate test bug) sets every unit of the comparator preamp's inp side to Nx = 2. At typical, schematic, the adc bench then finds all seven thresholds more than 10 mV below nominal, outside their staircases, and prints 12.5 mV as a lower bound, so threshold_corners fails as it should. Only the typical corner was run with the fault, and that run had followers of 32 units a side.
 
 ## Start-up
 
