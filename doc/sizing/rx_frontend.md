@@ -72,6 +72,8 @@ The pulse testbench with 16 units a side gives the following, schematic.
 
 Both main cursors sit inside the architecture's 120 to 160 mV, and the post-cursors are well inside the 40% that the DFE is meant to take. With 8 units the same testbench gave 144.6 mV and 13.7% at typical, and 144.4 mV and 20.5% at slow.
 
+The 75 ohm tail drop is kept. In the adc bench at fast (schematic, 16 units) the follower tail units reach at most 1.50 V of Vce over the clocked run, and the drop takes 0.15 V, so without it they would sit near 1.65 V.
+
 The tables below are from the 8-unit followers and have not been rerun with 16 units.
 
 ## Results at typical
