@@ -38,6 +38,8 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Codes lost after full-scale steps.** 0.5 pF of PMOS drain behind 250 ohm took current from the ladder for about two samples after each full-scale step, and 3 of 16 codes failed. A short-channel PMOS (L = 0.5 um) behind 160 ohm fails none.
 - **Mirror ratio.** With unequal Vsd the PMOS mirror ratio was off by about 2%. Drain resistors equalise it.
 
+- **Mismatch samples over the threshold limit.** With followers of 16 units a side, two of the first five mismatch samples of the adc bench at typical exceed 8 mV. In sample 3 every threshold moves down, by 2 to 6.5 mV against the nominal run, which points to a term shared by the seven comparators (the follower pair or the ladder's drive). In sample 5 th_7 sits at 139.28 mV, 10.7 mV short, while th_1 is 4.3 mV inside, so the span is short. Neither cause has been isolated, and the budget's 7.45 mV estimate is not borne out. Not fixed yet.
+
 ## Encoder and demultiplexer
 
 - **demux tail at cold.** With Nx=1 clock pairs the tails fell to 0.378 V at each clock crossing, because the shared emitter drops about 0.13 V while both sides conduct. Clock pairs of Nx=3 give 0.431 V at cold.

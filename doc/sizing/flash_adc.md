@@ -92,13 +92,25 @@ These runs have followers of 16 units a side and a 3 ps step cap. At slow th_7 s
 
 The highest Vce at fast is on the bias block's vbn helper (xbias.xqf), 9 mV from the kit's 1.6 V. At the other corners it is on a CTLE input unit (xfe.xqcp1).
 
+With the mismatch library loaded, the first five of the 16 fixed-seed samples were run at typical (16-unit followers, 3 ps cap, schematic). Two of them exceed the specification's 8 mV.
+
+| sample | th_1 | th_2 | th_3 | th_4 | th_5 | th_6 | th_7 | worst error | CPU seconds |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | -146.82 | -101.42 | -49.51 | 3.93 | 53.07 | 106.19 | 147.39 | 6.19 | 322 |
+| 2 | -145.27 | -103.91 | -48.90 | 0.17 | 54.32 | 102.48 | 150.37 | 4.73 | 362 |
+| 3 | -148.94 | -104.05 | -54.33 | -4.87 | 46.28 | 95.00 | 141.45 | 8.55 | 324 |
+| 4 | -147.77 | -105.23 | -52.64 | -0.30 | 55.25 | 106.50 | 152.95 | 6.50 | 324 |
+| 5 | -145.70 | -101.24 | -52.41 | -1.31 | 50.97 | 97.54 | 139.28 | 10.72 | 332 |
+
+Thresholds are in mV. In sample 3 all seven thresholds move down together, and in sample 5 the top of the span is 10.7 mV short. Samples 6 to 16 were not run.
+
 The hysteresis is the master's memory of the slave's previous state. When the slave turns on at the sampling edge, its track pair kicks the master towards the decision it holds, and a master that has just tracked a small input can be turned round. In the staircase this shows as a master imbalance of +1.6 mV at the sampling edge followed by a low decision.
 
 The adc bench has no test of a ±1 mV sample after a ±200 mV sample. Through the front end, a full-scale sample overshoots to about ±330 mV at the follower input and leaves about 130 mV of its response at the next sampling edge, so the next sample is far from ±1 mV at the ADC. The comparator's own deck gives that test (see the comparator note), and a pre-distorted drive would be needed to repeat it here.
 
 ## Bench cost
 
-Nearly all of a sample's cost is the clocked transient of 13.9 ns on 930 npn13G2, whose operating point under KLU falls back to gmin stepping. With a 3 ps step cap the typical run takes 5,991 timepoints against 8,215 with 2 ps, every threshold and hysteresis agrees within 0.01 mV, and the highest Vce is the same. A coarser staircase was tried by reading the saved 2 ps runs with steps left out. Four steps of 6.7 mV moved single thresholds by up to 2.2 mV (th_2 at cold), so the staircase keeps its seven steps. A sample costs about 5 CPU minutes at typical (431 s before, with 32-unit followers and a 2 ps cap).
+Nearly all of a sample's cost is the clocked transient of 13.9 ns on 930 npn13G2, whose operating point under KLU falls back to gmin stepping. With a 3 ps step cap the typical run takes 5,991 timepoints against 8,215 with 2 ps, every threshold and hysteresis agrees within 0.01 mV, and the highest Vce is the same. A coarser staircase was tried by reading the saved 2 ps runs with steps left out. Four steps of 6.7 mV moved single thresholds by up to 2.2 mV (th_2 at cold), so the staircase keeps its seven steps. A sample now costs 5 to 6 CPU minutes. Two runs of the nominal typical took 293 and 319 CPU seconds and the mismatch samples 322 to 362 s, against 431 s with 32-unit followers and a 2 ps cap. The architecture's one minute a sample has not been reached.
 
 ## Headroom
 
@@ -143,7 +155,7 @@ So the ladders are within 1% about 290 ns after the supply reaches its value. Th
 
 ## Not done
 
-- Only 2 of the 16 mismatch samples of the adc bench were run.
+- Only 5 of the 16 mismatch samples of the adc bench were run, and samples 3 and 5 exceed 8 mV (8.55 and 10.72 mV).
 - The tap delay spread is 2.30 ps against 1.5 ps.
 - The threshold deck and the flash ADC testbench in the unit benches were not rerun on this design, and their headroom table above is from the earlier ladder without end segments.
 - Each comparator shows up to 2.5 mV of hysteresis in the adc bench.
