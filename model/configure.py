@@ -15,7 +15,7 @@ from pyibisami.ami.config import mk_model  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kresta import ami, lanecore, modelblocks, spice  # noqa: E402
+from kresta import ami, modelblocks, spice  # noqa: E402
 
 MODEL_NAME = "kresta_ami"
 CELLS = ["bias", "rx_frontend", "clock_buffer", "comparator", "encoder", "demux_cml", "divider_cml", "retimer",
@@ -100,11 +100,8 @@ def main():
 
     # TYPICAL CORNER
     cells = "\n".join((ROOT / f"spice/{name}.sp").read_text() for name in CELLS)
-    folder = modelblocks.write_inputs(args.run, spice.corner_header("typical"), cells)
-    frontend = modelblocks.measure_frontend(folder)
-    thresholds = np.tile(lanecore.Lane(folder, spice.CORNERS["typical"]["vdd"]).measured_thresholds(), (4, 1))
-    corner = ami.Corner(frontend["frequency"], frontend["response"], thresholds, frontend["noise_mv"],
-                        term_ohms=frontend["term_ohms"], cin_f=frontend["cin_f"])
+    corner, frontend = modelblocks.measure_corner(args.run, spice.corner_header("typical"), cells,
+                                                  spice.CORNERS["typical"]["vdd"])
     fit = ami.fit_front_end(corner.frequency, corner.response)
 
     # C_comp is the schematic front end's input capacitance a side plus the 150 fF pad until the
