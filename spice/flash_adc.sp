@@ -1,4 +1,4 @@
-.subckt flash_adc inp inn ckp ckn ckep cken vbg b0p b0n b1p b1n b2p b2n vcc vss vbn
+.subckt flash_adc inp inn ckp ckn vbg b0p b0n b1p b1n b2p b2n vcc vss vbn
 
 * LADDERS
 * Tap j sits (j - 3) x 25 mV below the follower on tap 3. The same 1.5 mA is sourced at
@@ -157,10 +157,7 @@ Xc6 cp5 cn1 ckp ckn th6p th6n vcc vss vbn comparator
 Xc7 tp6 tn0 ckp ckn th7p th7n vcc vss vbn comparator
 
 * ENCODER
-* The encoder's flip-flops run on their own clock branch, so the comparators' spine keeps its load.
-Xenc th1p th1n th2p th2n th3p th3n th4p th4n th5p th5n th6p th6n th7p th7n ckep cken b0p b0n b1p b1n b2p b2n vcc vss vbn encoder
-Cwcep ckep vss 5f   ; 50 um from the ADC edge to the encoder
-Cwcen cken vss 5f
+Xenc th1p th1n th2p th2n th3p th3n th4p th4n th5p th5n th6p th6n th7p th7n b0p b0n b1p b1n b2p b2n vcc vss vbn encoder
 
 * WIRING
 Cwt1p th1p vss 8f   ; 80 um comparator to encoder

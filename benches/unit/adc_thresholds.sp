@@ -28,7 +28,7 @@ Rckp ckps ckp 50
 Rckn ckns ckn 50
 
 * DEVICE UNDER TEST
-X1 inp inn ckp ckn ckp ckn vbg b0p b0n b1p b1n b2p b2n vcc 0 vbn flash_adc
+X1 inp inn ckp ckn vbg b0p b0n b1p b1n b2p b2n vcc 0 vbn flash_adc
 
 * OUTPUT LOAD
 * One demux_cml data pair (about 10 fF) and 100 um of wire on each encoder output.

@@ -93,7 +93,7 @@ Rckp ckps ckp 50
 Rckn ckns ckn 50
 
 * DEVICE UNDER TEST
-X1 inp inn ckp ckn ckp ckn vbg b0p b0n b1p b1n b2p b2n vcc 0 vbn flash_adc
+X1 inp inn ckp ckn vbg b0p b0n b1p b1n b2p b2n vcc 0 vbn flash_adc
 
 * OUTPUT LOAD
 * One demux_cml data pair (about 10 fF) and 100 um of wire on each encoder output.
@@ -168,11 +168,11 @@ let therm7 = v(x1.th7p) - v(x1.th7n)
 wrdata flash_adc_tran.txt vin bit2 bit1 bit0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 
 * CODES
-* The encoder output is read two periods and 90 ps after each clock edge, behind its two flip-flops.
+* The encoder output is read 90 ps after each clock edge.
 let errors = 0
 let n = 1
 dowhile n lt 32
-  let tr = t0 + (n + 2) * tck + 90e-12
+  let tr = t0 + n * tck + 90e-12
   meas tran c2 find bit2 at=$&tr
   meas tran c1 find bit1 at=$&tr
   meas tran c0 find bit0 at=$&tr

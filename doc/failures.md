@@ -36,9 +36,6 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **demux tail at cold.** With Nx=1 clock pairs the tails fell to 0.378 V at each clock crossing, because the shared emitter drops about 0.13 V while both sides conduct. Clock pairs of Nx=3 give 0.431 V at cold.
 - **Encoder slow at 105 C.** With every gate at 0.5 mA the slow corner took 67.3 ps to a valid code, because the 600 ohm outputs drive about 30 fF. b1 and b0 at 0.75 mA with 400 ohm loads bring it to 53.3 ps.
 - **Lower device straight into a load.** In the encoder's AND and OR gates and the b2 buffer it would see about 1.7 V Vce at fast. Cascodes with their base on vcc fix it.
-- **Capture edge moved on estimates.** The capture was first moved to Q's falling edge, from the encoder's 0.15 V code window and the retimer's cold delay taken for slow, which put I's falling edge near 21 ps of setup at slow. The encoder deck's capture path then measured Q's edge at slow with 70.0 ps of setup and only 34.1 ps of hold, and I's edge with 40.7 ps and 63.7 ps, because the code's zero crossings lie wider than its 0.15 V window and the retimer is slower at slow than at cold. The retimer takes I's falling edge again, now from ADC 0's encoder branch.
-- **Capture deck's operating point at cold.** With the divider, retimer and clocked 1:2 added, the encoder deck's operating point failed at cold (gmin and source stepping, KLU and sparse, clock started at its common mode, 10% and 100% of its swing), and at fast and slow KLU failed while the sparse solver converged. Not fixed; the cold capture is not measured.
-- **Late comparators that were not late.** A comparator repeats its last decision for inputs within 2 to 5 mV of its threshold after a 25 mV sample the other way, so a 0.5 mV input after such a sample, and an imbalance sweep centred on zero, were decided at the normal delay. The encoder deck now finds the balance point for a fixed history first (+4.574 mV at slow) and sweeps around it.
 
 ## Clocks
 
