@@ -73,3 +73,14 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Long-run cost.** Summing the 76 UI pulse for every sample took about 5 CPU s for a 240 us run at typical, 80 s for the sixteen convergence runs. Because PRBS7 repeats every 127 bits, one period of the noiseless wave is summed once and read by interpolation, which with a faster seeded Gaussian brings a run to about 3 s.
 - **AMI eye above the link model's.** On the same pulse the model's eye first read 194.4 mV against the link model's 173.3 mV. Each bit's wave points began with its own first point, so every edge sat half a wave step (about 1 ps) late. A boundary point now takes the mean of its two bits, which centres the edge, and both eyes read 173.3 mV.
 - **Pad response at DC.** The channel impulse first took the real part of the 80 MHz point as DC, which is 0.15 rather than 0.45 on ch14, because the line's 2.4 ns flight time turns the phase by 70 degrees there. The lowest point's magnitude is used instead.
+
+## Work not in the lane yet
+
+These failures were met on blocks that were built and run in their own decks this round but are not in the lane, for the reasons given.
+
+- **Retimed encoder's operating point.** The encoder with two Gray flip-flops takes its flip-flop clock AC-coupled and re-biased inside, so at DC each flip-flop latch sits with its clock pair balanced. In the lane the operating point then failed under KLU at slow, cold and fast (singular matrix at the flip-flops, gmin and source stepping failed), the sparse solver needed over 12 minutes, and at fast the transient fell back to the sparse solver too. The encoder was taken back out of the lane. A fix must give the flip-flops a defined state at DC without weakening the clock's headroom at cold.
+- **Capture edge moved on estimates.** ADC 0's capture was first moved to Q's falling edge on estimates. The encoder deck then measured 70.0 ps of setup but only 34.1 ps of hold on Q's edge at slow, against 40.7 ps and 63.7 ps on I's falling edge, which was kept.
+- **Late comparators that were not late.** A comparator repeats its last decision for inputs within 2 to 5 mV of its threshold after a 25 mV sample the other way, so a late-comparator case centred on zero was decided at the normal delay. The encoder deck finds the balance point for a fixed history first (+4.574 mV at slow) and sweeps around it.
+- **Follower capacitance.** Followers of 32 units a side, which the threshold budget asked for, load the CTLE output with their base-collector capacitance and cut its peaking at 8 GHz from 7.7 to 3.7 dB and its bandwidth from 25 to 14 GHz. 16 units keep 6.7 dB at typical but give only 4.5 dB at slow.
+- **Threshold mismatch over the limit.** With preamp averaging, dummy preamps and 16-unit followers, the adc bench gave 6.19, 4.73, 8.55, 6.50 and 10.72 mV in samples 1 to 5 of 16 at typical. In sample 3 all seven thresholds moved down together, which points to a part the comparators share (the follower pair or the ladder drive). The cause was not isolated.
+- **adc bench cost.** The clocked staircase on 930 npn13G2 costs 5 to 6 CPU minutes a sample, so 16 samples, four corners and a fault rerun do not fit the sign-off run's budget.
