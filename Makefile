@@ -53,7 +53,7 @@ SWAP ?=
 lane-behavioural: lib
 	$(PYTHON) benches/lane.py --behavioural --swap "$(SWAP)" --corner $(CORNER) --dir build/lane-behavioural/$(CORNER)
 
-DECKS ?= bias,clock_buffer,demux_cml,divider_cml,retimer
+DECKS ?= bias,clock_buffer,demux_cml,divider_cml,retimer,rx_frontend_ac,comparator,encoder
 crossed:
 	$(PYTHON) -m kresta.crossed --decks $(DECKS)
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification and the plan. Each finding below is a failing case worked through the plan, with the fix taken and the test or run that covers it. A second review of the plan added cases S1 to S3, and a review of the first lane added cases from L1 on, of which L3, L4, L6 and L7 are below. Where the covering test is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before design by reviewers who had only the specification and the plan. Each finding below is a failing case worked through the plan, with the fix taken and the test or run that covers it. A second review of the plan added cases S1 to S3. A review of the first lane added L1 to L10, a review of the changed plan P1 to P5, and a review of the encoder change E1. Where the covering test is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +87,16 @@ The plan was reviewed before design by reviewers who had only the specification 
      - major
      - Each offset runs from two presets more than 1 LSB above and below the expected coefficients. Both runs must reach the same final values, and both are timed against them.
      - Model bench (``converge_us``): presets 1.5 LSB either side of the coefficients expected from the pulse, finals within half an LSB of each other, each preset checked to start more than 1 LSB from the common final. ``tests/test_ami.py`` covers the pair rule in both orders, finals that differ and a preset inside the band.
+   * - L1
+     - ADC 0's first 1:2 captured 75.8 ps after the sampling edge while the code was valid from 53 to 157 ps, with about 0 ps of setup at slow, and binary was formed ahead of any latch, so a late centre comparator could be captured as any code.
+     - serious
+     - Bubble-corrected thermometer to Gray, the Gray bits retimed by two CML master-slave flip-flops in series on a clock branch of the ADC's own, then Gray to binary, with ADC 0's capture taken from that branch. This encoder was built and run in its own deck, but it is not in the lane yet: its flip-flop clock is AC-coupled, so at DC the flip-flops sit balanced, and the lane's operating point failed under KLU at slow, cold and fast while the fast transient fell back to the sparse solver.
+     - Not met in the product. In its own deck at all four corners the retimed encoder gave no code error on every single-bubble pattern and on a late t2, t4 and t6, its code was valid from 286 to 392 ps after the sampling edge, and the capture had 40.7 ps of setup and 63.7 ps of hold at slow. The lane with the present encoder prints ``capture_setup_ps`` and ``capture_hold_ps``: 14.4 ps of setup at slow, 27.0, 26.5 and 37.5 ps at typical, cold and fast, with 71.5 to 75.6 ps of hold. The item stands in ``signoff/pending``.
+   * - L2
+     - The comparator's master latch kept part of the previous sample, so +2 mV after -200 mV was decided wrong at typical.
+     - serious
+     - A master that settles within its track window. A faster master (2 mA into 150 ohm) with a neutralised track pair was built and decided +2 mV after -200 mV right at typical and cold, but not 1.5 mV or 1 mV, and it is not in the product yet.
+     - Not met. The adc bench case with ±1 mV after ±200 mV at every corner is not built in a form that runs in CI, and the item stands in ``signoff/pending``.
    * - L3
      - The inner eye labelled each value by its own decision, so it was positive by construction, and the PRBS checker passed an all-zero stream. The lane never compared the decided bits with the bits sent.
      - serious
@@ -96,7 +106,12 @@ The plan was reviewed before design by reviewers who had only the specification 
      - One lane corner cost about 3,200 CPU s, which puts CI on a 2-core machine past its time limit.
      - serious
      - The ac analysis alone with KLU and keepopinfo (sparse solver as fallback), no nodeset on the transient, the clock delay from the clock path alone at 2 ps, only the captured vectors saved, replica demultiplexers as their input stages, and exact parallel duplicates merged without the mismatch library.
-     - ``tests/test_merge.py`` (merged and unmerged decks agree within 0.1 mV) and the solver fallback tests in ``tests/test_lanecore.py``. The lane prints ``cpu_s``: 1,333 and 1,420 s at typical, 1,331 s at slow, 1,794 s at cold and 1,707 s at fast on a shared machine, over the 1,300 s aimed for, with 92% of it in the transient. ``.ci/run`` prints its wall time, the benches' CPU and a projection for 2 cores.
+     - ``tests/test_merge.py`` (merged and unmerged decks agree within 0.1 mV) and the solver fallback tests in ``tests/test_lanecore.py``. The lane prints ``cpu_s``: 1,329 s at typical, 1,309 s at slow, 1,609 s at cold and 1,541 s at fast in the last runs of ``signoff sim`` on a shared machine, over the 1,300 s aimed for, with about 92% of it in the transient. The item stands in ``signoff/pending``. ``.ci/run`` prints its wall time, the benches' CPU and a projection for 2 cores.
+   * - L5
+     - The ADC clock drivers sit low enough at cold to leave every comparator latch tail 0.341 V at the clock crossing.
+     - major
+     - Each ADC's clock spine AC-coupled and re-biased at the ADC. This was built with the comparator work and gave 0.436 V at cold in the adc bench, but it is not in the product yet.
+     - Not met in the product: the lane's lowest tail at cold is 0.340 V (a comparator slave latch). The item stands in ``signoff/pending``.
    * - L6
      - The R3 triangle test ran at the one phase where the old fault is hidden, and removing the slope term of R7 passed every behavioural test.
      - major
@@ -107,3 +122,48 @@ The plan was reviewed before design by reviewers who had only the specification 
      - major
      - Each ADC's seven thresholds measured at the corner through the front end, follower included, referred to ADC 0's input and given to the link model.
      - ``tests/test_thresholds.py`` on a synthetic ramp with known thresholds. The lane prints each ADC's thresholds, -151.5 to 151.0 mV at typical. The threshold budget itself waits for the adc bench.
+   * - L8
+     - The follower-to-ladder route was loaded twice, and ladder taps and the first-to-second 1:2 nets carried no wire load, with densities from 0.067 to 0.2 fF/um.
+     - minor
+     - One stated density a layer, every inter-block net loaded once.
+     - Not done. The item stands in ``signoff/pending``.
+   * - L9
+     - The retimer, divider, demultiplexer and clock buffer decks had never run at slow or at a crossed corner.
+     - minor
+     - Run those decks at slow and at the crossed corners, with the capture margins of L1.
+     - ``make crossed`` (``kresta/crossed.py``) ran bias, clock_buffer, demux_cml, divider_cml and retimer at slow, cold and three crossings, and every deck ran with its tails at least 0.43 V and Vce at most 1.58 V (datasheet, crossed corners). The lane's capture margins at slow are under L1. The comparator, encoder, flash ADC and front-end decks were not run at the crossings.
+   * - L10
+     - The ladder reference loop is slew-limited and its start-up time after a supply ramp was never checked.
+     - minor
+     - A start-up case at cold with the time printed.
+     - A supply-ramp deck at cold was built with the comparator work and gave 389 ns for the ladder reference and 394 ns for both ladder spans. It is not in the product yet, and the item stands in ``signoff/pending``.
+   * - P1
+     - One Gray latch ahead of the binary XORs still spread an undecided bit over three codes, about 1e-9 a sample at slow.
+     - serious
+     - Master-slave flip-flops on the Gray bits before binary is formed (two, after E1).
+     - As L1 and E1, not in the lane yet.
+   * - P2
+     - A retimer chain I to Q to Ib to Qb left one hand-off 8 to 18 ps from a transition.
+     - serious
+     - Each retimer samples its input at least 25 ps from its transitions, with ADC 0 and ADC 1 retimed from the divider and ADC 2 and ADC 3 from them.
+     - ADC 0's retimer and capture in the lane (L1). The chain for ADC 1 to 3 waits for the deser bench and stands in ``signoff/pending``.
+   * - P3
+     - The threshold budget does not close with more units alone: 16 units a side still give about 7.9 mV.
+     - serious
+     - Resistive averaging between neighbouring preamp outputs, dummy preamps at both ends and a follower of 32 units a side.
+     - Built and run, not in the product. 32 follower units cut the CTLE peaking at 8 GHz from 7.7 to 3.7 dB, and 16 units gave 6.7 dB at typical and 4.5 dB at slow. With 16 units the adc bench gave 6.19, 4.73, 8.55, 6.50 and 10.72 mV in samples 1 to 5 of 16 at typical, so ``threshold_mismatch`` is not met. The item stands in ``signoff/pending``.
+   * - P4
+     - The plan's bench budgets came to about 110 minutes of CI on 2 cores.
+     - major
+     - A lane corner at most 1,300 CPU s, thresholds by a short search, and 180 CPU minutes for the whole sign-off run.
+     - Every bench prints ``cpu_s`` and ``.ci/run`` prints its wall time, the benches' CPU sum and a projection for 2 cores. The lane took 1,329, 1,309, 1,609 and 1,541 CPU s a corner, over 1,300 s, and stands in ``signoff/pending``.
+   * - P5
+     - The plan listed per-ADC dividers, captured a 250 MHz stream on one 125 MHz edge, and let the PRBS checker lock on zeros.
+     - minor
+     - One divider chain, kr_top's first register on the 250 MHz clock, and a PRBS checker that clears its lock on a word with no transition.
+     - ``rtl/kr_top.sv`` takes the demultiplexer outputs on the falling edge of the 250 MHz clock, and ``rtl/kr_prbs.sv`` clears its lock on a word without a transition (logic bench). The divider chain waits for the deser bench.
+   * - E1
+     - One Gray flip-flop leaves about 110 ps of regeneration at slow, about 2e-11 code errors a sample.
+     - serious
+     - Two flip-flops in series on a clock branch of their own.
+     - Built with L1 and not in the lane yet. Its deck at slow gave a latch time constant of 5.85 ps, and an imbalance swept from 1 mV down to 10 nV around comparator 4's balance point always gave a consistent code, with at least 274 mV on every bit at the capture. With the code density measured near the thresholds that estimates 3.7e-17 code errors a sample, without noise or latch mismatch. The model's BER estimate carries no code-error term until the lane's own encoder has one, and that item stands in ``signoff/pending``.

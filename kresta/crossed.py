@@ -25,7 +25,7 @@ CROSSED = {
                                vdd_lo=1.26),
 }
 
-DECKS = ["bias", "clock_buffer", "demux_cml", "divider_cml", "retimer", "comparator", "flash_adc",
+DECKS = ["bias", "clock_buffer", "demux_cml", "divider_cml", "retimer", "comparator", "encoder", "flash_adc",
          "rx_frontend_ac"]
 
 

@@ -9,12 +9,12 @@ kresta is the receive half of a 16 GBd NRZ port on IHP SG13G2. It is an ADC-base
                                                           +-> flash_adc 3 (Qb) -> encoder -> replica demux inputs
  bench I/Q 8 GHz +200 ppm -> clock_buffer (I, Q) -> clock_buffer per ADC -> comparators
                              divider_cml (4 GHz) -> retimer (ADC 0 clock, falling edge) -> ADC 0 demux clock
- encoder codes at each ADC's clock instants -> words of 256 samples -> back end (phase, DFE, adaptation) -> bits sent
+ encoder codes at each ADC's clock instants -> words of 256 samples -> RTL kr_top (phase, DFE, adaptation) -> bits sent
 ```
 
 ## Results
 
-Every figure is from the schematic: no block has been drawn yet. The lane figures come from the lane bench (`benches/lane.py`), every block of the data path as transistors, run as `signoff sim signoff/kresta.toml lane` at each corner. The bench compares the decided bits with the bits sent and labels each decision value by the bit sent. Each run simulated 2 words plus 2 samples after the flight time, so it shows no low error rate.
+Every figure is from the schematic: no block has been drawn yet. The lane figures come from the lane bench (`benches/lane.py`), every block of the data path as transistors, run as `signoff sim signoff/kresta.toml lane` at each corner. The captured codes are decided by the RTL (a Verilator build of `rtl/`), with the coefficients and S_AVE that the RTL found on the link model at that corner. The bench compares the decided bits with the bits sent and labels each decision value by the bit sent. Each run simulated 2 words plus 2 samples after the flight time, so it shows no low error rate.
 
 | figure | typical | slow | cold | fast | specification |
 |---|---|---|---|---|---|
@@ -22,21 +22,21 @@ Every figure is from the schematic: no block has been drawn yet. The lane figure
 | bits counted | 240 | 240 | 240 | 240 | at least 127 |
 | lead-in bits | 16 | 16 | 16 | 16 | at most 32 |
 | channel loss at 8 GHz, pads excluded | 14.23 dB | 14.23 dB | 14.23 dB | 14.23 dB | at least 14 dB |
-| inner eye at the decision point after the DFE | 105.5 mV | 96.8 mV | 105.8 mV | 151.6 mV | at least 75 mV at slow |
+| inner eye at the decision point after the DFE | 105.5 mV | 96.8 mV | 106.0 mV | 151.3 mV | at least 75 mV at slow |
+| AMI model's inner eye on the same run | 109.1 mV | 96.7 mV | 87.7 mV | 131.4 mV | |
+| AMI eye against the transistor eye | 3.3% | 0.1% | 17.3% | 13.2% | at most 20% |
 | ADC 0 first 1:2 outputs against its encoder codes | no mismatch | no mismatch | no mismatch | no mismatch | |
 | capture setup and hold at ADC 0's first 1:2 | 27.0 and 72.9 ps | 14.4 and 75.6 ps | 26.5 and 73.4 ps | 37.5 and 71.5 ps | |
 | sampling phase at the first counted word | 0.258 UI | 0.260 UI | 0.257 UI | 0.256 UI | a quarter UI from the eye centre |
 | highest npn13G2 Vce at the operating point | 1.45 V | 1.34 V | 1.29 V | 1.58 V | at most 1.6 V |
 | lowest tail Vce at the operating point | 0.52 V | 0.52 V | 0.34 V | 0.61 V | at least 0.4 V |
-| main cursor at the ADC input | 134.4 mV | 127.2 mV | 143.6 mV | 129.5 mV | 120 to 160 mV |
-| first post-cursor at the ADC input | 25.7 mV | 38.4 mV | 32.5 mV | 18.1 mV | at most 40% of the main cursor |
-| CPU time of the lane bench | 1333 s | 1331 s | 1794 s | 1707 s | |
+| CPU time of the lane bench | 1329 s | 1309 s | 1609 s | 1541 s | |
 
-The lowest tail at cold, a comparator slave latch, misses the 0.4 V headroom rule and is on the pending list. The front end's return loss from its own block deck (`benches/unit/rx_frontend_ac.sp`, schematic, pads included) is 12.2 dB at typical and 11.8 dB at slow and cold, against the 9 dB row, which is judged on the extracted layout once it is drawn.
+The lowest tail at cold, a comparator slave latch, misses the 0.4 V headroom rule, and the capture setup at slow is under the 25 ps that the design review asks for. Both are on the pending list, with the repairs that were built but are not in the lane yet. The front end's return loss from its own block deck (`benches/unit/rx_frontend_ac.sp`, schematic, pads included) is 12.2 dB at typical and 11.8 dB at slow and cold, against the 9 dB row, which is judged on the extracted layout once it is drawn.
 
 The logic bench (`benches/logic/run.py`, RTL on Icarus and Verilator, no corner) closes the RTL around the link model and compares every word with the C++ back end. It gave 0 failed checks and 0 unknown outputs after reset in 106 CPU s. The logic and its size are described in `doc/logic.md`.
 
-The model bench (`benches/model.py`) measures the front end, thresholds and noise at the corner on the schematic and runs the IBIS-AMI model (`doc/model.md`). Its figures are model figures.
+The model bench (`benches/model.py`) measures the front end, one ADC's thresholds and the noise at the corner on the schematic and runs the IBIS-AMI model (`doc/model.md`). Its figures are model figures. The typical column was run again through `signoff sim` after the back end's latency became 2 words, with the same figures (266 CPU s). Slow, cold and fast come from the bench's earlier runs with a latency of 1 word. The BER estimate carries no code-error term for the encoder, which is on the pending list.
 
 | figure | typical | slow | cold | fast | specification |
 |---|---|---|---|---|---|
@@ -75,6 +75,7 @@ On a fresh chip machine, from the repository root, install the Python packages o
 | `make channel` | writes `benches/ch14.sp` and `benches/ch18.sp` from the channel model |
 | `make rtl` | builds the Verilator decider of the logic, `build/rtl/libkresta_rtl.so` |
 | `make logic` | runs the logic bench (cocotb on Icarus and Verilator) through `signoff sim` |
+| `make crossed` | runs the block decks at slow, cold and three crossed corners, outside CI (`DECKS=` picks them) |
 | `make signoff` | runs the whole sign-off, as CI does |
 
 The tools needed are Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest, cocotb and pyibis-ami (`requirements.txt`), g++, ngspice 45, Icarus Verilog 13, Verilator 5, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. A lane run takes about 22 to 30 minutes of one core at each corner; the corners run side by side in sign-off.

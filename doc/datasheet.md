@@ -37,7 +37,7 @@ The sizing notes in `doc/sizing` give each block's sizes, measured figures and h
 
 ## Lane results
 
-Lane bench (`benches/lane.py`), every block of the data path as transistors, schematic, run as `signoff sim signoff/kresta.toml lane` at each corner with the present bench. Each run carries 2 words plus 2 samples after the flight time, so it proves no low error rate.
+Lane bench (`benches/lane.py`), every block of the data path as transistors, schematic, run as `signoff sim signoff/kresta.toml lane` at each corner with the present bench. The captured codes are decided by the RTL (a Verilator build of `rtl/`) with the coefficients and S_AVE that the RTL found on the link model at the corner, and the C++ back end, run beside it on the link model, must reach the same coefficients bit for bit. Each run carries 2 words plus 2 samples after the flight time, so it proves no low error rate.
 
 The decided bits are compared with the bits sent, at the lag where the two streams correlate best. That correlation must reach 0.5 and lead every other lag by 0.5, and a constant or unaligned stream stops the run. Errors are counted after a lead-in of 16 bits. Each decision value is labelled by the bit that was sent, so a closed eye reads negative. Capture setup is the shortest time from a transition of ADC 0's encoder outputs to the next crossing of the retimed 4 GHz clock at the first 1:2, and capture hold the shortest time from a crossing to the next transition. Each ADC's seven thresholds are measured at the corner through the front end, follower included, and are referred to ADC 0's input. The link model quantises each ADC with its own thresholds. CPU time is that of the bench and of its ngspice runs, on a machine shared with other jobs, where two identical runs can differ by 8 to 26%.
 
@@ -48,7 +48,9 @@ The decided bits are compared with the bits sent, at the lag where the two strea
 | lead-in bits | 16 | 16 | 16 | 16 | at most 32 |
 | lag of the decisions behind the bits sent | 0 | 0 | 0 | 0 | |
 | channel loss at 8 GHz | 14.23 dB | 14.23 dB | 14.23 dB | 14.23 dB | at least 14 dB |
-| inner eye after the DFE | 105.5 mV | 96.8 mV | 105.8 mV | 151.6 mV | at least 75 mV (at slow) |
+| inner eye after the DFE | 105.5 mV | 96.8 mV | 106.0 mV | 151.3 mV | at least 75 mV (at slow) |
+| AMI inner eye on the same channel, front end, thresholds, start phase and bits (model) | 109.1 mV | 96.7 mV | 87.7 mV | 131.4 mV | |
+| AMI eye against the transistor eye | 3.3% | 0.1% | 17.3% | 13.2% | at most 20% |
 | ADC 0 first 1:2 against encoder codes | no mismatch | no mismatch | no mismatch | no mismatch | |
 | capture setup at ADC 0's first 1:2 | 27.0 ps | 14.4 ps | 26.5 ps | 37.5 ps | |
 | capture hold at ADC 0's first 1:2 | 72.9 ps | 75.6 ps | 73.4 ps | 71.5 ps | |
@@ -59,9 +61,11 @@ The decided bits are compared with the bits sent, at the lag where the two strea
 | clock delay, bench pin to ADC 0 clock | 15.9 ps | 20.8 ps | 18.6 ps | 12.4 ps | |
 | highest Vce at the operating point | 1.45 V | 1.34 V | 1.29 V | 1.58 V | at most 1.6 V |
 | lowest tail Vce at the operating point | 0.52 V | 0.52 V | 0.34 V | 0.61 V | at least 0.4 V |
-| CPU time of the run | 1333 s, 1420 s | 1331 s | 1794 s | 1707 s | |
+| CPU time of the run | 1329 s | 1309 s | 1609 s | 1541 s | |
 
-The typical corner was run twice with the same figures. The second run, on the final bench, spent 35 s on the operating point and ac analysis, 32 s on the clock delay, 44 s on the thresholds and 1,310 s on the transient. The four ADCs gave the same thresholds to 0.1 mV at each corner, as they should without the mismatch library. The cold run measured its thresholds with the trapezoidal method from the clocks' rest level, the start that the threshold deck now tries second. The capture setup at slow, 14.4 ps, is short of the 25 ps that finding L1 of the kresta design review asks for, and the encoder change that L1 calls for is where it is to be met. The cold tail (a comparator slave latch) misses the 0.4 V headroom rule and is on the pending list. The link model adapted the eight coefficients over 400 words (51 200 samples) at +200 ppm with no errors at each corner before the lane was decided. At typical the trained coefficients were 5.0, 21.8, 50.1, 27.5, 21.1, 10.9, 3.7 and -3.0 mV with S_AVE 128.5 mV.
+The runs spent 31 to 48 s on the operating point and ac analysis, 27 to 33 s on the clock delay, 54 to 132 s on the thresholds, about 1 s each on the link model, the decision and the AMI comparison, and 1,195 to 1,413 s on the transient. The four ADCs gave the same thresholds to 0.1 mV at each corner, as they should without the mismatch library. The capture setup at slow, 14.4 ps, is short of the 25 ps that finding L1 of the kresta design review asks for. The retimed encoder that L1 calls for was built and passed its own deck, but it is not in the lane yet (failure notes). The cold tail (a comparator slave latch) misses the 0.4 V headroom rule and is on the pending list. The RTL adapted the eight coefficients over 400 words (51 200 samples) of the link model at +200 ppm, with no model errors, before the lane was decided. At typical the coefficients were 4.8, 21.9, 50.1, 27.5, 20.3, 10.8, 3.7 and -3.0 mV with S_AVE 128.5 mV.
+
+The AMI comparison runs the IBIS-AMI library with the lane's own front-end response (a vector fit of its ac sweep), its per-ADC thresholds, its start phase and its bits, coefficients preset to the lane's and frozen, and no noise or jitter, since the transistor transient has none (`doc/model.md`).
 
 ![eye at ADC 0 input](figures/lane_eye.png)
 ![training](figures/training.png)
@@ -94,8 +98,18 @@ Each block deck below was run once at the slow and cold corners and at three cro
 | retimer: setup of the divider output (ps) | 61.1 | 61.2 | 62.0 | 61.7 | 61.7 | at least 25 |
 | retimer: output swing (V) | 0.331 | 0.337 | 0.341 | 0.339 | 0.337 | at least 0.3 |
 | retimer: lowest tail (V) | 0.680 | 0.618 | 0.732 | 0.658 | 0.837 | at least 0.4 |
+| rx_frontend: peaking at 8 GHz (dB) | 6.30 | 7.57 | 7.28 | 6.76 | 8.16 | 6 to 9 |
+| rx_frontend: input capacitance a side at 8 GHz, pad excluded (fF) | 54.8 | 54.7 | 50.5 | 57.1 | 49.2 | at most 80 |
+| rx_frontend: return loss at 8 GHz, pads included (dB) | 11.74 | 11.76 | 12.47 | 12.22 | 11.91 | at least 9 (extracted) |
+| comparator: decision errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| comparator: lowest latch tail (V) | 0.504 | 0.406 | 0.514 | 0.489 | 0.674 | at least 0.4 |
+| comparator: highest Vce (V) | 1.15 | 1.14 | 1.16 | 1.16 | 1.14 | at most 1.6 |
+| comparator: input capacitance a pin (fF) | 70.4 | 70.5 | 56.9 | 72.6 | 58.7 | 50 (budget) |
+| encoder: code errors over 56 codes | 0 | 0 | 0 | 0 | 0 | 0 |
+| encoder: worst time to a valid code (ps) | 53.3 | 47.3 | 37.3 | 46.0 | 38.8 | |
+| encoder: lowest tail (V) | 0.601 | 0.418 | 0.632 | 0.585 | 0.696 | at least 0.4 |
 
-No block stopped working or broke a headroom rule at a crossing. The closest margins are the bias block's vbn helper at 1.58 V Vce with fast transistors and slow passives (the same device sits at 1.57 V at the fast corner), and the divider's internal clock pair at 0.267 V with slow transistors and fast passives, against 0.290 V at typical. The divider still divides there with 0.319 V at its output. The comparator, encoder, flash ADC and front-end decks were changed after these runs and were not run at the crossings. Their rows at the crossings are open on the pending list.
+No block stopped working or broke a headroom rule at a crossing. The closest margins are the bias block's vbn helper at 1.58 V Vce with fast transistors and slow passives (the same device sits at 1.57 V at the fast corner), the comparator's latch tails at 0.406 V at cold in the comparator's own deck (the lane's ADC clock drivers sit lower, so the lane gives 0.340 V there), and the divider's internal clock pair at 0.267 V with slow transistors and fast passives, against 0.290 V at typical. The divider still divides there with 0.319 V at its output. The comparator's input capacitance is over its 50 fF budget at every corner. The flash ADC deck was not run at the crossings.
 
 ## Not yet covered
 
