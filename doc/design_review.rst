@@ -156,7 +156,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The plan's bench budgets came to about 110 minutes of CI on 2 cores.
      - major
      - A lane corner at most 1,300 CPU s, thresholds by a short search, and 180 CPU minutes for the whole sign-off run.
-     - Every bench prints ``cpu_s`` and ``.ci/run`` prints its wall time, the benches' CPU sum and a projection for 2 cores. The lane took 1,329, 1,309, 1,609 and 1,541 CPU s a corner, over 1,300 s, and stands in ``signoff/pending``.
+     - Every bench prints ``cpu_s`` and ``.ci/run`` prints its wall time, the benches' CPU sum and a projection for 2 cores. In a run of ``.ci/run`` on a clean clone on 8 cores the lane took 1,095, 1,047, 1,457 and 1,347 CPU s at typical, slow, cold and fast, the sign-off benches 6,318 CPU s with the fault runs, and the whole script 1,888 s of wall time. Cold and fast are over the 1,300 s aimed for, and that item stands in ``signoff/pending``.
    * - P5
      - The plan listed per-ADC dividers, captured a 250 MHz stream on one 125 MHz edge, and let the PRBS checker lock on zeros.
      - minor
