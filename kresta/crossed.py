@@ -62,7 +62,8 @@ def run_deck(deck, corner, out):
         match = spice.VALUE.match(line)
         if match:
             figures[match.group(1).lower()] = match.group(2)
-    failed = result.returncode != 0 or any(
+    # a deck that prints no figure has not run, whatever ngspice returned
+    failed = result.returncode != 0 or not figures or any(
         line.lower().startswith("error") or "timestep too small" in line.lower() for line in text.splitlines())
     return {"deck": deck, "corner": corner, "failed": failed, "figures": figures,
             "cpu_s": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime}

@@ -25,3 +25,13 @@ def test_fast_hot_low_supply():
 def test_unknown_corner_fails():
     with pytest.raises(KeyError):
         crossed.header("nokit_corner")
+
+
+def test_deck_that_prints_no_figure_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "benches" / "unit" / "silent.sp"
+    deck.parent.mkdir(parents=True)
+    deck.write_text("silent deck\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n")
+    (tmp_path / "spice").mkdir()
+    monkeypatch.setattr(crossed, "ROOT", tmp_path)
+    result = crossed.run_deck("silent", "cold", tmp_path / "out")
+    assert result["failed"] and not result["figures"]

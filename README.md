@@ -23,8 +23,8 @@ Every figure is from the schematic: no block has been drawn yet. The lane figure
 | lead-in bits | 16 | 16 | 16 | 16 | at most 32 |
 | channel loss at 8 GHz, pads excluded | 14.23 dB | 14.23 dB | 14.23 dB | 14.23 dB | at least 14 dB |
 | inner eye at the decision point after the DFE | 105.5 mV | 96.8 mV | 106.0 mV | 151.3 mV | at least 75 mV at slow |
-| AMI model's inner eye on the same run | 109.1 mV | 96.7 mV | 87.7 mV | 131.4 mV | |
-| AMI eye against the transistor eye | 3.3% | 0.1% | 17.3% | 13.2% | at most 20% |
+| AMI model's inner eye on the same run (model) | 109.1 mV | 96.7 mV | 87.7 mV | 131.4 mV | |
+| AMI eye (model) against the transistor eye (schematic) | 3.3% | 0.1% | 17.3% | 13.2% | at most 20% |
 | ADC 0 first 1:2 outputs against its encoder codes | no mismatch | no mismatch | no mismatch | no mismatch | |
 | capture setup and hold at ADC 0's first 1:2 | 27.0 and 72.9 ps | 14.4 and 75.6 ps | 26.5 and 73.4 ps | 37.5 and 71.5 ps | |
 | sampling phase at the first counted word | 0.258 UI | 0.260 UI | 0.257 UI | 0.256 UI | a quarter UI from the eye centre |
