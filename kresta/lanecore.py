@@ -84,6 +84,7 @@ class Lane:
             self.front(),
             self.clock_inputs(),
             LANE_INSTANCE,
+            "" if self.behavioural else spice.bias_start("xlane.xbias"),
             ".include lane_nodeset.sp" if nodeset else "",
             ".save " + " ".join(f"v({name})" for name in saved) if saved else "",
             body,
@@ -262,6 +263,7 @@ class Lane:
             f"Vo0p o0p_s 0 {inputs[0]}", f"Vo0n o0n_s 0 {inputs[1]}",
             "Ro0p o0p_s o0p 50", "Ro0n o0n_s o0n 50",
             f"Xlane ckip ckin o0p o0n vcc_bias vcc_ck vcc_adc vcc_div 0 clock_path",
+            "" if self.behavioural else spice.bias_start("xlane.xbias"),
             self.clock_sources(first_edge=CLOCK_START, stop=stop, quadrature=False),
             ".save v(ckip_s) v(ckin_s) v(xlane.k0p) v(xlane.k0n)",
         ])

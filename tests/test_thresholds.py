@@ -113,7 +113,10 @@ def test_nodeset_run_carries_the_nodeset_and_rest_levels(tmp_path, monkeypatch):
                               nodeset={"xlane.vbn": 0.9})
     assert list(decks) == ["thresholds", "thresholds_rest", "thresholds_nodeset"]
     assert ".nodeset v(xlane.vbn)=0.9" in decks["thresholds_nodeset"]
-    assert ".nodeset" not in decks["thresholds"] + decks["thresholds_rest"]
+    # the first two tries start only the bias block near its working state
+    for name in ("thresholds", "thresholds_rest"):
+        assert [line for line in decks[name].splitlines() if line.startswith(".nodeset")] == [
+            spice.bias_start("xlane.xbias")]
     assert "Vckhigh ck_high 0 1.6\n" in decks["thresholds"]
     assert "Vckhigh ck_high 0 pwl(0 1.45 1e-09 1.6)" in decks["thresholds_rest"]
     assert ".option method=gear" in decks["thresholds"]
