@@ -58,6 +58,8 @@ Each failure met while building the lane, with its cause and the fix taken.
 
 - **Lane bench stopped after its decision.** Two leftover lines printed the capture margins under keys that the decision no longer returns, so the bench raised KeyError before it saved its result. They were removed, and the margins print once under their present names.
 
+- **Every npn13G2 operating point starts on NaN.** Even a single npn13G2 on a resistor prints that the self-heating temperature limiter received NaN in its first iteration and needs gmin stepping. KLU has no absolute pivot tolerance, and on the lane its gmin stepping fails at some corners and not at others, on small changes of the netlist. The bias block alone fails under KLU at slow, and small changes to it (the vbg buffer, the vbn loop or the start-up taken out, a 10 Gohm shunt on every node) each let it converge, so no single part is at fault. Every deck that holds the bias block now starts the bandgap core near its working state (ref, core and the start-up node), and the sparse solver stays the fallback.
+
 ## Logic
 
 - **30 dB channel read as silence.** With the front end of the 14 dB case, the 30 dB pulse peaks at 41 mV and S_AVE settles near 1.9 units, under the 2-unit floor of ACQUIRE, so the sequencer reported NO_SIGNAL where the case needs ADAPT_FAIL. The case now raises the front end's gain until the pulse peaks at 135 mV, as the 14 dB one does, so only the pulse's shape keeps it from adapting. It then ends in ADAPT_FAIL on the eye measure.
@@ -76,11 +78,14 @@ Each failure met while building the lane, with its cause and the fix taken.
 
 ## Work not in the lane yet
 
-These failures were met on blocks that were built and run in their own decks this round but are not in the lane, for the reasons given.
+These failures were met on work that was built and run this round but is not in the lane, for the reasons given. Both designs are recorded in the history by merges that keep the lane's design ("Record the retimed encoder with the averaged comparator" and "Record the averaged comparator with the first-cut encoder"), whose second parents hold them.
 
-- **Retimed encoder's operating point.** The encoder with two Gray flip-flops takes its flip-flop clock AC-coupled and re-biased inside, so at DC each flip-flop latch sits with its clock pair balanced. In the lane the operating point then failed under KLU at slow, cold and fast (singular matrix at the flip-flops, gmin and source stepping failed), the sparse solver needed over 12 minutes, and at fast the transient fell back to the sparse solver too. The encoder was taken back out of the lane. A fix must give the flip-flops a defined state at DC without weakening the clock's headroom at cold.
+- **Retimed encoder in the lane, second try.** The encoder with two Gray flip-flops takes its flip-flop clock AC-coupled and re-biased inside, so at DC each flip-flop latch sits with its clock pair balanced. With the averaged comparator beside it, the lane's operating point converged under KLU at typical and fast once the bandgap was started near its working state, but failed at slow and cold, where the sparse solver had not finished after 12 CPU minutes. The typical run (`signoff sim signoff/kresta.toml lane --corner typical`, schematic) gave 0 errors over 240 bits, an inner eye of 102.07 mV, 45.2 ps of capture setup and 64.7 ps of hold, and an AMI eye error of 18.18%, but it took 1,762 CPU s, 1,604 of them in the transient, because the flip-flops and their four clock branches add 568 npn13G2 after joining (1,262 to 1,830). It stays out of the lane until the operating point and the cost are both solved.
+- **Bleed resistors across the clock couplings.** Resistors across the coupling capacitors of the comparator spine and the encoder's flip-flop clock, passing 15% of the clock's DC level, were tried to give a stopped clock a steered state. Every clock in the lane is AC-coupled at its clock buffer's input as well, so they steered nothing in the lane's operating point, and they were taken out.
+- **Averaged comparator at slow.** The averaged comparator, dummy preamps and re-biased spine with the first-cut encoder and 8-unit followers converged under KLU at all four corners. At typical the lane gave 0 errors over 240 bits, a 103.00 mV inner eye, 29.2 ps of capture setup and an AMI eye error of 18.41% in 1,186 CPU s. At slow it gave 0 errors but an inner eye of 68.17 mV against the 75 mV limit, while the AMI model on the same thresholds read 108.79 mV (59.58% apart), and the lowest tail at cold was 0.377 V in ADC 0's first 1:2 (xd0). The comparator's memory of the previous sample (review L2) and its clocked offsets at slow (up to 6.2 mV of hysteresis in the adc bench) are the likely cause and were not isolated. The present comparator keeps the lane's rows met, so the averaged one stays out.
+- **Threshold deck with the re-biased spine.** The AC-coupled spine leaves every comparator's clock pair balanced at DC whatever the static clocks are, so in the threshold deck every latch sat at its balance point, and the ramp stopped with a time step too small at slow and fast, with KLU and with the sparse solver. Starving the flash ADCs' tails (their bias pin at 0.6 V) let it run in 66 and 71 CPU s at slow and fast, but at cold its operating point still failed with every solver, with the pin at 0.6 V, at vbn less 0.15 V or 0.08 V, with a 0.1 to 10 Gohm shunt on every node, and from initial conditions out of the lane's operating point.
+- **16-unit followers.** 16 follower units a side keep 6.7 dB of CTLE peaking at typical but only 4.5 dB at slow, and with them the lane's operating point failed under KLU at typical in the first runs. The followers keep 8 units.
 - **Capture edge moved on estimates.** ADC 0's capture was first moved to Q's falling edge on estimates. The encoder deck then measured 70.0 ps of setup but only 34.1 ps of hold on Q's edge at slow, against 40.7 ps and 63.7 ps on I's falling edge, which was kept.
 - **Late comparators that were not late.** A comparator repeats its last decision for inputs within 2 to 5 mV of its threshold after a 25 mV sample the other way, so a late-comparator case centred on zero was decided at the normal delay. The encoder deck finds the balance point for a fixed history first (+4.574 mV at slow) and sweeps around it.
-- **Follower capacitance.** Followers of 32 units a side, which the threshold budget asked for, load the CTLE output with their base-collector capacitance and cut its peaking at 8 GHz from 7.7 to 3.7 dB and its bandwidth from 25 to 14 GHz. 16 units keep 6.7 dB at typical but give only 4.5 dB at slow.
-- **Threshold mismatch over the limit.** With preamp averaging, dummy preamps and 16-unit followers, the adc bench gave 6.19, 4.73, 8.55, 6.50 and 10.72 mV in samples 1 to 5 of 16 at typical. In sample 3 all seven thresholds moved down together, which points to a part the comparators share (the follower pair or the ladder drive). The cause was not isolated.
-- **adc bench cost.** The clocked staircase on 930 npn13G2 costs 5 to 6 CPU minutes a sample, so 16 samples, four corners and a fault rerun do not fit the sign-off run's budget.
+- **Threshold mismatch over the limit.** With preamp averaging, dummy preamps and 16-unit followers, the staircase adc bench gave 6.19, 4.73, 8.55, 6.50 and 10.72 mV in samples 1 to 5 of 16 at typical. The bench with a static pass and five clocked samples a comparator, on the same design with the retimed encoder, gave 4.48, 5.76, 5.90, 8.53, 4.34, 5.45, no value (operating point failed), 5.19, 4.43, 9.39, 5.55, 13.46, 6.15, 9.95, 8.78 and 8.73 mV in samples 1 to 16, and 3.43, 4.45, 4.04 and 2.62 mV with nominal devices at typical, slow, cold and fast. The cause of the large samples was not isolated.
+- **adc bench cost.** The clocked staircase cost 5 to 6 CPU minutes a sample. The static pass on cut cells, five clocked samples a comparator and a drive pre-shaped for the front end's response bring a nominal run to 135 to 172 CPU s and a mismatch sample to 141 to 375 s, most near 280 s, because a sample's latch offsets often move a comparator out of its first window. 16 samples, four corners and a fault rerun still come to about 90 CPU minutes, so the bench is not in the sign-off run.
