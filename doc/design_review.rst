@@ -90,12 +90,12 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - L1
      - ADC 0's first 1:2 captured 75.8 ps after the sampling edge while the code was valid from 53 to 157 ps, with about 0 ps of setup at slow, and binary was formed ahead of any latch, so a late centre comparator could be captured as any code.
      - serious
-     - Bubble-corrected thermometer to Gray, the Gray bits retimed by two CML master-slave flip-flops in series on a clock branch of the ADC's own, then Gray to binary, with ADC 0's capture taken from that branch. This encoder was built and run in its own deck, but it is not in the lane yet: its flip-flop clock is AC-coupled, so at DC the flip-flops sit balanced, and the lane's operating point failed under KLU at slow, cold and fast while the fast transient fell back to the sparse solver.
-     - Not met in the product. In its own deck at all four corners the retimed encoder gave no code error on every single-bubble pattern and on a late t2, t4 and t6, its code was valid from 286 to 392 ps after the sampling edge, and the capture had 40.7 ps of setup and 63.7 ps of hold at slow. The lane with the present encoder prints ``capture_setup_ps`` and ``capture_hold_ps``: 14.4 ps of setup at slow, 27.0, 26.5 and 37.5 ps at typical, cold and fast, with 71.5 to 75.6 ps of hold. The item stands in ``signoff/pending``.
+     - Bubble-corrected thermometer to Gray, the Gray bits retimed by two CML master-slave flip-flops in series on a clock branch of the ADC's own, then Gray to binary, with ADC 0's capture taken from that branch. This encoder was built and run in its own deck, but it is not in the lane yet. Its flip-flop clock is AC-coupled, so at DC the flip-flops sit balanced. In a first try the lane's operating point failed under KLU at slow, cold and fast. In a second try, with the averaged comparator and the bandgap started near its working state, it converged at typical and fast but not at slow and cold, and the typical corner took 1,762 CPU s against the 1,300 s budget.
+     - Not met in the product. In its own deck at all four corners the retimed encoder gave no code error on every single-bubble pattern and on a late t2, t4 and t6, its code was valid from 286 to 392 ps after the sampling edge, and the capture had 40.7 ps of setup and 63.7 ps of hold at slow. In the lane at typical (second try) it gave 0 errors over 240 bits and 45.2 ps of setup and 64.7 ps of hold. The lane with the present encoder prints ``capture_setup_ps`` and ``capture_hold_ps``: 14.4 ps of setup at slow, 27.0, 26.5 and 37.5 ps at typical, cold and fast, with 71.5 to 75.6 ps of hold. The item stands in ``signoff/pending``.
    * - L2
      - The comparator's master latch kept part of the previous sample, so +2 mV after -200 mV was decided wrong at typical.
      - serious
-     - A master that settles within its track window. A faster master (2 mA into 150 ohm) with a neutralised track pair was built and decided +2 mV after -200 mV right at typical and cold, but not 1.5 mV or 1 mV, and it is not in the product yet.
+     - A master that settles within its track window. A faster master (2 mA into 150 ohm) with a neutralised track pair was built and decided +2 mV after -200 mV right at typical and cold, but 1.5 mV after -200 mV takes the previous sign at every corner. In the lane, with averaging and the re-biased spine, it gave 0 errors at typical and slow but a 68.17 mV inner eye at slow against 75 mV, while the AMI model on the same thresholds read 108.79 mV, so it is not in the product.
      - Not met. The adc bench case with ±1 mV after ±200 mV at every corner is not built in a form that runs in CI, and the item stands in ``signoff/pending``.
    * - L3
      - The inner eye labelled each value by its own decision, so it was positive by construction, and the PRBS checker passed an all-zero stream. The lane never compared the decided bits with the bits sent.
@@ -110,7 +110,7 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - L5
      - The ADC clock drivers sit low enough at cold to leave every comparator latch tail 0.341 V at the clock crossing.
      - major
-     - Each ADC's clock spine AC-coupled and re-biased at the ADC. This was built with the comparator work and gave 0.436 V at cold in the adc bench, but it is not in the product yet.
+     - Each ADC's clock spine AC-coupled and re-biased at the ADC. This was built with the comparator work. In the lane with that comparator the lowest tail at cold rose to 0.377 V, now in ADC 0's first 1:2, and the comparator is not in the product (L2).
      - Not met in the product: the lane's lowest tail at cold is 0.340 V (a comparator slave latch). The item stands in ``signoff/pending``.
    * - L6
      - The R3 triangle test ran at the one phase where the old fault is hidden, and removing the slope term of R7 passed every behavioural test.
@@ -126,7 +126,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The follower-to-ladder route was loaded twice, and ladder taps and the first-to-second 1:2 nets carried no wire load, with densities from 0.067 to 0.2 fF/um.
      - minor
      - One stated density a layer, every inter-block net loaded once.
-     - Not done. The item stands in ``signoff/pending``.
+     - Built on the averaged comparator with the retimed encoder (Metal3 0.15 fF/um for data, taps and bias, TopMetal1 0.16 fF/um for clocks, from the kit's extraction rules) and run in the block decks only. The product's netlists keep their earlier loads, and the item stands in ``signoff/pending``.
    * - L9
      - The retimer, divider, demultiplexer and clock buffer decks had never run at slow or at a crossed corner.
      - minor
@@ -151,7 +151,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The threshold budget does not close with more units alone: 16 units a side still give about 7.9 mV.
      - serious
      - Resistive averaging between neighbouring preamp outputs, dummy preamps at both ends and a follower of 32 units a side.
-     - Built and run, not in the product. 32 follower units cut the CTLE peaking at 8 GHz from 7.7 to 3.7 dB, and 16 units gave 6.7 dB at typical and 4.5 dB at slow. With 16 units the adc bench gave 6.19, 4.73, 8.55, 6.50 and 10.72 mV in samples 1 to 5 of 16 at typical, so ``threshold_mismatch`` is not met. The item stands in ``signoff/pending``.
+     - Built and run, not in the product. 32 follower units cut the CTLE peaking at 8 GHz from 7.7 to 3.7 dB, and 16 units gave 6.7 dB at typical and 4.5 dB at slow. With 16 units the adc bench gave 6.19, 4.73, 8.55, 6.50 and 10.72 mV in samples 1 to 5 of 16 at typical, and the reworked bench on the same design with the retimed encoder gave six of 15 samples over 8 mV (13.46 mV worst), so ``threshold_mismatch`` is not met after four recorded attempts. The averaged comparator is not in the product (L2). The item stands in ``signoff/pending``.
    * - P4
      - The plan's bench budgets came to about 110 minutes of CI on 2 cores.
      - major
