@@ -140,7 +140,7 @@ def main():
     print(f"converge_us = {worst:.2f}")
 
     exponent = ber_runs(model, args.seed)
-    print(f"# code-error term {ami.CODE_ERROR_PER_SAMPLE:g} a sample, not measured on the lane's encoder")
+    print(f"# code-error term {ami.CODE_ERROR_PER_SAMPLE:g} a sample, the encoder deck's estimate at slow")
     print(f"ber_exponent = {exponent:.2f}")
 
     print(f"ch18_errors = {stretch_ch18(corner, fit, args.seed)}")

@@ -26,9 +26,10 @@ OUTPUT_DELAY_UI = 136           # decision-point wave behind its decisions
 
 BACK_END = {"mu_shift": 8, "save_shift": 10, "latency": 1, "update_stride": 4}
 
-# The encoder's code-error rate a sample has not been measured on the encoder in the lane, so the
-# BER estimate carries it as zero.
-CODE_ERROR_PER_SAMPLE = 0.0
+# The encoder's code-error rate a sample, from the encoder deck's regeneration and code density at
+# the slow corner (the encoder sizing note). It is taken at every corner, because slow regenerates
+# least, and it leaves out noise and mismatch between the latch halves.
+CODE_ERROR_PER_SAMPLE = 3.7e-17
 
 
 class AmiError(RuntimeError):

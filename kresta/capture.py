@@ -175,6 +175,34 @@ def lane_stop_time(flight_time, *, words=2, spare_samples=2, period=SAMPLE_PERIO
 
 # FIRST 1:2 OF ADC 0
 
+def crossings(times, positive, negative):
+    """Every zero crossing of positive - negative, in either direction, in time order."""
+    up = rising_edges(times, positive, negative)
+    down = rising_edges(times, negative, positive)
+    return np.sort(np.concatenate([up, down]))
+
+
+def setup_hold(transitions, edges):
+    """Least setup and hold of data transitions against capturing edges, in seconds.
+
+    Each transition that lies between two edges gives a setup (to the edge after it) and a
+    hold (from the edge before it). A transition outside the edges is not judged.
+    """
+    transitions = np.sort(np.asarray(transitions, dtype=float))
+    edges = np.sort(np.asarray(edges, dtype=float))
+    if transitions.ndim != 1 or edges.ndim != 1 or len(transitions) == 0 or len(edges) < 2:
+        raise CaptureError("setup and hold need transitions and at least two edges")
+    if not (np.all(np.isfinite(transitions)) and np.all(np.isfinite(edges))):
+        raise CaptureError("transitions and edges must be finite")
+    after = np.searchsorted(edges, transitions, side="right")
+    inside = (after > 0) & (after < len(edges))
+    if not np.any(inside):
+        raise CaptureError("no transition lies between two edges")
+    setup = edges[after[inside]] - transitions[inside]
+    hold = transitions[inside] - edges[after[inside] - 1]
+    return float(setup.min()), float(hold.min())
+
+
 def check_demux(encoder_codes, q0_codes, q1_codes, *, offsets=range(-4, 9)):
     """Align the first 1:2 outputs with the encoder codes and count mismatches.
 
@@ -207,12 +235,6 @@ def check_demux(encoder_codes, q0_codes, q1_codes, *, offsets=range(-4, 9)):
         raise CaptureError("no offset overlaps the encoder record")
     _, first, second, compared, mismatches = best
     return {"offset_q0": first, "offset_q1": second, "compared": compared, "mismatches": mismatches}
-
-
-def crossings(times, positive, negative):
-    """Times where positive - negative crosses zero in either direction."""
-    return np.sort(np.concatenate([rising_edges(times, positive, negative),
-                                   rising_edges(times, negative, positive)]))
 
 
 def capture_margins(times, clock_p, clock_n, pairs):

@@ -19,6 +19,8 @@ SUPPLIES = ["vcc_bias", "vcc_fe", "vcc_ck", "vcc_adc", "vcc_div", "vcc_dmx"]
 LANE_INSTANCE = ("Xlane rxp rxn ckip ckin ckqp ckqn vcc_bias vcc_fe vcc_ck vcc_adc "
                  "vcc_div vcc_dmx 0 rx_lane")
 NOMINAL_THRESHOLDS = [-150.0, -100.0, -50.0, 0.0, 50.0, 100.0, 150.0]
+# The encoder's two Gray flip-flops put each code two clock periods behind its sampling edge.
+ENCODER_LATENCY = 2
 DECISION_LATENCY = 2
 
 CAPTURED = (
@@ -30,8 +32,8 @@ CAPTURED = (
 AC_PAIRS = {"vpad": ("rxp", "rxn"), **{f"vadc{k}": (f"xlane.o{k}p", f"xlane.o{k}n") for k in range(4)}}
 
 # rx_lane instances that make up the I clock path to ADC 0's comparators
-CLOCK_PATH = ["xbias", "xrcki", "xrcki2", "xcki", "cwcip", "cwcin", "xck0", "xck2", "xdiv",
-              "cwk0p", "cwk0n", "cwk2p", "cwk2n", "cwdvp", "cwdvn", "xadc0"]
+CLOCK_PATH = ["xbias", "xrcki", "xrcki2", "xcki", "cwcip", "cwcin", "xck0", "xck2", "xce0", "xce2", "xdiv",
+              "cwk0p", "cwk0n", "cwk2p", "cwk2n", "cwe0p", "cwe0n", "cwe2p", "cwe2n", "cwdvp", "cwdvn", "xadc0"]
 CLOCK_PATH_PORTS = "ckip ckin o0p o0n vcc_bias vcc_ck vcc_adc vcc_div vss"
 
 
@@ -350,7 +352,8 @@ class Lane:
             edges = capture.rising_edges(times, vectors[f"v(xlane.k{k}p)"], vectors[f"v(xlane.k{k}n)"])
             bits = [f"v(xlane.a{k}b{j}" for j in range(3)]
             edges = edges[edges > timing["first_sample"] - 4 * CLOCK_PERIOD]
-            instants, codes = read_on_edges(times, vectors, edges, bits, CLOCK_PERIOD)
+            instants, codes = read_on_edges(times, vectors, edges, bits, CLOCK_PERIOD,
+                                            latency=ENCODER_LATENCY)
             streams.append((instants, codes))
         sample_times, samples, owners = capture.interleave(streams)
         first = capture.first_sample_after(sample_times, timing["first_sample"] - SAMPLE / 2)
@@ -468,13 +471,17 @@ def node_voltage(voltages, name):
     return voltages[name]
 
 
-def read_on_edges(times, vectors, edges, bits, period, swing=0.3):
+def read_on_edges(times, vectors, edges, bits, period, swing=0.3, latency=0):
     """Codes held between clock edges, each read half a period after its update.
 
     The update delay is the median delay from a clock edge to the bit transitions that follow
-    it, so the read lands mid-code whatever the block's clock-to-output delay. Each code is
-    returned with the instant of the edge that sampled it.
+    it, so the read lands mid-code whatever the block's clock-to-output delay. That delay is
+    known only to within a period, so a block whose output follows its sampling edge by whole
+    periods more gives them as latency. Each code is returned with the instant of the edge
+    that sampled it.
     """
+    if isinstance(latency, bool) or not isinstance(latency, int) or latency < 0:
+        raise spice.SpiceError(f"latency must be a whole number of periods, got {latency!r}")
     changes = []
     for name in bits:
         plus, minus = vectors[name + "p)"], vectors[name + "n)"]
@@ -490,6 +497,7 @@ def read_on_edges(times, vectors, edges, bits, period, swing=0.3):
         raise spice.SpiceError(f"update delay {delay * 1e12:.1f} ps is outside one period")
     reads = edges + delay + period / 2
     keep = reads < times[-1]
+    keep[:latency] = False
     codes = capture.read_codes(times, [vectors[name + "p)"] for name in bits],
                                [vectors[name + "n)"] for name in bits], reads[keep], swing)
-    return edges[keep], codes
+    return edges[np.nonzero(keep)[0] - latency], codes

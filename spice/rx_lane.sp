@@ -44,18 +44,34 @@ Cwk2n k2n vss 20f
 Cwk3p k3p vss 20f
 Cwk3n k3n vss 20f
 
+* ENCODER CLOCK BRANCHES
+* Each ADC's encoder flip-flops take a smaller driver of their own on the same I or Q nets.
+Xce0 cip cin e0p e0n vcc_ck vss vbn clock_buffer units=24
+Xce1 cqp cqn e1p e1n vcc_ck vss vbn clock_buffer units=24
+Xce2 cin cip e2p e2n vcc_ck vss vbn clock_buffer units=24
+Xce3 cqn cqp e3p e3n vcc_ck vss vbn clock_buffer units=24
+Cwe0p e0p vss 15f ; 200 um to the ADC's encoder
+Cwe0n e0n vss 15f
+Cwe1p e1p vss 15f
+Cwe1n e1n vss 15f
+Cwe2p e2p vss 15f
+Cwe2n e2n vss 15f
+Cwe3p e3p vss 15f
+Cwe3n e3n vss 15f
+
 * FLASH ADCS
-Xadc0 o0p o0n k0p k0n vbg a0b0p a0b0n a0b1p a0b1n a0b2p a0b2n vcc_adc vss vbn flash_adc
-Xadc1 o1p o1n k1p k1n vbg a1b0p a1b0n a1b1p a1b1n a1b2p a1b2n vcc_adc vss vbn flash_adc
-Xadc2 o2p o2n k2p k2n vbg a2b0p a2b0n a2b1p a2b1n a2b2p a2b2n vcc_adc vss vbn flash_adc
-Xadc3 o3p o3n k3p k3n vbg a3b0p a3b0n a3b1p a3b1n a3b2p a3b2n vcc_adc vss vbn flash_adc
+Xadc0 o0p o0n k0p k0n e0p e0n vbg a0b0p a0b0n a0b1p a0b1n a0b2p a0b2n vcc_adc vss vbn flash_adc
+Xadc1 o1p o1n k1p k1n e1p e1n vbg a1b0p a1b0n a1b1p a1b1n a1b2p a1b2n vcc_adc vss vbn flash_adc
+Xadc2 o2p o2n k2p k2n e2p e2n vbg a2b0p a2b0n a2b1p a2b1n a2b2p a2b2n vcc_adc vss vbn flash_adc
+Xadc3 o3p o3n k3p k3n e3p e3n vbg a3b0p a3b0n a3b1p a3b1n a3b2p a3b2n vcc_adc vss vbn flash_adc
 
 * 4 GHZ CLOCK FOR ADC 0
-* The retimer takes ADC 0's clock swapped, so it moves on the edge opposite
-* to the comparators' update.
+* The retimer moves on I's falling edge, taken from ADC 0's encoder branch swapped, so the
+* capture follows the same clock as the encoder's flip-flops and the comparators' spine
+* keeps its own load.
 Xdiv cip cin dvp dvn vcc_div vss vbn divider_cml
 Xdivq cqp cqn dqp dqn vcc_div vss vbn divider_cml ; dummy, so that Q carries the same load as I
-Xret dvp dvn k0n k0p rtp rtn vcc_div vss vbn retimer
+Xret dvp dvn e0n e0p rtp rtn vcc_div vss vbn retimer
 Cwdvp dvp vss 10f ; 150 um divider to retimer
 Cwdvn dvn vss 10f
 Cwrtp rtp vss 15f ; 200 um to three demultiplexers

@@ -359,3 +359,45 @@ def test_capture_margins_need_transitions_and_edges():
         capture.capture_margins(times, clock_p, clock_n, flat)
     with pytest.raises(CaptureError):
         capture.capture_margins(times, np.ones_like(times), np.zeros_like(times), pairs)
+
+
+# SETUP AND HOLD
+def test_setup_hold_known_answer():
+    edges = np.arange(0.0, 1000e-12, 125e-12)
+    transitions = np.array([40e-12, 165e-12, 290e-12])
+    setup, hold = capture.setup_hold(transitions, edges)
+    assert setup == pytest.approx(85e-12)
+    assert hold == pytest.approx(40e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_setup_hold_takes_the_worst_either_order(order):
+    edges = np.arange(0.0, 1000e-12, 125e-12)
+    transitions = np.array([30e-12, 215e-12])[::order]
+    setup, hold = capture.setup_hold(transitions, edges)
+    assert setup == pytest.approx(35e-12)
+    assert hold == pytest.approx(30e-12)
+
+
+def test_setup_hold_late_data_and_too_few_edges():
+    edges = np.arange(0.0, 1000e-12, 125e-12)
+    transitions = edges[1:4] + 30e-12
+    setup, hold = capture.setup_hold(transitions, edges)
+    assert (setup, hold) == (pytest.approx(95e-12), pytest.approx(30e-12))
+    with pytest.raises(CaptureError):
+        capture.setup_hold(transitions, edges[:1])
+
+
+def test_setup_hold_rejects_missing_and_garbled_input():
+    edges = np.arange(0.0, 1000e-12, 125e-12)
+    for transitions, clock in (([], edges), ([50e-12], []), ([np.nan], edges), ([2e-9], edges)):
+        with pytest.raises(CaptureError):
+            capture.setup_hold(transitions, clock)
+
+
+def test_crossings_both_directions():
+    times = np.linspace(0.0, 1.0, 1001)
+    wave = np.sin(2 * np.pi * 2 * times + 0.1)
+    found = capture.crossings(times, wave, -wave)
+    expected = (np.arange(1, 5) * np.pi - 0.1) / (4 * np.pi)
+    assert np.allclose(found, expected, atol=1e-4)

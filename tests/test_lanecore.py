@@ -107,6 +107,20 @@ def test_codes_read_mid_hold_whatever_the_delay():
         assert np.allclose(instants, edges[:len(instants)])
 
 
+def test_latency_names_the_sampling_edge():
+    codes = [0, 7, 3, 4, 1, 6, 2, 5, 5, 0, 7, 1]
+    times, vectors = clocked_codes(codes, 40e-12)
+    edges = np.arange(100e-12, times[-1], PERIOD)
+    bits = [f"v(b{bit}" for bit in range(3)]
+    plain, read = lanecore.read_on_edges(times, vectors, edges, bits, PERIOD)
+    late, read_late = lanecore.read_on_edges(times, vectors, edges, bits, PERIOD, latency=2)
+    assert list(read_late) == list(read[2:])
+    assert np.allclose(late, plain[2:] - 2 * PERIOD)
+    for latency in (-1, 1.5, True):
+        with pytest.raises(spice.SpiceError):
+            lanecore.read_on_edges(times, vectors, edges, bits, PERIOD, latency=latency)
+
+
 def test_swapped_bit_pair_reads_inverted_code():
     codes = [0, 7, 3, 4, 1, 6, 2, 5]
     times, vectors = clocked_codes(codes, 40e-12)

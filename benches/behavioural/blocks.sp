@@ -43,8 +43,8 @@ Bp outp vss v=v(vcc)-1.0+0.2*v(dl)
 Bn outn vss v=v(vcc)-1.0-0.2*v(dl)
 .ends
 
-* code taken at the rising clock edge, thermometer to Gray to binary
-.subckt flash_adc inp inn ckp ckn vbg b0p b0n b1p b1n b2p b2n vcc vss vbn
+* code taken at the rising clock edge, thermometer to Gray, two flip-flops, then binary
+.subckt flash_adc inp inn ckp ckn ckep cken vbg b0p b0n b1p b1n b2p b2n vcc vss vbn
 Bck ck vss v=v(ckp)-v(ckn)
 Ack [ck] [ckd] kr_adc
 B1 c1 vss v=v(inp)-v(inn)+0.150
@@ -72,16 +72,22 @@ Ag1 [t2 t6b] g1 kr_and
 Ag0a [t1 t3b] g0a kr_and
 Ag0b [t5 t7b] g0b kr_and
 Ag0 [g0a g0b] g0 kr_or
-Ab1 [t4 g1] b1 kr_xor
-Ab0 [b1 g0] b0 kr_xor
-Ai2 t4 b2i kr_inv
+Ar12 t4 ckd NULL NULL r12 NULL kr_dff
+Ar11 g1 ckd NULL NULL r11 NULL kr_dff
+Ar10 g0 ckd NULL NULL r10 NULL kr_dff
+Ar22 r12 ckd NULL NULL r22 NULL kr_dff
+Ar21 r11 ckd NULL NULL r21 NULL kr_dff
+Ar20 r10 ckd NULL NULL r20 NULL kr_dff
+Ab1 [r22 r21] b1 kr_xor
+Ab0 [b1 r20] b0 kr_xor
+Ai2 r22 b2i kr_inv
 Ai1 b1 b1i kr_inv
 Ai0 b0 b0i kr_inv
 Ad0p [b0] [u0p] kr_dac
 Ad0n [b0i] [u0n] kr_dac
 Ad1p [b1] [u1p] kr_dac
 Ad1n [b1i] [u1n] kr_dac
-Ad2p [t4] [u2p] kr_dac
+Ad2p [r22] [u2p] kr_dac
 Ad2n [b2i] [u2n] kr_dac
 Bb0p b0p vss v=v(vcc)-0.3+0.3*v(u0p)
 Bb0n b0n vss v=v(vcc)-0.3+0.3*v(u0n)

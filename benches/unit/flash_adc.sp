@@ -93,7 +93,7 @@ Rckp ckps ckp 50
 Rckn ckns ckn 50
 
 * DEVICE UNDER TEST
-X1 inp inn ckp ckn vbg b0p b0n b1p b1n b2p b2n vcc 0 vbn flash_adc
+X1 inp inn ckp ckn ckp ckn vbg b0p b0n b1p b1n b2p b2n vcc 0 vbn flash_adc
 
 * OUTPUT LOAD
 * One demux_cml data pair (about 10 fF) and 100 um of wire on each encoder output.
@@ -119,7 +119,7 @@ let tap_p0_mv = (v(x1.tp0) - v(inp)) * 1000
 let tap_p6_mv = (v(x1.tp6) - v(inp)) * 1000
 let tap_n0_mv = (v(x1.tn0) - v(inn)) * 1000
 let tap_n6_mv = (v(x1.tn6) - v(inn)) * 1000
-let vce_sink_p = v(x1.tp6) - v(x1.sep1)
+let vce_sink_p = v(x1.tp7) - v(x1.sep1)
 let vsd_top_p = v(vcc) - v(x1.sp0)
 print i_adc_ma tap_p0_mv tap_p6_mv tap_n0_mv tap_n6_mv vce_sink_p vsd_top_p
 
@@ -168,11 +168,11 @@ let therm7 = v(x1.th7p) - v(x1.th7n)
 wrdata flash_adc_tran.txt vin bit2 bit1 bit0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 
 * CODES
-* The encoder output is read 90 ps after each clock edge.
+* The encoder output is read two periods and 90 ps after each clock edge, behind its two flip-flops.
 let errors = 0
 let n = 1
 dowhile n lt 32
-  let tr = t0 + n * tck + 90e-12
+  let tr = t0 + (n + 2) * tck + 90e-12
   meas tran c2 find bit2 at=$&tr
   meas tran c1 find bit1 at=$&tr
   meas tran c0 find bit0 at=$&tr
@@ -474,8 +474,8 @@ print thc_6 hyst_6
 print thc_7 hyst_7
 
 * TRANSIENT VCE EXTREMES
-let vce_sink_min = vecmin(v(x1.tp6) - v(x1.sep1))
-let vce_sink_max = vecmax(v(x1.tp6) - v(x1.sep1))
+let vce_sink_min = vecmin(v(x1.tp7) - v(x1.sep1))
+let vce_sink_max = vecmax(v(x1.tp7) - v(x1.sep1))
 let vsd_top_min = vecmin(v(vcc) - v(x1.sp0))
 print vce_sink_min vce_sink_max vsd_top_min
 .endc

@@ -8,7 +8,8 @@ kresta is the receive half of a 16 GBd NRZ port on IHP SG13G2. It is an ADC-base
                                          4 follower pairs +-> flash_adc 2 (Ib) -> encoder -> replica demux inputs
                                                           +-> flash_adc 3 (Qb) -> encoder -> replica demux inputs
  bench I/Q 8 GHz +200 ppm -> clock_buffer (I, Q) -> clock_buffer per ADC -> comparators
-                             divider_cml (4 GHz) -> retimer (ADC 0 clock, falling edge) -> ADC 0 demux clock
+                                                  -> clock_buffer per ADC -> encoder flip-flops
+                             divider_cml (4 GHz) -> retimer (ADC 0 encoder clock, falling edge) -> ADC 0 demux clock
  encoder codes at each ADC's clock instants -> words of 256 samples -> RTL kr_top (phase, DFE, adaptation) -> bits sent
 ```
 

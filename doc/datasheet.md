@@ -1,6 +1,6 @@
 # kresta receive lane datasheet
 
-kresta receives 16 GBd NRZ on IHP SG13G2. The input is terminated to an on-chip VTERM, equalised by one emitter-degenerated HBT CTLE stage and buffered by four emitter-follower pairs into four interleaved 3-bit flash ADCs. The ADCs sample blind at two samples per UI on quadrature 8 GHz clocks, with no phase adjustment. ADC 0's codes pass a CML 1:2 clocked by a 4 GHz clock, divided from I and retimed on ADC 0's falling clock edge. The codes are decided by a back end that interpolates the decision point between the two samples of each bit and applies a speculative one-tap DFE with eight phase-binned coefficients, adapted by the desired-waveform technique.
+kresta receives 16 GBd NRZ on IHP SG13G2. The input is terminated to an on-chip VTERM, equalised by one emitter-degenerated HBT CTLE stage and buffered by four emitter-follower pairs into four interleaved 3-bit flash ADCs. The ADCs sample blind at two samples per UI on quadrature 8 GHz clocks, with no phase adjustment. Each encoder corrects single bubbles and retimes its Gray bits with two flip-flops on a clock branch of its own before forming binary, so a code leaves it two clock periods after its sample. ADC 0's codes pass a CML 1:2 clocked by a 4 GHz clock, divided from I and retimed on the falling edge of ADC 0's encoder clock. The codes are decided by a back end that interpolates the decision point between the two samples of each bit and applies a speculative one-tap DFE with eight phase-binned coefficients, adapted by the desired-waveform technique.
 
 Every figure below is from the schematic (no layout has been drawn), in ngspice 45 with the kit's models, and names the run that made it.
 
@@ -24,9 +24,10 @@ ADC codes, ADC 0's first 1:2 outputs and the retimed 4 GHz clock are probed as i
 | rx_frontend | 1 | 21.2 mA | benches/unit/rx_frontend_tran.sp, typical |
 | clock_buffer, input (units=24) | 2 | 6.04 mA | benches/unit/clock_buffer.sp, typical |
 | clock_buffer, ADC driver (units=52) | 4 | 13.07 mA | benches/unit/clock_buffer.sp, typical |
+| clock_buffer, encoder branch (units=24) | 4 | 6.04 mA | benches/unit/clock_buffer.sp, typical (as the input buffer) |
 | flash_adc (ladders, reference loop, 7 comparators, encoder) | 4 | 37.97 mA | benches/unit/flash_adc.sp, typical |
 | comparator | 28 | 4.02 mA | benches/unit/comparator.sp, typical |
-| encoder | 4 | 5.74 mA | benches/unit/encoder.sp, typical |
+| encoder | 4 | 22.40 mA | benches/unit/encoder.py, typical |
 | demux_cml (units=12) | 3 | 2.94 mA | benches/unit/demux_cml.sp, typical |
 | demux_cml_input (units=12) | 9 replica first 1:2 inputs on ADC 1 to 3 | not run alone | |
 | demux_cml_input (units=6) | 6 second-level inputs on ADC 0 | not run alone | |

@@ -19,7 +19,7 @@ A tail unit is one npn13G2 (Nx=1) with its own rppd emitter resistor, w=1u l=1.5
 | class | common mode | swing | used by |
 |---|---|---|---|
 | CML data (upper level) | vcc - 0.15 V | 0.3 V single-ended, high level at vcc | comparator outputs, encoder in and out, demux data in and out, divider output |
-| CML clock (lower level) | one Vbe below the upper level, about vcc - 1.0 V | at least 0.3 V single-ended | every latch clock pair: comparators, retimer, divider, demux |
+| CML clock (lower level) | one Vbe below the upper level, about vcc - 1.0 V | at least 0.3 V single-ended | every latch clock pair: retimer, divider, demux. The comparators take the flash ADC's AC-coupled spine, re-biased near 0.6 vcc, and the encoder flip-flops their AC-coupled branch, re-biased near 0.64 vcc |
 | ADC input | front-end follower output, about vcc - 1.0 V | 400 mVppd full scale | ladder centre taps |
 
 Latches are series-gated: the clock pair sits under the data pair, so clock nets are one Vbe below data nets. Blocks that drive clocks (clock_buffer, retimer) end in emitter followers.
@@ -28,16 +28,17 @@ Latches are series-gated: the clock pair sits under the data pair, so clock nets
 
 - ADC k samples on clock phase 90k degrees of 8 GHz: ADC 0 on I, ADC 1 on Q, ADC 2 on I with the pair swapped, ADC 3 on Q swapped. Global sample m belongs to ADC m mod 4, and samples are 31.25 ps apart.
 - A comparator takes its sample at the rising edge of ckp - ckn. The master latch tracks while the clock is low and holds while it is high, and the slave passes the held value while the clock is high, so the output settles one clock-to-output delay after the rising edge and holds for one 125 ps period.
-- The encoder is combinational, so a code is valid from the comparators' update plus the encoder delay until the next update plus the same delay. Mid-code lies half a period after that.
-- ADC 0's first 1:2 is clocked by the 4 GHz clock from the divider, retimed by a flip-flop clocked on the falling edge of ADC 0's clock, which is the edge opposite to its comparators' update.
+- Each ADC has two clock drivers on its own I or Q nets. The spine drives the comparators, and a smaller branch drives the encoder's flip-flops (ports ckep and cken of flash_adc), so the spine keeps its load.
+- The encoder retimes its three Gray bits with two master-slave flip-flops on the rising edges of the branch, so a code sampled at edge n leaves the encoder after edge n + 2. Its binary code is valid from 294 to 389 ps after the sampling edge at typical (encoder deck), and the lane reads each code two periods behind its sampling edge.
+- ADC 0's first 1:2 is clocked by the 4 GHz clock from the divider, retimed by a flip-flop clocked on I's falling edge, taken from ADC 0's encoder branch with the pair swapped, so the capture and the encoder's flip-flops follow the same clock.
 
 ## Comparator thresholds
 
-Each ADC has two rsil ladders, one per polarity, with taps 0 to 6 and the follower output on tap 3. Tap j sits at the follower voltage minus (j - 3) x 25 mV. Comparator k, for k from -3 to 3, takes p-tap 3+k and n-tap 3-k, so it flips when the differential input is +50k mV. Thermometer bit t(k+4) is high when the input is above that threshold, and the code c is the count of high bits. The back end uses x = 2c - 7 in units of 25 mV.
+Each ADC has two rsil ladders, one per polarity, with taps 0 to 6 and the follower output on tap 3. One more tap beyond each end feeds a dummy preamp. Tap j sits at the follower voltage minus (j - 3) x 25 mV. Comparator k, for k from -3 to 3, takes p-tap 3+k and n-tap 3-k, so it flips when the differential input is +50k mV. Thermometer bit t(k+4) is high when the input is above that threshold, and the code c is the count of high bits. The back end uses x = 2c - 7 in units of 25 mV.
 
 ## Netlist rules
 
-- One leaf block a file, `.subckt NAME` equal to the file's name. Internal nets have plain names.
+- One leaf block a file, `.subckt NAME` equal to the file's name. Internal nets have plain names. The flash ADC, which is not a leaf, also holds its dummy preamp.
 - Matched pairs are separate unit instances (XQ1a, XQ1b, ...), never Nx or m on one instance. No instance sets mm_ok.
 - Resistors and capacitors are the kit's (rppd, rsil, rhigh, cap_cmim). Estimated wire loads are plain capacitors named Cw..., each with its length estimate beside it.
 - MOS devices carry as, ad, ps and pd.

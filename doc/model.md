@@ -45,7 +45,7 @@ The estimate is statistical and is made on two runs of 160 us at +200 and -200 p
 - Each sample carries Gaussian noise of sigma_n (the `.noise` figure) and random jitter of sigma_t (0.5 ps), which enters as the wave's local slope times sigma_t. The two add in quadrature.
 - For every decision the model sums, over the eight codes of each of its two samples, the exact probability that the interpolated value with the coefficients of that moment gives the wrong bit, with the previous bit taken as right.
 - DFE error propagation is bounded by doubling that mean.
-- Each sample adds the encoder's code-error rate, held as 0 because it has not been measured on the lane's encoder.
+- Each sample adds the encoder's code-error rate, 3.7e-17 a sample, which the encoder deck estimates at slow from the flip-flops' regeneration and the code density near each threshold (encoder sizing note). It is used at every corner and leaves out noise and latch mismatch.
 - Terms under about 2e-33 are left out, so an estimate under 1e-30 reads as 30 in `ber_exponent`.
 
 With 40 mV of noise on a synthetic corner, the summed probability came within 5% of the errors counted in the same run, which checks the sum without the doubling.

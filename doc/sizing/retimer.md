@@ -1,6 +1,6 @@
 # retimer
 
-The retimer is a master-slave CML flip-flop built from the same series-gated latches as `divider_cml`, with emitter followers on the slave output. It takes the divider's 4 GHz output at the upper CML level as data and ADC 0's 8 GHz clock with the pair swapped, so it moves on the falling edge of ADC 0's clock, the edge opposite to the comparators' update. Its output sits at the lower CML level and drives the clock inputs of ADC 0's three first 1:2 stages. The retimed edge then follows ADC 0's falling clock edge by the flip-flop's own delay, and the divider's delay drops out as long as the divider edge lands inside the half period before it.
+The retimer is a master-slave CML flip-flop built from the same series-gated latches as `divider_cml`, with emitter followers on the slave output. It takes the divider's 4 GHz output at the upper CML level as data and ADC 0's 8 GHz clock with the pair swapped, so it moves on the falling edge of ADC 0's clock, the edge opposite to the comparators' update. Its output sits at the lower CML level and drives the clock inputs of ADC 0's three first 1:2 stages. The retimed edge then follows ADC 0's falling clock edge by the flip-flop's own delay, and the divider's delay drops out as long as the divider edge lands inside the half period before it. In the lane it now takes the same edge from ADC 0's encoder clock branch, so that the comparators' spine keeps its own load. The deck below still clocks it from ADC 0's spine driver.
 
 The clock input is AC-coupled and rebiased at 0.68 vcc, as in the divider, to keep the tails above 0.4 V at cold.
 
