@@ -10,7 +10,7 @@ COMPARATORS = 7
 SWING_V = 0.8
 SETTLE_S = 2e-9
 RAMP_S = 60e-9
-PREAMP = "xlane.xadc{adc}.xc{comparator}.{side}"  # preamp outputs, named pap and pan in the comparator
+PREAMP = "xlane.xadc{adc}.{side}{comparator}"  # averaged preamp outputs pa1..pa7 and na1..na7, the latches' inputs
 ADC_INPUT = "xlane.o{adc}{side}"
 
 TOP = """.subckt threshold_top inp inn k0p k0n k1p k1n k2p k2n k3p k3n vcc_bias vcc_fe vcc_adc vss
@@ -37,7 +37,8 @@ def in_deck(node):
 
 
 def preamp_node(adc, comparator, side):
-    return PREAMP.format(adc=adc, comparator=comparator, side=side)
+    """The flash ADC's node on the comparator's pap or pan port."""
+    return PREAMP.format(adc=adc, comparator=comparator, side={"pap": "pa", "pan": "na"}[side])
 
 
 def vectors_needed():
