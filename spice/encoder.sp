@@ -116,11 +116,6 @@ Cwkp kp vss 12f                                 ; bottom plate and 120 um along 
 Cwkn kn vss 12f
 XRbp kp kref vss rppd w=1u l=7.5u               ; 2 k, high-pass corner near 150 MHz
 XRbn kn kref vss rppd w=1u l=7.5u
-* A bleed across each coupling capacitor passes 15% of the clock's DC level, so a stopped
-* clock leaves the flip-flops steered and the operating point has one solution; a running
-* clock averages to nothing and adds no offset.
-XRdp ckp kp vss rppd w=1u l=43.3u               ; 11.3 k over 2 k
-XRdn ckn kn vss rppd w=1u l=43.3u
 XRrt vcc kref vss rppd w=1u l=13.6u             ; 3.6 k over 6.4 k, kref at 0.64 vcc
 XRrb kref vss vss rppd w=1u l=24.4u             ; 6.4 k, 0.25 mA in the divider
 XCref kref vss cap_cmim w=10u l=10u             ; 150 fF, holds kref at the clock rate

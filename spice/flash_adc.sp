@@ -146,11 +146,6 @@ Cwckp ckp vss 20f                              ; bottom plate
 Cwckn ckn vss 20f
 XRbp sckp ckref vss rppd w=2e-6 l=3.5e-6       ; 500 ohm, corner near 160 MHz
 XRbn sckn ckref vss rppd w=2e-6 l=3.5e-6
-* A bleed across each coupling capacitor passes 15% of the clock's DC level, so a stopped
-* clock leaves the latches steered and the operating point has one solution; a running
-* clock averages to nothing and adds no offset.
-XRdp ckp sckp vss rppd w=1e-6 l=10.5e-6        ; 2.8 k over 500 ohm
-XRdn ckn sckn vss rppd w=1e-6 l=10.5e-6
 XRrt vcc ckref vss rppd w=1e-6 l=5.85e-6       ; 1.6 k over 2.6 k
 XRrb ckref vss vss rppd w=1e-6 l=9.7e-6
 XCref ckref vcc cap_cmim w=26e-6 l=26e-6       ; 1 pF, holds ckref to vcc at the clock rate
