@@ -29,6 +29,7 @@ def frontend_deck(title, control, adcs=4):
         "Vccbias vccbias 0 {vdd}",
         "Vccadc vccadc 0 {vdd}",
         "Xbias vccbias 0 vbn vbg bias",
+        spice.bias_start("xbias"),
         "",
         "* DRIVER AND PADS",
         "Vsp srcp 0 dc {vterm} ac 0.5",
