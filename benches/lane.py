@@ -106,11 +106,14 @@ def main():
     (folder / "ch14.sp").write_text((ROOT / "benches/ch14.sp").read_text())
     vdd = vdd_of(header_text)
 
-    # Exact parallel duplicates are joined only where no mismatch library is loaded.
+    # Identical parallel branches and exact duplicates are joined only where no mismatch
+    # library is loaded.
     if not netlist.loads_mismatch(header_text):
-        merged, removed = netlist.merge_parallel(cells_text, header_text)
-        (folder / "cells.spice").write_text(merged)
-        print(f"# {removed} parallel duplicate kit instances joined by m")
+        joined, nets = netlist.join_parallel_branches(cells_text, header_text)
+        cells_text, removed = netlist.merge_parallel(joined, header_text)
+        (folder / "cells.spice").write_text(cells_text)
+        print(f"# {nets} nets of identical parallel branches joined, {removed} duplicate kit instances "
+              "joined by m")
 
     lane = lanecore.Lane(folder, vdd, behavioural=args.behavioural, seed=args.seed)
     stages = {}

@@ -84,6 +84,7 @@ class Lane:
             self.front(),
             self.clock_inputs(),
             LANE_INSTANCE,
+            "" if self.behavioural else spice.bias_start("xlane.xbias"),
             ".include lane_nodeset.sp" if nodeset else "",
             ".save " + " ".join(f"v({name})" for name in saved) if saved else "",
             body,
@@ -227,16 +228,10 @@ class Lane:
 
     # THRESHOLDS
     def thresholds(self):
-        """Each ADC's seven thresholds (4 x 7, mV), with its comparators' clocks held in track."""
+        """Each ADC's seven thresholds (4 x 7, mV), from a dc sweep with the latches starved."""
         if self.behavioural:
             return np.tile(NOMINAL_THRESHOLDS, (4, 1))
-        # The master tracks while ckn is high. The clock inputs are AC-coupled, so the levels
-        # come from the clock delay run rather than from the operating point.
-        high, low = self.clock_levels
-        terminals = {node for device in self.devices for node in (device.collector, device.base, device.emitter)}
-        start = {node: self.voltages[node] for node in terminals if adc.in_deck(node) and node in self.voltages}
-        table = adc.adc_thresholds(self.folder, self.vdd, self.guess_driver_cm(), clock_high=high,
-                                   clock_low=low, clock_rest=self.voltages["xlane.k0p"], nodeset=start)
+        table = adc.adc_thresholds(self.folder, self.vdd, self.guess_driver_cm())
         if np.any(np.diff(table, axis=1) <= 0):
             raise spice.SpiceError(f"thresholds do not rise: {table}")
         if np.max(np.abs(table - NOMINAL_THRESHOLDS)) > 25.0:
@@ -262,6 +257,7 @@ class Lane:
             f"Vo0p o0p_s 0 {inputs[0]}", f"Vo0n o0n_s 0 {inputs[1]}",
             "Ro0p o0p_s o0p 50", "Ro0n o0n_s o0n 50",
             f"Xlane ckip ckin o0p o0n vcc_bias vcc_ck vcc_adc vcc_div 0 clock_path",
+            "" if self.behavioural else spice.bias_start("xlane.xbias"),
             self.clock_sources(first_edge=CLOCK_START, stop=stop, quadrature=False),
             ".save v(ckip_s) v(ckin_s) v(xlane.k0p) v(xlane.k0n)",
         ])
@@ -283,9 +279,6 @@ class Lane:
         if len(delays) < 3:
             raise spice.SpiceError("clock delay run gave too few edges")
         delay = float(np.median(delays))
-        settled = times > stop - 6 * period
-        self.clock_levels = (float(np.percentile(vectors["v(xlane.k0p)"][settled], 98)),
-                             float(np.percentile(vectors["v(xlane.k0p)"][settled], 2)))
         if np.ptp(delays) > 2e-12:
             raise spice.SpiceError(f"clock delay not settled: {np.ptp(delays) * 1e12:.1f} ps spread")
         return delay

@@ -29,6 +29,7 @@ def frontend_deck(title, control, adcs=4):
         "Vccbias vccbias 0 {vdd}",
         "Vccadc vccadc 0 {vdd}",
         "Xbias vccbias 0 vbn vbg bias",
+        spice.bias_start("xbias"),
         "",
         "* DRIVER AND PADS",
         "Vsp srcp 0 dc {vterm} ac 0.5",
@@ -57,7 +58,7 @@ def ac_control():
         f"ac dec {AC_POINTS_PER_DECADE} {AC_START:g} {AC_STOP:g}",
         "let vin = v(padp) - v(padn)",
         "let h = (v(out0p) - v(out0n)) / vin",
-        "let pre = (v(xadc0.xc4.pap) - v(xadc0.xc4.pan)) / (v(out0p) - v(out0n))",
+        "let pre = (v(xadc0.pa4) - v(xadc0.na4)) / (v(out0p) - v(out0n))",
         "let zin = vin / (-i(vsp))",
         "let hr = real(h)",
         "let hi = imag(h)",
@@ -72,7 +73,7 @@ def ac_control():
 
 def noise_control():
     return "\n".join([
-        f"noise v(xadc0.xc4.pap, xadc0.xc4.pan) vsp dec 20 {NOISE_START:g} {NOISE_STOP:g}",
+        f"noise v(xadc0.pa4, xadc0.na4) vsp dec 20 {NOISE_START:g} {NOISE_STOP:g}",
         "setplot noise2",
         "print onoise_total",
     ])

@@ -149,6 +149,76 @@ def merge_parallel(text, header_text):
     return "\n".join(merged) + "\n", removed
 
 
+def join_parallel_branches(text, header_text):
+    """The cells' text with identical parallel branches of leaf kit instances joined into one.
+
+    Two internal nets of a subcircuit are joined where the instances on each are kit devices
+    that differ only in that net (for example tail units, each an npn13G2 on its own emitter
+    resistor between the same collector, base and supply). Without mismatch the branches carry
+    the same currents, so joining their nets leaves exact duplicates for merge_parallel. Returns
+    the text and the number of nets joined.
+    """
+    if loads_mismatch(header_text):
+        raise ValueError("the header loads a mismatch library, where every unit draws its own area")
+    lines = logical_lines(text)
+    joined = 0
+    scope = None
+    bodies = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            scope = (index, {w.lower() for w in words[2:] if "=" not in w})
+            members = []
+        elif key == ".ends" and scope is not None:
+            bodies.append((scope[1], members))
+            scope = None
+        elif scope is not None:
+            members.append(index)
+    for ports, members in bodies:
+        while True:
+            users, blocked = {}, set()
+            for index in members:
+                words = lines[index].split()
+                if words[0][0].lower() == "x":
+                    nodes, model = instance_parts(words)
+                    kit = model in KIT_DEVICES
+                else:
+                    nodes, kit = [w for w in words[1:3]], False
+                for node in {n.lower() for n in nodes}:
+                    users.setdefault(node, []).append(index)
+                    if not kit:
+                        blocked.add(node)
+            groups = {}
+            for node, where in users.items():
+                if node in ports or node in blocked or node in ("0", "gnd"):
+                    continue
+                shape = []
+                for index in where:
+                    words = lines[index].split()
+                    nodes, model = instance_parts(words)
+                    params = tuple(sorted(w.lower() for w in words[1:] if "=" in w))
+                    shape.append((model, tuple("@" if n.lower() == node else n.lower() for n in nodes), params))
+                groups.setdefault(tuple(sorted(shape)), []).append((node, set(where)))
+            renamed = False
+            for shape, nets in groups.items():
+                if len(nets) < 2 or any("@" in nodes and list(nodes).count("@") > 1 for _, nodes, _ in shape):
+                    continue
+                keep, taken = nets[0][0], set(nets[0][1])
+                for node, where in nets[1:]:
+                    if where & taken:
+                        continue
+                    taken |= where
+                    for index in where:
+                        words = lines[index].split()
+                        lines[index] = " ".join(w if w.lower() != node else keep for w in words)
+                    joined += 1
+                    renamed = True
+            if not renamed:
+                break
+    return "\n".join(lines) + "\n", joined
+
+
 def total(multipliers):
     try:
         return f"{sum(float(m) for m in multipliers):g}"

@@ -19,6 +19,18 @@ class SpiceError(RuntimeError):
     pass
 
 
+# BIAS START
+# The bias block's bandgap also balances with no current in it, a state that its start-up
+# circuit leaves only in a transient. Gmin stepping under KLU falls into it at some corners,
+# so every deck that holds the bias block starts its solve near the working state.
+BIAS_START = (("ref", 1.2), ("core", 1.04), ("su", 0.0))
+
+
+def bias_start(path):
+    """A .nodeset line for the bias block instance at path (for example xlane.xbias)."""
+    return ".nodeset " + " ".join(f"v({path}.{node})={volts:g}" for node, volts in BIAS_START)
+
+
 def prepare(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

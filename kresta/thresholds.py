@@ -10,16 +10,23 @@ COMPARATORS = 7
 SWING_V = 0.8
 SETTLE_S = 2e-9
 RAMP_S = 60e-9
-PREAMP = "xlane.xadc{adc}.xc{comparator}.{side}"  # preamp outputs, named pap and pan in the comparator
+PREAMP = "xlane.xadc{adc}.{side}{comparator}"  # averaged preamp outputs pa1..pa7 and na1..na7, the latches' inputs
 ADC_INPUT = "xlane.o{adc}{side}"
 
+# The flash ADCs' tail bias pin is held at 0.6 V, so that every latch and encoder tail runs
+# at a microampere or less. No latch then has the loop gain to hold a state, and neither the
+# operating point nor the ramp meets a latch near its balance point, while the preamps
+# (resistor tails), the ladders and the averaging network work as in the lane. A latch at its
+# working bias takes a few microamperes of base current from each preamp output, alike on
+# both sides near a threshold.
 TOP = """.subckt threshold_top inp inn k0p k0n k1p k1n k2p k2n k3p k3n vcc_bias vcc_fe vcc_adc vss
 Xbias vcc_bias vss vbn vbg bias
 Xfe inp inn vcc_fe vss vbn o0p o0n o1p o1n o2p o2n o3p o3n rx_frontend
-Xadc0 o0p o0n k0p k0n vbg a0b0p a0b0n a0b1p a0b1n a0b2p a0b2n vcc_adc vss vbn flash_adc
-Xadc1 o1p o1n k1p k1n vbg a1b0p a1b0n a1b1p a1b1n a1b2p a1b2n vcc_adc vss vbn flash_adc
-Xadc2 o2p o2n k2p k2n vbg a2b0p a2b0n a2b1p a2b1n a2b2p a2b2n vcc_adc vss vbn flash_adc
-Xadc3 o3p o3n k3p k3n vbg a3b0p a3b0n a3b1p a3b1n a3b2p a3b2n vcc_adc vss vbn flash_adc
+Vtrickle trickle vss 0.6
+Xadc0 o0p o0n k0p k0n vbg a0b0p a0b0n a0b1p a0b1n a0b2p a0b2n vcc_adc vss trickle flash_adc
+Xadc1 o1p o1n k1p k1n vbg a1b0p a1b0n a1b1p a1b1n a1b2p a1b2n vcc_adc vss trickle flash_adc
+Xadc2 o2p o2n k2p k2n vbg a2b0p a2b0n a2b1p a2b1n a2b2p a2b2n vcc_adc vss trickle flash_adc
+Xadc3 o3p o3n k3p k3n vbg a3b0p a3b0n a3b1p a3b1n a3b2p a3b2n vcc_adc vss trickle flash_adc
 .ends threshold_top
 """
 
@@ -28,15 +35,9 @@ class ThresholdError(RuntimeError):
     pass
 
 
-def in_deck(node):
-    """Whether a node of the lane is also a node of this deck, under the same name."""
-    return (node.startswith(("xlane.xbias.", "xlane.xfe.", "xlane.xadc"))
-            or node in ("xlane.vbn", "xlane.vbg")
-            or any(node == ADC_INPUT.format(adc=adc, side=side) for adc in range(ADCS) for side in "pn"))
-
-
 def preamp_node(adc, comparator, side):
-    return PREAMP.format(adc=adc, comparator=comparator, side=side)
+    """The flash ADC's node on the comparator's pap or pan port."""
+    return PREAMP.format(adc=adc, comparator=comparator, side={"pap": "pa", "pan": "na"}[side])
 
 
 def vectors_needed():
@@ -48,30 +49,20 @@ def vectors_needed():
     return names
 
 
-def deck(vdd, common_mode, clock_high, clock_low, solver="klu", clock_rest=None, nodeset=None, method="gear"):
-    """Bias, front end and four flash ADCs, every comparator's master held in track.
+def deck(vdd, common_mode, solver="klu"):
+    """Bias, front end and four flash ADCs with their latches starved.
 
-    The input goes from -SWING_V to +SWING_V open circuit and back through 50 ohm a side. A dc
-    sweep would be slow here because every slave latch holds with no input and sits near its
-    metastable point at each step.
+    The input goes from -SWING_V to +SWING_V open circuit and back through 50 ohm a side, and
+    each clock pin sits at a steady level through 50 ohm.
     """
-    # The operating point is solved with no differential input and, where clock_rest is given,
-    # both clock pins at that level, as in the lane's own operating point with its AC-coupled
-    # clocks. Input and clocks reach their starting levels within the first half of SETTLE_S.
     stop = SETTLE_S + 2 * RAMP_S
     corners = [(0.0, 0.0), (SETTLE_S / 2, -1.0), (SETTLE_S, -1.0), (SETTLE_S + RAMP_S, 1.0), (stop, -1.0)]
-    drive = {"p": 1.0, "n": -1.0}
     sources = []
-    for side, sign in drive.items():
+    for side, sign in {"p": 1.0, "n": -1.0}.items():
         points = " ".join(f"{time:.6g} {common_mode + sign * level * SWING_V / 2:.6g}" for time, level in corners)
         sources += [f"Vs{side} s{side} 0 pwl({points})", f"Rs{side} s{side} rx{side} 50"]
-    if clock_rest is None:
-        clocks = [f"Vckhigh ck_high 0 {clock_high:.6g}", f"Vcklow ck_low 0 {clock_low:.6g}"]
-    else:
-        clocks = [f"Vck{name} ck_{name} 0 pwl(0 {clock_rest:.6g} {SETTLE_S / 2:.6g} {level:.6g})"
-                  for name, level in (("high", clock_high), ("low", clock_low))]
-    for adc in range(ADCS):
-        clocks += [f"Rk{adc}p ck_low xk{adc}p 50", f"Rk{adc}n ck_high xk{adc}n 50"]
+    clocks = [f"Vck ck 0 {vdd - 1.0:.6g}"] + [f"Rk{adc}{side} ck xk{adc}{side} 50" for adc in range(ADCS)
+                                               for side in "pn"]
     names = vectors_needed()
     return "\n".join([
         "kresta flash ADC thresholds",
@@ -81,10 +72,10 @@ def deck(vdd, common_mode, clock_high, clock_low, solver="klu", clock_rest=None,
         *(f"V{name} {name} 0 {vdd}" for name in ("vcc_bias", "vcc_fe", "vcc_adc")),
         *sources,
         *clocks,
-        *(f".nodeset v({name})={value:.6g}" for name, value in sorted((nodeset or {}).items())),
         "Xlane rxp rxn xk0p xk0n xk1p xk1n xk2p xk2n xk3p xk3n vcc_bias vcc_fe vcc_adc 0 threshold_top",
+        spice.bias_start("xlane.xbias"),
         f".save {' '.join(names)}",
-        f".option method={method}",
+        ".option method=gear",
         ".control",
         "option klu" if solver == "klu" else "",
         f"tran 20p {stop:.6g} 0 200p",
@@ -134,38 +125,19 @@ def referred(times, vectors, start, turn):
     return table
 
 
-def adc_thresholds(folder, vdd, common_mode, clock_high=None, clock_low=None, clock_rest=None, nodeset=None,
-                   timeout=400):
+def adc_thresholds(folder, vdd, common_mode, timeout=600):
     """The seven thresholds of each flash ADC at the header's corner, follower included, in mV.
 
     The folder must hold header.spice and cells.spice (bias, rx_frontend, flash_adc and its
     leaves). The source drives the front end's own input at common_mode through 50 ohm a side,
     and each threshold is given as ADC 0's differential input at which that comparator's
-    preamp output is zero. The clock levels default to the comparator deck's, vcc - 0.85 V
-    and vcc - 1.15 V. clock_rest and nodeset (node name to volts, in the lane's names) may
-    come from the lane's operating point. KLU is tried with the clocks apart from the start
-    and gear integration, then from clock_rest with the trapezoidal method, then from
-    clock_rest and the nodeset, and the default sparse solver last. Each attempt is given
-    timeout seconds.
+    preamp output is zero. KLU is tried first and the default sparse solver second.
     """
     folder = Path(folder)
-    high = vdd - 0.85 if clock_high is None else clock_high
-    low = vdd - 1.15 if clock_low is None else clock_low
-    if not high > low:
-        raise ThresholdError("the clock high level must lie above the low level")
-    # Which start runs differs from corner to corner. At typical and slow the trapezoidal
-    # method stops at the ramp's first corner and a start from the rest level stops within
-    # 60 ps, while at cold gear with the clocks apart stops at its first time point.
-    attempts = [("thresholds", "klu", None, None, "gear")]
-    if clock_rest is not None:
-        attempts.append(("thresholds_rest", "klu", clock_rest, None, "trap"))
-        if nodeset:
-            attempts.append(("thresholds_nodeset", "klu", clock_rest, nodeset, "trap"))
-    attempts.append(("thresholds_sparse", "sparse", None, None, "gear"))
     failures = []
-    for name, solver, rest, start, method in attempts:
+    for name, solver in (("thresholds", "klu"), ("thresholds_sparse", "sparse")):
         try:
-            spice.run(deck(vdd, common_mode, high, low, solver, rest, start, method), folder, name, timeout=timeout)
+            spice.run(deck(vdd, common_mode, solver), folder, name, timeout=timeout)
             break
         except (spice.SpiceError, subprocess.TimeoutExpired) as error:
             failures.append(f"{name}: {error}")

@@ -194,7 +194,10 @@ def test_transient_retries_from_the_nodeset(tmp_path, monkeypatch):
     lane.transient(timing)
     assert len(decks) == 2 and lane.transient_start == "lane_nodeset"
     assert all(".save v(xlane.rtp)" in deck.replace("\n", " ") or "v(xlane.rtp)" in deck for deck in decks)
-    assert ".nodeset" not in decks[0] and "lane_nodeset" not in decks[0]
+    # the first try starts from the bias block's working state alone
+    nodesets = [line for line in decks[0].splitlines() if line.startswith(".nodeset")]
+    assert nodesets == [spice.bias_start("xlane.xbias")] and "lane_nodeset" not in decks[0]
+    assert "v(xlane.xbias.ref)=1.2" in nodesets[0]
     assert all("option klu" in deck for deck in decks)
 
 

@@ -82,3 +82,49 @@ def test_merged_netlist_gives_the_same_operating_point_and_transient(tmp_path):
     for name in wave_a:
         other = np.interp(times_a, times_b, wave_b[name])
         assert np.max(np.abs(wave_a[name] - other)) < 1e-4, name
+
+
+BRANCHES = Path(__file__).resolve().parent / "cases/tail_branches.sp"
+
+
+def test_identical_tail_branches_join_and_merge():
+    joined, nets = netlist.join_parallel_branches(BRANCHES.read_text(), spice.corner_header("typical"))
+    merged, removed = netlist.merge_parallel(joined, spice.corner_header("typical"))
+    lines = [line for line in merged.splitlines() if line.startswith("X")]
+    assert nets == 2
+    assert "XQt1 tail vbn te1 vss npn13G2 Nx=1 m=3" in lines
+    assert "XRt1 te1 vss vss rppd w=1e-6 l=1.5e-6 m=3" in lines
+    # a unit on a wider resistor, a branch whose net carries a wire load and branches on
+    # different collectors stay apart
+    assert "XQt4 tail vbn te4 vss npn13G2 Nx=1" in lines
+    assert "XQs1 outp vbn se vss npn13G2 Nx=1" in lines
+    assert "XQs2 outn vbn se2 vss npn13G2 Nx=1" in lines
+    assert removed == 4
+
+
+def test_branch_join_refuses_a_mismatch_library():
+    with pytest.raises(ValueError, match="mismatch"):
+        netlist.join_parallel_branches(BRANCHES.read_text(), ".param mc_mm_switch=1\n")
+
+
+@needs_ngspice
+def test_joined_branches_give_the_same_operating_point_and_transient(tmp_path):
+    header = spice.corner_header("typical")
+    bench = BENCH.replace("two_pairs", "two_branch_pairs")
+    joined = netlist.merge_parallel(netlist.join_parallel_branches(BRANCHES.read_text(), header)[0], header)[0]
+    results = []
+    for name, cells in (("plain", BRANCHES.read_text()), ("joined", joined)):
+        folder = spice.prepare(tmp_path / name)
+        (folder / "header.spice").write_text(header)
+        (folder / "cells.spice").write_text(cells)
+        log = spice.run(bench, folder, "bench")
+        op = [float(line.split("=")[1]) for line in (folder / "op.txt").read_text().splitlines() if "=" in line]
+        assert len(op) == 4, log[-500:]
+        times, vectors = capture.read_wrdata(folder / "tran.txt")
+        results.append((np.array(op), times, vectors))
+    (op_a, times_a, wave_a), (op_b, times_b, wave_b) = results
+    assert np.max(np.abs(op_a - op_b)) < 1e-4
+    assert np.ptp(wave_a["v(outp)"] - wave_a["v(outn)"]) > 0.1
+    for name in wave_a:
+        other = np.interp(times_a, times_b, wave_b[name])
+        assert np.max(np.abs(wave_a[name] - other)) < 1e-4, name

@@ -63,13 +63,14 @@ def test_stuck_preamp_or_missing_vector_fails():
         thresholds.referred(times, ramp_record()[1], TURN, START)
 
 
-def test_deck_holds_every_master_in_track_and_saves_each_preamp():
-    deck = thresholds.deck(2.5, 1.9, clock_high=1.6, clock_low=1.3)
-    for adc in range(4):
-        assert f"Rk{adc}n ck_high xk{adc}n 50" in deck
-        assert f"Rk{adc}p ck_low xk{adc}p 50" in deck
-    assert "v(xlane.xadc3.xc7.pan)" in deck and "option klu" in deck
-    assert "option klu" not in thresholds.deck(2.5, 1.9, 1.6, 1.3, solver="sparse")
+def test_deck_starves_the_adc_latches_and_saves_each_preamp():
+    deck = thresholds.deck(2.5, 1.9)
+    adc_lines = [line for line in deck.splitlines() if line.startswith("Xadc")]
+    assert len(adc_lines) == 4 and all(line.split()[-2] == "trickle" for line in adc_lines)
+    assert "Vtrickle trickle vss 0.6" in deck and "Xfe inp inn vcc_fe vss vbn" in deck
+    assert "v(xlane.xadc3.na7)" in deck and "option klu" in deck
+    assert spice.bias_start("xlane.xbias") in deck
+    assert "option klu" not in thresholds.deck(2.5, 1.9, solver="sparse")
 
 
 def test_klu_failure_falls_back_to_the_sparse_solver(tmp_path, monkeypatch):
@@ -77,7 +78,6 @@ def test_klu_failure_falls_back_to_the_sparse_solver(tmp_path, monkeypatch):
 
     def fake_run(deck, folder, name, timeout=3600):
         names.append(name)
-        assert timeout == 400
         if "option klu" in deck:
             raise spice.SpiceError("Timestep too small")
         times, vectors = ramp_record()
@@ -90,36 +90,6 @@ def test_klu_failure_falls_back_to_the_sparse_solver(tmp_path, monkeypatch):
     table = thresholds.adc_thresholds(tmp_path, 2.5, 1.9)
     assert names == ["thresholds", "thresholds_sparse"]
     assert np.max(np.abs(table - TRUE)) < 0.2
-    names.clear()
-    thresholds.adc_thresholds(tmp_path, 2.5, 1.9, clock_rest=1.5, nodeset={"xlane.vbn": 0.9})
-    assert names == ["thresholds", "thresholds_rest", "thresholds_nodeset", "thresholds_sparse"]
-
-
-def test_nodeset_run_carries_the_nodeset_and_rest_levels(tmp_path, monkeypatch):
-    decks = {}
-
-    def fake_run(deck, folder, name, timeout=3600):
-        decks[name] = deck
-        if name in ("thresholds", "thresholds_rest"):
-            raise spice.SpiceError("Timestep too small")
-        times, vectors = ramp_record()
-        header = ["time"] + list(vectors)
-        rows = np.column_stack([times] + [vectors[name] for name in vectors])
-        np.savetxt(tmp_path / "thresholds.txt", rows, header=" ".join(header), comments="")
-        return ""
-
-    monkeypatch.setattr(spice, "run", fake_run)
-    thresholds.adc_thresholds(tmp_path, 2.5, 1.9, clock_high=1.6, clock_low=1.3, clock_rest=1.45,
-                              nodeset={"xlane.vbn": 0.9})
-    assert list(decks) == ["thresholds", "thresholds_rest", "thresholds_nodeset"]
-    assert ".nodeset v(xlane.vbn)=0.9" in decks["thresholds_nodeset"]
-    assert ".nodeset" not in decks["thresholds"] + decks["thresholds_rest"]
-    assert "Vckhigh ck_high 0 1.6\n" in decks["thresholds"]
-    assert "Vckhigh ck_high 0 pwl(0 1.45 1e-09 1.6)" in decks["thresholds_rest"]
-    assert ".option method=gear" in decks["thresholds"]
-    assert ".option method=trap" in decks["thresholds_rest"]
-    assert thresholds.in_deck("xlane.xadc2.xc1.pap") and thresholds.in_deck("xlane.o3n")
-    assert not thresholds.in_deck("xlane.k0p") and not thresholds.in_deck("xlane.xck0.mid")
 
 
 def test_both_solvers_failing_fails(tmp_path, monkeypatch):
@@ -129,5 +99,3 @@ def test_both_solvers_failing_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", broken)
     with pytest.raises(thresholds.ThresholdError, match="every way"):
         thresholds.adc_thresholds(tmp_path, 2.5, 1.9)
-    with pytest.raises(thresholds.ThresholdError):
-        thresholds.adc_thresholds(tmp_path, 2.5, 1.9, clock_high=1.2, clock_low=1.4)

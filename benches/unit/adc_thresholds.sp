@@ -48,31 +48,31 @@ let vin = v(inp) - v(inn)
 
 * PREAMP ZERO CROSSINGS
 * Each measure has its own name, so a crossing that is not found leaves its th line unprinted.
-let pre1 = v(x1.xc1.pap) - v(x1.xc1.pan)
+let pre1 = v(x1.pa1) - v(x1.na1)
 meas tran up1 find vin when pre1=0 rise=1
 meas tran down1 find vin when pre1=0 fall=1
 let th_1 = (up1 + down1) / 2 * 1000
-let pre2 = v(x1.xc2.pap) - v(x1.xc2.pan)
+let pre2 = v(x1.pa2) - v(x1.na2)
 meas tran up2 find vin when pre2=0 rise=1
 meas tran down2 find vin when pre2=0 fall=1
 let th_2 = (up2 + down2) / 2 * 1000
-let pre3 = v(x1.xc3.pap) - v(x1.xc3.pan)
+let pre3 = v(x1.pa3) - v(x1.na3)
 meas tran up3 find vin when pre3=0 rise=1
 meas tran down3 find vin when pre3=0 fall=1
 let th_3 = (up3 + down3) / 2 * 1000
-let pre4 = v(x1.xc4.pap) - v(x1.xc4.pan)
+let pre4 = v(x1.pa4) - v(x1.na4)
 meas tran up4 find vin when pre4=0 rise=1
 meas tran down4 find vin when pre4=0 fall=1
 let th_4 = (up4 + down4) / 2 * 1000
-let pre5 = v(x1.xc5.pap) - v(x1.xc5.pan)
+let pre5 = v(x1.pa5) - v(x1.na5)
 meas tran up5 find vin when pre5=0 rise=1
 meas tran down5 find vin when pre5=0 fall=1
 let th_5 = (up5 + down5) / 2 * 1000
-let pre6 = v(x1.xc6.pap) - v(x1.xc6.pan)
+let pre6 = v(x1.pa6) - v(x1.na6)
 meas tran up6 find vin when pre6=0 rise=1
 meas tran down6 find vin when pre6=0 fall=1
 let th_6 = (up6 + down6) / 2 * 1000
-let pre7 = v(x1.xc7.pap) - v(x1.xc7.pan)
+let pre7 = v(x1.pa7) - v(x1.na7)
 meas tran up7 find vin when pre7=0 rise=1
 meas tran down7 find vin when pre7=0 fall=1
 let th_7 = (up7 + down7) / 2 * 1000
@@ -80,10 +80,10 @@ let lag_4 = (up4 - down4) / 2 * 1000
 print th_1 th_2 th_3 th_4 th_5 th_6 th_7 lag_4
 
 * LADDER HEADROOM OVER THE RAMP
-let vce_sink_p_min = vecmin(v(x1.tp6) - v(x1.sep1))
-let vce_sink_p_max = vecmax(v(x1.tp6) - v(x1.sep1))
-let vce_sink_n_min = vecmin(v(x1.tn6) - v(x1.sen1))
-let vce_sink_n_max = vecmax(v(x1.tn6) - v(x1.sen1))
+let vce_sink_p_min = vecmin(v(x1.tp7) - v(x1.sep1))
+let vce_sink_p_max = vecmax(v(x1.tp7) - v(x1.sep1))
+let vce_sink_n_min = vecmin(v(x1.tn7) - v(x1.sen1))
+let vce_sink_n_max = vecmax(v(x1.tn7) - v(x1.sen1))
 let vsd_top_p_min = vecmin(v(vcc) - v(x1.sp0))
 let vsd_top_n_min = vecmin(v(vcc) - v(x1.sn0))
 let vce_preamp_max = vecmax(v(x1.xc7.inpc) - v(x1.xc7.pe))

@@ -44,7 +44,7 @@ Rckp ckps ckp 50
 Rckn ckns ckn 50
 
 * DEVICE UNDER TEST
-X1 inp inn ckp ckn qp qn vcc 0 vbn comparator
+X1 inp inn ckp ckn qp qn vcc 0 vbn pap pan comparator
 
 * OUTPUT LOAD
 * One encoder input (follower or upper-pair base, Nx=1, about 10 fF) and 100 um of wire.
@@ -61,7 +61,7 @@ let t0 = 110e-12
 * OPERATING POINT AND VCE TABLE
 op
 let vce_in = v(x1.inpc) - v(x1.pe)
-let vce_cascode = v(x1.pan) - v(x1.inpc)
+let vce_cascode = v(pan) - v(x1.inpc)
 let v_pre_tail = v(x1.pe)
 let vce_mclock = v(x1.mt) - v(x1.mtail)
 let vce_mtail = v(x1.mtail) - v(x1.mte1)
@@ -72,7 +72,7 @@ print vce_in vce_cascode v_pre_tail vce_mclock vce_mtail vce_stail vce_strack i_
 
 * GAIN AND BANDWIDTH
 ac dec 40 100meg 100g
-let gain_lin = mag(v(x1.pap,x1.pan))
+let gain_lin = mag(v(pap,pan))
 meas ac gain_dc find gain_lin at=100meg
 let gain_3db = gain_dc / sqrt(2)
 meas ac bw_raw when gain_lin=gain_3db fall=1
@@ -89,10 +89,10 @@ print gain bw_ghz cin_pin_ff cin_pin_1ghz_ff
 * OFFSET WITH THE CLOCK IN TRACK
 alter vd dc=-2m
 op
-let pre_lo = v(x1.pap) - v(x1.pan)
+let pre_lo = v(pap) - v(pan)
 alter vd dc=2m
 op
-let pre_hi = op3.v(x1.pap) - op3.v(x1.pan)
+let pre_hi = op3.v(pap) - op3.v(pan)
 let offset_mv = -2 - 4 * op2.pre_lo / (pre_hi - op2.pre_lo)
 print offset_mv
 alter vd dc=0
@@ -100,7 +100,7 @@ alter vd dc=0
 * CLOCKED RUN
 let tstop = t0 + 30 * tck
 tran 0.25p $&tstop
-wrdata comparator_tran.txt v(vd) v(ckp,ckn) v(qp,qn) v(x1.pap,x1.pan) v(x1.mp,x1.mn)
+wrdata comparator_tran.txt v(vd) v(ckp,ckn) v(qp,qn) v(pap,pan) v(x1.mp,x1.mn)
 
 compose seq values (-12.5) (12.5) (-200) (12.5) (200) (-12.5) (12.5) (-12.5) (200) (12.5) (-200) (-12.5) (-200) (5) (-200) (3) (-200) (2) (-200) (1.5) (-200) (1.2) (-200) (12.5) (5) (5) (5) (5) (5) (5)
 let vq_diff = v(qp) - v(qn)
@@ -169,7 +169,7 @@ print kickback_mv kickback_diff_mv
 
 * TRANSIENT VCE EXTREMES
 let vce_in_t = v(x1.inpc) - v(x1.pe)
-let vce_casc_t = v(x1.pan) - v(x1.inpc)
+let vce_casc_t = v(pan) - v(x1.inpc)
 let vce_mclk_t = v(x1.mt) - v(x1.mtail)
 let vce_mtail_t = v(x1.mtail) - v(x1.mte1)
 let vce_stail_t = v(x1.stail) - v(x1.ste1)

@@ -119,7 +119,7 @@ let tap_p0_mv = (v(x1.tp0) - v(inp)) * 1000
 let tap_p6_mv = (v(x1.tp6) - v(inp)) * 1000
 let tap_n0_mv = (v(x1.tn0) - v(inn)) * 1000
 let tap_n6_mv = (v(x1.tn6) - v(inn)) * 1000
-let vce_sink_p = v(x1.tp6) - v(x1.sep1)
+let vce_sink_p = v(x1.tp7) - v(x1.sep1)
 let vsd_top_p = v(vcc) - v(x1.sp0)
 print i_adc_ma tap_p0_mv tap_p6_mv tap_n0_mv tap_n6_mv vce_sink_p vsd_top_p
 
@@ -474,8 +474,8 @@ print thc_6 hyst_6
 print thc_7 hyst_7
 
 * TRANSIENT VCE EXTREMES
-let vce_sink_min = vecmin(v(x1.tp6) - v(x1.sep1))
-let vce_sink_max = vecmax(v(x1.tp6) - v(x1.sep1))
+let vce_sink_min = vecmin(v(x1.tp7) - v(x1.sep1))
+let vce_sink_max = vecmax(v(x1.tp7) - v(x1.sep1))
 let vsd_top_min = vecmin(v(vcc) - v(x1.sp0))
 print vce_sink_min vce_sink_max vsd_top_min
 .endc

@@ -21,6 +21,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Loads on vbg moved every tail.** Current drawn from vbg added to the current copied into the replica, so 20 uA on vbg shifted every tail by 8%. vbg has its own two-stage buffer.
 - **vbg buffer rang.** Its first cut had 34 degrees of phase margin, because the 1 kohm nulling resistor was below 1/gm of the output device and left a right-half-plane zero near 31 MHz. With 4 kohm and a wider mirror the margin is at least 77 degrees.
 - **Channel return on ground.** In the front-end bench an earlier channel's shunt branches pulled the pad common mode about 100 mV below VTERM, and the CTLE reached 1.63 V Vce at fast. The bench driver runs at VTERM (0.76 vcc) and the channel in use has no DC path to its return.
+- **Follower Cbc on the CTLE output.** Followers of 32 units a side, taken for the threshold budget on the view that their input capacitance is small, cut the CTLE's peaking at 8 GHz from 7.7 dB to 3.7 dB and its bandwidth from 25 to 14 GHz, because each unit's Cbc sits between the CTLE output and vcc. The followers now have 16 units a side, which give 6.7 dB of peaking and 19.7 GHz at typical. Their share of the threshold error rises from 1.05 to 1.48 mV sigma, and the budget's estimate from 6.7 to 7.45 mV against 8 mV. At slow the peaking is 4.5 dB.
 
 ## Comparator and flash ADC
 
@@ -28,8 +29,16 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Ratio lost between resistor shapes.** The kit's corners scale sheet resistance but not contacts, so segments and reference of different shapes lost their ratio by about 3%. Every rsil is built from one 100 ohm unit.
 - **Error amplifier starved.** The top PMOS needed 1.6 V of Vsg, which left the error amplifier 0.38 V of Vce. PMOS W/L was raised to 80.
 - **Tap delay spread.** The spread was 7 ps (6RC with 66 fF a pin), then 5.2 ps with the PMOS drain on tap 0. rsil equalisers in series with the inner taps and a series resistor at the top source give 1.37 ps.
+- **Master kept the previous sample.** The master's 300 ohm loads and about 70 fF gave it a 20 ps time constant against about 45 ps of track window, and the track pair's Cbc carried its 0.3 V recovery back onto the preamp output, which then lagged for about 30 ps. After -200 mV the comparator repeated the old decision up to +3 mV at cold. The master now runs 2 mA into 150 ohm, matching junctions from the opposite collectors neutralise the track pair's Cbc, and the slave's track pair has one unit a side. It then resolves 2 mV after -200 mV at cold and repeats the old decision at 1.5 mV.
+- **One-unit master hold pair.** Halving the hold pair to one unit a side at 2 mA put it past its peak fT, and the master took about 13 ps per e-fold to regenerate. The hold pair keeps two units a side.
+- **Master loads of 100 ohm.** With 0.2 V of master swing, the slave's track pair turning on at the sampling edge kicked the master back towards the slave's previous state and flipped a 2 mV decision. The master keeps 0.3 V of swing.
+- **Latch tails from the clock driver's level.** The comparators took the ADC clock driver's level directly, which left every latch tail 0.34 V at cold. The spine is AC-coupled at the flash ADC's clock input and re-biased from a divider near 0.6 vcc.
+- **Start-up run stalled on the supply ramp.** A supply ramp with a 2 ns step limit stopped on a timestep too small in an encoder device near 2.1 V of supply, with and without initial conditions at zero. The start-up deck limits the step to 0.1 ns.
+- **Every dc point fell back to gmin stepping.** A dc sweep of the bench input, with or without KLU and with the front end alone, solved each point by gmin stepping (about 15 s a point), so the adc bench maps its drive from five points and a cubic fit, and takes the operating point from the first point of its transient.
 - **Codes lost after full-scale steps.** 0.5 pF of PMOS drain behind 250 ohm took current from the ladder for about two samples after each full-scale step, and 3 of 16 codes failed. A short-channel PMOS (L = 0.5 um) behind 160 ohm fails none.
 - **Mirror ratio.** With unequal Vsd the PMOS mirror ratio was off by about 2%. Drain resistors equalise it.
+
+- **Mismatch samples over the threshold limit.** With followers of 16 units a side, two of the first five mismatch samples of the adc bench at typical exceed 8 mV. In sample 3 every threshold moves down, by 2 to 6.5 mV against the nominal run, which points to a term shared by the seven comparators (the follower pair or the ladder's drive). In sample 5 th_7 sits at 139.28 mV, 10.7 mV short, while th_1 is 4.3 mV inside, so the span is short. Neither cause has been isolated, and the budget's 7.45 mV estimate is not borne out. Not fixed yet.
 
 ## Encoder and demultiplexer
 

@@ -19,7 +19,7 @@ A tail unit is one npn13G2 (Nx=1) with its own rppd emitter resistor, w=1u l=1.5
 | class | common mode | swing | used by |
 |---|---|---|---|
 | CML data (upper level) | vcc - 0.15 V | 0.3 V single-ended, high level at vcc | comparator outputs, encoder in and out, demux data in and out, divider output |
-| CML clock (lower level) | one Vbe below the upper level, about vcc - 1.0 V | at least 0.3 V single-ended | every latch clock pair: comparators, retimer, divider, demux |
+| CML clock (lower level) | one Vbe below the upper level, about vcc - 1.0 V | at least 0.3 V single-ended | every latch clock pair: retimer, divider, demux. The comparators take the flash ADC's AC-coupled spine, re-biased near 0.6 vcc |
 | ADC input | front-end follower output, about vcc - 1.0 V | 400 mVppd full scale | ladder centre taps |
 
 Latches are series-gated: the clock pair sits under the data pair, so clock nets are one Vbe below data nets. Blocks that drive clocks (clock_buffer, retimer) end in emitter followers.
@@ -33,11 +33,11 @@ Latches are series-gated: the clock pair sits under the data pair, so clock nets
 
 ## Comparator thresholds
 
-Each ADC has two rsil ladders, one per polarity, with taps 0 to 6 and the follower output on tap 3. Tap j sits at the follower voltage minus (j - 3) x 25 mV. Comparator k, for k from -3 to 3, takes p-tap 3+k and n-tap 3-k, so it flips when the differential input is +50k mV. Thermometer bit t(k+4) is high when the input is above that threshold, and the code c is the count of high bits. The back end uses x = 2c - 7 in units of 25 mV.
+Each ADC has two rsil ladders, one per polarity, with taps 0 to 6 and the follower output on tap 3. One more tap beyond each end feeds a dummy preamp. Tap j sits at the follower voltage minus (j - 3) x 25 mV. Comparator k, for k from -3 to 3, takes p-tap 3+k and n-tap 3-k, so it flips when the differential input is +50k mV. Thermometer bit t(k+4) is high when the input is above that threshold, and the code c is the count of high bits. The back end uses x = 2c - 7 in units of 25 mV.
 
 ## Netlist rules
 
-- One leaf block a file, `.subckt NAME` equal to the file's name. Internal nets have plain names.
+- One leaf block a file, `.subckt NAME` equal to the file's name. Internal nets have plain names. The flash ADC, which is not a leaf, also holds its dummy preamp.
 - Matched pairs are separate unit instances (XQ1a, XQ1b, ...), never Nx or m on one instance. No instance sets mm_ok.
 - Resistors and capacitors are the kit's (rppd, rsil, rhigh, cap_cmim). Estimated wire loads are plain capacitors named Cw..., each with its length estimate beside it.
 - MOS devices carry as, ad, ps and pd.
