@@ -228,14 +228,10 @@ class Lane:
 
     # THRESHOLDS
     def thresholds(self):
-        """Each ADC's seven thresholds (4 x 7, mV), from a dc sweep with the latches starved."""
+        """Each ADC's seven thresholds (4 x 7, mV), from a slow input ramp with the latches starved."""
         if self.behavioural:
             return np.tile(NOMINAL_THRESHOLDS, (4, 1))
         table = adc.adc_thresholds(self.folder, self.vdd, self.guess_driver_cm())
-        if np.any(np.diff(table, axis=1) <= 0):
-            raise spice.SpiceError(f"thresholds do not rise: {table}")
-        if np.max(np.abs(table - NOMINAL_THRESHOLDS)) > 25.0:
-            raise spice.SpiceError(f"a threshold lies more than half an LSB from nominal: {table}")
         return table
 
     # CLOCK DELAY

@@ -129,33 +129,15 @@ def measure_frontend(folder):
 
 def measure_corner(folder, header_text, cells_text, vdd, rj_ps=0.5):
     """The model's block measurements at one corner: front end, thresholds and noise."""
-    from kresta import ami
+    from kresta import ami, thresholds as adc
     folder = write_inputs(folder, header_text, cells_text)
     frontend = measure_frontend(folder)
-    # One ADC's thresholds stand for all four. The lane's own four-ADC deck needs the lane's
-    # operating point for its clock levels and start, which this bench does not solve.
-    thresholds = np.tile(one_adc_thresholds(folder), (4, 1))
+    # each ADC's own thresholds, follower included, with the driver at VTERM (0.76 vcc)
+    thresholds = adc.adc_thresholds(folder, vdd, 0.76 * vdd)
     corner = ami.Corner(frequency=frontend["frequency"], response=frontend["response"], thresholds_mv=thresholds,
                         noise_mv=frontend["noise_mv"], rj_ps=rj_ps, term_ohms=frontend["term_ohms"],
                         cin_f=frontend["cin_f"])
     return corner, frontend
-
-
-NOMINAL_THRESHOLDS = 50.0 * np.arange(-3, 4)
-
-
-def one_adc_thresholds(folder):
-    """The seven thresholds of one flash ADC fed through 50 ohm, clock held in track, in mV."""
-    deck = (ROOT / "benches/unit/adc_thresholds.sp").read_text()
-    log = spice.run(deck, folder, "thresholds")
-    names = [f"th_{k}" for k in range(1, 8)]
-    found = spice.values(log, names)
-    thresholds = np.array([found[name] for name in names])
-    if np.any(np.diff(thresholds) <= 0):
-        raise spice.SpiceError(f"thresholds do not rise: {thresholds}")
-    if np.max(np.abs(thresholds - NOMINAL_THRESHOLDS)) > 25.0:
-        raise spice.SpiceError(f"thresholds more than half an LSB from nominal: {thresholds}")
-    return thresholds
 
 
 def hand_netlists(corner):

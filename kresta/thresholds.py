@@ -12,6 +12,7 @@ SETTLE_S = 2e-9
 RAMP_S = 60e-9
 PREAMP = "xlane.xadc{adc}.{side}{comparator}"  # averaged preamp outputs pa1..pa7 and na1..na7, the latches' inputs
 ADC_INPUT = "xlane.o{adc}{side}"
+NOMINAL_MV = 50.0 * np.arange(-3, 4)
 
 # The flash ADCs' tail bias pin is held at 0.6 V, so that every latch and encoder tail runs
 # at a microampere or less. No latch then has the loop gain to hold a state, and neither the
@@ -144,4 +145,9 @@ def adc_thresholds(folder, vdd, common_mode, timeout=600):
     else:
         raise ThresholdError("threshold deck failed every way: " + "; ".join(failures))
     times, vectors = capture.read_wrdata(folder / "thresholds.txt")
-    return referred(times, vectors, SETTLE_S, SETTLE_S + RAMP_S)
+    table = referred(times, vectors, SETTLE_S, SETTLE_S + RAMP_S)
+    if np.any(np.diff(table, axis=1) <= 0):
+        raise ThresholdError(f"thresholds do not rise: {table}")
+    if np.max(np.abs(table - NOMINAL_MV)) > 25.0:
+        raise ThresholdError(f"a threshold lies more than half an LSB from nominal: {table}")
+    return table

@@ -11,7 +11,7 @@ TRUE = np.array([[-151.0, -99.0, -52.0, 1.5, 48.0, 101.0, 149.0],
                  [-153.0, -97.0, -48.5, 3.0, 51.0, 99.5, 147.5]])
 
 
-def ramp_record(gain=0.45, offset_mv=4.0, lag=0.4e-9, flip=None, stuck=None):
+def ramp_record(gain=0.45, offset_mv=4.0, lag=0.4e-9, flip=None, stuck=None, true=TRUE):
     """The threshold deck's record, with ADC 0's input `gain` times the source plus an offset,
     and every preamp a lagging linear stage through zero at its threshold."""
     times = np.linspace(0.0, TURN + thresholds.RAMP_S, 24001)
@@ -24,7 +24,7 @@ def ramp_record(gain=0.45, offset_mv=4.0, lag=0.4e-9, flip=None, stuck=None):
         vectors[f"v(xlane.o{adc}p)"] = 1.5 + adc0 / 2
         vectors[f"v(xlane.o{adc}n)"] = 1.5 - adc0 / 2
         for k in range(1, 8):
-            drive = 5.0 * (late - offset_mv * 1e-3 - TRUE[adc, k - 1] * 1e-3)
+            drive = 5.0 * (late - offset_mv * 1e-3 - true[adc, k - 1] * 1e-3)
             if flip == (adc, k):
                 drive = -drive
             if stuck == (adc, k):
@@ -98,4 +98,26 @@ def test_both_solvers_failing_fails(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice, "run", broken)
     with pytest.raises(thresholds.ThresholdError, match="every way"):
+        thresholds.adc_thresholds(tmp_path, 2.5, 1.9)
+
+
+def test_a_threshold_half_an_lsb_off_or_out_of_order_fails(tmp_path, monkeypatch):
+    def fake_run(table):
+        def run(deck, folder, name, timeout=3600):
+            times, vectors = ramp_record(true=table)
+            header = ["time"] + list(vectors)
+            rows = np.column_stack([times] + [vectors[name] for name in vectors])
+            np.savetxt(tmp_path / "thresholds.txt", rows, header=" ".join(header), comments="")
+            return ""
+        return run
+
+    far = TRUE.copy()
+    far[1, 3] = 27.0
+    monkeypatch.setattr(spice, "run", fake_run(far))
+    with pytest.raises(thresholds.ThresholdError, match="half an LSB"):
+        thresholds.adc_thresholds(tmp_path, 2.5, 1.9)
+    swapped = TRUE.copy()
+    swapped[2, [4, 5]] = swapped[2, [5, 4]]
+    monkeypatch.setattr(spice, "run", fake_run(swapped))
+    with pytest.raises(thresholds.ThresholdError, match="do not rise"):
         thresholds.adc_thresholds(tmp_path, 2.5, 1.9)
