@@ -21,7 +21,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Loads on vbg moved every tail.** Current drawn from vbg added to the current copied into the replica, so 20 uA on vbg shifted every tail by 8%. vbg has its own two-stage buffer.
 - **vbg buffer rang.** Its first cut had 34 degrees of phase margin, because the 1 kohm nulling resistor was below 1/gm of the output device and left a right-half-plane zero near 31 MHz. With 4 kohm and a wider mirror the margin is at least 77 degrees.
 - **Channel return on ground.** In the front-end bench an earlier channel's shunt branches pulled the pad common mode about 100 mV below VTERM, and the CTLE reached 1.63 V Vce at fast. The bench driver runs at VTERM (0.76 vcc) and the channel in use has no DC path to its return.
-- **Follower Cbc on the CTLE output.** Followers of 32 units a side, taken for the threshold budget on the view that their input capacitance is small, cut the CTLE's peaking at 8 GHz from 7.7 dB to 3.7 dB and its bandwidth from 25 to 14 GHz, because each unit's Cbc sits between the CTLE output and vcc. The followers now have 16 units a side, which give 6.7 dB of peaking and 19.7 GHz at typical. Their share of the threshold error rises from 1.05 to 1.48 mV sigma, and the budget's estimate from 6.7 to 7.45 mV against 8 mV. At slow the peaking is 4.5 dB.
+- **Follower Cbc on the CTLE output.** Followers of 32 units a side, taken for the threshold budget on the view that their input capacitance is small, cut the CTLE's peaking at 8 GHz from 7.7 dB to 3.7 dB and its bandwidth from 25 to 14 GHz, because each unit's Cbc sits between the CTLE output and vcc. 16 units a side give 6.7 dB of peaking and 19.7 GHz at typical but only 4.5 dB at slow, and the lane's operating point failed under KLU at typical with them (lane bench notes). The front end keeps its 8 units a side, and the threshold budget keeps the 8-unit follower's share.
 
 ## Comparator and flash ADC
 
@@ -67,6 +67,9 @@ Each failure met while building the lane, with its cause and the fix taken.
 
 - **Lane bench stopped after its decision.** Two leftover lines printed the capture margins under keys that the decision no longer returns, so the bench raised KeyError before it saved its result. They were removed, and the margins print once under their present names.
 
+- **Every npn13G2 operating point starts on NaN.** Even a single npn13G2 on a resistor prints that the self-heating temperature limiter received NaN in the first iteration and needs gmin stepping. KLU has no absolute pivot tolerance, and on the lane its gmin stepping fails at some corners and not at others, on small changes of the netlist. The bias block alone fails under KLU at slow, and small changes to it (the vbg buffer, the vbn loop or the start-up taken out, a 10 Gohm shunt on every node) each let it converge, so no single part is at fault. Every deck that holds the bias block now starts the bandgap core near its working state (ref, core and the start-up node), and the sparse solver stays the fallback.
+- **Threshold deck with the re-biased spine.** The AC-coupled spine leaves every comparator's clock pair balanced at DC whatever the static clocks are, so the deck's latches all sat at their balance points, and the ramp stopped with a time step too small at slow and fast, with KLU and with the sparse solver. A dc sweep fell back to gmin stepping at every point, also with the latches' tails off, because their internal nets then float. The deck now holds the flash ADCs' tail bias at 0.6 V, so every latch runs at a microampere or less and none can hold a state, and it ran in 66 and 71 CPU s at slow and fast.
+
 ## Logic
 
 - **30 dB channel read as silence.** With the front end of the 14 dB case, the 30 dB pulse peaks at 41 mV and S_AVE settles near 1.9 units, under the 2-unit floor of ACQUIRE, so the sequencer reported NO_SIGNAL where the case needs ADAPT_FAIL. The case now raises the front end's gain until the pulse peaks at 135 mV, as the 14 dB one does, so only the pulse's shape keeps it from adapting. It then ends in ADAPT_FAIL on the eye measure.
@@ -85,11 +88,10 @@ Each failure met while building the lane, with its cause and the fix taken.
 
 ## Work not in the lane yet
 
-These failures were met on blocks that were built and run in their own decks this round but are not in the lane, for the reasons given.
+These failures were met on work that was built and run this round but is not in the lane, for the reasons given.
 
-- **Retimed encoder's operating point.** The encoder with two Gray flip-flops takes its flip-flop clock AC-coupled and re-biased inside, so at DC each flip-flop latch sits with its clock pair balanced. In the lane the operating point then failed under KLU at slow, cold and fast (singular matrix at the flip-flops, gmin and source stepping failed), the sparse solver needed over 12 minutes, and at fast the transient fell back to the sparse solver too. The encoder was taken back out of the lane. A fix must give the flip-flops a defined state at DC without weakening the clock's headroom at cold.
+- **Retimed encoder's operating point and cost.** The encoder with two Gray flip-flops takes its flip-flop clock AC-coupled and re-biased inside, so at DC each flip-flop latch sits with its clock pair balanced. In the lane the operating point failed under KLU at slow and cold, even with the bandgap start (lane bench notes), and the sparse solver had not finished after 12 CPU minutes. The flip-flops and their four clock branches also add 568 npn13G2 to the lane after joining (1,262 to 1,830), and the lane's transient at typical ran at about 75 CPU s a simulated ns, which puts a corner near 1,650 CPU s against the 1,300 s budget. The encoder stays out of the lane until both are solved.
+- **Bleed resistors across the clock couplings.** Resistors across the coupling capacitors of the comparator spine and the encoder's flip-flop clock, passing 15% of the clock's DC level, were tried to give a stopped clock a steered state. Every clock in the lane is AC-coupled at its clock buffer's input as well, so in the lane's operating point they steered nothing, and they were taken out.
 - **Capture edge moved on estimates.** ADC 0's capture was first moved to Q's falling edge on estimates. The encoder deck then measured 70.0 ps of setup but only 34.1 ps of hold on Q's edge at slow, against 40.7 ps and 63.7 ps on I's falling edge, which was kept.
 - **Late comparators that were not late.** A comparator repeats its last decision for inputs within 2 to 5 mV of its threshold after a 25 mV sample the other way, so a late-comparator case centred on zero was decided at the normal delay. The encoder deck finds the balance point for a fixed history first (+4.574 mV at slow) and sweeps around it.
-- **Follower capacitance.** Followers of 32 units a side, which the threshold budget asked for, load the CTLE output with their base-collector capacitance and cut its peaking at 8 GHz from 7.7 to 3.7 dB and its bandwidth from 25 to 14 GHz. 16 units keep 6.7 dB at typical but give only 4.5 dB at slow.
 - **Threshold mismatch over the limit.** With preamp averaging, dummy preamps and 16-unit followers, the adc bench gave 6.19, 4.73, 8.55, 6.50 and 10.72 mV in samples 1 to 5 of 16 at typical. In sample 3 all seven thresholds moved down together, which points to a part the comparators share (the follower pair or the ladder drive). The cause was not isolated.
-- **adc bench cost.** The clocked staircase on 930 npn13G2 costs 5 to 6 CPU minutes a sample, so 16 samples, four corners and a fault rerun do not fit the sign-off run's budget.
