@@ -58,19 +58,44 @@ def main():
         raise spice.SpiceError("no npn13G2 found in the bench")
     started = time.time()
 
-    # DRIVE TABLE
-    gain, to_drive = bench.drive_table()
-    print(f"# drive to follower input gain {gain:.4f}")
+    # STATIC PASS
+    static = bench.static_pass(cells_text)
+    print(f"# drive to follower input gain {static['gain']:.4f}")
+    print("# static thresholds mV: " + " ".join(f"{t:.2f}" for t in static["thresholds"]))
 
     # CLOCKED RUN
-    plan = adcbench.Plan()
-    table = bench.transient(plan, to_drive, devices)
-    result = adcbench.evaluate(plan, table["times"], table["vectors"])
+    # A comparator whose pairs do not decide as planned lies outside its window. The run is
+    # then repeated with every window recentred, and after the last run the bench fails.
+    print("# front end step response at the reads: " + " ".join(f"{r:.3f}" for r in static["response"]))
+    centres = static["thresholds"]
+    for attempt in range(1, adcbench.CLOCKED_RUNS + 1):
+        plan = adcbench.Plan(centres=centres)
+        levels = adcbench.predistorted([static["to_drive"](slot.target_mv) for slot in plan.slots],
+                                       static["response"])
+        table = bench.transient(plan, levels, devices, "adc_tran" if attempt == 1 else f"adc_tran{attempt}")
+        rows = adcbench.read_slots(plan, table["times"], table["vectors"])
+        try:
+            result = adcbench.judge(plan, rows)
+            break
+        except adcbench.OutsideWindow as outside:
+            if attempt == adcbench.CLOCKED_RUNS:
+                raise
+            centres = adcbench.recentred(plan, rows)
+            print(f"# clocked run {attempt} outside a window ({outside}); centres now "
+                  + " ".join(f"{c:.2f}" for c in centres))
 
     print("# thresholds mV: " + " ".join(f"{t:.2f}" for t in result["thresholds"]))
+    print("# clocked minus static mV: " + " ".join(
+        f"{t:.2f}" for t in result["thresholds"] - static["thresholds"]))
     print(f"threshold_error_mv = {result['threshold_error']:.3f}")
-    print(f"vce_max_v = {table['vce_max']:.4f}")
-    print(f"# worst Vce at {table['vce_max_at']}, {table['vce_op_max']:.4f} V at the operating point")
+    # The static pass's ramp reaches about 260 mV at the follower input, beyond any clocked slot.
+    peaks = dict(table["vce"])
+    for name, value in static["vce"].items():
+        peaks[name] = max(value, peaks.get(name, value))
+    worst_at = max(peaks, key=peaks.get)
+    print(f"vce_max_v = {peaks[worst_at]:.4f}")
+    print(f"# worst Vce at {worst_at}, {table['vce_max']:.4f} V in the clocked run, "
+          f"{table['vce_op_max']:.4f} V at its operating point")
     print(f"tail_op_v = {table['tail_op']:.4f}")
     print(f"tail_min_v = {table['tail_min']:.4f}")
     print(f"# lowest latch tail {table['tail_op']:.3f} V at the balanced clock of the operating point "
@@ -79,9 +104,6 @@ def main():
     late = table["times"] > table["times"][-1] / 2
     print(f"# clock spine at {table['vectors']['v(xadc.ckref)'][0]:.3f} V (vcc - "
           f"{vdd - table['vectors']['v(xadc.ckref)'][0]:.3f} V), {np.ptp(spine[late]):.3f} V peak to peak differential")
-    if result["outside"]:
-        print("# thresholds outside their window, error at least as printed: comparators "
-              + " ".join(str(k) for k in result["outside"]))
     print("# hysteresis mV: " + " ".join(f"{h:.2f}" for h in result["hysteresis"]))
     print(f"hysteresis_mv = {result['hysteresis_max']:.3f}")
     print(f"# wall seconds {time.time() - started:.0f}")

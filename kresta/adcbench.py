@@ -3,17 +3,29 @@ from pathlib import Path
 
 import numpy as np
 
-from kresta import capture, sources, spice
+from kresta import capture, netlist, sources, spice
 
 PERIOD = 125e-12
 EDGE = 20e-12
 PAD = "150f"
 ADC_INPUT = "450f"         # flash ADC input a pin, estimated from 0.37 pF before the dummy preamps
-MAX_STEP = "3p"            # matches a 2 ps cap within 0.01 mV on every threshold at typical
+MAX_STEP = "4p"            # matches a 2 ps cap within 0.01 mV on every threshold at typical
 NOMINAL_MV = np.array([-150.0, -100.0, -50.0, 0.0, 50.0, 100.0, 150.0])
-DRIVE_LEVELS = [-0.9, -0.45, 0.0, 0.45, 0.9]   # each dc point costs a gmin stepping
+HALF_WINDOW_MV = 5.0       # clocked window about the static threshold
+JUMP_MV = 25.0             # from the settle level to the first visit
+MASTER_GAIN = 10.0         # master imbalance (mV) a mV of overdrive at the sampling edge, typical
+RECENTRE_MV = 20.0
+CLOCKED_RUNS = 3
+RAMP_TOP = 1.1             # drive, about 260 mV at the follower input
+RAMP_LEAD = 1e-9
+RAMP = 1.5e-9
+RAMP_STEP = "10p"
+STEP_AT = RAMP_LEAD + 2 * RAMP + 0.6e-9   # drive step for the front end's response
+STEP_DRIVE = 0.2
+STEP_SAMPLES = 4
 READ_DELAY = 90e-12       # after the sampling edge, in the slave's hold phase
 INPUT_LEAD = 10e-12       # follower input read this long before the sampling edge
+READ_AFTER_CHANGE = PERIOD / 2 + 16e-12 - INPUT_LEAD   # drive change to read instant, spine delay included
 
 BENCH_INSTANCES = """Xbias vcc 0 vbn vbg bias
 Xfe rxp rxn vcc 0 vbn o0p o0n o1p o1n o2p o2n o3p o3n rx_frontend
@@ -34,20 +46,147 @@ def vdd_of(header_text):
     raise spice.SpiceError("header gives no vdd")
 
 
-# STIMULUS PLAN
+# STATIC CELLS
+# The static pass only centres the clocked windows, so it carries the front end, the ladder and
+# the preamps with their averaging, and leaves out the latches, the encoder and the clocks,
+# which are most of the bench's cost and move no static threshold by more than 0.05 mV.
+PREAMP_NODES = {"inp", "inn", "inpc", "innc", "pe", "pap", "pan", "vcc", "vss"}
+STATIC_INSTANCES = """Xbias vcc 0 vbn vbg bias
+Xfe rxp rxn vcc 0 vbn o0p o0n o1p o1n o2p o2n o3p o3n rx_frontend
+Xadc o0p o0n ckq ckq ckq ckq vbg b0p b0n b1p b1n b2p b2n vcc 0 vbn flash_adc
+"""
+
+
+def static_cells(cells_text):
+    """The cells with each comparator cut to its preamp and the encoder to a load on its ports."""
+    out, inside, found = [], None, set()
+    for line in netlist.logical_lines(cells_text):
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt" and words[1].lower() in ("comparator", "encoder"):
+            inside = words[1].lower()
+            found.add(inside)
+            out.append(line)
+            if inside == "encoder":
+                # each thermometer input and code output gets a path to ground
+                for index, port in enumerate(words[2:]):
+                    if port.lower()[0] in "tb" and port.lower()[1].isdigit():
+                        out.append(f"XRs{index} {port} vss vss rppd w=1e-6 l=10e-6")
+            continue
+        if inside and key == ".ends":
+            inside = None
+            out.append(line)
+            continue
+        if inside == "encoder":
+            continue
+        if inside == "comparator":
+            nodes = {n.lower() for n in netlist.instance_parts(words)[0]}
+            if not nodes <= PREAMP_NODES:
+                continue
+        out.append(line)
+    if found != {"comparator", "encoder"}:
+        raise spice.SpiceError("the cells hold no comparator or no encoder to cut for the static pass")
+    return "\n".join(out) + "\n"
+
+
+# STATIC PASS
+# A slow ramp up and down maps the drive onto the follower input and finds each comparator's
+# static threshold on its averaged preamp outputs. The clocked windows are centred on these
+# thresholds.
+
+def ramp_points(top):
+    """Corners of the differential drive for the static pass, from rest at zero: the ramp down,
+    up and down again, then back to zero and one step for the front end's response."""
+    end = RAMP_LEAD + 2 * RAMP
+    return [(0.0, 0.0), (RAMP_LEAD, -top), (RAMP_LEAD + RAMP, top), (end, -top), (end + 200e-12, 0.0),
+            (STEP_AT - EDGE / 2, 0.0), (STEP_AT + EDGE / 2, STEP_DRIVE),
+            (STEP_AT + (STEP_SAMPLES + 1) * PERIOD, STEP_DRIVE)]
+
+
+def step_response(times, ctl_mv, dc_change_mv):
+    """The front end's step response at each later read instant, as a fraction of its dc step."""
+    before = float(np.interp(STEP_AT - EDGE, times, ctl_mv))
+    instants = STEP_AT + READ_AFTER_CHANGE + PERIOD * np.arange(STEP_SAMPLES)
+    if instants[-1] > times[-1]:
+        raise spice.SpiceError("the static pass stops before its step response is read")
+    return (np.interp(instants, times, ctl_mv) - before) / dc_change_mv
+
+
+def predistorted(targets, response):
+    """Drive levels, one a slot, that bring the follower input to each slot's target at its
+    read instant.
+
+    targets are in drive volts through the static map. The front end boosts a step to about
+    twice its dc value at the next read, which would leave every slot after a change far
+    from its target, so each level is solved from the responses to all earlier changes.
+    """
+    levels, changes = [], []
+    for index, target in enumerate(targets):
+        tail = sum(response[index - m] * changes[m] for m in range(len(changes)) if index - m < len(response))
+        settled = sum(changes[m] for m in range(len(changes)) if index - m >= len(response))
+        change = (target - tail - settled) / response[0]
+        changes.append(change)
+        levels.append((levels[-1] if levels else 0.0) + change)
+    return levels
+
+
+def branch_crossing(times, difference, start, stop, what):
+    """The one time in [start, stop) where difference changes sign."""
+    inside = (times >= start) & (times < stop)
+    t, d = times[inside], difference[inside]
+    index = np.nonzero(np.diff(np.signbit(d)))[0]
+    if len(index) != 1:
+        raise spice.SpiceError(f"{what} crosses zero {len(index)} times on one ramp")
+    i = index[0]
+    return t[i] - d[i] * (t[i + 1] - t[i]) / (d[i + 1] - d[i])
+
+
+def static_thresholds(times, drive, ctl_mv, preamps):
+    """Static thresholds (mV at the follower input) from the ramp up and down.
+
+    The mean of the two crossings cancels the lag of the ramp.
+    """
+    up = (RAMP_LEAD, RAMP_LEAD + RAMP)
+    down = (RAMP_LEAD + RAMP, RAMP_LEAD + 2 * RAMP)
+    found = []
+    for k, difference in enumerate(preamps, start=1):
+        crossings = [branch_crossing(times, difference, *span, f"preamp {k}") for span in (up, down)]
+        found.append(float(np.mean(np.interp(crossings, times, ctl_mv))))
+    return np.array(found)
+
+
+def drive_map(times, drive, ctl_mv, top):
+    """Follower input against drive, the mean of the rising and falling ramps."""
+    grid = np.linspace(-0.85 * top, 0.85 * top, 341)
+    up = (times >= RAMP_LEAD) & (times <= RAMP_LEAD + RAMP)
+    down = (times >= RAMP_LEAD + RAMP) & (times <= RAMP_LEAD + 2 * RAMP)
+    branches = []
+    for keep in (up, down):
+        order = np.argsort(drive[keep])
+        levels, values = drive[keep][order], ctl_mv[keep][order]
+        if len(levels) < 20 or levels[0] > grid[0] or levels[-1] < grid[-1]:
+            raise spice.SpiceError("the static ramp does not cover the drive range")
+        branches.append(np.interp(grid, levels, values))
+    curve = (branches[0] + branches[1]) / 2
+    if np.any(np.diff(curve) <= 0):
+        raise spice.SpiceError("follower input does not rise with the drive")
+    return grid, curve
+
+
+# CLOCKED PLAN
 
 @dataclass
 class Slot:
     target_mv: float          # differential at the follower input
-    kind: str                 # settle, lead, rising, falling
+    kind: str                 # settle, lead, rise_low, rise_high, fall_high, fall_low
     comparator: int = 0       # 1 to 7
 
 
 @dataclass
 class Plan:
-    step_mv: float = 10.0 / 3
-    window_mv: float = 10.0
-    settle_slots: int = 4
+    centres: np.ndarray = field(default_factory=lambda: NOMINAL_MV.copy())
+    half_window_mv: float = HALF_WINDOW_MV
+    settle_slots: int = 3
     first_edge: float = 200e-12
     slots: list = field(default_factory=list)
 
@@ -56,16 +195,18 @@ class Plan:
             self.slots = self.build()
 
     def build(self):
-        slots = [Slot(0.0, "settle") for _ in range(self.settle_slots)]
-        offsets = np.linspace(-self.window_mv, self.window_mv, int(round(2 * self.window_mv / self.step_mv)) + 1)
+        low = [c - self.half_window_mv for c in self.centres]
+        high = [c + self.half_window_mv for c in self.centres]
+        slots = [Slot(low[0] - JUMP_MV, "settle") for _ in range(self.settle_slots)]
 
-        # STAIRCASES
-        # Each comparator gets a rising and a falling staircase. The mean of the two crossings
-        # cancels the hysteresis that the slave's previous state leaves on the master.
-        for index, nominal in enumerate(NOMINAL_MV, start=1):
-            slots.append(Slot(nominal + offsets[0], "lead", index))
-            slots.extend(Slot(nominal + offset, "rising", index) for offset in offsets)
-            slots.extend(Slot(nominal + offset, "falling", index) for offset in offsets[::-1])
+        # VISITS
+        # Each comparator is visited once from below. The lead slot takes up the jump from the
+        # last visit, which the ADC remembers for a sample. The rising pair follows a low
+        # decision and the falling pair a high one, so their mean cancels the hysteresis.
+        for k in range(1, len(self.centres) + 1):
+            slots += [Slot(low[k - 1], "lead", k), Slot(low[k - 1], "rise_low", k),
+                      Slot(high[k - 1], "rise_high", k), Slot(high[k - 1], "fall_high", k),
+                      Slot(low[k - 1], "fall_low", k)]
         return slots
 
     def source_edge(self, index):
@@ -77,14 +218,14 @@ class Plan:
         return self.source_edge(len(self.slots)) + PERIOD / 2
 
 
-def drive_points(plan, to_drive):
-    """Corners of the differential drive: each slot's level is centred on its clock edge and
-    changes on the falling edge half a period before it."""
-    points = [(0.0, to_drive(plan.slots[0].target_mv))]
-    for index, slot in enumerate(plan.slots):
+def drive_points(plan, levels):
+    """Corners of the differential drive: each slot's level holds across its clock edge and
+    changes on the falling edge half a period before it. The drive rests at zero for the
+    operating point, which then matches the static pass's."""
+    points = [(0.0, 0.0)]
+    for index, level in enumerate(levels):
         change = plan.source_edge(index) - PERIOD / 2
-        level = to_drive(slot.target_mv)
-        if index and level != points[-1][1]:
+        if level != points[-1][1]:
             points.append((change - EDGE / 2, points[-1][1]))
             points.append((change + EDGE / 2, level))
     points.append((plan.stop, points[-1][1]))
@@ -106,42 +247,31 @@ def clock_points(plan):
 
 # EVALUATION
 
+class OutsideWindow(spice.SpiceError):
+    pass
+
+
 def crossing(values_low, values_high, master_low, master_high):
-    """Input at the decision's zero crossing between two neighbouring slots, interpolated on
-    the master latch's imbalance at the sampling edge when its signs agree with the bits."""
+    """Input at the decision's zero crossing between two slots, interpolated on the master
+    latch's imbalance at the sampling edge when its signs agree with the bits."""
     if master_low <= 0 <= master_high and master_high > master_low:
         return values_low + (values_high - values_low) * (-master_low) / (master_high - master_low)
     return (values_low + values_high) / 2
 
 
-def threshold_from(values, bits, masters, step):
-    """Threshold of one comparator from slots sorted by input value.
-
-    Returns (threshold, inside). Outside the window the threshold is placed half a step
-    beyond the last slot, which understates the error, and inside is False.
-    """
-    order = np.argsort(values)
-    values, bits, masters = np.asarray(values)[order], np.asarray(bits)[order], np.asarray(masters)[order]
-    if not np.any(bits):
-        return values[-1] + step / 2, False
-    if np.all(bits):
-        return values[0] - step / 2, False
-    changes = [i for i in range(len(bits) - 1) if bits[i] != bits[i + 1]]
-    found = [crossing(values[i], values[i + 1], masters[i] if bits[i] == 0 else masters[i + 1],
-                      masters[i + 1] if bits[i] == 0 else masters[i]) for i in changes]
-    return float(np.mean(found)), True
-
-
 def read_slots(plan, times, vectors):
     """Follower input, master imbalance and bits of every slot."""
+    for name in ["v(xadc.sckp)", "v(xadc.sckn)", "v(xfe.ctlp)", "v(xfe.ctln)"]:
+        if name not in vectors:
+            raise spice.SpiceError(f"no vector {name}")
     edges = capture.rising_edges(times, vectors["v(xadc.sckp)"], vectors["v(xadc.sckn)"])
     if len(edges) < len(plan.slots) - plan.settle_slots:
         raise spice.SpiceError(f"{len(edges)} sampling edges for {len(plan.slots)} slots")
     ctl = vectors["v(xfe.ctlp)"] - vectors["v(xfe.ctln)"]
     rows = []
     for index, slot in enumerate(plan.slots):
-        # settle slots are not read, and the clock's first crossing from rest falls among them
-        if slot.kind == "settle":
+        # the clock's first crossing from rest falls in the first slot, which is not read
+        if index == 0:
             rows.append(None)
             continue
         after = edges[edges > plan.source_edge(index)]
@@ -153,6 +283,9 @@ def read_slots(plan, times, vectors):
         value = float(np.interp(edge - INPUT_LEAD, times, ctl)) * 1000
         masters, bits = [], []
         for k in range(1, 8):
+            for name in (f"v(xadc.xc{k}.mp)", f"v(xadc.xc{k}.mn)", f"v(xadc.th{k}p)", f"v(xadc.th{k}n)"):
+                if name not in vectors:
+                    raise spice.SpiceError(f"no vector {name}")
             m = vectors[f"v(xadc.xc{k}.mp)"] - vectors[f"v(xadc.xc{k}.mn)"]
             q = vectors[f"v(xadc.th{k}p)"] - vectors[f"v(xadc.th{k}n)"]
             masters.append(float(np.interp(edge, times, m)))
@@ -166,28 +299,70 @@ def evaluate(plan, times, vectors):
     return judge(plan, rows)
 
 
+EXPECTED_BITS = {"lead": 0, "rise_low": 0, "rise_high": 1, "fall_high": 1, "fall_low": 0}
+PRIOR_BITS = {"lead": 0, "rise_low": 0, "rise_high": 0, "fall_high": 1, "fall_low": 1}
+
+
 def judge(plan, rows):
-    """Thresholds, worst error and hysteresis from the read slots."""
-    thresholds, hysteresis, outside = [], [], []
+    """Thresholds, worst error and hysteresis from the read slots.
+
+    Every slot of a pair must decide as planned after the decision planned before it, or else
+    the threshold lies outside its window, and OutsideWindow is raised.
+    """
+    if len(rows) != len(plan.slots):
+        raise spice.SpiceError(f"{len(rows)} rows for {len(plan.slots)} slots")
+    thresholds, hysteresis = [], []
     for k in range(1, 8):
-        crossings = []
-        for kind in ("rising", "falling"):
-            picked = [(row[0], row[2][k - 1], row[1][k - 1]) for slot, row in zip(plan.slots, rows)
-                      if slot.kind == kind and slot.comparator == k]
-            if len(picked) < 3:
-                raise spice.SpiceError(f"comparator {k} has {len(picked)} {kind} slots")
-            values, bits, masters = zip(*picked)
-            threshold, inside = threshold_from(values, bits, masters, plan.step_mv)
-            crossings.append(threshold)
-            if not inside and k not in outside:
-                outside.append(k)
-        thresholds.append(sum(crossings) / 2)
-        hysteresis.append((crossings[0] - crossings[1]) / 2)
+        picked, priors = {}, {}
+        for index, (slot, row) in enumerate(zip(plan.slots, rows)):
+            if slot.comparator != k:
+                continue
+            if slot.kind in picked or slot.kind not in EXPECTED_BITS:
+                raise spice.SpiceError(f"comparator {k} has a stray {slot.kind} slot")
+            for label, read in (("", row), (" before", rows[index - 1] if index else None)):
+                if read is None or len(read) != 3 or len(read[1]) != 7 or len(read[2]) != 7:
+                    raise spice.SpiceError(f"the slot{label} comparator {k}'s {slot.kind} slot was not read")
+                if not all(np.isfinite([read[0], *read[1]])):
+                    raise spice.SpiceError(f"the slot{label} comparator {k}'s {slot.kind} slot is not finite")
+            picked[slot.kind] = (row[0], row[1][k - 1], row[2][k - 1])
+            priors[slot.kind] = rows[index - 1][2][k - 1]
+        missing = [kind for kind in EXPECTED_BITS if kind not in picked]
+        if missing:
+            raise spice.SpiceError(f"comparator {k} has no {' '.join(missing)} slot")
+        wrong = [kind for kind in EXPECTED_BITS
+                 if picked[kind][2] != EXPECTED_BITS[kind] or priors[kind] != PRIOR_BITS[kind]]
+        if wrong:
+            raise OutsideWindow(f"comparator {k} decides against the plan about its "
+                                f"{' '.join(wrong)} slots, so its threshold is outside its window: "
+                                + ", ".join(f"{kind} {picked[kind][0]:.2f} mV bit {priors[kind]} then "
+                                            f"{picked[kind][2]}" for kind in EXPECTED_BITS))
+        rising = crossing(picked["rise_low"][0], picked["rise_high"][0],
+                          picked["rise_low"][1], picked["rise_high"][1])
+        falling = crossing(picked["fall_low"][0], picked["fall_high"][0],
+                           picked["fall_low"][1], picked["fall_high"][1])
+        thresholds.append((rising + falling) / 2)
+        hysteresis.append((rising - falling) / 2)
     thresholds = np.array(thresholds)
     hysteresis = np.array(hysteresis)
-    return {"thresholds": thresholds, "hysteresis": hysteresis, "outside": outside,
+    return {"thresholds": thresholds, "hysteresis": hysteresis,
             "threshold_error": float(np.max(np.abs(thresholds - NOMINAL_MV))),
             "hysteresis_max": float(np.max(np.abs(hysteresis)))}
+
+
+def recentred(plan, rows, gain=MASTER_GAIN):
+    """Window centres for another clocked run: each comparator's four read slots' inputs less
+    their master imbalance over a typical gain, averaged, and at most RECENTRE_MV from where
+    the window was."""
+    centres = []
+    for k in range(1, 8):
+        picked = [(row[0], row[1][k - 1]) for slot, row in zip(plan.slots, rows)
+                  if slot.comparator == k and slot.kind in EXPECTED_BITS and slot.kind != "lead" and row]
+        if len(picked) != 4:
+            raise spice.SpiceError(f"comparator {k} has {len(picked)} read slots to recentre on")
+        estimate = float(np.mean([value - master * 1000 / gain for value, master in picked]))
+        old = plan.centres[k - 1]
+        centres.append(old + float(np.clip(estimate - old, -RECENTRE_MV, RECENTRE_MV)))
+    return np.array(centres)
 
 
 # DECKS
@@ -245,95 +420,111 @@ class Bench:
             BENCH_INSTANCES,
         ])
 
-    # DRIVE TABLE
-    # The front end alone maps the drive onto the follower input. With the whole bench every
-    # dc point falls back to gmin stepping, because the latches on the AC-coupled spine sit
-    # at their balanced clock and flip as the input passes their thresholds.
-    def drive_table(self):
-        top = max(abs(level) for level in DRIVE_LEVELS)
-        step = DRIVE_LEVELS[1] - DRIVE_LEVELS[0]
-        # One swept source sets the difference, and 1 ohm to the common-mode source holds
-        # the mean, so every point of a single warm-started sweep is balanced.
-        deck = "\n".join([
-            "kresta adc bench drive table",
-            ".include header.spice",
-            ".include cells.spice",
-            f"Vcc vcc 0 {self.vdd}",
-            f"Vcm cm 0 {self.drive_cm}",
-            "Vd drvp drvn 0",
-            "Rcp drvp cm 1", "Rcn drvn cm 1",
-            "Rdp drvp rxp 50", "Rdn drvn rxn 50",
-            f"Cprp rxp 0 {PAD}", f"Cprn rxn 0 {PAD}",
-            "Xbias vcc 0 vbn vbg bias",
-            "Xfe rxp rxn vcc 0 vbn o0p o0n o1p o1n o2p o2n o3p o3n rx_frontend",
-            ".control",
-            "option klu",
-            f"dc vd {-top} {top + step / 2} {step}",
-            "set wr_singlescale", "set wr_vecnames",
-            "wrdata drive.txt v(drvp) v(drvn) v(xfe.ctlp) v(xfe.ctln)",
-            ".endc", ".end", ""])
-        try:
-            spice.run(deck, self.folder, "adc_drive")
-        except spice.SpiceError:
-            spice.run(deck.replace("option klu\n", ""), self.folder, "adc_drive_sparse")
-        table = np.loadtxt(self.folder / "drive.txt", skiprows=1)
-        if table.ndim != 2 or table.shape[1] < 5:
-            raise spice.SpiceError("drive sweep wrote no table")
-        levels, ctl = drive_table(table[:, 1], table[:, 2], table[:, 3] - table[:, 4])
-        fit = np.polyfit(levels, ctl, 3)
-        gain = float(fit[2]) / 1000
-        grid = np.linspace(levels[0], levels[-1], 721)
-        curve = np.polyval(fit, grid)
-        if np.any(np.diff(curve) <= 0):
-            raise spice.SpiceError("the fitted drive table does not rise")
-
-        def to_drive(target_mv):
-            if not curve[0] <= target_mv <= curve[-1]:
-                raise spice.SpiceError(f"{target_mv} mV is beyond the drive table")
-            return float(np.interp(target_mv, curve, grid))
-
-        return gain, to_drive
-
-    # CLOCKED RUN
-    def transient(self, plan, to_drive, devices):
-        points = drive_points(plan, to_drive)
-        drive = (sources.pwl_source("vdrvp", "drvp", "0", [(t, self.drive_cm + v / 2) for t, v in points])
-                 + sources.pwl_source("vdrvn", "drvn", "0", [(t, self.drive_cm - v / 2) for t, v in points]))
+    def clock(self, points):
         half = self.clock_swing / 2
-        corners = clock_points(plan)
-        clock = (sources.pwl_source("vckp", "cksp", "0", [(t, self.clock_cm + half * v) for t, v in corners])
-                 + sources.pwl_source("vckn", "cksn", "0", [(t, self.clock_cm - half * v) for t, v in corners]))
-        captured = (["xadc.sckp", "xadc.sckn", "xadc.ckref", "xfe.ctlp", "xfe.ctln"]
-                    + [f"xadc.xc{k}.m{s}" for k in range(1, 8) for s in "pn"]
-                    + [f"xadc.th{k}{s}" for k in range(1, 8) for s in "pn"])
+        return (sources.pwl_source("vckp", "cksp", "0", [(t, self.clock_cm + half * v) for t, v in points])
+                + sources.pwl_source("vckn", "cksn", "0", [(t, self.clock_cm - half * v) for t, v in points]))
+
+    def drive(self, points):
+        return (sources.pwl_source("vdrvp", "drvp", "0", [(t, self.drive_cm + v / 2) for t, v in points])
+                + sources.pwl_source("vdrvn", "drvn", "0", [(t, self.drive_cm - v / 2) for t, v in points]))
+
+    def run(self, body, control, devices, name):
+        """Run a transient deck with KLU, or with the sparse solver where KLU fails, and return
+        the peak, lowest and operating-point Vce of every transistor."""
         terminals = sorted({n for d in devices for n in (d.collector, d.emitter) if n not in ("0", "gnd")})
-        saves = ".save " + " ".join(f"v({n})" for n in sorted(set(terminals) | set(captured)))
-        control = [f"tran 1p {plan.stop:.6g} 0 {MAX_STEP}",
-                   "set wr_singlescale", "set wr_vecnames",
-                   "wrdata adc.txt " + " ".join(f"v({n})" for n in captured)]
+        control = list(control)
         for index, d in enumerate(devices):
             emitter = "0" if d.emitter in ("0", "gnd") else f"v({d.emitter})"
             control += [f"let vq = v({d.collector}) - {emitter}",
-                        f"let vq_max = vecmax(vq)", f"let vq_min = vecmin(vq)", f"let vq_op = vq[0]",
+                        "let vq_max = vecmax(vq)", "let vq_min = vecmin(vq)", "let vq_op = vq[0]",
                         f"echo vce_tran {index} $&vq_max $&vq_min $&vq_op"]
-        body = self.netlist(drive, clock) + "\n" + saves
+        saves = ".save " + " ".join(f"v({n})" for n in terminals)
         # KLU runs the transient about 2.4 times faster, and the sparse solver is the fallback
-        # where KLU's operating point fails.
-        try:
-            log = spice.run("\n".join([body, ".control", "option klu", *control, ".endc", ".end", ""]),
-                            self.folder, "adc_tran", timeout=7200)
-        except spice.SpiceError:
-            log = spice.run("\n".join([body, ".control", *control, ".endc", ".end", ""]),
-                            self.folder, "adc_tran_sparse", timeout=7200)
-        times, vectors = capture.read_wrdata(self.folder / "adc.txt")
+        # where KLU's operating point fails. One gmin and one source stepping of the dynamic
+        # kind take about half the time of the default ten to the same operating point.
+        solvers = [("option klu", name), ("", name + "_sparse")]
+        failures = []
+        for solver, deck_name in solvers:
+            deck = "\n".join([body, saves, ".control", solver, "option gminsteps=1", "option srcsteps=1",
+                              *control, ".endc", ".end", ""])
+            try:
+                log = spice.run(deck, self.folder, deck_name, timeout=3600)
+                break
+            except spice.SpiceError as error:
+                failures.append(str(error))
+        else:
+            raise spice.SpiceError("; ".join(failures))
         peaks, lows, at_op = {}, {}, {}
         for line in log.splitlines():
             words = line.split()
             if len(words) == 5 and words[0] == "vce_tran":
-                name = devices[int(words[1])].name
-                peaks[name], lows[name], at_op[name] = map(float, words[2:])
+                name_of = devices[int(words[1])].name
+                peaks[name_of], lows[name_of], at_op[name_of] = map(float, words[2:])
         if len(peaks) != len(devices):
-            raise spice.SpiceError(f"transient Vce read for {len(peaks)} of {len(devices)} transistors")
+            raise spice.SpiceError(f"{deck_name}: Vce read for {len(peaks)} of {len(devices)} transistors")
+        return peaks, lows, at_op
+
+    # STATIC PASS
+    def static_pass(self, cells_text):
+        """Drive map, static thresholds and the front end's step response from the cut cells."""
+        cut = static_cells(cells_text)
+        (self.folder / "static_cells.spice").write_text(cut)
+        devices = netlist.transistors(cut, STATIC_INSTANCES)
+        corners = ramp_points(RAMP_TOP)
+        stop = corners[-1][0]
+        names = (["drvp", "drvn", "xfe.ctlp", "xfe.ctln"]
+                 + [f"xadc.{side}a{k}" for k in range(1, 8) for side in "pn"])
+        control = [f"tran 1p {stop:.6g} 0 {RAMP_STEP}",
+                   "set wr_singlescale", "set wr_vecnames",
+                   "wrdata static.txt " + " ".join(f"v({n})" for n in names)]
+        body = "\n".join([
+            "kresta adc bench static pass",
+            ".include header.spice",
+            ".include static_cells.spice",
+            f"Vcc vcc 0 {self.vdd}",
+            self.drive(corners),
+            "Rdp drvp rxp 50", "Rdn drvn rxn 50",
+            f"Cprp rxp 0 {PAD}", f"Cprn rxn 0 {PAD}",
+            f"Vckq ckq 0 {self.clock_cm}",
+            *[f"Cwo{k}{s} o{k}{s} 0 8f" for k in range(4) for s in "pn"],
+            *[f"Cadc{k}{s} o{k}{s} 0 {ADC_INPUT}" for k in (1, 2, 3) for s in "pn"],
+            STATIC_INSTANCES,
+            ".save " + " ".join(f"v({n})" for n in names)])
+        peaks, _, _ = self.run(body, control, devices, "adc_static")
+        times, vectors = capture.read_wrdata(self.folder / "static.txt")
+        missing = [n for n in names if f"v({n})" not in vectors]
+        if missing:
+            raise spice.SpiceError(f"static pass wrote no v({missing[0]})")
+        drive = vectors["v(drvp)"] - vectors["v(drvn)"]
+        ctl_mv = (vectors["v(xfe.ctlp)"] - vectors["v(xfe.ctln)"]) * 1000
+        preamps = [vectors[f"v(xadc.pa{k})"] - vectors[f"v(xadc.na{k})"] for k in range(1, 8)]
+        thresholds = static_thresholds(times, drive, ctl_mv, preamps)
+        grid, curve = drive_map(times, drive, ctl_mv, RAMP_TOP)
+        near = np.abs(grid) < 0.1
+        gain = float(np.polyfit(grid[near], curve[near], 1)[0]) / 1000
+
+        def to_drive(target_mv):
+            if not curve[0] <= target_mv <= curve[-1]:
+                raise spice.SpiceError(f"{target_mv} mV is beyond the drive map")
+            return float(np.interp(target_mv, curve, grid))
+
+        dc_change = float(np.interp(STEP_DRIVE, grid, curve) - np.interp(0.0, grid, curve))
+        response = step_response(times, ctl_mv, dc_change)
+        return {"thresholds": thresholds, "to_drive": to_drive, "gain": gain, "response": response, "vce": peaks}
+
+    # CLOCKED RUN
+    def transient(self, plan, levels, devices, name="adc_tran"):
+        captured = (["xadc.sckp", "xadc.sckn", "xadc.ckref", "xfe.ctlp", "xfe.ctln"]
+                    + [f"xadc.xc{k}.m{s}" for k in range(1, 8) for s in "pn"]
+                    + [f"xadc.th{k}{s}" for k in range(1, 8) for s in "pn"])
+        control = [f"tran 1p {plan.stop:.6g} 0 {MAX_STEP}",
+                   "set wr_singlescale", "set wr_vecnames",
+                   f"wrdata {name}.txt " + " ".join(f"v({n})" for n in captured)]
+        body = (self.netlist(self.drive(drive_points(plan, levels)), self.clock(clock_points(plan)))
+                + "\n.save " + " ".join(f"v({n})" for n in captured))
+        peaks, lows, at_op = self.run(body, control, devices, name)
+        times, vectors = capture.read_wrdata(self.folder / f"{name}.txt")
         worst_at = max(peaks, key=peaks.get)
         tails = [d.name for d in devices
                  if d.name.startswith("xadc.xc") and d.collector.split(".")[-1] in ("mtail", "stail")]
@@ -341,47 +532,6 @@ class Bench:
             raise spice.SpiceError("no comparator latch tail found")
         tail_op = min(tails, key=at_op.get)
         tail_run = min(tails, key=lows.get)
-        return {"times": times, "vectors": vectors, "vce_max": peaks[worst_at], "vce_max_at": worst_at,
+        return {"times": times, "vectors": vectors, "vce": peaks, "vce_max": peaks[worst_at], "vce_max_at": worst_at,
                 "vce_op_max": max(at_op.values()),
                 "tail_op": at_op[tail_op], "tail_op_at": tail_op, "tail_min": lows[tail_run], "tail_min_at": tail_run}
-
-
-def drive_table(positive, negative, ctl_volts):
-    """Follower input (mV) against differential drive, from the points of a nested sweep
-    where the two sides move in opposite directions about the same common mode."""
-    positive, negative, ctl_volts = map(np.asarray, (positive, negative, ctl_volts))
-    centre = (positive + negative) / 2
-    common = np.median(centre)
-    keep = np.abs(centre - common) < 5e-3
-    if np.count_nonzero(keep) < 5:
-        raise spice.SpiceError("drive sweep has too few balanced points")
-    levels = (positive - negative)[keep]
-    ctl = ctl_volts[keep] * 1000
-    order = np.argsort(levels)
-    levels, ctl = levels[order], ctl[order]
-    if np.any(np.diff(ctl) <= 0):
-        raise spice.SpiceError(f"follower input does not rise with the drive: {ctl}")
-    return levels, ctl
-
-
-def read_print_all(path):
-    voltages = {}
-    for line in Path(path).read_text().splitlines():
-        parts = line.split("=")
-        if len(parts) != 2:
-            continue
-        name = parts[0].strip().lower()
-        if name.endswith("#branch"):
-            continue
-        voltages[name] = float(parts[1])
-    if not voltages:
-        raise spice.SpiceError(f"{path} lists no node voltage")
-    return voltages
-
-
-def node(voltages, name):
-    if name in ("0", "gnd"):
-        return 0.0
-    if name not in voltages:
-        raise spice.SpiceError(f"no operating-point voltage for {name}")
-    return voltages[name]
