@@ -88,14 +88,12 @@ def main():
     print("# clocked minus static mV: " + " ".join(
         f"{t:.2f}" for t in result["thresholds"] - static["thresholds"]))
     print(f"threshold_error_mv = {result['threshold_error']:.3f}")
-    # The static pass's ramp reaches about 260 mV at the follower input, beyond any clocked slot.
-    peaks = dict(table["vce"])
-    for name, value in static["vce"].items():
-        peaks[name] = max(value, peaks.get(name, value))
-    worst_at = max(peaks, key=peaks.get)
-    print(f"vce_max_v = {peaks[worst_at]:.4f}")
-    print(f"# worst Vce at {worst_at}, {table['vce_max']:.4f} V in the clocked run, "
-          f"{table['vce_op_max']:.4f} V at its operating point")
+    # The static pass ramps to about 260 mV at the follower input, 30% beyond full scale, so
+    # its Vce is printed as a note and kept out of the figure.
+    static_at = max(static["vce"], key=static["vce"].get)
+    print(f"vce_max_v = {table['vce_max']:.4f}")
+    print(f"# worst Vce at {table['vce_max_at']}, {table['vce_op_max']:.4f} V at the operating point, "
+          f"{static['vce'][static_at]:.4f} V on {static_at} over the static ramp")
     print(f"tail_op_v = {table['tail_op']:.4f}")
     print(f"tail_min_v = {table['tail_min']:.4f}")
     print(f"# lowest latch tail {table['tail_op']:.3f} V at the balanced clock of the operating point "
