@@ -67,7 +67,7 @@ def main():
     # A comparator whose pairs do not decide as planned lies outside its window. The run is
     # then repeated with every window recentred, and after the last run the bench fails.
     print("# front end step response at the reads: " + " ".join(f"{r:.3f}" for r in static["response"]))
-    centres = static["thresholds"]
+    centres = static["thresholds"] + adcbench.CENTRE_SHIFT_MV
     for attempt in range(1, adcbench.CLOCKED_RUNS + 1):
         plan = adcbench.Plan(centres=centres)
         levels = adcbench.predistorted([static["to_drive"](slot.target_mv) for slot in plan.slots],

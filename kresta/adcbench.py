@@ -11,7 +11,11 @@ PAD = "150f"
 ADC_INPUT = "450f"         # flash ADC input a pin, estimated from 0.37 pF before the dummy preamps
 MAX_STEP = "4p"            # matches a 2 ps cap within 0.01 mV on every threshold at typical
 NOMINAL_MV = np.array([-150.0, -100.0, -50.0, 0.0, 50.0, 100.0, 150.0])
-HALF_WINDOW_MV = 6.0       # clocked window about the static threshold
+HALF_WINDOW_MV = 8.0       # clocked window about the centre, wide enough for the hysteresis at slow
+# Clocked minus static threshold on the nominal runs at typical and cold, the same within
+# 0.4 mV at both. Windows are centred on the static thresholds moved by these, so that few
+# runs need a second clocked run.
+CENTRE_SHIFT_MV = np.array([-1.0, 0.8, 0.9, 1.7, 2.5, 2.2, 2.6])
 JUMP_MV = 25.0             # from the settle level to the first visit
 MASTER_GAIN = 10.0         # master imbalance (mV) a mV of overdrive at the sampling edge, typical
 RECENTRE_MV = 20.0

@@ -61,11 +61,11 @@ def test_hysteresis_cancels_in_the_threshold_and_is_reported():
     assert result["hysteresis"] == pytest.approx(np.full(7, 2.5), abs=1e-6)
 
 
-@pytest.mark.parametrize("shift", [-7.0, 7.0])
-def test_threshold_beyond_the_window_fails_the_run(shift):
+@pytest.mark.parametrize("side", [-1.0, 1.0])
+def test_threshold_beyond_the_window_fails_the_run(side):
     plan = adcbench.Plan()
     thresholds = adcbench.NOMINAL_MV.copy()
-    thresholds[3] += shift
+    thresholds[3] += side * (plan.half_window_mv + 1.0)
     with pytest.raises(adcbench.OutsideWindow):
         adcbench.judge(plan, synthetic_rows(plan, thresholds))
 
