@@ -10,6 +10,7 @@ EDGE = 20e-12
 PAD = "150f"
 ADC_INPUT = "450f"         # flash ADC input a pin, estimated from 0.37 pF before the dummy preamps
 MAX_STEP = "4p"            # matches a 2 ps cap within 0.01 mV on every threshold at typical
+FALLBACK_STEP = "3p"       # at fast the bias block's self-heating stalls the step under 4 ps
 NOMINAL_MV = np.array([-150.0, -100.0, -50.0, 0.0, 50.0, 100.0, 150.0])
 HALF_WINDOW_MV = 8.0       # clocked window about the centre, wide enough for the hysteresis at slow
 # Clocked minus static threshold on the nominal runs at typical and cold, the same within
@@ -433,9 +434,10 @@ class Bench:
         return (sources.pwl_source("vdrvp", "drvp", "0", [(t, self.drive_cm + v / 2) for t, v in points])
                 + sources.pwl_source("vdrvn", "drvn", "0", [(t, self.drive_cm - v / 2) for t, v in points]))
 
-    def run(self, body, control, devices, name):
+    def run(self, body, control, devices, name, caps=(RAMP_STEP,)):
         """Run a transient deck with KLU, or with the sparse solver where KLU fails, and return
-        the peak, lowest and operating-point Vce of every transistor."""
+        the peak, lowest and operating-point Vce of every transistor. control holds {cap} for
+        the step cap, and each cap in caps is tried in turn."""
         terminals = sorted({n for d in devices for n in (d.collector, d.emitter) if n not in ("0", "gnd")})
         control = list(control)
         for index, d in enumerate(devices):
@@ -447,11 +449,12 @@ class Bench:
         # KLU runs the transient about 2.4 times faster, and the sparse solver is the fallback
         # where KLU's operating point fails. One gmin and one source stepping of the dynamic
         # kind take about half the time of the default ten to the same operating point.
-        solvers = [("option klu", name), ("", name + "_sparse")]
+        attempts = [(cap, "option klu", name if index == 0 else f"{name}_{cap}") for index, cap in enumerate(caps)]
+        attempts.append((caps[-1], "", f"{name}_sparse"))
         failures = []
-        for solver, deck_name in solvers:
+        for cap, solver, deck_name in attempts:
             deck = "\n".join([body, saves, ".control", solver, "option gminsteps=1", "option srcsteps=1",
-                              *control, ".endc", ".end", ""])
+                              *[line.format(cap=cap) for line in control], ".endc", ".end", ""])
             try:
                 log = spice.run(deck, self.folder, deck_name, timeout=3600)
                 break
@@ -479,7 +482,7 @@ class Bench:
         stop = corners[-1][0]
         names = (["drvp", "drvn", "xfe.ctlp", "xfe.ctln"]
                  + [f"xadc.{side}a{k}" for k in range(1, 8) for side in "pn"])
-        control = [f"tran 1p {stop:.6g} 0 {RAMP_STEP}",
+        control = [f"tran 1p {stop:.6g} 0 {{cap}}",
                    "set wr_singlescale", "set wr_vecnames",
                    "wrdata static.txt " + " ".join(f"v({n})" for n in names)]
         body = "\n".join([
@@ -522,12 +525,12 @@ class Bench:
         captured = (["xadc.sckp", "xadc.sckn", "xadc.ckref", "xfe.ctlp", "xfe.ctln"]
                     + [f"xadc.xc{k}.m{s}" for k in range(1, 8) for s in "pn"]
                     + [f"xadc.th{k}{s}" for k in range(1, 8) for s in "pn"])
-        control = [f"tran 1p {plan.stop:.6g} 0 {MAX_STEP}",
+        control = [f"tran 1p {plan.stop:.6g} 0 {{cap}}",
                    "set wr_singlescale", "set wr_vecnames",
                    f"wrdata {name}.txt " + " ".join(f"v({n})" for n in captured)]
         body = (self.netlist(self.drive(drive_points(plan, levels)), self.clock(clock_points(plan)))
                 + "\n.save " + " ".join(f"v({n})" for n in captured))
-        peaks, lows, at_op = self.run(body, control, devices, name)
+        peaks, lows, at_op = self.run(body, control, devices, name, caps=(MAX_STEP, FALLBACK_STEP))
         times, vectors = capture.read_wrdata(self.folder / f"{name}.txt")
         worst_at = max(peaks, key=peaks.get)
         tails = [d.name for d in devices
