@@ -258,10 +258,12 @@ class OutsideWindow(spice.SpiceError):
 
 def crossing(values_low, values_high, master_low, master_high):
     """Input at the decision's zero crossing between two slots, interpolated on the master
-    latch's imbalance at the sampling edge when its signs agree with the bits."""
+    latch's imbalance at the sampling edge. Where both imbalances have one sign, the bits have
+    flipped against it and the crossing is taken at the slot whose imbalance has the wrong sign
+    for its bit, which is the one nearest the crossing."""
     if master_low <= 0 <= master_high and master_high > master_low:
         return values_low + (values_high - values_low) * (-master_low) / (master_high - master_low)
-    return (values_low + values_high) / 2
+    return values_high if master_high < 0 else values_low
 
 
 def read_slots(plan, times, vectors):

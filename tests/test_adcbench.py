@@ -76,8 +76,9 @@ def test_hysteresis_wider_than_the_window_fails_the_run():
         adcbench.judge(plan, synthetic_rows(plan, adcbench.NOMINAL_MV, hysteresis=plan.half_window_mv + 1))
 
 
-def test_master_sign_disagreeing_with_bits_falls_back_to_midpoint():
-    assert adcbench.crossing(-1.0, 1.0, 0.5, 0.8) == pytest.approx(0.0)
+def test_master_sign_disagreeing_with_bits_takes_the_slot_that_disagrees():
+    assert adcbench.crossing(-1.0, 1.0, 0.5, 0.8) == pytest.approx(-1.0)
+    assert adcbench.crossing(-1.0, 1.0, -0.8, -0.05) == pytest.approx(1.0)
     assert adcbench.crossing(-1.0, 1.0, -0.1, 0.3) == pytest.approx(-0.5)
 
 
