@@ -18,8 +18,6 @@ HALF_WINDOW_MV = 8.0       # clocked window about the centre, wide enough for th
 # runs need a second clocked run.
 CENTRE_SHIFT_MV = np.array([-1.0, 0.8, 0.9, 1.7, 2.5, 2.2, 2.6])
 JUMP_MV = 25.0             # from the settle level to the first visit
-MASTER_GAIN = 10.0         # master imbalance (mV) a mV of overdrive at the sampling edge, typical
-RECENTRE_MV = 20.0
 CLOCKED_RUNS = 3
 RAMP_TOP = 1.1             # drive, about 260 mV at the follower input
 RAMP_LEAD = 1e-9
@@ -356,19 +354,21 @@ def judge(plan, rows):
             "hysteresis_max": float(np.max(np.abs(hysteresis)))}
 
 
-def recentred(plan, rows, gain=MASTER_GAIN):
-    """Window centres for another clocked run: each comparator's four read slots' inputs less
-    their master imbalance over a typical gain, averaged, and at most RECENTRE_MV from where
-    the window was."""
+def recentred(plan, rows):
+    """Window centres for another clocked run. A comparator whose samples decided as planned
+    keeps its centre. One that decided high where a low was planned moves down by the window's
+    half width, and one that decided low where a high was planned moves up by it."""
     centres = []
     for k in range(1, 8):
-        picked = [(row[0], row[1][k - 1]) for slot, row in zip(plan.slots, rows)
-                  if slot.comparator == k and slot.kind in EXPECTED_BITS and slot.kind != "lead" and row]
-        if len(picked) != 4:
-            raise spice.SpiceError(f"comparator {k} has {len(picked)} read slots to recentre on")
-        estimate = float(np.mean([value - master * 1000 / gain for value, master in picked]))
-        old = plan.centres[k - 1]
-        centres.append(old + float(np.clip(estimate - old, -RECENTRE_MV, RECENTRE_MV)))
+        low, high = False, False
+        for index, (slot, row) in enumerate(zip(plan.slots, rows)):
+            if slot.comparator != k or slot.kind not in EXPECTED_BITS or row is None:
+                continue
+            bit = row[2][k - 1]
+            low |= bit > EXPECTED_BITS[slot.kind]
+            high |= bit < EXPECTED_BITS[slot.kind]
+        shift = plan.half_window_mv * (int(high) - int(low))
+        centres.append(plan.centres[k - 1] + shift)
     return np.array(centres)
 
 

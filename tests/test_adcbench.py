@@ -283,15 +283,18 @@ def test_static_cells_without_a_comparator_fail():
         adcbench.static_cells(".subckt bias vcc vss vbn vbg\n.ends bias\n")
 
 
-def test_window_missed_by_far_is_recentred_on_the_threshold():
+@pytest.mark.parametrize("side", [-1.0, 1.0])
+def test_window_missed_moves_towards_the_threshold(side):
     plan = adcbench.Plan()
     thresholds = adcbench.NOMINAL_MV.copy()
-    thresholds[4] += 9.0
-    rows = synthetic_rows(plan, thresholds, hysteresis=1.0, gain=adcbench.MASTER_GAIN)
+    thresholds[4] += side * 11.0
+    rows = synthetic_rows(plan, thresholds, hysteresis=1.0)
     with pytest.raises(adcbench.OutsideWindow, match="comparator 5"):
         adcbench.judge(plan, rows)
     centres = adcbench.recentred(plan, rows)
-    assert centres == pytest.approx(thresholds, abs=1.0 + 1e-9)
+    expected = adcbench.NOMINAL_MV.copy()
+    expected[4] += side * plan.half_window_mv
+    assert centres == pytest.approx(expected)
     again = adcbench.Plan(centres=centres)
     result = adcbench.judge(again, synthetic_rows(again, thresholds, hysteresis=1.0))
-    assert result["threshold_error"] == pytest.approx(9.0, abs=1e-6)
+    assert result["threshold_error"] == pytest.approx(11.0, abs=1e-6)
