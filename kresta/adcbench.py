@@ -449,13 +449,17 @@ class Bench:
                         f"echo vce_tran {index} $&vq_max $&vq_min $&vq_op"]
         saves = ".save " + " ".join(f"v({n})" for n in terminals)
         # KLU runs the transient about 2.4 times faster, and the sparse solver is the fallback
-        # where KLU's operating point fails. One gmin and one source stepping of the dynamic
-        # kind take about half the time of the default ten to the same operating point.
-        attempts = [(cap, "option klu", name if index == 0 else f"{name}_{cap}") for index, cap in enumerate(caps)]
-        attempts.append((caps[-1], "", f"{name}_sparse"))
+        # where KLU fails. One gmin and one source stepping of the dynamic kind take about half
+        # the time of the default ten to the same operating point.
+        # With some mismatch draws KLU's quick operating point stalls the first time step, so
+        # the default stepping comes next, then each further cap, then the sparse solver.
+        quick = ["option gminsteps=1", "option srcsteps=1"]
+        attempts = [(caps[0], ["option klu", *quick], name), (caps[0], ["option klu"], f"{name}_klu")]
+        attempts += [(cap, ["option klu"], f"{name}_{cap}") for cap in caps[1:]]
+        attempts.append((caps[-1], [], f"{name}_sparse"))
         failures = []
-        for cap, solver, deck_name in attempts:
-            deck = "\n".join([body, saves, ".control", solver, "option gminsteps=1", "option srcsteps=1",
+        for cap, options, deck_name in attempts:
+            deck = "\n".join([body, saves, ".control", *options,
                               *[line.format(cap=cap) for line in control], ".endc", ".end", ""])
             try:
                 log = spice.run(deck, self.folder, deck_name, timeout=3600)
