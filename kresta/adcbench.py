@@ -60,6 +60,17 @@ Xadc o0p o0n ckq ckq ckq ckq vbg b0p b0n b1p b1n b2p b2n vcc 0 vbn flash_adc
 """
 
 
+def nominal_header(header_text):
+    """The header with every mismatch library section replaced by its nominal section."""
+    lines = []
+    for line in header_text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and words[2].lower().endswith("_mismatch"):
+            line = f"{words[0]} {words[1]} {words[2][:-len('_mismatch')]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def static_cells(cells_text):
     """The cells with each comparator cut to its preamp and the encoder to a load on its ports."""
     out, inside, found = [], None, set()
@@ -483,6 +494,10 @@ class Bench:
         """Drive map, static thresholds and the front end's step response from the cut cells."""
         cut = static_cells(cells_text)
         (self.folder / "static_cells.spice").write_text(cut)
+        # The cut cells would draw each device's mismatch in another order than the whole
+        # bench, so a mismatch sample is centred on the nominal static thresholds instead.
+        header = (self.folder / "header.spice").read_text()
+        (self.folder / "static_header.spice").write_text(nominal_header(header))
         devices = netlist.transistors(cut, STATIC_INSTANCES)
         corners = ramp_points(RAMP_TOP)
         stop = corners[-1][0]
@@ -493,7 +508,7 @@ class Bench:
                    "wrdata static.txt " + " ".join(f"v({n})" for n in names)]
         body = "\n".join([
             "kresta adc bench static pass",
-            ".include header.spice",
+            ".include static_header.spice",
             ".include static_cells.spice",
             f"Vcc vcc 0 {self.vdd}",
             self.drive(corners),

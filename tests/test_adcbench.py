@@ -298,3 +298,8 @@ def test_window_missed_moves_towards_the_threshold(side):
     again = adcbench.Plan(centres=centres)
     result = adcbench.judge(again, synthetic_rows(again, thresholds, hysteresis=1.0))
     assert result["threshold_error"] == pytest.approx(11.0, abs=1e-6)
+
+
+def test_static_pass_header_drops_the_mismatch_sections():
+    header = ".lib /kit/cornerHBT.lib hbt_typ_mismatch\n.lib /kit/cornerRES.lib res_typ\n.option seed=3\n"
+    assert adcbench.nominal_header(header) == ".lib /kit/cornerHBT.lib hbt_typ\n.lib /kit/cornerRES.lib res_typ\n.option seed=3\n"
