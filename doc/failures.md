@@ -34,7 +34,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Master loads of 100 ohm.** With 0.2 V of master swing, the slave's track pair turning on at the sampling edge kicked the master back towards the slave's previous state and flipped a 2 mV decision. The master keeps 0.3 V of swing.
 - **Latch tails from the clock driver's level.** The comparators took the ADC clock driver's level directly, which left every latch tail 0.34 V at cold. The spine is AC-coupled at the flash ADC's clock input and re-biased from a divider near 0.6 vcc.
 - **Start-up run stalled on the supply ramp.** A supply ramp with a 2 ns step limit stopped on a timestep too small in an encoder device near 2.1 V of supply, with and without initial conditions at zero. The start-up deck limits the step to 0.1 ns.
-- **Every dc point fell back to gmin stepping.** A dc sweep of the bench input, with or without KLU and with the front end alone, solved each point by gmin stepping (about 15 s a point), so the adc bench maps its drive from five points and a cubic fit, and takes the operating point from the first point of its transient.
+- **Every dc point fell back to gmin stepping.** A dc sweep of the bench input, with or without KLU and with the front end alone, solved each point by gmin stepping (about 15 s a point), so the adc bench maps its drive from a slow ramp in a transient, and takes the operating point from the first point of its transient.
 - **Codes lost after full-scale steps.** 0.5 pF of PMOS drain behind 250 ohm took current from the ladder for about two samples after each full-scale step, and 3 of 16 codes failed. A short-channel PMOS (L = 0.5 um) behind 160 ohm fails none.
 - **Mirror ratio.** With unequal Vsd the PMOS mirror ratio was off by about 2%. Drain resistors equalise it.
 
@@ -95,4 +95,7 @@ These failures were met on blocks that were built and run in their own decks thi
 - **Late comparators that were not late.** A comparator repeats its last decision for inputs within 2 to 5 mV of its threshold after a 25 mV sample the other way, so a late-comparator case centred on zero was decided at the normal delay. The encoder deck finds the balance point for a fixed history first (+4.574 mV at slow) and sweeps around it.
 - **Follower capacitance.** Followers of 32 units a side, which the threshold budget asked for, load the CTLE output with their base-collector capacitance and cut its peaking at 8 GHz from 7.7 to 3.7 dB and its bandwidth from 25 to 14 GHz. 16 units keep 6.7 dB at typical but give only 4.5 dB at slow.
 - **Threshold mismatch over the limit.** With preamp averaging, dummy preamps and 16-unit followers, the adc bench gave 6.19, 4.73, 8.55, 6.50 and 10.72 mV in samples 1 to 5 of 16 at typical. In sample 3 all seven thresholds moved down together, which points to a part the comparators share (the follower pair or the ladder drive). The cause was not isolated.
-- **adc bench cost.** The clocked staircase on 930 npn13G2 costs 5 to 6 CPU minutes a sample, so 16 samples, four corners and a fault rerun do not fit the sign-off run's budget.
+- **adc bench cost.** The clocked staircase on 930 npn13G2 cost 5 to 6 CPU minutes a sample. A static pass on a cut deck now centres five samples a comparator, which brings a run to about 2 to 2.7 CPU minutes, still above the 90 s that the sign-off run's budget allows.
+- **Front-end overshoot in the adc bench.** Driven straight, the front end gives about 1.9 times a step at the next sample, so short stimuli missed their targets by about their last step. The bench now predistorts its drive from the front end's step response.
+- **Stimulus dependence of the clocked thresholds.** The ADC remembers the previous sample (a 45 mV jump moves the next master imbalance by about 5 mV at the input). Two placements of the clocked windows at typical gave thresholds up to 0.6 mV apart, and the new bench reads up to 1.7 mV above the old staircase. Not fixed; it is design review item L2.
+- **Operating point of some adc bench runs.** In mismatch sample 7 at typical the clocked run's operating point fails under KLU and the sparse solver (gmin and source stepping fail, xbias.xqa1 named), and with the planted fault at slow KLU's fails the same way. The cause has not been isolated, and no nodeset fallback has been tried.

@@ -66,7 +66,7 @@ The master now runs 2 mA into 150 ohm, a pair of tied-base junctions from the op
 | 1.5 mV | wrong | wrong | wrong | wrong |
 | 1.2 mV | wrong | wrong | wrong | wrong |
 
-So a sample 2 mV past the threshold after a full-scale sample of the other sign is decided right at typical and cold, and one 1.5 mV past it is not. The ±1 mV case that the design review asks for is not met yet. The same kick appears with small steps as hysteresis. In the adc bench's staircases each comparator needs up to 2.5 mV more to leave the decision it holds, and the slave's turn-on is the cause: a master imbalance of +1.6 mV at the sampling edge still ended in a low decision after a low one.
+So a sample 2 mV past the threshold after a full-scale sample of the other sign is decided right at typical and cold, and one 1.5 mV past it is not. The ±1 mV case that the design review asks for is not met yet. The same kick appears with small steps as hysteresis. In the adc bench's former staircases each comparator needed up to 2.5 mV more to leave the decision it holds, and the slave's turn-on is the cause: a master imbalance of +1.6 mV at the sampling edge still ended in a low decision after a low one.
 
 We tried two other changes and dropped them. One unit a side in the master's cross-coupled pair runs it past its peak fT at 2 mA and slows the regeneration. Master loads of 100 ohm (0.2 V of swing) let the slave's turn-on kick the master back towards the slave's previous state.
 

@@ -72,45 +72,71 @@ At DC the coupling capacitors leave both spine lines on the divider, so the oper
 
 The thresholds come from the adc bench (benches/adc.py, the `adc` command bench in signoff), schematic. It carries the bias block, the front end with its 150 fF pads behind a 50 ohm driver, one flash ADC on an ADC clock driver fed from an input buffer through the 100 ohm termination (the encoder flip-flops' clock port on a driver of its own), and a demux_cml input on each encoder output. The other three follower outputs are each loaded with 450 fF, which stands for a flash ADC's input, because three more ADCs would triple the bench's cost.
 
-A threshold is taken at the follower's input (the CTLE output, ctlp - ctln), so the follower pair's offset counts. A first deck maps the drive onto the follower input from five dc points of the front end alone. The clocked run then gives each comparator a rising and a falling staircase of seven steps of 3.3 mV from 10 mV below to 10 mV above its nominal threshold, one sample a step at 8 GHz. Each sample's bit is read from the thermometer output in the slave's hold phase, and the follower input is read 10 ps before the sampling edge. Between the last sample below and the first above, the crossing is interpolated on the master latch's imbalance at the sampling edge, or taken midway where that imbalance disagrees with the bits. The threshold is the mean of the rising and falling crossings, and the hysteresis is half their difference.
+A threshold is taken at the follower's input (the CTLE output, ctlp - ctln), so the follower pair's offset counts. The bench runs two decks:
 
-| threshold (mV) | nominal | typical | slow | cold | fast |
+- A static pass on a cut copy of the cells: the bias block, the front end, the ladders, the dummy preamps and each comparator's preamp with the averaging network, without the latches, the encoder and the clocks. The drive ramps from -1.1 V to +1.1 V and back over 1.5 ns each way (about ±260 mV at the follower input). The mean of the two zero crossings of each averaged preamp output gives the static threshold, and the mean of the two ramps maps the drive onto the follower input. A drive step after the ramp gives the front end's step response at the clocked run's read instants. On the nominal typical run the cut deck's static thresholds agree with those of the whole bench with its clock stopped in track within 0.05 mV, at 13 CPU s against about 80.
+- A clocked run on the whole bench at 8 GHz. Each comparator is visited once from below, in five samples about a centre c, its static threshold moved by the clocked minus static offset of the nominal runs (-1.0, 0.8, 0.9, 1.7, 2.5, 2.2 and 2.6 mV for th_1 to th_7): a lead sample at c - 8 mV, then c - 8 mV and c + 8 mV after a low decision (the rising pair), then c + 8 mV and c - 8 mV after a high decision (the falling pair). The lead sample takes up the jump from the previous visit, which the ADC remembers. After a 45 mV jump the next sample's master imbalance sits about 50 mV lower than after none, some 5 mV at the input.
+
+The front end boosts a step to about 1.9 times its dc value at the next read (2.0 at cold), so a plain drive would miss every target by about the last step. The drive is therefore predistorted: each sample's level is solved from the step response so that the follower input meets its target at the read instant. Every read lies within 0.47 mV of its target at typical, 0.84 mV at slow, 0.94 mV at cold and 1.66 mV at fast, where the static map and the step response come from the cut deck. The thresholds use the reads, not the targets.
+
+Each sample's bit is read from the thermometer output in the slave's hold phase, and the follower input is read 10 ps before the sampling edge. In each pair the crossing is interpolated on the master latch's imbalance at the sampling edge. Where both imbalances have the same sign against the bits, the crossing is taken at the sample whose imbalance disagrees with its bit. The threshold is the mean of the rising and falling crossings, and the hysteresis is half their difference. Every sample of a visit must decide as planned after the decision planned before it. Where one does not, the threshold lies outside its window, and the clocked run is repeated with that comparator's window moved by its half width towards the side where the decisions went against the plan. After a third miss the bench exits with an error, so a threshold outside its window is never read as a smaller error.
+
+Nominal devices, schematic, each from `signoff sim signoff/kresta.toml adc --corner X`. Some of these runs started before the last changes to the bench's solver fallbacks and window recentring, which none of them needed. Thresholds are in mV at the follower input.
+
+| | nominal | typical | slow | cold | fast |
 |---|---|---|---|---|---|
-| th_1 | -150 | -147.00 | -145.97 | -148.58 | -147.43 |
-| th_2 | -100 | -100.96 | -101.68 | -103.34 | -101.21 |
-| th_3 | -50 | -50.71 | -51.81 | -51.88 | -50.80 |
-| th_4 | 0 | 0.97 | 0.73 | 0.82 | 1.17 |
-| th_5 | 50 | 52.10 | 52.46 | 52.10 | 52.51 |
-| th_6 | 100 | 101.54 | 100.69 | 101.79 | 101.94 |
-| th_7 | 150 | 146.84 | 144.51 | 147.09 | 148.30 |
-| worst error | | 3.16 | 5.50 | 3.34 | 2.57 |
-| largest hysteresis | | 1.20 | 2.27 | 2.42 | 1.37 |
-| highest Vce (V) | | 1.515 | 1.413 | 1.518 | 1.591 |
-| CPU seconds | | 293 | 285 | 332 | 340 |
+| th_1 | -150 | -146.57 | -145.55 | -147.43 | -147.43 |
+| th_2 | -100 | -100.26 | -98.59 | -100.14 | -101.63 |
+| th_3 | -50 | -50.30 | -48.56 | -49.88 | -51.66 |
+| th_4 | 0 | 1.50 | 2.64 | 2.05 | 0.61 |
+| th_5 | 50 | 53.31 | 53.62 | 54.04 | 52.62 |
+| th_6 | 100 | 102.84 | 103.12 | 103.82 | 102.27 |
+| th_7 | 150 | 148.09 | 148.26 | 149.52 | 147.66 |
+| worst error | | 3.43 | 4.45 | 4.04 | 2.62 |
+| largest hysteresis | | 2.43 | 6.22 | 3.71 | 0.48 |
+| clocked minus static, range | | -0.59 to 2.03 | -1.18 to 3.91 | -0.88 to 2.94 | -0.79 to 0.98 |
+| highest Vce, clocked run (V) | | 1.480 | 1.397 | 1.465 | 1.591 |
+| clocked runs | | 1 | 1 | 1 | 1 |
+| CPU seconds | | 141 | 141 | 159 | 172 |
 
-These runs have followers of 16 units a side and a 3 ps step cap. At slow th_7 sits 5.5 mV inside its nominal value, so the span is about 3% short there. The earlier threshold deck, without averaging, put th_7 at 150.51 mV at slow, so the averaging network together with the preamp's lower gain at 105 C is the likely cause. It has not been isolated.
+The highest Vce is on the bias block's vbn helper (xbias.xqf) at typical, slow and fast, and on a CTLE input unit (xfe.xqcp1) at cold. The static pass's ramp goes 30% beyond the 200 mV full scale and takes another CTLE input unit (xfe.xqcn1) to 1.601 V at typical, 1.618 V at cold and 1.638 V at fast, above the kit's 1.6 V. The bench prints this as a note and keeps it out of vce_max_v, because the clocked run stays within full scale.
 
-The highest Vce at fast is on the bias block's vbn helper (xbias.xqf), 9 mV from the kit's 1.6 V. At the other corners it is on a CTLE input unit (xfe.xqcp1).
+The hysteresis here is larger than in the former staircase (1.2 mV at typical), because the pairs step by 16 mV and the ADC remembers the previous sample. The mean of the two crossings cancels the part that is alike on both sides. At typical, three runs with different windows (6 and 8 mV a side about the moved centre, 5 mV a side about the static threshold) gave thresholds within 0.45 mV of each other. The former staircase (seven steps of 3.3 mV each way about the nominal threshold, no predistortion, 3 ps cap) read 0.41 to 1.29 mV lower on the same design at typical (-147.01, -100.96, -50.71, 0.97, 52.10, 101.55 and 146.85 mV, worst error 3.15 mV, 357 CPU s). The difference grows towards th_7, and its cause has not been isolated. Until the memory of L2 is fixed, the threshold of this ADC depends on the samples before it by this much.
 
-With the mismatch library loaded, the first five of the 16 fixed-seed samples were run at typical (16-unit followers, 3 ps cap, schematic). Two of them exceed the specification's 8 mV.
+With the mismatch library loaded, all 16 fixed-seed samples were run at typical, schematic, as `signoff sim signoff/kresta.toml adc --corner typical --samples 16`. Samples 3 and 7 failed in that run and were run again alone from the same header and cells with the bench as committed. Six of the fifteen samples with a value exceed the specification's 8 mV, so threshold_mismatch is not met.
 
-| sample | th_1 | th_2 | th_3 | th_4 | th_5 | th_6 | th_7 | worst error | CPU seconds |
-|---|---|---|---|---|---|---|---|---|---|
-| 1 | -146.82 | -101.42 | -49.51 | 3.93 | 53.07 | 106.19 | 147.39 | 6.19 | 322 |
-| 2 | -145.27 | -103.91 | -48.90 | 0.17 | 54.32 | 102.48 | 150.37 | 4.73 | 362 |
-| 3 | -148.94 | -104.05 | -54.33 | -4.87 | 46.28 | 95.00 | 141.45 | 8.55 | 324 |
-| 4 | -147.77 | -105.23 | -52.64 | -0.30 | 55.25 | 106.50 | 152.95 | 6.50 | 324 |
-| 5 | -145.70 | -101.24 | -52.41 | -1.31 | 50.97 | 97.54 | 139.28 | 10.72 | 332 |
+| sample | th_1 | th_2 | th_3 | th_4 | th_5 | th_6 | th_7 | worst error | largest hysteresis | clocked runs | CPU seconds |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | -148.60 | -104.21 | -51.85 | 4.48 | 53.85 | 103.03 | 150.30 | 4.48 | 2.47 | 2 | 280 |
+| 2 | -145.00 | -101.50 | -52.70 | 3.56 | 55.76 | 103.24 | 147.40 | 5.76 | 2.37 | 2 | 283 |
+| 3 | -146.91 | -102.14 | -51.76 | -0.41 | 50.60 | 97.85 | 144.10 | 5.90 | 2.85 | 2 | 375 |
+| 4 | -148.32 | -99.73 | -49.38 | 6.51 | 58.53 | 108.10 | 157.11 | 8.53 | 2.21 | 1 | 148 |
+| 5 | -146.58 | -101.96 | -52.05 | 2.95 | 51.76 | 99.92 | 145.66 | 4.34 | 2.41 | 2 | 292 |
+| 6 | -149.12 | -103.47 | -53.86 | 0.44 | 53.09 | 105.45 | 151.74 | 5.45 | 2.81 | 2 | 300 |
+| 7 | no value | | | | | | | | | | |
+| 8 | -153.56 | -105.19 | -48.81 | -0.87 | 53.26 | 103.83 | 150.10 | 5.19 | 2.73 | 2 | 288 |
+| 9 | -146.86 | -97.06 | -49.92 | 2.88 | 54.43 | 100.65 | 147.09 | 4.43 | 2.77 | 1 | 149 |
+| 10 | -141.34 | -95.97 | -48.54 | -0.48 | 49.97 | 101.48 | 140.61 | 9.39 | 2.83 | 1 | 141 |
+| 11 | -144.58 | -102.39 | -48.66 | -0.41 | 52.50 | 105.55 | 152.52 | 5.55 | 2.36 | 2 | 269 |
+| 12 | -136.54 | -90.72 | -44.62 | 0.47 | 58.48 | 104.69 | 149.69 | 13.46 | 2.28 | 2 | 270 |
+| 13 | -143.85 | -97.95 | -44.15 | 0.70 | 48.64 | 100.16 | 146.24 | 6.15 | 2.58 | 1 | 149 |
+| 14 | -151.70 | -102.64 | -51.60 | 1.78 | 59.95 | 106.99 | 154.54 | 9.95 | 2.34 | 2 | 306 |
+| 15 | -141.22 | -97.86 | -48.60 | 1.19 | 54.32 | 101.64 | 143.82 | 8.78 | 2.50 | 2 | 326 |
+| 16 | -144.52 | -99.17 | -47.13 | 2.59 | 49.59 | 100.97 | 141.27 | 8.73 | 2.88 | 2 | 311 |
 
-Thresholds are in mV. In sample 3 all seven thresholds move down together, and in sample 5 the top of the span is 10.7 mV short. Samples 6 to 16 were not run.
+Thresholds are in mV. In sample 7 the operating point of the clocked run fails under KLU and the sparse solver alike (gmin and source stepping fail, with the bias block's xbias.xqa1 named), so the bench exits with an error and the sample has no value. In sample 3 the first signoff run missed th_1's falling window three times with the recentring of that time. The bench was changed while this run went on, in how it centres its windows only: a missed window moves by its half width from about sample 7 on, and the static pass takes the nominal sections of the header from about sample 11 on. Where the pairs sit moved the thresholds by up to 0.45 mV at typical. The largest errors fall at both ends and in the middle (th_1 in sample 12, th_7 in sample 4, th_5 in sample 14), so no single part of the ADC stands out. The design has changed since the five samples recorded earlier (bleed resistors on the clock spine), so the figures are not compared sample by sample.
 
-The hysteresis is the master's memory of the slave's previous state. When the slave turns on at the sampling edge, its track pair kicks the master towards the decision it holds, and a master that has just tracked a small input can be turned round. In the staircase this shows as a master imbalance of +1.6 mV at the sampling edge followed by a low decision.
-
-The adc bench has no test of a ±1 mV sample after a ±200 mV sample. Through the front end, a full-scale sample overshoots to about ±330 mV at the follower input and leaves about 130 mV of its response at the next sampling edge, so the next sample is far from ±1 mV at the ADC. The comparator's own deck gives that test (see the comparator note), and a pre-distorted drive would be needed to repeat it here.
+The adc bench has no test of a ±1 mV sample after a ±200 mV sample yet. With the predistorted drive the front end's response no longer rules it out, because each sample's drive is solved so that the follower input meets its target at the read. The cheapest test adds four samples a tested comparator after its visit (-200 mV, t + 1 mV, +200 mV, t - 1 mV, with t its clocked threshold from the same run), reads each decision and the input less its master imbalance, and prints that less the static threshold. Because t is known only at the end of the run, the two small samples are placed on the centre and judged against the measured t, and one whose overdrive comes out below 0.5 mV is reported as not decided. For th_4 alone this adds about 0.5 ns, some 10 CPU s, and for all seven about 60 s. The comparator note puts the comparator's own limit near 2 mV at typical, so such a test is expected to fail until L2 is fixed.
 
 ## Bench cost
 
-Nearly all of a sample's cost is the clocked transient of 13.9 ns on 930 npn13G2, whose operating point under KLU falls back to gmin stepping. With a 3 ps step cap the typical run takes 5,991 timepoints against 8,215 with 2 ps, every threshold and hysteresis agrees within 0.01 mV, and the highest Vce is the same. A coarser staircase was tried by reading the saved 2 ps runs with steps left out. Four steps of 6.7 mV moved single thresholds by up to 2.2 mV (th_2 at cold), so the staircase keeps its seven steps. A sample now costs 5 to 6 CPU minutes. Two runs of the nominal typical took 293 and 319 CPU seconds and the mismatch samples 322 to 362 s, against 431 s with 32-unit followers and a 2 ps cap. The architecture's one minute a sample has not been reached.
+A run has three parts: the static pass on the cut deck (about 13 CPU s at typical), the clocked run's operating point (about 15 s under KLU with one dynamic gmin and one source stepping) and its transient of 4.95 ns on 1,098 npn13G2. The transient costs about 52 ms a timepoint whatever the circuit does, so the step cap and the number of samples set the cost.
+
+- With a 4 ps cap the nominal typical run (windows of 5 mV a side) took 1,762 timepoints against 2,967 with 2 ps, and every threshold and hysteresis agreed within 0.01 mV and the highest Vce within 0.1 mV.
+- KLU's quick operating point stalls the first time step in the bias block (xbias.xqa1) for some mismatch draws and with the fault at slow, and one run at fast stalled under 4 ps. The bench then tries KLU with its default stepping, KLU with a 3 ps cap and the sparse solver, in that order. In sample 3 the static pass ran on the sparse solver. In sample 7 every attempt failed.
+- Nominal runs cost 141 to 172 CPU s at the four corners, against 357 s for the staircase at typical. Mismatch samples cost 141 to 375 s, most of them about 280 s, because the latch offsets, which the static pass does not carry, put at least one threshold outside its first window and a second clocked run is needed.
+
+The sign-off budget of about 90 CPU s a run is not reached.
 
 ## Headroom
 
@@ -138,7 +164,7 @@ The comparator latch tails on the re-biased spine, from the adc bench at the ope
 
 ## Planted fault
 
-The patch preamp_side_nx2 in tests/faults (a deliberate test bug) sets every unit of the comparator preamp's inp side to Nx = 2. At typical, schematic, the adc bench then finds all seven thresholds more than 10 mV below nominal, outside their staircases, and prints 12.5 mV as a lower bound, so threshold_corners fails as it should. Only the typical corner was run with the fault, and that run had followers of 32 units a side.
+The patch preamp_side_nx2 in tests/faults (a deliberate test bug) sets every unit of the comparator preamp's inp side to Nx = 2. It was applied to a copy of the project and run as `signoff sim signoff/kresta.toml adc --corner typical`, schematic. The static pass finds every threshold about 20 mV low, the clocked run finds all seven inside their windows (-162.36, -119.31, -69.97, -19.45, 32.71, 82.47 and 129.99 mV), and threshold_error_mv reads 20.01 mV, so threshold_corners fails as it should. That run cost 138 CPU s. FAULT_SLOW_PLACEHOLDER
 
 ## Start-up
 
@@ -155,11 +181,14 @@ So the ladders are within 1% about 290 ns after the supply reaches its value. Th
 
 ## Not done
 
-- Only 5 of the 16 mismatch samples of the adc bench were run, and samples 3 and 5 exceed 8 mV (8.55 and 10.72 mV).
+- threshold_mismatch is not met: six of the fifteen mismatch samples with a value exceed 8 mV (worst 13.46 mV, sample 12), and sample 7 has no value because its operating point fails.
 - The tap delay spread is 2.30 ps against 1.5 ps.
 - The threshold deck and the flash ADC testbench in the unit benches were not rerun on this design, and their headroom table above is from the earlier ladder without end segments.
-- Each comparator shows up to 2.5 mV of hysteresis in the adc bench.
+- Each comparator shows up to 6.2 mV of hysteresis in the adc bench at slow, with 16 mV steps, and the thresholds depend on the samples before them by up to about 1.3 mV (design review item L2).
 - Ladder current is 14.1 mA for four ADCs against 11 mA planned, and the spine dividers add 2.4 mA.
 - The reference loop has no ac loop-gain check.
 - The encoder flip-flops' clock port is not connected inside yet.
 - The adc bench at cold gives 0.389 V on an encoder tail unit (xadc.xenc.xqb1t1).
+- The adc bench costs 141 to 172 CPU s a nominal run and about 280 s a mismatch sample, against about 90 s that the sign-off budget allows.
+- The adc bench has no test of a ±1 mV sample after a ±200 mV sample yet.
+- With the follower input 30% beyond full scale, a CTLE input unit (xfe.xqcn1) passes the kit's 1.6 V at typical, cold and fast.
