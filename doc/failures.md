@@ -98,4 +98,4 @@ These failures were met on blocks that were built and run in their own decks thi
 - **adc bench cost.** The clocked staircase on 930 npn13G2 cost 5 to 6 CPU minutes a sample. A static pass on a cut deck now centres five samples a comparator, which brings a run to about 2 to 2.7 CPU minutes, still above the 90 s that the sign-off run's budget allows.
 - **Front-end overshoot in the adc bench.** Driven straight, the front end gives about 1.9 times a step at the next sample, so short stimuli missed their targets by about their last step. The bench now predistorts its drive from the front end's step response.
 - **Stimulus dependence of the clocked thresholds.** The ADC remembers the previous sample (a 45 mV jump moves the next master imbalance by about 5 mV at the input). Two placements of the clocked windows at typical gave thresholds up to 0.6 mV apart, and the new bench reads up to 1.7 mV above the old staircase. Not fixed; it is design review item L2.
-- **Operating point of some adc bench runs.** In mismatch sample 7 at typical the clocked run's operating point fails under KLU and the sparse solver (gmin and source stepping fail, xbias.xqa1 named), and with the planted fault at slow KLU's fails the same way. The cause has not been isolated, and no nodeset fallback has been tried.
+- **Operating point of some adc bench runs.** In mismatch sample 7 at typical the clocked run's operating point fails under KLU and the sparse solver (gmin and source stepping fail, xbias.xqa1 named), and with the planted fault at slow it fails the same way. A nodeset on the bias block from the static pass's operating point did not help in either case. The cause has not been isolated.

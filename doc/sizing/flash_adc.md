@@ -162,9 +162,11 @@ The comparator latch tails on the re-biased spine, from the adc bench at the ope
 | slave latch tail, lowest | 0.462 V | 0.581 V | 0.655 V | at least 0.4 V |
 | highest Vce in the flash ADC | 1.292 V | 1.448 V | 1.532 V | at most 1.6 V |
 
+The table above predates the bleed resistors on the spine. The adc bench runs of this note give a lowest latch tail (tail_op_v, the lowest tail unit of the 14 latches at the operating point) of 0.380 V at cold (xadc.xc4.xqmt1, a master tail unit), 0.486 V at slow, 0.529 V at typical and 0.613 V at fast, so the 0.4 V rule is missed at cold. The cause has not been looked into.
+
 ## Planted fault
 
-The patch preamp_side_nx2 in tests/faults (a deliberate test bug) sets every unit of the comparator preamp's inp side to Nx = 2. It was applied to a copy of the project and run as `signoff sim signoff/kresta.toml adc --corner typical`, schematic. The static pass finds every threshold about 20 mV low, the clocked run finds all seven inside their windows (-162.36, -119.31, -69.97, -19.45, 32.71, 82.47 and 129.99 mV), and threshold_error_mv reads 20.01 mV, so threshold_corners fails as it should. That run cost 138 CPU s. FAULT_SLOW_PLACEHOLDER
+The patch preamp_side_nx2 in tests/faults (a deliberate test bug) sets every unit of the comparator preamp's inp side to Nx = 2. It was applied to a copy of the project and run as `signoff sim signoff/kresta.toml adc --corner typical`, schematic. The static pass finds every threshold about 20 mV low, the clocked run finds all seven inside their windows (-162.36, -119.31, -69.97, -19.45, 32.71, 82.47 and 129.99 mV), and threshold_error_mv reads 20.01 mV, so threshold_corners fails as it should. That run cost 138 CPU s. With the fault at slow the clocked run's operating point fails under KLU and the sparse solver (xbias.xqa1 named), so that run gives no value, which is no catch. The fault was not run at cold or fast.
 
 ## Start-up
 
@@ -192,3 +194,4 @@ So the ladders are within 1% about 290 ns after the supply reaches its value. Th
 - The adc bench costs 141 to 172 CPU s a nominal run and about 280 s a mismatch sample, against about 90 s that the sign-off budget allows.
 - The adc bench has no test of a ±1 mV sample after a ±200 mV sample yet.
 - With the follower input 30% beyond full scale, a CTLE input unit (xfe.xqcn1) passes the kit's 1.6 V at typical, cold and fast.
+- The lowest latch tail at cold is 0.380 V, under the 0.4 V rule.
