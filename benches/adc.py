@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kresta import adcbench, capture, netlist, spice  # noqa: E402
+from kresta import adcbench, netlist, spice  # noqa: E402
 
 LEAVES = ["bias", "rx_frontend", "clock_buffer", "comparator", "encoder", "demux_cml", "flash_adc"]
 

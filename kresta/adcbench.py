@@ -310,11 +310,6 @@ def read_slots(plan, times, vectors):
     return rows
 
 
-def evaluate(plan, times, vectors):
-    rows = read_slots(plan, times, vectors)
-    return judge(plan, rows)
-
-
 EXPECTED_BITS = {"lead": 0, "rise_low": 0, "rise_high": 1, "fall_high": 1, "fall_low": 0}
 PRIOR_BITS = {"lead": 0, "rise_low": 0, "rise_high": 0, "fall_high": 1, "fall_low": 1}
 
