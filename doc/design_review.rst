@@ -125,8 +125,8 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - L8
      - The follower-to-ladder route was loaded twice, and ladder taps and the first-to-second 1:2 nets carried no wire load, with densities from 0.067 to 0.2 fF/um.
      - minor
-     - One stated density a layer, every inter-block net loaded once.
-     - Not done. The item stands in ``signoff/pending``.
+     - One density a layer from the PDK's extraction rules (Metal3 0.15 fF/um, TopMetal1 0.16 fF/um, MIM bottom plates from Metal5), and one Cw a net in the lowest level that holds all of the net's ends, with the ladder taps, equaliser outputs, first-to-second 1:2 nets and bias nets included (block interfaces, wire loads).
+     - The block decks at typical after the change: comparator, flash_adc_ac, rx_frontend_ac, rx_frontend_pulse, demux_cml and the encoder deck ran with no failed pass criterion. The tap delay spread moved from 2.30 to 2.37 ps and stays over its 1.5 ps limit, as before. The lane has not been run with the new loads, and the item stands in ``signoff/pending`` until it has.
    * - L9
      - The retimer, divider, demultiplexer and clock buffer decks had never run at slow or at a crossed corner.
      - minor

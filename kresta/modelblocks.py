@@ -48,6 +48,7 @@ def frontend_deck(title, control, adcs=4):
     ] + [f"Xadc{k} out{k}p out{k}n ckp ckn ckp ckn vbg a{k}b0p a{k}b0n a{k}b1p a{k}b1n a{k}b2p a{k}b2n vccadc 0 vbn flash_adc"
          for k in range(adcs)]
       + [f"Ca{k}b{j}{s} a{k}b{j}{s} 0 20f" for k in range(adcs) for j in range(3) for s in "pn"]
+      + [f"Cwo{k}{s} out{k}{s} 0 36f" for k in range(4) for s in "pn"]
       + ["", ".control", control, ".endc", ".end", ""])
 
 

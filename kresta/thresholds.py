@@ -17,6 +17,14 @@ TOP = """.subckt threshold_top inp inn k0p k0n k1p k1n k2p k2n k3p k3n vcc_bias 
 * The encoder flip-flops share the static clock, since only the preamps are read.
 Xbias vcc_bias vss vbn vbg bias
 Xfe inp inn vcc_fe vss vbn o0p o0n o1p o1n o2p o2n o3p o3n rx_frontend
+Cwo0p o0p vss 36f
+Cwo0n o0n vss 36f
+Cwo1p o1p vss 36f
+Cwo1n o1n vss 36f
+Cwo2p o2p vss 36f
+Cwo2n o2n vss 36f
+Cwo3p o3p vss 36f
+Cwo3n o3n vss 36f
 Xadc0 o0p o0n k0p k0n k0p k0n vbg a0b0p a0b0n a0b1p a0b1n a0b2p a0b2n vcc_adc vss vbn flash_adc
 Xadc1 o1p o1n k1p k1n k1p k1n vbg a1b0p a1b0n a1b1p a1b1n a1b2p a1b2n vcc_adc vss vbn flash_adc
 Xadc2 o2p o2n k2p k2n k2p k2n vbg a2b0p a2b0n a2b1p a2b1n a2b2p a2b2n vcc_adc vss vbn flash_adc

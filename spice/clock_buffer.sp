@@ -7,8 +7,8 @@
 * input taken straight to the pair leaves its tail near 0.3 V at cold.
 XCinp ckp basep cap_cmim w=14e-6 l=14e-6                ; 300 fF, about six times the pair input
 XCinn ckn basen cap_cmim w=14e-6 l=14e-6                ; 300 fF, about six times the pair input
-Cwplatep basep vss 8f                                   ; bottom plate and 40 um of wire
-Cwplaten basen vss 8f                                   ; bottom plate and 40 um of wire
+Cwplatep basep vss 8.9f                                 ; 2.9 fF bottom plate and 40 um of wire
+Cwplaten basen vss 8.9f                                 ; 2.9 fF bottom plate and 40 um of wire
 XRbiasp basep ref vss rppd w=1e-6 l=7.5e-6             ; 2 kohm, corner near 300 MHz, base current drop under 20 mV
 XRbiasn basen ref vss rppd w=1e-6 l=7.5e-6             ; 2 kohm, corner near 300 MHz, base current drop under 20 mV
 XRreftop vcc ref vss rppd w=1e-6 l=9e-6                 ; 2.4 kohm over 7.6 kohm, ref at 0.76 vcc
@@ -30,8 +30,8 @@ XQ2e xp basen tail vss npn13G2 Nx=1
 XQ2f xp basen tail vss npn13G2 Nx=1
 XRloadp vcc xp vss rppd w={pair*0.44e-6} l=2e-6         ; 0.33 V at pair x 0.25 mA, scales with the tail
 XRloadn vcc xn vss rppd w={pair*0.44e-6} l=2e-6         ; 0.33 V at pair x 0.25 mA, scales with the tail
-Cwloadp xp vss 5f                                       ; 30 um to the followers
-Cwloadn xn vss 5f                                       ; 30 um to the followers
+Cwloadp xp vss 4.5f                                     ; 30 um to the followers
+Cwloadn xn vss 4.5f                                     ; 30 um to the followers
 
 XQtail tail vbn etail vss npn13G2 Nx=1 m={pair}         ; pair tail
 XRtail etail vss vss rppd w=1e-6 l=1.5e-6 m={pair}      ; unit degeneration

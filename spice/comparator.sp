@@ -99,8 +99,7 @@ XRst3 ste3 vss vss rppd w=1e-6 l=1.5e-6
 XRst4 ste4 vss vss rppd w=1e-6 l=1.5e-6
 
 * WIRING
-Cwpa pap vss 4f                               ; 40 um preamp to master
-Cwpb pan vss 4f
-Cwma mp vss 4f                                ; 40 um master to slave
-Cwmb mn vss 4f
+* pap and pan are loaded by the flash ADC, which also routes them to the averaging resistors.
+Cwma mp vss 6f                                ; 40 um master to slave
+Cwmb mn vss 6f
 .ends comparator

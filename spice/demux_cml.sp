@@ -67,14 +67,11 @@ XQtb3 b3t vbn b3e vss npn13G2 Nx=1 m={tails}
 XRtb3 b3e vss vss rppd w={wtail} l=1.5u
 
 * WIRE LOADS
-Cwdp dp vss 2f                                  ; 20 um to two latches
-Cwdn dn vss 2f                                  ; 20 um to two latches
-Cwckp ckp vss 4f                                ; 40 um to five clock pairs
-Cwckn ckn vss 4f                                ; 40 um to five clock pairs
-Cwa1p a1p vss 2f                                ; 20 um
-Cwa1n a1n vss 2f                                ; 20 um
-Cwb1p b1p vss 2f                                ; 20 um
-Cwb1n b1n vss 2f                                ; 20 um
-Cwb2p b2p vss 2f                                ; 20 um
-Cwb2n b2n vss 2f                                ; 20 um
+* The data and clock ports are loaded where the demultiplexer is placed.
+Cwa1p a1p vss 3f                                ; 20 um
+Cwa1n a1n vss 3f                                ; 20 um
+Cwb1p b1p vss 3f                                ; 20 um
+Cwb1n b1n vss 3f                                ; 20 um
+Cwb2p b2p vss 3f                                ; 20 um
+Cwb2n b2n vss 3f                                ; 20 um
 .ends demux_cml

@@ -31,12 +31,8 @@ XQtb1 b1t vbn b1e vss npn13G2 Nx=1 m={tails}    ; whole devices, current set by 
 XRtb1 b1e vss vss rppd w={wtail} l=1.5u         ; tail degeneration, width sets the current
 
 * WIRE LOADS
-Cwdp dp vss 2f                                  ; 20 um to two latches
-Cwdn dn vss 2f                                  ; 20 um to two latches
-Cwckp ckp vss 4f                                ; 40 um to five clock pairs
-Cwckn ckn vss 4f                                ; 40 um to five clock pairs
-Cwa1p a1p vss 2f                                ; 20 um
-Cwa1n a1n vss 2f                                ; 20 um
-Cwb1p b1p vss 2f                                ; 20 um
-Cwb1n b1n vss 2f                                ; 20 um
+Cwa1p a1p vss 3f                                ; 20 um
+Cwa1n a1n vss 3f                                ; 20 um
+Cwb1p b1p vss 3f                                ; 20 um
+Cwb1n b1n vss 3f                                ; 20 um
 .ends demux_cml_input

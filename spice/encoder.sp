@@ -35,8 +35,8 @@ XQt3 t vbn te3 vss npn13G2 Nx=1
 XRt3 te3 vss vss rppd w=1u l=1.5u
 XQt4 t vbn te4 vss npn13G2 Nx=1
 XRt4 te4 vss vss rppd w=1u l=1.5u
-Cwqp qp vss 3f                                  ; 30 um to the next latch
-Cwqn qn vss 3f                                  ; 30 um to the next latch
+Cwqp qp vss 4.5f                                ; 30 um to the next latch
+Cwqn qn vss 4.5f                                ; 30 um to the next latch
 .ends encoder_latch
 
 .subckt encoder t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n ckp ckn b0p b0n b1p b1n b2p b2n vcc vss vbn
@@ -112,8 +112,8 @@ Xg0k g0p vcc vss vbn encoder_unit
 * emitters, so the latch tails keep 0.4 V at cold.
 XCckp ckp kp cap_cmim w=18u l=18u               ; 490 fF, about six times twelve clock-pair bases
 XCckn ckn kn cap_cmim w=18u l=18u
-Cwkp kp vss 12f                                 ; bottom plate and 120 um along twelve latches
-Cwkn kn vss 12f
+Cwkp kp vss 23.5f                               ; 4.3 fF bottom plate and 120 um of TopMetal1 along twelve latches
+Cwkn kn vss 23.5f
 XRbp kp kref vss rppd w=1u l=7.5u               ; 2 k, high-pass corner near 150 MHz
 XRbn kn kref vss rppd w=1u l=7.5u
 XRrt vcc kref vss rppd w=1u l=13.6u             ; 3.6 k over 6.4 k, kref at 0.64 vcc
@@ -194,29 +194,27 @@ XQb2t3 b2t vbn b2e3 vss npn13G2 Nx=1
 XRb2t3 b2e3 vss vss rppd w=1u l=1.5u
 
 * WIRE LOADS
-* route estimated at 0.1 fF/um
-Cwc1p c1p vss 3f                                ; 30 um
-Cwc1n c1n vss 3f                                ; 30 um
-Cwc2p c2p vss 3f                                ; 30 um
-Cwc2n c2n vss 3f                                ; 30 um
-Cwc3p c3p vss 3f                                ; 30 um
-Cwc3n c3n vss 3f                                ; 30 um
-Cwc4p c4p vss 3f                                ; 30 um
-Cwc4n c4n vss 3f                                ; 30 um
-Cwc5p c5p vss 3f                                ; 30 um
-Cwc5n c5n vss 3f                                ; 30 um
-Cwc6p c6p vss 3f                                ; 30 um
-Cwc6n c6n vss 3f                                ; 30 um
-Cwc7p c7p vss 3f                                ; 30 um
-Cwc7n c7n vss 3f                                ; 30 um
-Cwg1p g1p vss 3f                                ; 30 um
-Cwg1n g1n vss 3f                                ; 30 um
-Cwg0p g0p vss 3f                                ; 30 um
-Cwg0n g0n vss 3f                                ; 30 um
-Cwg2sp g2sp vss 2f                              ; 20 um
-Cwg2sn g2sn vss 2f                              ; 20 um
-Cwg0sp g0sp vss 2f                              ; 20 um
-Cwg0sn g0sn vss 2f                              ; 20 um
-Cwb1p b1p vss 2f                                ; 20 um
-Cwb1n b1n vss 2f                                ; 20 um
+* b1 is an output, loaded with its route to the demultiplexer.
+Cwc1p c1p vss 4.5f                              ; 30 um
+Cwc1n c1n vss 4.5f                              ; 30 um
+Cwc2p c2p vss 4.5f                              ; 30 um
+Cwc2n c2n vss 4.5f                              ; 30 um
+Cwc3p c3p vss 4.5f                              ; 30 um
+Cwc3n c3n vss 4.5f                              ; 30 um
+Cwc4p c4p vss 4.5f                              ; 30 um
+Cwc4n c4n vss 4.5f                              ; 30 um
+Cwc5p c5p vss 4.5f                              ; 30 um
+Cwc5n c5n vss 4.5f                              ; 30 um
+Cwc6p c6p vss 4.5f                              ; 30 um
+Cwc6n c6n vss 4.5f                              ; 30 um
+Cwc7p c7p vss 4.5f                              ; 30 um
+Cwc7n c7n vss 4.5f                              ; 30 um
+Cwg1p g1p vss 4.5f                              ; 30 um
+Cwg1n g1n vss 4.5f                              ; 30 um
+Cwg0p g0p vss 4.5f                              ; 30 um
+Cwg0n g0n vss 4.5f                              ; 30 um
+Cwg2sp g2sp vss 3f                              ; 20 um
+Cwg2sn g2sn vss 3f                              ; 20 um
+Cwg0sp g0sp vss 3f                              ; 20 um
+Cwg0sn g0sn vss 3f                              ; 20 um
 .ends encoder

@@ -22,6 +22,23 @@ XRln3 inn tn4 vss rsil w=1e-6 l=13.1e-6 m=6
 XRln4 tn4 tn5 vss rsil w=1e-6 l=13.1e-6 m=6
 XRln5 tn5 tn6 vss rsil w=1e-6 l=13.1e-6 m=6
 XRln6 tn6 tn7 vss rsil w=1e-6 l=13.1e-6 m=6
+* The centre taps inp and inn are loaded with the follower's route where the ADC is placed.
+Cwtpt tpt vss 3f                               ; 20 um from the ladder to its preamp or equaliser
+Cwtp0 tp0 vss 3f
+Cwtp1 tp1 vss 3f
+Cwtp2 tp2 vss 3f
+Cwtp4 tp4 vss 3f
+Cwtp5 tp5 vss 3f
+Cwtp6 tp6 vss 3f
+Cwtp7 tp7 vss 3f
+Cwtnt tnt vss 3f
+Cwtn0 tn0 vss 3f
+Cwtn1 tn1 vss 3f
+Cwtn2 tn2 vss 3f
+Cwtn4 tn4 vss 3f
+Cwtn5 tn5 vss 3f
+Cwtn6 tn6 vss 3f
+Cwtn7 tn7 vss 3f
 
 * LADDER CURRENT REFERENCE
 * The loop holds rf at vbg, so Iref = vbg / Rref. Rref is rsil like the segments, and every
@@ -142,15 +159,13 @@ XRsn6 sen6 vss vss rppd w=1e-6 l=1.5e-6
 * pairs' base current moves the spine by only a few tens of millivolts.
 XCckp ckp sckp cap_cmim w=36.5e-6 l=36.5e-6    ; 2 pF, ten times the spine load
 XCckn ckn sckn cap_cmim w=36.5e-6 l=36.5e-6
-Cwckp ckp vss 20f                              ; bottom plate
-Cwckn ckn vss 20f
 XRbp sckp ckref vss rppd w=2e-6 l=3.5e-6       ; 500 ohm, corner near 160 MHz
 XRbn sckn ckref vss rppd w=2e-6 l=3.5e-6
 XRrt vcc ckref vss rppd w=1e-6 l=5.85e-6       ; 1.6 k over 2.6 k
 XRrb ckref vss vss rppd w=1e-6 l=9.7e-6
 XCref ckref vcc cap_cmim w=26e-6 l=26e-6       ; 1 pF, holds ckref to vcc at the clock rate
-Cwsp sckp vss 20f                              ; 300 um spine along seven comparators
-Cwsn sckn vss 20f
+Cwsp sckp vss 48f                              ; 300 um of TopMetal1 along seven comparators
+Cwsn sckn vss 48f
 
 * TAP DELAY EQUALISERS
 * Each comparator input reaches its tap through rsil chosen so that every input sees the
@@ -190,6 +205,17 @@ XRen4d en4c en4d vss rsil w=1e-6 l=13.1e-6 m=6
 XRen4e en4d cn4 vss rsil w=1e-6 l=13.1e-6 m=6
 XRen5a tn5 en5 vss rsil w=1e-6 l=13.1e-6 m=6   ; 33 ohm, two segments
 XRen5b en5 cn5 vss rsil w=1e-6 l=13.1e-6 m=6
+* Series units abut, so the nodes between them carry no wire.
+Cwcp1 cp1 vss 3f                               ; 20 um from the equaliser to the comparator
+Cwcp2 cp2 vss 3f
+Cwcp3 cp3 vss 3f
+Cwcp4 cp4 vss 3f
+Cwcp5 cp5 vss 3f
+Cwcn1 cn1 vss 3f
+Cwcn2 cn2 vss 3f
+Cwcn3 cn3 vss 3f
+Cwcn4 cn4 vss 3f
+Cwcn5 cn5 vss 3f
 
 * COMPARATORS
 * Comparator k compares p-tap 3+k with n-tap 3-k and drives thermometer bit k+4.
@@ -226,46 +252,45 @@ XRan4 na4 na5 vss rppd w=4e-6 l=2.1e-6
 XRan5 na5 na6 vss rppd w=4e-6 l=2.1e-6
 XRan6 na6 na7 vss rppd w=4e-6 l=2.1e-6
 XRan7 na7 na8 vss rppd w=4e-6 l=2.1e-6
-Cwap0 pa0 vss 3f                               ; 30 um between neighbouring preamps
-Cwap1 pa1 vss 3f
-Cwap2 pa2 vss 3f
-Cwap3 pa3 vss 3f
-Cwap4 pa4 vss 3f
-Cwap5 pa5 vss 3f
-Cwap6 pa6 vss 3f
-Cwap7 pa7 vss 3f
-Cwap8 pa8 vss 3f
-Cwan0 na0 vss 3f
-Cwan1 na1 vss 3f
-Cwan2 na2 vss 3f
-Cwan3 na3 vss 3f
-Cwan4 na4 vss 3f
-Cwan5 na5 vss 3f
-Cwan6 na6 vss 3f
-Cwan7 na7 vss 3f
-Cwan8 na8 vss 3f
+Cwap0 pa0 vss 6f                               ; 40 um, one comparator pitch of averaging route
+Cwap1 pa1 vss 12f                              ; 40 um preamp to master and 40 um of averaging route
+Cwap2 pa2 vss 12f
+Cwap3 pa3 vss 12f
+Cwap4 pa4 vss 12f
+Cwap5 pa5 vss 12f
+Cwap6 pa6 vss 12f
+Cwap7 pa7 vss 12f
+Cwap8 pa8 vss 6f
+Cwan0 na0 vss 6f
+Cwan1 na1 vss 12f
+Cwan2 na2 vss 12f
+Cwan3 na3 vss 12f
+Cwan4 na4 vss 12f
+Cwan5 na5 vss 12f
+Cwan6 na6 vss 12f
+Cwan7 na7 vss 12f
+Cwan8 na8 vss 6f
 
 * ENCODER
 * The encoder's flip-flops run on their own clock branch, so the comparators' spine keeps its load.
+* The clock ports ckp, ckn, ckep and cken are loaded with their routes where the ADC is placed.
 Xenc th1p th1n th2p th2n th3p th3n th4p th4n th5p th5n th6p th6n th7p th7n ckep cken b0p b0n b1p b1n b2p b2n vcc vss vbn encoder
-Cwcep ckep vss 5f   ; 50 um from the ADC edge to the encoder
-Cwcen cken vss 5f
 
 * WIRING
-Cwt1p th1p vss 8f   ; 80 um comparator to encoder
-Cwt1n th1n vss 8f
-Cwt2p th2p vss 8f   ; 80 um comparator to encoder
-Cwt2n th2n vss 8f
-Cwt3p th3p vss 8f   ; 80 um comparator to encoder
-Cwt3n th3n vss 8f
-Cwt4p th4p vss 8f   ; 80 um comparator to encoder
-Cwt4n th4n vss 8f
-Cwt5p th5p vss 8f   ; 80 um comparator to encoder
-Cwt5n th5n vss 8f
-Cwt6p th6p vss 8f   ; 80 um comparator to encoder
-Cwt6n th6n vss 8f
-Cwt7p th7p vss 8f   ; 80 um comparator to encoder
-Cwt7n th7n vss 8f
+Cwt1p th1p vss 12f  ; 80 um comparator to encoder
+Cwt1n th1n vss 12f
+Cwt2p th2p vss 12f
+Cwt2n th2n vss 12f
+Cwt3p th3p vss 12f
+Cwt3n th3n vss 12f
+Cwt4p th4p vss 12f
+Cwt4n th4n vss 12f
+Cwt5p th5p vss 12f
+Cwt5n th5n vss 12f
+Cwt6p th6p vss 12f
+Cwt6n th6n vss 12f
+Cwt7p th7p vss 12f
+Cwt7n th7n vss 12f
 .ends flash_adc
 
 .subckt preamp_dummy inp inn pap pan vcc vss

@@ -6,8 +6,8 @@
 * the tails near 0.3 V at cold.
 XCckp ckp clkp cap_cmim w=10e-6 l=10e-6                 ; 150 fF, about six times the clock pair input
 XCckn ckn clkn cap_cmim w=10e-6 l=10e-6                 ; 150 fF, about six times the clock pair input
-Cwplatep clkp vss 5f                                    ; bottom plate and 25 um of wire
-Cwplaten clkn vss 5f                                    ; bottom plate and 25 um of wire
+Cwplatep clkp vss 5.55f                                 ; 1.8 fF bottom plate and 25 um of wire
+Cwplaten clkn vss 5.55f                                 ; 1.8 fF bottom plate and 25 um of wire
 XRbiasp clkp ref vss rppd w=1e-6 l=7.5e-6               ; 2 kohm, corner near 500 MHz
 XRbiasn clkn ref vss rppd w=1e-6 l=7.5e-6               ; 2 kohm, corner near 500 MHz
 XRreftop vcc ref vss rppd w=1e-6 l=12e-6                ; 3.2 kohm, ref at 0.68 vcc
@@ -29,8 +29,8 @@ XQmc2a mhold clkp mtail vss npn13G2 Nx=1
 XQmc2b mhold clkp mtail vss npn13G2 Nx=1
 XRmloadp vcc mp vss rppd w=3.9e-6 l=2e-6          ; 150 ohm, 0.3 V at 2 mA
 XRmloadn vcc mn vss rppd w=3.9e-6 l=2e-6          ; 150 ohm, 0.3 V at 2 mA
-Cwmp mp vss 4f                                   ; 25 um of local wire
-Cwmn mn vss 4f
+Cwmp mp vss 3.75f                                ; 25 um of local wire
+Cwmn mn vss 3.75f
 XQmtail mtail vbn me vss npn13G2 Nx=1 m=8          ; eight units, 2 mA
 XRmtail me vss vss rppd w=1e-6 l=1.5e-6 m=8         ; unit degeneration
 
@@ -49,8 +49,8 @@ XQsc2a shold clkn stail vss npn13G2 Nx=1
 XQsc2b shold clkn stail vss npn13G2 Nx=1
 XRsloadp vcc sp vss rppd w=3.9e-6 l=2e-6          ; 150 ohm, 0.3 V at 2 mA
 XRsloadn vcc sn vss rppd w=3.9e-6 l=2e-6          ; 150 ohm, 0.3 V at 2 mA
-Cwsp sp vss 4f                                   ; 25 um of local wire
-Cwsn sn vss 4f
+Cwsp sp vss 3.75f                                ; 25 um of local wire
+Cwsn sn vss 3.75f
 XQstail stail vbn se vss npn13G2 Nx=1 m=8          ; eight units, 2 mA
 XRstail se vss vss rppd w=1e-6 l=1.5e-6 m=8         ; unit degeneration
 

@@ -5,17 +5,19 @@
 
 * BIAS
 Xbias vcc_bias vss vbn vbg bias
+Cwvbn vbn vss 450f ; 3 mm to every tail in the lane
+Cwvbg vbg vss 90f ; 600 um to the four ladder references
 
 * FRONT END
 Xfe inp inn vcc_fe vss vbn o0p o0n o1p o1n o2p o2n o3p o3n rx_frontend
-Cwo0p o0p vss 8f ; 120 um follower-to-ladder route
-Cwo0n o0n vss 8f
-Cwo1p o1p vss 8f
-Cwo1n o1n vss 8f
-Cwo2p o2p vss 8f
-Cwo2n o2n vss 8f
-Cwo3p o3p vss 8f
-Cwo3n o3n vss 8f
+Cwo0p o0p vss 36f ; 240 um follower to ladder centre tap, matched for the four ADCs
+Cwo0n o0n vss 36f
+Cwo1p o1p vss 36f
+Cwo1n o1n vss 36f
+Cwo2p o2p vss 36f
+Cwo2n o2n vss 36f
+Cwo3p o3p vss 36f
+Cwo3n o3n vss 36f
 
 * CLOCK INPUTS
 XRcki ckip ckim vss rppd w=4e-6 l=0.5e-6 ; 50 ohm, half the 100 ohm clock termination
@@ -24,10 +26,10 @@ XRckq ckqp ckqm vss rppd w=4e-6 l=0.5e-6
 XRckq2 ckqm ckqn vss rppd w=4e-6 l=0.5e-6
 Xcki ckip ckin cip cin vcc_ck vss vbn clock_buffer units=24
 Xckq ckqp ckqn cqp cqn vcc_ck vss vbn clock_buffer units=24
-Cwcip cip vss 15f ; 200 um to the ADC drivers and the divider
-Cwcin cin vss 15f
-Cwcqp cqp vss 15f
-Cwcqn cqn vss 15f
+Cwcip cip vss 32f ; 200 um of TopMetal1 to the ADC drivers and the divider
+Cwcin cin vss 32f
+Cwcqp cqp vss 32f
+Cwcqn cqn vss 32f
 
 * ADC CLOCK DRIVERS
 * ADC 2 and ADC 3 take I and Q with the pair swapped
@@ -35,14 +37,14 @@ Xck0 cip cin k0p k0n vcc_ck vss vbn clock_buffer units=52
 Xck1 cqp cqn k1p k1n vcc_ck vss vbn clock_buffer units=52
 Xck2 cin cip k2p k2n vcc_ck vss vbn clock_buffer units=52
 Xck3 cqn cqp k3p k3n vcc_ck vss vbn clock_buffer units=52
-Cwk0p k0p vss 20f ; 300 um clock spine along seven comparators
-Cwk0n k0n vss 20f
-Cwk1p k1p vss 20f
-Cwk1n k1n vss 20f
-Cwk2p k2p vss 20f
-Cwk2n k2n vss 20f
-Cwk3p k3p vss 20f
-Cwk3n k3n vss 20f
+Cwk0p k0p vss 21.5f ; 50 um of TopMetal1 to the spine's coupling capacitor and its 13.5 fF bottom plate
+Cwk0n k0n vss 21.5f
+Cwk1p k1p vss 21.5f
+Cwk1n k1n vss 21.5f
+Cwk2p k2p vss 21.5f
+Cwk2n k2n vss 21.5f
+Cwk3p k3p vss 21.5f
+Cwk3n k3n vss 21.5f
 
 * ENCODER CLOCK BRANCHES
 * Each ADC's encoder flip-flops take a smaller driver of their own on the same I or Q nets.
@@ -50,14 +52,14 @@ Xce0 cip cin e0p e0n vcc_ck vss vbn clock_buffer units=24
 Xce1 cqp cqn e1p e1n vcc_ck vss vbn clock_buffer units=24
 Xce2 cin cip e2p e2n vcc_ck vss vbn clock_buffer units=24
 Xce3 cqn cqp e3p e3n vcc_ck vss vbn clock_buffer units=24
-Cwe0p e0p vss 15f ; 200 um to the ADC's encoder
-Cwe0n e0n vss 15f
-Cwe1p e1p vss 15f
-Cwe1n e1n vss 15f
-Cwe2p e2p vss 15f
-Cwe2n e2n vss 15f
-Cwe3p e3p vss 15f
-Cwe3n e3n vss 15f
+Cwe0p e0p vss 32f ; 200 um of TopMetal1 to the ADC's encoder and its retimer
+Cwe0n e0n vss 32f
+Cwe1p e1p vss 32f
+Cwe1n e1n vss 32f
+Cwe2p e2p vss 32f
+Cwe2n e2n vss 32f
+Cwe3p e3p vss 32f
+Cwe3n e3n vss 32f
 
 * FLASH ADCS
 Xadc0 o0p o0n k0p k0n e0p e0n vbg a0b0p a0b0n a0b1p a0b1n a0b2p a0b2n vcc_adc vss vbn flash_adc
@@ -72,10 +74,12 @@ Xadc3 o3p o3n k3p k3n e3p e3n vbg a3b0p a3b0n a3b1p a3b1n a3b2p a3b2n vcc_adc vs
 Xdiv cip cin dvp dvn vcc_div vss vbn divider_cml
 Xdivq cqp cqn dqp dqn vcc_div vss vbn divider_cml ; dummy, so that Q carries the same load as I
 Xret dvp dvn e0n e0p rtp rtn vcc_div vss vbn retimer
-Cwdvp dvp vss 10f ; 150 um divider to retimer
-Cwdvn dvn vss 10f
-Cwrtp rtp vss 15f ; 200 um to three demultiplexers
-Cwrtn rtn vss 15f
+Cwdvp dvp vss 27.75f ; 150 um of TopMetal1 to the retimer and 25 um of feedback in the divider
+Cwdvn dvn vss 27.75f
+Cwdqp dqp vss 27.75f ; as dvp, so that the dummy matches
+Cwdqn dqn vss 27.75f
+Cwrtp rtp vss 50f ; 200 um of TopMetal1 to three demultiplexers and 40 um to five clock pairs in each
+Cwrtn rtn vss 50f
 
 * ADC 0 FIRST 1:2
 Xd0 a0b0p a0b0n rtp rtn d0q0p d0q0n d0q1p d0q1n vcc_dmx vss vbn demux_cml units=12
@@ -97,6 +101,18 @@ Xl10 d1q0p d1q0n holdp holdn vcc_dmx vss vbn demux_cml_input units=6
 Xl11 d1q1p d1q1n holdp holdn vcc_dmx vss vbn demux_cml_input units=6
 Xl20 d2q0p d2q0n holdp holdn vcc_dmx vss vbn demux_cml_input units=6
 Xl21 d2q1p d2q1n holdp holdn vcc_dmx vss vbn demux_cml_input units=6
+Cwd0q0p d0q0p vss 10.5f ; 50 um to the second 1:2 and 20 um to its two latches
+Cwd0q0n d0q0n vss 10.5f
+Cwd0q1p d0q1p vss 10.5f
+Cwd0q1n d0q1n vss 10.5f
+Cwd1q0p d1q0p vss 10.5f
+Cwd1q0n d1q0n vss 10.5f
+Cwd1q1p d1q1p vss 10.5f
+Cwd1q1n d1q1n vss 10.5f
+Cwd2q0p d2q0p vss 10.5f
+Cwd2q0n d2q0n vss 10.5f
+Cwd2q1p d2q1p vss 10.5f
+Cwd2q1n d2q1n vss 10.5f
 
 * REPLICA FIRST 1:2 INPUTS ON ADC 1 TO 3
 Xr10 a1b0p a1b0n holdp holdn vcc_dmx vss vbn demux_cml_input units=12
@@ -110,28 +126,29 @@ Xr31 a3b1p a3b1n holdp holdn vcc_dmx vss vbn demux_cml_input units=12
 Xr32 a3b2p a3b2n holdp holdn vcc_dmx vss vbn demux_cml_input units=12
 
 * ENCODER OUTPUT ROUTES
-Cwa0b0p a0b0p vss 10f ; 150 um encoder to demultiplexer
-Cwa0b0n a0b0n vss 10f
-Cwa0b1p a0b1p vss 10f
-Cwa0b1n a0b1n vss 10f
-Cwa0b2p a0b2p vss 10f
-Cwa0b2n a0b2n vss 10f
-Cwa1b0p a1b0p vss 10f
-Cwa1b0n a1b0n vss 10f
-Cwa1b1p a1b1p vss 10f
-Cwa1b1n a1b1n vss 10f
-Cwa1b2p a1b2p vss 10f
-Cwa1b2n a1b2n vss 10f
-Cwa2b0p a2b0p vss 10f
-Cwa2b0n a2b0n vss 10f
-Cwa2b1p a2b1p vss 10f
-Cwa2b1n a2b1n vss 10f
-Cwa2b2p a2b2p vss 10f
-Cwa2b2n a2b2n vss 10f
-Cwa3b0p a3b0p vss 10f
-Cwa3b0n a3b0n vss 10f
-Cwa3b1p a3b1p vss 10f
-Cwa3b1n a3b1n vss 10f
-Cwa3b2p a3b2p vss 10f
-Cwa3b2n a3b2n vss 10f
+* 150 um to the demultiplexer and 20 um to its two latches. b1 also runs 20 um inside the encoder.
+Cwa0b0p a0b0p vss 25.5f
+Cwa0b0n a0b0n vss 25.5f
+Cwa0b1p a0b1p vss 28.5f
+Cwa0b1n a0b1n vss 28.5f
+Cwa0b2p a0b2p vss 25.5f
+Cwa0b2n a0b2n vss 25.5f
+Cwa1b0p a1b0p vss 25.5f
+Cwa1b0n a1b0n vss 25.5f
+Cwa1b1p a1b1p vss 28.5f
+Cwa1b1n a1b1n vss 28.5f
+Cwa1b2p a1b2p vss 25.5f
+Cwa1b2n a1b2n vss 25.5f
+Cwa2b0p a2b0p vss 25.5f
+Cwa2b0n a2b0n vss 25.5f
+Cwa2b1p a2b1p vss 28.5f
+Cwa2b1n a2b1n vss 28.5f
+Cwa2b2p a2b2p vss 25.5f
+Cwa2b2n a2b2n vss 25.5f
+Cwa3b0p a3b0p vss 25.5f
+Cwa3b0n a3b0n vss 25.5f
+Cwa3b1p a3b1p vss 28.5f
+Cwa3b1n a3b1n vss 28.5f
+Cwa3b2p a3b2p vss 25.5f
+Cwa3b2n a3b2n vss 25.5f
 .ends rx_lane

@@ -18,13 +18,15 @@ XRdiv2 vterm_s 0 0 rppd w=2e-6 l=14.4e-6
 Cprp rxp 0 150f
 Cprn rxn 0 150f
 Xfe rxp rxn vcc 0 vbn o0p o0n o1p o1n o2p o2n o3p o3n rx_frontend
-Cwo0p o0p 0 8f ; 120 um follower-to-ladder route
-Cwo0n o0n 0 8f
+Cwo0p o0p 0 36f ; 240 um follower route, as in the lane
+Cwo0n o0n 0 36f
 
 * CLOCK
 * Static and balanced, which is what the AC-coupled spine gives the comparators at start.
 Rckp vck ckp 50
 Rckn vck ckn 50
+Cwkp ckp 0 53.5f ; the lane's spine feed (21.5 fF) and encoder branch (32 fF), tied here
+Cwkn ckn 0 53.5f
 XRck1 vcc vck 0 rppd w=1e-6 l=10e-6
 XRck2 vck 0 0 rppd w=1e-6 l=19.4e-6
 

@@ -26,6 +26,8 @@ Vckp ckps 0 {vdd-1.15}
 Vckn ckns 0 {vdd-0.85}
 Rckp ckps ckp 50
 Rckn ckns ckn 50
+Cwkp ckp 0 53.5f ; the lane's spine feed (21.5 fF) and encoder branch (32 fF), tied here
+Cwkn ckn 0 53.5f
 
 * DEVICE UNDER TEST
 X1 inp inn ckp ckn ckp ckn vbg b0p b0n b1p b1n b2p b2n vcc 0 vbn flash_adc

@@ -42,10 +42,10 @@ XRtermq qp qn 0 rppd w=4e-6 l=1.3e-6
 * INPUT BUFFERS
 Xin_i ip in ckip ckin vccin_i 0 vbn clock_buffer units=24
 Xin_q qp qn ckqp ckqn vccin_q 0 vbn clock_buffer units=24
-Cwckip ckip 0 20f                        ; 150 um to the ADC drivers and the divider
-Cwckin ckin 0 20f
-Cwckqp ckqp 0 20f
-Cwckqn ckqn 0 20f
+Cwckip ckip 0 32f                        ; 200 um to the ADC drivers and the divider, as in the lane
+Cwckin ckin 0 32f
+Cwckqp ckqp 0 32f
+Cwckqn ckqn 0 32f
 
 * The divider loads I. Q carries a second divider as a dummy so that both
 * input buffers see the same load.

@@ -46,6 +46,11 @@ Rckn ckns ckn 50
 * DEVICE UNDER TEST
 X1 inp inn ckp ckn qp qn vcc 0 vbn pap pan comparator
 
+* PREAMP OUTPUT ROUTE
+* As in the flash ADC, without the averaging resistors.
+Cwpa pap 0 12f
+Cwpb pan 0 12f
+
 * OUTPUT LOAD
 * One encoder input (follower or upper-pair base, Nx=1, about 10 fF) and 100 um of wire.
 Cwqp qp 0 10f

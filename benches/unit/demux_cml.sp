@@ -30,8 +30,8 @@ XQdt dt vbn de 0 npn13G2 Nx=1 m=2
 XRdt de 0 0 rppd w=1u l=1.5u m=2
 XRdp vccb dp 0 rppd w=1u l=2.06u
 XRdn vccb dn 0 rppd w=1u l=2.06u
-Cwdp dp 0 10f
-Cwdn dn 0 10f
+Cwdp dp 0 25.5f ; encoder output route, as in the lane
+Cwdn dn 0 25.5f
 
 * CLOCK
 * 4 GHz through 50 ohm with 20 ps edges into emitter followers, which set the lower level
@@ -52,18 +52,18 @@ Xdut dp dn ckp ckn q0p q0n q1p q1n vccd 0 vbn demux_cml units=12
 
 * LOADS
 * Next-level demultiplexer inputs (units=6) on their own supply, clocks held with ckp high, and
-* 50 um of route.
+* the lane's route to them.
 Vccl vccl 0 {vdd}
 Vlkh lkh vccb -0.85
 Vlkl lkl vccb -1.15
 Rlkh lkh lkp 50
 Rlkl lkl lkn 50
 Xlq0 q0p q0n lkp lkn lq00p lq00n lq01p lq01n vccl 0 vbn demux_cml units=6
-Cwq0p q0p 0 5f
-Cwq0n q0n 0 5f
+Cwq0p q0p 0 10.5f
+Cwq0n q0n 0 10.5f
 Xlq1 q1p q1n lkp lkn lq10p lq10n lq11p lq11n vccl 0 vbn demux_cml units=6
-Cwq1p q1p 0 5f
-Cwq1n q1n 0 5f
+Cwq1p q1p 0 10.5f
+Cwq1n q1n 0 10.5f
 
 .options noinit
 .control

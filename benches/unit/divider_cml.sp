@@ -32,8 +32,8 @@ XRtermi ip in 0 rppd w=4e-6 l=1.3e-6     ; 100 ohm differential termination of t
 
 * I CLOCK TREE
 Xin_i ip in ckip ckin vccin_i 0 vbn clock_buffer units=24
-Cwckip ckip 0 20f                        ; 150 um to the ADC drivers and the divider
-Cwckin ckin 0 20f
+Cwckip ckip 0 32f                        ; 200 um to the ADC drivers and the divider, as in the lane
+Cwckin ckin 0 32f
 Xadc0 ckip ckin a0p a0n vccadc0 0 vbn clock_buffer units=52
 Xadc2 ckin ckip a2p a2n vccadc2 0 vbn clock_buffer units=52
 
@@ -53,19 +53,19 @@ Xl2 a2p a2n latch_clocks
 
 * DIVIDER AND RETIMER
 Xdiv ckip ckin dvp dvn vccdiv 0 vbn divider_cml
-Cwdivp dvp 0 10f                         ; 60 um to the retimer
-Cwdivn dvn 0 10f
+Cwdivp dvp 0 27.75f                      ; route to the retimer and the divider's feedback, as in the lane
+Cwdivn dvn 0 27.75f
 Xret dvp dvn a0n a0p rp rn vccret 0 vbn retimer
 
 * DEMUX CLOCK LOAD
 * Stand-in for the clock inputs of ADC 0's three demux_cml instances: six
-* latch clock pairs as 82 fF behind 23 ohm a side, with 20 fF of wire.
+* latch clock pairs as 82 fF behind 23 ohm a side, with the lane's 50 fF of wire.
 Rdmp rp rpl 23
 Rdmn rn rnl 23
 Cdmp rpl 0 82f
 Cdmn rnl 0 82f
-Cwdmp rp 0 20f
-Cwdmn rn 0 20f
+Cwdmp rp 0 50f
+Cwdmn rn 0 50f
 
 .control
 tran 0.5p 6n 0 0.5p

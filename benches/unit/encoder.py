@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from kresta import capture, netlist, spice  # noqa: E402
+from kresta import capture, crossed, netlist, spice  # noqa: E402
 
 PERIOD = 125e-12
 FIRST_EDGE = 400e-12
@@ -115,10 +115,28 @@ def stimulus(rows, edge_time=20e-12):
         lines.append(f"En{k + 1} sn{k + 1} cm vd{k + 1} 0 -0.5")
         lines.append(f"Rtp{k + 1} sp{k + 1} ip{k + 1} 18")
         lines.append(f"Rtn{k + 1} sn{k + 1} in{k + 1} 18")
-        lines.append(f"Xc{k + 1} ip{k + 1} in{k + 1} ksp ksn t{k + 1}p t{k + 1}n vcc 0 vbn comparator")
-        lines.append(f"Cwt{k + 1}p t{k + 1}p 0 8f")
-        lines.append(f"Cwt{k + 1}n t{k + 1}n 0 8f")
+        lines.append(f"Xc{k + 1} ip{k + 1} in{k + 1} sksp sksn t{k + 1}p t{k + 1}n vcc 0 vbn "
+                     f"pa{k + 1} na{k + 1} comparator")
+        lines.append(f"Cwpa{k + 1} pa{k + 1} 0 12f")
+        lines.append(f"Cwna{k + 1} na{k + 1} 0 12f")
+        lines.append(f"Cwt{k + 1}p t{k + 1}p 0 12f")
+        lines.append(f"Cwt{k + 1}n t{k + 1}n 0 12f")
     return "\n".join(lines)
+
+
+def spine(name):
+    """The flash ADC's clock input on driver output {name}p/n: coupling capacitors, re-bias
+    near 0.6 vcc and the spine's wire, with the comparators on s{name}p/n."""
+    return [
+        f"Cw{name}p {name}p 0 21.5f", f"Cw{name}n {name}n 0 21.5f",
+        f"XC{name}p {name}p s{name}p cap_cmim w=36.5e-6 l=36.5e-6",
+        f"XC{name}n {name}n s{name}n cap_cmim w=36.5e-6 l=36.5e-6",
+        f"XR{name}bp s{name}p {name}ref 0 rppd w=2e-6 l=3.5e-6",
+        f"XR{name}bn s{name}n {name}ref 0 rppd w=2e-6 l=3.5e-6",
+        f"XR{name}rt vcc {name}ref 0 rppd w=1e-6 l=5.85e-6",
+        f"XR{name}rb {name}ref 0 0 rppd w=1e-6 l=9.7e-6",
+        f"XC{name}ref {name}ref vcc cap_cmim w=26e-6 l=26e-6",
+        f"Cws{name}p s{name}p 0 48f", f"Cws{name}n s{name}n 0 48f"]
 
 
 def clock(stop, vdd, swing=0.5, tree=35e-12, shift=0.0, capture=False, start=0.0):
@@ -147,14 +165,16 @@ def clock(stop, vdd, swing=0.5, tree=35e-12, shift=0.0, capture=False, start=0.0
             "XRcq1 ckqp ckqm 0 rppd w=4e-6 l=0.5e-6",
             "XRcq2 ckqm ckqn 0 rppd w=4e-6 l=0.5e-6",
             "Xckq ckqp ckqn cqp cqn vcck 0 vbn clock_buffer units=24",
-            "Cwcqp cqp 0 15f", "Cwcqn cqn 0 15f",
+            "Cwcqp cqp 0 32f", "Cwcqn cqn 0 32f",
             "Xspineq cqp cqn kqp kqn vcck 0 vbn clock_buffer units=52",
-            "Cwkqp kqp 0 20f", "Cwkqn kqn 0 20f",
+            *spine("kq"),
             "Xbranchq cqp cqn eqp eqn vcck 0 vbn clock_buffer units=24",
-            "Cweqp eqp 0 15f", "Cweqn eqn 0 15f",
+            "Cweqp eqp 0 32f", "Cweqn eqn 0 32f",
             "Xdivq cqp cqn dqp dqn vccd 0 vbn divider_cml",
+            "Cwdqp dqp 0 27.75f", "Cwdqn dqn 0 27.75f",
             "Xret dvp dvn eqn eqp rtp rtn vccd 0 vbn retimer",
-        ] + [f"Xcq{k} ip4 in4 kqp kqn cq{k}p cq{k}n vcc 0 vbn comparator" for k in range(7)])
+        ] + [f"Xcq{k} ip4 in4 skqp skqn cq{k}p cq{k}n vcc 0 vbn cqa{k}p cqa{k}n comparator" for k in range(7)]
+          + [f"Cwcqa{k}{s} cqa{k}{s} 0 12f" for k in range(7) for s in "pn"])
     return "\n".join([
         f"Vckp cksp 0 pwl({text_p})",
         f"Vckn cksn 0 pwl({text_n})",
@@ -163,14 +183,14 @@ def clock(stop, vdd, swing=0.5, tree=35e-12, shift=0.0, capture=False, start=0.0
         "XRck1 ckip ckim 0 rppd w=4e-6 l=0.5e-6",
         "XRck2 ckim ckin 0 rppd w=4e-6 l=0.5e-6",
         "Xcki ckip ckin cip cin vcck 0 vbn clock_buffer units=24",
-        "Cwcip cip 0 15f", "Cwcin cin 0 15f",
+        "Cwcip cip 0 32f", "Cwcin cin 0 32f",
         "Xspine cip cin ksp ksn vcck 0 vbn clock_buffer units=52",
-        "Cwksp ksp 0 20f", "Cwksn ksn 0 20f",
+        *spine("ks"),
         "Xbranch cip cin kbp kbn vcck 0 vbn clock_buffer units=24",
-        "Cwkbp kbp 0 15f", "Cwkbn kbn 0 15f",
+        "Cwkbp kbp 0 32f", "Cwkbn kbn 0 32f",
     ] + (["Xdiv cip cin dvp dvn vccd 0 vbn divider_cml",
-          "Cwdvp dvp 0 10f", "Cwdvn dvn 0 10f",
-          "Cwrtp rtp 0 15f", "Cwrtn rtn 0 15f"] if capture else [])
+          "Cwdvp dvp 0 27.75f", "Cwdvn dvn 0 27.75f",
+          "Cwrtp rtp 0 50f", "Cwrtn rtn 0 50f"] if capture else [])
       + (["Xret dvp dvn kbn kbp rtp rtn vccd 0 vbn retimer"] if capture == "i" else []))
 
 
@@ -179,8 +199,8 @@ def loads(capture=False):
     clock_pair = "rtp rtn" if capture else "rkp rkn"
     for j in range(3):
         lines.append(f"Xld{j} b{j}p b{j}n {clock_pair} l{j}0p l{j}0n l{j}1p l{j}1n vccd 0 vbn demux_cml units=12")
-        lines.append(f"Cwb{j}p b{j}p 0 10f")
-        lines.append(f"Cwb{j}n b{j}n 0 10f")
+        lines.append(f"Cwb{j}p b{j}p 0 {28.5 if j == 1 else 25.5}f")
+        lines.append(f"Cwb{j}n b{j}n 0 {28.5 if j == 1 else 25.5}f")
     return "\n".join(lines)
 
 
@@ -279,7 +299,12 @@ def main():
                         help="capture instant after the sampling edge two periods on")
     args = parser.parse_args()
     folder = spice.prepare(args.folder)
-    (folder / "header.spice").write_text(spice.corner_header(args.corner))
+    if args.corner in crossed.CROSSED:
+        (folder / "header.spice").write_text(crossed.header(args.corner))
+        vdd = crossed.CROSSED[args.corner]["vdd"]
+    else:
+        (folder / "header.spice").write_text(spice.corner_header(args.corner))
+        vdd = spice.CORNERS[args.corner]["vdd"]
     cells = "\n".join(p.read_text() for p in sorted((ROOT / "spice").glob("*.sp")))
     (folder / "cells.spice").write_text(cells)
 
@@ -307,12 +332,11 @@ def main():
     inner = ["xc2.mp", "xc2.mn", "xc4.mp", "xc4.mn", "xc6.mp", "xc6.mn", "xenc.kp", "xenc.kn", "xenc.c4p", "xenc.c4n", "xenc.g1p", "xenc.g1n", "xenc.g0p",
              "xenc.g0n", "xenc.f1g2p", "xenc.f1g2n", "xenc.f1g1p", "xenc.f1g1n", "xenc.f1g0p",
              "xenc.f1g0n"]
-    saved = (["cksp", "cksn", "ksp", "ksn", "kbp", "kbn", "vcce"] + [f"b{j}{s}" for j in range(3) for s in "pn"]
+    saved = (["cksp", "cksn", "ksp", "ksn", "sksp", "sksn", "kbp", "kbn", "vcce"] + [f"b{j}{s}" for j in range(3) for s in "pn"]
              + [f"t{k}{s}" for k in range(1, 8) for s in "pn"] + inner)
     saved += sorted(nodes - set(saved))
     if args.capture:
         saved += ["rtp", "rtn"]
-    vdd = spice.CORNERS[args.corner]["vdd"]
     try:
         log = spice.run(deck(rows, saved, vdd, args.capture, start=args.clock_start), folder, "encoder",
                         timeout=7200)
@@ -328,7 +352,7 @@ def main():
     def diff(name):
         return vectors[f"v({name}p)"] - vectors[f"v({name}n)"]
 
-    spine = capture.rising_edges(times, vectors["v(ksp)"], vectors["v(ksn)"])
+    spine = capture.rising_edges(times, vectors["v(sksp)"], vectors["v(sksn)"])
     branch = capture.rising_edges(times, vectors["v(xenc.kp)"], vectors["v(xenc.kn)"])
     source = capture.rising_edges(times, vectors["v(cksp)"], vectors["v(cksn)"])
     first = spine[np.argmin(np.abs(spine - FIRST_EDGE))]

@@ -91,6 +91,8 @@ Vckp ckps 0 pulse({cklo} {ckhi} 100p 20p 20p 42.5p {tck})
 Vckn ckns 0 pulse({ckhi} {cklo} 100p 20p 20p 42.5p {tck})
 Rckp ckps ckp 50
 Rckn ckns ckn 50
+Cwkp ckp 0 53.5f ; the lane's spine feed (21.5 fF) and encoder branch (32 fF), tied here
+Cwkn ckn 0 53.5f
 
 * DEVICE UNDER TEST
 X1 inp inn ckp ckn ckp ckn vbg b0p b0n b1p b1n b2p b2n vcc 0 vbn flash_adc
@@ -478,5 +480,617 @@ let vce_sink_min = vecmin(v(x1.tp7) - v(x1.sep1))
 let vce_sink_max = vecmax(v(x1.tp7) - v(x1.sep1))
 let vsd_top_min = vecmin(v(vcc) - v(x1.sp0))
 print vce_sink_min vce_sink_max vsd_top_min
+
+* HEADROOM IN THE ADC
+* Latch tails on the re-biased spine and branch, and the Vce of every comparator device above its tails.
+let comparator_tail_min_v = vecmin(v(x1.xc1.mtail) - v(x1.xc1.mte1))
+let h = vecmin(v(x1.xc1.stail) - v(x1.xc1.ste1))
+if h lt comparator_tail_min_v
+  let comparator_tail_min_v = h
+end
+let h = vecmin(v(x1.xc2.mtail) - v(x1.xc2.mte1))
+if h lt comparator_tail_min_v
+  let comparator_tail_min_v = h
+end
+let h = vecmin(v(x1.xc2.stail) - v(x1.xc2.ste1))
+if h lt comparator_tail_min_v
+  let comparator_tail_min_v = h
+end
+let h = vecmin(v(x1.xc3.mtail) - v(x1.xc3.mte1))
+if h lt comparator_tail_min_v
+  let comparator_tail_min_v = h
+end
+let h = vecmin(v(x1.xc3.stail) - v(x1.xc3.ste1))
+if h lt comparator_tail_min_v
+  let comparator_tail_min_v = h
+end
+let h = vecmin(v(x1.xc4.mtail) - v(x1.xc4.mte1))
+if h lt comparator_tail_min_v
+  let comparator_tail_min_v = h
+end
+let h = vecmin(v(x1.xc4.stail) - v(x1.xc4.ste1))
+if h lt comparator_tail_min_v
+  let comparator_tail_min_v = h
+end
+let h = vecmin(v(x1.xc5.mtail) - v(x1.xc5.mte1))
+if h lt comparator_tail_min_v
+  let comparator_tail_min_v = h
+end
+let h = vecmin(v(x1.xc5.stail) - v(x1.xc5.ste1))
+if h lt comparator_tail_min_v
+  let comparator_tail_min_v = h
+end
+let h = vecmin(v(x1.xc6.mtail) - v(x1.xc6.mte1))
+if h lt comparator_tail_min_v
+  let comparator_tail_min_v = h
+end
+let h = vecmin(v(x1.xc6.stail) - v(x1.xc6.ste1))
+if h lt comparator_tail_min_v
+  let comparator_tail_min_v = h
+end
+let h = vecmin(v(x1.xc7.mtail) - v(x1.xc7.mte1))
+if h lt comparator_tail_min_v
+  let comparator_tail_min_v = h
+end
+let h = vecmin(v(x1.xc7.stail) - v(x1.xc7.ste1))
+if h lt comparator_tail_min_v
+  let comparator_tail_min_v = h
+end
+let comparator_vce_max_v = vecmax(v(x1.xc1.inpc) - v(x1.xc1.pe))
+let h = vecmax(v(x1.xc1.innc) - v(x1.xc1.pe))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.na1) - v(x1.xc1.inpc))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.pa1) - v(x1.xc1.innc))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc1.mn) - v(x1.xc1.mt))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc1.mp) - v(x1.xc1.mt))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc1.mn) - v(x1.xc1.mh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc1.mp) - v(x1.xc1.mh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc1.mp) - v(x1.pa1))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc1.mn) - v(x1.na1))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc1.mt) - v(x1.xc1.mtail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc1.mh) - v(x1.xc1.mtail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th1n) - v(x1.xc1.st))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th1p) - v(x1.xc1.st))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th1n) - v(x1.xc1.sh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th1p) - v(x1.xc1.sh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc1.st) - v(x1.xc1.stail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc1.sh) - v(x1.xc1.stail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc2.inpc) - v(x1.xc2.pe))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc2.innc) - v(x1.xc2.pe))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.na2) - v(x1.xc2.inpc))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.pa2) - v(x1.xc2.innc))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc2.mn) - v(x1.xc2.mt))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc2.mp) - v(x1.xc2.mt))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc2.mn) - v(x1.xc2.mh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc2.mp) - v(x1.xc2.mh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc2.mp) - v(x1.pa2))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc2.mn) - v(x1.na2))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc2.mt) - v(x1.xc2.mtail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc2.mh) - v(x1.xc2.mtail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th2n) - v(x1.xc2.st))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th2p) - v(x1.xc2.st))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th2n) - v(x1.xc2.sh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th2p) - v(x1.xc2.sh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc2.st) - v(x1.xc2.stail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc2.sh) - v(x1.xc2.stail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc3.inpc) - v(x1.xc3.pe))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc3.innc) - v(x1.xc3.pe))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.na3) - v(x1.xc3.inpc))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.pa3) - v(x1.xc3.innc))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc3.mn) - v(x1.xc3.mt))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc3.mp) - v(x1.xc3.mt))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc3.mn) - v(x1.xc3.mh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc3.mp) - v(x1.xc3.mh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc3.mp) - v(x1.pa3))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc3.mn) - v(x1.na3))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc3.mt) - v(x1.xc3.mtail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc3.mh) - v(x1.xc3.mtail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th3n) - v(x1.xc3.st))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th3p) - v(x1.xc3.st))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th3n) - v(x1.xc3.sh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th3p) - v(x1.xc3.sh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc3.st) - v(x1.xc3.stail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc3.sh) - v(x1.xc3.stail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc4.inpc) - v(x1.xc4.pe))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc4.innc) - v(x1.xc4.pe))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.na4) - v(x1.xc4.inpc))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.pa4) - v(x1.xc4.innc))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc4.mn) - v(x1.xc4.mt))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc4.mp) - v(x1.xc4.mt))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc4.mn) - v(x1.xc4.mh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc4.mp) - v(x1.xc4.mh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc4.mp) - v(x1.pa4))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc4.mn) - v(x1.na4))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc4.mt) - v(x1.xc4.mtail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc4.mh) - v(x1.xc4.mtail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th4n) - v(x1.xc4.st))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th4p) - v(x1.xc4.st))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th4n) - v(x1.xc4.sh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th4p) - v(x1.xc4.sh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc4.st) - v(x1.xc4.stail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc4.sh) - v(x1.xc4.stail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc5.inpc) - v(x1.xc5.pe))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc5.innc) - v(x1.xc5.pe))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.na5) - v(x1.xc5.inpc))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.pa5) - v(x1.xc5.innc))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc5.mn) - v(x1.xc5.mt))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc5.mp) - v(x1.xc5.mt))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc5.mn) - v(x1.xc5.mh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc5.mp) - v(x1.xc5.mh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc5.mp) - v(x1.pa5))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc5.mn) - v(x1.na5))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc5.mt) - v(x1.xc5.mtail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc5.mh) - v(x1.xc5.mtail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th5n) - v(x1.xc5.st))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th5p) - v(x1.xc5.st))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th5n) - v(x1.xc5.sh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th5p) - v(x1.xc5.sh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc5.st) - v(x1.xc5.stail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc5.sh) - v(x1.xc5.stail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc6.inpc) - v(x1.xc6.pe))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc6.innc) - v(x1.xc6.pe))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.na6) - v(x1.xc6.inpc))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.pa6) - v(x1.xc6.innc))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc6.mn) - v(x1.xc6.mt))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc6.mp) - v(x1.xc6.mt))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc6.mn) - v(x1.xc6.mh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc6.mp) - v(x1.xc6.mh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc6.mp) - v(x1.pa6))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc6.mn) - v(x1.na6))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc6.mt) - v(x1.xc6.mtail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc6.mh) - v(x1.xc6.mtail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th6n) - v(x1.xc6.st))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th6p) - v(x1.xc6.st))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th6n) - v(x1.xc6.sh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th6p) - v(x1.xc6.sh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc6.st) - v(x1.xc6.stail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc6.sh) - v(x1.xc6.stail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc7.inpc) - v(x1.xc7.pe))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc7.innc) - v(x1.xc7.pe))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.na7) - v(x1.xc7.inpc))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.pa7) - v(x1.xc7.innc))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc7.mn) - v(x1.xc7.mt))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc7.mp) - v(x1.xc7.mt))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc7.mn) - v(x1.xc7.mh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc7.mp) - v(x1.xc7.mh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc7.mp) - v(x1.pa7))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc7.mn) - v(x1.na7))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc7.mt) - v(x1.xc7.mtail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc7.mh) - v(x1.xc7.mtail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th7n) - v(x1.xc7.st))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th7p) - v(x1.xc7.st))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th7n) - v(x1.xc7.sh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.th7p) - v(x1.xc7.sh))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc7.st) - v(x1.xc7.stail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let h = vecmax(v(x1.xc7.sh) - v(x1.xc7.stail))
+if h gt comparator_vce_max_v
+  let comparator_vce_max_v = h
+end
+let encoder_latch_tail_min_v = vecmin(v(x1.xenc.xm1g2.t) - v(x1.xenc.xm1g2.te1))
+let h = vecmin(v(x1.xenc.xs1g2.t) - v(x1.xenc.xs1g2.te1))
+if h lt encoder_latch_tail_min_v
+  let encoder_latch_tail_min_v = h
+end
+let h = vecmin(v(x1.xenc.xm2g2.t) - v(x1.xenc.xm2g2.te1))
+if h lt encoder_latch_tail_min_v
+  let encoder_latch_tail_min_v = h
+end
+let h = vecmin(v(x1.xenc.xs2g2.t) - v(x1.xenc.xs2g2.te1))
+if h lt encoder_latch_tail_min_v
+  let encoder_latch_tail_min_v = h
+end
+let h = vecmin(v(x1.xenc.xm1g1.t) - v(x1.xenc.xm1g1.te1))
+if h lt encoder_latch_tail_min_v
+  let encoder_latch_tail_min_v = h
+end
+let h = vecmin(v(x1.xenc.xs1g1.t) - v(x1.xenc.xs1g1.te1))
+if h lt encoder_latch_tail_min_v
+  let encoder_latch_tail_min_v = h
+end
+let h = vecmin(v(x1.xenc.xm2g1.t) - v(x1.xenc.xm2g1.te1))
+if h lt encoder_latch_tail_min_v
+  let encoder_latch_tail_min_v = h
+end
+let h = vecmin(v(x1.xenc.xs2g1.t) - v(x1.xenc.xs2g1.te1))
+if h lt encoder_latch_tail_min_v
+  let encoder_latch_tail_min_v = h
+end
+let h = vecmin(v(x1.xenc.xm1g0.t) - v(x1.xenc.xm1g0.te1))
+if h lt encoder_latch_tail_min_v
+  let encoder_latch_tail_min_v = h
+end
+let h = vecmin(v(x1.xenc.xs1g0.t) - v(x1.xenc.xs1g0.te1))
+if h lt encoder_latch_tail_min_v
+  let encoder_latch_tail_min_v = h
+end
+let h = vecmin(v(x1.xenc.xm2g0.t) - v(x1.xenc.xm2g0.te1))
+if h lt encoder_latch_tail_min_v
+  let encoder_latch_tail_min_v = h
+end
+let h = vecmin(v(x1.xenc.xs2g0.t) - v(x1.xenc.xs2g0.te1))
+if h lt encoder_latch_tail_min_v
+  let encoder_latch_tail_min_v = h
+end
+let encoder_xor_tail_min_v = vecmin(v(x1.xenc.b0t) - v(x1.xenc.b0e1))
+let h = vecmin(v(x1.xenc.b1t) - v(x1.xenc.b1e1))
+if h lt encoder_xor_tail_min_v
+  let encoder_xor_tail_min_v = h
+end
+let h = vecmin(v(x1.xenc.b2t) - v(x1.xenc.b2e1))
+if h lt encoder_xor_tail_min_v
+  let encoder_xor_tail_min_v = h
+end
+print comparator_tail_min_v comparator_vce_max_v encoder_latch_tail_min_v encoder_xor_tail_min_v
 .endc
 .end

@@ -25,6 +25,8 @@ Vckp ckps 0 pulse({cklo} {ckhi} 100p 20p 20p 42.5p {tck})
 Vckn ckns 0 pulse({ckhi} {cklo} 100p 20p 20p 42.5p {tck})
 Rckp ckps ckp 50
 Rckn ckns ckn 50
+Cwkp ckp 0 53.5f ; the lane's spine feed (21.5 fF) and encoder branch (32 fF), tied here
+Cwkn ckn 0 53.5f
 
 * DEVICE UNDER TEST
 X1 inp inn ckp ckn ckp ckn vbg b0p b0n b1p b1n b2p b2n vcc 0 vbn flash_adc

@@ -32,8 +32,8 @@ XRtermi ip in 0 rppd w=4e-6 l=1.3e-6     ; 100 ohm differential termination of t
 
 * I CLOCK TREE
 Xin_i ip in ckip ckin vccin_i 0 vbn clock_buffer units=24
-Cwckip ckip 0 20f                        ; 150 um to the ADC drivers and the divider
-Cwckin ckin 0 20f
+Cwckip ckip 0 32f                        ; 200 um to the ADC drivers and the divider, as in the lane
+Cwckin ckin 0 32f
 Xadc0 ckip ckin a0p a0n vccadc0 0 vbn clock_buffer units=52
 Xadc2 ckin ckip a2p a2n vccadc2 0 vbn clock_buffer units=52
 
@@ -53,8 +53,8 @@ Xl2 a2p a2n latch_clocks
 
 * DIVIDER AND RETIMER
 Xdiv ckip ckin dvp dvn vccdiv 0 vbn divider_cml
-Cwdivp dvp 0 10f                         ; 60 um to the retimer
-Cwdivn dvn 0 10f
+Cwdivp dvp 0 27.75f                      ; route to the retimer and the divider's feedback, as in the lane
+Cwdivn dvn 0 27.75f
 Xret dvp dvn a0n a0p rp rn vccret 0 vbn retimer
 
 * DEMUX CLOCK LOAD
@@ -68,8 +68,8 @@ Xd0 dh dl rp rn d0q0p d0q0n d0q1p d0q1n vccdmx 0 vbn demux_cml units=12
 Xd1 dl dh rp rn d1q0p d1q0n d1q1p d1q1n vccdmx 0 vbn demux_cml units=12
 Xd2 dh dl rp rn d2q0p d2q0n d2q1p d2q1n vccdmx 0 vbn demux_cml units=12
 Vccdmx vccdmx 0 {vdd}
-Cwdmp rp 0 20f                           ; 150 um of clock wire to the three stages
-Cwdmn rn 0 20f
+Cwdmp rp 0 50f                           ; route to the three stages and their clock pairs, as in the lane
+Cwdmn rn 0 50f
 
 .control
 foreach cextra 1f 200f 400f 600f

@@ -48,6 +48,14 @@ XL2p out2p vccadc 0 ladder_load
 XL2n out2n vccadc 0 ladder_load
 XL3p out3p vccadc 0 ladder_load
 XL3n out3n vccadc 0 ladder_load
+Cwo0p out0p 0 36f ; 240 um follower route, as in the lane
+Cwo0n out0n 0 36f
+Cwo1p out1p 0 36f
+Cwo1n out1n 0 36f
+Cwo2p out2p 0 36f
+Cwo2n out2n 0 36f
+Cwo3p out3p 0 36f
+Cwo3n out3n 0 36f
 
 .control
 op

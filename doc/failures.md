@@ -69,6 +69,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Threshold deck stopped at some corners.** The threshold deck's transient stops with a time step too small at one corner or another, depending on its start and integration method. With gear and the clocks apart from t = 0 it runs at typical and slow, while at cold its operating point needs minutes of gmin stepping. With the trapezoidal method it stops at the ramp's first corner at slow, and started from the clocks' rest level it stops within 60 ps at typical and slow but runs at cold. The cause was not found. The deck tries the start that runs at typical and slow first and the one that runs at cold next, each with a time limit, then a nodeset and the sparse solver.
 
 - **Lane bench stopped after its decision.** Two leftover lines printed the capture margins under keys that the decision no longer returns, so the bench raised KeyError before it saved its result. They were removed, and the margins print once under their present names.
+- **Wire loads counted twice or missing.** Leaf blocks loaded their own ports (the follower outputs, the encoder's b1, the divider output, the demultiplexers' data and clock inputs, the comparator's preamp outputs) while the level above loaded the same nets again, the ADC clock was loaded as a spine both in the lane and in the flash ADC, and the ladder taps, equaliser outputs and first-to-second 1:2 nets carried nothing. The estimates ran from 0.067 to 0.2 fF/um. Every net now carries one Cw in the lowest level that holds all its ends, at one density a layer from the PDK's extraction rules (block interfaces, wire loads).
 
 ## Logic
 

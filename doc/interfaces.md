@@ -29,7 +29,7 @@ Latches are series-gated: the clock pair sits under the data pair, so clock nets
 - ADC k samples on clock phase 90k degrees of 8 GHz: ADC 0 on I, ADC 1 on Q, ADC 2 on I with the pair swapped, ADC 3 on Q swapped. Global sample m belongs to ADC m mod 4, and samples are 31.25 ps apart.
 - A comparator takes its sample at the rising edge of ckp - ckn. The master latch tracks while the clock is low and holds while it is high, and the slave passes the held value while the clock is high, so the output settles one clock-to-output delay after the rising edge and holds for one 125 ps period.
 - Each ADC has two clock drivers on its own I or Q nets. The spine drives the comparators, and a smaller branch drives the encoder's flip-flops (ports ckep and cken of flash_adc), so the spine keeps its load.
-- The encoder retimes its three Gray bits with two master-slave flip-flops on the rising edges of the branch, so a code sampled at edge n leaves the encoder after edge n + 2. Its binary code is valid from 294 to 389 ps after the sampling edge at typical (encoder deck), and the lane reads each code two periods behind its sampling edge.
+- The encoder retimes its three Gray bits with two master-slave flip-flops on the rising edges of the branch, so a code sampled at edge n leaves the encoder after edge n + 2. Its binary code is valid from 308 to 391 ps after the sampling edge at typical (encoder deck), and the lane reads each code two periods behind its sampling edge.
 - ADC 0's first 1:2 is clocked by the 4 GHz clock from the divider, retimed by a flip-flop clocked on I's falling edge, taken from ADC 0's encoder branch with the pair swapped, so the capture and the encoder's flip-flops follow the same clock.
 
 ## Comparator thresholds
@@ -40,9 +40,33 @@ Each ADC has two rsil ladders, one per polarity, with taps 0 to 6 and the follow
 
 - One leaf block a file, `.subckt NAME` equal to the file's name. Internal nets have plain names. The flash ADC, which is not a leaf, also holds its dummy preamp.
 - Matched pairs are separate unit instances (XQ1a, XQ1b, ...), never Nx or m on one instance. No instance sets mm_ok.
-- Resistors and capacitors are the kit's (rppd, rsil, rhigh, cap_cmim). Estimated wire loads are plain capacitors named Cw..., each with its length estimate beside it.
+- Resistors and capacitors are the kit's (rppd, rsil, rhigh, cap_cmim). Estimated wire loads are plain capacitors named Cw..., each with its length estimate beside it (see Wire loads).
 - MOS devices carry as, ad, ps and pd.
 - Each device has the reason for its size in a short comment beside it.
+
+## Wire loads
+
+Until a block is drawn, its wires are estimated as plain capacitors to vss named Cw..., each with its length beside it. Every estimate is a layer's density times the length. The densities come from the PDK's Magic extraction rules (`libs.tech/magic/ihp-sg13g2-extract.tech`, style ngspice, nominal variant), which give area and fringe capacitance to substrate and the sidewall term to a neighbour. A wire is counted with its area, the fringe of both edges and the sidewall to its pair partner at the stated spacing.
+
+| layer | width, spacing | area (aF/um²) | fringe (aF/um an edge) | sidewall (aF/um) | density (fF/um) | routes on it |
+|---|---|---|---|---|---|---|
+| Metal3 | 0.5 um, 0.5 um | 11.994 | 31.352 | 37.679 / (s - 0.045) = 82.8 | 0.15 | every data, tap and bias net, and local wiring inside blocks |
+| TopMetal1 | 2 um, 2 um | 5.649 | 37.383 | 162.172 / (s + 0.343) = 69.2 | 0.16 | clock routes between blocks, the flash ADC's spine and the encoder's clock spine |
+| Metal5 (MIM bottom plate) | plate | 7.136 | 27.527 | | | bottom plate of a cap_cmim, added to the Cw of the net it sits on |
+
+The kit's cap_cmim model carries no bottom plate, so a coupling capacitor's plate is added to the wire estimate on its net: 13.5 fF for the flash ADC's 36.5 um plates, 4.3 fF for the encoder's 18 um, 2.9 fF for the clock buffer's 14 um and 1.8 fF for the 10 um plates of the retimer and divider.
+
+Every net carries exactly one Cw, placed in the lowest level that holds every end of the net. A leaf block loads only nets that stay inside it. A net that leaves a block is loaded in `flash_adc` or `rx_lane` with its whole length, the part inside the blocks at its ends included, and a leaf's own testbench puts the same load on its ports. The pad is the testbench's, so the front end keeps the route from the pad on its inputs. Nets that abut (series resistor units) and static nets (the held clocks of the replica demultiplexers) carry none.
+
+The lengths come from this floor plan:
+
+- Each flash ADC is a column of nine preamp slots (seven comparators and two dummy preamps) at a 40 um pitch. Both ladders run along the column, about 360 um long, and every tap and equaliser output reaches its preamp through about 20 um.
+- The averaging route of a preamp output spans one pitch (40 um), and inside a comparator the preamp output runs 40 um to the master.
+- The clock spine runs 300 um along the seven comparators. The ADC's two clock drivers sit at its edge, 50 um from the spine's coupling capacitors, and the encoder sits 80 um from the comparators.
+- The four ADC columns stand side by side at a pitch of 150 um, ADCs 0 and 2 on one side of the front end and ADCs 1 and 3 on the other, so each bench clock buffer reaches its two ADC drivers, their encoder branches and its divider through about 200 um. Each encoder branch also runs 200 um, to the encoder and to the ADC's retimer.
+- The follower routes to the ladders' centre taps are matched to the outer ADCs' length, about 240 um, so every ADC sees the same load.
+- A first 1:2 sits 150 um from its encoder, and the second 1:2 another 50 um on. The divider is 150 um from the retimer, which reaches its three demultiplexers through 200 um.
+- vbn runs about 3 mm to every tail in the lane, and vbg 600 um to the four ladder references.
 
 ## Clock chain below 4 GHz
 

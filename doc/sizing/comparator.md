@@ -12,7 +12,7 @@ The preamp outputs are ports, because the flash ADC ties neighbouring preamp out
 | vcc, vss, vbn | supply, bias | 2.5 V, 0 V, tail base bias |
 | pap, pan | in/out | preamp outputs, for the averaging network |
 
-All figures below come from the schematic, run with the comparator testbench (the comparator deck in the unit benches) at the corner named. The bench feeds each input through an 18 ohm tap resistance, clocks at 8 GHz through 50 ohm with 20 ps edges at vcc - 1.0 V ± 0.15 V, biases the tails from the bias block, and loads each output with 10 fF of encoder input and 10 fF of wire (100 um).
+All figures below come from the schematic, run with the comparator testbench (the comparator deck in the unit benches) at the corner named. The bench feeds each input through an 18 ohm tap resistance, clocks at 8 GHz through 50 ohm with 20 ps edges at vcc - 1.0 V ± 0.15 V, biases the tails from the bias block, loads each output with 10 fF of encoder input and 10 fF of wire (100 um), and each preamp output with the flash ADC's 12 fF route.
 
 ## Sizes
 

@@ -30,29 +30,29 @@ The five latches share the tail current equally, so each carries units/5 units (
 | latch tail | ceil(units/5) x npn13G2 Nx=1 (three at units=12) | whole devices, below unit density |
 | tail resistor | rppd l=1.5u, w from units (2.28u at units=12) | sets units/5 x 0.25 mA from vbn |
 | loads | rppd l=4.37u, w = units/5 um (2.4u at units=12, 500 ohm) | 0.3 V swing |
-| wire loads | Cw 2 fF on data and internal nets, 4 fF on each clock net | 20 um, and 40 um to five clock pairs |
+| wire loads | Cw 3 fF on internal nets | 20 um of Metal3. The data and clock ports are loaded with their routes where the demultiplexer is placed |
 
 ## Testbench
 
-The demux_cml bench feeds a 40-bit PRBS7 segment at 8 Gb/s from a CML stage that stands in for the encoder output (0.5 mA, 600 ohm loads), driven through 50 ohm with 20 ps edges, with 10 fF of route. The 4 GHz clock comes through 50 ohm with 20 ps edges into emitter followers (npn13G2 Nx=2 with 1.5 kohm pulldowns), which set the lower level as a clock driver will. Each output drives a next-level demux_cml input (units=6, clock held) and 5 fF of route. The bias is a bench stand-in that follows the resistor corner, not the bias block.
+The demux_cml bench feeds a 40-bit PRBS7 segment at 8 Gb/s from a CML stage that stands in for the encoder output (0.5 mA, 600 ohm loads), driven through 50 ohm with 20 ps edges, with the lane's 25.5 fF of route. The 4 GHz clock comes through 50 ohm with 20 ps edges into emitter followers (npn13G2 Nx=2 with 1.5 kohm pulldowns), which set the lower level as a clock driver will. Each output drives a next-level demux_cml input (units=6, clock held) and the lane's 10.5 fF of route. The bias is a bench stand-in that follows the resistor corner, not the bias block.
 
 The clock delay is swept over one UI in 25 steps of 5 ps. At each step every output bit after the first cycle is compared with the bit sent (36 bits a step, 900 in all), and the phase is measured at the demux pins as the clock crossing less the bit centre. The passing window is the longest run of phases with no error. The setup and hold times below are the edges of that window measured from the data crossings, so they carry the 5 ps step as their resolution.
 
 ## Results
 
-All figures come from the schematic, benches/unit/demux_cml.sp, with the device at units=12.
+All figures come from the schematic, benches/unit/demux_cml.sp, with the device at units=12. The typical column was run with the present wire loads, and the cold and fast columns with the earlier ones (10 fF on the data input, 5 fF on each output and 2 to 4 fF inside the block).
 
 | figure | typical | cold | fast |
 |---|---|---|---|
 | supply current, units=12 (mA) | 2.94 | 2.70 | 3.21 |
 | supply current, units=6 loads (mA each) | 1.50 | 1.38 | 1.62 |
-| output swing, single-ended (V) | 0.327 | 0.328 | 0.322 |
+| output swing, single-ended (V) | 0.323 | 0.328 | 0.322 |
 | bits compared, errors inside the window | 900, 0 | 900, 0 | 900, 0 |
 | passing window (ps of 125) | 115 | 115 | 125 (no step fails) |
-| setup margin from bit centre (ps) | 53.5 | 53.4 | 62.5 |
-| hold margin from bit centre (ps) | 61.5 | 61.6 | 62.5 |
-| setup time, upper bound (ps) | 9.0 | 9.1 | under 5 |
-| hold time, upper bound (ps) | 1.0 | 0.9 | under 5 |
+| setup margin from bit centre (ps) | 54.1 | 53.4 | 62.5 |
+| hold margin from bit centre (ps) | 60.9 | 61.6 | 62.5 |
+| setup time, upper bound (ps) | 8.4 | 9.1 | under 5 |
+| hold time, upper bound (ps) | 1.6 | 0.9 | under 5 |
 
 At typical and cold only the step nearest the data crossing fails, 2 to 4 ps after it (10 to 18 errors of 36). At fast no step fails, so the failing region is narrower than the 5 ps step. The currents follow the bias stand-in, which tracks rppd, so they move with the resistor corner while the swing stays near 0.33 V.
 

@@ -27,7 +27,7 @@ The block draws 4.25 mA (17 units): two 8-unit latches and the 0.25 mA rebias di
 
 ## Testbench
 
-`benches/unit/divider_cml.sp` drives the I clock from the bench (8 GHz +200 ppm, 50 ohm a side, 20 ps edges, 0.5 V single-ended at the pins, 150 fF pads, 100 ohm rppd termination) into the `units=24` input clock buffer, which also drives the ADC 0 and ADC 2 clock drivers with their latch clock loads. The divider drives the real `retimer` through 10 fF of wire, and the retimer is loaded with an RC stand-in of six latch clock pairs (82 fF behind 23 ohm a side plus 20 fF). The bias comes from the `bias` block. The delay runs from the rising crossing of the divider's own clock input to the next output crossing.
+`benches/unit/divider_cml.sp` drives the I clock from the bench (8 GHz +200 ppm, 50 ohm a side, 20 ps edges, 0.5 V single-ended at the pins, 150 fF pads, 100 ohm rppd termination) into the `units=24` input clock buffer, which also drives the ADC 0 and ADC 2 clock drivers with their latch clock loads. The divider drives the real `retimer` through the lane's 27.75 fF of wire, and the retimer is loaded with an RC stand-in of six latch clock pairs (82 fF behind 23 ohm a side plus the lane's 50 fF of wire). The bias comes from the `bias` block. The delay runs from the rising crossing of the divider's own clock input to the next output crossing.
 
 ## Results
 

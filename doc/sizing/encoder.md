@@ -46,29 +46,29 @@ Points that are not obvious from the netlist:
 | clock rebias | 2 kohm to a 3.6 k over 6.4 k divider, 150 fF on the tap | 0.64 vcc, corner near 150 MHz |
 | XOR and b2 tails | three units (0.75 mA), 400 ohm loads | 0.3 V into the output route |
 | followers | npn13G2 Nx=1, rppd w=0.5u l=20u pulldown | about 0.15 mA, drives one or two lower pairs |
-| wire loads | Cw 2 to 12 fF | 20 to 120 um at 0.1 fF/um |
+| wire loads | Cw 3 to 23.5 fF | 20 to 30 um of Metal3 at 0.15 fF/um, and the clock spine's 120 um of TopMetal1 at 0.16 fF/um with its 4.3 fF bottom plate. The outputs are loaded with their routes where the ADC is placed |
 
 ## Testbench
 
-`benches/unit/encoder.py CORNER FOLDER` writes and runs the deck. Seven comparators take their differential inputs from bench sources through 18 ohm, each step centred on the falling clock edge ahead of its sample. A bench clock (8 GHz, 50 ohm a side, 20 ps edges, 150 fF pads, 100 ohm termination) drives a `units=24` input buffer, which drives the spine (`units=52` with the seven comparators and 20 fF of wire) and the encoder's branch (`units=24` with 15 fF of wire). Each output drives a replica demux_cml input (`units=12`, clock held) and 10 fF of route. The bias comes from the bias block.
+`benches/unit/encoder.py CORNER FOLDER` writes and runs the deck. Seven comparators take their differential inputs from bench sources through 18 ohm, each step centred on the falling clock edge ahead of its sample. A bench clock (8 GHz, 50 ohm a side, 20 ps edges, 150 fF pads, 100 ohm termination) drives a `units=24` input buffer, which drives the spine (`units=52` into the flash ADC's coupling capacitors, re-bias and 300 um spine, with the seven comparators) and the encoder's branch (`units=24`). Each comparator's preamp outputs carry the flash ADC's 12 fF routes without the averaging resistors. Each output drives a replica demux_cml input (`units=12`, clock held). Every wire load is the lane's. The bias comes from the bias block.
 
 The main run takes the codes 0 to 7 and back with some full-scale jumps, all 42 single-bubble patterns and a late t2, t4 and t6 (0.5 mV after a 25 mV sample the other way, in both directions). Every other comparator has 25 mV of overdrive. A comparator remembers its last decision by 2 to 5 mV, so 0.5 mV after a sample the other way is not late at all. The imbalance runs (`--calibrate`, then `--sweep-at`) therefore first find the comparator's balance point after a fixed history of two 25 mV samples the other way, and then place t4, and a late t2, t4 and t6, at that point plus small offsets. Each code is read two periods and 95 ps after its sampling edge at the spine. It must lie within one LSB of the intended code, a bubble must give exactly what the majority and Gray formulas give, and every bit must be at least 0.15 V from zero. The deck also prints the span over which every bit holds 0.15 V on its side around that instant, the least setup and hold at each flip-flop's master input against the branch clock at the latches (over the deterministic samples), and the highest and lowest Vce over the whole transient.
 
 ## Results
 
-All figures come from the schematic, the encoder deck (`benches/unit/encoder.py`) at the corner named. Times are measured from the spine's rising edge at the comparators (the sampling edge). The code window is the span around the read instant over which every output bit holds at least 0.15 V on its side, so it is a little narrower than the span between zero crossings.
+All figures come from the schematic, the encoder deck (`benches/unit/encoder.py`) at the corner named. Times are measured from the spine's rising edge at the comparators (the sampling edge). The code window is the span around the read instant over which every output bit holds at least 0.15 V on its side, so it is a little narrower than the span between zero crossings. The typical column was run with the present wire loads and the comparators on the flash ADC's AC-coupled spine, and the other columns with the earlier loads and the comparators on the driver's output.
 
 | figure | typical | slow | cold | fast |
 |---|---|---|---|---|
-| supply current (mA) | 22.40 | 20.08 | 20.35 | 25.05 |
+| supply current (mA) | 22.39 | 20.08 | 20.35 | 25.05 |
 | samples checked, code errors | 80, 0 | 132, 0 | 80, 0 | 80, 0 |
-| branch edge after spine edge (ps) | 1.23 | 1.59 | 1.21 | 1.07 |
-| code valid from (ps) | 294.3 | 307.2 | 301.6 | 286.0 |
-| code valid to (ps) | 388.5 | 391.9 | 390.4 | 385.8 |
-| middle of the code (ps) | 341.4 | 349.6 | 346.0 | 335.9 |
-| branch edge to code valid, clock-to-output (ps) | 43.1 | 55.6 | 50.4 | 34.9 |
-| first flip-flop, setup / hold (ps) | 92.4 / 14.0 | 82.0 / 18.5 | 87.0 / 16.5 | 96.5 / 11.1 |
-| second flip-flop, setup / hold (ps) | 117.6 / 7.3 | 115.3 / 9.5 | 116.3 / 8.5 | 119.2 / 5.8 |
+| branch edge after spine edge (ps) | 1.65 | 1.59 | 1.21 | 1.07 |
+| code valid from (ps) | 307.7 | 307.2 | 301.6 | 286.0 |
+| code valid to (ps) | 390.5 | 391.9 | 390.4 | 385.8 |
+| middle of the code (ps) | 349.1 | 349.6 | 346.0 | 335.9 |
+| branch edge to code valid, clock-to-output (ps) | 56.1 | 55.6 | 50.4 | 34.9 |
+| first flip-flop, setup / hold (ps) | 91.2 / 14.1 | 82.0 / 18.5 | 87.0 / 16.5 | 96.5 / 11.1 |
+| second flip-flop, setup / hold (ps) | 117.3 / 7.6 | 115.3 / 9.5 | 116.3 / 8.5 | 119.2 / 5.8 |
 
 The first flip-flop's hold is the comparator's delay plus one summing gate, less the branch's lag behind the spine. The second flip-flop's hold is the first one's clock-to-output delay, as in any chain of master-slave flip-flops on one clock. Every bubble pattern decoded to the code that the majority and Gray formulas give, which lies within one LSB of the code it sits in.
 
@@ -82,6 +82,8 @@ ADC 0's first 1:2 captures on both edges of the retimed 4 GHz clock, which follo
 | capture setup (ps) | 44.8 | 40.7 | not run | 47.5 |
 | capture hold (ps) | 64.3 | 63.7 | not run | 64.8 |
 
+These capture figures come from runs with the earlier wire loads and the comparators on the driver's output.
+
 At cold the capture deck's operating point did not converge, with KLU or the sparse solver, from the clock at its common mode or at 10% or 100% of its swing, so cold has no capture figure yet. On Q's falling edge at slow the capture fell 116.0 ps after the sampling edge, with 70.0 ps of setup and 34.1 ps of hold, so I's edge leaves the larger least margin. The lane was not run to completion with the retimed encoder.
 
 ## Headroom
@@ -93,7 +95,7 @@ Measured over the whole transient of the encoder deck, schematic, on every npn13
 | cold (2.375 V, 0 C, ss) | 1.213 V (xqb2a) | 0.430 V (xqb0t1) |
 | fast (2.625 V, 0 C, ff) | 1.391 V (xc6c.xqt) | 0.679 V (xm1g0.xqt1) |
 | slow (2.375 V, 105 C, ss) | 1.235 V (xc1a.xqt) | 0.466 V (xm1g0.xqt1) |
-| typical | 1.292 V (xc6c.xqt) | 0.588 V (xm1g0.xqt1) |
+| typical | 1.287 V (xc6c.xqt) | 0.588 V (xm1g0.xqt1) |
 
 At typical, slow and fast the highest Vce is on a summing pair's tail unit, whose collector sits one Vbe and the 0.3 V series drop below vcc, and the lowest tail is in a first flip-flop master at a crossing of its rebiased clock. At cold the b0 XOR's tail is lowest, at a crossing of its lower input, with 30 mV to spare.
 

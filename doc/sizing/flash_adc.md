@@ -15,7 +15,7 @@ The clock spine is AC-coupled at the ADC's clock input and re-biased near 0.6 vc
 | b0p ... b2n | out | encoder outputs, upper CML level |
 | vcc, vss, vbn | supply, bias | 2.5 V, 0 V, tail base bias |
 
-All figures come from the schematic. The thresholds at every corner come from the threshold deck (adc_thresholds in the unit benches), and the tap delay, input capacitance, codes and clocked thresholds from the flash ADC testbench (flash_adc in the unit benches), at the corner named. Both benches drive each input through 50 ohm, bias the block from the bias block and load each encoder output with 20 fF (one demux_cml data pair and 100 um of wire).
+All figures come from the schematic. The thresholds at every corner come from the threshold deck (adc_thresholds in the unit benches), and the tap delay, input capacitance, codes and clocked thresholds from the flash ADC testbench (flash_adc in the unit benches), at the corner named. Both benches drive each input through 50 ohm, bias the block from the bias block, load each encoder output with 20 fF (one demux_cml data pair and 100 um of wire) and put the lane's spine-feed and encoder-branch routes (21.5 and 32 fF) on their one clock.
 
 ## Ladder current
 
@@ -44,15 +44,15 @@ The ADC draws 37.97 mA at typical. The ladders take 3.0 mA and the reference 0.5
 
 ## Tap delay
 
-Each tap loads the ladder with one preamp input of 66 fF, and the dummy preamps load the end taps as much. Tap 0 then lags tap 3 by 9 R C (6 R C from the comparators and 3 R C from the dummy), about 10 ps. Each comparator input therefore reaches its tap through rsil units that bring every input to the delay of an outer tap: 150 ohm on tap 3, 83 ohm on taps 2 and 4, and 33 ohm on taps 1 and 5, built from the 100 ohm unit in series and parallel. The base current through them is the same on both inputs of a comparator, so it adds no offset.
+Each tap loads the ladder with one preamp input of 66 fF and 3 fF of wire, and the dummy preamps load the end taps as much. Tap 0 then lags tap 3 by 9 R C (6 R C from the comparators and 3 R C from the dummy), about 10 ps. Each comparator input therefore reaches its tap through rsil units that bring every input to the delay of an outer tap: 150 ohm on tap 3, 83 ohm on taps 2 and 4, and 33 ohm on taps 1 and 5, built from the 100 ohm unit in series and parallel. The base current through them is the same on both inputs of a comparator, so it adds no offset.
 
 | figure (typical, flash_adc_ac in the unit benches, schematic) | value |
 |---|---|
-| delay from pins to centre comparator, 4 GHz | 10.37 ps |
-| delay from pins to outer comparator 1 | 11.03 ps |
-| tap delay spread over the seven comparators | 2.30 ps |
-| input capacitance a pin, 4 GHz | 0.43 pF |
-| supply current | 50.0 mA |
+| delay from pins to centre comparator, 4 GHz | 10.78 ps |
+| delay from pins to outer comparator 1 | 11.56 ps |
+| tap delay spread over the seven comparators | 2.37 ps |
+| input capacitance a pin, 4 GHz | 0.44 pF |
+| supply current, bias block included | 66.6 mA |
 
 The spread is over its 1.5 ps limit. The equalisers were sized by Elmore delay alone and have not been trimmed against this measurement.
 
@@ -61,7 +61,7 @@ The spread is over its 1.5 ps limit. The equalisers were sized by Elmore delay a
 | device | size | reason |
 |---|---|---|
 | coupling capacitors | cap_cmim 36.5u x 36.5u, 2 pF a side | about ten times the spine's 14 latch clock pairs and wire |
-| bottom plates | 20 fF a side, on the driver side | |
+| bottom plates | 13.5 fF a side, on the driver side | Metal5 area and edge capacitance, loaded with the driver's route where the ADC is placed |
 | re-bias resistors | rppd w=2u l=3.5u, 500 ohm a side | corner near 160 MHz. The clock pairs' base current drops only a few mV across them |
 | divider | rppd 1.6 k over 2.6 k, 0.6 mA | spine near 0.6 vcc, which keeps every latch tail above 0.4 V at cold |
 | divider decoupling | cap_cmim 26u x 26u, 1 pF to vcc | holds the spine level to vcc at the clock rate |

@@ -30,7 +30,7 @@ The block draws 8.25 mA (33 units).
 
 ## Testbench
 
-`benches/unit/retimer.sp` builds the I clock tree as in the divider testbench: the bench clock (8 GHz +200 ppm, 50 ohm a side, 20 ps edges, 0.5 V single-ended at the pins, 150 fF pads, 100 ohm rppd termination) into the `units=24` input clock buffer, the ADC 0 and ADC 2 clock drivers with their latch clock loads, and the real `divider_cml`. The retimer takes the divider output and ADC 0's clock driver output swapped. It drives three `demux_cml` instances (`units=12`) with their data held at a static code, plus 20 fF of wire a side. The bias comes from the `bias` block.
+`benches/unit/retimer.sp` builds the I clock tree as in the divider testbench: the bench clock (8 GHz +200 ppm, 50 ohm a side, 20 ps edges, 0.5 V single-ended at the pins, 150 fF pads, 100 ohm rppd termination) into the `units=24` input clock buffer, the ADC 0 and ADC 2 clock drivers with their latch clock loads, and the real `divider_cml`. The retimer takes the divider output and ADC 0's clock driver output swapped. It drives three `demux_cml` instances (`units=12`) with their data held at a static code, plus the lane's 50 fF of wire a side. The bias comes from the `bias` block.
 
 The divider's delay is swept by adding wire capacitance on its output (1 fF to 600 fF a side). For each step the testbench prints the divider delay, the time by which the divider edge leads ADC 0's falling clock edge, the retimer delay from that falling edge, and the spacing and duty cycle of the retimed clock.
 

@@ -18,7 +18,7 @@ All figures below come from the schematic.
 | CTLE loads | rppd 92 ohm a side (w=6u) | | 0.18 V drop puts the follower outputs near vcc - 1 V |
 | followers | 4 pairs, 8 unit npn13G2 a side | 2 mA a side | threshold budget of the ADC, 350 fF of ladder load |
 | follower tails | 8 tail units a side | 2 mA a side | |
-| wire loads | 12 fF a pin, 15 fF a CTLE collector, 5 fF a tail node, 20 fF an output | | length estimates beside each |
+| wire loads | 9 fF a pin, 12 fF a CTLE collector, 4.5 fF a tail node | | Metal3 at 0.15 fF/um, length beside each. The outputs' 240 um routes (36 fF) are loaded where the ADCs are placed, and the front-end decks load each output with them |
 
 The supply current is 21.2 mA at typical (budget 22 mA): 4 mA in the CTLE, 16 mA in the followers and 1 mA in the divider.
 
