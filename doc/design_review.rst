@@ -131,7 +131,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The retimer, divider, demultiplexer and clock buffer decks had never run at slow or at a crossed corner.
      - minor
      - Run those decks at slow and at the crossed corners, with the capture margins of L1.
-     - ``make crossed`` (``kresta/crossed.py``) ran bias, clock_buffer, demux_cml, divider_cml and retimer at slow, cold and three crossings, and every deck ran with its tails at least 0.43 V and Vce at most 1.58 V (datasheet, crossed corners). The lane's capture margins at slow are under L1. The comparator, encoder, flash ADC and front-end decks were not run at the crossings.
+     - ``make crossed`` (``kresta/crossed.py``) ran bias, clock_buffer, demux_cml, divider_cml and retimer at slow, cold and three crossings, and every deck ran with its tails at least 0.43 V and Vce at most 1.58 V (datasheet, crossed corners). The lane's capture margins at slow are under L1. The comparator and encoder decks ran again at all five with the present blocks and wire loads, and the flash ADC deck at cold and fast-hot-low (datasheet, crossed corners).
    * - L10
      - The ladder reference loop is slew-limited and its start-up time after a supply ramp was never checked.
      - minor

@@ -1,6 +1,5 @@
 import argparse
 import os
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -46,16 +45,31 @@ def header(name):
         ""])
 
 
+def deck_path(deck):
+    """A block deck is an ngspice deck or a script that writes and runs its own."""
+    for suffix in (".sp", ".py"):
+        path = ROOT / "benches/unit" / f"{deck}{suffix}"
+        if path.exists():
+            return path
+    return None
+
+
 def run_deck(deck, corner, out):
     folder = spice.prepare(Path(out) / corner / deck)
     (folder / "header.spice").write_text(header(corner))
     (folder / "cells.spice").write_text("\n".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.sp"))))
-    source = ROOT / "benches/unit" / f"{deck}.sp"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    source = deck_path(deck)
+    if source.suffix == ".py":
+        command = [sys.executable, str(source), corner, str(folder)]
+    else:
+        command = ["ngspice", "-b", str(source)]
+
+    # CPU time of this run alone, its own children included, since other runs share the process
     with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(source)], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, ROOT=str(ROOT)))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   env=dict(os.environ, ROOT=str(ROOT), PYTHONPATH=str(ROOT)))
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     text = (folder / "run.log").read_text(errors="replace")
     figures = {}
     for line in text.splitlines():
@@ -63,10 +77,10 @@ def run_deck(deck, corner, out):
         if match:
             figures[match.group(1).lower()] = match.group(2)
     # a deck that prints no figure has not run, whatever ngspice returned
-    failed = result.returncode != 0 or not figures or any(
+    failed = process.returncode != 0 or not figures or any(
         line.lower().startswith("error") or "timestep too small" in line.lower() for line in text.splitlines())
     return {"deck": deck, "corner": corner, "failed": failed, "figures": figures,
-            "cpu_s": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime}
+            "cpu_s": usage.ru_utime + usage.ru_stime}
 
 
 def main():
@@ -81,7 +95,7 @@ def main():
     for deck, corner in jobs:
         if corner not in CROSSED:
             raise SystemExit(f"unknown crossed corner {corner}")
-        if not (ROOT / "benches/unit" / f"{deck}.sp").exists():
+        if deck_path(deck) is None:
             raise SystemExit(f"no block deck {deck}")
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda job: run_deck(job[0], job[1], args.out), jobs))

@@ -35,3 +35,23 @@ def test_deck_that_prints_no_figure_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(crossed, "ROOT", tmp_path)
     result = crossed.run_deck("silent", "cold", tmp_path / "out")
     assert result["failed"] and not result["figures"]
+
+
+def test_script_deck_runs_with_the_crossed_corner(tmp_path, monkeypatch):
+    deck = tmp_path / "benches" / "unit" / "script.py"
+    deck.parent.mkdir(parents=True)
+    deck.write_text("import sys\nprint(f'corner_is_cold = {int(sys.argv[1] == \"cold\")}')\n")
+    (tmp_path / "spice").mkdir()
+    monkeypatch.setattr(crossed, "ROOT", tmp_path)
+    result = crossed.run_deck("script", "cold", tmp_path / "out")
+    assert not result["failed"] and result["figures"] == {"corner_is_cold": "1"}
+
+
+def test_script_deck_that_exits_with_an_error_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "benches" / "unit" / "broken.py"
+    deck.parent.mkdir(parents=True)
+    deck.write_text("print('x = 1')\nraise SystemExit(2)\n")
+    (tmp_path / "spice").mkdir()
+    monkeypatch.setattr(crossed, "ROOT", tmp_path)
+    result = crossed.run_deck("broken", "cold", tmp_path / "out")
+    assert result["failed"]

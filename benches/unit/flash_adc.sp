@@ -18,9 +18,11 @@ Xbias vccb 0 vbn vbg bias
 * capacitance does not settle within one. The second sample of each pair is checked,
 * and then each threshold gets a staircase of 1 mV steps from 5 mV below to 5 mV above and
 * back down, each after a 7 mV lead-in step.
+* The input starts from zero, because with full scale at t = 0 the transient's operating point
+* fails (gmin and source stepping) while the plain operating point converges.
 Vcm cm 0 {vcm}
 Vd vd 0 dc 0 ac 1 pwl(
-+ 0p -175m 287.5p -175m 307.5p 175m 537.5p 175m 557.5p -125m 787.5p -125m 807.5p 125m
++ 0p 0 20p -175m 287.5p -175m 307.5p 175m 537.5p 175m 557.5p -125m 787.5p -125m 807.5p 125m
 + 1037.5p 125m 1057.5p -75m 1287.5p -75m 1307.5p 75m 1537.5p 75m 1557.5p -25m
 + 1787.5p -25m 1807.5p 25m 2287.5p 25m 2307.5p -25m 2537.5p -25m 2557.5p 75m
 + 2787.5p 75m 2807.5p -75m 3037.5p -75m 3057.5p 125m 3287.5p 125m 3307.5p -125m
@@ -87,8 +89,13 @@ Rsp sp inp 50
 Rsn sn inn 50
 
 * CLOCK
-Vckp ckps 0 pulse({cklo} {ckhi} 100p 20p 20p 42.5p {tck})
-Vckn ckns 0 pulse({ckhi} {cklo} 100p 20p 20p 42.5p {tck})
+* The clock starts at its common mode and reaches its low level in 40 ps, so the spine's
+* coupling capacitors start at their running charge. Started at the low level they left the
+* spine swinging from balance to one side for the first nanosecond, and the first codes failed.
+Vckp ckpp 0 pulse({cklo} {ckhi} 100p 20p 20p 42.5p {tck})
+Vckn cknp 0 pulse({ckhi} {cklo} 100p 20p 20p 42.5p {tck})
+Vcksp ckps ckpp pwl(0 0.15 40p 0)
+Vcksn ckns cknp pwl(0 -0.15 40p 0)
 Rckp ckps ckp 50
 Rckn ckns ckn 50
 Cwkp ckp 0 53.5f ; the lane's spine feed (21.5 fF) and encoder branch (32 fF), tied here

@@ -25,9 +25,9 @@ ADC codes, ADC 0's first 1:2 outputs and the retimed 4 GHz clock are probed as i
 | clock_buffer, input (units=24) | 2 | 6.04 mA | benches/unit/clock_buffer.sp, typical |
 | clock_buffer, ADC driver (units=52) | 4 | 13.07 mA | benches/unit/clock_buffer.sp, typical |
 | clock_buffer, encoder branch (units=24) | 4 | 6.04 mA | benches/unit/clock_buffer.sp, typical (as the input buffer) |
-| flash_adc (ladders, reference loop, 7 comparators, encoder) | 4 | 37.97 mA | benches/unit/flash_adc.sp, typical |
-| comparator | 28 | 4.02 mA | benches/unit/comparator.sp, typical |
-| encoder | 4 | 22.40 mA | benches/unit/encoder.py, typical |
+| flash_adc (ladders, reference loop, 7 comparators, encoder) | 4 | 66.57 mA | benches/unit/flash_adc_ac.sp, typical (operating point) |
+| comparator | 28 | 5.01 mA | benches/unit/comparator.sp, typical |
+| encoder | 4 | 22.39 mA | benches/unit/encoder.py, typical |
 | demux_cml (units=12) | 3 | 2.94 mA | benches/unit/demux_cml.sp, typical |
 | demux_cml_input (units=12) | 9 replica first 1:2 inputs on ADC 1 to 3 | not run alone | |
 | demux_cml_input (units=6) | 6 second-level inputs on ADC 0 | not run alone | |
@@ -76,41 +76,68 @@ The figures come from the earlier typical lane run through `benches/plots.py`, a
 
 ## Crossed corners
 
-Each block deck below was run once at the slow and cold corners and at three crossings that the specification's ranges allow, with `make crossed` (`kresta/crossed.py`, schematic, outside CI). Fast-hot-low is ff transistors and passives at 2.375 V and 105 C. Slow-passives-fast is ss transistors (MOS ss, HBT wcs) with bcs resistors and capacitors at 2.375 V and 105 C, and fast-passives-slow is ff transistors with wcs passives at 2.625 V and 0 C, so each crossing sits at the supply and temperature of its transistor corner. Every deck ran to the end at every corner.
+Each block deck below was run once at the slow and cold corners and at three crossings that the specification's ranges allow, with `make crossed` (`kresta/crossed.py`, schematic, outside CI). Fast-hot-low is ff transistors and passives at 2.375 V and 105 C. Slow-passives-fast is ss transistors (MOS ss, HBT wcs) with bcs resistors and capacitors at 2.375 V and 105 C, and fast-passives-slow is ff transistors with wcs passives at 2.625 V and 0 C, so each crossing sits at the supply and temperature of its transistor corner. The rows for bias, clock_buffer, demux_cml, divider_cml, retimer and rx_frontend come from a run made before the comparator, flash ADC and encoder were changed and before the present wire loads, and those decks were not run again. The comparator, encoder and flash ADC rows come from a run with the present blocks and wire loads. The flash ADC deck takes about 30 CPU minutes a corner, so it ran at cold and fast-hot-low only.
 
-| block and figure | slow | cold | fast hot low | slow, passives fast | fast, passives slow | rule |
-|---|---|---|---|---|---|---|
-| bias: vbg (V) | 1.209 | 1.207 | 1.194 | 1.217 | 1.191 | |
-| bias: tail unit current (uA) | 224 | 229 | 275 | 274 | 228 | |
-| bias: highest Vce (V) | 1.29 | 1.25 | 1.40 | 1.26 | 1.58 | at most 1.6 |
-| bias: vbg buffer tail (V) | 0.575 | 0.451 | 0.571 | 0.576 | 0.448 | at least 0.4 |
-| clock_buffer: ADC 0 clock swing (V) | 0.336 | 0.344 | 0.339 | 0.341 | 0.341 | at least 0.3 |
-| clock_buffer: skew of the four ADC clocks (ps) | 0.39 | 0.32 | 0.05 | 0.08 | 0.19 | |
-| clock_buffer: lowest tail, input buffer (V) | 0.930 | 0.836 | 0.948 | 0.909 | 1.049 | at least 0.4 |
-| clock_buffer: highest Vce (V) | 1.34 | 1.44 | 1.31 | 1.35 | 1.48 | at most 1.6 |
-| demux_cml: error-free data window over 900 bits (ps) | 115 | 115 | 125 | 125 | 115 | |
-| demux_cml: lowest tail (V) | 0.623 | 0.431 | 0.635 | 0.596 | 0.697 | at least 0.4 |
-| demux_cml: highest Vce (V) | 1.19 | 1.31 | 1.18 | 1.20 | 1.31 | at most 1.6 |
-| divider_cml: clock to output (ps) | 11.3 | 10.2 | 7.2 | 9.3 | 7.8 | |
-| divider_cml: output swing (V) | 0.312 | 0.323 | 0.322 | 0.319 | 0.323 | at least 0.3 |
-| divider_cml: clock swing at its clock pair (V) | 0.278 | 0.291 | 0.283 | 0.267 | 0.303 | |
-| divider_cml: lowest tail (V) | 0.682 | 0.619 | 0.734 | 0.663 | 0.835 | at least 0.4 |
-| retimer: delay from ADC 0's falling clock edge (ps) | 21.2 | 19.0 | 13.6 | 18.4 | 13.8 | |
-| retimer: setup of the divider output (ps) | 61.1 | 61.2 | 62.0 | 61.7 | 61.7 | at least 25 |
-| retimer: output swing (V) | 0.331 | 0.337 | 0.341 | 0.339 | 0.337 | at least 0.3 |
-| retimer: lowest tail (V) | 0.680 | 0.618 | 0.732 | 0.658 | 0.837 | at least 0.4 |
-| rx_frontend: peaking at 8 GHz (dB) | 6.30 | 7.57 | 7.28 | 6.76 | 8.16 | 6 to 9 |
-| rx_frontend: input capacitance a side at 8 GHz, pad excluded (fF) | 54.8 | 54.7 | 50.5 | 57.1 | 49.2 | at most 80 |
-| rx_frontend: return loss at 8 GHz, pads included (dB) | 11.74 | 11.76 | 12.47 | 12.22 | 11.91 | at least 9 (extracted) |
-| comparator: decision errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| comparator: lowest latch tail (V) | 0.504 | 0.406 | 0.514 | 0.489 | 0.674 | at least 0.4 |
-| comparator: highest Vce (V) | 1.15 | 1.14 | 1.16 | 1.16 | 1.14 | at most 1.6 |
-| comparator: input capacitance a pin (fF) | 70.4 | 70.5 | 56.9 | 72.6 | 58.7 | 50 (budget) |
-| encoder: code errors over 56 codes | 0 | 0 | 0 | 0 | 0 | 0 |
-| encoder: worst time to a valid code (ps) | 53.3 | 47.3 | 37.3 | 46.0 | 38.8 | |
-| encoder: lowest tail (V) | 0.601 | 0.418 | 0.632 | 0.585 | 0.696 | at least 0.4 |
+| block and figure | slow | cold | fast hot low | slow, passives fast | fast, passives slow | rule | run |
+|---|---|---|---|---|---|---|---|
+| bias: vbg (V) | 1.209 | 1.207 | 1.194 | 1.217 | 1.191 | | `make crossed`, schematic, earlier blocks and wire loads |
+| bias: tail unit current (uA) | 224 | 229 | 275 | 274 | 228 | | `make crossed`, schematic, earlier blocks and wire loads |
+| bias: highest Vce (V) | 1.29 | 1.25 | 1.40 | 1.26 | 1.58 | at most 1.6 | `make crossed`, schematic, earlier blocks and wire loads |
+| bias: vbg buffer tail (V) | 0.575 | 0.451 | 0.571 | 0.576 | 0.448 | at least 0.4 | `make crossed`, schematic, earlier blocks and wire loads |
+| clock_buffer: ADC 0 clock swing (V) | 0.336 | 0.344 | 0.339 | 0.341 | 0.341 | at least 0.3 | `make crossed`, schematic, earlier blocks and wire loads |
+| clock_buffer: skew of the four ADC clocks (ps) | 0.39 | 0.32 | 0.05 | 0.08 | 0.19 | | `make crossed`, schematic, earlier blocks and wire loads |
+| clock_buffer: lowest tail, input buffer (V) | 0.930 | 0.836 | 0.948 | 0.909 | 1.049 | at least 0.4 | `make crossed`, schematic, earlier blocks and wire loads |
+| clock_buffer: highest Vce (V) | 1.34 | 1.44 | 1.31 | 1.35 | 1.48 | at most 1.6 | `make crossed`, schematic, earlier blocks and wire loads |
+| demux_cml: error-free data window over 900 bits (ps) | 115 | 115 | 125 | 125 | 115 | | `make crossed`, schematic, earlier blocks and wire loads |
+| demux_cml: lowest tail (V) | 0.623 | 0.431 | 0.635 | 0.596 | 0.697 | at least 0.4 | `make crossed`, schematic, earlier blocks and wire loads |
+| demux_cml: highest Vce (V) | 1.19 | 1.31 | 1.18 | 1.20 | 1.31 | at most 1.6 | `make crossed`, schematic, earlier blocks and wire loads |
+| divider_cml: clock to output (ps) | 11.3 | 10.2 | 7.2 | 9.3 | 7.8 | | `make crossed`, schematic, earlier blocks and wire loads |
+| divider_cml: output swing (V) | 0.312 | 0.323 | 0.322 | 0.319 | 0.323 | at least 0.3 | `make crossed`, schematic, earlier blocks and wire loads |
+| divider_cml: clock swing at its clock pair (V) | 0.278 | 0.291 | 0.283 | 0.267 | 0.303 | | `make crossed`, schematic, earlier blocks and wire loads |
+| divider_cml: lowest tail (V) | 0.682 | 0.619 | 0.734 | 0.663 | 0.835 | at least 0.4 | `make crossed`, schematic, earlier blocks and wire loads |
+| retimer: delay from ADC 0's falling clock edge (ps) | 21.2 | 19.0 | 13.6 | 18.4 | 13.8 | | `make crossed`, schematic, earlier blocks and wire loads |
+| retimer: setup of the divider output (ps) | 61.1 | 61.2 | 62.0 | 61.7 | 61.7 | at least 25 | `make crossed`, schematic, earlier blocks and wire loads |
+| retimer: output swing (V) | 0.331 | 0.337 | 0.341 | 0.339 | 0.337 | at least 0.3 | `make crossed`, schematic, earlier blocks and wire loads |
+| retimer: lowest tail (V) | 0.680 | 0.618 | 0.732 | 0.658 | 0.837 | at least 0.4 | `make crossed`, schematic, earlier blocks and wire loads |
+| rx_frontend: peaking at 8 GHz (dB) | 6.30 | 7.57 | 7.28 | 6.76 | 8.16 | 6 to 9 | `make crossed`, schematic, earlier blocks and wire loads |
+| rx_frontend: input capacitance a side at 8 GHz, pad excluded (fF) | 54.8 | 54.7 | 50.5 | 57.1 | 49.2 | at most 80 | `make crossed`, schematic, earlier blocks and wire loads |
+| rx_frontend: return loss at 8 GHz, pads included (dB) | 11.74 | 11.76 | 12.47 | 12.22 | 11.91 | at least 9 (extracted) | `make crossed`, schematic, earlier blocks and wire loads |
+| comparator: decision errors, 12.5 mV after ±200 mV | 0 | 0 | 0 | 0 | 0 | 0 | `make crossed`, schematic |
+| comparator: 2 mV after -200 mV, delay (ps) | 40.8 | 24.7 | 18.7 | 28.2 | 15.1 | decided right | `make crossed`, schematic |
+| comparator: 1.5 mV after -200 mV, delay (ps) | previous sign | previous sign | previous sign | previous sign | previous sign | decided right (review L2) | `make crossed`, schematic |
+| comparator: mean clock-to-output delay (ps) | 14.9 | 13.0 | 11.2 | 13.6 | 11.2 |  | `make crossed`, schematic |
+| comparator: preamp gain | 3.59 | 4.24 | 3.82 | 3.51 | 6.27 | 4 to 6 (plan) | `make crossed`, schematic |
+| comparator: preamp bandwidth (GHz) | 20.3 | 21.4 | 27.6 | 23.1 | 25.4 | above 16 | `make crossed`, schematic |
+| comparator: input capacitance a pin (fF) | 70.4 | 70.5 | 56.9 | 72.6 | 58.7 | 50 (budget) | `make crossed`, schematic |
+| comparator: lowest latch tail, clock at vcc - 1.0 V (V) | 0.467 | 0.377 | 0.481 | 0.451 | 0.648 | at least 0.4 | `make crossed`, schematic |
+| comparator: highest Vce (V) | 1.17 | 1.15 | 1.17 | 1.17 | 1.15 | at most 1.6 | `make crossed`, schematic |
+| encoder: code errors over 80 samples | 0 | 0 | 0 | 0 | not finished | 0 | `make crossed`, schematic |
+| encoder: code valid from / to after the sampling edge (ps) | 322.6 / 394.0 | 315.4 / 392.3 | 302.8 / 389.0 | 311.7 / 392.1 | not finished |  | `make crossed`, schematic |
+| encoder: first flip-flop setup / hold (ps) | 75.5 / 18.1 | 85.8 / 16.5 | 94.6 / 12.3 | 83.2 / 16.0 | not finished |  | `make crossed`, schematic |
+| encoder: second flip-flop setup / hold (ps) | 115.0 / 9.9 | 116.0 / 8.9 | 118.2 / 6.8 | 116.2 / 8.7 | not finished |  | `make crossed`, schematic |
+| encoder: lowest tail (V) | 0.475 | 0.435 | 0.591 | 0.448 | not finished | at least 0.4 | `make crossed`, schematic |
+| encoder: highest Vce (V) | 1.23 | 1.21 | 1.24 | 1.22 | not finished | at most 1.6 | `make crossed`, schematic |
+| flash_adc: code errors over 16 codes | not run | 3 | not finished | not run | not run | 0 | `make crossed`, schematic |
+| flash_adc: worst threshold error (mV) | not run | 2.93 | not finished | not run | not run |  | `make crossed`, schematic |
+| flash_adc: widest hysteresis (mV) | not run | 0.66 | not finished | not run | not run |  | `make crossed`, schematic |
+| flash_adc: tap delay spread (ps) | not run | 2.27 | not finished | not run | not run | 1.5 (plan) | `make crossed`, schematic |
+| flash_adc: lowest comparator latch tail on the spine (V) | not run | 0.406 | not finished | not run | not run | at least 0.4 | `make crossed`, schematic |
+| flash_adc: lowest encoder latch tail on the branch (V) | not run | 0.424 | not finished | not run | not run | at least 0.4 | `make crossed`, schematic |
+| flash_adc: lowest encoder XOR tail (V) | not run | 0.418 | not finished | not run | not run | at least 0.4 | `make crossed`, schematic |
+| flash_adc: highest comparator Vce (V) | not run | 1.12 | not finished | not run | not run | at most 1.6 | `make crossed`, schematic |
+| flash_adc: highest ladder sink Vce (V) | not run | 1.24 | not finished | not run | not run | at most 1.6 | `make crossed`, schematic |
 
-No block stopped working or broke a headroom rule at a crossing. The closest margins are the bias block's vbn helper at 1.58 V Vce with fast transistors and slow passives (the same device sits at 1.57 V at the fast corner), the comparator's latch tails at 0.406 V at cold in the comparator's own deck (the lane's ADC clock drivers sit lower, so the lane gives 0.340 V there), and the divider's internal clock pair at 0.267 V with slow transistors and fast passives, against 0.290 V at typical. The divider still divides there with 0.319 V at its output. The comparator's input capacitance is over its 50 fF budget at every corner. The flash ADC deck was not run at the crossings.
+No comparator, encoder or flash ADC run stopped, and each printed its figures. These rows miss a rule or a planned figure:
+
+- The comparator's own deck leaves its master latch tail at 0.377 V at cold, under the 0.4 V rule, because the deck clocks it at vcc - 1.0 V. In the flash ADC the spine is re-biased near 0.6 vcc, about 50 mV higher at cold, and the lowest comparator tail there is 0.406 V.
+- A 1.5 mV sample after -200 mV keeps the previous decision's sign at every corner, typical included. This is the open case of review L2. 2 mV is decided right everywhere.
+- The preamp gain, measured without the averaging network, is 3.51 to 3.82 at slow, fast-hot-low and slow transistors with fast passives, under the plan's 4, and 6.27 with fast transistors and slow passives.
+- The comparator's input capacitance is over its 50 fF budget at every corner, and the tap delay spread is over the plan's 1.5 ps.
+- The cold flash ADC column comes from a run whose clock started at its low level, which left the spine swinging from balance to one side while its coupling capacitors settled. Its three code errors are samples 1, 3 and 5, all in the first 0.7 ns, and every later code was right. The deck now starts the clock at its common mode.
+
+Of the earlier rows, the closest margins are the bias block's vbn helper at 1.58 V Vce with fast transistors and slow passives (1.57 V at the fast corner) and the divider's internal clock pair at 0.267 V with slow transistors and fast passives, against 0.290 V at typical. The divider still divides there with 0.319 V at its output.
+
+Not run: the flash ADC deck at slow and at the two passive crossings, and the bias, clock_buffer, demux_cml, divider_cml, retimer and rx_frontend decks with the present wire loads.
 
 ## Not yet covered
 

@@ -37,6 +37,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Every dc point fell back to gmin stepping.** A dc sweep of the bench input, with or without KLU and with the front end alone, solved each point by gmin stepping (about 15 s a point), so the adc bench maps its drive from five points and a cubic fit, and takes the operating point from the first point of its transient.
 - **Codes lost after full-scale steps.** 0.5 pF of PMOS drain behind 250 ohm took current from the ladder for about two samples after each full-scale step, and 3 of 16 codes failed. A short-channel PMOS (L = 0.5 um) behind 160 ohm fails none.
 - **Mirror ratio.** With unequal Vsd the PMOS mirror ratio was off by about 2%. Drain resistors equalise it.
+- **Flash ADC deck stopped at its transient's start.** With the encoder's flip-flops and the comparator spine AC-coupled, the deck's plain operating point converged but the transient's, with the input at full scale at t = 0, failed in gmin and source stepping (the deck printed no code or threshold). The input now starts at zero differential and reaches full scale in 20 ps, ahead of the first checked sample.
 
 - **Mismatch samples over the threshold limit.** With followers of 16 units a side, two of the first five mismatch samples of the adc bench at typical exceed 8 mV. In sample 3 every threshold moves down, by 2 to 6.5 mV against the nominal run, which points to a term shared by the seven comparators (the follower pair or the ladder's drive). In sample 5 th_7 sits at 139.28 mV, 10.7 mV short, while th_1 is 4.3 mV inside, so the span is short. Neither cause has been isolated, and the budget's 7.45 mV estimate is not borne out. Not fixed yet.
 
