@@ -111,12 +111,12 @@ Each block deck below was run once at the slow and cold corners and at three cro
 | comparator: input capacitance a pin (fF) | 70.4 | 70.5 | 56.9 | 72.6 | 58.7 | 50 (budget) | `make crossed`, schematic |
 | comparator: lowest latch tail, clock at vcc - 1.0 V (V) | 0.467 | 0.377 | 0.481 | 0.451 | 0.648 | at least 0.4 | `make crossed`, schematic |
 | comparator: highest Vce (V) | 1.17 | 1.15 | 1.17 | 1.17 | 1.15 | at most 1.6 | `make crossed`, schematic |
-| encoder: code errors over 80 samples | 0 | 0 | 0 | 0 | not finished | 0 | `make crossed`, schematic |
-| encoder: code valid from / to after the sampling edge (ps) | 322.6 / 394.0 | 315.4 / 392.3 | 302.8 / 389.0 | 311.7 / 392.1 | not finished |  | `make crossed`, schematic |
-| encoder: first flip-flop setup / hold (ps) | 75.5 / 18.1 | 85.8 / 16.5 | 94.6 / 12.3 | 83.2 / 16.0 | not finished |  | `make crossed`, schematic |
-| encoder: second flip-flop setup / hold (ps) | 115.0 / 9.9 | 116.0 / 8.9 | 118.2 / 6.8 | 116.2 / 8.7 | not finished |  | `make crossed`, schematic |
-| encoder: lowest tail (V) | 0.475 | 0.435 | 0.591 | 0.448 | not finished | at least 0.4 | `make crossed`, schematic |
-| encoder: highest Vce (V) | 1.23 | 1.21 | 1.24 | 1.22 | not finished | at most 1.6 | `make crossed`, schematic |
+| encoder: code errors over 80 samples | 0 | 0 | 0 | 0 | 0 | 0 | `make crossed`, schematic |
+| encoder: code valid from / to after the sampling edge (ps) | 322.6 / 394.0 | 315.4 / 392.3 | 302.8 / 389.0 | 311.7 / 392.1 | 306.8 / 389.6 |  | `make crossed`, schematic |
+| encoder: first flip-flop setup / hold (ps) | 75.5 / 18.1 | 85.8 / 16.5 | 94.6 / 12.3 | 83.2 / 16.0 | 93.2 / 13.0 |  | `make crossed`, schematic |
+| encoder: second flip-flop setup / hold (ps) | 115.0 / 9.9 | 116.0 / 8.9 | 118.2 / 6.8 | 116.2 / 8.7 | 118.0 / 6.9 |  | `make crossed`, schematic |
+| encoder: lowest tail (V) | 0.475 | 0.435 | 0.591 | 0.448 | 0.691 | at least 0.4 | `make crossed`, schematic |
+| encoder: highest Vce (V) | 1.23 | 1.21 | 1.24 | 1.22 | 1.40 | at most 1.6 | `make crossed`, schematic |
 | flash_adc: code errors over 16 codes | not run | 3 | not finished | not run | not run | 0 | `make crossed`, schematic |
 | flash_adc: worst threshold error (mV) | not run | 2.93 | not finished | not run | not run |  | `make crossed`, schematic |
 | flash_adc: widest hysteresis (mV) | not run | 0.66 | not finished | not run | not run |  | `make crossed`, schematic |
