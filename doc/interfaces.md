@@ -46,7 +46,7 @@ Each ADC has two rsil ladders, one per polarity, with taps 0 to 6 and the follow
 
 ## Wire loads
 
-Until a block is drawn, its wires are estimated as plain capacitors to vss named Cw..., each with its length beside it. Every estimate is a layer's density times the length. The densities come from the PDK's Magic extraction rules (`libs.tech/magic/ihp-sg13g2-extract.tech`, style ngspice, nominal variant), which give area and fringe capacitance to substrate and the sidewall term to a neighbour. A wire is counted with its area, the fringe of both edges and the sidewall to its pair partner at the stated spacing.
+Until a block is drawn, its wires are estimated as plain capacitors to vss named Cw..., each with its length beside it. Every estimate is a layer's density times the length. The densities come from the PDK's Magic extraction rules (`libs.tech/magic/ihp-sg13g2-extract.tech`, style ngspice, nominal variant), which give area and fringe capacitance to substrate and the sidewall term to a neighbour. A wire is counted with its area, the fringe of both edges and the sidewall to its pair partner at the stated spacing, which gives 0.1515 fF/um on Metal3 and 0.1553 fF/um on TopMetal1, rounded in the table.
 
 | layer | width, spacing | area (aF/um²) | fringe (aF/um an edge) | sidewall (aF/um) | density (fF/um) | routes on it |
 |---|---|---|---|---|---|---|
