@@ -117,15 +117,15 @@ Each block deck below was run once at the slow and cold corners and at three cro
 | encoder: second flip-flop setup / hold (ps) | 115.0 / 9.9 | 116.0 / 8.9 | 118.2 / 6.8 | 116.2 / 8.7 | 118.0 / 6.9 |  | `make crossed`, schematic |
 | encoder: lowest tail (V) | 0.475 | 0.435 | 0.591 | 0.448 | 0.691 | at least 0.4 | `make crossed`, schematic |
 | encoder: highest Vce (V) | 1.23 | 1.21 | 1.24 | 1.22 | 1.40 | at most 1.6 | `make crossed`, schematic |
-| flash_adc: code errors over 16 codes | not run | 3 | not finished | not run | not run | 0 | `make crossed`, schematic |
-| flash_adc: worst threshold error (mV) | not run | 2.93 | not finished | not run | not run |  | `make crossed`, schematic |
-| flash_adc: widest hysteresis (mV) | not run | 0.66 | not finished | not run | not run |  | `make crossed`, schematic |
-| flash_adc: tap delay spread (ps) | not run | 2.27 | not finished | not run | not run | 1.5 (plan) | `make crossed`, schematic |
-| flash_adc: lowest comparator latch tail on the spine (V) | not run | 0.406 | not finished | not run | not run | at least 0.4 | `make crossed`, schematic |
-| flash_adc: lowest encoder latch tail on the branch (V) | not run | 0.424 | not finished | not run | not run | at least 0.4 | `make crossed`, schematic |
-| flash_adc: lowest encoder XOR tail (V) | not run | 0.418 | not finished | not run | not run | at least 0.4 | `make crossed`, schematic |
-| flash_adc: highest comparator Vce (V) | not run | 1.12 | not finished | not run | not run | at most 1.6 | `make crossed`, schematic |
-| flash_adc: highest ladder sink Vce (V) | not run | 1.24 | not finished | not run | not run | at most 1.6 | `make crossed`, schematic |
+| flash_adc: code errors over 16 codes | not run | 3 | 0 | not run | not run | 0 | `make crossed`, schematic |
+| flash_adc: worst threshold error (mV) | not run | 2.93 | 4.09 | not run | not run |  | `make crossed`, schematic |
+| flash_adc: widest hysteresis (mV) | not run | 0.66 | 0.71 | not run | not run |  | `make crossed`, schematic |
+| flash_adc: tap delay spread (ps) | not run | 2.27 | 3.12 | not run | not run | 1.5 (plan) | `make crossed`, schematic |
+| flash_adc: lowest comparator latch tail on the spine (V) | not run | 0.406 | 0.533 | not run | not run | at least 0.4 | `make crossed`, schematic |
+| flash_adc: lowest encoder latch tail on the branch (V) | not run | 0.424 | 0.562 | not run | not run | at least 0.4 | `make crossed`, schematic |
+| flash_adc: lowest encoder XOR tail (V) | not run | 0.418 | 0.645 | not run | not run | at least 0.4 | `make crossed`, schematic |
+| flash_adc: highest comparator Vce (V) | not run | 1.12 | 1.14 | not run | not run | at most 1.6 | `make crossed`, schematic |
+| flash_adc: highest ladder sink Vce (V) | not run | 1.24 | 1.26 | not run | not run | at most 1.6 | `make crossed`, schematic |
 
 No comparator, encoder or flash ADC run stopped, and each printed its figures. These rows miss a rule or a planned figure:
 
@@ -133,7 +133,7 @@ No comparator, encoder or flash ADC run stopped, and each printed its figures. T
 - A 1.5 mV sample after -200 mV keeps the previous decision's sign at every corner, typical included. This is the open case of review L2. 2 mV is decided right everywhere.
 - The preamp gain, measured without the averaging network, is 3.51 to 3.82 at slow, fast-hot-low and slow transistors with fast passives, under the plan's 4, and 6.27 with fast transistors and slow passives.
 - The comparator's input capacitance is over its 50 fF budget at every corner, and the tap delay spread is over the plan's 1.5 ps.
-- The cold flash ADC column comes from a run whose clock started at its low level, which left the spine swinging from balance to one side while its coupling capacitors settled. Its three code errors are samples 1, 3 and 5, all in the first 0.7 ns, and every later code was right. The deck now starts the clock at its common mode.
+- The cold flash ADC column comes from a run whose clock started at its low level, which left the spine swinging from balance to one side while its coupling capacitors settled. Its three code errors are samples 1, 3 and 5, all in the first 0.7 ns, and every later code was right. The deck now starts the clock at its common mode, as in the fast-hot-low run, and the cold run was not repeated with that start.
 
 Of the earlier rows, the closest margins are the bias block's vbn helper at 1.58 V Vce with fast transistors and slow passives (1.57 V at the fast corner) and the divider's internal clock pair at 0.267 V with slow transistors and fast passives, against 0.290 V at typical. The divider still divides there with 0.319 V at its output.
 
