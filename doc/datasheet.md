@@ -76,7 +76,7 @@ The figures come from the earlier typical lane run through `benches/plots.py`, a
 
 ## Crossed corners
 
-Each block deck below was run once at the slow and cold corners and at three crossings that the specification's ranges allow, with `make crossed` (`kresta/crossed.py`, schematic, outside CI). Fast-hot-low is ff transistors and passives at 2.375 V and 105 C. Slow-passives-fast is ss transistors (MOS ss, HBT wcs) with bcs resistors and capacitors at 2.375 V and 105 C, and fast-passives-slow is ff transistors with wcs passives at 2.625 V and 0 C, so each crossing sits at the supply and temperature of its transistor corner. The rows for bias, clock_buffer, demux_cml, divider_cml, retimer and rx_frontend come from a run made before the comparator, flash ADC and encoder were changed and before the present wire loads, and those decks were not run again. The comparator, encoder and flash ADC rows come from a run with the present blocks and wire loads. The flash ADC deck takes about 30 CPU minutes a corner, so it ran at cold and fast-hot-low only.
+Each block deck below was run once at the slow and cold corners and at three crossings that the specification's ranges allow, with `make crossed` (`kresta/crossed.py`, schematic, outside CI). Fast-hot-low is ff transistors and passives at 2.375 V and 105 C. Slow-passives-fast is ss transistors (MOS ss, HBT wcs) with bcs resistors and capacitors at 2.375 V and 105 C, and fast-passives-slow is ff transistors with wcs passives at 2.625 V and 0 C, so each crossing sits at the supply and temperature of its transistor corner. The rows for bias, clock_buffer, demux_cml, divider_cml, retimer and rx_frontend come from a run made before the comparator, flash ADC and encoder were changed and before the present wire loads, and those decks were not run again. The comparator, encoder and flash ADC rows come from a run with the present blocks and wire loads. The flash ADC deck takes about 30 to 40 CPU minutes a corner (2,329 CPU s at fast-hot-low), so it ran at cold and fast-hot-low only.
 
 | block and figure | slow | cold | fast hot low | slow, passives fast | fast, passives slow | rule | run |
 |---|---|---|---|---|---|---|---|
@@ -133,7 +133,7 @@ No comparator, encoder or flash ADC run stopped, and each printed its figures. T
 - A 1.5 mV sample after -200 mV keeps the previous decision's sign at every corner, typical included. This is the open case of review L2. 2 mV is decided right everywhere.
 - The preamp gain, measured without the averaging network, is 3.51 to 3.82 at slow, fast-hot-low and slow transistors with fast passives, under the plan's 4, and 6.27 with fast transistors and slow passives.
 - The comparator's input capacitance is over its 50 fF budget at every corner, and the tap delay spread is over the plan's 1.5 ps.
-- The cold flash ADC column comes from a run whose clock started at its low level, which left the spine swinging from balance to one side while its coupling capacitors settled. Its three code errors are samples 1, 3 and 5, all in the first 0.7 ns, and every later code was right. The deck now starts the clock at its common mode, as in the fast-hot-low run, and the cold run was not repeated with that start.
+- The cold flash ADC column comes from a run whose clock started at its low level, which left the spine swinging from balance to one side while its coupling capacitors settled. Its three code errors are samples 1, 3 and 5, all within the first 0.75 ns, and every later code was right. The deck now starts the clock at its common mode, as in the fast-hot-low run, and the cold run was not repeated with that start.
 
 Of the earlier rows, the closest margins are the bias block's vbn helper at 1.58 V Vce with fast transistors and slow passives (1.57 V at the fast corner) and the divider's internal clock pair at 0.267 V with slow transistors and fast passives, against 0.290 V at typical. The divider still divides there with 0.319 V at its output.
 
