@@ -78,7 +78,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 
 ## Work not in the lane yet
 
-These failures were met on work that was built and run this round but is not in the lane, for the reasons given. Both designs are recorded in the history by merges that keep the lane's design ("Record the retimed encoder with the averaged comparator" and "Record the averaged comparator with the first-cut encoder"), whose second parents hold them.
+These failures were met on work that was built and run this round but is not in the lane, for the reasons given. Both designs are recorded in the history by a merge that keeps the lane's design ("Record the retimed encoder with the averaged comparator, ..."), whose second and third parents hold them.
 
 - **Retimed encoder in the lane, second try.** The encoder with two Gray flip-flops takes its flip-flop clock AC-coupled and re-biased inside, so at DC each flip-flop latch sits with its clock pair balanced. With the averaged comparator beside it, the lane's operating point converged under KLU at typical and fast once the bandgap was started near its working state, but failed at slow and cold, where the sparse solver had not finished after 12 CPU minutes. The typical run (`signoff sim signoff/kresta.toml lane --corner typical`, schematic) gave 0 errors over 240 bits, an inner eye of 102.07 mV, 45.2 ps of capture setup and 64.7 ps of hold, and an AMI eye error of 18.18%, but it took 1,762 CPU s, 1,604 of them in the transient, because the flip-flops and their four clock branches add 568 npn13G2 after joining (1,262 to 1,830). It stays out of the lane until the operating point and the cost are both solved.
 - **Bleed resistors across the clock couplings.** Resistors across the coupling capacitors of the comparator spine and the encoder's flip-flop clock, passing 15% of the clock's DC level, were tried to give a stopped clock a steered state. Every clock in the lane is AC-coupled at its clock buffer's input as well, so they steered nothing in the lane's operating point, and they were taken out.
