@@ -105,8 +105,8 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - L4
      - One lane corner cost about 3,200 CPU s, which puts CI on a 2-core machine past its time limit.
      - serious
-     - The ac analysis alone with KLU and keepopinfo (sparse solver as fallback), no nodeset on the transient, the clock delay from the clock path alone at 2 ps, only the captured vectors saved, replica demultiplexers as their input stages, and exact parallel duplicates merged without the mismatch library.
-     - ``tests/test_merge.py`` (merged and unmerged decks agree within 0.1 mV) and the solver fallback tests in ``tests/test_lanecore.py``. The lane prints ``cpu_s``: 1,329 s at typical, 1,309 s at slow, 1,609 s at cold and 1,541 s at fast in the last runs of ``signoff sim`` on a shared machine, over the 1,300 s aimed for, with about 92% of it in the transient. The item stands in ``signoff/pending``. ``.ci/run`` prints its wall time, the benches' CPU and a projection for 2 cores.
+     - The ac analysis alone with KLU and keepopinfo (sparse solver as fallback), no nodeset on the transient other than the bandgap core's start, the clock delay from the clock path alone at 2 ps, only the captured vectors saved, replica demultiplexers as their input stages, and, without the mismatch library, identical parallel branches joined and exact parallel duplicates merged.
+     - ``tests/test_merge.py`` (merged and unmerged decks agree within 0.1 mV) and the solver fallback tests in ``tests/test_lanecore.py``. The lane prints ``cpu_s``: 976 s at typical, 894 s at slow, 1,152 s at cold and 1,148 s at fast in the last runs of ``signoff sim`` on a shared machine, with every captured code as before the branches were joined and about 92% of the time in the transient. ``.ci/run`` prints its wall time, the benches' CPU and a projection for 2 cores.
    * - L5
      - The ADC clock drivers sit low enough at cold to leave every comparator latch tail 0.341 V at the clock crossing.
      - major
@@ -156,7 +156,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The plan's bench budgets came to about 110 minutes of CI on 2 cores.
      - major
      - A lane corner at most 1,300 CPU s, thresholds by a short search, and 180 CPU minutes for the whole sign-off run.
-     - Every bench prints ``cpu_s`` and ``.ci/run`` prints its wall time, the benches' CPU sum and a projection for 2 cores. In a run of ``.ci/run`` on a clean clone on 8 cores the lane took 1,095, 1,047, 1,457 and 1,347 CPU s at typical, slow, cold and fast, the sign-off benches 6,318 CPU s with the fault runs, and the whole script 1,888 s of wall time. Cold and fast are over the 1,300 s aimed for, and that item stands in ``signoff/pending``.
+     - Every bench prints ``cpu_s`` and ``.ci/run`` prints its wall time, the benches' CPU sum and a projection for 2 cores. With identical parallel branches joined, the lane took 976, 894, 1,152 and 1,148 CPU s at typical, slow, cold and fast in runs of ``signoff sim`` on a shared machine (CLEAN_CLONE_FIGURES).
    * - P5
      - The plan listed per-ADC dividers, captured a 250 MHz stream on one 125 MHz edge, and let the PRBS checker lock on zeros.
      - minor

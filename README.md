@@ -30,7 +30,7 @@ Every figure is from the schematic: no block has been drawn yet. The lane figure
 | sampling phase at the first counted word | 0.258 UI | 0.260 UI | 0.257 UI | 0.256 UI | a quarter UI from the eye centre |
 | highest npn13G2 Vce at the operating point | 1.45 V | 1.34 V | 1.29 V | 1.58 V | at most 1.6 V |
 | lowest tail Vce at the operating point | 0.52 V | 0.52 V | 0.34 V | 0.61 V | at least 0.4 V |
-| CPU time of the lane bench | 1329 s | 1309 s | 1609 s | 1541 s | |
+| CPU time of the lane bench | 976 s | 894 s | 1152 s | 1148 s | at most 1,300 s (design review P4) |
 
 The lowest tail at cold, a comparator slave latch, misses the 0.4 V headroom rule, and the capture setup at slow is under the 25 ps that the design review asks for. Both are on the pending list, with the repairs that were built but are not in the lane yet. The front end's return loss from its own block deck (`benches/unit/rx_frontend_ac.sp`, schematic, pads included) is 12.2 dB at typical and 11.8 dB at slow and cold, against the 9 dB row, which is judged on the extracted layout once it is drawn.
 
