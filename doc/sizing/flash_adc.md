@@ -94,6 +94,10 @@ The error amplifier's diode-side device falls to 0.33 V of Vce at slow (105 C), 
 
 Comparator headroom is given in the comparator's own note.
 
+## Start-up
+
+`benches/unit/adc_startup.sp` starts the bias block, the front end and one flash ADC from zero with the supply ramped over 100 ns and the clock pins static and balanced. At cold (`benches/unit/run benches/unit/adc_startup.sp cold`, schematic) vbg enters 1% of its final value at 253.6 ns, the ladder reference at 388.3 ns and both ladder spans (150.2 mV) at 394.0 ns. The reference loop is slew-limited by its 4 pF, so the ADC thresholds are not valid for about 0.4 us after the supply is up.
+
 ## Not done
 
 - The clocked thresholds differ from the ramp thresholds by up to about 3.4 mV, cause not isolated.
