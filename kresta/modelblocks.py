@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kresta import spice
+from kresta import netlist, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -166,7 +166,12 @@ def hand_netlists(corner):
 
 
 def write_inputs(folder, header_text, cells_text):
+    """Header and cells in a fresh run folder, identical parallel branches and exact duplicates
+    joined where no mismatch library is loaded."""
     folder = spice.prepare(folder)
+    if not netlist.loads_mismatch(header_text):
+        joined, _ = netlist.join_parallel_branches(cells_text, header_text)
+        cells_text, _ = netlist.merge_parallel(joined, header_text)
     (folder / "header.spice").write_text(header_text)
     (folder / "cells.spice").write_text(cells_text)
     return folder

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -81,3 +83,13 @@ def test_deck_loads_each_follower_with_its_adc():
     assert sum(line.startswith("Xadc") for line in deck.splitlines()) == 4
     single = modelblocks.frontend_deck("title", "op", adcs=1)
     assert sum(line.startswith("Xadc") for line in single.splitlines()) == 1
+
+
+def test_inputs_join_branches_only_without_a_mismatch_library(tmp_path):
+    cells = (Path(__file__).resolve().parent / "cases/tail_branches.sp").read_text()
+    header = spice.corner_header("typical")
+    folder = modelblocks.write_inputs(tmp_path / "plain", header, cells)
+    assert "XQt1 tail vbn te1 vss npn13G2 Nx=1 m=3" in (folder / "cells.spice").read_text()
+    mismatch = header.replace("hbt_typ", "hbt_typ_mismatch")
+    folder = modelblocks.write_inputs(tmp_path / "mismatch", mismatch, cells)
+    assert (folder / "cells.spice").read_text() == cells
