@@ -36,7 +36,7 @@ The lowest tail at cold, a comparator slave latch, misses the 0.4 V headroom rul
 
 The logic bench (`benches/logic/run.py`, RTL on Icarus and Verilator, no corner) closes the RTL around the link model and compares every word with the C++ back end. It gave 0 failed checks and 0 unknown outputs after reset in 106 CPU s. The logic and its size are described in `doc/logic.md`.
 
-The model bench (`benches/model.py`) measures the front end, one ADC's thresholds and the noise at the corner on the schematic and runs the IBIS-AMI model (`doc/model.md`). Its figures are model figures. The typical column was run again through `signoff sim` after the back end's latency became 2 words, with the same figures (266 CPU s). Slow, cold and fast come from the bench's earlier runs with a latency of 1 word. The BER estimate carries no code-error term for the encoder, which is on the pending list.
+The model bench (`benches/model.py`) measures the front end, one ADC's thresholds and the noise at the corner on the schematic and runs the IBIS-AMI model (`doc/model.md`). Its figures are model figures. The typical column was run again through `signoff sim` after the back end's latency became 2 words, with the same figures. With identical parallel branches joined in its decks, as in the lane, the bench gave the same figures at typical and cold in 94 and 92 CPU s (`signoff sim`), against 239 and 165 s in the last clean-clone run of `.ci/run`. Slow, cold and fast come from the bench's earlier runs with a latency of 1 word. The BER estimate carries no code-error term for the encoder, which is on the pending list.
 
 | figure | typical | slow | cold | fast | specification |
 |---|---|---|---|---|---|

@@ -83,7 +83,7 @@ Model figures on schematic block measurements, from the model bench (`benches/mo
 | ch18 errors after convergence (stretch) | 0 | 0 | 0 | 0 | 0 |
 | bench CPU | 228 s | 180 s | 169 s | 179 s | about 120 s |
 
-Each 160 us run decides about 2.56 million bits (2,559,488 on ch18 at typical), so its counted errors prove no low error rate by themselves. The model runs take about 50 CPU s of each corner. The rest is ngspice (175 s at typical and 133 s at slow, on a machine shared with other runs): the threshold deck takes about 64 CPU s, and the `.noise` deck's operating point on the default solver takes 30 to 80 s.
+Each 160 us run decides about 2.56 million bits (2,559,488 on ch18 at typical), so its counted errors prove no low error rate by themselves. The model runs take about 50 CPU s of each corner. The rest was ngspice (175 s at typical and 133 s at slow, on a machine shared with other runs), mostly the threshold deck and the `.noise` deck's operating point on the default solver. With identical parallel branches joined and exact duplicates merged in the bench's decks, as in the lane, ngspice took 40.1 s at typical and 38.5 s at cold and the whole bench 94.3 and 92.0 CPU s (`signoff sim`), with every figure unchanged.
 
 `make model SJ=0.3UI FOFF=200ppm` at typical gave no errors in 3,839,232 bits after convergence, a worst decision phase of 0.089 UI from the bit centre and an AMI inner eye of 104.3 mV through `AMI_GetWave` (2,048 bits with the sinusoidal jitter, the first 1,024 left out). `make ami-eye CHANNEL=ch14` at typical, with the first sample a quarter UI after the eye centre as in the lane and no sinusoidal jitter, gave 65.5 mV over 4,096 bits (the first 1,024 left out). Both eyes label each decision value by the bit sent.
 
