@@ -75,7 +75,7 @@ The figures come from the earlier typical lane run through `benches/plots.py`, a
 
 ## Crossed corners
 
-Each block deck below was run once at the slow and cold corners and at three crossings that the specification's ranges allow, with `make crossed` (`kresta/crossed.py`, schematic, outside CI). Fast-hot-low is ff transistors and passives at 2.375 V and 105 C. Slow-passives-fast is ss transistors (MOS ss, HBT wcs) with bcs resistors and capacitors at 2.375 V and 105 C, and fast-passives-slow is ff transistors with wcs passives at 2.625 V and 0 C, so each crossing sits at the supply and temperature of its transistor corner. Every deck ran to the end at every corner.
+Each block deck below was run once at the slow and cold corners and at three crossings that the specification's ranges allow, with `make crossed` (`kresta/crossed.py`, schematic, outside CI). Fast-hot-low is ff transistors and passives at 2.375 V and 105 C. Slow-passives-fast is ss transistors (MOS ss, HBT wcs) with bcs resistors and capacitors at 2.375 V and 105 C, and fast-passives-slow is ff transistors with wcs passives at 2.625 V and 0 C, so each crossing sits at the supply and temperature of its transistor corner. Every deck ran to the end at every corner, and the flash ADC deck left some clocked thresholds unmeasured (below).
 
 | block and figure | slow | cold | fast hot low | slow, passives fast | fast, passives slow | rule |
 |---|---|---|---|---|---|---|
@@ -108,8 +108,15 @@ Each block deck below was run once at the slow and cold corners and at three cro
 | encoder: code errors over 56 codes | 0 | 0 | 0 | 0 | 0 | 0 |
 | encoder: worst time to a valid code (ps) | 53.3 | 47.3 | 37.3 | 46.0 | 38.8 | |
 | encoder: lowest tail (V) | 0.601 | 0.418 | 0.632 | 0.585 | 0.696 | at least 0.4 |
+| flash_adc: code errors over 16 codes | 0 | 0 | 0 | 0 | 0 | 0 |
+| flash_adc: tap delay spread (ps) | 2.34 | 1.09 | 2.32 | 2.02 | 1.32 | 1.5 (plan) |
+| flash_adc: worst clocked threshold error of those measured (mV) | 2.06 | 1.70 | 2.57 | 2.09 | 2.41 | at most 8 |
+| flash_adc: clocked thresholds not measured | th_6, th_7 | th_6, th_7 | th_7 | th_1, th_5, th_6, th_7 | none | |
+| flash_adc: largest hysteresis (mV) | 2.26 | 1.78 | 1.35 | 1.76 | 0.86 | |
+| flash_adc: ladder sink Vce, lowest and highest (V) | 1.13, 1.30 | 1.10, 1.27 | 1.12, 1.29 | 1.12, 1.29 | 1.34, 1.52 | at most 1.6 |
+| flash_adc: supply current (mA) | 32.5 | 32.1 | 39.9 | 39.7 | 36.9 | |
 
-No block stopped working or broke a headroom rule at a crossing. The closest margins are the bias block's vbn helper at 1.58 V Vce with fast transistors and slow passives (the same device sits at 1.57 V at the fast corner), the comparator's latch tails at 0.406 V at cold in the comparator's own deck (the lane's ADC clock drivers sit lower, so the lane gives 0.340 V there), and the divider's internal clock pair at 0.267 V with slow transistors and fast passives, against 0.290 V at typical. The divider still divides there with 0.319 V at its output. The comparator's input capacitance is over its 50 fF budget at every corner. The flash ADC deck was not run at the crossings.
+No block stopped working or broke a headroom rule at a crossing. The closest margins are the bias block's vbn helper at 1.58 V Vce with fast transistors and slow passives (the same device sits at 1.57 V at the fast corner), the comparator's latch tails at 0.406 V at cold in the comparator's own deck (the lane's ADC clock drivers sit lower, so the lane gives 0.340 V there), and the divider's internal clock pair at 0.267 V with slow transistors and fast passives, against 0.290 V at typical. The divider still divides there with 0.319 V at its output. The comparator's input capacitance is over its 50 fF budget at every corner. The flash ADC deck (`make crossed DECKS=flash_adc`, about 15 CPU minutes a run) decided all 16 codes right at every crossing, but its clocked staircases reach only 5 mV either side of nominal, and where a comparator's clocked threshold lies further out the deck stops measuring it, so the thresholds listed as not measured have no figure there and the deck's run counts as failed. Its tap delay spread is over the plan's 1.5 ps at three crossings.
 
 ## Not yet covered
 
