@@ -131,7 +131,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The retimer, divider, demultiplexer and clock buffer decks had never run at slow or at a crossed corner.
      - minor
      - Run those decks at slow and at the crossed corners, with the capture margins of L1.
-     - ``make crossed`` (``kresta/crossed.py``) ran bias, clock_buffer, demux_cml, divider_cml and retimer at slow, cold and three crossings, and every deck ran with its tails at least 0.43 V and Vce at most 1.58 V (datasheet, crossed corners). The lane's capture margins at slow are under L1. The comparator, encoder, flash ADC and front-end decks were not run at the crossings.
+     - ``make crossed`` (``kresta/crossed.py``) ran bias, clock_buffer, demux_cml, divider_cml, retimer, the front end, comparator, encoder and flash ADC decks at slow, cold and three crossings (datasheet, crossed corners). No block stopped working and no device passed 1.6 V Vce; the comparator's own deck gave a 0.406 V latch tail at cold. The flash ADC deck decided every code right but left the clocked thresholds beyond its 5 mV staircases unmeasured at four of the five corners, which stands in ``signoff/pending``. The lane's capture margins at slow are under L1.
    * - L10
      - The ladder reference loop is slew-limited and its start-up time after a supply ramp was never checked.
      - minor
