@@ -154,9 +154,11 @@ def join_parallel_branches(text, header_text):
 
     Two internal nets of a subcircuit are joined where the instances on each are kit devices
     that differ only in that net (for example tail units, each an npn13G2 on its own emitter
-    resistor between the same collector, base and supply). Without mismatch the branches carry
-    the same currents, so joining their nets leaves exact duplicates for merge_parallel. Returns
-    the text and the number of nets joined.
+    resistor between the same collector, base and supply). Without mismatch, and where the
+    circuit has one solution, the branches carry the same currents, so joining their nets leaves
+    exact duplicates for merge_parallel. A net named on any other line (a source, a plain
+    element, a call of a project subcircuit or an expression) is never joined. Returns the text
+    and the number of nets joined.
     """
     if loads_mismatch(header_text):
         raise ValueError("the header loads a mismatch library, where every unit draws its own area")
@@ -184,7 +186,9 @@ def join_parallel_branches(text, header_text):
                     nodes, model = instance_parts(words)
                     kit = model in KIT_DEVICES
                 else:
-                    nodes, kit = [w for w in words[1:3]], False
+                    probed = [name.strip() for group in re.findall(r"v\(([^)]*)\)", lines[index], re.I)
+                              for name in group.split(",")]
+                    nodes, kit = words[1:] + probed, False
                 for node in {n.lower() for n in nodes}:
                     users.setdefault(node, []).append(index)
                     if not kit:

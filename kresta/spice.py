@@ -20,9 +20,10 @@ class SpiceError(RuntimeError):
 
 
 # BIAS START
-# The bias block's bandgap also balances with no current in it, a state that its start-up
-# circuit leaves only in a transient. Gmin stepping under KLU falls into it at some corners,
-# so every deck that holds the bias block starts its solve near the working state.
+# Under KLU the lane's gmin stepping failed at some corners with the bandgap's core device named
+# in the last error, and the bias block alone fails that way at slow. Every deck that holds the
+# bias block starts the bandgap core near its working state, with which the lane converged at
+# every corner.
 BIAS_START = (("ref", 1.2), ("core", 1.04), ("su", 0.0))
 
 

@@ -63,15 +63,15 @@ def test_merge_refuses_a_mismatch_library():
         netlist.merge_parallel(CASE.read_text(), ".param mc_mm_switch=1\n")
 
 
-@needs_ngspice
-def test_merged_netlist_gives_the_same_operating_point_and_transient(tmp_path):
+def assert_same_response(tmp_path, bench, plain, reduced):
+    """Operating point and transient of the two cell texts agree within 0.1 mV."""
     header = spice.corner_header("typical")
     results = []
-    for name, cells in (("plain", CASE.read_text()), ("merged", netlist.merge_parallel(CASE.read_text(), header)[0])):
+    for name, cells in (("plain", plain), ("reduced", reduced)):
         folder = spice.prepare(tmp_path / name)
         (folder / "header.spice").write_text(header)
         (folder / "cells.spice").write_text(cells)
-        log = spice.run(BENCH, folder, "bench")
+        log = spice.run(bench, folder, "bench")
         op = [float(line.split("=")[1]) for line in (folder / "op.txt").read_text().splitlines() if "=" in line]
         assert len(op) == 4, log[-500:]
         times, vectors = capture.read_wrdata(folder / "tran.txt")
@@ -82,6 +82,12 @@ def test_merged_netlist_gives_the_same_operating_point_and_transient(tmp_path):
     for name in wave_a:
         other = np.interp(times_a, times_b, wave_b[name])
         assert np.max(np.abs(wave_a[name] - other)) < 1e-4, name
+
+
+@needs_ngspice
+def test_merged_netlist_gives_the_same_operating_point_and_transient(tmp_path):
+    merged = netlist.merge_parallel(CASE.read_text(), spice.corner_header("typical"))[0]
+    assert_same_response(tmp_path, BENCH, CASE.read_text(), merged)
 
 
 BRANCHES = Path(__file__).resolve().parent / "cases/tail_branches.sp"
@@ -102,6 +108,19 @@ def test_identical_tail_branches_join_and_merge():
     assert removed == 4
 
 
+def test_nets_named_by_a_source_or_an_expression_stay_apart():
+    text = (".subckt s a b vss\n"
+            "XQ1 a b e1 vss npn13G2 Nx=1\nXR1 e1 vss vss rppd w=1e-6 l=1.5e-6\n"
+            "XQ2 a b e2 vss npn13G2 Nx=1\nXR2 e2 vss vss rppd w=1e-6 l=1.5e-6\n"
+            "XQ3 a b e3 vss npn13G2 Nx=1\nXR3 e3 vss vss rppd w=1e-6 l=1.5e-6\n"
+            "Bsense s vss v=v(a)-v(e2)\n"
+            "E1 t vss e3 vss 1\n"
+            ".ends\n")
+    joined, nets = netlist.join_parallel_branches(text, "")
+    assert nets == 0
+    assert "XQ2 a b e2 vss" in joined and "XQ3 a b e3 vss" in joined
+
+
 def test_branch_join_refuses_a_mismatch_library():
     with pytest.raises(ValueError, match="mismatch"):
         netlist.join_parallel_branches(BRANCHES.read_text(), ".param mc_mm_switch=1\n")
@@ -110,21 +129,5 @@ def test_branch_join_refuses_a_mismatch_library():
 @needs_ngspice
 def test_joined_branches_give_the_same_operating_point_and_transient(tmp_path):
     header = spice.corner_header("typical")
-    bench = BENCH.replace("two_pairs", "two_branch_pairs")
     joined = netlist.merge_parallel(netlist.join_parallel_branches(BRANCHES.read_text(), header)[0], header)[0]
-    results = []
-    for name, cells in (("plain", BRANCHES.read_text()), ("joined", joined)):
-        folder = spice.prepare(tmp_path / name)
-        (folder / "header.spice").write_text(header)
-        (folder / "cells.spice").write_text(cells)
-        log = spice.run(bench, folder, "bench")
-        op = [float(line.split("=")[1]) for line in (folder / "op.txt").read_text().splitlines() if "=" in line]
-        assert len(op) == 4, log[-500:]
-        times, vectors = capture.read_wrdata(folder / "tran.txt")
-        results.append((np.array(op), times, vectors))
-    (op_a, times_a, wave_a), (op_b, times_b, wave_b) = results
-    assert np.max(np.abs(op_a - op_b)) < 1e-4
-    assert np.ptp(wave_a["v(outp)"] - wave_a["v(outn)"]) > 0.1
-    for name in wave_a:
-        other = np.interp(times_a, times_b, wave_b[name])
-        assert np.max(np.abs(wave_a[name] - other)) < 1e-4, name
+    assert_same_response(tmp_path, BENCH.replace("two_pairs", "two_branch_pairs"), BRANCHES.read_text(), joined)

@@ -13,7 +13,7 @@ Xbias vcc 0 vbn vbg bias
 * operating level once the supply is up.
 Rdp vterm_s rxp 50
 Rdn vterm_s rxn 50
-XRdiv1 vcc vterm_s 0 rppd w=2e-6 l=4.36e-6
+XRdiv1 vcc vterm_s 0 rppd w=2e-6 l=4.36e-6 ; 0.76 vcc, the front end's VTERM
 XRdiv2 vterm_s 0 0 rppd w=2e-6 l=14.4e-6
 Cprp rxp 0 150f
 Cprn rxn 0 150f
@@ -23,14 +23,16 @@ Cwo0n o0n 0 8f
 
 * CLOCK
 * Static and balanced, which is what the AC-coupled clock buffers give every ADC at start.
+* The level, about 0.66 vcc, sits 0.26 V above the lane's ADC clock level at cold, which the
+* ladder reference loop does not use.
 Rckp vck ckp 50
 Rckn vck ckn 50
-XRck1 vcc vck 0 rppd w=1e-6 l=10e-6
+XRck1 vcc vck 0 rppd w=1e-6 l=10e-6 ; 2.7 k over 5.1 k
 XRck2 vck 0 0 rppd w=1e-6 l=19.4e-6
 
 * DEVICE UNDER TEST
 X1 o0p o0n ckp ckn vbg b0p b0n b1p b1n b2p b2n vcc 0 vbn flash_adc
-Cb0p b0p 0 20f
+Cb0p b0p 0 20f ; one demux_cml data pair and its route, as in the flash ADC deck
 Cb0n b0n 0 20f
 Cb1p b1p 0 20f
 Cb1n b1n 0 20f

@@ -63,7 +63,7 @@ The decided bits are compared with the bits sent, at the lag where the two strea
 | lowest tail Vce at the operating point | 0.52 V | 0.52 V | 0.34 V | 0.61 V | at least 0.4 V |
 | CPU time of the run | 976 s | 894 s | 1152 s | 1148 s | at most 1,300 s |
 
-The runs spent 23 to 33 s on the operating point and ac analysis, 13 to 18 s on the clock delay, 28 to 35 s on the thresholds, about 1 s each on the link model, the decision and the AMI comparison, and 825 to 1,075 s on the transient. The operating point converged with KLU at every corner once the bandgap core was started near its working state. Joining identical parallel branches (95 nets, tail units on their own emitter resistors) before merging exact duplicates leaves 1,174 npn13G2 in the flattened lane against 1,488, with every captured code and figure the same as before. The four ADCs gave the same thresholds to 0.1 mV at each corner, as they should without the mismatch library. The capture setup at slow, 14.4 ps, is short of the 25 ps that finding L1 of the kresta design review asks for. The retimed encoder that L1 calls for was built and passed its own deck, but it is not in the lane yet (failure notes). The cold tail (a comparator slave latch) misses the 0.4 V headroom rule and is on the pending list. The RTL adapted the eight coefficients over 400 words (51 200 samples) of the link model at +200 ppm, with no model errors, before the lane was decided. At typical the coefficients were 4.8, 21.9, 50.1, 27.5, 20.3, 10.8, 3.7 and -3.0 mV with S_AVE 128.5 mV.
+The runs spent 23 to 33 s on the operating point and ac analysis, 13 to 18 s on the clock delay, 28 to 35 s on the thresholds, about 1 s each on the link model, the decision and the AMI comparison, and 825 to 1,075 s on the transient. The operating point converged with KLU at every corner once the bandgap core was started near its working state. Joining identical parallel branches (95 nets, tail units on their own emitter resistors) before merging exact duplicates leaves 1,174 npn13G2 in the flattened lane against 1,488 (counted on the netlists with `kresta/netlist.py`), with every captured code and figure the same as before. The four ADCs gave the same thresholds to 0.1 mV at each corner, as they should without the mismatch library. The capture setup at slow, 14.4 ps, is short of the 25 ps that finding L1 of the kresta design review asks for. The retimed encoder that L1 calls for was built and passed its own deck, but it is not in the lane yet (failure notes). The cold tail (a comparator slave latch) misses the 0.4 V headroom rule and is on the pending list. The RTL adapted the eight coefficients over 400 words (51 200 samples) of the link model at +200 ppm, with no model errors, before the lane was decided. At typical the coefficients were 4.8, 21.9, 50.1, 27.5, 20.3, 10.8, 3.7 and -3.0 mV with S_AVE 128.5 mV.
 
 The AMI comparison runs the IBIS-AMI library with the lane's own front-end response (a vector fit of its ac sweep), its per-ADC thresholds, its start phase and its bits, coefficients preset to the lane's and frozen, and no noise or jitter, since the transistor transient has none (`doc/model.md`).
 
