@@ -16,7 +16,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A preamp pair of one npn13G2 a side has 3.7 mV sigma of ΔVbe, because the kit draws its IS mismatch once per instance. The worst of 112 comparators at 2.8 sigma then exceeds the 8 mV threshold limit, and the follower pair shifts all seven thresholds of an ADC.
      - serious
      - Preamp, follower, latch and bandgap pairs are arrays of separate unit instances, at least 8 a side for preamp and follower. The threshold budget is 7.3 mV at 2.8 sigma. No instance sets ``mm_ok``.
-     - ``tests/test_pair_mismatch.py`` (one-pair deck, ΔVbe sigma for 1 and 8 units over 32 fixed seeds at typical). It reads 4.60 mV for one unit a side and 2.09 mV for eight, against 4.8 and 1.7 mV expected, because the kit's per-instance area also scales the series resistances and the Vbe slope at 0.25 mA is 33.9 mV per neper. With 1.7 mV for both preamp and follower pairs, the 2.8-sigma budget comes to about 8.8 mV, over the 8 mV limit. That estimate was not run. The adc bench under ``threshold_mismatch`` is not built yet.
+     - ``tests/test_pair_mismatch.py`` (one-pair deck, ΔVbe sigma for 1 and 8 units over 32 fixed seeds at typical). It reads 4.60 mV for one unit a side and 2.09 mV for eight, against 4.8 and 1.7 mV expected, because the kit's per-instance area also scales the series resistances and the Vbe slope at 0.25 mA is 33.9 mV per neper. With 1.7 mV for both preamp and follower pairs, the 2.8-sigma budget comes to about 8.8 mV, over the 8 mV limit. The adc bench under ``threshold_mismatch`` (16 fixed-seed samples at typical, schematic, in the sign-off run) gives a worst error of 2.16 to 9.38 mV on the product's comparator, three samples over 8 mV, and the row stands in ``signoff/pending``.
    * - R2
      - The nearer sample was given the reference S_AVE tri(p), half of S_AVE at a quarter-UI phase, so the coefficients settled near h1 - h0/2 and the inner eye closed.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The preamp sat two Vbe and three taps below the CTLE output, leaving 0.30 to 0.36 V for its tail at cold, and its collectors saw more than 1.6 V.
      - major
      - Ladders fed at their centre tap, cascoded preamp, rppd tails where the common mode is fixed, and a headroom table at cold and fast in each sizing note.
-     - Sizing notes in ``doc/sizing``. The lane prints the worst Vce and lowest tail voltage at its operating point: 1.45 V and 0.52 V at typical, 1.57 V and 0.61 V at fast, 1.29 V and 0.34 V at cold. The cold tail, a comparator slave latch, misses the 0.4 V rule and is on the pending list. Rows ``adc_device_voltage`` and ``deser_device_voltage`` wait for their benches.
+     - Sizing notes in ``doc/sizing``. The lane prints the worst Vce and lowest tail voltage at its operating point: 1.45 V and 0.52 V at typical, 1.57 V and 0.61 V at fast, 1.29 V and 0.34 V at cold. The cold tail, a comparator slave latch, misses the 0.4 V rule and is on the pending list. The adc bench holds ``adc_device_voltage`` over its operating point and threshold visits: 1.486, 1.411, 1.477 and 1.591 V at typical, slow, cold and fast, after the follower tails' collectors were put behind 125 ohm (they read 1.641 V at fast before). Row ``deser_device_voltage`` waits for its bench.
    * - R7
      - The phase moves up to 0.101 UI a word, and a first-order filter across words lags a ramp by 0.15 UI, which cut the inner eye from 121 to 46 mV.
      - major
@@ -71,7 +71,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - npn13G2 takes no model parameter from ``le``, so a planted slip written as ``le`` changed nothing.
      - minor
      - The planted preamp fault sets every unit of one input side to Nx = 2.
-     - The fault's run under ``threshold_corners``, which waits for the adc bench.
+     - The fault ``preamp_side_nx2`` in the sign-off run, caught by ``threshold_corners``: the adc bench reads 23.07, 28.84, 21.95 and 21.35 mV with it at typical, slow, cold and fast.
    * - S1
      - Separate 2 GHz and 1 GHz dividers per ADC have no common start state, so ADC 1's second 1:2 can group its samples 4 UI away from ADC 0's and the fixed permutation fails.
      - serious
@@ -96,7 +96,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The comparator's master latch kept part of the previous sample, so +2 mV after -200 mV was decided wrong at typical.
      - serious
      - A master that settles within its track window. A faster master (2 mA into 150 ohm) with a neutralised track pair was built and decided +2 mV after -200 mV right at typical and cold, but 1.5 mV after -200 mV takes the previous sign at every corner. In the lane, with averaging and the re-biased spine, it gave 0 errors at typical and slow but a 68.17 mV inner eye at slow against 75 mV, while the AMI model on the same thresholds read 108.79 mV, so it is not in the product.
-     - Not met. The adc bench case with ±1 mV after ±200 mV at every corner is not built in a form that runs in CI, and the item stands in ``signoff/pending``.
+     - Not met. The adc bench's memory test (nominal devices, every corner, in the sign-off run) sets each comparator's input 1 mV above its measured threshold after two samples at -200 mV and 1 mV below it after two at +200 mV. On the product's comparator the small samples take the previous sign in 14 of 14 at typical and cold, 6 of 14 at slow (8 more with under 0.5 mV of read overdrive) and 4 of 14 at fast (``memory_errors``). The bench also prints the clocked minus static threshold (``dynamic_offset_mv``, 0.71 to 3.18 mV). The item stands in ``signoff/pending``.
    * - L3
      - The inner eye labelled each value by its own decision, so it was positive by construction, and the PRBS checker passed an all-zero stream. The lane never compared the decided bits with the bits sent.
      - serious
@@ -121,7 +121,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The link model quantised every ADC with one ADC's thresholds from a deck without the follower.
      - major
      - Each ADC's seven thresholds measured at the corner through the front end, follower included, referred to ADC 0's input and given to the link model.
-     - ``tests/test_thresholds.py`` on a synthetic ramp with known thresholds. The lane prints each ADC's thresholds, -151.5 to 151.0 mV at typical. The threshold budget itself waits for the adc bench.
+     - ``tests/test_thresholds.py`` on a synthetic ramp with known thresholds. The lane prints each ADC's thresholds, -151.5 to 151.0 mV at typical. The adc bench judges the budget at the follower input (R1, P3).
    * - L8
      - The follower-to-ladder route was loaded twice, and ladder taps and the first-to-second 1:2 nets carried no wire load, with densities from 0.067 to 0.2 fF/um.
      - minor
@@ -151,7 +151,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The threshold budget does not close with more units alone: 16 units a side still give about 7.9 mV.
      - serious
      - Resistive averaging between neighbouring preamp outputs, dummy preamps at both ends and a follower of 32 units a side.
-     - Built and run, not in the product. 32 follower units cut the CTLE peaking at 8 GHz from 7.7 to 3.7 dB, and 16 units gave 6.7 dB at typical and 4.5 dB at slow. With 16 units the adc bench gave 6.19, 4.73, 8.55, 6.50 and 10.72 mV in samples 1 to 5 of 16 at typical, and the reworked bench on the same design with the retimed encoder gave six of 15 samples over 8 mV (13.46 mV worst), so ``threshold_mismatch`` is not met after four recorded attempts. The averaged comparator is not in the product (L2). The item stands in ``signoff/pending``.
+     - Built and run, not in the product. 32 follower units cut the CTLE peaking at 8 GHz from 7.7 to 3.7 dB, and 16 units gave 6.7 dB at typical and 4.5 dB at slow. With 16 units the adc bench gave 6.19, 4.73, 8.55, 6.50 and 10.72 mV in samples 1 to 5 of 16 at typical, and the reworked bench on the same design with the retimed encoder gave six of 15 samples over 8 mV (13.46 mV worst), so ``threshold_mismatch`` is not met after four recorded attempts. The averaged comparator is not in the product (L2). The product's comparator gives 2.16 to 9.38 mV over the 16 samples in the sign-off run. The item stands in ``signoff/pending``.
    * - P4
      - The plan's bench budgets came to about 110 minutes of CI on 2 cores.
      - major

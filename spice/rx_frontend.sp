@@ -84,22 +84,23 @@ XQf0p5 vcc ctlp out0p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC
 XQf0p6 vcc ctlp out0p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf0p7 vcc ctlp out0p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf0p8 vcc ctlp out0p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
-XQft0p1 out0p vbn eft0p1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft0p1 ftc0p vbn eft0p1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft0p1 eft0p1 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft0p2 out0p vbn eft0p2 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft0p2 ftc0p vbn eft0p2 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft0p2 eft0p2 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft0p3 out0p vbn eft0p3 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft0p3 ftc0p vbn eft0p3 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft0p3 eft0p3 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft0p4 out0p vbn eft0p4 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft0p4 ftc0p vbn eft0p4 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft0p4 eft0p4 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft0p5 out0p vbn eft0p5 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft0p5 ftc0p vbn eft0p5 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft0p5 eft0p5 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft0p6 out0p vbn eft0p6 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft0p6 ftc0p vbn eft0p6 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft0p6 eft0p6 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft0p7 out0p vbn eft0p7 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft0p7 ftc0p vbn eft0p7 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft0p7 eft0p7 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft0p8 out0p vbn eft0p8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft0p8 ftc0p vbn eft0p8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft0p8 eft0p8 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
+XRfc0p out0p ftc0p vss rppd w=8e-6 l=3.6e-6 ; 125 ohm over the tails, whose Vce the signal took past 1.6 V at fast
 Cwout0p out0p vss 20f ; 100 um to the ADC ladder tap
 XQf0n1 vcc ctln out0n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf0n2 vcc ctln out0n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
@@ -109,22 +110,23 @@ XQf0n5 vcc ctln out0n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC
 XQf0n6 vcc ctln out0n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf0n7 vcc ctln out0n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf0n8 vcc ctln out0n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
-XQft0n1 out0n vbn eft0n1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft0n1 ftc0n vbn eft0n1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft0n1 eft0n1 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft0n2 out0n vbn eft0n2 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft0n2 ftc0n vbn eft0n2 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft0n2 eft0n2 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft0n3 out0n vbn eft0n3 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft0n3 ftc0n vbn eft0n3 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft0n3 eft0n3 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft0n4 out0n vbn eft0n4 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft0n4 ftc0n vbn eft0n4 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft0n4 eft0n4 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft0n5 out0n vbn eft0n5 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft0n5 ftc0n vbn eft0n5 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft0n5 eft0n5 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft0n6 out0n vbn eft0n6 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft0n6 ftc0n vbn eft0n6 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft0n6 eft0n6 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft0n7 out0n vbn eft0n7 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft0n7 ftc0n vbn eft0n7 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft0n7 eft0n7 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft0n8 out0n vbn eft0n8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft0n8 ftc0n vbn eft0n8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft0n8 eft0n8 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
+XRfc0n out0n ftc0n vss rppd w=8e-6 l=3.6e-6 ; 125 ohm over the tails, whose Vce the signal took past 1.6 V at fast
 Cwout0n out0n vss 20f ; 100 um to the ADC ladder tap
 XQf1p1 vcc ctlp out1p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf1p2 vcc ctlp out1p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
@@ -134,22 +136,23 @@ XQf1p5 vcc ctlp out1p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC
 XQf1p6 vcc ctlp out1p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf1p7 vcc ctlp out1p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf1p8 vcc ctlp out1p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
-XQft1p1 out1p vbn eft1p1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft1p1 ftc1p vbn eft1p1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft1p1 eft1p1 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft1p2 out1p vbn eft1p2 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft1p2 ftc1p vbn eft1p2 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft1p2 eft1p2 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft1p3 out1p vbn eft1p3 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft1p3 ftc1p vbn eft1p3 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft1p3 eft1p3 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft1p4 out1p vbn eft1p4 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft1p4 ftc1p vbn eft1p4 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft1p4 eft1p4 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft1p5 out1p vbn eft1p5 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft1p5 ftc1p vbn eft1p5 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft1p5 eft1p5 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft1p6 out1p vbn eft1p6 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft1p6 ftc1p vbn eft1p6 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft1p6 eft1p6 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft1p7 out1p vbn eft1p7 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft1p7 ftc1p vbn eft1p7 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft1p7 eft1p7 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft1p8 out1p vbn eft1p8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft1p8 ftc1p vbn eft1p8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft1p8 eft1p8 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
+XRfc1p out1p ftc1p vss rppd w=8e-6 l=3.6e-6 ; 125 ohm over the tails, whose Vce the signal took past 1.6 V at fast
 Cwout1p out1p vss 20f ; 100 um to the ADC ladder tap
 XQf1n1 vcc ctln out1n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf1n2 vcc ctln out1n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
@@ -159,22 +162,23 @@ XQf1n5 vcc ctln out1n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC
 XQf1n6 vcc ctln out1n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf1n7 vcc ctln out1n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf1n8 vcc ctln out1n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
-XQft1n1 out1n vbn eft1n1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft1n1 ftc1n vbn eft1n1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft1n1 eft1n1 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft1n2 out1n vbn eft1n2 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft1n2 ftc1n vbn eft1n2 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft1n2 eft1n2 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft1n3 out1n vbn eft1n3 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft1n3 ftc1n vbn eft1n3 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft1n3 eft1n3 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft1n4 out1n vbn eft1n4 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft1n4 ftc1n vbn eft1n4 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft1n4 eft1n4 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft1n5 out1n vbn eft1n5 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft1n5 ftc1n vbn eft1n5 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft1n5 eft1n5 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft1n6 out1n vbn eft1n6 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft1n6 ftc1n vbn eft1n6 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft1n6 eft1n6 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft1n7 out1n vbn eft1n7 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft1n7 ftc1n vbn eft1n7 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft1n7 eft1n7 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft1n8 out1n vbn eft1n8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft1n8 ftc1n vbn eft1n8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft1n8 eft1n8 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
+XRfc1n out1n ftc1n vss rppd w=8e-6 l=3.6e-6 ; 125 ohm over the tails, whose Vce the signal took past 1.6 V at fast
 Cwout1n out1n vss 20f ; 100 um to the ADC ladder tap
 XQf2p1 vcc ctlp out2p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf2p2 vcc ctlp out2p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
@@ -184,22 +188,23 @@ XQf2p5 vcc ctlp out2p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC
 XQf2p6 vcc ctlp out2p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf2p7 vcc ctlp out2p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf2p8 vcc ctlp out2p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
-XQft2p1 out2p vbn eft2p1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft2p1 ftc2p vbn eft2p1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft2p1 eft2p1 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft2p2 out2p vbn eft2p2 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft2p2 ftc2p vbn eft2p2 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft2p2 eft2p2 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft2p3 out2p vbn eft2p3 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft2p3 ftc2p vbn eft2p3 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft2p3 eft2p3 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft2p4 out2p vbn eft2p4 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft2p4 ftc2p vbn eft2p4 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft2p4 eft2p4 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft2p5 out2p vbn eft2p5 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft2p5 ftc2p vbn eft2p5 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft2p5 eft2p5 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft2p6 out2p vbn eft2p6 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft2p6 ftc2p vbn eft2p6 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft2p6 eft2p6 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft2p7 out2p vbn eft2p7 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft2p7 ftc2p vbn eft2p7 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft2p7 eft2p7 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft2p8 out2p vbn eft2p8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft2p8 ftc2p vbn eft2p8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft2p8 eft2p8 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
+XRfc2p out2p ftc2p vss rppd w=8e-6 l=3.6e-6 ; 125 ohm over the tails, whose Vce the signal took past 1.6 V at fast
 Cwout2p out2p vss 20f ; 100 um to the ADC ladder tap
 XQf2n1 vcc ctln out2n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf2n2 vcc ctln out2n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
@@ -209,22 +214,23 @@ XQf2n5 vcc ctln out2n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC
 XQf2n6 vcc ctln out2n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf2n7 vcc ctln out2n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf2n8 vcc ctln out2n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
-XQft2n1 out2n vbn eft2n1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft2n1 ftc2n vbn eft2n1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft2n1 eft2n1 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft2n2 out2n vbn eft2n2 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft2n2 ftc2n vbn eft2n2 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft2n2 eft2n2 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft2n3 out2n vbn eft2n3 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft2n3 ftc2n vbn eft2n3 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft2n3 eft2n3 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft2n4 out2n vbn eft2n4 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft2n4 ftc2n vbn eft2n4 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft2n4 eft2n4 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft2n5 out2n vbn eft2n5 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft2n5 ftc2n vbn eft2n5 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft2n5 eft2n5 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft2n6 out2n vbn eft2n6 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft2n6 ftc2n vbn eft2n6 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft2n6 eft2n6 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft2n7 out2n vbn eft2n7 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft2n7 ftc2n vbn eft2n7 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft2n7 eft2n7 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft2n8 out2n vbn eft2n8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft2n8 ftc2n vbn eft2n8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft2n8 eft2n8 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
+XRfc2n out2n ftc2n vss rppd w=8e-6 l=3.6e-6 ; 125 ohm over the tails, whose Vce the signal took past 1.6 V at fast
 Cwout2n out2n vss 20f ; 100 um to the ADC ladder tap
 XQf3p1 vcc ctlp out3p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf3p2 vcc ctlp out3p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
@@ -234,22 +240,23 @@ XQf3p5 vcc ctlp out3p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC
 XQf3p6 vcc ctlp out3p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf3p7 vcc ctlp out3p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf3p8 vcc ctlp out3p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
-XQft3p1 out3p vbn eft3p1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft3p1 ftc3p vbn eft3p1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft3p1 eft3p1 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft3p2 out3p vbn eft3p2 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft3p2 ftc3p vbn eft3p2 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft3p2 eft3p2 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft3p3 out3p vbn eft3p3 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft3p3 ftc3p vbn eft3p3 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft3p3 eft3p3 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft3p4 out3p vbn eft3p4 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft3p4 ftc3p vbn eft3p4 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft3p4 eft3p4 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft3p5 out3p vbn eft3p5 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft3p5 ftc3p vbn eft3p5 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft3p5 eft3p5 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft3p6 out3p vbn eft3p6 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft3p6 ftc3p vbn eft3p6 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft3p6 eft3p6 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft3p7 out3p vbn eft3p7 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft3p7 ftc3p vbn eft3p7 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft3p7 eft3p7 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft3p8 out3p vbn eft3p8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft3p8 ftc3p vbn eft3p8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft3p8 eft3p8 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
+XRfc3p out3p ftc3p vss rppd w=8e-6 l=3.6e-6 ; 125 ohm over the tails, whose Vce the signal took past 1.6 V at fast
 Cwout3p out3p vss 20f ; 100 um to the ADC ladder tap
 XQf3n1 vcc ctln out3n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf3n2 vcc ctln out3n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
@@ -259,21 +266,22 @@ XQf3n5 vcc ctln out3n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC
 XQf3n6 vcc ctln out3n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf3n7 vcc ctln out3n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf3n8 vcc ctln out3n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
-XQft3n1 out3n vbn eft3n1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft3n1 ftc3n vbn eft3n1 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft3n1 eft3n1 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft3n2 out3n vbn eft3n2 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft3n2 ftc3n vbn eft3n2 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft3n2 eft3n2 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft3n3 out3n vbn eft3n3 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft3n3 ftc3n vbn eft3n3 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft3n3 eft3n3 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft3n4 out3n vbn eft3n4 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft3n4 ftc3n vbn eft3n4 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft3n4 eft3n4 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft3n5 out3n vbn eft3n5 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft3n5 ftc3n vbn eft3n5 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft3n5 eft3n5 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft3n6 out3n vbn eft3n6 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft3n6 ftc3n vbn eft3n6 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft3n6 eft3n6 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft3n7 out3n vbn eft3n7 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft3n7 ftc3n vbn eft3n7 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft3n7 eft3n7 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
-XQft3n8 out3n vbn eft3n8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
+XQft3n8 ftc3n vbn eft3n8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft3n8 eft3n8 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
+XRfc3n out3n ftc3n vss rppd w=8e-6 l=3.6e-6 ; 125 ohm over the tails, whose Vce the signal took past 1.6 V at fast
 Cwout3n out3n vss 20f ; 100 um to the ADC ladder tap
 .ends rx_frontend

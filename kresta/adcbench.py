@@ -1,0 +1,615 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from kresta import capture, netlist, sources, spice
+
+PERIOD = 125e-12
+EDGE = 20e-12
+PAD = "150f"
+ADC_INPUT = "370f"         # flash ADC input a pin, from the flash ADC note
+MAX_STEP = "4p"            # matched a 2 ps cap within 0.01 mV on every threshold at typical
+FALLBACK_STEP = "3p"       # at fast the bias block's self-heating stalled the step under 4 ps
+NOMINAL_MV = np.array([-150.0, -100.0, -50.0, 0.0, 50.0, 100.0, 150.0])
+HALF_WINDOW_MV = 10.0      # clocked window about the centre, wider than the hysteresis at slow
+# Clocked minus static threshold on the nominal typical run. Windows are centred on the static
+# thresholds moved by these.
+CENTRE_SHIFT_MV = np.array([-0.7, -0.3, -0.1, 0.0, 0.1, 0.3, 0.6])
+JUMP_MV = 25.0             # from the settle level to the first visit
+MEMORY_JUMP_MV = 200.0     # the large sample ahead of each small one in the memory test
+MEMORY_STEP_MV = 1.0       # the small sample's distance from the expected threshold
+MEMORY_UNTESTED_MV = 0.5   # overdrive under which a small sample tests nothing
+CLOCKED_RUNS = 4
+MEMORY_TOLERANCE_MV = 0.3  # a memory run is repeated with its drive corrected where a read misses by more
+RAMP_TOP = 1.1             # drive, about 260 mV at the follower input
+RAMP_LEAD = 0.5e-9
+RAMP = 1.5e-9
+RAMP_STEP = "5p"          # 10 ps stalled the ramp at slow and fast
+RAMP_FALLBACK_STEP = "2p"
+STEP_AT = RAMP_LEAD + 2 * RAMP + 0.6e-9   # drive step for the front end's response
+STEP_DRIVE = 0.2
+STEP_SAMPLES = 4
+READ_DELAY = 90e-12        # after the sampling edge, in the slave's hold phase
+INPUT_LEAD = 10e-12        # follower input read this long before the sampling edge
+SPINE_DELAY = 13e-12       # bench clock crossing to the comparators' clock crossing, typical
+READ_AFTER_CHANGE = PERIOD / 2 + SPINE_DELAY - INPUT_LEAD   # drive change to read instant
+
+# The flash ADC's next stages are the first 1:2 input stages, as the lane has them on its
+# replica ADCs, with their clock pairs held.
+BENCH_INSTANCES = """Xbias vcc 0 vbn vbg bias
+Xfe rxp rxn vcc 0 vbn o0p o0n o1p o1n o2p o2n o3p o3n rx_frontend
+Xcki ckip ckin cip cin vcc 0 vbn clock_buffer units=24
+Xck0 cip cin k0p k0n vcc 0 vbn clock_buffer units=52
+Xadc o0p o0n k0p k0n vbg b0p b0n b1p b1n b2p b2n vcc 0 vbn flash_adc
+Xd0 b0p b0n holdp holdn vcc 0 vbn demux_cml_input units=12
+Xd1 b1p b1n holdp holdn vcc 0 vbn demux_cml_input units=12
+Xd2 b2p b2n holdp holdn vcc 0 vbn demux_cml_input units=12
+"""
+
+
+def vdd_of(header_text):
+    for line in header_text.splitlines():
+        if line.replace(" ", "").startswith(".paramvdd="):
+            return float(line.split("=")[1].split()[0])
+    raise spice.SpiceError("header gives no vdd")
+
+
+def clock_nets(cells_text, adc="xadc", ports=("k0p", "k0n")):
+    """The flattened names of the nets on comparator 1's clock pins.
+
+    A flash ADC that re-biases its spine inside gives its comparators a net of its own, and
+    one that does not passes its clock ports straight through.
+    """
+    subckts = netlist.parse(cells_text)
+    if "flash_adc" not in subckts or "comparator" not in subckts:
+        raise spice.SpiceError("the cells hold no flash_adc or no comparator")
+    adc_ports, body = subckts["flash_adc"]
+    comparator_ports = subckts["comparator"][0]
+    for words in body:
+        if words[0].lower() == "xc1":
+            nodes, _ = netlist.instance_parts(words)
+            pins = dict(zip(comparator_ports, (n.lower() for n in nodes)))
+            outer = dict(zip(adc_ports[2:4], ports))
+            return tuple(outer.get(pins[pin], f"{adc}.{pins[pin]}") for pin in ("ckp", "ckn"))
+    raise spice.SpiceError("flash_adc has no comparator Xc1")
+
+
+# STATIC PASS
+# A slow ramp down, up and down again on the whole bench, with the clock stopped in track,
+# maps the drive onto the follower input and finds each comparator's static threshold on its
+# preamp outputs. It draws the same mismatch as the clocked run, so a sample's clocked windows
+# are centred on its own preamps. A drive step after the ramp gives the front end's response
+# at the clocked run's read instants.
+
+def ramp_points(top):
+    """Corners of the differential drive for the static pass, from rest at zero: the ramp down,
+    up and down again, then back to zero and one step for the front end's response."""
+    end = RAMP_LEAD + 2 * RAMP
+    return [(0.0, 0.0), (RAMP_LEAD, -top), (RAMP_LEAD + RAMP, top), (end, -top), (end + 200e-12, 0.0),
+            (STEP_AT - EDGE / 2, 0.0), (STEP_AT + EDGE / 2, STEP_DRIVE),
+            (STEP_AT + (STEP_SAMPLES + 1) * PERIOD, STEP_DRIVE)]
+
+
+def branch_crossing(times, difference, start, stop, what):
+    """The one time in [start, stop) where difference changes sign."""
+    inside = (times >= start) & (times < stop)
+    t, d = times[inside], difference[inside]
+    index = np.nonzero(np.diff(np.signbit(d)))[0]
+    if len(index) != 1:
+        raise spice.SpiceError(f"{what} crosses zero {len(index)} times on one ramp")
+    i = index[0]
+    return t[i] - d[i] * (t[i + 1] - t[i]) / (d[i + 1] - d[i])
+
+
+def static_thresholds(times, ctl_mv, preamps):
+    """Static thresholds (mV at the follower input) from the ramp up and down.
+
+    The mean of the two crossings cancels the lag of the ramp.
+    """
+    up = (RAMP_LEAD, RAMP_LEAD + RAMP)
+    down = (RAMP_LEAD + RAMP, RAMP_LEAD + 2 * RAMP)
+    found = []
+    for k, difference in enumerate(preamps, start=1):
+        crossings = [branch_crossing(times, difference, *span, f"preamp {k}") for span in (up, down)]
+        found.append(float(np.mean(np.interp(crossings, times, ctl_mv))))
+    return np.array(found)
+
+
+def drive_map(times, drive, ctl_mv, top):
+    """Follower input against drive, the mean of the rising and falling ramps."""
+    grid = np.linspace(-0.85 * top, 0.85 * top, 341)
+    up = (times >= RAMP_LEAD) & (times <= RAMP_LEAD + RAMP)
+    down = (times >= RAMP_LEAD + RAMP) & (times <= RAMP_LEAD + 2 * RAMP)
+    branches = []
+    for keep in (up, down):
+        order = np.argsort(drive[keep])
+        levels, values = drive[keep][order], ctl_mv[keep][order]
+        if len(levels) < 20 or levels[0] > grid[0] or levels[-1] < grid[-1]:
+            raise spice.SpiceError("the static ramp does not cover the drive range")
+        branches.append(np.interp(grid, levels, values))
+    curve = (branches[0] + branches[1]) / 2
+    if np.any(np.diff(curve) <= 0):
+        raise spice.SpiceError("follower input does not rise with the drive")
+    return grid, curve
+
+
+def step_response(times, ctl_mv, dc_change_mv):
+    """The front end's step response at each later read instant, as a fraction of its dc step."""
+    before = float(np.interp(STEP_AT - EDGE, times, ctl_mv))
+    instants = STEP_AT + READ_AFTER_CHANGE + PERIOD * np.arange(STEP_SAMPLES)
+    if instants[-1] > times[-1]:
+        raise spice.SpiceError("the static pass stops before its step response is read")
+    return (np.interp(instants, times, ctl_mv) - before) / dc_change_mv
+
+
+def predistorted(targets, response):
+    """Drive levels, one a slot, that bring the follower input to each slot's target at its
+    read instant.
+
+    targets are in drive volts through the static map. The front end boosts a step to about
+    twice its dc value at the next read, which would leave every slot after a change far
+    from its target, so each level is solved from the responses to all earlier changes.
+    """
+    levels, changes = [], []
+    for index, target in enumerate(targets):
+        tail = sum(response[index - m] * changes[m] for m in range(len(changes)) if index - m < len(response))
+        settled = sum(changes[m] for m in range(len(changes)) if index - m >= len(response))
+        change = (target - tail - settled) / response[0]
+        changes.append(change)
+        levels.append((levels[-1] if levels else 0.0) + change)
+    return levels
+
+
+# CLOCKED PLAN
+
+@dataclass
+class Slot:
+    target_mv: float          # differential at the follower input
+    kind: str                 # settle, lead, rise_low, rise_high, fall_high, fall_low
+    comparator: int = 0       # 1 to 7
+
+
+@dataclass
+class Plan:
+    centres: np.ndarray = field(default_factory=lambda: NOMINAL_MV.copy())
+    half_window_mv: object = HALF_WINDOW_MV      # one for all comparators, or one each
+    settle_slots: int = 3
+    first_edge: float = 200e-12
+    visits: bool = True
+    memory: bool = False
+    slots: list = field(default_factory=list)
+
+    def __post_init__(self):
+        if not self.slots:
+            self.slots = self.build()
+
+    def build(self):
+        widths = np.broadcast_to(np.asarray(self.half_window_mv, dtype=float), (len(self.centres),))
+        low = [c - w for c, w in zip(self.centres, widths)]
+        high = [c + w for c, w in zip(self.centres, widths)]
+        first = low[0] - JUMP_MV if self.visits else -MEMORY_JUMP_MV
+        slots = [Slot(first, "settle") for _ in range(self.settle_slots)]
+
+        # VISITS
+        # Each comparator is visited once from below. The lead slot takes up the jump from the
+        # last visit, which the ADC remembers for a sample. The rising pair follows a low
+        # decision and the falling pair a high one, so their mean cancels the hysteresis.
+        for k in range(1, len(self.centres) + 1 if self.visits else 1):
+            slots += [Slot(low[k - 1], "lead", k), Slot(low[k - 1], "rise_low", k),
+                      Slot(high[k - 1], "rise_high", k), Slot(high[k - 1], "fall_high", k),
+                      Slot(low[k - 1], "fall_low", k)]
+
+        # MEMORY TEST
+        # A sample just above the threshold follows a large low one, and one just below
+        # follows a large high one. Both must decide with their own sign.
+        # The large level is held for two samples, so that its own decision is settled.
+        if self.memory:
+            for k, centre in enumerate(self.centres, start=1):
+                slots += [Slot(-MEMORY_JUMP_MV, "hold_low", k), Slot(-MEMORY_JUMP_MV, "memory_low", k),
+                          Slot(centre + MEMORY_STEP_MV, "after_low", k),
+                          Slot(MEMORY_JUMP_MV, "hold_high", k), Slot(MEMORY_JUMP_MV, "memory_high", k),
+                          Slot(centre - MEMORY_STEP_MV, "after_high", k)]
+        return slots
+
+    @property
+    def visits_end(self):
+        """Index of the first slot after the threshold visits."""
+        kinds = [slot.kind for slot in self.slots]
+        return next((i for i, kind in enumerate(kinds) if kind in MEMORY_KINDS), len(kinds))
+
+    def source_edge(self, index):
+        """Rising crossing of the bench clock that belongs to slot index."""
+        return self.first_edge + index * PERIOD
+
+    @property
+    def stop(self):
+        return self.source_edge(len(self.slots)) + PERIOD / 2
+
+
+def drive_points(plan, levels):
+    """Corners of the differential drive: each slot's level holds across its clock edge and
+    changes on the falling edge half a period before it. The drive rests at zero for the
+    operating point."""
+    points = [(0.0, 0.0)]
+    for index, level in enumerate(levels):
+        change = plan.source_edge(index) - PERIOD / 2
+        if level != points[-1][1]:
+            points.append((change - EDGE / 2, points[-1][1]))
+            points.append((change + EDGE / 2, level))
+    points.append((plan.stop, points[-1][1]))
+    return points
+
+
+def clock_points(plan):
+    """Corners of a normalised 8 GHz clock that rests at zero until half an edge before the
+    first rising crossing, so the operating point sees a balanced clock."""
+    points = [(0.0, 0.0), (plan.first_edge - EDGE / 2, 0.0), (plan.first_edge, 1.0)]
+    for index in range(len(plan.slots) + 1):
+        rise = plan.source_edge(index)
+        for time, value in ((rise + PERIOD / 2 - EDGE / 2, 1.0), (rise + PERIOD / 2 + EDGE / 2, -1.0),
+                            (rise + PERIOD - EDGE / 2, -1.0), (rise + PERIOD + EDGE / 2, 1.0)):
+            if time <= plan.stop:
+                points.append((time, value))
+    return points
+
+
+# EVALUATION
+
+class OutsideWindow(spice.SpiceError):
+    pass
+
+
+def crossing(values_low, values_high, master_low, master_high):
+    """Input at the decision's zero crossing between two slots, interpolated on the master
+    latch's imbalance at the sampling edge. Where both imbalances have one sign, the bits have
+    flipped against it and the crossing is taken at the slot whose imbalance has the wrong sign
+    for its bit, which is the one nearest the crossing."""
+    if master_low <= 0 <= master_high and master_high > master_low:
+        return values_low + (values_high - values_low) * (-master_low) / (master_high - master_low)
+    return values_high if master_high < 0 else values_low
+
+
+def read_slots(plan, times, vectors, clock):
+    """Follower input, master imbalance and bits of every slot; clock names the comparators'
+    clock nets."""
+    wanted = [f"v({clock[0]})", f"v({clock[1]})", "v(xfe.ctlp)", "v(xfe.ctln)"]
+    for name in wanted:
+        if name not in vectors:
+            raise spice.SpiceError(f"no vector {name}")
+    edges = capture.rising_edges(times, vectors[wanted[0]], vectors[wanted[1]])
+    if len(edges) < len(plan.slots) - plan.settle_slots:
+        raise spice.SpiceError(f"{len(edges)} sampling edges for {len(plan.slots)} slots")
+    ctl = vectors["v(xfe.ctlp)"] - vectors["v(xfe.ctln)"]
+    rows = []
+    for index, slot in enumerate(plan.slots):
+        # the clock's first crossing from rest falls in the first slot, which is not read
+        if index == 0:
+            rows.append(None)
+            continue
+        after = edges[edges > plan.source_edge(index)]
+        if not len(after) or after[0] - plan.source_edge(index) > PERIOD:
+            raise spice.SpiceError(f"no sampling edge within a period of slot {index}")
+        edge = after[0]
+        if edge + READ_DELAY > times[-1]:
+            raise spice.SpiceError(f"slot {index} is read after the end of the run")
+        value = float(np.interp(edge - INPUT_LEAD, times, ctl)) * 1000
+        masters, bits = [], []
+        for k in range(1, 8):
+            for name in (f"v(xadc.xc{k}.mp)", f"v(xadc.xc{k}.mn)", f"v(xadc.th{k}p)", f"v(xadc.th{k}n)"):
+                if name not in vectors:
+                    raise spice.SpiceError(f"no vector {name}")
+            m = vectors[f"v(xadc.xc{k}.mp)"] - vectors[f"v(xadc.xc{k}.mn)"]
+            q = vectors[f"v(xadc.th{k}p)"] - vectors[f"v(xadc.th{k}n)"]
+            masters.append(float(np.interp(edge, times, m)))
+            bits.append(int(np.interp(edge + READ_DELAY, times, q) > 0))
+        rows.append((value, masters, bits))
+    return rows
+
+
+EXPECTED_BITS = {"lead": 0, "rise_low": 0, "rise_high": 1, "fall_high": 1, "fall_low": 0}
+PRIOR_BITS = {"lead": 0, "rise_low": 0, "rise_high": 0, "fall_high": 1, "fall_low": 1}
+MEMORY_KINDS = {"hold_low": 0, "memory_low": 0, "after_low": None, "hold_high": 1, "memory_high": 1, "after_high": None}
+
+
+def judge(plan, rows):
+    """Thresholds, worst error and hysteresis from the read slots.
+
+    Every slot of a pair must decide as planned after the decision planned before it, or else
+    the threshold lies outside its window, and OutsideWindow is raised.
+    """
+    if len(rows) != len(plan.slots):
+        raise spice.SpiceError(f"{len(rows)} rows for {len(plan.slots)} slots")
+    thresholds, hysteresis = [], []
+    for k in range(1, 8):
+        picked, priors = {}, {}
+        for index, (slot, row) in enumerate(zip(plan.slots, rows)):
+            if slot.comparator != k or slot.kind in MEMORY_KINDS:
+                continue
+            if slot.kind in picked or slot.kind not in EXPECTED_BITS:
+                raise spice.SpiceError(f"comparator {k} has a stray {slot.kind} slot")
+            for label, read in (("", row), (" before", rows[index - 1] if index else None)):
+                if read is None or len(read) != 3 or len(read[1]) != 7 or len(read[2]) != 7:
+                    raise spice.SpiceError(f"the slot{label} comparator {k}'s {slot.kind} slot was not read")
+                if not all(np.isfinite([read[0], *read[1]])):
+                    raise spice.SpiceError(f"the slot{label} comparator {k}'s {slot.kind} slot is not finite")
+            picked[slot.kind] = (row[0], row[1][k - 1], row[2][k - 1])
+            priors[slot.kind] = rows[index - 1][2][k - 1]
+        missing = [kind for kind in EXPECTED_BITS if kind not in picked]
+        if missing:
+            raise spice.SpiceError(f"comparator {k} has no {' '.join(missing)} slot")
+        wrong = [kind for kind in EXPECTED_BITS
+                 if picked[kind][2] != EXPECTED_BITS[kind] or priors[kind] != PRIOR_BITS[kind]]
+        if wrong:
+            raise OutsideWindow(f"comparator {k} decides against the plan about its "
+                                f"{' '.join(wrong)} slots, so its threshold is outside its window: "
+                                + ", ".join(f"{kind} {picked[kind][0]:.2f} mV bit {priors[kind]} then "
+                                            f"{picked[kind][2]}" for kind in EXPECTED_BITS))
+        rising = crossing(picked["rise_low"][0], picked["rise_high"][0],
+                          picked["rise_low"][1], picked["rise_high"][1])
+        falling = crossing(picked["fall_low"][0], picked["fall_high"][0],
+                           picked["fall_low"][1], picked["fall_high"][1])
+        thresholds.append((rising + falling) / 2)
+        hysteresis.append((rising - falling) / 2)
+    thresholds = np.array(thresholds)
+    hysteresis = np.array(hysteresis)
+    return {"thresholds": thresholds, "hysteresis": hysteresis,
+            "threshold_error": float(np.max(np.abs(thresholds - NOMINAL_MV))),
+            "hysteresis_max": float(np.max(np.abs(hysteresis)))}
+
+
+def memory(plan, rows, thresholds):
+    """Each small sample of the memory test with its overdrive against the measured threshold.
+
+    Returns (comparator, kind, overdrive in mV, bit, verdict) a small sample, where verdict is
+    "right", "wrong" or "untested" (overdrive under MEMORY_UNTESTED_MV). A large sample that
+    decided against its sign is returned as wrong too, under its own kind.
+    """
+    if len(rows) != len(plan.slots):
+        raise spice.SpiceError(f"{len(rows)} rows for {len(plan.slots)} slots")
+    found, small = [], 0
+    for index, (slot, row) in enumerate(zip(plan.slots, rows)):
+        if slot.kind not in ("after_low", "after_high"):
+            continue
+        before = plan.slots[index - 1]
+        wanted = "memory_low" if slot.kind == "after_low" else "memory_high"
+        if before.kind != wanted or before.comparator != slot.comparator:
+            raise spice.SpiceError(f"comparator {slot.comparator}'s {slot.kind} slot does not follow its {wanted} slot")
+        k = slot.comparator
+        for read in (row, rows[index - 1]):
+            if read is None or len(read) != 3 or len(read[2]) != 7 or not np.isfinite(read[0]):
+                raise spice.SpiceError(f"comparator {k}'s {slot.kind} slot or the one before was not read")
+        large_value, _, large_bits = rows[index - 1]
+        if large_bits[k - 1] != MEMORY_KINDS[wanted]:
+            found.append((k, wanted, float(large_value - thresholds[k - 1]), large_bits[k - 1], "wrong"))
+        overdrive = row[0] - thresholds[k - 1]
+        bit = row[2][k - 1]
+        if abs(overdrive) < MEMORY_UNTESTED_MV:
+            verdict = "untested"
+        else:
+            verdict = "right" if bit == int(overdrive > 0) else "wrong"
+        found.append((k, slot.kind, float(overdrive), bit, verdict))
+        small += 1
+    if plan.memory and small != 2 * len(plan.centres):
+        raise spice.SpiceError(f"{small} small samples in the memory test, not {2 * len(plan.centres)}")
+    return found
+
+
+def recentred(plan, rows):
+    """Window centres and half widths for another clocked run.
+
+    A comparator whose samples decided as planned keeps its window. The memory of the previous
+    sample moves each crossing away from the centre by a part of the jump before it, so a
+    window that missed on one side may be too narrow as well as off centre: it moves a quarter
+    of its half width towards the side that missed and grows by half.
+    """
+    widths = np.broadcast_to(np.asarray(plan.half_window_mv, dtype=float), (len(plan.centres),))
+    centres, grown = [], []
+    for k in range(1, 8):
+        low, high = False, False
+        for index, (slot, row) in enumerate(zip(plan.slots, rows)):
+            if slot.comparator != k or slot.kind not in EXPECTED_BITS or row is None:
+                continue
+            bit = row[2][k - 1]
+            low |= bit > EXPECTED_BITS[slot.kind]
+            high |= bit < EXPECTED_BITS[slot.kind]
+        width = widths[k - 1]
+        centres.append(plan.centres[k - 1] + width / 4 * (int(high) - int(low)))
+        grown.append(width * 1.5 if low or high else width)
+    return np.array(centres), np.array(grown)
+
+
+# DECKS
+
+class Bench:
+    def __init__(self, folder, vdd, clock):
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.clock_names = clock
+        self.start = {}
+        self.drive_cm = 0.76 * vdd            # the front end's termination level
+        self.clock_cm = vdd - 1.0
+        self.clock_swing = 0.5
+
+    def netlist(self, drive, clock, title):
+        """The whole bench. Decks that must draw the same mismatch differ only in the source
+        values that drive and clock give, so every kit instance keeps its place."""
+        return "\n".join([
+            title,
+            ".include header.spice",
+            ".include cells.spice",
+            f"Vcc vcc 0 {self.vdd}",
+            spice.bias_start("xbias"),
+            "",
+            "* DATA DRIVER",
+            f"Vcm dcm 0 {self.drive_cm:.6g}",
+            drive,
+            "Edp drvp dcm dd 0 0.5",
+            "Edn drvn dcm dd 0 -0.5",
+            "Rdp drvp rxp 50",
+            "Rdn drvn rxn 50",
+            f"Cprp rxp 0 {PAD}",
+            f"Cprn rxn 0 {PAD}",
+            "",
+            "* CLOCK DRIVER",
+            clock,
+            "Rckp cksp ckip 50",
+            "Rckn cksn ckin 50",
+            "XRti ckip ckim 0 rppd w=4e-6 l=0.5e-6",
+            "XRti2 ckim ckin 0 rppd w=4e-6 l=0.5e-6",
+            "Cwcip cip 0 15f", "Cwcin cin 0 15f",
+            "Cwk0p k0p 0 20f", "Cwk0n k0n 0 20f",
+            "",
+            "* FOLLOWER ROUTES",
+            *[f"Cwo{k}{s} o{k}{s} 0 8f" for k in range(4) for s in "pn"],
+            "",
+            "* OTHER ADCS",
+            "* Each stands as its input capacitance a pin, because three more flash ADCs would",
+            "* triple the bench's cost and reach the measured one only through the CTLE output.",
+            *[f"Cadc{k}{s} o{k}{s} 0 {ADC_INPUT}" for k in (1, 2, 3) for s in "pn"],
+            "",
+            "* STATIC CLOCK LEVELS",
+            "XRd1 vcc holdp 0 rppd w=1e-6 l=10e-6",
+            "XRd2 holdp 0 0 rppd w=1e-6 l=19.4e-6",
+            "XRd3 vcc holdn 0 rppd w=1e-6 l=10e-6",
+            "XRd4 holdn 0 0 rppd w=1e-6 l=11.7e-6",
+            *[f"Cwb{j}{s} b{j}{s} 0 10f" for j in range(3) for s in "pn"],
+            "",
+            BENCH_INSTANCES,
+        ])
+
+    def clock(self, points):
+        half = self.clock_swing / 2
+        return (sources.pwl_source("vckp", "cksp", "0", [(t, self.clock_cm + half * v) for t, v in points])
+                + sources.pwl_source("vckn", "cksn", "0", [(t, self.clock_cm - half * v) for t, v in points]))
+
+    @staticmethod
+    def drive(points):
+        return sources.pwl_source("vdrv", "dd", "0", points)
+
+    def run(self, body, control, name, caps=(MAX_STEP,)):
+        """Run a deck with KLU, or with the sparse solver where KLU fails, and return its log.
+        control holds {cap} for the step cap, and each cap in caps is tried in turn."""
+        # KLU runs the transient about 2.4 times faster, and the sparse solver is the fallback
+        # where KLU fails. One gmin and one source stepping of the dynamic kind take about half
+        # the time of the default ten to the same operating point.
+        # With some mismatch draws KLU's operating point fails with the bias block named. The
+        # default stepping comes next, then a start from the static pass's operating point on
+        # every transistor terminal, then each further cap, then the sparse solver.
+        quick = ["option gminsteps=1", "option srcsteps=1"]
+        attempts = [(caps[0], ["option klu", *quick], name, ""), (caps[0], ["option klu"], f"{name}_klu", "")]
+        if self.start:
+            attempts.append((caps[0], ["option klu"], f"{name}_start", self.nodeset()))
+        attempts += [(cap, ["option klu"], f"{name}_{cap}", "") for cap in caps[1:]]
+        attempts.append((caps[-1], [], f"{name}_sparse", ""))
+        failures = []
+        for cap, options, deck_name, start in attempts:
+            deck = "\n".join([body, start, ".control", *options,
+                               *[line.format(cap=cap) for line in control], ".endc", ".end", ""])
+            try:
+                return spice.run(deck, self.folder, deck_name, timeout=3600)
+            except spice.SpiceError as error:
+                failures.append(str(error))
+        raise spice.SpiceError("; ".join(failures))
+
+    def nodeset(self):
+        """.nodeset lines for every transistor terminal at the static pass's operating point."""
+        pairs = [f"v({node})={volts:.6g}" for node, volts in sorted(self.start.items())]
+        return "\n".join(".nodeset " + " ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8))
+
+    # STATIC PASS
+    def clock_held(self):
+        """A clock held at one level. The clock buffers' inputs are AC-coupled, so every latch
+        clock inside sits balanced, as at the clocked run's operating point."""
+        half = self.clock_swing / 2
+        return f"vckp cksp 0 {self.clock_cm - half:.6g}\nvckn cksn 0 {self.clock_cm + half:.6g}\n"
+
+    def static_pass(self, devices):
+        """Drive map, static thresholds and the front end's step response. The operating point
+        on every transistor terminal is kept as a start for the clocked run."""
+        corners = ramp_points(RAMP_TOP)
+        stop = corners[-1][0]
+        names = ["dd", "xfe.ctlp", "xfe.ctln"] + [f"xadc.xc{k}.pa{s}" for k in range(1, 8) for s in "pn"]
+        terminals = sorted({n for d in devices for n in (d.collector, d.base, d.emitter) if n not in ("0", "gnd")})
+        body = self.netlist(self.drive(corners), self.clock_held(), "kresta adc bench static pass")
+        body += "\n.save " + " ".join(f"v({n})" for n in sorted(set(names) | set(terminals)))
+        control = [f"tran 1p {stop:.6g} 0 {{cap}}",
+                   "set wr_singlescale", "set wr_vecnames",
+                   "wrdata static.txt " + " ".join(f"v({n})" for n in names)]
+        for index, node in enumerate(terminals):
+            control += [f"let op_node = v({node})[0]", f"echo op_node {index} $&op_node"]
+        log = self.run(body, control, "adc_static", caps=(RAMP_STEP, RAMP_FALLBACK_STEP))
+        start = {}
+        for line in log.splitlines():
+            words = line.split()
+            if len(words) == 3 and words[0] == "op_node":
+                start[terminals[int(words[1])]] = float(words[2])
+        if len(start) != len(terminals):
+            raise spice.SpiceError(f"static pass gave the operating point of {len(start)} of {len(terminals)} terminals")
+        self.start = start
+        times, vectors = capture.read_wrdata(self.folder / "static.txt")
+        missing = [n for n in names if f"v({n})" not in vectors]
+        if missing:
+            raise spice.SpiceError(f"static pass wrote no v({missing[0]})")
+        drive = vectors["v(dd)"]
+        ctl_mv = (vectors["v(xfe.ctlp)"] - vectors["v(xfe.ctln)"]) * 1000
+        preamps = [vectors[f"v(xadc.xc{k}.pap)"] - vectors[f"v(xadc.xc{k}.pan)"] for k in range(1, 8)]
+        thresholds = static_thresholds(times, ctl_mv, preamps)
+        grid, curve = drive_map(times, drive, ctl_mv, RAMP_TOP)
+        near = np.abs(grid) < 0.1
+        gain = float(np.polyfit(grid[near], curve[near], 1)[0]) / 1000
+
+        def to_drive(target_mv):
+            if not curve[0] <= target_mv <= curve[-1]:
+                raise spice.SpiceError(f"{target_mv} mV is beyond the drive map")
+            return float(np.interp(target_mv, curve, grid))
+
+        dc_change = float(np.interp(STEP_DRIVE, grid, curve) - np.interp(0.0, grid, curve))
+        response = step_response(times, ctl_mv, dc_change)
+        return {"thresholds": thresholds, "to_drive": to_drive, "gain": gain, "response": response}
+
+    # CLOCKED RUN
+    def transient(self, plan, levels, devices, name="adc_tran"):
+        captured = ([*self.clock_names, "xfe.ctlp", "xfe.ctln"]
+                    + [f"xadc.xc{k}.m{s}" for k in range(1, 8) for s in "pn"]
+                    + [f"xadc.th{k}{s}" for k in range(1, 8) for s in "pn"])
+        terminals = sorted({n for d in devices for n in (d.collector, d.emitter) if n not in ("0", "gnd")})
+        control = [f"tran 1p {plan.stop:.6g} 0 {{cap}}",
+                   "set wr_singlescale", "set wr_vecnames",
+                   f"wrdata {name}.txt " + " ".join(f"v({n})" for n in captured)]
+        # The memory test's large samples need a drive far beyond the bench driver's swing at the
+        # pad, so the highest Vce is also taken before them, over the operating point and the
+        # threshold visits.
+        visits_end = plan.source_edge(plan.visits_end)
+        control += [f"let visits = time le {visits_end:.6g}"]
+        for index, d in enumerate(devices):
+            emitter = "0" if d.emitter in ("0", "gnd") else f"v({d.emitter})"
+            control += [f"let vq = v({d.collector}) - {emitter}",
+                        "let vq_max = vecmax(vq)", "let vq_min = vecmin(vq)", "let vq_op = vq[0]",
+                        "let vq_visits = vecmax(vq * visits)",
+                        f"echo vce_tran {index} $&vq_max $&vq_min $&vq_op $&vq_visits"]
+        body = (self.netlist(self.drive([(t, v) for t, v in drive_points(plan, levels)]),
+                             self.clock(clock_points(plan)), "kresta adc bench")
+                + "\n.save " + " ".join(f"v({n})" for n in sorted(set(terminals) | set(captured))))
+        log = self.run(body, control, name, caps=(MAX_STEP, FALLBACK_STEP))
+        peaks, lows, at_op, visits = {}, {}, {}, {}
+        for line in log.splitlines():
+            words = line.split()
+            if len(words) == 6 and words[0] == "vce_tran":
+                name_of = devices[int(words[1])].name
+                peaks[name_of], lows[name_of], at_op[name_of], visits[name_of] = map(float, words[2:])
+        if len(peaks) != len(devices):
+            raise spice.SpiceError(f"{name}: Vce read for {len(peaks)} of {len(devices)} transistors")
+        times, vectors = capture.read_wrdata(self.folder / f"{name}.txt")
+        worst_at = max(peaks, key=peaks.get)
+        visits_at = max(visits, key=visits.get)
+        tails = [d.name for d in devices
+                 if d.name.startswith("xadc.xc") and d.collector.split(".")[-1] in ("mtail", "stail")]
+        if not tails:
+            raise spice.SpiceError("no comparator latch tail found")
+        tail_op = min(tails, key=at_op.get)
+        tail_run = min(tails, key=lows.get)
+        return {"times": times, "vectors": vectors, "vce_max": peaks[worst_at], "vce_max_at": worst_at,
+                "vce_visits": visits[visits_at], "vce_visits_at": visits_at,
+                "vce_op_max": max(at_op.values()),
+                "tail_op": at_op[tail_op], "tail_op_at": tail_op, "tail_min": lows[tail_run], "tail_min_at": tail_run}

@@ -34,6 +34,17 @@ Every figure is from the schematic: no block has been drawn yet. The lane figure
 
 The lowest tail at cold, a comparator slave latch, misses the 0.4 V headroom rule, and the capture setup at slow is under the 25 ps that the design review asks for. Both are on the pending list, with the repairs that were built but are not in the lane yet. The front end's return loss from its own block deck (`benches/unit/rx_frontend_ac.sp`, schematic, pads included) is 12.2 dB at typical and 11.8 dB at slow and cold, against the 9 dB row, which is judged on the extracted layout once it is drawn.
 
+The adc bench (`benches/adc.py`, schematic) measures one flash ADC's seven clocked thresholds at the follower input, with the front end, the ADC's clock driver and its next stages, and runs a memory test of the comparators (`doc/sizing/flash_adc.md`). The corner figures are on nominal devices, and the mismatch figure is the worst of 16 fixed-seed samples at typical.
+
+| figure | typical | slow | cold | fast | specification |
+|---|---|---|---|---|---|
+| worst threshold error against k x 50 mV, nominal devices | 3.44 mV | 5.47 mV | 4.82 mV | 3.85 mV | at most 8 mV |
+| worst threshold error, 16 mismatch samples | 9.38 mV (3 samples over 8 mV) | | | | at most 8 mV in every sample |
+| highest npn13G2 Vce, operating point and threshold visits | 1.486 V | 1.411 V | 1.477 V | 1.591 V | at most 1.6 V |
+| ±1 mV samples after ±200 mV decided with the previous sign | 14 of 14 | 6 of 14 | 14 of 14 | 4 of 14 | none (design review L2) |
+
+The threshold mismatch row is not met by the present comparator and stands on the pending list with its figures, as does the comparator's memory of the previous sample.
+
 The logic bench (`benches/logic/run.py`, RTL on Icarus and Verilator, no corner) closes the RTL around the link model and compares every word with the C++ back end. It gave 0 failed checks and 0 unknown outputs after reset in 106 CPU s. The logic and its size are described in `doc/logic.md`.
 
 The model bench (`benches/model.py`) measures the front end, one ADC's thresholds and the noise at the corner on the schematic and runs the IBIS-AMI model (`doc/model.md`). Its figures are model figures. The typical column was run again through `signoff sim` after the back end's latency became 2 words, with the same figures. With identical parallel branches joined in its decks, as in the lane, the bench gave the same figures at typical and cold in 94 and 92 CPU s (`signoff sim`), against 239 and 165 s in the last clean-clone run of `.ci/run`. Slow, cold and fast come from the bench's earlier runs with a latency of 1 word. The BER estimate carries no code-error term for the encoder, which is on the pending list.

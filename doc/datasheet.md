@@ -73,6 +73,23 @@ The AMI comparison runs the IBIS-AMI library with the lane's own front-end respo
 
 The figures come from the earlier typical lane run through `benches/plots.py`, and were not drawn again from the present bench. The training trace is the link model's, with the response and thresholds that the lane measured at typical.
 
+## ADC thresholds
+
+adc bench (`benches/adc.py`), schematic, run as `signoff sim signoff/kresta.toml adc` at each corner and with 16 mismatch samples at typical. It carries the bias block, the front end with its pads, one flash ADC on its clock driver and the first 1:2 input stages on its encoder outputs. Each threshold is the mean of a rising and a falling clocked crossing at the follower input, and the method is described in the flash ADC note.
+
+| figure | typical | slow | cold | fast | limit |
+|---|---|---|---|---|---|
+| worst threshold error, nominal devices (mV) | 3.44 | 5.47 | 4.82 | 3.85 | at most 8 |
+| thresholds th_1 and th_7, nominal devices (mV) | -153.42, 153.44 | -153.30, 155.47 | -153.50, 154.82 | -153.85, 153.06 | k x 50 mV |
+| hysteresis, largest (mV) | 1.29 | 8.17 | 3.39 | 0.41 | |
+| clocked minus static threshold, largest (mV) | 0.71 | 3.18 | 2.04 | 0.85 | |
+| highest Vce, operating point and threshold visits (V) | 1.486 | 1.411 | 1.477 | 1.591 | at most 1.6 |
+| memory test: ±1 mV samples after ±200 mV decided with the previous sign | 14 of 14 | 6 of 14, 8 under 0.5 mV | 14 of 14 | 4 of 14, 3 under 0.5 mV | none |
+| worst threshold error over 16 mismatch samples (mV) | 9.38 (samples 5, 12 and 14 over 8) | | | | at most 8 in every sample |
+| CPU time a run (s) | 132 nominal, about 135 a mismatch sample | 151 | 150 | 146 | |
+
+The planted fault `preamp_side_nx2` (one preamp input side at Nx = 2) reads 23.07, 28.84, 21.95 and 21.35 mV at typical, slow, cold and fast, so `threshold_corners` catches it.
+
 ## Crossed corners
 
 Each block deck below was run once at the slow and cold corners and at three crossings that the specification's ranges allow, with `make crossed` (`kresta/crossed.py`, schematic, outside CI). Fast-hot-low is ff transistors and passives at 2.375 V and 105 C. Slow-passives-fast is ss transistors (MOS ss, HBT wcs) with bcs resistors and capacitors at 2.375 V and 105 C, and fast-passives-slow is ff transistors with wcs passives at 2.625 V and 0 C, so each crossing sits at the supply and temperature of its transistor corner. Every deck ran to the end at every corner, and the flash ADC deck left some clocked thresholds unmeasured (below).
@@ -120,4 +137,4 @@ No block stopped working or broke a headroom rule at a crossing. The closest mar
 
 ## Not yet covered
 
-The lane closes at all four corners on the schematic, decided by the RTL, and the AMI eye agrees with it within 17.3% at every corner. The rows and parts that are not met or not built are listed, each with its reason, in `signoff/pending`. Among them are energy, the threshold rows and the adc bench, the retimed encoder and the repaired comparator (built, not in the lane yet), the deserialiser below the first 1:2, the logic's flow and size, and the front-end layout. The model's own rows (convergence, BER and the ch18 stretch row) are met on schematic block measurements (`doc/model.md`).
+The lane closes at all four corners on the schematic, decided by the RTL, and the AMI eye agrees with it within 17.3% at every corner. The rows and parts that are not met or not built are listed, each with its reason, in `signoff/pending`. Among them are energy, threshold mismatch (three of 16 samples over 8 mV with the present comparator), the comparator's memory of the previous sample, the retimed encoder and the repaired comparator (built, not in the lane yet), the deserialiser below the first 1:2, the logic's flow and size, and the front-end layout. The model's own rows (convergence, BER and the ch18 stretch row) are met on schematic block measurements (`doc/model.md`).

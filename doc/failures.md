@@ -18,6 +18,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Bandgap temperature coefficient.** With the core run at 1.2 V the bandgap drifted +490 ppm/K, because Vbe here falls only about 1.1 mV/K. The core runs at its zero-TC point of 1.04 V and an rppd divider lifts it to 1.2 V (10 ppm/K).
 - **Replica tail over 1.6 V.** With the beta helper directly on its collector the replica tail sat at 1.67 V Vce. A diode-connected level shift in series brings it to 0.8 V.
 - **vbn helper over 1.6 V at fast.** With its collector on vcc the vbn helper exceeded 1.6 V at fast. A 150 ohm rppd collector resistor brings it to 1.57 V. A larger resistor gave more margin but made the cold front-end transient crawl.
+- **Follower tails over 1.6 V at fast.** With the real flash ADC on its outputs, the front end's follower tails sat at 1.587 V of Vce at fast in the adc bench's operating point and reached 1.641 V over its threshold visits, because each tail's collector is the follower output itself. A 125 ohm rppd between each follower output and its tail collectors takes them to 1.23 V at the operating point and at most 1.35 V over the visits at fast, and the lane at slow and fast kept 0 errors with inner eyes of 95.11 and 151.82 mV.
 - **Loads on vbg moved every tail.** Current drawn from vbg added to the current copied into the replica, so 20 uA on vbg shifted every tail by 8%. vbg has its own two-stage buffer.
 - **vbg buffer rang.** Its first cut had 34 degrees of phase margin, because the 1 kohm nulling resistor was below 1/gm of the output device and left a right-half-plane zero near 31 MHz. With 4 kohm and a wider mirror the margin is at least 77 degrees.
 - **Channel return on ground.** In the front-end bench an earlier channel's shunt branches pulled the pad common mode about 100 mV below VTERM, and the CTLE reached 1.63 V Vce at fast. The bench driver runs at VTERM (0.76 vcc) and the channel in use has no DC path to its return.
@@ -87,5 +88,9 @@ These failures were met on work that was built and run this round but is not in 
 - **16-unit followers.** 16 follower units a side keep 6.7 dB of CTLE peaking at typical but only 4.5 dB at slow, and with them the lane's operating point failed under KLU at typical in the first runs. The followers keep 8 units.
 - **Capture edge moved on estimates.** ADC 0's capture was first moved to Q's falling edge on estimates. The encoder deck then measured 70.0 ps of setup but only 34.1 ps of hold on Q's edge at slow, against 40.7 ps and 63.7 ps on I's falling edge, which was kept.
 - **Late comparators that were not late.** A comparator repeats its last decision for inputs within 2 to 5 mV of its threshold after a 25 mV sample the other way, so a late-comparator case centred on zero was decided at the normal delay. The encoder deck finds the balance point for a fixed history first (+4.574 mV at slow) and sweeps around it.
-- **Threshold mismatch over the limit.** With preamp averaging, dummy preamps and 16-unit followers, the staircase adc bench gave 6.19, 4.73, 8.55, 6.50 and 10.72 mV in samples 1 to 5 of 16 at typical. The bench with a static pass and five clocked samples a comparator, on the same design with the retimed encoder, gave 4.48, 5.76, 5.90, 8.53, 4.34, 5.45, no value (operating point failed), 5.19, 4.43, 9.39, 5.55, 13.46, 6.15, 9.95, 8.78 and 8.73 mV in samples 1 to 16, and 3.43, 4.45, 4.04 and 2.62 mV with nominal devices at typical, slow, cold and fast. The cause of the large samples was not isolated.
-- **adc bench cost.** The clocked staircase cost 5 to 6 CPU minutes a sample. The static pass on cut cells, five clocked samples a comparator and a drive pre-shaped for the front end's response bring a nominal run to 135 to 172 CPU s and a mismatch sample to 141 to 375 s, most near 280 s, because a sample's latch offsets often move a comparator out of its first window. 16 samples, four corners and a fault rerun still come to about 90 CPU minutes, so the bench is not in the sign-off run.
+- **Threshold mismatch over the limit.** With preamp averaging, dummy preamps and 16-unit followers, the staircase adc bench gave 6.19, 4.73, 8.55, 6.50 and 10.72 mV in samples 1 to 5 of 16 at typical. The bench with a static pass and five clocked samples a comparator, on the same design with the retimed encoder, gave 4.48, 5.76, 5.90, 8.53, 4.34, 5.45, no value (operating point failed), 5.19, 4.43, 9.39, 5.55, 13.46, 6.15, 9.95, 8.78 and 8.73 mV in samples 1 to 16, and 3.43, 4.45, 4.04 and 2.62 mV with nominal devices at typical, slow, cold and fast. The cause of the large samples was not isolated. The product's comparator (no averaging, eight preamp and follower units a side) gives 2.16 to 9.38 mV over the same 16 samples, three over 8 mV.
+- **adc bench cost.** The clocked staircase cost 5 to 6 CPU minutes a sample. A static pass on cut cells with five clocked samples a comparator brought a mismatch sample to 141 to 375 s, most near 280 s, because the cut cells draw their mismatch in another order, so a sample's windows were centred on nominal thresholds and often missed. The static pass now runs on the whole bench with the clocked run's netlist, so it draws the same mismatch, and duplicate units are merged in nominal runs. On the product's comparator a nominal run costs about 130 to 150 CPU s with the memory test and a mismatch sample about 135 s.
+- **Static thresholds by dc sweep.** A dc sweep of the whole adc bench fell back to gmin stepping at every point and stopped after 35 points in 3 CPU minutes, as the threshold deck's sweep had. The static pass ramps the drive in a transient instead.
+- **Static ramp stopped at slow and fast.** With a 10 ps step cap the static ramp stopped on a time step too small at slow and fast. A 5 ps cap runs at every corner, with 2 ps as a fallback.
+- **Windows too narrow at slow.** At slow the comparator keeps so much of the previous sample that th_7's rising and falling crossings with 20 mV jumps lay 16 mV apart, and windows of ±6 mV and then ±10 mV moved by whole or half widths kept missing one side. A window that misses now moves by a quarter of its half width and grows by half, with four clocked runs at most.
+- **Clocked operating point in one mismatch sample.** In sample 15 the clocked run's operating point failed under KLU with the bias block named, while the static pass's had converged, and the sparse solver took the sample to 663 CPU s. The clocked run now tries a start from the static pass's operating point on every transistor terminal before the sparse solver.

@@ -76,6 +76,38 @@ The clocked thresholds sit 0.7 to 3.4 mV above the ramp thresholds at typical, g
 
 All 16 codes were decoded correctly (second sample of each two-sample step through every code, including full-scale steps of 350 mV). An earlier version of the ladder, with 0.5 pF of PMOS drain behind 250 ohm on tap 0, failed 3 of these 16 on the outer comparators, because that capacitance took current from the ladder for two samples after each full-scale step.
 
+## Thresholds at the buffer input
+
+The specification's threshold rows are judged by the adc bench (`benches/adc.py`, the `adc` command bench in the sign-off run), schematic. It carries the bias block, the front end with its 150 fF pads behind a 50 ohm driver, one flash ADC on its clock driver (fed from a clock input buffer as in the lane) and a first 1:2 input stage on each encoder output with its clock held, as the lane has them on its replica ADCs. The other three follower outputs are each loaded with 370 fF, the flash ADC's input. A threshold is taken at the follower's input (the CTLE output), so the follower pair, the ladder and the comparator all count.
+
+A run has up to three parts.
+
+- A static pass on the whole bench with the bench clock held at one level, which leaves every latch clock balanced behind the clock buffers' AC-coupled inputs. The drive ramps down, up and down again over 1.5 ns each way (about ±260 mV at the follower input). The mean of the two zero crossings of each preamp output is the static threshold, the mean of the two ramps maps the drive onto the follower input, and a drive step after the ramp gives the front end's response at the clocked run's read instants. The deck is the clocked run's netlist with other source values, so a mismatch sample's static thresholds carry its own draws, and its operating point on every transistor terminal is kept as a start for the clocked run where KLU's own operating point fails.
+- A clocked run at 8 GHz. Each comparator is visited once from below in five samples about a centre c (its static threshold plus the clocked minus static offset of the nominal typical run): a lead sample at c - 10 mV, then c - 10 mV and c + 10 mV after a low decision (the rising pair), then c + 10 mV and c - 10 mV after a high decision (the falling pair). The drive is predistorted from the step response, so that the follower input meets each target at the read instant, 10 ps before the comparators' clock edge. In each pair the crossing is interpolated on the master latch's imbalance at the clock edge. The threshold is the mean of the rising and falling crossings, and the hysteresis half their difference. A comparator whose samples do not decide as planned moves its window a quarter of its half width towards the miss and widens it by half, and after four clocked runs the bench exits with an error.
+- A memory test on nominal devices (review item L2). For each comparator the input is held at -200 mV for two samples and then set 1 mV above the threshold just measured, then held at +200 mV and set 1 mV below it. The front end does not follow its small-signal step response after a 200 mV step, so the drive is corrected by each read's miss and the test is run up to three times. A small sample that decides against its overdrive is an error, and one whose read overdrive is under 0.5 mV is reported as untested.
+
+The highest Vce (`vce_max_v`) is taken over the operating point and the threshold visits. The memory test needs a drive far beyond the bench driver's swing at the pads, so its Vce is printed as a note only.
+
+| figure | typical | slow | cold | fast |
+|---|---|---|---|---|
+| worst threshold error (mV) | 3.44 | 5.47 | 4.82 | 3.85 |
+| clocked minus static, largest (mV) | 0.71 | 3.18 | 2.04 | 0.85 |
+| hysteresis, largest (mV) | 1.29 | 8.17 | 3.39 | 0.41 |
+| highest Vce (V) | 1.486 (CTLE input) | 1.411 (bias) | 1.477 (CTLE input) | 1.591 (bias, vbn helper) |
+| lowest latch tail at the operating point (V) | 0.523 | 0.519 | 0.340 | 0.613 |
+| memory test, small samples decided wrong | 14 of 14 | 6 of 14 (8 untested) | 14 of 14 | 4 of 14 (3 untested) |
+| CPU s | 132 | 151 | 150 | 146 |
+
+These are nominal devices, from `signoff sim signoff/kresta.toml adc --corner X` runs made while the bench was built (the slow run with the final window rule, the memory test there with two correction runs). The thresholds grow outwards from the ladder's nominal values (-153.42 to 153.44 mV at typical) because the follower's gain is below one, and the outer codes take the largest error at every corner. At slow the master keeps so much of the previous sample that the rising and falling crossings of th_7 lie 16 mV apart, and the first window was too narrow for it.
+
+Mismatch, 16 fixed-seed samples at typical (`signoff sim signoff/kresta.toml adc --corner typical --samples 16`), worst threshold error in mV:
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| error | 6.46 | 2.16 | 2.60 | 7.20 | 9.38 | 7.30 | 6.40 | 5.05 | 7.98 | 3.83 | 5.15 | 8.11 | 5.15 | 9.12 | 5.80 | 3.01 |
+
+Three of the 16 samples are over the 8 mV limit, as the estimate of about 8.8 mV for eight units a side predicted (design review R1 and P3), so `threshold_mismatch` is not met by this comparator. A mismatch sample costs about 135 CPU s, because the duplicate units cannot be merged there.
+
 ## Headroom
 
 Extremes over the threshold deck's ramp (±200 mV differential).
@@ -105,4 +137,4 @@ Comparator headroom is given in the comparator's own note.
 - Ladder current is 14.1 mA for four ADCs against 11 mA planned.
 - The reference loop has no ac loop-gain check.
 - The encoder outputs are loaded by a capacitor, not by the demux_cml inputs.
-- No mismatch run of the thresholds is made here.
+- The threshold deck and the flash ADC testbench here have no mismatch run. The adc bench has.

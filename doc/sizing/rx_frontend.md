@@ -17,7 +17,7 @@ All figures below come from the schematic.
 | RC degeneration | rppd 260 ohm with 0.5 pF cap_cmim between the two tails | | sets the low-frequency gain, zero near 1.2 GHz |
 | CTLE loads | rppd 92 ohm a side (w=6u) | | 0.18 V drop puts the follower outputs near vcc - 1 V |
 | followers | 4 pairs, 8 unit npn13G2 a side | 2 mA a side | threshold budget of the ADC, 350 fF of ladder load |
-| follower tails | 8 tail units a side | 2 mA a side | |
+| follower tails | 8 tail units a side, their collectors behind one rppd of 125 ohm (w=8u) | 2 mA a side | the resistor keeps the tails under 1.6 V of Vce at fast |
 | wire loads | 12 fF a pin, 15 fF a CTLE collector, 5 fF a tail node, 20 fF an output | | length estimates beside each |
 
 The supply current is 21.2 mA at typical (budget 22 mA): 4 mA in the CTLE, 16 mA in the followers and 1 mA in the divider.
@@ -91,11 +91,12 @@ Figures from `benches/unit/rx_frontend_tran.sp` at cold (2.375 V, 0 C, wcs) and 
 
 At cold the PRBS swing at the ADC input reaches +215 to -246 mV, so the outermost code clips on long runs, as allowed. At typical the CTLE pair spans 1.04 to 1.50 V and its tails keep at least 0.74 V.
 
+The table above predates the tail collector resistor. With the real flash ADC on the outputs the follower tails sat higher than with the ladder stand-in: the adc bench (`signoff sim signoff/kresta.toml adc`, schematic) read 1.587 V at the operating point at fast and 1.641 V over its threshold visits. With 125 ohm between each follower output and its tail collectors, the same bench reads the tails' Vce at 1.13 V (typical), 0.98 V (cold) and 1.23 V (fast) at the operating point, and 1.02 to 1.24 V, 0.87 to 1.08 V and 1.10 to 1.35 V over the visits. The resistor carries the whole tail current and adds nothing to the follower's output node.
+
 ## Not done
 
 - The outputs are loaded by a ladder stand-in, not by the flash ADC netlist.
-- No mismatch run. The offset of the CTLE pair and the followers is not simulated.
-- No noise analysis, so the input-referred noise for the model is still to come.
+- The unit decks have no mismatch run. The adc bench's mismatch samples carry the CTLE pair and the followers (flash ADC note).
+- The unit decks have no noise analysis. The model bench takes the input-referred noise from a `.noise` run of the front end with a flash ADC (model note).
 - The slow corner was run in ac and in the pulse testbench but not in the PRBS transient.
 - The return loss is from the schematic. The specification's row is judged on the extracted layout, which is not drawn yet.
-- The follower tails reach 1.56 V of Vce at the fast corner on the highest data swing, 40 mV from the kit's 1.6 V.
