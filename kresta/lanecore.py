@@ -15,6 +15,9 @@ WORD_SAMPLES = 256
 LEAD_IN = 16
 MAX_STEP = "2p"
 CLOCK_START = -sources.EDGE_TIME / 2
+# Not named as any run, because a run writes its deck to its own name and the nodeset
+# attempts include this file.
+NODESET_FILE = "op_nodeset.inc"
 SUPPLIES = ["vcc_bias", "vcc_fe", "vcc_ck", "vcc_adc", "vcc_div", "vcc_dmx"]
 LANE_INSTANCE = ("Xlane rxp rxn ckip ckin ckqp ckqn vcc_bias vcc_fe vcc_ck vcc_adc "
                  "vcc_div vcc_dmx 0 rx_lane")
@@ -31,7 +34,17 @@ AC_PAIRS = {"vpad": ("rxp", "rxn"), **{f"vadc{k}": (f"xlane.o{k}p", f"xlane.o{k}
 
 # rx_lane instances that make up the I clock path to ADC 0's comparators
 CLOCK_PATH = ["xbias", "xrcki", "xrcki2", "xcki", "cwcip", "cwcin", "xck0", "xck2", "xdiv",
-              "cwk0p", "cwk0n", "cwk2p", "cwk2n", "cwdvp", "cwdvn", "xadc0"]
+              "cwdvp", "cwdvn", "xadc0"]
+# DEMULTIPLEXER CLOCK START
+# The first 1:2s take their clocks AC-coupled and re-biased from a divider at 0.6 vcc. Under
+# KLU the lane's operating point failed at cold unless those nodes started near that level,
+# so every lane deck starts them there, as it starts the bandgap core.
+DEMUX_REBIAS = 0.6
+DEMUX_REBIAS_NODES = [f"xlane.xd{k}.{node}" for k in range(3) for node in ("ref", "clkp", "clkn")]
+
+# clock pins behind the couplings of ADC 0's spine and of its first 1:2 (xd0)
+SPINE = ("xlane.xadc0.sckp", "xlane.xadc0.sckn")
+DEMUX_CLOCK = ("xlane.xd0.clkp", "xlane.xd0.clkn")
 CLOCK_PATH_PORTS = "ckip ckin o0p o0n vcc_bias vcc_ck vcc_adc vcc_div vss"
 
 
@@ -43,6 +56,21 @@ class Lane:
         self.seed = seed
         self.clock_cm = vdd - 1.0
         self.clock_swing = 0.5
+
+    # PROBED CLOCKS
+    # A behavioural flash ADC or demux_cml has no coupling, so its own pins stand in.
+    def probed(self, inner, pins):
+        voltages = getattr(self, "voltages", None)
+        return inner if not voltages or inner[0] in voltages else pins
+
+    def adc0_clock(self):
+        return self.probed(SPINE, ("xlane.k0p", "xlane.k0n"))
+
+    def capture_clock(self):
+        return self.probed(DEMUX_CLOCK, ("xlane.rtp", "xlane.rtn"))
+
+    def captured(self):
+        return list(CAPTURED) + [name for name in self.capture_clock() if name not in CAPTURED]
 
     # DECK PIECES
     def supplies(self):
@@ -74,6 +102,9 @@ class Lane:
             f"Vcqp ckqp_s 0 {low}", f"Vcqn ckqn_s 0 {high}",
         ])
 
+    def demux_start(self):
+        return ".nodeset " + " ".join(f"v({node})={DEMUX_REBIAS * self.vdd:.4g}" for node in DEMUX_REBIAS_NODES)
+
     def deck(self, title, body, control, saved=(), nodeset=False):
         return "\n".join([
             title,
@@ -85,7 +116,8 @@ class Lane:
             self.clock_inputs(),
             LANE_INSTANCE,
             "" if self.behavioural else spice.bias_start("xlane.xbias"),
-            ".include lane_nodeset.sp" if nodeset else "",
+            "" if self.behavioural else self.demux_start(),
+            f".include {NODESET_FILE}" if nodeset else "",
             ".save " + " ".join(f"v({name})" for name in saved) if saved else "",
             body,
             ".control",
@@ -140,7 +172,7 @@ class Lane:
         if not devices and not self.behavioural:
             raise spice.SpiceError("no npn13G2 found in the lane")
         if devices:
-            self.write_nodeset(voltages, self.folder / "lane_nodeset.sp")
+            self.write_nodeset(voltages, self.folder / NODESET_FILE)
             worst, worst_at, tail, tail_at = headroom(devices, voltages, "xlane.vbn")
         else:
             worst = tail = float("nan")
@@ -231,13 +263,13 @@ class Lane:
         """Each ADC's seven thresholds (4 x 7, mV), with its comparators' clocks held in track."""
         if self.behavioural:
             return np.tile(NOMINAL_THRESHOLDS, (4, 1))
-        # The master tracks while ckn is high. The clock inputs are AC-coupled, so the levels
-        # come from the clock delay run rather than from the operating point.
+        # The master tracks while ckn is high. The spine is AC-coupled, so its levels come from
+        # the clock delay run rather than from the operating point.
         high, low = self.clock_levels
         terminals = {node for device in self.devices for node in (device.collector, device.base, device.emitter)}
         start = {node: self.voltages[node] for node in terminals if adc.in_deck(node) and node in self.voltages}
         table = adc.adc_thresholds(self.folder, self.vdd, self.guess_driver_cm(), clock_high=high,
-                                   clock_low=low, clock_rest=self.voltages["xlane.k0p"], nodeset=start)
+                                   clock_low=low, clock_rest=self.voltages[self.adc0_clock()[0]], nodeset=start)
         if np.any(np.diff(table, axis=1) <= 0):
             raise spice.SpiceError(f"thresholds do not rise: {table}")
         if np.max(np.abs(table - NOMINAL_THRESHOLDS)) > 25.0:
@@ -255,6 +287,7 @@ class Lane:
         period = CLOCK_PERIOD / (1 + PPM * 1e-6)
         stop = 20 * period
         lines = netlist.excerpt(cells_text, "rx_lane", CLOCK_PATH)
+        pins = self.adc0_clock()
         inputs = [self.voltages["xlane.o0p"], self.voltages["xlane.o0n"]]
         body = "\n".join([
             f".subckt clock_path {CLOCK_PATH_PORTS}", *lines, ".ends clock_path",
@@ -265,12 +298,12 @@ class Lane:
             f"Xlane ckip ckin o0p o0n vcc_bias vcc_ck vcc_adc vcc_div 0 clock_path",
             "" if self.behavioural else spice.bias_start("xlane.xbias"),
             self.clock_sources(first_edge=CLOCK_START, stop=stop, quadrature=False),
-            ".save v(ckip_s) v(ckin_s) v(xlane.k0p) v(xlane.k0n)",
+            ".save v(ckip_s) v(ckin_s) " + " ".join(f"v({name})" for name in pins),
         ])
         control = "\n".join([
             f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
             "set wr_singlescale", "set wr_vecnames",
-            "wrdata clock_delay.txt v(ckip_s) v(ckin_s) v(xlane.k0p) v(xlane.k0n)",
+            "wrdata clock_delay.txt v(ckip_s) v(ckin_s) " + " ".join(f"v({name})" for name in pins),
         ])
         solve(lambda solver: "\n".join(["kresta clock delay", ".include header.spice",
                                          ".include cells.spice", body, ".control",
@@ -278,16 +311,16 @@ class Lane:
               self.folder, "clock_delay")
         times, vectors = capture.read_wrdata(self.folder / "clock_delay.txt")
         source = capture.rising_edges(times, vectors["v(ckip_s)"], vectors["v(ckin_s)"])
-        pins = capture.rising_edges(times, vectors["v(xlane.k0p)"], vectors["v(xlane.k0n)"])
+        edges = capture.rising_edges(times, vectors[f"v({pins[0]})"], vectors[f"v({pins[1]})"])
         # the clock inputs are AC-coupled, so only edges after their offset has decayed count
         source = source[source > stop - 6 * period]
-        delays = [pins[pins > edge][0] - edge for edge in source if np.any(pins > edge)]
+        delays = [edges[edges > edge][0] - edge for edge in source if np.any(edges > edge)]
         if len(delays) < 3:
             raise spice.SpiceError("clock delay run gave too few edges")
         delay = float(np.median(delays))
         settled = times > stop - 6 * period
-        self.clock_levels = (float(np.percentile(vectors["v(xlane.k0p)"][settled], 98)),
-                             float(np.percentile(vectors["v(xlane.k0p)"][settled], 2)))
+        self.clock_levels = (float(np.percentile(vectors[f"v({pins[0]})"][settled], 98)),
+                             float(np.percentile(vectors[f"v({pins[0]})"][settled], 2)))
         if np.ptp(delays) > 2e-12:
             raise spice.SpiceError(f"clock delay not settled: {np.ptp(delays) * 1e12:.1f} ps spread")
         return delay
@@ -315,15 +348,15 @@ class Lane:
         control = "\n".join([
             f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
             "set wr_singlescale", "set wr_vecnames",
-            "wrdata lane.txt " + " ".join(f"v({name})" for name in CAPTURED),
+            "wrdata lane.txt " + " ".join(f"v({name})" for name in self.captured()),
         ])
         attempts = [("lane", "klu", False)]
-        if (self.folder / "lane_nodeset.sp").exists():
+        if (self.folder / NODESET_FILE).exists():
             attempts += [("lane_nodeset", "klu", True), ("lane_sparse", "sparse", True)]
         failures = []
         for name, solver, nodeset in attempts:
             try:
-                spice.run(self.deck("kresta lane", body, with_solver(control, solver), saved=CAPTURED,
+                spice.run(self.deck("kresta lane", body, with_solver(control, solver), saved=self.captured(),
                                     nodeset=nodeset), self.folder, name)
                 self.transient_start = name
                 break
@@ -389,8 +422,9 @@ class Lane:
         """Setup and hold of ADC 0's encoder outputs at the first 1:2's capture edges."""
         keep = times >= start
         pairs = [(vectors[f"v(xlane.a0b{j}p)"][keep], vectors[f"v(xlane.a0b{j}n)"][keep]) for j in range(3)]
-        setup, hold = capture.capture_margins(times[keep], vectors["v(xlane.rtp)"][keep],
-                                              vectors["v(xlane.rtn)"][keep], pairs)
+        plus, minus = self.capture_clock()
+        setup, hold = capture.capture_margins(times[keep], vectors[f"v({plus})"][keep],
+                                              vectors[f"v({minus})"][keep], pairs)
         return {"capture_setup_ps": setup * 1e12, "capture_hold_ps": hold * 1e12}
 
     def demux_check(self, times, vectors, adc0, timing):

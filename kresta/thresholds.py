@@ -12,6 +12,7 @@ SETTLE_S = 2e-9
 RAMP_S = 60e-9
 PREAMP = "xlane.xadc{adc}.xc{comparator}.{side}"  # preamp outputs, named pap and pan in the comparator
 ADC_INPUT = "xlane.o{adc}{side}"
+SPINE = "xlane.xadc{adc}.sck{side}"  # comparator clock pins, behind the ADC's clock coupling
 
 TOP = """.subckt threshold_top inp inn k0p k0n k1p k1n k2p k2n k3p k3n vcc_bias vcc_fe vcc_adc vss
 Xbias vcc_bias vss vbn vbg bias
@@ -70,8 +71,12 @@ def deck(vdd, common_mode, clock_high, clock_low, solver="klu", clock_rest=None,
     else:
         clocks = [f"Vck{name} ck_{name} 0 pwl(0 {clock_rest:.6g} {SETTLE_S / 2:.6g} {level:.6g})"
                   for name, level in (("high", clock_high), ("low", clock_low))]
+    # Each ADC's spine sits behind its clock coupling, so the track levels are forced on the
+    # spine nodes as well as on the clock pins.
     for adc in range(ADCS):
-        clocks += [f"Rk{adc}p ck_low xk{adc}p 50", f"Rk{adc}n ck_high xk{adc}n 50"]
+        clocks += [f"Rk{adc}p ck_low xk{adc}p 50", f"Rk{adc}n ck_high xk{adc}n 50",
+                   f"Rs{adc}p ck_low {SPINE.format(adc=adc, side='p')} 50",
+                   f"Rs{adc}n ck_high {SPINE.format(adc=adc, side='n')} 50"]
     names = vectors_needed()
     return "\n".join([
         "kresta flash ADC thresholds",
@@ -143,11 +148,11 @@ def adc_thresholds(folder, vdd, common_mode, clock_high=None, clock_low=None, cl
     leaves). The source drives the front end's own input at common_mode through 50 ohm a side,
     and each threshold is given as ADC 0's differential input at which that comparator's
     preamp output is zero. The clock levels default to the comparator deck's, vcc - 0.85 V
-    and vcc - 1.15 V. clock_rest and nodeset (node name to volts, in the lane's names) may
-    come from the lane's operating point. KLU is tried with the clocks apart from the start
-    and gear integration, then from clock_rest with the trapezoidal method, then from
-    clock_rest and the nodeset, and the default sparse solver last. Each attempt is given
-    timeout seconds.
+    and vcc - 1.15 V, and are forced on the clock pins and on the spine. clock_rest and
+    nodeset (node name to volts, in the lane's names) may come from the lane's operating
+    point. KLU is tried with the clocks apart from the start and gear integration, then from
+    clock_rest with the trapezoidal method, then from clock_rest and the nodeset, and the
+    default sparse solver last. Each attempt is given timeout seconds.
     """
     folder = Path(folder)
     high = vdd - 0.85 if clock_high is None else clock_high

@@ -131,6 +131,22 @@ XRsn5 sen5 vss vss rppd w=1e-6 l=1.5e-6
 XQsn6 tn6 sb sen6 vss npn13G2 Nx=1
 XRsn6 sen6 vss vss rppd w=1e-6 l=1.5e-6
 
+* CLOCK INPUT
+* The spine is AC-coupled and re-biased near 0.6 vcc, because the clock driver's own level
+* leaves the latch tails about 0.34 V at cold. The divider is stiff enough that the clock
+* pairs' base current moves the spine by only a few tens of millivolts.
+XCckp ckp sckp cap_cmim w=36.5e-6 l=36.5e-6    ; 2 pF, ten times the spine load
+XCckn ckn sckn cap_cmim w=36.5e-6 l=36.5e-6
+Cwckp ckp vss 20f                              ; bottom plate
+Cwckn ckn vss 20f
+XRbp sckp ckref vss rppd w=2e-6 l=3.5e-6       ; 500 ohm, corner near 160 MHz
+XRbn sckn ckref vss rppd w=2e-6 l=3.5e-6
+XRrt vcc ckref vss rppd w=1e-6 l=5.85e-6       ; 1.6 k over 2.6 k
+XRrb ckref vss vss rppd w=1e-6 l=9.7e-6
+XCref ckref vcc cap_cmim w=26e-6 l=26e-6       ; 1 pF, holds ckref to vcc at the clock rate
+Cwsp sckp vss 20f                              ; 300 um spine along seven comparators
+Cwsn sckn vss 20f
+
 * TAP DELAY EQUALISERS
 * Each comparator input reaches its tap through rsil chosen so that every input sees the
 * Elmore delay of an outer tap (6 R C at 25 mV segments). Without them the outer
@@ -148,13 +164,13 @@ XRen5 tn5 cn5 vss rsil w=1e-6 l=13.1e-6 m=6   ; 16.7 ohm, one segment
 
 * COMPARATORS
 * Comparator k compares p-tap 3+k with n-tap 3-k and drives thermometer bit k+4.
-Xc1 tp0 tn6 ckp ckn th1p th1n vcc vss vbn comparator
-Xc2 cp1 cn5 ckp ckn th2p th2n vcc vss vbn comparator
-Xc3 cp2 cn4 ckp ckn th3p th3n vcc vss vbn comparator
-Xc4 cp3 cn3 ckp ckn th4p th4n vcc vss vbn comparator
-Xc5 cp4 cn2 ckp ckn th5p th5n vcc vss vbn comparator
-Xc6 cp5 cn1 ckp ckn th6p th6n vcc vss vbn comparator
-Xc7 tp6 tn0 ckp ckn th7p th7n vcc vss vbn comparator
+Xc1 tp0 tn6 sckp sckn th1p th1n vcc vss vbn comparator
+Xc2 cp1 cn5 sckp sckn th2p th2n vcc vss vbn comparator
+Xc3 cp2 cn4 sckp sckn th3p th3n vcc vss vbn comparator
+Xc4 cp3 cn3 sckp sckn th4p th4n vcc vss vbn comparator
+Xc5 cp4 cn2 sckp sckn th5p th5n vcc vss vbn comparator
+Xc6 cp5 cn1 sckp sckn th6p th6n vcc vss vbn comparator
+Xc7 tp6 tn0 sckp sckn th7p th7n vcc vss vbn comparator
 
 * ENCODER
 Xenc th1p th1n th2p th2n th3p th3n th4p th4n th5p th5n th6p th6n th7p th7n b0p b0n b1p b1n b2p b2n vcc vss vbn encoder

@@ -35,14 +35,7 @@ Xck0 cip cin k0p k0n vcc_ck vss vbn clock_buffer units=52
 Xck1 cqp cqn k1p k1n vcc_ck vss vbn clock_buffer units=52
 Xck2 cin cip k2p k2n vcc_ck vss vbn clock_buffer units=52
 Xck3 cqn cqp k3p k3n vcc_ck vss vbn clock_buffer units=52
-Cwk0p k0p vss 20f ; 300 um clock spine along seven comparators
-Cwk0n k0n vss 20f
-Cwk1p k1p vss 20f
-Cwk1n k1n vss 20f
-Cwk2p k2p vss 20f
-Cwk2n k2n vss 20f
-Cwk3p k3p vss 20f
-Cwk3n k3n vss 20f
+* Each ADC carries its own spine load behind its clock coupling.
 
 * FLASH ADCS
 Xadc0 o0p o0n k0p k0n vbg a0b0p a0b0n a0b1p a0b1n a0b2p a0b2n vcc_adc vss vbn flash_adc

@@ -179,12 +179,12 @@ def test_klu_is_kept_where_it_converges_and_both_failing_fails(tmp_path, monkeyp
 
 def test_transient_retries_from_the_nodeset(tmp_path, monkeypatch):
     lane = lanecore.Lane(tmp_path, 2.5)
-    (tmp_path / "lane_nodeset.sp").write_text(".nodeset v(xlane.vbn)=0.9\n")
+    (tmp_path / lanecore.NODESET_FILE).write_text(".nodeset v(xlane.vbn)=0.9\n")
     decks = []
 
     def fake_run(deck, folder, name, timeout=3600):
         decks.append(deck)
-        if ".include lane_nodeset.sp" not in deck:
+        if f".include {lanecore.NODESET_FILE}" not in deck:
             raise spice.SpiceError("tran: timestep too small")
         (tmp_path / "lane.txt").write_text("time v(a)\n0 1\n1e-12 1\n")
         return "done"
@@ -194,9 +194,12 @@ def test_transient_retries_from_the_nodeset(tmp_path, monkeypatch):
     lane.transient(timing)
     assert len(decks) == 2 and lane.transient_start == "lane_nodeset"
     assert all(".save v(xlane.rtp)" in deck.replace("\n", " ") or "v(xlane.rtp)" in deck for deck in decks)
-    # the first try starts from the bias block's working state alone
+    assert all("v(xlane.xd0.clkp) v(xlane.xd0.clkn)" in deck for deck in decks)
+    # the first try starts only the bias block and the demultiplexer clocks near their working state
     nodesets = [line for line in decks[0].splitlines() if line.startswith(".nodeset")]
-    assert nodesets == [spice.bias_start("xlane.xbias")] and "lane_nodeset" not in decks[0]
+    assert nodesets == [spice.bias_start("xlane.xbias"), lane.demux_start()]
+    assert lanecore.NODESET_FILE not in decks[0]
+    assert "v(xlane.xd2.clkn)=1.5 " in nodesets[1] + " "
     assert "v(xlane.xbias.ref)=1.2" in nodesets[0]
     assert all("option klu" in deck for deck in decks)
 
@@ -214,23 +217,34 @@ def test_transient_falls_back_to_the_sparse_solver_and_fails_loudly(tmp_path, mo
     with pytest.raises(spice.SpiceError, match="every way"):
         lane.transient(timing)
     assert names == ["lane"]
-    (tmp_path / "lane_nodeset.sp").write_text(".nodeset v(xlane.vbn)=0.9\n")
+    (tmp_path / lanecore.NODESET_FILE).write_text(".nodeset v(xlane.vbn)=0.9\n")
     names.clear()
     with pytest.raises(spice.SpiceError):
         lane.transient(timing)
     assert names == ["lane", "lane_nodeset", "lane_sparse"]
+    # a run writes its deck as NAME.sp, which must never overwrite the nodeset it includes
+    assert all(f"{name}.sp" != lanecore.NODESET_FILE for name in names)
 
 
 # CAPTURE TIMING
 def test_capture_margins_read_adc0_encoder_and_retimed_clock(tmp_path):
     from test_capture import capture_case, spread
     times, clock_p, clock_n, pairs = capture_case(spread)
-    vectors = {"v(xlane.rtp)": clock_p, "v(xlane.rtn)": clock_n}
+    vectors = {"v(xlane.xd0.clkp)": clock_p, "v(xlane.xd0.clkn)": clock_n}
     for bit, (plus, minus) in enumerate(pairs):
         vectors[f"v(xlane.a0b{bit}p)"], vectors[f"v(xlane.a0b{bit}n)"] = plus, minus
     margins = lanecore.Lane(tmp_path, 2.5).capture_margins(times, vectors, 100e-12)
     assert margins["capture_setup_ps"] == pytest.approx(40.0, abs=0.3)
     assert margins["capture_hold_ps"] == pytest.approx(30.0, abs=0.3)
+
+    # a behavioural demux_cml has no coupling, so the retimer's output stands in
+    behavioural = lanecore.Lane(tmp_path, 2.5, behavioural=True)
+    behavioural.voltages = {"xlane.rtp": 1.3, "xlane.k0p": 1.3}
+    assert behavioural.capture_clock() == ("xlane.rtp", "xlane.rtn")
+    assert behavioural.adc0_clock() == ("xlane.k0p", "xlane.k0n")
+    assert "xlane.xd0.clkp" not in behavioural.captured()
+    vectors["v(xlane.rtp)"], vectors["v(xlane.rtn)"] = clock_p, clock_n
+    assert behavioural.capture_margins(times, vectors, 100e-12) == margins
     del vectors["v(xlane.a0b2n)"]
     with pytest.raises(KeyError):
         lanecore.Lane(tmp_path, 2.5).capture_margins(times, vectors, 100e-12)

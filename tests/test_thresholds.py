@@ -68,6 +68,8 @@ def test_deck_holds_every_master_in_track_and_saves_each_preamp():
     for adc in range(4):
         assert f"Rk{adc}n ck_high xk{adc}n 50" in deck
         assert f"Rk{adc}p ck_low xk{adc}p 50" in deck
+        assert f"Rs{adc}p ck_low xlane.xadc{adc}.sckp 50" in deck
+        assert f"Rs{adc}n ck_high xlane.xadc{adc}.sckn 50" in deck
     assert "v(xlane.xadc3.xc7.pan)" in deck and "option klu" in deck
     assert "option klu" not in thresholds.deck(2.5, 1.9, 1.6, 1.3, solver="sparse")
 

@@ -26,6 +26,9 @@ Vckp ckps 0 {vdd-1.15}
 Vckn ckns 0 {vdd-0.85}
 Rckp ckps ckp 50
 Rckn ckns ckn 50
+* The spine sits behind the ADC's clock coupling, so the track levels are forced on it too.
+Rsckp ckps x1.sckp 50
+Rsckn ckns x1.sckn 50
 
 * DEVICE UNDER TEST
 X1 inp inn ckp ckn vbg b0p b0n b1p b1n b2p b2n vcc 0 vbn flash_adc
