@@ -124,7 +124,9 @@ def main():
             print(f"# memory run {attempt}: small samples within {max(small):.2f} mV of their targets")
             if max(small) <= adcbench.MEMORY_TOLERANCE_MV:
                 break
-            targets = [target - miss for target, miss in zip(targets, misses)]
+            # the large samples need no exact level, and a correction could take them off the map
+            targets = [target - miss if slot.kind.startswith("after") else target
+                       for slot, target, miss in zip(memory_plan.slots, targets, misses)]
         samples = adcbench.memory(memory_plan, memory_rows, result["thresholds"])
         for k, kind, overdrive, bit, verdict in samples:
             jump = "-200" if kind.endswith("low") else "+200"

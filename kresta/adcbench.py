@@ -492,24 +492,37 @@ class Bench:
         control holds {cap} for the step cap, and each cap in caps is tried in turn."""
         # KLU runs the transient about 2.4 times faster, and the sparse solver is the fallback
         # where KLU fails. One gmin and one source stepping of the dynamic kind take about half
-        # the time of the default ten to the same operating point.
-        # With some mismatch draws KLU's operating point fails with the bias block named. The
-        # default stepping comes next, then a start from the static pass's operating point on
-        # every transistor terminal, then each further cap, then the sparse solver.
+        # the time of the default ten to the same operating point. Where the operating point
+        # fails, with the bias block named in some mismatch draws, the default stepping comes
+        # next and then a start from the static pass's operating point on every transistor
+        # terminal. Where a time step stalls later in the run, the next cap comes next.
         quick = ["option gminsteps=1", "option srcsteps=1"]
-        attempts = [(caps[0], ["option klu", *quick], name, ""), (caps[0], ["option klu"], f"{name}_klu", "")]
-        if self.start:
-            attempts.append((caps[0], ["option klu"], f"{name}_start", self.nodeset()))
-        attempts += [(cap, ["option klu"], f"{name}_{cap}", "") for cap in caps[1:]]
-        attempts.append((caps[-1], [], f"{name}_sparse", ""))
         failures = []
-        for cap, options, deck_name, start in attempts:
+
+        def attempt(cap, options, deck_name, start=""):
             deck = "\n".join([body, start, ".control", *options,
                                *[line.format(cap=cap) for line in control], ".endc", ".end", ""])
             try:
                 return spice.run(deck, self.folder, deck_name, timeout=3600)
             except spice.SpiceError as error:
                 failures.append(str(error))
+                return None
+
+        def operating_point_failed():
+            return "op failed" in failures[-1] or "operating point" in failures[-1]
+
+        for index, cap in enumerate(caps):
+            suffix = "" if index == 0 else f"_{cap}"
+            log = attempt(cap, ["option klu", *quick], name + suffix)
+            if log is None and operating_point_failed():
+                log = attempt(cap, ["option klu"], f"{name}{suffix}_klu")
+                if log is None and operating_point_failed() and self.start:
+                    log = attempt(cap, ["option klu"], f"{name}{suffix}_start", self.nodeset())
+            if log is not None:
+                return log
+        log = attempt(caps[-1], [], f"{name}_sparse")
+        if log is not None:
+            return log
         raise spice.SpiceError("; ".join(failures))
 
     def nodeset(self):

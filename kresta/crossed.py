@@ -28,6 +28,9 @@ CROSSED = {
 DECKS = ["bias", "clock_buffer", "demux_cml", "divider_cml", "retimer", "comparator", "encoder", "flash_adc",
          "rx_frontend_ac"]
 
+# The adc bench is a command bench, run with the crossed header in place of sign-off's.
+COMMANDS = {"adc": (["python3", "benches/adc.py"], ["bias", "rx_frontend", "clock_buffer", "comparator", "encoder"])}
+
 
 def header(name):
     c = CROSSED[name]
@@ -49,12 +52,20 @@ def header(name):
 def run_deck(deck, corner, out):
     folder = spice.prepare(Path(out) / corner / deck)
     (folder / "header.spice").write_text(header(corner))
-    (folder / "cells.spice").write_text("\n".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.sp"))))
-    source = ROOT / "benches/unit" / f"{deck}.sp"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(source)], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, ROOT=str(ROOT)))
+    if deck in COMMANDS:
+        command, cells = COMMANDS[deck]
+        (folder / "given_cells.spice").write_text("\n".join((ROOT / "spice" / f"{name}.sp").read_text() for name in cells))
+        environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"),
+                           SIGNOFF_NETLIST=str(folder / "given_cells.spice"), SIGNOFF_DIR=str(folder))
+        with open(folder / "run.log", "w") as log:
+            result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, env=environment)
+    else:
+        (folder / "cells.spice").write_text("\n".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.sp"))))
+        source = ROOT / "benches/unit" / f"{deck}.sp"
+        with open(folder / "run.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", str(source)], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, env=dict(os.environ, ROOT=str(ROOT)))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = (folder / "run.log").read_text(errors="replace")
     figures = {}
@@ -81,7 +92,7 @@ def main():
     for deck, corner in jobs:
         if corner not in CROSSED:
             raise SystemExit(f"unknown crossed corner {corner}")
-        if not (ROOT / "benches/unit" / f"{deck}.sp").exists():
+        if deck not in COMMANDS and not (ROOT / "benches/unit" / f"{deck}.sp").exists():
             raise SystemExit(f"no block deck {deck}")
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda job: run_deck(job[0], job[1], args.out), jobs))

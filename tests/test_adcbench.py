@@ -405,3 +405,42 @@ def test_memory_wider_than_the_window_is_caught_by_growing_it():
     again = adcbench.Plan(centres=centres, half_window_mv=widths)
     result = adcbench.judge(again, rows_for(again, thresholds))
     assert abs(result["thresholds"][6] - thresholds[6]) < 2.0
+
+
+# SOLVER FALLBACKS
+
+def fallback_order(monkeypatch, tmp_path, outcomes, start=True):
+    """Deck names that Bench.run tries, where outcomes maps a deck name to the error it raises."""
+    tried = []
+
+    def fake_run(deck, folder, name, timeout=3600):
+        tried.append(name)
+        if name in outcomes:
+            raise spice.SpiceError(outcomes[name])
+        return "log"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    bench = adcbench.Bench(tmp_path, 2.5, ("k0p", "k0n"))
+    bench.start = {"xbias.ref": 1.2} if start else {}
+    bench.run("body", ["tran 1p 1n 0 {cap}"], "deck", caps=("4p", "3p"))
+    return tried
+
+
+OP_FAILED = "deck.sp: Error: Transient op failed, timestep too small"
+STEP_STALLED = "deck.sp: doAnalyses: TRAN:  Timestep too small; time = 5.91e-10"
+
+
+def test_operating_point_failure_tries_default_stepping_then_the_static_start(monkeypatch, tmp_path):
+    tried = fallback_order(monkeypatch, tmp_path, {"deck": OP_FAILED, "deck_klu": OP_FAILED})
+    assert tried == ["deck", "deck_klu", "deck_start"]
+
+
+def test_stalled_step_goes_to_the_next_cap(monkeypatch, tmp_path):
+    tried = fallback_order(monkeypatch, tmp_path, {"deck": STEP_STALLED})
+    assert tried == ["deck", "deck_3p"]
+
+
+def test_every_failure_ends_on_the_sparse_solver_then_fails(monkeypatch, tmp_path):
+    names = ["deck", "deck_klu", "deck_3p", "deck_3p_klu", "deck_sparse"]
+    with pytest.raises(spice.SpiceError):
+        fallback_order(monkeypatch, tmp_path, {name: OP_FAILED for name in names}, start=False)

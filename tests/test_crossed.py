@@ -35,3 +35,19 @@ def test_deck_that_prints_no_figure_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(crossed, "ROOT", tmp_path)
     result = crossed.run_deck("silent", "cold", tmp_path / "out")
     assert result["failed"] and not result["figures"]
+
+
+def test_command_bench_gets_the_crossed_header(tmp_path, monkeypatch):
+    bench = tmp_path / "bench.py"
+    bench.write_text("import os, pathlib\n"
+                     "text = pathlib.Path(os.environ['SIGNOFF_HEADER']).read_text()\n"
+                     "cells = pathlib.Path(os.environ['SIGNOFF_NETLIST']).read_text()\n"
+                     "print('hbt_wcs =', int('hbt_wcs' in text and 'res_bcs' in text))\n"
+                     "print('cells =', len(cells.split()))\n")
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "bias.sp").write_text(".subckt bias a b\n.ends bias\n")
+    monkeypatch.setattr(crossed, "ROOT", tmp_path)
+    monkeypatch.setitem(crossed.COMMANDS, "probe", (["python3", str(bench)], ["bias"]))
+    result = crossed.run_deck("probe", "slow_passives_fast", tmp_path / "out")
+    assert not result["failed"]
+    assert result["figures"]["hbt_wcs"] == "1" and result["figures"]["cells"] == "6"
