@@ -505,11 +505,13 @@ class Bench:
             try:
                 return spice.run(deck, self.folder, deck_name, timeout=3600)
             except spice.SpiceError as error:
-                failures.append(str(error))
+                log = self.folder / f"{deck_name}.log"
+                text = log.read_text(errors="replace").lower() if log.exists() else ""
+                failures.append((str(error), "transient op failed" in text or "operating point could not" in text))
                 return None
 
         def operating_point_failed():
-            return "op failed" in failures[-1] or "operating point" in failures[-1]
+            return failures[-1][1]
 
         for index, cap in enumerate(caps):
             suffix = "" if index == 0 else f"_{cap}"
@@ -523,7 +525,7 @@ class Bench:
         log = attempt(caps[-1], [], f"{name}_sparse")
         if log is not None:
             return log
-        raise spice.SpiceError("; ".join(failures))
+        raise spice.SpiceError("; ".join(message for message, _ in failures))
 
     def nodeset(self):
         """.nodeset lines for every transistor terminal at the static pass's operating point."""

@@ -416,7 +416,9 @@ def fallback_order(monkeypatch, tmp_path, outcomes, start=True):
     def fake_run(deck, folder, name, timeout=3600):
         tried.append(name)
         if name in outcomes:
-            raise spice.SpiceError(outcomes[name])
+            # ngspice exits non-zero, and the log holds the reason
+            (tmp_path / f"{name}.log").write_text(outcomes[name] + "\n")
+            raise spice.SpiceError(f"ngspice exited 1 on {name}.sp; see {name}.log")
         return "log"
 
     monkeypatch.setattr(spice, "run", fake_run)
@@ -426,8 +428,8 @@ def fallback_order(monkeypatch, tmp_path, outcomes, start=True):
     return tried
 
 
-OP_FAILED = "deck.sp: Error: Transient op failed, timestep too small"
-STEP_STALLED = "deck.sp: doAnalyses: TRAN:  Timestep too small; time = 5.91e-10"
+OP_FAILED = "Error: Transient op failed, timestep too small"
+STEP_STALLED = "doAnalyses: TRAN:  Timestep too small; time = 5.91e-10"
 
 
 def test_operating_point_failure_tries_default_stepping_then_the_static_start(monkeypatch, tmp_path):
