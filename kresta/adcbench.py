@@ -35,6 +35,13 @@ INPUT_LEAD = 10e-12        # follower input read this long before the sampling e
 SPINE_DELAY = 13e-12       # bench clock crossing to the comparators' clock crossing, typical
 READ_AFTER_CHANGE = PERIOD / 2 + SPINE_DELAY - INPUT_LEAD   # drive change to read instant
 
+# SPINE START
+# The flash ADC's clock spine is AC-coupled and re-biased at about 0.62 vcc. Under KLU the
+# bench's operating point failed at cold unless those nodes started near that level, so every
+# deck starts them there, as it starts the bandgap core.
+SPINE_REBIAS = 0.62
+SPINE_NODES = ("ckref", "sckp", "sckn")
+
 # The flash ADC's next stages are the first 1:2 input stages, as the lane has them on its
 # replica ADCs, with their clock pairs held.
 BENCH_INSTANCES = """Xbias vcc 0 vbn vbg bias
@@ -440,6 +447,7 @@ class Bench:
             ".include cells.spice",
             f"Vcc vcc 0 {self.vdd}",
             spice.bias_start("xbias"),
+            self.spine_start(),
             "",
             "* DATA DRIVER",
             f"Vcm dcm 0 {self.drive_cm:.6g}",
@@ -477,6 +485,13 @@ class Bench:
             "",
             BENCH_INSTANCES,
         ])
+
+    def spine_start(self):
+        """A .nodeset line for the flash ADC's re-biased spine, where its comparators' clock
+        is a net inside the ADC."""
+        if not self.clock_names[0].startswith("xadc."):
+            return ""
+        return ".nodeset " + " ".join(f"v(xadc.{node})={SPINE_REBIAS * self.vdd:.4g}" for node in SPINE_NODES)
 
     def clock(self, points):
         half = self.clock_swing / 2

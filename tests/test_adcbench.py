@@ -446,3 +446,10 @@ def test_every_failure_ends_on_the_sparse_solver_then_fails(monkeypatch, tmp_pat
     names = ["deck", "deck_klu", "deck_3p", "deck_3p_klu", "deck_sparse"]
     with pytest.raises(spice.SpiceError):
         fallback_order(monkeypatch, tmp_path, {name: OP_FAILED for name in names}, start=False)
+
+
+def test_spine_start_only_where_the_adc_has_a_spine(tmp_path):
+    inner = adcbench.Bench(tmp_path, 2.375, ("xadc.sckp", "xadc.sckn"))
+    assert inner.spine_start() == ".nodeset v(xadc.ckref)=1.472 v(xadc.sckp)=1.472 v(xadc.sckn)=1.472"
+    assert adcbench.Bench(tmp_path, 2.375, ("k0p", "k0n")).spine_start() == ""
+    assert inner.spine_start() in inner.netlist("vdrv dd 0 0", "", "title")
