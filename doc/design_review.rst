@@ -41,7 +41,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The preamp sat two Vbe and three taps below the CTLE output, leaving 0.30 to 0.36 V for its tail at cold, and its collectors saw more than 1.6 V.
      - major
      - Ladders fed at their centre tap, cascoded preamp, rppd tails where the common mode is fixed, and a headroom table at cold and fast in each sizing note.
-     - Sizing notes in ``doc/sizing``. The lane prints the worst Vce and lowest tail voltage at its operating point: 1.45 V and 0.52 V at typical, 1.57 V and 0.61 V at fast, 1.29 V and 0.34 V at cold. The cold tail, a comparator slave latch, misses the 0.4 V rule and is on the pending list. The adc bench holds ``adc_device_voltage`` over its operating point and threshold visits: 1.486, 1.411, 1.477 and 1.591 V at typical, slow, cold and fast, after the follower tails' collectors were put behind 125 ohm (they read 1.641 V at fast before). Row ``deser_device_voltage`` waits for its bench.
+     - Sizing notes in ``doc/sizing``. The lane prints the worst Vce and lowest tail voltage at its operating point: 1.45 V and 0.52 V at typical, 1.57 V and 0.61 V at fast, 1.29 V and 0.34 V at cold. The cold tail, a comparator slave latch, misses the 0.4 V rule and is on the pending list. The adc bench holds ``adc_device_voltage`` over its operating point and threshold visits: 1.486, 1.411, 1.478 and 1.591 V at typical, slow, cold and fast, after the follower tails' collectors were put behind 125 ohm (they read 1.641 V at fast before). Row ``deser_device_voltage`` waits for its bench.
    * - R7
      - The phase moves up to 0.101 UI a word, and a first-order filter across words lags a ramp by 0.15 UI, which cut the inner eye from 121 to 46 mV.
      - major
@@ -96,7 +96,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The comparator's master latch kept part of the previous sample, so +2 mV after -200 mV was decided wrong at typical.
      - serious
      - A master that settles within its track window. A faster master (2 mA into 150 ohm) with a neutralised track pair was built and decided +2 mV after -200 mV right at typical and cold, but 1.5 mV after -200 mV takes the previous sign at every corner. In the lane, with averaging and the re-biased spine, it gave 0 errors at typical and slow but a 68.17 mV inner eye at slow against 75 mV, while the AMI model on the same thresholds read 108.79 mV, so it is not in the product.
-     - Not met. The adc bench's memory test (nominal devices, every corner, in the sign-off run) sets each comparator's input 1 mV above its measured threshold after two samples at -200 mV and 1 mV below it after two at +200 mV. On the product's comparator the small samples take the previous sign in 14 of 14 at typical and cold, 6 of 14 at slow (8 more with under 0.5 mV of read overdrive) and 4 of 14 at fast (``memory_errors``). The bench also prints the clocked minus static threshold (``dynamic_offset_mv``, 0.71 to 3.18 mV). The item stands in ``signoff/pending``.
+     - Not met. The adc bench's memory test (nominal devices, every corner, in the sign-off run) sets each comparator's input 1 mV above its measured threshold after two samples at -200 mV and 1 mV below it after two at +200 mV. On the product's comparator the small samples take the previous sign in 14 of 14 at typical, slow and cold, and in none at fast (``memory_errors``). The bench also prints the clocked minus static threshold (``dynamic_offset_mv``, 0.73 to 3.10 mV). The item stands in ``signoff/pending``.
    * - L3
      - The inner eye labelled each value by its own decision, so it was positive by construction, and the PRBS checker passed an all-zero stream. The lane never compared the decided bits with the bits sent.
      - serious

@@ -528,6 +528,8 @@ class Bench:
         def operating_point_failed():
             return failures[-1][1]
 
+        # A cap does not move the operating point, so one that KLU cannot find goes to the
+        # sparse solver.
         for index, cap in enumerate(caps):
             suffix = "" if index == 0 else f"_{cap}"
             log = attempt(cap, ["option klu", *quick], name + suffix)
@@ -535,6 +537,8 @@ class Bench:
                 log = attempt(cap, ["option klu"], f"{name}{suffix}_klu")
                 if log is None and operating_point_failed() and self.start:
                     log = attempt(cap, ["option klu"], f"{name}{suffix}_start", self.nodeset())
+                if log is None and operating_point_failed():
+                    break
             if log is not None:
                 return log
         log = attempt(caps[-1], [], f"{name}_sparse")

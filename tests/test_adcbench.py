@@ -442,10 +442,16 @@ def test_stalled_step_goes_to_the_next_cap(monkeypatch, tmp_path):
     assert tried == ["deck", "deck_3p"]
 
 
+def test_operating_point_that_klu_cannot_find_goes_to_the_sparse_solver(monkeypatch, tmp_path):
+    tried = fallback_order(monkeypatch, tmp_path, {name: OP_FAILED for name in ["deck", "deck_klu", "deck_start"]})
+    assert tried == ["deck", "deck_klu", "deck_start", "deck_sparse"]
+
+
 def test_every_failure_ends_on_the_sparse_solver_then_fails(monkeypatch, tmp_path):
-    names = ["deck", "deck_klu", "deck_3p", "deck_3p_klu", "deck_sparse"]
+    names = ["deck", "deck_3p", "deck_3p_klu", "deck_sparse"]
     with pytest.raises(spice.SpiceError):
-        fallback_order(monkeypatch, tmp_path, {name: OP_FAILED for name in names}, start=False)
+        fallback_order(monkeypatch, tmp_path, {name: STEP_STALLED for name in names[:2]}
+                       | {name: OP_FAILED for name in names[2:]}, start=False)
 
 
 def test_spine_start_only_where_the_adc_has_a_spine(tmp_path):

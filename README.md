@@ -38,10 +38,10 @@ The adc bench (`benches/adc.py`, schematic) measures one flash ADC's seven clock
 
 | figure | typical | slow | cold | fast | specification |
 |---|---|---|---|---|---|
-| worst threshold error against k x 50 mV, nominal devices | 3.44 mV | 5.47 mV | 4.82 mV | 3.85 mV | at most 8 mV |
+| worst threshold error against k x 50 mV, nominal devices | 3.44 mV | 5.39 mV | 4.73 mV | 3.86 mV | at most 8 mV |
 | worst threshold error, 16 mismatch samples | 9.38 mV (3 samples over 8 mV) | | | | at most 8 mV in every sample |
-| highest npn13G2 Vce, operating point and threshold visits | 1.486 V | 1.411 V | 1.477 V | 1.591 V | at most 1.6 V |
-| ±1 mV samples after ±200 mV decided with the previous sign | 14 of 14 | 6 of 14 | 14 of 14 | 4 of 14 | none (design review L2) |
+| highest npn13G2 Vce, operating point and threshold visits | 1.486 V | 1.411 V | 1.478 V | 1.591 V | at most 1.6 V |
+| ±1 mV samples after ±200 mV decided with the previous sign | 14 of 14 | 14 of 14 | 14 of 14 | 0 of 14 | none (design review L2) |
 
 The threshold mismatch row is not met by the present comparator and stands on the pending list with its figures, as does the comparator's memory of the previous sample.
 

@@ -79,14 +79,14 @@ adc bench (`benches/adc.py`), schematic, run as `signoff sim signoff/kresta.toml
 
 | figure | typical | slow | cold | fast | limit |
 |---|---|---|---|---|---|
-| worst threshold error, nominal devices (mV) | 3.44 | 5.47 | 4.82 | 3.85 | at most 8 |
-| thresholds th_1 and th_7, nominal devices (mV) | -153.42, 153.44 | -153.30, 155.47 | -153.50, 154.82 | -153.85, 153.06 | k x 50 mV |
-| hysteresis, largest (mV) | 1.29 | 8.17 | 3.39 | 0.41 | |
-| clocked minus static threshold, largest (mV) | 0.71 | 3.18 | 2.04 | 0.85 | |
-| highest Vce, operating point and threshold visits (V) | 1.486 | 1.411 | 1.477 | 1.591 | at most 1.6 |
-| memory test: ±1 mV samples after ±200 mV decided with the previous sign | 14 of 14 | 6 of 14, 8 under 0.5 mV | 14 of 14 | 4 of 14, 3 under 0.5 mV | none |
+| worst threshold error, nominal devices (mV) | 3.44 | 5.39 | 4.73 | 3.86 | at most 8 |
+| thresholds th_1 and th_7, nominal devices (mV) | -153.44, 153.38 | -153.31, 155.39 | -153.51, 154.73 | -153.86, 153.04 | k x 50 mV |
+| hysteresis, largest (mV) | 1.21 | 8.01 | 3.28 | 0.46 | |
+| clocked minus static threshold, largest (mV) | 0.73 | 3.10 | 1.95 | 0.86 | |
+| highest Vce, operating point and threshold visits (V) | 1.486 | 1.411 | 1.478 | 1.591 | at most 1.6 |
+| memory test: ±1 mV samples after ±200 mV decided with the previous sign | 14 of 14 | 14 of 14 | 14 of 14 | 0 of 14 | none |
 | worst threshold error over 16 mismatch samples (mV) | 9.38 (samples 5, 12 and 14 over 8) | | | | at most 8 in every sample |
-| CPU time a run (s) | 132 nominal, about 135 a mismatch sample | 151 | 150 | 146 | |
+| CPU time a run (s) | 126 nominal, about 130 a mismatch sample | 189 | 151 | 185 | |
 
 The planted fault `preamp_side_nx2` (one preamp input side at Nx = 2) reads 23.07, 28.84, 21.95 and 21.35 mV at typical, slow, cold and fast, so `threshold_corners` catches it.
 

@@ -18,7 +18,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Bandgap temperature coefficient.** With the core run at 1.2 V the bandgap drifted +490 ppm/K, because Vbe here falls only about 1.1 mV/K. The core runs at its zero-TC point of 1.04 V and an rppd divider lifts it to 1.2 V (10 ppm/K).
 - **Replica tail over 1.6 V.** With the beta helper directly on its collector the replica tail sat at 1.67 V Vce. A diode-connected level shift in series brings it to 0.8 V.
 - **vbn helper over 1.6 V at fast.** With its collector on vcc the vbn helper exceeded 1.6 V at fast. A 150 ohm rppd collector resistor brings it to 1.57 V. A larger resistor gave more margin but made the cold front-end transient crawl.
-- **Follower tails over 1.6 V at fast.** With the real flash ADC on its outputs, the front end's follower tails sat at 1.587 V of Vce at fast in the adc bench's operating point and reached 1.641 V over its threshold visits, because each tail's collector is the follower output itself. A 125 ohm rppd between each follower output and its tail collectors takes them to 1.23 V at the operating point and at most 1.35 V over the visits at fast, and the lane at slow and fast kept 0 errors with inner eyes of 95.11 and 151.82 mV.
+- **Follower tails over 1.6 V at fast.** With the real flash ADC on its outputs, the front end's follower tails sat at 1.587 V of Vce at fast in the adc bench's operating point and reached 1.641 V over its threshold visits, because each tail's collector is the follower output itself. A 125 ohm rppd between each follower output and its tail collectors takes them to 1.23 V at the operating point and at most 1.35 V over the visits at fast, and the lane at slow and fast, before the re-biased spine, kept 0 errors with inner eyes of 95.11 and 151.82 mV.
 - **Loads on vbg moved every tail.** Current drawn from vbg added to the current copied into the replica, so 20 uA on vbg shifted every tail by 8%. vbg has its own two-stage buffer.
 - **vbg buffer rang.** Its first cut had 34 degrees of phase margin, because the 1 kohm nulling resistor was below 1/gm of the output device and left a right-half-plane zero near 31 MHz. With 4 kohm and a wider mirror the margin is at least 77 degrees.
 - **Channel return on ground.** In the front-end bench an earlier channel's shunt branches pulled the pad common mode about 100 mV below VTERM, and the CTLE reached 1.63 V Vce at fast. The bench driver runs at VTERM (0.76 vcc) and the channel in use has no DC path to its return.

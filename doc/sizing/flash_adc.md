@@ -90,15 +90,16 @@ The highest Vce (`vce_max_v`) is taken over the operating point and the threshol
 
 | figure | typical | slow | cold | fast |
 |---|---|---|---|---|
-| worst threshold error (mV) | 3.44 | 5.47 | 4.82 | 3.85 |
-| clocked minus static, largest (mV) | 0.71 | 3.18 | 2.04 | 0.85 |
-| hysteresis, largest (mV) | 1.29 | 8.17 | 3.39 | 0.41 |
-| highest Vce (V) | 1.486 (CTLE input) | 1.411 (bias) | 1.477 (CTLE input) | 1.591 (bias, vbn helper) |
-| lowest latch tail at the operating point (V) | 0.523 | 0.519 | 0.340 | 0.613 |
-| memory test, small samples decided wrong | 14 of 14 | 6 of 14 (8 untested) | 14 of 14 | 4 of 14 (3 untested) |
-| CPU s | 132 | 151 | 150 | 146 |
+| worst threshold error (mV) | 3.44 | 5.39 | 4.73 | 3.86 |
+| th_1 and th_7 (mV) | -153.44, 153.38 | -153.31, 155.39 | -153.51, 154.73 | -153.86, 153.04 |
+| clocked minus static, largest (mV) | 0.73 | 3.10 | 1.95 | 0.86 |
+| hysteresis, largest (mV) | 1.21 | 8.01 | 3.28 | 0.46 |
+| highest Vce (V) | 1.486 (CTLE input) | 1.411 (bias) | 1.478 (CTLE input) | 1.591 (bias, vbn helper) |
+| lowest latch tail at the operating point (V) | 0.595 | 0.548 | 0.480 | 0.662 |
+| memory test, small samples decided with the previous sign | 14 of 14 | 14 of 14 | 14 of 14 | 0 of 14 |
+| CPU s | 126 | 189 | 151 | 185 |
 
-These are nominal devices, from `signoff sim signoff/kresta.toml adc --corner X` runs made while the bench was built (the slow run with the final window rule, the memory test there with two correction runs). The thresholds grow outwards from the ladder's nominal values (-153.42 to 153.44 mV at typical) because the follower's gain is below one, and the outer codes take the largest error at every corner. At slow the master keeps so much of the previous sample that the rising and falling crossings of th_7 lie 16 mV apart, and the first window was too narrow for it.
+These are nominal devices with the re-biased spine, from one `signoff sim signoff/kresta.toml adc --corner typical,slow,cold,fast --samples 0` run. The thresholds grow outwards from the ladder's nominal values because the follower's gain is below one, and the outer codes take the largest error at every corner. At slow the first window of th_7 missed and the second run found it. At slow the master keeps so much of the previous sample that the rising and falling crossings of th_7 lie 16 mV apart, and the first window was too narrow for it.
 
 Mismatch, 16 fixed-seed samples at typical (`signoff sim signoff/kresta.toml adc --corner typical --samples 16`), worst threshold error in mV:
 
