@@ -16,7 +16,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A preamp pair of one npn13G2 a side has 3.7 mV sigma of ΔVbe, because the kit draws its IS mismatch once per instance. The worst of 112 comparators at 2.8 sigma then exceeds the 8 mV threshold limit, and the follower pair shifts all seven thresholds of an ADC.
      - serious
      - Preamp, follower, latch and bandgap pairs are arrays of separate unit instances, at least 8 a side for preamp and follower. The threshold budget is 7.3 mV at 2.8 sigma. No instance sets ``mm_ok``.
-     - ``tests/test_pair_mismatch.py`` (one-pair deck, ΔVbe sigma for 1 and 8 units over 32 fixed seeds at typical). It reads 4.60 mV for one unit a side and 2.09 mV for eight, against 4.8 and 1.7 mV expected, because the kit's per-instance area also scales the series resistances and the Vbe slope at 0.25 mA is 33.9 mV per neper. With 1.7 mV for both preamp and follower pairs, the 2.8-sigma budget comes to about 8.8 mV, over the 8 mV limit. The adc bench under ``threshold_mismatch`` (16 fixed-seed samples at typical, schematic, in the sign-off run) gives a worst error of 2.16 to 9.38 mV on the product's comparator, three samples over 8 mV, and the row stands in ``signoff/pending``.
+     - ``tests/test_pair_mismatch.py`` (one-pair deck, ΔVbe sigma for 1 and 8 units over 32 fixed seeds at typical). It reads 4.60 mV for one unit a side and 2.09 mV for eight, against 4.8 and 1.7 mV expected, because the kit's per-instance area also scales the series resistances and the Vbe slope at 0.25 mA is 33.9 mV per neper. With 1.7 mV for both preamp and follower pairs, the 2.8-sigma budget comes to about 8.8 mV, over the 8 mV limit. The adc bench under ``threshold_mismatch`` (16 fixed-seed samples at typical, schematic, in the sign-off run) gives a worst error of 3.82 to 13.08 mV on the product's comparator, three samples over 8 mV, and the row stands in ``signoff/pending``.
    * - R2
      - The nearer sample was given the reference S_AVE tri(p), half of S_AVE at a quarter-UI phase, so the coefficients settled near h1 - h0/2 and the inner eye closed.
      - serious
@@ -151,7 +151,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The threshold budget does not close with more units alone: 16 units a side still give about 7.9 mV.
      - serious
      - Resistive averaging between neighbouring preamp outputs, dummy preamps at both ends and a follower of 32 units a side.
-     - Built and run, not in the product. 32 follower units cut the CTLE peaking at 8 GHz from 7.7 to 3.7 dB, and 16 units gave 6.7 dB at typical and 4.5 dB at slow. With 16 units the adc bench gave 6.19, 4.73, 8.55, 6.50 and 10.72 mV in samples 1 to 5 of 16 at typical, and the reworked bench on the same design with the retimed encoder gave six of 15 samples over 8 mV (13.46 mV worst), so ``threshold_mismatch`` is not met after four recorded attempts. The averaged comparator is not in the product (L2). The product's comparator gives 2.16 to 9.38 mV over the 16 samples in the sign-off run. The item stands in ``signoff/pending``.
+     - Built and run, not in the product. 32 follower units cut the CTLE peaking at 8 GHz from 7.7 to 3.7 dB, and 16 units gave 6.7 dB at typical and 4.5 dB at slow. With 16 units the adc bench gave 6.19, 4.73, 8.55, 6.50 and 10.72 mV in samples 1 to 5 of 16 at typical, and the reworked bench on the same design with the retimed encoder gave six of 15 samples over 8 mV (13.46 mV worst), so ``threshold_mismatch`` is not met after four recorded attempts. The averaged comparator is not in the product (L2). The product's comparator gives 3.82 to 13.08 mV over the 16 samples in the sign-off run. The item stands in ``signoff/pending``.
    * - P4
      - The plan's bench budgets came to about 110 minutes of CI on 2 cores.
      - major

@@ -39,7 +39,7 @@ The adc bench (`benches/adc.py`, schematic) measures one flash ADC's seven clock
 | figure | typical | slow | cold | fast | specification |
 |---|---|---|---|---|---|
 | worst threshold error against k x 50 mV, nominal devices | 3.44 mV | 5.39 mV | 4.73 mV | 3.86 mV | at most 8 mV |
-| worst threshold error, 16 mismatch samples | 9.38 mV (3 samples over 8 mV) | | | | at most 8 mV in every sample |
+| worst threshold error, 16 mismatch samples | 13.08 mV (3 samples over 8 mV) | | | | at most 8 mV in every sample |
 | highest npn13G2 Vce, operating point and threshold visits | 1.486 V | 1.411 V | 1.478 V | 1.591 V | at most 1.6 V |
 | ±1 mV samples after ±200 mV decided with the previous sign | 14 of 14 | 14 of 14 | 14 of 14 | 0 of 14 | none (design review L2) |
 

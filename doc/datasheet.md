@@ -85,7 +85,7 @@ adc bench (`benches/adc.py`), schematic, run as `signoff sim signoff/kresta.toml
 | clocked minus static threshold, largest (mV) | 0.73 | 3.10 | 1.95 | 0.86 | |
 | highest Vce, operating point and threshold visits (V) | 1.486 | 1.411 | 1.478 | 1.591 | at most 1.6 |
 | memory test: ±1 mV samples after ±200 mV decided with the previous sign | 14 of 14 | 14 of 14 | 14 of 14 | 0 of 14 | none |
-| worst threshold error over 16 mismatch samples (mV) | 9.38 (samples 5, 12 and 14 over 8) | | | | at most 8 in every sample |
+| worst threshold error over 16 mismatch samples (mV) | 13.08 (samples 5, 12 and 14 over 8) | | | | at most 8 in every sample |
 | CPU time a run (s) | 126 nominal, about 130 a mismatch sample | 189 | 151 | 185 | |
 
 The planted fault `preamp_side_nx2` (one preamp input side at Nx = 2) reads 23.07, 28.84, 21.95 and 21.35 mV at typical, slow, cold and fast, so `threshold_corners` catches it.

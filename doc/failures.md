@@ -88,9 +88,9 @@ These failures were met on work that was built and run this round but is not in 
 - **16-unit followers.** 16 follower units a side keep 6.7 dB of CTLE peaking at typical but only 4.5 dB at slow, and with them the lane's operating point failed under KLU at typical in the first runs. The followers keep 8 units.
 - **Capture edge moved on estimates.** ADC 0's capture was first moved to Q's falling edge on estimates. The encoder deck then measured 70.0 ps of setup but only 34.1 ps of hold on Q's edge at slow, against 40.7 ps and 63.7 ps on I's falling edge, which was kept.
 - **Late comparators that were not late.** A comparator repeats its last decision for inputs within 2 to 5 mV of its threshold after a 25 mV sample the other way, so a late-comparator case centred on zero was decided at the normal delay. The encoder deck finds the balance point for a fixed history first (+4.574 mV at slow) and sweeps around it.
-- **Threshold mismatch over the limit.** With preamp averaging, dummy preamps and 16-unit followers, the staircase adc bench gave 6.19, 4.73, 8.55, 6.50 and 10.72 mV in samples 1 to 5 of 16 at typical. The bench with a static pass and five clocked samples a comparator, on the same design with the retimed encoder, gave 4.48, 5.76, 5.90, 8.53, 4.34, 5.45, no value (operating point failed), 5.19, 4.43, 9.39, 5.55, 13.46, 6.15, 9.95, 8.78 and 8.73 mV in samples 1 to 16, and 3.43, 4.45, 4.04 and 2.62 mV with nominal devices at typical, slow, cold and fast. The cause of the large samples was not isolated. The product's comparator (no averaging, eight preamp and follower units a side) gives 2.16 to 9.38 mV over the same 16 samples, three over 8 mV.
-- **adc bench cost.** The clocked staircase cost 5 to 6 CPU minutes a sample. A static pass on cut cells with five clocked samples a comparator brought a mismatch sample to 141 to 375 s, most near 280 s, because the cut cells draw their mismatch in another order, so a sample's windows were centred on nominal thresholds and often missed. The static pass now runs on the whole bench with the clocked run's netlist, so it draws the same mismatch, and duplicate units are merged in nominal runs. On the product's comparator a nominal run costs about 130 to 150 CPU s with the memory test and a mismatch sample about 135 s.
+- **Threshold mismatch over the limit.** With preamp averaging, dummy preamps and 16-unit followers, the staircase adc bench gave 6.19, 4.73, 8.55, 6.50 and 10.72 mV in samples 1 to 5 of 16 at typical. The bench with a static pass and five clocked samples a comparator, on the same design with the retimed encoder, gave 4.48, 5.76, 5.90, 8.53, 4.34, 5.45, no value (operating point failed), 5.19, 4.43, 9.39, 5.55, 13.46, 6.15, 9.95, 8.78 and 8.73 mV in samples 1 to 16, and 3.43, 4.45, 4.04 and 2.62 mV with nominal devices at typical, slow, cold and fast. The cause of the large samples was not isolated. The product's comparator (no averaging, eight preamp and follower units a side) gives 3.82 to 13.08 mV over the same 16 samples, three over 8 mV.
+- **adc bench cost.** The clocked staircase cost 5 to 6 CPU minutes a sample. A static pass on cut cells with five clocked samples a comparator brought a mismatch sample to 141 to 375 s, most near 280 s, because the cut cells draw their mismatch in another order, so a sample's windows were centred on nominal thresholds and often missed. The static pass now runs on the whole bench with the clocked run's netlist, so it draws the same mismatch, and duplicate units are merged in nominal runs. On the product's comparator a nominal run costs about 125 to 190 CPU s with the memory test and a mismatch sample about 130 s.
 - **Static thresholds by dc sweep.** A dc sweep of the whole adc bench fell back to gmin stepping at every point and stopped after 35 points in 3 CPU minutes, as the threshold deck's sweep had. The static pass ramps the drive in a transient instead.
 - **Static ramp stopped at slow and fast.** With a 10 ps step cap the static ramp stopped on a time step too small at slow and fast. A 5 ps cap runs at every corner, with 2 ps as a fallback.
 - **Windows too narrow at slow.** At slow the comparator keeps so much of the previous sample that th_7's rising and falling crossings with 20 mV jumps lay 16 mV apart, and windows of ±6 mV and then ±10 mV moved by whole or half widths kept missing one side. A window that misses now moves by a quarter of its half width and grows by half, with four clocked runs at most.
-- **Clocked operating point in one mismatch sample.** In sample 15 the clocked run's operating point failed under KLU with the bias block named, while the static pass's had converged, and the sparse solver took the sample to 663 CPU s. The clocked run now tries a start from the static pass's operating point on every transistor terminal before the sparse solver.
+- **Clocked operating point in one mismatch sample.** In sample 15 the clocked run's operating point failed under KLU with the bias block named, while the static pass's had converged, and the sparse solver took the sample to 663 CPU s. The clocked run now tries a start from the static pass's operating point on every transistor terminal before the sparse solver. With the re-biased spine that start carried sample 6's clocked run, whose static pass had needed the sparse solver. KLU's own operating point of the bench at cold with the spine failed until the spine's re-bias nodes were started near 0.62 vcc.

@@ -105,9 +105,9 @@ Mismatch, 16 fixed-seed samples at typical (`signoff sim signoff/kresta.toml adc
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| error | 6.46 | 2.16 | 2.60 | 7.20 | 9.38 | 7.30 | 6.40 | 5.05 | 7.98 | 3.83 | 5.15 | 8.11 | 5.15 | 9.12 | 5.80 | 3.01 |
+| error | 7.97 | 3.99 | 3.82 | 6.66 | 13.08 | 5.63 | 5.21 | 6.04 | 7.72 | 4.01 | 7.49 | 8.47 | 5.58 | 8.30 | 5.89 | 4.94 |
 
-Three of the 16 samples are over the 8 mV limit, as the estimate of about 8.8 mV for eight units a side predicted (design review R1 and P3), so `threshold_mismatch` is not met by this comparator. A mismatch sample costs about 135 CPU s, because the duplicate units cannot be merged there.
+Three of the 16 samples are over the 8 mV limit (samples 5, 12 and 14), as the estimate of about 8.8 mV for eight units a side predicted (design review R1 and P3), so `threshold_mismatch` is not met by this comparator. In sample 5 th_1 lies 13.08 mV low. A mismatch sample costs about 130 CPU s, because the duplicate units cannot be merged there. In sample 6 KLU found no operating point, so the static pass ran on the sparse solver and the clocked run started from the static pass's operating point (433 CPU s). Before the spine was AC-coupled and re-biased the same seeds gave 2.16 to 9.38 mV, three over 8 mV, because the spine's own devices move every later draw.
 
 ## Headroom
 
