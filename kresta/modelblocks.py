@@ -41,12 +41,14 @@ def frontend_deck(title, control, adcs=4):
         "Xfe padp padn vccfe 0 vbn out0p out0n out1p out1n out2p out2n out3p out3n rx_frontend",
         "",
         "* ADC LOADS",
-        "* Each ADC's clock is held in track through 50 ohm, as in its threshold deck.",
+        "* Each ADC's clock is held in track through 50 ohm, as in its threshold deck, on the pins",
+        "* and on the spine behind the ADC's clock coupling.",
         "Vckp ckps 0 {vdd-1.15}",
         "Vckn ckns 0 {vdd-0.85}",
         "Rckp ckps ckp 50",
         "Rckn ckns ckn 50",
-    ] + [f"Xadc{k} out{k}p out{k}n ckp ckn vbg a{k}b0p a{k}b0n a{k}b1p a{k}b1n a{k}b2p a{k}b2n vccadc 0 vbn flash_adc"
+    ] + [f"Rs{k}{side} ck{side}s xadc{k}.sck{side} 50" for k in range(adcs) for side in "pn"] + [
+        f"Xadc{k} out{k}p out{k}n ckp ckn vbg a{k}b0p a{k}b0n a{k}b1p a{k}b1n a{k}b2p a{k}b2n vccadc 0 vbn flash_adc"
          for k in range(adcs)]
       + [f"Ca{k}b{j}{s} a{k}b{j}{s} 0 20f" for k in range(adcs) for j in range(3) for s in "pn"]
       + ["", ".control", control, ".endc", ".end", ""])

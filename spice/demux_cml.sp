@@ -11,7 +11,7 @@
 * CLOCK COUPLING AND REBIAS
 * The clock is AC-coupled and rebiased at 0.6 vcc, because the retimer's output level leaves
 * the latch tails about 0.38 V at cold through each clock crossing.
-XCckp ckp clkp cap_cmim w=14e-6 l=14e-6                 ; 300 fF, about eight times the clock net
+XCckp ckp clkp cap_cmim w=14e-6 l=14e-6                 ; 300 fF, passes three quarters of the swing to the clock pairs
 XCckn ckn clkn cap_cmim w=14e-6 l=14e-6
 XRbiasp clkp ref vss rppd w=1e-6 l=7.5e-6               ; 2 kohm, corner near 270 MHz
 XRbiasn clkn ref vss rppd w=1e-6 l=7.5e-6

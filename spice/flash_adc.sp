@@ -135,7 +135,7 @@ XRsn6 sen6 vss vss rppd w=1e-6 l=1.5e-6
 * The spine is AC-coupled and re-biased near 0.6 vcc, because the clock driver's own level
 * leaves the latch tails about 0.34 V at cold. The divider is stiff enough that the clock
 * pairs' base current moves the spine by only a few tens of millivolts.
-XCckp ckp sckp cap_cmim w=36.5e-6 l=36.5e-6    ; 2 pF, ten times the spine load
+XCckp ckp sckp cap_cmim w=36.5e-6 l=36.5e-6    ; 2 pF, passes 95% of the swing to the spine
 XCckn ckn sckn cap_cmim w=36.5e-6 l=36.5e-6
 Cwckp ckp vss 20f                              ; bottom plate
 Cwckn ckn vss 20f

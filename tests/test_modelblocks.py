@@ -83,6 +83,8 @@ def test_deck_loads_each_follower_with_its_adc():
     assert sum(line.startswith("Xadc") for line in deck.splitlines()) == 4
     single = modelblocks.frontend_deck("title", "op", adcs=1)
     assert sum(line.startswith("Xadc") for line in single.splitlines()) == 1
+    # the track levels reach the comparators only on the spine, behind the clock coupling
+    assert "Rs3p ckps xadc3.sckp 50" in deck and "Rs0n ckns xadc0.sckn 50" in single
 
 
 def test_inputs_join_branches_only_without_a_mismatch_library(tmp_path):
