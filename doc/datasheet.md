@@ -92,7 +92,7 @@ The planted fault `preamp_side_nx2` (one preamp input side at Nx = 2) reads 23.0
 
 ## Crossed corners
 
-Each block deck below was run once at the slow and cold corners and at three crossings that the specification's ranges allow, with `make crossed` (`kresta/crossed.py`, schematic, outside CI). Fast-hot-low is ff transistors and passives at 2.375 V and 105 C. Slow-passives-fast is ss transistors (MOS ss, HBT wcs) with bcs resistors and capacitors at 2.375 V and 105 C, and fast-passives-slow is ff transistors with wcs passives at 2.625 V and 0 C, so each crossing sits at the supply and temperature of its transistor corner. Every deck ran to the end at every corner, and the flash ADC deck left some clocked thresholds unmeasured (below).
+Each block deck below was run once at the slow and cold corners and at three crossings that the specification's ranges allow, with `make crossed` (`kresta/crossed.py`, schematic, outside CI). Fast-hot-low is ff transistors and passives at 2.375 V and 105 C. Slow-passives-fast is ss transistors (MOS ss, HBT wcs) with bcs resistors and capacitors at 2.375 V and 105 C, and fast-passives-slow is ff transistors with wcs passives at 2.625 V and 0 C, so each crossing sits at the supply and temperature of its transistor corner. Every deck ran to the end at every corner, and the flash ADC deck left some clocked thresholds unmeasured (below). The adc bench, which widens a window until it holds both crossings, was then run at the three crossings with `make crossed DECKS=adc` and at slow and cold through `signoff sim`, with the re-biased spine, and measured every threshold there.
 
 | block and figure | slow | cold | fast hot low | slow, passives fast | fast, passives slow | rule |
 |---|---|---|---|---|---|---|
@@ -132,8 +132,11 @@ Each block deck below was run once at the slow and cold corners and at three cro
 | flash_adc: largest hysteresis (mV) | 2.26 | 1.78 | 1.35 | 1.76 | 0.86 | |
 | flash_adc: ladder sink Vce, lowest and highest (V) | 1.13, 1.30 | 1.10, 1.27 | 1.12, 1.29 | 1.12, 1.29 | 1.34, 1.52 | at most 1.6 |
 | flash_adc: supply current (mA) | 32.5 | 32.1 | 39.9 | 39.7 | 36.9 | |
+| adc bench: worst threshold error at the follower input (mV) | 5.39 | 4.73 | 4.04 | 6.22 | 2.19 | at most 8 |
+| adc bench: highest Vce, operating point and threshold visits (V) | 1.411 | 1.478 | 1.444 | 1.402 | 1.602 | at most 1.6 |
+| adc bench: ±1 mV samples after ±200 mV with the previous sign | 14 of 14 | 14 of 14 | 10 of 14 | 14 of 14 | 14 of 14 | none |
 
-No block stopped working or broke a headroom rule at a crossing. The closest margins are the bias block's vbn helper at 1.58 V Vce with fast transistors and slow passives (the same device sits at 1.57 V at the fast corner), the comparator's latch tails at 0.406 V at cold in the comparator's own deck (the lane's ADC clock drivers sit lower, so the lane gives 0.340 V there), and the divider's internal clock pair at 0.267 V with slow transistors and fast passives, against 0.290 V at typical. The divider still divides there with 0.319 V at its output. The comparator's input capacitance is over its 50 fF budget at every corner. The flash ADC deck (`make crossed DECKS=flash_adc`, about 15 CPU minutes a run) decided all 16 codes right at every crossing, but its clocked staircases reach only 5 mV either side of nominal, and where a comparator's clocked threshold lies further out the deck stops measuring it, so the thresholds listed as not measured have no figure there and the deck's run counts as failed. Its tap delay spread is over the plan's 1.5 ps at three crossings.
+No block stopped working at a crossing. One headroom rule broke: in the adc bench with fast transistors and slow passives the bias block's vbn helper reaches 1.602 V of Vce over the threshold visits (1.599 V at the operating point), against the kit's 1.6 V, and 1.591 V at the fast corner. It is not mended and is listed on the pending list. The bias deck alone gave that device 1.58 V there. The other close margins are the comparator's latch tails at 0.406 V at cold in the comparator's own deck (the lane gave 0.340 V there until its ADC clock spines were AC-coupled and re-biased), and the divider's internal clock pair at 0.267 V with slow transistors and fast passives, against 0.290 V at typical. The divider still divides there with 0.319 V at its output. The comparator's input capacitance is over its 50 fF budget at every corner. The flash ADC deck (`make crossed DECKS=flash_adc`, about 15 CPU minutes a run) decided all 16 codes right at every crossing, but its clocked staircases reach only 5 mV either side of nominal, and where a comparator's clocked threshold lies further out the deck stops measuring it, so the thresholds listed as not measured have no figure there and the deck's run counts as failed. The adc bench measured all seven at every crossing, with the worst error 6.22 mV with slow transistors and fast passives. Its memory test fails at every crossing, as at the corners (design review L2). The flash ADC deck's tap delay spread is over the plan's 1.5 ps at three crossings.
 
 ## Not yet covered
 
