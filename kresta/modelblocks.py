@@ -48,6 +48,11 @@ def frontend_deck(title, control, adcs=4):
         "Rckp ckps ckp 50",
         "Rckn ckns ckn 50",
     ] + [f"Rs{k}{side} ck{side}s xadc{k}.sck{side} 50" for k in range(adcs) for side in "pn"] + [
+        # The noise deck's operating point failed at cold on the default solver unless the
+        # clocks started at their held levels.
+        ".nodeset v(ckp)={vdd-1.15} v(ckn)={vdd-0.85} " + " ".join(
+            f"v(xadc{k}.sckp)={{vdd-1.15}} v(xadc{k}.sckn)={{vdd-0.85}}" for k in range(adcs))
+    ] + [
         f"Xadc{k} out{k}p out{k}n ckp ckn vbg a{k}b0p a{k}b0n a{k}b1p a{k}b1n a{k}b2p a{k}b2n vccadc 0 vbn flash_adc"
          for k in range(adcs)]
       + [f"Ca{k}b{j}{s} a{k}b{j}{s} 0 20f" for k in range(adcs) for j in range(3) for s in "pn"]

@@ -13,7 +13,7 @@
 * the latch tails about 0.38 V at cold through each clock crossing.
 XCckp ckp clkp cap_cmim w=14e-6 l=14e-6                 ; 300 fF, passes three quarters of the swing to the clock pairs
 XCckn ckn clkn cap_cmim w=14e-6 l=14e-6
-XRbiasp clkp ref vss rppd w=1e-6 l=7.5e-6               ; 2 kohm, corner near 270 MHz
+XRbiasp clkp ref vss rppd w=1e-6 l=7.5e-6               ; 2 kohm, corner near 200 MHz
 XRbiasn clkn ref vss rppd w=1e-6 l=7.5e-6
 XRreftop vcc ref vss rppd w=1e-6 l=15e-6                ; 4 kohm over 6 kohm, ref at 0.6 vcc
 XRrefbot ref vss vss rppd w=1e-6 l=22.9e-6

@@ -27,8 +27,10 @@ Vckn ckns 0 {vdd-0.85}
 Rckp ckps ckp 50
 Rckn ckns ckn 50
 * The spine sits behind the ADC's clock coupling, so the track levels are forced on it too.
-Rsckp ckps x1.sckp 50
-Rsckn ckns x1.sckn 50
+* 10 ohm against its 500 ohm re-bias keeps it within 5 mV of them. With 50 ohm the operating
+* point failed at cold on the model bench's merged netlist.
+Rsckp ckps x1.sckp 10
+Rsckn ckns x1.sckn 10
 
 * DEVICE UNDER TEST
 X1 inp inn ckp ckn vbg b0p b0n b1p b1n b2p b2n vcc 0 vbn flash_adc
