@@ -41,7 +41,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The preamp sat two Vbe and three taps below the CTLE output, leaving 0.30 to 0.36 V for its tail at cold, and its collectors saw more than 1.6 V.
      - major
      - Ladders fed at their centre tap, cascoded preamp, rppd tails where the common mode is fixed, and a headroom table at cold and fast in each sizing note.
-     - Sizing notes in ``doc/sizing``. The lane prints the worst Vce and lowest tail voltage at its operating point: 1.45 V and 0.52 V at typical, 1.57 V and 0.61 V at fast, 1.29 V and 0.34 V at cold. The cold tail, a comparator slave latch, misses the 0.4 V rule and is on the pending list. Rows ``adc_device_voltage`` and ``deser_device_voltage`` wait for their benches.
+     - Sizing notes in ``doc/sizing``. The lane prints the worst Vce and lowest tail voltage at its operating point: 1.45 V and 0.58 V at typical, 1.34 V and 0.55 V at slow, 1.29 V and 0.42 V at cold, and 1.58 V and 0.64 V at fast, with the comparator spine and the first 1:2's clock re-biased (L5). Rows ``adc_device_voltage`` and ``deser_device_voltage`` wait for their benches.
    * - R7
      - The phase moves up to 0.101 UI a word, and a first-order filter across words lags a ramp by 0.15 UI, which cut the inner eye from 121 to 46 mV.
      - major
@@ -91,7 +91,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - ADC 0's first 1:2 captured 75.8 ps after the sampling edge while the code was valid from 53 to 157 ps, with about 0 ps of setup at slow, and binary was formed ahead of any latch, so a late centre comparator could be captured as any code.
      - serious
      - Bubble-corrected thermometer to Gray, the Gray bits retimed by two CML master-slave flip-flops in series on a clock branch of the ADC's own, then Gray to binary, with ADC 0's capture taken from that branch. This encoder was built and run in its own deck, but it is not in the lane yet. Its flip-flop clock is AC-coupled, so at DC the flip-flops sit balanced. In a first try the lane's operating point failed under KLU at slow, cold and fast. In a second try, with the averaged comparator and the bandgap started near its working state, it converged at typical and fast but not at slow and cold, and the typical corner took 1,762 CPU s against the 1,300 s budget.
-     - Not met in the product. In its own deck at all four corners the retimed encoder gave no code error on every single-bubble pattern and on a late t2, t4 and t6, its code was valid from 286 to 392 ps after the sampling edge, and the capture had 40.7 ps of setup and 63.7 ps of hold at slow. In the lane at typical (second try) it gave 0 errors over 240 bits and 45.2 ps of setup and 64.7 ps of hold. The lane with the present encoder prints ``capture_setup_ps`` and ``capture_hold_ps``: 14.4 ps of setup at slow, 27.0, 26.5 and 37.5 ps at typical, cold and fast, with 71.5 to 75.6 ps of hold. The item stands in ``signoff/pending``.
+     - Not met in the product. In its own deck at all four corners the retimed encoder gave no code error on every single-bubble pattern and on a late t2, t4 and t6, its code was valid from 286 to 392 ps after the sampling edge, and the capture had 40.7 ps of setup and 63.7 ps of hold at slow. In the lane at typical (second try) it gave 0 errors over 240 bits and 45.2 ps of setup and 64.7 ps of hold. The lane with the present encoder prints ``capture_setup_ps`` and ``capture_hold_ps``, read at the first 1:2's clock pairs behind its clock coupling (L5): 14.7 ps of setup at slow, 33.1, 20.3 and 33.7 ps at typical, cold and fast, with 73.4 to 78.5 ps of hold. The item stands in ``signoff/pending``.
    * - L2
      - The comparator's master latch kept part of the previous sample, so +2 mV after -200 mV was decided wrong at typical.
      - serious
@@ -106,12 +106,12 @@ The plan was reviewed before design by reviewers who had only the specification 
      - One lane corner cost about 3,200 CPU s, which puts CI on a 2-core machine past its time limit.
      - serious
      - The ac analysis alone with KLU and keepopinfo (sparse solver as fallback), no nodeset on the transient other than the bandgap core's start, the clock delay from the clock path alone at 2 ps, only the captured vectors saved, replica demultiplexers as their input stages, and, without the mismatch library, identical parallel branches joined and exact parallel duplicates merged.
-     - ``tests/test_merge.py`` (merged and unmerged decks agree within 0.1 mV) and the solver fallback tests in ``tests/test_lanecore.py``. The lane prints ``cpu_s``: 976 s at typical, 894 s at slow, 1,152 s at cold and 1,148 s at fast in the last runs of ``signoff sim`` on a shared machine, with every captured code as before the branches were joined and about 92% of the time in the transient. ``.ci/run`` prints its wall time, the benches' CPU and a projection for 2 cores.
+     - ``tests/test_merge.py`` (merged and unmerged decks agree within 0.1 mV) and the solver fallback tests in ``tests/test_lanecore.py``. The lane prints ``cpu_s``: 976 s at typical, 894 s at slow, 1,152 s at cold and 1,148 s at fast in the runs of ``signoff sim`` on a shared machine after the branches were joined, with every captured code as before the join and about 92% of the time in the transient. With the re-biased clocks of L5 the runs gave 1,163, 935, 1,293 and 1,247 s on a more heavily loaded machine. ``.ci/run`` prints its wall time, the benches' CPU and a projection for 2 cores.
    * - L5
      - The ADC clock drivers sit low enough at cold to leave every comparator latch tail 0.341 V at the clock crossing.
      - major
-     - Each ADC's clock spine AC-coupled and re-biased at the ADC. This was built with the comparator work. In the lane with that comparator the lowest tail at cold rose to 0.377 V, now in ADC 0's first 1:2, and the comparator is not in the product (L2).
-     - Not met in the product: the lane's lowest tail at cold is 0.340 V (a comparator slave latch). The item stands in ``signoff/pending``.
+     - Each ADC's clock spine AC-coupled and re-biased near 0.6 vcc at the ADC, with the present comparator. The lowest tail at cold then sat in ADC 0's first 1:2 (0.377 V), whose clock from the retimer sits as low, so demux_cml's clock is AC-coupled and re-biased at 0.6 vcc as well.
+     - The lane's lowest tail at cold is 0.425 V (an encoder tail unit), with the comparator latch tails at 0.480 V and the first 1:2's at 0.472 V (``signoff sim signoff/kresta.toml lane --corner cold``, schematic). The lane gave 0 errors over 240 bits at all four corners and an inner eye of 96.82 mV at slow (96.76 mV before).
    * - L6
      - The R3 triangle test ran at the one phase where the old fault is hidden, and removing the slope term of R7 passed every behavioural test.
      - major

@@ -22,21 +22,21 @@ Every figure is from the schematic: no block has been drawn yet. The lane figure
 | bits counted | 240 | 240 | 240 | 240 | at least 127 |
 | lead-in bits | 16 | 16 | 16 | 16 | at most 32 |
 | channel loss at 8 GHz, pads excluded | 14.23 dB | 14.23 dB | 14.23 dB | 14.23 dB | at least 14 dB |
-| inner eye at the decision point after the DFE | 105.5 mV | 96.8 mV | 106.0 mV | 151.3 mV | at least 75 mV at slow |
-| AMI model's inner eye on the same run (model) | 109.1 mV | 96.7 mV | 87.7 mV | 131.4 mV | |
-| AMI eye (model) against the transistor eye (schematic) | 3.3% | 0.1% | 17.3% | 13.2% | at most 20% |
+| inner eye at the decision point after the DFE | 105.5 mV | 96.8 mV | 107.8 mV | 128.2 mV | at least 75 mV at slow |
+| AMI model's inner eye on the same run (model) | 108.6 mV | 96.9 mV | 87.8 mV | 141.7 mV | |
+| AMI eye (model) against the transistor eye (schematic) | 2.9% | 0.0% | 18.5% | 10.6% | at most 20% |
 | ADC 0 first 1:2 outputs against its encoder codes | no mismatch | no mismatch | no mismatch | no mismatch | |
-| capture setup and hold at ADC 0's first 1:2 | 27.0 and 72.9 ps | 14.4 and 75.6 ps | 26.5 and 73.4 ps | 37.5 and 71.5 ps | |
-| sampling phase at the first counted word | 0.258 UI | 0.260 UI | 0.257 UI | 0.256 UI | a quarter UI from the eye centre |
+| capture setup and hold at ADC 0's first 1:2 | 33.1 and 75.2 ps | 14.7 and 78.5 ps | 20.3 and 76.0 ps | 33.7 and 73.4 ps | |
+| sampling phase at the first counted word | 0.268 UI | 0.273 UI | 0.270 UI | 0.263 UI | a quarter UI from the eye centre |
 | highest npn13G2 Vce at the operating point | 1.45 V | 1.34 V | 1.29 V | 1.58 V | at most 1.6 V |
-| lowest tail Vce at the operating point | 0.52 V | 0.52 V | 0.34 V | 0.61 V | at least 0.4 V |
-| CPU time of the lane bench | 976 s | 894 s | 1152 s | 1148 s | at most 1,300 s (design review P4) |
+| lowest tail Vce at the operating point | 0.58 V | 0.55 V | 0.42 V | 0.64 V | at least 0.4 V |
+| CPU time of the lane bench | 1163 s | 935 s | 1293 s | 1247 s | at most 1,300 s (design review P4) |
 
-The lowest tail at cold, a comparator slave latch, misses the 0.4 V headroom rule, and the capture setup at slow is under the 25 ps that the design review asks for. Both are on the pending list, with the repairs that were built but are not in the lane yet. The front end's return loss from its own block deck (`benches/unit/rx_frontend_ac.sp`, schematic, pads included) is 12.2 dB at typical and 11.8 dB at slow and cold, against the 9 dB row, which is judged on the extracted layout once it is drawn.
+The capture setup at slow is under the 25 ps that the design review asks for. It is on the pending list, with the repair that was built but is not in the lane yet. The front end's return loss from its own block deck (`benches/unit/rx_frontend_ac.sp`, schematic, pads included) is 12.2 dB at typical and 11.8 dB at slow and cold, against the 9 dB row, which is judged on the extracted layout once it is drawn.
 
 The logic bench (`benches/logic/run.py`, RTL on Icarus and Verilator, no corner) closes the RTL around the link model and compares every word with the C++ back end. It gave 0 failed checks and 0 unknown outputs after reset in 106 CPU s. The logic and its size are described in `doc/logic.md`.
 
-The model bench (`benches/model.py`) measures the front end, one ADC's thresholds and the noise at the corner on the schematic and runs the IBIS-AMI model (`doc/model.md`). Its figures are model figures. The typical column was run again through `signoff sim` after the back end's latency became 2 words, with the same figures. With identical parallel branches joined in its decks, as in the lane, the bench gave the same figures at typical and cold in 94 and 92 CPU s (`signoff sim`), against 239 and 165 s in the last clean-clone run of `.ci/run`. Slow, cold and fast come from the bench's earlier runs with a latency of 1 word. The BER estimate carries no code-error term for the encoder, which is on the pending list.
+The model bench (`benches/model.py`) measures the front end, one ADC's thresholds and the noise at the corner on the schematic and runs the IBIS-AMI model (`doc/model.md`). Its figures are model figures. The typical column was run again through `signoff sim` after the back end's latency became 2 words, with the same figures. With identical parallel branches joined in its decks, as in the lane, the bench gave the same figures at typical and cold in 94 and 92 CPU s (`signoff sim`), against 239 and 165 s in the last clean-clone run of `.ci/run`. Slow, cold and fast come from the bench's earlier runs with a latency of 1 word. With the flash ADCs' clock spine re-biased (design review L5), the bench gave the same figures at all four corners in 88 to 111 CPU s (`signoff sim`). The BER estimate carries no code-error term for the encoder, which is on the pending list.
 
 | figure | typical | slow | cold | fast | specification |
 |---|---|---|---|---|---|

@@ -30,10 +30,12 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Tap delay spread.** The spread was 7 ps (6RC with 66 fF a pin), then 5.2 ps with the PMOS drain on tap 0. rsil equalisers in series with the inner taps and a series resistor at the top source give 1.37 ps.
 - **Codes lost after full-scale steps.** 0.5 pF of PMOS drain behind 250 ohm took current from the ladder for about two samples after each full-scale step, and 3 of 16 codes failed. A short-channel PMOS (L = 0.5 um) behind 160 ohm fails none.
 - **Mirror ratio.** With unequal Vsd the PMOS mirror ratio was off by about 2%. Drain resistors equalise it.
+- **Comparator latch tails at cold.** With the comparators' clock taken straight from the ADC clock drivers (about vcc - 1.07 V at cold), every latch tail sat at 0.340 V at the clock crossing. The spine is AC-coupled at the ADC's clock pins and re-biased near 0.6 vcc, which gives 0.480 V.
 
 ## Encoder and demultiplexer
 
 - **demux tail at cold.** With Nx=1 clock pairs the tails fell to 0.378 V at each clock crossing, because the shared emitter drops about 0.13 V while both sides conduct. Clock pairs of Nx=3 give 0.431 V at cold.
+- **demux tail at cold in the lane.** In the lane the first 1:2 takes its clock from the retimer's output followers, 1.318 V at cold, which leaves these tails about 55 mV lower than in the block's bench. Once the comparator spine was re-biased, these tails were the lowest in the lane at 0.377 V. demux_cml now AC-couples its clock and re-biases it at 0.6 vcc, which gives 0.472 V.
 - **Encoder slow at 105 C.** With every gate at 0.5 mA the slow corner took 67.3 ps to a valid code, because the 600 ohm outputs drive about 30 fF. b1 and b0 at 0.75 mA with 400 ohm loads bring it to 53.3 ps.
 - **Lower device straight into a load.** In the encoder's AND and OR gates and the b2 buffer it would see about 1.7 V Vce at fast. Cascodes with their base on vcc fix it.
 
@@ -58,6 +60,9 @@ Each failure met while building the lane, with its cause and the fix taken.
 
 - **Lane bench stopped after its decision.** Two leftover lines printed the capture margins under keys that the decision no longer returns, so the bench raised KeyError before it saved its result. They were removed, and the margins print once under their present names.
 
+- **Threshold deck with the re-biased spine.** The spine's coupling keeps the static clock levels off the comparators. The threshold deck now forces its track levels on the spine nodes through 50 ohm as well as on the clock pins, and at cold it ran at its first try (46 CPU s) and gave th_1 and th_7 of -151.9 and 151.6 mV, as the earlier design did.
+- **KLU operating point with the demultiplexer re-bias.** With demux_cml's clock AC-coupled, the lane's operating point failed under KLU at cold (gmin and source stepping) in the ac deck and in the transient, while the comparator spine alone had converged. The sparse solver solved the ac deck in 110 CPU s. In operating-point runs of the transient deck, KLU converged at all four corners once each first 1:2's ref, clkp and clkn started at 0.6 vcc, and failed at cold with ref alone. Every lane deck now starts these nodes there, as it starts the bandgap core.
+- **Fallback decks included themselves.** The transient's fallback runs included the operating point's nodeset from lane_nodeset.sp, the file to which the first fallback run also writes its own deck. Each fallback deck then included itself, and ngspice stopped on a segmentation fault with an empty log. The nodeset file now has a name that no run takes (op_nodeset.inc).
 - **Every npn13G2 operating point starts on NaN.** Even a single npn13G2 on a resistor prints that the self-heating temperature limiter received NaN in its first iteration and needs gmin stepping. KLU has no absolute pivot tolerance, and on the lane its gmin stepping fails at some corners and not at others, on small changes of the netlist. The bias block alone fails under KLU at slow, and small changes to it (the vbg buffer, the vbn loop or the start-up taken out, a 10 Gohm shunt on every node) each let it converge, so no single part is at fault. Every deck that holds the bias block now starts the bandgap core near its working state (ref, core and the start-up node), and the sparse solver stays the fallback.
 
 ## Logic
@@ -75,6 +80,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Long-run cost.** Summing the 76 UI pulse for every sample took about 5 CPU s for a 240 us run at typical, 80 s for the sixteen convergence runs. Because PRBS7 repeats every 127 bits, one period of the noiseless wave is summed once and read by interpolation, which with a faster seeded Gaussian brings a run to about 3 s.
 - **AMI eye above the link model's.** On the same pulse the model's eye first read 194.4 mV against the link model's 173.3 mV. Each bit's wave points began with its own first point, so every edge sat half a wave step (about 1 ps) late. A boundary point now takes the mean of its two bits, which centres the edge, and both eyes read 173.3 mV.
 - **Pad response at DC.** The channel impulse first took the real part of the 80 MHz point as DC, which is 0.15 rather than 0.45 on ch14, because the line's 2.4 ns flight time turns the phase by 70 degrees there. The lowest point's magnitude is used instead.
+- **Model bench decks at cold with the re-biased spine.** Holding each spine in track through 50 ohm, as the clock pins are, left two of the bench's operating points failing at cold, on its merged netlist, while typical ran with the figures of the earlier design. The front-end noise deck (default solver, one ADC) converged once the clock pins and spines started at their held levels. The one-ADC threshold deck failed with that start too, with the bandgap start added and under KLU, and converged with the spine held through 10 ohm, at all four corners, with the thresholds of the earlier design to 0.01 mV.
 
 ## Work not in the lane yet
 
@@ -82,7 +88,7 @@ These failures were met on work that was built and run this round but is not in 
 
 - **Retimed encoder in the lane, second try.** The encoder with two Gray flip-flops takes its flip-flop clock AC-coupled and re-biased inside, so at DC each flip-flop latch sits with its clock pair balanced. With the averaged comparator beside it, the lane's operating point converged under KLU at typical and fast once the bandgap was started near its working state, but failed at slow and cold, where the sparse solver had not finished after 12 CPU minutes. The typical run (`signoff sim signoff/kresta.toml lane --corner typical`, schematic) gave 0 errors over 240 bits, an inner eye of 102.07 mV, 45.2 ps of capture setup and 64.7 ps of hold, and an AMI eye error of 18.18%, but it took 1,762 CPU s, 1,604 of them in the transient, because the flip-flops and their four clock branches add 568 npn13G2 after joining (1,262 to 1,830). It stays out of the lane until the operating point and the cost are both solved.
 - **Bleed resistors across the clock couplings.** Resistors across the coupling capacitors of the comparator spine and the encoder's flip-flop clock, passing 15% of the clock's DC level, were tried to give a stopped clock a steered state. Every clock in the lane is AC-coupled at its clock buffer's input as well, so they steered nothing in the lane's operating point, and they were taken out.
-- **Averaged comparator at slow.** The averaged comparator, dummy preamps and re-biased spine with the first-cut encoder and 8-unit followers converged under KLU at all four corners. At typical the lane gave 0 errors over 240 bits, a 103.00 mV inner eye, 29.2 ps of capture setup and an AMI eye error of 18.41% in 1,186 CPU s. At slow it gave 0 errors but an inner eye of 68.17 mV against the 75 mV limit, while the AMI model on the same thresholds read 108.79 mV (59.58% apart), and the lowest tail at cold was 0.377 V in ADC 0's first 1:2 (xd0). The comparator's memory of the previous sample (review L2) and its clocked offsets at slow (up to 6.2 mV of hysteresis in the adc bench) are the likely cause and were not isolated. The present comparator keeps the lane's rows met, so the averaged one stays out.
+- **Averaged comparator at slow.** The averaged comparator, dummy preamps and re-biased spine with the first-cut encoder and 8-unit followers converged under KLU at all four corners. At typical the lane gave 0 errors over 240 bits, a 103.00 mV inner eye, 29.2 ps of capture setup and an AMI eye error of 18.41% in 1,186 CPU s. At slow it gave 0 errors but an inner eye of 68.17 mV against the 75 mV limit, while the AMI model on the same thresholds read 108.79 mV (59.58% apart), and the lowest tail at cold was 0.377 V in ADC 0's first 1:2 (xd0). The comparator's memory of the previous sample (review L2) and its clocked offsets at slow (up to 6.2 mV of hysteresis in the adc bench) are the likely cause and were not isolated. The spine is not: with the present comparator on the same spine the lane gave 96.82 mV at slow. The present comparator keeps the lane's rows met, so the averaged one stays out.
 - **Threshold deck with the re-biased spine.** The AC-coupled spine leaves every comparator's clock pair balanced at DC whatever the static clocks are, so in the threshold deck every latch sat at its balance point, and the ramp stopped with a time step too small at slow and fast, with KLU and with the sparse solver. Starving the flash ADCs' tails (their bias pin at 0.6 V) let it run in 66 and 71 CPU s at slow and fast, but at cold its operating point still failed with every solver, with the pin at 0.6 V, at vbn less 0.15 V or 0.08 V, with a 0.1 to 10 Gohm shunt on every node, and from initial conditions out of the lane's operating point.
 - **16-unit followers.** 16 follower units a side keep 6.7 dB of CTLE peaking at typical but only 4.5 dB at slow, and with them the lane's operating point failed under KLU at typical in the first runs. The followers keep 8 units.
 - **Capture edge moved on estimates.** ADC 0's capture was first moved to Q's falling edge on estimates. The encoder deck then measured 70.0 ps of setup but only 34.1 ps of hold on Q's edge at slow, against 40.7 ps and 63.7 ps on I's falling edge, which was kept.

@@ -39,6 +39,21 @@ Each tap loads the ladder with one comparator input of 66 fF, so the outer taps 
 
 The spread is close to its 1.5 ps limit. Most of what is left comes from the top source's drain capacitance on tap 0.
 
+## Clock input
+
+The seven comparators take their clock from a spine (sckp, sckn) that is AC-coupled at the ADC's clock pins and re-biased from its own divider (ckref). The ADC clock drivers sit near vcc - 1.07 V at cold, and with the spine taken straight from them every comparator latch tail was left 0.340 V at the clock crossing. On the re-biased spine the crossing sits at 1.441 V at cold (vcc - 0.934 V).
+
+| device | size | reason |
+|---|---|---|
+| coupling capacitors | cap_cmim 36.5u x 36.5u, 2 pF a side | the spine (14 clock pairs and its wire) sees 95% of the driver's swing (0.618 V of 0.653 V differential in the lane at cold) |
+| bottom plate | 20 fF on each clock pin | the kit's cap_cmim model carries none |
+| re-bias resistors | rppd w=2u l=3.5u, 500 ohm a side | corner near 160 MHz, and the clock pairs' base current drops only 6 mV across them at cold |
+| divider | rppd 1.6 k over 2.6 k, about 0.55 mA | ckref near 0.6 vcc (1.448 V at cold) |
+| divider decoupling | cap_cmim 26u x 26u, 1 pF to vcc | holds ckref to vcc at the clock rate |
+| spine wire | 20 fF a line | 300 um along seven comparators. It moved here from the driver outputs in rx_lane, so the net is loaded once |
+
+At DC the coupling leaves both spine lines on ckref, so the operating point has every comparator clock pair balanced. That is the clock crossing, where the tails are lowest. The threshold deck holds each master in track with static clock levels, so it forces those levels on sckp and sckn through 50 ohm as well as on the clock pins. This holds for the lane's four-ADC deck and for the one-ADC deck of the model bench. The lane takes ADC 0's clock delay and the track levels at the spine.
+
 ## Thresholds
 
 The threshold deck holds the clock in track and ramps the differential input from -200 to 200 mV and back over 160 ns, reading each preamp's output zero crossing against the input at the pins. The mean of the rising and falling crossings cancels the preamp's lag and the thermal memory of its input pair (about 1.1 to 1.9 mV each way). A true dc sweep was tried first and dropped, because each slave latch holds near its metastable point and every point fell back to gmin stepping (more than 5 minutes for a single comparator).
@@ -92,11 +107,35 @@ Extremes over the threshold deck's ramp (±200 mV differential).
 
 The error amplifier's diode-side device falls to 0.33 V of Vce at slow (105 C), where the mirror PMOS needs more Vsg. The loop still holds rf within 0.21 mV of vbg there.
 
-Comparator headroom is given in the comparator's own note.
+Comparator headroom is given in the comparator's own note. In the lane on the re-biased spine, the lowest comparator tail at the operating point is 0.480 V at cold (a slave tail unit of comparator 4), against 0.340 V with the spine taken straight from the drivers.
 
 ## Start-up
 
 `benches/unit/adc_startup.sp` starts the bias block, the front end and one flash ADC from zero with the supply ramped over 100 ns and the clock pins static and balanced. At cold (`benches/unit/run benches/unit/adc_startup.sp cold`, schematic) vbg enters 1% of its final value at 253.6 ns, the ladder reference at 388.3 ns and both ladder spans (150.2 mV) at 394.0 ns. The reference loop is slew-limited by its 4 pF, so the ADC thresholds are not valid for about 0.4 us after the supply is up.
+
+## Lane runs
+
+We ran the lane (`signoff sim signoff/kresta.toml lane --corner X`, schematic) with the re-biased spine and the re-biased demux_cml clock (demux_cml's own note) at every corner. The earlier figures are those of the same bench with the spine taken straight from the drivers.
+
+| figure | typical | slow | cold | fast | limit |
+|---|---|---|---|---|---|
+| bit errors in bits counted | 0 in 240 | 0 in 240 | 0 in 240 | 0 in 240 | 0 |
+| inner eye after the DFE | 105.54 mV | 96.82 mV | 107.77 mV | 128.21 mV | at least 75 mV at slow |
+| inner eye, earlier design | 105.54 mV | 96.76 mV | 105.98 mV | 151.31 mV | |
+| AMI eye against the transistor eye | 2.93% | 0.03% | 18.49% | 10.55% | at most 20% |
+| lowest tail Vce at the operating point | 0.583 V (xd0) | 0.550 V (comparator 4 master) | 0.425 V (encoder) | 0.641 V (xd0) | at least 0.4 V |
+| highest Vce at the operating point | 1.454 V (bias) | 1.340 V (bias) | 1.293 V (ADC 0 clock driver) | 1.576 V (bias) | at most 1.6 V |
+| capture setup at xd0 | 33.1 ps | 14.7 ps | 20.3 ps | 33.7 ps | |
+| capture hold at xd0 | 75.2 ps | 78.5 ps | 76.0 ps | 73.4 ps | |
+| CPU time of the run | 1,163 s | 935 s | 1,293 s | 1,247 s | at most 1,300 s |
+
+The eye at slow is where it was, so the 68 mV eye at slow met with the averaged comparator on this spine did not come from the spine. At cold the lowest tail is an encoder tail unit (xqb1t1). The first 1:2's tails sit at 0.472 V there, and with the spine alone (the first 1:2 on the retimer's level) they were the lowest in the lane at 0.377 V, with 0 errors, a 106.48 mV eye and 1,404 CPU s.
+
+Capture setup and hold are now read at xd0's inner clock (clkp, clkn), which leads the retimer's output by 2.1 ps at cold. Read at the retimer's output as before, setup is 22.5 ps at cold and 17.1 ps at slow, against 26.5 ps and 14.4 ps with the earlier design. At cold most of that change comes from the latest encoder transition, which falls 58.8 ps after ADC 0's clock edge against 54.4 ps in the spine-only run and moves with the sampling instant. The setup at slow stays under the 25 ps of the capture item on the pending list.
+
+At fast the eye fell from 151.31 to 128.21 mV. The codes are 3-bit, so the decision values take discrete levels, and the eye is set by three bits at 64.1 mV where the next level up is 77.1 mV. The thresholds and the pulse response match the earlier run's, while the sampling phase moved from 0.256 to 0.263 UI, and the AMI model on this run's phase reads 141.74 mV against 131.4 mV before. A code one step away on a few samples near a threshold is the likely cause, and it was not isolated.
+
+The CPU times come from a machine shared with other jobs (load 5 to 10 on 8 cores). At typical the clock delay deck's operating point failed under KLU and the sparse solver took it (56 CPU s for that stage against 20 s at slow and cold).
 
 ## Not done
 
@@ -106,3 +145,4 @@ Comparator headroom is given in the comparator's own note.
 - The reference loop has no ac loop-gain check.
 - The encoder outputs are loaded by a capacitor, not by the demux_cml inputs.
 - No mismatch run of the thresholds is made here.
+- The flash ADC testbench (clocked thresholds and codes), the start-up deck and the crossed-corner decks were not run again with the re-biased spine. The one-ADC threshold deck (`benches/unit/adc_thresholds.sp`), with the spine held in track, was run again at every corner on the model bench's netlist and gave the thresholds table to within 0.01 mV.
