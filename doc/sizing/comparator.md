@@ -33,7 +33,25 @@ The supply current is 4.02 mA at typical: 2.0 mA in the preamp and 1.0 mA in eac
 | output swing | 0.35 V peak to peak a side | upper CML level |
 | kickback | 0.064 mV pp on one pin, 0.015 mV pp differential | 18 ohm tap, input held at 5 mV, clock running |
 
-Small overdrives were tested after a -200 mV sample, which is the worst case for the preamp's recovery. At typical a 5 mV overdrive gives 15.2 ps of delay and 3 mV gives 20.4 ps. At 2 mV and below the comparator repeats the previous decision, so we see a dynamic offset of 2 to 3 mV that follows a full-scale step in the other direction. It is 4 mV at cold and slow, and under 2 mV at fast. The cause has not been isolated between the preamp's recovery from saturation and the thermal response of the kit's self-heating model. The flash ADC's threshold deck sees a memory of 1.1 to 1.9 mV on a 160 ns ramp with the clock stopped, which points at the thermal response for at least part of it. It is below the quarter LSB that the comparator must resolve.
+Small overdrives were tested after a -200 mV sample, which is the worst case for the preamp's recovery. At typical a 5 mV overdrive gives 15.2 ps of delay and 3 mV gives 20.4 ps. At 2 mV and below the comparator repeats the previous decision, so we see a dynamic offset of 2 to 3 mV that follows a full-scale step in the other direction. It is 4 mV at cold and slow, and under 2 mV at fast. The next section gives its causes.
+
+## Memory of the previous sample
+
+The comparator memory testbench (the comparator_memory deck in the unit benches) holds the input at -200 mV for two samples and then takes a small positive sample, then +200 mV for two and a small negative one. Small samples are ±1 mV three times, ±0.5 mV twice and ±2 mV once. The input averages to zero and the operating point sits at zero input, so the self-heating of the pairs stays balanced. Bench parts are as in the comparator testbench.
+
+| figure | typical | slow | cold | fast |
+|---|---|---|---|---|
+| small samples decided with the previous sign, of 12 | 10 | 12 | 12 | 4 |
+
+We found three causes, at typical, on the schematic:
+
+- The master's track time constant is about 20 ps (300 ohm with about 70 fF) against about 45 ps of track window. For +1 mV after -200 mV the preamp output reaches 3.6 mV at the clock crossing, near its settled 4.9 mV, while the master is still at -10.7 mV.
+- When the slave opens at the rising edge, its outputs leave the previous decision, and the slave track pair's Cbc carries that swing back onto the master as it starts to regenerate. With 150 ohm master loads the master reached +4.5 mV at the crossing for the same sample, and the slave's kick still turned the decision to the previous sign.
+- Self-heating. The kit's thermal time constant of a unit is near 5 ns (rth about 11 kK/W, cth about 0.43 pJ/K), so the input pair and the master track pair shift the threshold with the input's average over tens of samples, not with the last sample alone. In a sequence whose history leans negative, turning self-heating off in the input pair raised the preamp output for +1 mV after -200 mV from 1.1 to 3.9 mV at the clock crossing.
+
+A master at 1.5 mA into 100 ohm, with neutralising junctions on its track pair and one neutralised slave track unit a side, decided all 12 small samples right at every corner in this testbench, but it failed in the lane and is not in the product (failure notes).
+
+The adc bench's memory test (±1 mV about each measured threshold after two samples at ∓200 mV, the flash ADC note) cannot be passed by a comparator change alone. In its typical run, read back from its own drive, the tap difference at every comparator's inputs had the previous sample's sign at the comparators' clock crossing in all 14 small samples, by 3.1 to 16.6 mV. The follower input, which the bench reads 10 ps ahead of the edge, is still moving by 1.7 mV/ps (th_4) to 3 mV/ps (th_7) there after the front end's peaking, and the ladder's end taps lag the follower after a 350 mV swing (th_7's taps were about 13 mV behind the follower output). With every comparator replaced by linear input capacitors (28 fF between the pins and 10 fF from each pin to ground) on the same drive, the taps kept the previous sign in all 14 as well.
 
 ## Other corners
 
@@ -69,3 +87,4 @@ The latch tails clear the rule at cold by only 6 mV. Their margin depends on the
 - The preamp gain is under 4 at slow (3.61), because its resistor tail loses current with the common mode at high temperature.
 - Offset under mismatch is not run here. It is measured in the adc bench over fixed seeds.
 - No noise analysis has been run.
+- The memory of the previous sample is not repaired in the product's comparator, and the adc bench's memory test fails on its ladder taps as well.

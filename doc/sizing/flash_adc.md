@@ -100,6 +100,8 @@ The highest Vce (`vce_max_v`) is taken over the operating point and the threshol
 
 These are nominal devices, from `signoff sim signoff/kresta.toml adc --corner X` runs made while the bench was built (the slow run with the final window rule, the memory test there with two correction runs). The thresholds grow outwards from the ladder's nominal values (-153.42 to 153.44 mV at typical) because the follower's gain is below one, and the outer codes take the largest error at every corner. At slow the master keeps so much of the previous sample that the rising and falling crossings of th_7 lie 16 mV apart, and the first window was too narrow for it.
 
+The memory test does not isolate the comparator. At typical the ladder taps themselves still carry the previous sample's sign at the comparators' clock crossing in every small sample, by 3.1 to 16.6 mV (comparator note).
+
 Mismatch, 16 fixed-seed samples at typical (`signoff sim signoff/kresta.toml adc --corner typical --samples 16`), worst threshold error in mV:
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
