@@ -31,7 +31,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Tap delay spread.** The spread was 7 ps (6RC with 66 fF a pin), then 5.2 ps with the PMOS drain on tap 0. rsil equalisers in series with the inner taps and a series resistor at the top source give 1.37 ps.
 - **Codes lost after full-scale steps.** 0.5 pF of PMOS drain behind 250 ohm took current from the ladder for about two samples after each full-scale step, and 3 of 16 codes failed. A short-channel PMOS (L = 0.5 um) behind 160 ohm fails none.
 - **Mirror ratio.** With unequal Vsd the PMOS mirror ratio was off by about 2%. Drain resistors equalise it.
-- **Faster master in the lane.** A master at 1.5 mA into 100 ohm (six tail units), with neutralising junctions on its track pair and one neutralised slave track unit a side, decided every small sample of the comparator memory testbench right at all four corners (0 of 12 wrong, against 10, 12, 12 and 4 of 12 for the product's comparator at typical, slow, cold and fast). In the adc bench on nominal devices it gave 12, 14, 14 and 0 of 14 memory errors at typical, slow, cold and fast, 0.38, 2.44, 0.77 and 0.58 mV of hysteresis, 3.79, 5.24, 3.97 and 3.97 mV of threshold error, and a lowest latch tail of 0.326 V at cold (0.340 V before). In the lane at slow its operating point converged with KLU, but the bench stopped before any bit was compared: bit 0 of ADC 0 read -57.9 mV at 2112.08 ps, under half the 300 mV swing. The code bits changed about 45 ps after their clock edge (median) and, in a second group, up to 114 ps after it, where the bench reads them. The cause was not isolated. The master's track gain of about 1.5 at typical, against about 4 before, starts each regeneration from a smaller imbalance, which is one candidate. The lane's operating point also failed with KLU at typical (the run was stopped after 14 minutes in the sparse solver), and a deck of the lane's operating point alone failed with KLU at cold and fast too. With eight tail units (2 mA) the adc bench's static pass could not solve its operating point at slow with any solver. The product keeps its comparator.
+- **Faster master in the lane.** A master at 1.5 mA into 100 ohm (six tail units), with neutralising junctions on its track pair and one neutralised slave track unit a side, decided every small sample of the comparator memory testbench right at all four corners (0 of 12 wrong, against 10, 12, 12 and 4 of 12 for the product's comparator at typical, slow, cold and fast). In the adc bench on nominal devices it gave 12, 14, 14 and 0 of 14 memory errors at typical, slow, cold and fast, 0.38, 2.44, 0.77 and 0.58 mV of hysteresis, 3.79, 5.24, 3.97 and 3.97 mV of threshold error, and a lowest latch tail of 0.326 V at cold (0.340 V before). In the lane at slow its operating point converged with KLU, but the bench stopped before any bit was compared: bit 0 of ADC 0 read -57.9 mV at 2112.08 ps, under half the 300 mV swing. The bench reads codes from four periods before the first counted sample, while the line is still idle at exactly 0 V. There the centre comparator, with nominal devices and no memory left, sat exactly balanced (its master at 0.0 mV at every clock edge, rerun to 3 ns with the comparator nodes saved) and resolved only about 63 ps after each edge, at the falling edge. The product's comparator passes the same lead-in. The lane's operating point also failed with KLU at typical (the run was stopped after 14 minutes in the sparse solver), and a deck of the lane's operating point alone failed with KLU at cold and fast too. With eight tail units (2 mA) the adc bench's static pass could not solve its operating point at slow with any solver. The product keeps its comparator.
 - **Memory test on the ladder taps.** In the adc bench's memory test at typical the tap difference at every comparator carried the previous sample's sign at the clock crossing in all 14 small samples (3.1 to 16.6 mV), with the product's comparator, with the faster master and with linear capacitors in place of the comparators. The follower input that the bench reads is still moving by 1.7 to 3 mV/ps 10 ps ahead of the edge, and the end taps lag the follower after a 350 mV swing. The test cannot pass through the comparator alone, and neither the bench nor the front end was changed.
 
 ## Encoder and demultiplexer
