@@ -111,11 +111,13 @@ def main():
     # The front end does not follow its small-signal step response after a 200 mV step, so
     # the drive is corrected by each read's miss, up to twice.
     if not mismatch:
+        inputs = adcbench.comparator_inputs(cells_text)
         memory_plan = adcbench.Plan(centres=result["thresholds"], visits=False, memory=True)
         targets = [slot.target_mv for slot in memory_plan.slots]
         for attempt in (1, 2, 3):
             levels = adcbench.predistorted([static["to_drive"](target) for target in targets], response)
-            memory_table = bench.transient(memory_plan, levels, devices, f"adc_memory{attempt}")
+            memory_table = bench.transient(memory_plan, levels, devices, f"adc_memory{attempt}",
+                                           extra=[n for pair in inputs for n in pair])
             memory_rows = adcbench.read_slots(memory_plan, memory_table["times"], memory_table["vectors"],
                                               bench.clock_names)
             misses = [0.0 if row is None else row[0] - slot.target_mv
@@ -127,13 +129,22 @@ def main():
             # the large samples need no exact level, and a correction could take them off the map
             targets = [target - miss if slot.kind.startswith("after") else target
                        for slot, target, miss in zip(memory_plan.slots, targets, misses)]
-        samples = adcbench.memory(memory_plan, memory_rows, result["thresholds"])
-        for k, kind, overdrive, bit, verdict in samples:
+        taps = adcbench.tap_differences(memory_plan, memory_table["times"], memory_table["vectors"],
+                                        bench.clock_names, inputs)
+        samples = adcbench.memory(memory_plan, memory_rows, result["thresholds"], taps)
+        for k, kind, overdrive, bit, verdict, tap in samples:
             jump = "-200" if kind.endswith("low") else "+200"
             what = "large sample" if kind.startswith("memory") else "after"
-            print(f"# memory th_{k} {what} {jump} mV: {overdrive:+.2f} mV decided {bit}, {verdict}")
-        print(f"memory_errors = {sum(verdict == 'wrong' for *_, verdict in samples)}")
-        print(f"memory_untested = {sum(verdict == 'untested' for *_, verdict in samples)}")
+            at_taps = "" if tap is None else f", {tap:+.2f} mV at its taps"
+            print(f"# memory th_{k} {what} {jump} mV: {overdrive:+.2f} mV at the follower input{at_taps}, "
+                  f"decided {bit}, {verdict}")
+        counts = adcbench.memory_counts(samples)
+        print(f"memory_errors = {counts['errors']}")
+        print(f"memory_untested = {counts['untested']}")
+        # Small samples whose taps had not crossed yet cannot be blamed on the comparator, and
+        # those decided against their own taps include the comparator's clocked offset.
+        print(f"memory_taps_lagging = {counts['taps_lagging']}")
+        print(f"memory_against_own_input = {counts['against_own_input']}")
     print(f"vce_max_v = {table['vce_visits']:.4f}")
     print(f"# worst Vce {table['vce_visits']:.4f} V at {table['vce_visits_at']} over the operating point and the "
           f"threshold visits, {table['vce_op_max']:.4f} V at the operating point")

@@ -96,7 +96,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The comparator's master latch kept part of the previous sample, so +2 mV after -200 mV was decided wrong at typical.
      - serious
      - A master that settles within its track window. A faster master (2 mA into 150 ohm) with a neutralised track pair was built and decided +2 mV after -200 mV right at typical and cold, but 1.5 mV after -200 mV takes the previous sign at every corner. In the lane, with averaging and the re-biased spine, it gave 0 errors at typical and slow but a 68.17 mV inner eye at slow against 75 mV, while the AMI model on the same thresholds read 108.79 mV, so it is not in the product.
-     - Not met. The adc bench's memory test (nominal devices, every corner, in the sign-off run) sets each comparator's input 1 mV above its measured threshold after two samples at -200 mV and 1 mV below it after two at +200 mV. On the product's comparator the small samples take the previous sign in 14 of 14 at typical, slow and cold, and in none at fast (``memory_errors``). The bench also prints the clocked minus static threshold (``dynamic_offset_mv``, 0.73 to 3.10 mV). The item stands in ``signoff/pending``.
+     - Not met. The adc bench's memory test (nominal devices, every corner, in the sign-off run) sets each comparator's input 1 mV above its measured threshold after two samples at -200 mV and 1 mV below it after two at +200 mV. On the product's comparator the small samples take the previous sign in 14 of 14 at typical, slow and cold, and in none at fast (``memory_errors``). At typical each comparator's own taps still carry the previous sign at its clock edge in all 14 (3.11 to 16.46 mV), and every decision follows its taps, so the follower and ladder fail the test before the comparator does. A faster master passed the comparator's own memory deck (``benches/unit/comparator_memory.sp``) at all four corners but stopped the lane at slow, so it is not in the product. The bench also prints the clocked minus static threshold (``dynamic_offset_mv``, 0.73 to 3.10 mV). The item stands in ``signoff/pending``.
    * - L3
      - The inner eye labelled each value by its own decision, so it was positive by construction, and the PRBS checker passed an all-zero stream. The lane never compared the decided bits with the bits sent.
      - serious

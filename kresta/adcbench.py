@@ -82,6 +82,44 @@ def clock_nets(cells_text, adc="xadc", ports=("k0p", "k0n")):
     raise spice.SpiceError("flash_adc has no comparator Xc1")
 
 
+def comparator_inputs(cells_text, adc="xadc", ports=("o0p", "o0n")):
+    """The flattened names of each comparator's two input nets, comparators 1 to 7."""
+    subckts = netlist.parse(cells_text)
+    if "flash_adc" not in subckts:
+        raise spice.SpiceError("the cells hold no flash_adc")
+    adc_ports, body = subckts["flash_adc"]
+    outer = dict(zip(adc_ports[:2], ports))
+    found = {}
+    for words in body:
+        name = words[0].lower()
+        if name.startswith("xc") and name[2:].isdigit():
+            nodes, _ = netlist.instance_parts(words)
+            found[int(name[2:])] = tuple(outer.get(n.lower(), f"{adc}.{n.lower()}") for n in nodes[:2])
+    if sorted(found) != list(range(1, 8)):
+        raise spice.SpiceError(f"flash_adc has comparators {sorted(found)}, not 1 to 7")
+    return [found[k] for k in range(1, 8)]
+
+
+def tap_differences(plan, times, vectors, clock, inputs):
+    """Each comparator's input difference (mV) at the clock edge of every slot, None for the
+    first slot, which is not read."""
+    for name in [*clock, *(n for pair in inputs for n in pair)]:
+        if f"v({name})" not in vectors:
+            raise spice.SpiceError(f"no vector v({name})")
+    edges = capture.rising_edges(times, vectors[f"v({clock[0]})"], vectors[f"v({clock[1]})"])
+    taps = []
+    for index in range(len(plan.slots)):
+        after = edges[edges > plan.source_edge(index)]
+        if index == 0:
+            taps.append(None)
+            continue
+        if not len(after) or after[0] - plan.source_edge(index) > PERIOD:
+            raise spice.SpiceError(f"no sampling edge within a period of slot {index}")
+        taps.append([1000 * float(np.interp(after[0], times, vectors[f"v({p})"] - vectors[f"v({n})"]))
+                     for p, n in inputs])
+    return taps
+
+
 # STATIC PASS
 # A slow ramp down, up and down again on the whole bench, with the clock stopped in track,
 # maps the drive onto the follower input and finds each comparator's static threshold on its
@@ -365,14 +403,16 @@ def judge(plan, rows):
             "hysteresis_max": float(np.max(np.abs(hysteresis)))}
 
 
-def memory(plan, rows, thresholds):
+def memory(plan, rows, thresholds, taps=None):
     """Each small sample of the memory test with its overdrive against the measured threshold.
 
-    Returns (comparator, kind, overdrive in mV, bit, verdict) a small sample, where verdict is
-    "right", "wrong" or "untested" (overdrive under MEMORY_UNTESTED_MV). A large sample that
-    decided against its sign is returned as wrong too, under its own kind.
+    Returns (comparator, kind, overdrive in mV, bit, verdict, tap difference in mV or None) a
+    small sample, where verdict is "right", "wrong" or "untested" (overdrive under
+    MEMORY_UNTESTED_MV). A large sample that decided against its sign is returned as wrong too,
+    under its own kind. taps, from tap_differences, gives each comparator's own input at its
+    clock edge, which tells a comparator that remembers from an input that has not settled.
     """
-    if len(rows) != len(plan.slots):
+    if len(rows) != len(plan.slots) or (taps is not None and len(taps) != len(plan.slots)):
         raise spice.SpiceError(f"{len(rows)} rows for {len(plan.slots)} slots")
     found, small = [], 0
     for index, (slot, row) in enumerate(zip(plan.slots, rows)):
@@ -386,20 +426,37 @@ def memory(plan, rows, thresholds):
         for read in (row, rows[index - 1]):
             if read is None or len(read) != 3 or len(read[2]) != 7 or not np.isfinite(read[0]):
                 raise spice.SpiceError(f"comparator {k}'s {slot.kind} slot or the one before was not read")
+        tap = None
+        if taps is not None:
+            if taps[index] is None or len(taps[index]) != 7 or not np.isfinite(taps[index][k - 1]):
+                raise spice.SpiceError(f"comparator {k}'s {slot.kind} slot has no tap difference")
+            tap = float(taps[index][k - 1])
         large_value, _, large_bits = rows[index - 1]
         if large_bits[k - 1] != MEMORY_KINDS[wanted]:
-            found.append((k, wanted, float(large_value - thresholds[k - 1]), large_bits[k - 1], "wrong"))
+            found.append((k, wanted, float(large_value - thresholds[k - 1]), large_bits[k - 1], "wrong", None))
         overdrive = row[0] - thresholds[k - 1]
         bit = row[2][k - 1]
         if abs(overdrive) < MEMORY_UNTESTED_MV:
             verdict = "untested"
         else:
             verdict = "right" if bit == int(overdrive > 0) else "wrong"
-        found.append((k, slot.kind, float(overdrive), bit, verdict))
+        found.append((k, slot.kind, float(overdrive), bit, verdict, tap))
         small += 1
     if plan.memory and small != 2 * len(plan.centres):
         raise spice.SpiceError(f"{small} small samples in the memory test, not {2 * len(plan.centres)}")
     return found
+
+
+def memory_counts(found):
+    """Errors, untested samples, small samples whose own input still had the previous sample's
+    sign at the clock edge, and small samples decided against their own input by more than
+    MEMORY_UNTESTED_MV."""
+    small = [entry for entry in found if entry[1].startswith("after")]
+    lagging = [e for e in small if e[5] is not None and (e[5] < 0) == (e[1] == "after_low")]
+    against = [e for e in small if e[5] is not None and abs(e[5]) >= MEMORY_UNTESTED_MV and e[3] != int(e[5] > 0)]
+    return {"errors": sum(entry[4] == "wrong" for entry in found),
+            "untested": sum(entry[4] == "untested" for entry in found),
+            "taps_lagging": len(lagging), "against_own_input": len(against)}
 
 
 def recentred(plan, rows):
@@ -603,8 +660,8 @@ class Bench:
         return {"thresholds": thresholds, "to_drive": to_drive, "gain": gain, "response": response}
 
     # CLOCKED RUN
-    def transient(self, plan, levels, devices, name="adc_tran"):
-        captured = ([*self.clock_names, "xfe.ctlp", "xfe.ctln"]
+    def transient(self, plan, levels, devices, name="adc_tran", extra=()):
+        captured = ([*self.clock_names, "xfe.ctlp", "xfe.ctln", *extra]
                     + [f"xadc.xc{k}.m{s}" for k in range(1, 8) for s in "pn"]
                     + [f"xadc.th{k}{s}" for k in range(1, 8) for s in "pn"])
         terminals = sorted({n for d in devices for n in (d.collector, d.emitter) if n not in ("0", "gnd")})

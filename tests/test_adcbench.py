@@ -341,8 +341,8 @@ def test_adc_without_memory_decides_every_small_sample_right():
     result = adcbench.judge(plan, rows)
     found = adcbench.memory(plan, rows, result["thresholds"])
     assert len(found) == 14
-    assert all(verdict == "right" for *_, verdict in found)
-    assert {round(overdrive, 6) for _, _, overdrive, _, _ in found} == {1.0, -1.0}
+    assert all(entry[4] == "right" for entry in found)
+    assert {round(overdrive, 6) for _, _, overdrive, _, _, _ in found} == {1.0, -1.0}
 
 
 def test_adc_with_memory_decides_small_samples_wrong():
@@ -351,15 +351,15 @@ def test_adc_with_memory_decides_small_samples_wrong():
     result = adcbench.judge(plan, rows)
     assert result["thresholds"] == pytest.approx(adcbench.NOMINAL_MV, abs=1e-6)
     found = adcbench.memory(plan, rows, result["thresholds"])
-    assert sum(verdict == "wrong" for *_, verdict in found) == 14
+    assert sum(entry[4] == "wrong" for entry in found) == 14
 
 
 def test_small_sample_at_the_threshold_is_untested():
     plan = adcbench.Plan(memory=True, centres=adcbench.NOMINAL_MV + 0.8)
     rows = memory_rows(plan, adcbench.NOMINAL_MV + 0.8, 0.0)
     found = adcbench.memory(plan, rows, adcbench.NOMINAL_MV + 1.5)
-    assert {verdict for _, kind, _, _, verdict in found if kind == "after_low"} == {"untested"}
-    assert {verdict for _, kind, _, _, verdict in found if kind == "after_high"} == {"right"}
+    assert {verdict for _, kind, _, _, verdict, _ in found if kind == "after_low"} == {"untested"}
+    assert {verdict for _, kind, _, _, verdict, _ in found if kind == "after_high"} == {"right"}
 
 
 def test_large_sample_decided_against_its_sign_is_wrong():
@@ -371,7 +371,7 @@ def test_large_sample_decided_against_its_sign_is_wrong():
     bits[5] = 0
     rows[index] = (value, masters, bits)
     found = adcbench.memory(plan, rows, adcbench.NOMINAL_MV)
-    assert [(k, kind, verdict) for k, kind, _, _, verdict in found if verdict != "right"] == [(6, "memory_high", "wrong")]
+    assert [(k, kind, verdict) for k, kind, _, _, verdict, _ in found if verdict != "right"] == [(6, "memory_high", "wrong")]
 
 
 def test_memory_record_missing_a_small_sample_fails():
@@ -459,3 +459,36 @@ def test_spine_start_only_where_the_adc_has_a_spine(tmp_path):
     assert inner.spine_start() == ".nodeset v(xadc.ckref)=1.472 v(xadc.sckp)=1.472 v(xadc.sckn)=1.472"
     assert adcbench.Bench(tmp_path, 2.375, ("k0p", "k0n")).spine_start() == ""
     assert inner.spine_start() in inner.netlist("vdrv dd 0 0", "", "title")
+
+
+def test_taps_that_lag_are_told_from_a_comparator_that_remembers():
+    plan = adcbench.Plan(memory=True)
+    rows = memory_rows(plan, adcbench.NOMINAL_MV, 2.0)
+    # the taps still carry the previous sample's sign for comparators 1 to 3, and have crossed
+    # for the rest, where the decision went against them
+    taps = [None] + [[(-3.0 if slot.kind == "after_low" else 3.0) if k <= 3 else
+                      (0.8 if slot.kind == "after_low" else -0.8) for k in range(1, 8)]
+                     for slot in plan.slots[1:]]
+    found = adcbench.memory(plan, rows, adcbench.NOMINAL_MV, taps)
+    counts = adcbench.memory_counts(found)
+    assert counts == {"errors": 14, "untested": 0, "taps_lagging": 6, "against_own_input": 8}
+
+
+def test_memory_without_tap_differences_fails():
+    plan = adcbench.Plan(memory=True)
+    rows = memory_rows(plan, adcbench.NOMINAL_MV, 0.0)
+    taps = [None] * len(plan.slots)
+    with pytest.raises(spice.SpiceError, match="no tap difference"):
+        adcbench.memory(plan, rows, adcbench.NOMINAL_MV, taps)
+
+
+def test_comparator_inputs_map_the_adc_ports_and_inner_taps():
+    cells = """.subckt comparator inp inn ckp ckn qp qn vcc vss vbn
+.ends comparator
+.subckt flash_adc inp inn ckp ckn vbg vcc vss vbn
+""" + "\n".join(f"Xc{k} {'inp' if k == 4 else f'cp{k}'} cn{k} ckp ckn th{k}p th{k}n vcc vss vbn comparator"
+                 for k in range(1, 8)) + "\n.ends flash_adc\n"
+    inputs = adcbench.comparator_inputs(cells)
+    assert inputs[3] == ("o0p", "xadc.cn4") and inputs[0] == ("xadc.cp1", "xadc.cn1")
+    with pytest.raises(spice.SpiceError):
+        adcbench.comparator_inputs(cells.replace("Xc7", "Xd7"))

@@ -99,7 +99,7 @@ A run has up to three parts.
 
 - A static pass on the whole bench with the bench clock held at one level, which leaves every latch clock balanced behind the clock buffers' AC-coupled inputs. The drive ramps down, up and down again over 1.5 ns each way (about ±260 mV at the follower input). The mean of the two zero crossings of each preamp output is the static threshold, the mean of the two ramps maps the drive onto the follower input, and a drive step after the ramp gives the front end's response at the clocked run's read instants. The deck is the clocked run's netlist with other source values, so a mismatch sample's static thresholds carry its own draws, and its operating point on every transistor terminal is kept as a start for the clocked run where KLU's own operating point fails.
 - A clocked run at 8 GHz. Each comparator is visited once from below in five samples about a centre c (its static threshold plus the clocked minus static offset of the nominal typical run): a lead sample at c - 10 mV, then c - 10 mV and c + 10 mV after a low decision (the rising pair), then c + 10 mV and c - 10 mV after a high decision (the falling pair). The drive is predistorted from the step response, so that the follower input meets each target at the read instant, 10 ps before the comparators' clock edge. In each pair the crossing is interpolated on the master latch's imbalance at the clock edge. The threshold is the mean of the rising and falling crossings, and the hysteresis half their difference. A comparator whose samples do not decide as planned moves its window a quarter of its half width towards the miss and widens it by half, and after four clocked runs the bench exits with an error.
-- A memory test on nominal devices (review item L2). For each comparator the input is held at -200 mV for two samples and then set 1 mV above the threshold just measured, then held at +200 mV and set 1 mV below it. The front end does not follow its small-signal step response after a 200 mV step, so the drive is corrected by each read's miss and the test is run up to three times. A small sample that decides against its overdrive is an error, and one whose read overdrive is under 0.5 mV is reported as untested.
+- A memory test on nominal devices (review item L2). For each comparator the input is held at -200 mV for two samples and then set 1 mV above the threshold just measured, then held at +200 mV and set 1 mV below it. The front end does not follow its small-signal step response after a 200 mV step, so the drive is corrected by each read's miss and the test is run up to three times. A small sample that decides against its overdrive is an error, and one whose read overdrive is under 0.5 mV is reported as untested. The bench also reads each comparator's own input (its tap difference) at its clock edge, and counts the small samples whose taps still carry the previous sample's sign (`memory_taps_lagging`) and those decided against their own taps by more than 0.5 mV (`memory_against_own_input`, which includes the comparator's clocked offset).
 
 The highest Vce (`vce_max_v`) is taken over the operating point and the threshold visits. The memory test needs a drive far beyond the bench driver's swing at the pads, so its Vce is printed as a note only.
 
@@ -116,7 +116,7 @@ The highest Vce (`vce_max_v`) is taken over the operating point and the threshol
 
 These are nominal devices with the re-biased spine, from one `signoff sim signoff/kresta.toml adc --corner typical,slow,cold,fast --samples 0` run. The thresholds grow outwards from the ladder's nominal values because the follower's gain is below one, and the outer codes take the largest error at every corner. At slow the first window of th_7 missed and the second run found it. At slow the master keeps so much of the previous sample that the rising and falling crossings of th_7 lie 16 mV apart, and the first window was too narrow for it.
 
-The memory test does not isolate the comparator. At typical the ladder taps themselves still carry the previous sample's sign at the comparators' clock crossing in every small sample, by 3.1 to 16.6 mV (comparator note).
+The memory test does not isolate the comparator. At typical the taps themselves still carry the previous sample's sign at the comparators' clock edge in all 14 small samples, by 3.11 to 16.46 mV, and the comparators decide every one of them as their own taps say (`memory_taps_lagging` 14, `memory_against_own_input` 0 in `signoff sim signoff/kresta.toml adc --corner typical`). So at typical the misses come from the follower and ladder not settling within a sample after a jump of up to 350 mV, not from the comparator (comparator note).
 
 Mismatch, 16 fixed-seed samples at typical (`signoff sim signoff/kresta.toml adc --corner typical --samples 16`), worst threshold error in mV:
 
