@@ -43,7 +43,7 @@ The adc bench (`benches/adc.py`, schematic) measures one flash ADC's seven clock
 | highest npn13G2 Vce, operating point and threshold visits | 1.486 V | 1.411 V | 1.478 V | 1.591 V | at most 1.6 V |
 | ±1 mV samples after ±200 mV decided with the previous sign | 14 of 14 | 14 of 14 | 14 of 14 | 0 of 14 | none (design review L2) |
 
-The threshold mismatch row is not met by the present comparator and stands on the pending list with its figures, as does the comparator's memory of the previous sample.
+The threshold mismatch row is not met by the present comparator and stands on the pending list with its figures. So does the memory test, where at typical every comparator's own taps still carry the previous sample's sign at its clock edge, so the follower and ladder fail it before the comparator does.
 
 The logic bench (`benches/logic/run.py`, RTL on Icarus and Verilator, no corner) closes the RTL around the link model and compares every word with the C++ back end. It gave 0 failed checks and 0 unknown outputs after reset in 106 CPU s. The logic and its size are described in `doc/logic.md`.
 
