@@ -92,7 +92,7 @@ The planted fault `preamp_side_nx2` (one preamp input side at Nx = 2) reads 23.0
 
 ## Crossed corners
 
-Each block deck below was run once at the slow and cold corners and at three crossings that the specification's ranges allow, with `make crossed` (`kresta/crossed.py`, schematic, outside CI). Fast-hot-low is ff transistors and passives at 2.375 V and 105 C. Slow-passives-fast is ss transistors (MOS ss, HBT wcs) with bcs resistors and capacitors at 2.375 V and 105 C, and fast-passives-slow is ff transistors with wcs passives at 2.625 V and 0 C, so each crossing sits at the supply and temperature of its transistor corner. Every deck ran to the end at every corner, and the flash ADC deck left some clocked thresholds unmeasured (below). The adc bench, which widens a window until it holds both crossings, was then run at the three crossings with `make crossed DECKS=adc` and at slow and cold through `signoff sim`, with the re-biased spine, and measured every threshold there.
+Each block deck below was run once at the slow and cold corners and at three crossings that the specification's ranges allow, with `make crossed` (`kresta/crossed.py`, schematic, outside CI). Fast-hot-low is ff transistors and passives at 2.375 V and 105 C. Slow-passives-fast is ss transistors (MOS ss, HBT wcs) with bcs resistors and capacitors at 2.375 V and 105 C, and fast-passives-slow is ff transistors with wcs passives at 2.625 V and 0 C, so each crossing sits at the supply and temperature of its transistor corner. Every deck ran to the end at every corner, and the flash ADC deck left some clocked thresholds unmeasured (below). The demux_cml deck was run again at all five with its clock AC-coupled and re-biased, and its rows below are from those runs. The adc bench, which widens a window until it holds both crossings, was then run at the three crossings with `make crossed DECKS=adc` and at slow and cold through `signoff sim`, with the re-biased spine, and measured every threshold there.
 
 | block and figure | slow | cold | fast hot low | slow, passives fast | fast, passives slow | rule |
 |---|---|---|---|---|---|---|
@@ -104,9 +104,9 @@ Each block deck below was run once at the slow and cold corners and at three cro
 | clock_buffer: skew of the four ADC clocks (ps) | 0.39 | 0.32 | 0.05 | 0.08 | 0.19 | |
 | clock_buffer: lowest tail, input buffer (V) | 0.930 | 0.836 | 0.948 | 0.909 | 1.049 | at least 0.4 |
 | clock_buffer: highest Vce (V) | 1.34 | 1.44 | 1.31 | 1.35 | 1.48 | at most 1.6 |
-| demux_cml: error-free data window over 900 bits (ps) | 115 | 115 | 125 | 125 | 115 | |
-| demux_cml: lowest tail (V) | 0.623 | 0.431 | 0.635 | 0.596 | 0.697 | at least 0.4 |
-| demux_cml: highest Vce (V) | 1.19 | 1.31 | 1.18 | 1.20 | 1.31 | at most 1.6 |
+| demux_cml: error-free data window over 900 bits (ps), re-biased clock | 110 | 110 | 115 | 115 | 110 | |
+| demux_cml: lowest tail (V), re-biased clock | 0.547 | 0.464 | 0.592 | 0.544 | 0.648 | at least 0.4 |
+| demux_cml: highest Vce (V), re-biased clock | 1.14 | 1.12 | 1.13 | 1.14 | 1.22 | at most 1.6 |
 | divider_cml: clock to output (ps) | 11.3 | 10.2 | 7.2 | 9.3 | 7.8 | |
 | divider_cml: output swing (V) | 0.312 | 0.323 | 0.322 | 0.319 | 0.323 | at least 0.3 |
 | divider_cml: clock swing at its clock pair (V) | 0.278 | 0.291 | 0.283 | 0.267 | 0.303 | |

@@ -180,4 +180,4 @@ The CPU times come from a machine shared with other jobs (load 5 to 10 on 8 core
 - The reference loop has no ac loop-gain check.
 - The encoder outputs are loaded by a capacitor, not by the demux_cml inputs.
 - The threshold deck and the flash ADC testbench here have no mismatch run. The adc bench has.
-- The flash ADC testbench (clocked thresholds and codes), the start-up deck and the crossed-corner block decks were not run again with the re-biased spine. The one-ADC threshold deck (`benches/unit/adc_thresholds.sp`), with the spine held in track, was run again at every corner on the model bench's netlist and gave the thresholds table to within 0.01 mV.
+- The flash ADC testbench (clocked thresholds and codes), the start-up deck and the crossed-corner flash ADC deck were not run again with the re-biased spine. The one-ADC threshold deck (`benches/unit/adc_thresholds.sp`), with the spine held in track, was run again at every corner on the model bench's netlist and gave the thresholds table to within 0.01 mV.
