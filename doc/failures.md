@@ -31,6 +31,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Codes lost after full-scale steps.** 0.5 pF of PMOS drain behind 250 ohm took current from the ladder for about two samples after each full-scale step, and 3 of 16 codes failed. A short-channel PMOS (L = 0.5 um) behind 160 ohm fails none.
 - **Mirror ratio.** With unequal Vsd the PMOS mirror ratio was off by about 2%. Drain resistors equalise it.
 - **Comparator latch tails at cold.** With the comparators' clock taken straight from the ADC clock drivers (about vcc - 1.07 V at cold), every latch tail sat at 0.340 V at the clock crossing. The spine is AC-coupled at the ADC's clock pins and re-biased near 0.6 vcc, which gives 0.480 V.
+- **Flash ADC testbench without an operating point.** With the spine AC-coupled, the clocked testbench's transient has every comparator latch balanced at its operating point, and at typical and cold gmin and source stepping failed with the default solver and with KLU and the bandgap start. Its codes and clocked thresholds are not measured on the re-biased spine. Not fixed.
 
 ## Encoder and demultiplexer
 

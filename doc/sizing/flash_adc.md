@@ -145,4 +145,5 @@ The CPU times come from a machine shared with other jobs (load 5 to 10 on 8 core
 - The reference loop has no ac loop-gain check.
 - The encoder outputs are loaded by a capacitor, not by the demux_cml inputs.
 - No mismatch run of the thresholds is made here.
-- The flash ADC testbench (clocked thresholds and codes), the start-up deck and the crossed-corner decks were not run again with the re-biased spine. The one-ADC threshold deck (`benches/unit/adc_thresholds.sp`), with the spine held in track, was run again at every corner on the model bench's netlist and gave the thresholds table to within 0.01 mV.
+- The flash ADC testbench (`benches/unit/run benches/unit/flash_adc.sp`) was run again at typical and cold. Its ac part gives the tap delay figures above (6.54 and 7.91 ps, 1.38 ps spread, 0.37 pF at typical), but its transient stops at the operating point at both corners, with the default solver and with KLU and the bandgap start, so the codes and clocked thresholds were not measured with the re-biased spine. At DC the spine leaves every latch balanced.
+- The start-up deck and the crossed-corner decks were not run again with the re-biased spine. The one-ADC threshold deck (`benches/unit/adc_thresholds.sp`), with the spine held in track, was run again at every corner on the model bench's netlist and gave the thresholds table to within 0.01 mV.
