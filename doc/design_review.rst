@@ -71,7 +71,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - npn13G2 takes no model parameter from ``le``, so a planted slip written as ``le`` changed nothing.
      - minor
      - The planted preamp fault sets every unit of one input side to Nx = 2.
-     - The fault ``preamp_side_nx2`` in the sign-off run, caught by ``threshold_corners``: the adc bench reads 23.07, 28.84, 21.95 and 21.35 mV with it at typical, slow, cold and fast.
+     - The fault ``preamp_side_nx2`` in the sign-off run, caught by ``threshold_corners``: the adc bench reads 23.08, 28.85, 21.94 and 21.36 mV with it at typical, slow, cold and fast in the clean-clone run.
    * - S1
      - Separate 2 GHz and 1 GHz dividers per ADC have no common start state, so ADC 1's second 1:2 can group its samples 4 UI away from ADC 0's and the fixed permutation fails.
      - serious

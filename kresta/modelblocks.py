@@ -79,7 +79,11 @@ def ac_control():
 
 
 def noise_control():
+    # With the follower tails behind their collector resistors and the re-biased spine, the noise
+    # deck's operating point failed at cold on the default solver. A 1 Tohm shunt on every node
+    # finds it, and its current noise is far below any device's.
     return "\n".join([
+        "option rshunt=1e12",
         f"noise v(xadc0.xc4.pap, xadc0.xc4.pan) vsp dec 20 {NOISE_START:g} {NOISE_STOP:g}",
         "setplot noise2",
         "print onoise_total",

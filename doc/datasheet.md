@@ -37,7 +37,7 @@ The sizing notes in `doc/sizing` give each block's sizes, measured figures and h
 
 ## Lane results
 
-Lane bench (`benches/lane.py`), every block of the data path as transistors, schematic, run as `signoff sim signoff/kresta.toml lane` at each corner with the present bench. The captured codes are decided by the RTL (a Verilator build of `rtl/`) with the coefficients and S_AVE that the RTL found on the link model at the corner, and the C++ back end, run beside it on the link model, must reach the same coefficients bit for bit. Each run carries 2 words plus 2 samples after the flight time, so it proves no low error rate.
+Lane bench (`benches/lane.py`), every block of the data path as transistors, schematic, from the clean-clone run of `.ci/run` (`signoff run`) with the re-biased spine and the follower tails behind 125 ohm. The captured codes are decided by the RTL (a Verilator build of `rtl/`) with the coefficients and S_AVE that the RTL found on the link model at the corner, and the C++ back end, run beside it on the link model, must reach the same coefficients bit for bit. Each run carries 2 words plus 2 samples after the flight time, so it proves no low error rate.
 
 The decided bits are compared with the bits sent, at the lag where the two streams correlate best. That correlation must reach 0.5 and lead every other lag by 0.5, and a constant or unaligned stream stops the run. Errors are counted after a lead-in of 16 bits. Each decision value is labelled by the bit that was sent, so a closed eye reads negative. Capture setup is the shortest time from a transition of ADC 0's encoder outputs to the next crossing of the retimed 4 GHz clock on the first 1:2's clock pairs, behind its clock coupling, and capture hold the shortest time from a crossing to the next transition. Each ADC's seven thresholds are measured at the corner through the front end, follower included, and are referred to ADC 0's input. The link model quantises each ADC with its own thresholds. CPU time is that of the bench and of its ngspice runs, on a machine shared with other jobs, where two identical runs can differ by 8 to 26%.
 
@@ -48,22 +48,24 @@ The decided bits are compared with the bits sent, at the lag where the two strea
 | lead-in bits | 16 | 16 | 16 | 16 | at most 32 |
 | lag of the decisions behind the bits sent | 0 | 0 | 0 | 0 | |
 | channel loss at 8 GHz | 14.23 dB | 14.23 dB | 14.23 dB | 14.23 dB | at least 14 dB |
-| inner eye after the DFE | 105.5 mV | 96.8 mV | 107.8 mV | 128.2 mV | at least 75 mV (at slow) |
-| AMI inner eye on the same channel, front end, thresholds, start phase and bits (model) | 108.6 mV | 96.9 mV | 87.8 mV | 141.7 mV | |
-| AMI eye against the transistor eye | 2.9% | 0.0% | 18.5% | 10.6% | at most 20% |
+| inner eye after the DFE | 105.8 mV | 96.8 mV | 107.5 mV | 128.3 mV | at least 75 mV (at slow) |
+| AMI inner eye on the same channel, front end, thresholds, start phase and bits (model) | 82.4 mV | 96.5 mV | 88.5 mV | 141.8 mV | |
+| AMI eye against the transistor eye | 22.1% (not met) | 0.3% | 17.6% | 10.5% | at most 20% |
 | ADC 0 first 1:2 against encoder codes | no mismatch | no mismatch | no mismatch | no mismatch | |
-| capture setup at ADC 0's first 1:2 | 33.1 ps | 14.7 ps | 20.3 ps | 33.7 ps | |
+| capture setup at ADC 0's first 1:2 | 33.0 ps | 14.7 ps | 25.3 ps | 34.8 ps | |
 | capture hold at ADC 0's first 1:2 | 75.2 ps | 78.5 ps | 76.0 ps | 73.4 ps | |
 | sampling phase at the first counted word | 0.268 UI | 0.273 UI | 0.270 UI | 0.263 UI | a quarter UI |
-| main cursor at the ADC input | 134.4 mV | 127.2 mV | 143.6 mV | 129.5 mV | 120 to 160 mV |
-| first post-cursor at the ADC input | 25.7 mV | 38.4 mV | 32.5 mV | 18.1 mV | at most 40% of main |
+| main cursor at the ADC input | 134.1 mV | 126.8 mV | 143.2 mV | 129.3 mV | 120 to 160 mV |
+| first post-cursor at the ADC input | 26.0 mV | 38.8 mV | 32.8 mV | 18.3 mV | at most 40% of main |
 | thresholds th_1 .. th_7, each of the four ADCs (mV) | -151.5 .. 151.0 | -151.0 .. 150.6 | -151.9 .. 151.6 | -151.5 .. 150.9 | k x 50 mV |
 | clock delay, bench pin to ADC 0's comparator clock (the spine) | 15.5 ps | 20.3 ps | 18.2 ps | 12.2 ps | |
 | highest Vce at the operating point | 1.45 V | 1.34 V | 1.29 V | 1.58 V | at most 1.6 V |
 | lowest tail Vce at the operating point | 0.58 V | 0.55 V | 0.42 V | 0.64 V | at least 0.4 V |
-| CPU time of the run | 1163 s | 935 s | 1293 s | 1247 s | at most 1,300 s |
+| CPU time of the run | 1034 s | 1002 s | 1280 s | 1269 s | at most 1,300 s |
 
 The runs spent 30 to 53 s on the operating point and ac analysis, 20 to 22 s on the clock delay (56 s at typical, where its operating point fell back to the sparse solver), 36 to 46 s on the thresholds, about 1 s each on the link model, the decision and the AMI comparison, and 847 to 1,172 s on the transient. The operating point converged with KLU at every corner once the bandgap core and the first 1:2s' clock re-bias were started near their working state. Joining identical parallel branches (95 nets, tail units on their own emitter resistors) before merging exact duplicates leaves 1,174 npn13G2 in the flattened lane against 1,488 (counted on the netlists with `kresta/netlist.py`), with every captured code and figure the same as before. The four ADCs gave the same thresholds to 0.1 mV at each corner, as they should without the mismatch library. The capture setup at slow, 14.7 ps, is short of the 25 ps that finding L1 of the kresta design review asks for. The retimed encoder that L1 calls for was built and passed its own deck, but it is not in the lane yet (failure notes). The comparators' clock spine and the first 1:2's clock are AC-coupled and re-biased near 0.6 vcc, which brings the lowest tail at cold to 0.42 V (an encoder tail unit). With that change the eye at fast fell from 151.3 to 128.2 mV, and the cause was not isolated (flash ADC note). The RTL adapted the eight coefficients over 400 words (51 200 samples) of the link model at +200 ppm, with no model errors, before the lane was decided. At typical the coefficients were 4.8, 21.9, 50.1, 27.5, 20.3, 10.8, 3.7 and -3.0 mV with S_AVE 128.5 mV.
+
+At typical the AMI eye sits one decision level (about half an LSB) below the transistor eye, 22.1% apart, so `ami_agreement` is not met there. Before the follower tails' collectors were put behind 125 ohm the same comparison read 2.9% (108.6 mV) with an unchanged transistor eye, so one sample near a threshold is quantised differently by the model. Which sample, and whether the model's static thresholds (the comparators decide at clocked ones, up to about 2 mV apart in the adc bench) are the cause, was not isolated.
 
 The AMI comparison runs the IBIS-AMI library with the lane's own front-end response (a vector fit of its ac sweep), its per-ADC thresholds, its start phase and its bits, coefficients preset to the lane's and frozen, and no noise or jitter, since the transistor transient has none (`doc/model.md`).
 
@@ -88,7 +90,7 @@ adc bench (`benches/adc.py`), schematic, run as `signoff sim signoff/kresta.toml
 | worst threshold error over 16 mismatch samples (mV) | 13.08 (samples 5, 12 and 14 over 8) | | | | at most 8 in every sample |
 | CPU time a run (s) | 126 nominal, about 130 a mismatch sample | 189 | 151 | 185 | |
 
-The planted fault `preamp_side_nx2` (one preamp input side at Nx = 2) reads 23.07, 28.84, 21.95 and 21.35 mV at typical, slow, cold and fast, so `threshold_corners` catches it.
+The planted fault `preamp_side_nx2` (one preamp input side at Nx = 2) reads 23.08, 28.85, 21.94 and 21.36 mV at typical, slow, cold and fast in the clean-clone run, so `threshold_corners` catches it.
 
 ## Crossed corners
 
