@@ -14,7 +14,7 @@ kresta is the receive half of a 16 GBd NRZ port on IHP SG13G2. It is an ADC-base
 
 ## Results
 
-Every figure is from the schematic: no block has been drawn yet. The lane figures come from the lane bench (`benches/lane.py`), every block of the data path as transistors, run as `signoff sim signoff/kresta.toml lane` at each corner. The captured codes are decided by the RTL (a Verilator build of `rtl/`), with the coefficients and S_AVE that the RTL found on the link model at that corner. The bench compares the decided bits with the bits sent and labels each decision value by the bit sent. Each run simulated 2 words plus 2 samples after the flight time, so it shows no low error rate.
+Every figure is from the schematic: no block has been drawn yet. The lane figures come from the lane bench (`benches/lane.py`), every block of the data path as transistors, run by `signoff run` at each corner. The captured codes are decided by the RTL (a Verilator build of `rtl/`), with the coefficients and S_AVE that the RTL found on the link model at that corner. The bench compares the decided bits with the bits sent and labels each decision value by the bit sent. Each run simulated 2 words plus 2 samples after the flight time, so it shows no low error rate.
 
 | figure | typical | slow | cold | fast | specification |
 |---|---|---|---|---|---|
@@ -22,17 +22,17 @@ Every figure is from the schematic: no block has been drawn yet. The lane figure
 | bits counted | 240 | 240 | 240 | 240 | at least 127 |
 | lead-in bits | 16 | 16 | 16 | 16 | at most 32 |
 | channel loss at 8 GHz, pads excluded | 14.23 dB | 14.23 dB | 14.23 dB | 14.23 dB | at least 14 dB |
-| inner eye at the decision point after the DFE | 105.5 mV | 96.8 mV | 107.8 mV | 128.2 mV | at least 75 mV at slow |
-| AMI model's inner eye on the same run (model) | 108.6 mV | 96.9 mV | 87.8 mV | 141.7 mV | |
-| AMI eye (model) against the transistor eye (schematic) | 2.9% | 0.0% | 18.5% | 10.6% | at most 20% |
+| inner eye at the decision point after the DFE | 105.8 mV | 96.8 mV | 107.5 mV | 128.3 mV | at least 75 mV at slow |
+| AMI model's inner eye on the same run (model) | 82.4 mV | 96.5 mV | 88.5 mV | 141.8 mV | |
+| AMI eye (model) against the transistor eye (schematic) | 22.1% | 0.3% | 17.6% | 10.5% | at most 20% |
 | ADC 0 first 1:2 outputs against its encoder codes | no mismatch | no mismatch | no mismatch | no mismatch | |
-| capture setup and hold at ADC 0's first 1:2 | 33.1 and 75.2 ps | 14.7 and 78.5 ps | 20.3 and 76.0 ps | 33.7 and 73.4 ps | |
+| capture setup and hold at ADC 0's first 1:2 | 33.0 and 75.2 ps | 14.7 and 78.5 ps | 25.3 and 76.0 ps | 34.8 and 73.4 ps | |
 | sampling phase at the first counted word | 0.268 UI | 0.273 UI | 0.270 UI | 0.263 UI | a quarter UI from the eye centre |
 | highest npn13G2 Vce at the operating point | 1.45 V | 1.34 V | 1.29 V | 1.58 V | at most 1.6 V |
 | lowest tail Vce at the operating point | 0.58 V | 0.55 V | 0.42 V | 0.64 V | at least 0.4 V |
-| CPU time of the lane bench | 1163 s | 935 s | 1293 s | 1247 s | at most 1,300 s (design review P4) |
+| CPU time of the lane bench | 1034 s | 1002 s | 1280 s | 1269 s | at most 1,300 s (design review P4) |
 
-The capture setup at slow is under the 25 ps that the design review asks for. It is on the pending list, with the repair that was built but is not in the lane yet. The front end's return loss from its own block deck (`benches/unit/rx_frontend_ac.sp`, schematic, pads included) is 12.2 dB at typical and 11.8 dB at slow and cold, against the 9 dB row, which is judged on the extracted layout once it is drawn.
+These lane figures come from the clean-clone run of `.ci/run`, with each ADC's clock spine and ADC 0's first 1:2 clock AC-coupled and re-biased (design review L5) and the follower tails' collectors behind 125 ohm. At typical the AMI eye sits one decision level below the transistor eye, so `ami_agreement` is not met there and stands on the pending list. The capture setup at slow is under the 25 ps that the design review asks for. It is on the pending list, with the repair that was built but is not in the lane yet. The front end's return loss from its own block deck (`benches/unit/rx_frontend_ac.sp`, schematic, pads included) is 12.2 dB at typical and 11.8 dB at slow and cold, against the 9 dB row, which is judged on the extracted layout once it is drawn.
 
 The adc bench (`benches/adc.py`, schematic) measures one flash ADC's seven clocked thresholds at the follower input, with the front end, the ADC's clock driver and its next stages, and runs a memory test of the comparators (`doc/sizing/flash_adc.md`). The corner figures are on nominal devices, and the mismatch figure is the worst of 16 fixed-seed samples at typical.
 
@@ -47,13 +47,13 @@ The threshold mismatch row is not met by the present comparator and stands on th
 
 The logic bench (`benches/logic/run.py`, RTL on Icarus and Verilator, no corner) closes the RTL around the link model and compares every word with the C++ back end. It gave 0 failed checks and 0 unknown outputs after reset in 106 CPU s. The logic and its size are described in `doc/logic.md`.
 
-The model bench (`benches/model.py`) measures the front end, one ADC's thresholds and the noise at the corner on the schematic and runs the IBIS-AMI model (`doc/model.md`). Its figures are model figures. The typical column was run again through `signoff sim` after the back end's latency became 2 words, with the same figures. With identical parallel branches joined in its decks, as in the lane, the bench gave the same figures at typical and cold in 94 and 92 CPU s (`signoff sim`), against 239 and 165 s in the last clean-clone run of `.ci/run`. Slow, cold and fast come from the bench's earlier runs with a latency of 1 word. With the flash ADCs' clock spine re-biased (design review L5), the bench gave the same figures at all four corners in 88 to 111 CPU s (`signoff sim`). The BER estimate carries no code-error term for the encoder, which is on the pending list.
+The model bench (`benches/model.py`) measures the front end, one ADC's thresholds and the noise at the corner on the schematic and runs the IBIS-AMI model (`doc/model.md`). Its figures are model figures, from `signoff sim signoff/kresta.toml model` at each corner after its noise deck was given a 1 Tohm shunt on every node (its operating point had failed at cold with the re-biased spine). The BER estimate carries no code-error term for the encoder, which is on the pending list.
 
 | figure | typical | slow | cold | fast | specification |
 |---|---|---|---|---|---|
-| convergence, worst of ±50 to ±200 ppm from two presets | 0.54 us | 0.59 us | 0.52 us | 0.58 us | at most 80 us |
+| convergence, worst of ±50 to ±200 ppm from two presets | 0.54 us | 0.60 us | 0.53 us | 0.58 us | at most 80 us |
 | estimated BER at ±200 ppm with 0.3 UIpp at 10 MHz | under 1e-30 | under 1e-30 | under 1e-30 | under 1e-30 | under 1e-12 |
-| noise assumed, rms (random jitter 0.5 ps rms) | 0.402 mV | 0.445 mV | 0.387 mV | 0.387 mV | stated |
+| noise assumed, rms (random jitter 0.5 ps rms) | 0.401 mV | 0.444 mV | 0.386 mV | 0.386 mV | stated |
 | ch18 errors after convergence (stretch) | 0 | 0 | 0 | 0 | 0 |
 
 The block figures are in the datasheet (`doc/datasheet.md`). Every row not met yet stands in `signoff/pending` with its reason.
