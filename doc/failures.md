@@ -86,6 +86,8 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Pad response at DC.** The channel impulse first took the real part of the 80 MHz point as DC, which is 0.15 rather than 0.45 on ch14, because the line's 2.4 ns flight time turns the phase by 70 degrees there. The lowest point's magnitude is used instead.
 - **Model bench decks at cold with the re-biased spine.** Holding each spine in track through 50 ohm, as the clock pins are, left two of the bench's operating points failing at cold, on its merged netlist, while typical ran with the figures of the earlier design. The front-end noise deck (default solver, one ADC) converged once the clock pins and spines started at their held levels. The one-ADC threshold deck failed with that start too, with the bandgap start added and under KLU, and converged with the spine held through 10 ohm, at all four corners, with the thresholds of the earlier design to 0.01 mV.
 
+- **Noise operating point at cold with the re-biased spine.** With the follower tails behind their collector resistors and the ADC spines re-biased, the model bench's noise deck found no operating point at cold on the default solver (gmin, source and transient stepping failed), so the clean-clone run's model bench gave no value there and the ctle_cap_unit_slip fault could catch nothing. A 1 Tohm shunt on every node (`option rshunt=1e12`) finds it, and the referred noise moved by at most 0.001 mV at the four corners.
+
 ## Work not in the lane yet
 
 These failures were met on work that was built and run this round but is not in the lane, for the reasons given. Both designs are recorded in the history by a merge that keeps the lane's design ("Record the retimed encoder with the averaged comparator, ..."), whose second and third parents hold them.
