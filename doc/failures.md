@@ -100,6 +100,7 @@ These failures were met on work that was built and run this round but is not in 
 - **Capture edge moved on estimates.** ADC 0's capture was first moved to Q's falling edge on estimates. The encoder deck then measured 70.0 ps of setup but only 34.1 ps of hold on Q's edge at slow, against 40.7 ps and 63.7 ps on I's falling edge, which was kept.
 - **Late comparators that were not late.** A comparator repeats its last decision for inputs within 2 to 5 mV of its threshold after a 25 mV sample the other way, so a late-comparator case centred on zero was decided at the normal delay. The encoder deck finds the balance point for a fixed history first (+4.574 mV at slow) and sweeps around it.
 - **Threshold mismatch over the limit.** With preamp averaging, dummy preamps and 16-unit followers, the staircase adc bench gave 6.19, 4.73, 8.55, 6.50 and 10.72 mV in samples 1 to 5 of 16 at typical. The bench with a static pass and five clocked samples a comparator, on the same design with the retimed encoder, gave 4.48, 5.76, 5.90, 8.53, 4.34, 5.45, no value (operating point failed), 5.19, 4.43, 9.39, 5.55, 13.46, 6.15, 9.95, 8.78 and 8.73 mV in samples 1 to 16, and 3.43, 4.45, 4.04 and 2.62 mV with nominal devices at typical, slow, cold and fast. The cause of the large samples was not isolated. The product's comparator (no averaging, eight preamp and follower units a side) gives 3.82 to 13.08 mV over the same 16 samples, three over 8 mV.
+- **Encoder code-error rate not reached.** A capture deck at slow (one flash ADC with ADC 0's first 1:2, clocks from the bench because the lane's clock path gave no operating point there) stepped one comparator's input by decades about its balance point. The balance points sit 7 to 19 mV from the static thresholds at slow and moved 6 to 8 mV between the deck's calibration and second runs, because the filler samples before each test input moved with each case's correction, so t2, t4 and t6 saw no less than 1.1, 1.9 and 3.4 mV and every captured code was within 1 LSB. The rate stays 0 in the model. Moving only the test inputs and repeating until the smallest inputs straddle the balance point is the fix, not built. The deck was generated and its generator not kept, so it is not in the project.
 - **adc bench cost.** The clocked staircase cost 5 to 6 CPU minutes a sample. A static pass on cut cells with five clocked samples a comparator brought a mismatch sample to 141 to 375 s, most near 280 s, because the cut cells draw their mismatch in another order, so a sample's windows were centred on nominal thresholds and often missed. The static pass now runs on the whole bench with the clocked run's netlist, so it draws the same mismatch, and duplicate units are merged in nominal runs. On the product's comparator a nominal run costs about 125 to 190 CPU s with the memory test and a mismatch sample about 130 s.
 - **Static thresholds by dc sweep.** A dc sweep of the whole adc bench fell back to gmin stepping at every point and stopped after 35 points in 3 CPU minutes, as the threshold deck's sweep had. The static pass ramps the drive in a transient instead.
 - **Static ramp stopped at slow and fast.** With a 10 ps step cap the static ramp stopped on a time step too small at slow and fast. A 5 ps cap runs at every corner, with 2 ps as a fallback.
