@@ -156,7 +156,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The plan's bench budgets came to about 110 minutes of CI on 2 cores.
      - major
      - A lane corner at most 1,300 CPU s, thresholds by a short search, and 180 CPU minutes for the whole sign-off run.
-     - Every bench prints ``cpu_s`` and ``.ci/run`` prints its wall time, the benches' CPU sum and a projection for 2 cores. With identical parallel branches joined, the lane took 976, 894, 1,152 and 1,148 CPU s at typical, slow, cold and fast in runs of ``signoff sim`` on a shared machine and 1,005, 967, 1,202 and 1,220 CPU s in a run of ``.ci/run`` on a clean clone on 8 cores, where the sign-off benches took 6,039 CPU s with the fault runs and the whole script 6,394 CPU s (107 CPU minutes) and 1,790 s of wall time, at least 3,197 s projected on 2 cores.
+     - Every bench prints ``cpu_s`` and ``.ci/run`` prints its wall time, the benches' CPU sum and a projection for 2 cores. With the adc bench in the sign-off run (16 mismatch samples, four corners and its fault) and the re-biased spine, the lane took 1,056, 1,006, 1,282 and 1,267 CPU s at typical, slow, cold and fast in a run of ``.ci/run`` on a clean clone on 8 cores, where the sign-off benches took 9,276 CPU s with the fault runs and the whole script 9,507 CPU s (158 CPU minutes) and 1,828 s of wall time, at least 4,753 s projected on 2 cores. The adc bench's share is about 2,400 CPU s for its samples (sample 6 took 346 s on its solver fallbacks) and about 630 s each for its corners and its fault.
    * - P5
      - The plan listed per-ADC dividers, captured a 250 MHz stream on one 125 MHz edge, and let the PRBS checker lock on zeros.
      - minor

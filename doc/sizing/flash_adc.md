@@ -116,7 +116,7 @@ The highest Vce (`vce_max_v`) is taken over the operating point and the threshol
 
 These are nominal devices with the re-biased spine, from one `signoff sim signoff/kresta.toml adc --corner typical,slow,cold,fast --samples 0` run. The thresholds grow outwards from the ladder's nominal values because the follower's gain is below one, and the outer codes take the largest error at every corner. At slow the first window of th_7 missed and the second run found it. At slow the master keeps so much of the previous sample that the rising and falling crossings of th_7 lie 16 mV apart, and the first window was too narrow for it.
 
-The memory test does not isolate the comparator. At typical the taps themselves still carry the previous sample's sign at the comparators' clock edge in all 14 small samples, by 3.11 to 16.46 mV, and the comparators decide every one of them as their own taps say (`memory_taps_lagging` 14, `memory_against_own_input` 0 in `signoff sim signoff/kresta.toml adc --corner typical`). So at typical the misses come from the follower and ladder not settling within a sample after a jump of up to 350 mV, not from the comparator (comparator note).
+The memory test does not isolate the comparator. At typical the taps themselves still carry the previous sample's sign at the comparators' clock edge in all 14 small samples, by 3.11 to 16.46 mV, and the comparators decide every one of them as their own taps say (`memory_taps_lagging` 14, `memory_against_own_input` 0 in `signoff sim signoff/kresta.toml adc --corner typical`). So at typical the misses come from the follower and ladder not settling within a sample after a jump of up to 350 mV, not from the comparator (comparator note). At fast, where every small sample decides as its follower-input overdrive says, the taps still lag in 11 of 14 at the clock crossing and 10 decisions go against them, so there the comparators' effective sampling instant falls after their clock crossing, and the tap counts read at the crossing are only a guide.
 
 Mismatch, 16 fixed-seed samples at typical (`signoff sim signoff/kresta.toml adc --corner typical --samples 16`), worst threshold error in mV:
 
