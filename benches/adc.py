@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -38,18 +37,9 @@ def netlists(corner):
     return header_text, cells_text
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main():
     args = arguments()
-    if not args.dir:
-        raise SystemExit("no run folder: set SIGNOFF_DIR or --dir")
-    folder = Path(args.dir).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = spice.run_folder(args.dir)
     header_text, cells_text = netlists(args.corner)
     (folder / "header.spice").write_text(header_text)
     (folder / "cells.spice").write_text(cells_text)
@@ -161,7 +151,7 @@ def main():
     print("# hysteresis mV: " + " ".join(f"{h:.2f}" for h in result["hysteresis"]))
     print(f"hysteresis_mv = {result['hysteresis_max']:.3f}")
     print(f"# wall seconds {time.time() - started:.0f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -85,21 +84,9 @@ def vdd_of(header_text):
     raise SystemExit("header gives no vdd")
 
 
-def cpu_seconds():
-    """User and system time of this process and of the ngspice runs it waited for."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
-
-
 def main():
     args = arguments()
-    if not args.dir:
-        raise SystemExit("no run folder: set SIGNOFF_DIR or --dir")
-    folder = Path(args.dir).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = spice.run_folder(args.dir)
     header_text, cells_text = netlists(args)
     (folder / "header.spice").write_text(header_text)
     (folder / "cells.spice").write_text(cells_text)
@@ -119,7 +106,7 @@ def main():
     stages = {}
 
     def stage(name):
-        stages[name] = cpu_seconds() - sum(stages.values())
+        stages[name] = spice.cpu_seconds() - sum(stages.values())
 
     # CHANNEL LOSS
     loss = lane.channel_loss()
@@ -182,7 +169,7 @@ def main():
           f"front-end fit error {agreement['fit_error']:.1e} of the peak")
     stage("AMI agreement")
     print("# cpu s by stage: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in stages.items()))
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
     if result["demux_mismatches"]:
         raise SystemExit("ADC 0's first 1:2 outputs differ from its encoder codes")
 

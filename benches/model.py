@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kresta import ami, modelblocks  # noqa: E402
+from kresta import ami, modelblocks, spice  # noqa: E402
 
 CONVERGENCE_PPM = [50.0, -50.0, 100.0, -100.0, 150.0, -150.0, 200.0, -200.0]
 CONVERGENCE_US = 240.0
@@ -109,10 +109,7 @@ def stretch_ch18(corner, fit, seed):
 
 def main():
     args = arguments()
-    if not args.dir:
-        raise SystemExit("no run folder: set SIGNOFF_DIR or --dir")
-    folder = Path(args.dir).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = spice.run_folder(args.dir)
     header_text, cells_text = netlists(args.corner)
 
     mark = os.times()

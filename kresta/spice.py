@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -30,6 +31,24 @@ BIAS_START = (("ref", 1.2), ("core", 1.04), ("su", 0.0))
 def bias_start(path):
     """A .nodeset line for the bias block instance at path (for example xlane.xbias)."""
     return ".nodeset " + " ".join(f"v({path}.{node})={volts:g}" for node, volts in BIAS_START)
+
+
+def cpu_seconds():
+    """User and system time of this process and of the ngspice runs it waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def run_folder(directory):
+    """A bench's run folder, made if missing; a bench without one stops."""
+    if not directory:
+        raise SystemExit("no run folder: set SIGNOFF_DIR or --dir")
+    folder = Path(directory).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
 
 
 def prepare(folder):

@@ -307,19 +307,7 @@ def test_window_missed_moves_towards_the_threshold(side):
 def memory_rows(plan, thresholds, memory_mv):
     """Slots read from an ADC whose comparator k flips at thresholds[k-1], moved by memory_mv
     towards the previous decision."""
-    rows = []
-    last = [0] * len(thresholds)
-    for slot in plan.slots:
-        value = slot.target_mv
-        masters, bits = [], []
-        for k, threshold in enumerate(thresholds, start=1):
-            shifted = threshold + (memory_mv if last[k - 1] == 0 else -memory_mv)
-            masters.append((value - shifted) * 1e-2)
-            bits.append(int(value > shifted))
-        last = bits
-        rows.append((value, masters, bits))
-    rows[0] = None
-    return rows
+    return synthetic_rows(plan, thresholds, hysteresis=memory_mv)
 
 
 def test_memory_slots_follow_their_large_samples():

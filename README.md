@@ -34,7 +34,7 @@ Every figure is from the schematic: no block has been drawn yet. The lane figure
 
 These lane figures come from the clean-clone run of `.ci/run`, with each ADC's clock spine and ADC 0's first 1:2 clock AC-coupled and re-biased (design review L5) and the follower tails' collectors behind 125 ohm. At typical the AMI eye sits one decision level below the transistor eye, so `ami_agreement` is not met there and stands on the pending list. The capture setup at slow is under the 25 ps that the design review asks for. It is on the pending list, with the repair that was built but is not in the lane yet. The front end's return loss from its own block deck (`benches/unit/rx_frontend_ac.sp`, schematic, pads included) is 12.2 dB at typical and 11.8 dB at slow and cold, against the 9 dB row, which is judged on the extracted layout once it is drawn.
 
-The adc bench (`benches/adc.py`, schematic) measures one flash ADC's seven clocked thresholds at the follower input, with the front end, the ADC's clock driver and its next stages, and runs a memory test of the comparators (`doc/sizing/flash_adc.md`). The corner figures are on nominal devices, and the mismatch figure is the worst of 16 fixed-seed samples at typical.
+The adc bench (`benches/adc.py`, schematic) measures one flash ADC's seven clocked thresholds at the follower input, with the front end, the ADC's clock driver and its next stages, and runs a memory test of the comparators (`doc/sizing/flash_adc.md`). The corner figures are on nominal devices, and the mismatch figure is the worst of 16 fixed-seed samples at typical, all from the clean-clone run of `.ci/run` (`signoff run`), schematic.
 
 | figure | typical | slow | cold | fast | specification |
 |---|---|---|---|---|---|

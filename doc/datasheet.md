@@ -65,7 +65,7 @@ The decided bits are compared with the bits sent, at the lag where the two strea
 
 The runs spent 30 to 53 s on the operating point and ac analysis, 20 to 22 s on the clock delay (56 s at typical, where its operating point fell back to the sparse solver), 36 to 46 s on the thresholds, about 1 s each on the link model, the decision and the AMI comparison, and 847 to 1,172 s on the transient. The operating point converged with KLU at every corner once the bandgap core and the first 1:2s' clock re-bias were started near their working state. Joining identical parallel branches (95 nets, tail units on their own emitter resistors) before merging exact duplicates leaves 1,174 npn13G2 in the flattened lane against 1,488 (counted on the netlists with `kresta/netlist.py`), with every captured code and figure the same as before. The four ADCs gave the same thresholds to 0.1 mV at each corner, as they should without the mismatch library. The capture setup at slow, 14.7 ps, is short of the 25 ps that finding L1 of the kresta design review asks for. The retimed encoder that L1 calls for was built and passed its own deck, but it is not in the lane yet (failure notes). The comparators' clock spine and the first 1:2's clock are AC-coupled and re-biased near 0.6 vcc, which brings the lowest tail at cold to 0.42 V (an encoder tail unit). With that change the eye at fast fell from 151.3 to 128.2 mV, and the cause was not isolated (flash ADC note). The RTL adapted the eight coefficients over 400 words (51 200 samples) of the link model at +200 ppm, with no model errors, before the lane was decided. At typical the coefficients were 4.8, 21.9, 50.1, 27.5, 20.3, 10.8, 3.7 and -3.0 mV with S_AVE 128.5 mV.
 
-At typical the AMI eye sits one decision level (about half an LSB) below the transistor eye, 22.1% apart, so `ami_agreement` is not met there. Before the follower tails' collectors were put behind 125 ohm the same comparison read 2.9% (108.6 mV) with an unchanged transistor eye, so one sample near a threshold is quantised differently by the model. Which sample, and whether the model's static thresholds (the comparators decide at clocked ones, up to about 2 mV apart in the adc bench) are the cause, was not isolated.
+At typical the AMI eye sits one decision level (about half an LSB) below the transistor eye, 22.1% apart, so `ami_agreement` is not met there. With the re-biased spine alone the same comparison read 2.9% (108.6 mV against 105.5 mV), and with the follower tail resistors alone 3.0%, so with both one sample near a threshold is likely quantised differently by the model. Which sample, and whether the model's static thresholds (the comparators decide at clocked ones, up to about 2 mV apart in the adc bench) are the cause, was not isolated.
 
 The AMI comparison runs the IBIS-AMI library with the lane's own front-end response (a vector fit of its ac sweep), its per-ADC thresholds, its start phase and its bits, coefficients preset to the lane's and frozen, and no noise or jitter, since the transistor transient has none (`doc/model.md`).
 
