@@ -3,9 +3,16 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all lib ibis model ami-eye rtl logic channel test lane lane-behavioural crossed signoff clean
+.PHONY: all lib ibis gds layout model ami-eye rtl logic channel test lane lane-behavioural crossed signoff clean
 
-all: lib ibis
+all: lib ibis gds
+
+gds:
+	$(PYTHON) layout/rx_frontend.py build/gds/rx_frontend.gds
+
+layout: gds
+	signoff run signoff/rx_frontend.toml
+	signoff extract signoff/rx_frontend.toml rx_frontend
 
 lib:
 	$(MAKE) -C model

@@ -3,8 +3,6 @@
 * TERMINATION
 XRtermp inp vterm vss rppd w=10e-6 l=1.67e-6 ; 50 ohm, wide for current and matching
 XRtermn inn vterm vss rppd w=10e-6 l=1.67e-6 ; 50 ohm
-Cwinp inp vss 12f ; 60 um from pad to termination and pair
-Cwinn inn vss 12f ; 60 um from pad to termination and pair
 
 * VTERM
 * A divider puts vterm near 0.76 vcc, so the CTLE keeps its tail headroom at cold and its Vce under 1.6 V at the fast corner.
@@ -36,8 +34,6 @@ XRsp emitp degp vss rppd w=10e-6 l=1.59e-6 ; 48 ohm, sets the high-frequency gai
 XRsn emitn degn vss rppd w=10e-6 l=1.59e-6 ; 48 ohm
 XRe degp degn vss rppd w=2e-6 l=1.74e-6 ; sets the low-frequency gain, 260 ohm
 XCe degp degn cap_cmim w=18.3e-6 l=18.3e-6 ; zero near 1.2 GHz
-Cwdegp degp vss 5f ; 30 um to the tail units
-Cwdegn degn vss 5f ; 30 um to the tail units
 XQtp1 degp vbn etp1 vss npn13G2 Nx=1 ; tail unit, eight give 2 mA a side
 XRtp1 etp1 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XQtp2 degp vbn etp2 vss npn13G2 Nx=1 ; tail unit, eight give 2 mA a side
@@ -72,8 +68,6 @@ XQtn8 degn vbn etn8 vss npn13G2 Nx=1 ; tail unit, eight give 2 mA a side
 XRtn8 etn8 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XRLp vcc ctlp vss rppd w=6e-6 l=1.87e-6 ; 92 ohm, drop of 0.18 V puts the ADC common mode near vcc - 1 V
 XRLn vcc ctln vss rppd w=6e-6 l=1.87e-6 ; 92 ohm
-Cwctlp ctlp vss 15f ; 80 um to the four follower bases
-Cwctln ctln vss 15f ; 80 um to the four follower bases
 
 * FOLLOWERS
 XQf0p1 vcc ctlp out0p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
@@ -101,7 +95,6 @@ XRft0p7 eft0p7 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XQft0p8 ftc0p vbn eft0p8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft0p8 eft0p8 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XRfc0p out0p ftc0p vss rppd w=8e-6 l=3.6e-6 ; 125 ohm over the tails, whose Vce the signal took past 1.6 V at fast
-Cwout0p out0p vss 20f ; 100 um to the ADC ladder tap
 XQf0n1 vcc ctln out0n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf0n2 vcc ctln out0n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf0n3 vcc ctln out0n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
@@ -127,7 +120,6 @@ XRft0n7 eft0n7 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XQft0n8 ftc0n vbn eft0n8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft0n8 eft0n8 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XRfc0n out0n ftc0n vss rppd w=8e-6 l=3.6e-6 ; 125 ohm over the tails, whose Vce the signal took past 1.6 V at fast
-Cwout0n out0n vss 20f ; 100 um to the ADC ladder tap
 XQf1p1 vcc ctlp out1p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf1p2 vcc ctlp out1p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf1p3 vcc ctlp out1p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
@@ -153,7 +145,6 @@ XRft1p7 eft1p7 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XQft1p8 ftc1p vbn eft1p8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft1p8 eft1p8 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XRfc1p out1p ftc1p vss rppd w=8e-6 l=3.6e-6 ; 125 ohm over the tails, whose Vce the signal took past 1.6 V at fast
-Cwout1p out1p vss 20f ; 100 um to the ADC ladder tap
 XQf1n1 vcc ctln out1n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf1n2 vcc ctln out1n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf1n3 vcc ctln out1n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
@@ -179,7 +170,6 @@ XRft1n7 eft1n7 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XQft1n8 ftc1n vbn eft1n8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft1n8 eft1n8 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XRfc1n out1n ftc1n vss rppd w=8e-6 l=3.6e-6 ; 125 ohm over the tails, whose Vce the signal took past 1.6 V at fast
-Cwout1n out1n vss 20f ; 100 um to the ADC ladder tap
 XQf2p1 vcc ctlp out2p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf2p2 vcc ctlp out2p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf2p3 vcc ctlp out2p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
@@ -205,7 +195,6 @@ XRft2p7 eft2p7 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XQft2p8 ftc2p vbn eft2p8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft2p8 eft2p8 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XRfc2p out2p ftc2p vss rppd w=8e-6 l=3.6e-6 ; 125 ohm over the tails, whose Vce the signal took past 1.6 V at fast
-Cwout2p out2p vss 20f ; 100 um to the ADC ladder tap
 XQf2n1 vcc ctln out2n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf2n2 vcc ctln out2n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf2n3 vcc ctln out2n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
@@ -231,7 +220,6 @@ XRft2n7 eft2n7 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XQft2n8 ftc2n vbn eft2n8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft2n8 eft2n8 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XRfc2n out2n ftc2n vss rppd w=8e-6 l=3.6e-6 ; 125 ohm over the tails, whose Vce the signal took past 1.6 V at fast
-Cwout2n out2n vss 20f ; 100 um to the ADC ladder tap
 XQf3p1 vcc ctlp out3p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf3p2 vcc ctlp out3p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf3p3 vcc ctlp out3p vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
@@ -257,7 +245,6 @@ XRft3p7 eft3p7 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XQft3p8 ftc3p vbn eft3p8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft3p8 eft3p8 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XRfc3p out3p ftc3p vss rppd w=8e-6 l=3.6e-6 ; 125 ohm over the tails, whose Vce the signal took past 1.6 V at fast
-Cwout3p out3p vss 20f ; 100 um to the ADC ladder tap
 XQf3n1 vcc ctln out3n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf3n2 vcc ctln out3n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
 XQf3n3 vcc ctln out3n vss npn13G2 Nx=1 ; follower unit, eight a side for the ADC threshold budget
@@ -283,5 +270,4 @@ XRft3n7 eft3n7 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XQft3n8 ftc3n vbn eft3n8 vss npn13G2 Nx=1 ; follower tail unit, 2 mA drives 350 fF of ladder
 XRft3n8 eft3n8 vss vss rppd w=1e-6 l=1.5e-6 ; tail unit degeneration
 XRfc3n out3n ftc3n vss rppd w=8e-6 l=3.6e-6 ; 125 ohm over the tails, whose Vce the signal took past 1.6 V at fast
-Cwout3n out3n vss 20f ; 100 um to the ADC ladder tap
 .ends rx_frontend
