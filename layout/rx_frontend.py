@@ -93,6 +93,7 @@ class Drawing:
         self.cell = cell
         self.kit = {c.name: c for c in library.cells}
         self.trunks = {}
+        self.notes = []
 
     def rect(self, layer, x0, y0, x1, y1):
         number, datatype = LAYERS[layer]
@@ -253,6 +254,7 @@ def build(gds_path):
             drawing.stack(x + offset, termination_high, "M1", "TM1")
         drawing.stack(x, termination_low, "M1", "M5")
     vterm_bar_y = termination_high
+    drawing.notes.append(("termination", 0.0, termination_y + 4.0))
     drawing.rect("TM1", -vterm_x - VTERM_WIDTH / 2, vterm_bar_y - 0.9, vterm_x + VTERM_WIDTH / 2, vterm_bar_y + 0.9)
 
     # INPUT PAIR
@@ -283,6 +285,7 @@ def build(gds_path):
         emit_tracks = tracks
     for net, track in (("inp", inp_y), ("inn", inn_y)):
         drawing.track(net, track, input_left, input_right)
+    drawing.notes.append(("CTLE pair", input_right + 20.0, (upper_y + lower_y) / 2))
 
     # input route, Metal5 from the pins over the termination to the base buses
     top_edge = vterm_bar_y + 2.0
@@ -321,6 +324,7 @@ def build(gds_path):
     size = RC_DEGENERATION
     body_y = tail_tracks["degn"] + 1.5
     draw_resistor(drawing, size, 16.0, body_y, (16.5, tail_tracks["degp"]), (17.5, tail_tracks["degn"]))
+    drawing.notes.append(("RC degeneration", 0.0, cap_y + RC_CAP + 0.5))
 
     # CTLE TAILS
     sides = interleave(2 * CTLE_TAIL_UNITS)
@@ -329,6 +333,7 @@ def build(gds_path):
     drawing.track("degp", tail_tracks["degp"], array_left, array_right)
     drawing.track("degn", tail_tracks["degn"], array_left, array_right)
     rail_nets = [("vbn", lane["vbn"]), ("vss", lane["vss"])]
+    drawing.notes.append(("CTLE tails", array_left - 30.0, ctle_tail_y))
     tail_rows = [(ctle_tail_y, tail_tracks)]
 
     # FOLLOWERS
@@ -384,6 +389,8 @@ def build(gds_path):
             draw_resistor(drawing, size, body_x, body_y, (sign * (column_a + 3.5), tracks[out]),
                           (sign * (column_a - 3.0), tail_tracks[tail]))
         tail_rows.append((tail_y, tail_tracks))
+        drawing.notes.append((f"followers {pair}", array_left - 30.0, follower_y))
+        drawing.notes.append((f"tails {pair}", array_left - 30.0, tail_y))
         y = tail_y + NPN_BOTTOM - TRACK_OFFSET - 2 * TRACK_PITCH
 
     # SUPPLY TRACKS OF THE TAIL ROWS
@@ -416,6 +423,7 @@ def build(gds_path):
         tab_x = x - 10.0 if x > 0 else x + 10.0
         drawing.rect("M5", tab_x - 1.0, caps_top, tab_x + 1.0, vss_rail_y + 0.5)
         drawing.stack(tab_x, vss_rail_y, "M3", "M5")
+    drawing.notes.append(("vterm decoupling", 0.0, caps_top - DECOUPLING_CAP / 2))
     for left, right in zip(cap_x, cap_x[1:]):
         drawing.rect("TM1", left + DECOUPLING_CAP / 2 - 2.0, caps_top - 22.0, right - DECOUPLING_CAP / 2 + 2.0, caps_top - 18.0)
 
@@ -443,25 +451,29 @@ def build(gds_path):
 
     library.add(top, *top.dependencies(True))
     library.write_gds(str(gds_path))
-    return library, top
+    return drawing
 
 
 # FIGURE
-def plot(top, png_path):
+def plot(drawing, png_path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
 
-    colours = {(8, 0): "#1f77b4", (10, 0): "#2ca02c", (30, 0): "#d62728", (50, 0): "#9467bd",
-               (67, 0): "#8c564b", (126, 0): "#e377c2", (36, 0): "#7f7f7f", (1, 0): "#bcbd22",
-               (5, 0): "#17becf"}
-    figure, axes = plt.subplots(figsize=(6.5, 7.5), dpi=110)
+    colours = {(1, 0): ("Activ", "#bcbd22"), (5, 0): ("GatPoly", "#17becf"), (8, 0): ("Metal1", "#1f77b4"),
+               (10, 0): ("Metal2", "#2ca02c"), (30, 0): ("Metal3", "#d62728"), (50, 0): ("Metal4", "#9467bd"),
+               (67, 0): ("Metal5", "#8c564b"), (36, 0): ("MIM", "#7f7f7f"), (126, 0): ("TopMetal1", "#e377c2")}
+    top = drawing.cell
+    figure, axes = plt.subplots(figsize=(7.5, 7.5), dpi=110)
     polygons = top.get_polygons()
-    for key, colour in colours.items():
+    for key, (name, colour) in colours.items():
         shapes = [p.points for p in polygons if (p.layer, p.datatype) == key]
         if shapes:
-            axes.add_collection(PolyCollection(shapes, facecolor=colour, edgecolor="none", alpha=0.35))
+            axes.add_collection(PolyCollection(shapes, facecolor=colour, edgecolor="none", alpha=0.35, label=name))
+    for text, x, y in drawing.notes:
+        axes.text(x, y, text, ha="center", va="center", fontsize=7,
+                  bbox={"facecolor": "white", "edgecolor": "none", "alpha": 0.8, "pad": 1})
     (x0, y0), (x1, y1) = top.bounding_box()
     axes.set_xlim(x0 - 2, x1 + 2)
     axes.set_ylim(y0 - 2, y1 + 2)
@@ -469,6 +481,7 @@ def plot(top, png_path):
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title("rx_frontend")
+    axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7, frameon=False)
     figure.tight_layout()
     figure.savefig(png_path)
 
@@ -478,9 +491,9 @@ def main():
     parser.add_argument("gds", nargs="?", default="build/gds/rx_frontend.gds")
     parser.add_argument("--png", help="also write a plot of the drawn layers")
     args = parser.parse_args()
-    _, top = build(args.gds)
+    drawing = build(args.gds)
     if args.png:
-        plot(top, args.png)
+        plot(drawing, args.png)
 
 
 if __name__ == "__main__":
