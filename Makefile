@@ -3,7 +3,7 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all lib ibis model ami-eye rtl logic channel test lane lane-behavioural crossed signoff clean
+.PHONY: all lib ibis model ami-eye rtl logic channel test lane lane-behavioural rl crossed signoff clean
 
 all: lib ibis
 
@@ -27,8 +27,11 @@ build/rtl/libkresta_rtl.so: $(RTL_SOURCES) rtl/verilator/kr_harness.cpp
 logic: lib
 	signoff sim signoff/kresta.toml logic
 
-ibis: lib
-	$(PYTHON) model/configure.py
+# C_comp is the rl measurement at typical on this front-end netlist
+FRONTEND_NETLIST = spice/rx_frontend.sp
+FRONTEND_VIEW = schematic
+ibis: lib $(FRONTEND_NETLIST)
+	$(PYTHON) model/configure.py --frontend $(FRONTEND_NETLIST) --frontend-view $(FRONTEND_VIEW)
 
 SJ ?= 0.3UI
 FOFF ?= 200ppm
@@ -48,6 +51,9 @@ test: lib rtl
 
 lane: lib
 	signoff sim signoff/kresta.toml lane --corner $(CORNER)
+
+rl:
+	signoff sim signoff/kresta.toml rl --corner $(CORNER)
 
 SWAP ?=
 lane-behavioural: lib

@@ -15,11 +15,12 @@ from pyibisami.ami.config import mk_model  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kresta import ami, modelblocks, spice  # noqa: E402
+from kresta import ami, modelblocks, returnloss, spice  # noqa: E402
 
 MODEL_NAME = "kresta_ami"
 CELLS = ["bias", "rx_frontend", "clock_buffer", "comparator", "encoder", "demux_cml", "divider_cml", "retimer",
          "flash_adc"]
+RL_CELLS = ["bias", "comparator", "encoder", "flash_adc"]
 
 
 def value(usage, kind, default, description):
@@ -64,13 +65,13 @@ def ami_parameters(corner, fit):
     }
 
 
-def ibis_parameters(c_comp_f):
+def ibis_parameters(c_comp_f, view):
     return {
         "version": "7.0",
         "file_name": f"{MODEL_NAME}.ibs",
         "file_rev": "0.1",
         "copyright": "kresta",
-        "source": "kresta receiver, schematic front end at the typical corner",
+        "source": f"kresta receiver, C_comp from the {view} front end at the typical corner",
         "component": "kresta",
         "manufacturer": "kresta",
         "r_pkg": [0.0, 0.0, 0.0],
@@ -90,10 +91,34 @@ def ibis_parameters(c_comp_f):
     }
 
 
+def precise_c_comp(ibis_text, c_comp_f):
+    """The .ibs text with C_comp in fF to one decimal in place of the template's 10 fF steps."""
+    lines = ibis_text.splitlines(keepends=True)
+    found = [k for k, line in enumerate(lines) if line.split()[:1] == ["C_comp"]]
+    if len(found) != 1:
+        raise SystemExit(f"the .ibs holds {len(found)} C_comp lines, expected one")
+    value = f"{c_comp_f * 1e15:.1f}f"
+    lines[found[0]] = f"C_comp     {value}   {value}   {value}\n"
+    return "".join(lines)
+
+
+def input_capacitance(folder, frontend):
+    """The rl bench's cin_ff at typical, taken on the given front-end netlist."""
+    try:
+        cells = "\n".join((ROOT / f"spice/{name}.sp").read_text() for name in RL_CELLS)
+        cells += "\n" + Path(frontend).read_text()
+        result = returnloss.measure(folder, spice.corner_header("typical"), cells)
+    except (spice.SpiceError, OSError, ValueError) as error:
+        raise SystemExit(f"C_comp not measured: {error}")
+    return result["cin_f"]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=str(ROOT / "build" / "model"))
     parser.add_argument("--run", default=str(ROOT / "build" / "model" / "configure"))
+    parser.add_argument("--frontend", required=True, help="rx_frontend netlist that C_comp is measured on")
+    parser.add_argument("--frontend-view", required=True, choices=["schematic", "extracted"])
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -104,24 +129,27 @@ def main():
                                                   spice.CORNERS["typical"]["vdd"])
     fit = ami.fit_front_end(corner.frequency, corner.response)
 
-    # C_comp is the schematic front end's input capacitance a side plus the 150 fF pad until the
-    # extracted front end exists.
-    c_comp = corner.cin_f + ami.PAD_F
-    description = (f"kresta blind 2x ADC receiver, typical corner, C_comp from the schematic front end "
-                   f"({corner.cin_f * 1e15:.1f} fF) plus the 150 fF pad")
+    # C_COMP
+    cin = input_capacitance(Path(args.run) / "rl", args.frontend)
+    c_comp = cin + returnloss.PAD_F
+    description = (f"kresta blind 2x ADC receiver, typical corner, C_comp from the rl bench's input capacitance "
+                   f"of the {args.frontend_view} front end at 8 GHz ({cin * 1e15:.1f} fF) plus the 150 fF pad")
 
     # FILES
     # mk_model also renders a C++ file from a template beside its outputs; the model's C++ is
     # written by hand, so an empty template is given in a scratch folder.
     with tempfile.TemporaryDirectory() as scratch:
         (Path(scratch) / f"{MODEL_NAME}.cpp.em").write_text("")
-        mk_model(ibis_parameters(c_comp), ami_parameters(corner, fit), MODEL_NAME, description, out_dir=scratch)
-        for suffix in (".ami", ".ibs"):
-            shutil.copy(Path(scratch) / f"{MODEL_NAME}{suffix}", out / f"{MODEL_NAME}{suffix}")
+        mk_model(ibis_parameters(c_comp, args.frontend_view), ami_parameters(corner, fit), MODEL_NAME, description,
+                 out_dir=scratch)
+        shutil.copy(Path(scratch) / f"{MODEL_NAME}.ami", out / f"{MODEL_NAME}.ami")
+        ibis_text = (Path(scratch) / f"{MODEL_NAME}.ibs").read_text()
+        (out / f"{MODEL_NAME}.ibs").write_text(precise_c_comp(ibis_text, c_comp))
     library = out / "libkresta_ami.so"
     if not library.is_file():
         raise SystemExit(f"{library} is missing; build it with `make lib`")
     shutil.copy(library, out / f"{MODEL_NAME}_x86_amd64.so")
+    print(f"cin_ff = {cin * 1e15:.2f} ({args.frontend_view} front end, {args.frontend})")
     print(f"c_comp_ff = {c_comp * 1e15:.1f}")
     print(f"wrote {out / (MODEL_NAME + '.ami')} and {out / (MODEL_NAME + '.ibs')}")
 
