@@ -32,7 +32,7 @@ Every figure is from the schematic: no block has been drawn yet. The lane figure
 | lowest tail Vce at the operating point | 0.58 V | 0.55 V | 0.42 V | 0.64 V | at least 0.4 V |
 | CPU time of the lane bench | 1034 s | 1002 s | 1280 s | 1269 s | at most 1,300 s (design review P4) |
 
-These lane figures come from the clean-clone run of `.ci/run`, with each ADC's clock spine and ADC 0's first 1:2 clock AC-coupled and re-biased (design review L5) and the follower tails' collectors behind 125 ohm. At typical the AMI eye sits one decision level below the transistor eye, so `ami_agreement` is not met there and stands on the pending list. The capture setup at slow is under the 25 ps that the design review asks for. It is on the pending list, with the repair that was built but is not in the lane yet. The front end's return loss from its own block deck (`benches/unit/rx_frontend_ac.sp`, schematic, pads included) is 12.2 dB at typical and 11.8 dB at slow and cold, against the 9 dB row, which is judged on the extracted layout once it is drawn.
+These lane figures come from the clean-clone run of `.ci/run`, with each ADC's clock spine and ADC 0's first 1:2 clock AC-coupled and re-biased (design review L5) and the follower tails' collectors behind 125 ohm. At typical the AMI eye sits one decision level below the transistor eye, so `ami_agreement` is not met there and stands on the pending list. The capture setup at slow is under the 25 ps that the design review asks for. It is on the pending list, with the repair that was built but is not in the lane yet. The rl bench (`benches/rl.py`, `signoff sim` on commit e4046c8, schematic, pads included) reads a worst return loss of 12.23, 11.79, 11.82 and 12.53 dB at typical, slow, cold and fast, against the 9 dB row, which is judged on the extracted layout once it is drawn.
 
 The adc bench (`benches/adc.py`, schematic) measures one flash ADC's seven clocked thresholds at the follower input, with the front end, the ADC's clock driver and its next stages, and runs a memory test of the comparators (`doc/sizing/flash_adc.md`). The corner figures are on nominal devices, and the mismatch figure is the worst of 16 fixed-seed samples at typical, all from the clean-clone run of `.ci/run` (`signoff run`), schematic.
 
@@ -77,11 +77,12 @@ On a fresh chip machine, from the repository root, install the Python packages o
 | command | what it does |
 |---|---|
 | `make lib` | builds the back end library and the IBIS-AMI library `libkresta_ami.so` in `build/model` |
-| `make ibis` | measures the front end at typical and writes `kresta_ami.ami` and `kresta_ami.ibs` beside the library |
+| `make ibis` | measures the front end at typical, C_comp included, and writes `kresta_ami.ami` and `kresta_ami.ibs` beside the library |
 | `make test` | builds the libraries and runs the unit tests |
 | `make model SJ=0.3UI FOFF=200ppm` | measures the blocks at `CORNER`, runs the link model through the AMI library and prints its figures |
 | `make ami-eye CHANNEL=ch14` | measures the blocks at `CORNER` and prints the AMI model's inner eye through `AMI_GetWave` |
 | `make lane CORNER=typical` | runs the transistor lane at one corner through `signoff sim` |
+| `make rl CORNER=typical` | runs the return-loss bench at one corner through `signoff sim` |
 | `make lane-behavioural` | runs the same lane with behavioural stand-ins in `benches/behavioural` |
 | `make channel` | writes `benches/ch14.sp` and `benches/ch18.sp` from the channel model |
 | `make rtl` | builds the Verilator decider of the logic, `build/rtl/libkresta_rtl.so` |

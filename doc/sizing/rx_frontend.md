@@ -93,9 +93,26 @@ At cold the PRBS swing at the ADC input reaches +215 to -246 mV, so the outermos
 
 The table above predates the tail collector resistor. With the real flash ADC on the outputs the follower tails sat higher than with the ladder stand-in: the adc bench (`signoff sim signoff/kresta.toml adc`, schematic) read 1.587 V at the operating point at fast and 1.641 V over its threshold visits. With 125 ohm between each follower output and its tail collectors, the same bench reads the tails' Vce at 1.13 V (typical), 0.98 V (cold) and 1.23 V (fast) at the operating point, and 1.02 to 1.24 V, 0.87 to 1.08 V and 1.10 to 1.35 V over the visits. The resistor carries the whole tail current and adds nothing to the follower's output node.
 
+## Return loss
+
+The `rl` bench (`benches/rl.py`, run by `make rl` at one corner) holds the front end to the specification's return-loss rows. It builds the model bench's front-end deck: the bias block, the driver of 50 ohm a side at VTERM, the fixed 150 fF pads, and the four flash ADCs on the outputs with their clocks held in track. The flash ADCs are used in place of the ladder stand-in because they are the real next stage, and the model's C_comp is taken from the same run. At typical the block deck with the stand-in reads 53 fF and 12.2 dB, so the load moves Cin by about 1 fF.
+
+The ac sweep runs from 100 MHz to 8 GHz in 20 MHz steps. S11 is taken against 100 ohm from the differential impedance at the pads, pads included, and `return_loss_db` is the lowest return loss over the band. `cin_ff` is the imaginary part of one side's input admittance over omega at 8 GHz, less the 150 fF pad.
+
+Figures from `signoff sim signoff/kresta.toml rl --corner CORNER` on commit e4046c8, schematic.
+
+| corner | return_loss_db | cin_ff |
+|---|---|---|
+| typical | 12.23 | 51.70 |
+| slow | 11.79 | 53.19 |
+| cold | 11.82 | 52.96 |
+| fast | 12.53 | 49.03 |
+
+The input is capacitive across the band, so the worst point is 8 GHz. The 9 dB row holds with about 2.8 dB to spare, and the 12 dB stretch row is missed at slow and cold. With 200 fF more a side at the pins, as a wide Metal1 plate between pad and termination would add, the bench read 6.95 dB at typical (`benches/rl.py` run by hand on commit e4046c8 with both pin wire capacitors raised from 12 to 212 fF, schematic).
+
 ## Not done
 
-- The outputs are loaded by a ladder stand-in, not by the flash ADC netlist.
+- The unit decks load the outputs with a ladder stand-in, not with the flash ADC netlist. The rl and model benches use the flash ADCs.
 - The unit decks have no mismatch run. The adc bench's mismatch samples carry the CTLE pair and the followers (flash ADC note).
 - The unit decks have no noise analysis. The model bench takes the input-referred noise from a `.noise` run of the front end with a flash ADC (model note).
 - The slow corner was run in ac and in the pulse testbench but not in the PRBS transient.
