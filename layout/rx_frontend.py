@@ -55,8 +55,6 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 # KIT CELLS
 def kit_pcells(path):
-    # KLayout's module and the kit's PCell library are imported here, so a plain run without
-    # PDK_ROOT fails with the import error rather than later.
     python = PDK / "libs.tech/klayout/python"
     sys.path += [str(python), str(python / "pycell4klayout-api/source/python")]
     import klayout.db as db
@@ -106,7 +104,7 @@ class Drawing:
                                       x_reflection=flip != mirror))
 
     def stack(self, x, y, low, high, pad=0.5):
-        # one cut a level, with square pads; TopVia1 needs its own larger enclosures
+        # TopVia1 takes larger pads than the lower cuts
         for level in range(METALS.index(low), METALS.index(high)):
             lower, upper = METALS[level], METALS[level + 1]
             if upper == "TM1":
@@ -197,15 +195,14 @@ def draw_units(drawing, y0, flip, columns, sides, collector, emitter, base, trac
             drawing.stack(x + 4.5, y_track, "M1", "M3")
 
 
-def resistor_terminals(size, x, y):
-    width, length = size
-    return (y - 0.28, y + length + 0.28)
+def resistor_terminals(size, y):
+    return (y - 0.28, y + size[1] + 0.28)
 
 
 def draw_resistor(drawing, size, x, y, top, bottom):
     """x, y: lower left of the body. top, bottom: (x of the drop, track y)."""
     drawing.place(drawing.resistors[("rppd",) + size], x, y)
-    low, high = resistor_terminals(size, x, y)
+    low, high = resistor_terminals(size, y)
     for (drop_x, drop_y), terminal_y in ((top, high), (bottom, low)):
         if drop_y is None:
             continue
@@ -233,7 +230,8 @@ def build(gds_path):
             drawing.kit[cell.name] = cell
     drawing.resistors = made
 
-    wide_columns = unit_columns(2 * FOLLOWER_UNITS, PITCH)
+    widest = max(CTLE_TAIL_UNITS, FOLLOWER_UNITS, FOLLOWER_TAIL_UNITS)
+    wide_columns = unit_columns(2 * widest, PITCH)
     array_left = wide_columns[0] - NPN_HALF_WIDTH - 0.5
     array_right = wide_columns[-1] + 5.5
     lane = {"ctl": 75.0, "emit": 77.0, "vcc": 79.0, "vbn": 81.0, "vss": 83.0}
@@ -245,7 +243,7 @@ def build(gds_path):
     input_x = INPUT_PITCH
     y = 0.0
     termination_y = y - 4.0
-    termination_low, termination_high = resistor_terminals(TERMINATION, 0, termination_y)
+    termination_low, termination_high = resistor_terminals(TERMINATION, termination_y)
     for side, sign in (("p", -1), ("n", 1)):
         x = sign * input_x
         body_x = x - TERMINATION[0] / 2 if sign < 0 else x + TERMINATION[0] / 2
@@ -269,8 +267,9 @@ def build(gds_path):
     base = {"p": "inp", "n": "inn"}
     input_left = input_columns[0] - 1.5
     input_right = input_columns[-1] + 1.5
-    for row_y, flip, pattern in ((upper_y, False, "ABBAABBA"), (lower_y, True, "BAABBAAB")):
-        sides = ["p" if letter == "A" else "n" for letter in pattern]
+    upper_sides = interleave(CTLE_UNITS)
+    lower_sides = ["n" if side == "p" else "p" for side in upper_sides]
+    for row_y, flip, sides in ((upper_y, False, upper_sides), (lower_y, True, lower_sides)):
         tracks = {net: track_y(row_y, flip, "collector", order)
                   for order, net in enumerate(("ctlp", "ctln", "emitp", "emitn"))}
         tracks.update(inp=inp_y, inn=inn_y)
@@ -327,8 +326,7 @@ def build(gds_path):
     drawing.notes.append(("RC degeneration", 0.0, cap_y + RC_CAP + 0.5))
 
     # CTLE TAILS
-    sides = interleave(2 * CTLE_TAIL_UNITS)
-    draw_units(drawing, ctle_tail_y, False, wide_columns, sides, {"p": "degp", "n": "degn"}, None,
+    draw_units(drawing, ctle_tail_y, False, unit_columns(2 * CTLE_TAIL_UNITS, PITCH), interleave(2 * CTLE_TAIL_UNITS), {"p": "degp", "n": "degn"}, None,
                {"p": "vbn", "n": "vbn"}, tail_tracks)
     drawing.track("degp", tail_tracks["degp"], array_left, array_right)
     drawing.track("degn", tail_tracks["degn"], array_left, array_right)
@@ -346,7 +344,7 @@ def build(gds_path):
                   out_n: track_y(follower_y, False, "collector", 2),
                   "ctlp": track_y(follower_y, False, "base", 0),
                   "ctln": track_y(follower_y, False, "base", 1)}
-        draw_units(drawing, follower_y, False, wide_columns, interleave(2 * FOLLOWER_UNITS),
+        draw_units(drawing, follower_y, False, unit_columns(2 * FOLLOWER_UNITS, PITCH), interleave(2 * FOLLOWER_UNITS),
                    {"p": "vcc", "n": "vcc"}, {"p": out_p, "n": out_n}, {"p": "ctlp", "n": "ctln"}, tracks)
         for net, x0, x1 in (("vcc", -lane["vcc"] - 0.5, lane["vcc"] + 0.5),
                             (out_p, -edge, array_right), (out_n, array_left, edge),
@@ -376,7 +374,7 @@ def build(gds_path):
                        tail_n: track_y(tail_y, False, "collector", 1),
                        "vbn": track_y(tail_y, False, "base", 0),
                        "vss": track_y(tail_y, False, "base", 1)}
-        draw_units(drawing, tail_y, False, wide_columns, interleave(2 * FOLLOWER_TAIL_UNITS),
+        draw_units(drawing, tail_y, False, unit_columns(2 * FOLLOWER_TAIL_UNITS, PITCH), interleave(2 * FOLLOWER_TAIL_UNITS),
                    {"p": tail_p, "n": tail_n}, None, {"p": "vbn", "n": "vbn"}, tail_tracks)
         drawing.track(tail_p, tail_tracks[tail_p], -column_a - 5.0, array_right)
         drawing.track(tail_n, tail_tracks[tail_n], array_left, column_a + 5.0)
@@ -429,13 +427,13 @@ def build(gds_path):
 
     # divider legs, vterm brought down on TopMetal1 to the cap plates
     divider_x = 25.0
-    top_low, top_high = resistor_terminals(VTERM_TOP, 0, divider_y - VTERM_TOP[1])
+    top_low, _ = resistor_terminals(VTERM_TOP, divider_y - VTERM_TOP[1])
     draw_resistor(drawing, VTERM_TOP, -divider_x - 1.0, divider_y - VTERM_TOP[1],
                   (-divider_x - 0.4, vcc_rail_y), (None, None))
     drawing.stack(-divider_x + 0.4, top_low, "M1", "TM1")
     drawing.vertical("TM1", -divider_x + 0.4, caps_top - 5.0, top_low, VTERM_WIDTH)
     bottom_y = divider_y - VTERM_BOTTOM[1]
-    bottom_low, bottom_high = resistor_terminals(VTERM_BOTTOM, 0, bottom_y)
+    _, bottom_high = resistor_terminals(VTERM_BOTTOM, bottom_y)
     draw_resistor(drawing, VTERM_BOTTOM, divider_x - 1.0, bottom_y, (None, None), (divider_x - 0.4, vss_rail_y))
     drawing.stack(divider_x + 0.4, bottom_high, "M1", "TM1")
     drawing.vertical("TM1", divider_x + 0.4, caps_top - 5.0, bottom_high, VTERM_WIDTH)

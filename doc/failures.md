@@ -88,6 +88,11 @@ Each failure met while building the lane, with its cause and the fix taken.
 
 - **Noise operating point at cold with the re-biased spine.** With the follower tails behind their collector resistors and the ADC spines re-biased, the model bench's noise deck found no operating point at cold on the default solver (gmin, source and transient stepping failed), so the clean-clone run's model bench gave no value there and the ctle_cap_unit_slip fault could catch nothing. A 1 Tohm shunt on every node (`option rshunt=1e12`) finds it, and the referred noise moved by at most 0.001 mV at the four corners.
 
+## Front-end layout
+
+- **Facing rows shorted inp to inn.** The two CTLE rows share the base buses between them, and each unit's base strap first ran down the unit's centre line. Where a column held a p unit in one row and an n unit in the other, the two Metal1 straps overlapped between the buses, so LVS reported inp and inn shorted. The straps now sit 0.45 um off centre, on opposite sides in the two rows.
+- **CTLE tails left open.** The degp track first began at its series resistor, 37 um left of the axis, and the degn track ended 37 um right of it, so the interleaved tail units beyond those points were on no net and LVS found degp and degn split. Both tracks now span the whole row.
+
 ## Work not in the lane yet
 
 These failures were met on work that was built and run this round but is not in the lane, for the reasons given. Both designs are recorded in the history by a merge that keeps the lane's design ("Record the retimed encoder with the averaged comparator, ..."), whose second and third parents hold them.

@@ -2,7 +2,7 @@
 
 The front end terminates the line, equalises it with one emitter-degenerated CTLE pair and drives the four flash ADCs through four emitter-follower pairs. The input is DC-coupled. Each pin goes through a 50 ohm untrimmed rppd to an on-chip VTERM, and the CTLE bases sit on the pins, so the input common mode is VTERM. The CTLE collectors feed all four follower pairs, and follower pair k drives the two ladder centre taps of ADC k (outkp to the p ladder, outkn to the n ladder).
 
-All figures below come from the schematic.
+Figures come from the schematic unless they are marked as extracted (Layout).
 
 ## Topology and sizes
 
@@ -18,7 +18,7 @@ All figures below come from the schematic.
 | CTLE loads | rppd 92 ohm a side (w=6u) | | 0.18 V drop puts the follower outputs near vcc - 1 V |
 | followers | 4 pairs, 8 unit npn13G2 a side | 2 mA a side | threshold budget of the ADC, 350 fF of ladder load |
 | follower tails | 8 tail units a side, their collectors behind one rppd of 125 ohm (w=8u) | 2 mA a side | the resistor keeps the tails under 1.6 V of Vce at fast |
-| wire loads | 12 fF a pin, 15 fF a CTLE collector, 5 fF a tail node, 20 fF an output | | length estimates beside each |
+| wire loads | none in the schematic | | the extraction of the drawn block carries them (Layout) |
 
 The supply current is 21.2 mA at typical (budget 22 mA): 4 mA in the CTLE, 16 mA in the followers and 1 mA in the divider.
 
@@ -110,10 +110,46 @@ Figures from `signoff sim signoff/kresta.toml rl --corner CORNER` on commit e404
 
 The input is capacitive across the band, so the worst point is 8 GHz. The 9 dB row holds with about 2.8 dB to spare, and the 12 dB stretch row is missed at slow and cold. With 200 fF more a side at the pins, as a wide Metal1 plate between pad and termination would add, the bench read 6.95 dB at typical (`benches/rl.py` run by hand on commit e4046c8 with both pin wire capacitors raised from 12 to 212 fF, schematic).
 
+## Layout
+
+The block is drawn by `layout/rx_frontend.py` from the kit's fixed npn13G2 and ptap1 cells and from rppd and cap_cmim PCells of the netlist's sizes, wired with rectangles and single-cut via stacks. Unit counts, pitches and widths are named at the top of the script. `make gds` draws `build/gds/rx_frontend.gds` and `make layout` puts it through `signoff run signoff/rx_frontend.toml` and `signoff extract`. The figure below is written by `python3 layout/rx_frontend.py --png doc/figures/rx_frontend_layout.png`.
+
+![rx_frontend layout](../figures/rx_frontend_layout.png)
+
+### Floor plan
+
+The differential axis is vertical, with p-side resistors and trunks on the left and n-side ones on the right. From the top:
+
+- inp and inn enter at the top edge on Metal5, 7.4 um either side of the axis, and drop over the termination to the CTLE base buses.
+- The two termination legs are mirror images about the axis, with their VTERM ends joined by a TopMetal1 bar.
+- The CTLE pair is two rows of eight units at 7.4 um pitch that face each other across the base buses. The upper row reads p n n p p n n p and the lower row its inverse, so both sides share one centroid. The inp and inn buses are Metal3, 58 um long and 3 um apart.
+- The series degeneration resistors sit either side of the axis and the RC degeneration (cap_cmim and rppd) on it.
+- The CTLE tails, four follower rows and four follower-tail rows follow, 16 units a row at 9 um pitch, interleaved p n n p. Each tail unit has its own emitter resistor beside it.
+- The divider legs and the four 60 um decoupling capacitors close the block at the bottom. VTERM reaches the termination on TopMetal1 along both sides.
+
+Metal1 carries the device straps, Metal2 the emitter straps and resistor drops, Metal3 the horizontal tracks, Metal4 the vertical trunks at the row ends, Metal5 the input route and TopMetal1 VTERM. Every tail row has a ptap1 at each end on vss. The block measures 258.8 by 306.1 um (79,229 um2).
+
+The netlist keeps the kit's npn13G2 defaults and its unit instances. Its wire-load capacitors were taken out when the block was drawn.
+
+### Sign-off and extracted figures
+
+`make layout` on commit 61a3fbf passed DRC with no error, matched in LVS and wrote the extraction. The input capacitance row is judged by `benches/cin.sp`: the bias block supplies vbn, the driver is 50 ohm a side at VTERM behind the 150 fF pads, and the four flash ADCs load the outputs with their clocks held in track, as in the rl bench. Each side's admittance is read from its own current at 8 GHz, less the pad, and the worse side is the figure.
+
+| quantity | typical | slow | cold | fast |
+|---|---|---|---|---|
+| Cin a side at 8 GHz, extracted (limit 80 fF) | 49.61 fF | 52.04 fF | 50.59 fF | 47.80 fF |
+| Cin a side at 8 GHz, schematic | 40.76 fF | | | |
+| worst differential return loss, extracted (rl bench) | 12.31 dB | 11.80 dB | 11.89 dB | 12.58 dB |
+
+The extracted rows come from `make layout` (commit 61a3fbf) and from `signoff sim signoff/kresta.toml rl --corner CORNER` on the same commit. The schematic row comes from `signoff sim signoff/rx_frontend.toml cin --corner typical --schematic`. The wiring therefore adds 8.85 fF a side at the input at typical, well inside the 39 fF between the schematic and the limit. The extraction holds 1,183 fF of wiring capacitance over all nets (rx_frontend.wiring_fF). The rl bench's cin_ff on the extracted block (49.58 fF at typical) agrees with the cin deck within 0.1 fF.
+
+The pad_route_plate fault adds a wide Metal1 plate to each input route. On the patched copy the cin deck read 247.57 fF a side at typical (198 fF more) and the rl bench 7.03 dB, under the 9 dB row.
+
 ## Not done
 
 - The unit decks load the outputs with a ladder stand-in, not with the flash ADC netlist. The rl and model benches use the flash ADCs.
 - The unit decks have no mismatch run. The adc bench's mismatch samples carry the CTLE pair and the followers (flash ADC note).
 - The unit decks have no noise analysis. The model bench takes the input-referred noise from a `.noise` run of the front end with a flash ADC (model note).
 - The slow corner was run in ac and in the pulse testbench but not in the PRBS transient.
-- The return loss is from the schematic. The specification's row is judged on the extracted layout, which is not drawn yet.
+- The unit decks under `benches/unit` still simulate the schematic, now without its wire estimates, so their figures above (taken with the estimates) were not rerun.
+- The extraction is capacitance only. Wire resistance in the input route and the VTERM network is not extracted.
