@@ -79,6 +79,8 @@ On a fresh chip machine, from the repository root, install the Python packages o
 | `make lib` | builds the back end library and the IBIS-AMI library `libkresta_ami.so` in `build/model` |
 | `make ibis` | measures the front end at typical, C_comp included, and writes `kresta_ami.ami` and `kresta_ami.ibs` beside the library |
 | `make test` | builds the libraries and runs the unit tests |
+| `make gds` | draws the front end's layout, `build/gds/rx_frontend.gds` (also part of `make all`) |
+| `make layout` | draws the front end and runs its own sign-off (DRC, LVS, extraction, input capacitance) and `signoff extract` |
 | `make model SJ=0.3UI FOFF=200ppm` | measures the blocks at `CORNER`, runs the link model through the AMI library and prints its figures |
 | `make ami-eye CHANNEL=ch14` | measures the blocks at `CORNER` and prints the AMI model's inner eye through `AMI_GetWave` |
 | `make lane CORNER=typical` | runs the transistor lane at one corner through `signoff sim` |
@@ -90,13 +92,14 @@ On a fresh chip machine, from the repository root, install the Python packages o
 | `make crossed` | runs the block decks at slow, cold and three crossed corners, outside CI (`DECKS=` picks them) |
 | `make signoff` | runs the whole sign-off, as CI does |
 
-The tools needed are Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest, cocotb and pyibis-ami (`requirements.txt`), g++, ngspice 45, Icarus Verilog 13, Verilator 5, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. A lane run takes about 22 to 30 minutes of one core at each corner; the corners run side by side in sign-off.
+The tools needed are Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest, cocotb, pyibis-ami, gdstk and klayout (`requirements.txt`), g++, ngspice 45, Icarus Verilog 13, Verilator 5, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. A lane run takes about 22 to 30 minutes of one core at each corner; the corners run side by side in sign-off.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one leaf block a file (bias, rx_frontend, clock_buffer, comparator, encoder, demux_cml, divider_cml, retimer), and the levels above, flash_adc and rx_lane |
+| `layout/` | the front end's layout script |
 | `benches/` | the lane bench (`lane.py`), the model bench (`model.py`), the logic bench (`logic/`), the channel decks, block decks in `benches/unit/` and behavioural stand-ins |
 | `rtl/` | the logic in SystemVerilog, one module a file, and the Verilator harness of its decider |
 | `model/` | the C++ back end, bit-exact to the logic's steps, the IBIS-AMI library built on it and its configurator |

@@ -133,7 +133,7 @@ The netlist keeps the kit's npn13G2 defaults and its unit instances. Its wire-lo
 
 ### Sign-off and extracted figures
 
-`make layout` on commit 61a3fbf passed DRC with no error, matched in LVS and wrote the extraction. The input capacitance row is judged by `benches/cin.sp`: the bias block supplies vbn, the driver is 50 ohm a side at VTERM behind the 150 fF pads, and the four flash ADCs load the outputs with their clocks held in track, as in the rl bench. Each side's admittance is read from its own current at 8 GHz, less the pad, and the worse side is the figure.
+`make layout` on commit 4c6d7fd passed DRC with no error, matched in LVS and wrote the extraction. The input capacitance row is judged by `benches/cin.sp`: the bias block supplies vbn, the driver is 50 ohm a side at VTERM behind the 150 fF pads, and the four flash ADCs load the outputs with their clocks held in track, as in the rl bench. Each side's admittance is read from its own current at 8 GHz, less the pad, and the worse side is the figure.
 
 | quantity | typical | slow | cold | fast |
 |---|---|---|---|---|
@@ -141,9 +141,9 @@ The netlist keeps the kit's npn13G2 defaults and its unit instances. Its wire-lo
 | Cin a side at 8 GHz, schematic | 40.76 fF | | | |
 | worst differential return loss, extracted (rl bench) | 12.31 dB | 11.80 dB | 11.89 dB | 12.58 dB |
 
-The extracted rows come from `make layout` (commit 61a3fbf) and from `signoff sim signoff/kresta.toml rl --corner CORNER` on the same commit. The schematic row comes from `signoff sim signoff/rx_frontend.toml cin --corner typical --schematic`. The wiring therefore adds 8.85 fF a side at the input at typical, well inside the 39 fF between the schematic and the limit. The extraction holds 1,183 fF of wiring capacitance over all nets (rx_frontend.wiring_fF). The rl bench's cin_ff on the extracted block (49.58 fF at typical) agrees with the cin deck within 0.1 fF.
+The extracted rows come from `make layout` (commit 4c6d7fd, the same figures as on f0a4d67, whose geometry is identical) and from `signoff sim signoff/kresta.toml rl --corner CORNER` on commit 61a3fbf. The schematic row comes from `signoff sim signoff/rx_frontend.toml cin --corner typical --schematic` on commit f0a4d67. The wiring therefore adds 8.85 fF a side at the input at typical, well inside the 39 fF between the schematic and the limit. The extraction holds 1,183 fF of wiring capacitance over all nets (rx_frontend.wiring_fF). The rl bench's cin_ff on the extracted block (49.58 fF at typical) agrees with the cin deck within 0.1 fF.
 
-The pad_route_plate fault adds a wide Metal1 plate to each input route. On the patched copy the cin deck read 247.57 fF a side at typical (198 fF more) and the rl bench 7.03 dB, under the 9 dB row.
+The pad_route_plate fault adds a wide Metal1 plate to each input route. On a patched copy the cin deck read 247.57 fF a side at typical (198 fF more, commit f0a4d67) and the rl bench 7.03 dB (commit 61a3fbf), under the 9 dB row, both extracted.
 
 ## Not done
 
