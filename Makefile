@@ -35,10 +35,13 @@ logic: lib
 	signoff sim signoff/kresta.toml logic
 
 # C_comp is the rl measurement at typical on this front-end netlist
-FRONTEND_NETLIST = spice/rx_frontend.sp
-FRONTEND_VIEW = schematic
+FRONTEND_NETLIST = build/extracted/rx_frontend.spice
+FRONTEND_VIEW = extracted
 ibis: lib $(FRONTEND_NETLIST)
 	$(PYTHON) model/configure.py --frontend $(FRONTEND_NETLIST) --frontend-view $(FRONTEND_VIEW)
+
+build/extracted/rx_frontend.spice: gds
+	signoff extract signoff/rx_frontend.toml rx_frontend
 
 SJ ?= 0.3UI
 FOFF ?= 200ppm

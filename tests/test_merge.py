@@ -131,3 +131,36 @@ def test_joined_branches_give_the_same_operating_point_and_transient(tmp_path):
     header = spice.corner_header("typical")
     joined = netlist.merge_parallel(netlist.join_parallel_branches(BRANCHES.read_text(), header)[0], header)[0]
     assert_same_response(tmp_path, BENCH.replace("two_pairs", "two_branch_pairs"), BRANCHES.read_text(), joined)
+
+
+# EXTRACTED FRONT END
+EXTRACTED = """.subckt rx_frontend inp inn vcc vss vbn
+X0 ctln inp emitp vss npn13g2 nx=1
+X1 ctln inp emitp vss npn13g2 nx=1
+X2 degp vbn emitter_a vss npn13g2 nx=1
+X3 emitter_a vss vss rppd l=1.5u w=1u b=0
+X4 degp vbn emitter_b vss npn13g2 nx=1
+X5 emitter_b vss vss rppd l=1.5u w=1u b=0
+C0 emitter_a vss 0.41f
+C1 emitter_b vss 0.43f
+C2 inp vss 3.2f
+.ends rx_frontend
+"""
+
+
+def test_extracted_units_merge_but_tails_with_their_own_capacitors_stay_apart():
+    joined, nets = netlist.join_parallel_branches(EXTRACTED, "")
+    merged, removed = netlist.merge_parallel(joined, "")
+    assert nets == 0
+    assert removed == 1
+    assert "X0 ctln inp emitp vss npn13g2 nx=1 m=2" in merged
+    assert "X2 degp vbn emitter_a vss npn13g2 nx=1" in merged
+    assert "X4 degp vbn emitter_b vss npn13g2 nx=1" in merged
+
+
+def test_extracted_tails_join_without_their_capacitors():
+    bare = "\n".join(line for line in EXTRACTED.splitlines() if not line.startswith("C"))
+    joined, nets = netlist.join_parallel_branches(bare, "")
+    merged, removed = netlist.merge_parallel(joined, "")
+    assert nets == 1
+    assert removed == 3
