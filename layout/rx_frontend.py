@@ -234,9 +234,9 @@ def build(gds_path):
     wide_columns = unit_columns(2 * widest, PITCH)
     array_left = wide_columns[0] - NPN_HALF_WIDTH - 0.5
     array_right = wide_columns[-1] + 5.5
-    lane = {"ctl": 75.0, "emit": 77.0, "vcc": 79.0, "vbn": 81.0, "vss": 83.0}
-    column_a = 91.0
-    edge = DECOUPLING_CAPS / 2 * (DECOUPLING_CAP + 4.2) + 1.0
+    lane = {net: array_right + 2.0 + 2.0 * order for order, net in enumerate(("ctl", "emit", "vcc", "vbn", "vss"))}
+    column_a = lane["vss"] + 8.0
+    edge = max(DECOUPLING_CAPS / 2 * (DECOUPLING_CAP + 4.2) + 1.0, column_a + 25.0)
     vterm_x = edge - 17.0
 
     # INPUT AND TERMINATION
