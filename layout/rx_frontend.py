@@ -18,7 +18,7 @@ PITCH = 9.0                     # every other row, room for the tail resistor
 TRACK_WIDTH = 0.6
 TRACK_PITCH = 1.4
 TRACK_OFFSET = 1.0              # first track centre beyond the unit's edge
-INPUT_TRACK_GAP = 3.0           # inp to inn bus, kept apart for coupling
+BUS_GAP = 3.0                   # between the p and n buses of a pair, against coupling
 INPUT_WIDTH = 1.0               # Metal5 input route
 TRUNK_WIDTH = 1.0
 ROW_GAP = 1.5
@@ -234,7 +234,7 @@ def build(gds_path):
     wide_columns = unit_columns(2 * widest, PITCH)
     array_left = wide_columns[0] - NPN_HALF_WIDTH - 0.5
     array_right = wide_columns[-1] + 5.5
-    lane = {net: array_right + 2.0 + 2.0 * order for order, net in enumerate(("ctl", "emit", "vcc", "vbn", "vss"))}
+    lane = {net: array_right + 2.0 + 2.0 * order for order, net in enumerate(("vcc", "vbn", "vss"))}
     column_a = lane["vss"] + 8.0
     edge = max(DECOUPLING_CAPS / 2 * (DECOUPLING_CAP + 4.2) + 1.0, column_a + 25.0)
     vterm_x = edge - 17.0
@@ -256,31 +256,34 @@ def build(gds_path):
     drawing.rect("TM1", -vterm_x - VTERM_WIDTH / 2, vterm_bar_y - 0.9, vterm_x + VTERM_WIDTH / 2, vterm_bar_y + 0.9)
 
     # INPUT PAIR
-    # Two rows face each other across the base buses, so each bus serves sixteen bases.
+    # Two rows face each other across the base buses, so each bus serves sixteen bases. The
+    # collector tracks lie outermost, with the emitter tracks between them, to keep ctlp and
+    # ctln apart.
     input_columns = unit_columns(CTLE_UNITS, INPUT_PITCH)
     upper_y = termination_low - 2.0 - TRACK_OFFSET - 3 * TRACK_PITCH - NPN_TOP - 0.5
     inp_y = upper_y + NPN_BOTTOM - TRACK_OFFSET
-    inn_y = inp_y - INPUT_TRACK_GAP
+    inn_y = inp_y - BUS_GAP
     lower_y = inn_y - TRACK_OFFSET + NPN_BOTTOM
     collector = {"p": "ctln", "n": "ctlp"}
     emitter = {"p": "emitp", "n": "emitn"}
     base = {"p": "inp", "n": "inn"}
     input_left = input_columns[0] - 1.5
     input_right = input_columns[-1] + 1.5
+    ctl_x = input_right + 1.0           # CTLE collector trunks, down to the followers
+    emit_x = input_right + 3.5
+    load_x = (2 * FOLLOWER_UNITS - 1) / 2 * INPUT_PITCH + NPN_HALF_WIDTH + 3.0 + LOAD[0] / 2
     upper_sides = interleave(CTLE_UNITS)
     lower_sides = ["n" if side == "p" else "p" for side in upper_sides]
     for row_y, flip, sides in ((upper_y, False, upper_sides), (lower_y, True, lower_sides)):
         tracks = {net: track_y(row_y, flip, "collector", order)
-                  for order, net in enumerate(("ctlp", "ctln", "emitp", "emitn"))}
+                  for order, net in enumerate(("ctlp", "emitp", "emitn", "ctln"))}
         tracks.update(inp=inp_y, inn=inn_y)
         draw_units(drawing, row_y, flip, input_columns, sides, collector, emitter, base, tracks)
-        for net, sign in (("ctlp", -1), ("ctln", 1), ("emitp", -1), ("emitn", 1)):
-            reach = lane["ctl" if net.startswith("ctl") else "emit"] + 0.5
-            if flip and net.startswith("emit"):
-                reach = max(reach, 30.0)
+        for net, sign, trunk in (("ctlp", -1, ctl_x), ("ctln", 1, ctl_x), ("emitp", -1, emit_x), ("emitn", 1, emit_x)):
+            reach = trunk + 0.6
             x0, x1 = (-reach, input_right) if sign < 0 else (input_left, reach)
             drawing.track(net, tracks[net], x0, x1)
-            drawing.tap_trunk(net, sign * lane["ctl" if net.startswith("ctl") else "emit"], tracks[net])
+            drawing.tap_trunk(net, sign * trunk, tracks[net])
         emit_tracks = tracks
     for net, track in (("inp", inp_y), ("inn", inn_y)):
         drawing.track(net, track, input_left, input_right)
@@ -295,7 +298,7 @@ def build(gds_path):
         drawing.label("M5", net, x, top_edge - 0.5)
 
     # DEGENERATION
-    band_top = emit_tracks["emitn"] - 1.5
+    band_top = min(emit_tracks[net] for net in ("ctlp", "emitp", "emitn", "ctln")) - 1.5
     cap_y = band_top - 0.6 - 2.0 - RC_CAP
     ctle_tail_y = cap_y - 4.0 - 2 * TRACK_PITCH - NPN_TOP - TRACK_OFFSET
     tail_tracks = {"degp": track_y(ctle_tail_y, False, "collector", 0),
@@ -335,61 +338,92 @@ def build(gds_path):
     tail_rows = [(ctle_tail_y, tail_tracks)]
 
     # FOLLOWERS
+    # Two follower rows face each other across one pair of ctlp and ctln buses, so the CTLE
+    # collectors carry two bus pairs rather than four. Each follower row has its tail row beside it.
+    assert FOLLOWER_PAIRS % 2 == 0
+    follower_columns = unit_columns(2 * FOLLOWER_UNITS, INPUT_PITCH)
+    follower_left = follower_columns[0] - 1.5
+    follower_right = follower_columns[-1] + 1.5
+    tail_columns = unit_columns(2 * FOLLOWER_TAIL_UNITS, PITCH)
     y = ctle_tail_y + NPN_BOTTOM - TRACK_OFFSET - 2 * TRACK_PITCH
-    for pair in range(FOLLOWER_PAIRS):
-        out_p, out_n, tail_p, tail_n = f"out{pair}p", f"out{pair}n", f"ftc{pair}p", f"ftc{pair}n"
-        follower_y = y - ROW_GAP - 2 * TRACK_PITCH - TRACK_OFFSET - NPN_TOP
-        tracks = {"vcc": track_y(follower_y, False, "collector", 0),
-                  out_p: track_y(follower_y, False, "collector", 1),
-                  out_n: track_y(follower_y, False, "collector", 2),
-                  "ctlp": track_y(follower_y, False, "base", 0),
-                  "ctln": track_y(follower_y, False, "base", 1)}
-        draw_units(drawing, follower_y, False, unit_columns(2 * FOLLOWER_UNITS, PITCH), interleave(2 * FOLLOWER_UNITS),
+
+    def tail_row(pair, tail_y):
+        tail_p, tail_n = f"ftc{pair}p", f"ftc{pair}n"
+        tracks = {tail_p: track_y(tail_y, False, "collector", 0),
+                  tail_n: track_y(tail_y, False, "collector", 1),
+                  "vbn": track_y(tail_y, False, "base", 0),
+                  "vss": track_y(tail_y, False, "base", 1)}
+        draw_units(drawing, tail_y, False, tail_columns, interleave(2 * FOLLOWER_TAIL_UNITS),
+                   {"p": tail_p, "n": tail_n}, None, {"p": "vbn", "n": "vbn"}, tracks)
+        drawing.track(tail_p, tracks[tail_p], -column_a - 5.0, array_right)
+        drawing.track(tail_n, tracks[tail_n], array_left, column_a + 5.0)
+        tail_rows.append((tail_y, tracks))
+        drawing.notes.append((f"tails {pair}", array_left - 30.0, tail_y))
+        return tracks
+
+    def follower_row(pair, follower_y, flip, buses):
+        out_p, out_n = f"out{pair}p", f"out{pair}n"
+        tracks = {"vcc": track_y(follower_y, flip, "collector", 0),
+                  out_p: track_y(follower_y, flip, "collector", 1),
+                  out_n: track_y(follower_y, flip, "collector", 2)}
+        tracks.update(buses)
+        sides = interleave(2 * FOLLOWER_UNITS)
+        draw_units(drawing, follower_y, flip, follower_columns, sides,
                    {"p": "vcc", "n": "vcc"}, {"p": out_p, "n": out_n}, {"p": "ctlp", "n": "ctln"}, tracks)
-        for net, x0, x1 in (("vcc", -lane["vcc"] - 0.5, lane["vcc"] + 0.5),
-                            (out_p, -edge, array_right), (out_n, array_left, edge),
-                            ("ctlp", -lane["ctl"] - 0.5, array_right), ("ctln", array_left, lane["ctl"] + 0.5)):
-            if pair == 0 and net in ("vcc", "ctlp"):
-                x0 = -column_a - 4.0
-            if pair == 0 and net in ("vcc", "ctln"):
-                x1 = column_a + 4.0
-            drawing.track(net, tracks[net], x0, x1)
+        drawing.track("vcc", tracks["vcc"], -lane["vcc"] - 0.5, lane["vcc"] + 0.5)
+        drawing.track(out_p, tracks[out_p], -edge, follower_right)
+        drawing.track(out_n, tracks[out_n], follower_left, edge)
         drawing.label("M3", out_p, -edge + 0.5, tracks[out_p])
         drawing.label("M3", out_n, edge - 0.5, tracks[out_n])
         for sign in (-1, 1):
             drawing.tap_trunk("vcc", sign * lane["vcc"], tracks["vcc"])
-        drawing.tap_trunk("ctlp", -lane["ctl"], tracks["ctlp"])
-        drawing.tap_trunk("ctln", lane["ctl"], tracks["ctln"])
+        drawing.notes.append((f"followers {pair}", array_left - 30.0, follower_y))
+        return tracks
 
-        # CTLE loads beside the first follower row
-        if pair == 0:
+    def tail_resistor(sign, pair, top, bottom, body_y):
+        # top and bottom: track y of each end
+        size = FOLLOWER_TAIL_RESISTOR
+        draw_resistor(drawing, size, sign * column_a - size[0] / 2, body_y,
+                      (sign * (column_a + 3.5), top), (sign * (column_a - 3.0), bottom))
+
+    for upper in range(0, FOLLOWER_PAIRS, 2):
+        lower = upper + 1
+
+        # upper tail row, then its follower row facing down
+        upper_tail_y = y - ROW_GAP - TRACK_OFFSET - TRACK_PITCH - NPN_TOP
+        upper_tails = tail_row(upper, upper_tail_y)
+        bottom = upper_tails["vss"]
+        upper_y = bottom - ROW_GAP - TRACK_OFFSET - 2 * TRACK_PITCH - NPN_TOP
+        ctlp_y = track_y(upper_y, False, "base", 0)
+        ctln_y = ctlp_y - BUS_GAP
+        upper_tracks = follower_row(upper, upper_y, False, {"ctlp": ctlp_y, "ctln": ctln_y})
+
+        # lower follower row facing up, then its tail row
+        lower_y = ctln_y - TRACK_OFFSET + NPN_BOTTOM
+        lower_tracks = follower_row(lower, lower_y, True, {"ctlp": ctlp_y, "ctln": ctln_y})
+        lower_tail_y = lower_tracks[f"out{lower}n"] - 6.0 - TRACK_OFFSET - TRACK_PITCH - NPN_TOP
+        lower_tails = tail_row(lower, lower_tail_y)
+
+        # shared CTLE buses, with the CTLE loads beside the first pair
+        reach = load_x + 0.5 if upper == 0 else 0.0
+        drawing.track("ctlp", ctlp_y, -max(reach, ctl_x + 0.5, -follower_left), follower_right)
+        drawing.track("ctln", ctln_y, follower_left, max(reach, ctl_x + 0.5, follower_right))
+        drawing.tap_trunk("ctlp", -ctl_x, ctlp_y)
+        drawing.tap_trunk("ctln", ctl_x, ctln_y)
+        if upper == 0:
             for sign, net in ((-1, "ctlp"), (1, "ctln")):
-                body_x = sign * (column_a + 1.0) - LOAD[0] / 2
-                body_y = follower_y - LOAD[1] / 2
-                draw_resistor(drawing, LOAD, body_x, body_y, (sign * (column_a + 1.0), tracks["vcc"]),
-                              (sign * (column_a + 1.0), tracks[net]))
-
-        tail_y = follower_y + NPN_BOTTOM - TRACK_OFFSET - 2 * TRACK_PITCH - 4.5 - 2 * TRACK_PITCH - TRACK_OFFSET - NPN_TOP
-        tail_tracks = {tail_p: track_y(tail_y, False, "collector", 0),
-                       tail_n: track_y(tail_y, False, "collector", 1),
-                       "vbn": track_y(tail_y, False, "base", 0),
-                       "vss": track_y(tail_y, False, "base", 1)}
-        draw_units(drawing, tail_y, False, unit_columns(2 * FOLLOWER_TAIL_UNITS, PITCH), interleave(2 * FOLLOWER_TAIL_UNITS),
-                   {"p": tail_p, "n": tail_n}, None, {"p": "vbn", "n": "vbn"}, tail_tracks)
-        drawing.track(tail_p, tail_tracks[tail_p], -column_a - 5.0, array_right)
-        drawing.track(tail_n, tail_tracks[tail_n], array_left, column_a + 5.0)
+                body_y = upper_y - LOAD[1] / 2
+                draw_resistor(drawing, LOAD, sign * load_x - LOAD[0] / 2, body_y,
+                              (sign * load_x, upper_tracks["vcc"]), (sign * load_x, upper_tracks[net]))
 
         # collector resistors of the follower tails
-        for sign, out, tail in ((-1, out_p, tail_p), (1, out_n, tail_n)):
-            size = FOLLOWER_TAIL_RESISTOR
-            body_x = sign * column_a - size[0] / 2
-            body_y = (tracks["ctln"] + tail_tracks[tail_n]) / 2 - size[1] / 2
-            draw_resistor(drawing, size, body_x, body_y, (sign * (column_a + 3.5), tracks[out]),
-                          (sign * (column_a - 3.0), tail_tracks[tail]))
-        tail_rows.append((tail_y, tail_tracks))
-        drawing.notes.append((f"followers {pair}", array_left - 30.0, follower_y))
-        drawing.notes.append((f"tails {pair}", array_left - 30.0, tail_y))
-        y = tail_y + NPN_BOTTOM - TRACK_OFFSET - 2 * TRACK_PITCH
+        for sign, side in ((-1, "p"), (1, "n")):
+            tail_resistor(sign, upper, upper_tails[f"ftc{upper}{side}"], upper_tracks[f"out{upper}{side}"],
+                          upper_tail_y - FOLLOWER_TAIL_RESISTOR[1] / 2)
+            gap_y = (lower_tracks[f"out{lower}n"] + lower_tails[f"ftc{lower}n"]) / 2
+            tail_resistor(sign, lower, lower_tracks[f"out{lower}{side}"], lower_tails[f"ftc{lower}{side}"],
+                          gap_y - FOLLOWER_TAIL_RESISTOR[1] / 2)
+        y = lower_tails["vss"] - TRACK_OFFSET - TRACK_PITCH
 
     # SUPPLY TRACKS OF THE TAIL ROWS
     for row_y, tracks in tail_rows:
