@@ -122,28 +122,41 @@ The differential axis is vertical, with p-side resistors and trunks on the left 
 
 - inp and inn enter at the top edge on Metal5, 7.4 um either side of the axis, and drop over the termination to the CTLE base buses.
 - The two termination legs are mirror images about the axis, with their VTERM ends joined by a TopMetal1 bar.
-- The CTLE pair is two rows of eight units at 7.4 um pitch that face each other across the base buses. The upper row reads p n n p p n n p and the lower row its inverse, so both sides share one centroid. The inp and inn buses are Metal3, 58 um long and 3 um apart.
+- The CTLE pair is two rows of eight units at 7.4 um pitch that face each other across the base buses. The upper row reads p n n p p n n p and the lower row its inverse, so both sides share one centroid. The inp and inn buses are Metal3, 58 um long and 3 um apart. Each row's collector tracks lie outermost (ctlp, emitp, emitn, ctln), so ctlp and ctln are not neighbours.
 - The series degeneration resistors sit either side of the axis and the RC degeneration (cap_cmim and rppd) on it.
-- The CTLE tails, four follower rows and four follower-tail rows follow, 16 units a row at 9 um pitch, interleaved p n n p. Each tail unit has its own emitter resistor beside it.
+- The CTLE tails follow in one row of 16 units at 9 um pitch, interleaved p n n p, each tail unit with its own emitter resistor beside it.
+- The followers come as two groups of four rows: a tail row, a follower row, a second follower row facing the first across one shared pair of ctlp and ctln buses (3 um apart), and its tail row. Follower rows hold 16 units at 7.4 um pitch and tail rows 16 at 9 um, all interleaved p n n p.
+- The CTLE collectors reach the follower buses on Metal4 trunks 28.4 um either side of the axis. The CTLE loads sit at the ends of the first follower pair, and each follower pair's tail collector resistors at the block's sides beside its tail row.
 - The divider legs and the four 60 um decoupling capacitors close the block at the bottom. VTERM reaches the termination on TopMetal1 along both sides.
 
-Metal1 carries the device straps, Metal2 the emitter straps and resistor drops, Metal3 the horizontal tracks, Metal4 the vertical trunks at the row ends, Metal5 the input route and TopMetal1 VTERM. Every tail row has a ptap1 at each end on vss. The block measures 258.8 by 306.1 um (79,229 um2).
+Metal1 carries the device straps, Metal2 the emitter straps and resistor drops, Metal3 the horizontal tracks, Metal4 the vertical trunks, Metal5 the input route and TopMetal1 VTERM. Every tail row has a ptap1 at each end on vss. The block measures 258.8 by 288.5 um (74,674 um2).
 
 The netlist keeps the kit's npn13G2 defaults and its unit instances. Its wire-load capacitors were taken out when the block was drawn.
 
 ### Sign-off and extracted figures
 
-`make layout` on commit 4c6d7fd passed DRC with no error, matched in LVS and wrote the extraction. The input capacitance row is judged by `benches/cin.sp`: the bias block supplies vbn, the driver is 50 ohm a side at VTERM behind the 150 fF pads, and the four flash ADCs load the outputs with their clocks held in track, as in the rl bench. Each side's admittance is read from its own current at 8 GHz, less the pad, and the worse side is the figure.
+`make layout` on commit 815b872 passed DRC with no error, matched in LVS and wrote the extraction. The input capacitance row is judged by `benches/cin.sp`: the bias block supplies vbn, the driver is 50 ohm a side at VTERM behind the 150 fF pads, and the four flash ADCs load the outputs with their clocks held in track, as in the rl bench. Each side's admittance is read from its own current at 8 GHz, less the pad, and the worse side is the figure.
 
 | quantity | typical | slow | cold | fast |
 |---|---|---|---|---|
-| Cin a side at 8 GHz, extracted (limit 80 fF) | 49.61 fF | 52.04 fF | 50.59 fF | 47.80 fF |
+| Cin a side at 8 GHz, extracted (limit 80 fF) | 52.91 fF | 54.77 fF | 53.85 fF | 50.98 fF |
 | Cin a side at 8 GHz, schematic | 40.76 fF | | | |
-| worst differential return loss, extracted (rl bench) | 12.31 dB | 11.80 dB | 11.89 dB | 12.58 dB |
+| worst differential return loss, extracted (rl bench) | 12.19 dB | 11.72 dB | 11.79 dB | 12.46 dB |
 
-The extracted rows come from `make layout` (commit 4c6d7fd, the same figures as on f0a4d67, whose geometry is identical) and from `signoff sim signoff/kresta.toml rl --corner CORNER` on commit 61a3fbf. The schematic row comes from `signoff sim signoff/rx_frontend.toml cin --corner typical --schematic` on commit f0a4d67. The wiring therefore adds 8.85 fF a side at the input at typical, well inside the 39 fF between the schematic and the limit. The extraction holds 1,183 fF of wiring capacitance over all nets (rx_frontend.wiring_fF). The rl bench's cin_ff on the extracted block (49.58 fF at typical) agrees with the cin deck within 0.1 fF.
+The extracted rows come from `make layout` and from `signoff sim signoff/kresta.toml rl --corner CORNER`, both on commit 815b872. The schematic row comes from `signoff sim signoff/rx_frontend.toml cin --corner typical --schematic` on commit f0a4d67, whose schematic is the present one. The layout therefore adds 12.15 fF a side at the input at typical, well inside the 39 fF between the schematic and the limit. Of that, 14.5 fF a side is the input nets' own extracted capacitance, and the rest is the CTLE's Miller effect, which grows as its collectors are loaded less (the first floor plan, with 120 fF on each collector, read 49.61 fF). The extraction holds 1,073 fF of wiring capacitance over all nets (rx_frontend.wiring_fF). The rl bench's cin_ff (52.56 fF at typical) agrees with the cin deck within 0.4 fF.
 
-The pad_route_plate fault adds a wide Metal1 plate to each input route. On a patched copy the cin deck read 247.57 fF a side at typical (198 fF more, commit f0a4d67) and the rl bench 7.03 dB (commit 61a3fbf), under the 9 dB row, both extracted.
+| net | extracted capacitance, total | of it to the opposite side |
+|---|---|---|
+| inp, inn | 14.5 fF, 14.6 fF | |
+| ctlp, ctln | 74.9 fF, 78.6 fF | 6.85 fF (between the two) |
+| emitp, emitn | 29.3 fF, 30.6 fF | |
+| out0p | 31.4 fF | |
+
+The schematic's former estimates were 12 fF a pin, 15 fF a CTLE collector and 20 fF an output. The CTLE collectors carry five times their estimate, because every follower base and the buses of two follower pairs hang on them. The model bench at typical (`signoff sim signoff/kresta.toml model --corner typical`, commit 815b872, extracted) reads a main cursor of 130.2 mV at the ADC input against 136.9 mV on the schematic, and its adaptation converges in 0.55 us.
+
+The lane and model benches join unit duplicates with `merge_parallel` and identical branches with `join_parallel_branches` (kresta/netlist.py). On the extracted netlist the 16 CTLE input units still merge into two instances and the 64 followers into eight, but the 80 tail units stay apart, because each tail emitter net carries its own extracted capacitors, which are plain elements that the joiner never renames, and whose values differ slightly from unit to unit. The front end thus enters the lane as 90 npn13G2 instances against 20 from the schematic. Joining the tails would mean summing their capacitors, which was not done.
+
+The pad_route_plate fault adds a wide Metal1 plate to each input route. On a patched copy of commit 815b872 the cin deck read 250.82 fF a side at typical (197.9 fF more) and the rl bench 6.98 dB, under the 9 dB row, both extracted.
 
 ## Not done
 
