@@ -329,8 +329,8 @@ def build(gds_path):
     drawing.notes.append(("RC degeneration", 0.0, cap_y + RC_CAP + 0.5))
 
     # CTLE TAILS
-    draw_units(drawing, ctle_tail_y, False, unit_columns(2 * CTLE_TAIL_UNITS, PITCH), interleave(2 * CTLE_TAIL_UNITS), {"p": "degp", "n": "degn"}, None,
-               {"p": "vbn", "n": "vbn"}, tail_tracks)
+    draw_units(drawing, ctle_tail_y, False, unit_columns(2 * CTLE_TAIL_UNITS, PITCH), interleave(2 * CTLE_TAIL_UNITS),
+               {"p": "degp", "n": "degn"}, None, {"p": "vbn", "n": "vbn"}, tail_tracks)
     drawing.track("degp", tail_tracks["degp"], array_left, array_right)
     drawing.track("degn", tail_tracks["degn"], array_left, array_right)
     rail_nets = [("vbn", lane["vbn"]), ("vss", lane["vss"])]
@@ -380,8 +380,7 @@ def build(gds_path):
         drawing.notes.append((f"followers {pair}", array_left - 30.0, follower_y))
         return tracks
 
-    def tail_resistor(sign, pair, top, bottom, body_y):
-        # top and bottom: track y of each end
+    def tail_resistor(sign, top, bottom, body_y):
         size = FOLLOWER_TAIL_RESISTOR
         draw_resistor(drawing, size, sign * column_a - size[0] / 2, body_y,
                       (sign * (column_a + 3.5), top), (sign * (column_a - 3.0), bottom))
@@ -418,10 +417,10 @@ def build(gds_path):
 
         # collector resistors of the follower tails
         for sign, side in ((-1, "p"), (1, "n")):
-            tail_resistor(sign, upper, upper_tails[f"ftc{upper}{side}"], upper_tracks[f"out{upper}{side}"],
+            tail_resistor(sign, upper_tails[f"ftc{upper}{side}"], upper_tracks[f"out{upper}{side}"],
                           upper_tail_y - FOLLOWER_TAIL_RESISTOR[1] / 2)
             gap_y = (lower_tracks[f"out{lower}n"] + lower_tails[f"ftc{lower}n"]) / 2
-            tail_resistor(sign, lower, lower_tracks[f"out{lower}{side}"], lower_tails[f"ftc{lower}{side}"],
+            tail_resistor(sign, lower_tracks[f"out{lower}{side}"], lower_tails[f"ftc{lower}{side}"],
                           gap_y - FOLLOWER_TAIL_RESISTOR[1] / 2)
         y = lower_tails["vss"] - TRACK_OFFSET - TRACK_PITCH
 
