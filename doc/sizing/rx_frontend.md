@@ -156,6 +156,19 @@ The schematic's former estimates were 12 fF a pin, 15 fF a CTLE collector and 20
 
 The lane and model benches join unit duplicates with `merge_parallel` and identical branches with `join_parallel_branches` (kresta/netlist.py). On the extracted netlist the 16 CTLE input units still merge into two instances and the 64 followers into eight, but the 80 tail units stay apart, because each tail emitter net carries its own extracted capacitors, which are plain elements that the joiner never renames, and whose values differ slightly from unit to unit. The front end thus enters the lane as 90 npn13G2 instances against 20 from the schematic. Joining the tails would mean summing their capacitors, which was not done.
 
+The lane at typical on the extracted front end (`signoff sim signoff/kresta.toml lane --corner typical`) gives the figures below. The first floor plan, with 120 fF on each CTLE collector, is listed for comparison and is not the product.
+
+| figure | first floor plan (commit f0a4d67) | present layout (commit c1c21b6) |
+|---|---|---|
+| errors | 0 | 0 |
+| bits_counted | 240 | 240 |
+| inner_eye_mv | 96.53 | 112.72 |
+| pulse main cursor at the ADC input | 121.1 mV | 129.4 mV |
+| ami_eye_error_pct (limit 20) | 0.1 | 20.88 |
+| cpu_s | 1,320 | 1,215 |
+
+The AMI agreement row was already missed at typical on the schematic (22.13% in the last clean-clone run) and stays on the pending list. Its low figure with the first floor plan came with a smaller transistor eye, not with a better model.
+
 The pad_route_plate fault adds a wide Metal1 plate to each input route. On a patched copy of commit 815b872 the cin deck read 250.82 fF a side at typical (197.9 fF more) and the rl bench 6.98 dB, under the 9 dB row, both extracted.
 
 ## Not done
