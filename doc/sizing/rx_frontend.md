@@ -167,7 +167,7 @@ The lane at typical on the extracted front end (`signoff sim signoff/kresta.toml
 | ami_eye_error_pct (limit 20) | 0.1 | 20.88 |
 | cpu_s | 1,320 | 1,215 |
 
-The AMI agreement row was already missed at typical on the schematic (22.13% in the last clean-clone run) and stays on the pending list. Its low figure with the first floor plan came with a smaller transistor eye, not with a better model.
+The AMI agreement row was already missed at typical on the schematic (22.13% in the last clean-clone run) and stays on the pending list. With the first floor plan the two eyes agreed within 0.1%, and what moved them apart was not isolated.
 
 The pad_route_plate fault adds a wide Metal1 plate to each input route. On a patched copy of commit 815b872 the cin deck read 250.82 fF a side at typical (197.9 fF more) and the rl bench 6.98 dB, under the 9 dB row, both extracted.
 
