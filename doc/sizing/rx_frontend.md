@@ -169,6 +169,8 @@ The lane at typical on the extracted front end (`signoff sim signoff/kresta.toml
 
 The AMI agreement row was already missed at typical on the schematic (22.13% in the last clean-clone run) and stays on the pending list. With the first floor plan the two eyes agreed within 0.1%, and what moved them apart was not isolated.
 
+The adc bench at typical on the same layout (`signoff sim signoff/kresta.toml adc --corner typical`, commit 536406d) read a worst threshold error of 4.37 mV on nominal devices and a highest Vce of 1.483 V. Of its 16 mismatch samples, 1, 4 and 5 found no operating point in the static pass, and the others gave 2.44 to 9.37 mV (failure notes).
+
 The pad_route_plate fault adds a wide Metal1 plate to each input route. On a patched copy of commit 815b872 the cin deck read 250.82 fF a side at typical (197.9 fF more) and the rl bench 6.98 dB, under the 9 dB row, both extracted.
 
 ## Not done
