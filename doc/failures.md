@@ -93,7 +93,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Facing rows shorted inp to inn.** The two CTLE rows share the base buses between them, and each unit's base strap first ran down the unit's centre line. Where a column held a p unit in one row and an n unit in the other, the two Metal1 straps overlapped between the buses, so LVS reported inp and inn shorted. The straps now sit 0.45 um off centre, on opposite sides in the two rows.
 - **CTLE tails left open.** The degp track first began at its series resistor, 37 um left of the axis, and the degn track ended 37 um right of it, so the interleaved tail units beyond those points were on no net and LVS found degp and degn split. Both tracks now span the whole row.
 - **CTLE collectors far over their estimate.** In the first floor plan every follower row had its own ctlp and ctln buses, side by side at 0.8 um, and the CTLE collectors came down trunks at the block's sides. The extraction put 120 fF on ctlp (19.9 fF of it to ctln) against the 15 fF estimate. The model bench at typical then read a main cursor of 121.9 mV against 136.9 mV on the schematic, and its adaptation at -50 ppm did not converge (240 us), while the lane at typical still had no errors and a 96.53 mV inner eye. The follower rows now face each other in pairs across shared buses 3 um apart, the trunks run beside the CTLE pair, and the CTLE rows keep ctlp and ctln on their outermost tracks. ctlp carries 74.9 fF (6.85 fF to ctln), and the model bench reads 130.2 mV and converges in 0.55 us.
-- **adc bench samples without an operating point.** With the extracted front end, three of the adc bench's 16 mismatch samples at typical (1, 4 and 5) found no operating point in the static pass, where KLU and the default solver both stopped on a time step too small. The nominal run and the other 13 samples ran. The cause was not isolated and the bench is unchanged.
+- **adc bench samples without an operating point.** With the extracted front end, three of the adc bench's 16 mismatch samples at typical (1, 4 and 5) found no operating point in the static pass, where both logs end on a time step too small at the initial time point, naming the bias block's xqa1. The nominal run and the other 13 samples ran, and on the schematic all 16 had run in the last clean-clone run. The cause was not isolated and the bench is unchanged.
 
 ## Work not in the lane yet
 
