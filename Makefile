@@ -3,9 +3,16 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all lib ibis model ami-eye rtl logic channel test lane lane-behavioural rl crossed signoff clean
+.PHONY: all lib ibis gds layout model ami-eye rtl logic channel test lane lane-behavioural rl crossed signoff clean
 
-all: lib ibis
+all: lib ibis gds
+
+gds:
+	$(PYTHON) layout/rx_frontend.py build/gds/rx_frontend.gds
+
+layout: gds
+	signoff run signoff/rx_frontend.toml
+	signoff extract signoff/rx_frontend.toml rx_frontend
 
 lib:
 	$(MAKE) -C model
@@ -27,11 +34,15 @@ build/rtl/libkresta_rtl.so: $(RTL_SOURCES) rtl/verilator/kr_harness.cpp
 logic: lib
 	signoff sim signoff/kresta.toml logic
 
-# C_comp is the rl measurement at typical on this front-end netlist
-FRONTEND_NETLIST = spice/rx_frontend.sp
-FRONTEND_VIEW = schematic
+# C_comp is the rl measurement at typical on the extracted front end
+FRONTEND_NETLIST = build/extracted/rx_frontend.spice
+FRONTEND_VIEW = extracted
 ibis: lib $(FRONTEND_NETLIST)
 	$(PYTHON) model/configure.py --frontend $(FRONTEND_NETLIST) --frontend-view $(FRONTEND_VIEW)
+
+# Extracted again on every build, because it takes seconds and gds always redraws.
+build/extracted/rx_frontend.spice: gds
+	signoff extract signoff/rx_frontend.toml rx_frontend
 
 SJ ?= 0.3UI
 FOFF ?= 200ppm
