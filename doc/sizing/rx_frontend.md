@@ -2,7 +2,7 @@
 
 The front end terminates the line, equalises it with one emitter-degenerated CTLE pair and drives the four flash ADCs through four emitter-follower pairs. The input is DC-coupled. Each pin goes through a 50 ohm untrimmed rppd to an on-chip VTERM, and the CTLE bases sit on the pins, so the input common mode is VTERM. The CTLE collectors feed all four follower pairs, and follower pair k drives the two ladder centre taps of ADC k (outkp to the p ladder, outkn to the n ladder).
 
-All figures below come from the schematic.
+All figures below come from the schematic, except those of the extracted front end in the return-loss section.
 
 ## Topology and sizes
 
@@ -95,20 +95,20 @@ The table above predates the tail collector resistor. With the real flash ADC on
 
 ## Return loss
 
-The `rl` bench (`benches/rl.py`, run by `make rl` at one corner) holds the front end to the specification's return-loss rows. It builds the model bench's front-end deck: the bias block, the driver of 50 ohm a side at VTERM, the fixed 150 fF pads, and the four flash ADCs on the outputs with their clocks held in track. The flash ADCs are used in place of the ladder stand-in because they are the real next stage, and the model's C_comp is taken from the same run. At typical the block deck with the stand-in reads 53 fF and 12.2 dB, so the load moves Cin by about 1 fF.
+The `rl` bench (`benches/rl.py`, run by `make rl` at one corner) holds the front end to the specification's return-loss rows. It builds the model bench's front-end deck: the bias block, the driver of 50 ohm a side at VTERM, the fixed 150 fF pads, and the four flash ADCs on the outputs with their clocks held in track. The flash ADCs are used in place of the ladder stand-in because they are the real next stage, and the model's C_comp is taken from the same measurement. At typical the block deck with the stand-in read 53 fF and 12.2 dB on the schematic, so the load moves Cin by about 1 fF.
 
 The ac sweep runs from 100 MHz to 8 GHz in 20 MHz steps. S11 is taken against 100 ohm from the differential impedance at the pads, pads included, and `return_loss_db` is the lowest return loss over the band. `cin_ff` is the imaginary part of one side's input admittance over omega at 8 GHz, less the 150 fF pad.
 
-Figures from `signoff sim signoff/kresta.toml rl --corner CORNER` on commit e4046c8, schematic.
+Figures from `signoff sim signoff/kresta.toml rl --corner CORNER`. The extracted column is the drawn front end on commit 8ae8547. The schematic column is from commit e4046c8, before the layout, when the schematic still carried its wire estimates.
 
-| corner | return_loss_db | cin_ff |
-|---|---|---|
-| typical | 12.23 | 51.70 |
-| slow | 11.79 | 53.19 |
-| cold | 11.82 | 52.96 |
-| fast | 12.53 | 49.03 |
+| corner | return loss, extracted | cin_ff, extracted | return loss, schematic | cin_ff, schematic |
+|---|---|---|---|---|
+| typical | 12.31 dB | 49.58 fF | 12.23 dB | 51.70 fF |
+| slow | 11.80 dB | 52.00 fF | 11.79 dB | 53.19 fF |
+| cold | 11.89 dB | 50.54 fF | 11.82 dB | 52.96 fF |
+| fast | 12.58 dB | 47.77 fF | 12.53 dB | 49.03 fF |
 
-The input is capacitive across the band, so the worst point is 8 GHz. The 9 dB row holds with about 2.8 dB to spare, and the 12 dB stretch row is missed at slow and cold. With 200 fF more a side at the pins, as a wide Metal1 plate between pad and termination would add, the bench read 6.95 dB at typical (`benches/rl.py` run by hand on commit e4046c8 with both pin wire capacitors raised from 12 to 212 fF, schematic).
+The input is capacitive across the band, and the extracted runs found the worst point at 8 GHz at every corner. The 9 dB row holds with 2.8 dB to spare, and the 12 dB stretch row is missed at slow and cold. With 200 fF more a side at the pins, as a wide Metal1 plate between pad and termination would add, the bench read 6.95 dB at typical (`benches/rl.py` run by hand on commit e4046c8 with both pin wire capacitors raised from 12 to 212 fF, schematic).
 
 ## Not done
 
@@ -116,4 +116,3 @@ The input is capacitive across the band, so the worst point is 8 GHz. The 9 dB r
 - The unit decks have no mismatch run. The adc bench's mismatch samples carry the CTLE pair and the followers (flash ADC note).
 - The unit decks have no noise analysis. The model bench takes the input-referred noise from a `.noise` run of the front end with a flash ADC (model note).
 - The slow corner was run in ac and in the pulse testbench but not in the PRBS transient.
-- The return loss is from the schematic. The specification's row is judged on the extracted layout, which is not drawn yet.
