@@ -55,8 +55,6 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 # KIT CELLS
 def kit_pcells(path):
-    # KLayout's module and the kit's PCell library are imported here, so a plain run without
-    # PDK_ROOT fails with the import error rather than later.
     python = PDK / "libs.tech/klayout/python"
     sys.path += [str(python), str(python / "pycell4klayout-api/source/python")]
     import klayout.db as db
@@ -93,6 +91,7 @@ class Drawing:
         self.cell = cell
         self.kit = {c.name: c for c in library.cells}
         self.trunks = {}
+        self.notes = []
 
     def rect(self, layer, x0, y0, x1, y1):
         number, datatype = LAYERS[layer]
@@ -105,7 +104,7 @@ class Drawing:
                                       x_reflection=flip != mirror))
 
     def stack(self, x, y, low, high, pad=0.5):
-        # one cut a level, with square pads; TopVia1 needs its own larger enclosures
+        # TopVia1 takes larger pads than the lower cuts
         for level in range(METALS.index(low), METALS.index(high)):
             lower, upper = METALS[level], METALS[level + 1]
             if upper == "TM1":
@@ -196,15 +195,14 @@ def draw_units(drawing, y0, flip, columns, sides, collector, emitter, base, trac
             drawing.stack(x + 4.5, y_track, "M1", "M3")
 
 
-def resistor_terminals(size, x, y):
-    width, length = size
-    return (y - 0.28, y + length + 0.28)
+def resistor_terminals(size, y):
+    return (y - 0.28, y + size[1] + 0.28)
 
 
 def draw_resistor(drawing, size, x, y, top, bottom):
     """x, y: lower left of the body. top, bottom: (x of the drop, track y)."""
     drawing.place(drawing.resistors[("rppd",) + size], x, y)
-    low, high = resistor_terminals(size, x, y)
+    low, high = resistor_terminals(size, y)
     for (drop_x, drop_y), terminal_y in ((top, high), (bottom, low)):
         if drop_y is None:
             continue
@@ -232,7 +230,8 @@ def build(gds_path):
             drawing.kit[cell.name] = cell
     drawing.resistors = made
 
-    wide_columns = unit_columns(2 * FOLLOWER_UNITS, PITCH)
+    widest = max(CTLE_TAIL_UNITS, FOLLOWER_UNITS, FOLLOWER_TAIL_UNITS)
+    wide_columns = unit_columns(2 * widest, PITCH)
     array_left = wide_columns[0] - NPN_HALF_WIDTH - 0.5
     array_right = wide_columns[-1] + 5.5
     lane = {"ctl": 75.0, "emit": 77.0, "vcc": 79.0, "vbn": 81.0, "vss": 83.0}
@@ -244,7 +243,7 @@ def build(gds_path):
     input_x = INPUT_PITCH
     y = 0.0
     termination_y = y - 4.0
-    termination_low, termination_high = resistor_terminals(TERMINATION, 0, termination_y)
+    termination_low, termination_high = resistor_terminals(TERMINATION, termination_y)
     for side, sign in (("p", -1), ("n", 1)):
         x = sign * input_x
         body_x = x - TERMINATION[0] / 2 if sign < 0 else x + TERMINATION[0] / 2
@@ -253,6 +252,7 @@ def build(gds_path):
             drawing.stack(x + offset, termination_high, "M1", "TM1")
         drawing.stack(x, termination_low, "M1", "M5")
     vterm_bar_y = termination_high
+    drawing.notes.append(("termination", 0.0, termination_y + 4.0))
     drawing.rect("TM1", -vterm_x - VTERM_WIDTH / 2, vterm_bar_y - 0.9, vterm_x + VTERM_WIDTH / 2, vterm_bar_y + 0.9)
 
     # INPUT PAIR
@@ -267,8 +267,9 @@ def build(gds_path):
     base = {"p": "inp", "n": "inn"}
     input_left = input_columns[0] - 1.5
     input_right = input_columns[-1] + 1.5
-    for row_y, flip, pattern in ((upper_y, False, "ABBAABBA"), (lower_y, True, "BAABBAAB")):
-        sides = ["p" if letter == "A" else "n" for letter in pattern]
+    upper_sides = interleave(CTLE_UNITS)
+    lower_sides = ["n" if side == "p" else "p" for side in upper_sides]
+    for row_y, flip, sides in ((upper_y, False, upper_sides), (lower_y, True, lower_sides)):
         tracks = {net: track_y(row_y, flip, "collector", order)
                   for order, net in enumerate(("ctlp", "ctln", "emitp", "emitn"))}
         tracks.update(inp=inp_y, inn=inn_y)
@@ -283,6 +284,7 @@ def build(gds_path):
         emit_tracks = tracks
     for net, track in (("inp", inp_y), ("inn", inn_y)):
         drawing.track(net, track, input_left, input_right)
+    drawing.notes.append(("CTLE pair", input_right + 20.0, (upper_y + lower_y) / 2))
 
     # input route, Metal5 from the pins over the termination to the base buses
     top_edge = vterm_bar_y + 2.0
@@ -321,14 +323,15 @@ def build(gds_path):
     size = RC_DEGENERATION
     body_y = tail_tracks["degn"] + 1.5
     draw_resistor(drawing, size, 16.0, body_y, (16.5, tail_tracks["degp"]), (17.5, tail_tracks["degn"]))
+    drawing.notes.append(("RC degeneration", 0.0, cap_y + RC_CAP + 0.5))
 
     # CTLE TAILS
-    sides = interleave(2 * CTLE_TAIL_UNITS)
-    draw_units(drawing, ctle_tail_y, False, wide_columns, sides, {"p": "degp", "n": "degn"}, None,
+    draw_units(drawing, ctle_tail_y, False, unit_columns(2 * CTLE_TAIL_UNITS, PITCH), interleave(2 * CTLE_TAIL_UNITS), {"p": "degp", "n": "degn"}, None,
                {"p": "vbn", "n": "vbn"}, tail_tracks)
     drawing.track("degp", tail_tracks["degp"], array_left, array_right)
     drawing.track("degn", tail_tracks["degn"], array_left, array_right)
     rail_nets = [("vbn", lane["vbn"]), ("vss", lane["vss"])]
+    drawing.notes.append(("CTLE tails", array_left - 30.0, ctle_tail_y))
     tail_rows = [(ctle_tail_y, tail_tracks)]
 
     # FOLLOWERS
@@ -341,7 +344,7 @@ def build(gds_path):
                   out_n: track_y(follower_y, False, "collector", 2),
                   "ctlp": track_y(follower_y, False, "base", 0),
                   "ctln": track_y(follower_y, False, "base", 1)}
-        draw_units(drawing, follower_y, False, wide_columns, interleave(2 * FOLLOWER_UNITS),
+        draw_units(drawing, follower_y, False, unit_columns(2 * FOLLOWER_UNITS, PITCH), interleave(2 * FOLLOWER_UNITS),
                    {"p": "vcc", "n": "vcc"}, {"p": out_p, "n": out_n}, {"p": "ctlp", "n": "ctln"}, tracks)
         for net, x0, x1 in (("vcc", -lane["vcc"] - 0.5, lane["vcc"] + 0.5),
                             (out_p, -edge, array_right), (out_n, array_left, edge),
@@ -371,7 +374,7 @@ def build(gds_path):
                        tail_n: track_y(tail_y, False, "collector", 1),
                        "vbn": track_y(tail_y, False, "base", 0),
                        "vss": track_y(tail_y, False, "base", 1)}
-        draw_units(drawing, tail_y, False, wide_columns, interleave(2 * FOLLOWER_TAIL_UNITS),
+        draw_units(drawing, tail_y, False, unit_columns(2 * FOLLOWER_TAIL_UNITS, PITCH), interleave(2 * FOLLOWER_TAIL_UNITS),
                    {"p": tail_p, "n": tail_n}, None, {"p": "vbn", "n": "vbn"}, tail_tracks)
         drawing.track(tail_p, tail_tracks[tail_p], -column_a - 5.0, array_right)
         drawing.track(tail_n, tail_tracks[tail_n], array_left, column_a + 5.0)
@@ -384,6 +387,8 @@ def build(gds_path):
             draw_resistor(drawing, size, body_x, body_y, (sign * (column_a + 3.5), tracks[out]),
                           (sign * (column_a - 3.0), tail_tracks[tail]))
         tail_rows.append((tail_y, tail_tracks))
+        drawing.notes.append((f"followers {pair}", array_left - 30.0, follower_y))
+        drawing.notes.append((f"tails {pair}", array_left - 30.0, tail_y))
         y = tail_y + NPN_BOTTOM - TRACK_OFFSET - 2 * TRACK_PITCH
 
     # SUPPLY TRACKS OF THE TAIL ROWS
@@ -416,18 +421,19 @@ def build(gds_path):
         tab_x = x - 10.0 if x > 0 else x + 10.0
         drawing.rect("M5", tab_x - 1.0, caps_top, tab_x + 1.0, vss_rail_y + 0.5)
         drawing.stack(tab_x, vss_rail_y, "M3", "M5")
+    drawing.notes.append(("vterm decoupling", 0.0, caps_top - DECOUPLING_CAP / 2))
     for left, right in zip(cap_x, cap_x[1:]):
         drawing.rect("TM1", left + DECOUPLING_CAP / 2 - 2.0, caps_top - 22.0, right - DECOUPLING_CAP / 2 + 2.0, caps_top - 18.0)
 
     # divider legs, vterm brought down on TopMetal1 to the cap plates
     divider_x = 25.0
-    top_low, top_high = resistor_terminals(VTERM_TOP, 0, divider_y - VTERM_TOP[1])
+    top_low, _ = resistor_terminals(VTERM_TOP, divider_y - VTERM_TOP[1])
     draw_resistor(drawing, VTERM_TOP, -divider_x - 1.0, divider_y - VTERM_TOP[1],
                   (-divider_x - 0.4, vcc_rail_y), (None, None))
     drawing.stack(-divider_x + 0.4, top_low, "M1", "TM1")
     drawing.vertical("TM1", -divider_x + 0.4, caps_top - 5.0, top_low, VTERM_WIDTH)
     bottom_y = divider_y - VTERM_BOTTOM[1]
-    bottom_low, bottom_high = resistor_terminals(VTERM_BOTTOM, 0, bottom_y)
+    _, bottom_high = resistor_terminals(VTERM_BOTTOM, bottom_y)
     draw_resistor(drawing, VTERM_BOTTOM, divider_x - 1.0, bottom_y, (None, None), (divider_x - 0.4, vss_rail_y))
     drawing.stack(divider_x + 0.4, bottom_high, "M1", "TM1")
     drawing.vertical("TM1", divider_x + 0.4, caps_top - 5.0, bottom_high, VTERM_WIDTH)
@@ -443,25 +449,29 @@ def build(gds_path):
 
     library.add(top, *top.dependencies(True))
     library.write_gds(str(gds_path))
-    return library, top
+    return drawing
 
 
 # FIGURE
-def plot(top, png_path):
+def plot(drawing, png_path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
 
-    colours = {(8, 0): "#1f77b4", (10, 0): "#2ca02c", (30, 0): "#d62728", (50, 0): "#9467bd",
-               (67, 0): "#8c564b", (126, 0): "#e377c2", (36, 0): "#7f7f7f", (1, 0): "#bcbd22",
-               (5, 0): "#17becf"}
-    figure, axes = plt.subplots(figsize=(6.5, 7.5), dpi=110)
+    colours = {(1, 0): ("Activ", "#bcbd22"), (5, 0): ("GatPoly", "#17becf"), (8, 0): ("Metal1", "#1f77b4"),
+               (10, 0): ("Metal2", "#2ca02c"), (30, 0): ("Metal3", "#d62728"), (50, 0): ("Metal4", "#9467bd"),
+               (67, 0): ("Metal5", "#8c564b"), (36, 0): ("MIM", "#7f7f7f"), (126, 0): ("TopMetal1", "#e377c2")}
+    top = drawing.cell
+    figure, axes = plt.subplots(figsize=(7.5, 7.5), dpi=110)
     polygons = top.get_polygons()
-    for key, colour in colours.items():
+    for key, (name, colour) in colours.items():
         shapes = [p.points for p in polygons if (p.layer, p.datatype) == key]
         if shapes:
-            axes.add_collection(PolyCollection(shapes, facecolor=colour, edgecolor="none", alpha=0.35))
+            axes.add_collection(PolyCollection(shapes, facecolor=colour, edgecolor="none", alpha=0.35, label=name))
+    for text, x, y in drawing.notes:
+        axes.text(x, y, text, ha="center", va="center", fontsize=7,
+                  bbox={"facecolor": "white", "edgecolor": "none", "alpha": 0.8, "pad": 1})
     (x0, y0), (x1, y1) = top.bounding_box()
     axes.set_xlim(x0 - 2, x1 + 2)
     axes.set_ylim(y0 - 2, y1 + 2)
@@ -469,6 +479,7 @@ def plot(top, png_path):
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title("rx_frontend")
+    axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7, frameon=False)
     figure.tight_layout()
     figure.savefig(png_path)
 
@@ -478,9 +489,9 @@ def main():
     parser.add_argument("gds", nargs="?", default="build/gds/rx_frontend.gds")
     parser.add_argument("--png", help="also write a plot of the drawn layers")
     args = parser.parse_args()
-    _, top = build(args.gds)
+    drawing = build(args.gds)
     if args.png:
-        plot(top, args.png)
+        plot(drawing, args.png)
 
 
 if __name__ == "__main__":
