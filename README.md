@@ -32,7 +32,7 @@ Every figure is from the schematic unless it names the extracted front end. The 
 | lowest tail Vce at the operating point | 0.58 V | 0.55 V | 0.42 V | 0.64 V | at least 0.4 V |
 | CPU time of the lane bench | 1034 s | 1002 s | 1280 s | 1269 s | at most 1,300 s (design review P4) |
 
-These lane figures come from the clean-clone run of `.ci/run`, with each ADC's clock spine and ADC 0's first 1:2 clock AC-coupled and re-biased (design review L5) and the follower tails' collectors behind 125 ohm. At typical the AMI eye sits one decision level below the transistor eye, so `ami_agreement` is not met there and stands on the pending list. The capture setup at slow is under the 25 ps that the design review asks for. It is on the pending list, with the repair that was built but is not in the lane yet. The rl bench (`benches/rl.py`, `signoff sim` on commit 8ae8547, extracted front end, pads included) reads a worst return loss of 12.31, 11.80, 11.89 and 12.58 dB at typical, slow, cold and fast, against the 9 dB row.
+These lane figures come from the clean-clone run of `.ci/run`, with each ADC's clock spine and ADC 0's first 1:2 clock AC-coupled and re-biased (design review L5) and the follower tails' collectors behind 125 ohm. At typical the AMI eye sits one decision level below the transistor eye, so `ami_agreement` is not met there and stands on the pending list. The capture setup at slow is under the 25 ps that the design review asks for. It is on the pending list, with the repair that was built but is not in the lane yet. The rl bench (`benches/rl.py`, `signoff sim` on commit 730ae8d, extracted front end, pads included) reads a worst return loss of 12.31, 11.80, 11.89 and 12.58 dB at typical, slow, cold and fast, against the 9 dB row.
 
 The adc bench (`benches/adc.py`, schematic) measures one flash ADC's seven clocked thresholds at the follower input, with the front end, the ADC's clock driver and its next stages, and runs a memory test of the comparators (`doc/sizing/flash_adc.md`). The corner figures are on nominal devices, and the mismatch figure is the worst of 16 fixed-seed samples at typical, all from the clean-clone run of `.ci/run` (`signoff run`), schematic.
 

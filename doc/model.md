@@ -25,7 +25,7 @@ Long runs do not pass a waveform. `kr_ami_run`, in the same library and on the s
 
 The channel impulse runs from the driver's open-circuit voltage (800 mV each polarity, 50 ohm a side, 20 ps edges) to the pad, with 150 fF pads at both ends and the receiver's own measured input (termination and input capacitance) as the load. The `.noise` deck keeps ADC 0 alone, because the default solver needs minutes on all four. At typical the preamp output noise was 1.948 mV with one ADC and 1.941 mV with four.
 
-`make ibis` runs `model/configure.py`, which measures the typical corner and calls `pyibisami.ami.config.mk_model()` to write `kresta_ami.ami` and `kresta_ami.ibs` in `build/model`. C_comp is the rl bench's `cin_ff` at typical plus the 150 fF pad. The build runs the rl measurement on the front-end netlist that the Makefile names (`FRONTEND_NETLIST`) and stops if that run fails, and it writes C_comp in fF to one decimal, because the pyibis-ami template rounds it to 10 fF. The Makefile names the extracted front end, so the build draws the GDS and runs `signoff extract` first. On commit 8ae8547 `make all` wrote 199.6 fF (49.58 fF from the extracted front end plus the pad, typical). The channel impulse keeps the input capacitance at 2 GHz from the model's own ac run.
+`make ibis` runs `model/configure.py`, which measures the typical corner and calls `pyibisami.ami.config.mk_model()` to write `kresta_ami.ami` and `kresta_ami.ibs` in `build/model`. C_comp is the rl bench's `cin_ff` at typical plus the 150 fF pad. The build runs the rl measurement on the front-end netlist that the Makefile names (`FRONTEND_NETLIST`) and stops if that run fails, and it writes C_comp in fF to one decimal, because the pyibis-ami template rounds it to 10 fF. The Makefile names the extracted front end, so the build draws the GDS and runs `signoff extract` first. On commit 730ae8d `make all` wrote 199.6 fF (49.58 fF from the extracted front end plus the pad, typical). The channel impulse keeps the input capacitance at 2 GHz from the model's own ac run.
 
 ## Convergence
 

@@ -99,7 +99,7 @@ The `rl` bench (`benches/rl.py`, run by `make rl` at one corner) holds the front
 
 The ac sweep runs from 100 MHz to 8 GHz in 20 MHz steps. S11 is taken against 100 ohm from the differential impedance at the pads, pads included, and `return_loss_db` is the lowest return loss over the band. `cin_ff` is the imaginary part of one side's input admittance over omega at 8 GHz, less the 150 fF pad.
 
-Figures from `signoff sim signoff/kresta.toml rl --corner CORNER`. The extracted column is the drawn front end on commit 8ae8547. The schematic column is from commit e4046c8, before the layout, when the schematic still carried its wire estimates.
+Figures from `signoff sim signoff/kresta.toml rl --corner CORNER`. The extracted column is the drawn front end on commit 730ae8d. The schematic column is from commit e4046c8, before the layout, when the schematic still carried its wire estimates.
 
 | corner | return loss, extracted | cin_ff, extracted | return loss, schematic | cin_ff, schematic |
 |---|---|---|---|---|
