@@ -40,6 +40,7 @@ FRONTEND_VIEW = extracted
 ibis: lib $(FRONTEND_NETLIST)
 	$(PYTHON) model/configure.py --frontend $(FRONTEND_NETLIST) --frontend-view $(FRONTEND_VIEW)
 
+# Extracted again on every build, because it takes seconds and gds always redraws.
 build/extracted/rx_frontend.spice: gds
 	signoff extract signoff/rx_frontend.toml rx_frontend
 
