@@ -87,7 +87,7 @@ XCh helper vss cap_cmim w=30e-6 l=30e-6 ; dominant pole of the vbn loop, about 1
 * VBN BUFFER
 * Carries the base current of about 1200 tail units, roughly 0.4 mA at typical.
 XQf colf helper vbn vss npn13G2 Nx=8 ; up to 3 mA of base current
-XRcf vcc colf vss rppd w=4e-6 l=2.05e-6 ; 150 ohm, holds Qf under 1.6 V at the fast corner
+XRcf vcc colf vss rppd w=4e-6 l=5.9e-6 ; 400 ohm, 0.2 V at the pull-down's 0.5 mA keeps Qf under 1.5 V at fast with no tail on vbn
 XRpd vbn vss vss rppd w=1e-6 l=6.9e-6 ; 0.5 mA minimum follower current
 XCn1 vbn vss cap_cmim w=40e-6 l=40e-6 ; vbn decoupling, about 2.4 pF each
 XCn2 vbn vss cap_cmim w=40e-6 l=40e-6 ; vbn decoupling, about 2.4 pF each

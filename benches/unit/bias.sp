@@ -14,7 +14,8 @@ Vtail coltail 0 1.2
 XQtail coltail vbn emtail 0 npn13G2 Nx=1
 XRtail emtail 0 0 rppd w=1e-6 l=1.5e-6
 Vload colload 0 1.2
-XQload colload vbn emload 0 npn13G2 Nx=1 m=1199
+Vloadb vbn vbnload 0
+XQload colload vbnload emload 0 npn13G2 Nx=1 m=1199
 XRload emload 0 0 rppd w=1e-6 l=1.5e-6 m=1199
 Cwvbn vbn 0 2p ; 1200 tail bases spread over about 3 mm of vbn wiring
 Cwvbg vbg 0 0.5p ; vbg wiring to the four ADCs
@@ -45,6 +46,17 @@ let vce_qbb = v(xbias.bufd) - v(xbias.bufe)
 let v_buffer_tail = v(xbias.bufe)
 let vce_tail = v(coltail) - v(emtail)
 print vce_qa vce_qb vce_qba vce_qbb v_buffer_tail vce_qd vce_qr vce_qf vce_tail
+
+* LIGHTEST LOAD
+* The 1199 units' bases are taken 1 V below vbn, so only the observed unit hangs on vbn. The
+* helper's collector drop then falls to its own pull-down current, where its Vce is highest.
+alter vloadb dc=1
+op
+let vbn_light_v = v(vbn)
+let itail_light_ua = -i(vtail)*1e6
+let vce_qf_light = v(xbias.colf) - v(vbn)
+print vbn_light_v itail_light_ua vce_qf_light
+alter vloadb dc=0
 
 dc vcc 2.375 2.625 0.25
 let line_mv_per_v = (v(vbg)[1] - v(vbg)[0])/0.25*1e3
