@@ -2,6 +2,7 @@ import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -40,6 +41,14 @@ def cpu_seconds():
         usage = resource.getrusage(who)
         total += usage.ru_utime + usage.ru_stime
     return total
+
+
+def check_simulator():
+    """Stop unless ngspice is on PATH and the kit's ngspice models are in place."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    if not (PDK / "libs.tech/ngspice/models").is_dir():
+        raise SpiceError(f"no IHP SG13G2 ngspice models under {PDK}")
 
 
 def run_folder(directory):
@@ -105,19 +114,21 @@ CORNERS = {
 }
 
 
-def corner_header(corner):
-    """The sign-off header's lines for a hand run outside the sign-off command."""
+def corner_header(corner, mismatch=False):
+    """The sign-off header's lines for a hand run outside the sign-off command, with the kit's
+    HBT and resistor mismatch sections in place of the nominal ones if asked."""
     if corner not in CORNERS:
         raise ValueError(f"unknown corner {corner}")
     c = CORNERS[corner]
     models = PDK / "libs.tech/ngspice/models"
+    drawn = "_mismatch" if mismatch else ""
     return "\n".join([
         f"* {corner}",
         f".lib {models}/cornerMOSlv.lib mos_{c['mos']}",
         f".lib {models}/cornerMOShv.lib mos_{c['mos']}",
-        f".lib {models}/cornerRES.lib res_{c['rc']}",
+        f".lib {models}/cornerRES.lib res_{c['rc']}{drawn}",
         f".lib {models}/cornerCAP.lib cap_{c['rc']}",
-        f".lib {models}/cornerHBT.lib hbt_{c['rc']}",
+        f".lib {models}/cornerHBT.lib hbt_{c['rc']}{drawn}",
         f".lib {models}/cornerDIO.lib dio_{c['dio']}",
         f".temp {c['temp']}",
         f".param vdd={c['vdd']}",
@@ -130,9 +141,14 @@ def main():
     parser = argparse.ArgumentParser(description="write a corner's header and .spiceinit for a hand run")
     parser.add_argument("corner")
     parser.add_argument("folder")
+    parser.add_argument("--seed", type=int, help="draw HBT and resistor mismatch with this ngspice seed")
     args = parser.parse_args()
     folder = prepare(args.folder)
-    (folder / "header.spice").write_text(corner_header(args.corner))
+    if args.seed is not None:
+        # The seed must be set before the netlist is read, since agauss is drawn while parsing.
+        with open(folder / ".spiceinit", "a") as init:
+            init.write(f"set rndseed={args.seed}\n")
+    (folder / "header.spice").write_text(corner_header(args.corner, mismatch=args.seed is not None))
 
 
 if __name__ == "__main__":

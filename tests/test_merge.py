@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -8,8 +7,24 @@ from kresta import capture, netlist, spice
 
 CASE = Path(__file__).resolve().parent / "cases/parallel_pair.sp"
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not spice.PDK.is_dir(),
-                                   reason="ngspice and the IHP kit are needed")
+
+# A missing simulator or kit fails these tests rather than passing them unrun.
+@pytest.fixture
+def simulator():
+    spice.check_simulator()
+
+
+def test_missing_simulator_fails(monkeypatch):
+    monkeypatch.setattr(spice.shutil, "which", lambda name: None)
+    with pytest.raises(spice.SpiceError, match="ngspice"):
+        spice.check_simulator()
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "PDK", tmp_path / "nokit")
+    with pytest.raises(spice.SpiceError, match="nokit"):
+        spice.check_simulator()
+
 
 BENCH = """kresta parallel merge check
 .include header.spice
@@ -84,8 +99,7 @@ def assert_same_response(tmp_path, bench, plain, reduced):
         assert np.max(np.abs(wave_a[name] - other)) < 1e-4, name
 
 
-@needs_ngspice
-def test_merged_netlist_gives_the_same_operating_point_and_transient(tmp_path):
+def test_merged_netlist_gives_the_same_operating_point_and_transient(simulator, tmp_path):
     merged = netlist.merge_parallel(CASE.read_text(), spice.corner_header("typical"))[0]
     assert_same_response(tmp_path, BENCH, CASE.read_text(), merged)
 
@@ -126,8 +140,7 @@ def test_branch_join_refuses_a_mismatch_library():
         netlist.join_parallel_branches(BRANCHES.read_text(), ".param mc_mm_switch=1\n")
 
 
-@needs_ngspice
-def test_joined_branches_give_the_same_operating_point_and_transient(tmp_path):
+def test_joined_branches_give_the_same_operating_point_and_transient(simulator, tmp_path):
     header = spice.corner_header("typical")
     joined = netlist.merge_parallel(netlist.join_parallel_branches(BRANCHES.read_text(), header)[0], header)[0]
     assert_same_response(tmp_path, BENCH.replace("two_pairs", "two_branch_pairs"), BRANCHES.read_text(), joined)
