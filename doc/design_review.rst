@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification and the plan. Each finding below is a failing case worked through the plan, with the fix taken and the test or run that covers it. A second review of the plan added cases S1 to S3. A review of the first lane added L1 to L10, a review of the changed plan P1 to P5, and a review of the encoder change E1. Where the covering test is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before design by reviewers who had only the specification and the plan. Each finding below is a failing case worked through the plan, with the fix taken and the test or run that covers it. A second review of the plan added cases S1 to S3. A review of the first lane added L1 to L10, a review of the changed plan P1 to P5, a review of the encoder change E1, a review of the logic, model and corners work M1 to M10, and a review of the plan as changed after them Q1 to Q9. Where the covering test is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,98 @@ The plan was reviewed before design by reviewers who had only the specification 
      - serious
      - Two flip-flops in series on a clock branch of their own.
      - Built with L1 and not in the lane yet. Its deck at slow gave a latch time constant of 5.85 ps, and an imbalance swept from 1 mV down to 10 nV around comparator 4's balance point always gave a consistent code, with at least 274 mV on every bit at the capture. With the code density measured near the thresholds that estimates 3.7e-17 code errors a sample, without noise or latch mismatch. The model's BER estimate carries no code-error term until the lane's own encoder has one, and that item stands in ``signoff/pending``.
+   * - M1
+     - The threshold error is set by the ladder reference and the bandgap, not the preamps. With one ladder under mismatch th_1 and th_7 spread by 2.94 mV sigma in opposite directions, against 0.8 mV planned for the ladder.
+     - serious
+     - The sink diode as six units with more emitter drop, the reference and top-source PMOS about four times the area, 12 sink units a ladder and a larger ΔVbe pair, then preamps and followers of 16 units (Q5).
+     - A ladder-only mismatch deck at 0.9 mV sigma or less on th_1 and th_7, then ``threshold_mismatch``. Waits for the threshold reference repair, and the item stands in ``signoff/pending`` (``kresta:spec:threshold_mismatch``).
+   * - M2
+     - The adc bench's 1.5 ns ramp read about 2 mV of its own lag as threshold error (±153.4 mV against ±151.33 mV from DC operating points at typical).
+     - serious
+     - Thresholds from levels held until the taps settle, read at the taps.
+     - The adc bench's DC agreement test: with nominal devices the bench agrees with a DC deck within 0.2 mV at every threshold.
+   * - M3
+     - The memory test measured the ladder's own ISI (41 mV left at the outer taps 62.5 ps after a 351 mV step), which no comparator can pass, and the model left that ISI out.
+     - serious
+     - Each decision is judged against the comparator's own tap difference at its aperture, with the drive predistorted on it. The model's front end is fitted at each ADC's comparator inputs.
+     - The adc bench's memory figure at every corner, and ``ami_agreement`` at every corner in the lane bench.
+   * - M4
+     - Binary is still formed ahead of any latch, and ADC 0's first 1:2 captures with 14.7 ps of setup at slow against 25 ps.
+     - serious
+     - The encoder stops at bubble-corrected Gray, the first 1:2 captures the Gray bits, and a gray2bin block forms binary in CML after the 1:2's latches.
+     - The encoder deck with late t2, t4 and t6 and every single bubble (at most 1 LSB after gray2bin), and capture setup and hold of at least 25 ps at every corner in the lane. Waits for the Gray capture, and the item stands in ``signoff/pending`` (``review_l1_encoder``).
+   * - M5
+     - AMI_GetWave read 0 V for a sample redrawn across a call boundary with jitter on, which gave one bit error on ch14 at typical with 128 bits a call.
+     - serious
+     - Each sample's jitter is drawn once, and enough of the previous call's wave is kept.
+     - The GetWave call-split test: with jitter and noise on, calls of 1, 37, 128 and 4,096 bits give the same decisions as one call with the same seed.
+   * - M6
+     - The logic maps to about 119,000 cells against 25,000, and stage 2 of the phase estimator takes 85.2 ns at slow against 8 ns.
+     - serious
+     - The reduced form (linear mean with a reciprocal table, per-quarter decision tables, one adapting bit position a quarter) within the cell budget of M7 and 8 ns at slow, copied bit for bit into the model.
+     - The flow script's cell count and slack, and the logic bench and convergence rows on the reduced form. Waits for the reduced logic and its flow, and the items stand in ``signoff/pending`` (``logic_cell_budget`` and the ``kresta:spec:logic_*`` rows).
+   * - M7
+     - The kit's stock OpenROAD flow took 4,114 CPU s on kr_seq alone and extrapolates to about 3 CPU hours for the logic. Its ``make lvs`` and ``make drc`` exit 0 without a check.
+     - major
+     - The flow counts cells first, synthesises for area, corrects the tracks, pads the cells, puts the derate in its SDC and uses a low utilisation (kr_seq in 18 CPU minutes). The logic is budgeted at 30k cells and the flow at 180 CPU minutes. The flow's own DRC and LVS are not relied on.
+     - The flow bench prints cells, slack, violations and ``cpu_s``, and ``.ci/run`` prints the sum. Waits for the flow (``logic_cell_budget`` and the ``kresta:spec:logic_*`` rows).
+   * - M8
+     - Documents and tests said more than was run. Figures named no run or commit, the merge tests skipped without ngspice or the kit, ``.ci/run`` did not install ``patch``, sizing notes quoted decks and a script that are not kept, and the bias note claimed 1.6 V of Vce that a crossed corner exceeded.
+     - major
+     - A missing simulator or kit fails the merge tests, ``.ci/run`` installs ``patch`` with the build tools, and sizing figures without a kept deck were rerun from ``benches/unit`` or taken out. Every figure in the README and datasheet names its run and commit.
+     - ``tests/test_merge.py`` (a missing ngspice and a missing kit fail), ``make test`` in ``.ci/run``, and the README and datasheet tables against the last clean-clone report.
+   * - M9
+     - ``make ami-eye`` read the eye while the coefficients still adapted (34.5 to 119 mV with the frequency offset alone), and the ``.ami`` defaults gave latency 1 against the logic's 2.
+     - minor
+     - The eye is read after the model's own convergence, and the ``.ami`` defaults equal the logic's.
+     - ``make ami-eye`` at ±50 and ±200 ppm.
+   * - M10
+     - The bias block's vbn helper reached 1.591 V of Vce at fast and 1.602 V with fast transistors and slow passives in the adc bench, and the ladder reference's error amplifier left its diode-side HBT 0.33 V at slow.
+     - minor
+     - The helper's collector resistor went from 150 to 400 ohm. The error amplifier's PMOS mirror went from w=4u l=2u to w=8u l=1u, which lowers its Vsg. A higher input common mode, as first proposed, would have lowered that Vce further. vbn moved by 0.2 mV or less and the tail currents by 0.13% or less.
+     - ``benches/unit/bias.sp`` prints the helper's Vce at its lightest load and ``benches/unit/adc_thresholds.sp`` the diode side's, at every corner and at the crossings (``make crossed``): 1.48 V at most and 0.73 V at least. The adc bench reads ``vce_max_v`` 1.544 V at fast and 1.525 V with fast transistors and slow passives, both at the CTLE pair (helper 1.463 and 1.473 V), with worst threshold errors of 3.85 and 2.18 mV (schematic, commit be182c5).
+   * - Q1
+     - Unwrapping each word around the previous word's mean puts 255 compares, a phase sum and the reciprocal product in one cycle, about 10 ns at slow against 7.6 ns.
+     - major
+     - Each word is unwrapped around a prediction from two words back (that mean plus twice its slope), in the RTL and the model.
+     - The flow's setup slack, and the logic bench's phase ramp and ±200 ppm cases. Waits for the reduced logic (``logic_cell_budget`` and the ``kresta:spec:logic_*`` rows).
+   * - Q2
+     - S_AVE over four adapting bits a word lags tri(p_near) at +200 ppm, and the early coefficients carry up to about 28 mV of bias.
+     - major
+     - S_AVE stays an average over every bit of the word.
+     - ``converge_us`` and ``ber`` in the model bench, and the nearer-coefficient case in the logic bench. Waits for the reduced logic (``logic_cell_budget`` and the ``kresta:spec:logic_*`` rows).
+   * - Q3
+     - The lane's first word has no previous mean, so a start 0.25 UI from zero puts quarters 0 and 3 in the wrong bins with counted bits.
+     - major
+     - The RTL and the back end are primed with model words at the lane's start phase and offset.
+     - The lane prints its first counted word's phase beside the model's. Waits for the reduced logic (``logic_cell_budget`` and the ``kresta:spec:logic_*`` rows).
+   * - Q4
+     - M1's larger mirror devices and 12 sink units add about 10 ps at the ladder ends, on top of the 7.7 ps pole already at the end taps.
+     - major
+     - Small cascodes between the ladder ends and the larger mirror devices.
+     - The adc bench prints each tap's group delay at 8 GHz, within 1.5 ps of the centre tap. Waits for the threshold reference repair (``kresta:spec:threshold_mismatch``).
+   * - Q5
+     - The threshold budget's sum was 1.80 mV rms, not 1.74, ΔVbe mismatch grows to 2.13 mV sigma at 105 C, and 2.8 sigma is only about the median worst of 112 thresholds.
+     - major
+     - The budget is taken at 3.3 sigma with vbg within 0.25% and preamps and followers of 16 units, about 6.6 mV with the systematic part.
+     - ``threshold_mismatch`` and a ladder-only mismatch deck. Waits for the threshold reference repair (``kresta:spec:threshold_mismatch``).
+   * - Q6
+     - The reduced logic's new parts (linear mean, table builders, pipeline registers) were not costed and bring it to about 45k cells, against about 30k that the flow can take.
+     - major
+     - kr_phase and one table builder are synthesised first, and the form is cut further by declared choices copied into the model.
+     - The flow script's printed cell count. Waits for the reduced logic (``logic_cell_budget`` and the ``kresta:spec:logic_*`` rows).
+   * - Q7
+     - The CPU budget rested on one flow measurement and a schematic lane. Scaled linearly from kr_seq, 40k cells would cost about 317 CPU minutes in the flow.
+     - major
+     - With the flow settings of M7, kr_seq took 18 and kr_adapt 149 CPU minutes, so the logic is budgeted at 30k cells, the flow at 180 CPU minutes and the sign-off at 420. A quarter slice of the decision stage hardened once is the fallback.
+     - Every bench's ``cpu_s`` and the sum printed by ``.ci/run``. Waits for the reduced logic and its flow (``logic_cell_budget`` and the ``kresta:spec:logic_*`` rows).
+   * - Q8
+     - If the outer tap keeps more than 1 mV of the previous sample, a comparator with 2 mV of memory of its own passes when judged at its tap.
+     - minor
+     - The small sample's level is set from the measured residual, so the tap difference is ∓1 mV at the aperture.
+     - The adc bench's memory figure at every corner.
+   * - Q9
+     - With three quarters of the crossings at 0 and one quarter at 0.25 UI the linear and circular means differ by 0.011 UI, not 0.002 UI as the plan said.
+     - minor
+     - None in the design, because the offset is static and the model copies the estimator. The plan's sentence is corrected.
+     - None needed.

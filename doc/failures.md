@@ -22,6 +22,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Loads on vbg moved every tail.** Current drawn from vbg added to the current copied into the replica, so 20 uA on vbg shifted every tail by 8%. vbg has its own two-stage buffer.
 - **vbg buffer rang.** Its first cut had 34 degrees of phase margin, because the 1 kohm nulling resistor was below 1/gm of the output device and left a right-half-plane zero near 31 MHz. With 4 kohm and a wider mirror the margin is at least 77 degrees.
 - **Channel return on ground.** In the front-end bench an earlier channel's shunt branches pulled the pad common mode about 100 mV below VTERM, and the CTLE reached 1.63 V Vce at fast. The bench driver runs at VTERM (0.76 vcc) and the channel in use has no DC path to its return.
+- **vbn helper over 1.6 V with one ADC on vbn.** Behind 150 ohm the vbn helper read 1.592 V of Vce at fast and 1.603 V with fast transistors and slow passives when only one ADC's tails hung on vbn, because its collector drop then carried little more than its own 0.5 mA pull-down. A 400 ohm collector resistor keeps it at 1.48 V or less at every corner and crossing.
 
 ## Comparator and flash ADC
 
@@ -35,6 +36,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Faster master in the lane.** A master at 1.5 mA into 100 ohm (six tail units), with neutralising junctions on its track pair and one neutralised slave track unit a side, decided every small sample of the comparator memory testbench right at all four corners (0 of 12 wrong, against 10, 12, 12 and 4 of 12 for the product's comparator at typical, slow, cold and fast). In the adc bench on nominal devices it gave 12, 14, 14 and 0 of 14 memory errors at typical, slow, cold and fast, 0.38, 2.44, 0.77 and 0.58 mV of hysteresis, 3.79, 5.24, 3.97 and 3.97 mV of threshold error, and a lowest latch tail of 0.326 V at cold (0.340 V before). In the lane at slow its operating point converged with KLU, but the bench stopped before any bit was compared: bit 0 of ADC 0 read -57.9 mV at 2112.08 ps, under half the 300 mV swing. The bench reads codes from four periods before the first counted sample, while the line is still idle at exactly 0 V. There the centre comparator, with nominal devices and no memory left, sat exactly balanced (its master at 0.0 mV at every clock edge, rerun to 3 ns with the comparator nodes saved) and resolved only about 63 ps after each edge, at the falling edge. The product's comparator passes the same lead-in. The lane's operating point also failed with KLU at typical (the run was stopped after 14 minutes in the sparse solver), and a deck of the lane's operating point alone failed with KLU at cold and fast too. With eight tail units (2 mA) the adc bench's static pass could not solve its operating point at slow with any solver. The product keeps its comparator.
 - **Memory test on the ladder taps.** In the adc bench's memory test at typical the tap difference at every comparator carried the previous sample's sign at the clock crossing in all 14 small samples (3.1 to 16.6 mV), with the product's comparator, with the faster master and with linear capacitors in place of the comparators. The follower input that the bench reads is still moving by 1.7 to 3 mV/ps 10 ps ahead of the edge, and the end taps lag the follower after a 350 mV swing. The test cannot pass through the comparator alone, and neither the bench nor the front end was changed.
 - **Flash ADC testbench without an operating point.** With the spine AC-coupled, the clocked testbench's transient has every comparator latch balanced at its operating point, and at typical and cold gmin and source stepping failed with the default solver and with KLU and the bandgap start. Its codes and clocked thresholds are not measured on the re-biased spine. Not fixed.
+- **Error amplifier's diode side near saturation.** With its PMOS mirror at w=4u l=2u the diode-side HBT of the ladder reference's error amplifier kept only 0.33 V of Vce at slow and 0.23 V with slow transistors and fast passives, because the mirror's Vsg grows there while the emitters follow vbg. The mirror at w=8u l=1u (same gate area) gives 0.73 V or more at every corner and crossing.
 
 ## Encoder and demultiplexer
 

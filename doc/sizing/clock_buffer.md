@@ -56,7 +56,7 @@ All figures are from the schematic, `benches/unit/clock_buffer.sp`.
 
 The fall is slower than the rise because the follower sink, not the follower, discharges the 220 fF load.
 
-The spread in the table is systematic. In an earlier typical run with a 30 fF stand-in for the divider on I and nothing on Q, the I path was 1.3 ps slower than Q, so the lane top must carry the dummy.
+The spread in the table is systematic. It stays this small only because Q carries a dummy divider, so the lane top must carry the dummy too. Without it the divider's load would slow the I path against Q.
 
 With mismatch, we ran the same testbench at typical with the kit's mismatch libraries for HBTs and resistors (hbt_typ_mismatch, res_typ_mismatch) and five fixed seeds (ngspice rndseed 1 to 5). The bias block and the dividers carry their own mismatch in these runs.
 

@@ -18,11 +18,11 @@ The kit's resistor corners move the sheet resistance and leave the contact resis
 | top sources | sg13_hv_pmos w=240u l=0.5u | six times Mref, 1.5 mA. The short channel keeps the drain capacitance on tap 0 small |
 | top source resistors | rppd w=4u l=2.2u, 160 ohm | hide the drain capacitance from tap 0 |
 | Rd, Rdb | rppd 2.44 k and 3.5 k | bring the Vsd of Mref and Mb near that of the top sources, because the short channel makes the mirror ratio depend on Vsd |
-| error amplifier | 4 + 4 npn13G2 units, rppd tail 19 k (20 uA), PMOS mirror w=4u l=2u | 1.8 mV sigma pair, input common mode fixed at vbg |
+| error amplifier | 4 + 4 npn13G2 units, rppd tail 19 k (20 uA), PMOS mirror w=8u l=1u | 1.8 mV sigma pair, input common mode fixed at vbg. The mirror's W/L of 8 keeps its Vsg low at slow, so the diode-side pair keeps its Vce |
 | Cc | cap_cmim 52u x 52u, 4 pF, pg to vcc | dominant pole of the reference loop, below the mirror pole near 160 MHz |
 | bottom sinks | 6 tail units a ladder, own rppd each | matched to the diode-connected unit Qd |
 
-The reference loop has been checked only by transient runs, in which rf stays within 0.21 mV of vbg at every corner. No loop-gain analysis has been run.
+The reference loop has been checked only by transient runs, in which rf stays within 0.08 mV of vbg at every corner and crossing (Headroom). No loop-gain analysis has been run.
 
 The ADC draws 37.97 mA at typical. The ladders take 3.0 mA and the reference 0.52 mA, so four ADCs use 14.1 mA of ladder current against the 11 mA planned for them.
 
@@ -69,7 +69,7 @@ The threshold deck holds the clock in track and ramps the differential input fro
 | th_7 | 150 | 150.66 | 150.51 | 151.29 | 150.34 |
 | worst error | | 0.66 | 0.51 | 1.29 | 0.34 |
 
-These are nominal devices. The mismatch run belongs to the adc bench, with the follower pair in front of the ladder.
+These are nominal devices. The mismatch run belongs to the adc bench, with the follower pair in front of the ladder. With the error amplifier's mirror at w=8u l=1u, the same deck (`benches/unit/run benches/unit/adc_thresholds.sp CORNER` at commit be182c5) gives every threshold within 0.03 mV of the table at each corner.
 
 ## Clocked thresholds and codes
 
@@ -116,6 +116,8 @@ The highest Vce (`vce_max_v`) is taken over the operating point and the threshol
 
 These are nominal devices with the re-biased spine, from one `signoff sim signoff/kresta.toml adc --corner typical,slow,cold,fast --samples 0` run. The thresholds grow outwards from the ladder's nominal values because the follower's gain is below one, and the outer codes take the largest error at every corner. At slow the first window of th_7 missed and the second run found it. At slow the master keeps so much of the previous sample that the rising and falling crossings of th_7 lie 16 mV apart, and the first window was too narrow for it.
 
+After the vbn helper's collector resistor went to 400 ohm and the error amplifier's mirror to W/L 8 (commit be182c5), the fast corner was run again (`signoff sim signoff/kresta.toml adc --corner fast --samples 0 -j 1`, schematic, 174 CPU s). The worst threshold error is 3.85 mV (3.86 mV before), the largest clocked minus static offset 0.86 mV, the hysteresis 0.46 mV and the lowest latch tail 0.662 V, with no memory error in 14. The highest Vce over the operating point and the threshold visits is now the CTLE input pair's at 1.544 V, and the vbn helper reads 1.463 V (1.591 V before). With fast transistors and slow passives (`python3 -m kresta.crossed --decks adc --corners fast_passives_slow` at the same commit) the highest Vce is 1.525 V, again the CTLE pair's, and the helper reads 1.473 V against 1.602 V before. The worst threshold error there is 2.18 mV.
+
 The memory test does not isolate the comparator. At typical the taps themselves still carry the previous sample's sign at the comparators' clock edge in all 14 small samples, by 3.11 to 16.46 mV, and the comparators decide every one of them as their own taps say (`memory_taps_lagging` 14, `memory_against_own_input` 0 in `signoff sim signoff/kresta.toml adc --corner typical`). So at typical the misses come from the follower and ladder not settling within a sample after a jump of up to 350 mV, not from the comparator (comparator note). At fast, where every small sample decides as its follower-input overdrive says, the taps still lag in 11 of 14 at the clock crossing and 10 decisions go against them, so there the comparators' effective sampling instant falls after their clock crossing, and the tap counts read at the crossing are only a guide.
 
 Mismatch, 16 fixed-seed samples at typical (`signoff sim signoff/kresta.toml adc --corner typical --samples 16`), worst threshold error in mV:
@@ -128,7 +130,7 @@ Three of the 16 samples are over the 8 mV limit (samples 5, 12 and 14), as the e
 
 ## Headroom
 
-Extremes over the threshold deck's ramp (±200 mV differential).
+Extremes over the threshold deck's ramp (±200 mV differential), from `benches/unit/run benches/unit/adc_thresholds.sp CORNER` at commit be182c5, schematic.
 
 | quantity | cold | fast | rule |
 |---|---|---|---|
@@ -137,10 +139,22 @@ Extremes over the threshold deck's ramp (±200 mV differential).
 | top source Vsd, min | 0.564 V | 0.559 V | |
 | error amplifier tail resistor, min | 0.472 V | 0.469 V | at least 0.4 V |
 | error amplifier Vce, output side | 0.762 V | 1.106 V | at most 1.6 V |
-| error amplifier Vce, diode side | 0.557 V | 0.877 V | at most 1.6 V |
+| error amplifier Vce, diode side | 0.887 V | 1.227 V | 0.4 to 1.6 V |
 | Mref Vsd | 0.515 V | 0.741 V | |
 
-The error amplifier's diode-side device falls to 0.33 V of Vce at slow (105 C), where the mirror PMOS needs more Vsg. The loop still holds rf within 0.21 mV of vbg there.
+The error amplifier's diode-side HBT sits lowest where the mirror PMOS needs the most Vsg. With the mirror at w=4u l=2u it fell to 0.33 V at slow and 0.23 V with slow transistors and fast passives (failure notes). Raising the amplifier's input common mode would lower it further, because its emitters follow vbg while its collector hangs from vcc by one Vsg, and lowering it would take the tail resistor under 0.4 V at cold. The mirror therefore went to W/L 8 in the same gate area. The threshold deck at each corner and `make crossed DECKS=adc_thresholds` at commit be182c5 give the following.
+
+| corner | diode side Vce | output side Vce | tail resistor | rf error |
+|---|---|---|---|---|
+| typical | 1.028 V | 0.934 V | 0.503 V | 0.06 mV |
+| slow | 0.778 V | 0.755 V | 0.603 V | 0.03 mV |
+| cold | 0.887 V | 0.762 V | 0.472 V | 0.07 mV |
+| fast | 1.227 V | 1.106 V | 0.469 V | 0.07 mV |
+| fast transistors, hot, low supply | 0.858 V | 0.840 V | 0.600 V | 0.03 mV |
+| slow transistors, fast passives | 0.731 V | 0.688 V | 0.604 V | 0.04 mV |
+| fast transistors, slow passives | 1.260 V | 1.166 V | 0.468 V | 0.06 mV |
+
+The two sides now sit within 0.13 V of each other, and the largest rf error over these corners fell from 0.27 mV to 0.07 mV.
 
 Comparator headroom is given in the comparator's own note. In the lane on the re-biased spine, the lowest comparator tail at the operating point is 0.480 V at cold (a slave tail unit of comparator 4), against 0.340 V with the spine taken straight from the drivers.
 

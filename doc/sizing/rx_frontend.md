@@ -40,8 +40,6 @@ Each output is loaded by a stand-in for one flash ADC's input side, because the 
 - `benches/unit/rx_frontend_pulse.sp` sends one 62.5 ps pulse of 800 mV open circuit (400 mV into 100 ohm, 20 ps edges) through the 14 dB channel (the ch14 subcircuit, with its reference at VTERM) and reads the cursors at out0 at the peak and one UI either side.
 - `benches/unit/rx_frontend_tran.sp` sends the first 48 bits of PRBS7 through the same driver and channel and reports swings and the operating point.
 
-As a cross-check, the ac response of the first testbench was multiplied in Python with the ch14 stripline of the channel model (pads, driver and the front end's own input impedance included) and transformed to a pulse. That script was hand-run and is not in the project. It agrees with the transient pulse within 1.5 mV on every cursor at typical.
-
 ## Results at typical
 
 Figures at typical (tt, 2.5 V, 27 C), schematic.
