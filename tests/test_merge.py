@@ -144,3 +144,10 @@ def test_joined_branches_give_the_same_operating_point_and_transient(simulator, 
     header = spice.corner_header("typical")
     joined = netlist.merge_parallel(netlist.join_parallel_branches(BRANCHES.read_text(), header)[0], header)[0]
     assert_same_response(tmp_path, BENCH.replace("two_pairs", "two_branch_pairs"), BRANCHES.read_text(), joined)
+
+
+def test_mismatch_header_draws_hbt_and_resistor_mismatch():
+    header = spice.corner_header("cold", mismatch=True)
+    assert "hbt_wcs_mismatch" in header and "res_wcs_mismatch" in header
+    assert netlist.loads_mismatch(header)
+    assert not netlist.loads_mismatch(spice.corner_header("cold"))

@@ -58,17 +58,17 @@ The fall is slower than the rise because the follower sink, not the follower, di
 
 The spread in the table is systematic. It stays this small only because Q carries a dummy divider, so the lane top must carry the dummy too. Without it the divider's load would slow the I path against Q.
 
-With mismatch, we ran the same testbench at typical with the kit's mismatch libraries for HBTs and resistors (hbt_typ_mismatch, res_typ_mismatch) and five fixed seeds (ngspice rndseed 1 to 5). The bias block and the dividers carry their own mismatch in these runs.
+With mismatch, we ran the same testbench at typical with the kit's mismatch libraries for HBTs and resistors (hbt_typ_mismatch, res_typ_mismatch) and five fixed seeds, with `MISMATCH_SEED=N benches/unit/run benches/unit/clock_buffer.sp typical` for N = 1 to 5 at commit be182c5, schematic. The bias block and the dividers carry their own mismatch in these runs.
 
 | seed | ADC 0 (ps) | ADC 1 (ps) | ADC 2 (ps) | ADC 3 (ps) | spread (ps) | ADC 0 duty (%) |
 |---|---|---|---|---|---|---|
-| 1 | 15.67 | 16.17 | 15.68 | 15.81 | 0.50 | 50.17 |
-| 2 | 16.71 | 16.33 | 16.21 | 15.85 | 0.86 | 49.47 |
-| 3 | 16.34 | 16.44 | 16.18 | 16.04 | 0.40 | 49.97 |
-| 4 | 16.24 | 16.64 | 15.60 | 16.34 | 1.04 | 49.69 |
-| 5 | 16.26 | 15.95 | 15.94 | 15.93 | 0.33 | 49.46 |
+| 1 | 16.19 | 15.70 | 15.89 | 15.77 | 0.48 | 49.83 |
+| 2 | 16.67 | 16.35 | 16.38 | 16.31 | 0.36 | 49.37 |
+| 3 | 16.07 | 15.98 | 15.66 | 16.07 | 0.41 | 50.08 |
+| 4 | 16.43 | 16.42 | 15.95 | 16.12 | 0.48 | 49.91 |
+| 5 | 15.59 | 15.96 | 16.15 | 15.74 | 0.57 | 50.59 |
 
-The worst spread is 1.04 ps against the 2 ps quadrature budget between sampling instants. Part of it is duty-cycle error from the input buffer's offset, which moves ADC 0 and ADC 2 (or ADC 1 and ADC 3) apart, and part is the delay difference between the I and Q input buffers. Five seeds are not a worst case, and the comparators' own aperture mismatch comes on top, so the margin is smaller than the table suggests. More pair units in the input buffer should reduce it, which was not tried.
+The worst spread is 0.57 ps against the 2 ps quadrature budget between sampling instants. Part of it is duty-cycle error from the input buffer's offset, which moves ADC 0 and ADC 2 (or ADC 1 and ADC 3) apart, and part is the delay difference between the I and Q input buffers. Five seeds are not a worst case, and the comparators' own aperture mismatch comes on top, so the margin is smaller than the table suggests. More pair units in the input buffer should reduce it, which was not tried.
 
 ## Headroom
 
