@@ -21,6 +21,7 @@ def test_missing_simulator_fails(monkeypatch):
 
 
 def test_missing_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice.shutil, "which", lambda name: f"/usr/bin/{name}")
     monkeypatch.setattr(spice, "PDK", tmp_path / "nokit")
     with pytest.raises(spice.SpiceError, match="nokit"):
         spice.check_simulator()
