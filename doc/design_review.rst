@@ -136,7 +136,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The ladder reference loop is slew-limited and its start-up time after a supply ramp was never checked.
      - minor
      - A start-up case at cold with the time printed.
-     - ``benches/unit/adc_startup.sp`` (bias block, front end and one flash ADC with its loads, every node from zero and the supply ramped over 100 ns, outside CI) prints when vbg, the ladder reference and each ladder span last enter 1% of their final values. Run at cold on the product's flash ADC with ``benches/unit/run benches/unit/adc_startup.sp cold`` (schematic, 351 CPU s): vbg at 253.6 ns, the ladder reference at 388.3 ns and both ladder spans (150.2 mV) at 394.0 ns.
+     - ``benches/unit/adc_startup.sp`` (bias block, front end and one flash ADC with its loads, every node from zero and the supply ramped over 100 ns, outside CI) prints when vbg, the ladder reference and each ladder span last enter 1% of their final values. Run at cold on the product's flash ADC with ``benches/unit/run benches/unit/adc_startup.sp cold`` (schematic, commit be182c5, 398 CPU s): vbg at 253.6 ns, the ladder reference at 388.4 ns and both ladder spans (150.2 mV) at 387.9 ns.
    * - P1
      - One Gray latch ahead of the binary XORs still spread an undecided bit over three codes, about 1e-9 a sample at slow.
      - serious

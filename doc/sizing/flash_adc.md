@@ -160,7 +160,7 @@ Comparator headroom is given in the comparator's own note. In the lane on the re
 
 ## Start-up
 
-`benches/unit/adc_startup.sp` starts the bias block, the front end and one flash ADC from zero with the supply ramped over 100 ns and the clock pins static and balanced. At cold (`benches/unit/run benches/unit/adc_startup.sp cold`, schematic) vbg enters 1% of its final value at 253.6 ns, the ladder reference at 388.3 ns and both ladder spans (150.2 mV) at 394.0 ns. The reference loop is slew-limited by its 4 pF, so the ADC thresholds are not valid for about 0.4 us after the supply is up.
+`benches/unit/adc_startup.sp` starts the bias block, the front end and one flash ADC from zero with the supply ramped over 100 ns and the clock pins static and balanced. At cold (`benches/unit/run benches/unit/adc_startup.sp cold` at commit be182c5, schematic) vbg enters 1% of its final value at 253.6 ns, the ladder reference at 388.4 ns and both ladder spans (150.2 mV) at 387.9 ns. The reference loop is slew-limited by its 4 pF, so the ADC thresholds are not valid for about 0.4 us after the supply is up.
 
 ## Lane runs
 
@@ -195,4 +195,4 @@ The CPU times come from a machine shared with other jobs (load 5 to 10 on 8 core
 - The encoder outputs are loaded by a capacitor, not by the demux_cml inputs.
 - The threshold deck and the flash ADC testbench here have no mismatch run. The adc bench has.
 - The flash ADC testbench (`benches/unit/run benches/unit/flash_adc.sp`) was run again at typical and cold. Its ac part gives the tap delay figures above (6.54 and 7.91 ps, 1.38 ps spread, 0.37 pF at typical), but its transient stops at the operating point at both corners, with the default solver and with KLU and the bandgap start, so the codes and clocked thresholds were not measured with the re-biased spine. At DC the spine leaves every latch balanced.
-- The start-up deck and the crossed-corner flash ADC deck were not run again with the re-biased spine. The one-ADC threshold deck (`benches/unit/adc_thresholds.sp`), with the spine held in track, was run again at every corner on the model bench's netlist and gave the thresholds table to within 0.01 mV.
+- The crossed-corner flash ADC deck was not run again with the re-biased spine. The one-ADC threshold deck (`benches/unit/adc_thresholds.sp`), with the spine held in track, was run again at every corner on the model bench's netlist and gave the thresholds table to within 0.01 mV.
