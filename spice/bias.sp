@@ -88,6 +88,9 @@ XCh helper vss cap_cmim w=30e-6 l=30e-6 ; dominant pole of the vbn loop, about 1
 * Carries the base current of about 1200 tail units, roughly 0.4 mA at typical.
 XQf colf helper vbn vss npn13G2 Nx=8 ; up to 3 mA of base current
 XRcf vcc colf vss rppd w=4e-6 l=5.9e-6 ; 400 ohm, 0.2 V at the pull-down's 0.5 mA keeps Qf under 1.5 V at fast with no tail on vbn
+* The clamp holds the drop across Rcf to one Vbe, so Qf cannot saturate while the operating-point
+* search drives vbn far from its value. Without it KLU found no lane operating point at cold.
+XQcl vcc vcc colf vss npn13G2 Nx=1 ; nearly off in operation, where Rcf drops 0.62 V at most
 XRpd vbn vss vss rppd w=1e-6 l=6.9e-6 ; 0.5 mA minimum follower current
 XCn1 vbn vss cap_cmim w=40e-6 l=40e-6 ; vbn decoupling, about 2.4 pF each
 XCn2 vbn vss cap_cmim w=40e-6 l=40e-6 ; vbn decoupling, about 2.4 pF each

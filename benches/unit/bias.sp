@@ -41,11 +41,12 @@ let vce_qb = v(xbias.collb) - v(xbias.emitb)
 let vce_qd = v(xbias.helper) - v(xbias.mid)
 let vce_qr = v(xbias.mid) - v(xbias.emitr)
 let vce_qf = v(xbias.colf) - v(vbn)
+let v_clamp = v(vcc) - v(xbias.colf)
 let vce_qba = v(xbias.bufo) - v(xbias.bufe)
 let vce_qbb = v(xbias.bufd) - v(xbias.bufe)
 let v_buffer_tail = v(xbias.bufe)
 let vce_tail = v(coltail) - v(emtail)
-print vce_qa vce_qb vce_qba vce_qbb v_buffer_tail vce_qd vce_qr vce_qf vce_tail
+print vce_qa vce_qb vce_qba vce_qbb v_buffer_tail vce_qd vce_qr vce_qf vce_tail v_clamp
 
 * LIGHTEST LOAD
 * The 1199 units' bases are taken 1 V below vbn, so only the observed unit hangs on vbn. The
