@@ -23,6 +23,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **vbg buffer rang.** Its first cut had 34 degrees of phase margin, because the 1 kohm nulling resistor was below 1/gm of the output device and left a right-half-plane zero near 31 MHz. With 4 kohm and a wider mirror the margin is at least 77 degrees.
 - **Channel return on ground.** In the front-end bench an earlier channel's shunt branches pulled the pad common mode about 100 mV below VTERM, and the CTLE reached 1.63 V Vce at fast. The bench driver runs at VTERM (0.76 vcc) and the channel in use has no DC path to its return.
 - **vbn helper over 1.6 V with one ADC on vbn.** Behind 150 ohm the vbn helper read 1.592 V of Vce at fast and 1.603 V with fast transistors and slow passives when only one ADC's tails hung on vbn, because its collector drop then carried little more than its own 0.5 mA pull-down. A 400 ohm collector resistor keeps it at 1.48 V or less at every corner and crossing.
+- **Lane operating point lost with a larger helper resistor.** With the vbn helper behind 400 ohm, KLU found no operating point for the lane at cold (gmin and source stepping failed, singular-matrix warnings throughout), while the same deck with 150 ohm converged in 49 CPU s. A diode-connected npn13G2 across the resistor bounds the drop to one Vbe. With it the lane bench's operating point at cold converged under KLU, and copies of its operating-point deck moved to the typical, slow and fast models and supplies (run by hand, not kept) converged too.
 
 ## Comparator and flash ADC
 

@@ -116,7 +116,7 @@ The highest Vce (`vce_max_v`) is taken over the operating point and the threshol
 
 These are nominal devices with the re-biased spine, from one `signoff sim signoff/kresta.toml adc --corner typical,slow,cold,fast --samples 0` run. The thresholds grow outwards from the ladder's nominal values because the follower's gain is below one, and the outer codes take the largest error at every corner. At slow the first window of th_7 missed and the second run found it. At slow the master keeps so much of the previous sample that the rising and falling crossings of th_7 lie 16 mV apart, and the first window was too narrow for it.
 
-After the vbn helper's collector resistor went to 400 ohm and the error amplifier's mirror to W/L 8 (commit be182c5), the fast corner was run again (`signoff sim signoff/kresta.toml adc --corner fast --samples 0 -j 1`, schematic, 174 CPU s). The worst threshold error is 3.85 mV (3.86 mV before), the largest clocked minus static offset 0.86 mV, the hysteresis 0.46 mV and the lowest latch tail 0.662 V, with no memory error in 14. The highest Vce over the operating point and the threshold visits is now the CTLE input pair's at 1.544 V, and the vbn helper reads 1.463 V (1.591 V before). With fast transistors and slow passives (`python3 -m kresta.crossed --decks adc --corners fast_passives_slow` at the same commit) the highest Vce is 1.525 V, again the CTLE pair's, and the helper reads 1.473 V against 1.602 V before. The worst threshold error there is 2.18 mV.
+After the vbn helper's collector resistor went to 400 ohm and the error amplifier's mirror to W/L 8 (commit be182c5), the fast corner was run again (`signoff sim signoff/kresta.toml adc --corner fast --samples 0 -j 1`, schematic, 174 CPU s). The worst threshold error is 3.85 mV (3.86 mV before), the largest clocked minus static offset 0.86 mV, the hysteresis 0.46 mV and the lowest latch tail 0.662 V, with no memory error in 14. The highest Vce over the operating point and the threshold visits is now the CTLE input pair's at 1.544 V, and the vbn helper reads 1.463 V (1.591 V before). With fast transistors and slow passives (`python3 -m kresta.crossed --decks adc --corners fast_passives_slow` at the same commit) the highest Vce is 1.525 V, again the CTLE pair's, and the helper reads 1.473 V against 1.602 V before. The worst threshold error there is 2.18 mV. The fast run was repeated at commit b89b00a, with the clamp across the helper's collector resistor (bias note), and gave the same figures, with the helper at 1.462 V.
 
 The memory test does not isolate the comparator. At typical the taps themselves still carry the previous sample's sign at the comparators' clock edge in all 14 small samples, by 3.11 to 16.46 mV, and the comparators decide every one of them as their own taps say (`memory_taps_lagging` 14, `memory_against_own_input` 0 in `signoff sim signoff/kresta.toml adc --corner typical`). So at typical the misses come from the follower and ladder not settling within a sample after a jump of up to 350 mV, not from the comparator (comparator note). At fast, where every small sample decides as its follower-input overdrive says, the taps still lag in 11 of 14 at the clock crossing and 10 decisions go against them, so there the comparators' effective sampling instant falls after their clock crossing, and the tap counts read at the crossing are only a guide.
 
