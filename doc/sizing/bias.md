@@ -12,7 +12,7 @@ All figures below come from the schematic.
 - **Start-up.** A weak PMOS (0.5u/20u) holds node su high until ref passes about 0.8 V. While su is high, MNsu pulls collb low, which turns MPo on and lifts the core out of its zero-current state. Once ref is up, MNdet pulls su to a few millivolts and MNsu is off.
 - **vbg buffer.** A unity-gain two-stage buffer (4 against 4 unit npn13G2, 8 kohm rppd tail, PMOS mirror, MPx output with an 8 kohm pull-down, 3 pF and 4 kohm Miller) drives the vbg pin. Without it any load on vbg would add to the current of MPo and so to every tail current in the chip.
 - **Tail replica.** MPc copies MPo into the diode-connected level shifter Qd and the replica tail Qr. Qd keeps Qr at 0.8 V of Vce, because a replica collector at vbn plus one Vbe would put Qr at 1.67 V.
-- **vbn buffer.** Qf (Nx=8) is the beta helper that carries the base current of the lane's tails, about 0.4 mA for 1200 units at typical. A 1.85 kohm rppd keeps 0.5 mA in it with no load. A 400 ohm collector resistor drops 0.2 V at that current, so Qf stays under 1.5 V of Vce at fast and at the crossed corners even when nothing but its own pull-down hangs on vbn. The drop grows with the tails' base current, and at cold with 1200 tails Qf still keeps 0.99 V. A first try at 250 ohm had slowed the cold front-end transient to a crawl. With 400 ohm that transient (`benches/unit/run benches/unit/rx_frontend_tran.sp cold` at commit be182c5) runs in 102 CPU s and gives the front end's cold headroom figures unchanged. A diode-connected npn13G2 (Qcl) across the resistor holds the drop to one Vbe, because with 400 ohm alone KLU found no operating point for the lane at cold. With the clamp the lane bench solves its cold operating point with KLU again (`signoff sim signoff/kresta.toml lane --corner cold -j 1` at commit b89b00a, highest Vce 1.293 V, lowest tail 0.425 V, as before the change). In operation the drop stays at 0.62 V or less, so the clamp is nearly off. The vbn decoupling is four cap_cmim of 2.4 pF, and 1.4 pF on the helper node sets the dominant pole of the vbn loop.
+- **vbn buffer.** Qf (Nx=8) is the beta helper that carries the base current of the lane's tails, about 0.4 mA for 1200 units at typical. A 1.85 kohm rppd keeps 0.5 mA in it with no load. A 400 ohm collector resistor drops 0.2 V at that current, so Qf stays under 1.5 V of Vce at fast and at the crossed corners even when nothing but its own pull-down hangs on vbn. The drop grows with the tails' base current, and at cold with 1200 tails Qf still keeps 0.99 V. A first try at 250 ohm had slowed the cold front-end transient to a crawl. With 400 ohm that transient (`benches/unit/run benches/unit/rx_frontend_tran.sp cold` at commit be182c5) runs in 102 CPU s and gives the front end's cold headroom figures unchanged. A diode-connected npn13G2 (Qcl) across the resistor holds the drop to one Vbe, because with 400 ohm alone KLU found no operating point for the lane at cold. With the clamp the lane bench solves its cold operating point with KLU again (`signoff sim signoff/kresta.toml lane --corner cold -j 1` at commit b89b00a, highest Vce 1.293 V, lowest tail 0.425 V, as before the change), and that run decided 240 counted bits without error with a 107.51 mV inner eye (1,557 CPU s on a heavily loaded machine). In operation the drop stays at 0.62 V or less, so the clamp is nearly off. The vbn decoupling is four cap_cmim of 2.4 pF, and 1.4 pF on the helper node sets the dominant pole of the vbn loop.
 
 ## Testbench
 
