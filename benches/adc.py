@@ -58,13 +58,18 @@ def main():
     devices = netlist.transistors(cells_text, adcbench.BENCH_INSTANCES)
     if not devices:
         raise spice.SpiceError("no npn13G2 found in the bench")
+    inputs = adcbench.comparator_inputs(cells_text)
 
     # STATIC PASS
-    static = bench.static_pass(devices)
+    static = bench.static_pass(devices, inputs)
     response = static["response"]
     print(f"# drive to follower input gain {static['gain']:.4f}")
-    print("# static thresholds mV: " + " ".join(f"{t:.2f}" for t in static["thresholds"]))
-    print("# front end step response at the reads: " + " ".join(f"{r:.3f}" for r in response))
+    print(f"# {static['points']} operating points in {static['rounds']} rounds")
+    print("# thresholds mV: " + " ".join(f"{t:.3f}" for t in static["thresholds"]))
+    print("# tap difference at each threshold mV: " + " ".join(f"{t:+.3f}" for t in static["taps"]))
+    print("# front end step response at the reads: " + " ".join(f"{r:.3f}" for r in response)
+          + f", {static['early_response']:.3f} after an early change")
+    print(f"threshold_error_mv = {float(np.max(np.abs(static['thresholds'] - adcbench.NOMINAL_MV))):.3f}")
 
     # CLOCKED RUN
     # A comparator whose pairs do not decide as planned lies outside its window. The run is
@@ -89,52 +94,62 @@ def main():
             print(f"# clocked run {attempt} outside a window ({outside}); windows now "
                   + " ".join(f"{c:.2f}±{w:.1f}" for c, w in zip(centres, widths)))
 
-    print("# thresholds mV: " + " ".join(f"{t:.2f}" for t in result["thresholds"]))
-    print("# clocked minus static mV: " + " ".join(
-        f"{t:.2f}" for t in result["thresholds"] - static["thresholds"]))
-    print(f"threshold_error_mv = {result['threshold_error']:.3f}")
     dynamic = result["thresholds"] - static["thresholds"]
+    print("# clocked thresholds mV: " + " ".join(f"{t:.2f}" for t in result["thresholds"]))
+    print("# clocked minus static mV: " + " ".join(f"{t:+.2f}" for t in dynamic))
     print(f"dynamic_offset_mv = {float(np.max(np.abs(dynamic))):.3f}")
 
     # MEMORY TEST
-    # Small samples about each measured threshold after large ones, on nominal devices only.
-    # The front end does not follow its small-signal step response after a 200 mV step, so
-    # the drive is corrected by each read's miss, up to twice.
+    # Nominal devices only. The small samples' drive is corrected once from the measured tap
+    # difference at the aperture, on the static gain, where a tap misses its aim by more than
+    # MEMORY_TOLERANCE_MV. Each decision is judged against its own tap, wherever it landed.
     if not mismatch:
-        inputs = adcbench.comparator_inputs(cells_text)
         memory_plan = adcbench.Plan(centres=result["thresholds"], visits=False, memory=True)
-        targets = [slot.target_mv for slot in memory_plan.slots]
-        for attempt in (1, 2, 3):
-            levels = adcbench.predistorted([static["to_drive"](target) for target in targets], response)
+        aims = {"after_low": adcbench.MEMORY_STEP_MV, "again_low": adcbench.MEMORY_AGAIN_MV,
+                "after_high": -adcbench.MEMORY_STEP_MV, "again_high": -adcbench.MEMORY_AGAIN_MV}
+        wanted = {i: aims[slot.kind] for i, slot in enumerate(memory_plan.slots) if slot.kind in aims}
+        levels = adcbench.predistorted([static["to_drive"](slot.target_mv) for slot in memory_plan.slots], response,
+                                       {i: static["early_response"] for i, slot in enumerate(memory_plan.slots)
+                                        if slot.early})
+        previous = {}
+        for attempt in range(1, adcbench.MEMORY_RUNS + 1):
             memory_table = bench.transient(memory_plan, levels, devices, f"adc_memory{attempt}",
                                            extra=[n for pair in inputs for n in pair])
             memory_rows = adcbench.read_slots(memory_plan, memory_table["times"], memory_table["vectors"],
                                               bench.clock_names)
-            misses = [0.0 if row is None else row[0] - slot.target_mv
-                      for slot, row in zip(memory_plan.slots, memory_rows)]
-            small = [abs(miss) for slot, miss in zip(memory_plan.slots, misses) if slot.kind.startswith("after")]
-            print(f"# memory run {attempt}: small samples within {max(small):.2f} mV of their targets")
-            if max(small) <= adcbench.MEMORY_TOLERANCE_MV:
+            taps = adcbench.tap_differences(memory_plan, memory_table["times"], memory_table["vectors"],
+                                            bench.clock_names, inputs)
+            reached = {i: taps[i][memory_plan.slots[i].comparator - 1] for i in wanted}
+            worst = max(abs(reached[i] - wanted[i]) for i in wanted)
+            print(f"# memory run {attempt}: small samples' taps within {worst:.2f} mV of their aims at the aperture")
+            if worst <= adcbench.MEMORY_TOLERANCE_MV or attempt == adcbench.MEMORY_RUNS:
                 break
-            # the large samples need no exact level, and a correction could take them off the map
-            targets = [target - miss if slot.kind.startswith("after") else target
-                       for slot, target, miss in zip(memory_plan.slots, targets, misses)]
-        taps = adcbench.tap_differences(memory_plan, memory_table["times"], memory_table["vectors"],
-                                        bench.clock_names, inputs)
-        samples = adcbench.memory(memory_plan, memory_rows, result["thresholds"], taps)
-        for k, kind, overdrive, bit, verdict, tap in samples:
-            jump = "-200" if kind.endswith("low") else "+200"
-            what = "large sample" if kind.startswith("memory") else "after"
-            at_taps = "" if tap is None else f", {tap:+.2f} mV at its taps"
-            print(f"# memory th_{k} {what} {jump} mV: {overdrive:+.2f} mV at the follower input{at_taps}, "
-                  f"decided {bit}, {verdict}")
-        counts = adcbench.memory_counts(samples)
+            for i in wanted:
+                slope = static["gain"] * 1000
+                if i in previous and abs(levels[i] - previous[i][0]) > 1e-9:
+                    slope = (reached[i] - previous[i][1]) / (levels[i] - previous[i][0])
+                previous[i] = (levels[i], reached[i])
+                levels[i] -= (reached[i] - wanted[i]) / slope
+        results = adcbench.memory(memory_plan, memory_rows, taps)
+        for entry in results:
+            k = entry["comparator"]
+            for kind, tap, bit, verdict in entry["samples"]:
+                what = {"after_low": "after -200 mV", "again_low": "next", "after_high": "after +200 mV",
+                        "again_high": "next"}[kind]
+                print(f"# memory th_{k} {what}: {tap:+.2f} mV at its taps, decided {bit}, {verdict}")
+            for kind in entry["wrong_large"]:
+                print(f"# memory th_{k} {kind} decided against its sign")
+            if entry["memory_mv"] is None:
+                print(f"# memory th_{k}: previous decisions and taps do not separate")
+            else:
+                print(f"# memory th_{k}: {entry['memory_mv']:+.2f} mV, master balanced at {entry['offset_mv']:+.2f} mV "
+                      f"at the taps, fit within {entry['residual_mv']:.2f} mV")
+        counts = adcbench.memory_counts(results)
         print(f"memory_errors = {counts['errors']}")
         print(f"memory_untested = {counts['untested']}")
-        # Small samples whose taps had not crossed yet cannot be blamed on the comparator, and
-        # those decided against their own taps include the comparator's clocked offset.
-        print(f"memory_taps_lagging = {counts['taps_lagging']}")
-        print(f"memory_against_own_input = {counts['against_own_input']}")
+        print(f"memory_unresolved = {counts['unresolved']}")
+        if counts["memory_mv"] is not None:
+            print(f"memory_mv = {counts['memory_mv']:.3f}")
     print(f"vce_max_v = {table['vce_visits']:.4f}")
     print(f"# worst Vce {table['vce_visits']:.4f} V at {table['vce_visits_at']} over the operating point and the "
           f"threshold visits, {table['vce_op_max']:.4f} V at the operating point")

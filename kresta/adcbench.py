@@ -15,21 +15,29 @@ NOMINAL_MV = np.array([-150.0, -100.0, -50.0, 0.0, 50.0, 100.0, 150.0])
 HALF_WINDOW_MV = 10.0      # clocked window about the centre, wider than the hysteresis at slow
 # Clocked minus static threshold on the nominal typical run. Windows are centred on the static
 # thresholds moved by these.
-CENTRE_SHIFT_MV = np.array([-0.7, -0.3, -0.1, 0.0, 0.1, 0.3, 0.6])
+CENTRE_SHIFT_MV = np.array([-2.0, -1.0, -0.3, 1.5, 3.4, 4.1, 4.1])
 JUMP_MV = 25.0             # from the settle level to the first visit
 MEMORY_JUMP_MV = 200.0     # the large sample ahead of each small one in the memory test
-MEMORY_STEP_MV = 1.0       # the small sample's distance from the expected threshold
-MEMORY_UNTESTED_MV = 0.5   # overdrive under which a small sample tests nothing
+MEMORY_STEP_MV = 1.0       # tap difference wanted at the aperture of a sample after a large one
+MEMORY_AGAIN_MV = 3.0      # and of the sample after it, which gives the master's gain
+MEMORY_UNTESTED_MV = 0.5   # tap difference under which a small sample tests nothing
 CLOCKED_RUNS = 4
-MEMORY_TOLERANCE_MV = 0.3  # a memory run is repeated with its drive corrected where a read misses by more
-RAMP_TOP = 1.1             # drive, about 260 mV at the follower input
-RAMP_LEAD = 0.5e-9
-RAMP = 1.5e-9
-RAMP_STEP = "5p"          # 10 ps stalled the ramp at slow and fast
-RAMP_FALLBACK_STEP = "2p"
-STEP_AT = RAMP_LEAD + 2 * RAMP + 0.6e-9   # drive step for the front end's response
+MEMORY_RUNS = 2
+MEMORY_TOLERANCE_MV = 0.2  # a memory run is repeated with its drive corrected where a tap misses by more
+EARLY_CHANGE = 30e-12      # after the bench clock edge, past the comparators' own edge at every corner
+MAP_DRIVE = 1.0            # drive at the ends of the map, about 235 mV at the follower input
+GAIN_GUESS = 0.236         # drive to follower input at typical, for the first levels only
+SLOPE_GUESS = 5.0          # preamp output per follower input at a threshold, typical
+NEAR_MV = 3.0              # a threshold this close to both its points needs no further round
+PRE_LINEAR_MV = 200.0      # a preamp output beyond this is near saturation and gives no slope
+STATIC_ROUNDS = 4
+STEP_AT = 0.3e-9           # drive step for the front end's response
 STEP_DRIVE = 0.2
 STEP_SAMPLES = 4
+STEP_CAP = "5p"            # 10 ps stalled the bias block at slow and fast
+STEP_FALLBACK_CAP = "2p"
+TRACK_LOW = 1.15           # below vcc, the clock levels that hold every master in track
+TRACK_HIGH = 0.85
 READ_DELAY = 90e-12        # after the sampling edge, in the slave's hold phase
 INPUT_LEAD = 10e-12        # follower input read this long before the sampling edge
 SPINE_DELAY = 13e-12       # bench clock crossing to the comparators' clock crossing, typical
@@ -121,86 +129,126 @@ def tap_differences(plan, times, vectors, clock, inputs):
 
 
 # STATIC PASS
-# A slow ramp down, up and down again on the whole bench, with the clock stopped in track,
-# maps the drive onto the follower input and finds each comparator's static threshold on its
-# preamp outputs. It draws the same mismatch as the clocked run, so a sample's clocked windows
-# are centred on its own preamps. A drive step after the ramp gives the front end's response
-# at the clocked run's read instants.
+# Thresholds come from dc operating points of the whole bench with every master held in track.
+# A level held in a transient is not enough, because the preamp pair's self-heating keeps
+# about 2 mV of the previous level with a 12 ns time constant, and a ramp's crossings carry
+# both that and the front end's lag. The operating points draw the same mismatch as the
+# clocked run, so a sample's clocked windows are centred on its own preamps.
 
-def ramp_points(top):
-    """Corners of the differential drive for the static pass, from rest at zero: the ramp down,
-    up and down again, then back to zero and one step for the front end's response."""
-    end = RAMP_LEAD + 2 * RAMP
-    return [(0.0, 0.0), (RAMP_LEAD, -top), (RAMP_LEAD + RAMP, top), (end, -top), (end + 200e-12, 0.0),
-            (STEP_AT - EDGE / 2, 0.0), (STEP_AT + EDGE / 2, STEP_DRIVE),
-            (STEP_AT + (STEP_SAMPLES + 1) * PERIOD, STEP_DRIVE)]
-
-
-def branch_crossing(times, difference, start, stop, what):
-    """The one time in [start, stop) where difference changes sign."""
-    inside = (times >= start) & (times < stop)
-    t, d = times[inside], difference[inside]
-    index = np.nonzero(np.diff(np.signbit(d)))[0]
-    if len(index) != 1:
-        raise spice.SpiceError(f"{what} crosses zero {len(index)} times on one ramp")
-    i = index[0]
-    return t[i] - d[i] * (t[i + 1] - t[i]) / (d[i + 1] - d[i])
-
-
-def static_thresholds(times, ctl_mv, preamps):
-    """Static thresholds (mV at the follower input) from the ramp up and down.
-
-    The mean of the two crossings cancels the lag of the ramp.
-    """
-    up = (RAMP_LEAD, RAMP_LEAD + RAMP)
-    down = (RAMP_LEAD + RAMP, RAMP_LEAD + 2 * RAMP)
-    found = []
-    for k, difference in enumerate(preamps, start=1):
-        crossings = [branch_crossing(times, difference, *span, f"preamp {k}") for span in (up, down)]
-        found.append(float(np.mean(np.interp(crossings, times, ctl_mv))))
-    return np.array(found)
+def op_records(log, count):
+    """Follower input, preamp outputs and tap differences (mV) of each operating point."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if not words or words[0] != "op_level":
+            continue
+        if len(words) != 17:
+            raise spice.SpiceError(f"garbled operating point record: {line.strip()}")
+        try:
+            values = [float(word) * 1000 for word in words[2:]]
+        except ValueError:
+            raise spice.SpiceError(f"garbled operating point record: {line.strip()}") from None
+        if not all(np.isfinite(values)):
+            raise spice.SpiceError(f"operating point {words[1]} is not finite")
+        found[int(words[1])] = (values[0], np.array(values[1:8]), np.array(values[8:15]))
+    if sorted(found) != list(range(count)):
+        raise spice.SpiceError(f"{len(found)} operating points read of {count}")
+    return [found[i] for i in range(count)]
 
 
-def drive_map(times, drive, ctl_mv, top):
-    """Follower input against drive, the mean of the rising and falling ramps."""
-    grid = np.linspace(-0.85 * top, 0.85 * top, 341)
-    up = (times >= RAMP_LEAD) & (times <= RAMP_LEAD + RAMP)
-    down = (times >= RAMP_LEAD + RAMP) & (times <= RAMP_LEAD + 2 * RAMP)
-    branches = []
-    for keep in (up, down):
-        order = np.argsort(drive[keep])
-        levels, values = drive[keep][order], ctl_mv[keep][order]
-        if len(levels) < 20 or levels[0] > grid[0] or levels[-1] < grid[-1]:
-            raise spice.SpiceError("the static ramp does not cover the drive range")
-        branches.append(np.interp(grid, levels, values))
-    curve = (branches[0] + branches[1]) / 2
-    if np.any(np.diff(curve) <= 0):
+def secant(points):
+    """Threshold (mV at the follower input), the tap difference there, and the distance to the
+    farther of the two points of one comparator whose preamp outputs lie nearest zero, from
+    which it is interpolated. points holds (follower input, preamp output, tap difference) in mV."""
+    usable = sorted((p for p in points if abs(p[1]) < PRE_LINEAR_MV), key=lambda p: abs(p[1]))
+    pair = []
+    for point in usable:
+        if all(abs(point[0] - other[0]) > 1e-3 for other in pair):
+            pair.append(point)
+        if len(pair) == 2:
+            break
+    if len(pair) < 2:
+        raise spice.SpiceError("fewer than two operating points in the preamp's linear range")
+    (x0, y0, t0), (x1, y1, t1) = pair
+    if (y1 - y0) / (x1 - x0) <= 0:
+        raise spice.SpiceError("preamp output does not rise with the follower input")
+    fraction = -y0 / (y1 - y0)
+    threshold = x0 + fraction * (x1 - x0)
+    return threshold, t0 + fraction * (t1 - t0), max(abs(threshold - x0), abs(threshold - x1))
+
+
+def drive_map(drives, ctl_mv):
+    """Follower input against drive through the operating points, and its inverse."""
+    order = np.argsort(drives)
+    grid, curve = np.asarray(drives, dtype=float)[order], np.asarray(ctl_mv, dtype=float)[order]
+    if np.any(np.diff(grid) <= 0) or np.any(np.diff(curve) <= 0):
         raise spice.SpiceError("follower input does not rise with the drive")
-    return grid, curve
+
+    def to_drive(target_mv):
+        if not curve[0] <= target_mv <= curve[-1]:
+            raise spice.SpiceError(f"{target_mv} mV is beyond the drive map")
+        return float(np.interp(target_mv, curve, grid))
+
+    return grid, curve, to_drive
+
+
+def static_thresholds(records):
+    """Thresholds, tap differences at them and the distances to their farther points, one
+    comparator at a time, from every operating point so far."""
+    found = [secant([(ctl, pre[k], tap[k]) for ctl, pre, tap in records]) for k in range(7)]
+    return tuple(np.array(column) for column in zip(*found))
+
+
+def next_levels(records, to_drive):
+    """Drive levels for another round: one at each threshold not yet within NEAR_MV of both
+    its points, by a secant where two points lie in the preamp's linear range and by a Newton step
+    on SLOPE_GUESS where only one does."""
+    wanted = []
+    for k in range(7):
+        points = [(ctl, pre[k]) for ctl, pre, _ in records if abs(pre[k]) < PRE_LINEAR_MV]
+        if not points:
+            raise spice.SpiceError(f"no operating point near threshold {k + 1}")
+        try:
+            estimate, _, distance = secant([(ctl, pre, 0.0) for ctl, pre in points])
+        except spice.SpiceError:
+            ctl, pre = min(points, key=lambda point: abs(point[1]))
+            estimate, distance = ctl - pre / SLOPE_GUESS, np.inf
+        if distance > NEAR_MV:
+            # an estimate on a point already run would add nothing, so a second one goes beside it
+            if min(abs(estimate - ctl) for ctl, _ in points) < NEAR_MV / 4:
+                estimate += NEAR_MV / 2
+            wanted.append(to_drive(estimate))
+    return wanted
 
 
 def step_response(times, ctl_mv, dc_change_mv):
-    """The front end's step response at each later read instant, as a fraction of its dc step."""
+    """The front end's step response at each later read instant, as a fraction of its dc step,
+    and at the read of a slot whose drive changed just after the previous edge."""
     before = float(np.interp(STEP_AT - EDGE, times, ctl_mv))
     instants = STEP_AT + READ_AFTER_CHANGE + PERIOD * np.arange(STEP_SAMPLES)
+    early = STEP_AT + PERIOD - EARLY_CHANGE + SPINE_DELAY - INPUT_LEAD
     if instants[-1] > times[-1]:
         raise spice.SpiceError("the static pass stops before its step response is read")
-    return (np.interp(instants, times, ctl_mv) - before) / dc_change_mv
+    response = (np.interp(instants, times, ctl_mv) - before) / dc_change_mv
+    return response, float(np.interp(early, times, ctl_mv) - before) / dc_change_mv
 
 
-def predistorted(targets, response):
+def predistorted(targets, response, early=None):
     """Drive levels, one a slot, that bring the follower input to each slot's target at its
     read instant.
 
     targets are in drive volts through the static map. The front end boosts a step to about
     twice its dc value at the next read, which would leave every slot after a change far
     from its target, so each level is solved from the responses to all earlier changes.
+    early maps the index of a slot whose drive changes just after the previous edge to its
+    own response at the read.
     """
+    early = early or {}
     levels, changes = [], []
     for index, target in enumerate(targets):
         tail = sum(response[index - m] * changes[m] for m in range(len(changes)) if index - m < len(response))
         settled = sum(changes[m] for m in range(len(changes)) if index - m >= len(response))
-        change = (target - tail - settled) / response[0]
+        change = (target - tail - settled) / early.get(index, response[0])
         changes.append(change)
         levels.append((levels[-1] if levels else 0.0) + change)
     return levels
@@ -213,6 +261,7 @@ class Slot:
     target_mv: float          # differential at the follower input
     kind: str                 # settle, lead, rise_low, rise_high, fall_high, fall_low
     comparator: int = 0       # 1 to 7
+    early: bool = False       # drive changes just after the previous sampling edge
 
 
 @dataclass
@@ -246,15 +295,17 @@ class Plan:
                       Slot(low[k - 1], "fall_low", k)]
 
         # MEMORY TEST
-        # A sample just above the threshold follows a large low one, and one just below
-        # follows a large high one. Both must decide with their own sign.
-        # The large level is held for two samples, so that its own decision is settled.
+        # A small sample follows a large one of the other sign, and a second small sample of
+        # the same sign and a larger size follows it. The first small level changes just after
+        # the previous sampling edge, so the taps have almost a whole period to settle.
         if self.memory:
             for k, centre in enumerate(self.centres, start=1):
-                slots += [Slot(-MEMORY_JUMP_MV, "hold_low", k), Slot(-MEMORY_JUMP_MV, "memory_low", k),
-                          Slot(centre + MEMORY_STEP_MV, "after_low", k),
-                          Slot(MEMORY_JUMP_MV, "hold_high", k), Slot(MEMORY_JUMP_MV, "memory_high", k),
-                          Slot(centre - MEMORY_STEP_MV, "after_high", k)]
+                slots += [Slot(-MEMORY_JUMP_MV, "memory_low", k),
+                          Slot(centre + MEMORY_STEP_MV, "after_low", k, early=True),
+                          Slot(centre + MEMORY_AGAIN_MV, "again_low", k),
+                          Slot(MEMORY_JUMP_MV, "memory_high", k),
+                          Slot(centre - MEMORY_STEP_MV, "after_high", k, early=True),
+                          Slot(centre - MEMORY_AGAIN_MV, "again_high", k)]
         return slots
 
     @property
@@ -274,11 +325,14 @@ class Plan:
 
 def drive_points(plan, levels):
     """Corners of the differential drive: each slot's level holds across its clock edge and
-    changes on the falling edge half a period before it. The drive rests at zero for the
-    operating point."""
+    changes on the falling edge half a period before it, or just after the previous edge for
+    an early slot. The drive rests at zero for the operating point."""
     points = [(0.0, 0.0)]
-    for index, level in enumerate(levels):
-        change = plan.source_edge(index) - PERIOD / 2
+    for index, (slot, level) in enumerate(zip(plan.slots, levels)):
+        if slot.early and index:
+            change = plan.source_edge(index - 1) + EARLY_CHANGE
+        else:
+            change = plan.source_edge(index) - PERIOD / 2
         if level != points[-1][1]:
             points.append((change - EDGE / 2, points[-1][1]))
             points.append((change + EDGE / 2, level))
@@ -354,7 +408,9 @@ def read_slots(plan, times, vectors, clock):
 
 EXPECTED_BITS = {"lead": 0, "rise_low": 0, "rise_high": 1, "fall_high": 1, "fall_low": 0}
 PRIOR_BITS = {"lead": 0, "rise_low": 0, "rise_high": 0, "fall_high": 1, "fall_low": 1}
-MEMORY_KINDS = {"hold_low": 0, "memory_low": 0, "after_low": None, "hold_high": 1, "memory_high": 1, "after_high": None}
+MEMORY_KINDS = {"memory_low": 0, "after_low": None, "again_low": None,
+                "memory_high": 1, "after_high": None, "again_high": None}
+SMALL_KINDS = ("after_low", "again_low", "after_high", "again_high")
 
 
 def judge(plan, rows):
@@ -403,60 +459,82 @@ def judge(plan, rows):
             "hysteresis_max": float(np.max(np.abs(hysteresis)))}
 
 
-def memory(plan, rows, thresholds, taps=None):
-    """Each small sample of the memory test with its overdrive against the measured threshold.
+def memory(plan, rows, taps):
+    """Each comparator's small samples judged against its own tap difference at the aperture,
+    and its memory.
 
-    Returns (comparator, kind, overdrive in mV, bit, verdict, tap difference in mV or None) a
-    small sample, where verdict is "right", "wrong" or "untested" (overdrive under
-    MEMORY_UNTESTED_MV). A large sample that decided against its sign is returned as wrong too,
-    under its own kind. taps, from tap_differences, gives each comparator's own input at its
-    clock edge, which tells a comparator that remembers from an input that has not settled.
+    Returns one dict a comparator with its samples as (kind, tap difference in mV, bit,
+    verdict), where verdict is "right", "wrong" or "untested" (tap difference under
+    MEMORY_UNTESTED_MV), the large samples that decided against their sign, and memory_mv.
+    The memory comes from a fit of the master's imbalance at the sampling edge to the tap
+    difference and the previous decision over the four small samples: m = g tap + b + M s,
+    with s = +1 after a high decision and -1 after a low one. memory_mv = M / g is the input
+    that the previous decision is worth, positive where it pulls towards itself, offset_mv =
+    -b / g is the tap difference at which the master balances in this run, and residual_mv the
+    largest misfit in the same terms. They are None where the previous decisions and the taps
+    do not separate.
     """
-    if len(rows) != len(plan.slots) or (taps is not None and len(taps) != len(plan.slots)):
-        raise spice.SpiceError(f"{len(rows)} rows for {len(plan.slots)} slots")
-    found, small = [], 0
-    for index, (slot, row) in enumerate(zip(plan.slots, rows)):
-        if slot.kind not in ("after_low", "after_high"):
-            continue
-        before = plan.slots[index - 1]
-        wanted = "memory_low" if slot.kind == "after_low" else "memory_high"
-        if before.kind != wanted or before.comparator != slot.comparator:
-            raise spice.SpiceError(f"comparator {slot.comparator}'s {slot.kind} slot does not follow its {wanted} slot")
-        k = slot.comparator
-        for read in (row, rows[index - 1]):
-            if read is None or len(read) != 3 or len(read[2]) != 7 or not np.isfinite(read[0]):
-                raise spice.SpiceError(f"comparator {k}'s {slot.kind} slot or the one before was not read")
-        tap = None
-        if taps is not None:
+    if len(rows) != len(plan.slots) or len(taps) != len(plan.slots):
+        raise spice.SpiceError(f"{len(rows)} rows and {len(taps)} tap records for {len(plan.slots)} slots")
+    found = {}
+    for index, slot in enumerate(plan.slots):
+        if slot.kind in SMALL_KINDS:
+            found.setdefault(slot.comparator, {})[slot.kind] = index
+    results = []
+    for k in range(1, len(plan.centres) + 1):
+        indices = found.get(k, {})
+        missing = [kind for kind in SMALL_KINDS if kind not in indices]
+        if missing:
+            raise spice.SpiceError(f"comparator {k} has no {' '.join(missing)} sample")
+        samples, wrong_large, fit = [], [], []
+        for kind in SMALL_KINDS:
+            index = indices[kind]
+            wanted = {"after_low": "memory_low", "after_high": "memory_high",
+                      "again_low": "after_low", "again_high": "after_high"}[kind]
+            if plan.slots[index - 1].kind != wanted or plan.slots[index - 1].comparator != k:
+                raise spice.SpiceError(f"comparator {k}'s {kind} sample does not follow its {wanted} sample")
+            for read in (rows[index], rows[index - 1]):
+                if read is None or len(read) != 3 or len(read[1]) != 7 or len(read[2]) != 7 \
+                        or not np.isfinite(read[1][k - 1]):
+                    raise spice.SpiceError(f"comparator {k}'s {kind} sample or the one before was not read")
             if taps[index] is None or len(taps[index]) != 7 or not np.isfinite(taps[index][k - 1]):
-                raise spice.SpiceError(f"comparator {k}'s {slot.kind} slot has no tap difference")
+                raise spice.SpiceError(f"comparator {k}'s {kind} sample has no tap difference")
             tap = float(taps[index][k - 1])
-        large_value, _, large_bits = rows[index - 1]
-        if large_bits[k - 1] != MEMORY_KINDS[wanted]:
-            found.append((k, wanted, float(large_value - thresholds[k - 1]), large_bits[k - 1], "wrong", None))
-        overdrive = row[0] - thresholds[k - 1]
-        bit = row[2][k - 1]
-        if abs(overdrive) < MEMORY_UNTESTED_MV:
-            verdict = "untested"
-        else:
-            verdict = "right" if bit == int(overdrive > 0) else "wrong"
-        found.append((k, slot.kind, float(overdrive), bit, verdict, tap))
-        small += 1
-    if plan.memory and small != 2 * len(plan.centres):
-        raise spice.SpiceError(f"{small} small samples in the memory test, not {2 * len(plan.centres)}")
-    return found
+            bit = rows[index][2][k - 1]
+            prior = rows[index - 1][2][k - 1]
+            if kind.startswith("after") and prior != MEMORY_KINDS[wanted]:
+                wrong_large.append(wanted)
+            if abs(tap) < MEMORY_UNTESTED_MV:
+                verdict = "untested"
+            else:
+                verdict = "right" if bit == int(tap > 0) else "wrong"
+            samples.append((kind, tap, bit, verdict))
+            fit.append((tap, 1.0, 1.0 if prior else -1.0, float(rows[index][1][k - 1])))
+        design = np.array([row[:3] for row in fit])
+        imbalance = np.array([row[3] for row in fit])
+        singular = np.linalg.svd(design / np.linalg.norm(design, axis=0), compute_uv=False)
+        memory_mv = offset_mv = residual_mv = None
+        if singular[-1] / singular[0] > 1e-2:
+            solution = np.linalg.lstsq(design, imbalance, rcond=None)[0]
+            gain, bias, held = solution
+            if gain <= 0:
+                raise spice.SpiceError(f"comparator {k}'s master does not follow its taps")
+            memory_mv, offset_mv = float(held / gain), float(-bias / gain)
+            residual_mv = float(np.max(np.abs(design @ solution - imbalance)) / gain)
+        results.append({"comparator": k, "samples": samples, "wrong_large": wrong_large, "memory_mv": memory_mv,
+                        "offset_mv": offset_mv, "residual_mv": residual_mv})
+    return results
 
 
-def memory_counts(found):
-    """Errors, untested samples, small samples whose own input still had the previous sample's
-    sign at the clock edge, and small samples decided against their own input by more than
-    MEMORY_UNTESTED_MV."""
-    small = [entry for entry in found if entry[1].startswith("after")]
-    lagging = [e for e in small if e[5] is not None and (e[5] < 0) == (e[1] == "after_low")]
-    against = [e for e in small if e[5] is not None and abs(e[5]) >= MEMORY_UNTESTED_MV and e[3] != int(e[5] > 0)]
-    return {"errors": sum(entry[4] == "wrong" for entry in found),
-            "untested": sum(entry[4] == "untested" for entry in found),
-            "taps_lagging": len(lagging), "against_own_input": len(against)}
+def memory_counts(results):
+    """Errors (small samples decided against their own taps, and large samples decided against
+    their sign), untested small samples, and the largest memory of the comparators resolved."""
+    small = [sample for result in results for sample in result["samples"]]
+    resolved = [result["memory_mv"] for result in results if result["memory_mv"] is not None]
+    return {"errors": sum(sample[3] == "wrong" for sample in small) + sum(len(r["wrong_large"]) for r in results),
+            "untested": sum(sample[3] == "untested" for sample in small),
+            "unresolved": len(results) - len(resolved),
+            "memory_mv": max(resolved) if resolved else None}
 
 
 def recentred(plan, rows):
@@ -491,6 +569,7 @@ class Bench:
         self.vdd = vdd
         self.clock_names = clock
         self.start = {}
+        self.terminals = set()
         self.drive_cm = 0.76 * vdd            # the front end's termination level
         self.clock_cm = vdd - 1.0
         self.clock_swing = 0.5
@@ -609,55 +688,88 @@ class Bench:
         return "\n".join(".nodeset " + " ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8))
 
     # STATIC PASS
-    def clock_held(self):
-        """A clock held at one level. The clock buffers' inputs are AC-coupled, so every latch
-        clock inside sits balanced, as at the clocked run's operating point."""
-        half = self.clock_swing / 2
-        return f"vckp cksp 0 {self.clock_cm - half:.6g}\nvckn cksn 0 {self.clock_cm + half:.6g}\n"
+    def static_clock(self):
+        """Clock levels that hold every master in track. The clock buffers and the flash ADC's
+        spine are AC-coupled, so the levels are forced on the comparators' clock nets too."""
+        low, high = self.vdd - TRACK_LOW, self.vdd - TRACK_HIGH
+        return "\n".join([f"vckp cksp 0 {low:.6g}", f"vckn cksn 0 {high:.6g}",
+                          f"Vtrp trackp 0 {low:.6g}", f"Vtrn trackn 0 {high:.6g}",
+                          f"Rtrp trackp {self.clock_names[0]} 10", f"Rtrn trackn {self.clock_names[1]} 10", ""])
 
-    def static_pass(self, devices):
-        """Drive map, static thresholds and the front end's step response. The operating point
-        on every transistor terminal is kept as a start for the clocked run."""
-        corners = ramp_points(RAMP_TOP)
-        stop = corners[-1][0]
-        names = ["dd", "xfe.ctlp", "xfe.ctln"] + [f"xadc.xc{k}.pa{s}" for k in range(1, 8) for s in "pn"]
-        terminals = sorted({n for d in devices for n in (d.collector, d.base, d.emitter) if n not in ("0", "gnd")})
-        body = self.netlist(self.drive(corners), self.clock_held(), "kresta adc bench static pass")
-        body += "\n.save " + " ".join(f"v({n})" for n in sorted(set(names) | set(terminals)))
-        control = [f"tran 1p {stop:.6g} 0 {{cap}}",
-                   "set wr_singlescale", "set wr_vecnames",
-                   "wrdata static.txt " + " ".join(f"v({n})" for n in names)]
-        for index, node in enumerate(terminals):
-            control += [f"let op_node = v({node})[0]", f"echo op_node {index} $&op_node"]
-        log = self.run(body, control, "adc_static", caps=(RAMP_STEP, RAMP_FALLBACK_STEP))
-        start = {}
-        for line in log.splitlines():
-            words = line.split()
-            if len(words) == 3 and words[0] == "op_node":
-                start[terminals[int(words[1])]] = float(words[2])
-        if len(start) != len(terminals):
-            raise spice.SpiceError(f"static pass gave the operating point of {len(start)} of {len(terminals)} terminals")
-        self.start = start
-        times, vectors = capture.read_wrdata(self.folder / "static.txt")
-        missing = [n for n in names if f"v({n})" not in vectors]
-        if missing:
-            raise spice.SpiceError(f"static pass wrote no v({missing[0]})")
-        drive = vectors["v(dd)"]
-        ctl_mv = (vectors["v(xfe.ctlp)"] - vectors["v(xfe.ctln)"]) * 1000
-        preamps = [vectors[f"v(xadc.xc{k}.pap)"] - vectors[f"v(xadc.xc{k}.pan)"] for k in range(1, 8)]
-        thresholds = static_thresholds(times, ctl_mv, preamps)
-        grid, curve = drive_map(times, drive, ctl_mv, RAMP_TOP)
-        near = np.abs(grid) < 0.1
+    def op_deck(self, levels, inputs, name, start=False, step=False):
+        """Operating points at each drive level, run as one deck, and their records. start
+        keeps every transistor terminal of the first point, and step adds the front end's
+        response to a drive step from zero."""
+        drive = "\n".join(["vdrv dd0 0 0",
+                           sources.pwl_source("vstep", "dd", "dd0",
+                                              [(0.0, 0.0), (STEP_AT - EDGE / 2, 0.0), (STEP_AT + EDGE / 2, STEP_DRIVE),
+                                               (STEP_AT + (STEP_SAMPLES + 1) * PERIOD, STEP_DRIVE)])])
+        body = self.netlist(drive, self.static_clock(), "kresta adc bench static pass")
+        if self.start and not start:
+            body += "\n" + self.nodeset()
+        nets = ["xfe.ctlp", "xfe.ctln", *[f"xadc.xc{k}.pa{s}" for k in range(1, 8) for s in "pn"],
+                *[n for pair in inputs for n in pair]]
+        terminals = sorted(self.terminals) if start else []
+        body += "\n.save " + " ".join(f"v({n})" for n in sorted(set(nets) | set(terminals)))
+        control = []
+        for index, level in enumerate(levels):
+            control += [f"alter vdrv dc = {level:.8g}", "op", "let ctl = v(xfe.ctlp) - v(xfe.ctln)",
+                        *[f"let pre{k} = v(xadc.xc{k}.pap) - v(xadc.xc{k}.pan)" for k in range(1, 8)],
+                        *[f"let tap{k} = v({p}) - v({n})" for k, (p, n) in enumerate(inputs, start=1)],
+                        f"echo op_level {index} $&ctl " + " ".join(f"$&pre{k}" for k in range(1, 8)) + " "
+                        + " ".join(f"$&tap{k}" for k in range(1, 8))]
+            if start and index == 0:
+                control += [f"let op_node = v({node})\necho op_node {i} $&op_node" for i, node in enumerate(terminals)]
+        if step:
+            stop = STEP_AT + (STEP_SAMPLES + 1) * PERIOD
+            control += ["alter vdrv dc = 0", f"tran 1p {stop:.6g} 0 {{cap}}",
+                        "set wr_singlescale", "set wr_vecnames", "wrdata step.txt v(xfe.ctlp) v(xfe.ctln)"]
+        log = self.run(body, control, name, caps=(STEP_CAP, STEP_FALLBACK_CAP) if step else ("op",))
+        if start:
+            found = {}
+            for line in log.splitlines():
+                words = line.split()
+                if len(words) == 3 and words[0] == "op_node":
+                    found[terminals[int(words[1])]] = float(words[2])
+            if len(found) != len(terminals):
+                raise spice.SpiceError(f"static pass gave the operating point of {len(found)} of {len(terminals)} terminals")
+            self.start = found
+        return op_records(log, len(levels))
+
+    def static_pass(self, devices, inputs):
+        """Thresholds at the follower input, the tap differences there, the drive map and the
+        front end's step response. The first operating point, at zero drive, starts every
+        later deck and the clocked run where KLU's own operating point fails."""
+        self.terminals = {n for d in devices for n in (d.collector, d.base, d.emitter) if n not in ("0", "gnd")}
+        self.start = {}
+        levels = [0.0]
+        records = self.op_deck(levels, inputs, "adc_op0", start=True)
+        first = [target / 1000 / GAIN_GUESS for target in NOMINAL_MV if target] + [-MAP_DRIVE, MAP_DRIVE]
+        records += self.op_deck(first, inputs, "adc_op1", step=True)
+        levels += first
+        rounds = 2
+        while True:
+            grid, curve, to_drive = drive_map(levels, [record[0] for record in records])
+            wanted = next_levels(records, to_drive)
+            if not wanted:
+                break
+            if rounds == STATIC_ROUNDS:
+                raise spice.SpiceError(f"static pass: {len(wanted)} thresholds still off their points after {rounds} rounds")
+            records += self.op_deck(wanted, inputs, f"adc_op{rounds}")
+            levels += wanted
+            rounds += 1
+        thresholds, taps, distances = static_thresholds(records)
+        near = np.abs(grid) <= 0.3
         gain = float(np.polyfit(grid[near], curve[near], 1)[0]) / 1000
-
-        def to_drive(target_mv):
-            if not curve[0] <= target_mv <= curve[-1]:
-                raise spice.SpiceError(f"{target_mv} mV is beyond the drive map")
-            return float(np.interp(target_mv, curve, grid))
-
+        times, vectors = capture.read_wrdata(self.folder / "step.txt")
+        for net in ("xfe.ctlp", "xfe.ctln"):
+            if f"v({net})" not in vectors:
+                raise spice.SpiceError(f"static pass wrote no v({net})")
+        ctl_mv = (vectors["v(xfe.ctlp)"] - vectors["v(xfe.ctln)"]) * 1000
         dc_change = float(np.interp(STEP_DRIVE, grid, curve) - np.interp(0.0, grid, curve))
-        response = step_response(times, ctl_mv, dc_change)
-        return {"thresholds": thresholds, "to_drive": to_drive, "gain": gain, "response": response}
+        response, early = step_response(times, ctl_mv, dc_change)
+        return {"thresholds": thresholds, "taps": taps, "to_drive": to_drive, "gain": gain,
+                "response": response, "early_response": early, "points": len(levels), "rounds": rounds}
 
     # CLOCKED RUN
     def transient(self, plan, levels, devices, name="adc_tran", extra=()):

@@ -149,35 +149,96 @@ def test_record_that_stops_early_fails():
 
 # STATIC PASS
 
-def ramp_record(thresholds_mv, gain=240.0, lag=50e-12):
-    """Ramp of a linear front end with lag, and preamp outputs that cross at thresholds_mv."""
-    corners = adcbench.ramp_points(adcbench.RAMP_TOP)
-    times = np.linspace(0, corners[-1][0], 4001)
-    drive = np.interp(times, *zip(*corners))
-    ctl_mv = gain * np.interp(times - lag, times, drive)
-    preamps = [(ctl_mv - t) * 5e-3 for t in thresholds_mv]
-    return times, drive, ctl_mv, preamps
+def dc_bench(levels, thresholds, gain=0.24, slope=5.0, taps_offset=None):
+    """Operating points of a bench whose follower input is a compressed copy of the drive and
+    whose preamp k crosses zero at thresholds[k-1], as op_records returns them."""
+    offsets = np.zeros(7) if taps_offset is None else np.asarray(taps_offset)
+    records = []
+    for level in levels:
+        ctl = 1000 * gain * level * (1 - 0.04 * level ** 2)
+        pre = 330 * np.tanh(slope * (ctl - np.asarray(thresholds)) / 330)
+        records.append((ctl, pre, ctl - np.asarray(thresholds) + offsets))
+    return records
 
 
-def test_static_thresholds_cancel_the_ramp_lag():
-    thresholds = adcbench.NOMINAL_MV + np.array([1.0, -2.0, 0.0, 3.0, -1.5, 0.5, 2.0])
-    times, drive, ctl_mv, preamps = ramp_record(thresholds)
-    assert adcbench.static_thresholds(times, ctl_mv, preamps) == pytest.approx(thresholds, abs=0.05)
-    grid, curve = adcbench.drive_map(times, drive, ctl_mv, adcbench.RAMP_TOP)
-    assert np.interp(0.5, grid, curve) == pytest.approx(120.0, abs=0.5)
+def static_search(thresholds, gain=0.24, slope=5.0):
+    """The static pass's rounds on dc_bench, as Bench.static_pass runs them."""
+    levels = [0.0] + [t / 1000 / adcbench.GAIN_GUESS for t in adcbench.NOMINAL_MV if t] + \
+        [-adcbench.MAP_DRIVE, adcbench.MAP_DRIVE]
+    records = dc_bench(levels, thresholds, gain, slope)
+    for _ in range(adcbench.STATIC_ROUNDS):
+        _, _, to_drive = adcbench.drive_map(levels, [r[0] for r in records])
+        wanted = adcbench.next_levels(records, to_drive)
+        if not wanted:
+            return adcbench.static_thresholds(records), len(levels)
+        levels += wanted
+        records += dc_bench(wanted, thresholds, gain, slope)
+    raise AssertionError("the search did not settle")
 
 
-def test_preamp_that_never_crosses_fails():
-    times, drive, ctl_mv, preamps = ramp_record(adcbench.NOMINAL_MV)
-    preamps[6] = np.full_like(times, -0.1)
-    with pytest.raises(spice.SpiceError, match="preamp 7"):
-        adcbench.static_thresholds(times, ctl_mv, preamps)
+@pytest.mark.parametrize("gain, slope", [(0.24, 5.0), (0.21, 3.5), (0.26, 7.0)])
+def test_static_search_finds_known_thresholds(gain, slope):
+    thresholds = adcbench.NOMINAL_MV * 1.009 + np.array([1.0, -13.0, 0.4, 18.0, -6.0, 2.5, 9.0])
+    (found, taps, distances), points = static_search(thresholds, gain, slope)
+    assert found == pytest.approx(thresholds, abs=0.02)
+    assert taps == pytest.approx(np.zeros(7), abs=0.02)
+    assert np.all(distances <= adcbench.NEAR_MV)
+    assert points <= 1 + 8 + 3 * 7
 
 
-def test_drive_map_that_falls_fails():
-    times, drive, ctl_mv, _ = ramp_record(adcbench.NOMINAL_MV)
+def test_tap_difference_at_the_threshold_is_read():
+    thresholds = adcbench.NOMINAL_MV
+    offsets = np.array([0.5, -1.25, 0.0, 2.0, -0.75, 0.0, 3.0])
+    levels = [t / 1000 / 0.24 + d for t in thresholds for d in (-0.002, 0.003)]
+    records = dc_bench(levels, thresholds, taps_offset=offsets)
+    _, taps, _ = adcbench.static_thresholds(records)
+    assert taps == pytest.approx(offsets, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_secant_takes_the_two_points_nearest_zero_in_either_order(order):
+    points = [(140.0, -40.0, 0.0), (149.0, -5.0, 0.0), (153.0, 15.0, 0.0), (170.0, 95.0, 0.0)][::order]
+    threshold, _, distance = adcbench.secant(points)
+    assert threshold == pytest.approx(150.0)
+    assert distance == pytest.approx(3.0)
+
+
+def test_secant_on_a_falling_preamp_fails():
+    with pytest.raises(spice.SpiceError, match="does not rise"):
+        adcbench.secant([(149.0, 5.0, 0.0), (151.0, -5.0, 0.0)])
+
+
+def test_secant_on_saturated_points_fails():
+    with pytest.raises(spice.SpiceError, match="linear range"):
+        adcbench.secant([(100.0, -300.0, 0.0), (151.0, 2.0, 0.0), (200.0, 300.0, 0.0)])
+
+
+def test_operating_point_records_are_read_in_millivolts():
+    line = "op_level {} 0.15 " + " ".join(["0.001"] * 7) + " " + " ".join(["-0.002"] * 7)
+    records = adcbench.op_records("\n".join(line.format(i) for i in (1, 0)), 2)
+    assert records[0][0] == pytest.approx(150.0)
+    assert records[1][1] == pytest.approx(np.ones(7))
+    assert records[0][2] == pytest.approx(np.full(7, -2.0))
+
+
+@pytest.mark.parametrize("log", [
+    "op_level 0 0.15 0.001",
+    "op_level 0 0.15 " + " ".join(["0.001"] * 13) + " x",
+    "op_level 0 nan " + " ".join(["0.001"] * 14),
+    "",
+])
+def test_garbled_or_missing_operating_point_fails(log):
     with pytest.raises(spice.SpiceError):
-        adcbench.drive_map(times, drive, -ctl_mv, adcbench.RAMP_TOP)
+        adcbench.op_records(log, 1)
+
+
+def test_drive_map_that_falls_or_is_left_fails():
+    with pytest.raises(spice.SpiceError):
+        adcbench.drive_map([0.0, 0.5, 1.0], [0.0, 120.0, 110.0])
+    _, _, to_drive = adcbench.drive_map([1.0, -1.0, 0.0], [240.0, -240.0, 0.0])
+    assert to_drive(120.0) == pytest.approx(0.5)
+    with pytest.raises(spice.SpiceError):
+        to_drive(250.0)
 
 
 # STIMULUS
@@ -205,13 +266,24 @@ def test_predistorted_drive_meets_every_target_through_the_response():
         assert reached == pytest.approx(target, abs=1e-12)
 
 
+def test_early_slot_is_solved_on_its_own_response():
+    response = np.array([1.9, 1.1, 0.97, 1.01])
+    targets = [0.3, -0.2, 0.1]
+    plain = adcbench.predistorted(targets, response)
+    early = adcbench.predistorted(targets, response, {1: 1.5})
+    assert early[0] == plain[0]
+    assert (early[1] - early[0]) * 1.5 + (early[0] - 0.0) * response[1] == pytest.approx(-0.2)
+    assert early[1] != pytest.approx(plain[1])
+
+
 def test_step_response_is_read_at_each_slot():
-    times = np.linspace(adcbench.STEP_AT - 1e-9, adcbench.STEP_AT + 2e-9, 3001)
+    times = np.linspace(0.0, adcbench.STEP_AT + 2e-9, 3001)
     ctl_mv = np.where(times > adcbench.STEP_AT, 48.0, 0.0)
-    response = adcbench.step_response(times, ctl_mv, 48.0)
+    response, early = adcbench.step_response(times, ctl_mv, 48.0)
     assert response == pytest.approx(np.ones(adcbench.STEP_SAMPLES))
+    assert early == pytest.approx(1.0)
     with pytest.raises(spice.SpiceError):
-        adcbench.step_response(times[:1200], ctl_mv[:1200], 48.0)
+        adcbench.step_response(times[:600], ctl_mv[:600], 48.0)
 
 
 def test_each_visit_rises_then_falls_about_its_centre():
@@ -304,95 +376,122 @@ def test_window_missed_moves_towards_the_threshold(side):
 
 # MEMORY TEST
 
-def memory_rows(plan, thresholds, memory_mv):
-    """Slots read from an ADC whose comparator k flips at thresholds[k-1], moved by memory_mv
-    towards the previous decision."""
-    return synthetic_rows(plan, thresholds, hysteresis=memory_mv)
+SMALL_TAPS = {"after_low": 1.0, "again_low": 3.2, "after_high": -1.1, "again_high": -2.9}
+
+
+def memory_record(plan, memories, gain=30.0, offset=0.0, small_taps=SMALL_TAPS):
+    """Rows and tap differences of a memory run on comparators whose master imbalance at the
+    edge is gain (tap - offset) plus memories[k-1] x gain towards the previous decision."""
+    rows, taps, last = [None], [None], [0] * 7
+    for slot in plan.slots[1:]:
+        tap = [small_taps.get(slot.kind, slot.target_mv) if k == slot.comparator or slot.kind not in small_taps
+               else 100.0 for k in range(1, 8)]
+        masters = [gain * (tap[k] - offset + memories[k] * (1 if last[k] else -1)) / 1000 for k in range(7)]
+        bits = [int(m > 0) for m in masters]
+        rows.append((0.0, masters, bits))
+        taps.append(tap)
+        last = bits
+    return rows, taps
 
 
 def test_memory_slots_follow_their_large_samples():
-    plan = adcbench.Plan(memory=True)
-    alone = adcbench.Plan(visits=False, memory=True)
-    assert [s.kind for s in alone.slots if s.comparator] == [s.kind for s in plan.slots if s.kind in adcbench.MEMORY_KINDS]
-    assert {s.target_mv for s in alone.slots if s.kind == "settle"} == {-adcbench.MEMORY_JUMP_MV}
-    kinds = [(slot.kind, slot.comparator) for slot in plan.slots if slot.kind in adcbench.MEMORY_KINDS]
+    plan = adcbench.Plan(visits=False, memory=True)
+    kinds = [(slot.kind, slot.comparator) for slot in plan.slots if slot.comparator]
     assert len(kinds) == 42
-    assert kinds[:6] == [("hold_low", 1), ("memory_low", 1), ("after_low", 1),
-                         ("hold_high", 1), ("memory_high", 1), ("after_high", 1)]
-    assert plan.slots[plan.visits_end].kind == "hold_low"
-    assert adcbench.Plan().slots == [s for s in plan.slots if s.kind not in adcbench.MEMORY_KINDS]
+    assert kinds[:6] == [("memory_low", 1), ("after_low", 1), ("again_low", 1),
+                         ("memory_high", 1), ("after_high", 1), ("again_high", 1)]
+    assert [slot.early for slot in plan.slots[3:9]] == [False, True, False, False, True, False]
+    full = adcbench.Plan(memory=True)
+    assert full.slots[full.visits_end].kind == "memory_low"
+    assert adcbench.Plan().slots == [s for s in full.slots if s.kind not in adcbench.MEMORY_KINDS]
 
 
-def test_adc_without_memory_decides_every_small_sample_right():
-    plan = adcbench.Plan(memory=True)
-    rows = memory_rows(plan, adcbench.NOMINAL_MV, 0.0)
-    result = adcbench.judge(plan, rows)
-    found = adcbench.memory(plan, rows, result["thresholds"])
-    assert len(found) == 14
-    assert all(entry[4] == "right" for entry in found)
-    assert {round(overdrive, 6) for _, _, overdrive, _, _, _ in found} == {1.0, -1.0}
+def test_small_level_changes_just_after_the_previous_edge():
+    plan = adcbench.Plan(visits=False, memory=True)
+    levels = [slot.target_mv / 1000 for slot in plan.slots]
+    points = adcbench.drive_points(plan, levels)
+    times, values = np.array([t for t, _ in points]), np.array([v for _, v in points])
+    index = next(i for i, slot in enumerate(plan.slots) if slot.kind == "after_low")
+    edge = plan.source_edge(index - 1)
+    assert np.interp(edge + 1e-12, times, values) == pytest.approx(levels[index - 1])
+    assert np.interp(edge + adcbench.EARLY_CHANGE + adcbench.EDGE, times, values) == pytest.approx(levels[index])
+    hold = index + 2
+    assert np.interp(plan.source_edge(hold) - adcbench.PERIOD / 2 - adcbench.EDGE, times, values) == \
+        pytest.approx(levels[hold - 1])
 
 
-def test_adc_with_memory_decides_small_samples_wrong():
-    plan = adcbench.Plan(memory=True, half_window_mv=6.0)
-    rows = memory_rows(plan, adcbench.NOMINAL_MV, 2.0)
-    result = adcbench.judge(plan, rows)
-    assert result["thresholds"] == pytest.approx(adcbench.NOMINAL_MV, abs=1e-6)
-    found = adcbench.memory(plan, rows, result["thresholds"])
-    assert sum(entry[4] == "wrong" for entry in found) == 14
+@pytest.mark.parametrize("memories, errors", [(np.zeros(7), 0), (np.array([0.4, 0.0, 2.5, 0.0, 0.0, 0.0, 0.7]), 2),
+                                              (np.array([-0.3, 0.2, 0.0, 1.5, 0.0, 4.0, 0.1]), 6)])
+def test_memory_of_each_comparator_is_recovered(memories, errors):
+    plan = adcbench.Plan(visits=False, memory=True)
+    rows, taps = memory_record(plan, memories)
+    results = adcbench.memory(plan, rows, taps)
+    assert [r["memory_mv"] for r in results] == pytest.approx(list(memories), abs=1e-9)
+    assert [r["offset_mv"] for r in results] == pytest.approx([0.0] * 7, abs=1e-9)
+    assert [r["residual_mv"] for r in results] == pytest.approx([0.0] * 7, abs=1e-9)
+    counts = adcbench.memory_counts(results)
+    assert counts["memory_mv"] == pytest.approx(max(memories))
+    # a memory over 1 mV turns both 1 mV samples, and one over 2.5 mV the second samples too
+    assert counts["errors"] == errors
+    assert counts["untested"] == 0
 
 
-def test_small_sample_at_the_threshold_is_untested():
-    plan = adcbench.Plan(memory=True, centres=adcbench.NOMINAL_MV + 0.8)
-    rows = memory_rows(plan, adcbench.NOMINAL_MV + 0.8, 0.0)
-    found = adcbench.memory(plan, rows, adcbench.NOMINAL_MV + 1.5)
-    assert {verdict for _, kind, _, _, verdict, _ in found if kind == "after_low"} == {"untested"}
-    assert {verdict for _, kind, _, _, verdict, _ in found if kind == "after_high"} == {"right"}
+def test_decisions_are_judged_against_the_taps_not_the_follower_input():
+    plan = adcbench.Plan(visits=False, memory=True)
+    rows, taps = memory_record(plan, np.zeros(7), offset=-2.0)
+    results = adcbench.memory(plan, rows, taps)
+    assert results[0]["offset_mv"] == pytest.approx(-2.0)
+    verdicts = {kind: verdict for kind, _, _, verdict in results[0]["samples"]}
+    assert verdicts == {"after_low": "right", "again_low": "right", "after_high": "wrong", "again_high": "right"}
 
 
-def test_large_sample_decided_against_its_sign_is_wrong():
-    plan = adcbench.Plan(memory=True)
-    rows = memory_rows(plan, adcbench.NOMINAL_MV, 0.0)
+def test_small_tap_difference_is_untested():
+    plan = adcbench.Plan(visits=False, memory=True)
+    rows, taps = memory_record(plan, np.zeros(7))
+    index = next(i for i, slot in enumerate(plan.slots) if slot.kind == "after_high" and slot.comparator == 2)
+    taps[index] = list(taps[index])
+    taps[index][1] = -0.3
+    results = adcbench.memory(plan, rows, taps)
+    assert adcbench.memory_counts(results)["untested"] == 1
+
+
+def test_taps_that_do_not_separate_the_memory_leave_it_unresolved():
+    """Second samples at the first ones' taps, after first samples decided with the previous
+    sign, give a previous decision that always opposes the tap."""
+    plan = adcbench.Plan(visits=False, memory=True)
+    flat = {"after_low": 1.0, "again_low": 1.0, "after_high": -1.0, "again_high": -1.0}
+    rows, taps = memory_record(plan, np.full(7, 3.0), small_taps=flat)
+    results = adcbench.memory(plan, rows, taps)
+    assert all(result["memory_mv"] is None for result in results)
+    assert adcbench.memory_counts(results)["unresolved"] == 7
+    assert adcbench.memory_counts(results)["memory_mv"] is None
+
+
+@pytest.mark.parametrize("garble", ["no_tap", "nan_tap", "unread", "missing"])
+def test_garbled_memory_record_fails(garble):
+    plan = adcbench.Plan(visits=False, memory=True)
+    rows, taps = memory_record(plan, np.zeros(7))
+    index = next(i for i, slot in enumerate(plan.slots) if slot.kind == "again_low" and slot.comparator == 6)
+    if garble == "no_tap":
+        taps[index] = None
+    elif garble == "nan_tap":
+        taps[index] = [float("nan")] * 7
+    elif garble == "unread":
+        rows[index] = None
+    else:
+        del plan.slots[index], rows[index], taps[index]
+    with pytest.raises(spice.SpiceError):
+        adcbench.memory(plan, rows, taps)
+
+
+def test_large_sample_decided_against_its_sign_is_an_error():
+    plan = adcbench.Plan(visits=False, memory=True)
+    rows, taps = memory_record(plan, np.zeros(7))
     index = next(i for i, slot in enumerate(plan.slots) if slot.kind == "memory_high" and slot.comparator == 6)
     value, masters, bits = rows[index]
-    bits = list(bits)
-    bits[5] = 0
-    rows[index] = (value, masters, bits)
-    found = adcbench.memory(plan, rows, adcbench.NOMINAL_MV)
-    assert [(k, kind, verdict) for k, kind, _, _, verdict, _ in found if verdict != "right"] == [(6, "memory_high", "wrong")]
-
-
-def test_memory_record_missing_a_small_sample_fails():
-    plan = adcbench.Plan(memory=True)
-    rows = memory_rows(plan, adcbench.NOMINAL_MV, 0.0)
-    plan.slots, rows = plan.slots[:-1], rows[:-1]
-    with pytest.raises(spice.SpiceError, match="13 small samples"):
-        adcbench.memory(plan, rows, adcbench.NOMINAL_MV)
-
-
-def test_memory_wider_than_the_window_is_caught_by_growing_it():
-    """An ADC whose decisions lean towards the previous sample by 0.44 of the jump, as th_7 did
-    at slow, with its first window 2 mV off centre."""
-    def rows_for(plan, threshold, alpha=0.44):
-        rows, previous = [], None
-        for slot in plan.slots:
-            value = slot.target_mv
-            seen = value if previous is None else (1 - alpha) * value + alpha * previous
-            previous = value
-            bits = [int(seen > t) for t in threshold]
-            rows.append((value, [(seen - t) * 1e-2 for t in threshold], bits))
-        rows[0] = None
-        return rows
-
-    thresholds = adcbench.NOMINAL_MV.copy()
-    thresholds[6] += 5.0
-    plan = adcbench.Plan(centres=adcbench.NOMINAL_MV + np.array([0, 0, 0, 0, 0, 0, 3.0]))
-    with pytest.raises(adcbench.OutsideWindow, match="comparator 7"):
-        adcbench.judge(plan, rows_for(plan, thresholds))
-    centres, widths = adcbench.recentred(plan, rows_for(plan, thresholds))
-    again = adcbench.Plan(centres=centres, half_window_mv=widths)
-    result = adcbench.judge(again, rows_for(again, thresholds))
-    assert abs(result["thresholds"][6] - thresholds[6]) < 2.0
+    rows[index] = (value, masters, [*bits[:5], 0, bits[6]])
+    results = adcbench.memory(plan, rows, taps)
+    assert results[5]["wrong_large"] == ["memory_high"]
 
 
 # SOLVER FALLBACKS
@@ -447,27 +546,6 @@ def test_spine_start_only_where_the_adc_has_a_spine(tmp_path):
     assert inner.spine_start() == ".nodeset v(xadc.ckref)=1.472 v(xadc.sckp)=1.472 v(xadc.sckn)=1.472"
     assert adcbench.Bench(tmp_path, 2.375, ("k0p", "k0n")).spine_start() == ""
     assert inner.spine_start() in inner.netlist("vdrv dd 0 0", "", "title")
-
-
-def test_taps_that_lag_are_told_from_a_comparator_that_remembers():
-    plan = adcbench.Plan(memory=True)
-    rows = memory_rows(plan, adcbench.NOMINAL_MV, 2.0)
-    # the taps still carry the previous sample's sign for comparators 1 to 3, and have crossed
-    # for the rest, where the decision went against them
-    taps = [None] + [[(-3.0 if slot.kind == "after_low" else 3.0) if k <= 3 else
-                      (0.8 if slot.kind == "after_low" else -0.8) for k in range(1, 8)]
-                     for slot in plan.slots[1:]]
-    found = adcbench.memory(plan, rows, adcbench.NOMINAL_MV, taps)
-    counts = adcbench.memory_counts(found)
-    assert counts == {"errors": 14, "untested": 0, "taps_lagging": 6, "against_own_input": 8}
-
-
-def test_memory_without_tap_differences_fails():
-    plan = adcbench.Plan(memory=True)
-    rows = memory_rows(plan, adcbench.NOMINAL_MV, 0.0)
-    taps = [None] * len(plan.slots)
-    with pytest.raises(spice.SpiceError, match="no tap difference"):
-        adcbench.memory(plan, rows, adcbench.NOMINAL_MV, taps)
 
 
 def test_comparator_inputs_map_the_adc_ports_and_inner_taps():
