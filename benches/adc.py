@@ -100,9 +100,9 @@ def main():
     print(f"dynamic_offset_mv = {float(np.max(np.abs(dynamic))):.3f}")
 
     # MEMORY TEST
-    # Nominal devices only. The small samples' drive is corrected once from the measured tap
-    # difference at the aperture, on the static gain, where a tap misses its aim by more than
-    # MEMORY_TOLERANCE_MV. Each decision is judged against its own tap, wherever it landed.
+    # Nominal devices only. The small samples' drive is corrected from the measured tap
+    # difference at the aperture until every tap is within MEMORY_TOLERANCE_MV of its aim.
+    # Each decision is judged against its own tap, wherever it landed.
     if not mismatch:
         memory_plan = adcbench.Plan(centres=result["thresholds"], visits=False, memory=True)
         aims = {"after_low": adcbench.MEMORY_STEP_MV, "again_low": adcbench.MEMORY_AGAIN_MV,
@@ -111,7 +111,10 @@ def main():
         levels = adcbench.predistorted([static["to_drive"](slot.target_mv) for slot in memory_plan.slots], response,
                                        {i: static["early_response"] for i, slot in enumerate(memory_plan.slots)
                                         if slot.early})
-        previous = {}
+        # Each first small sample and the one after it are corrected together, because the
+        # second one's tap also carries the first one's change.
+        coupling = static["gain"] * 1000 * np.array([[static["early_response"], 0.0],
+                                                     [response[1] - response[0], response[0]]])
         for attempt in range(1, adcbench.MEMORY_RUNS + 1):
             memory_table = bench.transient(memory_plan, levels, devices, f"adc_memory{attempt}",
                                            extra=[n for pair in inputs for n in pair])
@@ -125,11 +128,11 @@ def main():
             if worst <= adcbench.MEMORY_TOLERANCE_MV or attempt == adcbench.MEMORY_RUNS:
                 break
             for i in wanted:
-                slope = static["gain"] * 1000
-                if i in previous and abs(levels[i] - previous[i][0]) > 1e-9:
-                    slope = (reached[i] - previous[i][1]) / (levels[i] - previous[i][0])
-                previous[i] = (levels[i], reached[i])
-                levels[i] -= (reached[i] - wanted[i]) / slope
+                if memory_plan.slots[i].early:
+                    misses = np.array([reached[i] - wanted[i], reached[i + 1] - wanted[i + 1]])
+                    change = np.linalg.solve(coupling, misses)
+                    levels[i] -= change[0]
+                    levels[i + 1] -= change[1]
         results = adcbench.memory(memory_plan, memory_rows, taps)
         for entry in results:
             k = entry["comparator"]

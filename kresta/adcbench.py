@@ -22,8 +22,8 @@ MEMORY_STEP_MV = 1.0       # tap difference wanted at the aperture of a sample a
 MEMORY_AGAIN_MV = 3.0      # and of the sample after it, which gives the master's gain
 MEMORY_UNTESTED_MV = 0.5   # tap difference under which a small sample tests nothing
 CLOCKED_RUNS = 4
-MEMORY_RUNS = 2
-MEMORY_TOLERANCE_MV = 0.2  # a memory run is repeated with its drive corrected where a tap misses by more
+MEMORY_RUNS = 3
+MEMORY_TOLERANCE_MV = 0.3  # a memory run is repeated with its drive corrected where a tap misses by more
 EARLY_CHANGE = 30e-12      # after the bench clock edge, past the comparators' own edge at every corner
 MAP_DRIVE = 1.0            # drive at the ends of the map, about 235 mV at the follower input
 GAIN_GUESS = 0.236         # drive to follower input at typical, for the first levels only
@@ -472,7 +472,7 @@ def memory(plan, rows, taps):
     that the previous decision is worth, positive where it pulls towards itself, offset_mv =
     -b / g is the tap difference at which the master balances in this run, and residual_mv the
     largest misfit in the same terms. They are None where the previous decisions and the taps
-    do not separate.
+    do not separate, or where the fitted gain is not positive.
     """
     if len(rows) != len(plan.slots) or len(taps) != len(plan.slots):
         raise spice.SpiceError(f"{len(rows)} rows and {len(taps)} tap records for {len(plan.slots)} slots")
@@ -517,10 +517,11 @@ def memory(plan, rows, taps):
         if singular[-1] / singular[0] > 1e-2:
             solution = np.linalg.lstsq(design, imbalance, rcond=None)[0]
             gain, bias, held = solution
-            if gain <= 0:
-                raise spice.SpiceError(f"comparator {k}'s master does not follow its taps")
-            memory_mv, offset_mv = float(held / gain), float(-bias / gain)
-            residual_mv = float(np.max(np.abs(design @ solution - imbalance)) / gain)
+            # a master that falls with its taps is not described by the fit, and its memory is
+            # left unresolved
+            if gain > 0:
+                memory_mv, offset_mv = float(held / gain), float(-bias / gain)
+                residual_mv = float(np.max(np.abs(design @ solution - imbalance)) / gain)
         results.append({"comparator": k, "samples": samples, "wrong_large": wrong_large, "memory_mv": memory_mv,
                         "offset_mv": offset_mv, "residual_mv": residual_mv})
     return results

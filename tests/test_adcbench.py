@@ -558,3 +558,10 @@ def test_comparator_inputs_map_the_adc_ports_and_inner_taps():
     assert inputs[3] == ("o0p", "xadc.cn4") and inputs[0] == ("xadc.cp1", "xadc.cn1")
     with pytest.raises(spice.SpiceError):
         adcbench.comparator_inputs(cells.replace("Xc7", "Xd7"))
+
+
+def test_master_falling_with_its_taps_leaves_the_memory_unresolved():
+    plan = adcbench.Plan(visits=False, memory=True)
+    rows, taps = memory_record(plan, np.zeros(7), gain=-30.0)
+    results = adcbench.memory(plan, rows, taps)
+    assert adcbench.memory_counts(results)["unresolved"] == 7
