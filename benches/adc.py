@@ -143,7 +143,7 @@ def main():
             for kind in entry["wrong_large"]:
                 print(f"# memory th_{k} {kind} decided against its sign")
             if entry["memory_mv"] is None:
-                print(f"# memory th_{k}: previous decisions and taps do not separate")
+                print(f"# memory th_{k}: not resolved, {entry['unresolved']}")
             else:
                 print(f"# memory th_{k}: {entry['memory_mv']:+.2f} mV, master balanced at {entry['offset_mv']:+.2f} mV "
                       f"at the taps, fit within {entry['residual_mv']:.2f} mV")

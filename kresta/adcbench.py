@@ -514,7 +514,9 @@ def memory(plan, rows, taps):
         imbalance = np.array([row[3] for row in fit])
         singular = np.linalg.svd(design / np.linalg.norm(design, axis=0), compute_uv=False)
         memory_mv = offset_mv = residual_mv = None
+        reason = "previous decisions and taps do not separate"
         if singular[-1] / singular[0] > 1e-2:
+            reason = "fitted master gain not positive"
             solution = np.linalg.lstsq(design, imbalance, rcond=None)[0]
             gain, bias, held = solution
             # a master that falls with its taps is not described by the fit, and its memory is
@@ -523,7 +525,8 @@ def memory(plan, rows, taps):
                 memory_mv, offset_mv = float(held / gain), float(-bias / gain)
                 residual_mv = float(np.max(np.abs(design @ solution - imbalance)) / gain)
         results.append({"comparator": k, "samples": samples, "wrong_large": wrong_large, "memory_mv": memory_mv,
-                        "offset_mv": offset_mv, "residual_mv": residual_mv})
+                        "offset_mv": offset_mv, "residual_mv": residual_mv,
+                        "unresolved": None if memory_mv is not None else reason})
     return results
 
 

@@ -463,6 +463,7 @@ def test_taps_that_do_not_separate_the_memory_leave_it_unresolved():
     rows, taps = memory_record(plan, np.full(7, 3.0), small_taps=flat)
     results = adcbench.memory(plan, rows, taps)
     assert all(result["memory_mv"] is None for result in results)
+    assert {result["unresolved"] for result in results} == {"previous decisions and taps do not separate"}
     assert adcbench.memory_counts(results)["unresolved"] == 7
     assert adcbench.memory_counts(results)["memory_mv"] is None
 
@@ -565,3 +566,4 @@ def test_master_falling_with_its_taps_leaves_the_memory_unresolved():
     rows, taps = memory_record(plan, np.zeros(7), gain=-30.0)
     results = adcbench.memory(plan, rows, taps)
     assert adcbench.memory_counts(results)["unresolved"] == 7
+    assert {result["unresolved"] for result in results} == {"fitted master gain not positive"}
