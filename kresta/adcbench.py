@@ -532,13 +532,14 @@ def memory(plan, rows, taps):
 
 def memory_counts(results):
     """Errors (small samples decided against their own taps, and large samples decided against
-    their sign), untested small samples, and the largest memory of the comparators resolved."""
+    their sign), untested small samples, and the memory of largest size among the comparators
+    resolved, with its sign."""
     small = [sample for result in results for sample in result["samples"]]
     resolved = [result["memory_mv"] for result in results if result["memory_mv"] is not None]
     return {"errors": sum(sample[3] == "wrong" for sample in small) + sum(len(r["wrong_large"]) for r in results),
             "untested": sum(sample[3] == "untested" for sample in small),
             "unresolved": len(results) - len(resolved),
-            "memory_mv": max(resolved) if resolved else None}
+            "memory_mv": max(resolved, key=abs) if resolved else None}
 
 
 def recentred(plan, rows):

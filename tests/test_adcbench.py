@@ -421,7 +421,9 @@ def test_small_level_changes_just_after_the_previous_edge():
 
 
 @pytest.mark.parametrize("memories, errors", [(np.zeros(7), 0), (np.array([0.4, 0.0, 2.5, 0.0, 0.0, 0.0, 0.7]), 2),
-                                              (np.array([-0.3, 0.2, 0.0, 1.5, 0.0, 4.0, 0.1]), 6)])
+                                              (np.array([-0.3, 0.2, 0.0, 1.5, 0.0, 4.0, 0.1]), 6),
+                                              (np.array([0.6, -0.9, 0.0, 0.3, 0.0, -0.2, 0.5]), 0),
+                                              (np.array([-0.2, 0.9, 0.0, -0.6, 0.0, -0.3, 0.5]), 0)])
 def test_memory_of_each_comparator_is_recovered(memories, errors):
     plan = adcbench.Plan(visits=False, memory=True)
     rows, taps = memory_record(plan, memories)
@@ -430,7 +432,7 @@ def test_memory_of_each_comparator_is_recovered(memories, errors):
     assert [r["offset_mv"] for r in results] == pytest.approx([0.0] * 7, abs=1e-9)
     assert [r["residual_mv"] for r in results] == pytest.approx([0.0] * 7, abs=1e-9)
     counts = adcbench.memory_counts(results)
-    assert counts["memory_mv"] == pytest.approx(max(memories))
+    assert counts["memory_mv"] == pytest.approx(max(memories, key=abs))
     # a memory over 1 mV turns both 1 mV samples, and one over 2.5 mV the second samples too
     assert counts["errors"] == errors
     assert counts["untested"] == 0
