@@ -24,6 +24,7 @@ MEMORY_UNTESTED_MV = 0.5   # tap difference under which a small sample tests not
 CLOCKED_RUNS = 4
 MEMORY_RUNS = 3
 MEMORY_TOLERANCE_MV = 0.3  # a memory run is repeated with its drive corrected where a tap misses by more
+MEMORY_FIT_MV = 1.0        # a memory fit that misses any sample by more resolves nothing at the 1 mV aim
 EARLY_CHANGE = 30e-12      # after the bench clock edge, past the comparators' own edge at every corner
 MAP_DRIVE = 1.0            # drive at the ends of the map, about 235 mV at the follower input
 GAIN_GUESS = 0.236         # drive to follower input at typical, for the first levels only
@@ -471,8 +472,9 @@ def memory(plan, rows, taps):
     with s = +1 after a high decision and -1 after a low one. memory_mv = M / g is the input
     that the previous decision is worth, positive where it pulls towards itself, offset_mv =
     -b / g is the tap difference at which the master balances in this run, and residual_mv the
-    largest misfit in the same terms. They are None where the previous decisions and the taps
-    do not separate, or where the fitted gain is not positive.
+    largest misfit in the same terms. The memory and offset are None where the previous
+    decisions and the taps do not separate, where the fitted gain is not positive, or where
+    the fit misses a sample by more than MEMORY_FIT_MV, and unresolved then says which.
     """
     if len(rows) != len(plan.slots) or len(taps) != len(plan.slots):
         raise spice.SpiceError(f"{len(rows)} rows and {len(taps)} tap records for {len(plan.slots)} slots")
@@ -522,8 +524,10 @@ def memory(plan, rows, taps):
             # a master that falls with its taps is not described by the fit, and its memory is
             # left unresolved
             if gain > 0:
-                memory_mv, offset_mv = float(held / gain), float(-bias / gain)
                 residual_mv = float(np.max(np.abs(design @ solution - imbalance)) / gain)
+                reason = f"fit misses a sample by {residual_mv:.2f} mV"
+                if residual_mv <= MEMORY_FIT_MV:
+                    memory_mv, offset_mv = float(held / gain), float(-bias / gain)
         results.append({"comparator": k, "samples": samples, "wrong_large": wrong_large, "memory_mv": memory_mv,
                         "offset_mv": offset_mv, "residual_mv": residual_mv,
                         "unresolved": None if memory_mv is not None else reason})

@@ -569,3 +569,15 @@ def test_master_falling_with_its_taps_leaves_the_memory_unresolved():
     results = adcbench.memory(plan, rows, taps)
     assert adcbench.memory_counts(results)["unresolved"] == 7
     assert {result["unresolved"] for result in results} == {"fitted master gain not positive"}
+
+
+def test_memory_fit_that_misses_a_sample_is_not_resolved():
+    plan = adcbench.Plan(visits=False, memory=True)
+    rows, taps = memory_record(plan, np.full(7, 0.5))
+    index = next(i for i, slot in enumerate(plan.slots) if slot.kind == "again_high" and slot.comparator == 3)
+    value, masters, bits = rows[index]
+    rows[index] = (value, [*masters[:2], masters[2] + 0.2, *masters[3:]], bits)
+    results = adcbench.memory(plan, rows, taps)
+    assert results[2]["memory_mv"] is None and results[2]["unresolved"].startswith("fit misses a sample by")
+    assert results[2]["residual_mv"] > adcbench.MEMORY_FIT_MV
+    assert [r["memory_mv"] for i, r in enumerate(results) if i != 2] == pytest.approx([0.5] * 6)
