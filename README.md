@@ -34,16 +34,17 @@ Every figure is from the schematic: no block has been drawn yet. The lane figure
 
 These lane figures come from the clean-clone run of `.ci/run`, with each ADC's clock spine and ADC 0's first 1:2 clock AC-coupled and re-biased (design review L5) and the follower tails' collectors behind 125 ohm. At typical the AMI eye sits one decision level below the transistor eye, so `ami_agreement` is not met there and stands on the pending list. The capture setup at slow is under the 25 ps that the design review asks for. It is on the pending list, with the repair that was built but is not in the lane yet. The front end's return loss from its own block deck (`benches/unit/rx_frontend_ac.sp`, schematic, pads included) is 12.2 dB at typical and 11.8 dB at slow and cold, against the 9 dB row, which is judged on the extracted layout once it is drawn.
 
-The adc bench (`benches/adc.py`, schematic) measures one flash ADC's seven clocked thresholds at the follower input, with the front end, the ADC's clock driver and its next stages, and runs a memory test of the comparators (`doc/sizing/flash_adc.md`). The corner figures are on nominal devices, and the mismatch figure is the worst of 16 fixed-seed samples at typical, all from the clean-clone run of `.ci/run` (`signoff run`), schematic.
+The adc bench (`benches/adc.py`) measures one flash ADC's seven thresholds at the follower input from DC operating points of the front end, the ADC, its clock driver and its next stages, clocks the ADC to measure its dynamic offset, and runs a memory test of the comparators against their own taps (`doc/sizing/flash_adc.md`). The corner figures are on nominal devices, and the mismatch figure is the worst of 16 fixed-seed samples at typical, from `signoff sim signoff/kresta.toml adc` at commit 8b56848 (samples started at commit e4e9d9d, whose threshold code is the same), on the extracted front end with every other block from its schematic.
 
 | figure | typical | slow | cold | fast | specification |
 |---|---|---|---|---|---|
-| worst threshold error against k x 50 mV, nominal devices | 3.44 mV | 5.39 mV | 4.73 mV | 3.86 mV | at most 8 mV |
-| worst threshold error, 16 mismatch samples | 13.08 mV (3 samples over 8 mV) | | | | at most 8 mV in every sample |
-| highest npn13G2 Vce, operating point and threshold visits | 1.486 V | 1.411 V | 1.478 V | 1.591 V | at most 1.6 V |
-| ±1 mV samples after ±200 mV decided with the previous sign | 14 of 14 | 14 of 14 | 14 of 14 | 0 of 14 | none (design review L2) |
+| worst threshold error against k x 50 mV, nominal devices | 1.32 mV | 1.74 mV | 2.12 mV | 0.83 mV | at most 8 mV |
+| worst threshold error, 16 mismatch samples | 9.71 mV (3 samples over 8 mV) | | | | at most 8 mV in every sample |
+| highest npn13G2 Vce, operating point and threshold visits | 1.483 V | 1.411 V | 1.478 V | 1.591 V | at most 1.6 V |
+| small samples after ±200 mV decided against their own taps | 11 of 28 | 20 of 28 | 20 of 28 | 3 of 28 | none (design review L2) |
+| comparator memory, largest | -2.04 mV (1 of 7 resolved) | +3.14 mV (7 of 7 resolved) | +3.67 mV (5 of 7 resolved) | -1.95 mV (6 of 7 resolved) | at most 1 mV (design review M3) |
 
-The threshold mismatch row is not met by the present comparator and stands on the pending list with its figures. So does the memory test, where at typical every comparator's own taps still carry the previous sample's sign at its clock edge, so the follower and ladder fail it before the comparator does.
+The threshold mismatch row is not met by the present comparator and ladder reference and stands on the pending list with its figures. So does the memory test, where the comparators keep about 3 mV of their previous decision at slow and cold and about 2 mV against it at fast.
 
 The logic bench (`benches/logic/run.py`, RTL on Icarus and Verilator, no corner) closes the RTL around the link model and compares every word with the C++ back end. It gave 0 failed checks and 0 unknown outputs after reset in 106 CPU s. The logic and its size are described in `doc/logic.md`.
 

@@ -77,20 +77,21 @@ The figures come from the earlier typical lane run through `benches/plots.py`, a
 
 ## ADC thresholds
 
-adc bench (`benches/adc.py`), schematic, run as `signoff sim signoff/kresta.toml adc` at each corner and with 16 mismatch samples at typical. It carries the bias block, the front end with its pads, one flash ADC on its clock driver and the first 1:2 input stages on its encoder outputs. Each threshold is the mean of a rising and a falling clocked crossing at the follower input, and the method is described in the flash ADC note.
+adc bench (`benches/adc.py`), run as `signoff sim signoff/kresta.toml adc` at each corner and with 16 mismatch samples at typical, at commit 8b56848, on the extracted front end with every other block from its schematic. It carries the bias block, the front end with its pads, one flash ADC on its clock driver and the first 1:2 input stages on its encoder outputs. Each threshold is the zero crossing of its preamp output at the follower input between DC operating points with every master in track, and the method is described in the flash ADC note.
 
 | figure | typical | slow | cold | fast | limit |
 |---|---|---|---|---|---|
-| worst threshold error, nominal devices (mV) | 3.44 | 5.39 | 4.73 | 3.86 | at most 8 |
-| thresholds th_1 and th_7, nominal devices (mV) | -153.44, 153.38 | -153.31, 155.39 | -153.51, 154.73 | -153.86, 153.04 | k x 50 mV |
-| hysteresis, largest (mV) | 1.21 | 8.01 | 3.28 | 0.46 | |
-| clocked minus static threshold, largest (mV) | 0.73 | 3.10 | 1.95 | 0.86 | |
-| highest Vce, operating point and threshold visits (V) | 1.486 | 1.411 | 1.478 | 1.591 | at most 1.6 |
-| memory test: ±1 mV samples after ±200 mV decided with the previous sign | 14 of 14 | 14 of 14 | 14 of 14 | 0 of 14 | none |
-| worst threshold error over 16 mismatch samples (mV) | 13.08 (samples 5, 12 and 14 over 8) | | | | at most 8 in every sample |
-| CPU time a run (s) | 126 nominal, about 130 a mismatch sample | 189 | 151 | 185 | |
+| worst threshold error, nominal devices (mV) | 1.32 | 1.74 | 2.12 | 0.83 | at most 8 |
+| thresholds th_1 and th_7, nominal devices (mV) | -151.32, 151.32 | -151.74, 151.74 | -152.12, 152.12 | -150.84, 150.84 | k x 50 mV |
+| hysteresis of the clocked run, largest (mV) | 3.82 | 9.76 | 6.39 | 1.24 | |
+| clocked minus DC threshold, largest (mV) | 3.28 | 3.32 | 2.91 | 3.31 | |
+| highest Vce, operating point and threshold visits (V) | 1.483 | 1.411 | 1.478 | 1.591 | at most 1.6 |
+| memory test: small samples decided against their own taps | 11 of 28 | 20 of 28 | 20 of 28 | 3 of 28 | none |
+| comparator memory, largest resolved (mV) | -2.04 (1 of 7 resolved) | +3.14 (7 of 7 resolved) | +3.67 (5 of 7 resolved) | -1.95 (6 of 7 resolved) | at most 1 (design review M3) |
+| worst threshold error over 16 mismatch samples (mV) | 9.71 (3 samples over 8) | | | | at most 8 in every sample |
+| CPU time a nominal run (s) | 288 | 342 | 286 | 222 | |
 
-The planted fault `preamp_side_nx2` (one preamp input side at Nx = 2) reads 23.08, 28.85, 21.94 and 21.36 mV at typical, slow, cold and fast in the clean-clone run, so `threshold_corners` catches it.
+A mismatch sample costs 167 to 644 CPU s, the most where the sparse solver took one round of operating points (samples 6 and 7). The planted fault `preamp_side_nx2` (one preamp input side at Nx = 2) reads 21.74 mV at typical (commit 828070b, run on a patched copy), so `threshold_corners` catches it there. The other corners were not run with the fault.
 
 ## Crossed corners
 

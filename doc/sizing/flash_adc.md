@@ -93,38 +93,66 @@ All 16 codes were decoded correctly (second sample of each two-sample step throu
 
 ## Thresholds at the buffer input
 
-The specification's threshold rows are judged by the adc bench (`benches/adc.py`, the `adc` command bench in the sign-off run), schematic. It carries the bias block, the front end with its 150 fF pads behind a 50 ohm driver, one flash ADC on its clock driver (fed from a clock input buffer as in the lane) and a first 1:2 input stage on each encoder output with its clock held, as the lane has them on its replica ADCs. The other three follower outputs are each loaded with 370 fF, the flash ADC's input. A threshold is taken at the follower's input (the CTLE output), so the follower pair, the ladder and the comparator all count.
+The specification's threshold rows are judged by the adc bench (`benches/adc.py`, the `adc` command bench in the sign-off run). It carries the bias block, the front end with its 150 fF pads behind a 50 ohm driver, one flash ADC on its clock driver (fed from a clock input buffer as in the lane) and a first 1:2 input stage on each encoder output with its clock held, as the lane has them on its replica ADCs. The other three follower outputs are each loaded with 370 fF, the flash ADC's input. A threshold is taken at the follower's input (the CTLE output), so the follower pair, the ladder and the comparator all count. Since the front end was drawn, sign-off runs the bench on its extraction (capacitance only).
 
-A run has up to three parts.
+A run has three parts.
 
-- A static pass on the whole bench with the bench clock held at one level, which leaves every latch clock balanced behind the clock buffers' AC-coupled inputs. The drive ramps down, up and down again over 1.5 ns each way (about ±260 mV at the follower input). The mean of the two zero crossings of each preamp output is the static threshold, the mean of the two ramps maps the drive onto the follower input, and a drive step after the ramp gives the front end's response at the clocked run's read instants. The deck is the clocked run's netlist with other source values, so a mismatch sample's static thresholds carry its own draws, and its operating point on every transistor terminal is kept as a start for the clocked run where KLU's own operating point fails.
-- A clocked run at 8 GHz. Each comparator is visited once from below in five samples about a centre c (its static threshold plus the clocked minus static offset of the nominal typical run): a lead sample at c - 10 mV, then c - 10 mV and c + 10 mV after a low decision (the rising pair), then c + 10 mV and c - 10 mV after a high decision (the falling pair). The drive is predistorted from the step response, so that the follower input meets each target at the read instant, 10 ps before the comparators' clock edge. In each pair the crossing is interpolated on the master latch's imbalance at the clock edge. The threshold is the mean of the rising and falling crossings, and the hysteresis half their difference. A comparator whose samples do not decide as planned moves its window a quarter of its half width towards the miss and widens it by half, and after four clocked runs the bench exits with an error.
-- A memory test on nominal devices (review item L2). For each comparator the input is held at -200 mV for two samples and then set 1 mV above the threshold just measured, then held at +200 mV and set 1 mV below it. The front end does not follow its small-signal step response after a 200 mV step, so the drive is corrected by each read's miss and the test is run up to three times. A small sample that decides against its overdrive is an error, and one whose read overdrive is under 0.5 mV is reported as untested. The bench also reads each comparator's own input (its tap difference) at its clock edge, and counts the small samples whose taps still carry the previous sample's sign (`memory_taps_lagging`) and those decided against their own taps by more than 0.5 mV (`memory_against_own_input`, which includes the comparator's clocked offset).
+- A static pass of DC operating points on the whole bench with every master held in track. The clock buffers and the ADC's spine are AC-coupled, so the track levels are forced on the comparators' clock nets through 10 ohm as well. The first point, at zero drive, gives every later deck its start on each transistor terminal, which brings an operating point from about 6 to about 1.5 CPU s at typical. A first round takes a point at each nominal threshold (through the typical drive gain) and at both ends of the drive map, and each later round adds a point at every threshold not yet within 3 mV of both points that it is interpolated from. A threshold is the zero crossing of the comparator's preamp output against the follower input. The bench reads each comparator's tap difference there too, which is its preamp's input offset. The points give the drive map, and a 0.9 ns transient after them gives the front end's step response at the clocked run's read instants. `threshold_error_mv` is the worst of these thresholds against k x 50 mV.
+- A clocked run at 8 GHz. Each comparator is visited once from below in five samples about a centre c (its static threshold plus the clocked minus static offset of the nominal typical run): a lead sample at c - 10 mV, then c - 10 mV and c + 10 mV after a low decision (the rising pair), then c + 10 mV and c - 10 mV after a high decision (the falling pair). The drive is predistorted from the step response, so that the follower input meets each target at the read instant, 10 ps before the comparators' clock edge. In each pair the crossing is interpolated on the master latch's imbalance at the clock edge. The clocked threshold is the mean of the rising and falling crossings, and the hysteresis half their difference. A comparator whose samples do not decide as planned moves its window a quarter of its half width towards the miss and widens it by half, and after four clocked runs the bench exits with an error. The bench prints the clocked thresholds and `dynamic_offset_mv`, the largest clocked minus static difference, which gates no row.
+- A memory test on nominal devices (design review L2, M3 and Q8). For each comparator a sample at -200 mV is followed by a small sample aimed at +1 mV of tap difference at the aperture and by a second small sample aimed at +3 mV, then the same with the signs reversed. The aperture is taken at the comparators' own clock crossing. The first small level changes 30 ps after the previous bench clock edge, past the comparators' edge, so the taps have almost a whole period to settle. Its drive and that of the sample after it are corrected together from the measured taps, in up to three runs, until every tap is within 0.3 mV of its aim. Each small decision is judged against the sign of its own tap difference (`memory_errors`, and `memory_untested` for a tap under 0.5 mV). Each comparator's memory comes from a fit of its master's imbalance at the clock crossing over its four small samples, m = g tap + b + M s, where s is +1 after a high decision and -1 after a low one. M / g is the input that the previous decision is worth, positive where it pulls the next decision its own way. A fit is kept only where it holds every sample within 1 mV, and `memory_mv` is the kept value of largest size, with its sign. A comparator without a kept fit is counted in `memory_unresolved`, and the bench prints why. The fit also gives -b / g, the tap difference at which the master balances in that run.
 
 The highest Vce (`vce_max_v`) is taken over the operating point and the threshold visits. The memory test needs a drive far beyond the bench driver's swing at the pads, so its Vce is printed as a note only.
 
+We moved the thresholds to DC operating points because neither the old 1.5 ns ramps nor held levels of a practical length reach the DC threshold. After a step from zero drive to th_7's level, with the clock held in track at typical, comparator 7's preamp output moved from -11.2 mV at 1 ns to +2.6 mV at 60 ns with a time constant of about 12 ns, and the follower input drifted by 1.06 mV at the same drive. Both come from self-heating (schematic, a deck built from the bench's netlist). The preamp pair that saw one sign for a long time keeps about 2 mV of input offset for tens of nanoseconds, so a ramp ten times slower, or levels held until the taps settle electrically, would still read the history of the input. A DC operating point is the limit of a held level.
+
+A separate DC deck of the front end and one flash ADC without the clock buffers and next stages (`benches/unit/adc_dc_thresholds.sp`, two operating points about each threshold) agrees with the bench. `tests/test_adc_dc.py` runs both at typical on the schematic and holds them to 0.2 mV, and it passed at commit 8b56848. The table gives the deck's output (`benches/unit/run benches/unit/adc_dc_thresholds.sp typical`, which prints six significant digits) and the bench's static pass called as the test calls it, both at commit 8b56848.
+
+| threshold (mV) | th_1 | th_2 | th_3 | th_4 | th_5 | th_6 | th_7 |
+|---|---|---|---|---|---|---|---|
+| DC deck | -151.324 | -100.683 | -50.2303 | 0.0000 | 50.2303 | 100.6834 | 151.3235 |
+| bench, static pass | -151.3231 | -100.6834 | -50.2302 | 0.0000 | 50.2302 | 100.6834 | 151.3235 |
+
+They agree within 0.001 mV at every threshold, the resolution of the deck's print.
+
+Nominal devices at every corner, from `signoff sim signoff/kresta.toml adc --corner X --samples 0` at commit 8b56848, on the extracted front end with every other block from its schematic:
+
 | figure | typical | slow | cold | fast |
 |---|---|---|---|---|
-| worst threshold error (mV) | 3.44 | 5.39 | 4.73 | 3.86 |
-| th_1 and th_7 (mV) | -153.44, 153.38 | -153.31, 155.39 | -153.51, 154.73 | -153.86, 153.04 |
-| clocked minus static, largest (mV) | 0.73 | 3.10 | 1.95 | 0.86 |
-| hysteresis, largest (mV) | 1.21 | 8.01 | 3.28 | 0.46 |
-| highest Vce (V) | 1.486 (CTLE input) | 1.411 (bias) | 1.478 (CTLE input) | 1.591 (bias, vbn helper) |
-| lowest latch tail at the operating point (V) | 0.595 | 0.548 | 0.480 | 0.662 |
-| memory test, small samples decided with the previous sign | 14 of 14 | 14 of 14 | 14 of 14 | 0 of 14 |
-| CPU s | 126 | 189 | 151 | 185 |
+| worst threshold error, DC (mV) | 1.32 | 1.74 | 2.12 | 0.83 |
+| th_1 and th_7, DC (mV) | -151.32, 151.32 | -151.74, 151.74 | -152.12, 152.12 | -150.84, 150.84 |
+| clocked th_1 and th_7 (mV) | -153.07, 154.56 | -153.04, 155.06 | -153.31, 155.01 | -152.84, 153.97 |
+| clocked minus DC, largest (mV) | 3.28 | 3.32 | 2.91 | 3.31 |
+| hysteresis, largest (mV) | 3.82 | 9.76 | 6.39 | 1.24 |
+| highest Vce (V) | 1.483 (bias, vbn helper) | 1.411 (bias, vbn helper) | 1.478 (front end) | 1.591 (bias, vbn helper) |
+| lowest latch tail at the operating point (V) | 0.595 | 0.548 | 0.479 | 0.661 |
+| small samples decided against their own taps, of 28 | 11 | 20 | 20 | 3 |
+| comparator memory M / g (mV) | -2.04 | +3.03 to +3.14 | +3.18 to +3.67 | -1.95 to -1.86 |
+| `memory_mv` | -2.04 (6 not resolved) | +3.14 | +3.67 (2 not resolved) | -1.95 (1 not resolved) |
+| master balance point at the taps (mV) | -0.11 | -1.30 to +1.28 | -1.25 to +1.71 | -0.56 to +0.44 |
+| memory runs, and the last taps' largest distance from their aims (mV) | 3, 0.10 | 3, 0.67 | 3, 0.10 | 2, 0.29 |
+| CPU s | 288 | 342 | 286 | 222 |
 
-These are nominal devices with the re-biased spine, from one `signoff sim signoff/kresta.toml adc --corner typical,slow,cold,fast --samples 0` run. The thresholds grow outwards from the ladder's nominal values because the follower's gain is below one, and the outer codes take the largest error at every corner. At slow the first window of th_7 missed and the second run found it. At slow the master keeps so much of the previous sample that the rising and falling crossings of th_7 lie 16 mV apart, and the first window was too narrow for it.
+The DC thresholds lie 0.8 to 2.1 mV outside k x 50 mV, largest at th_1 and th_7, because the follower's gain is below one and the ladder's end segments carry the comparators' base currents, so `threshold_corners` is met at every corner. They replace the thresholds of the earlier bench, which read 3.44, 5.39, 4.73 and 3.86 mV at typical, slow, cold and fast from its ramp and clocked run.
 
-The memory test does not isolate the comparator. At typical the taps themselves still carry the previous sample's sign at the comparators' clock edge in all 14 small samples, by 3.11 to 16.46 mV, and the comparators decide every one of them as their own taps say (`memory_taps_lagging` 14, `memory_against_own_input` 0 in `signoff sim signoff/kresta.toml adc --corner typical`). So at typical the misses come from the follower and ladder not settling within a sample after a jump of up to 350 mV, not from the comparator (comparator note). At fast, where every small sample decides as its follower-input overdrive says, the taps still lag in 11 of 14 at the clock crossing and 10 decisions go against them, so there the comparators' effective sampling instant falls after their clock crossing, and the tap counts read at the crossing are only a guide.
+The clocked thresholds sit up to about 3.3 mV from the DC ones, outwards at th_1 and th_7 and about 1 to 2 mV high at th_4. Part of this is each preamp pair's self-heating from the order of the visits, which run upwards from th_1, so every comparator above the one being visited has seen only lower inputs since the operating point. Part is the reads at the follower input, because the taps still lag it after each 20 mV step. Two typical runs made while the bench was being changed, which differed only in the window centres (3.5 mV apart at th_7), gave clocked th_7 values 0.85 mV apart, and the hysteresis takes in about half the lag. The two parts were not separated, so `dynamic_offset_mv` is a guide and gates nothing.
 
-Mismatch, 16 fixed-seed samples at typical (`signoff sim signoff/kresta.toml adc --corner typical --samples 16`), worst threshold error in mV:
+The memory test's decisions are judged against the taps at the comparators' clock crossing, and a fit is kept only where it holds every small sample within 1 mV. Where it holds, the previous decision is worth about 3 mV towards itself at slow (3.03 to 3.14 mV, all seven comparators) and at cold (3.18 to 3.67 mV, five comparators), which is the master's slow track of design review L2, and about 2 mV against itself at fast (-1.86 to -1.95 mV, six comparators) and at typical (-2.04 mV, comparator 4 alone). The 1 mV aim is missed at every corner. At typical comparators 1 to 3 decided every small sample high and comparators 5 to 7 every positive one low, so they balance more than 3 mV from zero tap difference in this run, beyond the small samples. That fits the same self-heating as the clocked thresholds. In comparator 5 the +1 mV sample went high and the +3 mV sample after it went low. The taps are still moving at the clock crossing, and at fast the earlier bench found the comparators' effective sampling instant after it, so decisions like these do not fit a memory, and none is claimed for them. At cold the fit for comparators 1 and 2 gave a master gain that is not positive.
+
+The follower and ladder still keep several millivolts of a 350 mV jump a sample later (design review M3). The bench sets that aside by aiming at the tap difference, and the model does not carry it yet.
+
+Mismatch, 16 fixed-seed samples at typical (`signoff sim signoff/kresta.toml adc --corner typical --samples 16`, started at commit e4e9d9d, extracted front end), worst threshold error. The later commits changed only the memory test, which a mismatch sample skips.
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| error | 7.97 | 3.99 | 3.82 | 6.66 | 13.08 | 5.63 | 5.21 | 6.04 | 7.72 | 4.01 | 7.49 | 8.47 | 5.58 | 8.30 | 5.89 | 4.94 |
+| error (mV) | 7.22 | 3.19 | 2.69 | 8.46 | 9.71 | 4.47 | 5.81 | 4.83 | 5.93 | 2.86 | 3.20 | 2.91 | 4.70 | 9.54 | 2.54 | 2.54 |
+| earlier ramp bench (mV) | 7.97 | 3.99 | 3.82 | 6.66 | 13.08 | 5.63 | 5.21 | 6.04 | 7.72 | 4.01 | 7.49 | 8.47 | 5.58 | 8.30 | 5.89 | 4.94 |
+| CPU s | 203 | 222 | 227 | 246 | 216 | 602 | 644 | 205 | 269 | 167 | 246 | 269 | 262 | 234 | 243 | 269 |
 
-Three of the 16 samples are over the 8 mV limit (samples 5, 12 and 14), as the estimate of about 8.8 mV for eight units a side predicted (design review R1 and P3), so `threshold_mismatch` is not met by this comparator. In sample 5 th_1 lies 13.08 mV low. A mismatch sample costs about 130 CPU s, because the duplicate units cannot be merged there. In sample 6 KLU found no operating point, so the static pass ran on the sparse solver and the clocked run started from the static pass's operating point (433 CPU s). Before the spine was AC-coupled and re-biased the same seeds gave 2.16 to 9.38 mV, three over 8 mV, because the spine's own devices move every later draw.
+Three of the 16 samples are over the 8 mV limit (samples 4, 5 and 14), so `threshold_mismatch` is not met. The tap difference that the bench reads at each threshold splits a sample's error between the comparator and the follower and ladder. In sample 5, th_1 lies 8.39 mV below its nominal-device value at typical with -5.35 mV of tap difference there, which is the comparator's own input offset, and the follower pair and the ladder give the rest. The same seeds gave 3.82 to 13.08 mV in the earlier bench on the schematic. The follower and ladder part is where design review M1 puts most of the spread, in the ladder's current reference and the bandgap, whose repair is not built.
+
+A mismatch sample costs 167 to 269 CPU s where KLU finds every operating point, against about 130 s in the earlier bench, because every operating point runs on the unmerged netlist. In samples 6 and 7 the first operating point of the first round (at th_1's level) failed under KLU with the bias block named, while every later point converged, and the sparse solver took that round, which brought those samples to 602 and 644 CPU s.
+
+The planted fault (every unit of one preamp input side at Nx = 2, applied to a copy) was run at typical with `signoff sim signoff/kresta.toml adc --corner typical --samples 0` at commit 828070b. Every threshold moved down by 20.3 to 20.4 mV, with -20.23 mV of tap difference at each, and `threshold_error_mv` read 21.74 mV, so `threshold_corners` fails at that corner as it must. The other corners were not run with the fault.
 
 ## Headroom
 
@@ -174,7 +202,10 @@ The CPU times come from a machine shared with other jobs (load 5 to 10 on 8 core
 
 ## Not done
 
-- The clocked thresholds differ from the ramp thresholds by up to about 3.4 mV, cause not isolated.
+- The clocked thresholds differ from the DC thresholds by up to about 3.3 mV. The preamp pairs' self-heating from the order of the visits and the taps' lag behind the follower input both contribute, and they were not separated.
+- The memory test judges each decision at the comparators' clock crossing, while the taps are still moving there and the effective sampling instant may fall later. The aperture was not measured.
+- The memory test's small samples are aimed at fixed tap differences, so a comparator that balances more than 3 mV from zero in the run decides all of them alike and its memory is not resolved.
+- The bench costs more than before. A nominal run took 222 to 342 CPU s, against 126 to 189 s, and a mismatch sample 167 to 269 s where KLU found every operating point, against about 130 s. The four corners, the fault's four reruns and these 16 samples add up to about 113 CPU minutes, against the plan's 55. The memory test's runs are the largest part of a nominal run, and about half of a mismatch sample is its clocked run, whose figures no sampled row reads, so skipping it there would save about 100 CPU s a sample. Neither cut is made.
 - The th_7 staircase is too narrow for the clocked threshold and should reach 8 mV above nominal.
 - Ladder current is 14.1 mA for four ADCs against 11 mA planned.
 - The reference loop has no ac loop-gain check.
