@@ -18,7 +18,7 @@ PITCH = 9.0                     # every other row, room for the tail resistor
 TRACK_WIDTH = 0.6
 TRACK_PITCH = 1.4
 TRACK_OFFSET = 1.0              # first track centre beyond the unit's edge
-INPUT_TRACK_GAP = 3.0           # inp to inn bus, kept apart for coupling
+BUS_GAP = 3.0                   # between the p and n buses of a pair, against coupling
 INPUT_WIDTH = 1.0               # Metal5 input route
 TRUNK_WIDTH = 1.0
 ROW_GAP = 1.5
@@ -55,8 +55,6 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 # KIT CELLS
 def kit_pcells(path):
-    # KLayout's module and the kit's PCell library are imported here, so a plain run without
-    # PDK_ROOT fails with the import error rather than later.
     python = PDK / "libs.tech/klayout/python"
     sys.path += [str(python), str(python / "pycell4klayout-api/source/python")]
     import klayout.db as db
@@ -93,6 +91,7 @@ class Drawing:
         self.cell = cell
         self.kit = {c.name: c for c in library.cells}
         self.trunks = {}
+        self.notes = []
 
     def rect(self, layer, x0, y0, x1, y1):
         number, datatype = LAYERS[layer]
@@ -105,7 +104,7 @@ class Drawing:
                                       x_reflection=flip != mirror))
 
     def stack(self, x, y, low, high, pad=0.5):
-        # one cut a level, with square pads; TopVia1 needs its own larger enclosures
+        # TopVia1 takes larger pads than the lower cuts
         for level in range(METALS.index(low), METALS.index(high)):
             lower, upper = METALS[level], METALS[level + 1]
             if upper == "TM1":
@@ -196,15 +195,14 @@ def draw_units(drawing, y0, flip, columns, sides, collector, emitter, base, trac
             drawing.stack(x + 4.5, y_track, "M1", "M3")
 
 
-def resistor_terminals(size, x, y):
-    width, length = size
-    return (y - 0.28, y + length + 0.28)
+def resistor_terminals(size, y):
+    return (y - 0.28, y + size[1] + 0.28)
 
 
 def draw_resistor(drawing, size, x, y, top, bottom):
     """x, y: lower left of the body. top, bottom: (x of the drop, track y)."""
     drawing.place(drawing.resistors[("rppd",) + size], x, y)
-    low, high = resistor_terminals(size, x, y)
+    low, high = resistor_terminals(size, y)
     for (drop_x, drop_y), terminal_y in ((top, high), (bottom, low)):
         if drop_y is None:
             continue
@@ -232,19 +230,20 @@ def build(gds_path):
             drawing.kit[cell.name] = cell
     drawing.resistors = made
 
-    wide_columns = unit_columns(2 * FOLLOWER_UNITS, PITCH)
+    widest = max(CTLE_TAIL_UNITS, FOLLOWER_UNITS, FOLLOWER_TAIL_UNITS)
+    wide_columns = unit_columns(2 * widest, PITCH)
     array_left = wide_columns[0] - NPN_HALF_WIDTH - 0.5
     array_right = wide_columns[-1] + 5.5
-    lane = {"ctl": 75.0, "emit": 77.0, "vcc": 79.0, "vbn": 81.0, "vss": 83.0}
-    column_a = 91.0
-    edge = DECOUPLING_CAPS / 2 * (DECOUPLING_CAP + 4.2) + 1.0
+    lane = {net: array_right + 2.0 + 2.0 * order for order, net in enumerate(("vcc", "vbn", "vss"))}
+    column_a = lane["vss"] + 8.0
+    edge = max(DECOUPLING_CAPS / 2 * (DECOUPLING_CAP + 4.2) + 1.0, column_a + 25.0)
     vterm_x = edge - 17.0
 
     # INPUT AND TERMINATION
     input_x = INPUT_PITCH
     y = 0.0
     termination_y = y - 4.0
-    termination_low, termination_high = resistor_terminals(TERMINATION, 0, termination_y)
+    termination_low, termination_high = resistor_terminals(TERMINATION, termination_y)
     for side, sign in (("p", -1), ("n", 1)):
         x = sign * input_x
         body_x = x - TERMINATION[0] / 2 if sign < 0 else x + TERMINATION[0] / 2
@@ -253,36 +252,42 @@ def build(gds_path):
             drawing.stack(x + offset, termination_high, "M1", "TM1")
         drawing.stack(x, termination_low, "M1", "M5")
     vterm_bar_y = termination_high
+    drawing.notes.append(("termination", 0.0, termination_y + 4.0))
     drawing.rect("TM1", -vterm_x - VTERM_WIDTH / 2, vterm_bar_y - 0.9, vterm_x + VTERM_WIDTH / 2, vterm_bar_y + 0.9)
 
     # INPUT PAIR
-    # Two rows face each other across the base buses, so each bus serves sixteen bases.
+    # Two rows face each other across the base buses, so each bus serves sixteen bases. The
+    # collector tracks lie outermost, with the emitter tracks between them, to keep ctlp and
+    # ctln apart.
     input_columns = unit_columns(CTLE_UNITS, INPUT_PITCH)
     upper_y = termination_low - 2.0 - TRACK_OFFSET - 3 * TRACK_PITCH - NPN_TOP - 0.5
     inp_y = upper_y + NPN_BOTTOM - TRACK_OFFSET
-    inn_y = inp_y - INPUT_TRACK_GAP
+    inn_y = inp_y - BUS_GAP
     lower_y = inn_y - TRACK_OFFSET + NPN_BOTTOM
     collector = {"p": "ctln", "n": "ctlp"}
     emitter = {"p": "emitp", "n": "emitn"}
     base = {"p": "inp", "n": "inn"}
     input_left = input_columns[0] - 1.5
     input_right = input_columns[-1] + 1.5
-    for row_y, flip, pattern in ((upper_y, False, "ABBAABBA"), (lower_y, True, "BAABBAAB")):
-        sides = ["p" if letter == "A" else "n" for letter in pattern]
+    ctl_x = input_right + 1.0           # CTLE collector trunks, down to the followers
+    emit_x = input_right + 3.5
+    load_x = (2 * FOLLOWER_UNITS - 1) / 2 * INPUT_PITCH + NPN_HALF_WIDTH + 3.0 + LOAD[0] / 2
+    upper_sides = interleave(CTLE_UNITS)
+    lower_sides = ["n" if side == "p" else "p" for side in upper_sides]
+    for row_y, flip, sides in ((upper_y, False, upper_sides), (lower_y, True, lower_sides)):
         tracks = {net: track_y(row_y, flip, "collector", order)
-                  for order, net in enumerate(("ctlp", "ctln", "emitp", "emitn"))}
+                  for order, net in enumerate(("ctlp", "emitp", "emitn", "ctln"))}
         tracks.update(inp=inp_y, inn=inn_y)
         draw_units(drawing, row_y, flip, input_columns, sides, collector, emitter, base, tracks)
-        for net, sign in (("ctlp", -1), ("ctln", 1), ("emitp", -1), ("emitn", 1)):
-            reach = lane["ctl" if net.startswith("ctl") else "emit"] + 0.5
-            if flip and net.startswith("emit"):
-                reach = max(reach, 30.0)
+        for net, sign, trunk in (("ctlp", -1, ctl_x), ("ctln", 1, ctl_x), ("emitp", -1, emit_x), ("emitn", 1, emit_x)):
+            reach = trunk + 0.6
             x0, x1 = (-reach, input_right) if sign < 0 else (input_left, reach)
             drawing.track(net, tracks[net], x0, x1)
-            drawing.tap_trunk(net, sign * lane["ctl" if net.startswith("ctl") else "emit"], tracks[net])
+            drawing.tap_trunk(net, sign * trunk, tracks[net])
         emit_tracks = tracks
     for net, track in (("inp", inp_y), ("inn", inn_y)):
         drawing.track(net, track, input_left, input_right)
+    drawing.notes.append(("CTLE pair", input_right + 20.0, (upper_y + lower_y) / 2))
 
     # input route, Metal5 from the pins over the termination to the base buses
     top_edge = vterm_bar_y + 2.0
@@ -293,7 +298,7 @@ def build(gds_path):
         drawing.label("M5", net, x, top_edge - 0.5)
 
     # DEGENERATION
-    band_top = emit_tracks["emitn"] - 1.5
+    band_top = min(emit_tracks[net] for net in ("ctlp", "emitp", "emitn", "ctln")) - 1.5
     cap_y = band_top - 0.6 - 2.0 - RC_CAP
     ctle_tail_y = cap_y - 4.0 - 2 * TRACK_PITCH - NPN_TOP - TRACK_OFFSET
     tail_tracks = {"degp": track_y(ctle_tail_y, False, "collector", 0),
@@ -321,70 +326,103 @@ def build(gds_path):
     size = RC_DEGENERATION
     body_y = tail_tracks["degn"] + 1.5
     draw_resistor(drawing, size, 16.0, body_y, (16.5, tail_tracks["degp"]), (17.5, tail_tracks["degn"]))
+    drawing.notes.append(("RC degeneration", 0.0, cap_y + RC_CAP + 0.5))
 
     # CTLE TAILS
-    sides = interleave(2 * CTLE_TAIL_UNITS)
-    draw_units(drawing, ctle_tail_y, False, wide_columns, sides, {"p": "degp", "n": "degn"}, None,
-               {"p": "vbn", "n": "vbn"}, tail_tracks)
+    draw_units(drawing, ctle_tail_y, False, unit_columns(2 * CTLE_TAIL_UNITS, PITCH), interleave(2 * CTLE_TAIL_UNITS),
+               {"p": "degp", "n": "degn"}, None, {"p": "vbn", "n": "vbn"}, tail_tracks)
     drawing.track("degp", tail_tracks["degp"], array_left, array_right)
     drawing.track("degn", tail_tracks["degn"], array_left, array_right)
     rail_nets = [("vbn", lane["vbn"]), ("vss", lane["vss"])]
+    drawing.notes.append(("CTLE tails", array_left - 30.0, ctle_tail_y))
     tail_rows = [(ctle_tail_y, tail_tracks)]
 
     # FOLLOWERS
+    # Two follower rows face each other across one pair of ctlp and ctln buses, so the CTLE
+    # collectors carry two bus pairs rather than four. Each follower row has its tail row beside it.
+    assert FOLLOWER_PAIRS % 2 == 0
+    follower_columns = unit_columns(2 * FOLLOWER_UNITS, INPUT_PITCH)
+    follower_left = follower_columns[0] - 1.5
+    follower_right = follower_columns[-1] + 1.5
+    tail_columns = unit_columns(2 * FOLLOWER_TAIL_UNITS, PITCH)
     y = ctle_tail_y + NPN_BOTTOM - TRACK_OFFSET - 2 * TRACK_PITCH
-    for pair in range(FOLLOWER_PAIRS):
-        out_p, out_n, tail_p, tail_n = f"out{pair}p", f"out{pair}n", f"ftc{pair}p", f"ftc{pair}n"
-        follower_y = y - ROW_GAP - 2 * TRACK_PITCH - TRACK_OFFSET - NPN_TOP
-        tracks = {"vcc": track_y(follower_y, False, "collector", 0),
-                  out_p: track_y(follower_y, False, "collector", 1),
-                  out_n: track_y(follower_y, False, "collector", 2),
-                  "ctlp": track_y(follower_y, False, "base", 0),
-                  "ctln": track_y(follower_y, False, "base", 1)}
-        draw_units(drawing, follower_y, False, wide_columns, interleave(2 * FOLLOWER_UNITS),
+
+    def tail_row(pair, tail_y):
+        tail_p, tail_n = f"ftc{pair}p", f"ftc{pair}n"
+        tracks = {tail_p: track_y(tail_y, False, "collector", 0),
+                  tail_n: track_y(tail_y, False, "collector", 1),
+                  "vbn": track_y(tail_y, False, "base", 0),
+                  "vss": track_y(tail_y, False, "base", 1)}
+        draw_units(drawing, tail_y, False, tail_columns, interleave(2 * FOLLOWER_TAIL_UNITS),
+                   {"p": tail_p, "n": tail_n}, None, {"p": "vbn", "n": "vbn"}, tracks)
+        drawing.track(tail_p, tracks[tail_p], -column_a - 5.0, array_right)
+        drawing.track(tail_n, tracks[tail_n], array_left, column_a + 5.0)
+        tail_rows.append((tail_y, tracks))
+        drawing.notes.append((f"tails {pair}", array_left - 30.0, tail_y))
+        return tracks
+
+    def follower_row(pair, follower_y, flip, buses):
+        out_p, out_n = f"out{pair}p", f"out{pair}n"
+        tracks = {"vcc": track_y(follower_y, flip, "collector", 0),
+                  out_p: track_y(follower_y, flip, "collector", 1),
+                  out_n: track_y(follower_y, flip, "collector", 2)}
+        tracks.update(buses)
+        sides = interleave(2 * FOLLOWER_UNITS)
+        draw_units(drawing, follower_y, flip, follower_columns, sides,
                    {"p": "vcc", "n": "vcc"}, {"p": out_p, "n": out_n}, {"p": "ctlp", "n": "ctln"}, tracks)
-        for net, x0, x1 in (("vcc", -lane["vcc"] - 0.5, lane["vcc"] + 0.5),
-                            (out_p, -edge, array_right), (out_n, array_left, edge),
-                            ("ctlp", -lane["ctl"] - 0.5, array_right), ("ctln", array_left, lane["ctl"] + 0.5)):
-            if pair == 0 and net in ("vcc", "ctlp"):
-                x0 = -column_a - 4.0
-            if pair == 0 and net in ("vcc", "ctln"):
-                x1 = column_a + 4.0
-            drawing.track(net, tracks[net], x0, x1)
+        drawing.track("vcc", tracks["vcc"], -lane["vcc"] - 0.5, lane["vcc"] + 0.5)
+        drawing.track(out_p, tracks[out_p], -edge, follower_right)
+        drawing.track(out_n, tracks[out_n], follower_left, edge)
         drawing.label("M3", out_p, -edge + 0.5, tracks[out_p])
         drawing.label("M3", out_n, edge - 0.5, tracks[out_n])
         for sign in (-1, 1):
             drawing.tap_trunk("vcc", sign * lane["vcc"], tracks["vcc"])
-        drawing.tap_trunk("ctlp", -lane["ctl"], tracks["ctlp"])
-        drawing.tap_trunk("ctln", lane["ctl"], tracks["ctln"])
+        drawing.notes.append((f"followers {pair}", array_left - 30.0, follower_y))
+        return tracks
 
-        # CTLE loads beside the first follower row
-        if pair == 0:
+    def tail_resistor(sign, top, bottom, body_y):
+        size = FOLLOWER_TAIL_RESISTOR
+        draw_resistor(drawing, size, sign * column_a - size[0] / 2, body_y,
+                      (sign * (column_a + 3.5), top), (sign * (column_a - 3.0), bottom))
+
+    for upper in range(0, FOLLOWER_PAIRS, 2):
+        lower = upper + 1
+
+        # upper tail row, then its follower row facing down
+        upper_tail_y = y - ROW_GAP - TRACK_OFFSET - TRACK_PITCH - NPN_TOP
+        upper_tails = tail_row(upper, upper_tail_y)
+        bottom = upper_tails["vss"]
+        upper_y = bottom - ROW_GAP - TRACK_OFFSET - 2 * TRACK_PITCH - NPN_TOP
+        ctlp_y = track_y(upper_y, False, "base", 0)
+        ctln_y = ctlp_y - BUS_GAP
+        upper_tracks = follower_row(upper, upper_y, False, {"ctlp": ctlp_y, "ctln": ctln_y})
+
+        # lower follower row facing up, then its tail row
+        lower_y = ctln_y - TRACK_OFFSET + NPN_BOTTOM
+        lower_tracks = follower_row(lower, lower_y, True, {"ctlp": ctlp_y, "ctln": ctln_y})
+        lower_tail_y = lower_tracks[f"out{lower}n"] - 6.0 - TRACK_OFFSET - TRACK_PITCH - NPN_TOP
+        lower_tails = tail_row(lower, lower_tail_y)
+
+        # shared CTLE buses, with the CTLE loads beside the first pair
+        reach = load_x + 0.5 if upper == 0 else 0.0
+        drawing.track("ctlp", ctlp_y, -max(reach, ctl_x + 0.5, -follower_left), follower_right)
+        drawing.track("ctln", ctln_y, follower_left, max(reach, ctl_x + 0.5, follower_right))
+        drawing.tap_trunk("ctlp", -ctl_x, ctlp_y)
+        drawing.tap_trunk("ctln", ctl_x, ctln_y)
+        if upper == 0:
             for sign, net in ((-1, "ctlp"), (1, "ctln")):
-                body_x = sign * (column_a + 1.0) - LOAD[0] / 2
-                body_y = follower_y - LOAD[1] / 2
-                draw_resistor(drawing, LOAD, body_x, body_y, (sign * (column_a + 1.0), tracks["vcc"]),
-                              (sign * (column_a + 1.0), tracks[net]))
-
-        tail_y = follower_y + NPN_BOTTOM - TRACK_OFFSET - 2 * TRACK_PITCH - 4.5 - 2 * TRACK_PITCH - TRACK_OFFSET - NPN_TOP
-        tail_tracks = {tail_p: track_y(tail_y, False, "collector", 0),
-                       tail_n: track_y(tail_y, False, "collector", 1),
-                       "vbn": track_y(tail_y, False, "base", 0),
-                       "vss": track_y(tail_y, False, "base", 1)}
-        draw_units(drawing, tail_y, False, wide_columns, interleave(2 * FOLLOWER_TAIL_UNITS),
-                   {"p": tail_p, "n": tail_n}, None, {"p": "vbn", "n": "vbn"}, tail_tracks)
-        drawing.track(tail_p, tail_tracks[tail_p], -column_a - 5.0, array_right)
-        drawing.track(tail_n, tail_tracks[tail_n], array_left, column_a + 5.0)
+                body_y = upper_y - LOAD[1] / 2
+                draw_resistor(drawing, LOAD, sign * load_x - LOAD[0] / 2, body_y,
+                              (sign * load_x, upper_tracks["vcc"]), (sign * load_x, upper_tracks[net]))
 
         # collector resistors of the follower tails
-        for sign, out, tail in ((-1, out_p, tail_p), (1, out_n, tail_n)):
-            size = FOLLOWER_TAIL_RESISTOR
-            body_x = sign * column_a - size[0] / 2
-            body_y = (tracks["ctln"] + tail_tracks[tail_n]) / 2 - size[1] / 2
-            draw_resistor(drawing, size, body_x, body_y, (sign * (column_a + 3.5), tracks[out]),
-                          (sign * (column_a - 3.0), tail_tracks[tail]))
-        tail_rows.append((tail_y, tail_tracks))
-        y = tail_y + NPN_BOTTOM - TRACK_OFFSET - 2 * TRACK_PITCH
+        for sign, side in ((-1, "p"), (1, "n")):
+            tail_resistor(sign, upper_tails[f"ftc{upper}{side}"], upper_tracks[f"out{upper}{side}"],
+                          upper_tail_y - FOLLOWER_TAIL_RESISTOR[1] / 2)
+            gap_y = (lower_tracks[f"out{lower}n"] + lower_tails[f"ftc{lower}n"]) / 2
+            tail_resistor(sign, lower_tracks[f"out{lower}{side}"], lower_tails[f"ftc{lower}{side}"],
+                          gap_y - FOLLOWER_TAIL_RESISTOR[1] / 2)
+        y = lower_tails["vss"] - TRACK_OFFSET - TRACK_PITCH
 
     # SUPPLY TRACKS OF THE TAIL ROWS
     for row_y, tracks in tail_rows:
@@ -416,18 +454,19 @@ def build(gds_path):
         tab_x = x - 10.0 if x > 0 else x + 10.0
         drawing.rect("M5", tab_x - 1.0, caps_top, tab_x + 1.0, vss_rail_y + 0.5)
         drawing.stack(tab_x, vss_rail_y, "M3", "M5")
+    drawing.notes.append(("vterm decoupling", 0.0, caps_top - DECOUPLING_CAP / 2))
     for left, right in zip(cap_x, cap_x[1:]):
         drawing.rect("TM1", left + DECOUPLING_CAP / 2 - 2.0, caps_top - 22.0, right - DECOUPLING_CAP / 2 + 2.0, caps_top - 18.0)
 
     # divider legs, vterm brought down on TopMetal1 to the cap plates
     divider_x = 25.0
-    top_low, top_high = resistor_terminals(VTERM_TOP, 0, divider_y - VTERM_TOP[1])
+    top_low, _ = resistor_terminals(VTERM_TOP, divider_y - VTERM_TOP[1])
     draw_resistor(drawing, VTERM_TOP, -divider_x - 1.0, divider_y - VTERM_TOP[1],
                   (-divider_x - 0.4, vcc_rail_y), (None, None))
     drawing.stack(-divider_x + 0.4, top_low, "M1", "TM1")
     drawing.vertical("TM1", -divider_x + 0.4, caps_top - 5.0, top_low, VTERM_WIDTH)
     bottom_y = divider_y - VTERM_BOTTOM[1]
-    bottom_low, bottom_high = resistor_terminals(VTERM_BOTTOM, 0, bottom_y)
+    _, bottom_high = resistor_terminals(VTERM_BOTTOM, bottom_y)
     draw_resistor(drawing, VTERM_BOTTOM, divider_x - 1.0, bottom_y, (None, None), (divider_x - 0.4, vss_rail_y))
     drawing.stack(divider_x + 0.4, bottom_high, "M1", "TM1")
     drawing.vertical("TM1", divider_x + 0.4, caps_top - 5.0, bottom_high, VTERM_WIDTH)
@@ -443,25 +482,29 @@ def build(gds_path):
 
     library.add(top, *top.dependencies(True))
     library.write_gds(str(gds_path))
-    return library, top
+    return drawing
 
 
 # FIGURE
-def plot(top, png_path):
+def plot(drawing, png_path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
 
-    colours = {(8, 0): "#1f77b4", (10, 0): "#2ca02c", (30, 0): "#d62728", (50, 0): "#9467bd",
-               (67, 0): "#8c564b", (126, 0): "#e377c2", (36, 0): "#7f7f7f", (1, 0): "#bcbd22",
-               (5, 0): "#17becf"}
-    figure, axes = plt.subplots(figsize=(6.5, 7.5), dpi=110)
+    colours = {(1, 0): ("Activ", "#bcbd22"), (5, 0): ("GatPoly", "#17becf"), (8, 0): ("Metal1", "#1f77b4"),
+               (10, 0): ("Metal2", "#2ca02c"), (30, 0): ("Metal3", "#d62728"), (50, 0): ("Metal4", "#9467bd"),
+               (67, 0): ("Metal5", "#8c564b"), (36, 0): ("MIM", "#7f7f7f"), (126, 0): ("TopMetal1", "#e377c2")}
+    top = drawing.cell
+    figure, axes = plt.subplots(figsize=(7.5, 7.5), dpi=110)
     polygons = top.get_polygons()
-    for key, colour in colours.items():
+    for key, (name, colour) in colours.items():
         shapes = [p.points for p in polygons if (p.layer, p.datatype) == key]
         if shapes:
-            axes.add_collection(PolyCollection(shapes, facecolor=colour, edgecolor="none", alpha=0.35))
+            axes.add_collection(PolyCollection(shapes, facecolor=colour, edgecolor="none", alpha=0.35, label=name))
+    for text, x, y in drawing.notes:
+        axes.text(x, y, text, ha="center", va="center", fontsize=7,
+                  bbox={"facecolor": "white", "edgecolor": "none", "alpha": 0.8, "pad": 1})
     (x0, y0), (x1, y1) = top.bounding_box()
     axes.set_xlim(x0 - 2, x1 + 2)
     axes.set_ylim(y0 - 2, y1 + 2)
@@ -469,6 +512,7 @@ def plot(top, png_path):
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title("rx_frontend")
+    axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7, frameon=False)
     figure.tight_layout()
     figure.savefig(png_path)
 
@@ -478,9 +522,9 @@ def main():
     parser.add_argument("gds", nargs="?", default="build/gds/rx_frontend.gds")
     parser.add_argument("--png", help="also write a plot of the drawn layers")
     args = parser.parse_args()
-    _, top = build(args.gds)
+    drawing = build(args.gds)
     if args.png:
-        plot(top, args.png)
+        plot(drawing, args.png)
 
 
 if __name__ == "__main__":

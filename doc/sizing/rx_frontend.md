@@ -2,7 +2,7 @@
 
 The front end terminates the line, equalises it with one emitter-degenerated CTLE pair and drives the four flash ADCs through four emitter-follower pairs. The input is DC-coupled. Each pin goes through a 50 ohm untrimmed rppd to an on-chip VTERM, and the CTLE bases sit on the pins, so the input common mode is VTERM. The CTLE collectors feed all four follower pairs, and follower pair k drives the two ladder centre taps of ADC k (outkp to the p ladder, outkn to the n ladder).
 
-All figures below come from the schematic.
+Figures come from the schematic unless they are marked as extracted (Layout).
 
 ## Topology and sizes
 
@@ -18,7 +18,7 @@ All figures below come from the schematic.
 | CTLE loads | rppd 92 ohm a side (w=6u) | | 0.18 V drop puts the follower outputs near vcc - 1 V |
 | followers | 4 pairs, 8 unit npn13G2 a side | 2 mA a side | threshold budget of the ADC, 350 fF of ladder load |
 | follower tails | 8 tail units a side, their collectors behind one rppd of 125 ohm (w=8u) | 2 mA a side | the resistor keeps the tails under 1.6 V of Vce at fast |
-| wire loads | 12 fF a pin, 15 fF a CTLE collector, 5 fF a tail node, 20 fF an output | | length estimates beside each |
+| wire loads | none in the schematic | | the extraction of the drawn block carries them (Layout) |
 
 The supply current is 21.2 mA at typical (budget 22 mA): 4 mA in the CTLE, 16 mA in the followers and 1 mA in the divider.
 
@@ -93,10 +93,91 @@ At cold the PRBS swing at the ADC input reaches +215 to -246 mV, so the outermos
 
 The table above predates the tail collector resistor. With the real flash ADC on the outputs the follower tails sat higher than with the ladder stand-in: the adc bench (`signoff sim signoff/kresta.toml adc`, schematic) read 1.587 V at the operating point at fast and 1.641 V over its threshold visits. With 125 ohm between each follower output and its tail collectors, the same bench reads the tails' Vce at 1.13 V (typical), 0.98 V (cold) and 1.23 V (fast) at the operating point, and 1.02 to 1.24 V, 0.87 to 1.08 V and 1.10 to 1.35 V over the visits. The resistor carries the whole tail current and adds nothing to the follower's output node.
 
+## Return loss
+
+The `rl` bench (`benches/rl.py`, run by `make rl` at one corner) holds the front end to the specification's return-loss rows. It builds the model bench's front-end deck: the bias block, the driver of 50 ohm a side at VTERM, the fixed 150 fF pads, and the four flash ADCs on the outputs with their clocks held in track. The flash ADCs are used in place of the ladder stand-in because they are the real next stage, and the model's C_comp is taken from the same run. At typical the block deck with the stand-in reads 53 fF and 12.2 dB, so the load moves Cin by about 1 fF.
+
+The ac sweep runs from 100 MHz to 8 GHz in 20 MHz steps. S11 is taken against 100 ohm from the differential impedance at the pads, pads included, and `return_loss_db` is the lowest return loss over the band. `cin_ff` is the imaginary part of one side's input admittance over omega at 8 GHz, less the 150 fF pad.
+
+Figures from `signoff sim signoff/kresta.toml rl --corner CORNER` on commit e4046c8, schematic.
+
+| corner | return_loss_db | cin_ff |
+|---|---|---|
+| typical | 12.23 | 51.70 |
+| slow | 11.79 | 53.19 |
+| cold | 11.82 | 52.96 |
+| fast | 12.53 | 49.03 |
+
+The input is capacitive across the band, so the worst point is 8 GHz. The 9 dB row holds with about 2.8 dB to spare, and the 12 dB stretch row is missed at slow and cold. With 200 fF more a side at the pins, as a wide Metal1 plate between pad and termination would add, the bench read 6.95 dB at typical (`benches/rl.py` run by hand on commit e4046c8 with both pin wire capacitors raised from 12 to 212 fF, schematic).
+
+## Layout
+
+The block is drawn by `layout/rx_frontend.py` from the kit's fixed npn13G2 and ptap1 cells and from rppd and cap_cmim PCells of the netlist's sizes, wired with rectangles and single-cut via stacks. Unit counts, pitches and widths are named at the top of the script. `make gds` draws `build/gds/rx_frontend.gds` and `make layout` puts it through `signoff run signoff/rx_frontend.toml` and `signoff extract`. The figure below is written by `python3 layout/rx_frontend.py --png doc/figures/rx_frontend_layout.png`.
+
+![rx_frontend layout](../figures/rx_frontend_layout.png)
+
+### Floor plan
+
+The differential axis is vertical, with p-side resistors and trunks on the left and n-side ones on the right. From the top:
+
+- inp and inn enter at the top edge on Metal5, 7.4 um either side of the axis, and drop over the termination to the CTLE base buses.
+- The two termination legs are mirror images about the axis, with their VTERM ends joined by a TopMetal1 bar.
+- The CTLE pair is two rows of eight units at 7.4 um pitch that face each other across the base buses. The upper row reads p n n p p n n p and the lower row its inverse, so both sides share one centroid. The inp and inn buses are Metal3, 58 um long and 3 um apart. Each row's collector tracks lie outermost (ctlp, emitp, emitn, ctln), so ctlp and ctln are not neighbours.
+- The series degeneration resistors sit either side of the axis and the RC degeneration (cap_cmim and rppd) on it.
+- The CTLE tails follow in one row of 16 units at 9 um pitch, interleaved p n n p, each tail unit with its own emitter resistor beside it.
+- The followers come as two groups of four rows: a tail row, a follower row, a second follower row facing the first across one shared pair of ctlp and ctln buses (3 um apart), and its tail row. Follower rows hold 16 units at 7.4 um pitch and tail rows 16 at 9 um, all interleaved p n n p.
+- The CTLE collectors reach the follower buses on Metal4 trunks 28.4 um either side of the axis. The CTLE loads sit at the ends of the first follower pair, and each follower pair's tail collector resistors at the block's sides beside its tail row.
+- The divider legs and the four 60 um decoupling capacitors close the block at the bottom. VTERM reaches the termination on TopMetal1 along both sides.
+
+Metal1 carries the device straps, Metal2 the emitter straps and resistor drops, Metal3 the horizontal tracks, Metal4 the vertical trunks, Metal5 the input route and TopMetal1 VTERM. Every tail row has a ptap1 at each end on vss. The block measures 258.8 by 288.5 um (74,674 um2).
+
+The netlist keeps the kit's npn13G2 defaults and its unit instances. Its wire-load capacitors were taken out when the block was drawn.
+
+### Sign-off and extracted figures
+
+`make layout` on commit 815b872 passed DRC with no error, matched in LVS and wrote the extraction. The input capacitance row is judged by `benches/cin.sp`: the bias block supplies vbn, the driver is 50 ohm a side at VTERM behind the 150 fF pads, and the four flash ADCs load the outputs with their clocks held in track, as in the rl bench. Each side's admittance is read from its own current at 8 GHz, less the pad, and the worse side is the figure.
+
+| quantity | typical | slow | cold | fast |
+|---|---|---|---|---|
+| Cin a side at 8 GHz, extracted (limit 80 fF) | 52.91 fF | 54.77 fF | 53.85 fF | 50.98 fF |
+| Cin a side at 8 GHz, schematic | 40.76 fF | | | |
+| worst differential return loss, extracted (rl bench) | 12.19 dB | 11.72 dB | 11.79 dB | 12.46 dB |
+
+The extracted rows come from `make layout` and from `signoff sim signoff/kresta.toml rl --corner CORNER`, both on commit 815b872. The schematic row comes from `signoff sim signoff/rx_frontend.toml cin --corner typical --schematic` on commit f0a4d67, whose schematic is the present one. The layout therefore adds 12.15 fF a side at the input at typical, well inside the 39 fF between the schematic and the limit. Of that, 14.5 fF a side is the input nets' own extracted capacitance, and the rest is the CTLE's Miller effect, which grows as its collectors are loaded less (the first floor plan, with 120 fF on each collector, read 49.61 fF). The extraction holds 1,073 fF of wiring capacitance over all nets (rx_frontend.wiring_fF). The rl bench's cin_ff (52.56 fF at typical) agrees with the cin deck within 0.4 fF.
+
+| net | extracted capacitance, total | of it to the opposite side |
+|---|---|---|
+| inp, inn | 14.5 fF, 14.6 fF | |
+| ctlp, ctln | 74.9 fF, 78.6 fF | 6.85 fF (between the two) |
+| emitp, emitn | 29.3 fF, 30.6 fF | |
+| out0p | 31.4 fF | |
+
+The schematic's former estimates were 12 fF a pin, 15 fF a CTLE collector and 20 fF an output. The CTLE collectors carry five times their estimate, because every follower base and the buses of two follower pairs hang on them. The model bench at typical (`signoff sim signoff/kresta.toml model --corner typical`, commit 815b872, extracted) reads a main cursor of 130.2 mV at the ADC input against 136.9 mV on the schematic, and its adaptation converges in 0.55 us.
+
+The lane and model benches join unit duplicates with `merge_parallel` and identical branches with `join_parallel_branches` (kresta/netlist.py). On the extracted netlist the 16 CTLE input units still merge into two instances and the 64 followers into eight, but the 80 tail units stay apart, because each tail emitter net carries its own extracted capacitors, which are plain elements that the joiner never renames, and whose values differ slightly from unit to unit. The front end thus enters the lane as 90 npn13G2 instances against 20 from the schematic. Joining the tails would mean summing their capacitors, which was not done.
+
+The lane at typical on the extracted front end (`signoff sim signoff/kresta.toml lane --corner typical`) gives the figures below. The first floor plan, with 120 fF on each CTLE collector, is listed for comparison and is not the product.
+
+| figure | first floor plan (commit f0a4d67) | present layout (commit c1c21b6) |
+|---|---|---|
+| errors | 0 | 0 |
+| bits_counted | 240 | 240 |
+| inner_eye_mv | 96.53 | 112.72 |
+| pulse main cursor at the ADC input | 121.1 mV | 129.4 mV |
+| ami_eye_error_pct (limit 20) | 0.1 | 20.88 |
+| cpu_s | 1,320 | 1,215 |
+
+The AMI agreement row was already missed at typical on the schematic (22.13% in the last clean-clone run) and stays on the pending list. With the first floor plan the two eyes agreed within 0.1%, and what moved them apart was not isolated.
+
+The adc bench at typical on the same layout (`signoff sim signoff/kresta.toml adc --corner typical`, commit 536406d) read a worst threshold error of 4.37 mV on nominal devices and a highest Vce of 1.483 V. Of its 16 mismatch samples, 1, 4 and 5 found no operating point in the static pass, and the others gave 2.44 to 9.37 mV (failure notes).
+
+The pad_route_plate fault adds a wide Metal1 plate to each input route. On a patched copy of commit 815b872 the cin deck read 250.82 fF a side at typical (197.9 fF more) and the rl bench 6.98 dB, under the 9 dB row, both extracted.
+
 ## Not done
 
-- The outputs are loaded by a ladder stand-in, not by the flash ADC netlist.
+- The unit decks load the outputs with a ladder stand-in, not with the flash ADC netlist. The rl and model benches use the flash ADCs.
 - The unit decks have no mismatch run. The adc bench's mismatch samples carry the CTLE pair and the followers (flash ADC note).
 - The unit decks have no noise analysis. The model bench takes the input-referred noise from a `.noise` run of the front end with a flash ADC (model note).
 - The slow corner was run in ac and in the pulse testbench but not in the PRBS transient.
-- The return loss is from the schematic. The specification's row is judged on the extracted layout, which is not drawn yet.
+- The unit decks under `benches/unit` still simulate the schematic, now without its wire estimates, so their figures above (taken with the estimates) were not rerun.
+- The extraction is capacitance only. Wire resistance in the input route and the VTERM network is not extracted.
