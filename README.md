@@ -34,17 +34,17 @@ Every figure is from the schematic: no block has been drawn yet. The lane figure
 
 These lane figures come from the clean-clone run of `.ci/run`, with each ADC's clock spine and ADC 0's first 1:2 clock AC-coupled and re-biased (design review L5) and the follower tails' collectors behind 125 ohm. At typical the AMI eye sits one decision level below the transistor eye, so `ami_agreement` is not met there and stands on the pending list. The capture setup at slow is under the 25 ps that the design review asks for. It is on the pending list, with the repair that was built but is not in the lane yet. The rl bench (`benches/rl.py`, `signoff sim` on commit e4046c8, schematic, pads included) reads a worst return loss of 12.23, 11.79, 11.82 and 12.53 dB at typical, slow, cold and fast, against the 9 dB row, which is judged on the extracted layout once it is drawn.
 
-The adc bench (`benches/adc.py`) measures one flash ADC's seven thresholds at the follower input from DC operating points of the front end, the ADC, its clock driver and its next stages, clocks the ADC to measure its dynamic offset, and runs a memory test of the comparators against their own taps (`doc/sizing/flash_adc.md`). The corner figures are on nominal devices, and the mismatch figure is the worst of 16 fixed-seed samples at typical, from `signoff sim signoff/kresta.toml adc` at commit 8b56848 (samples started at commit e4e9d9d, whose threshold code is the same), on the extracted front end with every other block from its schematic.
+The adc bench (`benches/adc.py`) measures one flash ADC's seven thresholds at the follower input from DC operating points of the front end, the ADC, its clock driver and its next stages, clocks the ADC to measure its dynamic offset, and runs a memory test of the comparators against their own taps (`doc/sizing/flash_adc.md`). The corner figures are on nominal devices, and the mismatch figure is the worst of 16 fixed-seed samples at typical, from `signoff sim signoff/kresta.toml adc` at commit 6f9d9df on the extracted front end with every other block from its schematic. The cold column comes from the same bench at commit 8b56848 on the earlier layout of commit f0a4d67, because on the present layout the static pass found no operating point at zero drive there, with KLU and with the sparse solver (the bias block's xqa1 named), so the bench stopped (pending list). The samples started at commit e4e9d9d, whose threshold code is the same, and ran on the front end extracted from the earlier layout of commit f0a4d67.
 
 | figure | typical | slow | cold | fast | specification |
 |---|---|---|---|---|---|
 | worst threshold error against k x 50 mV, nominal devices | 1.32 mV | 1.74 mV | 2.12 mV | 0.83 mV | at most 8 mV |
 | worst threshold error, 16 mismatch samples | 9.71 mV (3 samples over 8 mV) | | | | at most 8 mV in every sample |
 | highest npn13G2 Vce, operating point and threshold visits | 1.483 V | 1.411 V | 1.478 V | 1.591 V | at most 1.6 V |
-| small samples after ±200 mV decided against their own taps | 11 of 28 | 20 of 28 | 20 of 28 | 3 of 28 | none (design review L2) |
-| comparator memory, largest | -2.04 mV (1 of 7 resolved) | +3.14 mV (7 of 7 resolved) | +3.67 mV (5 of 7 resolved) | -1.95 mV (6 of 7 resolved) | at most 1 mV (design review M3) |
+| small samples after ±200 mV decided against their own taps | 4 of 28 | 21 of 28 | 20 of 28 | 0 of 28 | none (design review L2) |
+| comparator memory, largest | -2.14 mV (5 of 7 resolved) | +3.73 mV (6 of 7 resolved) | +3.67 mV (5 of 7 resolved) | -1.73 mV (7 of 7 resolved) | at most 1 mV (design review M3) |
 
-The threshold mismatch row is not met by the present comparator and ladder reference and stands on the pending list with its figures. So does the memory test, where the comparators keep about 3 mV of their previous decision at slow and cold and about 2 mV against it at fast.
+The threshold mismatch row is not met by the present comparator and ladder reference and stands on the pending list with its figures. So does the memory test, where the comparators keep about 3 to 4 mV of their previous decision at slow and cold and about 2 mV against it at typical and fast. The bench found no operating point at cold on the present layout, which the pending list carries.
 
 The logic bench (`benches/logic/run.py`, RTL on Icarus and Verilator, no corner) closes the RTL around the link model and compares every word with the C++ back end. It gave 0 failed checks and 0 unknown outputs after reset in 106 CPU s. The logic and its size are described in `doc/logic.md`.
 

@@ -77,19 +77,19 @@ The figures come from the earlier typical lane run through `benches/plots.py`, a
 
 ## ADC thresholds
 
-adc bench (`benches/adc.py`), run as `signoff sim signoff/kresta.toml adc` at each corner and with 16 mismatch samples at typical, at commit 8b56848, on the extracted front end with every other block from its schematic. It carries the bias block, the front end with its pads, one flash ADC on its clock driver and the first 1:2 input stages on its encoder outputs. Each threshold is the zero crossing of its preamp output at the follower input between DC operating points with every master in track, and the method is described in the flash ADC note.
+adc bench (`benches/adc.py`), run as `signoff sim signoff/kresta.toml adc` at each corner at commit 6f9d9df, on the extracted front end with every other block from its schematic, and with 16 mismatch samples at typical on the earlier layout of commit f0a4d67 (flash ADC note). The cold column comes from the same bench at commit 8b56848 on the earlier layout of commit f0a4d67, because on the present layout the static pass found no operating point at zero drive there, with KLU and with the sparse solver (the bias block's xqa1 named), so the bench stopped (pending list). It carries the bias block, the front end with its pads, one flash ADC on its clock driver and the first 1:2 input stages on its encoder outputs. Each threshold is the zero crossing of its preamp output at the follower input between DC operating points with every master in track, and the method is described in the flash ADC note.
 
 | figure | typical | slow | cold | fast | limit |
 |---|---|---|---|---|---|
 | worst threshold error, nominal devices (mV) | 1.32 | 1.74 | 2.12 | 0.83 | at most 8 |
 | thresholds th_1 and th_7, nominal devices (mV) | -151.32, 151.32 | -151.74, 151.74 | -152.12, 152.12 | -150.84, 150.84 | k x 50 mV |
-| hysteresis of the clocked run, largest (mV) | 3.82 | 9.76 | 6.39 | 1.24 | |
-| clocked minus DC threshold, largest (mV) | 3.28 | 3.32 | 2.91 | 3.31 | |
+| hysteresis of the clocked run, largest (mV) | 2.73 | 8.52 | 6.39 | 0.54 | |
+| clocked minus DC threshold, largest (mV) | 3.00 | 3.48 | 2.91 | 2.98 | |
 | highest Vce, operating point and threshold visits (V) | 1.483 | 1.411 | 1.478 | 1.591 | at most 1.6 |
-| memory test: small samples decided against their own taps | 11 of 28 | 20 of 28 | 20 of 28 | 3 of 28 | none |
-| comparator memory, largest resolved (mV) | -2.04 (1 of 7 resolved) | +3.14 (7 of 7 resolved) | +3.67 (5 of 7 resolved) | -1.95 (6 of 7 resolved) | at most 1 (design review M3) |
+| memory test: small samples decided against their own taps | 4 of 28 | 21 of 28 | 20 of 28 | 0 of 28 | none |
+| comparator memory, largest resolved (mV) | -2.14 (5 of 7 resolved) | +3.73 (6 of 7 resolved) | +3.67 (5 of 7 resolved) | -1.73 (7 of 7 resolved) | at most 1 (design review M3) |
 | worst threshold error over 16 mismatch samples (mV) | 9.71 (3 samples over 8) | | | | at most 8 in every sample |
-| CPU time a nominal run (s) | 288 | 342 | 286 | 222 | |
+| CPU time a nominal run (s) | 287 | 358 | 286 | 301 | |
 
 A mismatch sample costs 167 to 644 CPU s, the most where the sparse solver took one round of operating points (samples 6 and 7). The planted fault `preamp_side_nx2` (one preamp input side at Nx = 2) reads 21.74 mV at typical (commit 828070b, run on a patched copy), so `threshold_corners` catches it there. The other corners were not run with the fault.
 

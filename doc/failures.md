@@ -40,6 +40,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Second memory sample at the first one's drive.** Held at the first small sample's drive, the second small sample sat 5 to 80 mV from the threshold at its taps once the front end's boost had decayed, so the memory fit read nonsense. It now has its own aim of ±3 mV at the taps, and the two drives are corrected together, because the second tap also carries the first one's change.
 - **Memory fit stopped the bench at slow.** A comparator whose fitted master gain came out negative raised an error and stopped the whole bench, thresholds included. Such a comparator's memory is now left unresolved and counted in `memory_unresolved`.
 - **First operating point of a round in two mismatch samples.** In samples 6 and 7 of the 16 at typical the first operating point of the static pass's first round, at th_1's level, failed under KLU with the bias block's xqa1 named, with and without the start from the zero-drive point, while every later point of the same deck converged. The sparse solver then takes the whole round, which costs about 400 CPU s more. Not fixed.
+- **No operating point at cold on the present layout.** After the front end's layout of commit aaaaadf was merged, the adc bench's first operating point (zero drive, every master held in track) failed at cold under KLU with one gmin and one source step, under KLU with the default stepping and on the sparse solver, each with the bias block's xqa1 named, so the bench stopped before any threshold. Typical, slow and fast ran on the same layout, and cold ran on the earlier layout. Not fixed.
 
 ## Encoder and demultiplexer
 

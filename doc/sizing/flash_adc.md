@@ -114,33 +114,33 @@ A separate DC deck of the front end and one flash ADC without the clock buffers 
 
 They agree within 0.001 mV at every threshold, the resolution of the deck's print.
 
-Nominal devices at every corner, from `signoff sim signoff/kresta.toml adc --corner X --samples 0` at commit 8b56848, on the extracted front end with every other block from its schematic:
+Nominal devices at every corner, from `signoff sim signoff/kresta.toml adc --corner X --samples 0` at commit 6f9d9df, on the extracted front end with every other block from its schematic. The cold column comes from the same bench at commit 8b56848 on the earlier layout of commit f0a4d67, because on the present layout the static pass found no operating point at zero drive there, with KLU and with the sparse solver (the bias block's xqa1 named), so the bench stopped (pending list).
 
 | figure | typical | slow | cold | fast |
 |---|---|---|---|---|
 | worst threshold error, DC (mV) | 1.32 | 1.74 | 2.12 | 0.83 |
 | th_1 and th_7, DC (mV) | -151.32, 151.32 | -151.74, 151.74 | -152.12, 152.12 | -150.84, 150.84 |
-| clocked th_1 and th_7 (mV) | -153.07, 154.56 | -153.04, 155.06 | -153.31, 155.01 | -152.84, 153.97 |
-| clocked minus DC, largest (mV) | 3.28 | 3.32 | 2.91 | 3.31 |
-| hysteresis, largest (mV) | 3.82 | 9.76 | 6.39 | 1.24 |
+| clocked th_1 and th_7 (mV) | -153.12, 154.27 | -153.06, 155.22 | -153.31, 155.01 | -152.82, 153.64 |
+| clocked minus DC, largest (mV) | 3.00 | 3.48 | 2.91 | 2.98 |
+| hysteresis, largest (mV) | 2.73 | 8.52 | 6.39 | 0.54 |
 | highest Vce (V) | 1.483 (bias, vbn helper) | 1.411 (bias, vbn helper) | 1.478 (front end) | 1.591 (bias, vbn helper) |
 | lowest latch tail at the operating point (V) | 0.595 | 0.548 | 0.479 | 0.661 |
-| small samples decided against their own taps, of 28 | 11 | 20 | 20 | 3 |
-| comparator memory M / g (mV) | -2.04 | +3.03 to +3.14 | +3.18 to +3.67 | -1.95 to -1.86 |
-| `memory_mv` | -2.04 (6 not resolved) | +3.14 | +3.67 (2 not resolved) | -1.95 (1 not resolved) |
-| master balance point at the taps (mV) | -0.11 | -1.30 to +1.28 | -1.25 to +1.71 | -0.56 to +0.44 |
-| memory runs, and the last taps' largest distance from their aims (mV) | 3, 0.10 | 3, 0.67 | 3, 0.10 | 2, 0.29 |
-| CPU s | 288 | 342 | 286 | 222 |
+| small samples decided against their own taps, of 28 | 4 | 21 | 20 | 0 |
+| comparator memory M / g (mV) | -2.14 to -1.96 | +3.26 to +3.73 | +3.18 to +3.67 | -1.73 to -1.61 |
+| `memory_mv` | -2.14 (2 not resolved) | +3.73 (1 not resolved) | +3.67 (2 not resolved) | -1.73 |
+| master balance point at the taps (mV) | -1.18 to +0.34 | -1.42 to +1.66 | -1.25 to +1.71 | -0.32 to +0.28 |
+| memory runs, and the last taps' largest distance from their aims (mV) | 3, 0.09 | 3, 0.23 | 3, 0.10 | 3, 0.03 |
+| CPU s | 287 | 358 | 286 | 301 |
 
 The DC thresholds lie 0.8 to 2.1 mV outside k x 50 mV, largest at th_1 and th_7, because the follower's gain is below one and the ladder's end segments carry the comparators' base currents, so `threshold_corners` is met at every corner. They replace the thresholds of the earlier bench, which read 3.44, 5.39, 4.73 and 3.86 mV at typical, slow, cold and fast from its ramp and clocked run.
 
-The clocked thresholds sit up to about 3.3 mV from the DC ones, outwards at th_1 and th_7 and about 1 to 2 mV high at th_4. Part of this is each preamp pair's self-heating from the order of the visits, which run upwards from th_1, so every comparator above the one being visited has seen only lower inputs since the operating point. Part is the reads at the follower input, because the taps still lag it after each 20 mV step. Two typical runs made while the bench was being changed, which differed only in the window centres (3.5 mV apart at th_7), gave clocked th_7 values 0.85 mV apart, and the hysteresis takes in about half the lag. The two parts were not separated, so `dynamic_offset_mv` is a guide and gates nothing.
+The clocked thresholds sit up to 3.5 mV from the DC ones, outwards at th_1 and th_7 and +0.79 to +1.97 mV at th_4. Part of this is each preamp pair's self-heating from the order of the visits, which run upwards from th_1, so every comparator above the one being visited has seen only lower inputs since the operating point. Part is the reads at the follower input, because the taps still lag it after each 20 mV step. Two typical runs on the earlier layout, made while the bench was being changed and differing only in the window centres (3.5 mV apart at th_7), gave clocked th_7 values 0.85 mV apart, and the hysteresis takes in about half the lag. The two parts were not separated, so `dynamic_offset_mv` is a guide and gates nothing.
 
-The memory test's decisions are judged against the taps at the comparators' clock crossing, and a fit is kept only where it holds every small sample within 1 mV. Where it holds, the previous decision is worth about 3 mV towards itself at slow (3.03 to 3.14 mV, all seven comparators) and at cold (3.18 to 3.67 mV, five comparators), which is the master's slow track of design review L2, and about 2 mV against itself at fast (-1.86 to -1.95 mV, six comparators) and at typical (-2.04 mV, comparator 4 alone). The 1 mV aim is missed at every corner. At typical comparators 1 to 3 decided every small sample high and comparators 5 to 7 every positive one low, so they balance more than 3 mV from zero tap difference in this run, beyond the small samples. That fits the same self-heating as the clocked thresholds. In comparator 5 the +1 mV sample went high and the +3 mV sample after it went low. The taps are still moving at the clock crossing, and at fast the earlier bench found the comparators' effective sampling instant after it, so decisions like these do not fit a memory, and none is claimed for them. At cold the fit for comparators 1 and 2 gave a master gain that is not positive.
+The memory test's decisions are judged against the taps at the comparators' clock crossing, and a fit is kept only where it holds every small sample within 1 mV. Where it holds, the previous decision is worth -2.14 to -1.96 mV at typical (five comparators), +3.26 to +3.73 mV at slow (six comparators), +3.18 to +3.67 mV at cold (five comparators) and -1.73 to -1.61 mV at fast (all seven comparators). A positive value pulls the next decision towards the previous one, which is the master's slow track of design review L2, and a negative one pushes it the other way, so the 1 mV aim is missed at every corner. A comparator without a kept fit decided small samples of one sign alike whatever came before, or against the order of its own taps. That happens where it balances near or beyond the ±3 mV samples in the run, from its preamp pair's self-heating as in the clocked thresholds, and where the taps still move at the clock crossing (at fast the earlier bench found the comparators' effective sampling instant after it). No memory is claimed for those comparators.
 
 The follower and ladder still keep several millivolts of a 350 mV jump a sample later (design review M3). The bench sets that aside by aiming at the tap difference, and the model does not carry it yet.
 
-Mismatch, 16 fixed-seed samples at typical (`signoff sim signoff/kresta.toml adc --corner typical --samples 16`, started at commit e4e9d9d, extracted front end), worst threshold error. The later commits changed only the memory test, which a mismatch sample skips.
+Mismatch, 16 fixed-seed samples at typical (`signoff sim signoff/kresta.toml adc --corner typical --samples 16`, started at commit e4e9d9d), worst threshold error. The later commits up to 8b56848 changed only the memory test, which a mismatch sample skips. These samples ran on the front end extracted from the layout of commit f0a4d67. The layout has changed since, and the samples were not run again on it.
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -148,7 +148,7 @@ Mismatch, 16 fixed-seed samples at typical (`signoff sim signoff/kresta.toml adc
 | earlier ramp bench (mV) | 7.97 | 3.99 | 3.82 | 6.66 | 13.08 | 5.63 | 5.21 | 6.04 | 7.72 | 4.01 | 7.49 | 8.47 | 5.58 | 8.30 | 5.89 | 4.94 |
 | CPU s | 203 | 222 | 227 | 246 | 216 | 602 | 644 | 205 | 269 | 167 | 246 | 269 | 262 | 234 | 243 | 269 |
 
-Three of the 16 samples are over the 8 mV limit (samples 4, 5 and 14), so `threshold_mismatch` is not met. The tap difference that the bench reads at each threshold splits a sample's error between the comparator and the follower and ladder. In sample 5, th_1 lies 8.39 mV below its nominal-device value at typical with -5.35 mV of tap difference there, which is the comparator's own input offset, and the follower pair and the ladder give the rest. The same seeds gave 3.82 to 13.08 mV in the earlier bench on the schematic. The follower and ladder part is where design review M1 puts most of the spread, in the ladder's current reference and the bandgap, whose repair is not built.
+Three of the 16 samples are over the 8 mV limit (samples 4, 5 and 14), so `threshold_mismatch` is not met. The tap difference that the bench reads at each threshold splits a sample's error between the comparator and the follower and ladder. In sample 5, th_1 lies -8.39 mV from its nominal-device value at typical with -5.35 mV of tap difference there, which is the comparator's own input offset, and the follower pair and the ladder give the rest. The same seeds gave 3.82 to 13.08 mV in the earlier bench on the schematic. The follower and ladder part is where design review M1 puts most of the spread, in the ladder's current reference and the bandgap, whose repair is not built.
 
 A mismatch sample costs 167 to 269 CPU s where KLU finds every operating point, against about 130 s in the earlier bench, because every operating point runs on the unmerged netlist. In samples 6 and 7 the first operating point of the first round (at th_1's level) failed under KLU with the bias block named, while every later point converged, and the sparse solver took that round, which brought those samples to 602 and 644 CPU s.
 
@@ -202,10 +202,10 @@ The CPU times come from a machine shared with other jobs (load 5 to 10 on 8 core
 
 ## Not done
 
-- The clocked thresholds differ from the DC thresholds by up to about 3.3 mV. The preamp pairs' self-heating from the order of the visits and the taps' lag behind the follower input both contribute, and they were not separated.
+- The clocked thresholds differ from the DC thresholds by up to 3.5 mV. The preamp pairs' self-heating from the order of the visits and the taps' lag behind the follower input both contribute, and they were not separated.
 - The memory test judges each decision at the comparators' clock crossing, while the taps are still moving there and the effective sampling instant may fall later. The aperture was not measured.
 - The memory test's small samples are aimed at fixed tap differences, so a comparator that balances more than 3 mV from zero in the run decides all of them alike and its memory is not resolved.
-- The bench costs more than before. A nominal run took 222 to 342 CPU s, against 126 to 189 s, and a mismatch sample 167 to 269 s where KLU found every operating point, against about 130 s. The four corners, the fault's four reruns and these 16 samples add up to about 113 CPU minutes, against the plan's 55. The memory test's runs are the largest part of a nominal run, and about half of a mismatch sample is its clocked run, whose figures no sampled row reads, so skipping it there would save about 100 CPU s a sample. Neither cut is made.
+- The bench costs more than before. A nominal run took 286 to 358 CPU s, against 126 to 189 s, and a mismatch sample 167 to 269 s where KLU found every operating point, against about 130 s. The four corners, the fault's four reruns and these 16 samples add up to about 116 CPU minutes, against the plan's 55. The memory test's runs are the largest part of a nominal run, and about half of a mismatch sample is its clocked run, whose figures no sampled row reads, so skipping it there would save about 100 CPU s a sample. Neither cut is made.
 - The th_7 staircase is too narrow for the clocked threshold and should reach 8 mV above nominal.
 - Ladder current is 14.1 mA for four ADCs against 11 mA planned.
 - The reference loop has no ac loop-gain check.
