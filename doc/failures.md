@@ -38,6 +38,12 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Memory test on the ladder taps.** In the adc bench's memory test at typical the tap difference at every comparator carried the previous sample's sign at the clock crossing in all 14 small samples (3.1 to 16.6 mV), with the product's comparator, with the faster master and with linear capacitors in place of the comparators. The follower input that the bench reads is still moving by 1.7 to 3 mV/ps 10 ps ahead of the edge, and the end taps lag the follower after a 350 mV swing. The test cannot pass through the comparator alone, and neither the bench nor the front end was changed.
 - **Flash ADC testbench without an operating point.** With the spine AC-coupled, the clocked testbench's transient has every comparator latch balanced at its operating point, and at typical and cold gmin and source stepping failed with the default solver and with KLU and the bandgap start. Its codes and clocked thresholds are not measured on the re-biased spine. Not fixed.
 - **Error amplifier's diode side near saturation.** With its PMOS mirror at w=4u l=2u the diode-side HBT of the ladder reference's error amplifier kept only 0.33 V of Vce at slow and 0.23 V with slow transistors and fast passives, because the mirror's Vsg grows there while the emitters follow vbg. The mirror at w=8u l=1u (same gate area) gives 0.73 V or more at every corner and crossing.
+- **adc bench read its own history as threshold error.** With nominal devices at typical the static pass's 1.5 ns ramps put th_7 at 152.80 mV and the clocked run at 153.38 mV (`signoff sim signoff/kresta.toml adc --corner typical --samples 0` at commit c11942e, schematic), against 151.32 mV from DC operating points. The ramp's up and down crossings come at different times after the turnaround, and each preamp pair's self-heating keeps about 2 mV of the previous input with a time constant of about 12 ns, so neither the mean of the crossings nor a level held for a few hundred picoseconds reaches the DC value. The thresholds now come from DC operating points of the whole bench.
+- **Operating points near a threshold with balanced latches.** An operating point of the adc bench at th_7's level failed under KLU with one gmin and one source step while the AC-coupled spine left every latch clock balanced, and a DC sweep fell back to gmin stepping at every point. With the track levels forced on the spine through 10 ohm, each operating point converges, in about 1.5 CPU s with the zero-drive point as its start.
+- **Second memory sample at the first one's drive.** Held at the first small sample's drive, the second small sample sat 5 to 80 mV from the threshold at its taps once the front end's boost had decayed, so the memory fit read nonsense. It now has its own aim of ±3 mV at the taps, and the two drives are corrected together, because the second tap also carries the first one's change.
+- **Memory fit stopped the bench at slow.** A comparator whose fitted master gain came out negative raised an error and stopped the whole bench, thresholds included. Such a comparator's memory is now left unresolved and counted in `memory_unresolved`.
+- **First operating point of a round in two mismatch samples.** In samples 6 and 7 of the 16 at typical the first operating point of the static pass's first round, at th_1's level, failed under KLU with the bias block's xqa1 named, with and without the start from the zero-drive point, while every later point of the same deck converged. The sparse solver then takes the whole round, which costs about 400 CPU s more. Not fixed.
+- **No operating point at cold on the present layout.** After the front end's layout of commit aaaaadf was merged, the adc bench's first operating point (zero drive, every master held in track) failed at cold under KLU with one gmin and one source step, under KLU with the default stepping and on the sparse solver, each with the bias block's xqa1 named, so the bench stopped before any threshold. Typical, slow and fast ran on the same layout, and cold ran on the earlier layout. Not fixed.
 
 ## Encoder and demultiplexer
 
