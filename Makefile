@@ -33,11 +33,11 @@ ibis: lib
 SJ ?= 0.3UI
 FOFF ?= 200ppm
 model: lib
-	$(PYTHON) -m kresta.amirun link --sj $(SJ) --foff $(FOFF) --corner $(CORNER) --dir build/model-run/$(CORNER)
+	$(PYTHON) -m kresta.amirun link --sj=$(SJ) --foff=$(FOFF) --corner $(CORNER) --dir build/model-run/$(CORNER)
 
 CHANNEL ?= ch14
 ami-eye: lib
-	$(PYTHON) -m kresta.amirun eye --channel $(CHANNEL) --corner $(CORNER) --dir build/ami-eye/$(CORNER)
+	$(PYTHON) -m kresta.amirun eye --channel $(CHANNEL) --foff=$(FOFF) --corner $(CORNER) --dir build/ami-eye/$(CORNER)
 
 channel:
 	$(PYTHON) -m kresta.channel --write benches/ch14.sp --write benches/ch18.sp \

@@ -136,7 +136,8 @@ def main():
     # TRANSISTOR LANE
     timing = lane.timing(response, clock_delay)
     print(f"# pulse main {timing['main_mv']:.1f} mV, first post-cursor {timing['post_mv']:.1f} mV, "
-          f"clock delay {timing['clock_delay'] * 1e12:.1f} ps")
+          f"clock delay {timing['clock_delay'] * 1e12:.1f} ps, comparator aperture {lane.aperture * 1e12:+.1f} ps "
+          "on its tap")
     waves = lane.transient(timing)
     stage("transient")
     try:

@@ -120,6 +120,10 @@ def main():
     print(f"# front end: {20 * np.log10(abs(corner.response[0])):.2f} dB at {corner.frequency[0] / 1e6:.0f} MHz, "
           f"fit error {fit['error']:.4f} of the peak, input {corner.term_ohms:.1f} ohm and "
           f"{corner.cin_f * 1e15:.1f} fF a side, preamp gain {frontend['preamp_gain']:.2f}")
+    at_8g = np.argmin(np.abs(corner.frequency - 8e9))
+    ladder_db = 20 * np.log10(np.abs(corner.ladder[0, :, at_8g] / corner.ladder[0, :, 0]))
+    print("# comparator inputs over the ADC input at 8 GHz, dB (each ADC): "
+          + " ".join(f"{value:.2f}" for value in ladder_db))
     print("# thresholds mV (each ADC): " + " ".join(f"{t:.1f}" for t in corner.thresholds_mv[0]))
     print(f"noise_mv_rms = {corner.noise_mv:.3f}")
     print(f"rj_ps_rms = {corner.rj_ps:.3f}")

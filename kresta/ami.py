@@ -24,7 +24,7 @@ MIN_RJ_PS = 0.5
 BINS = 8
 OUTPUT_DELAY_UI = 136           # decision-point wave behind its decisions
 
-BACK_END = {"mu_shift": 8, "save_shift": 10, "latency": 1, "update_stride": 4}
+BACK_END = {"mu_shift": 8, "save_shift": 10, "latency": 2, "update_stride": 4}
 
 # The encoder's code-error rate a sample has not been measured on the encoder in the lane, so the
 # BER estimate carries it as zero.
@@ -46,6 +46,7 @@ class Corner:
     rj_ps: float = MIN_RJ_PS
     term_ohms: float = 50.0         # input resistance a side
     cin_f: float = 0.0              # input capacitance a side, pad excluded
+    ladder: np.ndarray = None       # 4 x 7 x frequencies, each comparator input over ADC 0's input
 
     def check(self):
         thresholds = np.asarray(self.thresholds_mv, dtype=float)
@@ -65,6 +66,10 @@ class Corner:
             raise AmiError(f"random jitter must be at least {MIN_RJ_PS} ps rms")
         if not (self.term_ohms > 0 and self.cin_f >= 0):
             raise AmiError("input termination and capacitance must be positive")
+        if self.ladder is not None:
+            ladder = np.asarray(self.ladder, dtype=complex)
+            if ladder.shape != (4, 7, frequency.size) or not np.all(np.isfinite(ladder)):
+                raise AmiError("ladder responses must be 4 x 7 finite values at each front-end frequency")
 
 
 # FRONT END FIT
@@ -87,6 +92,57 @@ def fit_front_end(frequency, response, real_poles=2, complex_poles=6, limit=0.02
     if np.any(poles.real >= 0):
         raise AmiError("front-end fit has an unstable pole")
     return {"poles": poles, "residues": residues, "constant": constant, "error": error}
+
+
+LADDER_REAL_POLES = 2
+LADDER_COMPLEX_POLES = 1
+LADDER_FIT_LIMIT = 1e-3
+
+
+def fit_ladder(frequency, ladder):
+    """Fits of each comparator input over the ADC input (4 x 7), scaled to unit gain at DC.
+
+    The thresholds are measured at the ADC input with the input held, so a comparator's filter
+    must pass DC unchanged. Identical responses share one fit, and a flat one needs no poles.
+    """
+    ladder = np.asarray(ladder, dtype=complex)
+    fits, done = [], {}
+    for response in ladder.reshape(-1, ladder.shape[-1]):
+        key = response.tobytes()
+        if key not in done and np.max(np.abs(response - response[0])) <= 1e-9 * abs(response[0]):
+            done[key] = {"poles": np.zeros(0, dtype=complex), "residues": np.zeros(0, dtype=complex),
+                         "constant": 1.0, "error": 0.0}
+        if key not in done:
+            fit = fit_front_end(frequency, response, real_poles=LADDER_REAL_POLES,
+                                complex_poles=LADDER_COMPLEX_POLES, limit=LADDER_FIT_LIMIT)
+            dc = evaluate_fit(fit["poles"], fit["residues"], fit["constant"], [0.0])[0].real
+            if not 0.5 < dc < 2.0:
+                raise AmiError(f"a ladder tap's fitted DC gain is {dc:.3f}")
+            done[key] = {"poles": fit["poles"], "residues": fit["residues"] / dc, "constant": fit["constant"] / dc,
+                         "error": fit["error"]}
+        fits.append(done[key])
+    return fits
+
+
+# A fit with fewer poles than the others is padded with this pole at zero residue.
+PADDING_POLE = -2 * np.pi * 1e12
+
+
+def ladder_parameters(fits):
+    """The ladder_* leaves of the parameter tree, ADC by ADC and threshold by threshold."""
+    kept = [(np.asarray(fit["poles"])[np.asarray(fit["poles"]).imag >= 0],
+             np.asarray(fit["residues"])[np.asarray(fit["poles"]).imag >= 0]) for fit in fits]
+    order = max(poles.size for poles, _ in kept)
+    poles = np.concatenate([np.concatenate([p, np.full(order - p.size, PADDING_POLE)]) for p, _ in kept])
+    residues = np.concatenate([np.concatenate([r, np.zeros(order - r.size)]) for _, r in kept])
+    return {
+        "ladder_order": int(order),
+        "ladder_pole_re": [float(v) for v in poles.real],
+        "ladder_pole_im": [float(v) for v in poles.imag],
+        "ladder_residue_re": [float(v) for v in residues.real],
+        "ladder_residue_im": [float(v) for v in residues.imag],
+        "ladder_constant": [float(fit["constant"]) for fit in fits],
+    }
 
 
 def evaluate_fit(poles, residues, constant, frequency):
@@ -131,11 +187,12 @@ def channel_impulse(name, corner, step=UI_S / SAMPLES_PER_UI, points=ROW_UI * SA
 
 # PARAMETERS
 def ami_parameters(corner, fit, ppm=200.0, sj_uipp=0.0, sj_freq_hz=10e6, seed=1, start_ui=0.25, preset_mv=None,
-                   s_ave_mv=None, freeze=False, rj_ps=None, **back_end):
+                   s_ave_mv=None, freeze=False, rj_ps=None, ladder_fit=None, **back_end):
     """The AMI_Init parameter tree for one corner.
 
     rj_ps replaces the corner's random jitter only where a run must match a jitter-free
-    simulation. A preset needs both the eight coefficients and S_AVE.
+    simulation. A preset needs both the eight coefficients and S_AVE. A corner with ladder
+    responses gets their fits (ladder_fit, or fitted here).
     """
     corner.check()
     settings = dict(BACK_END, **back_end)
@@ -150,6 +207,10 @@ def ami_parameters(corner, fit, ppm=200.0, sj_uipp=0.0, sj_freq_hz=10e6, seed=1,
                 or not np.isfinite(s_ave_mv):
             raise AmiError("a preset needs eight finite coefficients and a finite S_AVE")
         preset = {"alpha_preset_mv": [float(v) for v in alpha], "s_ave_preset_mv": float(s_ave_mv)}
+    ladder = {}
+    if corner.ladder is not None:
+        ladder = ladder_parameters(ladder_fit if ladder_fit is not None else fit_ladder(corner.frequency,
+                                                                                       corner.ladder))
     thresholds = np.asarray(corner.thresholds_mv, dtype=float).reshape(-1)
     keep = np.asarray(fit["poles"]).imag >= 0
     poles = np.asarray(fit["poles"])[keep]
@@ -172,6 +233,7 @@ def ami_parameters(corner, fit, ppm=200.0, sj_uipp=0.0, sj_freq_hz=10e6, seed=1,
         **{key: int(value) for key, value in settings.items()},
         **preset,
         "freeze": int(bool(freeze)),
+        **ladder,
     }
 
 
@@ -222,12 +284,16 @@ class Run:
 class Model:
     """libkresta_ami.so loaded through pyibis-ami, set up for one corner and channel."""
 
-    def __init__(self, corner, channel_name="ch14", fit=None, library=LIBRARY_PATH, impulse=None, **settings):
+    def __init__(self, corner, channel_name="ch14", fit=None, library=LIBRARY_PATH, impulse=None, ladder_fit=None,
+                 **settings):
         if not Path(library).is_file():
             raise AmiError(f"{library} is missing; build it with `make lib`")
         self.corner = corner
         self.fit = fit if fit is not None else fit_front_end(corner.frequency, corner.response)
-        self.parameters = ami_parameters(corner, self.fit, **settings)
+        if ladder_fit is None and corner.ladder is not None:
+            ladder_fit = fit_ladder(corner.frequency, corner.ladder)
+        self.ladder_fit = ladder_fit
+        self.parameters = ami_parameters(corner, self.fit, ladder_fit=ladder_fit, **settings)
         self.impulse = channel_impulse(channel_name, corner) if impulse is None else np.asarray(impulse, dtype=float)
         self.ami = AMIModel(str(library))
         initializer = AMIModelInitializer(self.parameters)
@@ -242,6 +308,9 @@ class Model:
         self.library.kr_ami_run.restype = ctypes.c_int
         self.library.kr_ami_pulse.argtypes = [ctypes.c_void_p, ctypes.POINTER(ctypes.c_double), ctypes.c_int32]
         self.library.kr_ami_pulse.restype = ctypes.c_int32
+        self.library.kr_ami_level_pulse.argtypes = [ctypes.c_void_p, ctypes.c_int32, ctypes.c_int32,
+                                                    ctypes.POINTER(ctypes.c_double), ctypes.c_int32]
+        self.library.kr_ami_level_pulse.restype = ctypes.c_int32
         self.library.kr_ami_pulse_start.argtypes = [ctypes.c_void_p]
         self.library.kr_ami_pulse_start.restype = ctypes.c_int32
         self.library.AMI_GetWave.argtypes = [ctypes.POINTER(ctypes.c_double), ctypes.c_long,
@@ -258,6 +327,15 @@ class Model:
         count = self.library.kr_ami_pulse(self.handle, None, 0)
         values = (ctypes.c_double * count)()
         self.library.kr_ami_pulse(self.handle, values, count)
+        return np.array(values[:]) * DRIVER_STEP_V * 1e3
+
+    def level_pulse_mv(self, adc, level):
+        """One comparator's pulse, on the points of pulse_mv, in mV referred to the ADC input."""
+        count = self.library.kr_ami_level_pulse(self.handle, adc, level, None, 0)
+        if count < 0:
+            raise AmiError(f"no comparator {level} in ADC {adc}")
+        values = (ctypes.c_double * count)()
+        self.library.kr_ami_level_pulse(self.handle, adc, level, values, count)
         return np.array(values[:]) * DRIVER_STEP_V * 1e3
 
     def crossing_ui(self):
@@ -313,7 +391,8 @@ class Model:
         buffer = (ctypes.c_double * (bits_per_call + 8))()
         parameters = ctypes.c_char_p()
         for start in range(0, wave.size, chunk):
-            piece = np.ascontiguousarray(wave[start:start + chunk])
+            # AMI_GetWave writes its output over its input, so each call gets a copy
+            piece = np.array(wave[start:start + chunk], dtype=float, copy=True)
             status = self.library.AMI_GetWave(piece.ctypes.data_as(ctypes.POINTER(ctypes.c_double)), piece.size,
                                               buffer, ctypes.byref(parameters), ctypes.c_void_p(self.handle))
             if status != 1:
@@ -457,30 +536,56 @@ def decisions_from_wave(output, clock_times, step=UI_S / SAMPLES_PER_UI):
     return np.asarray(output)[index]
 
 
-def inner_eye(corner, channel_name="ch14", phase_ui=0.25, bits=2048, ppm=200.0, seed=1, skip_bits=1024, fit=None,
-              sj_uipp=0.0):
-    """Inner eye in mV of the AMI model through AMI_GetWave, each decision value labelled by the bit sent.
+SETTLE_US = 240.0
+HOLD_US = 80.0
 
-    A PRBS7 at the driver goes through the channel to the pad at SAMPLES_PER_UI points a UI. The first
-    sample falls phase_ui after the eye centre, the lane's start phase. Decisions before skip_bits are
-    left out while the model adapts.
+
+def settled_coefficients(model, ppm, sj_uipp=0.0, seed=1, run_us=SETTLE_US, hold_us=HOLD_US):
+    """The model's own final coefficients and S_AVE at this offset and jitter, from zero.
+
+    Returns (alpha_mv, s_ave_mv, converge_us), the finals as means over the run's last hold_us.
+    A run whose band is broken in that time did not converge and fails.
+    """
+    words = int(round(run_us * 1e-6 / WORD_S))
+    run = model.run(words, ppm, sj_uipp=sj_uipp, seed=seed)
+    settled, held, final = convergence(run.times_us, run.alpha_mv, hold_us=hold_us)
+    if not held:
+        raise AmiError(f"the model did not converge at {ppm:+g} ppm within {run_us:g} us")
+    tail = run.times_us > run.times_us[-1] - hold_us
+    return final, float(run.s_ave_mv[tail].mean()), settled
+
+
+def inner_eye(corner, channel_name="ch14", phase_ui=0.25, bits=4096, ppm=200.0, seed=1, skip_bits=1024, fit=None,
+              sj_uipp=0.0):
+    """Inner eye of the AMI model through AMI_GetWave after its own convergence.
+
+    The coefficients and S_AVE start at the finals of a run from zero at the same offset and
+    jitter, and keep adapting. A PRBS7 at the driver goes through the channel to the pad at
+    SAMPLES_PER_UI points a UI, and the first sample falls phase_ui after the eye centre, the
+    lane's start phase. Each decision value after skip_bits is labelled by the bit sent. The count
+    covers at least one UI of phase drift, so every offset visits every decision phase.
+    Returns the eye (mV), the convergence time of the run from zero (us) and the bits counted.
     """
     from scipy.signal import fftconvolve
     from kresta.linkmodel import prbs7, align
     probe = Model(corner, channel_name, fit=fit, ppm=ppm, seed=seed)
+    alpha_mv, s_ave_mv, converge_us = settled_coefficients(probe, ppm, sj_uipp=sj_uipp, seed=seed)
     start = probe.crossing_ui() + 0.5 + phase_ui
-    model = Model(corner, channel_name, fit=probe.fit, ppm=ppm, seed=seed, start_ui=start, sj_uipp=sj_uipp)
-    sent = prbs7(bits + 256)
+    model = Model(corner, channel_name, fit=probe.fit, ladder_fit=probe.ladder_fit, ppm=ppm, seed=seed,
+                  start_ui=start, sj_uipp=sj_uipp, preset_mv=alpha_mv, s_ave_mv=s_ave_mv)
+    counted = bits if ppm == 0 else max(bits, int(np.ceil(1e6 / abs(ppm))))
+    sent = prbs7(skip_bits + counted + OUTPUT_DELAY_UI + 8)
     drive = np.repeat(sent.astype(float) * DRIVER_STEP_V, SAMPLES_PER_UI)
     wave = fftconvolve(drive, model.impulse)[:drive.size]
     output, clocks = model.get_wave(wave)
     y_mv = 1e3 * decisions_from_wave(output, clocks)
     decided = np.where(y_mv >= 0, 1, -1)
     if decided.size <= skip_bits + 127:
-        raise AmiError(f"only {decided.size} decisions for {bits} bits")
+        raise AmiError(f"only {decided.size} decisions for {sent.size} bits")
     lag, _ = align(decided, sent, skip=skip_bits, max_lag=sent.size - decided.size)
     labels = sent[lag:lag + decided.size]
-    return measure.inner_eye(y_mv[skip_bits:], labels[skip_bits:])
+    return {"inner_eye_mv": measure.inner_eye(y_mv[skip_bits:], labels[skip_bits:]), "converge_us": converge_us,
+            "bits_counted": int(decided.size - skip_bits)}
 
 
 # LANE AGREEMENT
@@ -513,18 +618,24 @@ def pad_impulse(frequency, pad, step=UI_S / SAMPLES_PER_UI, edge_s=channel.EDGE_
 
 
 def lane_eye(frequency, pad, adc, thresholds_mv, alpha_mv, s_ave_mv, sent, first_sample_ui, decided, ppm,
-             lead_in, first_adc=0, latency=2, library=LIBRARY_PATH):
+             lead_in, first_adc=0, latency=2, library=LIBRARY_PATH, taps=None, aperture_s=0.0):
     """Inner eye in mV of the AMI model run under a transistor lane's own conditions.
 
     The channel is the lane's pad voltage over the driver's open-circuit voltage, and the front
-    end is a fit of ADC 0's input over the pad voltage, both from the lane's ac sweep. The first
-    sample falls first_sample_ui after the start of bit 0 of sent, on ADC first_adc. The
+    end is a fit of ADC 0's input over the pad voltage, both from the lane's ac sweep. With taps
+    (4 x 7 comparator inputs from the same sweep, ADC by ADC) each threshold is decided on its
+    own comparator input, fitted over ADC 0's input; without them on the ADC input. The first
+    clock edge falls first_sample_ui after the start of bit 0 of sent, on ADC first_adc, and
+    every comparator samples aperture_s after its clock edge. The
     coefficients and S_AVE are preset and frozen as in the lane's decision, and the first
     decided values are labelled by the bit sent after the lane's own lead-in and lag search.
     """
     sent = np.asarray(sent)
     if sent.ndim != 1 or sent.size < 128 or not np.all(np.isin(sent, (0, 1))):
         raise AmiError("sent bits must be at least 128 values of 0 or 1")
+    if not (np.isfinite(aperture_s) and abs(aperture_s) < UI_S):
+        raise AmiError(f"a comparator aperture of {aperture_s * 1e12:g} ps is not within a UI of its clock edge")
+    first_sample_ui = first_sample_ui + aperture_s / UI_S
     if not (np.isfinite(first_sample_ui) and first_sample_ui > 0):
         raise AmiError(f"first sample at {first_sample_ui} UI is not after the data start")
     if int(decided) <= lead_in + 127:
@@ -542,9 +653,15 @@ def lane_eye(frequency, pad, adc, thresholds_mv, alpha_mv, s_ave_mv, sent, first
     response = adc / pad
     fit = fit_front_end(frequency, response)
     thresholds = np.roll(np.asarray(thresholds_mv, dtype=float), -first_adc, axis=0)
+    ladder = None
+    if taps is not None:
+        taps = np.asarray(taps, dtype=complex)
+        if taps.shape != (4, 7, frequency.size):
+            raise AmiError(f"comparator inputs must be 4 x 7 x {frequency.size}, not {taps.shape}")
+        ladder = np.roll(taps / adc, -first_adc, axis=0)
     # The transient is noiseless, so the model's noise is zero here. Its random jitter is zero
     # too, below the floor that Corner.check keeps for model figures.
-    corner = Corner(frequency=frequency, response=response, thresholds_mv=thresholds, noise_mv=0.0)
+    corner = Corner(frequency=frequency, response=response, thresholds_mv=thresholds, noise_mv=0.0, ladder=ladder)
     model = Model(corner, fit=fit, library=library, impulse=impulse, ppm=ppm, start_ui=first_sample_ui,
                   preset_mv=alpha_mv, s_ave_mv=s_ave_mv, freeze=True, rj_ps=0.0, latency=latency)
 

@@ -50,14 +50,17 @@ def link(args):
     print(f"ber_estimate = {ber:.3e}")
     print(f"ber_exponent = {ami.ber_exponent(ber):.2f}")
     print(f"phase_error_ui_max = {run.phase_error_ui[run.times_us > after].max():.3f}")
-    print(f"ami_inner_eye_mv = {eye:.2f}")
+    print(f"ami_inner_eye_mv = {eye['inner_eye_mv']:.2f}")
 
 
 def eye(args):
     corner, fit = corner_model(args.corner, args.dir)
-    value = ami.inner_eye(corner, args.channel, fit=fit, bits=args.bits)
-    print(f"# AMI eye through AMI_GetWave, model, {args.corner} corner, {args.channel}, +200 ppm, {args.bits} bits")
-    print(f"ami_inner_eye_mv = {value:.2f}")
+    ppm = quantity(args.foff, "ppm")
+    found = ami.inner_eye(corner, args.channel, fit=fit, bits=args.bits, ppm=ppm)
+    print(f"# AMI eye through AMI_GetWave, model, {args.corner} corner, {args.channel}, {ppm:+.0f} ppm, "
+          f"{found['bits_counted']} bits counted from the finals of a {ami.SETTLE_US:g} us run "
+          f"(converged at {found['converge_us']:.2f} us)")
+    print(f"ami_inner_eye_mv = {found['inner_eye_mv']:.2f}")
     print("# the transistor eye on the same channel and start phase comes from the lane bench")
 
 

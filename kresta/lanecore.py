@@ -32,6 +32,14 @@ CAPTURED = (
 )
 AC_PAIRS = {"vpad": ("rxp", "rxn"), **{f"vadc{k}": (f"xlane.o{k}p", f"xlane.o{k}n") for k in range(4)}}
 
+# COMPARATOR INPUTS
+# Threshold k (rising, 0 to 6) of each flash ADC is decided on this pair of ladder nodes, after
+# the ladder's own roll-off and the tap delay equalisers.
+COMPARATOR_TAPS = [("tp0", "tn6"), ("cp1", "cn5"), ("cp2", "cn4"), ("cp3", "cn3"), ("cp4", "cn2"),
+                   ("cp5", "cn1"), ("tp6", "tn0")]
+TAP_PAIRS = {f"vtap{a}{k}": (f"xlane.xadc{a}.{plus}", f"xlane.xadc{a}.{minus}")
+             for a in range(4) for k, (plus, minus) in enumerate(COMPARATOR_TAPS)}
+
 # rx_lane instances that make up the I clock path to ADC 0's comparators
 CLOCK_PATH = ["xbias", "xrcki", "xrcki2", "xcki", "cwcip", "cwcin", "xck0", "xck2", "xdiv",
               "cwdvp", "cwdvn", "xadc0"]
@@ -46,6 +54,21 @@ DEMUX_REBIAS_NODES = [f"xlane.xd{k}.{node}" for k in range(3) for node in ("ref"
 SPINE = ("xlane.xadc0.sckp", "xlane.xadc0.sckn")
 DEMUX_CLOCK = ("xlane.xd0.clkp", "xlane.xd0.clkn")
 CLOCK_PATH_PORTS = "ckip ckin o0p o0n vcc_bias vcc_ck vcc_adc vcc_div vss"
+
+# COMPARATOR APERTURE
+# After the clock delay's 20 periods, ADC 0's input steps up once a period, each step a little
+# later against the clock, and the centre comparator's decisions give the instant on its own
+# ladder tap at which it samples.
+DELAY_PERIODS = 20
+APERTURE_STEPS = 40
+APERTURE_FIRST = -30e-12      # first step's crossing after the bench clock's rising crossing
+APERTURE_STEP = 1e-12
+APERTURE_SWING = 0.12         # differential step at ADC 0's input, V
+APERTURE_EDGE = 10e-12
+APERTURE_HIGH = 50e-12        # the step falls back this long after the bench clock's crossing
+CENTRE_TAP = ("xlane.xadc0.cp3", "xlane.xadc0.cn3")
+CENTRE_DECISION = ("xlane.xadc0.th4p", "xlane.xadc0.th4n")
+ADC0_PINS = ("xlane.k0p", "xlane.k0n")
 
 
 class Lane:
@@ -71,6 +94,10 @@ class Lane:
 
     def captured(self):
         return list(CAPTURED) + [name for name in self.capture_clock() if name not in CAPTURED]
+
+    # A behavioural flash ADC compares its own input, so it has no ladder taps to probe.
+    def ac_pairs(self):
+        return dict(AC_PAIRS) if self.behavioural else {**AC_PAIRS, **TAP_PAIRS}
 
     # DECK PIECES
     def supplies(self):
@@ -151,13 +178,14 @@ class Lane:
         body = "\n".join([f"Vdrvp drvp 0 dc {cm} ac 0.5", f"Vdrvn drvn 0 dc {cm} ac -0.5",
                           self.static_clocks()])
         points = int(round(top / step))
-        differences = [f"let {name} = v({plus})-v({minus})" for name, (plus, minus) in AC_PAIRS.items()]
+        pairs = self.ac_pairs()
+        differences = [f"let {name} = v({plus})-v({minus})" for name, (plus, minus) in pairs.items()]
         control = "\n".join([
             "option keepopinfo",
             f"ac lin {points} {step} {top}",
             *differences,
             "set wr_singlescale", "set wr_vecnames",
-            "wrdata ac.txt " + " ".join(AC_PAIRS),
+            "wrdata ac.txt " + " ".join(pairs),
             "setplot op1",
             "print all > op.txt",
         ])
@@ -190,7 +218,7 @@ class Lane:
     def linear_response(self):
         """Driver open-circuit differential voltage to ADC 0's input, through channel, pads and front end."""
         points, step = self.response_grid
-        frequency, vectors = capture.read_wrdata(self.folder / "ac.txt", list(AC_PAIRS), complex_values=True)
+        frequency, vectors = capture.read_wrdata(self.folder / "ac.txt", list(self.ac_pairs()), complex_values=True)
         if len(frequency) != points:
             raise spice.SpiceError(f"ac.txt has {len(frequency)} rows, expected {points}")
         if not np.allclose(np.diff(frequency.real), step, rtol=1e-6):
@@ -282,28 +310,31 @@ class Lane:
 
         The deck holds the I clock path alone (input termination, clock buffer, the ADC 0 and
         ADC 2 drivers, the divider's input and ADC 0 with its comparators), cut from rx_lane, with
-        ADC 0's input held at its operating point.
+        ADC 0's input held at its operating point. The same run then measures the comparators'
+        aperture (self.aperture).
         """
         period = CLOCK_PERIOD / (1 + PPM * 1e-6)
-        stop = 20 * period
+        settled = DELAY_PERIODS * period
+        stop = settled + (APERTURE_STEPS + 1) * period
         lines = netlist.excerpt(cells_text, "rx_lane", CLOCK_PATH)
         pins = self.adc0_clock()
         inputs = [self.voltages["xlane.o0p"], self.voltages["xlane.o0n"]]
+        probes = [] if self.behavioural else [*CENTRE_TAP, *CENTRE_DECISION, *ADC0_PINS]
         body = "\n".join([
             f".subckt clock_path {CLOCK_PATH_PORTS}", *lines, ".ends clock_path",
             *(f"V{name} {name} 0 {self.vdd}" for name in ("vcc_bias", "vcc_ck", "vcc_adc", "vcc_div")),
             self.clock_inputs().splitlines()[0], self.clock_inputs().splitlines()[1],
-            f"Vo0p o0p_s 0 {inputs[0]}", f"Vo0n o0n_s 0 {inputs[1]}",
+            self.aperture_steps(inputs, settled, period),
             "Ro0p o0p_s o0p 50", "Ro0n o0n_s o0n 50",
             f"Xlane ckip ckin o0p o0n vcc_bias vcc_ck vcc_adc vcc_div 0 clock_path",
             "" if self.behavioural else spice.bias_start("xlane.xbias"),
             self.clock_sources(first_edge=CLOCK_START, stop=stop, quadrature=False),
-            ".save v(ckip_s) v(ckin_s) " + " ".join(f"v({name})" for name in pins),
+            ".save v(ckip_s) v(ckin_s) " + " ".join(f"v({name})" for name in [*pins, *probes]),
         ])
         control = "\n".join([
             f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
             "set wr_singlescale", "set wr_vecnames",
-            "wrdata clock_delay.txt v(ckip_s) v(ckin_s) " + " ".join(f"v({name})" for name in pins),
+            "wrdata clock_delay.txt v(ckip_s) v(ckin_s) " + " ".join(f"v({name})" for name in [*pins, *probes]),
         ])
         solve(lambda solver: "\n".join(["kresta clock delay", ".include header.spice",
                                          ".include cells.spice", body, ".control",
@@ -313,17 +344,36 @@ class Lane:
         source = capture.rising_edges(times, vectors["v(ckip_s)"], vectors["v(ckin_s)"])
         edges = capture.rising_edges(times, vectors[f"v({pins[0]})"], vectors[f"v({pins[1]})"])
         # the clock inputs are AC-coupled, so only edges after their offset has decayed count
-        source = source[source > stop - 6 * period]
-        delays = [edges[edges > edge][0] - edge for edge in source if np.any(edges > edge)]
+        window = (source > settled - 6 * period) & (source <= settled)
+        delays = [edges[edges > edge][0] - edge for edge in source[window] if np.any(edges > edge)]
         if len(delays) < 3:
             raise spice.SpiceError("clock delay run gave too few edges")
         delay = float(np.median(delays))
-        settled = times > stop - 6 * period
-        self.clock_levels = (float(np.percentile(vectors[f"v({pins[0]})"][settled], 98)),
-                             float(np.percentile(vectors[f"v({pins[0]})"][settled], 2)))
+        held = (times > settled - 6 * period) & (times <= settled)
+        self.clock_levels = (float(np.percentile(vectors[f"v({pins[0]})"][held], 98)),
+                             float(np.percentile(vectors[f"v({pins[0]})"][held], 2)))
         if np.ptp(delays) > 2e-12:
             raise spice.SpiceError(f"clock delay not settled: {np.ptp(delays) * 1e12:.1f} ps spread")
+        steps = source[source > settled + period / 2][:APERTURE_STEPS]
+        self.aperture = 0.0 if self.behavioural else aperture(times, vectors, steps + delay)
         return delay
+
+    def aperture_steps(self, inputs, settled, period):
+        """ADC 0's input sources: held at the operating point until settled, then one step a
+        period from -APERTURE_SWING/2 to +APERTURE_SWING/2, each APERTURE_STEP later."""
+        half = APERTURE_SWING / 4
+        points = [(0.0, 0.0), (settled + CLOCK_START + 0.3 * period, 0.0),
+                  (settled + CLOCK_START + 0.3 * period + APERTURE_EDGE, -1.0)]
+        for step in range(APERTURE_STEPS):
+            edge = settled + CLOCK_START + (step + 1) * period
+            crossing = edge + APERTURE_FIRST + step * APERTURE_STEP
+            fall = edge + APERTURE_HIGH
+            points += [(crossing - APERTURE_EDGE / 2, -1.0), (crossing + APERTURE_EDGE / 2, 1.0),
+                       (fall, 1.0), (fall + APERTURE_EDGE, -1.0)]
+        return "\n".join([
+            sources.pwl_source("Vo0p", "o0p_s", "0", [(time, inputs[0] + half * level) for time, level in points]),
+            sources.pwl_source("Vo0n", "o0n_s", "0", [(time, inputs[1] - half * level) for time, level in points]),
+        ])
 
     def clock_sources(self, first_edge, stop, quadrature=True):
         period = sources.clock_period(ppm=PPM)
@@ -409,12 +459,16 @@ class Lane:
         path = self.folder / "ac.txt"
         if not path.is_file():
             raise ami.AmiError(f"{path} is missing, so the AMI model has no channel or front end")
-        frequency, vectors = capture.read_wrdata(path, list(AC_PAIRS), complex_values=True)
+        frequency, vectors = capture.read_wrdata(path, list(self.ac_pairs()), complex_values=True)
+        taps = None
+        if not self.behavioural:
+            taps = np.array([[vectors[f"vtap{a}{k}"] for k in range(7)] for a in range(4)])
         eye = ami.lane_eye(frequency.real, vectors["vpad"], vectors["vadc0"], thresholds, trained["alpha_mv"],
                            trained["s_ave_mv"], self.sent,
                            first_sample_ui=(result["first_sample"] - timing["data_start"]) / UI,
                            decided=len(result["decisions"]), ppm=PPM, lead_in=LEAD_IN,
-                           first_adc=result["first_adc"], latency=DECISION_LATENCY)
+                           first_adc=result["first_adc"], latency=DECISION_LATENCY, taps=taps,
+                           aperture_s=getattr(self, "aperture", 0.0))
         eye["error_pct"] = ami.eye_error_pct(eye["inner_eye_mv"], result["inner_eye_mv"])
         return eye
 
@@ -436,6 +490,50 @@ class Lane:
             outputs.append(read_on_edges(times, vectors, edges, bits, 2 * CLOCK_PERIOD)[1])
         instants, codes = adc0
         return capture.check_demux(codes, outputs[0], outputs[1])
+
+
+def aperture(times, vectors, expected):
+    """Instant after ADC 0's clock edge at which its centre comparator samples its own tap.
+
+    expected holds an estimate of the clock edge of each step of the sweep. Each step crosses
+    zero on the tap at some instant against its clock edge. Steps that cross before the
+    comparator samples are decided high and later ones low, and the aperture lies between the
+    latest high and the earliest low.
+    """
+    edges = capture.rising_edges(times, vectors[f"v({ADC0_PINS[0]})"], vectors[f"v({ADC0_PINS[1]})"])
+    tap = vectors[f"v({CENTRE_TAP[0]})"] - vectors[f"v({CENTRE_TAP[1]})"]
+    decision = vectors[f"v({CENTRE_DECISION[0]})"] - vectors[f"v({CENTRE_DECISION[1]})"]
+    crossings = capture.rising_edges(times, tap, np.zeros_like(tap))
+    if edges.size == 0:
+        raise spice.SpiceError("ADC 0's clock has no edge in the aperture sweep")
+    offsets, decided = [], []
+    for estimate in expected:
+        edge = edges[np.argmin(np.abs(edges - estimate))]
+        if abs(edge - estimate) > CLOCK_PERIOD / 4 or edge + CLOCK_PERIOD / 3 > times[-1]:
+            raise spice.SpiceError(f"no clock edge of ADC 0 near {estimate * 1e9:.4f} ns")
+        near = crossings[np.abs(crossings - edge) < CLOCK_PERIOD / 2]
+        if near.size != 1:
+            raise spice.SpiceError(f"the centre tap crosses zero {near.size} times about the clock edge at "
+                                   f"{edge * 1e9:.4f} ns")
+        offsets.append(near[0] - edge)
+        decided.append(np.interp(edge + CLOCK_PERIOD / 3, times, decision) > 0)
+    return aperture_from(np.array(offsets), np.array(decided))
+
+
+def aperture_from(offsets, decided):
+    """Aperture from tap crossings against their clock edges and the decisions they got."""
+    offsets = np.asarray(offsets, dtype=float)
+    decided = np.asarray(decided, dtype=bool)
+    if offsets.size < 4 or offsets.shape != decided.shape:
+        raise spice.SpiceError(f"{offsets.size} aperture steps, too few to place the aperture")
+    if decided.all() or not decided.any():
+        raise spice.SpiceError("every aperture step was decided alike, so the aperture lies outside the sweep")
+    latest_high = offsets[decided].max()
+    earliest_low = offsets[~decided].min()
+    if latest_high >= earliest_low:
+        raise spice.SpiceError(f"aperture steps decided out of order: high at {latest_high * 1e12:.1f} ps, "
+                               f"low at {earliest_low * 1e12:.1f} ps")
+    return float((latest_high + earliest_low) / 2)
 
 
 def with_solver(control, solver):

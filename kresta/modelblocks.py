@@ -15,6 +15,10 @@ NOISE_STOP = 40e9
 GAIN_FREQUENCY = 100e6
 CIN_FREQUENCY = 2e9
 
+# p and n ladder nodes at each comparator's inputs, threshold by threshold from the lowest
+COMPARATOR_TAPS = [("tp0", "tn6"), ("cp1", "cn5"), ("cp2", "cn4"), ("cp3", "cn3"), ("cp4", "cn2"),
+                   ("cp5", "cn1"), ("tp6", "tn0")]
+
 
 def frontend_deck(title, control, adcs=4):
     """Bias, front end and its flash ADCs with their clocks held in track, fed through 50 ohm and pads."""
@@ -75,6 +79,10 @@ def ac_control():
         "let pim = imag(pre)",
         "set wr_singlescale",
         "wrdata frontend_ac.txt hr hi zr zi pr pim",
+        *[line for k, (plus, minus) in enumerate(COMPARATOR_TAPS) for line in (
+            f"let tap{k} = (v(xadc0.{plus}) - v(xadc0.{minus})) / (v(out0p) - v(out0n))",
+            f"let tr{k} = real(tap{k})", f"let ti{k} = imag(tap{k})")],
+        "wrdata frontend_taps.txt " + " ".join(f"tr{k} ti{k}" for k in range(len(COMPARATOR_TAPS))),
     ])
 
 
@@ -102,6 +110,17 @@ def read_ac(path):
     return frequency, data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4], data[:, 5] + 1j * data[:, 6]
 
 
+def read_taps(path, frequency):
+    """Each comparator input over the ADC input (7 x frequencies), on the ac file's grid."""
+    data = np.loadtxt(path)
+    columns = 1 + 2 * len(COMPARATOR_TAPS)
+    if data.ndim != 2 or data.shape[1] != columns or data.shape[0] != len(frequency):
+        raise spice.SpiceError(f"{path} has shape {data.shape}, expected {len(frequency)} rows of {columns} columns")
+    if not np.all(np.isfinite(data)) or not np.allclose(data[:, 0], frequency, rtol=1e-9):
+        raise spice.SpiceError(f"{path} holds a value that is not finite or a different frequency grid")
+    return (data[:, 1::2] + 1j * data[:, 2::2]).T
+
+
 def input_side(frequency, zin):
     """Input resistance and capacitance a side from the differential input impedance, pad excluded."""
     admittance = 2.0 / zin
@@ -126,6 +145,7 @@ def measure_frontend(folder):
     """ac response, input side and referred noise of the front end with its ADC loads."""
     spice.run(frontend_deck("kresta model front end ac", ac_control()), folder, "frontend_ac")
     frequency, h, zin, preamp = read_ac(Path(folder) / "frontend_ac.txt")
+    taps = read_taps(Path(folder) / "frontend_taps.txt", frequency)
     term, cin = input_side(frequency, zin)
     # .noise runs on the default solver, since KLU breaks it, with ADC 0 alone, because with all four
     # the default solver takes minutes. At typical the preamp output noise was 1.948 mV with ADC 0
@@ -134,8 +154,8 @@ def measure_frontend(folder):
     log = spice.run(frontend_deck("kresta model front end noise", noise_control(), adcs=1), folder, "frontend_noise")
     onoise = spice.values(log, ["onoise_total"])["onoise_total"]
     noise_mv, gain = referred_noise_mv(onoise, frequency, preamp)
-    return {"frequency": frequency, "response": h, "term_ohms": term, "cin_f": cin, "noise_mv": noise_mv,
-            "preamp_gain": gain}
+    return {"frequency": frequency, "response": h, "taps": taps, "term_ohms": term, "cin_f": cin,
+            "noise_mv": noise_mv, "preamp_gain": gain}
 
 
 def measure_corner(folder, header_text, cells_text, vdd, rj_ps=0.5):
@@ -143,12 +163,12 @@ def measure_corner(folder, header_text, cells_text, vdd, rj_ps=0.5):
     from kresta import ami
     folder = write_inputs(folder, header_text, cells_text)
     frontend = measure_frontend(folder)
-    # One ADC's thresholds stand for all four. The lane's own four-ADC deck needs the lane's
-    # operating point for its clock levels and start, which this bench does not solve.
+    # One ADC's thresholds and comparator inputs stand for all four. The lane's own four-ADC deck
+    # needs the lane's operating point for its clock levels and start, which this bench does not solve.
     thresholds = np.tile(one_adc_thresholds(folder), (4, 1))
     corner = ami.Corner(frequency=frontend["frequency"], response=frontend["response"], thresholds_mv=thresholds,
                         noise_mv=frontend["noise_mv"], rj_ps=rj_ps, term_ohms=frontend["term_ohms"],
-                        cin_f=frontend["cin_f"])
+                        cin_f=frontend["cin_f"], ladder=np.tile(frontend["taps"], (4, 1, 1)))
     return corner, frontend
 
 

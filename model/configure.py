@@ -35,6 +35,7 @@ def ami_parameters(corner, fit):
     poles = np.asarray(fit["poles"])[keep]
     residues = np.asarray(fit["residues"])[keep]
     back_end = ami.BACK_END
+    ladder = ami.ladder_parameters(ami.fit_ladder(corner.frequency, corner.ladder))
     return {
         "reserved": {
             "AMI_Version": value("Info", "STRING", '"7.0"', "IBIS-AMI version"),
@@ -60,6 +61,17 @@ def ami_parameters(corner, fit):
             "save_shift": value("In", "INT", str(back_end["save_shift"]), "S_AVE gain 2^-save_shift"),
             "latency": value("In", "INT", str(back_end["latency"]), "words from accumulation to use"),
             "update_stride": value("In", "INT", str(back_end["update_stride"]), "bits with index 0 mod stride adapt"),
+            "ladder_order": value("In", "INT", str(ladder["ladder_order"]), "poles of each comparator's ladder filter"),
+            "ladder_pole_re": value("In", "STRING", numbers(ladder["ladder_pole_re"]),
+                                    "ladder poles, ADC by ADC and threshold by threshold, real parts, 1/s"),
+            "ladder_pole_im": value("In", "STRING", numbers(ladder["ladder_pole_im"]),
+                                    "ladder poles, imaginary parts, rad/s"),
+            "ladder_residue_re": value("In", "STRING", numbers(ladder["ladder_residue_re"]),
+                                       "ladder residues, real parts"),
+            "ladder_residue_im": value("In", "STRING", numbers(ladder["ladder_residue_im"]),
+                                       "ladder residues, imaginary parts"),
+            "ladder_constant": value("In", "STRING", numbers(ladder["ladder_constant"]),
+                                     "ladder direct terms, one a comparator"),
         },
     }
 

@@ -19,11 +19,16 @@ using Complex = std::complex<double>;
 const double UNIT_MV = 25.0;
 const int ADCS = 4;
 const int LEVELS = 7;
+const int CENTRE = 3;
 const int STEPS_PER_SAMPLE = KR_PHASE_STEPS / 2;
 
 // The decision-point wave is delayed by a little more than a word, because a bit is decided only
 // once the last sample of its word has arrived.
 const double OUTPUT_DELAY_UI = 136.0;
+
+// A sample's instant can fall before the start of the call that completes it, by its jitter and
+// the straight-line interpolation's second point, so this much of the earlier wave is kept.
+const int HISTORY_UI = 8;
 
 // PARAMETER TREE
 struct Parameters {
@@ -256,6 +261,11 @@ struct Model {
     FrontEnd front_end;
     std::vector<double> impulse;  // front-end output for the channel impulse
     std::vector<double> pulse;    // one UI of unit drive
+    // Each comparator sees the ADC input through its own ladder tap, so every threshold has its
+    // own filter behind the front end and its own pulse. Without ladder parameters they pass the
+    // ADC input unchanged.
+    FrontEnd ladders[ADCS][LEVELS];
+    std::vector<double> level_pulses[ADCS][LEVELS];
     size_t pulse_start = 0;
     double thresholds_mv[ADCS][LEVELS];
     double noise_mv = 0.0;
@@ -271,7 +281,9 @@ struct Model {
 
     // GETWAVE STREAM
     int64_t input_index = 0;
-    double last_value = 0.0;
+    std::vector<double> history[ADCS][LEVELS];  // the last HISTORY_UI of each comparator's wave
+    bool pending = false;         // next_sample's jittered instant is drawn but not yet reached
+    double pending_ui = 0.0;
     int64_t next_sample = 0;
     std::vector<int32_t> word;
     int64_t word_index = 0;
@@ -293,12 +305,13 @@ struct Model {
         return start_ui + nominal - 0.5 * sj_uipp * std::sin(2.0 * M_PI * sj_freq_hz * nominal * ui);
     }
 
-    int32_t quantise(double value_mv, int64_t m) const
+    // values_mv holds sample m's value at each comparator of its ADC
+    int32_t quantise(const double *values_mv, int64_t m) const
     {
         const double *levels = thresholds_mv[m & 3];
         int32_t code = 0;
         for (int k = 0; k < LEVELS; ++k)
-            code += value_mv > levels[k] ? 1 : 0;
+            code += values_mv[k] > levels[k] ? 1 : 0;
         return 2 * code - 7;
     }
 };
@@ -359,6 +372,23 @@ Model *start_model(double *impulse, long row_size, double step, double ui, const
     if (parameters.has("freeze"))
         model->config.freeze = parameters.number("freeze") != 0.0 ? 1 : 0;
 
+    // LADDER TAPS
+    size_t order = 0;
+    std::vector<double> tap_re, tap_im, tap_res_re, tap_res_im, tap_constant;
+    if (parameters.has("ladder_order")) {
+        double requested = parameters.number("ladder_order");
+        if (!(requested >= 0 && requested <= 64 && requested == std::floor(requested)))
+            parameters.error += "ladder_order must be a whole number from 0 to 64; ";
+        else
+            order = size_t(requested);
+        size_t count = size_t(ADCS * LEVELS) * order;
+        tap_re = parameters.numbers("ladder_pole_re", count);
+        tap_im = parameters.numbers("ladder_pole_im", count);
+        tap_res_re = parameters.numbers("ladder_residue_re", count);
+        tap_res_im = parameters.numbers("ladder_residue_im", count);
+        tap_constant = parameters.numbers("ladder_constant", ADCS * LEVELS);
+    }
+
     if (!parameters.error.empty()) {
         error = parameters.error;
         delete model;
@@ -367,6 +397,13 @@ Model *start_model(double *impulse, long row_size, double step, double ui, const
     for (size_t k = 0; k < poles; ++k) {
         if (!(pole_re[k] < 0)) {
             error = "front-end pole in the right half plane";
+            delete model;
+            return nullptr;
+        }
+    }
+    for (double re : tap_re) {
+        if (!(re < 0)) {
+            error = "ladder pole in the right half plane";
             delete model;
             return nullptr;
         }
@@ -394,6 +431,20 @@ Model *start_model(double *impulse, long row_size, double step, double ui, const
         return nullptr;
     }
     model->front_end.build(pole_re, pole_im, res_re, res_im, constant, step);
+    for (int a = 0; a < ADCS; ++a) {
+        for (int k = 0; k < LEVELS; ++k) {
+            if (tap_constant.empty()) {
+                model->ladders[a][k].build({}, {}, {}, {}, 1.0, step);
+                continue;
+            }
+            size_t from = size_t(a * LEVELS + k) * order;
+            auto slice = [&](const std::vector<double> &all) {
+                return std::vector<double>(all.begin() + long(from), all.begin() + long(from + order));
+            };
+            model->ladders[a][k].build(slice(tap_re), slice(tap_im), slice(tap_res_re), slice(tap_res_im),
+                                       tap_constant[size_t(a * LEVELS + k)], step);
+        }
+    }
     model->normal = Gaussian(model->seed);
 
     // IMPULSE AND PULSE
@@ -425,6 +476,29 @@ Model *start_model(double *impulse, long row_size, double step, double ui, const
     last = std::min(full.size() - 1, last + size_t(span));
     model->pulse.assign(full.begin() + long(first), full.begin() + long(last) + 1);
     model->pulse_start = first;
+
+    // COMPARATOR PULSES
+    // Every comparator's pulse keeps the window of the ADC input's pulse, so the two stay aligned.
+    for (int a = 0; a < ADCS; ++a) {
+        for (int k = 0; k < LEVELS; ++k) {
+            FrontEnd &ladder = model->ladders[a][k];
+            std::vector<double> tap(static_cast<size_t>(row_size));
+            for (long j = 0; j < row_size; ++j)
+                tap[size_t(j)] = ladder.step(model->impulse[size_t(j)]);
+            ladder.reset();
+            std::vector<double> &level = model->level_pulses[a][k];
+            level.assign(last - first + 1, 0.0);
+            double sum = 0.0;
+            for (size_t j = 0; j <= last; ++j) {
+                if (j < size_t(row_size))
+                    sum += tap[j];
+                if (j >= size_t(span) && j - size_t(span) < size_t(row_size))
+                    sum -= tap[j - size_t(span)];
+                if (j >= first)
+                    level[j - first] = sum;
+            }
+        }
+    }
     return model;
 }
 
@@ -511,30 +585,66 @@ long AMI_GetWave(double *wave, long wave_size, double *clock_times, char **AMI_p
         return 0;
     int64_t first = model->input_index;
 
-    // FRONT END
+    // FRONT END AND LADDER TAPS
     std::vector<double> filtered(static_cast<size_t>(wave_size));
     for (long k = 0; k < wave_size; ++k)
         filtered[size_t(k)] = model->front_end.step(wave[k]);
+    std::vector<double> taps[ADCS][LEVELS];
+    for (int a = 0; a < ADCS; ++a) {
+        for (int level = 0; level < LEVELS; ++level) {
+            taps[a][level].resize(size_t(wave_size));
+            for (long k = 0; k < wave_size; ++k)
+                taps[a][level][size_t(k)] = model->ladders[a][level].step(filtered[size_t(k)]);
+        }
+    }
 
     // BLIND SAMPLING
     // Sample m is taken at its own instant by straight-line interpolation between wave points.
+    // Its jitter is drawn once, and a sample that the call cannot reach waits for the next call.
+    int64_t kept = int64_t(model->history[0][0].size());
+    auto point = [&](int a, int level, int64_t index, bool &missing) {
+        if (index < 0)
+            return 0.0;
+        if (index >= first)
+            return taps[a][level][size_t(index - first)];
+        if (index < first - kept) {
+            missing = true;
+            return 0.0;
+        }
+        return model->history[a][level][size_t(index - (first - kept))];
+    };
     while (true) {
-        double when = model->sample_time_ui(double(model->next_sample));
-        if (model->rj_ui > 0)
-            when += model->rj_ui * model->normal();
-        double position = when * model->samples_per_ui;
+        if (!model->pending) {
+            model->pending_ui = model->sample_time_ui(double(model->next_sample));
+            if (model->rj_ui > 0)
+                model->pending_ui += model->rj_ui * model->normal();
+            model->pending = true;
+        }
+        double position = model->pending_ui * model->samples_per_ui;
         int64_t below = int64_t(std::floor(position));
         if (below + 1 >= first + wave_size)
             break;
         double fraction = position - double(below);
-        double a = below < first ? (below == first - 1 ? model->last_value : 0.0) : filtered[size_t(below - first)];
-        double b = below + 1 < first ? 0.0 : filtered[size_t(below + 1 - first)];
-        double value_mv = 1e3 * (a + (b - a) * fraction);
-        if (below < 0)
-            value_mv = 0.0;
-        if (model->noise_mv > 0)
-            value_mv += model->noise_mv * model->normal();
-        model->word.push_back(model->quantise(value_mv, model->next_sample));
+        int adc = int(model->next_sample & 3);
+        bool missing = false;
+        double values_mv[LEVELS];
+        for (int level = 0; level < LEVELS; ++level) {
+            double a = point(adc, level, below, missing);
+            double b = point(adc, level, below + 1, missing);
+            values_mv[level] = 1e3 * (a + (b - a) * fraction);
+        }
+        if (missing) {
+            model->message = "kresta_ami: a sample fell more than " + std::to_string(HISTORY_UI) +
+                             " UI before the wave of its call";
+            return 0;
+        }
+        model->pending = false;
+        if (model->noise_mv > 0) {
+            double noise = model->noise_mv * model->normal();
+            for (double &value : values_mv)
+                value += noise;
+        }
+        model->word.push_back(model->quantise(values_mv, model->next_sample));
         ++model->next_sample;
         if (model->word.size() == KR_WORD_SAMPLES) {
             if (!decide_word(model, double(model->word_index * KR_WORD_SAMPLES)))
@@ -543,7 +653,15 @@ long AMI_GetWave(double *wave, long wave_size, double *clock_times, char **AMI_p
             ++model->word_index;
         }
     }
-    model->last_value = filtered[size_t(wave_size - 1)];
+    size_t limit = size_t(HISTORY_UI * model->samples_per_ui);
+    for (int a = 0; a < ADCS; ++a) {
+        for (int level = 0; level < LEVELS; ++level) {
+            std::vector<double> &kept_wave = model->history[a][level];
+            kept_wave.insert(kept_wave.end(), taps[a][level].begin(), taps[a][level].end());
+            if (kept_wave.size() > limit)
+                kept_wave.erase(kept_wave.begin(), kept_wave.end() - long(limit));
+        }
+    }
 
     // DECISION-POINT WAVE
     // Each decision holds for one UI around its instant, shifted by the output delay, so a tool
@@ -599,6 +717,18 @@ int32_t kr_ami_pulse(void *handle, double *pulse, int32_t capacity)
     int32_t count = int32_t(model->pulse.size());
     for (int32_t k = 0; k < count && k < capacity; ++k)
         pulse[k] = model->pulse[size_t(k)];
+    return count;
+}
+
+int32_t kr_ami_level_pulse(void *handle, int32_t adc, int32_t level, double *pulse, int32_t capacity)
+{
+    Model *model = static_cast<Model *>(handle);
+    if (!model || adc < 0 || adc >= ADCS || level < 0 || level >= LEVELS)
+        return -1;
+    const std::vector<double> &shape = model->level_pulses[adc][level];
+    int32_t count = int32_t(shape.size());
+    for (int32_t k = 0; k < count && k < capacity; ++k)
+        pulse[k] = shape[size_t(k)];
     return count;
 }
 
@@ -683,28 +813,33 @@ int kr_ami_run(void *handle, const kr_run_config *run, kr_run_result *result)
     const int64_t PERIOD = 127;
     int64_t pulse_points = int64_t(pulse.size());
     int64_t base = PERIOD * int64_t(std::ceil(pulse_ui / double(PERIOD)));
-    std::vector<double> period(size_t(PERIOD * per_ui + 1), 0.0);
-    for (size_t j = 0; j < period.size(); ++j) {
-        int64_t point = base * per_ui + int64_t(j);
-        for (int64_t k = (point - pulse_points) / per_ui; k * per_ui <= point; ++k) {
-            int64_t offset = point - k * per_ui;
-            if (k < 0 || offset >= pulse_points)
-                continue;
-            period[j] += bits[size_t(k % PERIOD)] * pulse[size_t(offset)];
+    auto period_of = [&](const std::vector<double> &shape) {
+        std::vector<double> period(size_t(PERIOD * per_ui + 1), 0.0);
+        for (size_t j = 0; j < period.size(); ++j) {
+            int64_t point = base * per_ui + int64_t(j);
+            for (int64_t k = (point - pulse_points) / per_ui; k * per_ui <= point; ++k) {
+                int64_t offset = point - k * per_ui;
+                if (k < 0 || offset >= pulse_points)
+                    continue;
+                period[j] += bits[size_t(k % PERIOD)] * shape[size_t(offset)];
+            }
         }
-    }
-    // value (mV) and slope (pulse units a UI) of the noiseless wave at data time tau
-    auto wave_at = [&](double tau, double &slope) {
+        return period;
+    };
+    std::vector<double> periods[ADCS][LEVELS];
+    for (int a = 0; a < ADCS; ++a)
+        for (int k = 0; k < LEVELS; ++k)
+            periods[a][k] = period_of(model->level_pulses[a][k]);
+    // point and fraction of data time tau on the period's grid, shared by every comparator
+    auto grid_at = [&](double tau, double &fraction) {
         double position = std::fmod(tau - double(base), double(PERIOD)) * per_ui;
         if (position < 0)
             position += double(PERIOD * per_ui);
         int64_t j = int64_t(std::floor(position));
         if (j >= PERIOD * per_ui)
             j -= PERIOD * per_ui;
-        double fraction = position - double(j);
-        double low = period[size_t(j)], high = period[size_t(j + 1)];
-        slope = (high - low) * per_ui;
-        return (low + (high - low) * fraction) * amplitude_mv;
+        fraction = position - double(j);
+        return size_t(j);
     };
 
     Gaussian normal(run->seed);
@@ -718,18 +853,29 @@ int kr_ami_run(void *handle, const kr_run_config *run, kr_run_result *result)
         for (int i = 0; i < KR_WORD_SAMPLES; ++i) {
             int64_t m = int64_t(w) * KR_WORD_SAMPLES + i;
             double tau = data_time(double(m));
-            double s;
-            double value = wave_at(tau, s);
-            double rise = s * amplitude_mv * sigma_t_ui;
-            code_probabilities(value, std::sqrt(model->noise_mv * model->noise_mv + rise * rise),
-                               model->thresholds_mv[m & 3], &probability[size_t(i + KR_WORD_SAMPLES) * 8]);
-            // random jitter moves the sample along the local slope
-            double noisy = value;
-            if (sigma_t_ui > 0)
-                noisy -= s * amplitude_mv * sigma_t_ui * normal();
-            if (model->noise_mv > 0)
-                noisy += model->noise_mv * normal();
-            x[size_t(i)] = model->quantise(noisy, m);
+            int adc = int(m & 3);
+            double fraction;
+            size_t j = grid_at(tau, fraction);
+            // value (mV) and slope (pulse units a UI) of each comparator's noiseless wave
+            double values[LEVELS], slopes[LEVELS], gaps[LEVELS];
+            for (int k = 0; k < LEVELS; ++k) {
+                double low = periods[adc][k][j], high = periods[adc][k][j + 1];
+                slopes[k] = (high - low) * per_ui;
+                values[k] = (low + (high - low) * fraction) * amplitude_mv;
+                gaps[k] = model->thresholds_mv[adc][k] - values[k];
+            }
+            // Noise and jitter move every comparator of the sample together, so its code is the
+            // number of comparators whose gap to threshold the shared error exceeds. The jitter's
+            // spread is taken at the centre comparator.
+            std::sort(gaps, gaps + LEVELS);
+            double rise = slopes[CENTRE] * amplitude_mv * sigma_t_ui;
+            code_probabilities(0.0, std::sqrt(model->noise_mv * model->noise_mv + rise * rise), gaps,
+                               &probability[size_t(i + KR_WORD_SAMPLES) * 8]);
+            double jitter = sigma_t_ui > 0 ? normal() : 0.0;
+            double noise = model->noise_mv > 0 ? model->noise_mv * normal() : 0.0;
+            for (int k = 0; k < LEVELS; ++k)
+                values[k] += noise - slopes[k] * amplitude_mv * sigma_t_ui * jitter;
+            x[size_t(i)] = model->quantise(values, m);
         }
 
         int32_t alpha_before[KR_BINS], s_ave_before;

@@ -44,6 +44,8 @@ typedef struct {
 int kr_ami_run(void *handle, const kr_run_config *config, kr_run_result *result);
 int32_t kr_ami_pulse(void *handle, double *pulse, int32_t capacity);
 int32_t kr_ami_pulse_start(void *handle);  /* points from the impulse's start to the pulse's first */
+/* one comparator's pulse on the same points, after its ladder filter */
+int32_t kr_ami_level_pulse(void *handle, int32_t adc, int32_t level, double *pulse, int32_t capacity);
 int32_t kr_ami_samples_per_ui(void *handle);
 
 #ifdef __cplusplus

@@ -248,8 +248,115 @@ def test_quiet_run_has_no_errors(model):
 
 # AMI EYE
 def test_inner_eye_is_open_on_a_quiet_corner(corner):
-    assert ami.inner_eye(corner, "ch14", bits=2048) > 40.0
+    assert ami.inner_eye(corner, "ch14", bits=2048)["inner_eye_mv"] > 40.0
+
+
+def test_inner_eye_holds_across_offsets(corner):
+    # From zero coefficients and 1,024 skipped bits this corner read 50.2 to 72.7 mV over the
+    # same four offsets, because the coefficients were still adapting.
+    eyes = [ami.inner_eye(corner, "ch14", ppm=ppm)["inner_eye_mv"] for ppm in (50.0, -50.0, 200.0, -200.0)]
+    assert min(eyes) > 0
+    assert max(eyes) - min(eyes) <= 0.1 * max(eyes)
 
 
 def test_inner_eye_is_negative_when_closed():
-    assert ami.inner_eye(synthetic_corner(noise_mv=60.0), "ch14", bits=2048) < 0.0
+    assert ami.inner_eye(synthetic_corner(noise_mv=60.0), "ch14", bits=2048)["inner_eye_mv"] < 0.0
+
+
+# CALL BOUNDARIES
+def split_run(corner, wave, bits_per_call, library=ami.LIBRARY_PATH):
+    model = ami.Model(corner, "ch14", library=library, ppm=200.0, seed=7, start_ui=3.3, rj_ps=2.0)
+    output, clocks = model.get_wave(wave, bits_per_call=bits_per_call)
+    model.close()
+    return output, clocks
+
+
+@pytest.fixture(scope="module")
+def noisy_wave():
+    from scipy.signal import fftconvolve
+    from kresta.linkmodel import prbs7
+    corner = synthetic_corner(noise_mv=4.0)
+    sent = prbs7(4 * 1024 + 300)
+    drive = np.repeat(sent.astype(float) * ami.DRIVER_STEP_V, ami.SAMPLES_PER_UI)
+    wave = fftconvolve(drive, ami.channel_impulse("ch14", corner))[:drive.size]
+    return corner, wave, split_run(corner, wave, sent.size)
+
+
+@pytest.mark.parametrize("bits_per_call", [1, 37, 128, 4096])
+def test_calls_of_any_length_decide_as_one_call(noisy_wave, bits_per_call):
+    corner, wave, (whole, whole_clocks) = noisy_wave
+    output, clocks = split_run(corner, wave, bits_per_call)
+    decided = ami.decisions_from_wave(whole, whole_clocks)
+    assert decided.size > 3000
+    assert np.array_equal(clocks, whole_clocks)
+    assert np.array_equal(ami.decisions_from_wave(output, clocks), decided)
+    assert np.array_equal(output, whole)
+
+
+# LADDER TAPS
+def first_order_ladder(corner, adc, level, corner_hz, dc=1.0):
+    """Flat ladders except one comparator behind a single pole."""
+    ladder = np.ones((4, 7, corner.frequency.size), dtype=complex)
+    ladder[adc, level] = dc / (1 + 1j * corner.frequency / corner_hz)
+    return ladder
+
+
+def test_ladder_pole_filters_only_its_own_comparator(corner):
+    from dataclasses import replace
+    omega = 2 * np.pi * 8e9
+    tapped = replace(corner, ladder=first_order_ladder(corner, 1, 2, omega / (2 * np.pi), dc=0.9))
+    model = ami.Model(tapped, "ch14", ppm=200.0)
+    pulse = model.pulse_mv()
+
+    # the ADC pulse through omega / (s + omega) at unit DC gain, exact between straight-line points
+    step = ami.UI_S / ami.SAMPLES_PER_UI
+    decay = np.exp(-omega * step)
+    late = (decay - 1 + omega * step) / (omega ** 2 * step)
+    early = (1 - decay) / omega - late
+    expected = np.zeros_like(pulse)
+    state = 0.0
+    for k in range(1, pulse.size):
+        state = decay * state + early * pulse[k - 1] + late * pulse[k]
+        expected[k] = omega * state
+
+    filtered = model.level_pulse_mv(1, 2)
+    assert filtered.shape == pulse.shape
+    assert np.max(np.abs(filtered - expected)) < 5e-3 * pulse.max()
+    assert np.max(np.abs(filtered - pulse)) > 0.1 * pulse.max()
+    others = [(a, k) for a in range(4) for k in range(7) if (a, k) != (1, 2)]
+    assert all(np.max(np.abs(model.level_pulse_mv(a, k) - pulse)) < 1e-9 * pulse.max() for a, k in others)
+
+
+def test_flat_ladder_leaves_the_eye_unchanged(corner):
+    from dataclasses import replace
+    flat = replace(corner, ladder=np.ones((4, 7, corner.frequency.size), dtype=complex))
+    assert ami.inner_eye(flat, "ch14", bits=2048)["inner_eye_mv"] == \
+        pytest.approx(ami.inner_eye(corner, "ch14", bits=2048)["inner_eye_mv"], abs=0.01)
+
+
+@pytest.mark.parametrize("bad", ["shape", "not finite"])
+def test_corner_refuses_a_garbled_ladder(corner, bad):
+    from dataclasses import replace
+    ladder = np.ones((4, 7, corner.frequency.size), dtype=complex)
+    if bad == "shape":
+        ladder = ladder[:, :6]
+    else:
+        ladder[2, 3, 10] = np.nan
+    with pytest.raises(ami.AmiError, match="ladder"):
+        replace(corner, ladder=ladder).check()
+
+
+def test_library_refuses_a_short_or_unstable_ladder(corner):
+    from dataclasses import replace
+    tapped = replace(corner, ladder=first_order_ladder(corner, 0, 0, 8e9))
+    fit = ami.fit_front_end(corner.frequency, corner.response)
+    for damage in ("short", "unstable"):
+        parameters = ami.ami_parameters(tapped, fit)
+        if damage == "short":
+            parameters["ladder_constant"] = parameters["ladder_constant"][:-1]
+        else:
+            parameters["ladder_pole_re"][0] = -parameters["ladder_pole_re"][0]
+        model = AMIModel(str(ami.LIBRARY_PATH))
+        model.initialize(initializer(corner, parameters))
+        assert not model._ami_mem_handle
+        assert b"ladder" in model.msg

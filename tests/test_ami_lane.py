@@ -80,6 +80,45 @@ def test_inverted_pad_fails(lane_case):
         ami_eye(lane_case, first, decided, pad=-lane_case["pad"], adc=-lane_case["adc"])
 
 
+# COMPARATOR TAPS AND APERTURE
+def test_aperture_moves_every_sample_by_its_own_amount(lane_case):
+    first = lane_case["peak_ui"] + 0.25
+    link, decided = link_eye(lane_case, first)
+    early = ami_eye(lane_case, first + 0.1, decided, aperture_s=-0.1 * UI)
+    late = ami_eye(lane_case, first - 0.1, decided, aperture_s=0.1 * UI)
+    for result in (early, late):
+        assert result["inner_eye_mv"] == pytest.approx(link["inner_eye_mv"], rel=0.02)
+    moved, _ = link_eye(lane_case, first + 0.2)
+    assert moved["inner_eye_mv"] != pytest.approx(link["inner_eye_mv"], rel=0.02)
+
+
+def test_taps_equal_to_the_adc_input_change_nothing(lane_case):
+    first = lane_case["peak_ui"] + 0.25
+    link, decided = link_eye(lane_case, first)
+    taps = np.tile(lane_case["adc"], (4, 7, 1))
+    result = ami_eye(lane_case, first, decided, taps=taps)
+    assert result["inner_eye_mv"] == pytest.approx(link["inner_eye_mv"], rel=0.02)
+
+
+def test_taps_behind_a_slow_ladder_close_the_eye(lane_case):
+    first = lane_case["peak_ui"] + 0.25
+    link, decided = link_eye(lane_case, first)
+    s = 2j * np.pi * lane_case["frequency"]
+    taps = np.tile(lane_case["adc"] / (1 + s / (2 * np.pi * 2e9)), (4, 7, 1))
+    result = ami_eye(lane_case, first, decided, taps=taps)
+    assert result["inner_eye_mv"] < 0.8 * link["inner_eye_mv"]
+
+
+@pytest.mark.parametrize("change", [
+    lambda case: {"taps": np.tile(case["adc"], (4, 6, 1))},
+    lambda case: {"aperture_s": UI},
+    lambda case: {"aperture_s": np.nan},
+])
+def test_garbled_taps_or_aperture_fail(lane_case, change):
+    with pytest.raises(ami.AmiError):
+        ami_eye(lane_case, lane_case["peak_ui"] + 0.25, **{"decided": 256, **change(lane_case)})
+
+
 # EYE ERROR
 @pytest.mark.parametrize("ami_mv, transistor_mv, expected", [
     (50.0, 100.0, 50.0), (200.0, 100.0, 100.0), (100.0, 200.0, 50.0), (100.0, 50.0, 100.0),

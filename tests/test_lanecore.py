@@ -266,3 +266,39 @@ def test_rtl_decider_matches_the_back_end():
 def test_rtl_decider_refuses_garbled_codes(codes):
     with pytest.raises(spice.SpiceError):
         lanecore.rtl_decide(codes, np.zeros(8, dtype=np.int64), 4 << 14)
+
+
+# COMPARATOR APERTURE
+def aperture_steps(aperture_ps, first_ps=-20.0, count=30):
+    offsets = (first_ps + np.arange(count)) * 1e-12
+    return offsets, offsets < aperture_ps * 1e-12
+
+
+def test_aperture_lies_between_the_latest_high_and_earliest_low():
+    offsets, decided = aperture_steps(-7.3)
+    assert lanecore.aperture_from(offsets, decided) == pytest.approx(-7.5e-12, abs=1e-15)
+    offsets, decided = aperture_steps(6.6)
+    assert lanecore.aperture_from(offsets, decided) == pytest.approx(6.5e-12, abs=1e-15)
+
+
+def test_aperture_ignores_the_order_of_the_steps():
+    offsets, decided = aperture_steps(-12.2)
+    order = np.random.default_rng(3).permutation(offsets.size)
+    assert lanecore.aperture_from(offsets[order], decided[order]) == pytest.approx(-12.5e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("damage", ["inverted", "all high", "all low", "too few", "shapes"])
+def test_aperture_refuses_steps_it_cannot_place(damage):
+    offsets, decided = aperture_steps(-7.3)
+    if damage == "inverted":
+        decided = ~decided
+    elif damage == "all high":
+        decided[:] = True
+    elif damage == "all low":
+        decided[:] = False
+    elif damage == "too few":
+        offsets, decided = offsets[10:13], decided[10:13]
+    else:
+        decided = decided[:-1]
+    with pytest.raises(spice.SpiceError):
+        lanecore.aperture_from(offsets, decided)
