@@ -3,9 +3,16 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all lib ibis model ami-eye rtl logic channel test lane lane-behavioural crossed signoff clean
+.PHONY: all lib ibis gds layout model ami-eye rtl logic channel test lane lane-behavioural rl crossed signoff clean
 
-all: lib ibis
+all: lib ibis gds
+
+gds:
+	$(PYTHON) layout/rx_frontend.py build/gds/rx_frontend.gds
+
+layout: gds
+	signoff run signoff/rx_frontend.toml
+	signoff extract signoff/rx_frontend.toml rx_frontend
 
 lib:
 	$(MAKE) -C model
@@ -27,8 +34,14 @@ build/rtl/libkresta_rtl.so: $(RTL_SOURCES) rtl/verilator/kr_harness.cpp
 logic: lib
 	signoff sim signoff/kresta.toml logic
 
-ibis: lib
-	$(PYTHON) model/configure.py
+# C_comp is the rl measurement at typical on this front-end netlist
+FRONTEND_NETLIST = build/extracted/rx_frontend.spice
+FRONTEND_VIEW = extracted
+ibis: lib $(FRONTEND_NETLIST)
+	$(PYTHON) model/configure.py --frontend $(FRONTEND_NETLIST) --frontend-view $(FRONTEND_VIEW)
+
+build/extracted/rx_frontend.spice: gds
+	signoff extract signoff/rx_frontend.toml rx_frontend
 
 SJ ?= 0.3UI
 FOFF ?= 200ppm
@@ -48,6 +61,9 @@ test: lib rtl
 
 lane: lib
 	signoff sim signoff/kresta.toml lane --corner $(CORNER)
+
+rl:
+	signoff sim signoff/kresta.toml rl --corner $(CORNER)
 
 SWAP ?=
 lane-behavioural: lib
