@@ -88,6 +88,12 @@ Each failure met while building the lane, with its cause and the fix taken.
 
 - **Noise operating point at cold with the re-biased spine.** With the follower tails behind their collector resistors and the ADC spines re-biased, the model bench's noise deck found no operating point at cold on the default solver (gmin, source and transient stepping failed), so the clean-clone run's model bench gave no value there and the ctle_cap_unit_slip fault could catch nothing. A 1 Tohm shunt on every node (`option rshunt=1e12`) finds it, and the referred noise moved by at most 0.001 mV at the four corners.
 
+- **Samples lost at a call boundary.** A sample that did not fit in one `AMI_GetWave` call had its random jitter drawn again in the next call, and the model kept only the last point of the earlier wave, so a sample that reached two points back read 0 V (one bit error at decision 57,179 of 65,536 on ch14 at typical, 128 bits a call, design review M5). Each sample's jitter is now drawn once, and every comparator's wave keeps its last 8 UI across calls. On the test corner of `tests/test_ami.py` (4 mV of noise, 2 ps of jitter) the earlier library gave 82, 2 and 1 decisions of the other sign with calls of 1, 37 and 128 bits against one call, and the present library none.
+- **Caller's wave overwritten.** `AMI_GetWave` writes its output over its input, and `Model.get_wave` passed it views of the caller's array, so a second run on the same wave ran on the first run's decision values. Each call now gets a copy.
+- **AMI eye that moved with the frequency offset.** `make ami-eye` read its eye from zero coefficients after 1,024 bits, while the coefficients still adapted, and the `.ami` defaults gave a decision latency of 1 against the logic's 2 (design review M9). On the test corner the eye read 50.2 to 72.7 mV over ±50 and ±200 ppm that way. The eye is now read from the finals of a 240 us run of the model at the same offset, over at least one UI of phase drift, and reads 67.3 to 71.6 mV there. The `.ami` latency is 2.
+- **Convergence at -50 ppm with the extracted front end.** With the extracted front end the model bench at typical (`signoff sim signoff/kresta.toml model --corner typical`, commit 51b0922) failed `convergence`: from the preset 75 mV above the expected coefficients at -50 ppm, bins 3 and 7 ran to about 133 and 50 mV and stayed there with about 54,000 errors in the last 5,000 words, while the run from below and a run from zero settled near 35 and 6 mV without errors (seeds 3, 11 and 21 alike). Rerun on the bench's own measurements by a script that is not kept, the pair failed the same way with the comparator filters left out and with a decision latency of 1. So the cause is the drawn front end's pulse meeting a wrong equilibrium of the adaptation: the lane bench's pulse at the ADC input has a main cursor of 121.1 mV and a first post-cursor of 36.6 mV with the extraction (typical, 51b0922) against 134.1 and 26.0 mV with the schematic (typical, c44ab0e). It is not mended, and the row is on the pending list.
+- **Schematic fault with a drawn front end.** Once the front end has its layout key, every bench simulates its extraction, so `ctle_cap_unit_slip`, a slip in `spice/rx_frontend.sp`, reaches no bench and cannot move `spec:ber`. Its patch also no longer applied, because the wire estimates beside the capacitor were gone, and was remade for the present schematic. Moving the slip into the layout script or into a block that stays schematic is not done, and the fault is on the pending list.
+
 ## Front-end layout
 
 - **Facing rows shorted inp to inn.** The two CTLE rows share the base buses between them, and each unit's base strap first ran down the unit's centre line. Where a column held a p unit in one row and an n unit in the other, the two Metal1 straps overlapped between the buses, so LVS reported inp and inn shorted. The straps now sit 0.45 um off centre, on opposite sides in the two rows.
