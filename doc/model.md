@@ -1,6 +1,6 @@
 # IBIS-AMI model
 
-The model is `libkresta_ami.so`, an IBIS-AMI receiver built by `make lib` from `model/kr_ami.cpp` and the same back end as the logic's reference (`model/kr_backend.cpp`, steps 1 to 7 of the kresta architecture, Digital back end). It exports the standard `AMI_Init`, `AMI_GetWave` and `AMI_Close`. Every parameter comes from block simulations at the corner being modelled, so a figure from it is a model figure on schematic blocks until the front end is drawn.
+The model is `libkresta_ami.so`, an IBIS-AMI receiver built by `make lib` from `model/kr_ami.cpp` and the same back end as the logic's reference (`model/kr_backend.cpp`, steps 1 to 7 of the kresta architecture, Digital back end). It exports the standard `AMI_Init`, `AMI_GetWave` and `AMI_Close`. Every parameter comes from block simulations at the corner being modelled, so a figure from it is a model figure on the netlists that were measured, with the front end extracted wherever a bench takes its layout.
 
 ## Operation
 
@@ -12,7 +12,7 @@ Each comparator decides on its own ladder tap, not on the follower output. The o
 
 A tool may split the wave into calls of any length. Each sample's jitter is drawn once, and a sample that falls after the end of a call waits for the next one with the same instant. Every comparator's wave keeps its last 8 UI across calls, so a sample that straddles a call boundary interpolates between real points. With noise and jitter on, calls of 1, 37, 128 and 4,096 bits give the same decisions and the same output wave as one call (`tests/test_ami.py`). Words of 256 samples go through the back end. The returned wave holds each decision value (u - d[n-1] A) for one UI around its decision instant, delayed by 136 UI because a bit is decided only when its word is complete. The clock times are those instants less half a UI, and each call's list ends with -1. `AMI_parameters_out` gives alpha[0..7] and S_AVE after the call.
 
-Long runs do not pass a waveform. `kr_ami_run`, in the same library and on the same handle, sends PRBS7 through the pulse that `AMI_Init` formed and returns per-word coefficients, errors and error probabilities. Because PRBS7 repeats every 127 bits, the noiseless wave of each comparator is summed once over a period, so a 240 us run costs about 4 to 7 CPU s. Noise and jitter move all seven comparators of a sample together, so the error probability of a sample's code takes one Gaussian over the seven distances to threshold. Its jitter term uses the centre comparator's slope. The flight time and the tail under 1e-3 of the peak are cut from that pulse, while `AMI_GetWave` keeps the whole response.
+Long runs do not pass a waveform. `kr_ami_run`, in the same library and on the same handle, sends PRBS7 through the pulse that `AMI_Init` formed and returns per-word coefficients, errors and error probabilities. Because PRBS7 repeats every 127 bits, the noiseless wave of each comparator is summed once over a period, so the model bench's sixteen 240 us convergence runs took 63.9 CPU s at typical (commit 51b0922). Noise and jitter move all seven comparators of a sample together, so the error probability of a sample's code takes one Gaussian over the seven distances to threshold. Its jitter term uses the centre comparator's slope. The flight time and the tail under 1e-3 of the peak are cut from that pulse, while `AMI_GetWave` keeps the whole response.
 
 ## Parameters
 
@@ -79,9 +79,16 @@ A comparator does not sample its input at the rising crossing of its ADC's clock
 
 | corner | front end | transistor eye | AMI eye | error | aperture | run |
 |---|---|---|---|---|---|---|
-TABLE_ROWS
+| typical | schematic | 105.77 mV | 140.89 mV | 33.2% | -14.9 ps | c44ab0e |
+| slow | schematic | 96.76 mV | 86.34 mV | 10.77% | -17.8 ps | c44ab0e |
+| typical | extracted | 96.53 mV | 100.42 mV | 4.03% | -14.9 ps | 51b0922 |
+| slow | extracted | SLOW_T | SLOW_A | SLOW_E | SLOW_P | 51b0922 |
+| cold | extracted | 57.01 mV | 83.69 mV | 46.8% | -17.2 ps | 51b0922 |
+| fast | extracted | 80.31 mV | 135.86 mV | 69.15% | -12.3 ps | 51b0922 |
 
-Each row is one `signoff sim signoff/kresta.toml lane --corner C` run on the commit named, with 240 bits counted. The specification asks for at most 20% at every corner.
+Each row is one `signoff sim signoff/kresta.toml lane --corner C` run on the commit named, with 240 bits counted and no errors on either side. The specification asks for at most 20% at every corner, judged with the extracted front end, so the row is met at typical only. Before this change the clean-clone run read 22.13, 0.31, 17.64 and 10.47% on the schematic at typical, slow, cold and fast.
+
+With the extracted front end the transistor eye fell to 57.01 mV at cold and 80.31 mV at fast, while the model's stayed near its schematic values, and the cause of those two misses was not studied. The aperture sweep lengthens the clock delay deck from 20 to 61 periods, which took 56, 66 and 82 CPU s at cold, typical and fast with the extracted front end, against 26 CPU s at typical before.
 
 With one decision value quantised on 3-bit codes, the inner eye over 240 bits moves in steps of tens of millivolts when a single code or a single phase bin changes. With the schematic front end at typical both effects set the figure:
 
@@ -113,7 +120,15 @@ At -50 ppm with the extracted front end the run from the upper preset locks with
 
 Each 160 us run decides about 2.56 million bits (2,559,488 on ch18 at typical), so its counted errors prove no low error rate by themselves. The model runs took about 50 CPU s of each corner with one filter to the ADC input, and the convergence runs alone 63.9 CPU s at typical with the comparator filters. The rest was ngspice (175 s at typical and 133 s at slow, on a machine shared with other runs), mostly the threshold deck and the `.noise` deck's operating point on the default solver. With identical parallel branches joined and exact duplicates merged in the bench's decks, as in the lane, ngspice took 40.1 s at typical and 38.5 s at cold and the whole bench 94.3 and 92.0 CPU s (`signoff sim`), with every figure unchanged.
 
-`make model SJ=0.3UI FOFF=200ppm` at typical gave no errors in 3,839,232 bits after convergence, a worst decision phase of 0.089 UI from the bit centre and an AMI inner eye of 104.3 mV through `AMI_GetWave` (2,048 bits with the sinusoidal jitter, the first 1,024 left out). `make ami-eye CHANNEL=ch14` at typical, with the first sample a quarter UI after the eye centre as in the lane and no sinusoidal jitter, gave 65.5 mV over 4,096 bits (the first 1,024 left out). Both eyes label each decision value by the bit sent.
+`make model SJ=0.3UI FOFF=200ppm` at typical gave no errors in 3,839,232 bits after convergence and a worst decision phase of 0.089 UI from the bit centre, with the earlier model, and was not rerun with the present one.
+
+`make ami-eye CHANNEL=ch14 FOFF=F` first runs the model from zero coefficients for 240 us at that offset, then starts `AMI_GetWave` from the means of that run's last 80 us and keeps it adapting. The first sample falls a quarter UI after the eye centre as in the lane, there is no sinusoidal jitter, the first 1,024 decisions are left out, and the count covers at least one UI of phase drift (19,971 bits at ±50 ppm, 4,971 at ±200 ppm). Each decision value is labelled by the bit sent. On commit 8ce761b at typical, with schematic block measurements, it read the following:
+
+| offset | +50 ppm | -50 ppm | +200 ppm | -200 ppm |
+|---|---|---|---|---|
+| AMI inner eye | 79.55 mV | 80.50 mV | 81.80 mV | 84.97 mV |
+
+The four lie within 5.5 mV (6.4% of the largest). The test in `tests/test_ami.py` holds the four offsets on a synthetic corner within 10% of the largest, where reading from zero coefficients after 1,024 bits spread them over 50.2 to 72.7 mV.
 
 With the planted fault `ctle_cap_unit_slip` (the CTLE degeneration capacitor's width entered in nanometres) the bench at typical, on the schematic front end and the earlier model, read a main cursor of 71.4 mV, a BER estimate of 8.4e-2 (`ber_exponent` 1.08, about 107,000 errors counted in 2.56 million bits), no convergence at any offset and 177,862 errors on ch18, so `spec:ber` caught it. With the front end drawn, the bench simulates its extraction and the schematic slip reaches no bench, so the fault is on the pending list.
 
