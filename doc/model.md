@@ -82,13 +82,13 @@ A comparator does not sample its input at the rising crossing of its ADC's clock
 | typical | schematic | 105.77 mV | 140.89 mV | 33.2% | -14.9 ps | c44ab0e |
 | slow | schematic | 96.76 mV | 86.34 mV | 10.77% | -17.8 ps | c44ab0e |
 | typical | extracted | 96.53 mV | 100.42 mV | 4.03% | -14.9 ps | 51b0922 |
-| slow | extracted | SLOW_T | SLOW_A | SLOW_E | SLOW_P | 51b0922 |
+| slow | extracted | 20.13 mV | 60.83 mV | 202.14% | -17.8 ps | 51b0922 |
 | cold | extracted | 57.01 mV | 83.69 mV | 46.8% | -17.2 ps | 51b0922 |
 | fast | extracted | 80.31 mV | 135.86 mV | 69.15% | -12.3 ps | 51b0922 |
 
 Each row is one `signoff sim signoff/kresta.toml lane --corner C` run on the commit named, with 240 bits counted and no errors on either side. The specification asks for at most 20% at every corner, judged with the extracted front end, so the row is met at typical only. Before this change the clean-clone run read 22.13, 0.31, 17.64 and 10.47% on the schematic at typical, slow, cold and fast.
 
-With the extracted front end the transistor eye fell to 57.01 mV at cold and 80.31 mV at fast, while the model's stayed near its schematic values, and the cause of those two misses was not studied. The aperture sweep lengthens the clock delay deck from 20 to 61 periods, which took 56, 66 and 82 CPU s at cold, typical and fast with the extracted front end, against 26 CPU s at typical before.
+With the extracted front end the transistor eye fell to 20.13 mV at slow, 57.01 mV at cold and 80.31 mV at fast, without errors, while the model's fell far less, and the cause of those three misses was not studied. The aperture sweep lengthens the clock delay deck from 20 to 61 periods, which took 56, 66 and 82 CPU s at cold, typical and fast with the extracted front end, against 26 CPU s at typical before.
 
 With one decision value quantised on 3-bit codes, the inner eye over 240 bits moves in steps of tens of millivolts when a single code or a single phase bin changes. With the schematic front end at typical both effects set the figure:
 
@@ -105,18 +105,20 @@ On a synthetic two-pole line with a peaking front end and uneven thresholds, the
 
 ## Results
 
-Model figures from the model bench (`benches/model.py`) as `signoff sim signoff/kresta.toml model` ran it. The first column is the run at typical on commit 51b0922, with the extracted front end, the comparator filters and a decision latency of 2. The other four columns come from the earlier model (one filter to the ADC input, latency 1) on schematic block measurements, and the slow, cold and fast corners were not rerun with the present model.
+Model figures from the model bench (`benches/model.py`) as `signoff sim signoff/kresta.toml model --corner C` ran it, with the extracted front end, the comparator filters and a decision latency of 2. Typical ran on commit 51b0922 and the other corners on 5fa93a5, whose code is the same.
 
-| figure | typical, extracted | typical | slow | cold | fast | specification |
-|---|---|---|---|---|---|---|
-| noise at the ADC input, rms | 0.374 mV | 0.402 mV | 0.445 mV | 0.387 mV | 0.387 mV | stated |
-| random jitter, rms | 0.5 ps | 0.5 ps | 0.5 ps | 0.5 ps | 0.5 ps | at least 0.5 ps |
-| convergence, worst of ±50 to ±200 ppm | 240 us (failed at -50 ppm) | 0.54 us | 0.59 us | 0.52 us | 0.58 us | at most 80 us |
-| BER estimate, worst of ±200 ppm | under 1e-30 | under 1e-30 | under 1e-30 | under 1e-30 | under 1e-30 | under 1e-12 |
-| ch18 errors after convergence (stretch) | 0 | 0 | 0 | 0 | 0 | 0 |
-| bench CPU | 132 s | 228 s | 180 s | 169 s | 179 s | about 120 s |
+| figure | typical | slow | cold | fast | specification |
+|---|---|---|---|---|---|
+| noise at the ADC input, rms | 0.374 mV | 0.424 mV | no figure | 0.353 mV | stated |
+| random jitter, rms | 0.5 ps | 0.5 ps | no figure | 0.5 ps | at least 0.5 ps |
+| convergence, worst of ±50 to ±200 ppm | 240 us (failed at -50 ppm) | 2.41 us | no figure | 0.6 us | at most 80 us |
+| BER estimate, worst of ±200 ppm | under 1e-30 | 4.91e-6 | no figure | under 1e-30 | under 1e-12 |
+| ch18 errors after convergence (stretch) | 0 | 1,025 | no figure | 0 | 0 |
+| bench CPU | 132 s | 164 s | failed | 169 s | about 120 s |
 
-At -50 ppm with the extracted front end the run from the upper preset locks with bins 3 and 7 at about 133 and 50 mV and keeps making errors, while the run from the lower preset and a run from zero settle. The failure notes give the details. The other offsets settle in 0.7 to 0.8 us, except -100 ppm at 53.6 us.
+At cold the bench's noise deck found no operating point with the extracted front end (every node NaN), so the bench stopped. At slow the run at +200 ppm counted 5 errors in 2.56 million decisions, and the comparator filters set the estimate: rerun on the bench's own measurements by a script that is not kept, the same run without them gave 3.9e-38, while ch18 still gave 140 errors. With one filter to the ADC input, latency 1 and the schematic front end, the bench had read 0.54, 0.59, 0.52 and 0.58 us of convergence, BER estimates under 1e-30 and no ch18 errors at typical, slow, cold and fast.
+
+At typical and -50 ppm the run from the upper preset locks with bins 3 and 7 at about 133 and 50 mV and keeps making errors, while the run from the lower preset and a run from zero settle. The failure notes give the details. The other offsets settle in 0.7 to 0.8 us, except -100 ppm at 53.6 us.
 
 Each 160 us run decides about 2.56 million bits (2,559,488 on ch18 at typical), so its counted errors prove no low error rate by themselves. The model runs took about 50 CPU s of each corner with one filter to the ADC input, and the convergence runs alone 63.9 CPU s at typical with the comparator filters. The rest was ngspice (175 s at typical and 133 s at slow, on a machine shared with other runs), mostly the threshold deck and the `.noise` deck's operating point on the default solver. With identical parallel branches joined and exact duplicates merged in the bench's decks, as in the lane, ngspice took 40.1 s at typical and 38.5 s at cold and the whole bench 94.3 and 92.0 CPU s (`signoff sim`), with every figure unchanged.
 
