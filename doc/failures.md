@@ -93,13 +93,14 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **AMI eye that moved with the frequency offset.** `make ami-eye` read its eye from zero coefficients after 1,024 bits, while the coefficients still adapted, and the `.ami` defaults gave a decision latency of 1 against the logic's 2 (design review M9). On the test corner the eye read 50.2 to 72.7 mV over ±50 and ±200 ppm that way. The eye is now read from the finals of a 240 us run of the model at the same offset, over at least one UI of phase drift, and reads 67.3 to 71.6 mV there. The `.ami` latency is 2.
 - **Convergence at -50 ppm with the extracted front end.** With the extracted front end the model bench at typical (`signoff sim signoff/kresta.toml model --corner typical`, commit 51b0922) failed `convergence`: from the preset 75 mV above the expected coefficients at -50 ppm, bins 3 and 7 ran to about 133 and 50 mV and stayed there with about 54,000 errors in the last 5,000 words, while the run from below and a run from zero settled near 35 and 6 mV without errors (seeds 3, 11 and 21 alike). Rerun on the bench's own measurements by a script that is not kept, the pair failed the same way with the comparator filters left out and with a decision latency of 1. So the cause is the drawn front end's pulse meeting a wrong equilibrium of the adaptation: the lane bench's pulse at the ADC input has a main cursor of 121.1 mV and a first post-cursor of 36.6 mV with the extraction (typical, 51b0922) against 134.1 and 26.0 mV with the schematic (typical, c44ab0e). It is not mended, and the row is on the pending list.
 - **Schematic fault with a drawn front end.** Once the front end has its layout key, every bench simulates its extraction, so `ctle_cap_unit_slip`, a slip in `spice/rx_frontend.sp`, reaches no bench and cannot move `spec:ber`. Its patch also no longer applied, because the wire estimates beside the capacitor were gone, and was remade for the present schematic. Moving the slip into the layout script or into a block that stays schematic is not done, and the fault is on the pending list.
-- **AMI eye one decision level below the lane's at typical.** The model's eye of 82.37 mV against the lane's 105.77 mV (22.13%, schematic) came from one zero whose second sample, on ADC 2, lay 0.009 mV above ADC 2's static threshold t3 and was quantised a code high. The thresholds were not the cause. The model sampled the follower output at the clock edge, while each comparator samples its own ladder tap, which lags the follower by 5 to 9 ps, and does so 14.9 ps before the edge, so the lane decided 0.72 of a sample away from the model. The model now filters each comparator's tap and samples it at the aperture that the clock delay deck measures. On the same schematic run the figure became 33.2% (140.89 mV), because the highest zero now falls 0.016 of a sample from the lane's across a phase-bin edge, and the lane's own lowest one comes from ADC 0's t5 comparator deciding low 7.5 mV above its tap's zero. With the extracted front end it reads 4.03% at typical and misses at cold and fast (model note, Agreement with the lane). The sample figures were read from a run's saved taps by a script that is not kept.
+- **AMI eye one decision level below the lane's at typical.** The model's eye of 82.37 mV against the lane's 105.77 mV (22.13%, schematic) came from one zero whose second sample, on ADC 2, lay 0.009 mV above ADC 2's static threshold t3 and was quantised a code high. The thresholds were not the cause. The model sampled the follower output at the clock edge, while each comparator samples its own ladder tap, which lags the follower by 5 to 9 ps, and does so 14.9 ps before the edge, so the lane decided 0.72 of a sample away from the model. The model now filters each comparator's tap and samples it at the aperture that the clock delay deck measures. On the same schematic run the figure became 33.2% (140.89 mV), because the highest zero now falls 0.016 of a sample from the lane's across a phase-bin edge, and the lane's own lowest one comes from ADC 0's t5 comparator deciding low 7.5 mV above its tap's zero. With the extracted front end it reads 4.03% at typical and misses at slow, cold and fast (model note, Agreement with the lane). The sample figures were read from a run's saved taps by a script that is not kept.
 - **Model bench at slow and cold with the extracted front end.** At slow the bench (commit 5fa93a5) gave a BER estimate of 4.91e-6 with 5 errors counted at +200 ppm, because the ladder taps lose 2.10 dB (outer) and 1.22 dB (centre) against the ADC input at 8 GHz there and the model now decides on them. Without the comparator filters the same measurements gave 3.9e-38 (a script that is not kept). At cold the bench's noise deck found no operating point with the extracted front end, every node NaN despite the 1 Tohm shunts, so the bench gave no figure. Neither is mended, and both are on the pending list.
 
 ## Front-end layout
 
 - **Facing rows shorted inp to inn.** The two CTLE rows share the base buses between them, and each unit's base strap first ran down the unit's centre line. Where a column held a p unit in one row and an n unit in the other, the two Metal1 straps overlapped between the buses, so LVS reported inp and inn shorted. The straps now sit 0.45 um off centre, on opposite sides in the two rows.
 - **CTLE tails left open.** The degp track first began at its series resistor, 37 um left of the axis, and the degn track ended 37 um right of it, so the interleaved tail units beyond those points were on no net and LVS found degp and degn split. Both tracks now span the whole row.
+- **Lane eye with the extracted front end.** With the extracted front end in place of the schematic, the lane bench (commit 51b0922) gave inner eyes of 96.53, 20.13, 57.01 and 80.31 mV at typical, slow, cold and fast, all without errors over 240 bits, against 105.77 and 96.76 mV at typical and slow on the schematic (c44ab0e). Slow is far under the 75 mV row. The pulse at ADC 0's input fell from 134.1 to 121.1 mV of main cursor at typical and its first post-cursor rose from 26.0 to 36.6 mV. The cause was not studied.
 
 ## Work not in the lane yet
 

@@ -64,7 +64,7 @@ The model runs under the lane's conditions:
 - The channel is the lane's pad voltage over the driver's open-circuit voltage, taken from the ac sweep (80 MHz to 32 GHz in 80 MHz steps) and zero above it. The lowest point's magnitude stands in for DC, because the line's flight time (about 2.4 ns on ch14) has already turned its phase at 80 MHz.
 - The front end is a vector fit of ADC 0's input over the pad voltage from the same sweep, so it is the front end of this corner and this netlist. Each of the 28 comparators adds its own filter, fitted to the same sweep's voltage across its two ladder nodes over ADC 0's input.
 - The thresholds are the lane's own 4 x 7, turned so that the model's sample 0 uses the ADC of the lane's first counted sample.
-- The sampling clock runs at the lane's +200 ppm. Its first edge falls at the lane's first counted sample, the rising crossing of that ADC's clock, measured from the start of bit 0, and every comparator samples its own wave a fixed aperture after its clock edge.
+- The sampling clock runs at the lane's +200 ppm. Its first edge falls at the lane's first counted sample, the rising crossing of that ADC's clock, measured from the start of bit 0, and every comparator samples its own wave at the measured aperture, which lies before the clock edge.
 - The drive is the lane's PRBS7 (seed 0x7F) at 800 mV each polarity with 20 ps edges centred on the bit boundaries, held at its last bit after the lane's bits end.
 - The coefficients and S_AVE are preset to the values trained on the link model and frozen, with the decision latency of 2 words that the lane uses.
 - Noise and random jitter are zero, because the ngspice transient is noiseless. The zero jitter lies below the 0.5 ps floor that the corner check keeps for model figures.
