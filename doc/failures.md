@@ -100,7 +100,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 
 - **Facing rows shorted inp to inn.** The two CTLE rows share the base buses between them, and each unit's base strap first ran down the unit's centre line. Where a column held a p unit in one row and an n unit in the other, the two Metal1 straps overlapped between the buses, so LVS reported inp and inn shorted. The straps now sit 0.45 um off centre, on opposite sides in the two rows.
 - **CTLE tails left open.** The degp track first began at its series resistor, 37 um left of the axis, and the degn track ended 37 um right of it, so the interleaved tail units beyond those points were on no net and LVS found degp and degn split. Both tracks now span the whole row.
-- **Lane eye with the extracted front end.** With the extracted front end in place of the schematic, the lane bench (commit 51b0922) gave inner eyes of 96.53, 20.13, 57.01 and 80.31 mV at typical, slow, cold and fast, all without errors over 240 bits, against 105.77 and 96.76 mV at typical and slow on the schematic (c44ab0e). Slow is far under the 75 mV row. The pulse at ADC 0's input fell from 134.1 to 121.1 mV of main cursor at typical and its first post-cursor rose from 26.0 to 36.6 mV. The cause was not studied.
+- **Lane eye with the extracted front end.** With the extracted front end in place of the schematic, the lane bench (commit 51b0922, slow on 8ce761b with the same code) gave inner eyes of 96.53, 20.13, 57.01 and 80.31 mV at typical, slow, cold and fast, all without errors over 240 bits, against 105.77 and 96.76 mV at typical and slow on the schematic (c44ab0e). Slow is far under the 75 mV row. The pulse at ADC 0's input fell from 134.1 to 121.1 mV of main cursor at typical and its first post-cursor rose from 26.0 to 36.6 mV. The cause was not studied.
 
 ## Work not in the lane yet
 

@@ -82,11 +82,11 @@ A comparator does not sample its input at the rising crossing of its ADC's clock
 | typical | schematic | 105.77 mV | 140.89 mV | 33.2% | -14.9 ps | c44ab0e |
 | slow | schematic | 96.76 mV | 86.34 mV | 10.77% | -17.8 ps | c44ab0e |
 | typical | extracted | 96.53 mV | 100.42 mV | 4.03% | -14.9 ps | 51b0922 |
-| slow | extracted | 20.13 mV | 60.83 mV | 202.14% | -17.8 ps | 51b0922 |
+| slow | extracted | 20.13 mV | 60.83 mV | 202.14% | -17.8 ps | 8ce761b |
 | cold | extracted | 57.01 mV | 83.69 mV | 46.8% | -17.2 ps | 51b0922 |
 | fast | extracted | 80.31 mV | 135.86 mV | 69.15% | -12.3 ps | 51b0922 |
 
-Each row is one `signoff sim signoff/kresta.toml lane --corner C` run on the commit named, with 240 bits counted and no errors on either side. The specification asks for at most 20% at every corner, judged with the extracted front end, so the row is met at typical only. Before this change the clean-clone run read 22.13, 0.31, 17.64 and 10.47% on the schematic at typical, slow, cold and fast.
+Each row is one `signoff sim signoff/kresta.toml lane --corner C` run on the commit named (8ce761b differs from 51b0922 only in notes and a fault patch), with 240 bits counted and no errors on either side. The specification asks for at most 20% at every corner, judged with the extracted front end, so the row is met at typical only. Before this change the clean-clone run read 22.13, 0.31, 17.64 and 10.47% on the schematic at typical, slow, cold and fast.
 
 With the extracted front end the transistor eye fell to 20.13 mV at slow, 57.01 mV at cold and 80.31 mV at fast, without errors, while the model's fell far less, and the cause of those three misses was not studied. The aperture sweep lengthens the clock delay deck from 20 to 61 periods, which took 56, 66 and 82 CPU s at cold, typical and fast with the extracted front end, against 26 CPU s at typical before.
 
