@@ -101,6 +101,9 @@ def main():
         (folder / "cells.spice").write_text(cells_text)
         print(f"# {nets} nets of identical parallel branches joined, {removed} duplicate kit instances "
               "joined by m")
+    if not args.behavioural:
+        print(f"# {len(netlist.transistors(cells_text, lanecore.LANE_INSTANCE))} npn13G2 instances in the "
+              "flattened lane")
 
     lane = lanecore.Lane(folder, vdd, behavioural=args.behavioural, seed=args.seed)
     stages = {}
@@ -168,6 +171,10 @@ def main():
     print(f"# AMI model: {agreement['errors']} errors in {agreement['bits_counted']} bits at lag {agreement['lag']}, "
           f"front-end fit error {agreement['fit_error']:.1e} of the peak")
     stage("AMI agreement")
+    for name, counts in lane.effort.items():
+        print(f"# {name}: {counts['equations']:.0f} equations, {counts['iterations']:.0f} iterations, "
+              f"{counts['timepoints']:.0f} timepoints, {counts['analysis_s']:.0f} s of analysis")
+    print(f"# transient run: {lane.transient_start}")
     print("# cpu s by stage: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in stages.items()))
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
     if result["demux_mismatches"]:

@@ -56,6 +56,7 @@ class Lane:
         self.seed = seed
         self.clock_cm = vdd - 1.0
         self.clock_swing = 0.5
+        self.effort = {}
 
     # PROBED CLOCKS
     # A behavioural flash ADC or demux_cml has no coupling, so its own pins stand in.
@@ -158,12 +159,14 @@ class Lane:
             *differences,
             "set wr_singlescale", "set wr_vecnames",
             "wrdata ac.txt " + " ".join(AC_PAIRS),
+            "rusage all",
             "setplot op1",
             "print all > op.txt",
         ])
         log, self.op_solver = solve(lambda solver: self.deck("kresta lane operating point", body,
                                                             with_solver(control, solver)),
                                     self.folder, "operating_point")
+        self.effort["operating point and ac"] = spice.effort(log)
         self.response_grid = (points, step)
         voltages = read_print_all(self.folder / "op.txt")
         self.voltages = voltages
@@ -304,11 +307,13 @@ class Lane:
             f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
             "set wr_singlescale", "set wr_vecnames",
             "wrdata clock_delay.txt v(ckip_s) v(ckin_s) " + " ".join(f"v({name})" for name in pins),
+            "rusage all",
         ])
-        solve(lambda solver: "\n".join(["kresta clock delay", ".include header.spice",
+        log, _ = solve(lambda solver: "\n".join(["kresta clock delay", ".include header.spice",
                                          ".include cells.spice", body, ".control",
                                          with_solver(control, solver), ".endc", ".end", ""]),
               self.folder, "clock_delay")
+        self.effort["clock delay"] = spice.effort(log)
         times, vectors = capture.read_wrdata(self.folder / "clock_delay.txt")
         source = capture.rising_edges(times, vectors["v(ckip_s)"], vectors["v(ckin_s)"])
         edges = capture.rising_edges(times, vectors[f"v({pins[0]})"], vectors[f"v({pins[1]})"])
@@ -349,6 +354,7 @@ class Lane:
             f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
             "set wr_singlescale", "set wr_vecnames",
             "wrdata lane.txt " + " ".join(f"v({name})" for name in self.captured()),
+            "rusage all",
         ])
         attempts = [("lane", "klu", False)]
         if (self.folder / NODESET_FILE).exists():
@@ -356,14 +362,15 @@ class Lane:
         failures = []
         for name, solver, nodeset in attempts:
             try:
-                spice.run(self.deck("kresta lane", body, with_solver(control, solver), saved=self.captured(),
-                                    nodeset=nodeset), self.folder, name)
+                log = spice.run(self.deck("kresta lane", body, with_solver(control, solver),
+                                          saved=self.captured(), nodeset=nodeset), self.folder, name)
                 self.transient_start = name
                 break
             except spice.SpiceError as error:
                 failures.append(str(error))
         else:
             raise spice.SpiceError("lane transient failed every way: " + "; ".join(failures))
+        self.effort["transient"] = spice.effort(log)
         self.sent = bits
         return capture.read_wrdata(self.folder / "lane.txt")
 

@@ -54,6 +54,29 @@ def instance_parts(words):
     return nodes[:-1], nodes[-1].lower()
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+         "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
+
+
+def spice_number(text):
+    """A SPICE value such as 1.5f, 2e-15 or 0.3fF in base units; None where it is no plain number."""
+    match = NUMBER.match(text)
+    if not match:
+        return None
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def capacitor_parts(words):
+    """Nodes and value of a plain two-node capacitor line (C name a b value), else None."""
+    if len(words) != 4 or words[0][0].lower() != "c":
+        return None
+    value = spice_number(words[3])
+    if value is None:
+        return None
+    return [words[1], words[2]], value
+
+
 def transistors(text, top_instances):
     """Every npn13G2 under the given top-level instance lines, with flattened net names.
 
@@ -101,14 +124,16 @@ def merge_parallel(text, header_text):
 
     Two instances are duplicates when they sit in the same subcircuit on the same nodes with the
     same kit model and the same parameters other than m. The joined instance keeps the first
-    one's name and carries the sum of their m. Returns the text and the number of instances
-    removed.
+    one's name and carries the sum of their m. Plain capacitors on the same two nodes become one
+    of their summed value, and one whose two ends are the same node is dropped. Returns the text
+    and the number of instances removed.
     """
     if loads_mismatch(header_text):
         raise ValueError("the header loads a mismatch library, where every unit draws its own area")
     lines = logical_lines(text)
     groups = {}
     order = []
+    removed_capacitors = []
     inside = False
     for index, line in enumerate(lines):
         words = line.split()
@@ -118,6 +143,18 @@ def merge_parallel(text, header_text):
             scope = index
         elif key == ".ends":
             inside = False
+        capacitor = capacitor_parts(words) if inside else None
+        if capacitor:
+            ends = tuple(sorted(node.lower() for node in capacitor[0]))
+            if ends[0] == ends[1]:
+                removed_capacitors.append(index)
+                continue
+            signature = (scope, ends, "capacitor")
+            if signature not in groups:
+                groups[signature] = (index, [])
+                order.append(("group", signature))
+            groups[signature][1].append(capacitor[1])
+            continue
         if not inside or key[0] != "x":
             order.append(("line", index))
             continue
@@ -134,7 +171,7 @@ def merge_parallel(text, header_text):
             order.append(("group", signature))
         groups[signature][1].append(multiplier[0] if multiplier else "1")
 
-    merged, removed = [], 0
+    merged, removed = [], len(removed_capacitors)
     for kind, item in order:
         if kind == "line":
             merged.append(lines[item])
@@ -144,6 +181,10 @@ def merge_parallel(text, header_text):
             merged.append(lines[first])
             continue
         removed += len(multipliers) - 1
+        if item[-1] == "capacitor":
+            words = lines[first].split()
+            merged.append(f"{words[0]} {words[1]} {words[2]} {sum(multipliers):.12g}")
+            continue
         words = [w for w in lines[first].split() if w.split("=", 1)[0].lower() != "m"]
         merged.append(" ".join(words) + " m=" + total(multipliers))
     return "\n".join(merged) + "\n", removed
@@ -156,9 +197,12 @@ def join_parallel_branches(text, header_text):
     that differ only in that net (for example tail units, each an npn13G2 on its own emitter
     resistor between the same collector, base and supply). Without mismatch, and where the
     circuit has one solution, the branches carry the same currents, so joining their nets leaves
-    exact duplicates for merge_parallel. A net named on any other line (a source, a plain
-    element, a call of a project subcircuit or an expression) is never joined. Returns the text
-    and the number of nets joined.
+    exact duplicates for merge_parallel. A plain capacitor counts as part of a branch, so
+    branches that each carry a capacitor of the same value to the same node (as an extracted
+    netlist gives them) join too, while a capacitor of another value or between two branches
+    keeps them apart. A net named on any other line (a source, a resistor or other plain element,
+    a call of a project subcircuit or an expression) is never joined. Returns the text and the
+    number of nets joined.
     """
     if loads_mismatch(header_text):
         raise ValueError("the header loads a mismatch library, where every unit draws its own area")
@@ -185,6 +229,8 @@ def join_parallel_branches(text, header_text):
                 if words[0][0].lower() == "x":
                     nodes, model = instance_parts(words)
                     kit = model in KIT_DEVICES
+                elif capacitor_parts(words):
+                    nodes, kit = capacitor_parts(words)[0], True
                 else:
                     probed = [name.strip() for group in re.findall(r"v\(([^)]*)\)", lines[index], re.I)
                               for name in group.split(",")]
@@ -200,6 +246,11 @@ def join_parallel_branches(text, header_text):
                 shape = []
                 for index in where:
                     words = lines[index].split()
+                    capacitor = capacitor_parts(words)
+                    if capacitor:
+                        ends = tuple(sorted("@" if n.lower() == node else n.lower() for n in capacitor[0]))
+                        shape.append(("capacitor", ends, (capacitor[1],)))
+                        continue
                     nodes, model = instance_parts(words)
                     params = tuple(sorted(w.lower() for w in words[1:] if "=" in w))
                     shape.append((model, tuple("@" if n.lower() == node else n.lower() for n in nodes), params))

@@ -33,6 +33,22 @@ def bias_start(path):
     return ".nodeset " + " ".join(f"v({path}.{node})={volts:g}" for node, volts in BIAS_START)
 
 
+# SOLVER EFFORT
+EFFORT = {"equations": "Circuit Equations", "iterations": "Total iterations",
+          "timepoints": "Transient timepoints", "analysis_s": "Total analysis time (seconds)"}
+
+
+def effort(log_text):
+    """The counts that 'rusage all' printed last in a log, by the keys of EFFORT (NaN where none)."""
+    found = dict.fromkeys(EFFORT, float("nan"))
+    for line in log_text.splitlines():
+        name, _, value = line.partition(" = ")
+        for key, label in EFFORT.items():
+            if name.strip() == label:
+                found[key] = float(value)
+    return found
+
+
 def cpu_seconds():
     """User and system time of this process and of the ngspice runs it waited for."""
     total = 0.0

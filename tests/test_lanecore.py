@@ -266,3 +266,13 @@ def test_rtl_decider_matches_the_back_end():
 def test_rtl_decider_refuses_garbled_codes(codes):
     with pytest.raises(spice.SpiceError):
         lanecore.rtl_decide(codes, np.zeros(8, dtype=np.int64), 4 << 14)
+
+
+def test_solver_counts_come_from_the_last_rusage_listing():
+    log = ("Total iterations = 10\nCircuit Equations = 4\nTransient timepoints = 0\n"
+           "Total analysis time (seconds) = 0.5\n"
+           "Total iterations = 57056\nCircuit Equations = 17487\nTransient timepoints = 14393\n"
+           "Total analysis time (seconds) = 1464.79\nTransient iterations = 56034\n")
+    counts = spice.effort(log)
+    assert counts == {"equations": 17487, "iterations": 57056, "timepoints": 14393, "analysis_s": 1464.79}
+    assert all(np.isnan(value) for value in spice.effort("no listing").values())

@@ -131,3 +131,54 @@ def test_joined_branches_give_the_same_operating_point_and_transient(tmp_path):
     header = spice.corner_header("typical")
     joined = netlist.merge_parallel(netlist.join_parallel_branches(BRANCHES.read_text(), header)[0], header)[0]
     assert_same_response(tmp_path, BENCH.replace("two_pairs", "two_branch_pairs"), BRANCHES.read_text(), joined)
+
+
+EXTRACTED = Path(__file__).resolve().parent / "cases/extracted_branches.sp"
+
+
+def test_branches_with_equal_capacitors_join_and_their_capacitors_add():
+    header = spice.corner_header("typical")
+    joined, nets = netlist.join_parallel_branches(EXTRACTED.read_text(), header)
+    merged, removed = netlist.merge_parallel(joined, header)
+    lines = merged.splitlines()
+    assert nets == 2
+    assert "XQt1 tail vbn te1 vss npn13G2 Nx=1 m=3" in lines
+    assert "XRt1 te1 vss vss rppd w=1e-6 l=1.5e-6 m=3" in lines
+    assert "C0 te1 vss 9.3e-16" in lines
+    # parallel capacitors of any value add
+    assert "C3 tail vss 2e-15" in lines
+    assert "C5 outp outn 0.42f" in lines
+    # a capacitor of another value, or one between two branches, keeps the branches apart
+    assert "XQs1 outp vbn se1 vss npn13G2 Nx=1" in lines
+    assert "XQs2 outp vbn se2 vss npn13G2 Nx=1" in lines
+    assert "XQs3 outn vbn se3 vss npn13G2 Nx=1" in lines
+    assert "XQs4 outn vbn se4 vss npn13G2 Nx=1" in lines
+    assert removed == 2 + 2 + 2 + 1
+
+
+def test_a_capacitor_left_on_one_node_is_dropped():
+    text = ".subckt s a b vss\nC1 a a 1f\nC2 a b 2f\nC3 b a 3f\n.ends\n"
+    merged, removed = netlist.merge_parallel(text, "")
+    assert removed == 2
+    assert "C2 a b 5e-15" in merged.splitlines()
+    assert "C1" not in merged and "C3" not in merged
+
+
+def test_spice_numbers():
+    assert netlist.spice_number("0.31fF") == pytest.approx(0.31e-15)
+    assert netlist.spice_number("2e-15") == pytest.approx(2e-15)
+    assert netlist.spice_number("1.5p") == pytest.approx(1.5e-12)
+    assert netlist.spice_number("2Meg") == pytest.approx(2e6)
+    assert netlist.spice_number("3m") == pytest.approx(3e-3)
+    for text in ("{cw}", "1f*2", "", "f1"):
+        assert netlist.spice_number(text) is None
+    assert netlist.capacitor_parts("C1 a b {cw}".split()) is None
+    assert netlist.capacitor_parts("C1 a b 1f m=2".split()) is None
+
+
+@needs_ngspice
+def test_joined_extracted_branches_give_the_same_operating_point_and_transient(tmp_path):
+    header = spice.corner_header("typical")
+    text = EXTRACTED.read_text()
+    joined = netlist.merge_parallel(netlist.join_parallel_branches(text, header)[0], header)[0]
+    assert_same_response(tmp_path, BENCH.replace("two_pairs", "two_extracted_pairs"), text, joined)
