@@ -14,6 +14,10 @@ PAD = "150f"
 WORD_SAMPLES = 256
 LEAD_IN = 16
 MAX_STEP = "2p"
+# The bench's drivers set no breakpoints. A breakpoint at each of their corners (about 1,500 in
+# a lane run) cut the next step to 0.2 ps and cost about a third of the transient's timepoints,
+# while the corners crossed inside 2 ps steps left every captured code as it was at every corner.
+SOURCE_BREAKPOINTS = False
 CLOCK_START = -sources.EDGE_TIME / 2
 # Not named as any run, because a run writes its deck to its own name and the nodeset
 # attempts include this file.
@@ -336,7 +340,8 @@ class Lane:
         for name, delay in (("i", 0.0), ("q", period / 4))[:2 if quadrature else 1]:
             text += sources.clock_pwl(f"vc{name}", stop, self.clock_swing, self.clock_cm,
                                       delay=first_edge + delay, ppm=PPM,
-                                      positive=f"ck{name}p_s", negative=f"ck{name}n_s")
+                                      positive=f"ck{name}p_s", negative=f"ck{name}n_s",
+                                      breakpoints=SOURCE_BREAKPOINTS)
         return text
 
     # TRANSIENT
@@ -348,7 +353,8 @@ class Lane:
         stop = timing["stop"]
         bits = prbs.prbs7(int(stop / UI) + 8, seed=0x7F)
         cm = self.guess_driver_cm()
-        body = "\n".join([sources.data_pwl(bits, start=timing["data_start"], idle=0, vcm=cm),
+        body = "\n".join([sources.data_pwl(bits, start=timing["data_start"], idle=0, vcm=cm,
+                                            breakpoints=SOURCE_BREAKPOINTS),
                           self.clock_sources(first_edge=timing["clock_start"], stop=stop)])
         control = "\n".join([
             f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
@@ -362,7 +368,7 @@ class Lane:
         failures = []
         for name, solver, nodeset in attempts:
             try:
-                log = spice.run(self.deck("kresta lane", body, with_solver(control, solver),
+                log = spice.run(self.deck("kresta lane", body, with_solver(control, solver, newton_first=nodeset),
                                           saved=self.captured(), nodeset=nodeset), self.folder, name)
                 self.transient_start = name
                 break
@@ -445,8 +451,15 @@ class Lane:
         return capture.check_demux(codes, outputs[0], outputs[1])
 
 
-def with_solver(control, solver):
-    return ("option klu\n" if solver == "klu" else "") + control
+def with_solver(control, solver, newton_first=False):
+    """Control lines with the solver's options ahead.
+
+    The first Newton try at the lane's operating point fails on the self-heating limiter's NaN,
+    so a KLU deck without a nodeset skips it (option noopiter) and starts at gmin stepping.
+    """
+    if solver != "klu":
+        return control
+    return "option klu\n" + ("" if newton_first else "option noopiter\n") + control
 
 
 def solve(deck_for, folder, name):

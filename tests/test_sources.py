@@ -126,3 +126,57 @@ def test_ngspice_accepts_sources(tmp_path):
     centres = 100e-12 + 62.5e-12 * (np.arange(30) + 0.5)
     assert list((np.interp(centres, time, data) > 0).astype(int)) == bits
     assert np.interp(centres, time, np.abs(data)) == pytest.approx(np.full(30, 0.8))
+
+
+def test_breakpoint_free_form_carries_the_same_corners():
+    bits = prbs7(20)
+    for make in (lambda b: sources.data_pwl(bits, vcm=1.0, breakpoints=b),
+                 lambda b: sources.quadrature_pwl(1e-9, 0.4, 1.5, delay=40e-12) if b else
+                 sources.clock_pwl("vcki", 1e-9, 0.4, 1.5, delay=40e-12, breakpoints=False)
+                 + sources.clock_pwl("vckq", 1e-9, 0.4, 1.5, delay=40e-12 + PERIOD_200PPM / 4, breakpoints=False)):
+        plain, free = sources.parse_pwl(make(True)), sources.parse_pwl(make(False))
+        assert plain.keys() == free.keys() and len(plain) >= 2
+        for name in plain:
+            keep = np.concatenate([[True], np.diff(plain[name][0]) > 0])
+            assert np.array_equal(np.array(plain[name][0])[keep], free[name][0])
+            assert np.array_equal(np.array(plain[name][1])[keep], free[name][1])
+    closing = sources.pwl_source("vx", "x", "0", [(0, 1.0), (1e-9, 1.25), (1e-9, 1.25)], breakpoints=False)
+    assert sources.parse_pwl(closing)["vx"] == ([0.0, 1e-9], [1.0, 1.25])
+    with pytest.raises(ValueError, match="steps"):
+        sources.pwl_source("vx", "x", "0", [(0, 1.0), (1e-9, 1.25), (1e-9, 1.5)], breakpoints=False)
+    text = sources.data_pwl([1, 0], breakpoints=False)
+    assert text.startswith("bdrvp drvp 0 v=pwl(time,") and "\nbdrvn drvn 0 v=pwl(time," in text
+    assert "pwl(" not in text.replace("v=pwl(time,", "")
+
+
+def test_ngspice_places_no_step_on_a_breakpoint_free_corner(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is needed for this check"
+    # the last corner falls on the stop time, which rounding puts a hair later, so the clock
+    # gets a closing point at the same printed time
+    stop = 8 * 125e-12 / 1.0002
+    times = sources.parse_pwl(sources.clock_pwl("vcki", stop, 0.4, 1.5, delay=-10e-12))["vckip"][0]
+    assert times[-1] == times[-2]
+    points = {}
+    for form in (True, False):
+        deck = ["* breakpoint check",
+                sources.clock_pwl("vcki", stop, 0.4, 1.5, delay=-10e-12, breakpoints=form),
+                "rip ckip mp 50", "rin ckin mn 50", "cp mp 0 100f", "cn mn 0 100f",
+                ".control", "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop!r} 0 2p",
+                "wrdata out.txt v(mp) v(mn)", ".endc", ".end", ""]
+        folder = tmp_path / str(form)
+        folder.mkdir()
+        (folder / ".spiceinit").write_text("set num_threads=1\n")
+        (folder / "deck.cir").write_text("\n".join(deck))
+        subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, check=True, capture_output=True)
+        points[form] = capture.read_wrdata(folder / "out.txt", ["v(mp)", "v(mn)"])
+    (time, plain), (free_time, free) = points[True], points[False]
+    assert free_time[-1] == pytest.approx(stop, rel=1e-9)
+    # 32 corners cost the plain form about 90 steps, while the free form keeps to the 2 ps cap
+    assert len(time) > len(free_time) + 60 and len(free_time) <= 520
+    assert np.max(np.diff(free_time)) <= 2.0001e-12
+    for name in plain:
+        assert np.max(np.abs(np.interp(free_time, time, plain[name]) - free[name])) < 5e-3
+    edges = capture.rising_edges(time, plain["v(mp)"], plain["v(mn)"])
+    free_edges = capture.rising_edges(free_time, free["v(mp)"], free["v(mn)"])
+    assert len(edges) == len(free_edges) >= 7
+    assert np.max(np.abs(edges - free_edges)) < 0.05e-12
