@@ -14,11 +14,6 @@ PAD = "150f"
 WORD_SAMPLES = 256
 LEAD_IN = 16
 MAX_STEP = "2p"
-# The data driver sets no breakpoints, the clocks do. Each breakpoint cuts the next step to
-# 0.2 ps. Without them on the clocks too, a lane run took a third fewer timepoints, but the
-# comparator clocks moved by 0.1 to 0.2 ps and two crossing samples of ADC 3 changed code at fast.
-DATA_BREAKPOINTS = False
-CLOCK_BREAKPOINTS = True
 CLOCK_START = -sources.EDGE_TIME / 2
 # Not named as any run, because a run writes its deck to its own name and the nodeset
 # attempts include this file.
@@ -341,8 +336,7 @@ class Lane:
         for name, delay in (("i", 0.0), ("q", period / 4))[:2 if quadrature else 1]:
             text += sources.clock_pwl(f"vc{name}", stop, self.clock_swing, self.clock_cm,
                                       delay=first_edge + delay, ppm=PPM,
-                                      positive=f"ck{name}p_s", negative=f"ck{name}n_s",
-                                      breakpoints=CLOCK_BREAKPOINTS)
+                                      positive=f"ck{name}p_s", negative=f"ck{name}n_s")
         return text
 
     # TRANSIENT
@@ -354,8 +348,7 @@ class Lane:
         stop = timing["stop"]
         bits = prbs.prbs7(int(stop / UI) + 8, seed=0x7F)
         cm = self.guess_driver_cm()
-        body = "\n".join([sources.data_pwl(bits, start=timing["data_start"], idle=0, vcm=cm,
-                                            breakpoints=CLOCK_BREAKPOINTS),
+        body = "\n".join([sources.data_pwl(bits, start=timing["data_start"], idle=0, vcm=cm),
                           self.clock_sources(first_edge=timing["clock_start"], stop=stop)])
         control = "\n".join([
             f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",

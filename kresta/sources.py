@@ -13,30 +13,8 @@ def _format(points):
     return lines
 
 
-def pwl_source(name, positive, negative, points, breakpoints=True):
-    """A PWL voltage source, or with breakpoints=False the same waveform as a B source.
-
-    A V source sets a breakpoint at each corner, after which ngspice cuts the next step to a
-    tenth of the last one. The B source form (named b... for a name v...) sets none, so its
-    corners fall inside steps of the usual size.
-    """
-    if breakpoints:
-        return "\n".join([f"{name} {positive} {negative} pwl("] + _format(points) + ["+ )"]) + "\n"
-    # A repeated corner is a zero-length segment, on which the B source's slope is NaN.
-    pairs = []
-    for time, value in points:
-        pair = (f"{time:.15g}", f"{value:.9g}")
-        if pairs and pair[0] == pairs[-1][0]:
-            if pair[1] != pairs[-1][1]:
-                raise ValueError(f"{name} steps at {pair[0]} s, which a B source cannot follow")
-            continue
-        pairs.append(pair)
-    pairs = [f"{time}, {value}" for time, value in pairs]
-    lines = [f"b{name[1:]} {positive} {negative} v=pwl(time,"]
-    for index in range(0, len(pairs), POINTS_PER_LINE):
-        last = index + POINTS_PER_LINE >= len(pairs)
-        lines.append("+ " + ", ".join(pairs[index:index + POINTS_PER_LINE]) + ("" if last else ","))
-    return "\n".join(lines + ["+ )"]) + "\n"
+def pwl_source(name, positive, negative, points):
+    return "\n".join([f"{name} {positive} {negative} pwl("] + _format(points) + ["+ )"]) + "\n"
 
 
 # DATA DRIVER
@@ -68,7 +46,7 @@ def data_levels(bits, start, idle=0, ui=UNIT_INTERVAL, edge=EDGE_TIME):
 
 
 def data_pwl(bits, start=100e-12, idle=0, vcm=0.0, swing=0.8, ui=UNIT_INTERVAL, edge=EDGE_TIME,
-             positive="drvp", negative="drvn", reference="0", breakpoints=True):
+             positive="drvp", negative="drvn", reference="0"):
     """PWL lines for vdrvp and vdrvn, the open-circuit voltages behind 50 ohm a side.
 
     Each side moves between vcm - swing/2 and vcm + swing/2, so the default gives 1.6 Vppd open
@@ -76,8 +54,8 @@ def data_pwl(bits, start=100e-12, idle=0, vcm=0.0, swing=0.8, ui=UNIT_INTERVAL, 
     """
     corners = data_levels(bits, start, idle, ui, edge)
     half = swing / 2
-    return (pwl_source("vdrvp", positive, reference, [(t, vcm + half * v) for t, v in corners], breakpoints)
-            + pwl_source("vdrvn", negative, reference, [(t, vcm - half * v) for t, v in corners], breakpoints))
+    return (pwl_source("vdrvp", positive, reference, [(t, vcm + half * v) for t, v in corners])
+            + pwl_source("vdrvn", negative, reference, [(t, vcm - half * v) for t, v in corners]))
 
 
 # CLOCKS
@@ -129,14 +107,14 @@ def clock_levels(duration, delay=0.0, frequency=CLOCK_FREQUENCY, ppm=CLOCK_PPM, 
 
 
 def clock_pwl(name, duration, swing, vcm, delay=0.0, frequency=CLOCK_FREQUENCY, ppm=CLOCK_PPM,
-              edge=EDGE_TIME, positive=None, negative=None, reference="0", breakpoints=True):
+              edge=EDGE_TIME, positive=None, negative=None, reference="0"):
     """Differential clock as two PWL sources, {name}p and {name}n, each vcm +/- swing/2."""
     corners = clock_levels(duration, delay, frequency, ppm, edge)
     half = swing / 2
     positive = positive or f"{name[1:]}p"
     negative = negative or f"{name[1:]}n"
-    return (pwl_source(f"{name}p", positive, reference, [(t, vcm + half * v) for t, v in corners], breakpoints)
-            + pwl_source(f"{name}n", negative, reference, [(t, vcm - half * v) for t, v in corners], breakpoints))
+    return (pwl_source(f"{name}p", positive, reference, [(t, vcm + half * v) for t, v in corners])
+            + pwl_source(f"{name}n", negative, reference, [(t, vcm - half * v) for t, v in corners]))
 
 
 def quadrature_pwl(duration, swing, vcm, delay=0.0, frequency=CLOCK_FREQUENCY, ppm=CLOCK_PPM,
@@ -148,13 +126,11 @@ def quadrature_pwl(duration, swing, vcm, delay=0.0, frequency=CLOCK_FREQUENCY, p
 
 
 def parse_pwl(text):
-    """Sources in PWL text, of either form, as {name: (times, values)} under their V source names."""
+    """Sources in PWL text as {name: (times, values)}."""
     sources = {}
     name = None
     for line in text.splitlines():
-        if line[:1].lower() == "b":
-            line = "v" + line[1:]
-        words = line.replace("v=pwl(time,", " ").replace("pwl(", " ").replace(")", " ").replace(",", " ").split()
+        words = line.replace("pwl(", " ").replace(")", " ").split()
         if not words:
             continue
         if words[0] == "+":
