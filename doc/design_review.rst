@@ -156,7 +156,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The plan's bench budgets came to about 110 minutes of CI on 2 cores.
      - major
      - A lane corner at most 1,300 CPU s, thresholds by a short search, and 180 CPU minutes for the whole sign-off run.
-     - Every bench prints ``cpu_s`` and ``.ci/run`` prints its wall time, the benches' CPU sum and a projection for 2 cores. With the adc bench in the sign-off run (16 mismatch samples, four corners and its fault) and the re-biased spine, the lane took 1,056, 1,006, 1,282 and 1,267 CPU s at typical, slow, cold and fast in a run of ``.ci/run`` on a clean clone on 8 cores, where the sign-off benches took 9,276 CPU s with the fault runs and the whole script 9,507 CPU s (158 CPU minutes) and 1,828 s of wall time, at least 4,753 s projected on 2 cores. The adc bench's share is about 2,400 CPU s for its samples (sample 6 took 346 s on its solver fallbacks) and about 630 s each for its corners and its fault.
+     - Every bench prints ``cpu_s`` and ``.ci/run`` prints its wall time, the benches' CPU sum and a projection for 2 cores. With the adc bench in the sign-off run (16 mismatch samples, four corners and its fault) and the re-biased spine, the lane took 1,056, 1,006, 1,282 and 1,267 CPU s at typical, slow, cold and fast in a run of ``.ci/run`` on a clean clone on 8 cores, where the sign-off benches took 9,276 CPU s with the fault runs and the whole script 9,507 CPU s (158 CPU minutes) and 1,828 s of wall time, at least 4,753 s projected on 2 cores. The adc bench's share is about 2,400 CPU s for its samples (sample 6 took 346 s on its solver fallbacks) and about 630 s each for its corners and its fault. On the extracted front end the lane took 1,427, 1,329, 1,593 and 1,699 CPU s at typical, slow, cold and fast (``signoff sim`` at each corner on commits daf58a6 and 70ab660, three runs at a time at a load of 7 to 18 on 8 cores), so the bar is not met and stands in ``signoff/pending``.
    * - P5
      - The plan listed per-ADC dividers, captured a 250 MHz stream on one 125 MHz edge, and let the PRBS checker lock on zeros.
      - minor

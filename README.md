@@ -34,6 +34,8 @@ Every figure is from the schematic: no block has been drawn yet. The lane figure
 
 These lane figures come from the clean-clone run of `.ci/run`, with each ADC's clock spine and ADC 0's first 1:2 clock AC-coupled and re-biased (design review L5) and the follower tails' collectors behind 125 ohm. At typical the AMI eye sits one decision level below the transistor eye, so `ami_agreement` is not met there and stands on the pending list. The capture setup at slow is under the 25 ps that the design review asks for. It is on the pending list, with the repair that was built but is not in the lane yet. The rl bench (`benches/rl.py`, `signoff sim` on commit e4046c8, schematic, pads included) reads a worst return loss of 12.23, 11.79, 11.82 and 12.53 dB at typical, slow, cold and fast, against the 9 dB row, which is judged on the extracted layout once it is drawn.
 
+With the drawn front end taken from its extraction in place of its schematic (`signoff sim` at each corner on daf58a6 and 70ab660, extracted), the lane keeps 0 errors over 240 bits at every corner, but its inner eye at slow falls to 20.13 mV, because the CTLE outputs carry about 120 fF of wiring each against the 15 fF assumed, and its CPU time is 1,427, 1,329, 1,593 and 1,699 s at typical, slow, cold and fast on a loaded machine. Both stand on the pending list, and the figures are in the datasheet.
+
 The adc bench (`benches/adc.py`, schematic) measures one flash ADC's seven clocked thresholds at the follower input, with the front end, the ADC's clock driver and its next stages, and runs a memory test of the comparators (`doc/sizing/flash_adc.md`). The corner figures are on nominal devices, and the mismatch figure is the worst of 16 fixed-seed samples at typical, all from the clean-clone run of `.ci/run` (`signoff run`), schematic.
 
 | figure | typical | slow | cold | fast | specification |

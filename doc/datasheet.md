@@ -69,6 +69,41 @@ At typical the AMI eye sits one decision level (about half an LSB) below the tra
 
 The AMI comparison runs the IBIS-AMI library with the lane's own front-end response (a vector fit of its ac sweep), its per-ADC thresholds, its start phase and its bits, coefficients preset to the lane's and frozen, and no noise or jitter, since the transistor transient has none (`doc/model.md`).
 
+### Lane on the extracted front end
+
+These runs take the drawn front end from its extraction (capacitance only, flat, 1,047 wiring capacitors) and every other block from its schematic. Each comes from `signoff sim signoff/kresta.toml lane --corner CORNER --out build/lane_ext_CORNER -j 1`, on commit 70ab660 at slow, cold and fast and on daf58a6 at typical, whose decks are the same. They ran on the shared machine at a load of 7 to 18 on 8 cores, three lane runs at a time.
+
+| figure | typical | slow | cold | fast | specification |
+|---|---|---|---|---|---|
+| bit errors | 0 | 0 | 0 | 0 | 0 |
+| bits counted against the bits sent | 240 | 240 | 240 | 240 | at least 127 |
+| lead-in bits | 16 | 16 | 16 | 16 | at most 32 |
+| channel loss at 8 GHz | 14.23 dB | 14.23 dB | 14.23 dB | 14.23 dB | at least 14 dB |
+| inner eye after the DFE | 96.53 mV | 20.13 mV | 57.01 mV | 80.31 mV | at least 75 mV (at slow) |
+| AMI inner eye on the same run (model) | 96.63 mV | 70.26 mV | 108.20 mV | 78.74 mV |  |
+| AMI eye against the transistor eye | 0.10% | 248.95% | 89.80% | 1.96% | at most 20% |
+| ADC 0 first 1:2 against encoder codes | no mismatch | no mismatch | no mismatch | no mismatch |  |
+| capture setup and hold at ADC 0's first 1:2 | 26.4 and 75.2 ps | 14.3 and 78.4 ps | 19.3 and 76.0 ps | 33.6 and 73.5 ps |  |
+| sampling phase at the first counted word | 0.268 UI | 0.273 UI | 0.270 UI | 0.263 UI | a quarter UI |
+| main cursor and first post-cursor at the ADC input | 121.1 and 36.6 mV | 112.9 and 47.0 mV | 127.3 and 44.4 mV | 119.1 and 28.0 mV |  |
+| clock delay to ADC 0's comparator clock | 15.5 ps | 20.3 ps | 18.2 ps | 12.2 ps |  |
+| highest Vce and lowest tail Vce at the operating point | 1.45 and 0.58 V | 1.34 and 0.55 V | 1.29 and 0.42 V | 1.58 and 0.64 V | at most 1.6 V and at least 0.4 V |
+| npn13G2 instances after merging, equations | 1,244, 18,634 | 1,244, 18,634 | 1,244, 18,634 | 1,244, 18,634 |  |
+| transient timepoints and iterations | 14,387 and 57,157 | 14,699 and 53,934 | 14,521 and 70,332 | 14,402 and 70,486 |  |
+| CPU time of the run | 1,427 s | 1,329 s | 1,593 s | 1,699 s | at most 1,300 s |
+
+Every run decided its 240 counted bits without error. The inner eye at slow misses the 75 mV row, and the AMI comparison misses its 20% at slow and cold while it meets it at typical and fast. The extraction puts 119.2 and 124.7 fF of wiring on the CTLE outputs ctlp and ctln, against the schematic's estimate of 15 fF a side. From pad to ADC 0 the front end at slow loses 6.46 dB at 8 GHz against 3.11 dB on the schematic (1.97 against 0.81 dB at 4 GHz), so the main cursor falls and the first post-cursor grows. The AMI model on the same response, with the same thresholds and coefficients, reads 70.26 mV at slow, so the model sees the closing too, though less of it. The front end is not mended here (failure notes).
+
+### Run cost
+
+The transient takes about nine tenths of a lane run, and its cost is set by the 2 ps step cap, the breakpoints of the bench's drivers and about four Newton iterations a timepoint. We compare runs by timepoints and iterations, which the bench prints for each deck, because the CPU time moves with the machine's load. In the typical run on the schematic (`python3 benches/lane.py --corner typical` on commit 3acb3d9, load 10 to 13) the transient took 14,393 timepoints and 56,034 iterations, of which 6,800 steps ran at the cap. After each of the 1,524 corners of the PWL drivers ngspice cut the step to 0.2 ps and doubled it back, which made about a third of the timepoints. Device loads took 66% of the transient's time and KLU's factorisation 18%.
+
+- Every KLU operating point without a nodeset (the ac deck, the clock delay deck and the transient) skips the first Newton try with `option noopiter`. That try always used its 100 iterations and failed on the self-heating limiter's NaN, at every corner in all four decks, and gmin stepping starts afresh after it. The transient that follows is the same to the last digit: at fast a run on the schematic (`python3 benches/lane.py --corner fast`, the decks of 70ab660 with the front-end schematic of c11942e) read every code, edge and encoder output of the four ADCs as the run before (0.000 ps, 0.00 mV), with 70,474 iterations against 70,575. This saves about 300 iterations a run, under 1%.
+- The drivers keep their breakpoints. Without them on the data and the clocks a typical run on the schematic (the decks of be37f84 with the front-end schematic of c11942e) took 9,543 timepoints and 43,975 iterations, a third and a fifth fewer, but at fast two crossing codes of ADC 3 changed (failure notes).
+- Joining identical branches and merging exact duplicates leaves 1,174 npn13G2 in the schematic lane. On the extracted front end the join finds 25 nets instead of 95 and the lane keeps 1,244 npn13G2 and 18,634 equations against 17,487. The 80 tail units of the CTLE and the followers stay apart, because each unit's emitter net carries its own coupling to its neighbours and to floating metal. Equal capacitors to the same node would not stop a join, and parallel capacitors are added into one.
+
+On the extracted front end the lane's CPU time was over 1,300 s at every corner in these runs, and the transient alone took 1,221 to 1,557 s, so `lane_cpu_budget` stays on the pending list. At cold the extracted lane's transient took 14,521 timepoints against 14,623 on the schematic (`signoff sim` on c11942e), so the extra equations and the load, not the step count, make the difference.
+
 ![eye at ADC 0 input](figures/lane_eye.png)
 ![training](figures/training.png)
 ![decision values](figures/decisions.png)
