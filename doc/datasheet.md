@@ -99,7 +99,7 @@ Every run decided its 240 counted bits without error. The inner eye at slow miss
 The transient takes about nine tenths of a lane run, and its cost is set by the 2 ps step cap, the breakpoints of the bench's drivers and about four Newton iterations a timepoint. We compare runs by timepoints and iterations, which the bench prints for each deck, because the CPU time moves with the machine's load. In the typical run on the schematic (`python3 benches/lane.py --corner typical` on commit 3acb3d9, load 10 to 13) the transient took 14,393 timepoints and 56,034 iterations, of which 6,800 steps ran at the cap. After each of the 1,524 corners of the PWL drivers ngspice cut the step to 0.2 ps and doubled it back, which made about a third of the timepoints. Device loads took 66% of the transient's time and KLU's factorisation 18%.
 
 - Every KLU operating point without a nodeset (the ac deck, the clock delay deck and the transient) skips the first Newton try with `option noopiter`. That try failed on the self-heating limiter's NaN at every corner in all four decks, after 100 iterations in the lane's, and gmin stepping starts afresh after it. The transient that follows is the same to the last digit: at fast a run on the schematic (`python3 benches/lane.py --corner fast`, the decks of 70ab660 with the front-end schematic of c11942e) read every code, edge and encoder output of the four ADCs as the run before (0.000 ps, 0.00 mV), with 70,474 iterations against 70,575. This saves about 300 iterations a run, under 1%.
-- The drivers keep their breakpoints. Without them on the data and the clocks a typical run on the schematic (the decks of be37f84 with the front-end schematic of c11942e) took 9,543 timepoints and 43,975 iterations, a third and a fifth fewer, but at fast two crossing codes of ADC 3 changed (failure notes).
+- The drivers keep their breakpoints. Without them on the data and the clocks a typical run on the schematic (the decks of be37f84 with the front-end schematic of c11942e) took 9,543 timepoints and 43,975 iterations, a third and a fifth fewer, but at fast two crossing codes of ADC 3 changed (failure notes). With only the data driver free of breakpoints a fast run kept every code and took 6% fewer timepoints and 5% fewer iterations, and it was not run at the other corners.
 - Joining identical branches and merging exact duplicates leaves 1,174 npn13G2 in the schematic lane. On the extracted front end the join finds 25 nets instead of 95 and the lane keeps 1,244 npn13G2 and 18,634 equations against 17,487. The 80 tail units of the CTLE and the followers stay apart, because each unit's emitter net carries its own coupling to its neighbours and to floating metal. Equal capacitors to the same node would not stop a join, and parallel capacitors are added into one.
 
 On the extracted front end the lane's CPU time was over 1,300 s at every corner in these runs, and the transient alone took 1,221 to 1,557 s, so `lane_cpu_budget` stays on the pending list. At cold the extracted lane's transient took 14,521 timepoints against 14,623 on the schematic (`signoff sim` on c11942e), so the step count does not explain the difference.

@@ -68,7 +68,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **KLU operating point with the demultiplexer re-bias.** With demux_cml's clock AC-coupled, the lane's operating point failed under KLU at cold (gmin and source stepping) in the ac deck and in the transient, while the comparator spine alone had converged. The sparse solver solved the ac deck in 110 CPU s. In operating-point runs of the transient deck, KLU converged at all four corners once each first 1:2's ref, clkp and clkn started at 0.6 vcc, and failed at cold with ref alone. Every lane deck now starts these nodes there, as it starts the bandgap core.
 - **Fallback decks included themselves.** The transient's fallback runs included the operating point's nodeset from lane_nodeset.sp, the file to which the first fallback run also writes its own deck. Each fallback deck then included itself, and ngspice stopped on a segmentation fault with an empty log. The nodeset file now has a name that no run takes (op_nodeset.inc).
 - **Every npn13G2 operating point starts on NaN.** Even a single npn13G2 on a resistor prints that the self-heating temperature limiter received NaN in its first iteration and needs gmin stepping. KLU has no absolute pivot tolerance, and on the lane its gmin stepping fails at some corners and not at others, on small changes of the netlist. The bias block alone fails under KLU at slow, and small changes to it (the vbg buffer, the vbn loop or the start-up taken out, a 10 Gohm shunt on every node) each let it converge, so no single part is at fault. Every deck that holds the bias block now starts the bandgap core near its working state (ref, core and the start-up node), and the sparse solver stays the fallback.
-- **Breakpoint-free drivers.** Each corner of a PWL driver is a breakpoint, after which ngspice cuts the next step to a tenth of the last one (0.2 ps), and the lane's 1,524 corners, four fifths of them the clocks', made about a third of the transient's 14,393 timepoints at typical. Written as B sources with the same corners, which set no breakpoints, the data and clock drivers took a run at typical to 9,543 timepoints and 43,975 iterations against 57,056, with every code of the four ADCs unchanged. At fast the comparator clock edges moved by 0.12 to 0.20 ps, and two crossing samples of ADC 3 read 3 for 4 and 4 for 3, so they lie at its 0 mV threshold. The decided bits stayed error-free, but the decision values of 66 of the 256 decided bits changed and the inner eye moved from 128.32 to 154.70 mV. The eye at fast therefore hangs on samples at a threshold, which may be what moved it from 151.3 to 128.2 mV with the re-biased spine; that was not checked. The first B form also stopped the clock delay deck with a time step too small 1 ps before its end, on a closing point that repeated the clock's last corner, where the B source's slope is NaN. The drivers keep their breakpoints. A run with only the data driver free of them was not made.
+- **Breakpoint-free drivers.** Each corner of a PWL driver is a breakpoint, after which ngspice cuts the next step to a tenth of the last one (0.2 ps), and the lane's 1,524 corners, four fifths of them the clocks', made about a third of the transient's 14,393 timepoints at typical. Written as B sources with the same corners, which set no breakpoints, the data and clock drivers took a run at typical to 9,543 timepoints and 43,975 iterations against 57,056, with every code of the four ADCs unchanged. At fast the comparator clock edges moved by 0.12 to 0.20 ps, and two crossing samples of ADC 3 read 3 for 4 and 4 for 3, so they lie at its 0 mV threshold. The decided bits stayed error-free, but the decision values of 66 of the 256 decided bits changed and the inner eye moved from 128.32 to 154.70 mV. The eye at fast therefore hangs on samples at a threshold, which may be what moved it from 151.3 to 128.2 mV with the re-biased spine; that was not checked. The first B form also stopped the clock delay deck with a time step too small 1 ps before its end, on a closing point that repeated the clock's last corner, where the B source's slope is NaN. With only the data driver free of them, a fast run took 13,432 timepoints and 66,957 iterations against 14,347 and 70,575, with every code of the four ADCs and the inner eye unchanged, but the other corners were not run, so the drivers keep their breakpoints.
 - **Inner eye at slow on the extracted front end.** With the drawn front end the lane at slow kept 0 errors over 240 bits but gave an inner eye of 20.13 mV against the 75 mV row, and the AMI model on the same response 70.26 mV. The extraction puts 119.2 and 124.7 fF of wiring on the CTLE outputs ctlp and ctln (64.2 and 60.8 fF to vss, 36.1 fF between them), where the schematic carried a 15 fF estimate a side. From pad to ADC 0 the front end at slow then loses 1.97 dB at 4 GHz and 6.46 dB at 8 GHz, against 0.81 and 3.11 dB on the schematic, so its main cursor falls from 126.8 to 112.9 mV and its first post-cursor rises from 38.8 to 47.0 mV. It is not mended: the CTLE output routing, or the load resistors and peaking that assume 15 fF, must change.
 
 ## Logic
