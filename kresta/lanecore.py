@@ -79,6 +79,7 @@ class Lane:
         self.seed = seed
         self.clock_cm = vdd - 1.0
         self.clock_swing = 0.5
+        self.effort = {}
 
     # PROBED CLOCKS
     # A behavioural flash ADC or demux_cml has no coupling, so its own pins stand in.
@@ -186,12 +187,14 @@ class Lane:
             *differences,
             "set wr_singlescale", "set wr_vecnames",
             "wrdata ac.txt " + " ".join(pairs),
+            "rusage all",
             "setplot op1",
             "print all > op.txt",
         ])
         log, self.op_solver = solve(lambda solver: self.deck("kresta lane operating point", body,
                                                             with_solver(control, solver)),
                                     self.folder, "operating_point")
+        self.effort["operating point and ac"] = spice.effort(log)
         self.response_grid = (points, step)
         voltages = read_print_all(self.folder / "op.txt")
         self.voltages = voltages
@@ -335,11 +338,13 @@ class Lane:
             f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
             "set wr_singlescale", "set wr_vecnames",
             "wrdata clock_delay.txt v(ckip_s) v(ckin_s) " + " ".join(f"v({name})" for name in [*pins, *probes]),
+            "rusage all",
         ])
-        solve(lambda solver: "\n".join(["kresta clock delay", ".include header.spice",
+        log, _ = solve(lambda solver: "\n".join(["kresta clock delay", ".include header.spice",
                                          ".include cells.spice", body, ".control",
                                          with_solver(control, solver), ".endc", ".end", ""]),
               self.folder, "clock_delay")
+        self.effort["clock delay"] = spice.effort(log)
         times, vectors = capture.read_wrdata(self.folder / "clock_delay.txt")
         source = capture.rising_edges(times, vectors["v(ckip_s)"], vectors["v(ckin_s)"])
         edges = capture.rising_edges(times, vectors[f"v({pins[0]})"], vectors[f"v({pins[1]})"])
@@ -399,6 +404,7 @@ class Lane:
             f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
             "set wr_singlescale", "set wr_vecnames",
             "wrdata lane.txt " + " ".join(f"v({name})" for name in self.captured()),
+            "rusage all",
         ])
         attempts = [("lane", "klu", False)]
         if (self.folder / NODESET_FILE).exists():
@@ -406,14 +412,15 @@ class Lane:
         failures = []
         for name, solver, nodeset in attempts:
             try:
-                spice.run(self.deck("kresta lane", body, with_solver(control, solver), saved=self.captured(),
-                                    nodeset=nodeset), self.folder, name)
+                log = spice.run(self.deck("kresta lane", body, with_solver(control, solver, newton_first=nodeset),
+                                          saved=self.captured(), nodeset=nodeset), self.folder, name)
                 self.transient_start = name
                 break
             except spice.SpiceError as error:
                 failures.append(str(error))
         else:
             raise spice.SpiceError("lane transient failed every way: " + "; ".join(failures))
+        self.effort["transient"] = spice.effort(log)
         self.sent = bits
         return capture.read_wrdata(self.folder / "lane.txt")
 
@@ -536,8 +543,15 @@ def aperture_from(offsets, decided):
     return float((latest_high + earliest_low) / 2)
 
 
-def with_solver(control, solver):
-    return ("option klu\n" if solver == "klu" else "") + control
+def with_solver(control, solver, newton_first=False):
+    """Control lines with the solver's options ahead.
+
+    The first Newton try at the lane's operating point fails on the self-heating limiter's NaN,
+    so a KLU deck without a nodeset skips it (option noopiter) and starts at gmin stepping.
+    """
+    if solver != "klu":
+        return control
+    return "option klu\n" + ("" if newton_first else "option noopiter\n") + control
 
 
 def solve(deck_for, folder, name):

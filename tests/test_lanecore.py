@@ -302,3 +302,13 @@ def test_aperture_refuses_steps_it_cannot_place(damage):
         decided = decided[:-1]
     with pytest.raises(spice.SpiceError):
         lanecore.aperture_from(offsets, decided)
+
+
+def test_solver_counts_come_from_the_last_rusage_listing():
+    log = ("Total iterations = 10\nCircuit Equations = 4\nTransient timepoints = 0\n"
+           "Total analysis time (seconds) = 0.5\n"
+           "Total iterations = 57056\nCircuit Equations = 17487\nTransient timepoints = 14393\n"
+           "Total analysis time (seconds) = 1464.79\nTransient iterations = 56034\n")
+    counts = spice.effort(log)
+    assert counts == {"equations": 17487, "iterations": 57056, "timepoints": 14393, "analysis_s": 1464.79}
+    assert all(np.isnan(value) for value in spice.effort("no listing").values())
