@@ -175,13 +175,13 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - M2
      - The adc bench's 1.5 ns ramp read about 2 mV of its own lag as threshold error (±153.4 mV against ±151.33 mV from DC operating points at typical).
      - serious
-     - Thresholds from levels held until the taps settle, read at the taps.
-     - The adc bench's DC agreement test: with nominal devices the bench agrees with a DC deck within 0.2 mV at every threshold.
+     - Thresholds from DC operating points of the whole bench with every master held in track, read at the taps too. Held levels were tried and dropped, because each preamp pair's self-heating keeps about 2 mV of the previous input with a time constant of about 12 ns.
+     - ``tests/test_adc_dc.py``: with nominal devices at typical the bench agrees with ``benches/unit/adc_dc_thresholds.sp`` within 0.2 mV at every threshold (within 0.001 mV at commit 8b56848, schematic).
    * - M3
      - The memory test measured the ladder's own ISI (41 mV left at the outer taps 62.5 ps after a 351 mV step), which no comparator can pass, and the model left that ISI out.
      - serious
-     - Each decision is judged against the comparator's own tap difference at its aperture, with the drive predistorted on it. The model's front end is fitted at each ADC's comparator inputs.
-     - The adc bench's memory figure at every corner, and ``ami_agreement`` at every corner in the lane bench.
+     - Each decision is judged against the comparator's own tap difference at its clock crossing, with small samples aimed at ±1 and ±3 mV there, and the comparator's memory is fitted. The model gives each comparator its own tap filter and samples at the comparators' measured aperture.
+     - The adc bench's ``memory_mv`` at every corner, which misses the 1 mV aim (``review_l2_comparator_memory``), and ``ami_agreement`` at every corner in the lane bench, which is not met on the extracted front end (``kresta:spec:ami_agreement``).
    * - M4
      - Binary is still formed ahead of any latch, and ADC 0's first 1:2 captures with 14.7 ps of setup at slow against 25 ps.
      - serious
