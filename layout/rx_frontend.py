@@ -21,7 +21,11 @@ TRACK_OFFSET = 1.0              # first track centre beyond the unit's edge
 BUS_GAP = 3.0                   # between the p and n buses of a pair, against coupling
 INPUT_WIDTH = 1.0               # Metal5 input route
 TRUNK_WIDTH = 1.0
+COLLECTOR_WIDTH = 0.6           # CTLE collector trunks on Metal5
 ROW_GAP = 1.5
+FACING_GAP = 1.0                # between follower rows that share their buses
+OVER_CELL = 2.0                 # track over a unit, from its centre, just past the contact strip
+OVER_CELL_OUTER = 3.2           # second track over a unit, on Metal4 or Metal5
 VTERM_WIDTH = 2.0
 
 TERMINATION = (10.0, 1.67)      # rppd w, l
@@ -134,12 +138,13 @@ class Drawing:
         self.cell.add(gdstk.rectangle((x - size / 2, y - size / 2), (x + size / 2, y + size / 2),
                                       layer=number, datatype=datatype))
 
-    def track(self, net, y, x0, x1):
-        self.horizontal("M3", y, x0, x1)
+    def track(self, net, y, x0, x1, layer="M3"):
+        self.horizontal(layer, y, x0, x1)
 
-    def tap_trunk(self, net, x, y):
-        self.trunks.setdefault((net, x), []).append(y)
-        self.stack(x, y, "M3", "M4")
+    def tap_trunk(self, net, x, y, low="M3", high="M4"):
+        self.trunks.setdefault((net, x, high), []).append(y)
+        if low != high:
+            self.stack(x, y, low, high)
 
 
 # ROW OF UNITS
@@ -152,6 +157,11 @@ def interleave(count):
     return ["p" if index % 4 in (0, 3) else "n" for index in range(count)]
 
 
+def side_span(columns, sides, side):
+    chosen = [x for x, unit in zip(columns, sides) if unit == side]
+    return min(chosen), max(chosen)
+
+
 def track_y(y0, flip, side, order):
     sign = -1 if flip else 1
     if side == "collector":
@@ -159,8 +169,10 @@ def track_y(y0, flip, side, order):
     return y0 - sign * (-NPN_BOTTOM + TRACK_OFFSET + order * TRACK_PITCH)
 
 
-def draw_units(drawing, y0, flip, columns, sides, collector, emitter, base, tracks):
-    """tracks: net -> world y; emitter None puts a tail resistor on the unit's emitter."""
+def draw_units(drawing, y0, flip, columns, sides, collector, emitter, base, tracks, levels=None):
+    """tracks: net -> world y; levels: net -> metal of its track if not Metal3; emitter None puts a
+    tail resistor on the unit's emitter."""
+    levels = levels or {}
     sign = -1 if flip else 1
     resistor = drawing.resistors[("rppd",) + TAIL_RESISTOR]
     for x, side in zip(columns, sides):
@@ -169,7 +181,7 @@ def draw_units(drawing, y0, flip, columns, sides, collector, emitter, base, trac
         # collector, Metal1 strap
         y_track = tracks[collector[side]]
         drawing.rect("M1", x - 0.9, y0 + sign * COLLECTOR_Y, x - 0.4, y_track)
-        drawing.stack(x - 0.65, y_track, "M1", "M3")
+        drawing.stack(x - 0.65, y_track, "M1", levels.get(collector[side], "M3"))
 
         # base, Metal1 strap
         # Off centre, and on the other side in a flipped row, so that facing rows do not short
@@ -256,11 +268,11 @@ def build(gds_path):
     drawing.rect("TM1", -vterm_x - VTERM_WIDTH / 2, vterm_bar_y - 0.9, vterm_x + VTERM_WIDTH / 2, vterm_bar_y + 0.9)
 
     # INPUT PAIR
-    # Two rows face each other across the base buses, so each bus serves sixteen bases. The
-    # collector tracks lie outermost, with the emitter tracks between them, to keep ctlp and
-    # ctln apart.
+    # Two rows face each other across the base buses, so each bus serves sixteen bases. ctlp runs
+    # over the units on Metal3 and ctln over them on a higher metal, so the collector straps stay
+    # short. The emitter tracks lie outside.
     input_columns = unit_columns(CTLE_UNITS, INPUT_PITCH)
-    upper_y = termination_low - 2.0 - TRACK_OFFSET - 3 * TRACK_PITCH - NPN_TOP - 0.5
+    upper_y = termination_low - 2.0 - TRACK_OFFSET - TRACK_PITCH - NPN_TOP - 0.5
     inp_y = upper_y + NPN_BOTTOM - TRACK_OFFSET
     inn_y = inp_y - BUS_GAP
     lower_y = inn_y - TRACK_OFFSET + NPN_BOTTOM
@@ -274,12 +286,21 @@ def build(gds_path):
     load_x = (2 * FOLLOWER_UNITS - 1) / 2 * INPUT_PITCH + NPN_HALF_WIDTH + 3.0 + LOAD[0] / 2
     upper_sides = interleave(CTLE_UNITS)
     lower_sides = ["n" if side == "p" else "p" for side in upper_sides]
-    for row_y, flip, sides in ((upper_y, False, upper_sides), (lower_y, True, lower_sides)):
-        tracks = {net: track_y(row_y, flip, "collector", order)
-                  for order, net in enumerate(("ctlp", "emitp", "emitn", "ctln"))}
+    # The upper row's ctln stays on Metal4, because the Metal5 input route crosses it.
+    for row_y, flip, sides, level in ((upper_y, False, upper_sides, "M4"), (lower_y, True, lower_sides, "M5")):
+        up = -1 if flip else 1
+        tracks = {net: track_y(row_y, flip, "collector", order) for order, net in enumerate(("emitp", "emitn"))}
+        tracks.update(ctlp=row_y + up * OVER_CELL, ctln=row_y + up * OVER_CELL_OUTER)
         tracks.update(inp=inp_y, inn=inn_y)
-        draw_units(drawing, row_y, flip, input_columns, sides, collector, emitter, base, tracks)
-        for net, sign, trunk in (("ctlp", -1, ctl_x), ("ctln", 1, ctl_x), ("emitp", -1, emit_x), ("emitn", 1, emit_x)):
+        draw_units(drawing, row_y, flip, input_columns, sides, collector, emitter, base, tracks, {"ctln": level})
+        # collector tracks end at their last unit
+        left, _ = side_span(input_columns, sides, "p")
+        _, right = side_span(input_columns, sides, "n")
+        drawing.track("ctlp", tracks["ctlp"], -ctl_x - COLLECTOR_WIDTH / 2, right - 0.4)
+        drawing.tap_trunk("ctlp", -ctl_x, tracks["ctlp"], "M3", "M5")
+        drawing.track("ctln", tracks["ctln"], left - 0.9, ctl_x + COLLECTOR_WIDTH / 2, level)
+        drawing.tap_trunk("ctln", ctl_x, tracks["ctln"], level, "M5")
+        for net, sign, trunk in (("emitp", -1, emit_x), ("emitn", 1, emit_x)):
             reach = trunk + 0.6
             x0, x1 = (-reach, input_right) if sign < 0 else (input_left, reach)
             drawing.track(net, tracks[net], x0, x1)
@@ -340,6 +361,8 @@ def build(gds_path):
     # FOLLOWERS
     # Two follower rows face each other across one pair of ctlp and ctln buses, so the CTLE
     # collectors carry two bus pairs rather than four. Each follower row has its tail row beside it.
+    # The rows stand 1 um apart and each bus runs over the base edge of one row, so every base
+    # strap is short.
     assert FOLLOWER_PAIRS % 2 == 0
     follower_columns = unit_columns(2 * FOLLOWER_UNITS, INPUT_PITCH)
     follower_left = follower_columns[0] - 1.5
@@ -393,22 +416,24 @@ def build(gds_path):
         upper_tails = tail_row(upper, upper_tail_y)
         bottom = upper_tails["vss"]
         upper_y = bottom - ROW_GAP - TRACK_OFFSET - 2 * TRACK_PITCH - NPN_TOP
-        ctlp_y = track_y(upper_y, False, "base", 0)
-        ctln_y = ctlp_y - BUS_GAP
+        lower_y = upper_y + 2 * NPN_BOTTOM - FACING_GAP
+        ctlp_y = upper_y - OVER_CELL
+        ctln_y = lower_y + OVER_CELL
         upper_tracks = follower_row(upper, upper_y, False, {"ctlp": ctlp_y, "ctln": ctln_y})
 
         # lower follower row facing up, then its tail row
-        lower_y = ctln_y - TRACK_OFFSET + NPN_BOTTOM
         lower_tracks = follower_row(lower, lower_y, True, {"ctlp": ctlp_y, "ctln": ctln_y})
         lower_tail_y = lower_tracks[f"out{lower}n"] - 6.0 - TRACK_OFFSET - TRACK_PITCH - NPN_TOP
         lower_tails = tail_row(lower, lower_tail_y)
 
         # shared CTLE buses, with the CTLE loads beside the first pair
         reach = load_x + 0.5 if upper == 0 else 0.0
-        drawing.track("ctlp", ctlp_y, -max(reach, ctl_x + 0.5, -follower_left), follower_right)
-        drawing.track("ctln", ctln_y, follower_left, max(reach, ctl_x + 0.5, follower_right))
-        drawing.tap_trunk("ctlp", -ctl_x, ctlp_y)
-        drawing.tap_trunk("ctln", ctl_x, ctln_y)
+        p_left, p_right = side_span(follower_columns, interleave(2 * FOLLOWER_UNITS), "p")
+        n_left, n_right = side_span(follower_columns, interleave(2 * FOLLOWER_UNITS), "n")
+        drawing.track("ctlp", ctlp_y, -max(reach, ctl_x + 0.5, -p_left + 0.7), p_right + 0.7)
+        drawing.track("ctln", ctln_y, n_left - 0.7, max(reach, ctl_x + 0.5, n_right + 0.7))
+        drawing.tap_trunk("ctlp", -ctl_x, ctlp_y, "M3", "M5")
+        drawing.tap_trunk("ctln", ctl_x, ctln_y, "M3", "M5")
         if upper == 0:
             for sign, net in ((-1, "ctlp"), (1, "ctln")):
                 body_y = upper_y - LOAD[1] / 2
@@ -474,10 +499,11 @@ def build(gds_path):
         drawing.vertical("TM1", sign * vterm_x, caps_top - 5.0, vterm_bar_y, VTERM_WIDTH)
 
     # TRUNKS
-    for (net, x), points in drawing.trunks.items():
-        drawing.vertical("M4", x, min(points) - 0.3, max(points) + 0.3, TRUNK_WIDTH)
+    for (net, x, layer), points in drawing.trunks.items():
+        width = COLLECTOR_WIDTH if net in ("ctlp", "ctln") else TRUNK_WIDTH
+        drawing.vertical(layer, x, min(points) - width / 2, max(points) + width / 2, width)
     for net in ("vcc", "vbn", "vss"):
-        points = drawing.trunks[(net, -lane[net])]
+        points = drawing.trunks[(net, -lane[net], "M4")]
         drawing.label("M4", net, -lane[net], min(points))
 
     library.add(top, *top.dependencies(True))
