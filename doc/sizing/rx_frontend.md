@@ -120,37 +120,48 @@ The differential axis is vertical, with p-side resistors and trunks on the left 
 
 - inp and inn enter at the top edge on Metal5, 7.4 um either side of the axis, and drop over the termination to the CTLE base buses.
 - The two termination legs are mirror images about the axis, with their VTERM ends joined by a TopMetal1 bar.
-- The CTLE pair is two rows of eight units at 7.4 um pitch that face each other across the base buses. The upper row reads p n n p p n n p and the lower row its inverse, so both sides share one centroid. The inp and inn buses are Metal3, 58 um long and 3 um apart. Each row's collector tracks lie outermost (ctlp, emitp, emitn, ctln), so ctlp and ctln are not neighbours.
+- The CTLE pair is two rows of eight units at 7.4 um pitch that face each other across the base buses. The upper row reads p n n p p n n p and the lower row its inverse, so both sides share one centroid. The inp and inn buses are Metal3, 58 um long and 3 um apart. ctlp runs over the units on Metal3, just past their collector contacts, and ctln over them 1.2 um further out, on Metal4 in the upper row (which the Metal5 input route crosses) and on Metal5 in the lower row. The emitter tracks lie outside the units. Each collector track ends at its last unit.
 - The series degeneration resistors sit either side of the axis and the RC degeneration (cap_cmim and rppd) on it.
 - The CTLE tails follow in one row of 16 units at 9 um pitch, interleaved p n n p, each tail unit with its own emitter resistor beside it.
-- The followers come as two groups of four rows: a tail row, a follower row, a second follower row facing the first across one shared pair of ctlp and ctln buses (3 um apart), and its tail row. Follower rows hold 16 units at 7.4 um pitch and tail rows 16 at 9 um, all interleaved p n n p.
-- The CTLE collectors reach the follower buses on Metal4 trunks 28.4 um either side of the axis. The CTLE loads sit at the ends of the first follower pair, and each follower pair's tail collector resistors at the block's sides beside its tail row.
+- The followers come as two groups of four rows: a tail row, a follower row, a second follower row facing the first 1 um away, and its tail row. The two facing rows share one pair of ctlp and ctln buses on Metal3. The ctlp bus runs over the base edge of the upper row and the ctln bus over that of the lower row, 3.66 um apart, so a base strap is 0.74 um long to its own row's bus and 4.4 um to the other. Follower rows hold 16 units at 7.4 um pitch and tail rows 16 at 9 um, all interleaved p n n p.
+- The CTLE collectors reach the follower buses on Metal5 trunks 0.6 um wide, 28.4 um either side of the axis. The CTLE loads sit at the ends of the first follower pair, and each follower pair's tail collector resistors at the block's sides beside its tail row.
 - The divider legs and the four 60 um decoupling capacitors close the block at the bottom. VTERM reaches the termination on TopMetal1 along both sides.
 
-Metal1 carries the device straps, Metal2 the emitter straps and resistor drops, Metal3 the horizontal tracks, Metal4 the vertical trunks, Metal5 the input route and TopMetal1 VTERM. Every tail row has a ptap1 at each end on vss. The block measures 258.8 by 288.5 um (74,674 um2).
+Metal1 carries the device straps, Metal2 the emitter straps and resistor drops, Metal3 the horizontal tracks, Metal4 the supply trunks, Metal5 the input route and the CTLE collector trunks, and TopMetal1 VTERM. Every tail row has a ptap1 at each end on vss. The block measures 258.8 by 274.9 um (71,154 um2).
 
 The netlist keeps the kit's npn13G2 defaults and its unit instances. Its wire-load capacitors were taken out when the block was drawn.
 
 ### Sign-off and extracted figures
 
-`make layout` on commit 815b872 passed DRC with no error, matched in LVS and wrote the extraction. The input capacitance row is judged by `benches/cin.sp`: the bias block supplies vbn, the driver is 50 ohm a side at VTERM behind the 150 fF pads, and the four flash ADCs load the outputs with their clocks held in track, as in the rl bench. Each side's admittance is read from its own current at 8 GHz, less the pad, and the worse side is the figure.
+`make layout` on commit 7a70d63 passed DRC with no error, matched in LVS and wrote the extraction. The input capacitance row is judged by `benches/cin.sp`: the bias block supplies vbn, the driver is 50 ohm a side at VTERM behind the 150 fF pads, and the four flash ADCs load the outputs with their clocks held in track, as in the rl bench. Each side's admittance is read from its own current at 8 GHz, less the pad, and the worse side is the figure.
 
 | quantity | typical | slow | cold | fast |
 |---|---|---|---|---|
-| Cin a side at 8 GHz, extracted (limit 80 fF) | 52.91 fF | 54.77 fF | 53.85 fF | 50.98 fF |
+| Cin a side at 8 GHz, extracted (limit 80 fF) | 54.00 fF | 55.59 fF | 54.93 fF | no operating point |
+| Cin a side at 8 GHz, extracted, earlier layout | 52.91 fF | 54.77 fF | 53.85 fF | 50.98 fF |
 | Cin a side at 8 GHz, schematic | 40.76 fF | | | |
-| worst differential return loss, extracted (rl bench) | 12.19 dB | 11.72 dB | 11.79 dB | 12.46 dB |
+| worst differential return loss, extracted (rl bench) | | 11.70 dB | | |
+| worst differential return loss, extracted, earlier layout | 12.19 dB | 11.72 dB | 11.79 dB | 12.46 dB |
 
-The extracted rows come from `make layout` and from `signoff sim signoff/kresta.toml rl --corner CORNER`, both on commit 815b872. The schematic row comes from `signoff sim signoff/rx_frontend.toml cin --corner typical --schematic` on commit f0a4d67, whose schematic is the present one. The layout therefore adds 12.15 fF a side at the input at typical, well inside the 39 fF between the schematic and the limit. Of that, 14.5 fF a side is the input nets' own extracted capacitance, and the rest is the CTLE's Miller effect, which grows as its collectors are loaded less (the first floor plan, with 120 fF on each collector, read 49.61 fF). The extraction holds 1,073 fF of wiring capacitance over all nets (rx_frontend.wiring_fF). The rl bench's cin_ff (52.56 fF at typical) agrees with the cin deck within 0.4 fF.
+The first and fourth rows come from `make layout` and from `signoff sim signoff/kresta.toml rl --corner slow`, both on commit 7a70d63. The rows of the earlier layout come from `make layout` and the rl bench at each corner on commit 815b872. At fast the cin deck's operating point failed (gmin, source and transient stepping under KLU). It fails in the same way on the earlier layout at the present commit (`signoff sim signoff/rx_frontend.toml cin --corner fast` with the layout script of commit dbd852f), although capacitance plays no part in it, so the cause lies in the circuit merged since commit 815b872 and was not isolated. The schematic row comes from `signoff sim signoff/rx_frontend.toml cin --corner typical --schematic` on commit f0a4d67, whose schematic is the present one. The layout therefore adds 13.24 fF a side at the input at typical, well inside the 39 fF between the schematic and the limit. Of that, 14.3 fF a side is the input nets' own extracted capacitance, and the rest is the CTLE's Miller effect, which grows as its collectors are loaded less (the first floor plan, with 120 fF on each collector, read 49.61 fF, and the earlier layout, with 75 fF, 52.91 fF). The extraction holds 1,026 fF of wiring capacitance over all nets, against 1,073 fF on the earlier layout. The rl bench's cin_ff at slow (55.12 fF) agrees with the cin deck within 0.5 fF.
 
-| net | extracted capacitance, total | of it to the opposite side |
+Each net's capacitance below is the sum of its capacitors in the extracted netlist (`signoff extract signoff/rx_frontend.toml rx_frontend`), on commit 7a70d63 for the present layout and on commit dbd852f, which draws the same shapes as commit 815b872, for the earlier one.
+
+| net | present layout | earlier layout |
 |---|---|---|
-| inp, inn | 14.5 fF, 14.6 fF | |
-| ctlp, ctln | 74.9 fF, 78.6 fF | 6.85 fF (between the two) |
-| emitp, emitn | 29.3 fF, 30.6 fF | |
-| out0p | 31.4 fF | |
+| inp, inn | 14.18 fF, 14.30 fF | 14.47 fF, 14.63 fF |
+| ctlp, ctln | 56.82 fF, 57.77 fF | 74.86 fF, 78.57 fF |
+| of it between ctlp and ctln | 6.29 fF | 6.85 fF |
+| degp, degn | 28.72 fF, 31.60 fF | 29.05 fF, 31.95 fF |
+| emitp, emitn | 26.35 fF, 27.09 fF | 29.33 fF, 30.63 fF |
+| out0p, out0n | 31.54 fF, 31.33 fF | 31.44 fF, 31.29 fF |
+| out1p, out1n | 31.15 fF, 27.98 fF | 31.20 fF, 27.84 fF |
+| out2p, out2n | 31.64 fF, 31.45 fF | 31.55 fF, 31.42 fF |
+| out3p, out3n | 30.92 fF, 27.85 fF | 30.78 fF, 27.53 fF |
 
-The schematic's former estimates were 12 fF a pin, 15 fF a CTLE collector and 20 fF an output. The CTLE collectors carry five times their estimate, because every follower base and the buses of two follower pairs hang on them. The model bench at typical (`signoff sim signoff/kresta.toml model --corner typical`, commit 815b872, extracted) reads a main cursor of 130.2 mV at the ADC input against 136.9 mV on the schematic, and its adaptation converges in 0.55 us.
+The schematic's former estimates were 12 fF a pin, 15 fF a CTLE collector and 20 fF an output. The CTLE collectors still carry nearly four times their estimate. The extraction charges about 30 to 40 aF for every micrometre of wire edge on any metal, so the load follows the wiring's length rather than its layer. Of ctlp's 32.7 fF to ground, the two follower buses (about 115 um each) and the 143 um trunk make up most, and the 32 follower bases' own Metal1 strips and their straps the rest. The buses alone come to about 16 fF a side, so no arrangement of these rows reaches the 15 fF estimate. Placing the CTLE pair between the two follower groups would shorten each trunk by about 25 um and was not drawn. The follower outputs gained up to 0.3 fF, mostly to the ctlp and ctln buses that now run over the follower rows' base edges and move with them.
+
+On the earlier layout the model bench at typical (`signoff sim signoff/kresta.toml model --corner typical`, commit 815b872, extracted) read a main cursor of 130.2 mV at the ADC input against 136.9 mV on the schematic, and its adaptation converged in 0.55 us. It was not rerun on the present layout.
 
 The lane and model benches join unit duplicates with `merge_parallel` and identical branches with `join_parallel_branches` (kresta/netlist.py). On the extracted netlist the 16 CTLE input units still merge into two instances and the 64 followers into eight, but the 80 tail units stay apart, because each tail emitter net carries its own extracted capacitors, which are plain elements that the joiner never renames, and whose values differ slightly from unit to unit. The front end thus enters the lane as 90 npn13G2 instances against 20 from the schematic. Joining the tails would mean summing their capacitors, which was not done.
 
@@ -167,7 +178,7 @@ The lane at typical on the extracted front end (`signoff sim signoff/kresta.toml
 
 The AMI agreement row was already missed at typical on the schematic (22.13% in the last clean-clone run) and stays on the pending list. With the first floor plan the two eyes agreed within 0.1%, and what moved them apart was not isolated.
 
-The adc bench at typical on the same layout (`signoff sim signoff/kresta.toml adc --corner typical`, commit 536406d) read a worst threshold error of 4.37 mV on nominal devices and a highest Vce of 1.483 V. Of its 16 mismatch samples, 1, 4 and 5 found no operating point in the static pass, and the others gave 2.44 to 9.37 mV (failure notes).
+The adc bench at typical on the earlier layout (`signoff sim signoff/kresta.toml adc --corner typical`, commit 536406d) read a worst threshold error of 4.37 mV on nominal devices and a highest Vce of 1.483 V. Of its 16 mismatch samples, 1, 4 and 5 found no operating point in the static pass, and the others gave 2.44 to 9.37 mV (failure notes).
 
 The pad_route_plate fault adds a wide Metal1 plate to each input route. On a patched copy of commit 815b872 the cin deck read 250.82 fF a side at typical (197.9 fF more) and the rl bench 6.98 dB, under the 9 dB row, both extracted.
 
