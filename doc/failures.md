@@ -103,7 +103,8 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **CTLE tails left open.** The degp track first began at its series resistor, 37 um left of the axis, and the degn track ended 37 um right of it, so the interleaved tail units beyond those points were on no net and LVS found degp and degn split. Both tracks now span the whole row.
 - **CTLE collectors far over their estimate.** In the first floor plan every follower row had its own ctlp and ctln buses, side by side at 0.8 um, and the CTLE collectors came down trunks at the block's sides. The extraction put 120 fF on ctlp (19.9 fF of it to ctln) against the 15 fF estimate. The model bench at typical then read a main cursor of 121.9 mV against 136.9 mV on the schematic, and its adaptation at -50 ppm did not converge (240 us), while the lane at typical still had no errors and a 96.53 mV inner eye. The follower rows now face each other in pairs across shared buses 3 um apart, the trunks run beside the CTLE pair, and the CTLE rows keep ctlp and ctln on their outermost tracks. ctlp carries 74.9 fF (6.85 fF to ctln), and the model bench reads 130.2 mV and converges in 0.55 us.
 - **adc bench samples without an operating point.** With the extracted front end, three of the adc bench's 16 mismatch samples at typical (1, 4 and 5) found no operating point in the static pass, where both logs end on a time step too small at the initial time point, naming the bias block's xqa1. The nominal run and the other 13 samples ran, and on the schematic all 16 had run in the last clean-clone run. The cause was not isolated and the bench is unchanged.
-- **CTLE collectors still heavy after the shared buses.** With the follower rows facing each other across shared buses, ctlp and ctln still carried 74.9 and 78.6 fF against the 15 fF estimate, and the lane's inner eye at slow fell under the 75 mV row. The extraction charges every wire edge about 30 to 40 aF/um whatever its metal, so length and edge count set the load. Each follower base had a Metal1 strap of 3 or 6 um across a 5 um gap to the buses, each CTLE collector one of 4 or 8 um to tracks outside its row, and the trunks ran 1 um wide on Metal4. Moving only the follower buses to Metal5 and the trunks to TopMetal1 changed ctlp to 74.1 fF, because the extra via pads and the wide TopMetal1 edges cancelled the gain. The facing follower rows now stand 1 um apart with each bus over one row's base edge, the CTLE collector tracks run over their own units, the trunks are 0.6 um Metal5 and every collector track ends at its last unit. ctlp and ctln now carry 56.8 and 57.8 fF (commit 7a70d63).
+- **CTLE collectors still heavy after the shared buses.** With the follower rows facing each other across shared buses, ctlp and ctln still carried 74.9 and 78.6 fF against the 15 fF estimate, and the lane's inner eye at slow fell under the 75 mV row. The extraction charges every wire edge about 30 to 40 aF/um whatever its metal, so length and edge count set the load. Each follower base had a Metal1 strap of 3 or 6 um across a 5 um gap to the buses, each CTLE collector one of 4 or 8 um to tracks outside its row, and the trunks ran 1 um wide on Metal4. Moving only the follower buses to Metal5 and the trunks to TopMetal1 changed ctlp to 74.1 fF, because the extra via pads and the wide TopMetal1 edges cancelled the gain. The facing follower rows now stand 1 um apart with each bus over one row's base edge, the CTLE collector tracks run over their own units, the trunks are 0.6 um Metal5 and every collector track ends at its last unit. ctlp and ctln now carry 56.8 and 57.8 fF (commit 7a70d63). The lane at typical gained 3.6 mV of inner eye (116.36 mV), and at slow a re-read of the lane's waveforms gave 68.79 mV, still under the row, so the collector load remains a miss (front-end note, Sign-off and extracted figures).
+- **Lane at slow stopped on a late ADC bit.** On the layout of commit 7a70d63 the lane bench at slow stopped before comparing any bit, because bit 0 of ADC 2's code stood at -29.7 mV at its read instant (6548.6 ps), under half of the 300 mV swing. ADC 2's bits changed up to 99.7 ps after their clock edge against a median of 38.6 ps. Read by its sign or inverted, that bit leaves 0 errors in 240 bits and a 68.79 mV inner eye. Not fixed.
 
 ## Work not in the lane yet
 

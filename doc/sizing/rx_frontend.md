@@ -165,16 +165,19 @@ On the earlier layout the model bench at typical (`signoff sim signoff/kresta.to
 
 The lane and model benches join unit duplicates with `merge_parallel` and identical branches with `join_parallel_branches` (kresta/netlist.py). On the extracted netlist the 16 CTLE input units still merge into two instances and the 64 followers into eight, but the 80 tail units stay apart, because each tail emitter net carries its own extracted capacitors, which are plain elements that the joiner never renames, and whose values differ slightly from unit to unit. The front end thus enters the lane as 90 npn13G2 instances against 20 from the schematic. Joining the tails would mean summing their capacitors, which was not done.
 
-The lane at typical on the extracted front end (`signoff sim signoff/kresta.toml lane --corner typical`) gives the figures below. The first floor plan, with 120 fF on each CTLE collector, is listed for comparison and is not the product.
+The lane on the extracted front end (`signoff sim signoff/kresta.toml lane --corner CORNER`) gives the figures below. The first floor plan, with 120 fF on each CTLE collector, and the earlier layout are listed for comparison and are not the product.
 
-| figure | first floor plan (commit f0a4d67) | present layout (commit c1c21b6) |
-|---|---|---|
-| errors | 0 | 0 |
-| bits_counted | 240 | 240 |
-| inner_eye_mv | 96.53 | 112.72 |
-| pulse main cursor at the ADC input | 121.1 mV | 129.4 mV |
-| ami_eye_error_pct (limit 20) | 0.1 | 20.88 |
-| cpu_s | 1,320 | 1,215 |
+| figure | first floor plan, typical (commit f0a4d67) | earlier layout, typical (commit c1c21b6) | present layout, typical (commit 7a70d63) | present layout, slow (commit 7a70d63) |
+|---|---|---|---|---|
+| errors | 0 | 0 | 0 | none printed (0 on re-read) |
+| bits_counted | 240 | 240 | 240 | none printed (240 on re-read) |
+| inner_eye_mv (limit 75) | 96.53 | 112.72 | 116.36 | none printed (68.79 on re-read) |
+| pulse main cursor at the ADC input | 121.1 mV | 129.4 mV | 131.9 mV | 123.4 mV |
+| first post-cursor at the ADC input | | | 30.1 mV | 42.4 mV |
+| ami_eye_error_pct (limit 20) | 0.1 | 20.88 | 25.46 | none printed (53.98 on re-read) |
+| cpu_s | 1,320 | 1,215 | 1,363 | none printed |
+
+At slow the bench stopped before it compared any bit. At one read instant (6548.6 ps) bit 0 of ADC 2's code stood at -29.7 mV, under half of the 300 mV swing, and the bench refuses to guess such a bit. After ADC 2's clock edges its bits changed up to 99.7 ps late against a median of 38.6 ps, which points to a comparator deciding slowly on a sample near a threshold. This was not confirmed. The saved waveforms were read again with the bench's own decision code, once with that bit taken by its sign and once inverted, and both reads gave 0 errors over 240 bits and an inner eye of 68.79 mV, under the 75 mV row. The re-read also found one code where ADC 0's first 1:2 disagreed with the ADC, and an AMI eye of 105.92 mV. The script of the re-read is not kept, and these figures are not the bench's output.
 
 The AMI agreement row was already missed at typical on the schematic (22.13% in the last clean-clone run) and stays on the pending list. With the first floor plan the two eyes agreed within 0.1%, and what moved them apart was not isolated.
 
