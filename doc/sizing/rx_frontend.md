@@ -143,7 +143,7 @@ The netlist keeps the kit's npn13G2 defaults and its unit instances. Its wire-lo
 | worst differential return loss, extracted (rl bench) | | 11.70 dB | | |
 | worst differential return loss, extracted, earlier layout | 12.19 dB | 11.72 dB | 11.79 dB | 12.46 dB |
 
-The first and fourth rows come from `make layout` and from `signoff sim signoff/kresta.toml rl --corner slow`, both on commit 7a70d63. The rows of the earlier layout come from `make layout` and the rl bench at each corner on commit 815b872. At fast the cin deck's operating point failed (gmin, source and transient stepping under KLU). It fails in the same way on the earlier layout at the present commit (`signoff sim signoff/rx_frontend.toml cin --corner fast` with the layout script of commit dbd852f), although capacitance plays no part in it, so the cause lies in the circuit merged since commit 815b872 and was not isolated. The schematic row comes from `signoff sim signoff/rx_frontend.toml cin --corner typical --schematic` on commit f0a4d67, whose schematic is the present one. The layout therefore adds 13.24 fF a side at the input at typical, well inside the 39 fF between the schematic and the limit. Of that, 14.3 fF a side is the input nets' own extracted capacitance, and the rest is the CTLE's Miller effect, which grows as its collectors are loaded less (the first floor plan, with 120 fF on each collector, read 49.61 fF, and the earlier layout, with 75 fF, 52.91 fF). The extraction holds 1,026 fF of wiring capacitance over all nets, against 1,073 fF on the earlier layout. The rl bench's cin_ff at slow (55.12 fF) agrees with the cin deck within 0.5 fF.
+The first and fourth rows come from `make layout` and from `signoff sim signoff/kresta.toml rl --corner slow`, both on commit 7a70d63. The rows of the earlier layout come from `make layout` and the rl bench at each corner on commit 815b872. At fast the cin deck's operating point failed (gmin, source and transient stepping under KLU). It fails in the same way on the earlier layout at the present commit (`signoff sim signoff/rx_frontend.toml cin --corner fast` with the layout script of commit dbd852f). Capacitors play no part in an operating point, so the layout is not the cause, which was not isolated. The schematic row comes from `signoff sim signoff/rx_frontend.toml cin --corner typical --schematic` on commit f0a4d67, whose schematic is the present one. The layout therefore adds 13.24 fF a side at the input at typical, well inside the 39 fF between the schematic and the limit. The input nets themselves carry 14.3 fF a side. The CTLE's Miller effect grows as its collectors are loaded less, so the input capacitance rises as the collector load falls (the first floor plan, with 120 fF on each collector, read 49.61 fF, and the earlier layout, with 75 fF, 52.91 fF). The extraction holds 1,026 fF of wiring capacitance over all nets, against 1,073 fF on the earlier layout. The rl bench's cin_ff at slow (55.12 fF) agrees with the cin deck within 0.5 fF.
 
 Each net's capacitance below is the sum of its capacitors in the extracted netlist (`signoff extract signoff/rx_frontend.toml rx_frontend`), on commit 7a70d63 for the present layout and on commit dbd852f, which draws the same shapes as commit 815b872, for the earlier one.
 
