@@ -114,7 +114,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **CTLE collectors far over their estimate.** In the first floor plan every follower row had its own ctlp and ctln buses, side by side at 0.8 um, and the CTLE collectors came down trunks at the block's sides. The extraction put 120 fF on ctlp (19.9 fF of it to ctln) against the 15 fF estimate. The model bench at typical then read a main cursor of 121.9 mV against 136.9 mV on the schematic, and its adaptation at -50 ppm did not converge (240 us), while the lane at typical still had no errors and a 96.53 mV inner eye. The follower rows now face each other in pairs across shared buses 3 um apart, the trunks run beside the CTLE pair, and the CTLE rows keep ctlp and ctln on their outermost tracks. ctlp carries 74.9 fF (6.85 fF to ctln), and the model bench reads 130.2 mV and converges in 0.55 us.
 - **adc bench samples without an operating point.** With the extracted front end, three of the adc bench's 16 mismatch samples at typical (1, 4 and 5) found no operating point in the static pass, where both logs end on a time step too small at the initial time point, naming the bias block's xqa1. The nominal run and the other 13 samples ran, and on the schematic all 16 had run in the last clean-clone run. The cause was not isolated and the bench is unchanged.
 - **Lane eye with the extracted front end.** With the extracted front end in place of the schematic, the lane bench (commit 51b0922, slow on 8ce761b with the same code) gave inner eyes of 96.53, 20.13, 57.01 and 80.31 mV at typical, slow, cold and fast, all without errors over 240 bits, against 105.77 and 96.76 mV at typical and slow on the schematic (c44ab0e). Slow is far under the 75 mV row. The pulse at ADC 0's input fell from 134.1 to 121.1 mV of main cursor at typical and its first post-cursor rose from 26.0 to 36.6 mV. The cause was not studied.
-- **Input capacitance deck at fast with the helper clamp.** After the vbn helper's clamp went into the bias block (commit b89b00a), the front end's own input-capacitance deck (`benches/cin.sp`, bias block, front end and four flash ADCs held in track) found no operating point at fast under KLU, naming the bandgap core's xqa1 (`signoff run signoff/rx_frontend.toml` on commit d8a1639). Typical, slow and cold still solve. More nodesets on the bias block and a 1 Tohm shunt on every node failed the same way, and the default solver did not finish in 10 minutes. The rl bench measures the same input at fast (cin_ff 47.8 fF there) through its own solver fallback. Not fixed; the row stands on the pending list.
+- **Input capacitance deck at fast with the helper clamp.** After the vbn helper's clamp went into the bias block (commit b89b00a), the front end's own input-capacitance deck (`benches/cin.sp`, bias block, front end and four flash ADCs held in track) found no operating point at fast under KLU, naming the bandgap core's xqa1 (`signoff run signoff/rx_frontend.toml` on commit d8a1639). Typical, slow and cold still solve. More nodesets on the bias block and a 1 Tohm shunt on every node failed the same way, and the default solver did not finish in 10 minutes. The rl bench measures the same input at fast (cin_ff 47.77 fF there, commit 730ae8d) through its own solver fallback. Not fixed; the row stands on the pending list.
 - **Collector tracks over their units.** A third drawing (branch h/ctlcap, commit 7a70d63) ran ctlp over its own CTLE units and the collector trunks on narrow Metal5, which took ctlp and ctln to 56.82 and 57.77 fF. Magic charges about 27 to 40 aF per micrometre of wire edge on every metal, so the upper layers alone gain little. The lane at slow then stopped on a late ADC 2 bit (99.7 ps after its clock edge against a median of 38.6 ps), and its saved waveforms read about 69 mV of inner eye, still under 75 mV. It is not in the product.
 
 ## Work not in the lane yet
