@@ -215,7 +215,7 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - M10
      - The bias block's vbn helper reached 1.591 V of Vce at fast and 1.602 V with fast transistors and slow passives in the adc bench, and the ladder reference's error amplifier left its diode-side HBT 0.33 V at slow.
      - minor
-     - The helper's collector resistor went from 150 to 400 ohm, with a one-Vbe clamp across it so that the lane's operating point still converges at cold. The error amplifier's PMOS mirror went from w=4u l=2u to w=8u l=1u, which lowers its Vsg. A higher input common mode, as first proposed, would have lowered that Vce further. vbn moved by 0.2 mV or less and the tail currents by 0.13% or less.
+     - The helper's collector resistor went from 150 to 400 ohm, with a one-Vbe clamp across it so that the lane's operating point still converges at cold. The error amplifier's PMOS mirror at w=8u l=1u, which lowers its Vsg, gave its diode side 0.73 V or more, but the adc bench's operating point at slow then failed under KLU, so the mirror is back at w=4u l=2u and that half stays open (pending row review_m10_error_amplifier). A higher input common mode, as first proposed, would have lowered that Vce further. vbn moved by 0.2 mV or less and the tail currents by 0.13% or less.
      - ``benches/unit/bias.sp`` prints the helper's Vce at its lightest load and ``benches/unit/adc_thresholds.sp`` the diode side's, at every corner and at the crossings (``make crossed``): 1.48 V at most and 0.73 V at least. The adc bench reads ``vce_max_v`` 1.544 V at fast and 1.525 V with fast transistors and slow passives, both at the CTLE pair (helper 1.463 and 1.473 V), with worst threshold errors of 3.85 and 2.18 mV (schematic, commit be182c5, and the same at fast on b89b00a with the clamp). The lane bench solves its cold operating point with KLU on b89b00a.
    * - Q1
      - Unwrapping each word around the previous word's mean puts 255 compares, a phase sum and the reciprocal product in one cycle, about 10 ns at slow against 7.6 ns.

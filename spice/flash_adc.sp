@@ -82,10 +82,10 @@ XQeb2 ad rf ae vss npn13G2 Nx=1
 XQeb3 ad rf ae vss npn13G2 Nx=1
 XQeb4 ad rf ae vss npn13G2 Nx=1
 XRea ae vss vss rppd w=1e-6 l=73e-6        ; 19 k, 20 uA from 0.38 V, common mode fixed at vbg
-XMea ad ad vcc vcc sg13_hv_pmos w=8e-6 l=1e-6 ng=1 as=2.72e-12 ad=2.72e-12 ps=8.7e-6 pd=8.7e-6 ; W/L of 8 in the same 8 um2 of gate, Vsg 0.45 V lower at slow so Qeb keeps its Vce
-XMeb pg ad vcc vcc sg13_hv_pmos w=8e-6 l=1e-6 ng=1 as=2.72e-12 ad=2.72e-12 ps=8.7e-6 pd=8.7e-6 ; same as Mea
+XMea ad ad vcc vcc sg13_hv_pmos w=4e-6 l=2e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=4.7e-6 pd=4.7e-6
+XMeb pg ad vcc vcc sg13_hv_pmos w=4e-6 l=2e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=4.7e-6 pd=4.7e-6
 
-* The mirror pole at ad sits at 160 MHz or above, so pg carries enough capacitance to bring the
+* The mirror pole at ad sits near 160 MHz, so pg carries enough capacitance to bring the
 * loop's unity gain near 100 MHz.
 XCc pg vcc cap_cmim w=52e-6 l=52e-6        ; 4 pF
 

@@ -37,7 +37,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **Faster master in the lane.** A master at 1.5 mA into 100 ohm (six tail units), with neutralising junctions on its track pair and one neutralised slave track unit a side, decided every small sample of the comparator memory testbench right at all four corners (0 of 12 wrong, against 10, 12, 12 and 4 of 12 for the product's comparator at typical, slow, cold and fast). In the adc bench on nominal devices it gave 12, 14, 14 and 0 of 14 memory errors at typical, slow, cold and fast, 0.38, 2.44, 0.77 and 0.58 mV of hysteresis, 3.79, 5.24, 3.97 and 3.97 mV of threshold error, and a lowest latch tail of 0.326 V at cold (0.340 V before). In the lane at slow its operating point converged with KLU, but the bench stopped before any bit was compared: bit 0 of ADC 0 read -57.9 mV at 2112.08 ps, under half the 300 mV swing. The bench reads codes from four periods before the first counted sample, while the line is still idle at exactly 0 V. There the centre comparator, with nominal devices and no memory left, sat exactly balanced (its master at 0.0 mV at every clock edge, rerun to 3 ns with the comparator nodes saved) and resolved only about 63 ps after each edge, at the falling edge. The product's comparator passes the same lead-in. The lane's operating point also failed with KLU at typical (the run was stopped after 14 minutes in the sparse solver), and a deck of the lane's operating point alone failed with KLU at cold and fast too. With eight tail units (2 mA) the adc bench's static pass could not solve its operating point at slow with any solver. The product keeps its comparator.
 - **Memory test on the ladder taps.** In the adc bench's memory test at typical the tap difference at every comparator carried the previous sample's sign at the clock crossing in all 14 small samples (3.1 to 16.6 mV), with the product's comparator, with the faster master and with linear capacitors in place of the comparators. The follower input that the bench reads is still moving by 1.7 to 3 mV/ps 10 ps ahead of the edge, and the end taps lag the follower after a 350 mV swing. The test cannot pass through the comparator alone, and neither the bench nor the front end was changed.
 - **Flash ADC testbench without an operating point.** With the spine AC-coupled, the clocked testbench's transient has every comparator latch balanced at its operating point, and at typical and cold gmin and source stepping failed with the default solver and with KLU and the bandgap start. Its codes and clocked thresholds are not measured on the re-biased spine. Not fixed.
-- **Error amplifier's diode side near saturation.** With its PMOS mirror at w=4u l=2u the diode-side HBT of the ladder reference's error amplifier kept only 0.33 V of Vce at slow and 0.23 V with slow transistors and fast passives, because the mirror's Vsg grows there while the emitters follow vbg. The mirror at w=8u l=1u (same gate area) gives 0.73 V or more at every corner and crossing.
+- **Error amplifier's diode side near saturation.** With its PMOS mirror at w=4u l=2u the diode-side HBT of the ladder reference's error amplifier kept only 0.33 V of Vce at slow and 0.23 V with slow transistors and fast passives, because the mirror's Vsg grows there while the emitters follow vbg. The mirror at w=8u l=1u (same gate area) gives 0.73 V or more at every corner and crossing. With that mirror the adc bench's first operating point at slow (zero drive, every master in track) failed under KLU, on the default stepping and from the bandgap start, and the sparse solver had not finished after ten minutes in the clean-clone run on commit 21d01ab, while the old mirror with the repaired bias block solved it under KLU at once. The mirror went back to w=4u l=2u.
 - **adc bench read its own history as threshold error.** With nominal devices at typical the static pass's 1.5 ns ramps put th_7 at 152.80 mV and the clocked run at 153.38 mV (`signoff sim signoff/kresta.toml adc --corner typical --samples 0` at commit c11942e, schematic), against 151.32 mV from DC operating points. The ramp's up and down crossings come at different times after the turnaround, and each preamp pair's self-heating keeps about 2 mV of the previous input with a time constant of about 12 ns, so neither the mean of the crossings nor a level held for a few hundred picoseconds reaches the DC value. The thresholds now come from DC operating points of the whole bench.
 - **Operating points near a threshold with balanced latches.** An operating point of the adc bench at th_7's level failed under KLU with one gmin and one source step while the AC-coupled spine left every latch clock balanced, and a DC sweep fell back to gmin stepping at every point. With the track levels forced on the spine through 10 ohm, each operating point converges, in about 1.5 CPU s with the zero-drive point as its start.
 - **Second memory sample at the first one's drive.** Held at the first small sample's drive, the second small sample sat 5 to 80 mV from the threshold at its taps once the front end's boost had decayed, so the memory fit read nonsense. It now has its own aim of ±3 mV at the taps, and the two drives are corrected together, because the second tap also carries the first one's change.

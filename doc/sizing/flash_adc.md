@@ -18,7 +18,7 @@ The kit's resistor corners move the sheet resistance and leave the contact resis
 | top sources | sg13_hv_pmos w=240u l=0.5u | six times Mref, 1.5 mA. The short channel keeps the drain capacitance on tap 0 small |
 | top source resistors | rppd w=4u l=2.2u, 160 ohm | hide the drain capacitance from tap 0 |
 | Rd, Rdb | rppd 2.44 k and 3.5 k | bring the Vsd of Mref and Mb near that of the top sources, because the short channel makes the mirror ratio depend on Vsd |
-| error amplifier | 4 + 4 npn13G2 units, rppd tail 19 k (20 uA), PMOS mirror w=8u l=1u | 1.8 mV sigma pair, input common mode fixed at vbg. The mirror's W/L of 8 keeps its Vsg low at slow, so the diode-side pair keeps its Vce |
+| error amplifier | 4 + 4 npn13G2 units, rppd tail 19 k (20 uA), PMOS mirror w=4u l=2u | 1.8 mV sigma pair, input common mode fixed at vbg |
 | Cc | cap_cmim 52u x 52u, 4 pF, pg to vcc | dominant pole of the reference loop, below the mirror pole near 160 MHz |
 | bottom sinks | 6 tail units a ladder, own rppd each | matched to the diode-connected unit Qd |
 
@@ -134,7 +134,7 @@ Nominal devices at every corner, from `signoff sim signoff/kresta.toml adc --cor
 
 The DC thresholds lie 0.8 to 2.1 mV outside k x 50 mV, largest at th_1 and th_7, because the follower's gain is below one and the ladder's end segments carry the comparators' base currents, so `threshold_corners` is met at every corner. They replace the thresholds of the earlier bench, which read 3.44, 5.39, 4.73 and 3.86 mV at typical, slow, cold and fast from its ramp and clocked run.
 
-After the vbn helper's collector resistor went to 400 ohm and the error amplifier's mirror to W/L 8 (commit be182c5), the fast corner was run on the earlier bench and schematic front end (`signoff sim signoff/kresta.toml adc --corner fast --samples 0 -j 1`, 174 CPU s). The vbn helper read 1.463 V (1.591 V before) and the highest Vce became the CTLE input pair's at 1.544 V. With fast transistors and slow passives (`python3 -m kresta.crossed --decks adc --corners fast_passives_slow`, same commit) the helper read 1.473 V against 1.602 V before. The table above predates that repair, so its bias-block Vce figures are the old ones.
+After the vbn helper's collector resistor went to 400 ohm and the error amplifier's mirror to W/L 8 (commit be182c5, the mirror since taken back), the fast corner was run on the earlier bench and schematic front end (`signoff sim signoff/kresta.toml adc --corner fast --samples 0 -j 1`, 174 CPU s). The vbn helper read 1.463 V (1.591 V before) and the highest Vce became the CTLE input pair's at 1.544 V. With fast transistors and slow passives (`python3 -m kresta.crossed --decks adc --corners fast_passives_slow`, same commit) the helper read 1.473 V against 1.602 V before. The table above predates that repair, so its bias-block Vce figures are the old ones.
 
 The clocked thresholds sit up to 3.5 mV from the DC ones, outwards at th_1 and th_7 and +0.79 to +1.97 mV at th_4. Part of this is each preamp pair's self-heating from the order of the visits, which run upwards from th_1, so every comparator above the one being visited has seen only lower inputs since the operating point. Part is the reads at the follower input, because the taps still lag it after each 20 mV step. Two typical runs on the earlier layout, made while the bench was being changed and differing only in the window centres (3.5 mV apart at th_7), gave clocked th_7 values 0.85 mV apart, and the hysteresis takes in about half the lag. The two parts were not separated, so `dynamic_offset_mv` is a guide and gates nothing.
 
@@ -167,10 +167,10 @@ Extremes over the threshold deck's ramp (±200 mV differential), from `benches/u
 | top source Vsd, min | 0.564 V | 0.559 V | |
 | error amplifier tail resistor, min | 0.472 V | 0.469 V | at least 0.4 V |
 | error amplifier Vce, output side | 0.762 V | 1.106 V | at most 1.6 V |
-| error amplifier Vce, diode side | 0.887 V | 1.227 V | 0.4 to 1.6 V |
+| error amplifier Vce, diode side (mirror at w=8u l=1u, since taken back) | 0.887 V | 1.227 V | 0.4 to 1.6 V |
 | Mref Vsd | 0.515 V | 0.741 V | |
 
-The error amplifier's diode-side HBT sits lowest where the mirror PMOS needs the most Vsg. With the mirror at w=4u l=2u it fell to 0.33 V at slow and 0.23 V with slow transistors and fast passives (failure notes). Raising the amplifier's input common mode would lower it further, because its emitters follow vbg while its collector hangs from vcc by one Vsg, and lowering it would take the tail resistor under 0.4 V at cold. The mirror therefore went to W/L 8 in the same gate area. The threshold deck at each corner and `make crossed DECKS=adc_thresholds` at commit be182c5 give the following.
+The error amplifier's diode-side HBT sits lowest where the mirror PMOS needs the most Vsg. With the mirror at w=4u l=2u it fell to 0.33 V at slow and 0.23 V with slow transistors and fast passives (failure notes). Raising the amplifier's input common mode would lower it further, because its emitters follow vbg while its collector hangs from vcc by one Vsg, and lowering it would take the tail resistor under 0.4 V at cold. A mirror at W/L 8 in the same gate area (w=8u l=1u) was built and gave the figures below (the threshold deck at each corner and `make crossed DECKS=adc_thresholds` at commit be182c5), but with it the adc bench's first operating point at slow failed under KLU and with the bandgap start, and its sparse-solver fallback ran past ten minutes in the clean-clone run on commit 21d01ab. The mirror went back to w=4u l=2u, so the diode side keeps 0.33 V at slow, which stands on the pending list.
 
 | corner | diode side Vce | output side Vce | tail resistor | rf error |
 |---|---|---|---|---|
