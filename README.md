@@ -14,7 +14,11 @@ kresta is the receive half of a 16 GBd NRZ port on IHP SG13G2. It is an ADC-base
 
 ## Results
 
-Every figure is from the schematic unless it names the extracted front end. The lane figures come from the lane bench (`benches/lane.py`), every block of the data path as transistors, run by `signoff run` at each corner. The captured codes are decided by the RTL (a Verilator build of `rtl/`), with the coefficients and S_AVE that the RTL found on the link model at that corner. The bench compares the decided bits with the bits sent and labels each decision value by the bit sent. Each run simulated 2 words plus 2 samples after the flight time, so it shows no low error rate.
+The front end (termination, CTLE and followers) is drawn, and every bench that carries it simulates its extraction (capacitance only). Every other block is simulated from its schematic. The figures come from the clean-clone run of `.ci/run` started on commit 21d01ab (`signoff run signoff/kresta.toml`), which was stopped once its lane, rl, model and logic benches, its 16 mismatch samples and three of its four nominal adc runs had finished, before the adc bench at slow, the faults and the front end's own configuration. In that commit the ladder reference's error amplifier had a W/L 8 mirror, with which the adc bench's operating point at slow failed under KLU. The mirror went back to w=4u l=2u afterwards, and the adc column at slow comes from `signoff sim signoff/kresta.toml adc --corner slow --samples 0` on the product as committed. The lane, rl and model benches were not rerun after that change. CPU times are from the clean-clone run, with the benches side by side on 8 cores.
+
+### Lane
+
+The lane bench (`benches/lane.py`) runs every block of the data path as transistors at each corner. The captured codes are decided by the RTL (a Verilator build of `rtl/`), with the coefficients and S_AVE that the RTL found on the link model at that corner. The bench compares the decided bits with the bits sent and labels each decision value by the bit sent. Each run simulated 2 words plus 2 samples after the flight time, so it shows no low error rate.
 
 | figure | typical | slow | cold | fast | specification |
 |---|---|---|---|---|---|
@@ -22,49 +26,69 @@ Every figure is from the schematic unless it names the extracted front end. The 
 | bits counted | 240 | 240 | 240 | 240 | at least 127 |
 | lead-in bits | 16 | 16 | 16 | 16 | at most 32 |
 | channel loss at 8 GHz, pads excluded | 14.23 dB | 14.23 dB | 14.23 dB | 14.23 dB | at least 14 dB |
-| inner eye at the decision point after the DFE | 105.8 mV | 96.8 mV | 107.5 mV | 128.3 mV | at least 75 mV at slow |
-| AMI model's inner eye on the same run (model) | 82.4 mV | 96.5 mV | 88.5 mV | 141.8 mV | |
-| AMI eye (model) against the transistor eye (schematic) | 22.1% | 0.3% | 17.6% | 10.5% | at most 20% |
-| ADC 0 first 1:2 outputs against its encoder codes | no mismatch | no mismatch | no mismatch | no mismatch | |
-| capture setup and hold at ADC 0's first 1:2 | 33.0 and 75.2 ps | 14.7 and 78.5 ps | 25.3 and 76.0 ps | 34.8 and 73.4 ps | |
-| sampling phase at the first counted word | 0.268 UI | 0.273 UI | 0.270 UI | 0.263 UI | a quarter UI from the eye centre |
-| highest npn13G2 Vce at the operating point | 1.45 V | 1.34 V | 1.29 V | 1.58 V | at most 1.6 V |
-| lowest tail Vce at the operating point | 0.58 V | 0.55 V | 0.42 V | 0.64 V | at least 0.4 V |
-| CPU time of the lane bench | 1034 s | 1002 s | 1280 s | 1269 s | at most 1,300 s (design review P4) |
+| inner eye at the decision point after the DFE (mV) | 112.72 | 53.68 | 90.12 | 139.76 | at least 75 mV at slow |
+| AMI model's inner eye on the same run (model, mV) | 113.62 | 65.19 | 94.30 | 143.46 | |
+| AMI eye (model) against the transistor eye (%) | 0.80 | 21.45 | 4.63 | 2.65 | at most 20% |
+| ADC 0 first 1:2 outputs against its encoder codes, mismatches | 0 | 0 | 0 | 0 | |
+| capture setup at ADC 0's first 1:2 (ps) | 27.60 | 10.60 | 21.60 | 32.50 | at least 25 ps (design review L1) |
+| capture hold at ADC 0's first 1:2 (ps) | 75.20 | 78.40 | 75.90 | 73.40 | |
+| sampling phase at the first counted word (UI) | 0.268 | 0.273 | 0.270 | 0.263 | a quarter UI from the eye centre |
+| highest npn13G2 Vce at the operating point (V) | 1.306 | 1.277 | 1.293 | 1.420 | at most 1.6 V |
+| lowest tail Vce at the operating point (V) | 0.583 | 0.550 | 0.425 | 0.641 | at least 0.4 V |
+| CPU time of the lane bench (s) | 1,343 | 1,290 | 1,642 | 1,647 | at most 1,300 s (design review P4) |
 
-These lane figures come from the clean-clone run of `.ci/run`, with each ADC's clock spine and ADC 0's first 1:2 clock AC-coupled and re-biased (design review L5) and the follower tails' collectors behind 125 ohm. At typical the AMI eye sits one decision level below the transistor eye, so `ami_agreement` is not met there and stands on the pending list. The capture setup at slow is under the 25 ps that the design review asks for. It is on the pending list, with the repair that was built but is not in the lane yet. The rl bench (`benches/rl.py`, `signoff sim` on commit 730ae8d, extracted front end, pads included) reads a worst return loss of 12.31, 11.80, 11.89 and 12.58 dB at typical, slow, cold and fast, against the 9 dB row.
+Every run decides its 240 counted bits without error, but the inner eye at slow misses the 75 mV row. The extraction puts 75 and 79 fF of wiring on the CTLE collectors against the 15 fF a side that the schematic assumed, so the CTLE's output pole falls and at slow the main cursor at the ADC input drops to 120.8 mV with a first post-cursor of 43.9 mV. On the schematic front end the same bench read 96.8 mV at slow (clean-clone run on commit 118b0d6). The AMI model now gives each comparator its own ladder-tap filter and samples at the comparators' measured aperture, which brings the agreement within 20% at typical, cold and fast, but at slow the transistor eye is one decision level below the model's. The capture setup at slow and cold is under the 25 ps of design review L1, whose Gray capture is not built yet. The lane's CPU time is over its 1,300 s budget at typical, cold and fast. Each of these stands on the pending list.
 
-The adc bench (`benches/adc.py`) measures one flash ADC's seven thresholds at the follower input from DC operating points of the front end, the ADC, its clock driver and its next stages, clocks the ADC to measure its dynamic offset, and runs a memory test of the comparators against their own taps (`doc/sizing/flash_adc.md`). The corner figures are on nominal devices, and the mismatch figure is the worst of 16 fixed-seed samples at typical, from `signoff sim signoff/kresta.toml adc` at commit 6f9d9df on the extracted front end with every other block from its schematic. The cold column comes from the same bench at commit 8b56848 on the earlier layout of commit f0a4d67, because on the present layout the static pass found no operating point at zero drive there, with KLU and with the sparse solver (the bias block's xqa1 named), so the bench stopped (pending list). The samples started at commit e4e9d9d, whose threshold code is the same, and ran on the front end extracted from the earlier layout of commit f0a4d67.
+### Front end
 
-| figure | typical | slow | cold | fast | specification |
-|---|---|---|---|---|---|
-| worst threshold error against k x 50 mV, nominal devices | 1.32 mV | 1.74 mV | 2.12 mV | 0.83 mV | at most 8 mV |
-| worst threshold error, 16 mismatch samples | 9.71 mV (3 samples over 8 mV) | | | | at most 8 mV in every sample |
-| highest npn13G2 Vce, operating point and threshold visits | 1.483 V | 1.411 V | 1.478 V | 1.591 V | at most 1.6 V |
-| small samples after ±200 mV decided against their own taps | 4 of 28 | 21 of 28 | 20 of 28 | 0 of 28 | none (design review L2) |
-| comparator memory, largest | -2.14 mV (5 of 7 resolved) | +3.73 mV (6 of 7 resolved) | +3.67 mV (5 of 7 resolved) | -1.73 mV (7 of 7 resolved) | at most 1 mV (design review M3) |
+![front-end layout](doc/figures/rx_frontend_layout.png)
 
-The threshold mismatch row is not met by the present comparator and ladder reference and stands on the pending list with its figures. So does the memory test, where the comparators keep about 3 to 4 mV of their previous decision at slow and cold and about 2 mV against it at typical and fast. The bench found no operating point at cold on the present layout, which the pending list carries.
-
-The logic bench (`benches/logic/run.py`, RTL on Icarus and Verilator, no corner) closes the RTL around the link model and compares every word with the C++ back end. It gave 0 failed checks and 0 unknown outputs after reset in 106 CPU s. The logic and its size are described in `doc/logic.md`.
-
-The model bench (`benches/model.py`) measures the front end, one ADC's thresholds and the noise at the corner on the schematic and runs the IBIS-AMI model (`doc/model.md`). Its figures are model figures, from `signoff sim signoff/kresta.toml model` at each corner after its noise deck was given a 1 Tohm shunt on every node (its operating point had failed at cold with the re-biased spine). The BER estimate carries no code-error term for the encoder, which is on the pending list.
+The layout (`layout/rx_frontend.py`, drawn by `make gds`) is 258.8 by 288.5 um. The CTLE input units and the follower units are interleaved ABBA in rows, the termination legs are mirror images about the differential axis, and the input pair runs on Metal5 from the pins to the termination and the CTLE bases. Its own configuration (`signoff run signoff/rx_frontend.toml` on commit d8a1639) gave zero DRC errors, an LVS match (262 devices, 13 ports) and 1,073 fF of extracted wiring.
 
 | figure | typical | slow | cold | fast | specification |
 |---|---|---|---|---|---|
-| convergence, worst of ±50 to ±200 ppm from two presets | 0.54 us | 0.60 us | 0.53 us | 0.58 us | at most 80 us |
-| estimated BER at ±200 ppm with 0.3 UIpp at 10 MHz | under 1e-30 | under 1e-30 | under 1e-30 | under 1e-30 | under 1e-12 |
-| noise assumed, rms (random jitter 0.5 ps rms) | 0.401 mV | 0.444 mV | 0.386 mV | 0.386 mV | stated |
-| ch18 errors after convergence (stretch) | 0 | 0 | 0 | 0 | 0 |
+| worst differential return loss, 100 MHz to 8 GHz, 150 fF pads (dB) | 12.19 | 11.72 | 11.79 | 12.46 | at least 9 dB (stretch 12 dB) |
+| input capacitance a side at 8 GHz, pad excluded, rl bench (fF) | 52.55 | 54.41 | 53.47 | 50.68 | at most 80 fF (the front end's own row) |
+
+The return loss comes from the rl bench (`benches/rl.py`), with the four flash ADCs as the load. The front end's own input-capacitance deck (`benches/cin.sp`) finds no operating point at fast since the bias block's helper clamp went in, so that row is not measured there and stands on the pending list. The 12 dB stretch row is missed at slow and cold. The `.ibs` C_comp is written by `make ibis` from the rl measurement at typical on the extracted front end.
+
+### ADC
+
+The adc bench (`benches/adc.py`) measures one flash ADC's seven thresholds at the follower input from DC operating points of the front end, the ADC, its clock driver and its next stages, clocks the ADC to measure its dynamic offset, and runs a memory test of the comparators against their own taps (`doc/sizing/flash_adc.md`). The corner figures are on nominal devices, and the mismatch figure is the worst of 16 fixed-seed samples at typical.
+
+| figure | typical | slow | cold | fast | specification |
+|---|---|---|---|---|---|
+| worst threshold error against k x 50 mV, nominal devices (mV) | 1.30 | 1.74 | 2.11 | 0.82 | at most 8 mV |
+| highest npn13G2 Vce, operating point and threshold visits (V) | 1.481 | 1.380 | 1.476 | 1.537 | at most 1.6 V |
+| memory-test decisions against their own taps or sign | 4 | 21 | 12 | 0 | none (design review L2) |
+| comparator memory, largest resolved (mV) | -2.14 (2 of 7 not resolved) | 3.73 (1 of 7 not resolved) | none of 7 resolved | -1.73 (0 of 7 not resolved) | at most 1 mV (design review M3) |
+
+In the 16 mismatch samples at typical the worst threshold errors were 4.71, 2.81, 6.93, 7.73, 5.66, 6.57, 7.51, 5.93, 1.76, 2.84, 7.70, 11.51, 3.89, 3.42, 2.48, 7.31 mV, 1 over 8 mV. The threshold mismatch row is not met by the present comparator and ladder reference, whose repair (design review M1) is not built, and stands on the pending list with its figures. So does the memory test.
+
+### Logic and model
+
+The logic bench (`benches/logic/run.py`, RTL on Icarus and Verilator, no corner) closes the RTL around the link model and compares every word with the C++ back end. It gave 0 failed checks and 0 unknown outputs after reset. The logic and its size are described in `doc/logic.md`.
+
+The model bench (`benches/model.py`) measures the front end (extracted), one ADC's thresholds and the noise at the corner and runs the IBIS-AMI model (`doc/model.md`). Its figures are model figures. The BER estimate carries no code-error term for the encoder, which is on the pending list.
+
+| figure | typical | slow | cold | fast | specification |
+|---|---|---|---|---|---|
+| convergence, worst of ±50 to ±200 ppm from two presets (us) | 0.60 | 1.78 | 0.60 | 0.55 | at most 80 us |
+| -log10 of the estimated BER at ±200 ppm with 0.3 UIpp at 10 MHz | 30.00 | 7.36 | 30.00 | 30.00 | at least 12 |
+| noise assumed, rms, with 0.5 ps rms of random jitter (mV) | 0.385 | 0.432 | 0.371 | 0.366 | stated |
+| ch18 errors after convergence (stretch) | 0 | 23 | 0 | 0 | 0 |
+
+The BER row is missed at slow, where the model's tap filters take the ladder's extra loss at 8 GHz on top of the front end's, in line with the transistor eye at slow. An exponent of 30 is the estimate's floor.
 
 The block figures are in the datasheet (`doc/datasheet.md`). Every row not met yet stands in `signoff/pending` with its reason.
 
 | figure | file | made by |
 |---|---|---|
 | channel loss, ch14 and ch18, reference and SPICE form | `doc/figures/channel_loss.png` | `make channel` |
-| eye at ADC 0's input | `doc/figures/lane_eye.png` | `benches/plots.py` on the typical lane run |
-| link-model training of alpha[0..7] and S_AVE | `doc/figures/training.png` | `benches/plots.py` on the typical lane run |
-| decision values after the DFE | `doc/figures/decisions.png` | `benches/plots.py` on the typical lane run |
+| front-end layout | `doc/figures/rx_frontend_layout.png` | `python3 layout/rx_frontend.py GDS --png PNG` |
+| eye at ADC 0's input | `doc/figures/lane_eye.png` | `benches/plots.py` on an earlier typical lane run (schematic) |
+| link-model training of alpha[0..7] and S_AVE | `doc/figures/training.png` | `benches/plots.py` on an earlier typical lane run (schematic) |
+| decision values after the DFE | `doc/figures/decisions.png` | `benches/plots.py` on an earlier typical lane run (schematic) |
 | model BER estimate against the decision-phase offset, typical | `doc/figures/model_bathtub.png` | `benches/model_plots.py` |
 
 ## Sign-off

@@ -2,7 +2,7 @@
 
 kresta receives 16 GBd NRZ on IHP SG13G2. The input is terminated to an on-chip VTERM, equalised by one emitter-degenerated HBT CTLE stage and buffered by four emitter-follower pairs into four interleaved 3-bit flash ADCs. The ADCs sample blind at two samples per UI on quadrature 8 GHz clocks, with no phase adjustment. ADC 0's codes pass a CML 1:2 clocked by a 4 GHz clock, divided from I and retimed on ADC 0's falling clock edge. The codes are decided by a back end that interpolates the decision point between the two samples of each bit and applies a speculative one-tap DFE with eight phase-binned coefficients, adapted by the desired-waveform technique.
 
-Every figure below is from the schematic (no layout has been drawn), in ngspice 45 with the kit's models, and names the run that made it.
+The front end (termination, CTLE and followers) is drawn, and every bench that carries it simulates its extraction (capacitance only). The other blocks are simulated from their schematics. Every figure below comes from ngspice 45 with the kit's models, names the run that made it and says whether the front end was the schematic or the extraction.
 
 ## Ports of rx_lane
 
@@ -37,7 +37,7 @@ The sizing notes in `doc/sizing` give each block's sizes, measured figures and h
 
 ## Lane results
 
-Lane bench (`benches/lane.py`), every block of the data path as transistors, schematic, from the clean-clone run of `.ci/run` (`signoff run`) with the re-biased spine and the follower tails behind 125 ohm. The captured codes are decided by the RTL (a Verilator build of `rtl/`) with the coefficients and S_AVE that the RTL found on the link model at the corner, and the C++ back end, run beside it on the link model, must reach the same coefficients bit for bit. Each run carries 2 words plus 2 samples after the flight time, so it proves no low error rate.
+Lane bench (`benches/lane.py`), every block of the data path as transistors. The first table is the schematic front end, from the clean-clone run of `.ci/run` (`signoff run`) on commit 118b0d6, with the re-biased spine and the follower tails behind 125 ohm. The captured codes are decided by the RTL (a Verilator build of `rtl/`) with the coefficients and S_AVE that the RTL found on the link model at the corner, and the C++ back end, run beside it on the link model, must reach the same coefficients bit for bit. Each run carries 2 words plus 2 samples after the flight time, so it proves no low error rate.
 
 The decided bits are compared with the bits sent, at the lag where the two streams correlate best. That correlation must reach 0.5 and lead every other lag by 0.5, and a constant or unaligned stream stops the run. Errors are counted after a lead-in of 16 bits. Each decision value is labelled by the bit that was sent, so a closed eye reads negative. Capture setup is the shortest time from a transition of ADC 0's encoder outputs to the next crossing of the retimed 4 GHz clock on the first 1:2's clock pairs, behind its clock coupling, and capture hold the shortest time from a crossing to the next transition. Each ADC's seven thresholds are measured at the corner through the front end, follower included, and are referred to ADC 0's input. The link model quantises each ADC with its own thresholds. CPU time is that of the bench and of its ngspice runs, on a machine shared with other jobs, where two identical runs can differ by 8 to 26%.
 
@@ -71,7 +71,7 @@ The AMI comparison runs the IBIS-AMI library with the lane's own front-end respo
 
 ### Lane on the extracted front end
 
-These runs take the drawn front end from its extraction (capacitance only, flat, 1,047 wiring capacitors) and every other block from its schematic. Each comes from `signoff sim signoff/kresta.toml lane --corner CORNER --out build/lane_ext_CORNER -j 1`, on commit 70ab660 at slow, cold and fast and on daf58a6 at typical, whose decks are the same. They ran on the shared machine at a load of 7 to 18 on 8 cores, three lane runs at a time.
+These runs take the drawn front end from its extraction (capacitance only, flat) and every other block from its schematic, from the clean-clone run of `.ci/run` started on commit 21d01ab (stopped before its faults finished, see the README), with the bias block's repaired vbn helper, the model's tap-fitted comparators and the lane's four corners running side by side with the other benches on 8 cores. In that commit the ladder reference's error amplifier had a W/L 8 mirror, which has since gone back to w=4u l=2u, and the lane was not rerun after that change.
 
 | figure | typical | slow | cold | fast | specification |
 |---|---|---|---|---|---|
@@ -79,20 +79,18 @@ These runs take the drawn front end from its extraction (capacitance only, flat,
 | bits counted against the bits sent | 240 | 240 | 240 | 240 | at least 127 |
 | lead-in bits | 16 | 16 | 16 | 16 | at most 32 |
 | channel loss at 8 GHz | 14.23 dB | 14.23 dB | 14.23 dB | 14.23 dB | at least 14 dB |
-| inner eye after the DFE | 96.53 mV | 20.13 mV | 57.01 mV | 80.31 mV | at least 75 mV (at slow) |
-| AMI inner eye on the same run (model) | 96.63 mV | 70.26 mV | 108.20 mV | 78.74 mV |  |
-| AMI eye against the transistor eye | 0.10% | 248.95% | 89.80% | 1.96% | at most 20% |
-| ADC 0 first 1:2 against encoder codes | no mismatch | no mismatch | no mismatch | no mismatch |  |
-| capture setup and hold at ADC 0's first 1:2 | 26.4 and 75.2 ps | 14.3 and 78.4 ps | 19.3 and 76.0 ps | 33.6 and 73.5 ps |  |
-| sampling phase at the first counted word | 0.268 UI | 0.273 UI | 0.270 UI | 0.263 UI | a quarter UI |
-| main cursor and first post-cursor at the ADC input | 121.1 and 36.6 mV | 112.9 and 47.0 mV | 127.3 and 44.4 mV | 119.1 and 28.0 mV |  |
-| clock delay to ADC 0's comparator clock | 15.5 ps | 20.3 ps | 18.2 ps | 12.2 ps |  |
-| highest Vce and lowest tail Vce at the operating point | 1.45 and 0.58 V | 1.34 and 0.55 V | 1.29 and 0.42 V | 1.58 and 0.64 V | at most 1.6 V and at least 0.4 V |
-| npn13G2 instances after merging, equations | 1,244, 18,634 | 1,244, 18,634 | 1,244, 18,634 | 1,244, 18,634 |  |
-| transient timepoints and iterations | 14,387 and 57,157 | 14,699 and 53,934 | 14,521 and 70,332 | 14,402 and 70,486 |  |
-| CPU time of the run | 1,427 s | 1,329 s | 1,593 s | 1,699 s | at most 1,300 s |
+| inner eye after the DFE (mV) | 112.72 | 53.68 | 90.12 | 139.76 | at least 75 mV (at slow) |
+| AMI inner eye on the same run (model, mV) | 113.62 | 65.19 | 94.30 | 143.46 | |
+| AMI eye against the transistor eye (%) | 0.80 | 21.45 | 4.63 | 2.65 | at most 20% |
+| ADC 0 first 1:2 against encoder codes, mismatches | 0 | 0 | 0 | 0 | |
+| capture setup at ADC 0's first 1:2 (ps) | 27.60 | 10.60 | 21.60 | 32.50 | |
+| capture hold at ADC 0's first 1:2 (ps) | 75.20 | 78.40 | 75.90 | 73.40 | |
+| sampling phase at the first counted word (UI) | 0.268 | 0.273 | 0.270 | 0.263 | a quarter UI |
+| highest Vce at the operating point (V) | 1.306 | 1.277 | 1.293 | 1.420 | at most 1.6 V |
+| lowest tail Vce at the operating point (V) | 0.583 | 0.550 | 0.425 | 0.641 | at least 0.4 V |
+| CPU time of the run (s) | 1,343 | 1,290 | 1,642 | 1,647 | at most 1,300 s |
 
-Every run decided its 240 counted bits without error. The inner eye at slow misses the 75 mV row, and the AMI comparison misses its 20% at slow and cold while it meets it at typical and fast. The extraction puts 119.2 and 124.7 fF of wiring on the CTLE outputs ctlp and ctln, against the schematic's estimate of 15 fF a side. From pad to ADC 0 the front end at slow loses 6.46 dB at 8 GHz against 3.11 dB on the schematic (1.97 against 0.81 dB at 4 GHz), so the main cursor falls and the first post-cursor grows. The AMI model on the same response, with the same thresholds and coefficients, reads 70.26 mV at slow, so the model sees the closing too, though less of it. The front end is not mended here (failure notes).
+Every run decided its 240 counted bits without error. The inner eye at slow misses the 75 mV row, and the AMI comparison misses its 20% there while it meets it at typical, cold and fast. The extraction puts 74.9 and 78.6 fF of wiring on the CTLE outputs ctlp and ctln (6.9 fF between them), against the schematic's estimate of 15 fF a side, so the CTLE's output pole falls. At slow the main cursor at the ADC input is 120.8 mV and the first post-cursor 43.9 mV (126.8 and 38.8 mV on the schematic). An earlier floor plan with about 120 fF on each collector gave 20.13 mV at slow, and a drawing with the collector tracks over their units (57 fF a side, not in the product) about 69 mV (failure notes). The lane keeps 1,244 npn13G2 after merging on the extraction against 1,174 on the schematic, because the 80 tail units each carry their own coupling capacitors.
 
 ### Run cost
 
@@ -112,21 +110,16 @@ The figures come from the earlier typical lane run through `benches/plots.py`, a
 
 ## ADC thresholds
 
-adc bench (`benches/adc.py`), run as `signoff sim signoff/kresta.toml adc` at each corner at commit 6f9d9df, on the extracted front end with every other block from its schematic, and with 16 mismatch samples at typical on the earlier layout of commit f0a4d67 (flash ADC note). The cold column comes from the same bench at commit 8b56848 on the earlier layout of commit f0a4d67, because on the present layout the static pass found no operating point at zero drive there, with KLU and with the sparse solver (the bias block's xqa1 named), so the bench stopped (pending list). It carries the bias block, the front end with its pads, one flash ADC on its clock driver and the first 1:2 input stages on its encoder outputs. Each threshold is the zero crossing of its preamp output at the follower input between DC operating points with every master in track, and the method is described in the flash ADC note.
+adc bench (`benches/adc.py`), on the extracted front end with every other block from its schematic. Typical, cold, fast and the 16 mismatch samples come from the clean-clone run of `.ci/run` started on commit 21d01ab, whose error amplifier had a W/L 8 mirror (thresholds within 0.03 mV of the w=4u l=2u mirror in the threshold deck). With that mirror the bench's operating point at slow failed under KLU, so the mirror went back, and the slow column comes from `signoff sim signoff/kresta.toml adc --corner slow --samples 0` on the product as committed. It carries the bias block, the front end with its pads, one flash ADC on its clock driver and the first 1:2 input stages on its encoder outputs. Each threshold is the zero crossing of its preamp output at the follower input between DC operating points with every master in track, and the memory test judges each small sample against the comparator's own tap difference at its clock crossing (flash ADC note).
 
 | figure | typical | slow | cold | fast | limit |
 |---|---|---|---|---|---|
-| worst threshold error, nominal devices (mV) | 1.32 | 1.74 | 2.12 | 0.83 | at most 8 |
-| thresholds th_1 and th_7, nominal devices (mV) | -151.32, 151.32 | -151.74, 151.74 | -152.12, 152.12 | -150.84, 150.84 | k x 50 mV |
-| hysteresis of the clocked run, largest (mV) | 2.73 | 8.52 | 6.39 | 0.54 | |
-| clocked minus DC threshold, largest (mV) | 3.00 | 3.48 | 2.91 | 2.98 | |
-| highest Vce, operating point and threshold visits (V) | 1.483 | 1.411 | 1.478 | 1.591 | at most 1.6 |
-| memory test: small samples decided against their own taps | 4 of 28 | 21 of 28 | 20 of 28 | 0 of 28 | none |
-| comparator memory, largest resolved (mV) | -2.14 (5 of 7 resolved) | +3.73 (6 of 7 resolved) | +3.67 (5 of 7 resolved) | -1.73 (7 of 7 resolved) | at most 1 (design review M3) |
-| worst threshold error over 16 mismatch samples (mV) | 9.71 (3 samples over 8) | | | | at most 8 in every sample |
-| CPU time a nominal run (s) | 287 | 358 | 286 | 301 | |
+| worst threshold error, nominal devices (mV) | 1.30 | 1.74 | 2.11 | 0.82 | at most 8 |
+| highest Vce, operating point and threshold visits (V) | 1.481 | 1.380 | 1.476 | 1.537 | at most 1.6 |
+| memory test: decisions against their own taps or sign | 4 | 21 | 12 | 0 | none |
+| comparator memory, largest resolved (mV) | -2.14 (2 of 7 not resolved) | 3.73 (1 of 7 not resolved) | none of 7 resolved | -1.73 (0 of 7 not resolved) | at most 1 (design review M3) |
 
-A mismatch sample costs 167 to 644 CPU s, the most where the sparse solver took one round of operating points (samples 6 and 7). The planted fault `preamp_side_nx2` (one preamp input side at Nx = 2) reads 21.74 mV at typical (commit 828070b, run on a patched copy), so `threshold_corners` catches it there. The other corners were not run with the fault.
+In the 16 mismatch samples at typical the worst threshold errors were 4.71, 2.81, 6.93, 7.73, 5.66, 6.57, 7.51, 5.93, 1.76, 2.84, 7.70, 11.51, 3.89, 3.42, 2.48, 7.31 mV, 1 over 8 mV. The planted fault `preamp_side_nx2` (one preamp input side at Nx = 2) is run by the same sign-off at every corner against `threshold_corners`.
 
 ## Crossed corners
 
@@ -174,8 +167,8 @@ Each block deck below was run once at the slow and cold corners and at three cro
 | adc bench: highest Vce, operating point and threshold visits (V) | 1.411 | 1.478 | 1.444 | 1.402 | 1.602 | at most 1.6 |
 | adc bench: ±1 mV samples after ±200 mV with the previous sign | 14 of 14 | 14 of 14 | 10 of 14 | 14 of 14 | 14 of 14 | none |
 
-No block stopped working at a crossing. One headroom rule broke: in the adc bench with fast transistors and slow passives the bias block's vbn helper reaches 1.602 V of Vce over the threshold visits (1.599 V at the operating point), against the kit's 1.6 V, and 1.591 V at the fast corner. It is not mended and is listed on the pending list. The bias deck alone gave that device 1.58 V there. The other close margins are the comparator's latch tails at 0.406 V at cold in the comparator's own deck (in the lane they sit on a re-biased spine, at 0.480 V at cold), and the divider's internal clock pair at 0.267 V with slow transistors and fast passives, against 0.290 V at typical. The divider still divides there with 0.319 V at its output. The comparator's input capacitance is over its 50 fF budget at every corner. The flash ADC deck (`make crossed DECKS=flash_adc`, about 15 CPU minutes a run) decided all 16 codes right at every crossing, but its clocked staircases reach only 5 mV either side of nominal, and where a comparator's clocked threshold lies further out the deck stops measuring it, so the thresholds listed as not measured have no figure there and the deck's run counts as failed. The adc bench measured all seven at every crossing, with the worst error 6.22 mV with slow transistors and fast passives. Its memory test fails at every crossing, as at the corners (design review L2). The flash ADC deck's tap delay spread is over the plan's 1.5 ps at three crossings.
+No block stopped working at a crossing. One headroom rule broke in these runs: in the adc bench with fast transistors and slow passives the bias block's vbn helper reached 1.602 V of Vce over the threshold visits, against the kit's 1.6 V, and 1.591 V at the fast corner. Its collector resistor then went from 150 to 400 ohm with a one-Vbe clamp across it, and the adc bench read the helper at 1.463 V at fast and 1.473 V with fast transistors and slow passives (commit be182c5, schematic front end, bias note). The other close margins are the comparator's latch tails at 0.406 V at cold in the comparator's own deck (in the lane they sit on a re-biased spine, at 0.480 V at cold), and the divider's internal clock pair at 0.267 V with slow transistors and fast passives, against 0.290 V at typical. The divider still divides there with 0.319 V at its output. The comparator's input capacitance is over its 50 fF budget at every corner. The flash ADC deck (`make crossed DECKS=flash_adc`, about 15 CPU minutes a run) decided all 16 codes right at every crossing, but its clocked staircases reach only 5 mV either side of nominal, and where a comparator's clocked threshold lies further out the deck stops measuring it, so the thresholds listed as not measured have no figure there and the deck's run counts as failed. The adc bench measured all seven at every crossing, with the worst error 6.22 mV with slow transistors and fast passives. Its memory test fails at every crossing, as at the corners (design review L2). The flash ADC deck's tap delay spread is over the plan's 1.5 ps at three crossings.
 
 ## Not yet covered
 
-The lane closes at all four corners on the schematic, decided by the RTL, and the AMI eye agrees with it within 17.3% at every corner. The rows and parts that are not met or not built are listed, each with its reason, in `signoff/pending`. Among them are energy, threshold mismatch (three of 16 samples over 8 mV with the present comparator), the comparator's memory of the previous sample, the retimed encoder and the repaired comparator (built, not in the lane yet), the deserialiser below the first 1:2, the logic's flow and size, and the front-end layout. The model's own rows (convergence, BER and the ch18 stretch row) are met on schematic block measurements (`doc/model.md`).
+The lane closes without error at all four corners on the extracted front end, decided by the RTL, but its inner eye at slow misses the 75 mV row, and the model's BER estimate and the AMI agreement miss at slow with it. The rows and parts that are not met or not built are listed, each with its reason, in `signoff/pending`. Among them are energy, the inner eye and BER at slow, threshold mismatch, the comparator's memory of the previous sample, the Gray capture, the deserialiser below the first 1:2, the logic's flow and size, the lane's CPU budget and the front end's input-capacitance deck at fast.
