@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -57,8 +59,17 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 def kit_pcells(path):
     python = PDK / "libs.tech/klayout/python"
     sys.path += [str(python), str(python / "pycell4klayout-api/source/python")]
-    import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401
+    # The kit's PCell library writes each preprocessed module to the temp folder under a fixed
+    # name and removes it after loading, so two drawings at once (a fault's copy beside the
+    # product's) would load each other's half-written files: each drawing gets its own folder.
+    private = tempfile.mkdtemp(prefix="rx_frontend_pcells_")
+    tempfile.tempdir = private
+    try:
+        import klayout.db as db
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        tempfile.tempdir = None
+        shutil.rmtree(private, ignore_errors=True)
 
     def tag(value):
         return f"{value:g}".replace(".", "p")
