@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +22,42 @@ def control(sweep="sweep.txt"):
         "set wr_singlescale",
         f"wrdata {sweep} zr zi",
     ])
+
+
+def side_control():
+    """Each side's capacitance at 8 and 2 GHz from its own current, pad excluded, so an unequal side is seen."""
+    return "\n".join([
+        "option klu",
+        "ac lin 3 2G 8G",
+        "let yp = ((v(srcp) - v(padp))/50)/v(padp)",
+        "let yn = ((v(srcn) - v(padn))/50)/v(padn)",
+        f"let cin_p = imag(yp)/(2*pi*frequency)*1e15 - {PAD_F * 1e15:g}",
+        f"let cin_n = imag(yn)/(2*pi*frequency)*1e15 - {PAD_F * 1e15:g}",
+        "meas ac cin_p_ff find cin_p at=8G",
+        "meas ac cin_n_ff find cin_n at=8G",
+        "meas ac cin_p_2g_ff find cin_p at=2G",
+        "let cin_ff = cin_p_ff",
+        "if cin_n_ff > cin_p_ff",
+        "  let cin_ff = cin_n_ff",
+        "end",
+        "print cin_ff",
+    ])
+
+
+def side_capacitance(log_text):
+    """cin_p_ff, cin_n_ff and cin_ff from a side_control() log; a missing or non-finite one fails."""
+    found = {}
+    for name in ("cin_p_ff", "cin_n_ff", "cin_ff"):
+        values = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", log_text, re.M)
+        if not values:
+            raise spice.SpiceError(f"the input-capacitance run printed no {name}")
+        value = float(values[-1])
+        if not np.isfinite(value) or value <= 0:
+            raise spice.SpiceError(f"{name} reads {value}")
+        found[name] = value
+    if abs(found["cin_ff"] - max(found["cin_p_ff"], found["cin_n_ff"])) > 1e-3 * found["cin_ff"]:
+        raise spice.SpiceError("cin_ff is not the larger side")
+    return found
 
 
 def read_sweep(path):
@@ -73,3 +110,10 @@ def measure(folder, header_text, cells_text):
     frequency, zin = read_sweep(Path(folder) / "sweep.txt")
     loss, at = worst_return_loss(frequency, zin)
     return {"return_loss_db": loss, "worst_at_hz": at, "cin_f": input_capacitance(frequency, zin)}
+
+
+def measure_sides(folder, header_text, cells_text):
+    """Each side's input capacitance of the front end behind its pads, loaded by its four flash ADCs."""
+    folder = modelblocks.write_inputs(folder, header_text, cells_text)
+    log = spice.run(modelblocks.frontend_deck("kresta front end input capacitance", side_control()), folder, "cin")
+    return side_capacitance(log)

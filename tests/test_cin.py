@@ -1,16 +1,15 @@
-import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from kresta import returnloss, spice
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def control_block():
-    text = (ROOT / "benches/cin.sp").read_text()
-    start = text.index(".control")
-    return text[start:text.index(".endc") + len(".endc")]
+    return "\n".join([".control", returnloss.side_control(), ".endc"])
 
 
 def run_deck(tmp_path, cap_p, cap_n, control=None):
@@ -35,8 +34,10 @@ def run_deck(tmp_path, cap_p, cap_n, control=None):
     path = tmp_path / "cin.sp"
     path.write_text(deck)
     run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
-    found = dict(re.findall(r"^(cin_\w+)\s*=\s*([-+0-9.eE]+)", run.stdout, re.M))
-    return {name: float(value) for name, value in found.items()}
+    try:
+        return returnloss.side_capacitance(run.stdout)
+    except spice.SpiceError:
+        return {}
 
 
 # KNOWN ANSWERS

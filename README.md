@@ -50,7 +50,7 @@ The layout (`layout/rx_frontend.py`, drawn by `make gds`) is 258.8 by 288.5 um. 
 | worst differential return loss, 100 MHz to 8 GHz, 150 fF pads (dB) | 12.19 | 11.72 | 11.79 | 12.46 | at least 9 dB (stretch 12 dB) |
 | input capacitance a side at 8 GHz, pad excluded, rl bench (fF) | 52.55 | 54.41 | 53.47 | 50.68 | at most 80 fF (the front end's own row) |
 
-The return loss comes from the rl bench (`benches/rl.py`), with the four flash ADCs as the load. The front end's own input-capacitance deck (`benches/cin.sp`) finds no operating point at fast since the bias block's helper clamp went in, so that row is not measured there and stands on the pending list. The 12 dB stretch row is missed at slow and cold. The `.ibs` C_comp is written by `make ibis` from the rl measurement at typical on the extracted front end.
+The return loss comes from the rl bench (`benches/rl.py`), with the four flash ADCs as the load. The front end's own input-capacitance bench (`benches/cin.py`, run by `signoff/rx_frontend.toml`) measures each side with the same load. The 12 dB stretch row is missed at slow and cold. The `.ibs` C_comp is written by `make ibis` from the rl measurement at typical on the extracted front end.
 
 ### ADC
 

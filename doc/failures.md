@@ -114,7 +114,7 @@ Each failure met while building the lane, with its cause and the fix taken.
 - **CTLE collectors far over their estimate.** In the first floor plan every follower row had its own ctlp and ctln buses, side by side at 0.8 um, and the CTLE collectors came down trunks at the block's sides. The extraction put 120 fF on ctlp (19.9 fF of it to ctln) against the 15 fF estimate. The model bench at typical then read a main cursor of 121.9 mV against 136.9 mV on the schematic, and its adaptation at -50 ppm did not converge (240 us), while the lane at typical still had no errors and a 96.53 mV inner eye. The follower rows now face each other in pairs across shared buses 3 um apart, the trunks run beside the CTLE pair, and the CTLE rows keep ctlp and ctln on their outermost tracks. ctlp carries 74.9 fF (6.85 fF to ctln), and the model bench reads 130.2 mV and converges in 0.55 us.
 - **adc bench samples without an operating point.** With the extracted front end, three of the adc bench's 16 mismatch samples at typical (1, 4 and 5) found no operating point in the static pass, where both logs end on a time step too small at the initial time point, naming the bias block's xqa1. The nominal run and the other 13 samples ran, and on the schematic all 16 had run in the last clean-clone run. The cause was not isolated and the bench is unchanged.
 - **Lane eye with the extracted front end.** With the extracted front end in place of the schematic, the lane bench (commit 51b0922, slow on 8ce761b with the same code) gave inner eyes of 96.53, 20.13, 57.01 and 80.31 mV at typical, slow, cold and fast, all without errors over 240 bits, against 105.77 and 96.76 mV at typical and slow on the schematic (c44ab0e). Slow is far under the 75 mV row. The pulse at ADC 0's input fell from 134.1 to 121.1 mV of main cursor at typical and its first post-cursor rose from 26.0 to 36.6 mV. The cause was not studied.
-- **Input capacitance deck at fast with the helper clamp.** After the vbn helper's clamp went into the bias block (commit b89b00a), the front end's own input-capacitance deck (`benches/cin.sp`, bias block, front end and four flash ADCs held in track) found no operating point at fast under KLU, naming the bandgap core's xqa1 (`signoff run signoff/rx_frontend.toml` on commit d8a1639). Typical, slow and cold still solve. More nodesets on the bias block and a 1 Tohm shunt on every node failed the same way, and the default solver did not finish in 10 minutes. The rl bench measures the same input at fast (cin_ff 47.77 fF there, commit 730ae8d) through its own solver fallback. Not fixed; the row stands on the pending list.
+- **Input capacitance deck at fast with the helper clamp.** After the vbn helper's clamp went into the bias block (commit b89b00a), the front end's own input-capacitance deck (`benches/cin.sp`, bias block, front end and four flash ADCs held in track) found no operating point at fast under KLU, naming the bandgap core's xqa1 (`signoff run signoff/rx_frontend.toml` on commit d8a1639). Typical, slow and cold still solve. More nodesets on the bias block and a 1 Tohm shunt on every node failed the same way, and the default solver did not finish in 10 minutes. The rl bench measured the same input at fast (cin_ff 47.77 fF there, commit 730ae8d), because it joins identical parallel branches and exact duplicates first. The input-capacitance bench is now a script (`benches/cin.py`) that builds the rl bench's deck with the same joining and measures each side, and it solves at every corner: 52.90, 54.76, 53.85 and 50.98 fF at typical, slow, cold and fast (`signoff sim signoff/rx_frontend.toml cin`, extracted, commit after 5cfba3f).
 - **Collector tracks over their units.** A third drawing (branch h/ctlcap, commit 7a70d63) ran ctlp over its own CTLE units and the collector trunks on narrow Metal5, which took ctlp and ctln to 56.82 and 57.77 fF. Magic charges about 27 to 40 aF per micrometre of wire edge on every metal, so the upper layers alone gain little. The lane at slow then stopped on a late ADC 2 bit (99.7 ps after its clock edge against a median of 38.6 ps), and its saved waveforms read about 69 mV of inner eye, still under 75 mV. It is not in the product.
 
 ## Work not in the lane yet
@@ -135,3 +135,8 @@ These failures were met on work that was built and run this round but is not in 
 - **Static ramp stopped at slow and fast.** With a 10 ps step cap the static ramp stopped on a time step too small at slow and fast. A 5 ps cap runs at every corner, with 2 ps as a fallback.
 - **Windows too narrow at slow.** At slow the comparator keeps so much of the previous sample that th_7's rising and falling crossings with 20 mV jumps lay 16 mV apart, and windows of ±6 mV and then ±10 mV moved by whole or half widths kept missing one side. A window that misses now moves by a quarter of its half width and grows by half, with four clocked runs at most.
 - **Clocked operating point in one mismatch sample.** In sample 15 the clocked run's operating point failed under KLU with the bias block named, while the static pass's had converged, and the sparse solver took the sample to 663 CPU s. The clocked run now tries a start from the static pass's operating point on every transistor terminal before the sparse solver. With the re-biased spine that start carried sample 6's clocked run, whose static pass had needed the sparse solver. KLU's own operating point of the bench at cold with the spine failed until the spine's re-bias nodes were started near 0.62 vcc.
+
+## Sign-off runs
+
+- **Fault build raced the product's drawing.** In the clean-clone run on commit 51f8107 the fault ctle_cap_unit_slip stopped in its build (`make gds`), which is no catch. The kit's PCell library writes each preprocessed module to the temp folder under a fixed name and removes it after loading, so two drawings at once (the two layout faults' copies) removed each other's files. Four drawings started together reproduced it (one stopped on a missing `/tmp/via_stack_code_pre.py`). The layout script now points the library at a temp folder of its own, and four drawings at once all finish.
+- **Fault preamp_side_nx2 not caught.** In the same run the adc bench at slow with the fault stopped after four rounds of its static pass with one threshold still off its points, so the row had no value there and the fault went uncaught. Clean runs had taken up to four rounds. The static pass now allows eight, and with the fault at slow it took five and read a threshold error of 27.63 mV (`signoff sim signoff/kresta.toml adc --corner slow --samples 0` on a patched copy, extracted).
