@@ -140,3 +140,5 @@ These failures were met on work that was built and run this round but is not in 
 
 - **Fault build raced the product's drawing.** In the clean-clone run on commit 51f8107 the fault ctle_cap_unit_slip stopped in its build (`make gds`), which is no catch. The kit's PCell library writes each preprocessed module to the temp folder under a fixed name and removes it after loading, so two drawings at once (the two layout faults' copies) removed each other's files. Four drawings started together reproduced it (one stopped on a missing `/tmp/via_stack_code_pre.py`). The layout script now points the library at a temp folder of its own, and four drawings at once all finish.
 - **Fault preamp_side_nx2 not caught.** In the same run the adc bench at slow with the fault stopped after four rounds of its static pass with one threshold still off its points, so the row had no value there and the fault went uncaught. Clean runs had taken up to four rounds. The static pass now allows eight, and with the fault at slow it took five and read a threshold error of 27.63 mV (`signoff sim signoff/kresta.toml adc --corner slow --samples 0` on a patched copy, extracted).
+- **adc bench mismatch sample 5 without a clocked operating point.** In the clean-clone run on commit db275e8 the adc bench's mismatch sample 5 at typical passed its static pass (5.65 mV), but its clocked run found no operating point with KLU, from the static pass's operating point on every transistor terminal, or with the sparse solver, each ending in a time step too small in the transient operating point. The same sample had run with the error amplifier's W/L 8 mirror (5.66 mV, commit 21d01ab), which was taken back. Not mended; the threshold mismatch row is pending and names it.
+- **Fault aimed at a row that is not met.** With the BER row missed at slow on the extracted front end, sign-off cannot judge ctle_cap_unit_slip, whose row is spec:ber, and failed the run (clean-clone run on commit db275e8). The fault stands on the pending list until the BER row passes at slow.
