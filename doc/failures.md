@@ -135,3 +135,4 @@ These failures were met on work that was built and run this round but is not in 
 - **Static ramp stopped at slow and fast.** With a 10 ps step cap the static ramp stopped on a time step too small at slow and fast. A 5 ps cap runs at every corner, with 2 ps as a fallback.
 - **Windows too narrow at slow.** At slow the comparator keeps so much of the previous sample that th_7's rising and falling crossings with 20 mV jumps lay 16 mV apart, and windows of ±6 mV and then ±10 mV moved by whole or half widths kept missing one side. A window that misses now moves by a quarter of its half width and grows by half, with four clocked runs at most.
 - **Clocked operating point in one mismatch sample.** In sample 15 the clocked run's operating point failed under KLU with the bias block named, while the static pass's had converged, and the sparse solver took the sample to 663 CPU s. The clocked run now tries a start from the static pass's operating point on every transistor terminal before the sparse solver. With the re-biased spine that start carried sample 6's clocked run, whose static pass had needed the sparse solver. KLU's own operating point of the bench at cold with the spine failed until the spine's re-bias nodes were started near 0.62 vcc.
+- **PRBS error count as a chain.** The PRBS checker counted a word's errors with a running sum over its 129 bits, which synthesis maps to a chain of 129 incrementers. Alone as top in the flow it took 30.44 ns before placement at the slow corner, 22.65 ns over the 8 ns clock. The count is now a balanced adder tree of the same function (6,000 random words gave the same lock, errors and bits as before in Icarus, and the logic bench printed failures = 0 with `signoff sim signoff/kresta.toml logic` on commit 340cce6), and the module maps to 1,556 kit cells instead of 2,254. It still misses 8 ns at slow by 2.26 ns alone as top, with 1.60 ns of input delay, because the tree's depth feeds the lock register in the same clock.

@@ -165,3 +165,71 @@ The logic comes to about 158,000 generic cells, six times the 25k budget. Mapped
 - kr_adapt sums |x| over every bit for S_AVE and rounds and clamps eight accumulators by a variable shift.
 
 Meeting the budget needs a smaller form of these steps, copied into the model, and this is listed as open. The timing of the coefficient loop and the flow are not run yet.
+
+## Flow
+
+The flow script (`flow/run.py`) counts the logic's cells with Yosys and then takes the logic through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2). Sign-off runs it once, with no corner, as bench `flow`, and `make flow DESIGN=kr_seq` runs it on one module as top. The default design is kr_top. The flow's work folder is `build/flow/DESIGN`, or the bench's own folder under `build/signoff`.
+
+- The count reads the RTL with `read_slang`, runs `synth -flatten` and `abc -liberty` against the typical Liberty file, and takes the last `stat`. The script prints `cells` and stops with a failure above 30,000 cells without starting the flow, because the flow would run for hours.
+- The stages synth, floorplan, place, cts, grt, route and finish each run as one make target with NUM_CORES = 4, since a sign-off run shares the machine with the lane corners.
+- OpenROAD then reads the final database, constraints and extracted SPEF with the slow and fast Liberty files and reports each corner's setup and hold checks (`report_checks -corner`).
+
+| figure | read from |
+|---|---|
+| cells | the count's last `stat` |
+| setup_slack_ns, hold_slack_ns | the worst endpoint over both corners and every path group |
+| route_violations | detailed routing's last violation count, once routing has completed |
+| derate_pct | the smaller of the early and late derates in the final SDC |
+| cpu_s | the script and every child process, count and timing included |
+
+A missing report, a failed stage, or a line that the script cannot read makes it exit non-zero. The parsers are tested on reports from a kr_seq run, on a garbled slack and on a missing report (`tests/test_flow.py`).
+
+On the present kr_top the count alone is slow (the default ABC script was still running on the whole logic after 55 CPU minutes), so until the reduced logic lands the bench ends at its 150-minute time-out rather than at the cell limit. It has not been run on kr_top.
+
+### Settings
+
+| setting | value | reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | reads the SystemVerilog as the count does |
+| ABC_AREA | 1 | the speed script about doubled kr_seq's instances |
+| CORE_UTILIZATION, PLACE_DENSITY | 30, 0.50 | detailed routing converges in a few iterations |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 1, 1 | cuts pin access in detailed routing |
+| CORNERS | slow fast | slow_1p08V_125C and fast_1p32V_m40C, synthesis on typical |
+| TNS_END_PERCENT, HOLD_SLACK_MARGIN | 100, 0.05 ns | repair every failing endpoint |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | |
+| MAKE_TRACKS | own script | tracks on the 0.48 x 3.78 um site (Metal1 to Metal5 at 0.48 x 0.42 um) |
+| FASTROUTE_TCL | own script | layer adjustment 0.3, Metal2 0.5 |
+| FILL_CELLS | fill_1 to fill_8 | no decap cells |
+
+### Constraints
+
+Both clocks come from the one divider chain, so the SDC gives them aligned rising edges.
+
+| port | constraint |
+|---|---|
+| clk_125 | 8 ns |
+| clk_250 | 4 ns |
+| din | 1.0 ns (max) and 0.2 ns (min) after the rising edge of clk_250, assumed |
+| APB inputs, every output | 1.6 ns on clk_125 |
+| rst_n | false path, since it reaches only the two reset synchronisers |
+
+The din delays are assumed until the deser bench measures the demux_cmos outputs, and this is listed as open. The derate is `set_timing_derate -early 0.95` and `-late 1.05` in the SDC, because the platform has no derate file, and the flow carries it into the final SDC. A module run alone as top gets one 8 ns clock on its clock port and 1.6 ns on every other input and output.
+
+### Runs on modules alone
+
+The logic is being reduced, so the settings were settled on the three smaller modules, each alone as top. The figures come from the routed and extracted layout. Slacks are setup and hold, slow then fast.
+
+| module | cells | instances | CPU s: count, synth, floorplan, place, cts, grt, route, finish, timing | cpu_s | wall | violations by iteration | setup slack | hold slack |
+|---|---|---|---|---|---|---|---|---|
+| kr_seq | 3,479 | 6,248 | 5.6, 19.8, 23.3, 136.6, 30.0, 89.3, 547.1, 53.3, 3.8 | 909.3 | 464 s | 942, 175, 135, 0 | +1.15 / +4.36 ns | +0.45 / +0.19 ns |
+| kr_regs | 990 | 2,853 | 3.4, 12.1, 18.3, 59.8, 18.5, 52.2, 471.8, 47.2, 2.9 | 686.5 | 331 s | 612, 103, 109, 1, 0 | +1.23 / +3.34 ns | +0.43 / +0.18 ns |
+| kr_prbs | 1,556 | 3,495 | 3.4, 13.9, 16.0, 76.0, 120.8, 355.4, 292.8, 39.5, 2.7 | 921.0 | 428 s | 458, 64, 55, 0 | -2.26 / +2.79 ns | +0.43 / +0.18 ns |
+
+kr_seq was run as `DESIGN=kr_seq signoff sim signoff/kresta.toml flow`, and kr_regs and kr_prbs as `make flow DESIGN=kr_regs` and `make flow DESIGN=kr_prbs`, one after another on commit 340cce6 while other jobs shared the machine. Instances are counted in the finish report without fill cells. Detailed routing took 60% of kr_seq's CPU and 69% of kr_regs', and it stops only at zero violations. The three modules together cost 2,517 CPU s for 12,596 instances.
+
+kr_prbs misses setup at slow. Its worst path runs from the polarity input through the word's error count to the lock register and arrives at 10.37 ns, 1.60 ns of it the input delay, so it would miss inside kr_top as well. Because timing repair keeps working on the failing endpoints, clock-tree synthesis and global routing cost kr_prbs more CPU than kr_seq, which meets timing. The error count needs a register stage of its own before the lock and counters, which is not built.
+
+### Not checked
+
+- The flow's own `make lvs` exits 0 after writing only that LVS is not supported on this platform, and `make drc` exits 0 with violations, so the bench runs neither. The logic's routed layout has no DRC or LVS, and this is listed as open.
+- kr_top has not been through the flow, and the budget of 180 CPU minutes for it is still to be measured on the reduced logic.
