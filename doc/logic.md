@@ -227,9 +227,17 @@ The logic is being reduced, so the settings were settled on the three smaller mo
 
 kr_seq was run as `DESIGN=kr_seq signoff sim signoff/kresta.toml flow`, and kr_regs and kr_prbs as `make flow DESIGN=kr_regs` and `make flow DESIGN=kr_prbs`, one after another on commit 340cce6 while other jobs shared the machine. Instances are counted in the finish report without fill cells. Detailed routing took 60% of kr_seq's CPU and 69% of kr_regs', and it stops only at zero violations. The three modules together cost 2,517 CPU s for 12,596 instances.
 
-kr_prbs misses setup at slow. Its worst path runs from the polarity input through the word's error count to the lock register and arrives at 10.37 ns, 1.60 ns of it the input delay, so it would miss inside kr_top as well. Because timing repair keeps working on the failing endpoints, clock-tree synthesis and global routing cost kr_prbs more CPU than kr_seq, which meets timing. The error count needs a register stage of its own before the lock and counters, which is not built.
+We also ran kr_seq at two other utilisations, with every other setting the same (the stages as make targets with CORE_UTILIZATION and PLACE_DENSITY on the command line, commit 2ad8dcc). The bench keeps 30%, the cheapest of the three.
+
+| utilisation, density | CPU s, synth to finish | detailed routing CPU s | violations by iteration | setup slack | hold slack |
+|---|---|---|---|---|---|
+| 25%, 0.45 | 940 | 628 | 1,084, 188, 88, 0, then 1 and 0 after antenna repair | +1.20 / +4.29 ns | +0.45 / +0.19 ns |
+| 30%, 0.50 (bench) | 899 | 547 | 942, 175, 135, 0 | +1.15 / +4.36 ns | +0.45 / +0.19 ns |
+| 40%, 0.60 | 1,168 | 788 | 1,022, 195, 108, 0 | +1.15 / +4.25 ns | +0.45 / +0.19 ns |
+
+kr_prbs misses setup at slow. Its worst path runs from the polarity input through the word's error count to the lock register and arrives at 10.37 ns, 8.77 ns of it after the 1.60 ns input delay, so it would miss inside kr_top as well. Because timing repair keeps working on the failing endpoints, clock-tree synthesis and global routing cost kr_prbs more CPU than kr_seq, which meets timing. The error count needs a register stage of its own before the lock and counters, which is not built.
 
 ### Not checked
 
-- The flow's own `make lvs` exits 0 after writing only that LVS is not supported on this platform, and `make drc` exits 0 with violations, so the bench runs neither. The logic's routed layout has no DRC or LVS, and this is listed as open.
+- The flow's own `make lvs` exits 0 after writing only that LVS is not supported on this platform, and `make drc` exits 0 with violations (10 on kr_regs, every one a density or fill rule such as M1.j/k), so the bench runs neither. The logic's routed layout has no DRC or LVS, and this is listed as open.
 - kr_top has not been through the flow, and the budget of 180 CPU minutes for it is still to be measured on the reduced logic.
