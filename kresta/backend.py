@@ -94,8 +94,8 @@ def library():
         function = getattr(lib, name)
         function.argtypes = [int8_p, int8_p, ctypes.c_int32, ctypes.c_int32, int8_p]
         function.restype = None
-    lib.kr_atan2.argtypes = [ctypes.c_int64, ctypes.c_int64]
-    lib.kr_atan2.restype = ctypes.c_int32
+    lib.kr_reciprocal.argtypes = [ctypes.c_int32, int32_p]
+    lib.kr_reciprocal.restype = ctypes.c_int32
     lib.kr_crossing_tau.argtypes = [ctypes.c_int32, ctypes.c_int32]
     lib.kr_crossing_tau.restype = ctypes.c_int32
     _library = lib
@@ -160,7 +160,7 @@ def resolve(d_plus, d_minus, carry, method="prefix"):
 
 
 class Backend:
-    def __init__(self, mu_shift=8, save_shift=10, latency=2, update_stride=4, freeze=False,
+    def __init__(self, mu_shift=8, save_shift=10, latency=3, update_stride=4, freeze=False,
                  phase_offset=0, min_crossings=8, alpha_init=None, s_ave_init=4 << COEF_FRAC):
         self._lib = library()
         config = Config()

@@ -200,7 +200,7 @@ def align(decisions, sent, skip=0, max_lag=None):
 
 def run_link(pulse, words=400, thresholds_mv=None, ppm=200.0, sj_uipp=0.0, sj_freq_hz=10e6, rj_ui_rms=0.0,
              noise_mv_rms=0.0, seed=1, start_phase_ui=0.25, ui_s=UI_S, skip_words=2, mu_shift=8,
-             save_shift=10, latency=2, update_stride=4, phase_offset=0, alpha_init=None,
+             save_shift=10, latency=3, update_stride=4, phase_offset=0, alpha_init=None,
              s_ave_init=4 << backend.COEF_FRAC, freeze=False, chunk_words=64, bits=None):
     """Blind 2x sampling of PRBS7 through `pulse`, decided and adapted word by word by the back end.
 

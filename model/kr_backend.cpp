@@ -8,18 +8,8 @@
 namespace {
 
 // TABLES
-// Quarter-wave sine, amplitude 511, 32 steps a quarter UI.
-const int32_t SINE_QUARTER[33] = {
-    0, 25, 50, 75, 100, 124, 148, 172, 196, 218, 241, 263, 284, 304, 324, 343, 361,
-    379, 395, 410, 425, 438, 451, 462, 472, 481, 489, 496, 501, 505, 509, 510, 511};
-
-// atan(2^-k) in 1/65536 UI
-const int32_t CORDIC_ATAN[14] = {8192, 4836, 2555, 1297, 651, 326, 163, 81, 41, 20, 10, 5, 3, 1};
-const int CORDIC_STEPS = 14;
-const int CORDIC_PRESCALE = 12;
-
-// round(64 a / (a + b)) for |x| of 1, 3, 5, 7 on each side
-const int32_t TAU[4][4] = {{32, 16, 11, 8}, {48, 32, 24, 19}, {53, 40, 32, 27}, {56, 45, 37, 32}};
+// 4 round(16 a / (a + b)) for |x| of 1, 3, 5, 7 on each side, a multiple of 4 to keep the crossing sums short
+const int32_t TAU[4][4] = {{32, 16, 12, 8}, {48, 32, 24, 20}, {52, 40, 32, 28}, {56, 44, 36, 32}};
 
 // tri(p_far) / tri(p_near) in 1/1024, indexed by min(f, 64 - f)
 const int32_t TRI_RATIO[33] = {
@@ -27,22 +17,9 @@ const int32_t TRI_RATIO[33] = {
     370, 401, 432, 465, 500, 536, 574, 614, 656, 701, 747, 796, 848, 904, 962, 1024};
 
 const int HISTORY = 3;
+// only pairs m = 0 and 1 mod 4 give crossings, the two pairs of every other UI
+const bool HALF_PAIRS = true;
 const int STEPS_PER_SAMPLE = KR_PHASE_STEPS / 2;
-
-int32_t sine_steps(int32_t phase)
-{
-    phase &= KR_PHASE_STEPS - 1;
-    int32_t quadrant = phase >> 5;
-    int32_t index = phase & 31;
-    switch (quadrant) {
-    case 0: return SINE_QUARTER[index];
-    case 1: return SINE_QUARTER[32 - index];
-    case 2: return -SINE_QUARTER[index];
-    default: return -SINE_QUARTER[32 - index];
-    }
-}
-
-int32_t cosine_steps(int32_t phase) { return sine_steps(phase + KR_PHASE_STEPS / 4); }
 
 int32_t wrap_fine(int32_t value)
 {
@@ -100,6 +77,9 @@ struct kr_state {
     int32_t history[HISTORY];  // x[-3], x[-2], x[-1]
     bool primed;
     int32_t previous_mean;
+    int32_t previous_slope;
+    int32_t history_mean;  // word k-2, from which word k's crossings are unwrapped
+    int32_t history_slope;
     int32_t previous_phi3;
     int8_t previous_bit;
 
@@ -110,8 +90,7 @@ struct kr_state {
 
     std::deque<std::vector<int64_t>> queue;
 
-    int64_t slow_x;
-    int64_t slow_y;
+    int32_t slow_mean;  // Q.4, 1/1024 UI
     int32_t slow_crossings;
 };
 
@@ -124,7 +103,7 @@ void kr_config_default(kr_config *config)
     std::memset(config, 0, sizeof(*config));
     config->mu_shift = 8;
     config->save_shift = 10;
-    config->latency = 2;
+    config->latency = 3;
     config->update_stride = 4;
     config->freeze = 0;
     config->phase_offset = 0;
@@ -163,6 +142,9 @@ void kr_reset(kr_state *state)
         state->history[k] = 1;
     state->primed = false;
     state->previous_mean = 0;
+    state->previous_slope = 0;
+    state->history_mean = 0;
+    state->history_slope = 0;
     state->previous_phi3 = 0;
     state->previous_bit = 1;
     state->pending_valid = false;
@@ -170,8 +152,7 @@ void kr_reset(kr_state *state)
     state->pending_bin = 0;
     state->pending_term = 0;
     state->queue.clear();
-    state->slow_x = 0;
-    state->slow_y = 0;
+    state->slow_mean = 0;
     state->slow_crossings = 0;
 }
 
@@ -232,32 +213,17 @@ int32_t kr_crossing_tau(int32_t a, int32_t b)
     return TAU[(magnitude_a - 1) >> 1][(magnitude_b - 1) >> 1];
 }
 
-int32_t kr_atan2(int64_t y, int64_t x)
+int32_t kr_reciprocal(int32_t n, int32_t *shift)
 {
-    // CORDIC vectoring, result in 1/65536 UI
-    int64_t angle = 0;
-    if (x < 0) {
-        x = -x;
-        y = -y;
-        angle = 32768;
-    }
-    x <<= CORDIC_PRESCALE;
-    y <<= CORDIC_PRESCALE;
-    for (int k = 0; k < CORDIC_STEPS; ++k) {
-        int64_t x_next, y_next;
-        if (y >= 0) {
-            x_next = x + (y >> k);
-            y_next = y - (x >> k);
-            angle += CORDIC_ATAN[k];
-        } else {
-            x_next = x - (y >> k);
-            y_next = y + (x >> k);
-            angle -= CORDIC_ATAN[k];
-        }
-        x = x_next;
-        y = y_next;
-    }
-    return int32_t(angle & 65535);
+    // round(2^(10 + e) / n) for an n of e bits, so every entry has 11 or 12 bits
+    if (n < 1 || n > KR_WORD_BITS)
+        return 0;
+    int32_t bits = 0;
+    while ((n >> bits) != 0)
+        ++bits;
+    if (shift)
+        *shift = 7 + bits;
+    return ((int32_t(1) << (10 + bits)) + n / 2) / n;
 }
 
 void kr_resolve_serial(const int8_t *d_plus, const int8_t *d_minus, int32_t count, int32_t carry, int8_t *d)
@@ -304,22 +270,30 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
     auto sample = [&](int32_t m) { return samples[m + HISTORY]; };
 
     // STEP 1 CROSSINGS
-    int64_t sum_cos = 0, sum_sin = 0;
-    int32_t crossings = 0;
+    // Each crossing is unwrapped into the UI centred on word k-2's mean plus twice its slope.
+    int32_t prediction = (state->history_mean + 2 * state->history_slope) & (KR_FINE_STEPS - 1);
+    bool unwrap_up = prediction >= KR_FINE_STEPS / 2;
+    int32_t phase_sum = 0, crossings = 0, unwraps = 0;
     for (int32_t m = state->primed ? -1 : 0; m < KR_WORD_SAMPLES - 1; ++m) {
+        if (HALF_PAIRS && (m & 3) >= 2)
+            continue;
         int32_t a = sample(m), b = sample(m + 1);
         if ((a > 0) == (b > 0))
             continue;
         int32_t phase = (STEPS_PER_SAMPLE * m + kr_crossing_tau(a, b)) & (KR_PHASE_STEPS - 1);
-        sum_cos += cosine_steps(phase);
-        sum_sin += sine_steps(phase);
+        phase_sum += phase;
         ++crossings;
+        if (unwrap_up ? 8 * phase < prediction - KR_FINE_STEPS / 2 : 8 * phase >= prediction + KR_FINE_STEPS / 2)
+            ++unwraps;
     }
 
     // STEP 2 PHASE
     int32_t mean, slope;
-    if (crossings >= config.min_crossings && (sum_cos != 0 || sum_sin != 0)) {
-        mean = int32_t(round_shift(kr_atan2(sum_sin, sum_cos), 6)) & (KR_FINE_STEPS - 1);
+    if (crossings >= config.min_crossings && crossings > 0) {
+        int32_t numerator = phase_sum + (unwrap_up ? KR_PHASE_STEPS : -KR_PHASE_STEPS) * unwraps;
+        int32_t shift = 0;
+        int64_t reciprocal = kr_reciprocal(crossings, &shift);
+        mean = int32_t(round_shift(int64_t(numerator) * reciprocal, shift)) & (KR_FINE_STEPS - 1);
         slope = state->primed ? wrap_fine(mean - state->previous_mean) : 0;
     } else {
         mean = state->previous_mean;
@@ -371,7 +345,8 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
                         int64_t(bit.f) * state->alpha[early_bin + 4];
         int64_t u_fine = u << KR_COEF_FRAC;
         d_plus[k] = (u_fine - level) >= 0 ? 1 : -1;
-        d_minus[k] = (u_fine + level) >= 0 ? 1 : -1;
+        // d- is read from d+'s table mirrored, so a sample exactly at -A decides -1
+        d_minus[k] = (u_fine + level) > 0 ? 1 : -1;
         out->u[k] = int32_t(u_fine);
         out->a[k] = int32_t(level);
         out->centre[k] = bit.centre;
@@ -457,13 +432,18 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
     }
 
     // SLOW AVERAGES
-    state->slow_x += floor_div(sum_cos * 16 - state->slow_x, 16);
-    state->slow_y += floor_div(sum_sin * 16 - state->slow_y, 16);
-    state->slow_crossings += int32_t(floor_div(int64_t(crossings) * 16 - state->slow_crossings, 16));
+    int32_t slow_step = ((mean << 4) - state->slow_mean) & 16383;
+    slow_step = slow_step >= 8192 ? slow_step - 16384 : slow_step;
+    state->slow_mean = (state->slow_mean + int32_t(floor_div(slow_step, 16))) & 16383;
+    // the sequencer and the register see twice the crossings of the pairs used, about a word's crossings
+    state->slow_crossings += int32_t(floor_div(int64_t(2 * crossings) * 16 - state->slow_crossings, 16));
 
     // WORD STATE
     std::memcpy(state->history, x + KR_WORD_SAMPLES - HISTORY, sizeof(state->history));
+    state->history_mean = state->previous_mean;
+    state->history_slope = state->previous_slope;
     state->previous_mean = mean;
+    state->previous_slope = slope;
     state->previous_phi3 = phi[KR_QUARTERS - 1];
     state->previous_bit = decision[count - 1];
     state->primed = true;
@@ -474,13 +454,12 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
     out->mean_phase = mean;
     out->slope = slope;
     out->slip = slip;
-    out->crossings = crossings;
+    out->crossings = 2 * crossings;
     out->early_updates = early_updates;
     out->late_updates = late_updates;
     std::memcpy(out->alpha, state->alpha, sizeof(state->alpha));
     out->s_ave = state->s_ave;
-    out->slow_phase =
-        (state->slow_x || state->slow_y) ? int32_t(round_shift(kr_atan2(state->slow_y, state->slow_x), 6)) & 1023 : 0;
+    out->slow_phase = ((state->slow_mean + 8) >> 4) & (KR_FINE_STEPS - 1);
     out->slow_crossings = state->slow_crossings;
     return KR_OK;
 }

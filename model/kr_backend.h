@@ -84,7 +84,7 @@ void kr_set_phase_offset(kr_state *state, int32_t offset);
 /* resolution kernels, exported for the testbench */
 void kr_resolve_prefix(const int8_t *d_plus, const int8_t *d_minus, int32_t count, int32_t carry, int8_t *d);
 void kr_resolve_serial(const int8_t *d_plus, const int8_t *d_minus, int32_t count, int32_t carry, int8_t *d);
-int32_t kr_atan2(int64_t y, int64_t x);
+int32_t kr_reciprocal(int32_t n, int32_t *shift);
 int32_t kr_crossing_tau(int32_t a, int32_t b);
 
 #ifdef __cplusplus

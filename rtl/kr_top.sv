@@ -92,7 +92,6 @@ module kr_top (
     logic [9:0]         mean /* verilator public_flat_rd */;
     logic signed [9:0]  slope /* verilator public_flat_rd */;
     logic [8:0]         crossings /* verilator public_flat_rd */;
-    logic signed [23:0] slow_x, slow_y;
     logic [13:0]        slow_crossings;
     logic [9:0]         slow_phase;
 
@@ -102,9 +101,14 @@ module kr_top (
         .phase_offset($signed(phase_offset)), .min_crossings,
         .out_valid(phase_valid), .out_freeze(phase_freeze), .out_codes(phase_codes),
         .out_phi(phase_phi), .out_first(phase_first), .out_mean(mean), .out_slope(slope),
-        .out_crossings(crossings), .slow_x, .slow_y, .slow_crossings, .slow_phase);
+        .out_crossings(crossings), .slow_crossings, .slow_phase);
 
     // DECISIONS
+    // A word reads alpha as it enters the table stage and reaches kr_adapt two clocks later, and kr_adapt adds
+    // an update when the next word enters, so word k is decided with the updates of words up to k - 3.
+    localparam int LATENCY = 3;
+    localparam int EYE_SLOT = 18;
+
     logic [143:0] alpha /* verilator public_flat_rd */;
     logic [16:0]  s_ave /* verilator public_flat_rd */;
     logic         dfe_valid, dfe_freeze, dfe_carry;
@@ -116,19 +120,13 @@ module kr_top (
     logic [5:0]   eye_count;
     logic [8:0]   dfe_crossings;
 
-    kr_dfe dfe (
+    kr_dfe #(.EYE_SLOT(EYE_SLOT)) dfe (
         .clk(clk_125), .rst_n(rst_125_n),
         .in_valid(phase_valid), .in_freeze(phase_freeze), .in_codes(phase_codes), .in_phi(phase_phi),
-        .in_first(phase_first), .alpha, .s_ave,
+        .in_first(phase_first), .in_crossings(crossings), .alpha, .s_ave,
         .out_valid(dfe_valid), .out_freeze(dfe_freeze), .out_codes(dfe_codes), .out_phi(dfe_phi),
         .out_first(dfe_first), .out_alpha(dfe_alpha), .out_slots(dfe_slots), .out_carry(dfe_carry),
-        .decision, .decision_count, .eye_count);
-
-    always_ff @(posedge clk_125 or negedge rst_125_n)
-        if (!rst_125_n)
-            dfe_crossings <= '0;
-        else if (phase_valid)
-            dfe_crossings <= crossings;
+        .out_crossings(dfe_crossings), .decision, .decision_count, .eye_count);
 
     assign decision_valid = dfe_valid;
 

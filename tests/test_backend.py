@@ -38,23 +38,30 @@ def test_serial_resolution_known_answer():
 
 
 # TABLES
-def test_crossing_tau_and_atan():
+def test_crossing_tau_and_reciprocal():
     lib = backend.library()
     assert lib.kr_crossing_tau(1, -7) == 8
     assert lib.kr_crossing_tau(-7, 1) == 56
     assert lib.kr_crossing_tau(5, -3) == 40
     assert lib.kr_crossing_tau(3, -3) == 32
-    expected = {(0, 1000): 0, (1000, 0): 16384, (0, -1000): 32768, (-1000, 0): 49152, (1000, 1000): 8192}
-    for (y, x), angle in expected.items():
-        measured = lib.kr_atan2(y, x)
-        assert abs(((measured - angle + 32768) % 65536) - 32768) <= 4, (y, x, measured)
+    shift = ctypes.c_int32()
+    expected = {1: (2048, 8), 3: (1365, 9), 64: (2048, 14), 65: (2016, 14), 127: (1032, 14), 128: (2048, 15)}
+    for n, (reciprocal, bits) in expected.items():
+        assert lib.kr_reciprocal(n, ctypes.byref(shift)) == reciprocal, n
+        assert shift.value == bits, n
+    for n in range(1, 129):
+        value = lib.kr_reciprocal(n, ctypes.byref(shift))
+        assert abs(value * n / 2.0 ** (shift.value + 3) - 1.0) <= 0.5 / 1024, n
+    assert lib.kr_reciprocal(0, ctypes.byref(shift)) == 0
+    assert lib.kr_reciprocal(129, ctypes.byref(shift)) == 0
 
 
 # PHASE AND DECISION
 def test_alternating_word_known_phase_and_bits():
     with backend.Backend() as engine:
         word = engine.process(ALTERNATING)
-    assert word.crossings == 127
+    # 127 crossings, of which the 64 at pairs m = 1 mod 4 are used and reported twice
+    assert word.crossings == 128
     assert word.phi.tolist() == [96, 96, 96, 96]
     assert word.count == 128
     assert word.decision.tolist() == [1, -1] * 64
@@ -253,8 +260,7 @@ def test_decision_phase_tracks_jitter_and_offset(raised_pulse, ppm):
 class Reference:
     """Steps 1 to 7 in plain Python integers, written from the format and step definitions."""
 
-    SINE = [round(511 * math.sin(2 * math.pi * k / 128)) for k in range(128)]
-    ATAN = [round(65536 * math.atan(2.0 ** -k) / (2 * math.pi)) for k in range(14)]
+    HALF_PAIRS = True
 
     def __init__(self, mu_shift=8, save_shift=10, latency=1, stride=4, offset=0, alpha=None, s_ave=4 << 14):
         self.mu_shift, self.save_shift, self.latency, self.stride, self.offset = (
@@ -263,7 +269,7 @@ class Reference:
         self.s_ave = s_ave
         self.history = [1, 1, 1]
         self.primed = False
-        self.previous_mean = 0
+        self.means = [(0, 0), (0, 0)]  # (mean, slope) of words k-2 and k-1
         self.previous_phi3 = 0
         self.previous_bit = 1
         self.pending = None
@@ -273,39 +279,37 @@ class Reference:
     def round_shift(value, shift):
         return (value + (1 << (shift - 1))) >> shift
 
-    def atan(self, y, x):
-        angle = 0
-        if x < 0:
-            x, y, angle = -x, -y, 32768
-        x <<= 12
-        y <<= 12
-        for k in range(14):
-            if y >= 0:
-                x, y, angle = x + (y >> k), y - (x >> k), angle + self.ATAN[k]
-            else:
-                x, y, angle = x - (y >> k), y + (x >> k), angle - self.ATAN[k]
-        return angle & 65535
-
     def process(self, word):
         x = self.history + [int(v) for v in word]
 
         def sample(m):
             return x[m + 3]
 
-        sum_cos = sum_sin = crossings = 0
+        # linear mean of the crossings, each unwrapped into the UI centred on the prediction
+        prediction = (self.means[0][0] + 2 * self.means[0][1]) % 1024
+        total = crossings = 0
         for m in range(-1 if self.primed else 0, 255):
+            if self.HALF_PAIRS and m % 4 >= 2:
+                continue
             a, b = sample(m), sample(m + 1)
             if (a > 0) != (b > 0):
-                tau = round(64 * abs(a) / (abs(a) + abs(b)))
-                phi = (64 * m + tau) % 128
-                sum_cos += self.SINE[(phi + 32) % 128]
-                sum_sin += self.SINE[phi]
+                tau = 4 * round(16 * abs(a) / (abs(a) + abs(b)))
+                phase = 8 * ((64 * m + tau) % 128)
+                while phase < prediction - 512:
+                    phase += 1024
+                while phase >= prediction + 512:
+                    phase -= 1024
+                total += phase
                 crossings += 1
+        previous_mean = self.means[1][0]
         if crossings >= 8:
-            mean = self.round_shift(self.atan(sum_sin, sum_cos), 6) % 1024
-            slope = ((mean - self.previous_mean + 512) % 1024 - 512) if self.primed else 0
+            bits = crossings.bit_length()
+            reciprocal = ((1 << (10 + bits)) + crossings // 2) // crossings
+            mean = self.round_shift((total // 8) * reciprocal, 7 + bits) % 1024
+            slope = ((mean - previous_mean + 512) % 1024 - 512) if self.primed else 0
         else:
-            mean, slope = self.previous_mean, 0
+            mean, slope = previous_mean, 0
+        self.means = [self.means[1], (mean, slope)]
         phi = [self.round_shift(mean + self.offset + self.round_shift(slope * (2 * q - 3), 3), 3) % 128
                for q in range(4)]
 
@@ -329,7 +333,7 @@ class Reference:
             u = ((64 - f) * sample(m0) + f * sample(m0 + 1)) << 14
             level = (64 - f) * self.alpha[i] + f * self.alpha[i + 4]
             d_plus.append(1 if u - level >= 0 else -1)
-            d_minus.append(1 if u + level >= 0 else -1)
+            d_minus.append(1 if u + level > 0 else -1)
         decisions = []
         previous = self.previous_bit
         for plus, minus in zip(d_plus, d_minus):
@@ -368,7 +372,7 @@ class Reference:
                           for a, r in zip(self.alpha, ready)]
 
         self.history = [int(v) for v in word[-3:]]
-        self.previous_mean, self.previous_phi3 = mean, phi[3]
+        self.previous_phi3 = phi[3]
         self.previous_bit = decisions[-1]
         self.primed = True
         return decisions, phi, list(self.alpha), self.s_ave
