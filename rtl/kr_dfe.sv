@@ -23,6 +23,8 @@ module kr_dfe #(
     output logic [131:0]       out_slots,       // resolved decision of slot 33q+j, 1 for +1
     output logic               out_carry,       // decision ahead of slot 0
     output logic [8:0]         out_crossings,
+    output logic               next_valid,      // a word waits between the two stages
+    output logic [143:0]       next_alpha,      // coefficients that word read
     output logic [128:0]       decision,        // packed, bit k is the word's k-th decision
     output logic [7:0]         decision_count,
     output logic [5:0]         eye_count        // eye slots within S_AVE/4 of their threshold
@@ -102,6 +104,9 @@ module kr_dfe #(
             end
         end
     end
+
+    assign next_valid = valid_1;
+    assign next_alpha = alpha_1;
 
     // MIRRORED ROWS
     // d-(c0, c1) is taken as the inverse of d+(7 - c0, 7 - c1), so a u exactly at -A decides -1.

@@ -119,6 +119,8 @@ module kr_top (
     logic [131:0] dfe_slots;
     logic [5:0]   eye_count;
     logic [8:0]   dfe_crossings;
+    logic         next_valid;
+    logic [143:0] next_alpha;
 
     kr_dfe #(.EYE_SLOT(EYE_SLOT)) dfe (
         .clk(clk_125), .rst_n(rst_125_n),
@@ -126,13 +128,14 @@ module kr_top (
         .in_first(phase_first), .in_crossings(crossings), .alpha, .s_ave,
         .out_valid(dfe_valid), .out_freeze(dfe_freeze), .out_codes(dfe_codes), .out_phi(dfe_phi),
         .out_first(dfe_first), .out_alpha(dfe_alpha), .out_slots(dfe_slots), .out_carry(dfe_carry),
-        .out_crossings(dfe_crossings), .decision, .decision_count, .eye_count);
+        .out_crossings(dfe_crossings), .next_valid, .next_alpha, .decision, .decision_count, .eye_count);
 
     assign decision_valid = dfe_valid;
 
     // ADAPTATION
     logic         report_valid /* verilator public_flat_rd */;
     logic [143:0] report_alpha /* verilator public_flat_rd */;
+    logic [143:0] adapt_alpha;
     logic [16:0]  report_s_ave /* verilator public_flat_rd */;
     logic [5:0]   early_updates /* verilator public_flat_rd */;
     logic [5:0]   late_updates /* verilator public_flat_rd */;
@@ -147,16 +150,20 @@ module kr_top (
         .in_first(dfe_first), .in_alpha(dfe_alpha), .in_slots(dfe_slots), .in_count(decision_count),
         .mu_shift, .save_shift, .override_load, .override_alpha, .override_s_ave,
         .alpha, .s_ave,
-        .out_valid(report_valid), .out_alpha(report_alpha), .out_s_ave(report_s_ave),
+        .out_valid(report_valid), .out_alpha(adapt_alpha), .out_s_ave(report_s_ave),
         .early_updates, .late_updates, .bin_updates);
 
+    // The coefficients after word k are those that word k + 1 read as it entered the table stage, since
+    // kr_adapt's own register already holds word k - 1's update by the time word k is reported.
     always_ff @(posedge clk_125 or negedge rst_125_n)
         if (!rst_125_n) begin
             report_crossings <= '0;
             report_eye <= '0;
+            report_alpha <= '0;
         end else if (dfe_valid) begin
             report_crossings <= dfe_crossings;
             report_eye <= eye_count;
+            report_alpha <= next_valid ? next_alpha : alpha;
         end
 
     // SEQUENCER
