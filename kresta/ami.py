@@ -618,7 +618,7 @@ def pad_impulse(frequency, pad, step=UI_S / SAMPLES_PER_UI, edge_s=channel.EDGE_
 
 
 def lane_eye(frequency, pad, adc, thresholds_mv, alpha_mv, s_ave_mv, sent, first_sample_ui, decided, ppm,
-             lead_in, first_adc=0, latency=2, library=LIBRARY_PATH, taps=None, aperture_s=0.0):
+             lead_in, first_adc=0, latency=3, library=LIBRARY_PATH, taps=None, aperture_s=0.0):
     """Inner eye in mV of the AMI model run under a transistor lane's own conditions.
 
     The channel is the lane's pad voltage over the driver's open-circuit voltage, and the front

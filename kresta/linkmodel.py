@@ -296,7 +296,7 @@ def inner_eye(decisions, y_mv):
     return measure.inner_eye(y_mv, decisions)
 
 
-def decide_codes(codes, alpha_mv, s_ave_mv, adapt=False, mu_shift=8, save_shift=10, latency=2,
+def decide_codes(codes, alpha_mv, s_ave_mv, adapt=False, mu_shift=8, save_shift=10, latency=3,
                  update_stride=4, phase_offset=0):
     """Decide captured ADC codes (0..7, sample m from ADC m mod 4) with given coefficients.
 

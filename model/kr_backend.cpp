@@ -17,8 +17,6 @@ const int32_t TRI_RATIO[33] = {
     370, 401, 432, 465, 500, 536, 574, 614, 656, 701, 747, 796, 848, 904, 962, 1024};
 
 const int HISTORY = 3;
-// only pairs m = 0 and 1 mod 4 give crossings, the two pairs of every other UI
-const bool HALF_PAIRS = true;
 const int STEPS_PER_SAMPLE = KR_PHASE_STEPS / 2;
 
 int32_t wrap_fine(int32_t value)
@@ -216,7 +214,7 @@ int32_t kr_crossing_tau(int32_t a, int32_t b)
 int32_t kr_reciprocal(int32_t n, int32_t *shift)
 {
     // round(2^(10 + e) / n) for an n of e bits, so every entry has 11 or 12 bits
-    if (n < 1 || n > KR_WORD_BITS)
+    if (n < 1 || n > KR_WORD_SAMPLES)
         return 0;
     int32_t bits = 0;
     while ((n >> bits) != 0)
@@ -275,8 +273,6 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
     bool unwrap_up = prediction >= KR_FINE_STEPS / 2;
     int32_t phase_sum = 0, crossings = 0, unwraps = 0;
     for (int32_t m = state->primed ? -1 : 0; m < KR_WORD_SAMPLES - 1; ++m) {
-        if (HALF_PAIRS && (m & 3) >= 2)
-            continue;
         int32_t a = sample(m), b = sample(m + 1);
         if ((a > 0) == (b > 0))
             continue;
@@ -435,8 +431,7 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
     int32_t slow_step = ((mean << 4) - state->slow_mean) & 16383;
     slow_step = slow_step >= 8192 ? slow_step - 16384 : slow_step;
     state->slow_mean = (state->slow_mean + int32_t(floor_div(slow_step, 16))) & 16383;
-    // the sequencer and the register see twice the crossings of the pairs used, about a word's crossings
-    state->slow_crossings += int32_t(floor_div(int64_t(2 * crossings) * 16 - state->slow_crossings, 16));
+    state->slow_crossings += int32_t(floor_div(int64_t(crossings) * 16 - state->slow_crossings, 16));
 
     // WORD STATE
     std::memcpy(state->history, x + KR_WORD_SAMPLES - HISTORY, sizeof(state->history));
@@ -454,7 +449,7 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
     out->mean_phase = mean;
     out->slope = slope;
     out->slip = slip;
-    out->crossings = 2 * crossings;
+    out->crossings = crossings;
     out->early_updates = early_updates;
     out->late_updates = late_updates;
     std::memcpy(out->alpha, state->alpha, sizeof(state->alpha));

@@ -16,9 +16,9 @@ module kr_phase (
     output logic [7:0]         out_first,       // first slot of quarter q in bits 2q+1..2q
     output logic [9:0]         out_mean,
     output logic signed [9:0]  out_slope,
-    output logic [8:0]         out_crossings,   // twice the crossings of the pairs used
+    output logic [8:0]         out_crossings,
 
-    output logic [13:0]        slow_crossings,  // Q.4, twice the crossings of the pairs used
+    output logic [13:0]        slow_crossings,  // Q.4 crossings a word
     output logic [9:0]         slow_phase
 );
 
@@ -37,18 +37,13 @@ module kr_phase (
         magnitude_index = code[2] ? code[1:0] : ~code[1:0];
     endfunction
 
-    // Only pairs m = 0 and 1 mod 4 are used, the two pairs of every other UI.
-    function automatic bit pair_used(input int m);
-        pair_used = ((m + 4) % 4) < 2;
-    endfunction
-
     // round(2^(10+e) / n) and 7 + e for n of e bits
-    logic [11:0] reciprocal [0:128];
-    logic [3:0]  reciprocal_shift [0:128];
+    logic [11:0] reciprocal [0:256];
+    logic [3:0]  reciprocal_shift [0:256];
 
     assign reciprocal[0] = '0;
     assign reciprocal_shift[0] = 4'd8;
-    for (genvar n = 1; n <= 128; n++) begin : reciprocal_entries
+    for (genvar n = 1; n <= 256; n++) begin : reciprocal_entries
         localparam int BITS = $clog2(n + 1);
         assign reciprocal[n] = 12'(((1 << (10 + BITS)) + n / 2) / n);
         assign reciprocal_shift[n] = 4'(7 + BITS);
@@ -83,8 +78,8 @@ module kr_phase (
     logic [8:0]   history;                // x[-3..-1] as codes
     logic         primed;
     logic [776:0] samples;
-    logic [13:0]  phase_sum;
-    logic [7:0]   crossings, unwraps;
+    logic [14:0]  phase_sum;
+    logic [8:0]   crossings, unwraps;
 
     assign samples = {word_codes, history};
 
@@ -96,20 +91,18 @@ module kr_phase (
         crossings = '0;
         unwraps = '0;
         for (int m = -1; m < 255; m++) begin
-            if (pair_used(m)) begin
-                a = samples[3 * (m + 3) +: 3];
-                b = samples[3 * (m + 4) +: 3];
-                index = {magnitude_index(a), magnitude_index(b)};
-                crossing = a[2] != b[2] && (m >= 0 || primed);
-                phase_sum = phase_sum + ({14{crossing}} & 14'({m[0], tau_table(index[3:2], index[1:0])}));
-                crossings = crossings + 8'(crossing);
-                unwraps = unwraps + 8'(crossing & (m[0] ? unwrap_odd[index] : unwrap_even[index]));
-            end
+            a = samples[3 * (m + 3) +: 3];
+            b = samples[3 * (m + 4) +: 3];
+            index = {magnitude_index(a), magnitude_index(b)};
+            crossing = a[2] != b[2] && (m >= 0 || primed);
+            phase_sum = phase_sum + ({15{crossing}} & 15'({m[0], tau_table(index[3:2], index[1:0])}));
+            crossings = crossings + 9'(crossing);
+            unwraps = unwraps + 9'(crossing & (m[0] ? unwrap_odd[index] : unwrap_even[index]));
         end
     end
 
-    logic [13:0] phase_sum_1;
-    logic [7:0]  crossings_1, unwraps_1;
+    logic [14:0] phase_sum_1;
+    logic [8:0]  crossings_1, unwraps_1;
     logic        unwrap_up_1;
     logic [776:0] samples_1;
 
@@ -146,15 +139,15 @@ module kr_phase (
     logic signed [9:0]  slope;
 
     always_comb begin : word_mean
-        logic signed [15:0] numerator;
-        logic signed [28:0] product;
+        logic signed [16:0] numerator;
+        logic signed [29:0] product;
         logic [3:0]         shift;
         numerator = $signed({2'b0, phase_sum_1}) + (unwrap_up_1 ? $signed({1'b0, unwraps_1, 7'd0})
                                                                   : -$signed({1'b0, unwraps_1, 7'd0}));
-        product = 29'(numerator) * $signed({17'd0, reciprocal[crossings_1]});
+        product = 30'(numerator) * $signed({18'd0, reciprocal[crossings_1]});
         shift = reciprocal_shift[crossings_1];
-        product = (product + (29'sd1 <<< (shift - 4'd1))) >>> shift;
-        if ({1'b0, crossings_1} >= min_crossings && crossings_1 != 0) begin
+        product = (product + (30'sd1 <<< (shift - 4'd1))) >>> shift;
+        if (crossings_1 >= min_crossings && crossings_1 != 0) begin
             mean = product[9:0];
             slope = primed_1 ? $signed(mean - mean_2) : 10'sd0;
         end else begin
@@ -165,7 +158,7 @@ module kr_phase (
 
     logic        valid_2, freeze_2, primed_2;
     logic [776:0] samples_2;
-    logic [7:0]  crossings_2;
+    logic [8:0]  crossings_2;
     logic [13:0] slow_mean;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -194,7 +187,7 @@ module kr_phase (
                 history_slope <= slope_2;
                 slow_mean <= slow_mean + 14'($signed(14'({mean, 4'd0} - slow_mean)) >>> 4);
                 slow_crossings <= 14'($signed({1'b0, slow_crossings}) +
-                                      (($signed({1'b0, crossings_1, 5'd0}) - $signed({1'b0, slow_crossings})) >>> 4));
+                                      (($signed({1'b0, crossings_1, 4'd0}) - $signed({1'b0, slow_crossings})) >>> 4));
             end
         end
     end
@@ -250,7 +243,7 @@ module kr_phase (
                 out_first <= {first[3], first[2], first[1], first[0]};
                 out_mean <= mean_2;
                 out_slope <= slope_2;
-                out_crossings <= {crossings_2, 1'b0};
+                out_crossings <= crossings_2;
             end
         end
     end

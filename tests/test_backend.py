@@ -45,23 +45,22 @@ def test_crossing_tau_and_reciprocal():
     assert lib.kr_crossing_tau(5, -3) == 40
     assert lib.kr_crossing_tau(3, -3) == 32
     shift = ctypes.c_int32()
-    expected = {1: (2048, 8), 3: (1365, 9), 64: (2048, 14), 65: (2016, 14), 127: (1032, 14), 128: (2048, 15)}
+    expected = {1: (2048, 8), 3: (1365, 9), 64: (2048, 14), 65: (2016, 14), 255: (1028, 15), 256: (2048, 16)}
     for n, (reciprocal, bits) in expected.items():
         assert lib.kr_reciprocal(n, ctypes.byref(shift)) == reciprocal, n
         assert shift.value == bits, n
-    for n in range(1, 129):
+    for n in range(1, 257):
         value = lib.kr_reciprocal(n, ctypes.byref(shift))
         assert abs(value * n / 2.0 ** (shift.value + 3) - 1.0) <= 0.5 / 1024, n
     assert lib.kr_reciprocal(0, ctypes.byref(shift)) == 0
-    assert lib.kr_reciprocal(129, ctypes.byref(shift)) == 0
+    assert lib.kr_reciprocal(257, ctypes.byref(shift)) == 0
 
 
 # PHASE AND DECISION
 def test_alternating_word_known_phase_and_bits():
     with backend.Backend() as engine:
         word = engine.process(ALTERNATING)
-    # 127 crossings, of which the 64 at pairs m = 1 mod 4 are used and reported twice
-    assert word.crossings == 128
+    assert word.crossings == 127
     assert word.phi.tolist() == [96, 96, 96, 96]
     assert word.count == 128
     assert word.decision.tolist() == [1, -1] * 64
@@ -260,8 +259,6 @@ def test_decision_phase_tracks_jitter_and_offset(raised_pulse, ppm):
 class Reference:
     """Steps 1 to 7 in plain Python integers, written from the format and step definitions."""
 
-    HALF_PAIRS = True
-
     def __init__(self, mu_shift=8, save_shift=10, latency=1, stride=4, offset=0, alpha=None, s_ave=4 << 14):
         self.mu_shift, self.save_shift, self.latency, self.stride, self.offset = (
             mu_shift, save_shift, latency, stride, offset)
@@ -289,8 +286,6 @@ class Reference:
         prediction = (self.means[0][0] + 2 * self.means[0][1]) % 1024
         total = crossings = 0
         for m in range(-1 if self.primed else 0, 255):
-            if self.HALF_PAIRS and m % 4 >= 2:
-                continue
             a, b = sample(m), sample(m + 1)
             if (a > 0) != (b > 0):
                 tau = 4 * round(16 * abs(a) / (abs(a) + abs(b)))

@@ -351,9 +351,10 @@ async def phase_ramp(dut):
     x, sent = link_samples(pulse("ch14"), words, RAMP_PPM, sj_uipp=0.0, seed=18)
     await lane.run(x)
     compare_with_model(record, lane, x)
-    # each quarter moves 0.025 UI (3.2 steps of 1/128 UI) from the one before, give or take the slope's error
+    # each quarter moves 0.025 UI (3.2 steps of 1/128 UI) from the one before, give or take the slope's error.
+    # Words 0 and 1 after reset are unwrapped without a prediction, so the steps are judged from word 3.
     steps = []
-    for phi in lane.phases[2:]:
+    for phi in lane.phases[3:]:
         steps += [(phi[q] - phi[q - 1] + 64) % 128 - 64 for q in range(1, 4)]
     steps = np.abs(np.array(steps))
     record.figures["mean_quarter_step"] = float(steps.mean())

@@ -5,8 +5,8 @@ The logic takes the 250 MHz outputs of the CMOS demultiplexers, makes 768-bit wo
 | module | function |
 |---|---|
 | kr_top | reset synchronisers, capture on clk_250, the last 2:1 to the word on clk_125, the other modules |
-| kr_phase | crossings and their phasor sums, CORDIC word mean, slope, PHI of each quarter, slip plan, slow averages |
-| kr_dfe | interpolation, DFE level of each quarter, speculative decisions, Kogge-Stone resolution, packing, eye measure |
+| kr_phase | crossing sums, linear word mean, slope, PHI of each quarter, slip plan, slow averages |
+| kr_dfe | decision tables of each quarter, speculative decisions, Sklansky resolution, packing, eye measure |
 | kr_adapt | S_AVE, desired-waveform references, error sums, the eight coefficients, freeze and override |
 | kr_prbs | self-synchronising PRBS7 checker with error and bit counters and polarity |
 | kr_regs | APB3 registers |
@@ -20,31 +20,60 @@ Reset (rst_n, active low) is asserted asynchronously and released through a two-
 
 ## Pipeline
 
-A word passes four registers on clk_125 after the word register.
+A word passes six registers on clk_125 after the word register.
 
 | stage | module | work |
 |---|---|---|
-| 1 | kr_phase | crossings of the 259 samples (three kept from the word before), cosine and sine sums, crossing count |
-| 2 | kr_phase | CORDIC mean, slope, PHI of the four quarters, first slot of each quarter |
-| 3 | kr_dfe | decisions, resolution, packed decision bus and count, eye measure |
-| 4 | kr_adapt | error sums, S_AVE, coefficient accumulators |
+| 1 | kr_phase | crossings of the used pairs among the 259 samples (three kept from the word before), phase sum, crossing count, unwrap count |
+| 2 | kr_phase | division by the reciprocal table, word mean, slope |
+| 3 | kr_phase | PHI of the four quarters, first slot of each quarter |
+| 4 | kr_dfe | bin, fraction, DFE level and decision table of each quarter |
+| 5 | kr_dfe | speculative decisions, resolution, packed decision bus and count, eye measure |
+| 6 | kr_adapt | error sums, S_AVE, coefficient accumulators |
 
 Each quarter is decided in 33 slots (bits n = 32q - 2 to 32q + 30). A slot that the slip plan leaves out carries the identity map through the prefix, so the resolution needs no shifting, and the packed bus is formed afterwards by a shift of 0 to 8 slots. The word carries 127 to 129 bits, and `decision_count` says how many.
 
-A word moves on only when it is valid (enable set when it reached the word register), so gaps between words change nothing that the model would not change.
+A word moves on only when it is valid (enable set when it reached the word register). The phase and decision stages give the same results whether or not words arrive back to back.
+
+## Phase
+
+The word's phase is the linear mean of its crossing phases, in 1/1024 UI.
+
+- A pair of samples (x[m], x[m+1]) of opposite sign is a crossing. Only pairs with m = 0 or 1 mod 4 are used, the two pairs of every other UI, which halves the crossing sums and keeps every phase of the UI represented. Pair m = -1 (the last sample of the word before) counts once a word has gone before.
+- tau = 64 a / (a + b) of a sample, with a and b the two magnitudes, is taken from a 4 x 4 table rounded to a multiple of 4 (entries 8 to 56), so each term of the phase sum has four significant bits. The crossing's phase is (64 m + tau) mod 128 in 1/128 UI.
+- Each crossing is unwrapped into the UI centred on a prediction P from two words back, that word's mean plus twice its slope. When P is at least 0.5 UI, crossings below P - 0.5 UI gain a UI, otherwise crossings from P + 0.5 UI lose one. Stage 1 counts these crossings once, so the sum of unwrapped phases is the plain phase sum plus or minus 128 times that count.
+- Stage 2 multiplies the sum by r(n) = round(2^(10+e) / n), where n is the count of crossings and e its bit length, and shifts right by 7 + e with rounding. Every r(n) has 11 or 12 bits, so the division errs by at most 0.05% of the mean. The result modulo 1024 is the word mean.
+- With fewer crossings than MIN_CROSSINGS the word keeps the previous mean and a slope of zero. Otherwise the slope is the change from the previous word's mean, and zero for the first word after reset.
+- Quarter q takes mean + offset + slope (2q - 3) / 8, rounded to 1/128 UI, as its PHI. The first slot of each quarter follows from the wrap of PHI between quarters as before.
+
+Predicting from two words back is what gives the sum and the division a clock period each. Word k's stage 1 runs while word k-1 is in stage 2, so the mean of word k-2 is the newest one in the registers. When the words are not back to back the newest mean is word k-1's, and stage 1 takes the one before it instead.
+
+The crossing count that the sequencer and the SLOW_CROSSINGS register see is twice the count of the used pairs, so it still reads about a word's crossings (about 64 for data and 127 for silence with noise). MIN_CROSSINGS is compared with the count of the used pairs. The slow phase is a first-order average of the word means with a gain of 1/16, taken on the change from the average wrapped to half a UI.
+
+The reset state has no history, so the first two words after reset are unwrapped about zero and the second takes its slope from the first. Words of the lane's own phase ahead of the words that count give the history.
+
+## Decision
+
+Stage 4 builds one table for each quarter. With f the quarter's fraction and A = (64 - f) alpha[i] + f alpha[i+4] its DFE level, the table holds for each early code c0 the lowest late code c1 at which u = (64 - f) x0 + f x1 reaches A, or 8 if none does. Since u rises with the late code, d+ is +1 exactly when c1 is at least that bound. The comparison is made with u in units of 1/64 x and A rounded up to that unit, which is exact, ties included.
+
+d- is read from the same table mirrored: d-(c0, c1) is the inverse of d+(7 - c0, 7 - c1). This equals the product form except for a u exactly at -A, which decides -1 (the product form gave +1).
+
+Stage 5 selects a row by each slot's early code and compares its late code, for d+ and d-. The slot maps are resolved by a Sklansky prefix over the 132 slots with the previous word's last decision as carry-in, and packed as before. The eye measure reads slot 18 of each quarter (bit n = 32q + 16), where it forms u and counts the slot when |u - d[n-1] A| is under S_AVE/4, both rounded to steps of 1/64 x, so it counts up to four bits a word.
+
+The table stage passes on the coefficients that each word read. The bench's alpha after word k is the set that word k + 1 read as it entered stage 4, or the live set if no word followed, which is what the model reports after word k with L = 3.
 
 ## Latency and adapting subset
 
-We use L = 2 and an update stride of 4, the model's defaults.
+We use L = 3 and an update stride of 4, the model's defaults.
 
-- The coefficients are updated when the next word enters stage 3, so word k is decided with the updates of words up to k - 2. The same rule holds when words do not arrive back to back. Stage 4 uses the coefficients that decided its own word, which stage 3 passes on.
+- The coefficients are updated when the next word enters stage 4, and a word reaches kr_adapt two stages after it read the coefficients, so word k is decided with the updates of words up to k - 3 when the words arrive back to back. Stage 6 uses the coefficients that decided its own word, which stage 5 passes on. kr_adapt holds one update, so if the words pause while two of them are past stage 4 and short of kr_adapt, the older update is dropped, which the model keeps.
 - Only bits with n = 0 mod 4 adapt. They sit at slots j = 2, 6, .. 30 of every quarter, so each quarter has eight candidates whose neighbours n - 1 and n + 1 are in the same quarter. The last bit of a word (n = 126) never adapts, so no late term is carried into the next word.
 - Within a quarter the bin, the fraction and both references are fixed, so the accumulator of a quarter is 2^14 times a short sum of signed samples plus the update count times (reference - alpha). This is exactly the model's sum of per-update terms.
 - A freeze (CONTROL bit 1) holds alpha and S_AVE for every word that enters with it, and drops the pending update, as the model does. An override loads alpha[0..7] and S_AVE from their registers and drops the pending update. It must be given while no word is in flight.
 
 ## Bring-up
 
-The sequencer steps once for each word that leaves stage 4. A word has signal when S_AVE is at least 2 units (50 mV) and its crossing count lies between the floor and the ceiling. Eight words in a row with signal, or without, count as found or lost.
+The sequencer steps once for each word that leaves stage 6. A word has signal when S_AVE is at least 2 units (50 mV) and its crossing count lies between the floor and the ceiling. Eight words in a row with signal, or without, count as found or lost.
 
 | state | code | leaves for |
 |---|---|---|
@@ -106,7 +135,7 @@ Alpha and S_AVE read the live values. A write goes to the override value, which 
 | 0x60 | EYE_LIMIT | rw | 15:0 decisions a window | 64 |
 | 0x64 | SLOW_CROSSINGS | r | 13:0 Q.4 crossings a word | |
 
-The slow phase is one CORDIC step a clock on a snapshot of the slow averages, so it lags by at most 16 words. It serves only this register.
+The slow phase is the average of the word means described under Phase. It serves only this register.
 
 ## Verification
 
