@@ -135,3 +135,9 @@ These failures were met on work that was built and run this round but is not in 
 - **Static ramp stopped at slow and fast.** With a 10 ps step cap the static ramp stopped on a time step too small at slow and fast. A 5 ps cap runs at every corner, with 2 ps as a fallback.
 - **Windows too narrow at slow.** At slow the comparator keeps so much of the previous sample that th_7's rising and falling crossings with 20 mV jumps lay 16 mV apart, and windows of ±6 mV and then ±10 mV moved by whole or half widths kept missing one side. A window that misses now moves by a quarter of its half width and grows by half, with four clocked runs at most.
 - **Clocked operating point in one mismatch sample.** In sample 15 the clocked run's operating point failed under KLU with the bias block named, while the static pass's had converged, and the sparse solver took the sample to 663 CPU s. The clocked run now tries a start from the static pass's operating point on every transistor terminal before the sparse solver. With the re-biased spine that start carried sample 6's clocked run, whose static pass had needed the sparse solver. KLU's own operating point of the bench at cold with the spine failed until the spine's re-bias nodes were started near 0.62 vcc.
+
+## Logic in its budget
+
+- **Crossing terms added under a condition.** The first linear-mean kr_phase added each crossing's phase inside an `if`, so Yosys kept one adder a pair. With every pair and 6-bit tau the default ABC script had not finished after 14.5 CPU minutes, and with half the pairs and 4-bit tau it gave 18,230 cells. Written as masked terms in one sum, the terms form a single carry-save tree (14,462 cells for the same form).
+- **Half the crossing pairs.** Taking crossings only from pairs m = 0 and 1 mod 4 moved the word mean by 20 to 40 of 1/1024 UI from the mean of all pairs, which doubled the slope noise. The logic bench (commit 1478430 with the report fix of bd2ec20) failed the phase ramp, with quarter steps from 0 to 8 against 1 to 6, and the -200 ppm lock, with coefficient steps of 2,266 and 3,046 against the step limit of 2,048 in a window. Every pair is used again, with tau held to 4 bits as the one crossing cut.
+- **Cell budget not met.** The reduced kr_phase and kr_dfe alone count about 33,000 kit cells against 30,000 for the whole logic. Not fixed. The code registers of six stages, the crossing sums and the decision slots set the size (see the logic note).

@@ -24,7 +24,7 @@ A word passes six registers on clk_125 after the word register.
 
 | stage | module | work |
 |---|---|---|
-| 1 | kr_phase | crossings of the used pairs among the 259 samples (three kept from the word before), phase sum, crossing count, unwrap count |
+| 1 | kr_phase | crossings of the 259 samples (three kept from the word before), phase sum, crossing count, unwrap count |
 | 2 | kr_phase | division by the reciprocal table, word mean, slope |
 | 3 | kr_phase | PHI of the four quarters, first slot of each quarter |
 | 4 | kr_dfe | bin, fraction, DFE level and decision table of each quarter |
@@ -39,8 +39,8 @@ A word moves on only when it is valid (enable set when it reached the word regis
 
 The word's phase is the linear mean of its crossing phases, in 1/1024 UI.
 
-- A pair of samples (x[m], x[m+1]) of opposite sign is a crossing. Only pairs with m = 0 or 1 mod 4 are used, the two pairs of every other UI, which halves the crossing sums and keeps every phase of the UI represented. Pair m = -1 (the last sample of the word before) counts once a word has gone before.
-- tau = 64 a / (a + b) of a sample, with a and b the two magnitudes, is taken from a 4 x 4 table rounded to a multiple of 4 (entries 8 to 56), so each term of the phase sum has four significant bits. The crossing's phase is (64 m + tau) mod 128 in 1/128 UI.
+- A pair of samples (x[m], x[m+1]) of opposite sign is a crossing. Pair m = -1 (the last sample of the word before) counts once a word has gone before.
+- tau = 64 a / (a + b), with a and b the two magnitudes, is taken from a 4 x 4 table held to a multiple of 4 (4 round(16 a / (a + b)), entries 8 to 56), so each term of the phase sum has four significant bits. The crossing's phase is (64 m + tau) mod 128 in 1/128 UI.
 - Each crossing is unwrapped into the UI centred on a prediction P from two words back, that word's mean plus twice its slope. When P is at least 0.5 UI, crossings below P - 0.5 UI gain a UI, otherwise crossings from P + 0.5 UI lose one. Stage 1 counts these crossings once, so the sum of unwrapped phases is the plain phase sum plus or minus 128 times that count.
 - Stage 2 multiplies the sum by r(n) = round(2^(10+e) / n), where n is the count of crossings and e its bit length, and shifts right by 7 + e with rounding. Every r(n) has 11 or 12 bits, so the division errs by at most 0.05% of the mean. The result modulo 1024 is the word mean.
 - With fewer crossings than MIN_CROSSINGS the word keeps the previous mean and a slope of zero. Otherwise the slope is the change from the previous word's mean, and zero for the first word after reset.
@@ -48,9 +48,11 @@ The word's phase is the linear mean of its crossing phases, in 1/1024 UI.
 
 Predicting from two words back is what gives the sum and the division a clock period each. Word k's stage 1 runs while word k-1 is in stage 2, so the mean of word k-2 is the newest one in the registers. When the words are not back to back the newest mean is word k-1's, and stage 1 takes the one before it instead.
 
-The crossing count that the sequencer and the SLOW_CROSSINGS register see is twice the count of the used pairs, so it still reads about a word's crossings (about 64 for data and 127 for silence with noise). MIN_CROSSINGS is compared with the count of the used pairs. The slow phase is a first-order average of the word means with a gain of 1/16, taken on the change from the average wrapped to half a UI.
+The slow phase is a first-order average of the word means with a gain of 1/16, taken on the change from the average wrapped to half a UI.
 
-The reset state has no history, so the first two words after reset are unwrapped about zero and the second takes its slope from the first. Words of the lane's own phase ahead of the words that count give the history.
+The reset state has no history, so words 0 and 1 after reset are unwrapped about zero. A word whose crossings straddle half a UI from zero then gets a wrong mean, and the word after it a wrong slope. The lane therefore primes the logic with words of its own start phase, and the logic bench judges the phase ramp from word 3.
+
+We first took the crossings from half the pairs (m = 0 and 1 mod 4) as well, which brought kr_phase from 13.9k to about 11k cells. The mean then moved by 20 to 40 of 1/1024 UI from the mean of all pairs on the phase ramp, the slope noise doubled, and the logic bench failed the ramp's quarter steps (0 to 8 against 1 to 6) and the lock at -200 ppm (coefficient steps of 2266 and 3046 against 2048 in a window). Every pair is used again.
 
 ## Decision
 
@@ -155,42 +157,48 @@ The logic bench (`benches/logic/run.py`, run by sign-off as bench `logic`) drive
 
 The 30 dB case raises the front end's gain until its pulse peaks as high as the 14 dB one (135 mV). With the gain of the 14 dB case its S_AVE stays under 2 units and the sequencer rightly reports NO_SIGNAL.
 
-We ran the bench with `signoff sim signoff/kresta.toml logic` (RTL, no corner). It printed failures = 0 and unknown_outputs = 0 and took 106 CPU s, both simulator builds included. Every compared word agreed with the model: 16,532 words on Verilator and 32 on Icarus.
+The phase ramp's steps are judged from word 3, because words 0 and 1 after reset are unwrapped without a prediction.
+
+We ran the bench with `signoff sim signoff/kresta.toml logic` (RTL, no corner) on commit 6c7fc4b, with kr_adapt and kr_seq still in their first form (stride 4). It printed failures = 0 and unknown_outputs = 0 and took 122 CPU s, both simulator builds included. Every compared word agreed with the model: 16,532 words on Verilator and 32 on Icarus.
 
 | case | result |
 |---|---|
-| +200 ppm, -200 ppm | LOCKED at word 520 (4.2 us) in both, no bit errors after lock, 32,121 and 32,134 PRBS bits without error |
-| 30 dB channel | ADAPT from word 8, ADAPT_FAIL at word 4104 at the 4096-word time-out |
-| idle line | NO_SIGNAL at the 2048-word time-out, never ADAPT |
-| +50 ppm, -50 ppm | LOCKED at words 1288 and 520, all eight bins trained |
+| +200 ppm, -200 ppm | LOCKED at word 520 (4.2 us) in both, no bit errors after lock, 32,377 and 32,390 PRBS bits without error |
+| 30 dB channel | ADAPT_FAIL at word 4104 at the 4096-word time-out, never LOCKED |
+| idle line | NO_SIGNAL, never ADAPT |
+| +50 ppm, -50 ppm | LOCKED at words 1544 and 520, all eight bins trained |
 | 10 us loss of signal | LOCKED before the gap, ACQUIRE first after it, LOCKED again at the end |
-| phase ramp | mean quarter step 3.20 of 1/128 UI, no bit errors |
-| nearer coefficient | alpha minus h1(p) from -1.4 to +3.6 mV over the four bins |
+| phase ramp | mean quarter step 3.20 of 1/128 UI, every step from word 3 within 1 to 6, no bit errors |
+| nearer coefficient | alpha minus h1(p) from -1.1 to +3.0 mV over the four bins |
 
-With the DFE's hypotheses swapped (fault `dfe_hypotheses_swapped`, run on a patched copy by the bench script), the bench counted 17,018 failed checks, in the 30 dB, idle, -50 ppm, loss-of-signal and nearer-coefficient cases. The ±200 ppm loops alone do not see that fault, because on this channel d+ and d- agree on every bit. A copy whose decision count has no reset makes the Icarus case report one unknown output (`tests/test_logic_bench.py`). With a 16-word adapt window the logic locks at +50 ppm with bins 0 and 4 untrained (`tests/test_rtl.py`), so the ±50 ppm case can fail.
+The +50 ppm case locks only 56 words before its end, so it has little margin in this form.
+
+With the DFE's hypotheses swapped (fault `dfe_hypotheses_swapped`, the patch applied to a copy of commit 6c7fc4b and the bench script run there by hand), the bench counted 12,857 failed checks, in the short closed loop, 30 dB, -50 ppm, loss-of-signal and nearer-coefficient cases. The ±200 ppm loops alone do not see that fault, because on this channel d+ and d- agree on every bit. A copy whose decision count has no reset makes the Icarus case report one unknown output (`tests/test_logic_bench.py`). With a 16-word adapt window the logic locks at +50 ppm with bins 0 and 4 untrained (`tests/test_rtl.py`), so the ±50 ppm case can fail.
 
 ## Verilator decider
 
-`make rtl` builds `build/rtl/libkresta_rtl.so` from the RTL and `rtl/verilator/kr_harness.cpp`. `kresta/rtl.py` drives it through the same 250 MHz inputs and APB port: `adapt(x)` adapts from reset on words of samples and returns alpha[0..7] and S_AVE, and `decide(x, alpha, s_ave)` loads the coefficients by override, freezes them and returns the decisions and decision values y[n] = u[n] - d[n-1] A[n] in Q.20. `tests/test_rtl.py` compares both with the C++ back end at ±200 ppm.
+`make rtl` builds `build/rtl/libkresta_rtl.so` from the RTL and `rtl/verilator/kr_harness.cpp`. `kresta/rtl.py` drives it through the same 250 MHz inputs and APB port: `adapt(x)` adapts from reset on words of samples and returns alpha[0..7] and S_AVE, and `decide(x, alpha, s_ave)` loads the coefficients by override, freezes them and returns the RTL's decisions with the decision values y[n] = u[n] - d[n-1] A[n] in Q.20. The decision tables form no u for most bits, so `decide` runs the C++ back end on the same words with the same coefficients and phase offset, checks that its PHI and decisions equal the RTL's for every word (it raises otherwise), and takes the values from it. `tests/test_rtl.py` compares the RTL with the C++ back end at ±200 ppm.
 
 ## Size
 
-Each module was synthesised alone by Yosys (`read_slang`, then `synth -flatten`) to generic cells. The default ABC script did not finish kr_phase within 25 minutes, so kr_phase was mapped with a short script (`strash; dc2; map`), which gave 20% more cells than the default on kr_dfe (59,906 against 50,034).
+We count cells as the budget does: each module alone through Yosys (`read_slang`, `synth -flatten`) and `abc -liberty` against the kit's typical library (sg13g2_stdcell_typ_1p20V_25C), with `stat` giving the total. Flip-flops stay Yosys cells in that count and are given separately. The budget for the whole logic is 30,000 cells.
 
-| module | cells | flip-flops |
-|---|---|---|
-| kr_phase | 81,054 (short script), about 68,000 scaled to the default | 1,852 |
-| kr_dfe | 50,034 | 1,233 |
-| kr_adapt | 29,760 | 584 |
-| kr_seq | 4,657 | 339 |
-| kr_prbs | 2,545 | 89 |
-| kr_regs | 1,561 | 310 |
-| kr_top's own registers | 1,566 | 1,566 |
+| module | form | cells | flip-flops | commit |
+|---|---|---|---|---|
+| kr_phase | full pairs, 6-bit tau, terms added under their crossing condition | ABC did not finish in 14.5 CPU minutes | | first draft, not committed |
+| kr_phase | half the pairs, 4-bit tau, terms added under their crossing condition | 18,230 | 2,510 | first draft, not committed |
+| kr_phase | half the pairs, 4-bit tau, masked terms in one sum | 13,872 | 2,510 | bd2ec20 |
+| kr_phase | every pair, 4-bit tau, masked terms in one sum (the form built) | see below | 2,516 | 6c7fc4b |
+| kr_dfe_table | one quarter's table builder with the eye bounds | 1,942 | 0 | first draft, not committed |
+| kr_dfe_table | one quarter's table builder (the form built) | 1,689 | 0 | bd2ec20 |
+| kr_dfe | four builders, 132 slots, prefix, packing, eye measure (the form built) | 19,268 | 2,394 | bd2ec20 |
 
-The logic comes to about 158,000 generic cells, six times the 25k budget. Mapped to the kit's typical library, kr_adapt takes 25,761 cells (0.87 of its generic count), so the kit count is near 140,000. The word-wide steps set the size:
+Written as one masked sum, the crossing terms become a single carry-save tree in Yosys, while terms added under an `if` each keep an adder of their own. That alone took kr_phase from 18,230 to 14,462 cells before the last widths were trimmed.
 
-- kr_phase forms 256 crossing terms and two 256-term sums, and runs a 14-step CORDIC on 34-bit values within one word.
-- kr_dfe decides 132 slots a word, each with a product, two comparisons and a share of the prefix.
-- kr_adapt sums |x| over every bit for S_AVE and rounds and clamps eight accumulators by a variable shift.
+kr_phase and kr_dfe together come to about 33,000 cells, more than the whole budget, before kr_adapt, kr_seq, kr_prbs, kr_regs and kr_top's own registers. The budget is not met by this form. Where the cells go, as estimated from the structure rather than counted part by part:
 
-Meeting the budget needs a smaller form of these steps, copied into the model, and this is listed as open. The timing of the coefficient loop and the flow are not run yet.
+- About 5,400 flip-flops carry the 777 code bits of a word through the word register, three kr_phase stages and two kr_dfe stages, and about 1,500 more in kr_top's two beat registers. Each stage must hold its own word, so only fewer stages would cut them.
+- The crossing sums are about 6,000 cells in kr_phase (a carry-save tree over 256 five-bit terms and two 256-input counts), and the per-pair crossing, tau and unwrap logic about 3,000.
+- In kr_dfe each slot takes about 45 cells (picking its two samples by the quarter's offset, two row selects of a 4-bit bound from eight, two comparisons), 6,000 in all, and each table builder about 1,500 (the DFE level product and 64 comparisons of u with the rounded level).
+
+With the half-pair cut kr_phase would save about 3,000 cells, but the logic bench then fails (see Phase), so it is not taken.

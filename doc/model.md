@@ -25,7 +25,7 @@ Long runs do not pass a waveform. `kr_ami_run`, in the same library and on the s
 | `rj_ps` | random jitter of every sample, rms | 0.5 ps, the specification's floor |
 | `ppm`, `sj_uipp`, `sj_freq_hz` | frequency offset and sinusoidal jitter | run settings |
 | `start_ui`, `seed` | first sampling instant in UI from the start of the wave, and noise seed | run settings |
-| `mu_shift`, `save_shift`, `latency`, `update_stride` | back-end registers | 8, 10, 2 and 4, the logic's |
+| `mu_shift`, `save_shift`, `latency`, `update_stride` | back-end registers | 8, 10, 3 and 4, the logic's |
 | `alpha_preset_mv`, `s_ave_preset_mv`, `freeze` | optional starting coefficients and S_AVE, and a hold on adaptation | run settings, absent by default |
 
 The channel impulse runs from the driver's open-circuit voltage (800 mV each polarity, 50 ohm a side, 20 ps edges) to the pad, with 150 fF pads at both ends and the receiver's own measured input (termination and input capacitance) as the load. The `.noise` deck keeps ADC 0 alone, because the default solver needs minutes on all four. At typical the preamp output noise was 1.948 mV with one ADC and 1.941 mV with four.
@@ -66,7 +66,7 @@ The model runs under the lane's conditions:
 - The thresholds are the lane's own 4 x 7, turned so that the model's sample 0 uses the ADC of the lane's first counted sample.
 - The sampling clock runs at the lane's +200 ppm. Its first edge falls at the lane's first counted sample, the rising crossing of that ADC's clock, measured from the start of bit 0, and every comparator samples its own wave at the measured aperture, which lies before the clock edge.
 - The drive is the lane's PRBS7 (seed 0x7F) at 800 mV each polarity with 20 ps edges centred on the bit boundaries, held at its last bit after the lane's bits end.
-- The coefficients and S_AVE are preset to the values trained on the link model and frozen, with the decision latency of 2 words that the lane uses.
+- The coefficients and S_AVE are preset to the values trained on the link model and frozen, with the decision latency of 3 words that the lane uses.
 - Noise and random jitter are zero, because the ngspice transient is noiseless. The zero jitter lies below the 0.5 ps floor that the corner check keeps for model figures.
 
 The first decisions, as many as the lane decided, are labelled by the bit sent after the lane's lead-in of 16 bits and its own lag search. The AMI part costs about 1 CPU s.
