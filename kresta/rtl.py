@@ -222,22 +222,39 @@ def decide(x, alpha, s_ave, phase_offset=0):
     """Decides words of samples with frozen coefficients loaded through the register block.
 
     Returns the RTL's decisions (+1/-1) and the decision values y[n] = u[n] - d[n-1] A[n] in Q.20 x units.
-    The RTL's tables form no u for most bits, so the values come from the C++ back end run on the same
-    words with the same coefficients, after its PHI and decisions are found equal to the RTL's.
     """
+    decisions, values, _ = decide_primed(None, x, alpha, s_ave, phase_offset)
+    return decisions, values
+
+
+def decide_primed(prime, x, alpha, s_ave, phase_offset=0):
+    """As decide, after the words of `prime` have passed through the same run to give the phase its history.
+
+    Returns the decisions and values of the words of x only, and the RTL's PHI of their four quarters
+    (words x 4, 1/128 UI). The RTL's tables form no u for most bits, so the values come from the C++ back
+    end run on the same words with the same coefficients, after its PHI and decisions are found equal to
+    the RTL's for every word.
+    """
+    words = np.asarray(x).reshape(-1, backend.WORD_SAMPLES)
+    primed = 0 if prime is None else np.asarray(prime).reshape(-1, backend.WORD_SAMPLES).shape[0]
+    stream = words if prime is None else np.concatenate([np.asarray(prime).reshape(-1, backend.WORD_SAMPLES),
+                                                         words])
     with Rtl() as rtl:
         rtl.configure(phase_offset=phase_offset)
         rtl.override(alpha, s_ave)
-        words = rtl.run(x, freeze=True)
-    decisions, values = [], []
+        decided = rtl.run(stream, freeze=True)
+    decisions, values, phases = [], [], []
     with backend.Backend(freeze=True, alpha_init=alpha, s_ave_init=s_ave, phase_offset=phase_offset) as engine:
         previous = 1
-        for k, (word, samples) in enumerate(zip(words, np.asarray(x).reshape(-1, backend.WORD_SAMPLES))):
+        for k, (word, samples) in enumerate(zip(decided, stream)):
             out = engine.process(samples)
             if list(out.phi) != list(word.phi) or not np.array_equal(out.decision, word.decision):
                 raise RtlError(f"word {k}: the C++ back end's PHI or decisions differ from the RTL's")
             before = np.concatenate([[previous], out.decision[:-1]]).astype(np.int64)
+            previous = int(out.decision[-1])
+            if k < primed:
+                continue
             decisions.append(word.decision)
             values.append(out.u.astype(np.int64) - before * out.a.astype(np.int64))
-            previous = int(out.decision[-1])
-    return np.concatenate(decisions), np.concatenate(values)
+            phases.append(word.phi)
+    return np.concatenate(decisions), np.concatenate(values), np.array(phases, dtype=np.int32)
