@@ -65,7 +65,8 @@ module kr_phase (
         prediction = valid_1 ? mean_2 + 10'(slope_2 <<< 1) : history_mean + 10'(history_slope <<< 1);
         unwrap_up = prediction[9];
         // up: phases below P - 64 of 1/128 UI gain a UI, else phases from P + 64 lose one
-        unwrap_bound = unwrap_up ? 8'((11'(prediction) - 11'd505) >> 3) : 8'((11'(prediction) + 11'd519) >> 3);
+        unwrap_bound = unwrap_up ? 8'((11'(prediction) - 11'd512 + 11'd7) >> 3)
+                                 : 8'((11'(prediction) + 11'd512 + 11'd7) >> 3);
         for (int k = 0; k < 16; k++) begin
             phase = {2'b0, tau_table(2'(k >> 2), 2'(k))};
             unwrap_even[k] = unwrap_up ? phase < unwrap_bound : phase >= unwrap_bound;
