@@ -188,17 +188,21 @@ We count cells as the budget does: each module alone through Yosys (`read_slang`
 | kr_phase | full pairs, 6-bit tau, terms added under their crossing condition | ABC did not finish in 14.5 CPU minutes | | first draft, not committed |
 | kr_phase | half the pairs, 4-bit tau, terms added under their crossing condition | 18,230 | 2,510 | first draft, not committed |
 | kr_phase | half the pairs, 4-bit tau, masked terms in one sum | 13,872 | 2,510 | bd2ec20 |
-| kr_phase | every pair, 4-bit tau, masked terms in one sum (the form built) | see below | 2,516 | 6c7fc4b |
+| kr_phase | every pair, 4-bit tau, masked terms in one sum (the form built) | not counted (ABC did not finish) | 2,516 | 6c7fc4b |
 | kr_dfe_table | one quarter's table builder with the eye bounds | 1,942 | 0 | first draft, not committed |
 | kr_dfe_table | one quarter's table builder (the form built) | 1,689 | 0 | bd2ec20 |
 | kr_dfe | four builders, 132 slots, prefix, packing, eye measure (the form built) | 19,268 | 2,394 | bd2ec20 |
 
 Written as one masked sum, the crossing terms become a single carry-save tree in Yosys, while terms added under an `if` each keep an adder of their own. That alone took kr_phase from 18,230 to 14,462 cells before the last widths were trimmed.
 
-kr_phase and kr_dfe together come to about 33,000 cells, more than the whole budget, before kr_adapt, kr_seq, kr_prbs, kr_regs and kr_top's own registers. The budget is not met by this form. Where the cells go, as estimated from the structure rather than counted part by part:
+The form built could not be counted. With every pair the default ABC script had not finished after 20.5 CPU minutes, `abc -fast` had not finished after 6.4 CPU minutes, and the crossing sum written as five counts of the tau bits had not finished after 7 CPU minutes, although the same module with half the pairs maps in 28 CPU s. Before ABC, Yosys gives 26,946 generic gates for it (10,103 of them multiplexers and 2,516 flip-flops). We estimate the kit count at about 17,000 cells from the half-pair count and the doubled crossing logic, which is an estimate, not a count. The flow's own cell count of the whole logic will meet the same run time unless the crossing logic is restructured.
+
+kr_phase and kr_dfe together come to about 36,000 cells by that estimate, more than the whole budget, before kr_adapt, kr_seq, kr_prbs, kr_regs and kr_top's own registers. The budget is not met by this form. Where the cells go, as estimated from the structure rather than counted part by part:
 
 - About 5,400 flip-flops carry the 777 code bits of a word through the word register, three kr_phase stages and two kr_dfe stages, and about 1,500 more in kr_top's two beat registers. Each stage must hold its own word, so only fewer stages would cut them.
 - The crossing sums are about 6,000 cells in kr_phase (a carry-save tree over 256 five-bit terms and two 256-input counts), and the per-pair crossing, tau and unwrap logic about 3,000.
 - In kr_dfe each slot takes about 45 cells (picking its two samples by the quarter's offset, two row selects of a 4-bit bound from eight, two comparisons), 6,000 in all, and each table builder about 1,500 (the DFE level product and 64 comparisons of u with the rounded level).
 
 With the half-pair cut kr_phase would save about 3,000 cells, but the logic bench then fails (see Phase), so it is not taken.
+
+The counts ran with `yosys -p "read_slang --top MODULE rtl/kr_phase.sv rtl/kr_dfe.sv; synth -top MODULE -flatten; abc -liberty sg13g2_stdcell_typ_1p20V_25C.lib; stat"` on the commits given in the table.
