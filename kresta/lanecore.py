@@ -451,14 +451,17 @@ class Lane:
         if len(words) < 2:
             raise spice.SpiceError(f"only {len(words)} whole words captured")
         codes = (np.concatenate(words[:2]) + 7) // 2
-        after_peak = ((sample_times[first] - timing["data_start"] - timing["t_peak"]) / UI) % 1.0
+        # The model words sample at the comparators' aperture, as the AMI model does, so that their phase is
+        # the one the lane's own codes show.
+        instant = sample_times[first] + getattr(self, "aperture", 0.0)
+        after_peak = ((instant - timing["data_start"] - timing["t_peak"]) / UI) % 1.0
         prime, model_word = model_words(trained["pulse"], trained["thresholds"], after_peak, int(owners[first]))
         decisions, y_mv, phases = rtl_decide(codes, trained["alpha"], trained["s_ave"], prime=prime)
         model_phases = model_phase(prime, model_word, trained["alpha"], trained["s_ave"])
         compared = measure.compare_with_sent(decisions, y_mv, self.sent, LEAD_IN)
         demux = self.demux_check(times, vectors, streams[0], timing)
         margins = self.capture_margins(times, vectors, streams[0][0][0])
-        start_phase = after_peak % 0.5
+        start_phase = ((sample_times[first] - timing["data_start"] - timing["t_peak"]) / UI) % 0.5
         return {**compared, **margins, "first_word_phi": phases[0], "model_first_word_phi": model_phases,
                 "demux_mismatches": len(demux["mismatches"]), "demux_compared": demux["compared"],
                 "start_phase_ui": start_phase, "decisions": decisions, "y_mv": y_mv, "codes": codes,

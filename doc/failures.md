@@ -141,3 +141,4 @@ These failures were met on work that was built and run this round but is not in 
 - **Crossing terms added under a condition.** The first linear-mean kr_phase added each crossing's phase inside an `if`, so Yosys kept one adder a pair. With every pair and 6-bit tau the default ABC script had not finished after 14.5 CPU minutes, and with half the pairs and 4-bit tau it gave 18,230 cells. Written as masked terms in one sum, the terms form a single carry-save tree (14,462 cells for the same form).
 - **Half the crossing pairs.** Taking crossings only from pairs m = 0 and 1 mod 4 moved the word mean by 20 to 40 of 1/1024 UI from the mean of all pairs, which doubled the slope noise. The logic bench (commit 1478430 with the report fix of bd2ec20) failed the phase ramp, with quarter steps from 0 to 8 against 1 to 6, and the -200 ppm lock, with coefficient steps of 2,266 and 3,046 against the step limit of 2,048 in a window. Every pair is used again, with tau held to 4 bits as the one crossing cut.
 - **Cell budget not met.** The reduced kr_phase and kr_dfe alone count about 33,000 kit cells against 30,000 for the whole logic. Not fixed. The code registers of six stages, the crossing sums and the decision slots set the size (see the logic note).
+- **Priming words at the clock edge, not the aperture.** The lane first made its priming words with the samples at the clock edges, while the comparators sample 14.9 ps earlier at typical. The primed phase then lay about 0.25 UI from the lane's own, so the first counted word took a slope of about 0.3 UI a word, and the lane bench (typical, commit 8a6cd1b) read an inner eye of 91.55 mV against the AMI model's 114.37 mV (24.92%). The priming words now sample at the aperture, as the AMI model does. Decided again offline on that run's saved codes, this gives PHI 82 83 84 85 against the model's 80 80 81 81 and an inner eye of 111.68 mV, the same as without priming. The lane bench has not been rerun with this change.
