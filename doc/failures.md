@@ -143,3 +143,10 @@ These failures were met on work that was built and run this round but is not in 
 - **Fault preamp_side_nx2 not caught.** In the same run the adc bench at slow with the fault stopped after four rounds of its static pass with one threshold still off its points, so the row had no value there and the fault went uncaught. Clean runs had taken up to four rounds. The static pass now allows eight, and with the fault at slow it took five and read a threshold error of 27.63 mV (`signoff sim signoff/kresta.toml adc --corner slow --samples 0` on a patched copy, extracted).
 - **adc bench mismatch sample 5 without a clocked operating point.** In the clean-clone run on commit db275e8 the adc bench's mismatch sample 5 at typical passed its static pass (5.65 mV), but its clocked run found no operating point with KLU, from the static pass's operating point on every transistor terminal, or with the sparse solver, each ending in a time step too small in the transient operating point. The same sample had run with the error amplifier's W/L 8 mirror (5.66 mV, commit 21d01ab), which was taken back. Not mended; the threshold mismatch row is pending and names it.
 - **Fault aimed at a row that is not met.** With the BER row missed at slow on the extracted front end, sign-off cannot judge ctle_cap_unit_slip, whose row is spec:ber, and failed the run (clean-clone run on commit db275e8). The fault stands on the pending list until the BER row passes at slow.
+
+## Logic in its budget
+
+- **Crossing terms added under a condition.** The first linear-mean kr_phase added each crossing's phase inside an `if`, so Yosys kept one adder a pair. With every pair and 6-bit tau the default ABC script had not finished after 14.5 CPU minutes, and with half the pairs and 4-bit tau it gave 18,230 cells. Written as masked terms in one sum, the terms form a single carry-save tree (14,462 cells for the same form).
+- **Half the crossing pairs.** Taking crossings only from pairs m = 0 and 1 mod 4 moved the word mean by 20 to 40 of 1/1024 UI from the mean of all pairs, which doubled the slope noise. The logic bench (commit 1478430 with the report fix of bd2ec20) failed the phase ramp, with quarter steps from 0 to 8 against 1 to 6, and the -200 ppm lock, with coefficient steps of 2,266 and 3,046 against the step limit of 2,048 in a window. Every pair is used again, with tau held to 4 bits as the one crossing cut.
+- **Cell budget not met.** The reduced kr_phase and kr_dfe alone count about 33,000 kit cells against 30,000 for the whole logic. Not fixed. The code registers of six stages, the crossing sums and the decision slots set the size (see the logic note).
+- **Priming words at the clock edge, not the aperture.** The lane first made its priming words with the samples at the clock edges, while the comparators sample 14.9 ps earlier at typical. The primed phase then lay about 0.25 UI from the lane's own, so the first counted word took a slope of about 0.3 UI a word, and the lane bench (typical, commit 8a6cd1b) read an inner eye of 91.55 mV against the AMI model's 114.37 mV (24.92%). The priming words now sample at the aperture, as the AMI model does. Decided again offline on that run's saved codes, this gives PHI 82 83 84 85 against the model's 80 80 81 81 and an inner eye of 111.68 mV, the same as without priming. The lane bench has not been rerun with this change.
