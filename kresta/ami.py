@@ -24,7 +24,7 @@ MIN_RJ_PS = 0.5
 BINS = 8
 OUTPUT_DELAY_UI = 136           # decision-point wave behind its decisions
 
-BACK_END = {"mu_shift": 8, "save_shift": 10, "latency": 2, "update_stride": 4}
+BACK_END = {"mu_shift": 8, "save_shift": 10, "latency": 3, "adapt_position": 16}
 
 # The encoder's code-error rate a sample has not been measured on the encoder in the lane, so the
 # BER estimate carries it as zero.

@@ -103,12 +103,9 @@ struct kr_state {
     int32_t previous_phi3;
     int8_t previous_bit;
 
-    bool pending_valid;  // late update of the previous word's last bit
-    int8_t pending_decision;
-    int32_t pending_bin;
-    int64_t pending_term;
-
     std::deque<std::vector<int64_t>> queue;
+    int64_t accumulator[KR_BINS];
+    int32_t update_bin;
 
     int64_t slow_x;
     int64_t slow_y;
@@ -124,8 +121,8 @@ void kr_config_default(kr_config *config)
     std::memset(config, 0, sizeof(*config));
     config->mu_shift = 8;
     config->save_shift = 10;
-    config->latency = 2;
-    config->update_stride = 4;
+    config->latency = 3;
+    config->adapt_position = 16;
     config->freeze = 0;
     config->phase_offset = 0;
     config->min_crossings = 8;
@@ -140,8 +137,7 @@ static bool config_valid(const kr_config *config)
         return false;
     if (config->latency < 1 || config->latency > KR_MAX_LATENCY)
         return false;
-    if (config->update_stride < 1 || config->update_stride > 32 ||
-        (config->update_stride & (config->update_stride - 1)) != 0)
+    if (config->adapt_position < 1 || config->adapt_position > KR_QUARTER_BITS - 3)
         return false;
     if (config->min_crossings < 1 || config->min_crossings > 256)
         return false;
@@ -165,11 +161,9 @@ void kr_reset(kr_state *state)
     state->previous_mean = 0;
     state->previous_phi3 = 0;
     state->previous_bit = 1;
-    state->pending_valid = false;
-    state->pending_decision = 1;
-    state->pending_bin = 0;
-    state->pending_term = 0;
     state->queue.clear();
+    std::memset(state->accumulator, 0, sizeof(state->accumulator));
+    state->update_bin = 0;
     state->slow_x = 0;
     state->slow_y = 0;
     state->slow_crossings = 0;
@@ -211,7 +205,7 @@ void kr_set_coefficients(kr_state *state, const int32_t *alpha, int32_t s_ave)
             state->alpha[bin] = clamp(alpha[bin], -KR_ALPHA_MAX, KR_ALPHA_MAX);
     state->s_ave = clamp(s_ave, 0, KR_SAVE_MAX);
     state->queue.clear();
-    state->pending_valid = false;
+    std::memset(state->accumulator, 0, sizeof(state->accumulator));
 }
 
 void kr_set_freeze(kr_state *state, int32_t freeze)
@@ -391,51 +385,48 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
     }
 
     // STEP 7 ADAPTATION
-    std::vector<int64_t> accumulator(KR_BINS, 0);
-    int32_t early_updates = 0, late_updates = 0;
-    if (state->pending_valid && decision[0] != state->pending_decision) {
-        accumulator[state->pending_bin] += state->pending_term;
-        ++late_updates;
-    }
-    state->pending_valid = false;
-
-    int32_t stride_mask = config.update_stride - 1;
-    for (int32_t k = 0; k < count; ++k) {
+    // One bit a quarter adapts. Its neighbours are always in the same quarter, so nothing is carried
+    // into the next word.
+    std::vector<int64_t> terms(KR_BINS, 0);
+    int32_t early_updates = 0, late_updates = 0, eye_count = 0;
+    for (int32_t k = 1; k + 1 < count; ++k) {
         const BitPlan &bit = plan[k];
+        if ((bit.index & (KR_QUARTER_BITS - 1)) != config.adapt_position)
+            continue;
         int32_t early_bin = (STEPS_PER_SAMPLE - bit.f) >> 4;
         int32_t late_bin = early_bin + 4;
-        int8_t previous = k > 0 ? decision[k - 1] : state->previous_bit;
+        int8_t previous = decision[k - 1];
         int8_t current = decision[k];
-        bool candidate = (bit.index & stride_mask) == 0;
         int64_t reference_near = state->s_ave;
         int64_t reference_far =
             round_shift(int64_t(state->s_ave) * TRI_RATIO[bit.f < 32 ? bit.f : 64 - bit.f], 10);
         int64_t reference_early = bit.f >= 32 ? reference_far : reference_near;
         int64_t reference_late = bit.f >= 32 ? reference_near : reference_far;
 
-        if (candidate && current != previous) {
+        if (current != previous) {
             int64_t error = ((int64_t(sample(bit.m0)) << KR_COEF_FRAC) - previous * int64_t(state->alpha[early_bin])) -
                             current * reference_early;
-            accumulator[early_bin] += error * previous;
+            terms[early_bin] += error * previous;
+            ++out->bin_updates[early_bin];
             ++early_updates;
         }
-
-        int64_t late_error = ((int64_t(sample(bit.m0 + 1)) << KR_COEF_FRAC) -
-                              previous * int64_t(state->alpha[late_bin])) -
-                             current * reference_late;
-        if (!candidate)
-            continue;
-        if (k == count - 1) {
-            state->pending_valid = true;
-            state->pending_decision = current;
-            state->pending_bin = late_bin;
-            state->pending_term = late_error * previous;
-        } else if (decision[k + 1] != current) {
-            accumulator[late_bin] += late_error * previous;
+        if (decision[k + 1] != current) {
+            int64_t error = ((int64_t(sample(bit.m0 + 1)) << KR_COEF_FRAC) -
+                             previous * int64_t(state->alpha[late_bin])) -
+                            current * reference_late;
+            terms[late_bin] += error * previous;
+            ++out->bin_updates[late_bin];
             ++late_updates;
         }
+
+        // eye measure, |u - d[n-1] A| < S_AVE/4 on the Q.20 scale
+        int64_t distance = int64_t(out->u[k]) - previous * int64_t(out->a[k]);
+        if (std::abs(distance) < (int64_t(state->s_ave) << 4))
+            ++eye_count;
     }
 
+    // One bin a word takes its update, in turn, from an accumulator that collects every word's terms.
+    int32_t update_bin = -1;
     if (!config.freeze) {
         int64_t target = magnitude_sum << KR_COEF_FRAC;
         int64_t s_ave = state->s_ave + floor_div(target - int64_t(count) * state->s_ave +
@@ -443,17 +434,22 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
                                                  int64_t(1) << config.save_shift);
         state->s_ave = clamp(s_ave, 0, KR_SAVE_MAX);
 
-        state->queue.push_back(accumulator);
-        while (int32_t(state->queue.size()) >= config.latency) {
+        state->queue.push_back(terms);
+        if (int32_t(state->queue.size()) >= config.latency) {
             const std::vector<int64_t> &ready = state->queue.front();
             for (int bin = 0; bin < KR_BINS; ++bin)
-                state->alpha[bin] =
-                    clamp(state->alpha[bin] + round_shift(ready[bin], config.mu_shift), -KR_ALPHA_MAX, KR_ALPHA_MAX);
+                state->accumulator[bin] += ready[bin];
             state->queue.pop_front();
         }
+        update_bin = state->update_bin;
+        state->alpha[update_bin] =
+            clamp(state->alpha[update_bin] + round_shift(state->accumulator[update_bin], config.mu_shift),
+                  -KR_ALPHA_MAX, KR_ALPHA_MAX);
+        state->accumulator[update_bin] = 0;
+        state->update_bin = (update_bin + 1) & (KR_BINS - 1);
     } else {
         state->queue.clear();
-        state->pending_valid = false;
+        std::memset(state->accumulator, 0, sizeof(state->accumulator));
     }
 
     // SLOW AVERAGES
@@ -477,6 +473,8 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
     out->crossings = crossings;
     out->early_updates = early_updates;
     out->late_updates = late_updates;
+    out->eye_count = eye_count;
+    out->update_bin = update_bin;
     std::memcpy(out->alpha, state->alpha, sizeof(state->alpha));
     out->s_ave = state->s_ave;
     out->slow_phase =

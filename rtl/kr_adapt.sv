@@ -1,9 +1,13 @@
 // Desired-waveform adaptation of the eight phase-binned DFE coefficients and of S_AVE.
-module kr_adapt (
+module kr_adapt #(
+    parameter int LATENCY = 3,           // words from a word's accumulation to the first word that uses it
+    parameter int DECISION_STAGES = 1,   // word registers from the stage that reads alpha to this one
+    parameter int ADAPT_POSITION = 16    // bit 32q + ADAPT_POSITION adapts in quarter q
+) (
     input  logic               clk,
     input  logic               rst_n,
 
-    input  logic               enter_valid,     // a word enters the decision stage
+    input  logic               enter_valid,     // a word enters the stage that reads alpha
     input  logic               enter_freeze,
 
     input  logic               in_valid,        // a decided word
@@ -29,13 +33,26 @@ module kr_adapt (
     output logic [16:0]        out_s_ave,
     output logic [5:0]         early_updates,
     output logic [5:0]         late_updates,
-    output logic [47:0]        bin_updates      // updates of bin b in bits 6b+5..6b
+    output logic [47:0]        bin_updates,     // updates of bin b in bits 6b+5..6b
+    output logic [5:0]         eye_count        // adapting bits within S_AVE/4 of their threshold
 );
 
+    localparam int SLOT = ADAPT_POSITION + 2;   // slot 33q + j holds bit 32q + j - 2
     localparam logic signed [18:0] ALPHA_MAX = 19'sd131071;
+
+    // The accumulators take a word's terms in the cycle after its decisions, so an update can reach alpha no
+    // sooner than two words after the word that reads alpha has passed this stage.
+    if (LATENCY != DECISION_STAGES + 2 || ADAPT_POSITION < 1 || ADAPT_POSITION > 29) begin : bad_settings
+        $error("kr_adapt supports LATENCY = DECISION_STAGES + 2 and ADAPT_POSITION from 1 to 29");
+    end
 
     function automatic logic signed [4:0] sample_value(input logic [2:0] code);
         sample_value = $signed({~code[2], ~code[2], code[1:0], 1'b1});
+    endfunction
+
+    // (|x| - 1) / 2
+    function automatic logic [1:0] magnitude(input logic [2:0] code);
+        magnitude = code[2] ? code[1:0] : ~code[1:0];
     endfunction
 
     function automatic logic [10:0] tri_ratio(input logic [5:0] index);
@@ -54,128 +71,134 @@ module kr_adapt (
         endcase
     endfunction
 
-    function automatic logic signed [17:0] clamp_alpha(input logic signed [29:0] value);
-        if (value > 30'(ALPHA_MAX))
+    function automatic logic signed [17:0] clamp_alpha(input logic signed [26:0] value);
+        if (value > 27'(ALPHA_MAX))
             clamp_alpha = 18'(ALPHA_MAX);
-        else if (value < -30'(ALPHA_MAX))
+        else if (value < -27'(ALPHA_MAX))
             clamp_alpha = 18'(-ALPHA_MAX);
         else
             clamp_alpha = 18'(value);
     endfunction
 
-    function automatic logic [2:0] pick(input logic [776:0] codes, input int base, input logic [1:0] step);
-        case (step)
-            2'd0:    pick = codes[3 * (base < 0 ? 0 : base) +: 3];
-            2'd1:    pick = codes[3 * (base + 1) +: 3];
-            default: pick = codes[3 * (base + 2) +: 3];
-        endcase
-    endfunction
+    // QUARTER SETTINGS
+    logic [6:0] fraction [0:3];   // weight of the later sample, 1..64
+    logic [1:0] offset [0:3];     // m0 = 2n + offset - 1
+    logic [1:0] early_bin [0:3];
 
-    // ERROR SUMS
-    // Only bits with n = 0 mod 4 adapt. They sit at slots j = 2 mod 4 of every quarter, so the last bit of a
-    // word (n = 126) never adapts and no late term is carried into the next word.
-    logic signed [27:0] accumulator [0:7];
-    logic [5:0]         bin_count [0:7];
-    logic [5:0]         early_total, late_total;
-    logic [9:0]         magnitude_sum;
-
-    always_comb begin : error_sums
-        logic [6:0] fraction, lead;
-        logic [1:0] offset, early_bin;
-        logic [5:0] ratio_index;
-        logic signed [17:0] reference_near, reference_far, reference_early, reference_late;
-        logic signed [18:0] alpha_early, alpha_late;
-        logic signed [8:0] early_sum, late_sum;
-        logic [3:0] early_count, late_count;
-        logic signed [4:0] late_sign;
-        logic signed [4:0] x0, x1;
-        logic previous, current, next;
-        int slot;
+    always_comb begin : quarter_settings
         logic [6:0] phi;
-        logic signed [27:0] early_term, late_term;
+        for (int q = 0; q < 4; q++) begin
+            phi = in_phi[7 * q +: 7];
+            if (phi == 7'd0) begin
+                fraction[q] = 7'd64;
+                offset[q] = 2'd0;
+            end else if (phi <= 7'd64) begin
+                fraction[q] = phi;
+                offset[q] = 2'd1;
+            end else begin
+                fraction[q] = phi - 7'd64;
+                offset[q] = 2'd2;
+            end
+            early_bin[q] = 2'((7'd64 - fraction[q]) >> 4);
+        end
+    end
+
+    // ERROR TERMS
+    logic signed [21:0] word_terms [0:7];
+    logic [2:0]         bin_count [0:7];
+    logic [2:0]         early_total, late_total, near_total;
+
+    always_comb begin : error_terms
+        logic signed [4:0]  x0, x1;
+        logic               previous, current, next;
+        logic [16:0]        reference_far, reference_early, reference_late;
+        logic signed [18:0] alpha_early, alpha_late;
+        logic signed [19:0] early_term, late_term;
+        logic signed [25:0] distance;
+        logic signed [12:0] u;
+        logic signed [25:0] level;
+        int base;
 
         for (int b = 0; b < 8; b++) begin
-            accumulator[b] = '0;
+            word_terms[b] = '0;
             bin_count[b] = '0;
         end
         early_total = '0;
         late_total = '0;
-        magnitude_sum = '0;
+        near_total = '0;
 
         for (int q = 0; q < 4; q++) begin
-            phi = in_phi[7 * q +: 7];
-            if (phi == 7'd0) begin
-                fraction = 7'd64;
-                offset = 2'd0;
-            end else if (phi <= 7'd64) begin
-                fraction = phi;
-                offset = 2'd1;
-            end else begin
-                fraction = phi - 7'd64;
-                offset = 2'd2;
-            end
-            lead = 7'd64 - fraction;
-            early_bin = lead[5:4];
-            ratio_index = fraction < 7'd32 ? fraction[5:0] : lead[5:0];
-            reference_near = $signed({1'b0, s_ave});
-            reference_far = 18'((29'(s_ave) * 29'(tri_ratio(ratio_index)) + 29'd512) >> 10);
-            reference_early = fraction >= 7'd32 ? reference_far : reference_near;
-            reference_late = fraction >= 7'd32 ? reference_near : reference_far;
-            alpha_early = 19'($signed(in_alpha[18 * early_bin +: 18]));
-            alpha_late = 19'($signed(in_alpha[18 * (early_bin + 4) +: 18]));
+            base = 64 * q + 2 * SLOT - 1;
+            x0 = sample_value(in_codes[3 * (base + offset[q]) +: 3]);
+            x1 = sample_value(in_codes[3 * (base + 1 + offset[q]) +: 3]);
+            previous = in_slots[33 * q + SLOT - 1];
+            current = in_slots[33 * q + SLOT];
+            next = in_slots[33 * q + SLOT + 1];
 
-            early_sum = '0;
-            late_sum = '0;
-            early_count = '0;
-            late_count = '0;
-            late_sign = '0;
-            for (int j = 2; j < 33; j += 4) begin
-                slot = 33 * q + j;
-                x0 = sample_value(pick(in_codes, 64 * q - 1 + 2 * j, offset));
-                x1 = sample_value(pick(in_codes, 64 * q + 2 * j, offset));
-                previous = in_slots[slot - 1];
-                current = in_slots[slot];
-                next = in_slots[slot + 1];
-                if (current != previous) begin
-                    early_sum = early_sum + (previous ? 9'(x0) : -9'(x0));
-                    early_count = early_count + 4'd1;
-                end
-                if (next != current) begin
-                    late_sum = late_sum + (previous ? 9'(x1) : -9'(x1));
-                    late_count = late_count + 4'd1;
-                    late_sign = late_sign + (current == previous ? 5'sd1 : -5'sd1);
-                end
+            reference_far = 17'((28'(s_ave) * 28'(tri_ratio(fraction[q] < 7'd32 ? fraction[q][5:0]
+                                                                               : 6'(7'd64 - fraction[q])))
+                                 + 28'd512) >> 10);
+            reference_early = fraction[q] >= 7'd32 ? reference_far : s_ave;
+            reference_late = fraction[q] >= 7'd32 ? s_ave : reference_far;
+            alpha_early = 19'($signed(in_alpha[18 * early_bin[q] +: 18]));
+            alpha_late = 19'($signed(in_alpha[18 * (int'(early_bin[q]) + 4) +: 18]));
+
+            // the early sample adapts when d[n] differs from d[n-1], the late one when d[n+1] differs from d[n]
+            early_term = ((previous ? 20'(x0) : -20'(x0)) <<< 14) - 20'(alpha_early) +
+                         $signed({3'd0, reference_early});
+            late_term = ((previous ? 20'(x1) : -20'(x1)) <<< 14) - 20'(alpha_late) +
+                        (current == previous ? -$signed({3'd0, reference_late}) : $signed({3'd0, reference_late}));
+            if (current != previous) begin
+                word_terms[early_bin[q]] = word_terms[early_bin[q]] + 22'(early_term);
+                bin_count[early_bin[q]] = bin_count[early_bin[q]] + 3'd1;
+                early_total = early_total + 3'd1;
+            end
+            if (next != current) begin
+                word_terms[early_bin[q] + 4] = word_terms[early_bin[q] + 4] + 22'(late_term);
+                bin_count[early_bin[q] + 4] = bin_count[early_bin[q] + 4] + 3'd1;
+                late_total = late_total + 3'd1;
             end
 
-            early_term = (28'(early_sum) <<< 14) +
-                         28'($signed({1'b0, early_count})) * (28'(reference_early) - 28'(alpha_early));
-            late_term = (28'(late_sum) <<< 14) - 28'($signed({1'b0, late_count})) * 28'(alpha_late) -
-                        28'(late_sign) * 28'(reference_late);
-            accumulator[early_bin] = accumulator[early_bin] + early_term;
-            accumulator[early_bin + 4] = accumulator[early_bin + 4] + late_term;
-            bin_count[early_bin] = bin_count[early_bin] + 6'(early_count);
-            bin_count[early_bin + 4] = bin_count[early_bin + 4] + 6'(late_count);
-            early_total = early_total + 6'(early_count);
-            late_total = late_total + 6'(late_count);
-
-            // S_AVE takes every decided bit, at its nearer sample
-            for (int j = 0; j < 33; j++) begin
-                if (j >= in_first[2 * q +: 2]) begin
-                    x0 = sample_value(fraction >= 7'd32 ? pick(in_codes, 64 * q + 2 * j, offset)
-                                                        : pick(in_codes, 64 * q - 1 + 2 * j, offset));
-                    magnitude_sum = magnitude_sum + 10'(x0 < 0 ? -x0 : x0);
-                end
-            end
+            // eye measure, |u 2^14 - d[n-1] A| < 16 S_AVE with u and A scaled by 64
+            u = (13'(x0) <<< 6) + 13'((x1 - x0) * $signed({1'b0, fraction[q]}));
+            level = (26'(alpha_early) <<< 6) + 26'((alpha_late - alpha_early) * $signed({1'b0, fraction[q]}));
+            distance = (26'(u) <<< 14) - (previous ? level : -level);
+            if (distance < $signed({5'd0, s_ave, 4'd0}) && distance > -$signed({5'd0, s_ave, 4'd0}))
+                near_total = near_total + 3'd1;
         end
     end
 
     // S_AVE STEP
+    // S_AVE takes every decided bit at its nearer sample, so |x| is summed over the whole word.
     logic [16:0] s_ave_next;
 
     always_comb begin : s_ave_step
-        logic signed [29:0] difference, updated;
-        difference = ($signed(30'(magnitude_sum)) <<< 14) - $signed(30'(in_count)) * $signed(30'(s_ave)) +
-                     (30'sd1 <<< (save_shift - 4'd1));
+        logic [8:0]  pair_sum;
+        logic [1:0]  shift;
+        logic [9:0]  magnitude_sum;
+        logic signed [29:0] count_product, difference, updated;
+
+        magnitude_sum = 10'(in_count);
+        for (int q = 0; q < 4; q++) begin
+            // nearer sample of slot j is sample 64q + 2j + shift
+            shift = fraction[q] >= 7'd32 ? offset[q] : offset[q] - 2'd1;
+            if (offset[q] == 2'd0)
+                shift = 2'd0;
+            pair_sum = '0;
+            for (int j = 0; j < 33; j++)
+                if (j >= in_first[2 * q +: 2])
+                    pair_sum = pair_sum + 9'(magnitude(in_codes[3 * (64 * q + 2 * j + shift) +: 3]));
+            magnitude_sum = magnitude_sum + {pair_sum, 1'b0};
+        end
+
+        // count is 127, 128 or 129
+        count_product = $signed(30'(s_ave) <<< 7);
+        if (in_count == 8'd129)
+            count_product = count_product + $signed(30'(s_ave));
+        else if (in_count == 8'd127)
+            count_product = count_product - $signed(30'(s_ave));
+
+        difference = ($signed(30'(magnitude_sum)) <<< 14) - count_product + (30'sd1 <<< (save_shift - 4'd1));
         updated = $signed(30'(s_ave)) + (difference >>> save_shift);
         if (updated < 0)
             s_ave_next = '0;
@@ -185,23 +208,19 @@ module kr_adapt (
             s_ave_next = 17'(updated);
     end
 
-    // COEFFICIENT UPDATE
-    // An update is added when the next word enters the decision stage, so word k is decided with the
-    // updates of words up to k - 2 (latency L = 2) whether or not the words arrive back to back.
-    logic signed [27:0] held [0:7];
+    // ACCUMULATORS
+    // Every word's terms go into eight accumulators. Each word that reads alpha is preceded by the update of one
+    // bin, in turn, which adds its rounded accumulator to alpha and clears it.
+    logic signed [24:0] accumulator [0:7];
+    logic signed [21:0] held [0:7];
     logic               held_valid;
-    logic signed [27:0] source [0:7];
-    logic               source_valid;
-    logic [143:0]       alpha_next;
+    logic [2:0]         update_bin;
+    logic signed [17:0] alpha_updated;
 
-    always_comb begin : update
-        logic signed [27:0] rounded;
-        source_valid = in_valid ? !in_freeze : held_valid;
-        for (int b = 0; b < 8; b++) begin
-            source[b] = in_valid ? accumulator[b] : held[b];
-            rounded = (source[b] + (28'sd1 <<< (mu_shift - 4'd1))) >>> mu_shift;
-            alpha_next[18 * b +: 18] = clamp_alpha(30'($signed(alpha[18 * b +: 18])) + 30'(rounded));
-        end
+    always_comb begin : bin_update
+        logic signed [24:0] rounded;
+        rounded = (accumulator[update_bin] + (25'sd1 <<< (mu_shift - 4'd1))) >>> mu_shift;
+        alpha_updated = clamp_alpha(27'($signed(alpha[18 * update_bin +: 18])) + 27'(rounded));
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -209,22 +228,39 @@ module kr_adapt (
             alpha <= '0;
             s_ave <= 17'(4 << 14);
             held_valid <= 1'b0;
-            for (int b = 0; b < 8; b++)
+            update_bin <= '0;
+            for (int b = 0; b < 8; b++) begin
                 held[b] <= '0;
+                accumulator[b] <= '0;
+            end
         end else if (override_load) begin
-            for (int b = 0; b < 8; b++)
-                alpha[18 * b +: 18] <= clamp_alpha(30'($signed(override_alpha[18 * b +: 18])));
+            for (int b = 0; b < 8; b++) begin
+                alpha[18 * b +: 18] <= clamp_alpha(27'($signed(override_alpha[18 * b +: 18])));
+                accumulator[b] <= '0;
+            end
             s_ave <= override_s_ave;
             held_valid <= 1'b0;
         end else begin
             if (enter_valid) begin
-                if (source_valid && !enter_freeze)
-                    alpha <= alpha_next;
+                if (enter_freeze) begin
+                    for (int b = 0; b < 8; b++)
+                        accumulator[b] <= '0;
+                end else begin
+                    alpha[18 * update_bin +: 18] <= alpha_updated;
+                    update_bin <= update_bin + 3'd1;
+                    for (int b = 0; b < 8; b++) begin
+                        if (in_valid ? !in_freeze : held_valid)
+                            accumulator[b] <= (3'(b) == update_bin ? 25'sd0 : accumulator[b]) +
+                                              25'(in_valid ? word_terms[b] : held[b]);
+                        else if (3'(b) == update_bin)
+                            accumulator[b] <= '0;
+                    end
+                end
                 held_valid <= 1'b0;
             end else if (in_valid) begin
                 held_valid <= !in_freeze;
                 for (int b = 0; b < 8; b++)
-                    held[b] <= accumulator[b];
+                    held[b] <= word_terms[b];
             end
             if (in_valid && !in_freeze)
                 s_ave <= s_ave_next;
@@ -240,15 +276,17 @@ module kr_adapt (
             early_updates <= '0;
             late_updates <= '0;
             bin_updates <= '0;
+            eye_count <= '0;
         end else begin
             out_valid <= in_valid;
             if (in_valid) begin
                 out_alpha <= alpha;
                 out_s_ave <= in_freeze ? s_ave : s_ave_next;
-                early_updates <= early_total;
-                late_updates <= late_total;
+                early_updates <= 6'(early_total);
+                late_updates <= 6'(late_total);
+                eye_count <= 6'(near_total);
                 for (int b = 0; b < 8; b++)
-                    bin_updates[6 * b +: 6] <= bin_count[b];
+                    bin_updates[6 * b +: 6] <= 6'(bin_count[b]);
             end
         end
     end

@@ -38,30 +38,30 @@ module kr_seq (
     assign good = s_ave >= SIGNAL_FLOOR && crossings >= crossing_floor && crossings <= crossing_ceiling;
 
     // WINDOW CHECKS
-    logic [15:0] timer, window_count;
-    logic [15:0] updates [0:7];
-    logic [15:0] eye_total;
+    // One bin a word is checked, in turn, and its verdict held until its next turn. A window's verdict is
+    // therefore at most seven words old for some bins, which the windows of hundreds of words allow.
+    logic [15:0]  timer, window_count;
+    logic [15:0]  updates [0:7];
+    logic [15:0]  eye_total;
     logic [143:0] snapshot;
-    logic [7:0]  bins_trained;
-    logic        bins_ok, steps_ok;
+    logic [2:0]   check_bin;
+    logic [7:0]   trained_bins, short_bins, moved_bins;           // held verdicts
+    logic [7:0]   trained_next, short_next, moved_next;           // with this word's bin checked
 
     always_comb begin : window_checks
-        logic signed [18:0] step;
         logic [15:0] total;
-        bins_ok = 1'b1;
-        steps_ok = 1'b1;
-        for (int b = 0; b < 8; b++) begin
-            total = updates[b] + 16'(bin_updates[6 * b +: 6]);
-            if (total < updates[b])
-                total = '1;
-            bins_trained[b] = total >= min_updates;
-            if (total != 0 && !bins_trained[b])
-                bins_ok = 1'b0;
-            step = $signed({alpha[18 * b + 17], alpha[18 * b +: 18]}) -
-                   $signed({snapshot[18 * b + 17], snapshot[18 * b +: 18]});
-            if (step > $signed({1'b0, step_limit}) || -step > $signed({1'b0, step_limit}))
-                steps_ok = 1'b0;
-        end
+        logic signed [18:0] step;
+        total = updates[check_bin] + 16'(bin_updates[6 * check_bin +: 6]);
+        if (total < updates[check_bin])
+            total = '1;
+        step = $signed({alpha[18 * check_bin + 17], alpha[18 * check_bin +: 18]}) -
+               $signed({snapshot[18 * check_bin + 17], snapshot[18 * check_bin +: 18]});
+        trained_next = trained_bins;
+        short_next = short_bins;
+        moved_next = moved_bins;
+        trained_next[check_bin] = total >= min_updates;
+        short_next[check_bin] = total != 0 && total < min_updates;
+        moved_next[check_bin] = step > $signed({1'b0, step_limit}) || -step > $signed({1'b0, step_limit});
     end
 
     logic window_end;
@@ -77,6 +77,10 @@ module kr_seq (
             eye_total <= '0;
             snapshot <= '0;
             trained <= '0;
+            check_bin <= '0;
+            trained_bins <= '0;
+            short_bins <= '0;
+            moved_bins <= '0;
             for (int b = 0; b < 8; b++)
                 updates[b] <= '0;
         end else if (!enable || restart) begin
@@ -88,6 +92,10 @@ module kr_seq (
             good_run <= good ? (good_run == RUN ? RUN : good_run + 4'd1) : 4'd0;
             bad_run <= good ? 4'd0 : (bad_run == RUN ? RUN : bad_run + 4'd1);
             timer <= timer == 16'hFFFF ? timer : timer + 16'd1;
+            check_bin <= check_bin + 3'd1;
+            trained_bins <= trained_next;
+            short_bins <= short_next;
+            moved_bins <= moved_next;
 
             // per-window sums restart on every state change and window end
             window_count <= window_count + 16'd1;
@@ -108,6 +116,9 @@ module kr_seq (
                         window_count <= '0;
                         eye_total <= '0;
                         snapshot <= alpha;
+                        trained_bins <= '0;
+                        short_bins <= '0;
+                        moved_bins <= '0;
                         for (int b = 0; b < 8; b++)
                             updates[b] <= '0;
                     end else if (state == ACQUIRE && timer + 16'd1 >= acquire_timeout) begin
@@ -119,14 +130,17 @@ module kr_seq (
                         state <= ACQUIRE;
                         timer <= '0;
                     end else if (state == ADAPT && window_end) begin
-                        trained <= bins_trained;
-                        if (bins_ok && steps_ok && eye_total + 16'(eye_count) <= eye_limit)
+                        trained <= trained_next;
+                        if (short_next == '0 && moved_next == '0 && eye_total + 16'(eye_count) <= eye_limit)
                             state <= LOCKED;
                         else if (timer + 16'd1 >= adapt_timeout)
                             state <= ADAPT_FAIL;
                         window_count <= '0;
                         eye_total <= '0;
                         snapshot <= alpha;
+                        trained_bins <= '0;
+                        short_bins <= '0;
+                        moved_bins <= '0;
                         for (int b = 0; b < 8; b++)
                             updates[b] <= '0;
                     end else if (state == ADAPT && timer + 16'd1 >= adapt_timeout) begin

@@ -150,16 +150,13 @@ module kr_top (
         .mu_shift, .save_shift, .override_load, .override_alpha, .override_s_ave,
         .alpha, .s_ave,
         .out_valid(report_valid), .out_alpha(report_alpha), .out_s_ave(report_s_ave),
-        .early_updates, .late_updates, .bin_updates);
+        .early_updates, .late_updates, .bin_updates, .eye_count(report_eye));
 
     always_ff @(posedge clk_125 or negedge rst_125_n)
-        if (!rst_125_n) begin
+        if (!rst_125_n)
             report_crossings <= '0;
-            report_eye <= '0;
-        end else if (dfe_valid) begin
+        else if (dfe_valid)
             report_crossings <= dfe_crossings;
-            report_eye <= eye_count;
-        end
 
     // SEQUENCER
     kr_seq seq (

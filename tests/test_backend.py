@@ -121,8 +121,8 @@ def test_library_rejects_even_sample_directly():
     assert status == -2
 
 
-@pytest.mark.parametrize("field, value", [("mu_shift", 0), ("mu_shift", 16), ("update_stride", 3),
-                                          ("latency", 0), ("save_shift", 7)])
+@pytest.mark.parametrize("field, value", [("mu_shift", 0), ("mu_shift", 16), ("adapt_position", 0),
+                                          ("adapt_position", 30), ("latency", 0), ("save_shift", 7)])
 def test_bad_configuration_raises(field, value):
     with pytest.raises(ValueError):
         backend.Backend(**{field: value})
@@ -148,15 +148,47 @@ def test_coefficient_round_trip_and_freeze():
         assert read.tolist() == alpha[::-1].tolist() and s_ave == 12345
 
 
-def test_latency_delays_the_update():
-    words = [ALTERNATING, -ALTERNATING[::-1], ALTERNATING]
+def noisy_words(pulse, words, ppm, seed):
+    sent = linkmodel.prbs7(words * 130 + 20)
+    tau = linkmodel.sample_times(words * 256, 0, ppm, 0.3, 10e6, start_phase_ui=0.3, margin_ui=6.0)
+    rng = np.random.default_rng(seed)
+    x = linkmodel.quantise(linkmodel.waveform(sent, pulse, tau) + rng.normal(0.0, 15.0, tau.size))
+    return x.reshape(words, 256)
+
+
+def test_latency_delays_the_update(raised_pulse):
+    words = noisy_words(raised_pulse, 8, 200.0, seed=5)
     trace = {}
-    for latency in (1, 2):
-        with backend.Backend(latency=latency, update_stride=1) as engine:
-            trace[latency] = [engine.process(w).alpha.copy() for w in words]
-    assert np.any(trace[1][0] != 0)
-    assert np.all(trace[2][0] == 0)
-    assert np.array_equal(trace[2][1], trace[1][0])
+    for latency in (1, 3):
+        with backend.Backend(latency=latency) as engine:
+            trace[latency] = np.array([engine.process(w).alpha for w in words])
+    assert np.any(trace[1][:2] != 0)
+    assert np.all(trace[3][:2] == 0)
+    assert np.any(trace[3] != 0)
+
+
+def test_one_bin_takes_its_update_each_word(raised_pulse):
+    previous = np.zeros(8, dtype=np.int32)
+    changed = set()
+    with backend.Backend(latency=1) as engine:
+        for k, word in enumerate(noisy_words(raised_pulse, 24, 200.0, seed=6)):
+            out = engine.process(word)
+            assert out.update_bin == k % 8
+            moved = np.flatnonzero(out.alpha != previous)
+            assert set(moved) <= {k % 8}
+            changed.update(moved)
+            previous = out.alpha.copy()
+    assert len(changed) >= 6
+
+
+def test_only_the_declared_bits_adapt(raised_pulse):
+    words = noisy_words(raised_pulse, 6, 0.0, seed=7)
+    with backend.Backend() as engine:
+        counts = [engine.process(w) for w in words]
+    for out in counts:
+        assert out.early_updates + out.late_updates == out.bin_updates.sum()
+        assert out.early_updates <= 4 and out.late_updates <= 4
+    assert sum(out.early_updates for out in counts) >= 6
 
 
 # R2 NEAR-SAMPLE COEFFICIENT
@@ -256,9 +288,9 @@ class Reference:
     SINE = [round(511 * math.sin(2 * math.pi * k / 128)) for k in range(128)]
     ATAN = [round(65536 * math.atan(2.0 ** -k) / (2 * math.pi)) for k in range(14)]
 
-    def __init__(self, mu_shift=8, save_shift=10, latency=1, stride=4, offset=0, alpha=None, s_ave=4 << 14):
-        self.mu_shift, self.save_shift, self.latency, self.stride, self.offset = (
-            mu_shift, save_shift, latency, stride, offset)
+    def __init__(self, mu_shift=8, save_shift=10, latency=1, position=16, offset=0, alpha=None, s_ave=4 << 14):
+        self.mu_shift, self.save_shift, self.latency, self.position, self.offset = (
+            mu_shift, save_shift, latency, position, offset)
         self.alpha = [0] * 8 if alpha is None else list(alpha)
         self.s_ave = s_ave
         self.history = [1, 1, 1]
@@ -266,8 +298,9 @@ class Reference:
         self.previous_mean = 0
         self.previous_phi3 = 0
         self.previous_bit = 1
-        self.pending = None
         self.queue = []
+        self.accumulator = [0] * 8
+        self.update_bin = 0
 
     @staticmethod
     def round_shift(value, shift):
@@ -337,12 +370,9 @@ class Reference:
             decisions.append(previous)
 
         magnitude = sum(abs(sample(m0 + 1) if f >= 32 else sample(m0)) for n, m0, f in bits)
-        accumulator = [0] * 8
-        if self.pending is not None and decisions[0] != self.pending[0]:
-            accumulator[self.pending[1]] += self.pending[2]
-        self.pending = None
+        terms = [0] * 8
         for k, (n, m0, f) in enumerate(bits):
-            if n % self.stride:
+            if n % 32 != self.position:
                 continue
             i = (64 - f) >> 4
             previous = decisions[k - 1] if k else self.previous_bit
@@ -352,20 +382,21 @@ class Reference:
             early_reference, late_reference = (far, self.s_ave) if f >= 32 else (self.s_ave, far)
             if current != previous:
                 error = (sample(m0) << 14) - previous * self.alpha[i] - current * early_reference
-                accumulator[i] += error * previous
-            late = ((sample(m0 + 1) << 14) - previous * self.alpha[i + 4] - current * late_reference) * previous
-            if k == len(bits) - 1:
-                self.pending = (current, i + 4, late)
-            elif decisions[k + 1] != current:
-                accumulator[i + 4] += late
+                terms[i] += error * previous
+            if decisions[k + 1] != current:
+                terms[i + 4] += ((sample(m0 + 1) << 14) - previous * self.alpha[i + 4] -
+                                 current * late_reference) * previous
 
         update = ((magnitude << 14) - len(bits) * self.s_ave + (1 << (self.save_shift - 1))) >> self.save_shift
         self.s_ave = min(max(self.s_ave + update, 0), (1 << 17) - 1)
-        self.queue.append(accumulator)
-        while len(self.queue) >= self.latency:
-            ready = self.queue.pop(0)
-            self.alpha = [min(max(a + self.round_shift(r, self.mu_shift), -(1 << 17) + 1), (1 << 17) - 1)
-                          for a, r in zip(self.alpha, ready)]
+        self.queue.append(terms)
+        if len(self.queue) >= self.latency:
+            self.accumulator = [a + t for a, t in zip(self.accumulator, self.queue.pop(0))]
+        b = self.update_bin
+        self.alpha[b] = min(max(self.alpha[b] + self.round_shift(self.accumulator[b], self.mu_shift),
+                                -(1 << 17) + 1), (1 << 17) - 1)
+        self.accumulator[b] = 0
+        self.update_bin = (b + 1) % 8
 
         self.history = [int(v) for v in word[-3:]]
         self.previous_mean, self.previous_phi3 = mean, phi[3]
@@ -374,15 +405,16 @@ class Reference:
         return decisions, phi, list(self.alpha), self.s_ave
 
 
-@pytest.mark.parametrize("ppm, latency, stride, mu_shift", [(200.0, 1, 4, 8), (-3000.0, 2, 1, 10)])
-def test_library_matches_independent_reference(raised_pulse, ppm, latency, stride, mu_shift):
-    words = 24
+@pytest.mark.parametrize("ppm, latency, position, mu_shift", [(200.0, 1, 16, 5), (-3000.0, 3, 1, 6),
+                                                             (50.0, 8, 29, 4)])
+def test_library_matches_independent_reference(raised_pulse, ppm, latency, position, mu_shift):
+    words = 40
     sent = linkmodel.prbs7(words * 130 + 20)
     tau = linkmodel.sample_times(words * 256, 0, ppm, 0.3, 10e6, start_phase_ui=0.3, margin_ui=6.0)
     rng = np.random.default_rng(4)
     x = linkmodel.quantise(linkmodel.waveform(sent, raised_pulse, tau) + rng.normal(0.0, 15.0, tau.size))
-    reference = Reference(mu_shift=mu_shift, latency=latency, stride=stride, offset=-40)
-    with backend.Backend(mu_shift=mu_shift, latency=latency, update_stride=stride, phase_offset=-40) as engine:
+    reference = Reference(mu_shift=mu_shift, latency=latency, position=position, offset=-40)
+    with backend.Backend(mu_shift=mu_shift, latency=latency, adapt_position=position, phase_offset=-40) as engine:
         for w in range(words):
             chunk = x[w * 256:(w + 1) * 256]
             word = engine.process(chunk)

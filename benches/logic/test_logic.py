@@ -21,6 +21,7 @@ RESET, ACQUIRE, ADAPT, LOCKED, NO_SIGNAL, ADAPT_FAIL = range(6)
 LOSS_WORDS = 1250  # 10 us of words at 125 MHz
 RAMP_PPM = -781.25  # 0.1 UI a word
 NEAR_TOLERANCE_MV = 5.0
+NEAR_WORDS = 1200  # a bin takes two early updates a word with the phase held
 
 _pulses = {}
 
@@ -375,7 +376,7 @@ async def near_coefficient(dut):
         early_phase = (early_bin + 0.5) / 8
         near_phase = early_phase if early_phase >= 0.25 else early_phase + 0.5
         near_bin = int(near_phase * 8)
-        x, _ = link_samples(raised, 300, 0.0, sj_uipp=0.0, noise_mv=20.0, seed=21 + early_bin,
+        x, _ = link_samples(raised, NEAR_WORDS, 0.0, sj_uipp=0.0, noise_mv=20.0, seed=21 + early_bin,
                             start_phase_ui=early_phase)
         await lane.reset()
         await lane.run(x)

@@ -35,16 +35,21 @@ A word moves on only when it is valid (enable set when it reached the word regis
 
 ## Latency and adapting subset
 
-We use L = 2 and an update stride of 4, the model's defaults.
+One bit position a quarter adapts, bit n = 32q + 16 of quarter q, so a word has four adapting bits. The position sits inside the quarter, so its neighbours n - 1 and n + 1 are decided in the same quarter whatever the slip, and no term is carried into the next word. kr_adapt takes it as the parameter ADAPT_POSITION (1 to 29) and the model as `adapt_position`.
 
-- The coefficients are updated when the next word enters stage 3, so word k is decided with the updates of words up to k - 2. The same rule holds when words do not arrive back to back. Stage 4 uses the coefficients that decided its own word, which stage 3 passes on.
-- Only bits with n = 0 mod 4 adapt. They sit at slots j = 2, 6, .. 30 of every quarter, so each quarter has eight candidates whose neighbours n - 1 and n + 1 are in the same quarter. The last bit of a word (n = 126) never adapts, so no late term is carried into the next word.
-- Within a quarter the bin, the fraction and both references are fixed, so the accumulator of a quarter is 2^14 times a short sum of signed samples plus the update count times (reference - alpha). This is exactly the model's sum of per-update terms.
-- A freeze (CONTROL bit 1) holds alpha and S_AVE for every word that enters with it, and drops the pending update, as the model does. An override loads alpha[0..7] and S_AVE from their registers and drops the pending update. It must be given while no word is in flight.
+- Each adapting bit gives at most one early term (bin i, when d[n] differs from d[n-1]) and one late term (bin i + 4, when d[n+1] differs from d[n]), each e d[n-1] with e = (2^14 x - d[n-1] alpha[bin]) - d[n] D. The four quarters' terms are summed by bin into one word's terms.
+- S_AVE still averages |x| at the nearer sample over every bit of the word, because four bits a word cannot follow the nearer phase at 200 ppm.
+- The word's terms are added to eight running accumulators (25 bits, enough for eight words of four terms). Before each word that reads alpha, one bin takes its update in turn (bin 0, 1, .. 7, 0, ..). Its accumulator is rounded, shifted down by `mu_shift`, added to alpha and clamped, and is then cleared. The rounding, shift and clamp are built once and shared by the eight bins.
+- The accumulators take a word's terms in the cycle after its decisions, to keep the error terms and the coefficient update in separate register-to-register paths. With one word register between the stage that reads alpha and kr_adapt, L = 3: word k is decided with the terms of words up to k - 3. kr_adapt checks that LATENCY equals its DECISION_STAGES plus 2.
+- A freeze (CONTROL bit 1) holds alpha and S_AVE for every word that enters with it and clears the accumulators and the held terms, as the model does. An override loads alpha[0..7] and S_AVE from their registers and clears the same state. It must be given while no word is in flight. The bin turn is kept in both cases.
+
+The model copies this form exactly, including the order of the bins' turns and the clearing on a freeze or an override. At the same mu each bin takes about eight times fewer updates than with the earlier stride of 4, so a coefficient's time constant grows from about 64 to about 500 words at 200 ppm. With the phase held, an adapting bin takes about two early updates a word.
+
+The eye measure moved from kr_dfe to kr_adapt, because the decision tables form no decision value. It counts the adapting bits whose |u - d[n-1] A| is under S_AVE/4, with A from the coefficients that decided the word and S_AVE as it stood before the word. kr_adapt reports it with the word, and the model gives it as `eye_count`.
 
 ## Bring-up
 
-The sequencer steps once for each word that leaves stage 4. A word has signal when S_AVE is at least 2 units (50 mV) and its crossing count lies between the floor and the ceiling. Eight words in a row with signal, or without, count as found or lost.
+The sequencer steps once for each word that leaves kr_adapt. A word has signal when S_AVE is at least 2 units (50 mV) and its crossing count lies between the floor and the ceiling. Eight words in a row with signal, or without, count as found or lost.
 
 | state | code | leaves for |
 |---|---|---|
@@ -55,7 +60,18 @@ The sequencer steps once for each word that leaves stage 4. A word has signal wh
 | NO_SIGNAL | 4 | ADAPT when the signal is found |
 | ADAPT_FAIL | 5 | RESET only, by clearing enable or by a restart command |
 
-A window of ADAPT passes when every bin that took an update in the window took at least `min_updates`, no coefficient moved more than `step_limit` across the window, and the eye measure summed over the window is at most `eye_limit`. The eye measure counts the adapting bits whose |u - d[n-1] A| is under S_AVE/4. The trained mask in STATUS holds the bins that reached `min_updates` in the last window. A channel beyond reach settles its coefficients but not its eye, so it ends in ADAPT_FAIL.
+A window of ADAPT passes when every bin that took an update in the window took at least `min_updates`, no coefficient moved more than `step_limit` from its value at the start of the window, and the eye measure summed over the window is at most `eye_limit`. The trained mask in STATUS holds the bins that reached `min_updates`. A channel beyond reach settles its coefficients but not its eye, so it ends in ADAPT_FAIL.
+
+The per-bin checks are taken one bin a word, in turn. Each word compares one bin's update count with `min_updates` and its coefficient with the snapshot, and holds the verdict until the bin's next turn. A window's verdict is therefore up to seven words old for some bins, which is small against a window of hundreds of words. The window must be at least 8 words, so that every bin is checked in it. The update counters themselves still count every bin every word.
+
+The defaults were rescaled for the four adapting bits a word, eight times fewer than before.
+
+| register | default | reason |
+|---|---|---|
+| window | 256 words | At 50 ppm without jitter the phase crosses the four early bins once every 78 words and stays about 20 words in each, so a window must be well over 98 words to see every bin. 256 words leave room for the bin that the window starts in. |
+| min_updates | 8 | A visited bin takes about 80 to 200 updates in a window on the 14 dB channel, eight times fewer than with a stride of 4, so the earlier 64 was divided by 8. |
+| eye_limit | 8 | The window now holds 1,024 adapting bits instead of 8,192, so the limit was divided by 8. It keeps the same fraction (0.8%). The 30 dB channel counts 84 to 120 a window and the 14 dB channel 0 or 1 (model, 4,200 and 3,000 words). |
+| step_limit | 6144 (9.4 mV) | With about 500 words of time constant a coefficient still moves across a window while it settles and wanders by up to about 2,800 once settled. On the 14 dB channel the first window moved by 6,979 to 8,204 and the second by 4,638 to 5,043 at ±50 and ±200 ppm (model, seeds of the logic bench), so the limit rejects the first window and passes the second. |
 
 ## PRBS checker
 
