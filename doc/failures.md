@@ -135,3 +135,4 @@ These failures were met on work that was built and run this round but is not in 
 - **Static ramp stopped at slow and fast.** With a 10 ps step cap the static ramp stopped on a time step too small at slow and fast. A 5 ps cap runs at every corner, with 2 ps as a fallback.
 - **Windows too narrow at slow.** At slow the comparator keeps so much of the previous sample that th_7's rising and falling crossings with 20 mV jumps lay 16 mV apart, and windows of ±6 mV and then ±10 mV moved by whole or half widths kept missing one side. A window that misses now moves by a quarter of its half width and grows by half, with four clocked runs at most.
 - **Clocked operating point in one mismatch sample.** In sample 15 the clocked run's operating point failed under KLU with the bias block named, while the static pass's had converged, and the sparse solver took the sample to 663 CPU s. The clocked run now tries a start from the static pass's operating point on every transistor terminal before the sparse solver. With the re-biased spine that start carried sample 6's clocked run, whose static pass had needed the sparse solver. KLU's own operating point of the bench at cold with the spine failed until the spine's re-bias nodes were started near 0.62 vcc.
+- **Nearer coefficient short of h1 with one adapting bit a quarter.** With four adapting bits a word, an adapting bin takes about two early updates a word while the phase is held, eight times fewer than with a stride of 4. The logic bench's nearer-coefficient case then ended 5.2 mV short of h1(p) in bin 2 after 300 words, against 5 mV (`signoff sim signoff/kresta.toml logic`, before commit 5510531). The case now runs 1,200 words a bin with the same 5 mV check, and every bin ends within 0.9 mV.

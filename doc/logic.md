@@ -138,23 +138,25 @@ The logic bench (`benches/logic/run.py`, run by sign-off as bench `logic`) drive
 | +50 ppm, -50 ppm | Verilator | 1600 each | LOCKED with all eight bins trained |
 | 10 us loss of signal | Verilator | 3400 | LOCKED before the gap, ACQUIRE first after it, LOCKED at the end, no NO_SIGNAL or ADAPT_FAIL |
 | phase ramp of 0.1 UI a word | Verilator | 400 | mean quarter step 2.9 to 3.5 of 1/128 UI, every step 1 to 6, no bit errors after word 200 |
-| nearer coefficient (R2) | Verilator | 4 x 300 | raised-cosine pulse, 0 ppm, 20 mV rms, early sample at the centre of each bin, nearer alpha within 5 mV of h1(p) |
+| nearer coefficient (R2) | Verilator | 4 x 1200 | raised-cosine pulse, 0 ppm, 20 mV rms, early sample at the centre of each bin, nearer alpha within 5 mV of h1(p) |
 
 The 30 dB case raises the front end's gain until its pulse peaks as high as the 14 dB one (135 mV). With the gain of the 14 dB case its S_AVE stays under 2 units and the sequencer rightly reports NO_SIGNAL.
 
-We ran the bench with `signoff sim signoff/kresta.toml logic` (RTL, no corner). It printed failures = 0 and unknown_outputs = 0 and took 106 CPU s, both simulator builds included. Every compared word agreed with the model: 16,532 words on Verilator and 32 on Icarus.
+The nearer-coefficient case runs 1,200 words a bin, because with the phase held an adapting bin takes about two early updates a word. After 300 words bin 2 was still 5.2 mV short of h1(p), and after 600 words every bin was within 1.9 mV (model, same words).
+
+We ran the bench with `signoff sim signoff/kresta.toml logic` (RTL, no corner, commit 5510531). It printed failures = 0 and unknown_outputs = 0 and took 105.5 CPU s, both simulator builds included. Every compared word agreed with the model: 20,132 words on Verilator and 32 on Icarus.
 
 | case | result |
 |---|---|
 | +200 ppm, -200 ppm | LOCKED at word 520 (4.2 us) in both, no bit errors after lock, 32,121 and 32,134 PRBS bits without error |
 | 30 dB channel | ADAPT from word 8, ADAPT_FAIL at word 4104 at the 4096-word time-out |
 | idle line | NO_SIGNAL at the 2048-word time-out, never ADAPT |
-| +50 ppm, -50 ppm | LOCKED at words 1288 and 520, all eight bins trained |
+| +50 ppm, -50 ppm | LOCKED at word 520 in both, all eight bins trained |
 | 10 us loss of signal | LOCKED before the gap, ACQUIRE first after it, LOCKED again at the end |
 | phase ramp | mean quarter step 3.20 of 1/128 UI, no bit errors |
-| nearer coefficient | alpha minus h1(p) from -1.4 to +3.6 mV over the four bins |
+| nearer coefficient | alpha minus h1(p) from -0.6 to +0.9 mV over the four bins |
 
-With the DFE's hypotheses swapped (fault `dfe_hypotheses_swapped`, run on a patched copy by the bench script), the bench counted 17,018 failed checks, in the 30 dB, idle, -50 ppm, loss-of-signal and nearer-coefficient cases. The ±200 ppm loops alone do not see that fault, because on this channel d+ and d- agree on every bit. A copy whose decision count has no reset makes the Icarus case report one unknown output (`tests/test_logic_bench.py`). With a 16-word adapt window the logic locks at +50 ppm with bins 0 and 4 untrained (`tests/test_rtl.py`), so the ±50 ppm case can fail.
+With the DFE's hypotheses swapped (fault `dfe_hypotheses_swapped`, run on a patched copy by the bench script, on the first form with a stride of 4), the bench counted 17,018 failed checks, in the 30 dB, idle, -50 ppm, loss-of-signal and nearer-coefficient cases. The ±200 ppm loops alone do not see that fault, because on this channel d+ and d- agree on every bit. A copy whose decision count has no reset makes the Icarus case report one unknown output (`tests/test_logic_bench.py`). With a 16-word adapt window and `min_updates` of 8 the logic locks at +50 ppm at word 1416 with bins 0, 3, 4 and 7 untrained (`tests/test_rtl.py`), so the ±50 ppm case can fail.
 
 ## Verilator decider
 
@@ -181,3 +183,29 @@ The logic comes to about 158,000 generic cells, six times the 25k budget. Mapped
 - kr_adapt sums |x| over every bit for S_AVE and rounds and clamps eight accumulators by a variable shift.
 
 Meeting the budget needs a smaller form of these steps, copied into the model, and this is listed as open. The timing of the coefficient loop and the flow are not run yet.
+
+### Adaptation and sequencer in the reduced form
+
+kr_adapt and kr_seq were synthesised alone with `yosys -p "read_slang --top MOD rtl/MOD.sv; synth -top MOD -flatten; abc -liberty sg13g2_stdcell_typ_1p20V_25C.lib; stat"` on commit 5510531. The count includes the flip-flops as generic cells. Four copies of kr_adapt with one part taken out each split its count.
+
+| module | cells | flip-flops |
+|---|---|---|
+| kr_adapt | 19,896 | 736 |
+| kr_seq | 2,007 | 366 |
+
+| part of kr_adapt | cells |
+|---|---|
+| terms summed by bin, accumulators, bin update, registers | about 9,450 |
+| far references (four products of S_AVE and the ratio table) | 4,477 |
+| eye measure (four interpolated levels and comparisons) | 3,829 |
+| S_AVE sum over every bit | 2,142 |
+
+kr_adapt is far over the 3k that the plan gave it. The remainder was not split further. It holds the routing of each quarter's two terms into the bin that its phase selects, four conditional 22-bit additions a bin, which we expect to be its largest part.
+
+For timing, each module was mapped the same way with `dfflibmap` added, and OpenSTA read the netlist with the slow library (1.08 V, 125 C), an 8 ns clock and `set_timing_derate` of 0.95 and 1.05. The netlist is unplaced, has no wire load and was mapped for area, so the figures are only a guide. Both miss 8 ns.
+
+| module | worst register-to-register path | slack |
+|---|---|---|
+| kr_adapt | 17.56 ns, from the bin turn through the accumulator select, rounding shift, addition and clamp into alpha | -9.78 ns |
+| kr_seq | 10.70 ns, from the bin under check through the coefficient select, subtraction and comparison | -2.92 ns |
+
