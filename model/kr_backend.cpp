@@ -21,10 +21,14 @@ const int CORDIC_PRESCALE = 12;
 // round(64 a / (a + b)) for |x| of 1, 3, 5, 7 on each side
 const int32_t TAU[4][4] = {{32, 16, 11, 8}, {48, 32, 24, 19}, {53, 40, 32, 27}, {56, 45, 37, 32}};
 
-// tri(p_far) / tri(p_near) in 1/1024, indexed by min(f, 64 - f)
-const int32_t TRI_RATIO[33] = {
-    0, 16, 33, 50, 68, 87, 106, 126, 146, 168, 190, 213, 236, 261, 287, 313, 341,
-    370, 401, 432, 465, 500, 536, 574, 614, 656, 701, 747, 796, 848, 904, 962, 1024};
+// tri(p_far) / tri(p_near) in 1/256, indexed by min(f, 64 - f)
+const int32_t FAR_RATIO[33] = {
+    0, 4, 8, 13, 17, 22, 26, 31, 37, 42, 47, 53, 59, 65, 72, 78, 85,
+    93, 100, 108, 116, 125, 134, 144, 154, 164, 175, 187, 199, 212, 226, 240, 256};
+const int32_t NEAR_RATIO = 256;
+
+// words from a bin's turn to its update in alpha
+const size_t TURN_STAGES = 2;
 
 const int HISTORY = 3;
 const int STEPS_PER_SAMPLE = KR_PHASE_STEPS / 2;
@@ -91,6 +95,32 @@ struct BitPlan {
     int32_t centre;
 };
 
+// One bin's error terms, e d[n-1] summed as 2^14 (2 codes - 7 count) - count alpha + S_AVE ratios / 256
+struct BinSums {
+    int32_t codes;   // codes of d[n-1] x
+    int32_t count;
+    int32_t ratios;  // signed, 1/256
+};
+
+struct WordTerms {
+    BinSums bins[KR_BINS];
+    int32_t s_ave;   // after the word
+};
+
+struct Turn {
+    int32_t bin;
+    int64_t value;
+};
+
+// A bin's update from its sums, with S_AVE taken to 1/256 of a unit.
+int64_t turn_value(const BinSums &sums, int32_t alpha, int32_t s_ave)
+{
+    int64_t products = int64_t(2 * sums.codes - 7 * sums.count) << KR_COEF_FRAC;
+    products -= int64_t(sums.count) * alpha;
+    products += (int64_t(s_ave >> 6) * sums.ratios + 2) >> 2;
+    return products;
+}
+
 }  // namespace
 
 struct kr_state {
@@ -103,14 +133,23 @@ struct kr_state {
     int32_t previous_phi3;
     int8_t previous_bit;
 
-    std::deque<std::vector<int64_t>> queue;
-    int64_t accumulator[KR_BINS];
+    std::deque<WordTerms> queue;
+    BinSums accumulator[KR_BINS];
+    int32_t turn_s_ave;
     int32_t update_bin;
+    std::deque<Turn> turns;
 
     int64_t slow_x;
     int64_t slow_y;
     int32_t slow_crossings;
 };
+
+static void clear_adaptation(kr_state *state)
+{
+    state->queue.clear();
+    std::memset(state->accumulator, 0, sizeof(state->accumulator));
+    state->turns.clear();
+}
 
 extern "C" {
 
@@ -121,7 +160,7 @@ void kr_config_default(kr_config *config)
     std::memset(config, 0, sizeof(*config));
     config->mu_shift = 8;
     config->save_shift = 10;
-    config->latency = 3;
+    config->latency = 4;
     config->adapt_position = 16;
     config->freeze = 0;
     config->phase_offset = 0;
@@ -135,7 +174,7 @@ static bool config_valid(const kr_config *config)
         return false;
     if (config->save_shift < 8 || config->save_shift > 15)
         return false;
-    if (config->latency < 1 || config->latency > KR_MAX_LATENCY)
+    if (config->latency < 3 || config->latency > KR_MAX_LATENCY)
         return false;
     if (config->adapt_position < 1 || config->adapt_position > KR_QUARTER_BITS - 3)
         return false;
@@ -161,8 +200,8 @@ void kr_reset(kr_state *state)
     state->previous_mean = 0;
     state->previous_phi3 = 0;
     state->previous_bit = 1;
-    state->queue.clear();
-    std::memset(state->accumulator, 0, sizeof(state->accumulator));
+    clear_adaptation(state);
+    state->turn_s_ave = 0;
     state->update_bin = 0;
     state->slow_x = 0;
     state->slow_y = 0;
@@ -204,8 +243,7 @@ void kr_set_coefficients(kr_state *state, const int32_t *alpha, int32_t s_ave)
         for (int bin = 0; bin < KR_BINS; ++bin)
             state->alpha[bin] = clamp(alpha[bin], -KR_ALPHA_MAX, KR_ALPHA_MAX);
     state->s_ave = clamp(s_ave, 0, KR_SAVE_MAX);
-    state->queue.clear();
-    std::memset(state->accumulator, 0, sizeof(state->accumulator));
+    clear_adaptation(state);
 }
 
 void kr_set_freeze(kr_state *state, int32_t freeze)
@@ -386,8 +424,9 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
 
     // STEP 7 ADAPTATION
     // One bit a quarter adapts. Its neighbours are always in the same quarter, so nothing is carried
-    // into the next word.
-    std::vector<int64_t> terms(KR_BINS, 0);
+    // into the next word. Each term is kept as its sample code, its count and its reference ratio, and
+    // the bin's update forms the products once.
+    WordTerms word_terms = {};
     int32_t early_updates = 0, late_updates = 0, eye_count = 0;
     for (int32_t k = 1; k + 1 < count; ++k) {
         const BitPlan &bit = plan[k];
@@ -397,35 +436,39 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
         int32_t late_bin = early_bin + 4;
         int8_t previous = decision[k - 1];
         int8_t current = decision[k];
-        int64_t reference_near = state->s_ave;
-        int64_t reference_far =
-            round_shift(int64_t(state->s_ave) * TRI_RATIO[bit.f < 32 ? bit.f : 64 - bit.f], 10);
-        int64_t reference_early = bit.f >= 32 ? reference_far : reference_near;
-        int64_t reference_late = bit.f >= 32 ? reference_near : reference_far;
+        int32_t ratio_far = FAR_RATIO[bit.f < 32 ? bit.f : 64 - bit.f];
+        int32_t ratio_early = bit.f >= 32 ? ratio_far : NEAR_RATIO;
+        int32_t ratio_late = bit.f >= 32 ? NEAR_RATIO : ratio_far;
+        int32_t x0 = sample(bit.m0), x1 = sample(bit.m0 + 1);
 
         if (current != previous) {
-            int64_t error = ((int64_t(sample(bit.m0)) << KR_COEF_FRAC) - previous * int64_t(state->alpha[early_bin])) -
-                            current * reference_early;
-            terms[early_bin] += error * previous;
+            BinSums &sums = word_terms.bins[early_bin];
+            sums.codes += (previous * x0 + 7) / 2;
+            ++sums.count;
+            sums.ratios += ratio_early;
             ++out->bin_updates[early_bin];
             ++early_updates;
         }
         if (decision[k + 1] != current) {
-            int64_t error = ((int64_t(sample(bit.m0 + 1)) << KR_COEF_FRAC) -
-                             previous * int64_t(state->alpha[late_bin])) -
-                            current * reference_late;
-            terms[late_bin] += error * previous;
+            BinSums &sums = word_terms.bins[late_bin];
+            sums.codes += (previous * x1 + 7) / 2;
+            ++sums.count;
+            sums.ratios += current == previous ? -ratio_late : ratio_late;
             ++out->bin_updates[late_bin];
             ++late_updates;
         }
 
-        // eye measure, |u - d[n-1] A| < S_AVE/4 on the Q.20 scale
-        int64_t distance = int64_t(out->u[k]) - previous * int64_t(out->a[k]);
-        if (std::abs(distance) < (int64_t(state->s_ave) << 4))
+        // eye measure, |u - d[n-1] A| < S_AVE/4 with weights in 1/8 sample and alpha in 1/64 unit
+        int32_t weight = (bit.f + 4) >> 3;
+        int64_t u = (8 - weight) * x0 + weight * x1;
+        int64_t level = (8 - weight) * int64_t(state->alpha[early_bin] >> 8) +
+                        weight * int64_t(state->alpha[late_bin] >> 8);
+        int64_t distance = (u << 6) - previous * level;
+        if (std::abs(distance) < (state->s_ave >> 7))
             ++eye_count;
     }
 
-    // One bin a word takes its update, in turn, from an accumulator that collects every word's terms.
+    // One bin a word takes its turn: its sums become an update, which reaches alpha two words later.
     int32_t update_bin = -1;
     if (!config.freeze) {
         int64_t target = magnitude_sum << KR_COEF_FRAC;
@@ -434,22 +477,33 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
                                                  int64_t(1) << config.save_shift);
         state->s_ave = clamp(s_ave, 0, KR_SAVE_MAX);
 
-        state->queue.push_back(terms);
-        if (int32_t(state->queue.size()) >= config.latency) {
-            const std::vector<int64_t> &ready = state->queue.front();
-            for (int bin = 0; bin < KR_BINS; ++bin)
-                state->accumulator[bin] += ready[bin];
+        if (state->turns.size() == TURN_STAGES) {
+            const Turn &turn = state->turns.front();
+            state->alpha[turn.bin] = clamp(state->alpha[turn.bin] + round_shift(turn.value, config.mu_shift),
+                                           -KR_ALPHA_MAX, KR_ALPHA_MAX);
+            update_bin = turn.bin;
+            state->turns.pop_front();
+        }
+
+        word_terms.s_ave = state->s_ave;
+        state->queue.push_back(word_terms);
+        if (int32_t(state->queue.size()) >= config.latency - int32_t(TURN_STAGES)) {
+            const WordTerms &ready = state->queue.front();
+            for (int bin = 0; bin < KR_BINS; ++bin) {
+                state->accumulator[bin].codes += ready.bins[bin].codes;
+                state->accumulator[bin].count += ready.bins[bin].count;
+                state->accumulator[bin].ratios += ready.bins[bin].ratios;
+            }
+            state->turn_s_ave = ready.s_ave;
             state->queue.pop_front();
         }
-        update_bin = state->update_bin;
-        state->alpha[update_bin] =
-            clamp(state->alpha[update_bin] + round_shift(state->accumulator[update_bin], config.mu_shift),
-                  -KR_ALPHA_MAX, KR_ALPHA_MAX);
-        state->accumulator[update_bin] = 0;
-        state->update_bin = (update_bin + 1) & (KR_BINS - 1);
+
+        int32_t bin = state->update_bin;
+        state->turns.push_back({bin, turn_value(state->accumulator[bin], state->alpha[bin], state->turn_s_ave)});
+        state->accumulator[bin] = BinSums{};
+        state->update_bin = (bin + 1) & (KR_BINS - 1);
     } else {
-        state->queue.clear();
-        std::memset(state->accumulator, 0, sizeof(state->accumulator));
+        clear_adaptation(state);
     }
 
     // SLOW AVERAGES

@@ -70,7 +70,7 @@ typedef struct {
     int32_t slow_crossings;         /* Q.4 crossings a word, register only */
     int32_t eye_count;              /* adapting bits with |u - d[n-1] A| under S_AVE/4 */
     int32_t bin_updates[KR_BINS];   /* updates of each bin taken from this word */
-    int32_t update_bin;             /* bin whose update was applied after this word, -1 for none */
+    int32_t update_bin;             /* bin whose update reached alpha after this word, -1 for none */
 } kr_word_out;
 
 typedef struct kr_state kr_state;

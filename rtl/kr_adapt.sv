@@ -1,6 +1,6 @@
 // Desired-waveform adaptation of the eight phase-binned DFE coefficients and of S_AVE.
 module kr_adapt #(
-    parameter int LATENCY = 3,           // words from a word's accumulation to the first word that uses it
+    parameter int LATENCY = 4,           // words from a word's accumulation to the first word that uses it
     parameter int DECISION_STAGES = 1,   // word registers from the stage that reads alpha to this one
     parameter int ADAPT_POSITION = 16    // bit 32q + ADAPT_POSITION adapts in quarter q
 ) (
@@ -40,10 +40,11 @@ module kr_adapt #(
     localparam int SLOT = ADAPT_POSITION + 2;   // slot 33q + j holds bit 32q + j - 2
     localparam logic signed [18:0] ALPHA_MAX = 19'sd131071;
 
-    // The accumulators take a word's terms in the cycle after its decisions, so an update can reach alpha no
-    // sooner than two words after the word that reads alpha has passed this stage.
-    if (LATENCY != DECISION_STAGES + 2 || ADAPT_POSITION < 1 || ADAPT_POSITION > 29) begin : bad_settings
-        $error("kr_adapt supports LATENCY = DECISION_STAGES + 2 and ADAPT_POSITION from 1 to 29");
+    // A bin's sums are taken at the word that reads alpha and reach alpha two words later. The sums hold
+    // exactly the words decided before, which needs a single decision stage.
+    if (DECISION_STAGES != 1 || LATENCY != DECISION_STAGES + 3 || ADAPT_POSITION < 1 || ADAPT_POSITION > 29)
+    begin : bad_settings
+        $error("kr_adapt supports DECISION_STAGES = 1, LATENCY = 4 and ADAPT_POSITION from 1 to 29");
     end
 
     function automatic logic signed [4:0] sample_value(input logic [2:0] code);
@@ -55,19 +56,20 @@ module kr_adapt #(
         magnitude = code[2] ? code[1:0] : ~code[1:0];
     endfunction
 
-    function automatic logic [10:0] tri_ratio(input logic [5:0] index);
+    // far over near reference in 1/256
+    function automatic logic [8:0] far_ratio(input logic [5:0] index);
         case (index)
-            6'd0:  tri_ratio = 11'd0;   6'd1:  tri_ratio = 11'd16;  6'd2:  tri_ratio = 11'd33;
-            6'd3:  tri_ratio = 11'd50;  6'd4:  tri_ratio = 11'd68;  6'd5:  tri_ratio = 11'd87;
-            6'd6:  tri_ratio = 11'd106; 6'd7:  tri_ratio = 11'd126; 6'd8:  tri_ratio = 11'd146;
-            6'd9:  tri_ratio = 11'd168; 6'd10: tri_ratio = 11'd190; 6'd11: tri_ratio = 11'd213;
-            6'd12: tri_ratio = 11'd236; 6'd13: tri_ratio = 11'd261; 6'd14: tri_ratio = 11'd287;
-            6'd15: tri_ratio = 11'd313; 6'd16: tri_ratio = 11'd341; 6'd17: tri_ratio = 11'd370;
-            6'd18: tri_ratio = 11'd401; 6'd19: tri_ratio = 11'd432; 6'd20: tri_ratio = 11'd465;
-            6'd21: tri_ratio = 11'd500; 6'd22: tri_ratio = 11'd536; 6'd23: tri_ratio = 11'd574;
-            6'd24: tri_ratio = 11'd614; 6'd25: tri_ratio = 11'd656; 6'd26: tri_ratio = 11'd701;
-            6'd27: tri_ratio = 11'd747; 6'd28: tri_ratio = 11'd796; 6'd29: tri_ratio = 11'd848;
-            6'd30: tri_ratio = 11'd904; 6'd31: tri_ratio = 11'd962; default: tri_ratio = 11'd1024;
+            6'd0:  far_ratio = 9'd0;   6'd1:  far_ratio = 9'd4;   6'd2:  far_ratio = 9'd8;
+            6'd3:  far_ratio = 9'd13;  6'd4:  far_ratio = 9'd17;  6'd5:  far_ratio = 9'd22;
+            6'd6:  far_ratio = 9'd26;  6'd7:  far_ratio = 9'd31;  6'd8:  far_ratio = 9'd37;
+            6'd9:  far_ratio = 9'd42;  6'd10: far_ratio = 9'd47;  6'd11: far_ratio = 9'd53;
+            6'd12: far_ratio = 9'd59;  6'd13: far_ratio = 9'd65;  6'd14: far_ratio = 9'd72;
+            6'd15: far_ratio = 9'd78;  6'd16: far_ratio = 9'd85;  6'd17: far_ratio = 9'd93;
+            6'd18: far_ratio = 9'd100; 6'd19: far_ratio = 9'd108; 6'd20: far_ratio = 9'd116;
+            6'd21: far_ratio = 9'd125; 6'd22: far_ratio = 9'd134; 6'd23: far_ratio = 9'd144;
+            6'd24: far_ratio = 9'd154; 6'd25: far_ratio = 9'd164; 6'd26: far_ratio = 9'd175;
+            6'd27: far_ratio = 9'd187; 6'd28: far_ratio = 9'd199; 6'd29: far_ratio = 9'd212;
+            6'd30: far_ratio = 9'd226; 6'd31: far_ratio = 9'd240; default: far_ratio = 9'd256;
         endcase
     endfunction
 
@@ -104,66 +106,73 @@ module kr_adapt #(
     end
 
     // ERROR TERMS
-    logic signed [21:0] word_terms [0:7];
-    logic [2:0]         bin_count [0:7];
+    // Bins 0 and 1 take far early references and bins 6 and 7 far late ones. The near reference of bins 2 and 3
+    // is S_AVE for every term, and that of bins 4 and 5 S_AVE with the term's sign, so those bins keep no ratio
+    // sum (bins 4 and 5 count signs in its place).
+    logic [4:0]         word_codes [0:7];
+    logic [2:0]         word_count [0:7];
+    logic signed [11:0] word_ratios [0:7];
     logic [2:0]         early_total, late_total, near_total;
 
     always_comb begin : error_terms
-        logic signed [4:0]  x0, x1;
-        logic               previous, current, next;
-        logic [16:0]        reference_far, reference_early, reference_late;
-        logic signed [18:0] alpha_early, alpha_late;
-        logic signed [19:0] early_term, late_term;
-        logic signed [25:0] distance;
-        logic signed [12:0] u;
-        logic signed [25:0] level;
-        int base;
+        logic [2:0]         code0, code1, signed_code0, signed_code1;
+        logic               previous, current, next, early, late;
+        logic [8:0]         ratio;
+        logic [1:0]         bin;
+        logic [3:0]         weight;
+        logic signed [8:0]  u;
+        logic signed [9:0]  alpha_early, alpha_late;
+        logic signed [14:0] level;
+        logic signed [15:0] distance;
 
         for (int b = 0; b < 8; b++) begin
-            word_terms[b] = '0;
-            bin_count[b] = '0;
+            word_codes[b] = '0;
+            word_count[b] = '0;
+            word_ratios[b] = '0;
         end
         early_total = '0;
         late_total = '0;
         near_total = '0;
 
         for (int q = 0; q < 4; q++) begin
-            base = 64 * q + 2 * SLOT - 1;
-            x0 = sample_value(in_codes[3 * (base + offset[q]) +: 3]);
-            x1 = sample_value(in_codes[3 * (base + 1 + offset[q]) +: 3]);
+            code0 = in_codes[3 * (64 * q + 2 * SLOT - 1 + offset[q]) +: 3];
+            code1 = in_codes[3 * (64 * q + 2 * SLOT + offset[q]) +: 3];
             previous = in_slots[33 * q + SLOT - 1];
             current = in_slots[33 * q + SLOT];
             next = in_slots[33 * q + SLOT + 1];
+            early = current != previous;
+            late = next != current;
+            ratio = far_ratio(fraction[q] < 7'd32 ? fraction[q][5:0] : 6'(7'd64 - fraction[q]));
+            bin = early_bin[q];
+            // the code of d[n-1] x is the code or its complement
+            signed_code0 = previous ? code0 : ~code0;
+            signed_code1 = previous ? code1 : ~code1;
 
-            reference_far = 17'((28'(s_ave) * 28'(tri_ratio(fraction[q] < 7'd32 ? fraction[q][5:0]
-                                                                               : 6'(7'd64 - fraction[q])))
-                                 + 28'd512) >> 10);
-            reference_early = fraction[q] >= 7'd32 ? reference_far : s_ave;
-            reference_late = fraction[q] >= 7'd32 ? s_ave : reference_far;
-            alpha_early = 19'($signed(in_alpha[18 * early_bin[q] +: 18]));
-            alpha_late = 19'($signed(in_alpha[18 * (int'(early_bin[q]) + 4) +: 18]));
-
-            // the early sample adapts when d[n] differs from d[n-1], the late one when d[n+1] differs from d[n]
-            early_term = ((previous ? 20'(x0) : -20'(x0)) <<< 14) - 20'(alpha_early) +
-                         $signed({3'd0, reference_early});
-            late_term = ((previous ? 20'(x1) : -20'(x1)) <<< 14) - 20'(alpha_late) +
-                        (current == previous ? -$signed({3'd0, reference_late}) : $signed({3'd0, reference_late}));
-            if (current != previous) begin
-                word_terms[early_bin[q]] = word_terms[early_bin[q]] + 22'(early_term);
-                bin_count[early_bin[q]] = bin_count[early_bin[q]] + 3'd1;
+            if (early) begin
+                word_codes[bin] = word_codes[bin] + 5'(signed_code0);
+                word_count[bin] = word_count[bin] + 3'd1;
+                if (!bin[1])
+                    word_ratios[bin] = word_ratios[bin] + 12'(ratio);
                 early_total = early_total + 3'd1;
             end
-            if (next != current) begin
-                word_terms[early_bin[q] + 4] = word_terms[early_bin[q] + 4] + 22'(late_term);
-                bin_count[early_bin[q] + 4] = bin_count[early_bin[q] + 4] + 3'd1;
+            if (late) begin
+                word_codes[bin + 4] = word_codes[bin + 4] + 5'(signed_code1);
+                word_count[bin + 4] = word_count[bin + 4] + 3'd1;
+                if (bin[1])
+                    word_ratios[bin + 4] = word_ratios[bin + 4] + (current == previous ? -12'(ratio) : 12'(ratio));
+                else
+                    word_ratios[bin + 4] = word_ratios[bin + 4] + (current == previous ? -12'sd1 : 12'sd1);
                 late_total = late_total + 3'd1;
             end
 
-            // eye measure, |u 2^14 - d[n-1] A| < 16 S_AVE with u and A scaled by 64
-            u = (13'(x0) <<< 6) + 13'((x1 - x0) * $signed({1'b0, fraction[q]}));
-            level = (26'(alpha_early) <<< 6) + 26'((alpha_late - alpha_early) * $signed({1'b0, fraction[q]}));
-            distance = (26'(u) <<< 14) - (previous ? level : -level);
-            if (distance < $signed({5'd0, s_ave, 4'd0}) && distance > -$signed({5'd0, s_ave, 4'd0}))
+            // eye measure, |u - d[n-1] A| < S_AVE/4 with weights in 1/8 sample and alpha in 1/64 unit
+            weight = 4'((fraction[q] + 7'd4) >> 3);
+            u = 9'(sample_value(code0) * $signed({1'b0, 4'd8 - weight})) + 9'(sample_value(code1) * $signed({1'b0, weight}));
+            alpha_early = $signed(in_alpha[18 * bin + 8 +: 10]);
+            alpha_late = $signed(in_alpha[18 * (int'(bin) + 4) + 8 +: 10]);
+            level = 15'(alpha_early * $signed({1'b0, 4'd8 - weight})) + 15'(alpha_late * $signed({1'b0, weight}));
+            distance = (16'(u) <<< 6) - (previous ? 16'(level) : -16'(level));
+            if (distance < $signed({6'd0, s_ave[16:7]}) && distance > -$signed({6'd0, s_ave[16:7]}))
                 near_total = near_total + 3'd1;
         end
     end
@@ -209,60 +218,108 @@ module kr_adapt #(
     end
 
     // ACCUMULATORS
-    // Every word's terms go into eight accumulators. Each word that reads alpha is preceded by the update of one
-    // bin, in turn, which adds its rounded accumulator to alpha and clears it.
-    logic signed [24:0] accumulator [0:7];
-    logic signed [21:0] held [0:7];
-    logic               held_valid;
-    logic [2:0]         update_bin;
-    logic signed [17:0] alpha_updated;
+    // Each word's sums are added as it arrives. At every word that reads alpha one bin, in turn, is copied out
+    // and cleared, so the copy holds exactly the words decided before that word.
+    logic [7:0]          sum_codes [0:7];
+    logic [5:0]          sum_count [0:7];
+    logic signed [14:0]  sum_ratios [0:7];
+    logic [2:0]          update_bin;
+    logic                take;
 
-    always_comb begin : bin_update
-        logic signed [24:0] rounded;
-        rounded = (accumulator[update_bin] + (25'sd1 <<< (mu_shift - 4'd1))) >>> mu_shift;
-        alpha_updated = clamp_alpha(27'($signed(alpha[18 * update_bin +: 18])) + 27'(rounded));
+    assign take = in_valid && !in_freeze;
+
+    // TURN PIPELINE
+    logic [7:0]          turn_codes;
+    logic [5:0]          turn_count;
+    logic signed [14:0]  turn_ratios;
+    logic [2:0]          turn_bin, value_bin;
+    logic signed [25:0]  value;
+    logic signed [25:0]  value_next;
+    logic signed [17:0]  alpha_landed;
+
+    always_comb begin : turn_value
+        logic signed [15:0] ratios;
+        logic signed [17:0] turn_alpha;
+        case (turn_bin)
+            3'd2, 3'd3: ratios = $signed({2'd0, turn_count, 8'd0});
+            3'd4, 3'd5: ratios = 16'(turn_ratios) <<< 8;
+            default:    ratios = 16'(turn_ratios);
+        endcase
+        turn_alpha = $signed(alpha[18 * turn_bin +: 18]);
+        value_next = (26'($signed({1'b0, turn_codes, 1'b0}) - 26'(7 * turn_count)) <<< 14)
+                     - 26'($signed({1'b0, turn_count}) * turn_alpha)
+                     + 26'(($signed({1'b0, s_ave[16:6]}) * ratios + 28'sd2) >>> 2);
+    end
+
+    always_comb begin : landing
+        logic signed [25:0] rounded;
+        rounded = (value + (26'sd1 <<< (mu_shift - 4'd1))) >>> mu_shift;
+        alpha_landed = clamp_alpha(27'($signed(alpha[18 * value_bin +: 18])) + 27'(rounded));
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             alpha <= '0;
             s_ave <= 17'(4 << 14);
-            held_valid <= 1'b0;
             update_bin <= '0;
+            turn_bin <= '0;
+            value_bin <= '0;
+            turn_codes <= '0;
+            turn_count <= '0;
+            turn_ratios <= '0;
+            value <= '0;
             for (int b = 0; b < 8; b++) begin
-                held[b] <= '0;
-                accumulator[b] <= '0;
+                sum_codes[b] <= '0;
+                sum_count[b] <= '0;
+                sum_ratios[b] <= '0;
             end
         end else if (override_load) begin
             for (int b = 0; b < 8; b++) begin
                 alpha[18 * b +: 18] <= clamp_alpha(27'($signed(override_alpha[18 * b +: 18])));
-                accumulator[b] <= '0;
+                sum_codes[b] <= '0;
+                sum_count[b] <= '0;
+                sum_ratios[b] <= '0;
             end
             s_ave <= override_s_ave;
-            held_valid <= 1'b0;
+            turn_codes <= '0;
+            turn_count <= '0;
+            turn_ratios <= '0;
+            value <= '0;
         end else begin
-            if (enter_valid) begin
-                if (enter_freeze) begin
-                    for (int b = 0; b < 8; b++)
-                        accumulator[b] <= '0;
-                end else begin
-                    alpha[18 * update_bin +: 18] <= alpha_updated;
-                    update_bin <= update_bin + 3'd1;
-                    for (int b = 0; b < 8; b++) begin
-                        if (in_valid ? !in_freeze : held_valid)
-                            accumulator[b] <= (3'(b) == update_bin ? 25'sd0 : accumulator[b]) +
-                                              25'(in_valid ? word_terms[b] : held[b]);
-                        else if (3'(b) == update_bin)
-                            accumulator[b] <= '0;
+            if (enter_valid && enter_freeze) begin
+                for (int b = 0; b < 8; b++) begin
+                    sum_codes[b] <= '0;
+                    sum_count[b] <= '0;
+                    sum_ratios[b] <= '0;
+                end
+                turn_codes <= '0;
+                turn_count <= '0;
+                turn_ratios <= '0;
+                value <= '0;
+            end else begin
+                for (int b = 0; b < 8; b++) begin
+                    if (enter_valid && 3'(b) == update_bin) begin
+                        sum_codes[b] <= '0;
+                        sum_count[b] <= '0;
+                        sum_ratios[b] <= '0;
+                    end else if (take) begin
+                        sum_codes[b] <= sum_codes[b] + 8'(word_codes[b]);
+                        sum_count[b] <= sum_count[b] + 6'(word_count[b]);
+                        sum_ratios[b] <= sum_ratios[b] + 15'(word_ratios[b]);
                     end
                 end
-                held_valid <= 1'b0;
-            end else if (in_valid) begin
-                held_valid <= !in_freeze;
-                for (int b = 0; b < 8; b++)
-                    held[b] <= word_terms[b];
+                if (enter_valid) begin
+                    turn_codes <= sum_codes[update_bin] + (take ? 8'(word_codes[update_bin]) : 8'd0);
+                    turn_count <= sum_count[update_bin] + (take ? 6'(word_count[update_bin]) : 6'd0);
+                    turn_ratios <= sum_ratios[update_bin] + (take ? 15'(word_ratios[update_bin]) : 15'sd0);
+                    turn_bin <= update_bin;
+                    update_bin <= update_bin + 3'd1;
+                    value <= value_next;
+                    value_bin <= turn_bin;
+                    alpha[18 * value_bin +: 18] <= alpha_landed;
+                end
             end
-            if (in_valid && !in_freeze)
+            if (take)
                 s_ave <= s_ave_next;
         end
     end
@@ -286,7 +343,7 @@ module kr_adapt #(
                 late_updates <= 6'(late_total);
                 eye_count <= 6'(near_total);
                 for (int b = 0; b < 8; b++)
-                    bin_updates[6 * b +: 6] <= 6'(bin_count[b]);
+                    bin_updates[6 * b +: 6] <= 6'(word_count[b]);
             end
         end
     end

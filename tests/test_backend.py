@@ -122,7 +122,7 @@ def test_library_rejects_even_sample_directly():
 
 
 @pytest.mark.parametrize("field, value", [("mu_shift", 0), ("mu_shift", 16), ("adapt_position", 0),
-                                          ("adapt_position", 30), ("latency", 0), ("save_shift", 7)])
+                                          ("adapt_position", 30), ("latency", 2), ("save_shift", 7)])
 def test_bad_configuration_raises(field, value):
     with pytest.raises(ValueError):
         backend.Backend(**{field: value})
@@ -157,25 +157,25 @@ def noisy_words(pulse, words, ppm, seed):
 
 
 def test_latency_delays_the_update(raised_pulse):
-    words = noisy_words(raised_pulse, 8, 200.0, seed=5)
-    trace = {}
-    for latency in (1, 3):
+    words = noisy_words(raised_pulse, 12, 200.0, seed=5)
+    first, trace = {}, {}
+    for latency in (3, 4):
         with backend.Backend(latency=latency) as engine:
             trace[latency] = np.array([engine.process(w).alpha for w in words])
-    assert np.any(trace[1][:2] != 0)
-    assert np.all(trace[3][:2] == 0)
-    assert np.any(trace[3] != 0)
+        first[latency] = [k for k in range(len(words)) if np.any(trace[latency][k] != 0)][0]
+    assert first[3] >= 2 and first[4] >= 3
+    assert np.any(trace[3] != trace[4])
 
 
 def test_one_bin_takes_its_update_each_word(raised_pulse):
     previous = np.zeros(8, dtype=np.int32)
     changed = set()
-    with backend.Backend(latency=1) as engine:
+    with backend.Backend(latency=3) as engine:
         for k, word in enumerate(noisy_words(raised_pulse, 24, 200.0, seed=6)):
             out = engine.process(word)
-            assert out.update_bin == k % 8
+            assert out.update_bin == (k - 2) % 8 if k >= 2 else out.update_bin == -1
             moved = np.flatnonzero(out.alpha != previous)
-            assert set(moved) <= {k % 8}
+            assert set(moved) <= {(k - 2) % 8}
             changed.update(moved)
             previous = out.alpha.copy()
     assert len(changed) >= 6
@@ -288,7 +288,7 @@ class Reference:
     SINE = [round(511 * math.sin(2 * math.pi * k / 128)) for k in range(128)]
     ATAN = [round(65536 * math.atan(2.0 ** -k) / (2 * math.pi)) for k in range(14)]
 
-    def __init__(self, mu_shift=8, save_shift=10, latency=1, position=16, offset=0, alpha=None, s_ave=4 << 14):
+    def __init__(self, mu_shift=8, save_shift=10, latency=3, position=16, offset=0, alpha=None, s_ave=4 << 14):
         self.mu_shift, self.save_shift, self.latency, self.position, self.offset = (
             mu_shift, save_shift, latency, position, offset)
         self.alpha = [0] * 8 if alpha is None else list(alpha)
@@ -299,7 +299,9 @@ class Reference:
         self.previous_phi3 = 0
         self.previous_bit = 1
         self.queue = []
-        self.accumulator = [0] * 8
+        self.accumulator = [[0, 0, 0] for _ in range(8)]
+        self.turn_s_ave = 0
+        self.turns = []
         self.update_bin = 0
 
     @staticmethod
@@ -370,32 +372,38 @@ class Reference:
             decisions.append(previous)
 
         magnitude = sum(abs(sample(m0 + 1) if f >= 32 else sample(m0)) for n, m0, f in bits)
-        terms = [0] * 8
+        sums = [[0, 0, 0] for _ in range(8)]  # codes, count, ratios in 1/256
         for k, (n, m0, f) in enumerate(bits):
             if n % 32 != self.position:
                 continue
             i = (64 - f) >> 4
             previous = decisions[k - 1] if k else self.previous_bit
             current = decisions[k]
-            ratio = round(1024 * min(f, 64 - f) / max(f, 64 - f))
-            far = self.round_shift(self.s_ave * ratio, 10)
-            early_reference, late_reference = (far, self.s_ave) if f >= 32 else (self.s_ave, far)
+            far = round(256 * min(f, 64 - f) / max(f, 64 - f))
+            early_ratio, late_ratio = (far, 256) if f >= 32 else (256, far)
             if current != previous:
-                error = (sample(m0) << 14) - previous * self.alpha[i] - current * early_reference
-                terms[i] += error * previous
+                sums[i] = [sums[i][0] + (previous * sample(m0) + 7) // 2, sums[i][1] + 1, sums[i][2] + early_ratio]
             if decisions[k + 1] != current:
-                terms[i + 4] += ((sample(m0 + 1) << 14) - previous * self.alpha[i + 4] -
-                                 current * late_reference) * previous
+                sign = -1 if current == previous else 1
+                sums[i + 4] = [sums[i + 4][0] + (previous * sample(m0 + 1) + 7) // 2, sums[i + 4][1] + 1,
+                               sums[i + 4][2] + sign * late_ratio]
 
         update = ((magnitude << 14) - len(bits) * self.s_ave + (1 << (self.save_shift - 1))) >> self.save_shift
         self.s_ave = min(max(self.s_ave + update, 0), (1 << 17) - 1)
-        self.queue.append(terms)
-        if len(self.queue) >= self.latency:
-            self.accumulator = [a + t for a, t in zip(self.accumulator, self.queue.pop(0))]
+        if len(self.turns) == 2:
+            b, value = self.turns.pop(0)
+            self.alpha[b] = min(max(self.alpha[b] + self.round_shift(value, self.mu_shift), -(1 << 17) + 1),
+                                (1 << 17) - 1)
+        self.queue.append((sums, self.s_ave))
+        if len(self.queue) >= self.latency - 2:
+            ready, self.turn_s_ave = self.queue.pop(0)
+            self.accumulator = [[a + r for a, r in zip(acc, new)] for acc, new in zip(self.accumulator, ready)]
         b = self.update_bin
-        self.alpha[b] = min(max(self.alpha[b] + self.round_shift(self.accumulator[b], self.mu_shift),
-                                -(1 << 17) + 1), (1 << 17) - 1)
-        self.accumulator[b] = 0
+        codes, count, ratios = self.accumulator[b]
+        value = (((2 * codes - 7 * count) << 14) - count * self.alpha[b] +
+                 (((self.turn_s_ave >> 6) * ratios + 2) >> 2))
+        self.turns.append((b, value))
+        self.accumulator[b] = [0, 0, 0]
         self.update_bin = (b + 1) % 8
 
         self.history = [int(v) for v in word[-3:]]
@@ -405,7 +413,7 @@ class Reference:
         return decisions, phi, list(self.alpha), self.s_ave
 
 
-@pytest.mark.parametrize("ppm, latency, position, mu_shift", [(200.0, 1, 16, 5), (-3000.0, 3, 1, 6),
+@pytest.mark.parametrize("ppm, latency, position, mu_shift", [(200.0, 3, 16, 5), (-3000.0, 4, 1, 6),
                                                              (50.0, 8, 29, 4)])
 def test_library_matches_independent_reference(raised_pulse, ppm, latency, position, mu_shift):
     words = 40
