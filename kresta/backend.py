@@ -166,7 +166,7 @@ def resolve(d_plus, d_minus, carry, method="prefix"):
 
 
 class Backend:
-    def __init__(self, mu_shift=8, save_shift=10, latency=4, adapt_position=16, freeze=False,
+    def __init__(self, mu_shift=8, save_shift=10, latency=6, adapt_position=16, freeze=False,
                  phase_offset=0, min_crossings=8, alpha_init=None, s_ave_init=4 << COEF_FRAC):
         self._lib = library()
         config = Config()

@@ -22,7 +22,7 @@ SUPPLIES = ["vcc_bias", "vcc_fe", "vcc_ck", "vcc_adc", "vcc_div", "vcc_dmx"]
 LANE_INSTANCE = ("Xlane rxp rxn ckip ckin ckqp ckqn vcc_bias vcc_fe vcc_ck vcc_adc "
                  "vcc_div vcc_dmx 0 rx_lane")
 NOMINAL_THRESHOLDS = [-150.0, -100.0, -50.0, 0.0, 50.0, 100.0, 150.0]
-DECISION_LATENCY = 4
+DECISION_LATENCY = 6
 
 CAPTURED = (
     [f"xlane.k{k}{s}" for k in range(4) for s in "pn"]

@@ -200,7 +200,7 @@ def align(decisions, sent, skip=0, max_lag=None):
 
 def run_link(pulse, words=400, thresholds_mv=None, ppm=200.0, sj_uipp=0.0, sj_freq_hz=10e6, rj_ui_rms=0.0,
              noise_mv_rms=0.0, seed=1, start_phase_ui=0.25, ui_s=UI_S, skip_words=2, mu_shift=8,
-             save_shift=10, latency=4, adapt_position=16, phase_offset=0, alpha_init=None,
+             save_shift=10, latency=6, adapt_position=16, phase_offset=0, alpha_init=None,
              s_ave_init=4 << backend.COEF_FRAC, freeze=False, chunk_words=64, bits=None):
     """Blind 2x sampling of PRBS7 through `pulse`, decided and adapted word by word by the back end.
 
@@ -296,7 +296,7 @@ def inner_eye(decisions, y_mv):
     return measure.inner_eye(y_mv, decisions)
 
 
-def decide_codes(codes, alpha_mv, s_ave_mv, adapt=False, mu_shift=8, save_shift=10, latency=4,
+def decide_codes(codes, alpha_mv, s_ave_mv, adapt=False, mu_shift=8, save_shift=10, latency=6,
                  adapt_position=16, phase_offset=0):
     """Decide captured ADC codes (0..7, sample m from ADC m mod 4) with given coefficients.
 

@@ -28,7 +28,7 @@ const int32_t FAR_RATIO[33] = {
 const int32_t NEAR_RATIO = 256;
 
 // words from a bin's turn to its update in alpha
-const size_t TURN_STAGES = 2;
+const size_t TURN_STAGES = 4;
 
 const int HISTORY = 3;
 const int STEPS_PER_SAMPLE = KR_PHASE_STEPS / 2;
@@ -136,6 +136,11 @@ struct kr_state {
     std::deque<WordTerms> queue;
     BinSums accumulator[KR_BINS];
     int32_t turn_s_ave;
+    int64_t magnitude_sum;     // of the word before, waiting for S_AVE
+    int32_t magnitude_count;
+    bool magnitude_valid;
+    int64_t difference;        // of the word before that, waiting for S_AVE
+    bool difference_valid;
     int32_t update_bin;
     std::deque<Turn> turns;
 
@@ -149,6 +154,8 @@ static void clear_adaptation(kr_state *state)
     state->queue.clear();
     std::memset(state->accumulator, 0, sizeof(state->accumulator));
     state->turns.clear();
+    state->magnitude_valid = false;
+    state->difference_valid = false;
 }
 
 extern "C" {
@@ -160,7 +167,7 @@ void kr_config_default(kr_config *config)
     std::memset(config, 0, sizeof(*config));
     config->mu_shift = 8;
     config->save_shift = 10;
-    config->latency = 4;
+    config->latency = 6;
     config->adapt_position = 16;
     config->freeze = 0;
     config->phase_offset = 0;
@@ -174,7 +181,7 @@ static bool config_valid(const kr_config *config)
         return false;
     if (config->save_shift < 8 || config->save_shift > 15)
         return false;
-    if (config->latency < 3 || config->latency > KR_MAX_LATENCY)
+    if (config->latency < int32_t(TURN_STAGES) + 1 || config->latency > KR_MAX_LATENCY)
         return false;
     if (config->adapt_position < 1 || config->adapt_position > KR_QUARTER_BITS - 3)
         return false;
@@ -468,14 +475,22 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
             ++eye_count;
     }
 
-    // One bin a word takes its turn: its sums become an update, which reaches alpha two words later.
+    // One bin a word takes its turn: its sums become an update, which reaches alpha four words later.
     int32_t update_bin = -1;
     if (!config.freeze) {
-        int64_t target = magnitude_sum << KR_COEF_FRAC;
-        int64_t s_ave = state->s_ave + floor_div(target - int64_t(count) * state->s_ave +
-                                                     (int64_t(1) << (config.save_shift - 1)),
-                                                 int64_t(1) << config.save_shift);
-        state->s_ave = clamp(s_ave, 0, KR_SAVE_MAX);
+        // S_AVE takes each word's magnitude sum in two steps, at the next two words
+        int32_t s_ave_before = state->s_ave;
+        if (state->difference_valid)
+            state->s_ave = clamp(state->s_ave + floor_div(state->difference, int64_t(1) << config.save_shift), 0,
+                                 KR_SAVE_MAX);
+        state->difference_valid = state->magnitude_valid;
+        if (state->magnitude_valid)
+            state->difference = (state->magnitude_sum << KR_COEF_FRAC) -
+                                int64_t(state->magnitude_count) * s_ave_before +
+                                (int64_t(1) << (config.save_shift - 1));
+        state->magnitude_sum = magnitude_sum;
+        state->magnitude_count = count;
+        state->magnitude_valid = true;
 
         if (state->turns.size() == TURN_STAGES) {
             const Turn &turn = state->turns.front();

@@ -1,6 +1,6 @@
 // Desired-waveform adaptation of the eight phase-binned DFE coefficients and of S_AVE.
 module kr_adapt #(
-    parameter int LATENCY = 4,           // words from a word's accumulation to the first word that uses it
+    parameter int LATENCY = 6,           // words from a word's accumulation to the first word that uses it
     parameter int DECISION_STAGES = 1,   // word registers from the stage that reads alpha to this one
     parameter int ADAPT_POSITION = 16    // bit 32q + ADAPT_POSITION adapts in quarter q
 ) (
@@ -40,11 +40,11 @@ module kr_adapt #(
     localparam int SLOT = ADAPT_POSITION + 2;   // slot 33q + j holds bit 32q + j - 2
     localparam logic signed [18:0] ALPHA_MAX = 19'sd131071;
 
-    // A bin's sums are taken at the word that reads alpha and reach alpha two words later. The sums hold
+    // A bin's sums are copied at the word that reads alpha and reach alpha four words later. The copy holds
     // exactly the words decided before, which needs a single decision stage.
-    if (DECISION_STAGES != 1 || LATENCY != DECISION_STAGES + 3 || ADAPT_POSITION < 1 || ADAPT_POSITION > 29)
+    if (DECISION_STAGES != 1 || LATENCY != DECISION_STAGES + 5 || ADAPT_POSITION < 1 || ADAPT_POSITION > 29)
     begin : bad_settings
-        $error("kr_adapt supports DECISION_STAGES = 1, LATENCY = 4 and ADAPT_POSITION from 1 to 29");
+        $error("kr_adapt supports DECISION_STAGES = 1, LATENCY = 6 and ADAPT_POSITION from 1 to 29");
     end
 
     function automatic logic signed [4:0] sample_value(input logic [2:0] code);
@@ -80,6 +80,12 @@ module kr_adapt #(
             clamp_alpha = 18'(-ALPHA_MAX);
         else
             clamp_alpha = 18'(value);
+    endfunction
+
+    // w v for a weight w of 0 to 8, by shifts, to keep the products narrow
+    function automatic logic signed [14:0] weighted(input logic signed [10:0] v, input logic [3:0] w);
+        weighted = (w[3] ? 15'(v) <<< 3 : 15'sd0) + (w[2] ? 15'(v) <<< 2 : 15'sd0) +
+                   (w[1] ? 15'(v) <<< 1 : 15'sd0) + (w[0] ? 15'(v) : 15'sd0);
     endfunction
 
     // QUARTER SETTINGS
@@ -167,10 +173,10 @@ module kr_adapt #(
 
             // eye measure, |u - d[n-1] A| < S_AVE/4 with weights in 1/8 sample and alpha in 1/64 unit
             weight = 4'((fraction[q] + 7'd4) >> 3);
-            u = 9'(sample_value(code0) * $signed({1'b0, 4'd8 - weight})) + 9'(sample_value(code1) * $signed({1'b0, weight}));
+            u = 9'(sample_value(code0) <<< 3) + 9'(weighted(11'(sample_value(code1) - sample_value(code0)), weight));
             alpha_early = $signed(in_alpha[18 * bin + 8 +: 10]);
             alpha_late = $signed(in_alpha[18 * (int'(bin) + 4) + 8 +: 10]);
-            level = 15'(alpha_early * $signed({1'b0, 4'd8 - weight})) + 15'(alpha_late * $signed({1'b0, weight}));
+            level = (15'(alpha_early) <<< 3) + weighted(11'(alpha_late) - 11'(alpha_early), weight);
             distance = (16'(u) <<< 6) - (previous ? 16'(level) : -16'(level));
             if (distance < $signed({6'd0, s_ave[16:7]}) && distance > -$signed({6'd0, s_ave[16:7]}))
                 near_total = near_total + 3'd1;
@@ -178,14 +184,20 @@ module kr_adapt #(
     end
 
     // S_AVE STEP
-    // S_AVE takes every decided bit at its nearer sample, so |x| is summed over the whole word.
-    logic [16:0] s_ave_next;
+    // S_AVE takes every decided bit at its nearer sample, so |x| is summed over the whole word. The sum, its
+    // difference from count times S_AVE and the update are one word apart, to keep them in separate paths.
+    logic [9:0]         magnitude_sum;
+    logic [9:0]         pending_sum;
+    logic [7:0]         pending_count;
+    logic               sum_valid;
+    logic signed [29:0] difference;
+    logic               difference_valid;
+    logic signed [29:0] difference_next;
+    logic [16:0]        s_ave_next;
 
-    always_comb begin : s_ave_step
+    always_comb begin : magnitude_step
         logic [8:0]  pair_sum;
         logic [1:0]  shift;
-        logic [9:0]  magnitude_sum;
-        logic signed [29:0] count_product, difference, updated;
 
         magnitude_sum = 10'(in_count);
         for (int q = 0; q < 4; q++) begin
@@ -199,19 +211,25 @@ module kr_adapt #(
                     pair_sum = pair_sum + 9'(magnitude(in_codes[3 * (64 * q + 2 * j + shift) +: 3]));
             magnitude_sum = magnitude_sum + {pair_sum, 1'b0};
         end
+    end
+
+    always_comb begin : s_ave_step
+        logic signed [29:0] count_product, updated;
 
         // count is 127, 128 or 129
         count_product = $signed(30'(s_ave) <<< 7);
-        if (in_count == 8'd129)
+        if (pending_count == 8'd129)
             count_product = count_product + $signed(30'(s_ave));
-        else if (in_count == 8'd127)
+        else if (pending_count == 8'd127)
             count_product = count_product - $signed(30'(s_ave));
+        difference_next = ($signed(30'(pending_sum)) <<< 14) - count_product + (30'sd1 <<< (save_shift - 4'd1));
 
-        difference = ($signed(30'(magnitude_sum)) <<< 14) - count_product + (30'sd1 <<< (save_shift - 4'd1));
         updated = $signed(30'(s_ave)) + (difference >>> save_shift);
-        if (updated < 0)
+        if (!difference_valid)
+            s_ave_next = s_ave;
+        else if (updated[29])
             s_ave_next = '0;
-        else if (updated > 30'sd131071)
+        else if (updated[28:17] != '0)
             s_ave_next = 17'd131071;
         else
             s_ave_next = 17'(updated);
@@ -229,45 +247,122 @@ module kr_adapt #(
     assign take = in_valid && !in_freeze;
 
     // TURN PIPELINE
+    // The copy, its products, its update and the update's shift take one word each, and the update reaches
+    // alpha at the fifth word. The signed factors enter the products offset by half their range and the offsets are taken off
+    // in the update, so the products are unsigned. Each product is kept as two partial products.
     logic [7:0]          turn_codes;
     logic [5:0]          turn_count;
     logic signed [14:0]  turn_ratios;
-    logic [2:0]          turn_bin, value_bin;
+    logic [4:0]          word_turn_codes;     // terms of the word that arrives with the copy
+    logic [5:0]          count_next [0:7];
+    logic signed [14:0]  ratios_next [0:7];
+    logic [17:0]         turn_alpha;
+    logic [10:0]         turn_s_ave;          // S_AVE/64 after the last word in the copy
+    logic [2:0]          turn_bin, product_bin, value_bin, step_bin;
+    logic [18:0]         partial [0:1];       // S_AVE/64 times each byte of the offset ratio sum
+    logic [20:0]         alpha_partial [0:1]; // each three bits of the count times the offset alpha
+    logic signed [25:0]  product_bias;
     logic signed [25:0]  value;
+    logic signed [17:0]  value_alpha, step_alpha;
+    logic signed [19:0]  step;
+    logic signed [19:0]  step_next;
+    logic [18:0]         partial_next [0:1];
+    logic [20:0]         alpha_next [0:1];
+    logic signed [25:0]  bias_next;
     logic signed [25:0]  value_next;
     logic signed [17:0]  alpha_landed;
 
-    always_comb begin : turn_value
+    always_comb
+        for (int b = 0; b < 8; b++) begin
+            count_next[b] = sum_count[b] + (take ? 6'(word_count[b]) : 6'd0);
+            ratios_next[b] = sum_ratios[b] + (take ? 15'(word_ratios[b]) : 15'sd0);
+        end
+
+    always_comb begin : products
+        logic [7:0]         codes;
+        logic [5:0]         count;
         logic signed [15:0] ratios;
-        logic signed [17:0] turn_alpha;
+        logic [15:0]        ratio_offset;
+
+        codes = turn_codes + 8'(word_turn_codes);
+        count = turn_count;
         case (turn_bin)
-            3'd2, 3'd3: ratios = $signed({2'd0, turn_count, 8'd0});
+            3'd2, 3'd3: ratios = $signed({2'd0, count, 8'd0});
             3'd4, 3'd5: ratios = 16'(turn_ratios) <<< 8;
             default:    ratios = 16'(turn_ratios);
         endcase
-        turn_alpha = $signed(alpha[18 * turn_bin +: 18]);
-        value_next = (26'($signed({1'b0, turn_codes, 1'b0}) - 26'(7 * turn_count)) <<< 14)
-                     - 26'($signed({1'b0, turn_count}) * turn_alpha)
-                     + 26'(($signed({1'b0, s_ave[16:6]}) * ratios + 28'sd2) >>> 2);
+        ratio_offset = {~ratios[15], ratios[14:0]};
+        for (int k = 0; k < 2; k++) begin
+            partial_next[k] = 19'(turn_s_ave * ratio_offset[8 * k +: 8]);
+            alpha_next[k] = 21'(count[3 * k +: 3] * {~turn_alpha[17], turn_alpha[16:0]});
+        end
+        bias_next = (26'($signed({1'b0, codes, 1'b0}) - 26'(7 * count)) <<< 14)
+                    + 26'({count, 17'd0}) - 26'({turn_s_ave, 13'd0});
+    end
+
+    always_comb begin : update_value
+        logic [27:0] total;
+        total = 28'({product_bias, 2'd0}) - 28'({alpha_partial[0], 2'd0}) - 28'({alpha_partial[1], 5'd0})
+                + 28'(partial[0]) + (28'(partial[1]) << 8) + 28'd2;
+        value_next = $signed(total[27:2]);
+    end
+
+    // alpha + round(value / 2^mu_shift) is formed as alpha + (step + 1) / 2 with step = value / 2^(mu_shift - 1),
+    // and step is held to 20 bits, which still drives alpha to either limit
+    always_comb begin : step_shift
+        logic signed [25:0] shifted;
+        shifted = value >>> (mu_shift - 4'd1);
+        if (shifted[25:19] != {7{shifted[19]}})
+            step_next = shifted[25] ? -20'sd524288 : 20'sd524287;
+        else
+            step_next = shifted[19:0];
     end
 
     always_comb begin : landing
-        logic signed [25:0] rounded;
-        rounded = (value + (26'sd1 <<< (mu_shift - 4'd1))) >>> mu_shift;
-        alpha_landed = clamp_alpha(27'($signed(alpha[18 * value_bin +: 18])) + 27'(rounded));
+        logic signed [20:0] sum;
+        logic [10:0]        low;
+        logic [10:0]        high, high_carry;
+
+        // carry select, to shorten the add
+        low = 11'(step_alpha[9:0]) + 11'(step[10:1]) + 11'(step[0]);
+        high = 11'($signed(step_alpha[17:10])) + 11'($signed(step[19:11]));
+        high_carry = high + 11'd1;
+        sum = {low[10] ? high_carry : high, low[9:0]};
+        if (sum[20:17] == 4'b0000 || (sum[20:17] == 4'b1111 && sum[16:0] != '0))
+            alpha_landed = sum[17:0];
+        else
+            alpha_landed = sum[20] ? -18'sd131071 : 18'sd131071;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             alpha <= '0;
             s_ave <= 17'(4 << 14);
+            pending_sum <= '0;
+            pending_count <= '0;
+            sum_valid <= 1'b0;
+            difference <= '0;
+            difference_valid <= 1'b0;
             update_bin <= '0;
             turn_bin <= '0;
+            product_bin <= '0;
             value_bin <= '0;
             turn_codes <= '0;
             turn_count <= '0;
             turn_ratios <= '0;
+            word_turn_codes <= '0;
+            turn_alpha <= '0;
+            value_alpha <= '0;
+            step_alpha <= '0;
+            step_bin <= '0;
+            turn_s_ave <= '0;
+            for (int k = 0; k < 2; k++) begin
+                partial[k] <= '0;
+                alpha_partial[k] <= '0;
+            end
+            product_bias <= '0;
             value <= '0;
+            step <= '0;
             for (int b = 0; b < 8; b++) begin
                 sum_codes[b] <= '0;
                 sum_count[b] <= '0;
@@ -281,10 +376,20 @@ module kr_adapt #(
                 sum_ratios[b] <= '0;
             end
             s_ave <= override_s_ave;
+            sum_valid <= 1'b0;
+            difference_valid <= 1'b0;
             turn_codes <= '0;
             turn_count <= '0;
             turn_ratios <= '0;
+            word_turn_codes <= '0;
+            turn_s_ave <= '0;
+            for (int k = 0; k < 2; k++) begin
+                partial[k] <= '0;
+                alpha_partial[k] <= '0;
+            end
+            product_bias <= '0;
             value <= '0;
+            step <= '0;
         end else begin
             if (enter_valid && enter_freeze) begin
                 for (int b = 0; b < 8; b++) begin
@@ -295,7 +400,16 @@ module kr_adapt #(
                 turn_codes <= '0;
                 turn_count <= '0;
                 turn_ratios <= '0;
+                word_turn_codes <= '0;
+                        turn_s_ave <= '0;
+                for (int k = 0; k < 2; k++) begin
+                    partial[k] <= '0;
+                    alpha_partial[k] <= '0;
+                end
+                product_bias <= '0;
                 value <= '0;
+                step <= '0;
+            step <= '0;
             end else begin
                 for (int b = 0; b < 8; b++) begin
                     if (enter_valid && 3'(b) == update_bin) begin
@@ -304,23 +418,45 @@ module kr_adapt #(
                         sum_ratios[b] <= '0;
                     end else if (take) begin
                         sum_codes[b] <= sum_codes[b] + 8'(word_codes[b]);
-                        sum_count[b] <= sum_count[b] + 6'(word_count[b]);
-                        sum_ratios[b] <= sum_ratios[b] + 15'(word_ratios[b]);
+                        sum_count[b] <= count_next[b];
+                        sum_ratios[b] <= ratios_next[b];
                     end
                 end
                 if (enter_valid) begin
-                    turn_codes <= sum_codes[update_bin] + (take ? 8'(word_codes[update_bin]) : 8'd0);
-                    turn_count <= sum_count[update_bin] + (take ? 6'(word_count[update_bin]) : 6'd0);
-                    turn_ratios <= sum_ratios[update_bin] + (take ? 15'(word_ratios[update_bin]) : 15'sd0);
+                    turn_codes <= sum_codes[update_bin];
+                    turn_count <= count_next[update_bin];
+                    turn_ratios <= ratios_next[update_bin];
+                    word_turn_codes <= take ? word_codes[update_bin] : '0;
+                    turn_alpha <= alpha[18 * update_bin +: 18];
+                    turn_s_ave <= take ? s_ave_next[16:6] : s_ave[16:6];
                     turn_bin <= update_bin;
                     update_bin <= update_bin + 3'd1;
+                    for (int k = 0; k < 2; k++) begin
+                        partial[k] <= partial_next[k];
+                        alpha_partial[k] <= alpha_next[k];
+                    end
+                    product_bias <= bias_next;
+                    product_bin <= turn_bin;
                     value <= value_next;
-                    value_bin <= turn_bin;
-                    alpha[18 * value_bin +: 18] <= alpha_landed;
+                    value_alpha <= alpha[18 * product_bin +: 18];
+                    value_bin <= product_bin;
+                    step <= step_next;
+                    step_alpha <= value_alpha;
+                    step_bin <= value_bin;
+                    alpha[18 * step_bin +: 18] <= alpha_landed;
                 end
             end
-            if (take)
+            if (take) begin
                 s_ave <= s_ave_next;
+                difference <= difference_next;
+                difference_valid <= sum_valid;
+                pending_sum <= magnitude_sum;
+                pending_count <= in_count;
+                sum_valid <= 1'b1;
+            end else if (in_valid) begin
+                sum_valid <= 1'b0;
+                difference_valid <= 1'b0;
+            end
         end
     end
 

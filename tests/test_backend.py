@@ -122,7 +122,7 @@ def test_library_rejects_even_sample_directly():
 
 
 @pytest.mark.parametrize("field, value", [("mu_shift", 0), ("mu_shift", 16), ("adapt_position", 0),
-                                          ("adapt_position", 30), ("latency", 2), ("save_shift", 7)])
+                                          ("adapt_position", 30), ("latency", 4), ("save_shift", 7)])
 def test_bad_configuration_raises(field, value):
     with pytest.raises(ValueError):
         backend.Backend(**{field: value})
@@ -159,23 +159,23 @@ def noisy_words(pulse, words, ppm, seed):
 def test_latency_delays_the_update(raised_pulse):
     words = noisy_words(raised_pulse, 12, 200.0, seed=5)
     first, trace = {}, {}
-    for latency in (3, 4):
+    for latency in (5, 6):
         with backend.Backend(latency=latency) as engine:
             trace[latency] = np.array([engine.process(w).alpha for w in words])
         first[latency] = [k for k in range(len(words)) if np.any(trace[latency][k] != 0)][0]
-    assert first[3] >= 2 and first[4] >= 3
-    assert np.any(trace[3] != trace[4])
+    assert first[5] >= 4 and first[6] >= 5
+    assert np.any(trace[5] != trace[6])
 
 
 def test_one_bin_takes_its_update_each_word(raised_pulse):
     previous = np.zeros(8, dtype=np.int32)
     changed = set()
-    with backend.Backend(latency=3) as engine:
+    with backend.Backend(latency=5) as engine:
         for k, word in enumerate(noisy_words(raised_pulse, 24, 200.0, seed=6)):
             out = engine.process(word)
-            assert out.update_bin == (k - 2) % 8 if k >= 2 else out.update_bin == -1
+            assert out.update_bin == (k - 4) % 8 if k >= 4 else out.update_bin == -1
             moved = np.flatnonzero(out.alpha != previous)
-            assert set(moved) <= {(k - 2) % 8}
+            assert set(moved) <= {(k - 4) % 8}
             changed.update(moved)
             previous = out.alpha.copy()
     assert len(changed) >= 6
@@ -288,7 +288,7 @@ class Reference:
     SINE = [round(511 * math.sin(2 * math.pi * k / 128)) for k in range(128)]
     ATAN = [round(65536 * math.atan(2.0 ** -k) / (2 * math.pi)) for k in range(14)]
 
-    def __init__(self, mu_shift=8, save_shift=10, latency=3, position=16, offset=0, alpha=None, s_ave=4 << 14):
+    def __init__(self, mu_shift=8, save_shift=10, latency=6, position=16, offset=0, alpha=None, s_ave=4 << 14):
         self.mu_shift, self.save_shift, self.latency, self.position, self.offset = (
             mu_shift, save_shift, latency, position, offset)
         self.alpha = [0] * 8 if alpha is None else list(alpha)
@@ -302,6 +302,8 @@ class Reference:
         self.accumulator = [[0, 0, 0] for _ in range(8)]
         self.turn_s_ave = 0
         self.turns = []
+        self.pending_magnitude = None
+        self.pending_difference = None
         self.update_bin = 0
 
     @staticmethod
@@ -388,14 +390,20 @@ class Reference:
                 sums[i + 4] = [sums[i + 4][0] + (previous * sample(m0 + 1) + 7) // 2, sums[i + 4][1] + 1,
                                sums[i + 4][2] + sign * late_ratio]
 
-        update = ((magnitude << 14) - len(bits) * self.s_ave + (1 << (self.save_shift - 1))) >> self.save_shift
-        self.s_ave = min(max(self.s_ave + update, 0), (1 << 17) - 1)
-        if len(self.turns) == 2:
+        before = self.s_ave
+        if self.pending_difference is not None:
+            self.s_ave = min(max(self.s_ave + (self.pending_difference >> self.save_shift), 0), (1 << 17) - 1)
+        self.pending_difference = None
+        if self.pending_magnitude is not None:
+            total, count = self.pending_magnitude
+            self.pending_difference = (total << 14) - count * before + (1 << (self.save_shift - 1))
+        self.pending_magnitude = (magnitude, len(bits))
+        if len(self.turns) == 4:
             b, value = self.turns.pop(0)
             self.alpha[b] = min(max(self.alpha[b] + self.round_shift(value, self.mu_shift), -(1 << 17) + 1),
                                 (1 << 17) - 1)
         self.queue.append((sums, self.s_ave))
-        if len(self.queue) >= self.latency - 2:
+        if len(self.queue) >= self.latency - 4:
             ready, self.turn_s_ave = self.queue.pop(0)
             self.accumulator = [[a + r for a, r in zip(acc, new)] for acc, new in zip(self.accumulator, ready)]
         b = self.update_bin
@@ -413,7 +421,7 @@ class Reference:
         return decisions, phi, list(self.alpha), self.s_ave
 
 
-@pytest.mark.parametrize("ppm, latency, position, mu_shift", [(200.0, 3, 16, 5), (-3000.0, 4, 1, 6),
+@pytest.mark.parametrize("ppm, latency, position, mu_shift", [(200.0, 5, 16, 5), (-3000.0, 6, 1, 6),
                                                              (50.0, 8, 29, 4)])
 def test_library_matches_independent_reference(raised_pulse, ppm, latency, position, mu_shift):
     words = 40
