@@ -38,31 +38,40 @@ module kr_seq (
     assign good = s_ave >= SIGNAL_FLOOR && crossings >= crossing_floor && crossings <= crossing_ceiling;
 
     // WINDOW CHECKS
-    // One bin a word is checked, in turn, and its verdict held until its next turn. A window's verdict is
-    // therefore at most seven words old for some bins, which the windows of hundreds of words allow.
-    logic [15:0]  timer, window_count;
-    logic [15:0]  updates [0:7];
-    logic [15:0]  eye_total;
-    logic [143:0] snapshot;
-    logic [2:0]   check_bin;
-    logic [7:0]   trained_bins, short_bins, moved_bins;           // held verdicts
-    logic [7:0]   trained_next, short_next, moved_next;           // with this word's bin checked
+    // One bin a word is checked, in turn, and its verdict held until its next turn. The check is formed over two
+    // words (the bin's count and coefficient step first, then the comparisons), so a verdict is at most eight
+    // words old, which the windows of hundreds of words allow. The update counters saturate at 255 and the
+    // snapshot keeps alpha to 1/256 of a unit, so min_updates above 255 is never reached and the low six
+    // bits of step_limit are not used.
+    localparam int COUNT_BITS = 8;
+    logic [15:0]           timer, window_count;
+    logic [COUNT_BITS-1:0] updates [0:7];
+    logic [15:0]           eye_total;
+    logic [11:0]           snapshot [0:7];
+    logic [2:0]            check_bin, checked_bin;
+    logic [COUNT_BITS-1:0] checked_total;
+    logic signed [12:0]    checked_step;
+    logic                  checked_valid;
+    logic [7:0]            trained_bins, short_bins, moved_bins;   // held verdicts
+    logic [7:0]            trained_next, short_next, moved_next;   // with the last checked bin
 
     always_comb begin : window_checks
-        logic [15:0] total;
-        logic signed [18:0] step;
-        total = updates[check_bin] + 16'(bin_updates[6 * check_bin +: 6]);
-        if (total < updates[check_bin])
-            total = '1;
-        step = $signed({alpha[18 * check_bin + 17], alpha[18 * check_bin +: 18]}) -
-               $signed({snapshot[18 * check_bin + 17], snapshot[18 * check_bin +: 18]});
         trained_next = trained_bins;
         short_next = short_bins;
         moved_next = moved_bins;
-        trained_next[check_bin] = total >= min_updates;
-        short_next[check_bin] = total != 0 && total < min_updates;
-        moved_next[check_bin] = step > $signed({1'b0, step_limit}) || -step > $signed({1'b0, step_limit});
+        if (checked_valid) begin
+            trained_next[checked_bin] = 16'(checked_total) >= min_updates;
+            short_next[checked_bin] = checked_total != '0 && 16'(checked_total) < min_updates;
+            moved_next[checked_bin] = 14'(checked_step) > $signed({2'b0, step_limit[17:6]}) ||
+                                      -14'(checked_step) > $signed({2'b0, step_limit[17:6]});
+        end
     end
+
+    function automatic logic [COUNT_BITS-1:0] saturating(input logic [COUNT_BITS-1:0] count, input logic [5:0] step);
+        logic [COUNT_BITS:0] total;
+        total = (COUNT_BITS + 1)'(count) + (COUNT_BITS + 1)'(step);
+        saturating = total[COUNT_BITS] ? '1 : total[COUNT_BITS-1:0];
+    endfunction
 
     logic window_end;
     assign window_end = window_count + 16'd1 >= window;
@@ -75,9 +84,14 @@ module kr_seq (
             timer <= '0;
             window_count <= '0;
             eye_total <= '0;
-            snapshot <= '0;
+            for (int b = 0; b < 8; b++)
+                snapshot[b] <= '0;
             trained <= '0;
             check_bin <= '0;
+            checked_bin <= '0;
+            checked_total <= '0;
+            checked_step <= '0;
+            checked_valid <= 1'b0;
             trained_bins <= '0;
             short_bins <= '0;
             moved_bins <= '0;
@@ -93,6 +107,10 @@ module kr_seq (
             bad_run <= good ? 4'd0 : (bad_run == RUN ? RUN : bad_run + 4'd1);
             timer <= timer == 16'hFFFF ? timer : timer + 16'd1;
             check_bin <= check_bin + 3'd1;
+            checked_bin <= check_bin;
+            checked_total <= saturating(updates[check_bin], bin_updates[6 * check_bin +: 6]);
+            checked_step <= 13'($signed(alpha[18 * check_bin + 6 +: 12])) - 13'($signed(snapshot[check_bin]));
+            checked_valid <= 1'b1;
             trained_bins <= trained_next;
             short_bins <= short_next;
             moved_bins <= moved_next;
@@ -101,8 +119,7 @@ module kr_seq (
             window_count <= window_count + 16'd1;
             eye_total <= (eye_total + 16'(eye_count) < eye_total) ? '1 : eye_total + 16'(eye_count);
             for (int b = 0; b < 8; b++)
-                updates[b] <= (updates[b] + 16'(bin_updates[6 * b +: 6]) < updates[b]) ? '1
-                              : updates[b] + 16'(bin_updates[6 * b +: 6]);
+                updates[b] <= saturating(updates[b], bin_updates[6 * b +: 6]);
 
             case (state)
                 RESET: begin
@@ -115,7 +132,9 @@ module kr_seq (
                         timer <= '0;
                         window_count <= '0;
                         eye_total <= '0;
-                        snapshot <= alpha;
+                        for (int b = 0; b < 8; b++)
+                            snapshot[b] <= alpha[18 * b + 6 +: 12];
+                        checked_valid <= 1'b0;
                         trained_bins <= '0;
                         short_bins <= '0;
                         moved_bins <= '0;
@@ -137,7 +156,9 @@ module kr_seq (
                             state <= ADAPT_FAIL;
                         window_count <= '0;
                         eye_total <= '0;
-                        snapshot <= alpha;
+                        for (int b = 0; b < 8; b++)
+                            snapshot[b] <= alpha[18 * b + 6 +: 12];
+                        checked_valid <= 1'b0;
                         trained_bins <= '0;
                         short_bins <= '0;
                         moved_bins <= '0;
