@@ -465,13 +465,13 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
             ++late_updates;
         }
 
-        // eye measure, |u - d[n-1] A| < S_AVE/4 with weights in 1/8 sample and alpha in 1/64 unit
-        int32_t weight = (bit.f + 4) >> 3;
-        int64_t u = (8 - weight) * x0 + weight * x1;
-        int64_t level = (8 - weight) * int64_t(state->alpha[early_bin] >> 8) +
-                        weight * int64_t(state->alpha[late_bin] >> 8);
-        int64_t distance = (u << 6) - previous * level;
-        if (std::abs(distance) < (state->s_ave >> 7))
+        // eye measure, |u - d[n-1] A| < S_AVE/4 with weights in 1/4 sample and alpha in 1/16 unit
+        int32_t weight = (bit.f + 8) >> 4;
+        int64_t u = (4 - weight) * x0 + weight * x1;
+        int64_t level = (4 - weight) * int64_t(state->alpha[early_bin] >> 10) +
+                        weight * int64_t(state->alpha[late_bin] >> 10);
+        int64_t distance = (u << 4) - previous * level;
+        if (std::abs(distance) < (state->s_ave >> 10))
             ++eye_count;
     }
 

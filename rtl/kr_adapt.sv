@@ -82,10 +82,9 @@ module kr_adapt #(
             clamp_alpha = 18'(value);
     endfunction
 
-    // w v for a weight w of 0 to 8, by shifts, to keep the products narrow
-    function automatic logic signed [14:0] weighted(input logic signed [10:0] v, input logic [3:0] w);
-        weighted = (w[3] ? 15'(v) <<< 3 : 15'sd0) + (w[2] ? 15'(v) <<< 2 : 15'sd0) +
-                   (w[1] ? 15'(v) <<< 1 : 15'sd0) + (w[0] ? 15'(v) : 15'sd0);
+    // w v for a weight w of 0 to 4, by shifts, to keep the products narrow
+    function automatic logic signed [11:0] weighted(input logic signed [9:0] v, input logic [2:0] w);
+        weighted = (w[2] ? 12'(v) <<< 2 : 12'sd0) + (w[1] ? 12'(v) <<< 1 : 12'sd0) + (w[0] ? 12'(v) : 12'sd0);
     endfunction
 
     // QUARTER SETTINGS
@@ -125,11 +124,11 @@ module kr_adapt #(
         logic               previous, current, next, early, late;
         logic [8:0]         ratio;
         logic [1:0]         bin;
-        logic [3:0]         weight;
+        logic [2:0]         weight;
         logic signed [8:0]  u;
-        logic signed [9:0]  alpha_early, alpha_late;
-        logic signed [14:0] level;
-        logic signed [15:0] distance;
+        logic signed [7:0]  alpha_early, alpha_late;
+        logic signed [11:0] level;
+        logic signed [12:0] distance;
 
         for (int b = 0; b < 8; b++) begin
             word_codes[b] = '0;
@@ -171,14 +170,14 @@ module kr_adapt #(
                 late_total = late_total + 3'd1;
             end
 
-            // eye measure, |u - d[n-1] A| < S_AVE/4 with weights in 1/8 sample and alpha in 1/64 unit
-            weight = 4'((fraction[q] + 7'd4) >> 3);
-            u = 9'(sample_value(code0) <<< 3) + 9'(weighted(11'(sample_value(code1) - sample_value(code0)), weight));
-            alpha_early = $signed(in_alpha[18 * bin + 8 +: 10]);
-            alpha_late = $signed(in_alpha[18 * (int'(bin) + 4) + 8 +: 10]);
-            level = (15'(alpha_early) <<< 3) + weighted(11'(alpha_late) - 11'(alpha_early), weight);
-            distance = (16'(u) <<< 6) - (previous ? 16'(level) : -16'(level));
-            if (distance < $signed({6'd0, s_ave[16:7]}) && distance > -$signed({6'd0, s_ave[16:7]}))
+            // eye measure, |u - d[n-1] A| < S_AVE/4 with weights in 1/4 sample and alpha in 1/16 unit
+            weight = 3'((fraction[q] + 7'd8) >> 4);
+            u = 9'(sample_value(code0) <<< 2) + 9'(weighted(10'(sample_value(code1) - sample_value(code0)), weight));
+            alpha_early = $signed(in_alpha[18 * bin + 10 +: 8]);
+            alpha_late = $signed(in_alpha[18 * (int'(bin) + 4) + 10 +: 8]);
+            level = (12'(alpha_early) <<< 2) + weighted(10'(alpha_late) - 10'(alpha_early), weight);
+            distance = (13'(u) <<< 4) - (previous ? 13'(level) : -13'(level));
+            if (distance < $signed({6'd0, s_ave[16:10]}) && distance > -$signed({6'd0, s_ave[16:10]}))
                 near_total = near_total + 3'd1;
         end
     end
@@ -196,8 +195,13 @@ module kr_adapt #(
     logic [16:0]        s_ave_next;
 
     always_comb begin : magnitude_step
-        logic [8:0]  pair_sum;
-        logic [1:0]  shift;
+        logic [1:0] shift;
+        logic [1:0] level0 [0:31];
+        logic [2:0] level1 [0:15];
+        logic [3:0] level2 [0:7];
+        logic [4:0] level3 [0:3];
+        logic [5:0] level4 [0:1];
+        logic [7:0] quarter_sum;
 
         magnitude_sum = 10'(in_count);
         for (int q = 0; q < 4; q++) begin
@@ -205,11 +209,20 @@ module kr_adapt #(
             shift = fraction[q] >= 7'd32 ? offset[q] : offset[q] - 2'd1;
             if (offset[q] == 2'd0)
                 shift = 2'd0;
-            pair_sum = '0;
-            for (int j = 0; j < 33; j++)
-                if (j >= in_first[2 * q +: 2])
-                    pair_sum = pair_sum + 9'(magnitude(in_codes[3 * (64 * q + 2 * j + shift) +: 3]));
-            magnitude_sum = magnitude_sum + {pair_sum, 1'b0};
+
+            // adder tree over the 33 slots, slot 32 added last
+            for (int j = 0; j < 32; j++)
+                level0[j] = j >= in_first[2 * q +: 2] ? magnitude(in_codes[3 * (64 * q + 2 * j + shift) +: 3]) : 2'd0;
+            for (int k = 0; k < 16; k++)
+                level1[k] = 3'(level0[2 * k]) + 3'(level0[2 * k + 1]);
+            for (int k = 0; k < 8; k++)
+                level2[k] = 4'(level1[2 * k]) + 4'(level1[2 * k + 1]);
+            for (int k = 0; k < 4; k++)
+                level3[k] = 5'(level2[2 * k]) + 5'(level2[2 * k + 1]);
+            for (int k = 0; k < 2; k++)
+                level4[k] = 6'(level3[2 * k]) + 6'(level3[2 * k + 1]);
+            quarter_sum = 8'(level4[0]) + 8'(level4[1]) + 8'(magnitude(in_codes[3 * (64 * q + 64 + shift) +: 3]));
+            magnitude_sum = magnitude_sum + {1'b0, quarter_sum, 1'b0};
         end
     end
 
@@ -276,6 +289,12 @@ module kr_adapt #(
         for (int b = 0; b < 8; b++) begin
             count_next[b] = sum_count[b] + (take ? 6'(word_count[b]) : 6'd0);
             ratios_next[b] = sum_ratios[b] + (take ? 15'(word_ratios[b]) : 15'sd0);
+
+            // bins 2 and 3 keep no ratio sum, and bins 4 and 5 count at most 32 signs
+            if (b == 2 || b == 3)
+                ratios_next[b] = '0;
+            else if (b == 4 || b == 5)
+                ratios_next[b] = 15'($signed(ratios_next[b][6:0]));
         end
 
     always_comb begin : products
