@@ -136,3 +136,4 @@ These failures were met on work that was built and run this round but is not in 
 - **Windows too narrow at slow.** At slow the comparator keeps so much of the previous sample that th_7's rising and falling crossings with 20 mV jumps lay 16 mV apart, and windows of ±6 mV and then ±10 mV moved by whole or half widths kept missing one side. A window that misses now moves by a quarter of its half width and grows by half, with four clocked runs at most.
 - **Clocked operating point in one mismatch sample.** In sample 15 the clocked run's operating point failed under KLU with the bias block named, while the static pass's had converged, and the sparse solver took the sample to 663 CPU s. The clocked run now tries a start from the static pass's operating point on every transistor terminal before the sparse solver. With the re-biased spine that start carried sample 6's clocked run, whose static pass had needed the sparse solver. KLU's own operating point of the bench at cold with the spine failed until the spine's re-bias nodes were started near 0.62 vcc.
 - **Nearer coefficient short of h1 with one adapting bit a quarter.** With four adapting bits a word, an adapting bin takes about two early updates a word while the phase is held, eight times fewer than with a stride of 4. The logic bench's nearer-coefficient case then ended 5.2 mV short of h1(p) in bin 2 after 300 words, against 5 mV (`signoff sim signoff/kresta.toml logic`, before commit 5510531). The case now runs 1,200 words a bin with the same 5 mV check, and every bin ends within 0.9 mV.
+- **Adaptation over size and 8 ns.** The first reduced kr_adapt took 19,896 cells and its bin update took 17.56 ns at the slow corner, because every term formed its own S_AVE product and was routed at full width into its bin, and the rounding, shift, addition and clamp into alpha sat in one cycle. The bins now keep sample codes, a count and reference ratios, and the products are formed once at the bin's turn, which takes four word stages before alpha (latency 6), with the S_AVE update over two words. kr_adapt now meets 8 ns unplaced at 11,485 cells (commit cdb7fd7), which is still over its budget.

@@ -7,7 +7,7 @@ The logic takes the 250 MHz outputs of the CMOS demultiplexers, makes 768-bit wo
 | kr_top | reset synchronisers, capture on clk_250, the last 2:1 to the word on clk_125, the other modules |
 | kr_phase | crossings and their phasor sums, CORDIC word mean, slope, PHI of each quarter, slip plan, slow averages |
 | kr_dfe | interpolation, DFE level of each quarter, speculative decisions, Kogge-Stone resolution, packing, eye measure |
-| kr_adapt | S_AVE, desired-waveform references, error sums, the eight coefficients, freeze and override |
+| kr_adapt | S_AVE, error sums by bin, the bin turn, the eight coefficients, eye measure, freeze and override |
 | kr_prbs | self-synchronising PRBS7 checker with error and bit counters and polarity |
 | kr_regs | APB3 registers |
 | kr_seq | bring-up states |
@@ -27,7 +27,7 @@ A word passes four registers on clk_125 after the word register.
 | 1 | kr_phase | crossings of the 259 samples (three kept from the word before), cosine and sine sums, crossing count |
 | 2 | kr_phase | CORDIC mean, slope, PHI of the four quarters, first slot of each quarter |
 | 3 | kr_dfe | decisions, resolution, packed decision bus and count, eye measure |
-| 4 | kr_adapt | error sums, S_AVE, coefficient accumulators |
+| 4 | kr_adapt | error sums by bin, magnitude sum, eye measure (the bin turn and the S_AVE update follow in stages of their own) |
 
 Each quarter is decided in 33 slots (bits n = 32q - 2 to 32q + 30). A slot that the slip plan leaves out carries the identity map through the prefix, so the resolution needs no shifting, and the packed bus is formed afterwards by a shift of 0 to 8 slots. The word carries 127 to 129 bits, and `decision_count` says how many.
 
@@ -37,15 +37,32 @@ A word moves on only when it is valid (enable set when it reached the word regis
 
 One bit position a quarter adapts, bit n = 32q + 16 of quarter q, so a word has four adapting bits. The position sits inside the quarter, so its neighbours n - 1 and n + 1 are decided in the same quarter whatever the slip, and no term is carried into the next word. kr_adapt takes it as the parameter ADAPT_POSITION (1 to 29) and the model as `adapt_position`.
 
-- Each adapting bit gives at most one early term (bin i, when d[n] differs from d[n-1]) and one late term (bin i + 4, when d[n+1] differs from d[n]), each e d[n-1] with e = (2^14 x - d[n-1] alpha[bin]) - d[n] D. The four quarters' terms are summed by bin into one word's terms.
-- S_AVE still averages |x| at the nearer sample over every bit of the word, because four bits a word cannot follow the nearer phase at 200 ppm.
-- The word's terms are added to eight running accumulators (25 bits, enough for eight words of four terms). Before each word that reads alpha, one bin takes its update in turn (bin 0, 1, .. 7, 0, ..). Its accumulator is rounded, shifted down by `mu_shift`, added to alpha and clamped, and is then cleared. The rounding, shift and clamp are built once and shared by the eight bins.
-- The accumulators take a word's terms in the cycle after its decisions, to keep the error terms and the coefficient update in separate register-to-register paths. With one word register between the stage that reads alpha and kr_adapt, L = 3: word k is decided with the terms of words up to k - 3. kr_adapt checks that LATENCY equals its DECISION_STAGES plus 2.
-- A freeze (CONTROL bit 1) holds alpha and S_AVE for every word that enters with it and clears the accumulators and the held terms, as the model does. An override loads alpha[0..7] and S_AVE from their registers and clears the same state. It must be given while no word is in flight. The bin turn is kept in both cases.
+Each adapting bit gives at most one early term (bin i, when d[n] differs from d[n-1]) and one late term (bin i + 4, when d[n+1] differs from d[n]). The term e d[n-1] = 2^14 d[n-1] x - alpha[bin] + s S_AVE r is not formed bit by bit. Here s is the sign of the reference (+1 for an early term, and -d[n] d[n-1] for a late one) and r the reference ratio. Each bin instead keeps three sums over its terms:
 
-The model copies this form exactly, including the order of the bins' turns and the clearing on a freeze or an override. At the same mu each bin takes about eight times fewer updates than with the earlier stride of 4, so a coefficient's time constant grows from about 64 to about 500 words at 200 ppm. With the phase held, an adapting bin takes about two early updates a word.
+| sum | per term | bins |
+|---|---|---|
+| codes | code of d[n-1] x (the sample code, or its complement when d[n-1] = -1) | all |
+| count | 1 | all |
+| ratios | s r in 1/256 | 0, 1, 6 and 7 (far reference), 4 and 5 as a count of signs |
 
-The eye measure moved from kr_dfe to kr_adapt, because the decision tables form no decision value. It counts the adapting bits whose |u - d[n-1] A| is under S_AVE/4, with A from the coefficients that decided the word and S_AVE as it stood before the word. kr_adapt reports it with the word, and the model gives it as `eye_count`.
+The near reference has r = 256 and the far one r = round(256 min(f, 64 - f) / max(f, 64 - f)). Bins 0 and 1 always take the far early reference and bins 6 and 7 the far late one. Bins 2 and 3 take S_AVE with s = +1 for every term, so they keep no ratio sum.
+
+At each word that reads alpha, one bin takes its turn (bin 0, 1, .. 7, 0, ..). Its sums are copied and cleared, and its update is formed from the copy:
+
+u = 2^14 (2 codes - 7 count) - count alpha + ((floor(S_AVE / 64) ratios + 2) >> 2)
+
+with alpha as it stood at the copy and S_AVE after the last word in the copy. alpha then takes round(u / 2^mu_shift) and is clamped to ±(2^17 - 1). The copy, the products, the update and its shift take one word each, so the update reaches alpha four words after the copy. Both products are unsigned, because the ratio sum and alpha enter them offset by half their range (2^15 and 2^17) and the offsets are taken off in the update. Each product is held as two partial products.
+
+- The copy holds exactly the words decided before the word that reads alpha, so L = 6: word k is decided with the terms of words up to k - 6. kr_adapt checks that LATENCY equals DECISION_STAGES plus 5. It supports one decision stage only, because with more the copy would depend on the gaps between words.
+- Against the first reduced form, the error of a term now uses alpha as it stood at the copy rather than the alpha that decided the word, and one S_AVE serves every term of a copy. A bin's alpha changes only at its own turn, and S_AVE moves by a fraction of a percent over the eight words of a copy.
+- S_AVE still averages |x| at the nearer sample over every bit of the word, because four bits a word cannot follow the nearer phase at 200 ppm. Its update takes two words: the word's magnitude sum is registered, its difference from count S_AVE is formed at the next word, and S_AVE takes the difference at the word after. A freeze or an override drops the steps in progress.
+- A freeze (CONTROL bit 1) holds alpha and S_AVE for every word that enters with it and clears the sums, the turn in progress and the S_AVE steps, as the model does. An override loads alpha[0..7] and S_AVE from their registers and clears the same state. It must be given while no word is in flight. The bin turn is kept in both cases.
+
+The model copies this form exactly, including the order of the turns, the four words from copy to alpha, the two-word S_AVE update and the clearing on a freeze or an override. At the same mu each bin takes about eight times fewer updates than with the earlier stride of 4, so a coefficient's time constant grows from about 64 to about 500 words at 200 ppm. With the phase held, an adapting bin takes about two early updates a word.
+
+The model bench (`signoff sim signoff/kresta.toml model --corner typical`, model, commit cdb7fd7) gave converge_us = 4.30 and ber_exponent = 30 with this form.
+
+The eye measure is formed in kr_adapt, because the decision tables form no decision value. It counts the adapting bits whose |u - d[n-1] A| is under S_AVE/4, with A from the coefficients that decided the word and S_AVE as it stood before the word. The comparison is narrow: the interpolation weight is taken to 1/4 of a sample ((f + 8) >> 4, 0 to 4), alpha to 1/16 of a unit (alpha >> 10), and the distance in 1/64 of a unit is compared with S_AVE >> 10. kr_adapt reports the count with the word, and the model gives it as `eye_count`.
 
 ## Bring-up
 
@@ -62,16 +79,16 @@ The sequencer steps once for each word that leaves kr_adapt. A word has signal w
 
 A window of ADAPT passes when every bin that took an update in the window took at least `min_updates`, no coefficient moved more than `step_limit` from its value at the start of the window, and the eye measure summed over the window is at most `eye_limit`. The trained mask in STATUS holds the bins that reached `min_updates`. A channel beyond reach settles its coefficients but not its eye, so it ends in ADAPT_FAIL.
 
-The per-bin checks are taken one bin a word, in turn. Each word compares one bin's update count with `min_updates` and its coefficient with the snapshot, and holds the verdict until the bin's next turn. A window's verdict is therefore up to seven words old for some bins, which is small against a window of hundreds of words. The window must be at least 8 words, so that every bin is checked in it. The update counters themselves still count every bin every word.
+The per-bin checks are taken one bin a word, in turn. One word takes the bin's update count and the step of its coefficient from the snapshot, and the next word compares them with `min_updates` and `step_limit` and holds the verdict until the bin's next turn. A window's verdict is therefore up to eight words old for some bins, which is small against a window of hundreds of words. The window must be at least 9 words, so that every bin is checked in it. The update counters count every bin every word and saturate at 255, and the snapshot keeps alpha to 1/256 of a unit (alpha >> 6). `min_updates` must therefore be at most 255, and `step_limit` is used in steps of 64.
 
-The defaults were rescaled for the four adapting bits a word, eight times fewer than before.
+The defaults were rescaled for the four adapting bits a word, eight times fewer than before. The figures below come from the model on commit cdb7fd7, fed the logic bench's link-model words and seeds, in 256-word windows from word 8.
 
 | register | default | reason |
 |---|---|---|
 | window | 256 words | At 50 ppm without jitter the phase crosses the four early bins once every 78 words and stays about 20 words in each, so a window must be well over 98 words to see every bin. 256 words leave room for the bin that the window starts in. |
-| min_updates | 8 | A visited bin takes about 80 to 200 updates in a window on the 14 dB channel, eight times fewer than with a stride of 4, so the earlier 64 was divided by 8. |
-| eye_limit | 8 | The window now holds 1,024 adapting bits instead of 8,192, so the limit was divided by 8. It keeps the same fraction (0.8%). The 30 dB channel counts 84 to 120 a window and the 14 dB channel 0 or 1 (model, 4,200 and 3,000 words). |
-| step_limit | 6144 (9.4 mV) | With about 500 words of time constant a coefficient still moves across a window while it settles and wanders by up to about 2,800 once settled. On the 14 dB channel the first window moved by 6,979 to 8,204 and the second by 4,638 to 5,043 at ±50 and ±200 ppm (model, seeds of the logic bench), so the limit rejects the first window and passes the second. |
+| min_updates | 8 | A visited bin takes 67 to 96 updates in a window on the 14 dB channel at ±50 and ±200 ppm, eight times fewer than with a stride of 4, so the earlier 64 was divided by 8. |
+| eye_limit | 8 | The window holds 1,024 adapting bits instead of 8,192, so the limit was divided by 8. It keeps the same fraction (0.8%). The 30 dB channel counts 79 to 115 a window (4,200 words) and the 14 dB channel 0 or 1 (1,000 and 1,600 words). |
+| step_limit | 6144 (9.4 mV) | With about 500 words of time constant a coefficient still moves across a window while it settles and wanders by up to about 3,400 once settled. On the 14 dB channel the first window moved by 6,839 to 8,100 and the second by 4,537 to 4,982 at ±50 and ±200 ppm, so the limit rejects the first window and passes the second. |
 
 ## PRBS checker
 
@@ -117,9 +134,9 @@ Alpha and S_AVE read the live values. A write goes to the override value, which 
 | 0x4C | ACQUIRE_TIMEOUT | rw | 15:0 words | 2048 |
 | 0x50 | ADAPT_TIMEOUT | rw | 15:0 words | 4096 |
 | 0x54 | CROSSING_LIMITS | rw | 8:0 floor, 24:16 ceiling, crossings a word | 24, 100 |
-| 0x58 | ADAPT_WINDOW | rw | 15:0 window (words), 31:16 min_updates | 256, 64 |
-| 0x5C | STEP_LIMIT | rw | 17:0 Q.14 | 2048 (3.1 mV) |
-| 0x60 | EYE_LIMIT | rw | 15:0 decisions a window | 64 |
+| 0x58 | ADAPT_WINDOW | rw | 15:0 window (words, at least 9), 31:16 min_updates (at most 255) | 256, 8 |
+| 0x5C | STEP_LIMIT | rw | 17:6 Q.14 in steps of 64 | 6144 (9.4 mV) |
+| 0x60 | EYE_LIMIT | rw | 15:0 adapting bits a window | 8 |
 | 0x64 | SLOW_CROSSINGS | r | 13:0 Q.4 crossings a word | |
 
 The slow phase is one CORDIC step a clock on a snapshot of the slow averages, so it lags by at most 16 words. It serves only this register.
@@ -144,7 +161,7 @@ The 30 dB case raises the front end's gain until its pulse peaks as high as the 
 
 The nearer-coefficient case runs 1,200 words a bin, because with the phase held an adapting bin takes about two early updates a word. After 300 words bin 2 was still 5.2 mV short of h1(p), and after 600 words every bin was within 1.9 mV (model, same words).
 
-We ran the bench with `signoff sim signoff/kresta.toml logic` (RTL, no corner, commit 5510531). It printed failures = 0 and unknown_outputs = 0 and took 105.5 CPU s, both simulator builds included. Every compared word agreed with the model: 20,132 words on Verilator and 32 on Icarus.
+We ran the bench with `signoff sim signoff/kresta.toml logic` (RTL, no corner, commit cdb7fd7). It printed failures = 0 and unknown_outputs = 0 and took 99.1 CPU s, both simulator builds included. Every compared word agreed with the model: 20,132 words on Verilator and 32 on Icarus.
 
 | case | result |
 |---|---|
@@ -154,9 +171,9 @@ We ran the bench with `signoff sim signoff/kresta.toml logic` (RTL, no corner, c
 | +50 ppm, -50 ppm | LOCKED at word 520 in both, all eight bins trained |
 | 10 us loss of signal | LOCKED before the gap, ACQUIRE first after it, LOCKED again at the end |
 | phase ramp | mean quarter step 3.20 of 1/128 UI, no bit errors |
-| nearer coefficient | alpha minus h1(p) from -0.6 to +0.9 mV over the four bins |
+| nearer coefficient | alpha minus h1(p) from -0.7 to +1.0 mV over the four bins |
 
-With the DFE's hypotheses swapped (fault `dfe_hypotheses_swapped`, run on a patched copy by the bench script, on the first form with a stride of 4), the bench counted 17,018 failed checks, in the 30 dB, idle, -50 ppm, loss-of-signal and nearer-coefficient cases. The ±200 ppm loops alone do not see that fault, because on this channel d+ and d- agree on every bit. A copy whose decision count has no reset makes the Icarus case report one unknown output (`tests/test_logic_bench.py`). With a 16-word adapt window and `min_updates` of 8 the logic locks at +50 ppm at word 1416 with bins 0, 3, 4 and 7 untrained (`tests/test_rtl.py`), so the ±50 ppm case can fail.
+With the DFE's hypotheses swapped (fault `dfe_hypotheses_swapped`, run on a patched copy by the bench script, on the first form with a stride of 4), the bench counted 17,018 failed checks, in the 30 dB, idle, -50 ppm, loss-of-signal and nearer-coefficient cases. The ±200 ppm loops alone do not see that fault, because on this channel d+ and d- agree on every bit. A copy whose decision count has no reset makes the Icarus case report one unknown output (`tests/test_logic_bench.py`). With a 16-word adapt window and `min_updates` of 8 the logic locks at +50 ppm at word 104 with bins 2, 3, 6 and 7 untrained (`tests/test_rtl.py`, commit cdb7fd7), so the ±50 ppm case can fail.
 
 ## Verilator decider
 
@@ -186,26 +203,31 @@ Meeting the budget needs a smaller form of these steps, copied into the model, a
 
 ### Adaptation and sequencer in the reduced form
 
-kr_adapt and kr_seq were synthesised alone with `yosys -p "read_slang --top MOD rtl/MOD.sv; synth -top MOD -flatten; abc -liberty sg13g2_stdcell_typ_1p20V_25C.lib; stat"` on commit 5510531. The count includes the flip-flops as generic cells. Four copies of kr_adapt with one part taken out each split its count.
+kr_adapt and kr_seq were synthesised alone with `yosys -p "read_slang --top MOD rtl/MOD.sv; synth -top MOD -flatten; abc -liberty sg13g2_stdcell_typ_1p20V_25C.lib; stat"` on commit cdb7fd7. The count includes the flip-flops. Copies of kr_adapt with one part taken out split its count.
 
 | module | cells | flip-flops |
 |---|---|---|
-| kr_adapt | 19,896 | 736 |
-| kr_seq | 2,007 | 366 |
+| kr_adapt | 11,485 | 838 |
+| kr_seq | 1,611 | 279 |
 
 | part of kr_adapt | cells |
 |---|---|
-| terms summed by bin, accumulators, bin update, registers | about 9,450 |
-| far references (four products of S_AVE and the ratio table) | 4,477 |
-| eye measure (four interpolated levels and comparisons) | 3,829 |
-| S_AVE sum over every bit | 2,142 |
+| bin sums, the turn's copy, products, update and shift, landing in alpha | 5,309 |
+| of which the S_AVE and ratio products | 1,052 |
+| of which the count and alpha products | 702 |
+| S_AVE magnitude sum over every bit | 2,525 |
+| eye measure | 1,624 |
+| the rest (alpha, the word report, the S_AVE update, quarter settings, update counts) | 2,027 |
 
-kr_adapt is far over the 3k that the plan gave it. The remainder was not split further. It holds the routing of each quarter's two terms into the bin that its phase selects, four conditional 22-bit additions a bin, which we expect to be its largest part.
+kr_adapt is still far over the 3,000 cells that the plan gave it, and about 9,500 cells over the share that the 30,000-cell budget leaves once kr_phase and kr_dfe are counted. The first reduced form took 19,896 cells (commit 5510531). The magnitude sum adds 128 two-bit values and the routing adds each quarter's terms into the bin that its phase selects. Neither shrinks without changing what S_AVE or the bins measure.
 
-For timing, each module was mapped the same way with `dfflibmap` added, and OpenSTA read the netlist with the slow library (1.08 V, 125 C), an 8 ns clock and `set_timing_derate` of 0.95 and 1.05. The netlist is unplaced, has no wire load and was mapped for area, so the figures are only a guide. Both miss 8 ns.
+For timing, each module was mapped the same way with `dfflibmap` and `abc` against the slow library (1.08 V, 125 C), once as above and once with `abc -constr`, which lets ABC buffer and size against a `sg13g2_buf_1` driver and a 10 fF load. OpenSTA read each netlist with an 8 ns clock and `set_timing_derate -early 0.95` and `-late 1.05` and reported the worst register-to-register path. The netlists are unplaced and have no wire load, so the figures are only a guide.
 
-| module | worst register-to-register path | slack |
+| module | worst slack, no buffering | worst slack, ABC buffering |
 |---|---|---|
-| kr_adapt | 17.56 ns, from the bin turn through the accumulator select, rounding shift, addition and clamp into alpha | -9.78 ns |
-| kr_seq | 10.70 ns, from the bin under check through the coefficient select, subtraction and comparison | -2.92 ns |
+| kr_adapt | +0.46 ns (S_AVE difference) | +0.78 ns |
+| kr_seq | -1.80 ns (window restart) | +3.47 ns |
 
+kr_seq misses without buffering only through the window restart, a single net from one gate to about 250 flip-flop enables. The first reduced form's kr_seq (commit 5510531) read -2.92 ns without buffering and +0.60 ns with it, so its 10.70 ns path was that net as well. The flow's repair step buffers such a net.
+
+The bin turn was given stages of its own to reach 8 ns: the copy, the partial products, the update and its shift each take a word, and the S_AVE update takes two words. Without them the update from the accumulator into alpha took 17.56 ns (commit 5510531).
