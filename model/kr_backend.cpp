@@ -112,12 +112,12 @@ struct Turn {
     int64_t value;
 };
 
-// A bin's update from its sums, with S_AVE taken to 1/256 of a unit.
+// A bin's update from its sums, with S_AVE taken to 1/64 of a unit.
 int64_t turn_value(const BinSums &sums, int32_t alpha, int32_t s_ave)
 {
     int64_t products = int64_t(2 * sums.codes - 7 * sums.count) << KR_COEF_FRAC;
     products -= int64_t(sums.count) * alpha;
-    products += (int64_t(s_ave >> 6) * sums.ratios + 2) >> 2;
+    products += int64_t(s_ave >> 8) * sums.ratios;
     return products;
 }
 
@@ -143,6 +143,7 @@ struct kr_state {
     bool difference_valid;
     int32_t update_bin;
     std::deque<Turn> turns;
+    int32_t eye_quarter;
 
     int64_t slow_x;
     int64_t slow_y;
@@ -210,6 +211,7 @@ void kr_reset(kr_state *state)
     clear_adaptation(state);
     state->turn_s_ave = 0;
     state->update_bin = 0;
+    state->eye_quarter = 0;
     state->slow_x = 0;
     state->slow_y = 0;
     state->slow_crossings = 0;
@@ -465,7 +467,10 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
             ++late_updates;
         }
 
-        // eye measure, |u - d[n-1] A| < S_AVE/4 with weights in 1/4 sample and alpha in 1/16 unit
+        // eye measure on one quarter a word, |u - d[n-1] A| < S_AVE/4 with weights in 1/4 sample and alpha
+        // in 1/16 unit
+        if ((bit.index >> 5) != state->eye_quarter)
+            continue;
         int32_t weight = (bit.f + 8) >> 4;
         int64_t u = (4 - weight) * x0 + weight * x1;
         int64_t level = (4 - weight) * int64_t(state->alpha[early_bin] >> 10) +
@@ -520,6 +525,8 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
     } else {
         clear_adaptation(state);
     }
+
+    state->eye_quarter = (state->eye_quarter + 1) & (KR_QUARTERS - 1);
 
     // SLOW AVERAGES
     state->slow_x += floor_div(sum_cos * 16 - state->slow_x, 16);

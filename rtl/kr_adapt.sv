@@ -82,11 +82,6 @@ module kr_adapt #(
             clamp_alpha = 18'(value);
     endfunction
 
-    // w v for a weight w of 0 to 4, by shifts, to keep the products narrow
-    function automatic logic signed [11:0] weighted(input logic signed [9:0] v, input logic [2:0] w);
-        weighted = (w[2] ? 12'(v) <<< 2 : 12'sd0) + (w[1] ? 12'(v) <<< 1 : 12'sd0) + (w[0] ? 12'(v) : 12'sd0);
-    endfunction
-
     // QUARTER SETTINGS
     logic [6:0] fraction [0:3];   // weight of the later sample, 1..64
     logic [1:0] offset [0:3];     // m0 = 2n + offset - 1
@@ -118,6 +113,7 @@ module kr_adapt #(
     logic [2:0]         word_count [0:7];
     logic signed [11:0] word_ratios [0:7];
     logic [2:0]         early_total, late_total, near_total;
+    logic [1:0]         eye_quarter;      // the quarter whose adapting bit the eye measure takes
 
     always_comb begin : error_terms
         logic [2:0]         code0, code1, signed_code0, signed_code1;
@@ -125,10 +121,16 @@ module kr_adapt #(
         logic [8:0]         ratio;
         logic [1:0]         bin;
         logic [2:0]         weight;
-        logic signed [8:0]  u;
         logic signed [7:0]  alpha_early, alpha_late;
-        logic signed [11:0] level;
+        logic signed [11:0] early_distance, late_distance, both;
         logic signed [12:0] distance;
+        logic [2:0]         eye_code0, eye_code1;
+        logic               eye_previous;
+        logic [6:0]         eye_fraction;
+        logic [1:0]         eye_bin;
+        logic [2:0]         quarter_code0 [0:3];
+        logic [2:0]         quarter_code1 [0:3];
+        logic [3:0]         quarter_previous;
 
         for (int b = 0; b < 8; b++) begin
             word_codes[b] = '0;
@@ -170,16 +172,33 @@ module kr_adapt #(
                 late_total = late_total + 3'd1;
             end
 
-            // eye measure, |u - d[n-1] A| < S_AVE/4 with weights in 1/4 sample and alpha in 1/16 unit
-            weight = 3'((fraction[q] + 7'd8) >> 4);
-            u = 9'(sample_value(code0) <<< 2) + 9'(weighted(10'(sample_value(code1) - sample_value(code0)), weight));
-            alpha_early = $signed(in_alpha[18 * bin + 10 +: 8]);
-            alpha_late = $signed(in_alpha[18 * (int'(bin) + 4) + 10 +: 8]);
-            level = (12'(alpha_early) <<< 2) + weighted(10'(alpha_late) - 10'(alpha_early), weight);
-            distance = (13'(u) <<< 4) - (previous ? 13'(level) : -13'(level));
-            if (distance < $signed({6'd0, s_ave[16:10]}) && distance > -$signed({6'd0, s_ave[16:10]}))
-                near_total = near_total + 3'd1;
+            quarter_code0[q] = code0;
+            quarter_code1[q] = code1;
+            quarter_previous[q] = previous;
         end
+        eye_code0 = quarter_code0[eye_quarter];
+        eye_code1 = quarter_code1[eye_quarter];
+        eye_previous = quarter_previous[eye_quarter];
+        eye_fraction = fraction[eye_quarter];
+        eye_bin = early_bin[eye_quarter];
+
+        // eye measure on one quarter a word, |u - d[n-1] A| < S_AVE/4 with weights in 1/4 sample and alpha in
+        // 1/16 unit, formed as (4 - w) early + w late to keep the adders few
+        weight = 3'((eye_fraction + 7'd8) >> 4);
+        alpha_early = $signed(in_alpha[18 * eye_bin + 10 +: 8]);
+        alpha_late = $signed(in_alpha[18 * (int'(eye_bin) + 4) + 10 +: 8]);
+        early_distance = (12'(sample_value(eye_code0)) <<< 4) + (eye_previous ? -12'(alpha_early) : 12'(alpha_early));
+        late_distance = (12'(sample_value(eye_code1)) <<< 4) + (eye_previous ? -12'(alpha_late) : 12'(alpha_late));
+        both = early_distance + late_distance;
+        case (weight)
+            3'd0: distance = 13'(early_distance) <<< 2;
+            3'd1: distance = (13'(early_distance) <<< 1) + 13'(both);
+            3'd2: distance = 13'(both) <<< 1;
+            3'd3: distance = (13'(late_distance) <<< 1) + 13'(both);
+            default: distance = 13'(late_distance) <<< 2;
+        endcase
+        if (distance < $signed({6'd0, s_ave[16:10]}) && distance > -$signed({6'd0, s_ave[16:10]}))
+            near_total = 3'd1;
     end
 
     // S_AVE STEP
@@ -187,7 +206,7 @@ module kr_adapt #(
     // difference from count times S_AVE and the update are one word apart, to keep them in separate paths.
     logic [9:0]         magnitude_sum;
     logic [9:0]         pending_sum;
-    logic [7:0]         pending_count;
+    logic               pending_long, pending_short;   // count of 129 or 127
     logic               sum_valid;
     logic signed [29:0] difference;
     logic               difference_valid;
@@ -231,9 +250,9 @@ module kr_adapt #(
 
         // count is 127, 128 or 129
         count_product = $signed(30'(s_ave) <<< 7);
-        if (pending_count == 8'd129)
+        if (pending_long)
             count_product = count_product + $signed(30'(s_ave));
-        else if (pending_count == 8'd127)
+        else if (pending_short)
             count_product = count_product - $signed(30'(s_ave));
         difference_next = ($signed(30'(pending_sum)) <<< 14) - count_product + (30'sd1 <<< (save_shift - 4'd1));
 
@@ -270,16 +289,16 @@ module kr_adapt #(
     logic [5:0]          count_next [0:7];
     logic signed [14:0]  ratios_next [0:7];
     logic [17:0]         turn_alpha;
-    logic [10:0]         turn_s_ave;          // S_AVE/64 after the last word in the copy
+    logic [8:0]          turn_s_ave;          // S_AVE/256 after the last word in the copy
     logic [2:0]          turn_bin, product_bin, value_bin, step_bin;
-    logic [18:0]         partial [0:1];       // S_AVE/64 times each byte of the offset ratio sum
+    logic [16:0]         partial [0:1];       // S_AVE/256 times each byte of the offset ratio sum
     logic [20:0]         alpha_partial [0:1]; // each three bits of the count times the offset alpha
     logic signed [25:0]  product_bias;
     logic signed [25:0]  value;
     logic signed [17:0]  value_alpha, step_alpha;
     logic signed [19:0]  step;
     logic signed [19:0]  step_next;
-    logic [18:0]         partial_next [0:1];
+    logic [16:0]         partial_next [0:1];
     logic [20:0]         alpha_next [0:1];
     logic signed [25:0]  bias_next;
     logic signed [25:0]  value_next;
@@ -312,18 +331,16 @@ module kr_adapt #(
         endcase
         ratio_offset = {~ratios[15], ratios[14:0]};
         for (int k = 0; k < 2; k++) begin
-            partial_next[k] = 19'(turn_s_ave * ratio_offset[8 * k +: 8]);
+            partial_next[k] = 17'(turn_s_ave * ratio_offset[8 * k +: 8]);
             alpha_next[k] = 21'(count[3 * k +: 3] * {~turn_alpha[17], turn_alpha[16:0]});
         end
         bias_next = (26'($signed({1'b0, codes, 1'b0}) - 26'(7 * count)) <<< 14)
-                    + 26'({count, 17'd0}) - 26'({turn_s_ave, 13'd0});
+                    + 26'({count, 17'd0}) - 26'({turn_s_ave, 15'd0});
     end
 
     always_comb begin : update_value
-        logic [27:0] total;
-        total = 28'({product_bias, 2'd0}) - 28'({alpha_partial[0], 2'd0}) - 28'({alpha_partial[1], 5'd0})
-                + 28'(partial[0]) + (28'(partial[1]) << 8) + 28'd2;
-        value_next = $signed(total[27:2]);
+        value_next = product_bias - 26'(alpha_partial[0]) - (26'(alpha_partial[1]) << 3) + 26'(partial[0])
+                     + (26'(partial[1]) << 8);
     end
 
     // alpha + round(value / 2^mu_shift) is formed as alpha + (step + 1) / 2 with step = value / 2^(mu_shift - 1),
@@ -358,7 +375,8 @@ module kr_adapt #(
             alpha <= '0;
             s_ave <= 17'(4 << 14);
             pending_sum <= '0;
-            pending_count <= '0;
+            pending_long <= 1'b0;
+            pending_short <= 1'b0;
             sum_valid <= 1'b0;
             difference <= '0;
             difference_valid <= 1'b0;
@@ -447,7 +465,7 @@ module kr_adapt #(
                     turn_ratios <= ratios_next[update_bin];
                     word_turn_codes <= take ? word_codes[update_bin] : '0;
                     turn_alpha <= alpha[18 * update_bin +: 18];
-                    turn_s_ave <= take ? s_ave_next[16:6] : s_ave[16:6];
+                    turn_s_ave <= take ? s_ave_next[16:8] : s_ave[16:8];
                     turn_bin <= update_bin;
                     update_bin <= update_bin + 3'd1;
                     for (int k = 0; k < 2; k++) begin
@@ -470,7 +488,8 @@ module kr_adapt #(
                 difference <= difference_next;
                 difference_valid <= sum_valid;
                 pending_sum <= magnitude_sum;
-                pending_count <= in_count;
+                pending_long <= in_count == 8'd129;
+                pending_short <= in_count == 8'd127;
                 sum_valid <= 1'b1;
             end else if (in_valid) begin
                 sum_valid <= 1'b0;
@@ -489,9 +508,11 @@ module kr_adapt #(
             late_updates <= '0;
             bin_updates <= '0;
             eye_count <= '0;
+            eye_quarter <= '0;
         end else begin
             out_valid <= in_valid;
             if (in_valid) begin
+                eye_quarter <= eye_quarter + 2'd1;
                 out_alpha <= alpha;
                 out_s_ave <= in_freeze ? s_ave : s_ave_next;
                 early_updates <= 6'(early_total);

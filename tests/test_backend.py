@@ -409,7 +409,7 @@ class Reference:
         b = self.update_bin
         codes, count, ratios = self.accumulator[b]
         value = (((2 * codes - 7 * count) << 14) - count * self.alpha[b] +
-                 (((self.turn_s_ave >> 6) * ratios + 2) >> 2))
+                 (self.turn_s_ave >> 8) * ratios)
         self.turns.append((b, value))
         self.accumulator[b] = [0, 0, 0]
         self.update_bin = (b + 1) % 8
