@@ -49,9 +49,9 @@ The near reference has r = 256 and the far one r = round(256 min(f, 64 - f) / ma
 
 At each word that reads alpha, one bin takes its turn (bin 0, 1, .. 7, 0, ..). Its sums are copied and cleared, and its update is formed from the copy:
 
-u = 2^14 (2 codes - 7 count) - count alpha + ((floor(S_AVE / 64) ratios + 2) >> 2)
+u = 2^14 (2 codes - 7 count) - count alpha + floor(S_AVE / 256) ratios
 
-with alpha as it stood at the copy and S_AVE after the last word in the copy. alpha then takes round(u / 2^mu_shift) and is clamped to ±(2^17 - 1). The copy, the products, the update and its shift take one word each, so the update reaches alpha four words after the copy. Both products are unsigned, because the ratio sum and alpha enter them offset by half their range (2^15 and 2^17) and the offsets are taken off in the update. Each product is held as two partial products.
+with alpha as it stood at the copy and S_AVE, taken to 1/64 of a unit, after the last word in the copy. alpha then takes round(u / 2^mu_shift) and is clamped to ±(2^17 - 1). The copy, the products, the update and its shift take one word each, so the update reaches alpha four words after the copy. Both products are unsigned, because the ratio sum and alpha enter them offset by half their range (2^15 and 2^17) and the offsets are taken off in the update. Each product is held as two partial products.
 
 - The copy holds exactly the words decided before the word that reads alpha, so L = 6: word k is decided with the terms of words up to k - 6. kr_adapt checks that LATENCY equals DECISION_STAGES plus 5. It supports one decision stage only, because with more the copy would depend on the gaps between words.
 - Against the first reduced form, the error of a term now uses alpha as it stood at the copy rather than the alpha that decided the word, and one S_AVE serves every term of a copy. A bin's alpha changes only at its own turn, and S_AVE moves by a fraction of a percent over the eight words of a copy.
@@ -60,9 +60,9 @@ with alpha as it stood at the copy and S_AVE after the last word in the copy. al
 
 The model copies this form exactly, including the order of the turns, the four words from copy to alpha, the two-word S_AVE update and the clearing on a freeze or an override. At the same mu each bin takes about eight times fewer updates than with the earlier stride of 4, so a coefficient's time constant grows from about 64 to about 500 words at 200 ppm. With the phase held, an adapting bin takes about two early updates a word.
 
-The model bench (`signoff sim signoff/kresta.toml model --corner typical`, model, commit cdb7fd7) gave converge_us = 4.30 and ber_exponent = 30 with this form.
+The model bench (`signoff sim signoff/kresta.toml model --corner typical`, model, commit fff69f8) gave converge_us = 4.30 and ber_exponent = 30 with this form.
 
-The eye measure is formed in kr_adapt, because the decision tables form no decision value. It counts the adapting bits whose |u - d[n-1] A| is under S_AVE/4, with A from the coefficients that decided the word and S_AVE as it stood before the word. The comparison is narrow: the interpolation weight is taken to 1/4 of a sample ((f + 8) >> 4, 0 to 4), alpha to 1/16 of a unit (alpha >> 10), and the distance in 1/64 of a unit is compared with S_AVE >> 10. kr_adapt reports the count with the word, and the model gives it as `eye_count`.
+The eye measure is formed in kr_adapt, because the decision tables form no decision value. It takes the adapting bit of one quarter a word, quarters 0, 1, 2 and 3 in turn over the words that reach kr_adapt from reset, and counts it when |u - d[n-1] A| is under S_AVE/4. A comes from the coefficients that decided the word and S_AVE as it stood before the word. The comparison is narrow: the interpolation weight w is taken to 1/4 of a sample ((f + 8) >> 4, 0 to 4) and alpha to 1/16 of a unit (alpha >> 10). The distance (4 - w)(16 x0 - d[n-1] a_early) + w (16 x1 - d[n-1] a_late), in 1/64 of a unit, is compared with S_AVE >> 10. kr_adapt reports the count (0 or 1) with the word, and the model gives it as `eye_count`.
 
 ## Bring-up
 
@@ -81,14 +81,14 @@ A window of ADAPT passes when every bin that took an update in the window took a
 
 The per-bin checks are taken one bin a word, in turn. One word takes the bin's update count and the step of its coefficient from the snapshot, and the next word compares them with `min_updates` and `step_limit` and holds the verdict until the bin's next turn. A window's verdict is therefore up to eight words old for some bins, which is small against a window of hundreds of words. The window must be at least 9 words, so that every bin is checked in it. The update counters count every bin every word and saturate at 255, and the snapshot keeps alpha to 1/256 of a unit (alpha >> 6). `min_updates` must therefore be at most 255, and `step_limit` is used in steps of 64.
 
-The defaults were rescaled for the four adapting bits a word, eight times fewer than before. The figures below come from the model on commit cdb7fd7, fed the logic bench's link-model words and seeds, in 256-word windows from word 8.
+The defaults were rescaled for the four adapting bits a word, eight times fewer than before, and the eye measure's one bit a word. The figures below come from the model on commit fff69f8, fed the logic bench's link-model words and seeds, in 256-word windows from word 8.
 
 | register | default | reason |
 |---|---|---|
 | window | 256 words | At 50 ppm without jitter the phase crosses the four early bins once every 78 words and stays about 20 words in each, so a window must be well over 98 words to see every bin. 256 words leave room for the bin that the window starts in. |
 | min_updates | 8 | A visited bin takes 67 to 96 updates in a window on the 14 dB channel at ±50 and ±200 ppm, eight times fewer than with a stride of 4, so the earlier 64 was divided by 8. |
-| eye_limit | 8 | The window holds 1,024 adapting bits instead of 8,192, so the limit was divided by 8. It keeps the same fraction (0.8%). The 30 dB channel counts 79 to 115 a window (4,200 words) and the 14 dB channel 0 or 1 (1,000 and 1,600 words). |
-| step_limit | 6144 (9.4 mV) | With about 500 words of time constant a coefficient still moves across a window while it settles and wanders by up to about 3,400 once settled. On the 14 dB channel the first window moved by 6,839 to 8,100 and the second by 4,537 to 4,982 at ±50 and ±200 ppm, so the limit rejects the first window and passes the second. |
+| eye_limit | 8 | The eye measure takes 256 bits a window. The 30 dB channel counts 20 to 33 a window (4,200 words) and the 14 dB channel 0 or 1 (1,000 and 1,600 words), so 8 separates them with room on both sides. |
+| step_limit | 6144 (9.4 mV) | With about 500 words of time constant a coefficient still moves across a window while it settles and wanders by up to about 3,400 once settled. On the 14 dB channel the first window moved by 6,803 to 8,061 and the second by 4,511 to 4,980 at ±50 and ±200 ppm, so the limit rejects the first window and passes the second. |
 
 ## PRBS checker
 
@@ -161,7 +161,7 @@ The 30 dB case raises the front end's gain until its pulse peaks as high as the 
 
 The nearer-coefficient case runs 1,200 words a bin, because with the phase held an adapting bin takes about two early updates a word. After 300 words bin 2 was still 5.2 mV short of h1(p), and after 600 words every bin was within 1.9 mV (model, same words).
 
-We ran the bench with `signoff sim signoff/kresta.toml logic` (RTL, no corner, commit cdb7fd7). It printed failures = 0 and unknown_outputs = 0 and took 99.1 CPU s, both simulator builds included. Every compared word agreed with the model: 20,132 words on Verilator and 32 on Icarus.
+We ran the bench with `signoff sim signoff/kresta.toml logic` (RTL, no corner, commit fff69f8). It printed failures = 0 and unknown_outputs = 0 and took 121 CPU s, both simulator builds included. Every compared word agreed with the model: 20,132 words on Verilator and 32 on Icarus.
 
 | case | result |
 |---|---|
@@ -171,9 +171,9 @@ We ran the bench with `signoff sim signoff/kresta.toml logic` (RTL, no corner, c
 | +50 ppm, -50 ppm | LOCKED at word 520 in both, all eight bins trained |
 | 10 us loss of signal | LOCKED before the gap, ACQUIRE first after it, LOCKED again at the end |
 | phase ramp | mean quarter step 3.20 of 1/128 UI, no bit errors |
-| nearer coefficient | alpha minus h1(p) from -0.7 to +1.0 mV over the four bins |
+| nearer coefficient | alpha minus h1(p) from -0.9 to +0.8 mV over the four bins |
 
-With the DFE's hypotheses swapped (fault `dfe_hypotheses_swapped`, run on a patched copy by the bench script, on the first form with a stride of 4), the bench counted 17,018 failed checks, in the 30 dB, idle, -50 ppm, loss-of-signal and nearer-coefficient cases. The ±200 ppm loops alone do not see that fault, because on this channel d+ and d- agree on every bit. A copy whose decision count has no reset makes the Icarus case report one unknown output (`tests/test_logic_bench.py`). With a 16-word adapt window and `min_updates` of 8 the logic locks at +50 ppm at word 104 with bins 2, 3, 6 and 7 untrained (`tests/test_rtl.py`, commit cdb7fd7), so the ±50 ppm case can fail.
+With the DFE's hypotheses swapped (fault `dfe_hypotheses_swapped`, run on a patched copy by the bench script, on the first form with a stride of 4), the bench counted 17,018 failed checks, in the 30 dB, idle, -50 ppm, loss-of-signal and nearer-coefficient cases. The ±200 ppm loops alone do not see that fault, because on this channel d+ and d- agree on every bit. A copy whose decision count has no reset makes the Icarus case report one unknown output (`tests/test_logic_bench.py`). With a 16-word adapt window and `min_updates` of 8 the logic locks at +50 ppm at word 104 with bins 2, 3, 6 and 7 untrained (`tests/test_rtl.py`, commit fff69f8), so the ±50 ppm case can fail.
 
 ## Verilator decider
 
@@ -203,29 +203,29 @@ Meeting the budget needs a smaller form of these steps, copied into the model, a
 
 ### Adaptation and sequencer in the reduced form
 
-kr_adapt and kr_seq were synthesised alone with `yosys -p "read_slang --top MOD rtl/MOD.sv; synth -top MOD -flatten; abc -liberty sg13g2_stdcell_typ_1p20V_25C.lib; stat"` on commit cdb7fd7. The count includes the flip-flops. Copies of kr_adapt with one part taken out split its count.
+kr_adapt and kr_seq were synthesised alone with `yosys -p "read_slang --top MOD rtl/MOD.sv; synth -top MOD -flatten; abc -liberty sg13g2_stdcell_typ_1p20V_25C.lib; stat"`, kr_adapt on commit fff69f8 and kr_seq on commit c4a30ec (unchanged since). The count includes the flip-flops. Copies of kr_adapt with one part taken out split its count.
 
 | module | cells | flip-flops |
 |---|---|---|
-| kr_adapt | 11,485 | 838 |
+| kr_adapt | 9,995 | 827 |
 | kr_seq | 1,611 | 279 |
 
 | part of kr_adapt | cells |
 |---|---|
-| bin sums, the turn's copy, products, update and shift, landing in alpha | 5,309 |
-| of which the S_AVE and ratio products | 1,052 |
-| of which the count and alpha products | 702 |
-| S_AVE magnitude sum over every bit | 2,525 |
-| eye measure | 1,624 |
-| the rest (alpha, the word report, the S_AVE update, quarter settings, update counts) | 2,027 |
+| bin sums, the turn's copy, products, update and shift, landing in alpha | 5,121 |
+| of which the S_AVE and ratio products | 774 |
+| of which the count and alpha products | 700 |
+| S_AVE magnitude sum over every bit | 2,507 |
+| eye measure | 294 |
+| the rest (alpha, the word report, the S_AVE update, quarter settings, update counts) | 2,073 |
 
-kr_adapt is still far over the 3,000 cells that the plan gave it, and about 9,500 cells over the share that the 30,000-cell budget leaves once kr_phase and kr_dfe are counted. The first reduced form took 19,896 cells (commit 5510531). The magnitude sum adds 128 two-bit values and the routing adds each quarter's terms into the bin that its phase selects. Neither shrinks without changing what S_AVE or the bins measure.
+kr_adapt is still far over the 3,000 cells that the plan gave it, and about 6,000 cells over the share that the 30,000-cell budget leaves once kr_phase and kr_dfe are counted. The first reduced form took 19,896 cells (commit 5510531). The magnitude sum adds 128 two-bit values, and the bin sums route each quarter's terms into the bin that its phase selects. Neither shrinks much without changing what S_AVE or the bins measure.
 
 For timing, each module was mapped the same way with `dfflibmap` and `abc` against the slow library (1.08 V, 125 C), once as above and once with `abc -constr`, which lets ABC buffer and size against a `sg13g2_buf_1` driver and a 10 fF load. OpenSTA read each netlist with an 8 ns clock and `set_timing_derate -early 0.95` and `-late 1.05` and reported the worst register-to-register path. The netlists are unplaced and have no wire load, so the figures are only a guide.
 
 | module | worst slack, no buffering | worst slack, ABC buffering |
 |---|---|---|
-| kr_adapt | +0.46 ns (S_AVE difference) | +0.78 ns |
+| kr_adapt | +0.31 ns (eye measure) | +0.69 ns |
 | kr_seq | -1.80 ns (window restart) | +3.47 ns |
 
 kr_seq misses without buffering only through the window restart, a single net from one gate to about 250 flip-flop enables. The first reduced form's kr_seq (commit 5510531) read -2.92 ns without buffering and +0.60 ns with it, so its 10.70 ns path was that net as well. The flow's repair step buffers such a net.
