@@ -34,7 +34,7 @@ module kr_adapt #(
     output logic [5:0]         early_updates,
     output logic [5:0]         late_updates,
     output logic [47:0]        bin_updates,     // updates of bin b in bits 6b+5..6b
-    output logic [5:0]         eye_count        // adapting bits within S_AVE/4 of their threshold
+    output logic [5:0]         eye_count        // 1 when the eye measure's bit is within S_AVE/4 of its threshold
 );
 
     localparam int SLOT = ADAPT_POSITION + 2;   // slot 33q + j holds bit 32q + j - 2
@@ -279,9 +279,10 @@ module kr_adapt #(
     assign take = in_valid && !in_freeze;
 
     // TURN PIPELINE
-    // The copy, its products, its update and the update's shift take one word each, and the update reaches
-    // alpha at the fifth word. The signed factors enter the products offset by half their range and the offsets are taken off
-    // in the update, so the products are unsigned. Each product is kept as two partial products.
+    // The copy, its products, its update and the update's shift take one word each, so the update reaches alpha
+    // four words after the copy. The signed factors enter the products offset by half their range and the
+    // offsets are taken off in the update, so the products are unsigned. Each product is kept as two partial
+    // products.
     logic [7:0]          turn_codes;
     logic [5:0]          turn_count;
     logic signed [14:0]  turn_ratios;

@@ -20,7 +20,7 @@ module kr_seq (
     input  logic [15:0]  window,            // words
     input  logic [15:0]  min_updates,       // a bin, in a window
     input  logic [17:0]  step_limit,        // Q.14
-    input  logic [15:0]  eye_limit,         // inside decisions, in a window
+    input  logic [15:0]  eye_limit,         // eye measure bits, in a window
 
     output logic [2:0]   state,
     output logic [7:0]   trained            // bins with min_updates in the last window
