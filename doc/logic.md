@@ -54,7 +54,7 @@ u = 2^14 (2 codes - 7 count) - count alpha + floor(S_AVE / 256) ratios
 with alpha as it stood at the copy and S_AVE, taken to 1/64 of a unit, after the last word in the copy. alpha then takes round(u / 2^mu_shift) and is clamped to ±(2^17 - 1). The copy, the products, the update and its shift take one word each, so the update reaches alpha four words after the copy. Both products are unsigned, because the ratio sum and alpha enter them offset by half their range (2^15 and 2^17) and the offsets are taken off in the update. Each product is held as two partial products.
 
 - The copy holds exactly the words decided before the word that reads alpha, so L = 6: word k is decided with the terms of words up to k - 6. kr_adapt checks that LATENCY equals DECISION_STAGES plus 5. It supports one decision stage only, because with more the copy would depend on the gaps between words.
-- Against the first reduced form, the error of a term now uses alpha as it stood at the copy rather than the alpha that decided the word, and one S_AVE serves every term of a copy. A bin's alpha changes only at its own turn, and S_AVE moves by a fraction of a percent over the eight words of a copy.
+- Against the first reduced form, the error of a term now uses alpha as it stood at the copy rather than the alpha that decided the word, and one S_AVE serves every term of a copy. A bin's alpha changes only at its own turn, and S_AVE is a slow average of the signal.
 - S_AVE still averages |x| at the nearer sample over every bit of the word, because four bits a word cannot follow the nearer phase at 200 ppm. Its update takes two words: the word's magnitude sum is registered, its difference from count S_AVE is formed at the next word, and S_AVE takes the difference at the word after. A freeze or an override drops the steps in progress.
 - A freeze (CONTROL bit 1) holds alpha and S_AVE for every word that enters with it and clears the sums, the turn in progress and the S_AVE steps, as the model does. An override loads alpha[0..7] and S_AVE from their registers and clears the same state. It must be given while no word is in flight. The bin turn is kept in both cases.
 
