@@ -1,7 +1,5 @@
 // Speculative one-tap DFE from per-quarter decision tables, resolved across the word by a parallel prefix.
-module kr_dfe #(
-    parameter int EYE_SLOT = 18           // slot of each quarter that the eye measure reads
-) (
+module kr_dfe (
     input  logic               clk,
     input  logic               rst_n,
 
@@ -12,7 +10,6 @@ module kr_dfe #(
     input  logic [7:0]         in_first,
     input  logic [8:0]         in_crossings,
     input  logic [143:0]       alpha,           // bin b in bits 18b+17..18b, Q.14
-    input  logic [16:0]        s_ave,           // Q.14, only for the eye measure
 
     output logic               out_valid,
     output logic               out_freeze,
@@ -26,15 +23,10 @@ module kr_dfe #(
     output logic               next_valid,      // a word waits between the two stages
     output logic [143:0]       next_alpha,      // coefficients that word read
     output logic [128:0]       decision,        // packed, bit k is the word's k-th decision
-    output logic [7:0]         decision_count,
-    output logic [5:0]         eye_count        // eye slots within S_AVE/4 of their threshold
+    output logic [7:0]         decision_count
 );
 
     localparam int SLOTS = 132;
-
-    function automatic logic signed [4:0] sample_value(input logic [2:0] code);
-        sample_value = $signed({~code[2], ~code[2], code[1:0], 1'b1});
-    endfunction
 
     // samples m0 and m0 + 1 of slot j, with m0 = 2n + step; the one unused case of base -1 reads sample 0
     function automatic logic [2:0] pick(input logic [776:0] codes, input int base, input logic [1:0] step);
@@ -47,14 +39,12 @@ module kr_dfe #(
 
     // STAGE 1 TABLES
     logic [1:0]         offset [0:3];
-    logic [6:0]         fraction [0:3];
-    logic signed [10:0] above [0:3];
     logic [31:0]        plus_row [0:3];
 
     for (genvar q = 0; q < 4; q++) begin : builders
         kr_dfe_table table_builder (
             .phi(in_phi[7 * q +: 7]), .alpha,
-            .offset(offset[q]), .fraction(fraction[q]), .above(above[q]), .plus_row(plus_row[q]));
+            .offset(offset[q]), .plus_row(plus_row[q]));
     end
 
     logic               valid_1, freeze_1;
@@ -63,10 +53,7 @@ module kr_dfe #(
     logic [7:0]         first_1;
     logic [8:0]         crossings_1;
     logic [143:0]       alpha_1;
-    logic [6:0]         margin_1;            // S_AVE/4 in steps of u
     logic [1:0]         offset_1 [0:3];
-    logic [6:0]         fraction_1 [0:3];
-    logic signed [10:0] above_1 [0:3];
     logic [31:0]        plus_1 [0:3];
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -78,11 +65,8 @@ module kr_dfe #(
             first_1 <= '0;
             crossings_1 <= '0;
             alpha_1 <= '0;
-            margin_1 <= '0;
             for (int q = 0; q < 4; q++) begin
                 offset_1[q] <= '0;
-                fraction_1[q] <= '0;
-                above_1[q] <= '0;
                 plus_1[q] <= '0;
             end
         end else begin
@@ -94,11 +78,8 @@ module kr_dfe #(
                 first_1 <= in_first;
                 crossings_1 <= in_crossings;
                 alpha_1 <= alpha;
-                margin_1 <= s_ave[16:10];
                 for (int q = 0; q < 4; q++) begin
                     offset_1[q] <= offset[q];
-                    fraction_1[q] <= fraction[q];
-                    above_1[q] <= above[q];
                     plus_1[q] <= plus_row[q];
                 end
             end
@@ -192,24 +173,6 @@ module kr_dfe #(
         count = 8'(SLOTS) - {4'd0, shift[3]};
     end
 
-    // EYE MEASURE
-    // Only the eye slot of each quarter forms its sample u, so the count is of four bits a word.
-    logic [5:0] near_threshold;
-
-    always_comb begin : eye_measure
-        logic signed [4:0]  early, late;
-        logic signed [11:0] u, distance;
-        near_threshold = '0;
-        for (int q = 0; q < 4; q++) begin
-            early = sample_value(pick(codes_1, 64 * q - 1 + 2 * EYE_SLOT, offset_1[q]));
-            late = sample_value(pick(codes_1, 64 * q + 2 * EYE_SLOT, offset_1[q]));
-            u = (12'(early) <<< 6) + 12'((late - early) * $signed({1'b0, fraction_1[q]}));
-            distance = resolved[33 * q + EYE_SLOT - 1] ? u - 12'(above_1[q]) : u + 12'(above_1[q]);
-            if (distance < $signed({5'd0, margin_1}) && -distance < $signed({5'd0, margin_1}))
-                near_threshold = near_threshold + 6'd1;
-        end
-    end
-
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             carry <= 1'b1;
@@ -224,7 +187,6 @@ module kr_dfe #(
             out_crossings <= '0;
             decision <= '0;
             decision_count <= '0;
-            eye_count <= '0;
         end else begin
             out_valid <= valid_1;
             if (valid_1) begin
@@ -239,7 +201,6 @@ module kr_dfe #(
                 out_crossings <= crossings_1;
                 decision <= packed_bits;
                 decision_count <= count;
-                eye_count <= near_threshold;
             end
         end
     end
@@ -252,14 +213,14 @@ module kr_dfe_table (
     input  logic [143:0] alpha,
 
     output logic [1:0]   offset,            // m0 = 2n + offset
-    output logic [6:0]   fraction,          // weight of the later sample, 1..64
-    output logic signed [10:0] above,       // lowest u that decides +1 after a +1
     output logic [31:0]  plus_row           // bound of early code c in bits 4c+3..4c, 0..8
 );
 
+    logic [6:0]         fraction;        // weight of the later sample, 1..64
     logic [6:0]         lead;
     logic [1:0]         early_bin;
     logic signed [25:0] level;
+    logic signed [10:0] above;           // lowest u that decides +1 after a +1
 
     always_comb begin : quarter_settings
         logic signed [18:0] alpha_early, alpha_late;

@@ -150,3 +150,6 @@ These failures were met on work that was built and run this round but is not in 
 - **Half the crossing pairs.** Taking crossings only from pairs m = 0 and 1 mod 4 moved the word mean by 20 to 40 of 1/1024 UI from the mean of all pairs, which doubled the slope noise. The logic bench (commit 1478430 with the report fix of bd2ec20) failed the phase ramp, with quarter steps from 0 to 8 against 1 to 6, and the -200 ppm lock, with coefficient steps of 2,266 and 3,046 against the step limit of 2,048 in a window. Every pair is used again, with tau held to 4 bits as the one crossing cut.
 - **Cell budget not met.** The reduced kr_phase and kr_dfe alone count about 33,000 kit cells against 30,000 for the whole logic. Not fixed. The code registers of six stages, the crossing sums and the decision slots set the size (see the logic note).
 - **Priming words at the clock edge, not the aperture.** The lane first made its priming words with the samples at the clock edges, while the comparators sample 14.9 ps earlier at typical. The primed phase then lay about 0.25 UI from the lane's own, so the first counted word took a slope of about 0.3 UI a word, and the lane bench (typical, commit 8a6cd1b) read an inner eye of 91.55 mV against the AMI model's 114.37 mV (24.92%). The priming words now sample at the aperture, as the AMI model does. Decided again offline on that run's saved codes, this gives PHI 82 83 84 85 against the model's 80 80 81 81 and an inner eye of 111.68 mV, the same as without priming. The lane bench has not been rerun with this change.
+- **Nearer coefficient short of h1 with one adapting bit a quarter.** With four adapting bits a word, an adapting bin takes about two early updates a word while the phase is held, eight times fewer than with a stride of 4. The logic bench's nearer-coefficient case then ended 5.2 mV short of h1(p) in bin 2 after 300 words, against 5 mV (`signoff sim signoff/kresta.toml logic`, before commit 5510531). The case now runs 1,200 words a bin with the same 5 mV check, and every bin ends within 0.9 mV.
+- **Adaptation over size and 8 ns.** The first reduced kr_adapt took 19,896 cells and its bin update took 17.56 ns at the slow corner, because every term formed its own S_AVE product and was routed at full width into its bin, and the rounding, shift, addition and clamp into alpha sat in one cycle. The bins now keep sample codes, a count and reference ratios, and the products are formed once at the bin's turn, which takes four word stages before alpha (latency 6), with the S_AVE update over two words. kr_adapt now meets 8 ns unplaced at 11,485 cells (commit cdb7fd7), which is still over its budget.
+- **Adaptation copy behind two decision stages.** kr_adapt copied a bin's sums with the word that arrived at the same clock, which holds exactly the words up to k - 2 only while the words come back to back. After a pause of two or more clocks, word k - 1 had already arrived when word k read alpha, so its terms went into the copy one turn early, while the model keeps them for the bin's next turn. A logic bench case with enable switched off for two to five clocks after five of 240 words counted 198 failed checks from word 57 on. kr_adapt now counts the words between the table stage and itself and holds the latest word's terms of the bin in turn apart until the next word reads alpha, and the same case passes. A freeze or an override also drops the terms of words still in the decision stages, as the model clears the words it has not yet taken.

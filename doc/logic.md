@@ -5,9 +5,9 @@ The logic takes the 250 MHz outputs of the CMOS demultiplexers, makes 768-bit wo
 | module | function |
 |---|---|
 | kr_top | reset synchronisers, capture on clk_250, the last 2:1 to the word on clk_125, the other modules |
-| kr_phase | crossing sums, linear word mean, slope, PHI of each quarter, slip plan, slow averages |
-| kr_dfe | decision tables of each quarter, speculative decisions, Sklansky resolution, packing, eye measure |
-| kr_adapt | S_AVE, desired-waveform references, error sums, the eight coefficients, freeze and override |
+| kr_phase | crossing sums, linear word mean, slope, PHI of each quarter, slip plan, slow average |
+| kr_dfe | decision tables of each quarter, speculative decisions, Sklansky resolution, packing |
+| kr_adapt | S_AVE, error sums by bin, the bin turn, the eight coefficients, eye measure, freeze and override |
 | kr_prbs | self-synchronising PRBS7 checker with error and bit counters and polarity |
 | kr_regs | APB3 registers |
 | kr_seq | bring-up states |
@@ -28,12 +28,12 @@ A word passes six registers on clk_125 after the word register.
 | 2 | kr_phase | division by the reciprocal table, word mean, slope |
 | 3 | kr_phase | PHI of the four quarters, first slot of each quarter |
 | 4 | kr_dfe | bin, fraction, DFE level and decision table of each quarter |
-| 5 | kr_dfe | speculative decisions, resolution, packed decision bus and count, eye measure |
-| 6 | kr_adapt | error sums, S_AVE, coefficient accumulators |
+| 5 | kr_dfe | speculative decisions, resolution, packed decision bus and count |
+| 6 | kr_adapt | error sums by bin, magnitude sum, eye measure (the bin turn and the S_AVE update follow in stages of their own) |
 
 Each quarter is decided in 33 slots (bits n = 32q - 2 to 32q + 30). A slot that the slip plan leaves out carries the identity map through the prefix, so the resolution needs no shifting, and the packed bus is formed afterwards by a shift of 0 to 8 slots. The word carries 127 to 129 bits, and `decision_count` says how many.
 
-A word moves on only when it is valid (enable set when it reached the word register). The phase and decision stages give the same results whether or not words arrive back to back.
+A word moves on only when it is valid (enable set when it reached the word register). Every stage, the adaptation included, gives the same results whether or not words arrive back to back.
 
 ## Phase
 
@@ -60,22 +60,43 @@ Stage 4 builds one table for each quarter. With f the quarter's fraction and A =
 
 d- is read from the same table mirrored: d-(c0, c1) is the inverse of d+(7 - c0, 7 - c1). This equals the product form except for a u exactly at -A, which decides -1 (the product form gave +1).
 
-Stage 5 selects a row by each slot's early code and compares its late code, for d+ and d-. The slot maps are resolved by a Sklansky prefix over the 132 slots with the previous word's last decision as carry-in, and packed as before. The eye measure reads slot 18 of each quarter (bit n = 32q + 16), where it forms u and counts the slot when |u - d[n-1] A| is under S_AVE/4, both rounded to steps of 1/64 x, so it counts up to four bits a word.
+Stage 5 selects a row by each slot's early code and compares its late code, for d+ and d-. The slot maps are resolved by a Sklansky prefix over the 132 slots with the previous word's last decision as carry-in, and packed as before.
 
-The table stage passes on the coefficients that each word read. The bench's alpha after word k is the set that word k + 1 read as it entered stage 4, or the live set if no word followed, which is what the model reports after word k with L = 3.
+The table stage passes on the coefficients that each word read. The bench's alpha after word k is the set that word k + 1 read as it entered stage 4, or the live set if no word followed, which is what the model reports after word k. kr_adapt's own alpha may already hold a later update by then.
 
 ## Latency and adapting subset
 
-We use L = 3 and an update stride of 4, the model's defaults.
+One bit position a quarter adapts, bit n = 32q + 16 of quarter q, so a word has four adapting bits. The position sits inside the quarter, so its neighbours n - 1 and n + 1 are decided in the same quarter whatever the slip, and no term is carried into the next word. kr_adapt takes it as the parameter ADAPT_POSITION (1 to 29) and the model as `adapt_position`. The `.ami` defaults carry the same position and L = 7.
 
-- The coefficients are updated when the next word enters stage 4, and a word reaches kr_adapt two stages after it read the coefficients, so word k is decided with the updates of words up to k - 3 when the words arrive back to back. Stage 6 uses the coefficients that decided its own word, which stage 5 passes on. kr_adapt holds one update, so if the words pause while two of them are past stage 4 and short of kr_adapt, the older update is dropped, which the model keeps.
-- Only bits with n = 0 mod 4 adapt. They sit at slots j = 2, 6, .. 30 of every quarter, so each quarter has eight candidates whose neighbours n - 1 and n + 1 are in the same quarter. The last bit of a word (n = 126) never adapts, so no late term is carried into the next word.
-- Within a quarter the bin, the fraction and both references are fixed, so the accumulator of a quarter is 2^14 times a short sum of signed samples plus the update count times (reference - alpha). This is exactly the model's sum of per-update terms.
-- A freeze (CONTROL bit 1) holds alpha and S_AVE for every word that enters with it, and drops the pending update, as the model does. An override loads alpha[0..7] and S_AVE from their registers and drops the pending update. It must be given while no word is in flight.
+Each adapting bit gives at most one early term (bin i, when d[n] differs from d[n-1]) and one late term (bin i + 4, when d[n+1] differs from d[n]). The term e d[n-1] = 2^14 d[n-1] x - alpha[bin] + s S_AVE r is not formed bit by bit. Here s is the sign of the reference (+1 for an early term, and -d[n] d[n-1] for a late one) and r the reference ratio. Each bin instead keeps three sums over its terms:
+
+| sum | per term | bins |
+|---|---|---|
+| codes | code of d[n-1] x (the sample code, or its complement when d[n-1] = -1) | all |
+| count | 1 | all |
+| ratios | s r in 1/256 | 0, 1, 6 and 7 (far reference), 4 and 5 as a count of signs |
+
+The near reference has r = 256 and the far one r = round(256 min(f, 64 - f) / max(f, 64 - f)). Bins 0 and 1 always take the far early reference and bins 6 and 7 the far late one. Bins 2 and 3 take S_AVE with s = +1 for every term, so they keep no ratio sum.
+
+At each word that reads alpha, one bin takes its turn (bin 0, 1, .. 7, 0, ..). Its sums are copied and cleared, and its update is formed from the copy:
+
+u = 2^14 (2 codes - 7 count) - count alpha + floor(S_AVE / 256) ratios
+
+with alpha as it stood at the copy and S_AVE, taken to 1/64 of a unit, after the last word in the copy. alpha then takes round(u / 2^mu_shift) and is clamped to ±(2^17 - 1). The copy, the products, the update and its shift take one word each, so the update reaches alpha four words after the copy. Both products are unsigned, because the ratio sum and alpha enter them offset by half their range (2^15 and 2^17) and the offsets are taken off in the update. Each product is held as two partial products.
+
+- Word k reads alpha as it enters the table stage, and two decision stages lie between that stage and kr_adapt, so the copy taken at word k holds the terms of words up to k - 2. Word k is therefore decided with the terms of words up to k - 7, and L = 7. kr_top sets DECISION_STAGES = 2 and LATENCY = DECISION_STAGES + 5, and kr_adapt checks that relation.
+- When the words are not back to back, word k - 1 can reach kr_adapt before word k reads alpha, or at the same clock. kr_adapt counts the words that have read alpha and not yet arrived, so it knows when the arriving word is the latest one to have read alpha. That word's terms of the bin in turn are then held apart, or loaded straight into the cleared bin, and join the bin's next turn. The copy therefore holds words up to k - 2 however the words are spaced, which is how the model defines L.
+- Against the first reduced form, the error of a term now uses alpha as it stood at the copy rather than the alpha that decided the word, and one S_AVE serves every term of a copy. A bin's alpha changes only at its own turn, and S_AVE is a slow average of the signal.
+- S_AVE still averages |x| at the nearer sample over every bit of the word, because four bits a word cannot follow the nearer phase at 200 ppm. Its update takes two words: the word's magnitude sum is registered, its difference from count S_AVE is formed at the next word, and S_AVE takes the difference at the word after. A freeze or an override drops the steps in progress.
+- A freeze (CONTROL bit 1) holds alpha and S_AVE for every word that enters with it and clears the sums, the turns in progress and the S_AVE steps, as the model does. The terms of words that read alpha before the frozen word and are still in the decision stages are dropped when they arrive, because the model clears the words it has not yet taken. An override loads alpha[0..7] and S_AVE from their registers and clears the same state. It must be given while no word is in flight, since a word that arrives after it would still update S_AVE. The bin order is kept in both cases.
+
+The model copies this form exactly, including the order of the turns, the four words from copy to alpha, the two-word S_AVE update and the clearing on a freeze or an override. At the same mu each bin takes about eight times fewer updates than with the earlier stride of 4, so a coefficient's time constant grows from about 64 to about 500 words at 200 ppm. With the phase held, an adapting bin takes about two early updates a word.
+
+The eye measure is formed in kr_adapt, because the decision tables form no decision value. It takes the adapting bit of one quarter a word, quarters 0, 1, 2 and 3 in turn over the words that reach kr_adapt from reset, and counts it when |u - d[n-1] A| is under S_AVE/4. A comes from the coefficients that decided the word and S_AVE as it stood before the word. The comparison is narrow: the interpolation weight w is taken to 1/4 of a sample ((f + 8) >> 4, 0 to 4) and alpha to 1/16 of a unit (alpha >> 10). The distance (4 - w)(16 x0 - d[n-1] a_early) + w (16 x1 - d[n-1] a_late), in 1/64 of a unit, is compared with S_AVE >> 10. kr_adapt reports the count (0 or 1) with the word, and the model gives it as `eye_count`.
 
 ## Bring-up
 
-The sequencer steps once for each word that leaves stage 6. A word has signal when S_AVE is at least 2 units (50 mV) and its crossing count lies between the floor and the ceiling. Eight words in a row with signal, or without, count as found or lost.
+The sequencer steps once for each word that leaves kr_adapt. A word has signal when S_AVE is at least 2 units (50 mV) and its crossing count lies between the floor and the ceiling. Eight words in a row with signal, or without, count as found or lost.
 
 | state | code | leaves for |
 |---|---|---|
@@ -86,7 +107,18 @@ The sequencer steps once for each word that leaves stage 6. A word has signal wh
 | NO_SIGNAL | 4 | ADAPT when the signal is found |
 | ADAPT_FAIL | 5 | RESET only, by clearing enable or by a restart command |
 
-A window of ADAPT passes when every bin that took an update in the window took at least `min_updates`, no coefficient moved more than `step_limit` across the window, and the eye measure summed over the window is at most `eye_limit`. The eye measure counts the adapting bits whose |u - d[n-1] A| is under S_AVE/4. The trained mask in STATUS holds the bins that reached `min_updates` in the last window. A channel beyond reach settles its coefficients but not its eye, so it ends in ADAPT_FAIL.
+A window of ADAPT passes when every bin that took an update in the window took at least `min_updates`, no coefficient moved more than `step_limit` from its value at the start of the window, and the eye measure summed over the window is at most `eye_limit`. The trained mask in STATUS holds the bins that reached `min_updates`. A channel beyond reach settles its coefficients but not its eye, so it ends in ADAPT_FAIL.
+
+The per-bin checks are taken one bin a word, in turn. One word takes the bin's update count and the step of its coefficient from the snapshot, and the next word compares them with `min_updates` and `step_limit` and holds the verdict until the bin's next turn. A window's verdict is therefore up to eight words old for some bins, which is small against a window of hundreds of words. The window must be at least 9 words, so that every bin is checked in it. The update counters count every bin every word and saturate at 255, and the snapshot keeps alpha to 1/256 of a unit (alpha >> 6). `min_updates` must therefore be at most 255, and `step_limit` is used in steps of 64.
+
+The defaults were rescaled for the four adapting bits a word, eight times fewer than before, and the eye measure's one bit a word. The figures below come from the model on commit fff69f8, fed the logic bench's link-model words and seeds, in 256-word windows from word 8.
+
+| register | default | reason |
+|---|---|---|
+| window | 256 words | At 50 ppm without jitter the phase crosses the four early bins once every 78 words and stays about 20 words in each, so a window must be well over 98 words to see every bin. 256 words leave room for the bin that the window starts in. |
+| min_updates | 8 | A visited bin takes 67 to 96 updates in a window on the 14 dB channel at ±50 and ±200 ppm, eight times fewer than with a stride of 4, so the earlier 64 was divided by 8. |
+| eye_limit | 8 | The eye measure takes 256 bits a window. The 30 dB channel counts 20 to 33 a window (4,200 words) and the 14 dB channel 0 or 1 (1,000 and 1,600 words), so 8 separates them with room on both sides. |
+| step_limit | 6144 (9.4 mV) | With about 500 words of time constant a coefficient still moves across a window while it settles and wanders by up to about 3,400 once settled. On the 14 dB channel the first window moved by 6,803 to 8,061 and the second by 4,511 to 4,980 at ±50 and ±200 ppm, so the limit rejects the first window and passes the second. |
 
 ## PRBS checker
 
@@ -132,9 +164,9 @@ Alpha and S_AVE read the live values. A write goes to the override value, which 
 | 0x4C | ACQUIRE_TIMEOUT | rw | 15:0 words | 2048 |
 | 0x50 | ADAPT_TIMEOUT | rw | 15:0 words | 4096 |
 | 0x54 | CROSSING_LIMITS | rw | 8:0 floor, 24:16 ceiling, crossings a word | 24, 100 |
-| 0x58 | ADAPT_WINDOW | rw | 15:0 window (words), 31:16 min_updates | 256, 64 |
-| 0x5C | STEP_LIMIT | rw | 17:0 Q.14 | 2048 (3.1 mV) |
-| 0x60 | EYE_LIMIT | rw | 15:0 decisions a window | 64 |
+| 0x58 | ADAPT_WINDOW | rw | 15:0 window (words, at least 9), 31:16 min_updates (at most 255) | 256, 8 |
+| 0x5C | STEP_LIMIT | rw | 17:6 Q.14 in steps of 64 | 6144 (9.4 mV) |
+| 0x60 | EYE_LIMIT | rw | 15:0 adapting bits a window | 8 |
 | 0x64 | SLOW_CROSSINGS | r | 13:0 Q.4 crossings a word | |
 
 The slow phase is the average of the word means described under Phase. It serves only this register.
@@ -153,27 +185,16 @@ The logic bench (`benches/logic/run.py`, run by sign-off as bench `logic`) drive
 | +50 ppm, -50 ppm | Verilator | 1600 each | LOCKED with all eight bins trained |
 | 10 us loss of signal | Verilator | 3400 | LOCKED before the gap, ACQUIRE first after it, LOCKED at the end, no NO_SIGNAL or ADAPT_FAIL |
 | phase ramp of 0.1 UI a word | Verilator | 400 | mean quarter step 2.9 to 3.5 of 1/128 UI, every step 1 to 6, no bit errors after word 200 |
-| nearer coefficient (R2) | Verilator | 4 x 300 | raised-cosine pulse, 0 ppm, 20 mV rms, early sample at the centre of each bin, nearer alpha within 5 mV of h1(p) |
+| nearer coefficient (R2) | Verilator | 4 x 1200 | raised-cosine pulse, 0 ppm, 20 mV rms, early sample at the centre of each bin, nearer alpha within 5 mV of h1(p) |
 
 The 30 dB case raises the front end's gain until its pulse peaks as high as the 14 dB one (135 mV). With the gain of the 14 dB case its S_AVE stays under 2 units and the sequencer rightly reports NO_SIGNAL.
 
 The phase ramp's steps are judged from word 3, because words 0 and 1 after reset are unwrapped without a prediction.
 
-We ran the bench with `signoff sim signoff/kresta.toml logic` (RTL, no corner) on commit 6c7fc4b, with kr_adapt and kr_seq still in their first form (stride 4). It printed failures = 0 and unknown_outputs = 0 and took 122 CPU s, both simulator builds included. Every compared word agreed with the model: 16,532 words on Verilator and 32 on Icarus.
+The nearer-coefficient case runs 1,200 words a bin, because with the phase held an adapting bin takes about two early updates a word. After 300 words bin 2 was still 5.2 mV short of h1(p), and after 600 words every bin was within 1.9 mV (model, same words).
 
-| case | result |
-|---|---|
-| +200 ppm, -200 ppm | LOCKED at word 520 (4.2 us) in both, no bit errors after lock, 32,377 and 32,390 PRBS bits without error |
-| 30 dB channel | ADAPT_FAIL at word 4104 at the 4096-word time-out, never LOCKED |
-| idle line | NO_SIGNAL, never ADAPT |
-| +50 ppm, -50 ppm | LOCKED at words 1544 and 520, all eight bins trained |
-| 10 us loss of signal | LOCKED before the gap, ACQUIRE first after it, LOCKED again at the end |
-| phase ramp | mean quarter step 3.20 of 1/128 UI, every step from word 3 within 1 to 6, no bit errors |
-| nearer coefficient | alpha minus h1(p) from -1.1 to +3.0 mV over the four bins |
+The paused-words case switches enable off for two, three or five clocks after five of its words. APB writes cannot make a pause of one clock, so the case exercises the held terms but not a word that arrives at the clock at which the next one reads alpha. With the held terms left out, the case counted 198 failed checks, from word 57 on.
 
-The +50 ppm case locks only 56 words before its end, so it has little margin in this form.
-
-With the DFE's hypotheses swapped (fault `dfe_hypotheses_swapped`, the patch applied to a copy of commit 6c7fc4b and the bench script run there by hand), the bench counted 12,857 failed checks, in the short closed loop, 30 dB, -50 ppm, loss-of-signal and nearer-coefficient cases. The ±200 ppm loops alone do not see that fault, because on this channel d+ and d- agree on every bit. A copy whose decision count has no reset makes the Icarus case report one unknown output (`tests/test_logic_bench.py`). With a 16-word adapt window the logic locks at +50 ppm with bins 0 and 4 untrained (`tests/test_rtl.py`), so the ±50 ppm case can fail.
 
 ## Verilator decider
 
@@ -191,7 +212,7 @@ We count cells as the budget does: each module alone through Yosys (`read_slang`
 | kr_phase | every pair, 4-bit tau, masked terms in one sum (the form built) | not counted (ABC did not finish) | 2,516 | 6c7fc4b |
 | kr_dfe_table | one quarter's table builder with the eye bounds | 1,942 | 0 | first draft, not committed |
 | kr_dfe_table | one quarter's table builder (the form built) | 1,689 | 0 | bd2ec20 |
-| kr_dfe | four builders, 132 slots, prefix, packing, eye measure (the form built) | 19,268 | 2,394 | bd2ec20 |
+| kr_dfe | four builders, 132 slots, prefix, packing, eye measure | 19,268 | 2,394 | bd2ec20 |
 
 Written as one masked sum, the crossing terms become a single carry-save tree in Yosys, while terms added under an `if` each keep an adder of their own. That alone took kr_phase from 18,230 to 14,462 cells before the last widths were trimmed.
 
@@ -205,11 +226,42 @@ kr_phase and kr_dfe together come to about 36,000 cells by that estimate, more t
 
 With the half-pair cut kr_phase would save about 3,000 cells, but the logic bench then fails (see Phase), so it is not taken.
 
-The counts ran with `yosys -p "read_slang --top MODULE rtl/kr_phase.sv rtl/kr_dfe.sv; synth -top MODULE -flatten; abc -liberty sg13g2_stdcell_typ_1p20V_25C.lib; stat"` on the commits given in the table.
+The counts ran with `yosys -p "read_slang --top MODULE rtl/kr_phase.sv rtl/kr_dfe.sv; synth -top MODULE -flatten; abc -liberty sg13g2_stdcell_typ_1p20V_25C.lib; stat"` on the commits given in the table. kr_dfe has since lost its eye measure (four slots' u, distance and comparison, and the S_AVE margin and level registers), which now sits in kr_adapt, and has not been counted again.
+
+### Adaptation and sequencer
+
+kr_adapt and kr_seq were synthesised alone with `yosys -p "read_slang --top MOD rtl/MOD.sv; synth -top MOD -flatten; abc -liberty sg13g2_stdcell_typ_1p20V_25C.lib; stat"`, kr_adapt on commit fff69f8 and kr_seq on commit c4a30ec (unchanged since). The count includes the flip-flops. Copies of kr_adapt with one part taken out split its count.
+
+| module | cells | flip-flops |
+|---|---|---|
+| kr_adapt | 9,995 | 827 |
+| kr_seq | 1,611 | 279 |
+
+| part of kr_adapt | cells |
+|---|---|
+| bin sums, the turn's copy, products, update and shift, landing in alpha | 5,121 |
+| of which the S_AVE and ratio products | 774 |
+| of which the count and alpha products | 700 |
+| S_AVE magnitude sum over every bit | 2,507 |
+| eye measure | 294 |
+| the rest (alpha, the word report, the S_AVE update, quarter settings, update counts) | 2,073 |
+
+kr_adapt is still far over the 3,000 cells that the plan gave it, and about 6,000 cells over the share that the 30,000-cell budget leaves once kr_phase and kr_dfe are counted. The first reduced form took 19,896 cells (commit 5510531). The magnitude sum adds 128 two-bit values, and the bin sums route each quarter's terms into the bin that its phase selects. Neither shrinks much without changing what S_AVE or the bins measure.
+
+For timing, each module was mapped the same way with `dfflibmap` and `abc` against the slow library (1.08 V, 125 C), once as above and once with `abc -constr`, which lets ABC buffer and size against a `sg13g2_buf_1` driver and a 10 fF load. OpenSTA read each netlist with an 8 ns clock and `set_timing_derate -early 0.95` and `-late 1.05` and reported the worst register-to-register path. The netlists are unplaced and have no wire load, so the figures are only a guide.
+
+| module | worst slack, no buffering | worst slack, ABC buffering |
+|---|---|---|
+| kr_adapt | +0.31 ns (eye measure) | +0.69 ns |
+| kr_seq | -1.80 ns (window restart) | +3.47 ns |
+
+kr_seq misses without buffering only through the window restart, a single net from one gate to about 250 flip-flop enables. The first reduced form's kr_seq (commit 5510531) read -2.92 ns without buffering and +0.60 ns with it, so its 10.70 ns path was that net as well. The flow's repair step buffers such a net.
+
+The bin turn was given stages of its own to reach 8 ns: the copy, the partial products, the update and its shift each take a word, and the S_AVE update takes two words. Without them the update from the accumulator into alpha took 17.56 ns (commit 5510531).
 
 ## Flow
 
-The flow script (`flow/run.py`) counts the logic's cells with Yosys and then takes the logic through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2). Sign-off runs it once, with no corner, as bench `flow`, and `make flow DESIGN=kr_seq` runs it on one module as top. The default design is kr_top. The flow's work folder is `build/flow/DESIGN`, or the bench's own folder under `build/signoff`.
+The flow script (`flow/run.py`) counts the logic's cells with Yosys and then takes the logic through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2). `make flow` runs it on kr_top, and `make flow DESIGN=kr_seq` on one module as top. The flow's work folder is `build/flow/DESIGN`, or the folder given in SIGNOFF_DIR.
 
 - The count reads the RTL with `read_slang`, runs `synth -flatten` and `abc -liberty` against the typical Liberty file, and takes the last `stat`. The script prints `cells` and stops with a failure above 30,000 cells without starting the flow, because the flow would run for hours.
 - The stages synth, floorplan, place, cts, grt, route and finish each run as one make target with NUM_CORES = 4, since a sign-off run shares the machine with the lane corners.
@@ -225,7 +277,7 @@ The flow script (`flow/run.py`) counts the logic's cells with Yosys and then tak
 
 A missing report, a failed stage, or a line that the script cannot read makes it exit non-zero. The parsers are tested on reports from a kr_seq run, on a garbled slack and on a missing report (`tests/test_flow.py`).
 
-On the present kr_top the count alone is slow (the default ABC script was still running on the whole logic after 55 CPU minutes), so until the reduced logic lands the bench ends at its 150-minute time-out rather than at the cell limit. It has not been run on kr_top.
+Sign-off does not run the flow yet. The reduced logic counts about 50,000 cells (kr_phase about 17,000 estimated, kr_dfe 19,268 and kr_adapt 9,995, see Size), over the 30,000-cell limit, and the count of kr_phase alone does not finish in ABC. A flow bench on kr_top would therefore spend its whole time-out in the count before failing at the limit. The four flow rows and the cell budget are listed as open with these counts. The script, its make target and its parser tests stay, and the settings below were settled on modules alone.
 
 ### Settings
 
@@ -281,4 +333,4 @@ kr_prbs misses setup at slow. Its worst path runs from the polarity input throug
 ### Not checked
 
 - The flow's own `make lvs` exits 0 after writing only that LVS is not supported on this platform, and `make drc` exits 0 with violations (10 on kr_regs, every one a density or fill rule such as M1.j/k), so the bench runs neither. The logic's routed layout has no DRC or LVS, and this is listed as open.
-- kr_top has not been through the flow, and the budget of 180 CPU minutes for it is still to be measured on the reduced logic.
+- kr_top has not been through the flow, and the budget of 180 CPU minutes for it is still to be measured on a logic within its cell budget.
