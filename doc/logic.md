@@ -92,7 +92,7 @@ with alpha as it stood at the copy and S_AVE, taken to 1/64 of a unit, after the
 
 The model copies this form exactly, including the order of the turns, the four words from copy to alpha, the two-word S_AVE update and the clearing on a freeze or an override. At the same mu each bin takes about eight times fewer updates than with the earlier stride of 4, so a coefficient's time constant grows from about 64 to about 500 words at 200 ppm. With the phase held, an adapting bin takes about two early updates a word.
 
-The eye measure is formed in kr_adapt, because the decision tables form no decision value. It takes the adapting bit of one quarter a word, quarters 0, 1, 2 and 3 in turn over the words that reach kr_adapt from reset, and counts it when |u - d[n-1] A| is under S_AVE/4. A comes from the coefficients that decided the word and S_AVE as it stood before the word. The comparison is narrow: the interpolation weight w is taken to 1/4 of a sample ((f + 8) >> 4, 0 to 4) and alpha to 1/16 of a unit (alpha >> 10). The distance (4 - w)(16 x0 - d[n-1] a_early) + w (16 x1 - d[n-1] a_late), in 1/64 of a unit, is compared with S_AVE >> 10. kr_adapt reports the count (0 or 1) with the word, and the model gives it as `eye_count`.
+The eye measure is formed in kr_adapt, because the decision tables form no decision value. It takes the adapting bit of one quarter a word, quarters 0, 1, 2 and 3 in turn over the words that reach kr_adapt from reset, and counts it when |u - d[n-1] A| is under S_AVE/4. A comes from the coefficients that decided the word and S_AVE as it stood before the word. The comparison is narrow: the interpolation weight w is taken to 1/4 of a sample ((f + 8) >> 4, 0 to 4) and alpha to 1/16 of a unit (alpha >> 10). The distance (4 - w)(16 x0 - d[n-1] a_early) + w (16 x1 - d[n-1] a_late), in 1/64 of a unit, is compared with S_AVE >> 10. kr_adapt reports the count (0 or 1) with the word, and the model gives it as `eye_count`. An earlier form also counted slot 18 of every quarter in kr_dfe, up to four bits a word. Only the measure in kr_adapt is kept, because the sequencer's `eye_limit` was scaled for its count.
 
 ## Bring-up
 
@@ -179,6 +179,7 @@ The logic bench (`benches/logic/run.py`, run by sign-off as bench `logic`) drive
 |---|---|---|---|
 | reset with unknown inputs | Icarus | 4 | every input X until reset, then no output X or Z in 9 cycles, a run and six register reads |
 | short closed loop, override and freeze | Icarus, Verilator | 24 + 8 | override read back, frozen words decided with the loaded alpha |
+| paused words | Verilator | 240 | enable off for 2, 3 or 5 clocks after words 37, 63, 100, 141 and 182 |
 | +200 ppm, -200 ppm | Verilator | 1000 each | LOCKED in the first 750 words and held, no bit errors after lock, PRBS checker without errors over the last 250 words |
 | 30 dB channel | Verilator | 4200 | ends in ADAPT_FAIL, never LOCKED |
 | idle line | Verilator | 2100 | ends in NO_SIGNAL, never ADAPT |
@@ -194,6 +195,21 @@ The phase ramp's steps are judged from word 3, because words 0 and 1 after reset
 The nearer-coefficient case runs 1,200 words a bin, because with the phase held an adapting bin takes about two early updates a word. After 300 words bin 2 was still 5.2 mV short of h1(p), and after 600 words every bin was within 1.9 mV (model, same words).
 
 The paused-words case switches enable off for two, three or five clocks after five of its words. APB writes cannot make a pause of one clock, so the case exercises the held terms but not a word that arrives at the clock at which the next one reads alpha. With the held terms left out, the case counted 198 failed checks, from word 57 on.
+
+We ran the bench with `signoff sim signoff/kresta.toml logic` (RTL, no corner) on commit 326061f. It printed failures = 0 and unknown_outputs = 0 and took 98 CPU s, both simulator builds included. Every compared word agreed with the model: 20,372 words on Verilator and 32 on Icarus.
+
+| case | result |
+|---|---|
+| +200 ppm, -200 ppm | LOCKED at word 520 (4.2 us) in both, no bit errors after lock, 32,377 and 32,390 PRBS bits without error |
+| 30 dB channel | ADAPT_FAIL at word 4104 at the 4096-word time-out, never LOCKED |
+| idle line | NO_SIGNAL, never ADAPT |
+| +50 ppm, -50 ppm | LOCKED at word 520 in both, all eight bins trained |
+| 10 us loss of signal | LOCKED before the gap, ACQUIRE first after it, LOCKED again at the end |
+| phase ramp | mean quarter step 3.20 of 1/128 UI, every step from word 3 within 1 to 6, no bit errors |
+| nearer coefficient | alpha minus h1(p) from -0.83 to +0.74 mV over the four bins |
+| paused words | 240 words, every one equal to the model |
+
+With the DFE's hypotheses swapped (fault `dfe_hypotheses_swapped`, the patch applied to a copy of commit 326061f and the bench script run there by hand), the bench counted 15,833 failed checks, in the short closed loop (on both simulators), 30 dB, -50 ppm, loss-of-signal and nearer-coefficient cases. The ±200 ppm loops alone do not see that fault, because on this channel d+ and d- agree on every bit. A copy whose decision count has no reset makes the Icarus case report one unknown output (`tests/test_logic_bench.py`). With a 16-word adapt window and `min_updates` of 8 the logic locks at +50 ppm at word 104 with bins 2, 3, 6 and 7 untrained (`tests/test_rtl.py`, commit fff69f8), so the ±50 ppm case can fail.
 
 
 ## Verilator decider

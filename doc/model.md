@@ -25,7 +25,7 @@ Long runs do not pass a waveform. `kr_ami_run`, in the same library and on the s
 | `rj_ps` | random jitter of every sample, rms | 0.5 ps, the specification's floor |
 | `ppm`, `sj_uipp`, `sj_freq_hz` | frequency offset and sinusoidal jitter | run settings |
 | `start_ui`, `seed` | first sampling instant in UI from the start of the wave, and noise seed | run settings |
-| `mu_shift`, `save_shift`, `latency`, `update_stride` | back-end registers | 8, 10, 3 and 4, the logic's |
+| `mu_shift`, `save_shift`, `latency`, `adapt_position` | back-end registers | 8, 10, 7 and 16, the logic's |
 | `alpha_preset_mv`, `s_ave_preset_mv`, `freeze` | optional starting coefficients and S_AVE, and a hold on adaptation | run settings, absent by default |
 
 The channel impulse runs from the driver's open-circuit voltage (800 mV each polarity, 50 ohm a side, 20 ps edges) to the pad, with 150 fF pads at both ends and the receiver's own measured input (termination and input capacitance) as the load. The `.noise` deck keeps ADC 0 alone, because the default solver needs minutes on all four. At typical the preamp output noise was 1.948 mV with one ADC and 1.941 mV with four.
