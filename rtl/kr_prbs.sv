@@ -23,6 +23,15 @@ module kr_prbs (
     logic       transition;
     logic [6:0] history_next;
 
+    // COUNT STAGE
+    // The word's error count, transition flag and bit count are registered before the lock and the counters,
+    // because the count tree and the lock update together missed 8 ns at the slow corner.
+    logic       count_valid;
+    logic       count_history;               // the word had a history to be checked against
+    logic [7:0] count_errors;
+    logic       count_transition;
+    logic [7:0] count_bits;
+
     // The errors are summed as a balanced tree, because a running count over 129 bits maps to a chain of 129
     // incrementers that takes about 30 ns at the slow corner before placement.
     function automatic logic [7:0] count_ones(input logic [128:0] flags);
@@ -64,27 +73,46 @@ module kr_prbs (
         if (!rst_n) begin
             history <= '0;
             history_valid <= 1'b0;
+            count_valid <= 1'b0;
+            count_history <= 1'b0;
+            count_errors <= '0;
+            count_transition <= 1'b0;
+            count_bits <= '0;
+        end else begin
+            count_valid <= in_valid;
+            if (in_valid) begin
+                history <= history_next;
+                history_valid <= 1'b1;
+                count_history <= history_valid;
+                count_errors <= word_errors;
+                count_transition <= transition;
+                count_bits <= count;
+            end
+        end
+    end
+
+    // LOCK AND COUNTERS
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             lock <= 1'b0;
             errors <= '0;
             bits <= '0;
         end else begin
-            if (in_valid) begin
-                history <= history_next;
-                history_valid <= 1'b1;
+            if (count_valid) begin
                 // the all-zero state satisfies x^7 + x^6 + 1, so a word without a transition cannot hold lock
-                if (!transition)
+                if (!count_transition)
                     lock <= 1'b0;
                 else if (!lock)
-                    lock <= history_valid && word_errors == 8'd0;
-                else if (word_errors > 8'(LOSS_ERRORS))
+                    lock <= count_history && count_errors == 8'd0;
+                else if (count_errors > 8'(LOSS_ERRORS))
                     lock <= 1'b0;
             end
             if (clear) begin
                 errors <= '0;
                 bits <= '0;
-            end else if (in_valid && lock && transition) begin
-                errors <= (errors + 32'(word_errors) < errors) ? '1 : errors + 32'(word_errors);
-                bits <= bits + 48'(count);
+            end else if (count_valid && lock && count_transition) begin
+                errors <= (errors + 32'(count_errors) < errors) ? '1 : errors + 32'(count_errors);
+                bits <= bits + 48'(count_bits);
             end
         end
     end

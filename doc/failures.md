@@ -153,3 +153,4 @@ These failures were met on work that was built and run this round but is not in 
 - **Nearer coefficient short of h1 with one adapting bit a quarter.** With four adapting bits a word, an adapting bin takes about two early updates a word while the phase is held, eight times fewer than with a stride of 4. The logic bench's nearer-coefficient case then ended 5.2 mV short of h1(p) in bin 2 after 300 words, against 5 mV (`signoff sim signoff/kresta.toml logic`, before commit 5510531). The case now runs 1,200 words a bin with the same 5 mV check, and every bin ends within 0.9 mV.
 - **Adaptation over size and 8 ns.** The first reduced kr_adapt took 19,896 cells and its bin update took 17.56 ns at the slow corner, because every term formed its own S_AVE product and was routed at full width into its bin, and the rounding, shift, addition and clamp into alpha sat in one cycle. The bins now keep sample codes, a count and reference ratios, and the products are formed once at the bin's turn, which takes four word stages before alpha (latency 6), with the S_AVE update over two words. kr_adapt now meets 8 ns unplaced at 11,485 cells (commit cdb7fd7), which is still over its budget.
 - **Adaptation copy behind two decision stages.** kr_adapt copied a bin's sums with the word that arrived at the same clock, which holds exactly the words up to k - 2 only while the words come back to back. After a pause of two or more clocks, word k - 1 had already arrived when word k read alpha, so its terms went into the copy one turn early, while the model keeps them for the bin's next turn. A logic bench case with enable switched off for two to five clocks after five of 240 words counted 198 failed checks from word 57 on. kr_adapt now counts the words between the table stage and itself and holds the latest word's terms of the bin in turn apart until the next word reads alpha, and the same case passes. A freeze or an override also drops the terms of words still in the decision stages, as the model clears the words it has not yet taken.
+- **PRBS lock in the count's clock.** The balanced error tree still fed the lock register and the error counter in the same clock, which missed 8 ns at slow by 2.26 ns with kr_prbs alone as top. The word's error count, transition flag and bit count now go into registers of their own, and the lock and counters take them one clock later. The checker is not in the model, so the model is unchanged. The logic bench passed with it, and kr_prbs has not been through the flow again.

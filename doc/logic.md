@@ -92,6 +92,8 @@ with alpha as it stood at the copy and S_AVE, taken to 1/64 of a unit, after the
 
 The model copies this form exactly, including the order of the turns, the four words from copy to alpha, the two-word S_AVE update and the clearing on a freeze or an override. At the same mu each bin takes about eight times fewer updates than with the earlier stride of 4, so a coefficient's time constant grows from about 64 to about 500 words at 200 ppm. With the phase held, an adapting bin takes about two early updates a word.
 
+The model bench gave converge_us = 3.85 and ber_exponent = 30 with this form and L = 7 (`signoff sim signoff/kresta.toml model --corner typical`, model with the schematic front end, commit 7510694).
+
 The eye measure is formed in kr_adapt, because the decision tables form no decision value. It takes the adapting bit of one quarter a word, quarters 0, 1, 2 and 3 in turn over the words that reach kr_adapt from reset, and counts it when |u - d[n-1] A| is under S_AVE/4. A comes from the coefficients that decided the word and S_AVE as it stood before the word. The comparison is narrow: the interpolation weight w is taken to 1/4 of a sample ((f + 8) >> 4, 0 to 4) and alpha to 1/16 of a unit (alpha >> 10). The distance (4 - w)(16 x0 - d[n-1] a_early) + w (16 x1 - d[n-1] a_late), in 1/64 of a unit, is compared with S_AVE >> 10. kr_adapt reports the count (0 or 1) with the word, and the model gives it as `eye_count`. An earlier form also counted slot 18 of every quarter in kr_dfe, up to four bits a word. Only the measure in kr_adapt is kept, because the sequencer's `eye_limit` was scaled for its count.
 
 ## Bring-up
@@ -122,7 +124,7 @@ The defaults were rescaled for the four adapting bits a word, eight times fewer 
 
 ## PRBS checker
 
-Each decided bit, inverted when the polarity bit is set, is checked against b[n] = b[n-6] xor b[n-7], with the last seven bits of the word before as history. A word without a transition clears the lock, because the all-zero state satisfies the recursion. An unlocked checker locks on a word without errors. A word with more than 16 errors also clears the lock. While locked, the error and bit counters add each word's figures (the error counter saturates).
+Each decided bit, inverted when the polarity bit is set, is checked against b[n] = b[n-6] xor b[n-7], with the last seven bits of the word before as history. A word without a transition clears the lock, because the all-zero state satisfies the recursion. An unlocked checker locks on a word without errors. A word with more than 16 errors also clears the lock. While locked, the error and bit counters add each word's figures (the error counter saturates). The word's error count, its transition flag and its bit count are registered first, and the lock and the counters act on them one clock later, so the count tree and the lock update are separate register-to-register paths.
 
 ## Ports of kr_top
 
@@ -344,7 +346,7 @@ We also ran kr_seq at two other utilisations, with every other setting the same 
 | 30%, 0.50 (bench) | 899 | 547 | 942, 175, 135, 0 | +1.15 / +4.36 ns | +0.45 / +0.19 ns |
 | 40%, 0.60 | 1,168 | 788 | 1,022, 195, 108, 0 | +1.15 / +4.25 ns | +0.45 / +0.19 ns |
 
-kr_prbs misses setup at slow. Its worst path runs from the polarity input through the word's error count to the lock register and arrives at 10.37 ns, 8.77 ns of it after the 1.60 ns input delay, so it would miss inside kr_top as well. Because timing repair keeps working on the failing endpoints, clock-tree synthesis and global routing cost kr_prbs more CPU than kr_seq, which meets timing. The error count needs a register stage of its own before the lock and counters, which is not built.
+kr_prbs misses setup at slow. Its worst path runs from the polarity input through the word's error count to the lock register and arrives at 10.37 ns, 8.77 ns of it after the 1.60 ns input delay, so it would miss inside kr_top as well. Because timing repair keeps working on the failing endpoints, clock-tree synthesis and global routing cost kr_prbs more CPU than kr_seq, which meets timing. The error count has since been given a register stage of its own before the lock and counters (see PRBS checker), and kr_prbs has not been through the flow again.
 
 ### Not checked
 

@@ -116,6 +116,8 @@ Model figures from the model bench (`benches/model.py`) as `signoff sim signoff/
 | ch18 errors after convergence (stretch) | 0 | 1,025 | no figure | 0 | 0 |
 | bench CPU | 132 s | 164 s | failed | 169 s | about 120 s |
 
+With the reduced adaptation of the logic (one adapting bit a quarter, bin turns, L = 7) the bench at typical read converge_us = 3.85, ber_exponent = 30, 4,131 ch18 errors after convergence, 0.385 mV of noise and 105.5 CPU s (`signoff sim signoff/kresta.toml model --corner typical` on commit 7510694, schematic front end because the build held no extraction). The other corners have not been run with this form.
+
 At cold the bench's noise deck found no operating point with the extracted front end (every node NaN), so the bench stopped. At slow the run at +200 ppm counted 5 errors in 2.56 million decisions, and the comparator filters set the estimate: rerun on the bench's own measurements by a script that is not kept, the same run without them gave 3.9e-38, while ch18 still gave 140 errors. With one filter to the ADC input, latency 1 and the schematic front end, the bench had read 0.54, 0.59, 0.52 and 0.58 us of convergence, BER estimates under 1e-30 and no ch18 errors at typical, slow, cold and fast.
 
 At typical and -50 ppm the run from the upper preset locks with bins 3 and 7 at about 133 and 50 mV and keeps making errors, while the run from the lower preset and a run from zero settle. The failure notes give the details. The other offsets settle in 0.7 to 0.8 us, except -100 ppm at 53.6 us.
