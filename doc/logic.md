@@ -198,11 +198,11 @@ The nearer-coefficient case runs 1,200 words a bin, because with the phase held 
 
 The paused-words case switches enable off for two, three or five clocks after five of its words. APB writes cannot make a pause of one clock, so the case exercises the held terms but not a word that arrives at the clock at which the next one reads alpha. With the held terms left out, the case counted 198 failed checks, from word 57 on.
 
-We ran the bench with `signoff sim signoff/kresta.toml logic` (RTL, no corner) on commit 326061f. It printed failures = 0 and unknown_outputs = 0 and took 98 CPU s, both simulator builds included. Every compared word agreed with the model: 20,372 words on Verilator and 32 on Icarus.
+We ran the bench with `signoff sim signoff/kresta.toml logic` (RTL, no corner) on commit e7782e3. It printed failures = 0 and unknown_outputs = 0 and took 100 CPU s, both simulator builds included. Every compared word agreed with the model: 20,372 words on Verilator and 32 on Icarus.
 
 | case | result |
 |---|---|
-| +200 ppm, -200 ppm | LOCKED at word 520 (4.2 us) in both, no bit errors after lock, 32,377 and 32,390 PRBS bits without error |
+| +200 ppm, -200 ppm | LOCKED at word 520 (4.2 us) in both, no bit errors after lock, 32,505 and 32,518 PRBS bits without error |
 | 30 dB channel | ADAPT_FAIL at word 4104 at the 4096-word time-out, never LOCKED |
 | idle line | NO_SIGNAL, never ADAPT |
 | +50 ppm, -50 ppm | LOCKED at word 520 in both, all eight bins trained |
