@@ -218,6 +218,8 @@ With the DFE's hypotheses swapped (fault `dfe_hypotheses_swapped`, the patch app
 
 `make rtl` builds `build/rtl/libkresta_rtl.so` from the RTL and `rtl/verilator/kr_harness.cpp`. `kresta/rtl.py` drives it through the same 250 MHz inputs and APB port: `adapt(x)` adapts from reset on words of samples and returns alpha[0..7] and S_AVE, and `decide(x, alpha, s_ave)` loads the coefficients by override, freezes them and returns the RTL's decisions with the decision values y[n] = u[n] - d[n-1] A[n] in Q.20. The decision tables form no u for most bits, so `decide` runs the C++ back end on the same words with the same coefficients and phase offset, checks that its PHI and decisions equal the RTL's for every word (it raises otherwise), and takes the values from it. `tests/test_rtl.py` compares the RTL with the C++ back end at ±200 ppm.
 
+The lane bench ran once on the joined logic, at typical (`signoff sim signoff/kresta.toml lane --corner typical`, commit e7782e3, extracted front end with the other cells from their schematics). It decided 240 bits without error with an inner eye of 90.08 mV, against 90.78 mV from the AMI model (0.77%), and took 1,093 CPU s. The first counted word's PHI was 82 83 84 85 from the RTL against 80 80 81 81 from the model, in 1/128 UI. The coefficients that the RTL found on the link model's words were 3.4, 17.7, 27.3, 15.5, 14.2, 9.1, 5.1 and -0.5 mV with S_AVE at 122.5 mV. The eye is about 22 mV below the 111.68 mV that the earlier adaptation (every fourth bit adapting) gave offline on saved codes of an earlier run, and the cause has not been isolated. The other corners have not been run with this form.
+
 ## Size
 
 We count cells as the budget does: each module alone through Yosys (`read_slang`, `synth -flatten`) and `abc -liberty` against the kit's typical library (sg13g2_stdcell_typ_1p20V_25C), with `stat` giving the total. Flip-flops stay Yosys cells in that count and are given separately. The budget for the whole logic is 30,000 cells.
