@@ -142,3 +142,4 @@ These failures were met on work that was built and run this round but is not in 
 - **Fault preamp_side_nx2 not caught.** In the same run the adc bench at slow with the fault stopped after four rounds of its static pass with one threshold still off its points, so the row had no value there and the fault went uncaught. Clean runs had taken up to four rounds. The static pass now allows eight, and with the fault at slow it took five and read a threshold error of 27.63 mV (`signoff sim signoff/kresta.toml adc --corner slow --samples 0` on a patched copy, extracted).
 - **adc bench mismatch sample 5 without a clocked operating point.** In the clean-clone run on commit db275e8 the adc bench's mismatch sample 5 at typical passed its static pass (5.65 mV), but its clocked run found no operating point with KLU, from the static pass's operating point on every transistor terminal, or with the sparse solver, each ending in a time step too small in the transient operating point. The same sample had run with the error amplifier's W/L 8 mirror (5.66 mV, commit 21d01ab), which was taken back. Not mended; the threshold mismatch row is pending and names it.
 - **Fault aimed at a row that is not met.** With the BER row missed at slow on the extracted front end, sign-off cannot judge ctle_cap_unit_slip, whose row is spec:ber, and failed the run (clean-clone run on commit db275e8). The fault stands on the pending list until the BER row passes at slow.
+- **Reduced logic taken back out of the product.** The reduced logic (linear-mean phase, per-quarter decision tables, one adapting bit a quarter, L = 7; branch h/logic, with the lane training on 2,400 link-model words) passed the logic bench with every word equal to the model, and in a clean-clone run on commit 3b14475, stopped after its lane, model and logic benches, the lane decided 240 bits without error at every corner with inner eyes of 113.31, 67.57, 92.86 and 138.84 mV and 1,037, 1,024, 1,225 and 1,273 CPU s at typical, slow, cold and fast. But the AMI agreement at fast read 49.62% and the model bench's BER estimate at cold 10^-3.29 (10^-2.01 at slow), where the product meets both, and the lane printed first-word phases that differ from the model's by up to 13 steps of 1/128 UI at slow. The AMI model in the lane's comparison and the model bench start without the priming words that the RTL gets, which is the likely cause and was not shown. The logic also counts about 50,000 cells against 30,000. The merge was reverted and the work stays on its branch until these are mended.
