@@ -14,7 +14,7 @@ kresta is the receive half of a 16 GBd NRZ port on IHP SG13G2. It is an ADC-base
 
 ## Results
 
-The front end (termination, CTLE and followers) is drawn, and every bench that carries it simulates its extraction (capacitance only). Every other block is simulated from its schematic. The figures come from the clean-clone run of `.ci/run` started on commit 21d01ab (`signoff run signoff/kresta.toml`), which was stopped once its lane, rl, model and logic benches, its 16 mismatch samples and three of its four nominal adc runs had finished, before the adc bench at slow, the faults and the front end's own configuration. In that commit the ladder reference's error amplifier had a W/L 8 mirror, with which the adc bench's operating point at slow failed under KLU. The mirror went back to w=4u l=2u afterwards, and the adc column at slow comes from `signoff sim signoff/kresta.toml adc --corner slow --samples 0` on the product as committed. The lane, rl and model benches were not rerun after that change. CPU times are from the clean-clone run, with the benches side by side on 8 cores.
+The front end (termination, CTLE and followers) is drawn, and every bench that carries it simulates its extraction (capacitance only). Every other block is simulated from its schematic. The figures come from the clean-clone run of `.ci/run` on commit db505aa (`signoff run` on each configuration), with the benches side by side on 8 cores.
 
 ### Lane
 
@@ -26,18 +26,18 @@ The lane bench (`benches/lane.py`) runs every block of the data path as transist
 | bits counted | 240 | 240 | 240 | 240 | at least 127 |
 | lead-in bits | 16 | 16 | 16 | 16 | at most 32 |
 | channel loss at 8 GHz, pads excluded | 14.23 dB | 14.23 dB | 14.23 dB | 14.23 dB | at least 14 dB |
-| inner eye at the decision point after the DFE (mV) | 112.72 | 53.68 | 90.12 | 139.76 | at least 75 mV at slow |
-| AMI model's inner eye on the same run (model, mV) | 113.62 | 65.19 | 94.30 | 143.46 | |
-| AMI eye (model) against the transistor eye (%) | 0.80 | 21.45 | 4.63 | 2.65 | at most 20% |
+| inner eye at the decision point after the DFE (mV) | 112.74 | 53.65 | 90.12 | 139.79 | at least 75 mV at slow |
+| AMI model's inner eye on the same run (model, mV) | 113.64 | 65.18 | 94.30 | 143.50 | |
+| AMI eye (model) against the transistor eye (%) | 0.80 | 21.48 | 4.64 | 2.65 | at most 20% |
 | ADC 0 first 1:2 outputs against its encoder codes, mismatches | 0 | 0 | 0 | 0 | |
-| capture setup at ADC 0's first 1:2 (ps) | 27.60 | 10.60 | 21.60 | 32.50 | at least 25 ps (design review L1) |
+| capture setup at ADC 0's first 1:2 (ps) | 27.20 | 10.60 | 21.70 | 32.40 | at least 25 ps (design review L1) |
 | capture hold at ADC 0's first 1:2 (ps) | 75.20 | 78.40 | 75.90 | 73.40 | |
 | sampling phase at the first counted word (UI) | 0.268 | 0.273 | 0.270 | 0.263 | a quarter UI from the eye centre |
 | highest npn13G2 Vce at the operating point (V) | 1.306 | 1.277 | 1.293 | 1.420 | at most 1.6 V |
 | lowest tail Vce at the operating point (V) | 0.583 | 0.550 | 0.425 | 0.641 | at least 0.4 V |
-| CPU time of the lane bench (s) | 1,343 | 1,290 | 1,642 | 1,647 | at most 1,300 s (design review P4) |
+| CPU time of the lane bench (s) | 1,064 | 1,032 | 1,263 | 1,309 | at most 1,300 s (design review P4) |
 
-Every run decides its 240 counted bits without error, but the inner eye at slow misses the 75 mV row. The extraction puts 75 and 79 fF of wiring on the CTLE collectors against the 15 fF a side that the schematic assumed, so the CTLE's output pole falls and at slow the main cursor at the ADC input drops to 120.8 mV with a first post-cursor of 43.9 mV. On the schematic front end the same bench read 96.8 mV at slow (clean-clone run on commit 118b0d6). The AMI model now gives each comparator its own ladder-tap filter and samples at the comparators' measured aperture, which brings the agreement within 20% at typical, cold and fast, but at slow the transistor eye is one decision level below the model's. The capture setup at slow and cold is under the 25 ps of design review L1, whose Gray capture is not built yet. The lane's CPU time is over its 1,300 s budget at typical, cold and fast. Each of these stands on the pending list.
+Every run decides its 240 counted bits without error, but the inner eye at slow misses the 75 mV row. The extraction puts 75 and 79 fF of wiring on the CTLE collectors against the 15 fF a side that the schematic assumed, so the CTLE's output pole falls and at slow the main cursor at the ADC input drops to 120.8 mV with a first post-cursor of 43.9 mV. On the schematic front end the same bench read 96.8 mV at slow (clean-clone run on commit 118b0d6). The AMI model now gives each comparator its own ladder-tap filter and samples at the comparators' measured aperture, which brings the agreement within 20% at typical, cold and fast, but at slow the transistor eye is one decision level below the model's. The capture setup at slow and cold is under the 25 ps of design review L1, whose Gray capture is not built yet. The lane's CPU time is over its 1,300 s budget at fast. Each of these stands on the pending list.
 
 ### Front end
 
@@ -48,7 +48,7 @@ The layout (`layout/rx_frontend.py`, drawn by `make gds`) is 258.8 by 288.5 um. 
 | figure | typical | slow | cold | fast | specification |
 |---|---|---|---|---|---|
 | worst differential return loss, 100 MHz to 8 GHz, 150 fF pads (dB) | 12.19 | 11.72 | 11.79 | 12.46 | at least 9 dB (stretch 12 dB) |
-| input capacitance a side at 8 GHz, pad excluded, rl bench (fF) | 52.55 | 54.41 | 53.47 | 50.68 | at most 80 fF (the front end's own row) |
+| input capacitance a side at 8 GHz, pad excluded, rl bench (fF) | 52.57 | 54.41 | 53.47 | 50.68 | at most 80 fF (the front end's own row) |
 
 The return loss comes from the rl bench (`benches/rl.py`), with the four flash ADCs as the load. The front end's own input-capacitance bench (`benches/cin.py`, run by `signoff/rx_frontend.toml`) measures each side with the same load. The 12 dB stretch row is missed at slow and cold. The `.ibs` C_comp is written by `make ibis` from the rl measurement at typical on the extracted front end.
 
@@ -58,12 +58,12 @@ The adc bench (`benches/adc.py`) measures one flash ADC's seven thresholds at th
 
 | figure | typical | slow | cold | fast | specification |
 |---|---|---|---|---|---|
-| worst threshold error against k x 50 mV, nominal devices (mV) | 1.30 | 1.74 | 2.11 | 0.82 | at most 8 mV |
+| worst threshold error against k x 50 mV, nominal devices (mV) | 1.32 | 1.74 | 2.12 | 0.83 | at most 8 mV |
 | highest npn13G2 Vce, operating point and threshold visits (V) | 1.481 | 1.380 | 1.476 | 1.537 | at most 1.6 V |
 | memory-test decisions against their own taps or sign | 4 | 21 | 12 | 0 | none (design review L2) |
 | comparator memory, largest resolved (mV) | -2.14 (2 of 7 not resolved) | 3.73 (1 of 7 not resolved) | none of 7 resolved | -1.73 (0 of 7 not resolved) | at most 1 mV (design review M3) |
 
-In the 16 mismatch samples at typical the worst threshold errors were 4.71, 2.81, 6.93, 7.73, 5.66, 6.57, 7.51, 5.93, 1.76, 2.84, 7.70, 11.51, 3.89, 3.42, 2.48, 7.31 mV, 1 over 8 mV. The threshold mismatch row is not met by the present comparator and ladder reference, whose repair (design review M1) is not built, and stands on the pending list with its figures. So does the memory test.
+In the 16 mismatch samples at typical the worst threshold errors were 4.73, 2.81, 6.94, 7.75, no value, 6.58, 7.49, 5.92, 1.75, 2.83, 7.74, 11.49, 3.90, 3.44, 2.48, 7.34 mV, 1 over 8 mV. Sample 5 gave no value, because its clocked run found no operating point with any of the bench's solvers (failure notes). The threshold mismatch row is not met by the present comparator and ladder reference, whose repair (design review M1) is not built, and stands on the pending list with its figures. So does the memory test.
 
 ### Logic and model
 
