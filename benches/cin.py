@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import os
 import sys
 from pathlib import Path
@@ -23,12 +22,8 @@ def netlists(corner):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args()
-    folder = spice.run_folder(args.dir)
-    header_text, cells_text = netlists(args.corner)
+    corner, folder = spice.bench_arguments()
+    header_text, cells_text = netlists(corner)
 
     try:
         found = returnloss.measure_sides(folder, header_text, cells_text)

@@ -67,6 +67,16 @@ def check_simulator():
         raise SpiceError(f"no IHP SG13G2 ngspice models under {PDK}")
 
 
+def bench_arguments():
+    """A bench script's corner and run folder, from sign-off's environment or the command line."""
+    import argparse
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args()
+    return args.corner, run_folder(args.dir)
+
+
 def run_folder(directory):
     """A bench's run folder, made if missing; a bench without one stops."""
     if not directory:
