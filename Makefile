@@ -3,7 +3,7 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all lib ibis gds layout model ami-eye rtl logic channel test lane lane-behavioural rl crossed signoff clean
+.PHONY: all lib ibis gds layout model ami-eye rtl logic flow channel test lane lane-behavioural rl crossed signoff clean
 
 all: lib ibis gds
 
@@ -33,6 +33,10 @@ build/rtl/libkresta_rtl.so: $(RTL_SOURCES) rtl/verilator/kr_harness.cpp
 
 logic: lib
 	signoff sim signoff/kresta.toml logic
+
+DESIGN ?= kr_top
+flow:
+	$(PYTHON) flow/run.py --design $(DESIGN)
 
 # C_comp is the rl measurement at typical on this front-end netlist
 FRONTEND_NETLIST = build/extracted/rx_frontend.spice

@@ -149,6 +149,9 @@ def main():
         raise SystemExit(f"lane bits not compared: {error}")
 
     print(f"start_phase_ui = {result['start_phase_ui']:.3f}")
+    print("# PHI of the first counted word's quarters, 1/128 UI: RTL "
+          + " ".join(str(int(v)) for v in result["first_word_phi"]) + ", model "
+          + " ".join(str(int(v)) for v in result["model_first_word_phi"]))
     print(f"demux_mismatches = {result['demux_mismatches']}")
     print(f"errors = {result['errors']}")
     print(f"bits_counted = {result['bits_counted']}")

@@ -24,7 +24,7 @@ MIN_RJ_PS = 0.5
 BINS = 8
 OUTPUT_DELAY_UI = 136           # decision-point wave behind its decisions
 
-BACK_END = {"mu_shift": 8, "save_shift": 10, "latency": 2, "update_stride": 4}
+BACK_END = {"mu_shift": 8, "save_shift": 10, "latency": 7, "adapt_position": 16}
 
 # The encoder's code-error rate a sample has not been measured on the encoder in the lane, so the
 # BER estimate carries it as zero.
@@ -618,7 +618,7 @@ def pad_impulse(frequency, pad, step=UI_S / SAMPLES_PER_UI, edge_s=channel.EDGE_
 
 
 def lane_eye(frequency, pad, adc, thresholds_mv, alpha_mv, s_ave_mv, sent, first_sample_ui, decided, ppm,
-             lead_in, first_adc=0, latency=2, library=LIBRARY_PATH, taps=None, aperture_s=0.0):
+             lead_in, first_adc=0, latency=7, library=LIBRARY_PATH, taps=None, aperture_s=0.0):
     """Inner eye in mV of the AMI model run under a transistor lane's own conditions.
 
     The channel is the lane's pad voltage over the driver's open-circuit voltage, and the front

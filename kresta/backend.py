@@ -29,7 +29,7 @@ class Config(ctypes.Structure):
         ("mu_shift", ctypes.c_int32),
         ("save_shift", ctypes.c_int32),
         ("latency", ctypes.c_int32),
-        ("update_stride", ctypes.c_int32),
+        ("adapt_position", ctypes.c_int32),
         ("freeze", ctypes.c_int32),
         ("phase_offset", ctypes.c_int32),
         ("min_crossings", ctypes.c_int32),
@@ -57,6 +57,9 @@ class WordOut(ctypes.Structure):
         ("s_ave", ctypes.c_int32),
         ("slow_phase", ctypes.c_int32),
         ("slow_crossings", ctypes.c_int32),
+        ("eye_count", ctypes.c_int32),
+        ("bin_updates", ctypes.c_int32 * BINS),
+        ("update_bin", ctypes.c_int32),
     ]
 
 
@@ -94,8 +97,8 @@ def library():
         function = getattr(lib, name)
         function.argtypes = [int8_p, int8_p, ctypes.c_int32, ctypes.c_int32, int8_p]
         function.restype = None
-    lib.kr_atan2.argtypes = [ctypes.c_int64, ctypes.c_int64]
-    lib.kr_atan2.restype = ctypes.c_int32
+    lib.kr_reciprocal.argtypes = [ctypes.c_int32, int32_p]
+    lib.kr_reciprocal.restype = ctypes.c_int32
     lib.kr_crossing_tau.argtypes = [ctypes.c_int32, ctypes.c_int32]
     lib.kr_crossing_tau.restype = ctypes.c_int32
     _library = lib
@@ -143,6 +146,9 @@ class Word:
     s_ave: int
     slow_phase: int
     slow_crossings: int
+    eye_count: int
+    bin_updates: np.ndarray
+    update_bin: int
 
 
 def resolve(d_plus, d_minus, carry, method="prefix"):
@@ -160,7 +166,7 @@ def resolve(d_plus, d_minus, carry, method="prefix"):
 
 
 class Backend:
-    def __init__(self, mu_shift=8, save_shift=10, latency=2, update_stride=4, freeze=False,
+    def __init__(self, mu_shift=8, save_shift=10, latency=7, adapt_position=16, freeze=False,
                  phase_offset=0, min_crossings=8, alpha_init=None, s_ave_init=4 << COEF_FRAC):
         self._lib = library()
         config = Config()
@@ -168,7 +174,7 @@ class Backend:
         config.mu_shift = mu_shift
         config.save_shift = save_shift
         config.latency = latency
-        config.update_stride = update_stride
+        config.adapt_position = adapt_position
         config.freeze = 1 if freeze else 0
         config.phase_offset = phase_offset
         config.min_crossings = min_crossings
@@ -228,6 +234,9 @@ class Backend:
             s_ave=out.s_ave,
             slow_phase=out.slow_phase,
             slow_crossings=out.slow_crossings,
+            eye_count=out.eye_count,
+            bin_updates=np.ctypeslib.as_array(out.bin_updates).copy(),
+            update_bin=out.update_bin,
         )
 
     def coefficients(self):

@@ -22,7 +22,8 @@ SUPPLIES = ["vcc_bias", "vcc_fe", "vcc_ck", "vcc_adc", "vcc_div", "vcc_dmx"]
 LANE_INSTANCE = ("Xlane rxp rxn ckip ckin ckqp ckqn vcc_bias vcc_fe vcc_ck vcc_adc "
                  "vcc_div vcc_dmx 0 rx_lane")
 NOMINAL_THRESHOLDS = [-150.0, -100.0, -50.0, 0.0, 50.0, 100.0, 150.0]
-DECISION_LATENCY = 2
+DECISION_LATENCY = 7
+PRIME_WORDS = 4  # model words ahead of the captured ones, so the phase unwrap and slope have a history
 
 CAPTURED = (
     [f"xlane.k{k}{s}" for k in range(4) for s in "pn"]
@@ -284,7 +285,7 @@ class Lane:
         if not (np.array_equal(alpha, result.final_alpha) and int(s_ave) == int(result.final_s_ave)):
             raise spice.SpiceError(f"RTL coefficients {list(alpha)}, {s_ave} differ from the back end's "
                                    f"{list(result.final_alpha)}, {result.final_s_ave}")
-        return {"alpha": alpha, "s_ave": int(s_ave),
+        return {"alpha": alpha, "s_ave": int(s_ave), "pulse": pulse, "thresholds": np.asarray(thresholds),
                 "alpha_mv": backend.coefficient_mv(alpha), "s_ave_mv": float(backend.coefficient_mv(s_ave)),
                 "model_errors": result.errors, "model_bits": result.bits_compared,
                 "alpha_trace": result.alpha_mv, "s_ave_trace": result.s_ave_mv}
@@ -450,12 +451,18 @@ class Lane:
         if len(words) < 2:
             raise spice.SpiceError(f"only {len(words)} whole words captured")
         codes = (np.concatenate(words[:2]) + 7) // 2
-        decisions, y_mv = rtl_decide(codes, trained["alpha"], trained["s_ave"])
+        # The model words sample at the comparators' aperture, as the AMI model does, so that their phase is
+        # the one the lane's own codes show.
+        instant = sample_times[first] + getattr(self, "aperture", 0.0)
+        after_peak = ((instant - timing["data_start"] - timing["t_peak"]) / UI) % 1.0
+        prime, model_word = model_words(trained["pulse"], trained["thresholds"], after_peak, int(owners[first]))
+        decisions, y_mv, phases = rtl_decide(codes, trained["alpha"], trained["s_ave"], prime=prime)
+        model_phases = model_phase(prime, model_word, trained["alpha"], trained["s_ave"])
         compared = measure.compare_with_sent(decisions, y_mv, self.sent, LEAD_IN)
         demux = self.demux_check(times, vectors, streams[0], timing)
         margins = self.capture_margins(times, vectors, streams[0][0][0])
         start_phase = ((sample_times[first] - timing["data_start"] - timing["t_peak"]) / UI) % 0.5
-        return {**compared, **margins,
+        return {**compared, **margins, "first_word_phi": phases[0], "model_first_word_phi": model_phases,
                 "demux_mismatches": len(demux["mismatches"]), "demux_compared": demux["compared"],
                 "start_phase_ui": start_phase, "decisions": decisions, "y_mv": y_mv, "codes": codes,
                 "first_sample": float(sample_times[first]), "first_adc": int(owners[first])}
@@ -566,16 +573,44 @@ def solve(deck_for, folder, name):
         raise spice.SpiceError(f"{name} failed with KLU ({first}) and with the sparse solver ({error})") from None
 
 
-def rtl_decide(codes, alpha, s_ave):
-    """Decisions and decision values (mV) of captured codes 0..7 by the RTL, coefficients in Q.14."""
+def rtl_decide(codes, alpha, s_ave, prime=None):
+    """Decisions, decision values (mV) and PHI of each word (1/128 UI) of captured codes 0..7 by the RTL.
+
+    Coefficients are in Q.14. `prime` holds model words (x values) that run ahead of the codes.
+    """
     codes = np.asarray(codes)
     if codes.ndim != 1 or codes.size == 0 or codes.size % backend.WORD_SAMPLES:
         raise spice.SpiceError(f"codes must be whole words of {backend.WORD_SAMPLES} samples")
     if not np.issubdtype(codes.dtype, np.integer) or codes.min() < 0 or codes.max() > 7:
         raise spice.SpiceError("codes must be integers 0..7")
     x = (2 * codes.astype(np.int64) - 7).reshape(-1, backend.WORD_SAMPLES)
-    decisions, y = rtl.decide(x, alpha, s_ave)
-    return decisions, y / float(1 << backend.EYE_FRAC) * backend.UNIT_MV
+    decisions, y, phases = rtl.decide_primed(prime, x, alpha, s_ave)
+    return decisions, y / float(1 << backend.EYE_FRAC) * backend.UNIT_MV, phases
+
+
+def model_words(pulse, thresholds_mv, after_peak_ui, first_adc, ppm=PPM, words=PRIME_WORDS, seed=0x35):
+    """Model words that end one sample ahead of the lane's first captured sample, and the word after them.
+
+    The samples keep the lane's sampling offset and fall after the pulse peak as the lane's do, so the
+    last model word ends at the lane's start phase. The bits are the model's own PRBS7, not the lane's.
+    """
+    count = (words + 1) * WORD_SAMPLES
+    step = 0.5 / (1.0 + ppm * 1e-6)
+    peak = pulse.start_ui + int(np.argmax(pulse.values_mv)) / pulse.oversample
+    lead = float(np.ceil(pulse.stop_ui - pulse.start_ui)) + 2.0 + words * WORD_SAMPLES * step
+    tau = lead + peak + after_peak_ui + (np.arange(count) - words * WORD_SAMPLES) * step
+    sent = linkmodel.prbs7(int(tau[-1]) + 8, seed=seed)
+    x = linkmodel.quantise(linkmodel.waveform(sent, pulse, tau), thresholds_mv,
+                           first=(first_adc - words * WORD_SAMPLES) % 4).reshape(-1, WORD_SAMPLES)
+    return x[:words], x[words]
+
+
+def model_phase(prime, word, alpha, s_ave):
+    """PHI of the four quarters (1/128 UI) that the C++ back end gives the model word after the priming."""
+    with backend.Backend(freeze=True, alpha_init=alpha, s_ave_init=s_ave) as engine:
+        for samples in prime:
+            engine.process(samples)
+        return np.array(engine.process(word).phi, dtype=np.int32)
 
 
 def headroom(devices, voltages, tail_bias):

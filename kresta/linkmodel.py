@@ -200,7 +200,7 @@ def align(decisions, sent, skip=0, max_lag=None):
 
 def run_link(pulse, words=400, thresholds_mv=None, ppm=200.0, sj_uipp=0.0, sj_freq_hz=10e6, rj_ui_rms=0.0,
              noise_mv_rms=0.0, seed=1, start_phase_ui=0.25, ui_s=UI_S, skip_words=2, mu_shift=8,
-             save_shift=10, latency=2, update_stride=4, phase_offset=0, alpha_init=None,
+             save_shift=10, latency=7, adapt_position=16, phase_offset=0, alpha_init=None,
              s_ave_init=4 << backend.COEF_FRAC, freeze=False, chunk_words=64, bits=None):
     """Blind 2x sampling of PRBS7 through `pulse`, decided and adapted word by word by the back end.
 
@@ -224,7 +224,7 @@ def run_link(pulse, words=400, thresholds_mv=None, ppm=200.0, sj_uipp=0.0, sj_fr
     sent = prbs7(bit_count)
 
     engine = backend.Backend(mu_shift=mu_shift, save_shift=save_shift, latency=latency,
-                             update_stride=update_stride, freeze=freeze, phase_offset=phase_offset,
+                             adapt_position=adapt_position, freeze=freeze, phase_offset=phase_offset,
                              alpha_init=alpha_init, s_ave_init=s_ave_init)
     alpha_trace = np.zeros((words, backend.BINS))
     s_ave_trace = np.zeros(words)
@@ -296,8 +296,8 @@ def inner_eye(decisions, y_mv):
     return measure.inner_eye(y_mv, decisions)
 
 
-def decide_codes(codes, alpha_mv, s_ave_mv, adapt=False, mu_shift=8, save_shift=10, latency=2,
-                 update_stride=4, phase_offset=0):
+def decide_codes(codes, alpha_mv, s_ave_mv, adapt=False, mu_shift=8, save_shift=10, latency=7,
+                 adapt_position=16, phase_offset=0):
     """Decide captured ADC codes (0..7, sample m from ADC m mod 4) with given coefficients.
 
     Returns the decisions (+1 or -1) and their decision values y in mV.
@@ -309,7 +309,7 @@ def decide_codes(codes, alpha_mv, s_ave_mv, adapt=False, mu_shift=8, save_shift=
         raise ValueError("codes must be integers 0..7")
     alpha = np.array([backend.to_coefficient(v) for v in np.asarray(alpha_mv, dtype=float)])
     engine = backend.Backend(mu_shift=mu_shift, save_shift=save_shift, latency=latency,
-                             update_stride=update_stride, freeze=not adapt, phase_offset=phase_offset,
+                             adapt_position=adapt_position, freeze=not adapt, phase_offset=phase_offset,
                              alpha_init=alpha, s_ave_init=backend.to_coefficient(s_ave_mv))
     x = 2 * codes.astype(np.int64) - 7
     decisions, y_values = [], []

@@ -47,7 +47,6 @@ class WordOut(ctypes.Structure):
     _fields_ = [
         ("count", ctypes.c_int32),
         ("decision", ctypes.c_int8 * backend.MAX_BITS),
-        ("y", ctypes.c_int32 * backend.MAX_BITS),
         ("phi", ctypes.c_int32 * backend.QUARTERS),
         ("mean_phase", ctypes.c_int32),
         ("slope", ctypes.c_int32),
@@ -67,7 +66,6 @@ class WordOut(ctypes.Structure):
 class Word:
     count: int
     decision: np.ndarray
-    y: np.ndarray           # Q.20, u[n] - d[n-1] A[n]
     phi: np.ndarray
     mean_phase: int
     slope: int
@@ -203,7 +201,6 @@ class Rtl:
             result.append(Word(
                 count=count,
                 decision=np.array(w.decision[:count], dtype=np.int8),
-                y=np.array(w.y[:count], dtype=np.int64),
                 phi=np.array(w.phi[:], dtype=np.int32),
                 mean_phase=w.mean_phase, slope=w.slope, crossings=w.crossings,
                 alpha=np.array(w.alpha[:], dtype=np.int32), s_ave=w.s_ave,
@@ -224,10 +221,40 @@ def adapt(x, mu_shift=8, save_shift=10, phase_offset=0):
 def decide(x, alpha, s_ave, phase_offset=0):
     """Decides words of samples with frozen coefficients loaded through the register block.
 
-    Returns the decisions (+1/-1) and the decision values y[n] = u[n] - d[n-1] A[n] in Q.20 x units.
+    Returns the RTL's decisions (+1/-1) and the decision values y[n] = u[n] - d[n-1] A[n] in Q.20 x units.
     """
+    decisions, values, _ = decide_primed(None, x, alpha, s_ave, phase_offset)
+    return decisions, values
+
+
+def decide_primed(prime, x, alpha, s_ave, phase_offset=0):
+    """As decide, after the words of `prime` have passed through the same run to give the phase its history.
+
+    Returns the decisions and values of the words of x only, and the RTL's PHI of their four quarters
+    (words x 4, 1/128 UI). The RTL's tables form no u for most bits, so the values come from the C++ back
+    end run on the same words with the same coefficients, after its PHI and decisions are found equal to
+    the RTL's for every word.
+    """
+    words = np.asarray(x).reshape(-1, backend.WORD_SAMPLES)
+    primed = 0 if prime is None else np.asarray(prime).reshape(-1, backend.WORD_SAMPLES).shape[0]
+    stream = words if prime is None else np.concatenate([np.asarray(prime).reshape(-1, backend.WORD_SAMPLES),
+                                                         words])
     with Rtl() as rtl:
         rtl.configure(phase_offset=phase_offset)
         rtl.override(alpha, s_ave)
-        words = rtl.run(x, freeze=True)
-    return (np.concatenate([w.decision for w in words]), np.concatenate([w.y for w in words]))
+        decided = rtl.run(stream, freeze=True)
+    decisions, values, phases = [], [], []
+    with backend.Backend(freeze=True, alpha_init=alpha, s_ave_init=s_ave, phase_offset=phase_offset) as engine:
+        previous = 1
+        for k, (word, samples) in enumerate(zip(decided, stream)):
+            out = engine.process(samples)
+            if list(out.phi) != list(word.phi) or not np.array_equal(out.decision, word.decision):
+                raise RtlError(f"word {k}: the C++ back end's PHI or decisions differ from the RTL's")
+            before = np.concatenate([[previous], out.decision[:-1]]).astype(np.int64)
+            previous = int(out.decision[-1])
+            if k < primed:
+                continue
+            decisions.append(word.decision)
+            values.append(out.u.astype(np.int64) - before * out.a.astype(np.int64))
+            phases.append(word.phi)
+    return np.concatenate(decisions), np.concatenate(values), np.array(phases, dtype=np.int32)

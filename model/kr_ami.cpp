@@ -359,7 +359,7 @@ Model *start_model(double *impulse, long row_size, double step, double ui, const
     model->config.mu_shift = int32_t(parameters.number("mu_shift"));
     model->config.save_shift = int32_t(parameters.number("save_shift"));
     model->config.latency = int32_t(parameters.number("latency"));
-    model->config.update_stride = int32_t(parameters.number("update_stride"));
+    model->config.adapt_position = int32_t(parameters.number("adapt_position"));
 
     // PRESET AND FREEZE
     if (parameters.has("alpha_preset_mv") || parameters.has("s_ave_preset_mv")) {

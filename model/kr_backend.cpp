@@ -8,41 +8,20 @@
 namespace {
 
 // TABLES
-// Quarter-wave sine, amplitude 511, 32 steps a quarter UI.
-const int32_t SINE_QUARTER[33] = {
-    0, 25, 50, 75, 100, 124, 148, 172, 196, 218, 241, 263, 284, 304, 324, 343, 361,
-    379, 395, 410, 425, 438, 451, 462, 472, 481, 489, 496, 501, 505, 509, 510, 511};
+// 4 round(16 a / (a + b)) for |x| of 1, 3, 5, 7 on each side, a multiple of 4 to keep the crossing sums short
+const int32_t TAU[4][4] = {{32, 16, 12, 8}, {48, 32, 24, 20}, {52, 40, 32, 28}, {56, 44, 36, 32}};
 
-// atan(2^-k) in 1/65536 UI
-const int32_t CORDIC_ATAN[14] = {8192, 4836, 2555, 1297, 651, 326, 163, 81, 41, 20, 10, 5, 3, 1};
-const int CORDIC_STEPS = 14;
-const int CORDIC_PRESCALE = 12;
+// tri(p_far) / tri(p_near) in 1/256, indexed by min(f, 64 - f)
+const int32_t FAR_RATIO[33] = {
+    0, 4, 8, 13, 17, 22, 26, 31, 37, 42, 47, 53, 59, 65, 72, 78, 85,
+    93, 100, 108, 116, 125, 134, 144, 154, 164, 175, 187, 199, 212, 226, 240, 256};
+const int32_t NEAR_RATIO = 256;
 
-// round(64 a / (a + b)) for |x| of 1, 3, 5, 7 on each side
-const int32_t TAU[4][4] = {{32, 16, 11, 8}, {48, 32, 24, 19}, {53, 40, 32, 27}, {56, 45, 37, 32}};
-
-// tri(p_far) / tri(p_near) in 1/1024, indexed by min(f, 64 - f)
-const int32_t TRI_RATIO[33] = {
-    0, 16, 33, 50, 68, 87, 106, 126, 146, 168, 190, 213, 236, 261, 287, 313, 341,
-    370, 401, 432, 465, 500, 536, 574, 614, 656, 701, 747, 796, 848, 904, 962, 1024};
+// words from a bin's turn to its update in alpha
+const size_t TURN_STAGES = 4;
 
 const int HISTORY = 3;
 const int STEPS_PER_SAMPLE = KR_PHASE_STEPS / 2;
-
-int32_t sine_steps(int32_t phase)
-{
-    phase &= KR_PHASE_STEPS - 1;
-    int32_t quadrant = phase >> 5;
-    int32_t index = phase & 31;
-    switch (quadrant) {
-    case 0: return SINE_QUARTER[index];
-    case 1: return SINE_QUARTER[32 - index];
-    case 2: return -SINE_QUARTER[index];
-    default: return -SINE_QUARTER[32 - index];
-    }
-}
-
-int32_t cosine_steps(int32_t phase) { return sine_steps(phase + KR_PHASE_STEPS / 4); }
 
 int32_t wrap_fine(int32_t value)
 {
@@ -91,6 +70,32 @@ struct BitPlan {
     int32_t centre;
 };
 
+// One bin's error terms, e d[n-1] summed as 2^14 (2 codes - 7 count) - count alpha + S_AVE ratios / 256
+struct BinSums {
+    int32_t codes;   // codes of d[n-1] x
+    int32_t count;
+    int32_t ratios;  // signed, 1/256
+};
+
+struct WordTerms {
+    BinSums bins[KR_BINS];
+    int32_t s_ave;   // after the word
+};
+
+struct Turn {
+    int32_t bin;
+    int64_t value;
+};
+
+// A bin's update from its sums, with S_AVE taken to 1/64 of a unit.
+int64_t turn_value(const BinSums &sums, int32_t alpha, int32_t s_ave)
+{
+    int64_t products = int64_t(2 * sums.codes - 7 * sums.count) << KR_COEF_FRAC;
+    products -= int64_t(sums.count) * alpha;
+    products += int64_t(s_ave >> 8) * sums.ratios;
+    return products;
+}
+
 }  // namespace
 
 struct kr_state {
@@ -100,20 +105,36 @@ struct kr_state {
     int32_t history[HISTORY];  // x[-3], x[-2], x[-1]
     bool primed;
     int32_t previous_mean;
+    int32_t previous_slope;
+    int32_t history_mean;  // word k-2, from which word k's crossings are unwrapped
+    int32_t history_slope;
     int32_t previous_phi3;
     int8_t previous_bit;
 
-    bool pending_valid;  // late update of the previous word's last bit
-    int8_t pending_decision;
-    int32_t pending_bin;
-    int64_t pending_term;
+    std::deque<WordTerms> queue;
+    BinSums accumulator[KR_BINS];
+    int32_t turn_s_ave;
+    int64_t magnitude_sum;     // of the word before, waiting for S_AVE
+    int32_t magnitude_count;
+    bool magnitude_valid;
+    int64_t difference;        // of the word before that, waiting for S_AVE
+    bool difference_valid;
+    int32_t update_bin;
+    std::deque<Turn> turns;
+    int32_t eye_quarter;
 
-    std::deque<std::vector<int64_t>> queue;
-
-    int64_t slow_x;
-    int64_t slow_y;
+    int32_t slow_mean;  // Q.4, 1/1024 UI
     int32_t slow_crossings;
 };
+
+static void clear_adaptation(kr_state *state)
+{
+    state->queue.clear();
+    std::memset(state->accumulator, 0, sizeof(state->accumulator));
+    state->turns.clear();
+    state->magnitude_valid = false;
+    state->difference_valid = false;
+}
 
 extern "C" {
 
@@ -124,8 +145,8 @@ void kr_config_default(kr_config *config)
     std::memset(config, 0, sizeof(*config));
     config->mu_shift = 8;
     config->save_shift = 10;
-    config->latency = 2;
-    config->update_stride = 4;
+    config->latency = 7;
+    config->adapt_position = 16;
     config->freeze = 0;
     config->phase_offset = 0;
     config->min_crossings = 8;
@@ -138,10 +159,9 @@ static bool config_valid(const kr_config *config)
         return false;
     if (config->save_shift < 8 || config->save_shift > 15)
         return false;
-    if (config->latency < 1 || config->latency > KR_MAX_LATENCY)
+    if (config->latency < int32_t(TURN_STAGES) + 1 || config->latency > KR_MAX_LATENCY)
         return false;
-    if (config->update_stride < 1 || config->update_stride > 32 ||
-        (config->update_stride & (config->update_stride - 1)) != 0)
+    if (config->adapt_position < 1 || config->adapt_position > KR_QUARTER_BITS - 3)
         return false;
     if (config->min_crossings < 1 || config->min_crossings > 256)
         return false;
@@ -163,15 +183,16 @@ void kr_reset(kr_state *state)
         state->history[k] = 1;
     state->primed = false;
     state->previous_mean = 0;
+    state->previous_slope = 0;
+    state->history_mean = 0;
+    state->history_slope = 0;
     state->previous_phi3 = 0;
     state->previous_bit = 1;
-    state->pending_valid = false;
-    state->pending_decision = 1;
-    state->pending_bin = 0;
-    state->pending_term = 0;
-    state->queue.clear();
-    state->slow_x = 0;
-    state->slow_y = 0;
+    clear_adaptation(state);
+    state->turn_s_ave = 0;
+    state->update_bin = 0;
+    state->eye_quarter = 0;
+    state->slow_mean = 0;
     state->slow_crossings = 0;
 }
 
@@ -210,8 +231,7 @@ void kr_set_coefficients(kr_state *state, const int32_t *alpha, int32_t s_ave)
         for (int bin = 0; bin < KR_BINS; ++bin)
             state->alpha[bin] = clamp(alpha[bin], -KR_ALPHA_MAX, KR_ALPHA_MAX);
     state->s_ave = clamp(s_ave, 0, KR_SAVE_MAX);
-    state->queue.clear();
-    state->pending_valid = false;
+    clear_adaptation(state);
 }
 
 void kr_set_freeze(kr_state *state, int32_t freeze)
@@ -232,32 +252,17 @@ int32_t kr_crossing_tau(int32_t a, int32_t b)
     return TAU[(magnitude_a - 1) >> 1][(magnitude_b - 1) >> 1];
 }
 
-int32_t kr_atan2(int64_t y, int64_t x)
+int32_t kr_reciprocal(int32_t n, int32_t *shift)
 {
-    // CORDIC vectoring, result in 1/65536 UI
-    int64_t angle = 0;
-    if (x < 0) {
-        x = -x;
-        y = -y;
-        angle = 32768;
-    }
-    x <<= CORDIC_PRESCALE;
-    y <<= CORDIC_PRESCALE;
-    for (int k = 0; k < CORDIC_STEPS; ++k) {
-        int64_t x_next, y_next;
-        if (y >= 0) {
-            x_next = x + (y >> k);
-            y_next = y - (x >> k);
-            angle += CORDIC_ATAN[k];
-        } else {
-            x_next = x - (y >> k);
-            y_next = y + (x >> k);
-            angle -= CORDIC_ATAN[k];
-        }
-        x = x_next;
-        y = y_next;
-    }
-    return int32_t(angle & 65535);
+    // round(2^(10 + e) / n) for an n of e bits, so every entry has 11 or 12 bits
+    if (n < 1 || n > KR_WORD_SAMPLES)
+        return 0;
+    int32_t bits = 0;
+    while ((n >> bits) != 0)
+        ++bits;
+    if (shift)
+        *shift = 7 + bits;
+    return ((int32_t(1) << (10 + bits)) + n / 2) / n;
 }
 
 void kr_resolve_serial(const int8_t *d_plus, const int8_t *d_minus, int32_t count, int32_t carry, int8_t *d)
@@ -304,22 +309,28 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
     auto sample = [&](int32_t m) { return samples[m + HISTORY]; };
 
     // STEP 1 CROSSINGS
-    int64_t sum_cos = 0, sum_sin = 0;
-    int32_t crossings = 0;
+    // Each crossing is unwrapped into the UI centred on word k-2's mean plus twice its slope.
+    int32_t prediction = (state->history_mean + 2 * state->history_slope) & (KR_FINE_STEPS - 1);
+    bool unwrap_up = prediction >= KR_FINE_STEPS / 2;
+    int32_t phase_sum = 0, crossings = 0, unwraps = 0;
     for (int32_t m = state->primed ? -1 : 0; m < KR_WORD_SAMPLES - 1; ++m) {
         int32_t a = sample(m), b = sample(m + 1);
         if ((a > 0) == (b > 0))
             continue;
         int32_t phase = (STEPS_PER_SAMPLE * m + kr_crossing_tau(a, b)) & (KR_PHASE_STEPS - 1);
-        sum_cos += cosine_steps(phase);
-        sum_sin += sine_steps(phase);
+        phase_sum += phase;
         ++crossings;
+        if (unwrap_up ? 8 * phase < prediction - KR_FINE_STEPS / 2 : 8 * phase >= prediction + KR_FINE_STEPS / 2)
+            ++unwraps;
     }
 
     // STEP 2 PHASE
     int32_t mean, slope;
-    if (crossings >= config.min_crossings && (sum_cos != 0 || sum_sin != 0)) {
-        mean = int32_t(round_shift(kr_atan2(sum_sin, sum_cos), 6)) & (KR_FINE_STEPS - 1);
+    if (crossings >= config.min_crossings && crossings > 0) {
+        int32_t numerator = phase_sum + (unwrap_up ? KR_PHASE_STEPS : -KR_PHASE_STEPS) * unwraps;
+        int32_t shift = 0;
+        int64_t reciprocal = kr_reciprocal(crossings, &shift);
+        mean = int32_t(round_shift(int64_t(numerator) * reciprocal, shift)) & (KR_FINE_STEPS - 1);
         slope = state->primed ? wrap_fine(mean - state->previous_mean) : 0;
     } else {
         mean = state->previous_mean;
@@ -371,7 +382,8 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
                         int64_t(bit.f) * state->alpha[early_bin + 4];
         int64_t u_fine = u << KR_COEF_FRAC;
         d_plus[k] = (u_fine - level) >= 0 ? 1 : -1;
-        d_minus[k] = (u_fine + level) >= 0 ? 1 : -1;
+        // d- is read from d+'s table mirrored, so a sample exactly at -A decides -1
+        d_minus[k] = (u_fine + level) > 0 ? 1 : -1;
         out->u[k] = int32_t(u_fine);
         out->a[k] = int32_t(level);
         out->centre[k] = bit.centre;
@@ -391,79 +403,114 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
     }
 
     // STEP 7 ADAPTATION
-    std::vector<int64_t> accumulator(KR_BINS, 0);
-    int32_t early_updates = 0, late_updates = 0;
-    if (state->pending_valid && decision[0] != state->pending_decision) {
-        accumulator[state->pending_bin] += state->pending_term;
-        ++late_updates;
-    }
-    state->pending_valid = false;
-
-    int32_t stride_mask = config.update_stride - 1;
-    for (int32_t k = 0; k < count; ++k) {
+    // One bit a quarter adapts. Its neighbours are always in the same quarter, so nothing is carried
+    // into the next word. Each term is kept as its sample code, its count and its reference ratio, and
+    // the bin's update forms the products once.
+    WordTerms word_terms = {};
+    int32_t early_updates = 0, late_updates = 0, eye_count = 0;
+    for (int32_t k = 1; k + 1 < count; ++k) {
         const BitPlan &bit = plan[k];
+        if ((bit.index & (KR_QUARTER_BITS - 1)) != config.adapt_position)
+            continue;
         int32_t early_bin = (STEPS_PER_SAMPLE - bit.f) >> 4;
         int32_t late_bin = early_bin + 4;
-        int8_t previous = k > 0 ? decision[k - 1] : state->previous_bit;
+        int8_t previous = decision[k - 1];
         int8_t current = decision[k];
-        bool candidate = (bit.index & stride_mask) == 0;
-        int64_t reference_near = state->s_ave;
-        int64_t reference_far =
-            round_shift(int64_t(state->s_ave) * TRI_RATIO[bit.f < 32 ? bit.f : 64 - bit.f], 10);
-        int64_t reference_early = bit.f >= 32 ? reference_far : reference_near;
-        int64_t reference_late = bit.f >= 32 ? reference_near : reference_far;
+        int32_t ratio_far = FAR_RATIO[bit.f < 32 ? bit.f : 64 - bit.f];
+        int32_t ratio_early = bit.f >= 32 ? ratio_far : NEAR_RATIO;
+        int32_t ratio_late = bit.f >= 32 ? NEAR_RATIO : ratio_far;
+        int32_t x0 = sample(bit.m0), x1 = sample(bit.m0 + 1);
 
-        if (candidate && current != previous) {
-            int64_t error = ((int64_t(sample(bit.m0)) << KR_COEF_FRAC) - previous * int64_t(state->alpha[early_bin])) -
-                            current * reference_early;
-            accumulator[early_bin] += error * previous;
+        if (current != previous) {
+            BinSums &sums = word_terms.bins[early_bin];
+            sums.codes += (previous * x0 + 7) / 2;
+            ++sums.count;
+            sums.ratios += ratio_early;
+            ++out->bin_updates[early_bin];
             ++early_updates;
         }
-
-        int64_t late_error = ((int64_t(sample(bit.m0 + 1)) << KR_COEF_FRAC) -
-                              previous * int64_t(state->alpha[late_bin])) -
-                             current * reference_late;
-        if (!candidate)
-            continue;
-        if (k == count - 1) {
-            state->pending_valid = true;
-            state->pending_decision = current;
-            state->pending_bin = late_bin;
-            state->pending_term = late_error * previous;
-        } else if (decision[k + 1] != current) {
-            accumulator[late_bin] += late_error * previous;
+        if (decision[k + 1] != current) {
+            BinSums &sums = word_terms.bins[late_bin];
+            sums.codes += (previous * x1 + 7) / 2;
+            ++sums.count;
+            sums.ratios += current == previous ? -ratio_late : ratio_late;
+            ++out->bin_updates[late_bin];
             ++late_updates;
         }
+
+        // eye measure on one quarter a word, |u - d[n-1] A| < S_AVE/4 with weights in 1/4 sample and alpha
+        // in 1/16 unit
+        if ((bit.index >> 5) != state->eye_quarter)
+            continue;
+        int32_t weight = (bit.f + 8) >> 4;
+        int64_t u = (4 - weight) * x0 + weight * x1;
+        int64_t level = (4 - weight) * int64_t(state->alpha[early_bin] >> 10) +
+                        weight * int64_t(state->alpha[late_bin] >> 10);
+        int64_t distance = (u << 4) - previous * level;
+        if (std::abs(distance) < (state->s_ave >> 10))
+            ++eye_count;
     }
 
+    // One bin a word takes its turn: its sums become an update, which reaches alpha four words later.
+    int32_t update_bin = -1;
     if (!config.freeze) {
-        int64_t target = magnitude_sum << KR_COEF_FRAC;
-        int64_t s_ave = state->s_ave + floor_div(target - int64_t(count) * state->s_ave +
-                                                     (int64_t(1) << (config.save_shift - 1)),
-                                                 int64_t(1) << config.save_shift);
-        state->s_ave = clamp(s_ave, 0, KR_SAVE_MAX);
+        // S_AVE takes each word's magnitude sum in two steps, at the next two words
+        int32_t s_ave_before = state->s_ave;
+        if (state->difference_valid)
+            state->s_ave = clamp(state->s_ave + floor_div(state->difference, int64_t(1) << config.save_shift), 0,
+                                 KR_SAVE_MAX);
+        state->difference_valid = state->magnitude_valid;
+        if (state->magnitude_valid)
+            state->difference = (state->magnitude_sum << KR_COEF_FRAC) -
+                                int64_t(state->magnitude_count) * s_ave_before +
+                                (int64_t(1) << (config.save_shift - 1));
+        state->magnitude_sum = magnitude_sum;
+        state->magnitude_count = count;
+        state->magnitude_valid = true;
 
-        state->queue.push_back(accumulator);
-        while (int32_t(state->queue.size()) >= config.latency) {
-            const std::vector<int64_t> &ready = state->queue.front();
-            for (int bin = 0; bin < KR_BINS; ++bin)
-                state->alpha[bin] =
-                    clamp(state->alpha[bin] + round_shift(ready[bin], config.mu_shift), -KR_ALPHA_MAX, KR_ALPHA_MAX);
+        if (state->turns.size() == TURN_STAGES) {
+            const Turn &turn = state->turns.front();
+            state->alpha[turn.bin] = clamp(state->alpha[turn.bin] + round_shift(turn.value, config.mu_shift),
+                                           -KR_ALPHA_MAX, KR_ALPHA_MAX);
+            update_bin = turn.bin;
+            state->turns.pop_front();
+        }
+
+        word_terms.s_ave = state->s_ave;
+        state->queue.push_back(word_terms);
+        if (int32_t(state->queue.size()) >= config.latency - int32_t(TURN_STAGES)) {
+            const WordTerms &ready = state->queue.front();
+            for (int bin = 0; bin < KR_BINS; ++bin) {
+                state->accumulator[bin].codes += ready.bins[bin].codes;
+                state->accumulator[bin].count += ready.bins[bin].count;
+                state->accumulator[bin].ratios += ready.bins[bin].ratios;
+            }
+            state->turn_s_ave = ready.s_ave;
             state->queue.pop_front();
         }
+
+        int32_t bin = state->update_bin;
+        state->turns.push_back({bin, turn_value(state->accumulator[bin], state->alpha[bin], state->turn_s_ave)});
+        state->accumulator[bin] = BinSums{};
+        state->update_bin = (bin + 1) & (KR_BINS - 1);
     } else {
-        state->queue.clear();
-        state->pending_valid = false;
+        clear_adaptation(state);
     }
 
+    state->eye_quarter = (state->eye_quarter + 1) & (KR_QUARTERS - 1);
+
     // SLOW AVERAGES
-    state->slow_x += floor_div(sum_cos * 16 - state->slow_x, 16);
-    state->slow_y += floor_div(sum_sin * 16 - state->slow_y, 16);
+    int32_t slow_step = ((mean << 4) - state->slow_mean) & 16383;
+    slow_step = slow_step >= 8192 ? slow_step - 16384 : slow_step;
+    state->slow_mean = (state->slow_mean + int32_t(floor_div(slow_step, 16))) & 16383;
     state->slow_crossings += int32_t(floor_div(int64_t(crossings) * 16 - state->slow_crossings, 16));
 
     // WORD STATE
     std::memcpy(state->history, x + KR_WORD_SAMPLES - HISTORY, sizeof(state->history));
+    state->history_mean = state->previous_mean;
+    state->history_slope = state->previous_slope;
     state->previous_mean = mean;
+    state->previous_slope = slope;
     state->previous_phi3 = phi[KR_QUARTERS - 1];
     state->previous_bit = decision[count - 1];
     state->primed = true;
@@ -477,10 +524,11 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
     out->crossings = crossings;
     out->early_updates = early_updates;
     out->late_updates = late_updates;
+    out->eye_count = eye_count;
+    out->update_bin = update_bin;
     std::memcpy(out->alpha, state->alpha, sizeof(state->alpha));
     out->s_ave = state->s_ave;
-    out->slow_phase =
-        (state->slow_x || state->slow_y) ? int32_t(round_shift(kr_atan2(state->slow_y, state->slow_x), 6)) & 1023 : 0;
+    out->slow_phase = ((state->slow_mean + 8) >> 4) & (KR_FINE_STEPS - 1);
     out->slow_crossings = state->slow_crossings;
     return KR_OK;
 }

@@ -29,6 +29,7 @@ extern "C" {
 #define KR_ALPHA_MAX ((1 << 17) - 1)
 #define KR_SAVE_MAX ((1 << 17) - 1)
 #define KR_MAX_LATENCY 8
+#define KR_QUARTER_BITS 32
 
 enum {
     KR_OK = 0,
@@ -41,7 +42,7 @@ typedef struct {
     int32_t mu_shift;            /* 1..15, mu = 2^-mu_shift */
     int32_t save_shift;          /* 8..15, S_AVE gain 2^-save_shift a bit */
     int32_t latency;             /* L, words from accumulation to use, 1..8 */
-    int32_t update_stride;       /* bits with index n = 0 mod stride adapt, power of two */
+    int32_t adapt_position;      /* bits n = 32q + adapt_position adapt, 1..29 */
     int32_t freeze;              /* nonzero holds alpha and S_AVE */
     int32_t phase_offset;        /* signed, 1/1024 UI, added to the word mean */
     int32_t min_crossings;       /* fewer crossings hold the previous mean */
@@ -67,6 +68,9 @@ typedef struct {
     int32_t s_ave;                  /* Q.14, after this word's update */
     int32_t slow_phase;             /* 1/1024 UI, register only */
     int32_t slow_crossings;         /* Q.4 crossings a word, register only */
+    int32_t eye_count;              /* adapting bits with |u - d[n-1] A| under S_AVE/4 */
+    int32_t bin_updates[KR_BINS];   /* updates of each bin taken from this word */
+    int32_t update_bin;             /* bin whose update reached alpha after this word, -1 for none */
 } kr_word_out;
 
 typedef struct kr_state kr_state;
@@ -84,7 +88,7 @@ void kr_set_phase_offset(kr_state *state, int32_t offset);
 /* resolution kernels, exported for the testbench */
 void kr_resolve_prefix(const int8_t *d_plus, const int8_t *d_minus, int32_t count, int32_t carry, int8_t *d);
 void kr_resolve_serial(const int8_t *d_plus, const int8_t *d_minus, int32_t count, int32_t carry, int8_t *d);
-int32_t kr_atan2(int64_t y, int64_t x);
+int32_t kr_reciprocal(int32_t n, int32_t *shift);
 int32_t kr_crossing_tau(int32_t a, int32_t b);
 
 #ifdef __cplusplus

@@ -1,9 +1,13 @@
 // Desired-waveform adaptation of the eight phase-binned DFE coefficients and of S_AVE.
-module kr_adapt (
+module kr_adapt #(
+    parameter int LATENCY = 7,           // words from a word's accumulation to the first word that uses it
+    parameter int DECISION_STAGES = 2,   // word registers from the stage that reads alpha to this one
+    parameter int ADAPT_POSITION = 16    // bit 32q + ADAPT_POSITION adapts in quarter q
+) (
     input  logic               clk,
     input  logic               rst_n,
 
-    input  logic               enter_valid,     // a word enters the decision stage
+    input  logic               enter_valid,     // a word enters the stage that reads alpha
     input  logic               enter_freeze,
 
     input  logic               in_valid,        // a decided word
@@ -25,230 +29,563 @@ module kr_adapt (
     output logic [16:0]        s_ave,
 
     output logic               out_valid,
-    output logic [143:0]       out_alpha,       // after the word, as the model reports it
     output logic [16:0]        out_s_ave,
     output logic [5:0]         early_updates,
     output logic [5:0]         late_updates,
-    output logic [47:0]        bin_updates      // updates of bin b in bits 6b+5..6b
+    output logic [47:0]        bin_updates,     // updates of bin b in bits 6b+5..6b
+    output logic [5:0]         eye_count        // 1 when the eye measure's bit is within S_AVE/4 of its threshold
 );
 
+    localparam int SLOT = ADAPT_POSITION + 2;   // slot 33q + j holds bit 32q + j - 2
     localparam logic signed [18:0] ALPHA_MAX = 19'sd131071;
+
+    // A bin's sums are copied as word k reads alpha and reach alpha four words later. The copy holds exactly
+    // words up to k - 2, however the words are spaced, which is written for two decision stages.
+    if (DECISION_STAGES != 2 || LATENCY != DECISION_STAGES + 5 || ADAPT_POSITION < 1 || ADAPT_POSITION > 29)
+    begin : bad_settings
+        $error("kr_adapt supports DECISION_STAGES = 2, LATENCY = 7 and ADAPT_POSITION from 1 to 29");
+    end
 
     function automatic logic signed [4:0] sample_value(input logic [2:0] code);
         sample_value = $signed({~code[2], ~code[2], code[1:0], 1'b1});
     endfunction
 
-    function automatic logic [10:0] tri_ratio(input logic [5:0] index);
+    // (|x| - 1) / 2
+    function automatic logic [1:0] magnitude(input logic [2:0] code);
+        magnitude = code[2] ? code[1:0] : ~code[1:0];
+    endfunction
+
+    // far over near reference in 1/256
+    function automatic logic [8:0] far_ratio(input logic [5:0] index);
         case (index)
-            6'd0:  tri_ratio = 11'd0;   6'd1:  tri_ratio = 11'd16;  6'd2:  tri_ratio = 11'd33;
-            6'd3:  tri_ratio = 11'd50;  6'd4:  tri_ratio = 11'd68;  6'd5:  tri_ratio = 11'd87;
-            6'd6:  tri_ratio = 11'd106; 6'd7:  tri_ratio = 11'd126; 6'd8:  tri_ratio = 11'd146;
-            6'd9:  tri_ratio = 11'd168; 6'd10: tri_ratio = 11'd190; 6'd11: tri_ratio = 11'd213;
-            6'd12: tri_ratio = 11'd236; 6'd13: tri_ratio = 11'd261; 6'd14: tri_ratio = 11'd287;
-            6'd15: tri_ratio = 11'd313; 6'd16: tri_ratio = 11'd341; 6'd17: tri_ratio = 11'd370;
-            6'd18: tri_ratio = 11'd401; 6'd19: tri_ratio = 11'd432; 6'd20: tri_ratio = 11'd465;
-            6'd21: tri_ratio = 11'd500; 6'd22: tri_ratio = 11'd536; 6'd23: tri_ratio = 11'd574;
-            6'd24: tri_ratio = 11'd614; 6'd25: tri_ratio = 11'd656; 6'd26: tri_ratio = 11'd701;
-            6'd27: tri_ratio = 11'd747; 6'd28: tri_ratio = 11'd796; 6'd29: tri_ratio = 11'd848;
-            6'd30: tri_ratio = 11'd904; 6'd31: tri_ratio = 11'd962; default: tri_ratio = 11'd1024;
+            6'd0:  far_ratio = 9'd0;   6'd1:  far_ratio = 9'd4;   6'd2:  far_ratio = 9'd8;
+            6'd3:  far_ratio = 9'd13;  6'd4:  far_ratio = 9'd17;  6'd5:  far_ratio = 9'd22;
+            6'd6:  far_ratio = 9'd26;  6'd7:  far_ratio = 9'd31;  6'd8:  far_ratio = 9'd37;
+            6'd9:  far_ratio = 9'd42;  6'd10: far_ratio = 9'd47;  6'd11: far_ratio = 9'd53;
+            6'd12: far_ratio = 9'd59;  6'd13: far_ratio = 9'd65;  6'd14: far_ratio = 9'd72;
+            6'd15: far_ratio = 9'd78;  6'd16: far_ratio = 9'd85;  6'd17: far_ratio = 9'd93;
+            6'd18: far_ratio = 9'd100; 6'd19: far_ratio = 9'd108; 6'd20: far_ratio = 9'd116;
+            6'd21: far_ratio = 9'd125; 6'd22: far_ratio = 9'd134; 6'd23: far_ratio = 9'd144;
+            6'd24: far_ratio = 9'd154; 6'd25: far_ratio = 9'd164; 6'd26: far_ratio = 9'd175;
+            6'd27: far_ratio = 9'd187; 6'd28: far_ratio = 9'd199; 6'd29: far_ratio = 9'd212;
+            6'd30: far_ratio = 9'd226; 6'd31: far_ratio = 9'd240; default: far_ratio = 9'd256;
         endcase
     endfunction
 
-    function automatic logic signed [17:0] clamp_alpha(input logic signed [29:0] value);
-        if (value > 30'(ALPHA_MAX))
+    function automatic logic signed [17:0] clamp_alpha(input logic signed [26:0] value);
+        if (value > 27'(ALPHA_MAX))
             clamp_alpha = 18'(ALPHA_MAX);
-        else if (value < -30'(ALPHA_MAX))
+        else if (value < -27'(ALPHA_MAX))
             clamp_alpha = 18'(-ALPHA_MAX);
         else
             clamp_alpha = 18'(value);
     endfunction
 
-    function automatic logic [2:0] pick(input logic [776:0] codes, input int base, input logic [1:0] step);
-        case (step)
-            2'd0:    pick = codes[3 * (base < 0 ? 0 : base) +: 3];
-            2'd1:    pick = codes[3 * (base + 1) +: 3];
-            default: pick = codes[3 * (base + 2) +: 3];
-        endcase
-    endfunction
+    // QUARTER SETTINGS
+    logic [6:0] fraction [0:3];   // weight of the later sample, 1..64
+    logic [1:0] offset [0:3];     // m0 = 2n + offset - 1
+    logic [1:0] early_bin [0:3];
 
-    // ERROR SUMS
-    // Only bits with n = 0 mod 4 adapt. They sit at slots j = 2 mod 4 of every quarter, so the last bit of a
-    // word (n = 126) never adapts and no late term is carried into the next word.
-    logic signed [27:0] accumulator [0:7];
-    logic [5:0]         bin_count [0:7];
-    logic [5:0]         early_total, late_total;
-    logic [9:0]         magnitude_sum;
-
-    always_comb begin : error_sums
-        logic [6:0] fraction, lead;
-        logic [1:0] offset, early_bin;
-        logic [5:0] ratio_index;
-        logic signed [17:0] reference_near, reference_far, reference_early, reference_late;
-        logic signed [18:0] alpha_early, alpha_late;
-        logic signed [8:0] early_sum, late_sum;
-        logic [3:0] early_count, late_count;
-        logic signed [4:0] late_sign;
-        logic signed [4:0] x0, x1;
-        logic previous, current, next;
-        int slot;
+    always_comb begin : quarter_settings
         logic [6:0] phi;
-        logic signed [27:0] early_term, late_term;
-
-        for (int b = 0; b < 8; b++) begin
-            accumulator[b] = '0;
-            bin_count[b] = '0;
-        end
-        early_total = '0;
-        late_total = '0;
-        magnitude_sum = '0;
-
         for (int q = 0; q < 4; q++) begin
             phi = in_phi[7 * q +: 7];
             if (phi == 7'd0) begin
-                fraction = 7'd64;
-                offset = 2'd0;
+                fraction[q] = 7'd64;
+                offset[q] = 2'd0;
             end else if (phi <= 7'd64) begin
-                fraction = phi;
-                offset = 2'd1;
+                fraction[q] = phi;
+                offset[q] = 2'd1;
             end else begin
-                fraction = phi - 7'd64;
-                offset = 2'd2;
+                fraction[q] = phi - 7'd64;
+                offset[q] = 2'd2;
             end
-            lead = 7'd64 - fraction;
-            early_bin = lead[5:4];
-            ratio_index = fraction < 7'd32 ? fraction[5:0] : lead[5:0];
-            reference_near = $signed({1'b0, s_ave});
-            reference_far = 18'((29'(s_ave) * 29'(tri_ratio(ratio_index)) + 29'd512) >> 10);
-            reference_early = fraction >= 7'd32 ? reference_far : reference_near;
-            reference_late = fraction >= 7'd32 ? reference_near : reference_far;
-            alpha_early = 19'($signed(in_alpha[18 * early_bin +: 18]));
-            alpha_late = 19'($signed(in_alpha[18 * (early_bin + 4) +: 18]));
-
-            early_sum = '0;
-            late_sum = '0;
-            early_count = '0;
-            late_count = '0;
-            late_sign = '0;
-            for (int j = 2; j < 33; j += 4) begin
-                slot = 33 * q + j;
-                x0 = sample_value(pick(in_codes, 64 * q - 1 + 2 * j, offset));
-                x1 = sample_value(pick(in_codes, 64 * q + 2 * j, offset));
-                previous = in_slots[slot - 1];
-                current = in_slots[slot];
-                next = in_slots[slot + 1];
-                if (current != previous) begin
-                    early_sum = early_sum + (previous ? 9'(x0) : -9'(x0));
-                    early_count = early_count + 4'd1;
-                end
-                if (next != current) begin
-                    late_sum = late_sum + (previous ? 9'(x1) : -9'(x1));
-                    late_count = late_count + 4'd1;
-                    late_sign = late_sign + (current == previous ? 5'sd1 : -5'sd1);
-                end
-            end
-
-            early_term = (28'(early_sum) <<< 14) +
-                         28'($signed({1'b0, early_count})) * (28'(reference_early) - 28'(alpha_early));
-            late_term = (28'(late_sum) <<< 14) - 28'($signed({1'b0, late_count})) * 28'(alpha_late) -
-                        28'(late_sign) * 28'(reference_late);
-            accumulator[early_bin] = accumulator[early_bin] + early_term;
-            accumulator[early_bin + 4] = accumulator[early_bin + 4] + late_term;
-            bin_count[early_bin] = bin_count[early_bin] + 6'(early_count);
-            bin_count[early_bin + 4] = bin_count[early_bin + 4] + 6'(late_count);
-            early_total = early_total + 6'(early_count);
-            late_total = late_total + 6'(late_count);
-
-            // S_AVE takes every decided bit, at its nearer sample
-            for (int j = 0; j < 33; j++) begin
-                if (j >= in_first[2 * q +: 2]) begin
-                    x0 = sample_value(fraction >= 7'd32 ? pick(in_codes, 64 * q + 2 * j, offset)
-                                                        : pick(in_codes, 64 * q - 1 + 2 * j, offset));
-                    magnitude_sum = magnitude_sum + 10'(x0 < 0 ? -x0 : x0);
-                end
-            end
+            early_bin[q] = 2'((7'd64 - fraction[q]) >> 4);
         end
     end
 
+    // ERROR TERMS
+    // Bins 0 and 1 take far early references and bins 6 and 7 far late ones. The near reference of bins 2 and 3
+    // is S_AVE for every term, and that of bins 4 and 5 S_AVE with the term's sign, so those bins keep no ratio
+    // sum (bins 4 and 5 count signs in its place).
+    logic [4:0]         word_codes [0:7];
+    logic [2:0]         word_count [0:7];
+    logic signed [11:0] word_ratios [0:7];
+    logic [2:0]         early_total, late_total, near_total;
+    logic [1:0]         eye_quarter;      // the quarter whose adapting bit the eye measure takes
+
+    always_comb begin : error_terms
+        logic [2:0]         code0, code1, signed_code0, signed_code1;
+        logic               previous, current, next, early, late;
+        logic [8:0]         ratio;
+        logic [1:0]         bin;
+        logic [2:0]         weight;
+        logic signed [7:0]  alpha_early, alpha_late;
+        logic signed [11:0] early_distance, late_distance, both;
+        logic signed [12:0] distance;
+        logic [2:0]         eye_code0, eye_code1;
+        logic               eye_previous;
+        logic [6:0]         eye_fraction;
+        logic [1:0]         eye_bin;
+        logic [2:0]         quarter_code0 [0:3];
+        logic [2:0]         quarter_code1 [0:3];
+        logic [3:0]         quarter_previous;
+
+        for (int b = 0; b < 8; b++) begin
+            word_codes[b] = '0;
+            word_count[b] = '0;
+            word_ratios[b] = '0;
+        end
+        early_total = '0;
+        late_total = '0;
+        near_total = '0;
+
+        for (int q = 0; q < 4; q++) begin
+            code0 = in_codes[3 * (64 * q + 2 * SLOT - 1 + offset[q]) +: 3];
+            code1 = in_codes[3 * (64 * q + 2 * SLOT + offset[q]) +: 3];
+            previous = in_slots[33 * q + SLOT - 1];
+            current = in_slots[33 * q + SLOT];
+            next = in_slots[33 * q + SLOT + 1];
+            early = current != previous;
+            late = next != current;
+            ratio = far_ratio(fraction[q] < 7'd32 ? fraction[q][5:0] : 6'(7'd64 - fraction[q]));
+            bin = early_bin[q];
+            // the code of d[n-1] x is the code or its complement
+            signed_code0 = previous ? code0 : ~code0;
+            signed_code1 = previous ? code1 : ~code1;
+
+            if (early) begin
+                word_codes[bin] = word_codes[bin] + 5'(signed_code0);
+                word_count[bin] = word_count[bin] + 3'd1;
+                if (!bin[1])
+                    word_ratios[bin] = word_ratios[bin] + 12'(ratio);
+                early_total = early_total + 3'd1;
+            end
+            if (late) begin
+                word_codes[bin + 4] = word_codes[bin + 4] + 5'(signed_code1);
+                word_count[bin + 4] = word_count[bin + 4] + 3'd1;
+                if (bin[1])
+                    word_ratios[bin + 4] = word_ratios[bin + 4] + (current == previous ? -12'(ratio) : 12'(ratio));
+                else
+                    word_ratios[bin + 4] = word_ratios[bin + 4] + (current == previous ? -12'sd1 : 12'sd1);
+                late_total = late_total + 3'd1;
+            end
+
+            quarter_code0[q] = code0;
+            quarter_code1[q] = code1;
+            quarter_previous[q] = previous;
+        end
+        eye_code0 = quarter_code0[eye_quarter];
+        eye_code1 = quarter_code1[eye_quarter];
+        eye_previous = quarter_previous[eye_quarter];
+        eye_fraction = fraction[eye_quarter];
+        eye_bin = early_bin[eye_quarter];
+
+        // eye measure on one quarter a word, |u - d[n-1] A| < S_AVE/4 with weights in 1/4 sample and alpha in
+        // 1/16 unit, formed as (4 - w) early + w late to keep the adders few
+        weight = 3'((eye_fraction + 7'd8) >> 4);
+        alpha_early = $signed(in_alpha[18 * eye_bin + 10 +: 8]);
+        alpha_late = $signed(in_alpha[18 * (int'(eye_bin) + 4) + 10 +: 8]);
+        early_distance = (12'(sample_value(eye_code0)) <<< 4) + (eye_previous ? -12'(alpha_early) : 12'(alpha_early));
+        late_distance = (12'(sample_value(eye_code1)) <<< 4) + (eye_previous ? -12'(alpha_late) : 12'(alpha_late));
+        both = early_distance + late_distance;
+        case (weight)
+            3'd0: distance = 13'(early_distance) <<< 2;
+            3'd1: distance = (13'(early_distance) <<< 1) + 13'(both);
+            3'd2: distance = 13'(both) <<< 1;
+            3'd3: distance = (13'(late_distance) <<< 1) + 13'(both);
+            default: distance = 13'(late_distance) <<< 2;
+        endcase
+        if (distance < $signed({6'd0, s_ave[16:10]}) && distance > -$signed({6'd0, s_ave[16:10]}))
+            near_total = 3'd1;
+    end
+
     // S_AVE STEP
-    logic [16:0] s_ave_next;
+    // S_AVE takes every decided bit at its nearer sample, so |x| is summed over the whole word. The sum, its
+    // difference from count times S_AVE and the update are one word apart, to keep them in separate paths.
+    logic [9:0]         magnitude_sum;
+    logic [9:0]         pending_sum;
+    logic               pending_long, pending_short;   // count of 129 or 127
+    logic               sum_valid;
+    logic signed [29:0] difference;
+    logic               difference_valid;
+    logic signed [29:0] difference_next;
+    logic [16:0]        s_ave_next;
+
+    always_comb begin : magnitude_step
+        logic [1:0] shift;
+        logic [1:0] level0 [0:31];
+        logic [2:0] level1 [0:15];
+        logic [3:0] level2 [0:7];
+        logic [4:0] level3 [0:3];
+        logic [5:0] level4 [0:1];
+        logic [7:0] quarter_sum;
+
+        magnitude_sum = 10'(in_count);
+        for (int q = 0; q < 4; q++) begin
+            // nearer sample of slot j is sample 64q + 2j + shift
+            shift = fraction[q] >= 7'd32 ? offset[q] : offset[q] - 2'd1;
+            if (offset[q] == 2'd0)
+                shift = 2'd0;
+
+            // adder tree over the 33 slots, slot 32 added last
+            for (int j = 0; j < 32; j++)
+                level0[j] = j >= in_first[2 * q +: 2] ? magnitude(in_codes[3 * (64 * q + 2 * j + shift) +: 3]) : 2'd0;
+            for (int k = 0; k < 16; k++)
+                level1[k] = 3'(level0[2 * k]) + 3'(level0[2 * k + 1]);
+            for (int k = 0; k < 8; k++)
+                level2[k] = 4'(level1[2 * k]) + 4'(level1[2 * k + 1]);
+            for (int k = 0; k < 4; k++)
+                level3[k] = 5'(level2[2 * k]) + 5'(level2[2 * k + 1]);
+            for (int k = 0; k < 2; k++)
+                level4[k] = 6'(level3[2 * k]) + 6'(level3[2 * k + 1]);
+            quarter_sum = 8'(level4[0]) + 8'(level4[1]) + 8'(magnitude(in_codes[3 * (64 * q + 64 + shift) +: 3]));
+            magnitude_sum = magnitude_sum + {1'b0, quarter_sum, 1'b0};
+        end
+    end
 
     always_comb begin : s_ave_step
-        logic signed [29:0] difference, updated;
-        difference = ($signed(30'(magnitude_sum)) <<< 14) - $signed(30'(in_count)) * $signed(30'(s_ave)) +
-                     (30'sd1 <<< (save_shift - 4'd1));
+        logic signed [29:0] count_product, updated;
+
+        // count is 127, 128 or 129
+        count_product = $signed(30'(s_ave) <<< 7);
+        if (pending_long)
+            count_product = count_product + $signed(30'(s_ave));
+        else if (pending_short)
+            count_product = count_product - $signed(30'(s_ave));
+        difference_next = ($signed(30'(pending_sum)) <<< 14) - count_product + (30'sd1 <<< (save_shift - 4'd1));
+
         updated = $signed(30'(s_ave)) + (difference >>> save_shift);
-        if (updated < 0)
+        if (!difference_valid)
+            s_ave_next = s_ave;
+        else if (updated[29])
             s_ave_next = '0;
-        else if (updated > 30'sd131071)
+        else if (updated[28:17] != '0)
             s_ave_next = 17'd131071;
         else
             s_ave_next = 17'(updated);
     end
 
-    // COEFFICIENT UPDATE
-    // An update is added when the next word enters the decision stage, so word k is decided with the
-    // updates of words up to k - 2 (latency L = 2) whether or not the words arrive back to back.
-    logic signed [27:0] held [0:7];
-    logic               held_valid;
-    logic signed [27:0] source [0:7];
-    logic               source_valid;
-    logic [143:0]       alpha_next;
+    // ACCUMULATORS
+    // Each word's sums are added as it arrives. At every word k that reads alpha one bin, in turn, is copied
+    // out and cleared. Word k - 1 may arrive before word k reads alpha, or with it, when the words are not back
+    // to back. Its terms of the bin in turn are then held apart (or taken straight into the cleared bin), so
+    // that they wait for the bin's next turn as in the model.
+    logic [7:0]          sum_codes [0:7];
+    logic [5:0]          sum_count [0:7];
+    logic signed [14:0]  sum_ratios [0:7];
+    logic [2:0]          update_bin;
+    logic                take;
+    logic                collect;           // the word's terms enter the sums
+    logic                last_arrival;      // the arriving word is the last that read alpha
+    logic                due;               // the arriving word belongs in this turn's copy
+    logic [1:0]          in_flight;         // words that read alpha and have not arrived
+    logic [1:0]          drop;              // words still to arrive from before a freeze or an override
+    logic                held;
+    logic [4:0]          held_codes;
+    logic [2:0]          held_count;
+    logic signed [11:0]  held_ratios;
+    logic [8:0]          held_s_ave;        // S_AVE/256 before the held word
 
-    always_comb begin : update
-        logic signed [27:0] rounded;
-        source_valid = in_valid ? !in_freeze : held_valid;
+    assign take = in_valid && !in_freeze;
+    assign collect = take && drop == 2'd0;
+    assign last_arrival = in_valid && in_flight == 2'd1;
+    assign due = collect && !last_arrival;
+
+    // TURN PIPELINE
+    // The copy, its products, its update and the update's shift take one word each, so the update reaches alpha
+    // four words after the copy. The signed factors enter the products offset by half their range and the
+    // offsets are taken off in the update, so the products are unsigned. Each product is kept as two partial
+    // products.
+    logic [7:0]          turn_codes;
+    logic [5:0]          turn_count;
+    logic signed [14:0]  turn_ratios;
+    logic [4:0]          word_turn_codes;     // terms of the word that arrives with the copy
+    logic [5:0]          count_next [0:7];
+    logic signed [14:0]  ratios_next [0:7];
+    logic [17:0]         turn_alpha;
+    logic [8:0]          turn_s_ave;          // S_AVE/256 after the last word in the copy
+    logic [2:0]          turn_bin, product_bin, value_bin, step_bin;
+    logic [16:0]         partial [0:1];       // S_AVE/256 times each byte of the offset ratio sum
+    logic [20:0]         alpha_partial [0:1]; // each three bits of the count times the offset alpha
+    logic signed [25:0]  product_bias;
+    logic signed [25:0]  value;
+    logic signed [17:0]  value_alpha, step_alpha;
+    logic signed [19:0]  step;
+    logic signed [19:0]  step_next;
+    logic [16:0]         partial_next [0:1];
+    logic [20:0]         alpha_next [0:1];
+    logic signed [25:0]  bias_next;
+    logic signed [25:0]  value_next;
+    logic signed [17:0]  alpha_landed;
+    logic [3:0]          live;                // turn, product, value and step stages hold an update
+
+    always_comb
         for (int b = 0; b < 8; b++) begin
-            source[b] = in_valid ? accumulator[b] : held[b];
-            rounded = (source[b] + (28'sd1 <<< (mu_shift - 4'd1))) >>> mu_shift;
-            alpha_next[18 * b +: 18] = clamp_alpha(30'($signed(alpha[18 * b +: 18])) + 30'(rounded));
+            count_next[b] = sum_count[b] + (collect ? 6'(word_count[b]) : 6'd0);
+            ratios_next[b] = sum_ratios[b] + (collect ? 15'(word_ratios[b]) : 15'sd0);
+
+            // bins 2 and 3 keep no ratio sum, and bins 4 and 5 count at most 32 signs
+            if (b == 2 || b == 3)
+                ratios_next[b] = '0;
+            else if (b == 4 || b == 5)
+                ratios_next[b] = 15'($signed(ratios_next[b][6:0]));
         end
+
+    always_comb begin : products
+        logic [7:0]         codes;
+        logic [5:0]         count;
+        logic signed [15:0] ratios;
+        logic [15:0]        ratio_offset;
+
+        codes = turn_codes + 8'(word_turn_codes);
+        count = turn_count;
+        case (turn_bin)
+            3'd2, 3'd3: ratios = $signed({2'd0, count, 8'd0});
+            3'd4, 3'd5: ratios = 16'(turn_ratios) <<< 8;
+            default:    ratios = 16'(turn_ratios);
+        endcase
+        ratio_offset = {~ratios[15], ratios[14:0]};
+        for (int k = 0; k < 2; k++) begin
+            partial_next[k] = 17'(turn_s_ave * ratio_offset[8 * k +: 8]);
+            alpha_next[k] = 21'(count[3 * k +: 3] * {~turn_alpha[17], turn_alpha[16:0]});
+        end
+        bias_next = (26'($signed({1'b0, codes, 1'b0}) - 26'(7 * count)) <<< 14)
+                    + 26'({count, 17'd0}) - 26'({turn_s_ave, 15'd0});
+    end
+
+    always_comb begin : update_value
+        value_next = product_bias - 26'(alpha_partial[0]) - (26'(alpha_partial[1]) << 3) + 26'(partial[0])
+                     + (26'(partial[1]) << 8);
+    end
+
+    // alpha + round(value / 2^mu_shift) is formed as alpha + (step + 1) / 2 with step = value / 2^(mu_shift - 1),
+    // and step is held to 20 bits, which still drives alpha to either limit
+    always_comb begin : step_shift
+        logic signed [25:0] shifted;
+        shifted = value >>> (mu_shift - 4'd1);
+        if (shifted[25:19] != {7{shifted[19]}})
+            step_next = shifted[25] ? -20'sd524288 : 20'sd524287;
+        else
+            step_next = shifted[19:0];
+    end
+
+    always_comb begin : landing
+        logic signed [20:0] sum;
+        logic [10:0]        low;
+        logic [10:0]        high, high_carry;
+
+        // carry select, to shorten the add
+        low = 11'(step_alpha[9:0]) + 11'(step[10:1]) + 11'(step[0]);
+        high = 11'($signed(step_alpha[17:10])) + 11'($signed(step[19:11]));
+        high_carry = high + 11'd1;
+        sum = {low[10] ? high_carry : high, low[9:0]};
+        if (sum[20:17] == 4'b0000 || (sum[20:17] == 4'b1111 && sum[16:0] != '0))
+            alpha_landed = sum[17:0];
+        else
+            alpha_landed = sum[20] ? -18'sd131071 : 18'sd131071;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             alpha <= '0;
             s_ave <= 17'(4 << 14);
-            held_valid <= 1'b0;
-            for (int b = 0; b < 8; b++)
-                held[b] <= '0;
-        end else if (override_load) begin
-            for (int b = 0; b < 8; b++)
-                alpha[18 * b +: 18] <= clamp_alpha(30'($signed(override_alpha[18 * b +: 18])));
-            s_ave <= override_s_ave;
-            held_valid <= 1'b0;
-        end else begin
-            if (enter_valid) begin
-                if (source_valid && !enter_freeze)
-                    alpha <= alpha_next;
-                held_valid <= 1'b0;
-            end else if (in_valid) begin
-                held_valid <= !in_freeze;
-                for (int b = 0; b < 8; b++)
-                    held[b] <= accumulator[b];
+            pending_sum <= '0;
+            pending_long <= 1'b0;
+            pending_short <= 1'b0;
+            sum_valid <= 1'b0;
+            difference <= '0;
+            difference_valid <= 1'b0;
+            update_bin <= '0;
+            turn_bin <= '0;
+            product_bin <= '0;
+            value_bin <= '0;
+            turn_codes <= '0;
+            turn_count <= '0;
+            turn_ratios <= '0;
+            word_turn_codes <= '0;
+            turn_alpha <= '0;
+            value_alpha <= '0;
+            step_alpha <= '0;
+            step_bin <= '0;
+            turn_s_ave <= '0;
+            for (int k = 0; k < 2; k++) begin
+                partial[k] <= '0;
+                alpha_partial[k] <= '0;
             end
-            if (in_valid && !in_freeze)
+            product_bias <= '0;
+            value <= '0;
+            step <= '0;
+            live <= '0;
+            for (int b = 0; b < 8; b++) begin
+                sum_codes[b] <= '0;
+                sum_count[b] <= '0;
+                sum_ratios[b] <= '0;
+            end
+            held <= 1'b0;
+            held_codes <= '0;
+            held_count <= '0;
+            held_ratios <= '0;
+            held_s_ave <= '0;
+        end else if (override_load) begin
+            for (int b = 0; b < 8; b++) begin
+                alpha[18 * b +: 18] <= clamp_alpha(27'($signed(override_alpha[18 * b +: 18])));
+                sum_codes[b] <= '0;
+                sum_count[b] <= '0;
+                sum_ratios[b] <= '0;
+            end
+            s_ave <= override_s_ave;
+            held <= 1'b0;
+            sum_valid <= 1'b0;
+            difference_valid <= 1'b0;
+            turn_codes <= '0;
+            turn_count <= '0;
+            turn_ratios <= '0;
+            word_turn_codes <= '0;
+            turn_s_ave <= '0;
+            for (int k = 0; k < 2; k++) begin
+                partial[k] <= '0;
+                alpha_partial[k] <= '0;
+            end
+            product_bias <= '0;
+            value <= '0;
+            step <= '0;
+            live <= '0;
+        end else begin
+            if (enter_valid && enter_freeze) begin
+                for (int b = 0; b < 8; b++) begin
+                    sum_codes[b] <= '0;
+                    sum_count[b] <= '0;
+                    sum_ratios[b] <= '0;
+                end
+                turn_codes <= '0;
+                turn_count <= '0;
+                turn_ratios <= '0;
+                word_turn_codes <= '0;
+                turn_s_ave <= '0;
+                for (int k = 0; k < 2; k++) begin
+                    partial[k] <= '0;
+                    alpha_partial[k] <= '0;
+                end
+                product_bias <= '0;
+                value <= '0;
+                step <= '0;
+                live <= '0;
+                held <= 1'b0;
+            end else begin
+                for (int b = 0; b < 8; b++) begin
+                    if (enter_valid && 3'(b) == update_bin) begin
+                        if (collect && last_arrival) begin
+                            sum_codes[b] <= 8'(word_codes[b]);
+                            sum_count[b] <= 6'(word_count[b]);
+                            sum_ratios[b] <= 15'(word_ratios[b]);
+                        end else if (held) begin
+                            sum_codes[b] <= 8'(held_codes);
+                            sum_count[b] <= 6'(held_count);
+                            sum_ratios[b] <= 15'(held_ratios);
+                        end else begin
+                            sum_codes[b] <= '0;
+                            sum_count[b] <= '0;
+                            sum_ratios[b] <= '0;
+                        end
+                    end else if (collect && !(last_arrival && 3'(b) == update_bin)) begin
+                        sum_codes[b] <= sum_codes[b] + 8'(word_codes[b]);
+                        sum_count[b] <= count_next[b];
+                        sum_ratios[b] <= ratios_next[b];
+                    end
+                end
+                if (enter_valid)
+                    held <= 1'b0;
+                else if (collect && last_arrival) begin
+                    held <= 1'b1;
+                    held_codes <= word_codes[update_bin];
+                    held_count <= word_count[update_bin];
+                    held_ratios <= word_ratios[update_bin];
+                    held_s_ave <= s_ave[16:8];
+                end
+                if (enter_valid) begin
+                    turn_codes <= sum_codes[update_bin];
+                    turn_count <= last_arrival ? sum_count[update_bin] : count_next[update_bin];
+                    turn_ratios <= last_arrival ? sum_ratios[update_bin] : ratios_next[update_bin];
+                    word_turn_codes <= due ? word_codes[update_bin] : '0;
+                    turn_alpha <= alpha[18 * update_bin +: 18];
+                    if (due)
+                        turn_s_ave <= s_ave_next[16:8];
+                    else if (held)
+                        turn_s_ave <= held_s_ave;
+                    else
+                        turn_s_ave <= s_ave[16:8];
+                    turn_bin <= update_bin;
+                    update_bin <= update_bin + 3'd1;
+                    for (int k = 0; k < 2; k++) begin
+                        partial[k] <= partial_next[k];
+                        alpha_partial[k] <= alpha_next[k];
+                    end
+                    product_bias <= bias_next;
+                    product_bin <= turn_bin;
+                    value <= value_next;
+                    value_alpha <= alpha[18 * product_bin +: 18];
+                    value_bin <= product_bin;
+                    step <= step_next;
+                    step_alpha <= value_alpha;
+                    step_bin <= value_bin;
+                    live <= {live[2:0], 1'b1};
+                    if (live[3])
+                        alpha[18 * step_bin +: 18] <= alpha_landed;
+                end
+            end
+            if (take) begin
                 s_ave <= s_ave_next;
+                difference <= difference_next;
+                difference_valid <= sum_valid;
+                pending_sum <= magnitude_sum;
+                pending_long <= in_count == 8'd129;
+                pending_short <= in_count == 8'd127;
+                sum_valid <= 1'b1;
+            end else if (in_valid) begin
+                sum_valid <= 1'b0;
+                difference_valid <= 1'b0;
+            end
         end
     end
+
+    // WORDS IN FLIGHT
+    // A freeze or an override drops the words that read alpha before it, as the model clears the words it
+    // has not yet taken.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            in_flight <= '0;
+            drop <= '0;
+        end else begin
+            in_flight <= in_flight + 2'(enter_valid) - 2'(in_valid);
+            if (override_load)
+                drop <= in_flight + 2'(enter_valid) - 2'(in_valid);
+            else if (enter_valid && enter_freeze)
+                drop <= in_flight - 2'(in_valid);
+            else if (in_valid && drop != 2'd0)
+                drop <= drop - 2'd1;
+        end
 
     // WORD REPORT
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             out_valid <= 1'b0;
-            out_alpha <= '0;
             out_s_ave <= '0;
             early_updates <= '0;
             late_updates <= '0;
             bin_updates <= '0;
+            eye_count <= '0;
+            eye_quarter <= '0;
         end else begin
             out_valid <= in_valid;
             if (in_valid) begin
-                out_alpha <= alpha;
+                eye_quarter <= eye_quarter + 2'd1;
                 out_s_ave <= in_freeze ? s_ave : s_ave_next;
-                early_updates <= early_total;
-                late_updates <= late_total;
+                early_updates <= 6'(early_total);
+                late_updates <= 6'(late_total);
+                eye_count <= 6'(near_total);
                 for (int b = 0; b < 8; b++)
-                    bin_updates[6 * b +: 6] <= bin_count[b];
+                    bin_updates[6 * b +: 6] <= 6'(word_count[b]);
             end
         end
     end

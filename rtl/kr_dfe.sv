@@ -1,4 +1,4 @@
-// Speculative one-tap DFE on interpolated samples, resolved across the word by a parallel prefix.
+// Speculative one-tap DFE from per-quarter decision tables, resolved across the word by a parallel prefix.
 module kr_dfe (
     input  logic               clk,
     input  logic               rst_n,
@@ -8,8 +8,8 @@ module kr_dfe (
     input  logic [776:0]       in_codes,
     input  logic [27:0]        in_phi,
     input  logic [7:0]         in_first,
+    input  logic [8:0]         in_crossings,
     input  logic [143:0]       alpha,           // bin b in bits 18b+17..18b, Q.14
-    input  logic [16:0]        s_ave,           // Q.14
 
     output logic               out_valid,
     output logic               out_freeze,
@@ -19,67 +19,14 @@ module kr_dfe (
     output logic [143:0]       out_alpha,       // coefficients the word was decided with
     output logic [131:0]       out_slots,       // resolved decision of slot 33q+j, 1 for +1
     output logic               out_carry,       // decision ahead of slot 0
+    output logic [8:0]         out_crossings,
+    output logic               next_valid,      // a word waits between the two stages
+    output logic [143:0]       next_alpha,      // coefficients that word read
     output logic [128:0]       decision,        // packed, bit k is the word's k-th decision
-    output logic [7:0]         decision_count,
-    output logic [5:0]         eye_count        // candidate bits near_threshold S_AVE/4 of the threshold
+    output logic [7:0]         decision_count
 );
 
     localparam int SLOTS = 132;
-
-    function automatic logic signed [4:0] sample_value(input logic [2:0] code);
-        sample_value = $signed({~code[2], ~code[2], code[1:0], 1'b1});
-    endfunction
-
-    // QUARTER SETTINGS
-    logic [6:0]          fraction [0:3];     // weight of the later sample, 1..64
-    logic [1:0]          offset [0:3];       // m0 = 2n + offset
-    logic [1:0]          early_bin [0:3];
-    logic signed [25:0]  level [0:3] /* verilator public_flat_rd */;
-    logic signed [12:0]  above_plus [0:3];   // d+ when u reaches this
-    logic signed [12:0]  above_minus [0:3];  // d- when u reaches this
-    logic signed [12:0]  eye_low [0:3][0:1];
-    logic signed [12:0]  eye_high [0:3][0:1];
-
-    always_comb begin : quarter_settings
-        logic [6:0] phi;
-        logic [6:0] lead;
-        logic signed [18:0] alpha_early, alpha_late;
-        logic signed [26:0] spread, low, high;
-        for (int q = 0; q < 4; q++) begin
-            phi = in_phi[7 * q +: 7];
-            if (phi == 7'd0) begin
-                fraction[q] = 7'd64;
-                offset[q] = 2'd0;
-            end else if (phi <= 7'd64) begin
-                fraction[q] = phi;
-                offset[q] = 2'd1;
-            end else begin
-                fraction[q] = phi - 7'd64;
-                offset[q] = 2'd2;
-            end
-            lead = 7'd64 - fraction[q];
-            early_bin[q] = lead[5:4];
-            alpha_early = 19'($signed(alpha[18 * early_bin[q] +: 18]));
-            alpha_late = 19'($signed(alpha[18 * (early_bin[q] + 4) +: 18]));
-            level[q] = (26'(alpha_early) <<< 6) + 26'((alpha_late - alpha_early) * $signed({1'b0, fraction[q]}));
-            above_plus[q] = 13'((27'(level[q]) + 27'sd16383) >>> 14);
-            above_minus[q] = 13'((-27'(level[q]) + 27'sd16383) >>> 14);
-
-            // |u 2^14 - p A| < 16 S_AVE for previous decision p, as bounds on u
-            spread = 27'($signed({1'b0, s_ave, 4'd0}));
-            for (int p = 0; p < 2; p++) begin
-                low = (p == 1 ? 27'(level[q]) : -27'(level[q])) - spread;
-                high = (p == 1 ? 27'(level[q]) : -27'(level[q])) + spread;
-                eye_low[q][p] = 13'(low >>> 14);
-                eye_high[q][p] = 13'((high + 27'sd16383) >>> 14);
-            end
-        end
-    end
-
-    // SPECULATIVE DECISIONS
-    logic signed [12:0]  slot_u [0:SLOTS-1] /* verilator public_flat_rd */;
-    logic [SLOTS-1:0]    slot_valid /* verilator public_flat_rd */;
-    logic [1:0]          slot_map [0:SLOTS-1];
 
     // samples m0 and m0 + 1 of slot j, with m0 = 2n + step; the one unused case of base -1 reads sample 0
     function automatic logic [2:0] pick(input logic [776:0] codes, input int base, input logic [1:0] step);
@@ -90,41 +37,107 @@ module kr_dfe (
         endcase
     endfunction
 
+    // STAGE 1 TABLES
+    logic [1:0]         offset [0:3];
+    logic [31:0]        plus_row [0:3];
+
+    for (genvar q = 0; q < 4; q++) begin : builders
+        kr_dfe_table table_builder (
+            .phi(in_phi[7 * q +: 7]), .alpha,
+            .offset(offset[q]), .plus_row(plus_row[q]));
+    end
+
+    logic               valid_1, freeze_1;
+    logic [776:0]       codes_1;
+    logic [27:0]        phi_1;
+    logic [7:0]         first_1;
+    logic [8:0]         crossings_1;
+    logic [143:0]       alpha_1;
+    logic [1:0]         offset_1 [0:3];
+    logic [31:0]        plus_1 [0:3];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            valid_1 <= 1'b0;
+            freeze_1 <= 1'b0;
+            codes_1 <= '0;
+            phi_1 <= '0;
+            first_1 <= '0;
+            crossings_1 <= '0;
+            alpha_1 <= '0;
+            for (int q = 0; q < 4; q++) begin
+                offset_1[q] <= '0;
+                plus_1[q] <= '0;
+            end
+        end else begin
+            valid_1 <= in_valid;
+            if (in_valid) begin
+                freeze_1 <= in_freeze;
+                codes_1 <= in_codes;
+                phi_1 <= in_phi;
+                first_1 <= in_first;
+                crossings_1 <= in_crossings;
+                alpha_1 <= alpha;
+                for (int q = 0; q < 4; q++) begin
+                    offset_1[q] <= offset[q];
+                    plus_1[q] <= plus_row[q];
+                end
+            end
+        end
+    end
+
+    assign next_valid = valid_1;
+    assign next_alpha = alpha_1;
+
+    // MIRRORED ROWS
+    // d-(c0, c1) is taken as the inverse of d+(7 - c0, 7 - c1), so a u exactly at -A decides -1.
+    logic [31:0] minus_1 [0:3];
+
+    always_comb
+        for (int q = 0; q < 4; q++)
+            for (int early = 0; early < 8; early++)
+                minus_1[q][4 * early +: 4] = 4'd8 - plus_1[q][4 * (7 - early) +: 4];
+
+    // STAGE 2 SPECULATIVE DECISIONS
+    // Bit 1 of a map is the decision after a +1 (d+), bit 0 after a -1 (d-).
+    logic [1:0] slot_map [0:SLOTS-1];
+
     always_comb begin : decisions
-        logic signed [4:0] early, late;
+        logic [2:0] early, late;
+        logic [3:0] plus_bound, minus_bound;
         for (int q = 0; q < 4; q++) begin
             for (int j = 0; j < 33; j++) begin
-                early = sample_value(pick(in_codes, 64 * q - 1 + 2 * j, offset[q]));
-                late = sample_value(pick(in_codes, 64 * q + 2 * j, offset[q]));
-                // (64 - f) x0 + f x1 with a single product
-                slot_u[33 * q + j] = (13'(early) <<< 6) + 13'((late - early) * $signed({1'b0, fraction[q]}));
-                slot_valid[33 * q + j] = j >= in_first[2 * q +: 2];
+                early = pick(codes_1, 64 * q - 1 + 2 * j, offset_1[q]);
+                late = pick(codes_1, 64 * q + 2 * j, offset_1[q]);
+                plus_bound = plus_1[q][4 * early +: 4];
+                minus_bound = minus_1[q][4 * early +: 4];
                 // an unused slot passes its predecessor through unchanged
-                if (!slot_valid[33 * q + j])
+                if (j < first_1[2 * q +: 2])
                     slot_map[33 * q + j] = 2'b10;
                 else
-                    slot_map[33 * q + j] = {slot_u[33 * q + j] >= above_plus[q],
-                                            slot_u[33 * q + j] >= above_minus[q]};
+                    slot_map[33 * q + j] = {{1'b0, late} >= plus_bound, {1'b0, late} >= minus_bound};
             end
         end
     end
 
     // RESOLUTION
-    // Kogge-Stone over the slots; bit 1 of a map is the output after a +1, bit 0 after a -1.
+    // Sklansky prefix over the slots, with the last decision of the word before as carry-in.
     logic       carry;
     logic [1:0] scan [0:8][0:SLOTS-1];
     logic [SLOTS-1:0] resolved;
 
     always_comb begin : prefix
+        int source;
         for (int n = 0; n < SLOTS; n++)
             scan[0][n] = slot_map[n];
-        for (int level_index = 0; level_index < 8; level_index++) begin
+        for (int level = 0; level < 8; level++) begin
             for (int n = 0; n < SLOTS; n++) begin
-                if (n >= (1 << level_index))
-                    scan[level_index + 1][n] = {scan[level_index][n][scan[level_index][n - (1 << level_index)][1] ? 1 : 0],
-                                                scan[level_index][n][scan[level_index][n - (1 << level_index)][0] ? 1 : 0]};
+                source = ((n >> level) << level) - 1;
+                if ((n >> level) % 2 == 1)
+                    scan[level + 1][n] = {scan[level][n][scan[level][source][1] ? 1 : 0],
+                                          scan[level][n][scan[level][source][0] ? 1 : 0]};
                 else
-                    scan[level_index + 1][n] = scan[level_index][n];
+                    scan[level + 1][n] = scan[level][n];
             end
         end
         for (int n = 0; n < SLOTS; n++)
@@ -141,9 +154,9 @@ module kr_dfe (
         logic [7:0] start [1:3];
         logic [3:0] offset_k;
         int quarter;
-        shift[0] = {2'd0, in_first[1:0]};
+        shift[0] = {2'd0, first_1[1:0]};
         for (int q = 1; q < 4; q++)
-            shift[q] = shift[q - 1] + {2'd0, in_first[2 * q +: 2]};
+            shift[q] = shift[q - 1] + {2'd0, first_1[2 * q +: 2]};
         for (int q = 1; q < 4; q++)
             start[q] = 8'(33 * q) - {4'd0, shift[q - 1]};
         for (int k = 0; k < 129; k++) begin
@@ -160,21 +173,6 @@ module kr_dfe (
         count = 8'(SLOTS) - {4'd0, shift[3]};
     end
 
-    // EYE MEASURE
-    logic [5:0] near_threshold;
-
-    always_comb begin : eye_measure
-        logic previous;
-        near_threshold = '0;
-        for (int q = 0; q < 4; q++) begin
-            for (int j = 2; j < 33; j += 4) begin
-                previous = resolved[33 * q + j - 1];
-                if (slot_u[33 * q + j] > eye_low[q][previous] && slot_u[33 * q + j] < eye_high[q][previous])
-                    near_threshold = near_threshold + 6'd1;
-            end
-        end
-    end
-
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             carry <= 1'b1;
@@ -186,24 +184,76 @@ module kr_dfe (
             out_alpha <= '0;
             out_slots <= '0;
             out_carry <= 1'b1;
+            out_crossings <= '0;
             decision <= '0;
             decision_count <= '0;
-            eye_count <= '0;
         end else begin
-            out_valid <= in_valid;
-            if (in_valid) begin
+            out_valid <= valid_1;
+            if (valid_1) begin
                 carry <= resolved[SLOTS - 1];
-                out_freeze <= in_freeze;
-                out_codes <= in_codes;
-                out_phi <= in_phi;
-                out_first <= in_first;
-                out_alpha <= alpha;
+                out_freeze <= freeze_1;
+                out_codes <= codes_1;
+                out_phi <= phi_1;
+                out_first <= first_1;
+                out_alpha <= alpha_1;
                 out_slots <= resolved;
                 out_carry <= carry;
+                out_crossings <= crossings_1;
                 decision <= packed_bits;
                 decision_count <= count;
-                eye_count <= near_threshold;
             end
+        end
+    end
+
+endmodule
+
+// Decision table of one quarter: for each early code, the lowest late code that decides +1 after a +1.
+module kr_dfe_table (
+    input  logic [6:0]   phi,
+    input  logic [143:0] alpha,
+
+    output logic [1:0]   offset,            // m0 = 2n + offset
+    output logic [31:0]  plus_row           // bound of early code c in bits 4c+3..4c, 0..8
+);
+
+    logic [6:0]         fraction;        // weight of the later sample, 1..64
+    logic [6:0]         lead;
+    logic [1:0]         early_bin;
+    logic signed [25:0] level;
+    logic signed [10:0] above;           // lowest u that decides +1 after a +1
+
+    always_comb begin : quarter_settings
+        logic signed [18:0] alpha_early, alpha_late;
+        if (phi == 7'd0) begin
+            fraction = 7'd64;
+            offset = 2'd0;
+        end else if (phi <= 7'd64) begin
+            fraction = phi;
+            offset = 2'd1;
+        end else begin
+            fraction = phi - 7'd64;
+            offset = 2'd2;
+        end
+        lead = 7'd64 - fraction;
+        early_bin = lead[5:4];
+        alpha_early = 19'($signed(alpha[18 * early_bin +: 18]));
+        alpha_late = 19'($signed(alpha[18 * (early_bin + 4) +: 18]));
+        level = (26'(alpha_early) <<< 6) + 26'((alpha_late - alpha_early) * $signed({1'b0, fraction}));
+        above = 11'((level + 26'sd16383) >>> 14);
+    end
+
+    // u = 64 x0 + f (x1 - x0) rises with the late code, so the bound is the count of late codes below it
+    always_comb begin : plus_table
+        logic signed [10:0] u;
+        logic [3:0] bound;
+        for (int early = 0; early < 8; early++) begin
+            bound = '0;
+            for (int late = 0; late < 8; late++) begin
+                u = 11'(64 * (2 * early - 7)) + 11'($signed({1'b0, fraction}) * 11'(2 * (late - early)));
+                if (u < above)
+                    bound = bound + 4'd1;
+            end
+            plus_row[4 * early +: 4] = bound;
         end
     end
 

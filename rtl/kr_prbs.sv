@@ -23,32 +23,45 @@ module kr_prbs (
     logic       transition;
     logic [6:0] history_next;
 
+    // COUNT STAGE
+    // The word's error count, transition flag and bit count are registered before the lock and the counters,
+    // because the count tree and the lock update together missed 8 ns at the slow corner.
+    logic       count_valid;
+    logic       count_history;               // the word had a history to be checked against
+    logic [7:0] count_errors;
+    logic       count_transition;
+    logic [7:0] count_bits;
+
+    // The errors are summed as a balanced tree, because a running count over 129 bits maps to a chain of 129
+    // incrementers that takes about 30 ns at the slow corner before placement.
+    function automatic logic [7:0] count_ones(input logic [128:0] flags);
+        logic [7:0] sums [256];
+        for (int i = 0; i < 256; i++)
+            sums[i] = i < 129 ? 8'(flags[i]) : 8'd0;
+        for (int width = 128; width >= 1; width /= 2)
+            for (int i = 0; i < width; i++)
+                sums[i] = sums[2 * i] + sums[2 * i + 1];
+        return sums[0];
+    endfunction
+
     always_comb begin : check
         logic [135:0] stream;                    // history in bits 6..0, the word from bit 7 on
-        logic current, last;
+        logic [128:0] error_bits, change_bits;
+        logic active;
         stream = '0;
         for (int i = 0; i < 7; i++)
             stream[6 - i] = history[i];
         for (int k = 0; k < 129; k++)
             stream[7 + k] = decision[k] ^ polarity;
 
-        word_errors = '0;
-        transition = 1'b0;
-        current = 1'b0;
-        last = 1'b0;
         history_next = '0;
         for (int k = 0; k < 129; k++) begin
-            if (k < 127 || (k == 127 && count >= 8'd128) || (k == 128 && count >= 8'd129)) begin
-                current = stream[7 + k];
-                if (current ^ stream[1 + k] ^ stream[k])
-                    word_errors = word_errors + 8'd1;
-                if (k > 0) begin
-                    last = stream[6 + k];
-                    if (current != last)
-                        transition = 1'b1;
-                end
-            end
+            active = k < 127 || (k == 127 && count >= 8'd128) || (k == 128 && count >= 8'd129);
+            error_bits[k] = active && (stream[7 + k] ^ stream[1 + k] ^ stream[k]);
+            change_bits[k] = active && k > 0 && stream[7 + k] != stream[6 + k];
         end
+        word_errors = count_ones(error_bits);
+        transition = |change_bits;
 
         // a word carries 127, 128 or 129 bits
         for (int i = 0; i < 7; i++)
@@ -60,27 +73,46 @@ module kr_prbs (
         if (!rst_n) begin
             history <= '0;
             history_valid <= 1'b0;
+            count_valid <= 1'b0;
+            count_history <= 1'b0;
+            count_errors <= '0;
+            count_transition <= 1'b0;
+            count_bits <= '0;
+        end else begin
+            count_valid <= in_valid;
+            if (in_valid) begin
+                history <= history_next;
+                history_valid <= 1'b1;
+                count_history <= history_valid;
+                count_errors <= word_errors;
+                count_transition <= transition;
+                count_bits <= count;
+            end
+        end
+    end
+
+    // LOCK AND COUNTERS
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             lock <= 1'b0;
             errors <= '0;
             bits <= '0;
         end else begin
-            if (in_valid) begin
-                history <= history_next;
-                history_valid <= 1'b1;
+            if (count_valid) begin
                 // the all-zero state satisfies x^7 + x^6 + 1, so a word without a transition cannot hold lock
-                if (!transition)
+                if (!count_transition)
                     lock <= 1'b0;
                 else if (!lock)
-                    lock <= history_valid && word_errors == 8'd0;
-                else if (word_errors > 8'(LOSS_ERRORS))
+                    lock <= count_history && count_errors == 8'd0;
+                else if (count_errors > 8'(LOSS_ERRORS))
                     lock <= 1'b0;
             end
             if (clear) begin
                 errors <= '0;
                 bits <= '0;
-            end else if (in_valid && lock && transition) begin
-                errors <= (errors + 32'(word_errors) < errors) ? '1 : errors + 32'(word_errors);
-                bits <= bits + 48'(count);
+            end else if (count_valid && lock && count_transition) begin
+                errors <= (errors + 32'(count_errors) < errors) ? '1 : errors + 32'(count_errors);
+                bits <= bits + 48'(count_bits);
             end
         end
     end

@@ -110,9 +110,9 @@ module kr_regs (
             crossing_floor <= 9'd24;
             crossing_ceiling <= 9'd100;
             window <= 16'd256;
-            min_updates <= 16'd64;
-            step_limit <= 18'd2048;
-            eye_limit <= 16'd64;
+            min_updates <= 16'd8;
+            step_limit <= 18'd6144;
+            eye_limit <= 16'd8;
         end else begin
             override_load <= 1'b0;
             restart <= 1'b0;

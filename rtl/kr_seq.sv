@@ -20,7 +20,7 @@ module kr_seq (
     input  logic [15:0]  window,            // words
     input  logic [15:0]  min_updates,       // a bin, in a window
     input  logic [17:0]  step_limit,        // Q.14
-    input  logic [15:0]  eye_limit,         // inside decisions, in a window
+    input  logic [15:0]  eye_limit,         // eye measure bits, in a window
 
     output logic [2:0]   state,
     output logic [7:0]   trained            // bins with min_updates in the last window
@@ -38,31 +38,40 @@ module kr_seq (
     assign good = s_ave >= SIGNAL_FLOOR && crossings >= crossing_floor && crossings <= crossing_ceiling;
 
     // WINDOW CHECKS
-    logic [15:0] timer, window_count;
-    logic [15:0] updates [0:7];
-    logic [15:0] eye_total;
-    logic [143:0] snapshot;
-    logic [7:0]  bins_trained;
-    logic        bins_ok, steps_ok;
+    // One bin a word is checked, in turn, and its verdict held until its next turn. The check is formed over two
+    // words (the bin's count and coefficient step first, then the comparisons), so a verdict is at most eight
+    // words old, which the windows of hundreds of words allow. The update counters saturate at 255 and the
+    // snapshot keeps alpha to 1/256 of a unit, so min_updates above 255 is never reached and the low six
+    // bits of step_limit are not used.
+    localparam int COUNT_BITS = 8;
+    logic [15:0]           timer, window_count;
+    logic [COUNT_BITS-1:0] updates [0:7];
+    logic [15:0]           eye_total;
+    logic [11:0]           snapshot [0:7];
+    logic [2:0]            check_bin, checked_bin;
+    logic [COUNT_BITS-1:0] checked_total;
+    logic signed [12:0]    checked_step;
+    logic                  checked_valid;
+    logic [7:0]            trained_bins, short_bins, moved_bins;   // held verdicts
+    logic [7:0]            trained_next, short_next, moved_next;   // with the last checked bin
 
     always_comb begin : window_checks
-        logic signed [18:0] step;
-        logic [15:0] total;
-        bins_ok = 1'b1;
-        steps_ok = 1'b1;
-        for (int b = 0; b < 8; b++) begin
-            total = updates[b] + 16'(bin_updates[6 * b +: 6]);
-            if (total < updates[b])
-                total = '1;
-            bins_trained[b] = total >= min_updates;
-            if (total != 0 && !bins_trained[b])
-                bins_ok = 1'b0;
-            step = $signed({alpha[18 * b + 17], alpha[18 * b +: 18]}) -
-                   $signed({snapshot[18 * b + 17], snapshot[18 * b +: 18]});
-            if (step > $signed({1'b0, step_limit}) || -step > $signed({1'b0, step_limit}))
-                steps_ok = 1'b0;
+        trained_next = trained_bins;
+        short_next = short_bins;
+        moved_next = moved_bins;
+        if (checked_valid) begin
+            trained_next[checked_bin] = 16'(checked_total) >= min_updates;
+            short_next[checked_bin] = checked_total != '0 && 16'(checked_total) < min_updates;
+            moved_next[checked_bin] = 14'(checked_step) > $signed({2'b0, step_limit[17:6]}) ||
+                                      -14'(checked_step) > $signed({2'b0, step_limit[17:6]});
         end
     end
+
+    function automatic logic [COUNT_BITS-1:0] saturating(input logic [COUNT_BITS-1:0] count, input logic [5:0] step);
+        logic [COUNT_BITS:0] total;
+        total = (COUNT_BITS + 1)'(count) + (COUNT_BITS + 1)'(step);
+        saturating = total[COUNT_BITS] ? '1 : total[COUNT_BITS-1:0];
+    endfunction
 
     logic window_end;
     assign window_end = window_count + 16'd1 >= window;
@@ -75,8 +84,17 @@ module kr_seq (
             timer <= '0;
             window_count <= '0;
             eye_total <= '0;
-            snapshot <= '0;
+            for (int b = 0; b < 8; b++)
+                snapshot[b] <= '0;
             trained <= '0;
+            check_bin <= '0;
+            checked_bin <= '0;
+            checked_total <= '0;
+            checked_step <= '0;
+            checked_valid <= 1'b0;
+            trained_bins <= '0;
+            short_bins <= '0;
+            moved_bins <= '0;
             for (int b = 0; b < 8; b++)
                 updates[b] <= '0;
         end else if (!enable || restart) begin
@@ -88,13 +106,20 @@ module kr_seq (
             good_run <= good ? (good_run == RUN ? RUN : good_run + 4'd1) : 4'd0;
             bad_run <= good ? 4'd0 : (bad_run == RUN ? RUN : bad_run + 4'd1);
             timer <= timer == 16'hFFFF ? timer : timer + 16'd1;
+            check_bin <= check_bin + 3'd1;
+            checked_bin <= check_bin;
+            checked_total <= saturating(updates[check_bin], bin_updates[6 * check_bin +: 6]);
+            checked_step <= 13'($signed(alpha[18 * check_bin + 6 +: 12])) - 13'($signed(snapshot[check_bin]));
+            checked_valid <= 1'b1;
+            trained_bins <= trained_next;
+            short_bins <= short_next;
+            moved_bins <= moved_next;
 
             // per-window sums restart on every state change and window end
             window_count <= window_count + 16'd1;
             eye_total <= (eye_total + 16'(eye_count) < eye_total) ? '1 : eye_total + 16'(eye_count);
             for (int b = 0; b < 8; b++)
-                updates[b] <= (updates[b] + 16'(bin_updates[6 * b +: 6]) < updates[b]) ? '1
-                              : updates[b] + 16'(bin_updates[6 * b +: 6]);
+                updates[b] <= saturating(updates[b], bin_updates[6 * b +: 6]);
 
             case (state)
                 RESET: begin
@@ -107,7 +132,12 @@ module kr_seq (
                         timer <= '0;
                         window_count <= '0;
                         eye_total <= '0;
-                        snapshot <= alpha;
+                        for (int b = 0; b < 8; b++)
+                            snapshot[b] <= alpha[18 * b + 6 +: 12];
+                        checked_valid <= 1'b0;
+                        trained_bins <= '0;
+                        short_bins <= '0;
+                        moved_bins <= '0;
                         for (int b = 0; b < 8; b++)
                             updates[b] <= '0;
                     end else if (state == ACQUIRE && timer + 16'd1 >= acquire_timeout) begin
@@ -119,14 +149,19 @@ module kr_seq (
                         state <= ACQUIRE;
                         timer <= '0;
                     end else if (state == ADAPT && window_end) begin
-                        trained <= bins_trained;
-                        if (bins_ok && steps_ok && eye_total + 16'(eye_count) <= eye_limit)
+                        trained <= trained_next;
+                        if (short_next == '0 && moved_next == '0 && eye_total + 16'(eye_count) <= eye_limit)
                             state <= LOCKED;
                         else if (timer + 16'd1 >= adapt_timeout)
                             state <= ADAPT_FAIL;
                         window_count <= '0;
                         eye_total <= '0;
-                        snapshot <= alpha;
+                        for (int b = 0; b < 8; b++)
+                            snapshot[b] <= alpha[18 * b + 6 +: 12];
+                        checked_valid <= 1'b0;
+                        trained_bins <= '0;
+                        short_bins <= '0;
+                        moved_bins <= '0;
                         for (int b = 0; b < 8; b++)
                             updates[b] <= '0;
                     end else if (state == ADAPT && timer + 16'd1 >= adapt_timeout) begin

@@ -92,7 +92,6 @@ module kr_top (
     logic [9:0]         mean /* verilator public_flat_rd */;
     logic signed [9:0]  slope /* verilator public_flat_rd */;
     logic [8:0]         crossings /* verilator public_flat_rd */;
-    logic signed [23:0] slow_x, slow_y;
     logic [13:0]        slow_crossings;
     logic [9:0]         slow_phase;
 
@@ -102,9 +101,14 @@ module kr_top (
         .phase_offset($signed(phase_offset)), .min_crossings,
         .out_valid(phase_valid), .out_freeze(phase_freeze), .out_codes(phase_codes),
         .out_phi(phase_phi), .out_first(phase_first), .out_mean(mean), .out_slope(slope),
-        .out_crossings(crossings), .slow_x, .slow_y, .slow_crossings, .slow_phase);
+        .out_crossings(crossings), .slow_crossings, .slow_phase);
 
     // DECISIONS
+    // A word reads alpha as it enters the table stage, two word registers ahead of kr_adapt.
+    localparam int DECISION_STAGES = 2;
+    localparam int LATENCY = DECISION_STAGES + 5;
+    localparam int ADAPT_POSITION = 16;
+
     logic [143:0] alpha /* verilator public_flat_rd */;
     logic [16:0]  s_ave /* verilator public_flat_rd */;
     logic         dfe_valid, dfe_freeze, dfe_carry;
@@ -113,22 +117,17 @@ module kr_top (
     logic [7:0]   dfe_first;
     logic [143:0] dfe_alpha;
     logic [131:0] dfe_slots;
-    logic [5:0]   eye_count;
     logic [8:0]   dfe_crossings;
+    logic         next_valid;
+    logic [143:0] next_alpha;
 
     kr_dfe dfe (
         .clk(clk_125), .rst_n(rst_125_n),
         .in_valid(phase_valid), .in_freeze(phase_freeze), .in_codes(phase_codes), .in_phi(phase_phi),
-        .in_first(phase_first), .alpha, .s_ave,
+        .in_first(phase_first), .in_crossings(crossings), .alpha,
         .out_valid(dfe_valid), .out_freeze(dfe_freeze), .out_codes(dfe_codes), .out_phi(dfe_phi),
         .out_first(dfe_first), .out_alpha(dfe_alpha), .out_slots(dfe_slots), .out_carry(dfe_carry),
-        .decision, .decision_count, .eye_count);
-
-    always_ff @(posedge clk_125 or negedge rst_125_n)
-        if (!rst_125_n)
-            dfe_crossings <= '0;
-        else if (phase_valid)
-            dfe_crossings <= crossings;
+        .out_crossings(dfe_crossings), .next_valid, .next_alpha, .decision, .decision_count);
 
     assign decision_valid = dfe_valid;
 
@@ -142,23 +141,25 @@ module kr_top (
     logic [47:0]  bin_updates /* verilator public_flat_rd */;
     logic [8:0]   report_crossings;
 
-    kr_adapt adapt (
+    kr_adapt #(.LATENCY(LATENCY), .DECISION_STAGES(DECISION_STAGES), .ADAPT_POSITION(ADAPT_POSITION)) adapt (
         .clk(clk_125), .rst_n(rst_125_n),
         .enter_valid(phase_valid), .enter_freeze(phase_freeze),
         .in_valid(dfe_valid), .in_freeze(dfe_freeze), .in_codes(dfe_codes), .in_phi(dfe_phi),
         .in_first(dfe_first), .in_alpha(dfe_alpha), .in_slots(dfe_slots), .in_count(decision_count),
         .mu_shift, .save_shift, .override_load, .override_alpha, .override_s_ave,
         .alpha, .s_ave,
-        .out_valid(report_valid), .out_alpha(report_alpha), .out_s_ave(report_s_ave),
-        .early_updates, .late_updates, .bin_updates);
+        .out_valid(report_valid), .out_s_ave(report_s_ave),
+        .early_updates, .late_updates, .bin_updates, .eye_count(report_eye));
 
+    // The coefficients after word k are those that word k + 1 read as it entered the table stage, since
+    // kr_adapt's own register may already hold a later update by the time word k is reported.
     always_ff @(posedge clk_125 or negedge rst_125_n)
         if (!rst_125_n) begin
             report_crossings <= '0;
-            report_eye <= '0;
+            report_alpha <= '0;
         end else if (dfe_valid) begin
             report_crossings <= dfe_crossings;
-            report_eye <= eye_count;
+            report_alpha <= next_valid ? next_alpha : alpha;
         end
 
     // SEQUENCER

@@ -217,8 +217,8 @@ def test_presets_converge_within_the_limit(model):
     assert time_us <= 80.0
 
 
-@pytest.mark.xfail(strict=True, reason="the 1 LSB band is wide against 75 mV presets: with mu divided by 8 the "
-                                        "pair settles in 2.4 us at +50 ppm, and with mu divided by 128 in 39 us, "
+@pytest.mark.xfail(strict=True, reason="the 1 LSB band is wide against 75 mV presets: with one adapting bit a "
+                                        "quarter and mu divided by 8 the pair settles in 20.1 us at +50 ppm, "
                                         "so the run passes the 80 us limit")
 def test_mu_divided_by_8_fails(model):
     above, below = ami.preset_pair(ami.expected_coefficients(model.pulse_mv()))

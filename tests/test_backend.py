@@ -1,5 +1,4 @@
 import ctypes
-import math
 
 import numpy as np
 import pytest
@@ -38,16 +37,22 @@ def test_serial_resolution_known_answer():
 
 
 # TABLES
-def test_crossing_tau_and_atan():
+def test_crossing_tau_and_reciprocal():
     lib = backend.library()
     assert lib.kr_crossing_tau(1, -7) == 8
     assert lib.kr_crossing_tau(-7, 1) == 56
     assert lib.kr_crossing_tau(5, -3) == 40
     assert lib.kr_crossing_tau(3, -3) == 32
-    expected = {(0, 1000): 0, (1000, 0): 16384, (0, -1000): 32768, (-1000, 0): 49152, (1000, 1000): 8192}
-    for (y, x), angle in expected.items():
-        measured = lib.kr_atan2(y, x)
-        assert abs(((measured - angle + 32768) % 65536) - 32768) <= 4, (y, x, measured)
+    shift = ctypes.c_int32()
+    expected = {1: (2048, 8), 3: (1365, 9), 64: (2048, 14), 65: (2016, 14), 255: (1028, 15), 256: (2048, 16)}
+    for n, (reciprocal, bits) in expected.items():
+        assert lib.kr_reciprocal(n, ctypes.byref(shift)) == reciprocal, n
+        assert shift.value == bits, n
+    for n in range(1, 257):
+        value = lib.kr_reciprocal(n, ctypes.byref(shift))
+        assert abs(value * n / 2.0 ** (shift.value + 3) - 1.0) <= 0.5 / 1024, n
+    assert lib.kr_reciprocal(0, ctypes.byref(shift)) == 0
+    assert lib.kr_reciprocal(257, ctypes.byref(shift)) == 0
 
 
 # PHASE AND DECISION
@@ -121,8 +126,8 @@ def test_library_rejects_even_sample_directly():
     assert status == -2
 
 
-@pytest.mark.parametrize("field, value", [("mu_shift", 0), ("mu_shift", 16), ("update_stride", 3),
-                                          ("latency", 0), ("save_shift", 7)])
+@pytest.mark.parametrize("field, value", [("mu_shift", 0), ("mu_shift", 16), ("adapt_position", 0),
+                                          ("adapt_position", 30), ("latency", 4), ("save_shift", 7)])
 def test_bad_configuration_raises(field, value):
     with pytest.raises(ValueError):
         backend.Backend(**{field: value})
@@ -148,15 +153,47 @@ def test_coefficient_round_trip_and_freeze():
         assert read.tolist() == alpha[::-1].tolist() and s_ave == 12345
 
 
-def test_latency_delays_the_update():
-    words = [ALTERNATING, -ALTERNATING[::-1], ALTERNATING]
-    trace = {}
-    for latency in (1, 2):
-        with backend.Backend(latency=latency, update_stride=1) as engine:
-            trace[latency] = [engine.process(w).alpha.copy() for w in words]
-    assert np.any(trace[1][0] != 0)
-    assert np.all(trace[2][0] == 0)
-    assert np.array_equal(trace[2][1], trace[1][0])
+def noisy_words(pulse, words, ppm, seed):
+    sent = linkmodel.prbs7(words * 130 + 20)
+    tau = linkmodel.sample_times(words * 256, 0, ppm, 0.3, 10e6, start_phase_ui=0.3, margin_ui=6.0)
+    rng = np.random.default_rng(seed)
+    x = linkmodel.quantise(linkmodel.waveform(sent, pulse, tau) + rng.normal(0.0, 15.0, tau.size))
+    return x.reshape(words, 256)
+
+
+def test_latency_delays_the_update(raised_pulse):
+    words = noisy_words(raised_pulse, 12, 200.0, seed=5)
+    first, trace = {}, {}
+    for latency in (5, 6):
+        with backend.Backend(latency=latency) as engine:
+            trace[latency] = np.array([engine.process(w).alpha for w in words])
+        first[latency] = [k for k in range(len(words)) if np.any(trace[latency][k] != 0)][0]
+    assert first[5] >= 4 and first[6] >= 5
+    assert np.any(trace[5] != trace[6])
+
+
+def test_one_bin_takes_its_update_each_word(raised_pulse):
+    previous = np.zeros(8, dtype=np.int32)
+    changed = set()
+    with backend.Backend(latency=5) as engine:
+        for k, word in enumerate(noisy_words(raised_pulse, 24, 200.0, seed=6)):
+            out = engine.process(word)
+            assert out.update_bin == (k - 4) % 8 if k >= 4 else out.update_bin == -1
+            moved = np.flatnonzero(out.alpha != previous)
+            assert set(moved) <= {(k - 4) % 8}
+            changed.update(moved)
+            previous = out.alpha.copy()
+    assert len(changed) >= 6
+
+
+def test_only_the_declared_bits_adapt(raised_pulse):
+    words = noisy_words(raised_pulse, 6, 0.0, seed=7)
+    with backend.Backend() as engine:
+        counts = [engine.process(w) for w in words]
+    for out in counts:
+        assert out.early_updates + out.late_updates == out.bin_updates.sum()
+        assert out.early_updates <= 4 and out.late_updates <= 4
+    assert sum(out.early_updates for out in counts) >= 6
 
 
 # R2 NEAR-SAMPLE COEFFICIENT
@@ -240,8 +277,8 @@ def test_held_phase_error_bounded(raised_pulse, ppm):
 
 
 # Listed miss: crossings from 3-bit codes move the word's mean phase in steps of about
-# 1/6 UI, so the worst held error reads about 0.1 UI against the 0.03 UI budget.
-@pytest.mark.xfail(strict=True, reason="held phase error about 0.1 UI from 3-bit crossings; on the pending list")
+# 1/6 UI, so the worst held error reads about 0.09 UI against the 0.03 UI budget.
+@pytest.mark.xfail(strict=True, reason="held phase error about 0.09 UI from 3-bit crossings; on the pending list")
 @pytest.mark.parametrize("ppm", [200.0, -200.0])
 def test_decision_phase_tracks_jitter_and_offset(raised_pulse, ppm):
     result, error = held_phase_run(raised_pulse, ppm)
@@ -253,38 +290,27 @@ def test_decision_phase_tracks_jitter_and_offset(raised_pulse, ppm):
 class Reference:
     """Steps 1 to 7 in plain Python integers, written from the format and step definitions."""
 
-    SINE = [round(511 * math.sin(2 * math.pi * k / 128)) for k in range(128)]
-    ATAN = [round(65536 * math.atan(2.0 ** -k) / (2 * math.pi)) for k in range(14)]
-
-    def __init__(self, mu_shift=8, save_shift=10, latency=1, stride=4, offset=0, alpha=None, s_ave=4 << 14):
-        self.mu_shift, self.save_shift, self.latency, self.stride, self.offset = (
-            mu_shift, save_shift, latency, stride, offset)
+    def __init__(self, mu_shift=8, save_shift=10, latency=7, position=16, offset=0, alpha=None, s_ave=4 << 14):
+        self.mu_shift, self.save_shift, self.latency, self.position, self.offset = (
+            mu_shift, save_shift, latency, position, offset)
         self.alpha = [0] * 8 if alpha is None else list(alpha)
         self.s_ave = s_ave
         self.history = [1, 1, 1]
         self.primed = False
-        self.previous_mean = 0
+        self.means = [(0, 0), (0, 0)]  # (mean, slope) of words k-2 and k-1
         self.previous_phi3 = 0
         self.previous_bit = 1
-        self.pending = None
         self.queue = []
+        self.accumulator = [[0, 0, 0] for _ in range(8)]
+        self.turn_s_ave = 0
+        self.turns = []
+        self.pending_magnitude = None
+        self.pending_difference = None
+        self.update_bin = 0
 
     @staticmethod
     def round_shift(value, shift):
         return (value + (1 << (shift - 1))) >> shift
-
-    def atan(self, y, x):
-        angle = 0
-        if x < 0:
-            x, y, angle = -x, -y, 32768
-        x <<= 12
-        y <<= 12
-        for k in range(14):
-            if y >= 0:
-                x, y, angle = x + (y >> k), y - (x >> k), angle + self.ATAN[k]
-            else:
-                x, y, angle = x - (y >> k), y + (x >> k), angle - self.ATAN[k]
-        return angle & 65535
 
     def process(self, word):
         x = self.history + [int(v) for v in word]
@@ -292,20 +318,29 @@ class Reference:
         def sample(m):
             return x[m + 3]
 
-        sum_cos = sum_sin = crossings = 0
+        # linear mean of the crossings, each unwrapped into the UI centred on the prediction
+        prediction = (self.means[0][0] + 2 * self.means[0][1]) % 1024
+        total = crossings = 0
         for m in range(-1 if self.primed else 0, 255):
             a, b = sample(m), sample(m + 1)
             if (a > 0) != (b > 0):
-                tau = round(64 * abs(a) / (abs(a) + abs(b)))
-                phi = (64 * m + tau) % 128
-                sum_cos += self.SINE[(phi + 32) % 128]
-                sum_sin += self.SINE[phi]
+                tau = 4 * round(16 * abs(a) / (abs(a) + abs(b)))
+                phase = 8 * ((64 * m + tau) % 128)
+                while phase < prediction - 512:
+                    phase += 1024
+                while phase >= prediction + 512:
+                    phase -= 1024
+                total += phase
                 crossings += 1
+        previous_mean = self.means[1][0]
         if crossings >= 8:
-            mean = self.round_shift(self.atan(sum_sin, sum_cos), 6) % 1024
-            slope = ((mean - self.previous_mean + 512) % 1024 - 512) if self.primed else 0
+            bits = crossings.bit_length()
+            reciprocal = ((1 << (10 + bits)) + crossings // 2) // crossings
+            mean = self.round_shift((total // 8) * reciprocal, 7 + bits) % 1024
+            slope = ((mean - previous_mean + 512) % 1024 - 512) if self.primed else 0
         else:
-            mean, slope = self.previous_mean, 0
+            mean, slope = previous_mean, 0
+        self.means = [self.means[1], (mean, slope)]
         phi = [self.round_shift(mean + self.offset + self.round_shift(slope * (2 * q - 3), 3), 3) % 128
                for q in range(4)]
 
@@ -329,7 +364,7 @@ class Reference:
             u = ((64 - f) * sample(m0) + f * sample(m0 + 1)) << 14
             level = (64 - f) * self.alpha[i] + f * self.alpha[i + 4]
             d_plus.append(1 if u - level >= 0 else -1)
-            d_minus.append(1 if u + level >= 0 else -1)
+            d_minus.append(1 if u + level > 0 else -1)
         decisions = []
         previous = self.previous_bit
         for plus, minus in zip(d_plus, d_minus):
@@ -337,52 +372,63 @@ class Reference:
             decisions.append(previous)
 
         magnitude = sum(abs(sample(m0 + 1) if f >= 32 else sample(m0)) for n, m0, f in bits)
-        accumulator = [0] * 8
-        if self.pending is not None and decisions[0] != self.pending[0]:
-            accumulator[self.pending[1]] += self.pending[2]
-        self.pending = None
+        sums = [[0, 0, 0] for _ in range(8)]  # codes, count, ratios in 1/256
         for k, (n, m0, f) in enumerate(bits):
-            if n % self.stride:
+            if n % 32 != self.position:
                 continue
             i = (64 - f) >> 4
             previous = decisions[k - 1] if k else self.previous_bit
             current = decisions[k]
-            ratio = round(1024 * min(f, 64 - f) / max(f, 64 - f))
-            far = self.round_shift(self.s_ave * ratio, 10)
-            early_reference, late_reference = (far, self.s_ave) if f >= 32 else (self.s_ave, far)
+            far = round(256 * min(f, 64 - f) / max(f, 64 - f))
+            early_ratio, late_ratio = (far, 256) if f >= 32 else (256, far)
             if current != previous:
-                error = (sample(m0) << 14) - previous * self.alpha[i] - current * early_reference
-                accumulator[i] += error * previous
-            late = ((sample(m0 + 1) << 14) - previous * self.alpha[i + 4] - current * late_reference) * previous
-            if k == len(bits) - 1:
-                self.pending = (current, i + 4, late)
-            elif decisions[k + 1] != current:
-                accumulator[i + 4] += late
+                sums[i] = [sums[i][0] + (previous * sample(m0) + 7) // 2, sums[i][1] + 1, sums[i][2] + early_ratio]
+            if decisions[k + 1] != current:
+                sign = -1 if current == previous else 1
+                sums[i + 4] = [sums[i + 4][0] + (previous * sample(m0 + 1) + 7) // 2, sums[i + 4][1] + 1,
+                               sums[i + 4][2] + sign * late_ratio]
 
-        update = ((magnitude << 14) - len(bits) * self.s_ave + (1 << (self.save_shift - 1))) >> self.save_shift
-        self.s_ave = min(max(self.s_ave + update, 0), (1 << 17) - 1)
-        self.queue.append(accumulator)
-        while len(self.queue) >= self.latency:
-            ready = self.queue.pop(0)
-            self.alpha = [min(max(a + self.round_shift(r, self.mu_shift), -(1 << 17) + 1), (1 << 17) - 1)
-                          for a, r in zip(self.alpha, ready)]
+        before = self.s_ave
+        if self.pending_difference is not None:
+            self.s_ave = min(max(self.s_ave + (self.pending_difference >> self.save_shift), 0), (1 << 17) - 1)
+        self.pending_difference = None
+        if self.pending_magnitude is not None:
+            total, count = self.pending_magnitude
+            self.pending_difference = (total << 14) - count * before + (1 << (self.save_shift - 1))
+        self.pending_magnitude = (magnitude, len(bits))
+        if len(self.turns) == 4:
+            b, value = self.turns.pop(0)
+            self.alpha[b] = min(max(self.alpha[b] + self.round_shift(value, self.mu_shift), -(1 << 17) + 1),
+                                (1 << 17) - 1)
+        self.queue.append((sums, self.s_ave))
+        if len(self.queue) >= self.latency - 4:
+            ready, self.turn_s_ave = self.queue.pop(0)
+            self.accumulator = [[a + r for a, r in zip(acc, new)] for acc, new in zip(self.accumulator, ready)]
+        b = self.update_bin
+        codes, count, ratios = self.accumulator[b]
+        value = (((2 * codes - 7 * count) << 14) - count * self.alpha[b] +
+                 (self.turn_s_ave >> 8) * ratios)
+        self.turns.append((b, value))
+        self.accumulator[b] = [0, 0, 0]
+        self.update_bin = (b + 1) % 8
 
         self.history = [int(v) for v in word[-3:]]
-        self.previous_mean, self.previous_phi3 = mean, phi[3]
+        self.previous_phi3 = phi[3]
         self.previous_bit = decisions[-1]
         self.primed = True
         return decisions, phi, list(self.alpha), self.s_ave
 
 
-@pytest.mark.parametrize("ppm, latency, stride, mu_shift", [(200.0, 1, 4, 8), (-3000.0, 2, 1, 10)])
-def test_library_matches_independent_reference(raised_pulse, ppm, latency, stride, mu_shift):
-    words = 24
+@pytest.mark.parametrize("ppm, latency, position, mu_shift", [(200.0, 5, 16, 5), (-3000.0, 6, 1, 6),
+                                                             (50.0, 8, 29, 4)])
+def test_library_matches_independent_reference(raised_pulse, ppm, latency, position, mu_shift):
+    words = 40
     sent = linkmodel.prbs7(words * 130 + 20)
     tau = linkmodel.sample_times(words * 256, 0, ppm, 0.3, 10e6, start_phase_ui=0.3, margin_ui=6.0)
     rng = np.random.default_rng(4)
     x = linkmodel.quantise(linkmodel.waveform(sent, raised_pulse, tau) + rng.normal(0.0, 15.0, tau.size))
-    reference = Reference(mu_shift=mu_shift, latency=latency, stride=stride, offset=-40)
-    with backend.Backend(mu_shift=mu_shift, latency=latency, update_stride=stride, phase_offset=-40) as engine:
+    reference = Reference(mu_shift=mu_shift, latency=latency, position=position, offset=-40)
+    with backend.Backend(mu_shift=mu_shift, latency=latency, adapt_position=position, phase_offset=-40) as engine:
         for w in range(words):
             chunk = x[w * 256:(w + 1) * 256]
             word = engine.process(chunk)

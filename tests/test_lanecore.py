@@ -255,11 +255,38 @@ def test_rtl_decider_matches_the_back_end():
     from kresta import backend, linkmodel
     trained = linkmodel.run_link(linkmodel.raised_pulse(120.0), words=24, seed=3)
     codes = ((trained.samples[-2:].reshape(-1) + 7) // 2).astype(np.int64)
-    decisions, y_mv = lanecore.rtl_decide(codes, trained.final_alpha, trained.final_s_ave)
+    decisions, y_mv, phases = lanecore.rtl_decide(codes, trained.final_alpha, trained.final_s_ave)
     expected, expected_y = linkmodel.decide_codes(codes, backend.coefficient_mv(trained.final_alpha),
                                                   float(backend.coefficient_mv(trained.final_s_ave)))
     assert np.array_equal(decisions, expected)
     assert np.allclose(y_mv, expected_y, atol=1e-9)
+    assert phases.shape == (2, 4)
+
+
+# PRIMING
+def primed_phase(after_peak_ui):
+    from kresta import linkmodel
+    pulse = linkmodel.raised_pulse(120.0)
+    prime, word = lanecore.model_words(pulse, linkmodel.DEFAULT_THRESHOLDS_MV, after_peak_ui, 0)
+    return prime, word, lanecore.model_phase(prime, word, np.zeros(8, dtype=np.int64), 4 << 14)
+
+
+def test_model_words_end_at_the_start_phase():
+    prime, word, phase = primed_phase(0.25)
+    assert prime.shape == (lanecore.PRIME_WORDS, lanecore.WORD_SAMPLES) and word.shape == (lanecore.WORD_SAMPLES,)
+    # Samples a quarter UI later after the peak see the crossings about 32/128 UI earlier in the word (the
+    # 3-bit crossings give 18 here), and half a UI later exactly 64 earlier.
+    later = primed_phase(0.5)[2]
+    half = primed_phase(0.75)[2]
+    assert all(8 <= (int(a) - int(b)) % 128 <= 40 for a, b in zip(phase, later))
+    assert all(abs((int(b) - int(a) + 64 + 64) % 128 - 64) <= 3 for a, b in zip(phase, half))
+
+
+def test_primed_rtl_matches_the_model_phase():
+    prime, word, phase = primed_phase(0.3)
+    codes = (np.concatenate([word, word]) + 7) // 2
+    _, _, phases = lanecore.rtl_decide(codes, np.zeros(8, dtype=np.int64), 4 << 14, prime=prime)
+    assert phases[0].tolist() == phase.tolist()
 
 
 @pytest.mark.parametrize("codes", [np.zeros(300, dtype=np.int64), np.full(256, 8), np.full(256, 3.0)])

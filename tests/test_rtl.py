@@ -95,7 +95,7 @@ def test_lock_at_50_ppm_needs_the_default_window():
     trained = {}
     for window in (256, 16):
         with rtl.Rtl() as engine:
-            engine.write(rtl.ADAPT_WINDOW, (64 << 16) | window)
+            engine.write(rtl.ADAPT_WINDOW, (8 << 16) | window)
             words = engine.run(x)
         states = [w.state for w in words]
         first = states.index(rtl.STATES.index("LOCKED"))

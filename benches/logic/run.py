@@ -17,13 +17,14 @@ SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in
 # CASES
 ICARUS_CASES = ["reset_unknown_inputs", "closed_loop_short"]
 VERILATOR_CASES = ["closed_loop_plus_200", "closed_loop_minus_200", "channel_30db", "idle_line", "drift_plus_50",
-                   "drift_minus_50", "loss_of_signal", "phase_ramp", "near_coefficient", "closed_loop_short"]
+                   "drift_minus_50", "loss_of_signal", "phase_ramp", "near_coefficient", "closed_loop_short",
+                   "paused_words"]
 RECORDED = {
     "reset_unknown_inputs": "reset_unknown_inputs", "closed_loop_short": "closed_loop_short",
     "closed_loop_plus_200": "closed_loop_+200ppm", "closed_loop_minus_200": "closed_loop_-200ppm",
     "channel_30db": "channel_30db", "idle_line": "idle_line", "drift_plus_50": "drift_+50ppm",
     "drift_minus_50": "drift_-50ppm", "loss_of_signal": "loss_of_signal", "phase_ramp": "phase_ramp",
-    "near_coefficient": "near_coefficient",
+    "near_coefficient": "near_coefficient", "paused_words": "paused_words",
 }
 
 

@@ -21,6 +21,7 @@ RESET, ACQUIRE, ADAPT, LOCKED, NO_SIGNAL, ADAPT_FAIL = range(6)
 LOSS_WORDS = 1250  # 10 us of words at 125 MHz
 RAMP_PPM = -781.25  # 0.1 UI a word
 NEAR_TOLERANCE_MV = 5.0
+NEAR_WORDS = 1200  # a bin takes two early updates a word with the phase held
 
 _pulses = {}
 
@@ -166,12 +167,14 @@ class Lane:
         await self.cycle()
         return value
 
-    async def run(self, x, control=0, writes=None):
+    async def run(self, x, control=0, writes=None, pauses=None):
         """Streams the words back to back with enable set for exactly these words.
 
-        `writes` maps a word index to a register write that completes two words later.
+        `writes` maps a word index to a register write that completes two words later. `pauses` maps a word
+        index to a count of idle clocks beyond the two that enable is low after that word.
         """
         writes = dict(writes or {})
+        pauses = dict(pauses or {})
         on, off = control | rtl.ENABLE, control & ~rtl.ENABLE
         self.phases, self.decided, self.reports = [], [], []
         await self.cycle(phase=(0, 1, rtl.CONTROL, on))
@@ -181,9 +184,9 @@ class Lane:
         for k in range(words):
             codes = (np.asarray(x[k]) + 7) // 2
             phase = None
-            if k == words - 2:
+            if k == words - 2 or k + 1 in pauses:
                 phase = (0, 1, rtl.CONTROL, off)
-            elif k == words - 1:
+            elif k == words - 1 or k in pauses:
                 phase = (1, 1, rtl.CONTROL, off)
             elif pending is not None:
                 phase = (1, 1) + pending
@@ -192,6 +195,11 @@ class Lane:
                 pending = writes[k]
                 phase = (0, 1) + pending
             await self.cycle(beat_value(codes[:128]), beat_value(codes[128:]), phase)
+            if k in pauses and k < words - 2:
+                for _ in range(pauses[k]):
+                    await self.cycle()
+                await self.cycle(phase=(0, 1, rtl.CONTROL, on))
+                await self.cycle(phase=(1, 1, rtl.CONTROL, on))
         for _ in range(8):
             await self.cycle()
 
@@ -285,6 +293,18 @@ async def channel_30db(dut):
 
 
 @cocotb.test()
+async def paused_words(dut):
+    record = Record("paused_words")
+    lane = Lane(dut)
+    await lane.start()
+    words = 240
+    x, _ = link_samples(pulse("ch14"), words, 200.0, seed=24)
+    await lane.run(x, pauses={37: 0, 63: 1, 100: 3, 141: 0, 182: 1})
+    compare_with_model(record, lane, x)
+    record.save()
+
+
+@cocotb.test()
 async def idle_line(dut):
     record = Record("idle_line")
     lane = Lane(dut)
@@ -351,9 +371,10 @@ async def phase_ramp(dut):
     x, sent = link_samples(pulse("ch14"), words, RAMP_PPM, sj_uipp=0.0, seed=18)
     await lane.run(x)
     compare_with_model(record, lane, x)
-    # each quarter moves 0.025 UI (3.2 steps of 1/128 UI) from the one before, give or take the slope's error
+    # each quarter moves 0.025 UI (3.2 steps of 1/128 UI) from the one before, give or take the slope's error.
+    # Words 0 and 1 after reset are unwrapped without a prediction, so the steps are judged from word 3.
     steps = []
-    for phi in lane.phases[2:]:
+    for phi in lane.phases[3:]:
         steps += [(phi[q] - phi[q - 1] + 64) % 128 - 64 for q in range(1, 4)]
     steps = np.abs(np.array(steps))
     record.figures["mean_quarter_step"] = float(steps.mean())
@@ -375,7 +396,7 @@ async def near_coefficient(dut):
         early_phase = (early_bin + 0.5) / 8
         near_phase = early_phase if early_phase >= 0.25 else early_phase + 0.5
         near_bin = int(near_phase * 8)
-        x, _ = link_samples(raised, 300, 0.0, sj_uipp=0.0, noise_mv=20.0, seed=21 + early_bin,
+        x, _ = link_samples(raised, NEAR_WORDS, 0.0, sj_uipp=0.0, noise_mv=20.0, seed=21 + early_bin,
                             start_phase_ui=early_phase)
         await lane.reset()
         await lane.run(x)

@@ -11,15 +11,11 @@ namespace {
 
 const int WORD_SAMPLES = 256;
 const int BEAT_SAMPLES = 128;
-const int SLOTS = 132;
 const int MAX_BITS = 129;
 const uint32_t CONTROL = 0x00;
 const uint8_t IDLE_CODE = 4;
 
 struct Capture {
-    int32_t u[SLOTS];
-    bool valid[SLOTS];
-    int64_t level[4];
     int32_t phi[4];
     int32_t mean, slope, crossings;
 };
@@ -48,7 +44,6 @@ extern "C" {
 typedef struct {
     int32_t count;
     int8_t decision[MAX_BITS];
-    int32_t y[MAX_BITS];      // Q.20, u - d[n-1] A
     int32_t phi[4];
     int32_t mean_phase;
     int32_t slope;
@@ -69,7 +64,6 @@ struct krh {
     std::deque<Capture> captures;
     std::deque<krh_word> decided;
     std::vector<krh_word> finished;
-    int previous_bit;
     uint32_t control;
 };
 
@@ -93,14 +87,8 @@ static void capture_dfe_input(krh *h)
     if (!root->kr_top__DOT__phase_valid)
         return;
     Capture c;
-    for (int s = 0; s < SLOTS; ++s) {
-        c.u[s] = int32_t(sign_extend(root->kr_top__DOT__dfe__DOT__slot_u[s], 13));
-        c.valid[s] = field(root->kr_top__DOT__dfe__DOT__slot_valid.data(), s, 1) != 0;
-    }
-    for (int q = 0; q < 4; ++q) {
-        c.level[q] = sign_extend(root->kr_top__DOT__dfe__DOT__level[q], 26);
+    for (int q = 0; q < 4; ++q)
         c.phi[q] = int32_t((root->kr_top__DOT__phase_phi >> (7 * q)) & 127);
-    }
     c.mean = root->kr_top__DOT__mean;
     c.slope = int32_t(sign_extend(root->kr_top__DOT__slope, 10));
     c.crossings = root->kr_top__DOT__crossings;
@@ -117,19 +105,8 @@ static void collect_outputs(krh *h)
         krh_word w;
         std::memset(&w, 0, sizeof(w));
         w.count = top->decision_count;
-        int k = 0;
-        int previous = h->previous_bit;
-        for (int s = 0; s < SLOTS && k < MAX_BITS; ++s) {
-            if (!c.valid[s])
-                continue;
-            int bit = int(field(top->decision.data(), k, 1));
-            w.decision[k] = bit ? 1 : -1;
-            int64_t u = int64_t(c.u[s]) << 14;
-            w.y[k] = int32_t(u - previous * c.level[s / 33]);
-            previous = w.decision[k];
-            ++k;
-        }
-        h->previous_bit = previous;
+        for (int k = 0; k < w.count && k < MAX_BITS; ++k)
+            w.decision[k] = field(top->decision.data(), k, 1) ? 1 : -1;
         std::memcpy(w.phi, c.phi, sizeof(w.phi));
         w.mean_phase = c.mean;
         w.slope = c.slope;
@@ -186,7 +163,6 @@ krh *krh_create(void)
 {
     krh *h = new krh();
     h->top = new Vkr_top(&h->context);
-    h->previous_bit = 1;
     h->control = 0;
     return h;
 }
@@ -222,7 +198,6 @@ void krh_reset(krh *h)
     h->captures.clear();
     h->decided.clear();
     h->finished.clear();
-    h->previous_bit = 1;
     h->control = 0;
 }
 

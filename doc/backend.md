@@ -12,17 +12,18 @@ Every quantity below is an integer. These are the only formats, and the header `
 |---|---|---|---|
 | sample x | odd integer | 4 bits signed | -7..7, 25 mV a unit (x = 2c - 7) |
 | crossing phase phi, PHI | unsigned | 7 bits | 1/128 UI |
-| tau (table) | unsigned | 7 bits | 1/64 of a sample, 0..64 |
-| cos, sin (table) | signed | 10 bits | amplitude 511, 128 entries a UI |
-| crossing sums | signed | 18 bits | 256 x 511 at most |
+| tau (table) | unsigned | 6 bits | 1/64 of a sample, a multiple of 4 from 8 to 56 |
+| phase sum | unsigned | 15 bits | sum of phi over the crossings, 1/128 UI |
+| unwrapped sum | signed | 17 bits | phase sum plus or minus 128 per unwrapped crossing |
+| reciprocal r(n) | unsigned | 12 bits | round(2^(10+e)/n) for a count n of e bits |
 | word mean, slope, phase offset | fine phase | 10 bits | 1/1024 UI, slope and offset signed |
-| CORDIC angle | unsigned | 16 bits | 1/65536 UI, 14 iterations, inputs shifted up by 12 |
 | interpolation fraction f | unsigned | 7 bits | 1..64, weight of the later sample in 1/64 |
 | alpha[0..7] | signed Q.14 | 18 bits | x units, saturated at ±(2^17 - 1), about ±200 mV |
 | S_AVE | unsigned Q.14 | 17 bits | x units |
-| tri ratio (table) | unsigned | 11 bits | tri(p_far)/tri(p_near) in 1/1024, 33 entries |
+| far ratio (table) | unsigned | 9 bits | tri(p_far)/tri(p_near) in 1/256, 33 entries |
 | u[n], A[n] | signed Q.20 | 24 bits | x units, exact products of the interpolation |
-| coefficient accumulator | signed | 26 bits at stride 4, 28 at stride 1 | Q.14 times decision |
+| bin sums | unsigned, unsigned, signed | 8, 6 and 15 bits | sample codes of d[n-1] x, term count, reference ratios in 1/256 |
+| bin update | signed | 26 bits | Q.14, before the shift by `mu_shift` |
 | bit centre | signed | 15 bits | 1/128 UI from sample 0 of the word |
 
 One coefficient LSB is 25 mV / 2^14, about 1.5 µV, so an update of mu e with mu = 2^-10 and an error of a tenth of a unit still moves alpha by about 1.6 LSB. Shifts that drop bits round half up (add half, then shift arithmetically).
@@ -33,19 +34,20 @@ We chose 1/128 UI for the decision phase. Its rounding error is at most 1/256 UI
 
 Samples m = -3..-1 are the last three samples of the previous word. After reset they read +1 and the pair across the word boundary is not used.
 
-1. Crossings. Every pair m = -1..254 with x[m] and x[m+1] of opposite sign is a crossing. tau = round(64 |x[m]| / (|x[m]| + |x[m+1]|)) comes from a 4 by 4 table and phi = (64 m + tau) mod 128.
-2. Phase. The sums of cos(phi) and sin(phi) give the word mean through the CORDIC, rounded to 1/1024 UI. The slope is the wrapped difference from the previous word's mean. With fewer crossings than `min_crossings` the word keeps the previous mean and a slope of zero. Quarter q takes PHI_q = mean + phase_offset + slope (2q - 3)/8, rounded to 1/128 UI.
-3. Decision. Bit n of quarter q is centred at c = PHI_q + 64 + 128 n in 1/128 UI. Its samples are m0 = floor((c - 1)/64) and m0 + 1, with f = c - 64 m0 in 1..64, so the early sample sits at p0 = (64 - f)/128 UI after the crossing and lies in bin i = (64 - f) >> 4, and the late sample in bin i + 4. Then u = (64 - f) x[m0] + f x[m0+1], A = (64 - f) alpha[i] + f alpha[i+4], d+ = sign(u - A) and d- = sign(u + A), where sign(0) is +1.
-4. Resolution. Each bit is the map (d+, d-) of its predecessor. A Kogge-Stone scan composes the maps in log2(129) levels and the previous word's last bit is the carry-in. `kr_resolve_serial` holds the plain loop for comparison.
+1. Crossings. Every pair m = -1..254 with x[m] and x[m+1] of opposite sign is a crossing. tau = 4 round(16 |x[m]| / (|x[m]| + |x[m+1]|)) comes from a 4 by 4 table and phi = (64 m + tau) mod 128. The prediction P is the mean of the word two back plus twice its slope (both zero after reset), in 1/1024 UI. When P is at least 512, crossings with 8 phi < P - 512 are counted as unwrapped upwards, otherwise crossings with 8 phi >= P + 512 are counted as unwrapped downwards.
+2. Phase. The unwrapped sum N is the sum of phi plus 128 times the count (upwards) or minus it (downwards). With n crossings of e bits, the word mean is (N r(n) + 2^(6+e)) >> (7 + e) modulo 1024, an arithmetic shift. The slope is the wrapped difference from the previous word's mean, and zero for the first word. With fewer crossings than `min_crossings` the word keeps the previous mean and a slope of zero. Quarter q takes PHI_q = mean + phase_offset + slope (2q - 3)/8, rounded to 1/128 UI.
+3. Decision. Bit n of quarter q is centred at c = PHI_q + 64 + 128 n in 1/128 UI. Its samples are m0 = floor((c - 1)/64) and m0 + 1, with f = c - 64 m0 in 1..64, so the early sample sits at p0 = (64 - f)/128 UI after the crossing and lies in bin i = (64 - f) >> 4, and the late sample in bin i + 4. Then u = (64 - f) x[m0] + f x[m0+1], A = (64 - f) alpha[i] + f alpha[i+4], d+ = +1 when u >= A and d- = +1 when u > -A. The strict inequality for d- copies the logic, which reads d- from d+'s table mirrored, so a u exactly at -A decides -1.
+4. Resolution. Each bit is the map (d+, d-) of its predecessor. A Kogge-Stone scan (a Sklansky prefix in the logic, with the same result) composes the maps in log2(129) levels and the previous word's last bit is the carry-in. `kr_resolve_serial` holds the plain loop for comparison.
 5. Slip. Quarter q normally decides bits n = 32q - 1 .. 32q + 30. When PHI_q is below the previous quarter's PHI by more than half a UI the phase has wrapped forward and the quarter's first bit is dropped. When it is above by half a UI or more the quarter starts one bit earlier. A word then carries 127 or 129 bits, and `count` and `slip` say which.
-6. Desired waveform. The nearer sample is the late one when f >= 32. S_AVE += round((2^14 sum |x_near| - count S_AVE) / 2^save_shift) once a word, over all bits. The nearer sample's reference is S_AVE and the other sample's is round(S_AVE ratio / 1024) with ratio = tri(p_far)/tri(p_near) from the table indexed by min(f, 64 - f).
-7. Adaptation. Only bits with n = 0 modulo `update_stride` are candidates. The early sample adds e d[n-1] to its bin's accumulator when d[n] differs from d[n-1], and the late sample when d[n+1] differs from d[n], where e = (2^14 x - d[n-1] alpha[bin]) - d[n] D. The late term of the word's last bit is stored and added in the next word if that word's first bit differs. At the end of the word each accumulator is rounded, shifted down by `mu_shift` and added to its alpha `latency` words later.
+6. Desired waveform. The nearer sample is the late one when f >= 32. S_AVE follows the mean |x_near| over every bit of the word in two steps. Word j's sum is kept, word j + 1 forms D = 2^14 sum |x_near| - count S_AVE + 2^(save_shift - 1) with S_AVE as it stands at its start, and word j + 2 adds floor(D / 2^save_shift) to S_AVE. The nearer sample's reference is S_AVE and the other sample's is S_AVE r / 256, with r = tri(p_far)/tri(p_near) from the table indexed by min(f, 64 - f).
+7. Adaptation. Bit n = 32q + `adapt_position` of each quarter adapts. Its early sample gives a term to bin i when d[n] differs from d[n-1], and its late sample a term to bin i + 4 when d[n+1] differs from d[n]. A term adds (d[n-1] x + 7) / 2 (the sample's code, or its complement) to the bin's code sum, 1 to its count and s r to its ratio sum, with s = +1 for an early term and -d[n] d[n-1] for a late one, and r = 256 for the nearer sample. A word's terms join the bin sums L - 5 words later. Then one bin a word, in turn from bin 0, is copied and cleared, and its update U = 2^14 (2 codes - 7 count) - count alpha + floor(S_AVE / 256) ratios is formed with alpha as it stands and S_AVE as it stood after the last word in the copy. Four words later alpha takes round(U / 2^mu_shift), clamped to ±(2^17 - 1), so a word's terms are first used L words after the word itself.
+8. Eye measure. The adapting bit of one quarter a word (quarters 0, 1, 2 and 3 in turn from reset) counts when |16 u' - d[n-1] A'| < S_AVE >> 10. The weights are taken to 1/4 sample, w = (f + 8) >> 4, with u' = (4 - w) x[m0] + w x[m0+1] and A' = (4 - w)(alpha[i] >> 10) + w (alpha[i+4] >> 10). The count (0 or 1) is `eye_count`.
 
-All steps of a word use the alpha and S_AVE that were valid at its start. The slow averages (crossing vector and crossing count, gain 1/16 a word) feed only the register outputs `slow_phase` and `slow_crossings`.
+All steps of a word use the alpha and S_AVE that were valid at its start. A freeze, or an override of the coefficients, clears the bin sums, the words waiting to join them, the turns in progress and the S_AVE steps, and keeps the order of the turns. The slow averages (word mean and crossing count, gain 1/16 a word) feed only the register outputs `slow_phase` and `slow_crossings`.
 
-We select the adapting subset by bit position rather than by taking the first K transitions of a quarter. A bit that is the first late candidate after a run without transitions always has d[n-1] = d[n], so a first-K rule correlates d[n-1] with d[n] and pulls the late coefficients off zero (-6 mV on the ideal triangle). The stride does not look at the data.
+We select the adapting bits by position rather than by taking the first K transitions of a quarter. A bit that is the first late candidate after a run without transitions always has d[n-1] = d[n], so a first-K rule correlates d[n-1] with d[n] and pulls the late coefficients off zero (-6 mV on the ideal triangle). A fixed position does not look at the data, and its neighbours always lie in the same quarter, so no term is carried into the next word.
 
-Loop gain sets the usable mu. With the phase frozen, one bin takes about 128 / (2 stride) updates a word, so the gain is about 2^-mu_shift x 64 / stride a word. It must stay well under 1/2 with a latency of one word, so a stride of 4 allows mu down to 2^-6 and a stride of 1 allows 2^-8. The logic decides a word while the previous one is still being accumulated, so the default latency is L = 2, the logic's own. With two words the loop rings above a gain of 1/4, and the default mu of 2^-8 at a stride of 4 gives 1/16.
+The default latency is L = 7, the logic's own. A word reads alpha two decision stages ahead of the adaptation, so a bin's copy holds the words up to two before the word that takes it, and the turn takes four words more. With the phase held a bin takes about two terms a word and one update every eight words, so at the default mu of 2^-8 the loop gain is far below the point where a delay of seven words makes it ring.
 
 ## Configuration
 
@@ -53,8 +55,8 @@ Loop gain sets the usable mu. With the phase frozen, one bin takes about 128 / (
 |---|---|---|---|
 | mu_shift | 8 | 1..15 | mu = 2^-mu_shift |
 | save_shift | 10 | 8..15 | S_AVE gain 2^-save_shift a bit |
-| latency | 2 | 1..8 | L, words from accumulation to use of an update |
-| update_stride | 4 | 1, 2, 4 .. 32 | bits with n = 0 mod stride adapt |
+| latency | 7 | 5..8 | L, words from a word's terms to the first word decided with them |
+| adapt_position | 16 | 1..29 | bit n = 32q + adapt_position of each quarter adapts |
 | freeze | 0 | 0, 1 | holds alpha and S_AVE |
 | phase_offset | 0 | signed | added to the word mean, 1/1024 UI |
 | min_crossings | 8 | 1..256 | fewer crossings hold the previous mean |
@@ -75,9 +77,9 @@ A configuration outside these ranges makes `kr_create` return a null pointer.
 | `void kr_get_coefficients(const kr_state *, int32_t alpha[8], int32_t *s_ave)` | reads the coefficients |
 | `void kr_set_coefficients(kr_state *, const int32_t alpha[8], int32_t s_ave)` | overrides them and drops pending updates |
 | `void kr_set_freeze(kr_state *, int32_t)`, `void kr_set_phase_offset(kr_state *, int32_t)` | register writes |
-| `kr_resolve_prefix`, `kr_resolve_serial`, `kr_atan2`, `kr_crossing_tau` | kernels for the testbench |
+| `kr_resolve_prefix`, `kr_resolve_serial`, `kr_reciprocal`, `kr_crossing_tau` | kernels for the testbench |
 
-Each word returns the bit count, the decisions, u[n], A[n], the bit centre and early bin of every bit, PHI of the four quarters, the word mean and slope, the slip, the crossing count, the numbers of early and late updates, alpha[0..7], S_AVE and the two slow averages. The inner eye is y[n] = u[n] - d[n-1] A[n].
+Each word returns the bit count, the decisions, u[n], A[n], the bit centre and early bin of every bit, PHI of the four quarters, the word mean and slope, the slip, the crossing count, the numbers of early and late updates and the terms of each bin, the bin whose update reached alpha, the eye count, alpha[0..7], S_AVE and the two slow averages. The inner eye is y[n] = u[n] - d[n-1] A[n].
 
 ## Link model
 
@@ -97,13 +99,13 @@ The tests are in `tests/test_backend.py` and `tests/test_linkmodel.py`. Together
 
 | check | case | result |
 |---|---|---|
-| bit exactness | independent Python copy of steps 1 to 7 written from this note, 24 words at +200 ppm (stride 4, L = 1) and at -3000 ppm (stride 1, L = 2, mu = 2^-10) | decisions, PHI, alpha and S_AVE identical every word |
+| bit exactness | independent Python copy of steps 1 to 7 written from this note, 40 words each at +200 ppm (position 16, L = 5, mu = 2^-5), -3000 ppm (position 1, L = 6, mu = 2^-6) and +50 ppm (position 29, L = 8, mu = 2^-4) | decisions, PHI, alpha and S_AVE identical every word |
 | resolution | Kogge-Stone scan against the serial loop, 400 random words of 1 to 129 bits | equal |
 | slip | triangle input at ±3000 ppm for 40 words | 127 (+) or 129 (-) bits in slip words, no bit errors across them |
 | garbled input | even, out of range, 255 or 257 samples, 2-D, non-integer, NaN | raises |
 | R2 | raised-cosine pulse (120 mV peak, 1.6 UI tail), 0 ppm, 20 mV rms noise, early sample at the centre of bins 0 to 3 | nearer coefficient within 1.8 mV of h1(p) in bins 2 to 5 |
 | R3 | ideal 150 mV triangle at the quarter-UI phase, 10 mV rms noise, 400 words | late coefficients within 2.3 mV of zero, early near 0.25 x 150 mV |
-| R7 | raised-cosine pulse, ±200 ppm, 0.3 UIpp at 10 MHz, 10 mV rms noise, 0.5 ps rms random jitter, 200 words | fails (kept as a strict expected failure): worst 0.098 UI, rms 0.025 UI against 0.03 UI |
+| R7 | raised-cosine pulse, ±200 ppm, 0.3 UIpp at 10 MHz, 10 mV rms noise, 0.5 ps rms random jitter, 200 words | fails (kept as a strict expected failure): worst 0.090 UI at +200 ppm and 0.084 UI at -200 ppm, rms 0.025 and 0.026 UI against 0.03 UI, with the linear mean (`python3 -m pytest tests/test_backend.py`, commit 6c7fc4b) |
 | R11 | two captured words at +200 ppm decided with trained coefficients | at least 159 bits, bits 32 to 158 error-free |
 
 The R7 case fails on the crossing estimate, not on the extrapolation. With 3-bit samples the two codes around a crossing take only a few distinct values for a given edge, so the word mean moves in steps of about 1/6 UI as the true phase moves. Without noise the word mean is off by up to 0.1 UI even at a fixed phase, and noise only partly dithers the steps (0.023 UI rms at 10 mV, 0.016 UI at 20 mV). The held-phase budget of 0.03 UI therefore does not hold with these ADCs, and the inner eye and BER rows must carry the larger phase error. The decisions stayed error-free in these runs.

@@ -135,6 +135,7 @@ These failures were met on work that was built and run this round but is not in 
 - **Static ramp stopped at slow and fast.** With a 10 ps step cap the static ramp stopped on a time step too small at slow and fast. A 5 ps cap runs at every corner, with 2 ps as a fallback.
 - **Windows too narrow at slow.** At slow the comparator keeps so much of the previous sample that th_7's rising and falling crossings with 20 mV jumps lay 16 mV apart, and windows of ±6 mV and then ±10 mV moved by whole or half widths kept missing one side. A window that misses now moves by a quarter of its half width and grows by half, with four clocked runs at most.
 - **Clocked operating point in one mismatch sample.** In sample 15 the clocked run's operating point failed under KLU with the bias block named, while the static pass's had converged, and the sparse solver took the sample to 663 CPU s. The clocked run now tries a start from the static pass's operating point on every transistor terminal before the sparse solver. With the re-biased spine that start carried sample 6's clocked run, whose static pass had needed the sparse solver. KLU's own operating point of the bench at cold with the spine failed until the spine's re-bias nodes were started near 0.62 vcc.
+- **PRBS error count as a chain.** The PRBS checker counted a word's errors with a running sum over its 129 bits, which synthesis maps to a chain of 129 incrementers. Alone as top in the flow it took 30.44 ns before placement at the slow corner, 22.65 ns over the 8 ns clock. The count is now a balanced adder tree of the same function (6,000 random words gave the same lock, errors and bits as before in Icarus, and the logic bench printed failures = 0 with `signoff sim signoff/kresta.toml logic` on commit 340cce6), and the module maps to 1,556 kit cells instead of 2,254. It still misses 8 ns at slow by 2.26 ns alone as top, with 1.60 ns of input delay, because the tree's depth feeds the lock register in the same clock.
 
 ## Sign-off runs
 
@@ -143,3 +144,14 @@ These failures were met on work that was built and run this round but is not in 
 - **adc bench mismatch sample 5 without a clocked operating point.** In the clean-clone run on commit db275e8 the adc bench's mismatch sample 5 at typical passed its static pass (5.65 mV), but its clocked run found no operating point with KLU, from the static pass's operating point on every transistor terminal, or with the sparse solver, each ending in a time step too small in the transient operating point. The same sample had run with the error amplifier's W/L 8 mirror (5.66 mV, commit 21d01ab), which was taken back. Not mended; the threshold mismatch row is pending and names it.
 - **Fault aimed at a row that is not met.** With the BER row missed at slow on the extracted front end, sign-off cannot judge ctle_cap_unit_slip, whose row is spec:ber, and failed the run (clean-clone run on commit db275e8). The fault stands on the pending list until the BER row passes at slow.
 - **Reduced logic taken back out of the product.** The reduced logic (linear-mean phase, per-quarter decision tables, one adapting bit a quarter, L = 7; branch h/logic, with the lane training on 2,400 link-model words) passed the logic bench with every word equal to the model, and in a clean-clone run on commit 3b14475, stopped after its lane, model and logic benches, the lane decided 240 bits without error at every corner with inner eyes of 113.31, 67.57, 92.86 and 138.84 mV and 1,037, 1,024, 1,225 and 1,273 CPU s at typical, slow, cold and fast. But the AMI agreement at fast read 49.62% and the model bench's BER estimate at cold 10^-3.29 (10^-2.01 at slow), where the product meets both, and the lane printed first-word phases that differ from the model's by up to 13 steps of 1/128 UI at slow. The AMI model in the lane's comparison and the model bench start without the priming words that the RTL gets, which is the likely cause and was not shown. The logic also counts about 50,000 cells against 30,000. The merge was reverted and the work stays on its branch until these are mended.
+
+## Logic in its budget
+
+- **Crossing terms added under a condition.** The first linear-mean kr_phase added each crossing's phase inside an `if`, so Yosys kept one adder a pair. With every pair and 6-bit tau the default ABC script had not finished after 14.5 CPU minutes, and with half the pairs and 4-bit tau it gave 18,230 cells. Written as masked terms in one sum, the terms form a single carry-save tree (14,462 cells for the same form).
+- **Half the crossing pairs.** Taking crossings only from pairs m = 0 and 1 mod 4 moved the word mean by 20 to 40 of 1/1024 UI from the mean of all pairs, which doubled the slope noise. The logic bench (commit 1478430 with the report fix of bd2ec20) failed the phase ramp, with quarter steps from 0 to 8 against 1 to 6, and the -200 ppm lock, with coefficient steps of 2,266 and 3,046 against the step limit of 2,048 in a window. Every pair is used again, with tau held to 4 bits as the one crossing cut.
+- **Cell budget not met.** The reduced kr_phase and kr_dfe alone count about 33,000 kit cells against 30,000 for the whole logic. Not fixed. The code registers of six stages, the crossing sums and the decision slots set the size (see the logic note).
+- **Priming words at the clock edge, not the aperture.** The lane first made its priming words with the samples at the clock edges, while the comparators sample 14.9 ps earlier at typical. The primed phase then lay about 0.25 UI from the lane's own, so the first counted word took a slope of about 0.3 UI a word, and the lane bench (typical, commit 8a6cd1b) read an inner eye of 91.55 mV against the AMI model's 114.37 mV (24.92%). The priming words now sample at the aperture, as the AMI model does. Decided again offline on that run's saved codes, this gives PHI 82 83 84 85 against the model's 80 80 81 81 and an inner eye of 111.68 mV, the same as without priming. The lane bench has not been rerun with this change.
+- **Nearer coefficient short of h1 with one adapting bit a quarter.** With four adapting bits a word, an adapting bin takes about two early updates a word while the phase is held, eight times fewer than with a stride of 4. The logic bench's nearer-coefficient case then ended 5.2 mV short of h1(p) in bin 2 after 300 words, against 5 mV (`signoff sim signoff/kresta.toml logic`, before commit 5510531). The case now runs 1,200 words a bin with the same 5 mV check, and every bin ends within 0.9 mV.
+- **Adaptation over size and 8 ns.** The first reduced kr_adapt took 19,896 cells and its bin update took 17.56 ns at the slow corner, because every term formed its own S_AVE product and was routed at full width into its bin, and the rounding, shift, addition and clamp into alpha sat in one cycle. The bins now keep sample codes, a count and reference ratios, and the products are formed once at the bin's turn, which takes four word stages before alpha (latency 6), with the S_AVE update over two words. kr_adapt now meets 8 ns unplaced at 11,485 cells (commit cdb7fd7), which is still over its budget.
+- **Adaptation copy behind two decision stages.** kr_adapt copied a bin's sums with the word that arrived at the same clock, which holds exactly the words up to k - 2 only while the words come back to back. After a pause of two or more clocks, word k - 1 had already arrived when word k read alpha, so its terms went into the copy one turn early, while the model keeps them for the bin's next turn. A logic bench case with enable switched off for two to five clocks after five of 240 words counted 198 failed checks from word 57 on. kr_adapt now counts the words between the table stage and itself and holds the latest word's terms of the bin in turn apart until the next word reads alpha, and the same case passes. A freeze or an override also drops the terms of words still in the decision stages, as the model clears the words it has not yet taken.
+- **PRBS lock in the count's clock.** The balanced error tree still fed the lock register and the error counter in the same clock, which missed 8 ns at slow by 2.26 ns with kr_prbs alone as top. The word's error count, transition flag and bit count now go into registers of their own, and the lock and counters take them one clock later. The checker is not in the model, so the model is unchanged. The logic bench passed with it, and kr_prbs has not been through the flow again.

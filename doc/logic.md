@@ -5,9 +5,9 @@ The logic takes the 250 MHz outputs of the CMOS demultiplexers, makes 768-bit wo
 | module | function |
 |---|---|
 | kr_top | reset synchronisers, capture on clk_250, the last 2:1 to the word on clk_125, the other modules |
-| kr_phase | crossings and their phasor sums, CORDIC word mean, slope, PHI of each quarter, slip plan, slow averages |
-| kr_dfe | interpolation, DFE level of each quarter, speculative decisions, Kogge-Stone resolution, packing, eye measure |
-| kr_adapt | S_AVE, desired-waveform references, error sums, the eight coefficients, freeze and override |
+| kr_phase | crossing sums, linear word mean, slope, PHI of each quarter, slip plan, slow average |
+| kr_dfe | decision tables of each quarter, speculative decisions, Sklansky resolution, packing |
+| kr_adapt | S_AVE, error sums by bin, the bin turn, the eight coefficients, eye measure, freeze and override |
 | kr_prbs | self-synchronising PRBS7 checker with error and bit counters and polarity |
 | kr_regs | APB3 registers |
 | kr_seq | bring-up states |
@@ -20,31 +20,85 @@ Reset (rst_n, active low) is asserted asynchronously and released through a two-
 
 ## Pipeline
 
-A word passes four registers on clk_125 after the word register.
+A word passes six registers on clk_125 after the word register.
 
 | stage | module | work |
 |---|---|---|
-| 1 | kr_phase | crossings of the 259 samples (three kept from the word before), cosine and sine sums, crossing count |
-| 2 | kr_phase | CORDIC mean, slope, PHI of the four quarters, first slot of each quarter |
-| 3 | kr_dfe | decisions, resolution, packed decision bus and count, eye measure |
-| 4 | kr_adapt | error sums, S_AVE, coefficient accumulators |
+| 1 | kr_phase | crossings of the 259 samples (three kept from the word before), phase sum, crossing count, unwrap count |
+| 2 | kr_phase | division by the reciprocal table, word mean, slope |
+| 3 | kr_phase | PHI of the four quarters, first slot of each quarter |
+| 4 | kr_dfe | bin, fraction, DFE level and decision table of each quarter |
+| 5 | kr_dfe | speculative decisions, resolution, packed decision bus and count |
+| 6 | kr_adapt | error sums by bin, magnitude sum, eye measure (the bin turn and the S_AVE update follow in stages of their own) |
 
 Each quarter is decided in 33 slots (bits n = 32q - 2 to 32q + 30). A slot that the slip plan leaves out carries the identity map through the prefix, so the resolution needs no shifting, and the packed bus is formed afterwards by a shift of 0 to 8 slots. The word carries 127 to 129 bits, and `decision_count` says how many.
 
-A word moves on only when it is valid (enable set when it reached the word register), so gaps between words change nothing that the model would not change.
+A word moves on only when it is valid (enable set when it reached the word register). Every stage, the adaptation included, gives the same results whether or not words arrive back to back.
+
+## Phase
+
+The word's phase is the linear mean of its crossing phases, in 1/1024 UI.
+
+- A pair of samples (x[m], x[m+1]) of opposite sign is a crossing. Pair m = -1 (the last sample of the word before) counts once a word has gone before.
+- tau = 64 a / (a + b), with a and b the two magnitudes, is taken from a 4 x 4 table held to a multiple of 4 (4 round(16 a / (a + b)), entries 8 to 56), so each term of the phase sum has four significant bits. The crossing's phase is (64 m + tau) mod 128 in 1/128 UI.
+- Each crossing is unwrapped into the UI centred on a prediction P from two words back, that word's mean plus twice its slope. When P is at least 0.5 UI, crossings below P - 0.5 UI gain a UI, otherwise crossings from P + 0.5 UI lose one. Stage 1 counts these crossings once, so the sum of unwrapped phases is the plain phase sum plus or minus 128 times that count.
+- Stage 2 multiplies the sum by r(n) = round(2^(10+e) / n), where n is the count of crossings and e its bit length, and shifts right by 7 + e with rounding. Every r(n) has 11 or 12 bits, so the division errs by at most 0.05% of the mean. The result modulo 1024 is the word mean.
+- With fewer crossings than MIN_CROSSINGS the word keeps the previous mean and a slope of zero. Otherwise the slope is the change from the previous word's mean, and zero for the first word after reset.
+- Quarter q takes mean + offset + slope (2q - 3) / 8, rounded to 1/128 UI, as its PHI. The first slot of each quarter follows from the wrap of PHI between quarters as before.
+
+Predicting from two words back is what gives the sum and the division a clock period each. Word k's stage 1 runs while word k-1 is in stage 2, so the mean of word k-2 is the newest one in the registers. When the words are not back to back the newest mean is word k-1's, and stage 1 takes the one before it instead.
+
+The slow phase is a first-order average of the word means with a gain of 1/16, taken on the change from the average wrapped to half a UI.
+
+The reset state has no history, so words 0 and 1 after reset are unwrapped about zero. A word whose crossings straddle half a UI from zero then gets a wrong mean, and the word after it a wrong slope. The lane therefore primes the logic with words of its own start phase, and the logic bench judges the phase ramp from word 3.
+
+We first took the crossings from half the pairs (m = 0 and 1 mod 4) as well, which brought kr_phase from 13.9k to about 11k cells. The mean then moved by 20 to 40 of 1/1024 UI from the mean of all pairs on the phase ramp, the slope noise doubled, and the logic bench failed the ramp's quarter steps (0 to 8 against 1 to 6) and the lock at -200 ppm (coefficient steps of 2266 and 3046 against 2048 in a window). Every pair is used again.
+
+## Decision
+
+Stage 4 builds one table for each quarter. With f the quarter's fraction and A = (64 - f) alpha[i] + f alpha[i+4] its DFE level, the table holds for each early code c0 the lowest late code c1 at which u = (64 - f) x0 + f x1 reaches A, or 8 if none does. Since u rises with the late code, d+ is +1 exactly when c1 is at least that bound. The comparison is made with u in units of 1/64 x and A rounded up to that unit, which is exact, ties included.
+
+d- is read from the same table mirrored: d-(c0, c1) is the inverse of d+(7 - c0, 7 - c1). This equals the product form except for a u exactly at -A, which decides -1 (the product form gave +1).
+
+Stage 5 selects a row by each slot's early code and compares its late code, for d+ and d-. The slot maps are resolved by a Sklansky prefix over the 132 slots with the previous word's last decision as carry-in, and packed as before.
+
+The table stage passes on the coefficients that each word read. The bench's alpha after word k is the set that word k + 1 read as it entered stage 4, or the live set if no word followed, which is what the model reports after word k. kr_adapt's own alpha may already hold a later update by then.
 
 ## Latency and adapting subset
 
-We use L = 2 and an update stride of 4, the model's defaults.
+One bit position a quarter adapts, bit n = 32q + 16 of quarter q, so a word has four adapting bits. The position sits inside the quarter, so its neighbours n - 1 and n + 1 are decided in the same quarter whatever the slip, and no term is carried into the next word. kr_adapt takes it as the parameter ADAPT_POSITION (1 to 29) and the model as `adapt_position`. The `.ami` defaults carry the same position and L = 7.
 
-- The coefficients are updated when the next word enters stage 3, so word k is decided with the updates of words up to k - 2. The same rule holds when words do not arrive back to back. Stage 4 uses the coefficients that decided its own word, which stage 3 passes on.
-- Only bits with n = 0 mod 4 adapt. They sit at slots j = 2, 6, .. 30 of every quarter, so each quarter has eight candidates whose neighbours n - 1 and n + 1 are in the same quarter. The last bit of a word (n = 126) never adapts, so no late term is carried into the next word.
-- Within a quarter the bin, the fraction and both references are fixed, so the accumulator of a quarter is 2^14 times a short sum of signed samples plus the update count times (reference - alpha). This is exactly the model's sum of per-update terms.
-- A freeze (CONTROL bit 1) holds alpha and S_AVE for every word that enters with it, and drops the pending update, as the model does. An override loads alpha[0..7] and S_AVE from their registers and drops the pending update. It must be given while no word is in flight.
+Each adapting bit gives at most one early term (bin i, when d[n] differs from d[n-1]) and one late term (bin i + 4, when d[n+1] differs from d[n]). The term e d[n-1] = 2^14 d[n-1] x - alpha[bin] + s S_AVE r is not formed bit by bit. Here s is the sign of the reference (+1 for an early term, and -d[n] d[n-1] for a late one) and r the reference ratio. Each bin instead keeps three sums over its terms:
+
+| sum | per term | bins |
+|---|---|---|
+| codes | code of d[n-1] x (the sample code, or its complement when d[n-1] = -1) | all |
+| count | 1 | all |
+| ratios | s r in 1/256 | 0, 1, 6 and 7 (far reference), 4 and 5 as a count of signs |
+
+The near reference has r = 256 and the far one r = round(256 min(f, 64 - f) / max(f, 64 - f)). Bins 0 and 1 always take the far early reference and bins 6 and 7 the far late one. Bins 2 and 3 take S_AVE with s = +1 for every term, so they keep no ratio sum.
+
+At each word that reads alpha, one bin takes its turn (bin 0, 1, .. 7, 0, ..). Its sums are copied and cleared, and its update is formed from the copy:
+
+u = 2^14 (2 codes - 7 count) - count alpha + floor(S_AVE / 256) ratios
+
+with alpha as it stood at the copy and S_AVE, taken to 1/64 of a unit, after the last word in the copy. alpha then takes round(u / 2^mu_shift) and is clamped to ±(2^17 - 1). The copy, the products, the update and its shift take one word each, so the update reaches alpha four words after the copy. Both products are unsigned, because the ratio sum and alpha enter them offset by half their range (2^15 and 2^17) and the offsets are taken off in the update. Each product is held as two partial products.
+
+- Word k reads alpha as it enters the table stage, and two decision stages lie between that stage and kr_adapt, so the copy taken at word k holds the terms of words up to k - 2. Word k is therefore decided with the terms of words up to k - 7, and L = 7. kr_top sets DECISION_STAGES = 2 and LATENCY = DECISION_STAGES + 5, and kr_adapt checks that relation.
+- When the words are not back to back, word k - 1 can reach kr_adapt before word k reads alpha, or at the same clock. kr_adapt counts the words that have read alpha and not yet arrived, so it knows when the arriving word is the latest one to have read alpha. That word's terms of the bin in turn are then held apart, or loaded straight into the cleared bin, and join the bin's next turn. The copy therefore holds words up to k - 2 however the words are spaced, which is how the model defines L.
+- Against the first reduced form, the error of a term now uses alpha as it stood at the copy rather than the alpha that decided the word, and one S_AVE serves every term of a copy. A bin's alpha changes only at its own turn, and S_AVE is a slow average of the signal.
+- S_AVE still averages |x| at the nearer sample over every bit of the word, because four bits a word cannot follow the nearer phase at 200 ppm. Its update takes two words: the word's magnitude sum is registered, its difference from count S_AVE is formed at the next word, and S_AVE takes the difference at the word after. A freeze or an override drops the steps in progress.
+- A freeze (CONTROL bit 1) holds alpha and S_AVE for every word that enters with it and clears the sums, the turns in progress and the S_AVE steps, as the model does. The terms of words that read alpha before the frozen word and are still in the decision stages are dropped when they arrive, because the model clears the words it has not yet taken. An override loads alpha[0..7] and S_AVE from their registers and clears the same state. It must be given while no word is in flight, since a word that arrives after it would still update S_AVE. The bin order is kept in both cases.
+
+The model copies this form exactly, including the order of the turns, the four words from copy to alpha, the two-word S_AVE update and the clearing on a freeze or an override. At the same mu each bin takes about eight times fewer updates than with the earlier stride of 4, so a coefficient's time constant grows from about 64 to about 500 words at 200 ppm. With the phase held, an adapting bin takes about two early updates a word.
+
+The model bench gave converge_us = 3.85 and ber_exponent = 30 with this form and L = 7 (`signoff sim signoff/kresta.toml model --corner typical`, model with the schematic front end, commit 7510694).
+
+The eye measure is formed in kr_adapt, because the decision tables form no decision value. It takes the adapting bit of one quarter a word, quarters 0, 1, 2 and 3 in turn over the words that reach kr_adapt from reset, and counts it when |u - d[n-1] A| is under S_AVE/4. A comes from the coefficients that decided the word and S_AVE as it stood before the word. The comparison is narrow: the interpolation weight w is taken to 1/4 of a sample ((f + 8) >> 4, 0 to 4) and alpha to 1/16 of a unit (alpha >> 10). The distance (4 - w)(16 x0 - d[n-1] a_early) + w (16 x1 - d[n-1] a_late), in 1/64 of a unit, is compared with S_AVE >> 10. kr_adapt reports the count (0 or 1) with the word, and the model gives it as `eye_count`. An earlier form also counted slot 18 of every quarter in kr_dfe, up to four bits a word. Only the measure in kr_adapt is kept, because the sequencer's `eye_limit` was scaled for its count.
 
 ## Bring-up
 
-The sequencer steps once for each word that leaves stage 4. A word has signal when S_AVE is at least 2 units (50 mV) and its crossing count lies between the floor and the ceiling. Eight words in a row with signal, or without, count as found or lost.
+The sequencer steps once for each word that leaves kr_adapt. A word has signal when S_AVE is at least 2 units (50 mV) and its crossing count lies between the floor and the ceiling. Eight words in a row with signal, or without, count as found or lost.
 
 | state | code | leaves for |
 |---|---|---|
@@ -55,11 +109,22 @@ The sequencer steps once for each word that leaves stage 4. A word has signal wh
 | NO_SIGNAL | 4 | ADAPT when the signal is found |
 | ADAPT_FAIL | 5 | RESET only, by clearing enable or by a restart command |
 
-A window of ADAPT passes when every bin that took an update in the window took at least `min_updates`, no coefficient moved more than `step_limit` across the window, and the eye measure summed over the window is at most `eye_limit`. The eye measure counts the adapting bits whose |u - d[n-1] A| is under S_AVE/4. The trained mask in STATUS holds the bins that reached `min_updates` in the last window. A channel beyond reach settles its coefficients but not its eye, so it ends in ADAPT_FAIL.
+A window of ADAPT passes when every bin that took an update in the window took at least `min_updates`, no coefficient moved more than `step_limit` from its value at the start of the window, and the eye measure summed over the window is at most `eye_limit`. The trained mask in STATUS holds the bins that reached `min_updates`. A channel beyond reach settles its coefficients but not its eye, so it ends in ADAPT_FAIL.
+
+The per-bin checks are taken one bin a word, in turn. One word takes the bin's update count and the step of its coefficient from the snapshot, and the next word compares them with `min_updates` and `step_limit` and holds the verdict until the bin's next turn. A window's verdict is therefore up to eight words old for some bins, which is small against a window of hundreds of words. The window must be at least 9 words, so that every bin is checked in it. The update counters count every bin every word and saturate at 255, and the snapshot keeps alpha to 1/256 of a unit (alpha >> 6). `min_updates` must therefore be at most 255, and `step_limit` is used in steps of 64.
+
+The defaults were rescaled for the four adapting bits a word, eight times fewer than before, and the eye measure's one bit a word. The figures below come from the model on commit fff69f8, fed the logic bench's link-model words and seeds, in 256-word windows from word 8.
+
+| register | default | reason |
+|---|---|---|
+| window | 256 words | At 50 ppm without jitter the phase crosses the four early bins once every 78 words and stays about 20 words in each, so a window must be well over 98 words to see every bin. 256 words leave room for the bin that the window starts in. |
+| min_updates | 8 | A visited bin takes 67 to 96 updates in a window on the 14 dB channel at ±50 and ±200 ppm, eight times fewer than with a stride of 4, so the earlier 64 was divided by 8. |
+| eye_limit | 8 | The eye measure takes 256 bits a window. The 30 dB channel counts 20 to 33 a window (4,200 words) and the 14 dB channel 0 or 1 (1,000 and 1,600 words), so 8 separates them with room on both sides. |
+| step_limit | 6144 (9.4 mV) | With about 500 words of time constant a coefficient still moves across a window while it settles and wanders by up to about 3,400 once settled. On the 14 dB channel the first window moved by 6,803 to 8,061 and the second by 4,511 to 4,980 at ±50 and ±200 ppm, so the limit rejects the first window and passes the second. |
 
 ## PRBS checker
 
-Each decided bit, inverted when the polarity bit is set, is checked against b[n] = b[n-6] xor b[n-7], with the last seven bits of the word before as history. A word without a transition clears the lock, because the all-zero state satisfies the recursion. An unlocked checker locks on a word without errors. A word with more than 16 errors also clears the lock. While locked, the error and bit counters add each word's figures (the error counter saturates).
+Each decided bit, inverted when the polarity bit is set, is checked against b[n] = b[n-6] xor b[n-7], with the last seven bits of the word before as history. A word without a transition clears the lock, because the all-zero state satisfies the recursion. An unlocked checker locks on a word without errors. A word with more than 16 errors also clears the lock. While locked, the error and bit counters add each word's figures (the error counter saturates). The word's error count, its transition flag and its bit count are registered first, and the lock and the counters act on them one clock later, so the count tree and the lock update are separate register-to-register paths.
 
 ## Ports of kr_top
 
@@ -101,12 +166,12 @@ Alpha and S_AVE read the live values. A write goes to the override value, which 
 | 0x4C | ACQUIRE_TIMEOUT | rw | 15:0 words | 2048 |
 | 0x50 | ADAPT_TIMEOUT | rw | 15:0 words | 4096 |
 | 0x54 | CROSSING_LIMITS | rw | 8:0 floor, 24:16 ceiling, crossings a word | 24, 100 |
-| 0x58 | ADAPT_WINDOW | rw | 15:0 window (words), 31:16 min_updates | 256, 64 |
-| 0x5C | STEP_LIMIT | rw | 17:0 Q.14 | 2048 (3.1 mV) |
-| 0x60 | EYE_LIMIT | rw | 15:0 decisions a window | 64 |
+| 0x58 | ADAPT_WINDOW | rw | 15:0 window (words, at least 9), 31:16 min_updates (at most 255) | 256, 8 |
+| 0x5C | STEP_LIMIT | rw | 17:6 Q.14 in steps of 64 | 6144 (9.4 mV) |
+| 0x60 | EYE_LIMIT | rw | 15:0 adapting bits a window | 8 |
 | 0x64 | SLOW_CROSSINGS | r | 13:0 Q.4 crossings a word | |
 
-The slow phase is one CORDIC step a clock on a snapshot of the slow averages, so it lags by at most 16 words. It serves only this register.
+The slow phase is the average of the word means described under Phase. It serves only this register.
 
 ## Verification
 
@@ -116,52 +181,176 @@ The logic bench (`benches/logic/run.py`, run by sign-off as bench `logic`) drive
 |---|---|---|---|
 | reset with unknown inputs | Icarus | 4 | every input X until reset, then no output X or Z in 9 cycles, a run and six register reads |
 | short closed loop, override and freeze | Icarus, Verilator | 24 + 8 | override read back, frozen words decided with the loaded alpha |
+| paused words | Verilator | 240 | enable off for 2, 3 or 5 clocks after words 37, 63, 100, 141 and 182 |
 | +200 ppm, -200 ppm | Verilator | 1000 each | LOCKED in the first 750 words and held, no bit errors after lock, PRBS checker without errors over the last 250 words |
 | 30 dB channel | Verilator | 4200 | ends in ADAPT_FAIL, never LOCKED |
 | idle line | Verilator | 2100 | ends in NO_SIGNAL, never ADAPT |
 | +50 ppm, -50 ppm | Verilator | 1600 each | LOCKED with all eight bins trained |
 | 10 us loss of signal | Verilator | 3400 | LOCKED before the gap, ACQUIRE first after it, LOCKED at the end, no NO_SIGNAL or ADAPT_FAIL |
 | phase ramp of 0.1 UI a word | Verilator | 400 | mean quarter step 2.9 to 3.5 of 1/128 UI, every step 1 to 6, no bit errors after word 200 |
-| nearer coefficient (R2) | Verilator | 4 x 300 | raised-cosine pulse, 0 ppm, 20 mV rms, early sample at the centre of each bin, nearer alpha within 5 mV of h1(p) |
+| nearer coefficient (R2) | Verilator | 4 x 1200 | raised-cosine pulse, 0 ppm, 20 mV rms, early sample at the centre of each bin, nearer alpha within 5 mV of h1(p) |
 
 The 30 dB case raises the front end's gain until its pulse peaks as high as the 14 dB one (135 mV). With the gain of the 14 dB case its S_AVE stays under 2 units and the sequencer rightly reports NO_SIGNAL.
 
-We ran the bench with `signoff sim signoff/kresta.toml logic` (RTL, no corner). It printed failures = 0 and unknown_outputs = 0 and took 106 CPU s, both simulator builds included. Every compared word agreed with the model: 16,532 words on Verilator and 32 on Icarus.
+The phase ramp's steps are judged from word 3, because words 0 and 1 after reset are unwrapped without a prediction.
+
+The nearer-coefficient case runs 1,200 words a bin, because with the phase held an adapting bin takes about two early updates a word. After 300 words bin 2 was still 5.2 mV short of h1(p), and after 600 words every bin was within 1.9 mV (model, same words).
+
+The paused-words case switches enable off for two, three or five clocks after five of its words. APB writes cannot make a pause of one clock, so the case exercises the held terms but not a word that arrives at the clock at which the next one reads alpha. With the held terms left out, the case counted 198 failed checks, from word 57 on.
+
+We ran the bench with `signoff sim signoff/kresta.toml logic` (RTL, no corner) on commit e7782e3. It printed failures = 0 and unknown_outputs = 0 and took 100 CPU s, both simulator builds included. Every compared word agreed with the model: 20,372 words on Verilator and 32 on Icarus.
 
 | case | result |
 |---|---|
-| +200 ppm, -200 ppm | LOCKED at word 520 (4.2 us) in both, no bit errors after lock, 32,121 and 32,134 PRBS bits without error |
-| 30 dB channel | ADAPT from word 8, ADAPT_FAIL at word 4104 at the 4096-word time-out |
-| idle line | NO_SIGNAL at the 2048-word time-out, never ADAPT |
-| +50 ppm, -50 ppm | LOCKED at words 1288 and 520, all eight bins trained |
+| +200 ppm, -200 ppm | LOCKED at word 520 (4.2 us) in both, no bit errors after lock, 32,505 and 32,518 PRBS bits without error |
+| 30 dB channel | ADAPT_FAIL at word 4104 at the 4096-word time-out, never LOCKED |
+| idle line | NO_SIGNAL, never ADAPT |
+| +50 ppm, -50 ppm | LOCKED at word 520 in both, all eight bins trained |
 | 10 us loss of signal | LOCKED before the gap, ACQUIRE first after it, LOCKED again at the end |
-| phase ramp | mean quarter step 3.20 of 1/128 UI, no bit errors |
-| nearer coefficient | alpha minus h1(p) from -1.4 to +3.6 mV over the four bins |
+| phase ramp | mean quarter step 3.20 of 1/128 UI, every step from word 3 within 1 to 6, no bit errors |
+| nearer coefficient | alpha minus h1(p) from -0.83 to +0.74 mV over the four bins |
+| paused words | 240 words, every one equal to the model |
 
-With the DFE's hypotheses swapped (fault `dfe_hypotheses_swapped`, run on a patched copy by the bench script), the bench counted 17,018 failed checks, in the 30 dB, idle, -50 ppm, loss-of-signal and nearer-coefficient cases. The ±200 ppm loops alone do not see that fault, because on this channel d+ and d- agree on every bit. A copy whose decision count has no reset makes the Icarus case report one unknown output (`tests/test_logic_bench.py`). With a 16-word adapt window the logic locks at +50 ppm with bins 0 and 4 untrained (`tests/test_rtl.py`), so the ±50 ppm case can fail.
+With the DFE's hypotheses swapped (fault `dfe_hypotheses_swapped`, the patch applied to a copy of commit 326061f and the bench script run there by hand), the bench counted 15,833 failed checks, in the short closed loop (on both simulators), 30 dB, -50 ppm, loss-of-signal and nearer-coefficient cases. The ±200 ppm loops alone do not see that fault, because on this channel d+ and d- agree on every bit. A copy whose decision count has no reset makes the Icarus case report one unknown output (`tests/test_logic_bench.py`). With a 16-word adapt window and `min_updates` of 8 the logic locks at +50 ppm at word 104 with bins 2, 3, 6 and 7 untrained (`tests/test_rtl.py`, commit fff69f8), so the ±50 ppm case can fail.
+
 
 ## Verilator decider
 
-`make rtl` builds `build/rtl/libkresta_rtl.so` from the RTL and `rtl/verilator/kr_harness.cpp`. `kresta/rtl.py` drives it through the same 250 MHz inputs and APB port: `adapt(x)` adapts from reset on words of samples and returns alpha[0..7] and S_AVE, and `decide(x, alpha, s_ave)` loads the coefficients by override, freezes them and returns the decisions and decision values y[n] = u[n] - d[n-1] A[n] in Q.20. `tests/test_rtl.py` compares both with the C++ back end at ±200 ppm.
+`make rtl` builds `build/rtl/libkresta_rtl.so` from the RTL and `rtl/verilator/kr_harness.cpp`. `kresta/rtl.py` drives it through the same 250 MHz inputs and APB port: `adapt(x)` adapts from reset on words of samples and returns alpha[0..7] and S_AVE, and `decide(x, alpha, s_ave)` loads the coefficients by override, freezes them and returns the RTL's decisions with the decision values y[n] = u[n] - d[n-1] A[n] in Q.20. The decision tables form no u for most bits, so `decide` runs the C++ back end on the same words with the same coefficients and phase offset, checks that its PHI and decisions equal the RTL's for every word (it raises otherwise), and takes the values from it. `tests/test_rtl.py` compares the RTL with the C++ back end at ±200 ppm.
+
+The lane bench ran once on the joined logic, at typical (`signoff sim signoff/kresta.toml lane --corner typical`, commit e7782e3, extracted front end with the other cells from their schematics). It decided 240 bits without error with an inner eye of 90.08 mV, against 90.78 mV from the AMI model (0.77%), and took 1,093 CPU s. The first counted word's PHI was 82 83 84 85 from the RTL against 80 80 81 81 from the model, in 1/128 UI. The coefficients that the RTL found on the link model's words were 3.4, 17.7, 27.3, 15.5, 14.2, 9.1, 5.1 and -0.5 mV with S_AVE at 122.5 mV. The eye is about 22 mV below the 111.68 mV that the earlier adaptation (every fourth bit adapting) gave offline on saved codes of an earlier run, and the cause has not been isolated. The other corners have not been run with this form.
 
 ## Size
 
-Each module was synthesised alone by Yosys (`read_slang`, then `synth -flatten`) to generic cells. The default ABC script did not finish kr_phase within 25 minutes, so kr_phase was mapped with a short script (`strash; dc2; map`), which gave 20% more cells than the default on kr_dfe (59,906 against 50,034).
+We count cells as the budget does: each module alone through Yosys (`read_slang`, `synth -flatten`) and `abc -liberty` against the kit's typical library (sg13g2_stdcell_typ_1p20V_25C), with `stat` giving the total. Flip-flops stay Yosys cells in that count and are given separately. The budget for the whole logic is 30,000 cells.
+
+| module | form | cells | flip-flops | commit |
+|---|---|---|---|---|
+| kr_phase | full pairs, 6-bit tau, terms added under their crossing condition | ABC did not finish in 14.5 CPU minutes | | first draft, not committed |
+| kr_phase | half the pairs, 4-bit tau, terms added under their crossing condition | 18,230 | 2,510 | first draft, not committed |
+| kr_phase | half the pairs, 4-bit tau, masked terms in one sum | 13,872 | 2,510 | bd2ec20 |
+| kr_phase | every pair, 4-bit tau, masked terms in one sum (the form built) | not counted (ABC did not finish) | 2,516 | 6c7fc4b |
+| kr_dfe_table | one quarter's table builder with the eye bounds | 1,942 | 0 | first draft, not committed |
+| kr_dfe_table | one quarter's table builder (the form built) | 1,689 | 0 | bd2ec20 |
+| kr_dfe | four builders, 132 slots, prefix, packing, eye measure | 19,268 | 2,394 | bd2ec20 |
+
+Written as one masked sum, the crossing terms become a single carry-save tree in Yosys, while terms added under an `if` each keep an adder of their own. That alone took kr_phase from 18,230 to 14,462 cells before the last widths were trimmed.
+
+The form built could not be counted. With every pair the default ABC script had not finished after 20.5 CPU minutes, `abc -fast` had not finished after 6.4 CPU minutes, and the crossing sum written as five counts of the tau bits had not finished after 7 CPU minutes, although the same module with half the pairs maps in 28 CPU s. Before ABC, Yosys gives 26,946 generic gates for it (10,103 of them multiplexers and 2,516 flip-flops). We estimate the kit count at about 17,000 cells from the half-pair count and the doubled crossing logic, which is an estimate, not a count. The flow's own cell count of the whole logic will meet the same run time unless the crossing logic is restructured.
+
+kr_phase and kr_dfe together come to about 36,000 cells by that estimate, more than the whole budget, before kr_adapt, kr_seq, kr_prbs, kr_regs and kr_top's own registers. The budget is not met by this form. Where the cells go, as estimated from the structure rather than counted part by part:
+
+- About 5,400 flip-flops carry the 777 code bits of a word through the word register, three kr_phase stages and two kr_dfe stages, and about 1,500 more in kr_top's two beat registers. Each stage must hold its own word, so only fewer stages would cut them.
+- The crossing sums are about 6,000 cells in kr_phase (a carry-save tree over 256 five-bit terms and two 256-input counts), and the per-pair crossing, tau and unwrap logic about 3,000.
+- In kr_dfe each slot takes about 45 cells (picking its two samples by the quarter's offset, two row selects of a 4-bit bound from eight, two comparisons), 6,000 in all, and each table builder about 1,500 (the DFE level product and 64 comparisons of u with the rounded level).
+
+With the half-pair cut kr_phase would save about 3,000 cells, but the logic bench then fails (see Phase), so it is not taken.
+
+The counts ran with `yosys -p "read_slang --top MODULE rtl/kr_phase.sv rtl/kr_dfe.sv; synth -top MODULE -flatten; abc -liberty sg13g2_stdcell_typ_1p20V_25C.lib; stat"` on the commits given in the table. kr_dfe has since lost its eye measure (four slots' u, distance and comparison, and the S_AVE margin and level registers), which now sits in kr_adapt, and has not been counted again.
+
+### Adaptation and sequencer
+
+kr_adapt and kr_seq were synthesised alone with `yosys -p "read_slang --top MOD rtl/MOD.sv; synth -top MOD -flatten; abc -liberty sg13g2_stdcell_typ_1p20V_25C.lib; stat"`, kr_adapt on commit fff69f8 and kr_seq on commit c4a30ec (unchanged since). The count includes the flip-flops. Copies of kr_adapt with one part taken out split its count.
 
 | module | cells | flip-flops |
 |---|---|---|
-| kr_phase | 81,054 (short script), about 68,000 scaled to the default | 1,852 |
-| kr_dfe | 50,034 | 1,233 |
-| kr_adapt | 29,760 | 584 |
-| kr_seq | 4,657 | 339 |
-| kr_prbs | 2,545 | 89 |
-| kr_regs | 1,561 | 310 |
-| kr_top's own registers | 1,566 | 1,566 |
+| kr_adapt | 9,995 | 827 |
+| kr_seq | 1,611 | 279 |
 
-The logic comes to about 158,000 generic cells, six times the 25k budget. Mapped to the kit's typical library, kr_adapt takes 25,761 cells (0.87 of its generic count), so the kit count is near 140,000. The word-wide steps set the size:
+| part of kr_adapt | cells |
+|---|---|
+| bin sums, the turn's copy, products, update and shift, landing in alpha | 5,121 |
+| of which the S_AVE and ratio products | 774 |
+| of which the count and alpha products | 700 |
+| S_AVE magnitude sum over every bit | 2,507 |
+| eye measure | 294 |
+| the rest (alpha, the word report, the S_AVE update, quarter settings, update counts) | 2,073 |
 
-- kr_phase forms 256 crossing terms and two 256-term sums, and runs a 14-step CORDIC on 34-bit values within one word.
-- kr_dfe decides 132 slots a word, each with a product, two comparisons and a share of the prefix.
-- kr_adapt sums |x| over every bit for S_AVE and rounds and clamps eight accumulators by a variable shift.
+kr_adapt is still far over the 3,000 cells that the plan gave it, and about 6,000 cells over the share that the 30,000-cell budget leaves once kr_phase and kr_dfe are counted. The first reduced form took 19,896 cells (commit 5510531). The magnitude sum adds 128 two-bit values, and the bin sums route each quarter's terms into the bin that its phase selects. Neither shrinks much without changing what S_AVE or the bins measure.
 
-Meeting the budget needs a smaller form of these steps, copied into the model, and this is listed as open. The timing of the coefficient loop and the flow are not run yet.
+For timing, each module was mapped the same way with `dfflibmap` and `abc` against the slow library (1.08 V, 125 C), once as above and once with `abc -constr`, which lets ABC buffer and size against a `sg13g2_buf_1` driver and a 10 fF load. OpenSTA read each netlist with an 8 ns clock and `set_timing_derate -early 0.95` and `-late 1.05` and reported the worst register-to-register path. The netlists are unplaced and have no wire load, so the figures are only a guide.
+
+| module | worst slack, no buffering | worst slack, ABC buffering |
+|---|---|---|
+| kr_adapt | +0.31 ns (eye measure) | +0.69 ns |
+| kr_seq | -1.80 ns (window restart) | +3.47 ns |
+
+kr_seq misses without buffering only through the window restart, a single net from one gate to about 250 flip-flop enables. The first reduced form's kr_seq (commit 5510531) read -2.92 ns without buffering and +0.60 ns with it, so its 10.70 ns path was that net as well. The flow's repair step buffers such a net.
+
+The bin turn was given stages of its own to reach 8 ns: the copy, the partial products, the update and its shift each take a word, and the S_AVE update takes two words. Without them the update from the accumulator into alpha took 17.56 ns (commit 5510531).
+
+## Flow
+
+The flow script (`flow/run.py`) counts the logic's cells with Yosys and then takes the logic through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2). `make flow` runs it on kr_top, and `make flow DESIGN=kr_seq` on one module as top. The flow's work folder is `build/flow/DESIGN`, or the folder given in SIGNOFF_DIR.
+
+- The count reads the RTL with `read_slang`, runs `synth -flatten` and `abc -liberty` against the typical Liberty file, and takes the last `stat`. The script prints `cells` and stops with a failure above 30,000 cells without starting the flow, because the flow would run for hours.
+- The stages synth, floorplan, place, cts, grt, route and finish each run as one make target with NUM_CORES = 4, since a sign-off run shares the machine with the lane corners.
+- OpenROAD then reads the final database, constraints and extracted SPEF with the slow and fast Liberty files and reports each corner's setup and hold checks (`report_checks -corner`).
+
+| figure | read from |
+|---|---|
+| cells | the count's last `stat` |
+| setup_slack_ns, hold_slack_ns | the worst endpoint over both corners and every path group |
+| route_violations | detailed routing's last violation count, once routing has completed |
+| derate_pct | the smaller of the early and late derates in the final SDC |
+| cpu_s | the script and every child process, count and timing included |
+
+A missing report, a failed stage, or a line that the script cannot read makes it exit non-zero. The parsers are tested on reports from a kr_seq run, on a garbled slack and on a missing report (`tests/test_flow.py`).
+
+Sign-off does not run the flow yet. The reduced logic counts about 50,000 cells (kr_phase about 17,000 estimated, kr_dfe 19,268 and kr_adapt 9,995, see Size), over the 30,000-cell limit, and the count of kr_phase alone does not finish in ABC. A flow bench on kr_top would therefore spend its whole time-out in the count before failing at the limit. The four flow rows and the cell budget are listed as open with these counts. The script, its make target and its parser tests stay, and the settings below were settled on modules alone.
+
+### Settings
+
+| setting | value | reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | reads the SystemVerilog as the count does |
+| ABC_AREA | 1 | the speed script about doubled kr_seq's instances |
+| CORE_UTILIZATION, PLACE_DENSITY | 30, 0.50 | detailed routing converges in a few iterations |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 1, 1 | cuts pin access in detailed routing |
+| CORNERS | slow fast | slow_1p08V_125C and fast_1p32V_m40C, synthesis on typical |
+| TNS_END_PERCENT, HOLD_SLACK_MARGIN | 100, 0.05 ns | repair every failing endpoint |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | |
+| MAKE_TRACKS | own script | tracks on the 0.48 x 3.78 um site (Metal1 to Metal5 at 0.48 x 0.42 um) |
+| FASTROUTE_TCL | own script | layer adjustment 0.3, Metal2 0.5 |
+| FILL_CELLS | fill_1 to fill_8 | no decap cells |
+
+### Constraints
+
+Both clocks come from the one divider chain, so the SDC gives them aligned rising edges.
+
+| port | constraint |
+|---|---|
+| clk_125 | 8 ns |
+| clk_250 | 4 ns |
+| din | 1.0 ns (max) and 0.2 ns (min) after the rising edge of clk_250, assumed |
+| APB inputs, every output | 1.6 ns on clk_125 |
+| rst_n | false path, since it reaches only the two reset synchronisers |
+
+The din delays are assumed until the deser bench measures the demux_cmos outputs, and this is listed as open. The derate is `set_timing_derate -early 0.95` and `-late 1.05` in the SDC, because the platform has no derate file, and the flow carries it into the final SDC. A module run alone as top gets one 8 ns clock on its clock port and 1.6 ns on every other input and output.
+
+### Runs on modules alone
+
+The logic is being reduced, so the settings were settled on the three smaller modules, each alone as top. The figures come from the routed and extracted layout. Slacks are setup and hold, slow then fast.
+
+| module | cells | instances | CPU s: count, synth, floorplan, place, cts, grt, route, finish, timing | cpu_s | wall | violations by iteration | setup slack | hold slack |
+|---|---|---|---|---|---|---|---|---|
+| kr_seq | 3,479 | 6,248 | 5.6, 19.8, 23.3, 136.6, 30.0, 89.3, 547.1, 53.3, 3.8 | 909.3 | 464 s | 942, 175, 135, 0 | +1.15 / +4.36 ns | +0.45 / +0.19 ns |
+| kr_regs | 990 | 2,853 | 3.4, 12.1, 18.3, 59.8, 18.5, 52.2, 471.8, 47.2, 2.9 | 686.5 | 331 s | 612, 103, 109, 1, 0 | +1.23 / +3.34 ns | +0.43 / +0.18 ns |
+| kr_prbs | 1,556 | 3,495 | 3.4, 13.9, 16.0, 76.0, 120.8, 355.4, 292.8, 39.5, 2.7 | 921.0 | 428 s | 458, 64, 55, 0 | -2.26 / +2.79 ns | +0.43 / +0.18 ns |
+
+kr_seq was run as `DESIGN=kr_seq signoff sim signoff/kresta.toml flow`, and kr_regs and kr_prbs as `make flow DESIGN=kr_regs` and `make flow DESIGN=kr_prbs`, one after another on commit 340cce6 while other jobs shared the machine. Instances are counted in the finish report without fill cells. Detailed routing took 60% of kr_seq's CPU and 69% of kr_regs', and it stops only at zero violations. The three modules together cost 2,517 CPU s for 12,596 instances.
+
+We also ran kr_seq at two other utilisations, with every other setting the same (the stages as make targets with CORE_UTILIZATION and PLACE_DENSITY on the command line, commit 2ad8dcc). The bench keeps 30%, the cheapest of the three.
+
+| utilisation, density | CPU s, synth to finish | detailed routing CPU s | violations by iteration | setup slack | hold slack |
+|---|---|---|---|---|---|
+| 25%, 0.45 | 940 | 628 | 1,084, 188, 88, 0, then 1 and 0 after antenna repair | +1.20 / +4.29 ns | +0.45 / +0.19 ns |
+| 30%, 0.50 (bench) | 899 | 547 | 942, 175, 135, 0 | +1.15 / +4.36 ns | +0.45 / +0.19 ns |
+| 40%, 0.60 | 1,168 | 788 | 1,022, 195, 108, 0 | +1.15 / +4.25 ns | +0.45 / +0.19 ns |
+
+kr_prbs misses setup at slow. Its worst path runs from the polarity input through the word's error count to the lock register and arrives at 10.37 ns, 8.77 ns of it after the 1.60 ns input delay, so it would miss inside kr_top as well. Because timing repair keeps working on the failing endpoints, clock-tree synthesis and global routing cost kr_prbs more CPU than kr_seq, which meets timing. The error count has since been given a register stage of its own before the lock and counters (see PRBS checker), and kr_prbs has not been through the flow again.
+
+### Not checked
+
+- The flow's own `make lvs` exits 0 after writing only that LVS is not supported on this platform, and `make drc` exits 0 with violations (10 on kr_regs, every one a density or fill rule such as M1.j/k), so the bench runs neither. The logic's routed layout has no DRC or LVS, and this is listed as open.
+- kr_top has not been through the flow, and the budget of 180 CPU minutes for it is still to be measured on a logic within its cell budget.

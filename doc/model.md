@@ -25,7 +25,7 @@ Long runs do not pass a waveform. `kr_ami_run`, in the same library and on the s
 | `rj_ps` | random jitter of every sample, rms | 0.5 ps, the specification's floor |
 | `ppm`, `sj_uipp`, `sj_freq_hz` | frequency offset and sinusoidal jitter | run settings |
 | `start_ui`, `seed` | first sampling instant in UI from the start of the wave, and noise seed | run settings |
-| `mu_shift`, `save_shift`, `latency`, `update_stride` | back-end registers | 8, 10, 2 and 4, the logic's |
+| `mu_shift`, `save_shift`, `latency`, `adapt_position` | back-end registers | 8, 10, 7 and 16, the logic's |
 | `alpha_preset_mv`, `s_ave_preset_mv`, `freeze` | optional starting coefficients and S_AVE, and a hold on adaptation | run settings, absent by default |
 
 The channel impulse runs from the driver's open-circuit voltage (800 mV each polarity, 50 ohm a side, 20 ps edges) to the pad, with 150 fF pads at both ends and the receiver's own measured input (termination and input capacitance) as the load. The `.noise` deck keeps ADC 0 alone, because the default solver needs minutes on all four. At typical the preamp output noise was 1.948 mV with one ADC and 1.941 mV with four.
@@ -66,7 +66,7 @@ The model runs under the lane's conditions:
 - The thresholds are the lane's own 4 x 7, turned so that the model's sample 0 uses the ADC of the lane's first counted sample.
 - The sampling clock runs at the lane's +200 ppm. Its first edge falls at the lane's first counted sample, the rising crossing of that ADC's clock, measured from the start of bit 0, and every comparator samples its own wave at the measured aperture, which lies before the clock edge.
 - The drive is the lane's PRBS7 (seed 0x7F) at 800 mV each polarity with 20 ps edges centred on the bit boundaries, held at its last bit after the lane's bits end.
-- The coefficients and S_AVE are preset to the values trained on the link model and frozen, with the decision latency of 2 words that the lane uses.
+- The coefficients and S_AVE are preset to the values trained on the link model and frozen, with the decision latency of 3 words that the lane uses.
 - Noise and random jitter are zero, because the ngspice transient is noiseless. The zero jitter lies below the 0.5 ps floor that the corner check keeps for model figures.
 
 The first decisions, as many as the lane decided, are labelled by the bit sent after the lane's lead-in of 16 bits and its own lag search. The AMI part costs about 1 CPU s.
@@ -115,6 +115,8 @@ Model figures from the model bench (`benches/model.py`) as `signoff sim signoff/
 | BER estimate, worst of ±200 ppm | under 1e-30 | 4.91e-6 | no figure | under 1e-30 | under 1e-12 |
 | ch18 errors after convergence (stretch) | 0 | 1,025 | no figure | 0 | 0 |
 | bench CPU | 132 s | 164 s | failed | 169 s | about 120 s |
+
+With the reduced adaptation of the logic (one adapting bit a quarter, bin turns, L = 7) the bench at typical read converge_us = 3.85, ber_exponent = 30, 4,131 ch18 errors after convergence, 0.385 mV of noise and 105.5 CPU s (`signoff sim signoff/kresta.toml model --corner typical` on commit 7510694, schematic front end because the build held no extraction). The other corners have not been run with this form.
 
 At cold the bench's noise deck found no operating point with the extracted front end (every node NaN), so the bench stopped. At slow the run at +200 ppm counted 5 errors in 2.56 million decisions, and the comparator filters set the estimate: rerun on the bench's own measurements by a script that is not kept, the same run without them gave 3.9e-38, while ch18 still gave 140 errors. With one filter to the ADC input, latency 1 and the schematic front end, the bench had read 0.54, 0.59, 0.52 and 0.58 us of convergence, BER estimates under 1e-30 and no ch18 errors at typical, slow, cold and fast.
 
