@@ -34,7 +34,9 @@ def arguments():
     parser.add_argument("--swap", default="",
                         help="with --behavioural, comma-separated blocks taken as transistors")
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--model-words", type=int, default=400)
+    # One adapting bit a quarter settles the coefficients in about 1,500 words at 200 ppm, so the
+    # training runs 2,400 (19.7 us); 400 words left bins 6 and 7 at a third to two thirds of final.
+    parser.add_argument("--model-words", type=int, default=lanecore.TRAINING_WORDS)
     return parser.parse_args()
 
 

@@ -24,6 +24,7 @@ LANE_INSTANCE = ("Xlane rxp rxn ckip ckin ckqp ckqn vcc_bias vcc_fe vcc_ck vcc_a
 NOMINAL_THRESHOLDS = [-150.0, -100.0, -50.0, 0.0, 50.0, 100.0, 150.0]
 DECISION_LATENCY = 7
 PRIME_WORDS = 4  # model words ahead of the captured ones, so the phase unwrap and slope have a history
+TRAINING_WORDS = 2400  # link-model words the logic adapts on before the lane
 
 CAPTURED = (
     [f"xlane.k{k}{s}" for k in range(4) for s in "pn"]
@@ -269,11 +270,11 @@ class Lane:
 
 
     # LINK MODEL
-    def train(self, response, thresholds, words=400):
+    def train(self, response, thresholds, words=None):
         """Adapt alpha[0..7] and S_AVE on the link model with this corner's response and thresholds."""
         frequency, h = response
         pulse = linkmodel.pulse_from_response(frequency, h, swing_mv=800.0)
-        result = linkmodel.run_link(pulse, words=words, thresholds_mv=thresholds,
+        result = linkmodel.run_link(pulse, words=words or TRAINING_WORDS, thresholds_mv=thresholds,
                                     ppm=PPM, start_phase_ui=0.25, seed=self.seed)
         if result.errors:
             raise spice.SpiceError(f"link model made {result.errors} errors while adapting")
