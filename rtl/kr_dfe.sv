@@ -22,6 +22,10 @@ module kr_dfe (
     output logic [8:0]         out_crossings,
     output logic               next_valid,      // a word waits between the two stages
     output logic [143:0]       next_alpha,      // coefficients that word read
+    output logic [776:0]       table_codes,     // the word in the table stage
+    output logic [27:0]        table_phi,
+    output logic [7:0]         table_first,
+    output logic [7:0]         table_offset,    // m0 = 2n + offset of quarter q in bits 2q+1..2q
     output logic [128:0]       decision,        // packed, bit k is the word's k-th decision
     output logic [7:0]         decision_count
 );
@@ -88,6 +92,10 @@ module kr_dfe (
 
     assign next_valid = valid_1;
     assign next_alpha = alpha_1;
+    assign table_codes = codes_1;
+    assign table_phi = phi_1;
+    assign table_first = first_1;
+    assign table_offset = {offset_1[3], offset_1[2], offset_1[1], offset_1[0]};
 
     // MIRRORED ROWS
     // d-(c0, c1) is taken as the inverse of d+(7 - c0, 7 - c1), so a u exactly at -A decides -1.
