@@ -120,6 +120,9 @@ module kr_top (
     logic [8:0]   dfe_crossings;
     logic         next_valid;
     logic [143:0] next_alpha;
+    logic [776:0] table_codes;
+    logic [27:0]  table_phi;
+    logic [7:0]   table_first, table_offset;
 
     kr_dfe dfe (
         .clk(clk_125), .rst_n(rst_125_n),
@@ -127,7 +130,8 @@ module kr_top (
         .in_first(phase_first), .in_crossings(crossings), .alpha,
         .out_valid(dfe_valid), .out_freeze(dfe_freeze), .out_codes(dfe_codes), .out_phi(dfe_phi),
         .out_first(dfe_first), .out_alpha(dfe_alpha), .out_slots(dfe_slots), .out_carry(dfe_carry),
-        .out_crossings(dfe_crossings), .next_valid, .next_alpha, .decision, .decision_count);
+        .out_crossings(dfe_crossings), .next_valid, .next_alpha,
+        .table_codes, .table_phi, .table_first, .table_offset, .decision, .decision_count);
 
     assign decision_valid = dfe_valid;
 
