@@ -97,10 +97,10 @@ def library():
         function = getattr(lib, name)
         function.argtypes = [int8_p, int8_p, ctypes.c_int32, ctypes.c_int32, int8_p]
         function.restype = None
-    lib.kr_reciprocal.argtypes = [ctypes.c_int32, int32_p]
-    lib.kr_reciprocal.restype = ctypes.c_int32
-    lib.kr_crossing_tau.argtypes = [ctypes.c_int32, ctypes.c_int32]
-    lib.kr_crossing_tau.restype = ctypes.c_int32
+    lib.kr_crossing_bin.argtypes = [ctypes.c_int32, ctypes.c_int32, ctypes.c_int32]
+    lib.kr_crossing_bin.restype = ctypes.c_int32
+    lib.kr_bin_angle.argtypes = [int32_p]
+    lib.kr_bin_angle.restype = ctypes.c_int32
     _library = lib
     return lib
 

@@ -8,8 +8,26 @@
 namespace {
 
 // TABLES
-// 4 round(16 a / (a + b)) for |x| of 1, 3, 5, 7 on each side, a multiple of 4 to keep the crossing sums short
-const int32_t TAU[4][4] = {{32, 16, 12, 8}, {48, 32, 24, 20}, {52, 40, 32, 28}, {56, 44, 36, 32}};
+// A crossing falls in one of four quarter-UI bins, centred on 1/8, 3/8, 5/8 and 7/8 UI
+const int32_t BIN_CENTRE[4] = {128, 384, 640, 896};  // 1/1024 UI
+
+// shift of the bin lines of pair m, by bits 2..1 of m, in 1/128 UI
+const int32_t LINE_SHIFT[4] = {-12, -4, 4, 12};
+
+// round(2^14 / n) for the larger phasor component
+int32_t bin_reciprocal(int32_t n) { return ((1 << 14) + n / 2) / n; }
+
+// round(512 atan(t / 128) / pi), the angle of ratio t in 1/1024 UI
+const int32_t ATAN[129] = {
+    0, 1, 3, 4, 5, 6, 8, 9, 10, 11, 13, 14, 15, 16, 18, 19,
+    20, 22, 23, 24, 25, 27, 28, 29, 30, 31, 33, 34, 35, 36, 38, 39,
+    40, 41, 42, 44, 45, 46, 47, 48, 49, 51, 52, 53, 54, 55, 56, 57,
+    58, 60, 61, 62, 63, 64, 65, 66, 67, 68, 69, 70, 71, 72, 74, 75,
+    76, 77, 78, 79, 80, 81, 82, 83, 84, 84, 85, 86, 87, 88, 89, 90,
+    91, 92, 93, 94, 95, 96, 96, 97, 98, 99, 100, 101, 102, 102, 103, 104,
+    105, 106, 106, 107, 108, 109, 110, 110, 111, 112, 113, 113, 114, 115, 116, 116,
+    117, 118, 119, 119, 120, 121, 121, 122, 123, 123, 124, 125, 125, 126, 127, 127,
+    128};
 
 // tri(p_far) / tri(p_near) in 1/256, indexed by min(f, 64 - f)
 const int32_t FAR_RATIO[33] = {
@@ -105,9 +123,6 @@ struct kr_state {
     int32_t history[HISTORY];  // x[-3], x[-2], x[-1]
     bool primed;
     int32_t previous_mean;
-    int32_t previous_slope;
-    int32_t history_mean;  // word k-2, from which word k's crossings are unwrapped
-    int32_t history_slope;
     int32_t previous_phi3;
     int8_t previous_bit;
 
@@ -183,9 +198,6 @@ void kr_reset(kr_state *state)
         state->history[k] = 1;
     state->primed = false;
     state->previous_mean = 0;
-    state->previous_slope = 0;
-    state->history_mean = 0;
-    state->history_slope = 0;
     state->previous_phi3 = 0;
     state->previous_bit = 1;
     clear_adaptation(state);
@@ -246,23 +258,42 @@ void kr_set_phase_offset(kr_state *state, int32_t offset)
         state->config.phase_offset = offset;
 }
 
-int32_t kr_crossing_tau(int32_t a, int32_t b)
+int32_t kr_crossing_bin(int32_t a, int32_t b, int32_t m)
 {
+    if ((a > 0) == (b > 0))
+        return -1;
+
+    // tau = 64 A / (A + B) in 1/128 UI is compared with bin lines that move by d from pair to pair,
+    // so that a clean crossing between two bin centres is shared between both bins.
     int32_t magnitude_a = std::abs(a), magnitude_b = std::abs(b);
-    return TAU[(magnitude_a - 1) >> 1][(magnitude_b - 1) >> 1];
+    int32_t d = LINE_SHIFT[(m >> 1) & 3];
+    auto at_or_after = [&](int32_t line) { return 64 * magnitude_a >= line * (magnitude_a + magnitude_b); };
+    int32_t early = 2 * (m & 1);
+    if (!at_or_after(d))
+        return (early + 3) & 3;
+    if (at_or_after(64 + d))
+        return (early + 2) & 3;
+    return at_or_after(32 + d) ? early + 1 : early;
 }
 
-int32_t kr_reciprocal(int32_t n, int32_t *shift)
+int32_t kr_bin_angle(const int32_t *counts)
 {
-    // round(2^(10 + e) / n) for an n of e bits, so every entry has 11 or 12 bits
-    if (n < 1 || n > KR_WORD_SAMPLES)
-        return 0;
-    int32_t bits = 0;
-    while ((n >> bits) != 0)
-        ++bits;
-    if (shift)
-        *shift = 7 + bits;
-    return ((int32_t(1) << (10 + bits)) + n / 2) / n;
+    // phasor of the four bins, turned by 1/8 UI so that bins 0 and 1 lie on the axes
+    int32_t u = counts[0] - counts[2], v = counts[1] - counts[3];
+    int32_t magnitude_u = std::abs(u), magnitude_v = std::abs(v);
+    bool swap = magnitude_v > magnitude_u;
+    int32_t large = swap ? magnitude_v : magnitude_u, small = swap ? magnitude_u : magnitude_v;
+    if (large == 0)
+        return -1;
+    int32_t ratio = (small * bin_reciprocal(large) + 64) >> 7;
+    int32_t angle = ATAN[ratio > 128 ? 128 : ratio];
+    if (swap)
+        angle = 256 - angle;
+    if (u < 0)
+        angle = 512 - angle;
+    if (v < 0)
+        angle = -angle;
+    return (angle + BIN_CENTRE[0]) & (KR_FINE_STEPS - 1);
 }
 
 void kr_resolve_serial(const int8_t *d_plus, const int8_t *d_minus, int32_t count, int32_t carry, int8_t *d)
@@ -309,28 +340,21 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
     auto sample = [&](int32_t m) { return samples[m + HISTORY]; };
 
     // STEP 1 CROSSINGS
-    // Each crossing is unwrapped into the UI centred on word k-2's mean plus twice its slope.
-    int32_t prediction = (state->history_mean + 2 * state->history_slope) & (KR_FINE_STEPS - 1);
-    bool unwrap_up = prediction >= KR_FINE_STEPS / 2;
-    int32_t phase_sum = 0, crossings = 0, unwraps = 0;
+    // Each crossing is counted in one of four quarter-UI bins, and the word's phase is the angle of
+    // the bins' phasor, so no crossing is unwrapped about a prediction.
+    int32_t counts[4] = {0, 0, 0, 0};
     for (int32_t m = state->primed ? -1 : 0; m < KR_WORD_SAMPLES - 1; ++m) {
-        int32_t a = sample(m), b = sample(m + 1);
-        if ((a > 0) == (b > 0))
-            continue;
-        int32_t phase = (STEPS_PER_SAMPLE * m + kr_crossing_tau(a, b)) & (KR_PHASE_STEPS - 1);
-        phase_sum += phase;
-        ++crossings;
-        if (unwrap_up ? 8 * phase < prediction - KR_FINE_STEPS / 2 : 8 * phase >= prediction + KR_FINE_STEPS / 2)
-            ++unwraps;
+        int32_t bin = kr_crossing_bin(sample(m), sample(m + 1), m);
+        if (bin >= 0)
+            ++counts[bin];
     }
+    int32_t crossings = counts[0] + counts[1] + counts[2] + counts[3];
 
     // STEP 2 PHASE
     int32_t mean, slope;
-    if (crossings >= config.min_crossings && crossings > 0) {
-        int32_t numerator = phase_sum + (unwrap_up ? KR_PHASE_STEPS : -KR_PHASE_STEPS) * unwraps;
-        int32_t shift = 0;
-        int64_t reciprocal = kr_reciprocal(crossings, &shift);
-        mean = int32_t(round_shift(int64_t(numerator) * reciprocal, shift)) & (KR_FINE_STEPS - 1);
+    int32_t angle = kr_bin_angle(counts);
+    if (crossings >= config.min_crossings && angle >= 0) {
+        mean = angle;
         slope = state->primed ? wrap_fine(mean - state->previous_mean) : 0;
     } else {
         mean = state->previous_mean;
@@ -507,10 +531,7 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
 
     // WORD STATE
     std::memcpy(state->history, x + KR_WORD_SAMPLES - HISTORY, sizeof(state->history));
-    state->history_mean = state->previous_mean;
-    state->history_slope = state->previous_slope;
     state->previous_mean = mean;
-    state->previous_slope = slope;
     state->previous_phi3 = phi[KR_QUARTERS - 1];
     state->previous_bit = decision[count - 1];
     state->primed = true;

@@ -88,8 +88,8 @@ void kr_set_phase_offset(kr_state *state, int32_t offset);
 /* resolution kernels, exported for the testbench */
 void kr_resolve_prefix(const int8_t *d_plus, const int8_t *d_minus, int32_t count, int32_t carry, int8_t *d);
 void kr_resolve_serial(const int8_t *d_plus, const int8_t *d_minus, int32_t count, int32_t carry, int8_t *d);
-int32_t kr_reciprocal(int32_t n, int32_t *shift);
-int32_t kr_crossing_tau(int32_t a, int32_t b);
+int32_t kr_crossing_bin(int32_t a, int32_t b, int32_t m);  /* bin 0..3 of pair m, -1 without a crossing */
+int32_t kr_bin_angle(const int32_t *counts);                /* 1/1024 UI, -1 for a zero phasor */
 
 #ifdef __cplusplus
 }

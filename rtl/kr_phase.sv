@@ -1,4 +1,4 @@
-// Crossing phase of each word as a linear mean, and the phase of its four quarters.
+// Crossing phase of each word from four quarter-UI bins, and the phase of its four quarters.
 module kr_phase (
     input  logic               clk,
     input  logic               rst_n,
@@ -23,133 +23,132 @@ module kr_phase (
 );
 
     // TABLES
-    // 64 a / (a + b) rounded to a multiple of 4, so the crossing sums need four bits a term
-    function automatic logic [5:0] tau_table(input logic [1:0] early, input logic [1:0] late);
-        case ({early, late})
-            4'h0: tau_table = 6'd32; 4'h1: tau_table = 6'd16; 4'h2: tau_table = 6'd12; 4'h3: tau_table = 6'd8;
-            4'h4: tau_table = 6'd48; 4'h5: tau_table = 6'd32; 4'h6: tau_table = 6'd24; 4'h7: tau_table = 6'd20;
-            4'h8: tau_table = 6'd52; 4'h9: tau_table = 6'd40; 4'hA: tau_table = 6'd32; 4'hB: tau_table = 6'd28;
-            4'hC: tau_table = 6'd56; 4'hD: tau_table = 6'd44; 4'hE: tau_table = 6'd36; default: tau_table = 6'd32;
+    // round(512 atan(t / 128) / pi) in 1/1024 UI, listed from t = 128 down to 0
+    localparam logic [1031:0] ATAN = {
+        8'd128, 8'd127, 8'd127, 8'd126, 8'd125, 8'd125, 8'd124, 8'd123, 8'd123, 8'd122, 8'd121, 8'd121, 8'd120, 8'd119, 8'd119, 8'd118,
+        8'd117, 8'd116, 8'd116, 8'd115, 8'd114, 8'd113, 8'd113, 8'd112, 8'd111, 8'd110, 8'd110, 8'd109, 8'd108, 8'd107, 8'd106, 8'd106,
+        8'd105, 8'd104, 8'd103, 8'd102, 8'd102, 8'd101, 8'd100, 8'd99, 8'd98, 8'd97, 8'd96, 8'd96, 8'd95, 8'd94, 8'd93, 8'd92,
+        8'd91, 8'd90, 8'd89, 8'd88, 8'd87, 8'd86, 8'd85, 8'd84, 8'd84, 8'd83, 8'd82, 8'd81, 8'd80, 8'd79, 8'd78, 8'd77,
+        8'd76, 8'd75, 8'd74, 8'd72, 8'd71, 8'd70, 8'd69, 8'd68, 8'd67, 8'd66, 8'd65, 8'd64, 8'd63, 8'd62, 8'd61, 8'd60,
+        8'd58, 8'd57, 8'd56, 8'd55, 8'd54, 8'd53, 8'd52, 8'd51, 8'd49, 8'd48, 8'd47, 8'd46, 8'd45, 8'd44, 8'd42, 8'd41,
+        8'd40, 8'd39, 8'd38, 8'd36, 8'd35, 8'd34, 8'd33, 8'd31, 8'd30, 8'd29, 8'd28, 8'd27, 8'd25, 8'd24, 8'd23, 8'd22,
+        8'd20, 8'd19, 8'd18, 8'd16, 8'd15, 8'd14, 8'd13, 8'd11, 8'd10, 8'd9, 8'd8, 8'd6, 8'd5, 8'd4, 8'd3, 8'd1,
+        8'd0};
+
+    // bin lines of pair m move by -12, -4, 4 or 12 of 1/128 UI with bits 2..1 of m
+    function automatic logic signed [5:0] line_shift(input logic [1:0] select);
+        case (select)
+            2'd0: line_shift = -6'sd12;
+            2'd1: line_shift = -6'sd4;
+            2'd2: line_shift = 6'sd4;
+            default: line_shift = 6'sd12;
         endcase
     endfunction
 
-    function automatic logic [1:0] magnitude_index(input logic [2:0] code);
-        magnitude_index = code[2] ? code[1:0] : ~code[1:0];
+    // one-hot bin of a crossing pair; a tau = 64 A / (A + B) at or after a line goes to its later side
+    function automatic logic [3:0] crossing_bin(input logic [2:0] a, input logic [2:0] b, input int m);
+        int magnitude_a, magnitude_b, shift, early, bin;
+        magnitude_a = a[2] ? 2 * int'(a) - 7 : 7 - 2 * int'(a);
+        magnitude_b = b[2] ? 2 * int'(b) - 7 : 7 - 2 * int'(b);
+        shift = int'(line_shift(2'(m >> 1)));
+        early = 2 * (m & 1);
+        if (64 * magnitude_a < shift * (magnitude_a + magnitude_b))
+            bin = early + 3;
+        else if (64 * magnitude_a >= (64 + shift) * (magnitude_a + magnitude_b))
+            bin = early + 2;
+        else if (64 * magnitude_a >= (32 + shift) * (magnitude_a + magnitude_b))
+            bin = early + 1;
+        else
+            bin = early;
+        crossing_bin = a[2] != b[2] ? 4'(1 << (bin & 3)) : 4'd0;
     endfunction
 
-    // round(2^(10+e) / n) and 7 + e for n of e bits
-    logic [11:0] reciprocal [0:256];
-    logic [3:0]  reciprocal_shift [0:256];
+    // round(2^14 / n) for the larger phasor component
+    logic [14:0] reciprocal [0:256];
 
     assign reciprocal[0] = '0;
-    assign reciprocal_shift[0] = 4'd8;
     for (genvar n = 1; n <= 256; n++) begin : reciprocal_entries
-        localparam int BITS = $clog2(n + 1);
-        assign reciprocal[n] = 12'(((1 << (10 + BITS)) + n / 2) / n);
-        assign reciprocal_shift[n] = 4'(7 + BITS);
+        assign reciprocal[n] = 15'(((1 << 14) + n / 2) / n);
     end
 
-    // PREDICTION
-    // Word k is unwrapped about word k-2's mean plus twice its slope. That word left stage 2 either last
-    // cycle (words back to back) or before the one now in stage 2, so the register pair is picked by valid_1.
-    logic               valid_1, freeze_1, primed_1;
-    logic [9:0]         mean_2, history_mean;
-    logic signed [9:0]  slope_2, history_slope;
-    logic [9:0]         prediction;
-    logic               unwrap_up;
-    logic [7:0]         unwrap_bound;
-    logic [15:0]        unwrap_even, unwrap_odd;
-
-    always_comb begin : unwrap_masks
-        logic [7:0] phase;
-        prediction = valid_1 ? mean_2 + 10'(slope_2 <<< 1) : history_mean + 10'(history_slope <<< 1);
-        unwrap_up = prediction[9];
-        // up: phases below P - 64 of 1/128 UI gain a UI, else phases from P + 64 lose one
-        unwrap_bound = unwrap_up ? 8'((11'(prediction) - 11'd512 + 11'd7) >> 3)
-                                 : 8'((11'(prediction) + 11'd512 + 11'd7) >> 3);
-        for (int k = 0; k < 16; k++) begin
-            phase = {2'b0, tau_table(2'(k >> 2), 2'(k))};
-            unwrap_even[k] = unwrap_up ? phase < unwrap_bound : phase >= unwrap_bound;
-            phase = phase + 8'd64;
-            unwrap_odd[k] = unwrap_up ? phase < unwrap_bound : phase >= unwrap_bound;
-        end
-    end
-
-    // STAGE 1 CROSSING SUMS
+    // STAGE 1 BIN COUNTS
     logic [8:0]   history;                // x[-3..-1] as codes
     logic         primed;
     logic [776:0] samples;
-    logic [14:0]  phase_sum;
-    logic [8:0]   crossings, unwraps;
+    logic [3:0][8:0] counts;
 
     assign samples = {word_codes, history};
 
-    always_comb begin : crossing_sums
-        logic [2:0] a, b;
-        logic [3:0] index;
-        logic       crossing;
-        phase_sum = '0;
-        crossings = '0;
-        unwraps = '0;
+    always_comb begin : bin_counts
+        logic [3:0] hot;
+        for (int c = 0; c < 4; c++)
+            counts[c] = '0;
         for (int m = -1; m < 255; m++) begin
-            a = samples[3 * (m + 3) +: 3];
-            b = samples[3 * (m + 4) +: 3];
-            index = {magnitude_index(a), magnitude_index(b)};
-            crossing = a[2] != b[2] && (m >= 0 || primed);
-            phase_sum = phase_sum + ({15{crossing}} & 15'({m[0], tau_table(index[3:2], index[1:0])}));
-            crossings = crossings + 9'(crossing);
-            unwraps = unwraps + 9'(crossing & (m[0] ? unwrap_odd[index] : unwrap_even[index]));
+            hot = crossing_bin(samples[3 * (m + 3) +: 3], samples[3 * (m + 4) +: 3], m);
+            if (m < 0)
+                hot = hot & {4{primed}};
+            for (int c = 0; c < 4; c++)
+                counts[c] = counts[c] + 9'(hot[c]);
         end
     end
 
-    logic [14:0] phase_sum_1;
-    logic [8:0]  crossings_1, unwraps_1;
-    logic        unwrap_up_1;
+    logic         valid_1, freeze_1, primed_1;
     logic [776:0] samples_1;
+    logic [3:0][8:0] counts_1;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             history <= {3{3'd4}};
             primed <= 1'b0;
             valid_1 <= 1'b0;
-            freeze_1 <= 1'b0;
-            primed_1 <= 1'b0;
-            samples_1 <= '0;
-            phase_sum_1 <= '0;
-            crossings_1 <= '0;
-            unwraps_1 <= '0;
-            unwrap_up_1 <= 1'b0;
         end else begin
             valid_1 <= word_valid;
             if (word_valid) begin
                 history <= word_codes[767 -: 9];
                 primed <= 1'b1;
-                freeze_1 <= word_freeze;
-                primed_1 <= primed;
-                samples_1 <= samples;
-                phase_sum_1 <= phase_sum;
-                crossings_1 <= crossings;
-                unwraps_1 <= unwraps;
-                unwrap_up_1 <= unwrap_up;
             end
         end
     end
 
-    // STAGE 2 MEAN AND SLOPE
-    logic [9:0]         mean;
-    logic signed [9:0]  slope;
+    // Word data loads on every clock and is read only where its valid bit is set.
+    always_ff @(posedge clk) begin
+        freeze_1 <= word_freeze;
+        primed_1 <= primed;
+        samples_1 <= samples;
+        counts_1 <= counts;
+    end
+
+    // STAGE 2 PHASOR ANGLE
+    logic [9:0]         mean, mean_2;
+    logic signed [9:0]  slope, slope_2;
+    logic [8:0]         crossings;
 
     always_comb begin : word_mean
-        logic signed [16:0] numerator;
-        logic signed [29:0] product;
-        logic [3:0]         shift;
-        numerator = $signed({2'b0, phase_sum_1}) + (unwrap_up_1 ? $signed({1'b0, unwraps_1, 7'd0})
-                                                                  : -$signed({1'b0, unwraps_1, 7'd0}));
-        product = 30'(numerator) * $signed({18'd0, reciprocal[crossings_1]});
-        shift = reciprocal_shift[crossings_1];
-        product = (product + (30'sd1 <<< (shift - 4'd1))) >>> shift;
-        if (crossings_1 >= min_crossings && crossings_1 != 0) begin
-            mean = product[9:0];
+        logic signed [9:0] u, v;
+        logic [8:0]        magnitude_u, magnitude_v, larger, smaller;
+        logic              swap;
+        logic [23:0]       product;
+        logic [16:0]       ratio;
+        logic [9:0]        angle;
+        crossings = counts_1[0] + counts_1[1] + counts_1[2] + counts_1[3];
+        u = $signed({1'b0, counts_1[0]}) - $signed({1'b0, counts_1[2]});
+        v = $signed({1'b0, counts_1[1]}) - $signed({1'b0, counts_1[3]});
+        magnitude_u = 9'(u < 0 ? -u : u);
+        magnitude_v = 9'(v < 0 ? -v : v);
+        swap = magnitude_v > magnitude_u;
+        larger = swap ? magnitude_v : magnitude_u;
+        smaller = swap ? magnitude_u : magnitude_v;
+        product = smaller * reciprocal[larger];
+        ratio = 17'((product + 24'd64) >> 7);
+        angle = {2'b0, ATAN[8 * (ratio > 17'd128 ? 128 : int'(ratio[7:0])) +: 8]};
+        if (swap)
+            angle = 10'd256 - angle;
+        if (u < 0)
+            angle = 10'd512 - angle;
+        if (v < 0)
+            angle = -angle;
+        if (crossings >= min_crossings && crossings != 0 && larger != 0) begin
+            mean = angle + 10'd128;
             slope = primed_1 ? $signed(mean - mean_2) : 10'sd0;
         end else begin
             mean = mean_2;
@@ -165,32 +164,26 @@ module kr_phase (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             valid_2 <= 1'b0;
-            freeze_2 <= 1'b0;
-            primed_2 <= 1'b0;
-            samples_2 <= '0;
-            crossings_2 <= '0;
             mean_2 <= '0;
-            slope_2 <= '0;
-            history_mean <= '0;
-            history_slope <= '0;
             slow_mean <= '0;
             slow_crossings <= '0;
         end else begin
             valid_2 <= valid_1;
             if (valid_1) begin
-                freeze_2 <= freeze_1;
-                primed_2 <= primed_1;
-                samples_2 <= samples_1;
-                crossings_2 <= crossings_1;
                 mean_2 <= mean;
-                slope_2 <= slope;
-                history_mean <= mean_2;
-                history_slope <= slope_2;
                 slow_mean <= slow_mean + 14'($signed(14'({mean, 4'd0} - slow_mean)) >>> 4);
                 slow_crossings <= 14'($signed({1'b0, slow_crossings}) +
-                                      (($signed({1'b0, crossings_1, 4'd0}) - $signed({1'b0, slow_crossings})) >>> 4));
+                                      (($signed({1'b0, crossings, 4'd0}) - $signed({1'b0, slow_crossings})) >>> 4));
             end
         end
+    end
+
+    always_ff @(posedge clk) begin
+        freeze_2 <= freeze_1;
+        primed_2 <= primed_1;
+        samples_2 <= samples_1;
+        crossings_2 <= crossings;
+        slope_2 <= slope;
     end
 
     assign slow_phase = 10'((slow_mean + 14'd8) >> 4);
@@ -228,7 +221,6 @@ module kr_phase (
             previous_phi <= '0;
             out_valid <= 1'b0;
             out_freeze <= 1'b0;
-            out_codes <= '0;
             out_phi <= '0;
             out_first <= '0;
             out_mean <= '0;
@@ -239,7 +231,6 @@ module kr_phase (
             if (valid_2) begin
                 previous_phi <= phi[3];
                 out_freeze <= freeze_2;
-                out_codes <= samples_2;
                 out_phi <= {phi[3], phi[2], phi[1], phi[0]};
                 out_first <= {first[3], first[2], first[1], first[0]};
                 out_mean <= mean_2;
@@ -248,5 +239,8 @@ module kr_phase (
             end
         end
     end
+
+    always_ff @(posedge clk)
+        out_codes <= samples_2;
 
 endmodule

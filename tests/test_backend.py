@@ -1,4 +1,6 @@
 import ctypes
+import math
+from fractions import Fraction
 
 import numpy as np
 import pytest
@@ -37,22 +39,45 @@ def test_serial_resolution_known_answer():
 
 
 # TABLES
-def test_crossing_tau_and_reciprocal():
+def test_crossing_bins_known_answers():
     lib = backend.library()
-    assert lib.kr_crossing_tau(1, -7) == 8
-    assert lib.kr_crossing_tau(-7, 1) == 56
-    assert lib.kr_crossing_tau(5, -3) == 40
-    assert lib.kr_crossing_tau(3, -3) == 32
-    shift = ctypes.c_int32()
-    expected = {1: (2048, 8), 3: (1365, 9), 64: (2048, 14), 65: (2016, 14), 255: (1028, 15), 256: (2048, 16)}
-    for n, (reciprocal, bits) in expected.items():
-        assert lib.kr_reciprocal(n, ctypes.byref(shift)) == reciprocal, n
-        assert shift.value == bits, n
-    for n in range(1, 257):
-        value = lib.kr_reciprocal(n, ctypes.byref(shift))
-        assert abs(value * n / 2.0 ** (shift.value + 3) - 1.0) <= 0.5 / 1024, n
-    assert lib.kr_reciprocal(0, ctypes.byref(shift)) == 0
-    assert lib.kr_reciprocal(257, ctypes.byref(shift)) == 0
+    assert lib.kr_crossing_bin(3, 5, 0) == -1
+    assert lib.kr_crossing_bin(1, -7, 0) == 0
+    assert lib.kr_crossing_bin(7, -1, 0) == 2
+    assert lib.kr_crossing_bin(-7, 1, 6) == 1
+    assert lib.kr_crossing_bin(1, -7, 7) == 1
+    assert lib.kr_crossing_bin(3, -3, 1) == 3
+    assert lib.kr_crossing_bin(3, -3, 4) == 0
+    # the same pair falls early or late as its bin lines move
+    assert [lib.kr_crossing_bin(5, -3, m) for m in (0, 2, 4, 6)] == [1, 1, 1, 0]
+
+
+def bin_angle(counts):
+    values = (ctypes.c_int32 * 4)(*counts)
+    return backend.library().kr_bin_angle(values)
+
+
+def test_bin_angle_known_answers():
+    assert bin_angle([10, 0, 0, 0]) == 128
+    assert bin_angle([0, 10, 0, 0]) == 384
+    assert bin_angle([0, 0, 10, 0]) == 640
+    assert bin_angle([0, 0, 0, 10]) == 896
+    assert bin_angle([10, 10, 0, 0]) == 256
+    assert bin_angle([0, 3, 1, 0]) == 384 + 53
+    assert bin_angle([0, 0, 0, 0]) == -1
+    assert bin_angle([5, 7, 5, 7]) == -1
+
+
+def test_bin_angle_follows_the_phasor():
+    rng = np.random.default_rng(3)
+    for trial in range(2000):
+        counts = rng.integers(0, 129, 4)
+        u, v = int(counts[0] - counts[2]), int(counts[1] - counts[3])
+        if u == 0 and v == 0:
+            continue
+        exact = (np.arctan2(v, u) / (2 * np.pi) * 1024 + 128) % 1024
+        error = (bin_angle(counts.tolist()) - exact + 512) % 1024 - 512
+        assert abs(error) <= 1.5, (trial, counts.tolist())
 
 
 # PHASE AND DECISION
@@ -240,22 +265,19 @@ def alternating_word(phase):
 
 
 def test_quarter_phases_follow_mean_and_slope_on_a_ramp():
-    lib = backend.library()
-    for tau in range(8, 64, 8):
-        word = alternating_word(64 + tau)
-        assert lib.kr_crossing_tau(int(word[1]), int(word[2])) == tau
-    # 0.1 UI a word, each word held at the nearest phase that the table gives exactly
+    # 0.1 UI a word; the bins give each clean word a phase within 1/8 UI of its crossings
     targets = [round(12.8 * k / 8) * 8 % 128 for k in range(24)]
     phases = [t if t % 64 else t + 8 for t in targets]
     with backend.Backend() as engine:
         words = [engine.process(alternating_word(phase)) for phase in phases]
     checked = 0
     for k in range(2, len(phases)):
-        slope = (phases[k] - phases[k - 1] + 64) % 128 - 64
+        mean, slope = words[k].mean_phase, words[k].slope
+        assert abs((mean - 8 * phases[k] + 512) % 1024 - 512) <= 128, (k, mean, phases[k])
+        assert slope == (mean - words[k - 1].mean_phase + 512) % 1024 - 512
         for q in range(4):
-            expected = phases[k] + slope * (2 * q - 3) / 8
-            error = (words[k].phi[q] - expected + 64) % 128 - 64
-            assert abs(error) <= 1.0, (k, q, words[k].phi.tolist(), expected)
+            fine = mean + ((slope * (2 * q - 3) + 4) >> 3)
+            assert words[k].phi[q] == ((fine + 4) >> 3) % 128, (k, q)
             checked += 1
     assert checked == 88
 
@@ -318,25 +340,34 @@ class Reference:
         def sample(m):
             return x[m + 3]
 
-        # linear mean of the crossings, each unwrapped into the UI centred on the prediction
-        prediction = (self.means[0][0] + 2 * self.means[0][1]) % 1024
-        total = crossings = 0
+        # four quarter-UI bins, lines moved by -12, -4, 4 or 12 of 1/128 UI, and the angle of their phasor
+        counts = [0, 0, 0, 0]
         for m in range(-1 if self.primed else 0, 255):
             a, b = sample(m), sample(m + 1)
             if (a > 0) != (b > 0):
-                tau = 4 * round(16 * abs(a) / (abs(a) + abs(b)))
-                phase = 8 * ((64 * m + tau) % 128)
-                while phase < prediction - 512:
-                    phase += 1024
-                while phase >= prediction + 512:
-                    phase -= 1024
-                total += phase
-                crossings += 1
+                shift = [-12, -4, 4, 12][(m >> 1) % 4]
+                tau = Fraction(64 * abs(a), abs(a) + abs(b))
+                early = 2 * (m % 2)
+                if tau < shift:
+                    counts[(early + 3) % 4] += 1
+                elif tau >= 64 + shift:
+                    counts[(early + 2) % 4] += 1
+                else:
+                    counts[early + (1 if tau >= 32 + shift else 0)] += 1
+        crossings = sum(counts)
         previous_mean = self.means[1][0]
-        if crossings >= 8:
-            bits = crossings.bit_length()
-            reciprocal = ((1 << (10 + bits)) + crossings // 2) // crossings
-            mean = self.round_shift((total // 8) * reciprocal, 7 + bits) % 1024
+        u, v = counts[0] - counts[2], counts[1] - counts[3]
+        larger, smaller = max(abs(u), abs(v)), min(abs(u), abs(v))
+        if crossings >= 8 and larger > 0:
+            ratio = min(128, (smaller * round(Fraction(1 << 14, larger)) + 64) >> 7)
+            angle = round(512 * math.atan(ratio / 128) / math.pi)
+            if abs(v) > abs(u):
+                angle = 256 - angle
+            if u < 0:
+                angle = 512 - angle
+            if v < 0:
+                angle = -angle
+            mean = (angle + 128) % 1024
             slope = ((mean - previous_mean + 512) % 1024 - 512) if self.primed else 0
         else:
             mean, slope = previous_mean, 0

@@ -5,7 +5,7 @@ The logic takes the 250 MHz outputs of the CMOS demultiplexers, makes 768-bit wo
 | module | function |
 |---|---|
 | kr_top | reset synchronisers, capture on clk_250, the last 2:1 to the word on clk_125, the other modules |
-| kr_phase | crossing sums, linear word mean, slope, PHI of each quarter, slip plan, slow average |
+| kr_phase | crossing bins, word phase from the bins' phasor, slope, PHI of each quarter, slip plan, slow average |
 | kr_dfe | decision tables of each quarter, speculative decisions, Sklansky resolution, packing |
 | kr_adapt | S_AVE, error sums by bin, the bin turn, the eight coefficients, eye measure, freeze and override |
 | kr_prbs | self-synchronising PRBS7 checker with error and bit counters and polarity |
@@ -24,8 +24,8 @@ A word passes six registers on clk_125 after the word register.
 
 | stage | module | work |
 |---|---|---|
-| 1 | kr_phase | crossings of the 259 samples (three kept from the word before), phase sum, crossing count, unwrap count |
-| 2 | kr_phase | division by the reciprocal table, word mean, slope |
+| 1 | kr_phase | crossings of the 259 samples (three kept from the word before), counted in four quarter-UI bins |
+| 2 | kr_phase | angle of the bins' phasor (reciprocal and arctangent tables), word mean, slope |
 | 3 | kr_phase | PHI of the four quarters, first slot of each quarter |
 | 4 | kr_dfe | bin, fraction, DFE level and decision table of each quarter |
 | 5 | kr_dfe | speculative decisions, resolution, packed decision bus and count |
@@ -37,22 +37,28 @@ A word moves on only when it is valid (enable set when it reached the word regis
 
 ## Phase
 
-The word's phase is the linear mean of its crossing phases, in 1/1024 UI.
+The word's phase is the angle of a phasor formed from its crossings, counted in four bins of a quarter UI, in 1/1024 UI.
 
 - A pair of samples (x[m], x[m+1]) of opposite sign is a crossing. Pair m = -1 (the last sample of the word before) counts once a word has gone before.
-- tau = 64 a / (a + b), with a and b the two magnitudes, is taken from a 4 x 4 table held to a multiple of 4 (4 round(16 a / (a + b)), entries 8 to 56), so each term of the phase sum has four significant bits. The crossing's phase is (64 m + tau) mod 128 in 1/128 UI.
-- Each crossing is unwrapped into the UI centred on a prediction P from two words back, that word's mean plus twice its slope. When P is at least 0.5 UI, crossings below P - 0.5 UI gain a UI, otherwise crossings from P + 0.5 UI lose one. Stage 1 counts these crossings once, so the sum of unwrapped phases is the plain phase sum plus or minus 128 times that count.
-- Stage 2 multiplies the sum by r(n) = round(2^(10+e) / n), where n is the count of crossings and e its bit length, and shifts right by 7 + e with rounding. Every r(n) has 11 or 12 bits, so the division errs by at most 0.05% of the mean. The result modulo 1024 is the word mean.
-- With fewer crossings than MIN_CROSSINGS the word keeps the previous mean and a slope of zero. Otherwise the slope is the change from the previous word's mean, and zero for the first word after reset.
+- The crossing lies at tau = 64 a / (a + b) of 1/128 UI after the pair's first sample, with a and b the two magnitudes. An even pair covers 0 to 1/2 UI and an odd pair 1/2 to 1 UI. The bins are centred on 1/8, 3/8, 5/8 and 7/8 UI.
+- The lines between bins move with the pair, by d = -12, -4, 4 or 12 of 1/128 UI for bits 2..1 of m. An even pair goes to bin 3 when tau < d, to bin 2 when tau is at least 64 + d, to bin 1 when tau is at least 32 + d, and otherwise to bin 0. An odd pair does the same with the bins raised by two. Each comparison is exact on the magnitudes, so a pair's bin is a fixed function of its six code bits.
+- Stage 1 counts each bin with one 256-input count of masked bits. Stage 2 takes u = n0 - n2 and v = n1 - n3, divides the smaller magnitude by the larger with the reciprocal table round(2^14 / n), and reads the octant angle from a 129-entry arctangent table. The octant and the signs of u and v place the angle, and 1/8 UI is added because bin 0 lies on the u axis.
+- With fewer crossings than MIN_CROSSINGS, or with u = v = 0, the word keeps the previous mean and a slope of zero. Otherwise the slope is the change from the previous word's mean, wrapped to half a UI, and zero for the first word after reset.
 - Quarter q takes mean + offset + slope (2q - 3) / 8, rounded to 1/128 UI, as its PHI. The first slot of each quarter follows from the wrap of PHI between quarters as before.
 
-Predicting from two words back is what gives the sum and the division a clock period each. Word k's stage 1 runs while word k-1 is in stage 2, so the mean of word k-2 is the newest one in the registers. When the words are not back to back the newest mean is word k-1's, and stage 1 takes the one before it instead.
+The angle needs no prediction, so no word depends on the mean of the word before it until the slope, and a wrong mean cannot pull the next word's crossings after it. The moving bin lines spread a clean crossing that sits between two bin centres over both bins, so the angle moves smoothly between centres instead of in quarter-UI steps. With fixed lines the held-phase run on the raised-cosine pulse (R7) read 0.121 UI worst and 0.034 UI rms at +200 ppm, against 0.092 and 0.028 UI with the moving lines.
 
 The slow phase is a first-order average of the word means with a gain of 1/16, taken on the change from the average wrapped to half a UI.
 
-The reset state has no history, so words 0 and 1 after reset are unwrapped about zero. A word whose crossings straddle half a UI from zero then gets a wrong mean, and the word after it a wrong slope. The lane therefore primes the logic with words of its own start phase, and the logic bench judges the phase ramp from word 3.
+### Why the linear mean was replaced
 
-We first took the crossings from half the pairs (m = 0 and 1 mod 4) as well, which brought kr_phase from 13.9k to about 11k cells. The mean then moved by 20 to 40 of 1/1024 UI from the mean of all pairs on the phase ramp, the slope noise doubled, and the logic bench failed the ramp's quarter steps (0 to 8 against 1 to 6) and the lock at -200 ppm (coefficient steps of 2266 and 3046 against 2048 in a window). Every pair is used again.
+The earlier form took the linear mean of the crossing phases, each unwrapped into the UI centred on a prediction from two words back (that word's mean plus twice its slope). On the model bench it slipped at slow and cold under 0.3 UIpp at 10 MHz with ±200 ppm (ber_exponent 2.01 and 3.29, worst decision phase 0.500 UI). The cause is a loop through the unwrap:
+
+- At slow the crossings of a word spread about ±0.3 UI around their centre (0.116 UI rms against the true phase, model codes at slow, +200 ppm), so only about 0.2 UI is left between the spread and the unwrap boundary.
+- The prediction misses the true phase by up to 3 times the phase's second difference, 0.11 UI at 10 MHz, plus the mean's noise scaled by about 3.6 (three times the mean of word k-2 less twice that of word k-3).
+- A crossing beyond the boundary moves by a whole UI, towards the prediction. The mean then follows the prediction's error, the slope carries it into the next prediction, and the phase walks off by half a UI.
+
+We kept the cost in mind when choosing the replacement. Four bins need four counts of 256 masked bits in stage 1, against the earlier carry-save sum of 256 five-bit terms and two 256-input counts, and the angle replaces the division.
 
 ## Decision
 
