@@ -298,8 +298,8 @@ def test_held_phase_error_bounded(raised_pulse, ppm):
     assert np.sqrt(np.mean(error ** 2)) <= 0.03
 
 
-# Listed miss: crossings from 3-bit codes move the word's mean phase in steps of about
-# 1/6 UI, so the worst held error reads about 0.09 UI against the 0.03 UI budget.
+# Listed miss: with crossings from 3-bit codes counted in quarter-UI bins, the worst held error
+# reads about 0.09 UI against the 0.03 UI budget.
 @pytest.mark.xfail(strict=True, reason="held phase error about 0.09 UI from 3-bit crossings; on the pending list")
 @pytest.mark.parametrize("ppm", [200.0, -200.0])
 def test_decision_phase_tracks_jitter_and_offset(raised_pulse, ppm):

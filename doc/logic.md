@@ -48,6 +48,17 @@ The word's phase is the angle of a phasor formed from its crossings, counted in 
 
 The angle needs no prediction, so no word depends on the mean of the word before it until the slope, and a wrong mean cannot pull the next word's crossings after it. The moving bin lines spread a clean crossing that sits between two bin centres over both bins, so the angle moves smoothly between centres instead of in quarter-UI steps. With fixed lines the held-phase run on the raised-cosine pulse (R7) read 0.121 UI worst and 0.034 UI rms at +200 ppm, against 0.092 and 0.028 UI with the moving lines.
 
+The model bench gave these figures with the four-bin form (`signoff sim signoff/kresta.toml model --corner CORNER`, model with the schematic front end, commit 092f103). The linear mean gave 2.01 and 3.29 at slow and cold on the same bench, and the first form with phasor sums and a CORDIC 7.36 at slow.
+
+| corner | ber_exponent | worst decision phase, +200 / -200 ppm | ch18 errors (stretch) |
+|---|---|---|---|
+| slow | 8.06 | 0.366 / 0.331 UI | 463 |
+| cold | 30 | 0.227 / 0.212 UI | 6 |
+| typical | 30 | 0.202 / 0.186 UI | 6 |
+| fast | 30 | 0.193 / 0.183 UI | 0 |
+
+At slow the decision phase sits 0.19 UI from the eye centre on average, and the word mean's error moves by about ±0.05 UI with the true phase modulo half a UI (largest when the crossings fall on the sample instants). That ripple comes from reading crossings off 3-bit codes, and it is as large as the word-to-word noise (0.049 UI rms, C++ back end fed the bench's slow codes at +200 ppm).
+
 The slow phase is a first-order average of the word means with a gain of 1/16, taken on the change from the average wrapped to half a UI.
 
 ### Why the linear mean was replaced
@@ -235,7 +246,8 @@ We count cells as the budget does: each module alone through Yosys (`read_slang`
 | kr_phase | full pairs, 6-bit tau, terms added under their crossing condition | ABC did not finish in 14.5 CPU minutes | | first draft, not committed |
 | kr_phase | half the pairs, 4-bit tau, terms added under their crossing condition | 18,230 | 2,510 | first draft, not committed |
 | kr_phase | half the pairs, 4-bit tau, masked terms in one sum | 13,872 | 2,510 | bd2ec20 |
-| kr_phase | every pair, 4-bit tau, masked terms in one sum (the form built) | not counted (ABC did not finish) | 2,516 | 6c7fc4b |
+| kr_phase | every pair, 4-bit tau, masked terms in one sum | not counted (ABC did not finish) | 2,516 | 6c7fc4b |
+| kr_phase | four crossing bins, phasor angle, free-running code registers (the form built) | 10,328 | 2,503 | 092f103 |
 | kr_dfe_table | one quarter's table builder with the eye bounds | 1,942 | 0 | first draft, not committed |
 | kr_dfe_table | one quarter's table builder (the form built) | 1,689 | 0 | bd2ec20 |
 | kr_dfe | four builders, 132 slots, prefix, packing, eye measure | 19,268 | 2,394 | bd2ec20 |
@@ -251,6 +263,10 @@ kr_phase and kr_dfe together come to about 36,000 cells by that estimate, more t
 - In kr_dfe each slot takes about 45 cells (picking its two samples by the quarter's offset, two row selects of a 4-bit bound from eight, two comparisons), 6,000 in all, and each table builder about 1,500 (the DFE level product and 64 comparisons of u with the rounded level).
 
 With the half-pair cut kr_phase would save about 3,000 cells, but the logic bench then fails (see Phase), so it is not taken.
+
+The four-bin form of kr_phase maps in 2.8 CPU minutes. Of its 10,328 cells, 2,376 are the free-running flip-flops that carry the samples through its three stages, and the four bin counts and the per-pair bin logic make up most of the rest. It is still above the 7,000 cells set for it. The reciprocal and arctangent tables and the 9 by 15 bit product of stage 2 have not been counted apart.
+
+kr_top's own part was counted from its RTL, not by Yosys: 1,536 flip-flops in the two beat registers and the word register, which load on every clock, 2 for word_valid and word_freeze, 4 in the reset synchronisers and 153 for the reported crossings and coefficients. The last 153 load under dfe_valid and take a mux each, and report_alpha takes a second mux for next_valid, so the part comes to about 1,990 cells.
 
 The counts ran with `yosys -p "read_slang --top MODULE rtl/kr_phase.sv rtl/kr_dfe.sv; synth -top MODULE -flatten; abc -liberty sg13g2_stdcell_typ_1p20V_25C.lib; stat"` on the commits given in the table. kr_dfe has since lost its eye measure (four slots' u, distance and comparison, and the S_AVE margin and level registers), which now sits in kr_adapt, and has not been counted again.
 
