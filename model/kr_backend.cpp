@@ -14,20 +14,8 @@ const int32_t BIN_CENTRE[4] = {128, 384, 640, 896};  // 1/1024 UI
 // shift of the bin lines of pair m, by bits 2..1 of m, in 1/128 UI
 const int32_t LINE_SHIFT[4] = {-12, -4, 4, 12};
 
-// round(2^14 / n) for the larger phasor component
-int32_t bin_reciprocal(int32_t n) { return ((1 << 14) + n / 2) / n; }
-
-// round(512 atan(t / 128) / pi), the angle of ratio t in 1/1024 UI
-const int32_t ATAN[129] = {
-    0, 1, 3, 4, 5, 6, 8, 9, 10, 11, 13, 14, 15, 16, 18, 19,
-    20, 22, 23, 24, 25, 27, 28, 29, 30, 31, 33, 34, 35, 36, 38, 39,
-    40, 41, 42, 44, 45, 46, 47, 48, 49, 51, 52, 53, 54, 55, 56, 57,
-    58, 60, 61, 62, 63, 64, 65, 66, 67, 68, 69, 70, 71, 72, 74, 75,
-    76, 77, 78, 79, 80, 81, 82, 83, 84, 84, 85, 86, 87, 88, 89, 90,
-    91, 92, 93, 94, 95, 96, 96, 97, 98, 99, 100, 101, 102, 102, 103, 104,
-    105, 106, 106, 107, 108, 109, 110, 110, 111, 112, 113, 113, 114, 115, 116, 116,
-    117, 118, 119, 119, 120, 121, 121, 122, 123, 123, 124, 125, 125, 126, 127, 127,
-    128};
+// floor(1024 atan((r + 1/2) / 16) / 2 pi), the angle of ratio slice r in 1/1024 UI
+const int32_t SLICE_ANGLE[16] = {5, 15, 25, 35, 44, 53, 62, 71, 79, 87, 94, 101, 108, 114, 119, 125};
 
 // tri(p_far) / tri(p_near) in 1/256, indexed by min(f, 64 - f)
 const int32_t FAR_RATIO[33] = {
@@ -282,17 +270,22 @@ int32_t kr_bin_angle(const int32_t *counts)
     int32_t u = counts[0] - counts[2], v = counts[1] - counts[3];
     int32_t magnitude_u = std::abs(u), magnitude_v = std::abs(v);
     bool swap = magnitude_v > magnitude_u;
-    int32_t large = swap ? magnitude_v : magnitude_u, small = swap ? magnitude_u : magnitude_v;
-    if (large == 0)
+    int32_t larger = swap ? magnitude_v : magnitude_u, smaller = swap ? magnitude_u : magnitude_v;
+    if (larger == 0)
         return -1;
-    int32_t ratio = (small * bin_reciprocal(large) + 64) >> 7;
-    int32_t angle = ATAN[ratio > 128 ? 128 : ratio];
+
+    // The ratio is placed in one of 16 equal slices. Every angle stands for the middle of its
+    // 1/1024 UI step, so each reflection of the octant is a bit inversion.
+    int32_t slice = 0;
+    for (int32_t i = 1; i < 16; ++i)
+        slice += 16 * smaller >= i * larger ? 1 : 0;
+    int32_t angle = SLICE_ANGLE[slice];
     if (swap)
-        angle = 256 - angle;
+        angle = 255 - angle;
     if (u < 0)
-        angle = 512 - angle;
+        angle = 511 - angle;
     if (v < 0)
-        angle = -angle;
+        angle = 1023 - angle;
     return (angle + BIN_CENTRE[0]) & (KR_FINE_STEPS - 1);
 }
 

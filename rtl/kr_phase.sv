@@ -23,17 +23,27 @@ module kr_phase (
 );
 
     // TABLES
-    // round(512 atan(t / 128) / pi) in 1/1024 UI, listed from t = 128 down to 0
-    localparam logic [1031:0] ATAN = {
-        8'd128, 8'd127, 8'd127, 8'd126, 8'd125, 8'd125, 8'd124, 8'd123, 8'd123, 8'd122, 8'd121, 8'd121, 8'd120, 8'd119, 8'd119, 8'd118,
-        8'd117, 8'd116, 8'd116, 8'd115, 8'd114, 8'd113, 8'd113, 8'd112, 8'd111, 8'd110, 8'd110, 8'd109, 8'd108, 8'd107, 8'd106, 8'd106,
-        8'd105, 8'd104, 8'd103, 8'd102, 8'd102, 8'd101, 8'd100, 8'd99, 8'd98, 8'd97, 8'd96, 8'd96, 8'd95, 8'd94, 8'd93, 8'd92,
-        8'd91, 8'd90, 8'd89, 8'd88, 8'd87, 8'd86, 8'd85, 8'd84, 8'd84, 8'd83, 8'd82, 8'd81, 8'd80, 8'd79, 8'd78, 8'd77,
-        8'd76, 8'd75, 8'd74, 8'd72, 8'd71, 8'd70, 8'd69, 8'd68, 8'd67, 8'd66, 8'd65, 8'd64, 8'd63, 8'd62, 8'd61, 8'd60,
-        8'd58, 8'd57, 8'd56, 8'd55, 8'd54, 8'd53, 8'd52, 8'd51, 8'd49, 8'd48, 8'd47, 8'd46, 8'd45, 8'd44, 8'd42, 8'd41,
-        8'd40, 8'd39, 8'd38, 8'd36, 8'd35, 8'd34, 8'd33, 8'd31, 8'd30, 8'd29, 8'd28, 8'd27, 8'd25, 8'd24, 8'd23, 8'd22,
-        8'd20, 8'd19, 8'd18, 8'd16, 8'd15, 8'd14, 8'd13, 8'd11, 8'd10, 8'd9, 8'd8, 8'd6, 8'd5, 8'd4, 8'd3, 8'd1,
-        8'd0};
+    // floor(1024 atan((r + 1/2) / 16) / 2 pi) in 1/1024 UI
+    function automatic logic [6:0] slice_angle(input logic [3:0] slice);
+        case (slice)
+            4'd0: slice_angle = 7'd5;
+            4'd1: slice_angle = 7'd15;
+            4'd2: slice_angle = 7'd25;
+            4'd3: slice_angle = 7'd35;
+            4'd4: slice_angle = 7'd44;
+            4'd5: slice_angle = 7'd53;
+            4'd6: slice_angle = 7'd62;
+            4'd7: slice_angle = 7'd71;
+            4'd8: slice_angle = 7'd79;
+            4'd9: slice_angle = 7'd87;
+            4'd10: slice_angle = 7'd94;
+            4'd11: slice_angle = 7'd101;
+            4'd12: slice_angle = 7'd108;
+            4'd13: slice_angle = 7'd114;
+            4'd14: slice_angle = 7'd119;
+            default: slice_angle = 7'd125;
+        endcase
+    endfunction
 
     // bin lines of pair m move by -12, -4, 4 or 12 of 1/128 UI with bits 2..1 of m
     function automatic logic signed [5:0] line_shift(input logic [1:0] select);
@@ -62,14 +72,6 @@ module kr_phase (
             bin = early;
         crossing_bin = a[2] != b[2] ? 4'(1 << (bin & 3)) : 4'd0;
     endfunction
-
-    // round(2^14 / n) for the larger phasor component
-    logic [14:0] reciprocal [0:256];
-
-    assign reciprocal[0] = '0;
-    for (genvar n = 1; n <= 256; n++) begin : reciprocal_entries
-        assign reciprocal[n] = 15'(((1 << 14) + n / 2) / n);
-    end
 
     // STAGE 1 BIN COUNTS
     logic [8:0]   history;                // x[-3..-1] as codes
@@ -118,80 +120,97 @@ module kr_phase (
         counts_1 <= counts;
     end
 
-    // STAGE 2 PHASOR ANGLE
-    logic [9:0]         mean, mean_2;
-    logic signed [9:0]  slope, slope_2;
-    logic [8:0]         crossings;
+    // STAGE 2 PHASOR OCTANT AND SLICE
+    logic [3:0] slice, slice_2;
+    logic       swap, negative_u, negative_v;
+    logic       swap_2, negative_u_2, negative_v_2;
+    logic       phase_found, phase_found_2;
+    logic [8:0] crossings;
 
-    always_comb begin : word_mean
-        logic signed [9:0] u, v;
-        logic [8:0]        magnitude_u, magnitude_v, larger, smaller;
-        logic              swap;
-        logic [23:0]       product;
-        logic [16:0]       ratio;
-        logic [9:0]        angle;
+    always_comb begin : phasor_slice
+        logic [9:0]  difference_u, difference_v;
+        logic [8:0]  magnitude_u, magnitude_v;
+        logic [15:1] above_u, above_v, above;
         crossings = counts_1[0] + counts_1[1] + counts_1[2] + counts_1[3];
-        u = $signed({1'b0, counts_1[0]}) - $signed({1'b0, counts_1[2]});
-        v = $signed({1'b0, counts_1[1]}) - $signed({1'b0, counts_1[3]});
-        magnitude_u = 9'(u < 0 ? -u : u);
-        magnitude_v = 9'(v < 0 ? -v : v);
+
+        // both differences at once, so that the magnitude waits for one subtraction only
+        difference_u = {1'b0, counts_1[0]} - {1'b0, counts_1[2]};
+        difference_v = {1'b0, counts_1[1]} - {1'b0, counts_1[3]};
+        negative_u = difference_u[9];
+        negative_v = difference_v[9];
+        magnitude_u = negative_u ? counts_1[2] - counts_1[0] : difference_u[8:0];
+        magnitude_v = negative_v ? counts_1[3] - counts_1[1] : difference_v[8:0];
         swap = magnitude_v > magnitude_u;
-        larger = swap ? magnitude_v : magnitude_u;
-        smaller = swap ? magnitude_u : magnitude_v;
-        product = smaller * reciprocal[larger];
-        ratio = 17'((product + 24'd64) >> 7);
-        angle = {2'b0, ATAN[8 * (ratio > 17'd128 ? 128 : int'(ratio[7:0])) +: 8]};
-        if (swap)
-            angle = 10'd256 - angle;
-        if (u < 0)
-            angle = 10'd512 - angle;
-        if (v < 0)
-            angle = -angle;
-        if (crossings >= min_crossings && crossings != 0 && larger != 0) begin
-            mean = angle + 10'd128;
-            slope = primed_1 ? $signed(mean - mean_2) : 10'sd0;
-        end else begin
-            mean = mean_2;
-            slope = 10'sd0;
+
+        // The slice is taken for both orders of the magnitudes and picked by swap afterwards, which
+        // keeps the comparison of the two magnitudes out of the longest path.
+        for (int i = 1; i < 16; i++) begin
+            above_u[i] = {magnitude_v, 4'd0} >= 13'(i) * 13'(magnitude_u);
+            above_v[i] = {magnitude_u, 4'd0} >= 13'(i) * 13'(magnitude_v);
         end
+        above = swap ? above_v : above_u;
+
+        // above[i] holds for i up to the slice and not beyond, so the slice is read off the edge
+        slice[3] = above[8];
+        slice[2] = above[12] | above[4] & ~above[8];
+        slice[1] = above[14] | above[10] & ~above[12] | above[6] & ~above[8] | above[2] & ~above[4];
+        slice[0] = above[15] | above[13] & ~above[14] | above[11] & ~above[12] | above[9] & ~above[10] |
+                   above[7] & ~above[8] | above[5] & ~above[6] | above[3] & ~above[4] | above[1] & ~above[2];
+
+        phase_found = crossings >= min_crossings && crossings != 0 && (magnitude_u != 0 || magnitude_v != 0);
     end
 
     logic        valid_2, freeze_2, primed_2;
     logic [776:0] samples_2;
     logic [8:0]  crossings_2;
-    logic [13:0] slow_mean;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             valid_2 <= 1'b0;
-            mean_2 <= '0;
-            slow_mean <= '0;
             slow_crossings <= '0;
         end else begin
             valid_2 <= valid_1;
-            if (valid_1) begin
-                mean_2 <= mean;
-                slow_mean <= slow_mean + 14'($signed(14'({mean, 4'd0} - slow_mean)) >>> 4);
+            if (valid_1)
                 slow_crossings <= 14'($signed({1'b0, slow_crossings}) +
                                       (($signed({1'b0, crossings, 4'd0}) - $signed({1'b0, slow_crossings})) >>> 4));
-            end
         end
     end
 
     always_ff @(posedge clk) begin
         freeze_2 <= freeze_1;
         primed_2 <= primed_1;
+        phase_found_2 <= phase_found;
+        slice_2 <= slice;
+        swap_2 <= swap;
+        negative_u_2 <= negative_u;
+        negative_v_2 <= negative_v;
         samples_2 <= samples_1;
         crossings_2 <= crossings;
-        slope_2 <= slope;
     end
 
-    assign slow_phase = 10'((slow_mean + 14'd8) >> 4);
+    // STAGE 3 MEAN, SLOPE AND QUARTERS
+    logic [9:0]        angle, mean, last_mean;
+    logic signed [9:0] slope;
+    logic [13:0]       slow_mean;
+    logic [6:0]        previous_phi;
+    logic [6:0]        phi [0:3];
+    logic [1:0]        first [0:3];
 
-    // STAGE 3 QUARTERS
-    logic [6:0] previous_phi;
-    logic [6:0] phi [0:3];
-    logic [1:0] first [0:3];
+    // Every angle stands for the middle of its step, so each reflection is a bit inversion.
+    always_comb begin : octant_angle
+        angle = {3'd0, slice_angle(slice_2)};
+        if (swap_2)
+            angle[7:0] = ~angle[7:0];
+        if (negative_u_2)
+            angle[8:0] = ~angle[8:0];
+        if (negative_v_2)
+            angle = ~angle;
+    end
+
+    // a word without a phase keeps the mean of the word before
+    assign mean = phase_found_2 ? angle + 10'd128 : last_mean;
+    assign slope = phase_found_2 && primed_2 ? $signed(mean - last_mean) : 10'sd0;
+    assign slow_phase = 10'((slow_mean + 14'd8) >> 4);
 
     always_comb begin : quarter_phase
         logic signed [13:0] fine;
@@ -200,8 +219,8 @@ module kr_phase (
         logic [6:0] last;
         last = primed_2 ? previous_phi : 7'd0;
         for (int q = 0; q < 4; q++) begin
-            tilt = 13'(slope_2) * 13'(2 * q - 3);
-            fine = 14'($signed({1'b0, mean_2})) + 14'(phase_offset) + 14'((tilt + 13'sd4) >>> 3);
+            tilt = 13'(slope) * 13'(2 * q - 3);
+            fine = 14'($signed({1'b0, mean})) + 14'(phase_offset) + 14'((tilt + 13'sd4) >>> 3);
             phi[q] = 7'((fine + 14'sd4) >>> 3);
             if (q == 0 && !primed_2)
                 last = phi[0];
@@ -219,6 +238,8 @@ module kr_phase (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             previous_phi <= '0;
+            last_mean <= '0;
+            slow_mean <= '0;
             out_valid <= 1'b0;
             out_freeze <= 1'b0;
             out_phi <= '0;
@@ -230,11 +251,13 @@ module kr_phase (
             out_valid <= valid_2;
             if (valid_2) begin
                 previous_phi <= phi[3];
+                last_mean <= mean;
+                slow_mean <= slow_mean + 14'($signed(14'({mean, 4'd0} - slow_mean)) >>> 4);
                 out_freeze <= freeze_2;
                 out_phi <= {phi[3], phi[2], phi[1], phi[0]};
                 out_first <= {first[3], first[2], first[1], first[0]};
-                out_mean <= mean_2;
-                out_slope <= slope_2;
+                out_mean <= mean;
+                out_slope <= slope;
                 out_crossings <= crossings_2;
             end
         end

@@ -58,12 +58,13 @@ def bin_angle(counts):
 
 
 def test_bin_angle_known_answers():
-    assert bin_angle([10, 0, 0, 0]) == 128
-    assert bin_angle([0, 10, 0, 0]) == 384
-    assert bin_angle([0, 0, 10, 0]) == 640
-    assert bin_angle([0, 0, 0, 10]) == 896
-    assert bin_angle([10, 10, 0, 0]) == 256
-    assert bin_angle([0, 3, 1, 0]) == 384 + 53
+    # each angle is the middle of its 1/1024 UI step, half a step above the slice's own value
+    assert bin_angle([10, 0, 0, 0]) == 133
+    assert bin_angle([0, 10, 0, 0]) == 378
+    assert bin_angle([0, 0, 10, 0]) == 634
+    assert bin_angle([0, 0, 0, 10]) == 901
+    assert bin_angle([10, 10, 0, 0]) == 253
+    assert bin_angle([0, 3, 1, 0]) == 437
     assert bin_angle([0, 0, 0, 0]) == -1
     assert bin_angle([5, 7, 5, 7]) == -1
 
@@ -77,7 +78,7 @@ def test_bin_angle_follows_the_phasor():
             continue
         exact = (np.arctan2(v, u) / (2 * np.pi) * 1024 + 128) % 1024
         error = (bin_angle(counts.tolist()) - exact + 512) % 1024 - 512
-        assert abs(error) <= 1.5, (trial, counts.tolist())
+        assert abs(error) <= 6, (trial, counts.tolist())
 
 
 # PHASE AND DECISION
@@ -359,14 +360,14 @@ class Reference:
         u, v = counts[0] - counts[2], counts[1] - counts[3]
         larger, smaller = max(abs(u), abs(v)), min(abs(u), abs(v))
         if crossings >= 8 and larger > 0:
-            ratio = min(128, (smaller * round(Fraction(1 << 14, larger)) + 64) >> 7)
-            angle = round(512 * math.atan(ratio / 128) / math.pi)
+            slice_ = sum(1 for i in range(1, 16) if 16 * smaller >= i * larger)
+            angle = math.floor(1024 * math.atan((slice_ + 0.5) / 16) / (2 * math.pi))
             if abs(v) > abs(u):
-                angle = 256 - angle
+                angle = 255 - angle
             if u < 0:
-                angle = 512 - angle
+                angle = 511 - angle
             if v < 0:
-                angle = -angle
+                angle = 1023 - angle
             mean = (angle + 128) % 1024
             slope = ((mean - previous_mean + 512) % 1024 - 512) if self.primed else 0
         else:

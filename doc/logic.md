@@ -25,8 +25,8 @@ A word passes six registers on clk_125 after the word register.
 | stage | module | work |
 |---|---|---|
 | 1 | kr_phase | crossings of the 259 samples (three kept from the word before), counted in four quarter-UI bins |
-| 2 | kr_phase | angle of the bins' phasor (reciprocal and arctangent tables), word mean, slope |
-| 3 | kr_phase | PHI of the four quarters, first slot of each quarter |
+| 2 | kr_phase | octant and ratio slice of the bins' phasor |
+| 3 | kr_phase | angle, word mean, slope, PHI of the four quarters, first slot of each quarter |
 | 4 | kr_dfe | bin, fraction, DFE level and decision table of each quarter |
 | 5 | kr_dfe | speculative decisions, resolution, packed decision bus and count |
 | 6 | kr_adapt | error sums by bin, magnitude sum, eye measure (the bin turn and the S_AVE update follow in stages of their own) |
@@ -42,7 +42,8 @@ The word's phase is the angle of a phasor formed from its crossings, counted in 
 - A pair of samples (x[m], x[m+1]) of opposite sign is a crossing. Pair m = -1 (the last sample of the word before) counts once a word has gone before.
 - The crossing lies at tau = 64 a / (a + b) of 1/128 UI after the pair's first sample, with a and b the two magnitudes. An even pair covers 0 to 1/2 UI and an odd pair 1/2 to 1 UI. The bins are centred on 1/8, 3/8, 5/8 and 7/8 UI.
 - The lines between bins move with the pair, by d = -12, -4, 4 or 12 of 1/128 UI for bits 2..1 of m. An even pair goes to bin 3 when tau < d, to bin 2 when tau is at least 64 + d, to bin 1 when tau is at least 32 + d, and otherwise to bin 0. An odd pair does the same with the bins raised by two. Each comparison is exact on the magnitudes, so a pair's bin is a fixed function of its six code bits.
-- Stage 1 counts each bin with one 256-input count of masked bits. Stage 2 takes u = n0 - n2 and v = n1 - n3, divides the smaller magnitude by the larger with the reciprocal table round(2^14 / n), and reads the octant angle from a 129-entry arctangent table. The octant and the signs of u and v place the angle, and 1/8 UI is added because bin 0 lies on the u axis.
+- Stage 1 counts each bin with one count of masked bits. Stage 2 forms u = n0 - n2 and v = n1 - n3, folds the phasor into the first octant by their signs and by which magnitude is larger, and places the smaller magnitude s over the larger l in one of 16 slices (the number of i = 1..15 with 16 s >= i l). Stage 3 reads the slice's angle, floor(1024 atan((r + 1/2) / 16) / 2 pi), from a 16-entry table, unfolds it and adds 1/8 UI, because bin 0 lies on the u axis.
+- Each angle stands for the middle of its 1/1024 UI step, so every unfolding step is a bit inversion (255 - a, 511 - a, 1023 - a) and needs no adder.
 - With fewer crossings than MIN_CROSSINGS, or with u = v = 0, the word keeps the previous mean and a slope of zero. Otherwise the slope is the change from the previous word's mean, wrapped to half a UI, and zero for the first word after reset.
 - Quarter q takes mean + offset + slope (2q - 3) / 8, rounded to 1/128 UI, as its PHI. The first slot of each quarter follows from the wrap of PHI between quarters as before.
 
@@ -69,7 +70,7 @@ The earlier form took the linear mean of the crossing phases, each unwrapped int
 - The prediction misses the true phase by up to 3 times the phase's second difference, 0.11 UI at 10 MHz, plus the mean's noise scaled by about 3.6 (three times the mean of word k-2 less twice that of word k-3).
 - A crossing beyond the boundary moves by a whole UI, towards the prediction. The mean then follows the prediction's error, the slope carries it into the next prediction, and the phase walks off by half a UI.
 
-We kept the cost in mind when choosing the replacement. Four bins need four counts of 256 masked bits in stage 1, against the earlier carry-save sum of 256 five-bit terms and two 256-input counts, and the angle replaces the division.
+We kept the cost in mind when choosing the replacement. Four bins need four counts of masked bits in stage 1, against the earlier carry-save sum of 256 five-bit terms and two 256-input counts, and 30 comparisons of the magnitudes replace the division. The slice is found for both orders of the magnitudes and picked afterwards, so that the comparison of the magnitudes stays out of the longest path. The slope and the choice between the new and the held mean moved to stage 3, which has room for them.
 
 ## Decision
 
