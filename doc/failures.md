@@ -156,3 +156,5 @@ These failures were met on work that was built and run this round but is not in 
 - **Adaptation copy behind two decision stages.** kr_adapt copied a bin's sums with the word that arrived at the same clock, which holds exactly the words up to k - 2 only while the words come back to back. After a pause of two or more clocks, word k - 1 had already arrived when word k read alpha, so its terms went into the copy one turn early, while the model keeps them for the bin's next turn. A logic bench case with enable switched off for two to five clocks after five of 240 words counted 198 failed checks from word 57 on. kr_adapt now counts the words between the table stage and itself and holds the latest word's terms of the bin in turn apart until the next word reads alpha, and the same case passes. A freeze or an override also drops the terms of words still in the decision stages, as the model clears the words it has not yet taken.
 - **PRBS lock in the count's clock.** The balanced error tree still fed the lock register and the error counter in the same clock, which missed 8 ns at slow by 2.26 ns with kr_prbs alone as top. The word's error count, transition flag and bit count now go into registers of their own, and the lock and counters take them one clock later. The checker is not in the model, so the model is unchanged. The logic bench passed with it, and kr_prbs has not been through the flow again.
 - **Lane trained too briefly for one adapting bit a quarter.** With the joined reduced logic the lane at typical read an inner eye of 90.08 mV (commit e7782e3) against 112.74 mV before. The lane adapted on 400 link-model words, which suited the earlier stride of 4. On the logic bench's 14 dB channel at +200 ppm the link model's bins 6 and 7 stood at 14.1 and 7.9 mV after 400 words against 21.1 and 21.9 mV after 2,400, and settle after about 1,500 words. The lane now trains on 2,400 words, which costs about 2 CPU s.
+- **Linear mean slipped at slow and cold.** The linear-mean kr_phase unwrapped each crossing about a prediction from two words back (that word's mean plus twice its slope). Under 0.3 UIpp at 10 MHz the prediction misses by up to 0.11 UI from the phase's curvature alone, plus about 3.6 times the mean's noise, and at slow the crossings spread about ±0.3 UI, so crossings crossed the unwrap boundary. Each one moved by a whole UI towards the prediction, the mean followed the prediction's error and the slope carried it on, so the phase walked off by half a UI (model bench ber_exponent 2.01 at slow and 3.29 at cold, worst decision phase 0.500 UI). The word phase is now the angle of a phasor of four quarter-UI crossing bins, which needs no prediction, and the model bench gave 8.06 at slow with 0 errors counted (commit 9610be0).
+- **Phasor angle over 8 ns.** The first four-bin kr_phase took the angle with a reciprocal product and a 129-entry arctangent table in stage 2, which arrived at 15.9 ns at slow on an unplaced check of that stage alone. The angle now comes from 16 ratio slices found by comparisons, for both orders of the magnitudes, and its table, unfolding, slope and held mean moved to stage 3. Stage 2 then arrived at 7.84 ns and stage 3 at 7.11 ns on the same check (commit 9610be0).

@@ -47,18 +47,18 @@ The word's phase is the angle of a phasor formed from its crossings, counted in 
 - With fewer crossings than MIN_CROSSINGS, or with u = v = 0, the word keeps the previous mean and a slope of zero. Otherwise the slope is the change from the previous word's mean, wrapped to half a UI, and zero for the first word after reset.
 - Quarter q takes mean + offset + slope (2q - 3) / 8, rounded to 1/128 UI, as its PHI. The first slot of each quarter follows from the wrap of PHI between quarters as before.
 
-The angle needs no prediction, so no word depends on the mean of the word before it until the slope, and a wrong mean cannot pull the next word's crossings after it. The moving bin lines spread a clean crossing that sits between two bin centres over both bins, so the angle moves smoothly between centres instead of in quarter-UI steps. With fixed lines the held-phase run on the raised-cosine pulse (R7) read 0.121 UI worst and 0.034 UI rms at +200 ppm, against 0.092 and 0.028 UI with the moving lines.
+The angle needs no prediction, so no word depends on the mean of the word before it until the slope, and a wrong mean cannot pull the next word's crossings after it. The moving bin lines spread a clean crossing that sits between two bin centres over both bins, so the angle moves smoothly between centres instead of in quarter-UI steps. With fixed lines the held-phase run on the raised-cosine pulse (R7) read 0.121 UI worst and 0.034 UI rms at +200 ppm, against 0.092 and 0.028 UI with the moving lines (C++ back end with the exact arctangent of commit 092f103). The ratio slices of the form built give 0.100 and 0.028 UI.
 
-The model bench gave these figures with the four-bin form (`signoff sim signoff/kresta.toml model --corner CORNER`, model with the schematic front end, commit 092f103). The linear mean gave 2.01 and 3.29 at slow and cold on the same bench, and the first form with phasor sums and a CORDIC 7.36 at slow.
+The model bench gave these figures with the four-bin form built (`signoff sim signoff/kresta.toml model --corner CORNER`, model with the schematic front end, commit 9610be0). The linear mean gave 2.01 and 3.29 at slow and cold on the same bench, and the first form with phasor sums and a CORDIC 7.36 at slow. The angle from the reciprocal product and arctangent table (commit 092f103) gave the same BER figures, with 463, 6, 6 and 0 ch18 errors.
 
-| corner | ber_exponent | worst decision phase, +200 / -200 ppm | ch18 errors (stretch) |
-|---|---|---|---|
-| slow | 8.06 | 0.366 / 0.331 UI | 463 |
-| cold | 30 | 0.227 / 0.212 UI | 6 |
-| typical | 30 | 0.202 / 0.186 UI | 6 |
-| fast | 30 | 0.193 / 0.183 UI | 0 |
+| corner | ber_exponent | worst decision phase, +200 / -200 ppm | converge_us | ch18 errors (stretch) |
+|---|---|---|---|---|
+| slow | 8.06 | 0.366 / 0.330 UI | 13.7 | 404 |
+| cold | 30 | 0.228 / 0.209 UI | 4.68 | 6 |
+| typical | 30 | 0.203 / 0.191 UI | 4.42 | 7 |
+| fast | 30 | 0.198 / 0.185 UI | 3.25 | 0 |
 
-At slow the decision phase sits 0.19 UI from the eye centre on average, and the word mean's error moves by about ±0.05 UI with the true phase modulo half a UI (largest when the crossings fall on the sample instants). That ripple comes from reading crossings off 3-bit codes, and it is as large as the word-to-word noise (0.049 UI rms, C++ back end fed the bench's slow codes at +200 ppm).
+At slow the decision phase sits 0.19 UI from the eye centre on average, and the word mean's error moves by about ±0.05 UI with the true phase modulo half a UI (largest when the crossings fall on the sample instants). That ripple comes from reading crossings off 3-bit codes, and it is as large as the word-to-word noise (0.049 UI rms). These two figures come from the bins taken again in Python with an exact arctangent, on the sample codes that the model bench's slow run at +200 ppm fed the back end.
 
 The slow phase is a first-order average of the word means with a gain of 1/16, taken on the change from the average wrapped to half a UI.
 
@@ -210,13 +210,15 @@ The logic bench (`benches/logic/run.py`, run by sign-off as bench `logic`) drive
 
 The 30 dB case raises the front end's gain until its pulse peaks as high as the 14 dB one (135 mV). With the gain of the 14 dB case its S_AVE stays under 2 units and the sequencer rightly reports NO_SIGNAL.
 
-The phase ramp's steps are judged from word 3, because words 0 and 1 after reset are unwrapped without a prediction.
+The phase ramp's steps are judged from word 3, which leaves out the first words after reset, whose slope has no history.
 
 The nearer-coefficient case runs 1,200 words a bin, because with the phase held an adapting bin takes about two early updates a word. After 300 words bin 2 was still 5.2 mV short of h1(p), and after 600 words every bin was within 1.9 mV (model, same words).
 
 The paused-words case switches enable off for two, three or five clocks after five of its words. APB writes cannot make a pause of one clock, so the case exercises the held terms but not a word that arrives at the clock at which the next one reads alpha. With the held terms left out, the case counted 198 failed checks, from word 57 on.
 
 We ran the bench with `signoff sim signoff/kresta.toml logic` (RTL, no corner) on commit e7782e3. It printed failures = 0 and unknown_outputs = 0 and took 100 CPU s, both simulator builds included. Every compared word agreed with the model: 20,372 words on Verilator and 32 on Icarus.
+
+With the four-bin kr_phase the bench printed failures = 0 and unknown_outputs = 0 again (`signoff sim signoff/kresta.toml logic`, RTL, commit 9610be0, 105.9 CPU s). The table below is from commit e7782e3.
 
 | case | result |
 |---|---|
@@ -248,7 +250,8 @@ We count cells as the budget does: each module alone through Yosys (`read_slang`
 | kr_phase | half the pairs, 4-bit tau, terms added under their crossing condition | 18,230 | 2,510 | first draft, not committed |
 | kr_phase | half the pairs, 4-bit tau, masked terms in one sum | 13,872 | 2,510 | bd2ec20 |
 | kr_phase | every pair, 4-bit tau, masked terms in one sum | not counted (ABC did not finish) | 2,516 | 6c7fc4b |
-| kr_phase | four crossing bins, phasor angle, free-running code registers (the form built) | 10,328 | 2,503 | 092f103 |
+| kr_phase | four crossing bins, reciprocal and arctangent tables, free-running code registers | 10,328 | 2,503 | 092f103 |
+| kr_phase | four crossing bins, ratio slices, free-running code registers (the form built) | 10,559 | 2,494 | 9610be0 |
 | kr_dfe_table | one quarter's table builder with the eye bounds | 1,942 | 0 | first draft, not committed |
 | kr_dfe_table | one quarter's table builder (the form built) | 1,689 | 0 | bd2ec20 |
 | kr_dfe | four builders, 132 slots, prefix, packing, eye measure | 19,268 | 2,394 | bd2ec20 |
@@ -265,7 +268,9 @@ kr_phase and kr_dfe together come to about 36,000 cells by that estimate, more t
 
 With the half-pair cut kr_phase would save about 3,000 cells, but the logic bench then fails (see Phase), so it is not taken.
 
-The four-bin form of kr_phase maps in 2.8 CPU minutes. Of its 10,328 cells, 2,376 are the free-running flip-flops that carry the samples through its three stages, and the four bin counts and the per-pair bin logic make up most of the rest. It is still above the 7,000 cells set for it. The reciprocal and arctangent tables and the 9 by 15 bit product of stage 2 have not been counted apart.
+The four-bin form of kr_phase maps in 2.8 CPU minutes. Of its 10,559 cells, 2,386 are the free-running flip-flops that carry the samples and per-word values through its three stages. Each stage's logic was also mapped alone as a module of its own: stage 1 (the per-pair bin logic and the four counts) takes 5,899 cells, stage 2 about 1,600 and stage 3 about 600, tie cells left out. kr_phase is therefore still above the 7,000 cells set for it, and stage 1 sets its size. The moving bin lines cost about a fifth of stage 1, because a pair can then fall in three bins instead of two, but without them the held-phase bound of R7 fails (see Phase).
+
+We checked each stage's longest path with OpenSTA on those mapped modules against the slow library (slow_1p08V_125C), with an 8 ns clock, the 5% late derate, 0.4 ns of input delay and 0.2 ns of output delay for the registers, and no wires or buffering. Stage 1 arrives at 7.64 ns, stage 2 at 7.84 ns and stage 3 at 7.11 ns, against 7.80 ns. Stage 2's path runs through an unbuffered net of fanout 44 (1.6 ns), which the flow's buffering will shorten. Stage 2 of commit 092f103 (reciprocal product, arctangent table and slope in one stage) took 15.9 ns on the same check. The linear mean's stages were not checked.
 
 kr_top's own part was counted from its RTL, not by Yosys: 1,536 flip-flops in the two beat registers and the word register, which load on every clock, 2 for word_valid and word_freeze, 4 in the reset synchronisers and 153 for the reported crossings and coefficients. The last 153 load under dfe_valid and take a mux each, and report_alpha takes a second mux for next_valid, so the part comes to about 1,990 cells.
 
@@ -320,7 +325,7 @@ The flow script (`flow/run.py`) counts the logic's cells with Yosys and then tak
 
 A missing report, a failed stage, or a line that the script cannot read makes it exit non-zero. The parsers are tested on reports from a kr_seq run, on a garbled slack and on a missing report (`tests/test_flow.py`).
 
-Sign-off does not run the flow yet. The reduced logic counts about 50,000 cells (kr_phase about 17,000 estimated, kr_dfe 19,268 and kr_adapt 9,995, see Size), over the 30,000-cell limit, and the count of kr_phase alone does not finish in ABC. A flow bench on kr_top would therefore spend its whole time-out in the count before failing at the limit. The four flow rows and the cell budget are listed as open with these counts. The script, its make target and its parser tests stay, and the settings below were settled on modules alone.
+Sign-off does not run the flow yet. The reduced logic counts about 50,000 cells (kr_phase about 17,000 estimated before its four-bin form and 10,559 with it, kr_dfe 19,268 and kr_adapt 9,995, see Size), over the 30,000-cell limit. A flow bench on kr_top would therefore spend its whole time-out in the count before failing at the limit. The four flow rows and the cell budget are listed as open with these counts. The script, its make target and its parser tests stay, and the settings below were settled on modules alone.
 
 ### Settings
 
