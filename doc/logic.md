@@ -272,7 +272,7 @@ The four-bin form of kr_phase maps in 2.8 CPU minutes. Of its 10,559 cells, 2,38
 
 We checked each stage's longest path with OpenSTA on those mapped modules against the slow library (slow_1p08V_125C), with an 8 ns clock, the 5% late derate, 0.4 ns of input delay and 0.2 ns of output delay for the registers, and no wires or buffering. Stage 1 arrives at 7.64 ns, stage 2 at 7.84 ns and stage 3 at 7.11 ns, against 7.80 ns. Stage 2's path runs through an unbuffered net of fanout 44 (1.6 ns), which the flow's buffering will shorten. Stage 2 of commit 092f103 (reciprocal product, arctangent table and slope in one stage) took 15.9 ns on the same check. The linear mean's stages were not checked.
 
-kr_top's own part was counted from its RTL, not by Yosys: 1,536 flip-flops in the two beat registers and the word register, which load on every clock, 2 for word_valid and word_freeze, 4 in the reset synchronisers and 153 for the reported crossings and coefficients. The last 153 load under dfe_valid and take a mux each, and report_alpha takes a second mux for next_valid, so the part comes to about 1,990 cells.
+kr_top's own part was counted with the same Yosys script on kr_top, with the six modules read as black boxes of their ports only (commit dee5cbe). It maps to 1,839 cells: 1,536 flip-flops in the two beat registers and the word register, which load on every clock, 6 for word_valid, word_freeze and the reset synchronisers, 153 for the reported crossings and coefficients, and 144 multiplexers that pick report_alpha. The 153 reported bits load under dfe_valid and stay Yosys enable flip-flops in this count, so each takes a multiplexer more on the kit, about 1,990 cells in all.
 
 The counts ran with `yosys -p "read_slang --top MODULE rtl/kr_phase.sv rtl/kr_dfe.sv; synth -top MODULE -flatten; abc -liberty sg13g2_stdcell_typ_1p20V_25C.lib; stat"` on the commits given in the table. kr_dfe has since lost its eye measure (four slots' u, distance and comparison, and the S_AVE margin and level registers), which now sits in kr_adapt, and has not been counted again.
 
