@@ -54,11 +54,7 @@ def ami_eye(case, first_ui, decided, first_adc=0, **changes):
 # Both sides take the same pulse, so the eyes must agree to 2% of the link model's. A code that
 # flips near a threshold moves the eye by tens of mV, so the tolerance is not tighter than the
 # quantisation allows and still catches a factor of 2.
-# Listed miss: two words decided from reset at this phase give the link model an eye of 9.17 mV.
-UNPRIMED_MISS = pytest.mark.xfail(strict=True, reason="words 0 and 1 after reset are unwrapped without a prediction")
-
-
-@pytest.mark.parametrize("phase_ui, first_adc", [(0.25, 0), pytest.param(0.0, 2, marks=UNPRIMED_MISS), (0.4, 1)])
+@pytest.mark.parametrize("phase_ui, first_adc", [(0.25, 0), (0.0, 2), (0.4, 1)])
 def test_ami_eye_matches_the_link_model_on_an_ideal_pulse(lane_case, phase_ui, first_adc):
     first = lane_case["peak_ui"] + phase_ui
     link, decided = link_eye(lane_case, first, first_adc)
