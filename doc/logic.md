@@ -47,7 +47,7 @@ The word's phase is the angle of a phasor formed from its crossings, counted in 
 - With fewer crossings than MIN_CROSSINGS, or with u = v = 0, the word keeps the previous mean and a slope of zero. Otherwise the slope is the change from the previous word's mean, wrapped to half a UI, and zero for the first word after reset.
 - Quarter q takes mean + offset + slope (2q - 3) / 8, rounded to 1/128 UI, as its PHI. The first slot of each quarter follows from the wrap of PHI between quarters as before.
 
-The angle needs no prediction, so no word depends on the mean of the word before it until the slope, and a wrong mean cannot pull the next word's crossings after it. The moving bin lines spread a clean crossing that sits between two bin centres over both bins, so the angle moves smoothly between centres instead of in quarter-UI steps. With fixed lines the held-phase run on the raised-cosine pulse (R7) read 0.121 UI worst and 0.034 UI rms at +200 ppm, against 0.092 and 0.028 UI with the moving lines (C++ back end with the exact arctangent of commit 092f103). The ratio slices of the form built give 0.100 and 0.028 UI.
+The angle needs no prediction, so no word depends on the mean of the word before it until the slope, and a wrong mean cannot pull the next word's crossings after it. The moving bin lines spread a clean crossing that sits between two bin centres over both bins, so the angle moves smoothly between centres instead of in quarter-UI steps. With fixed lines the held-phase run on the raised-cosine pulse (R7) read 0.121 UI worst and 0.034 UI rms at +200 ppm, against 0.092 and 0.028 UI with the moving lines (C++ back end with the reciprocal and arctangent table of commit 092f103). The ratio slices of the form built give 0.100 and 0.028 UI.
 
 The model bench gave these figures with the four-bin form built (`signoff sim signoff/kresta.toml model --corner CORNER`, model with the schematic front end, commit 9610be0). The linear mean gave 2.01 and 3.29 at slow and cold on the same bench, and the first form with phasor sums and a CORDIC 7.36 at slow. The angle from the reciprocal product and arctangent table (commit 092f103) gave the same BER figures, with 463, 6, 6 and 0 ch18 errors.
 
@@ -66,9 +66,11 @@ The slow phase is a first-order average of the word means with a gain of 1/16, t
 
 The earlier form took the linear mean of the crossing phases, each unwrapped into the UI centred on a prediction from two words back (that word's mean plus twice its slope). On the model bench it slipped at slow and cold under 0.3 UIpp at 10 MHz with ±200 ppm (ber_exponent 2.01 and 3.29, worst decision phase 0.500 UI). The cause is a loop through the unwrap:
 
-- At slow the crossings of a word spread about ±0.3 UI around their centre (0.116 UI rms against the true phase, model codes at slow, +200 ppm), so only about 0.2 UI is left between the spread and the unwrap boundary.
+- At slow the crossings of a word spread about ±0.3 UI around their centre (0.116 UI rms against the true phase, read in Python on the sample codes of a model run at slow, +200 ppm), so only about 0.2 UI is left between the spread and the unwrap boundary.
 - The prediction misses the true phase by up to 3 times the phase's second difference, 0.11 UI at 10 MHz, plus the mean's noise scaled by about 3.6 (three times the mean of word k-2 less twice that of word k-3).
 - A crossing beyond the boundary moves by a whole UI, towards the prediction. The mean then follows the prediction's error, the slope carries it into the next prediction, and the phase walks off by half a UI.
+
+This loop was worked out from the figures above. It was not shown by a run with an ideal prediction.
 
 We kept the cost in mind when choosing the replacement. Four bins need four counts of masked bits in stage 1, against the earlier carry-save sum of 256 five-bit terms and two 256-input counts, and 30 comparisons of the magnitudes replace the division. The slice is found for both orders of the magnitudes and picked afterwards, so that the comparison of the magnitudes stays out of the longest path. The slope and the choice between the new and the held mean moved to stage 3, which has room for them.
 
