@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import pickle
 import sys
 from pathlib import Path
 
@@ -166,6 +167,11 @@ def main():
              s_ave_trace=trained["s_ave_trace"], y_mv=result["y_mv"], decisions=result["decisions"],
              codes=result["codes"], sent=lane.sent, lag=result["lag"], thresholds=thresholds, frequency=response[0], response=response[1])
     stage("decision")
+
+    # The AMI comparison's inputs are kept so that it can be replayed without the transient.
+    with open(folder / "ami_inputs.pkl", "wb") as handle:
+        pickle.dump({"result": result, "timing": timing, "trained": trained, "thresholds": thresholds,
+                     "sent": lane.sent, "aperture": lane.aperture, "behavioural": args.behavioural}, handle)
 
     # AMI AGREEMENT
     try:

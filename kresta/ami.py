@@ -618,7 +618,8 @@ def pad_impulse(frequency, pad, step=UI_S / SAMPLES_PER_UI, edge_s=channel.EDGE_
 
 
 def lane_eye(frequency, pad, adc, thresholds_mv, alpha_mv, s_ave_mv, sent, first_sample_ui, decided, ppm,
-             lead_in, first_adc=0, latency=7, library=LIBRARY_PATH, taps=None, aperture_s=0.0):
+             lead_in, first_adc=0, latency=7, library=LIBRARY_PATH, taps=None, aperture_s=0.0, prime_bits=None,
+             prime_samples=0):
     """Inner eye in mV of the AMI model run under a transistor lane's own conditions.
 
     The channel is the lane's pad voltage over the driver's open-circuit voltage, and the front
@@ -629,6 +630,10 @@ def lane_eye(frequency, pad, adc, thresholds_mv, alpha_mv, s_ave_mv, sent, first
     every comparator samples aperture_s after its clock edge. The
     coefficients and S_AVE are preset and frozen as in the lane's decision, and the first
     decided values are labelled by the bit sent after the lane's own lead-in and lag search.
+
+    The lane's logic is primed with model words, so the model can be primed the same way: the wave
+    then carries prime_bits ahead of bit 0, the model's first prime_samples samples fall on them
+    ahead of the lane's first sample, and their decisions are dropped.
     """
     sent = np.asarray(sent)
     if sent.ndim != 1 or sent.size < 128 or not np.all(np.isin(sent, (0, 1))):
@@ -642,6 +647,14 @@ def lane_eye(frequency, pad, adc, thresholds_mv, alpha_mv, s_ave_mv, sent, first
         raise AmiError(f"{decided} decided bits leave too few after a lead-in of {lead_in}")
     if first_adc not in range(4):
         raise AmiError(f"first sample's ADC {first_adc} is not 0 to 3")
+    prime_bits = np.zeros(0, dtype=np.int8) if prime_bits is None else np.asarray(prime_bits)
+    if prime_bits.ndim != 1 or not np.all(np.isin(prime_bits, (0, 1))):
+        raise AmiError("prime bits must be values of 0 or 1")
+    prime_samples = int(prime_samples)
+    step_ui = 0.5 / (1 + ppm * 1e-6)
+    start_ui = prime_bits.size + first_sample_ui - prime_samples * step_ui
+    if prime_samples < 0 or prime_samples % 4 or (prime_samples and start_ui <= 0):
+        raise AmiError(f"{prime_samples} priming samples do not fit {prime_bits.size} bits ahead of bit 0")
     frequency = np.asarray(frequency, dtype=float)
     pad = np.asarray(pad, dtype=complex)
     adc = np.asarray(adc, dtype=complex)
@@ -662,16 +675,17 @@ def lane_eye(frequency, pad, adc, thresholds_mv, alpha_mv, s_ave_mv, sent, first
     # The transient is noiseless, so the model's noise is zero here. Its random jitter is zero
     # too, below the floor that Corner.check keeps for model figures.
     corner = Corner(frequency=frequency, response=response, thresholds_mv=thresholds, noise_mv=0.0, ladder=ladder)
-    model = Model(corner, fit=fit, library=library, impulse=impulse, ppm=ppm, start_ui=first_sample_ui,
+    model = Model(corner, fit=fit, library=library, impulse=impulse, ppm=ppm, start_ui=start_ui,
                   preset_mv=alpha_mv, s_ave_mv=s_ave_mv, freeze=True, rj_ps=0.0, latency=latency)
 
     # DRIVE
     # A bit is decided only when its word is complete, and the output lags by OUTPUT_DELAY_UI,
     # so the wave runs on past the sent bits and holds the last one as the lane's source does.
     words = int(np.ceil(decided / 127.0)) + 1
-    length_ui = first_sample_ui + words * 128 / (1 + ppm * 1e-6) + OUTPUT_DELAY_UI + 4
-    held = np.full(max(0, int(np.ceil(length_ui)) - sent.size), sent[-1])
-    levels = (2.0 * np.concatenate([sent, held]) - 1.0) * DRIVER_STEP_V
+    length_ui = prime_bits.size + first_sample_ui + words * 128 / (1 + ppm * 1e-6) + OUTPUT_DELAY_UI + 4
+    carried = np.concatenate([prime_bits, sent])
+    held = np.full(max(0, int(np.ceil(length_ui)) - carried.size), sent[-1])
+    levels = (2.0 * np.concatenate([carried, held]) - 1.0) * DRIVER_STEP_V
     drive = np.repeat(levels, SAMPLES_PER_UI)
     # A boundary point takes the mean of its two bits, which centres each edge on its boundary
     # as in the lane's source (idle at zero before bit 0).
@@ -682,6 +696,12 @@ def lane_eye(frequency, pad, adc, thresholds_mv, alpha_mv, s_ave_mv, sent, first
     # DECISIONS
     output, clocks = model.get_wave(wave)
     y_mv = 1e3 * decisions_from_wave(output, clocks)
+
+    # A word decides the bits centred from one sample ahead of its first sample, so the priming's
+    # decisions are those centred ahead of the sample before the lane's first.
+    instants = clocks[:y_mv.size] - (OUTPUT_DELAY_UI - 0.5) * UI_S
+    boundary = (start_ui + (prime_samples - 1) * step_ui) * UI_S
+    y_mv = y_mv[instants >= boundary - 1e-3 * UI_S] if prime_samples else y_mv
     if y_mv.size < decided:
         raise AmiError(f"the model decided {y_mv.size} bits, fewer than the lane's {decided}")
     y_mv = y_mv[:int(decided)]

@@ -456,7 +456,9 @@ class Lane:
         # the one the lane's own codes show.
         instant = sample_times[first] + getattr(self, "aperture", 0.0)
         after_peak = ((instant - timing["data_start"] - timing["t_peak"]) / UI) % 1.0
-        prime, model_word = model_words(trained["pulse"], trained["thresholds"], after_peak, int(owners[first]))
+        first_bit = int(np.floor((instant - timing["data_start"] - timing["t_peak"]) / UI))
+        prime, model_word, ahead = model_words(trained["pulse"], trained["thresholds"], after_peak,
+                                               int(owners[first]), first_bit=first_bit)
         decisions, y_mv, phases = rtl_decide(codes, trained["alpha"], trained["s_ave"], prime=prime)
         model_phases = model_phase(prime, model_word, trained["alpha"], trained["s_ave"])
         compared = measure.compare_with_sent(decisions, y_mv, self.sent, LEAD_IN)
@@ -466,7 +468,8 @@ class Lane:
         return {**compared, **margins, "first_word_phi": phases[0], "model_first_word_phi": model_phases,
                 "demux_mismatches": len(demux["mismatches"]), "demux_compared": demux["compared"],
                 "start_phase_ui": start_phase, "decisions": decisions, "y_mv": y_mv, "codes": codes,
-                "first_sample": float(sample_times[first]), "first_adc": int(owners[first])}
+                "first_sample": float(sample_times[first]), "first_adc": int(owners[first]),
+                "prime_bits": ahead, "prime_samples": prime.size}
 
     # AMI AGREEMENT
     def ami_agreement(self, result, timing, trained, thresholds):
@@ -483,7 +486,8 @@ class Lane:
                            first_sample_ui=(result["first_sample"] - timing["data_start"]) / UI,
                            decided=len(result["decisions"]), ppm=PPM, lead_in=LEAD_IN,
                            first_adc=result["first_adc"], latency=DECISION_LATENCY, taps=taps,
-                           aperture_s=getattr(self, "aperture", 0.0))
+                           aperture_s=getattr(self, "aperture", 0.0), prime_bits=result.get("prime_bits"),
+                           prime_samples=result.get("prime_samples", 0))
         eye["error_pct"] = ami.eye_error_pct(eye["inner_eye_mv"], result["inner_eye_mv"])
         return eye
 
@@ -589,21 +593,26 @@ def rtl_decide(codes, alpha, s_ave, prime=None):
     return decisions, y / float(1 << backend.EYE_FRAC) * backend.UNIT_MV, phases
 
 
-def model_words(pulse, thresholds_mv, after_peak_ui, first_adc, ppm=PPM, words=PRIME_WORDS, seed=0x35):
-    """Model words that end one sample ahead of the lane's first captured sample, and the word after them.
+def model_words(pulse, thresholds_mv, after_peak_ui, first_adc, ppm=PPM, words=PRIME_WORDS, seed=0x35,
+                first_bit=0):
+    """Model words that end one sample ahead of the lane's first captured sample, the word after them, and
+    the bits that a wave must carry ahead of the lane's bit 0 to meet the same samples.
 
     The samples keep the lane's sampling offset and fall after the pulse peak as the lane's do, so the
-    last model word ends at the lane's start phase. The bits are the model's own PRBS7, not the lane's.
+    word after them starts at the lane's start phase. The bits are the model's own PRBS7, not the lane's.
+    The lane's first sample follows the peak of its bit first_bit, and the bits ahead are 0 or 1.
     """
     count = (words + 1) * WORD_SAMPLES
     step = 0.5 / (1.0 + ppm * 1e-6)
     peak = pulse.start_ui + int(np.argmax(pulse.values_mv)) / pulse.oversample
-    lead = float(np.ceil(pulse.stop_ui - pulse.start_ui)) + 2.0 + words * WORD_SAMPLES * step
+    # A whole number of UI, so that the word after the priming meets its bit at the lane's phase.
+    lead = int(np.ceil(pulse.stop_ui - pulse.start_ui)) + 2 + int(np.ceil(words * WORD_SAMPLES * step))
     tau = lead + peak + after_peak_ui + (np.arange(count) - words * WORD_SAMPLES) * step
     sent = linkmodel.prbs7(int(tau[-1]) + 8, seed=seed)
     x = linkmodel.quantise(linkmodel.waveform(sent, pulse, tau), thresholds_mv,
                            first=(first_adc - words * WORD_SAMPLES) % 4).reshape(-1, WORD_SAMPLES)
-    return x[:words], x[words]
+    ahead = (sent[:lead - int(first_bit)] > 0).astype(np.int8)
+    return x[:words], x[words], ahead
 
 
 def model_phase(prime, word, alpha, s_ave):

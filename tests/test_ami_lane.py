@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kresta import ami, lanecore, linkmodel, measure, prbs
+from kresta import ami, backend, lanecore, linkmodel, measure, prbs
 
 UI = lanecore.UI
 PPM = 200.0
@@ -31,21 +31,46 @@ def lane_case():
             "peak_ui": times[np.argmax(wave)] / UI, "sent": np.array(prbs.prbs7(600, seed=0x7F))}
 
 
-def link_eye(case, first_ui, first_adc=0):
-    """The link model's eye on the lane's own pulse: two words sampled from first_ui, decided frozen."""
+def link_eye(case, first_ui, first_adc=0, primed=True):
+    """The link model's eye on the lane's own pulse: two words sampled from first_ui, decided frozen.
+
+    As in the lane, the words follow four model words at the same phase unless primed is False.
+    """
     tau = first_ui + np.arange(2 * 256) * 0.5 / (1 + PPM * 1e-6)
     values = linkmodel.waveform(2 * case["sent"] - 1, case["pulse"], tau)
-    x = linkmodel.quantise(values, case["thresholds"], first=first_adc)
-    decisions, y_mv = linkmodel.decide_codes((x + 7) // 2, case["alpha"], case["s_ave"],
-                                             latency=lanecore.DECISION_LATENCY)
+    x = linkmodel.quantise(values, case["thresholds"], first=first_adc).reshape(-1, 256)
+    prime = priming(case, first_ui, first_adc)["prime"] if primed else np.zeros((0, 256), dtype=np.int32)
+    engine = backend.Backend(latency=lanecore.DECISION_LATENCY, freeze=True,
+                             alpha_init=[backend.to_coefficient(v) for v in case["alpha"]],
+                             s_ave_init=backend.to_coefficient(case["s_ave"]))
+    previous, decisions, y_mv = 1, [], []
+    for k, word in enumerate(np.concatenate([prime, x])):
+        out = engine.process(word)
+        if k >= len(prime):
+            decisions.append(out.decision)
+            y_mv.append(linkmodel.eye_values(out, previous))
+        previous = int(out.decision[-1])
+    engine.close()
+    decisions, y_mv = np.concatenate(decisions), np.concatenate(y_mv)
     return measure.compare_with_sent(decisions, y_mv, case["sent"], LEAD_IN), decisions.size
 
 
-def ami_eye(case, first_ui, decided, first_adc=0, **changes):
+def priming(case, first_ui, first_adc):
+    """Model words ahead of the first sample, as the lane makes them, and the bits that carry them."""
+    after_peak = first_ui - case["peak_ui"]
+    prime, _, ahead = lanecore.model_words(case["pulse"], case["thresholds"], after_peak % 1.0, first_adc,
+                                           first_bit=int(np.floor(after_peak)))
+    return {"prime": prime, "prime_bits": ahead, "prime_samples": prime.size}
+
+
+def ami_eye(case, first_ui, decided, first_adc=0, primed=True, **changes):
     inputs = {"frequency": case["frequency"], "pad": case["pad"], "adc": case["adc"],
               "thresholds_mv": case["thresholds"], "alpha_mv": case["alpha"], "s_ave_mv": case["s_ave"],
               "sent": case["sent"], "first_sample_ui": first_ui, "decided": decided, "ppm": PPM,
               "lead_in": LEAD_IN, "first_adc": first_adc, "latency": lanecore.DECISION_LATENCY}
+    if primed:
+        words = priming(case, first_ui, first_adc)
+        inputs.update(prime_bits=words["prime_bits"], prime_samples=words["prime_samples"])
     inputs.update(changes)
     return ami.lane_eye(**inputs)
 
@@ -54,19 +79,35 @@ def ami_eye(case, first_ui, decided, first_adc=0, **changes):
 # Both sides take the same pulse, so the eyes must agree to 2% of the link model's. A code that
 # flips near a threshold moves the eye by tens of mV, so the tolerance is not tighter than the
 # quantisation allows and still catches a factor of 2.
-# Listed miss: two words decided from reset at this phase give the link model an eye of 9.17 mV.
-UNPRIMED_MISS = pytest.mark.xfail(strict=True, reason="words 0 and 1 after reset are unwrapped without a prediction")
+# Listed miss: from reset at this phase both sides read 9.17 mV, because words 0 and 1 are unwrapped
+# without a prediction. Primed as in the lane, both read 143.29 mV.
+FROM_RESET_MISS = pytest.mark.xfail(strict=True, reason="words 0 and 1 after reset are unwrapped without a prediction")
 
 
-@pytest.mark.parametrize("phase_ui, first_adc", [(0.25, 0), pytest.param(0.0, 2, marks=UNPRIMED_MISS), (0.4, 1)])
-def test_ami_eye_matches_the_link_model_on_an_ideal_pulse(lane_case, phase_ui, first_adc):
+@pytest.mark.parametrize("phase_ui, first_adc, primed", [
+    (0.25, 0, True), (0.0, 2, True), (0.4, 1, True), (0.25, 0, False),
+    pytest.param(0.0, 2, False, marks=FROM_RESET_MISS)])
+def test_ami_eye_matches_the_link_model_on_an_ideal_pulse(lane_case, phase_ui, first_adc, primed):
     first = lane_case["peak_ui"] + phase_ui
-    link, decided = link_eye(lane_case, first, first_adc)
-    result = ami_eye(lane_case, first, decided, first_adc)
+    link, decided = link_eye(lane_case, first, first_adc, primed=primed)
+    result = ami_eye(lane_case, first, decided, first_adc, primed=primed)
     assert link["inner_eye_mv"] > 50.0
     assert result["errors"] == 0 and result["lag"] == link["lag"]
     assert result["bits_counted"] == link["bits_counted"]
     assert result["inner_eye_mv"] == pytest.approx(link["inner_eye_mv"], rel=0.02)
+
+
+def test_priming_bits_must_carry_the_priming_samples(lane_case):
+    first = lane_case["peak_ui"] + 0.25
+    words = priming(lane_case, first, 0)
+    with pytest.raises(ami.AmiError, match="priming samples"):
+        ami_eye(lane_case, first, 256, primed=False, prime_bits=words["prime_bits"][:100],
+                prime_samples=words["prime_samples"])
+    with pytest.raises(ami.AmiError, match="priming samples"):
+        ami_eye(lane_case, first, 256, primed=False, prime_bits=words["prime_bits"], prime_samples=1022)
+    with pytest.raises(ami.AmiError, match="prime bits"):
+        ami_eye(lane_case, first, 256, primed=False, prime_bits=2 * words["prime_bits"] - 1,
+                prime_samples=words["prime_samples"])
 
 
 def test_half_gain_front_end_reads_about_half_the_eye(lane_case):
@@ -105,7 +146,7 @@ def test_taps_equal_to_the_adc_input_change_nothing(lane_case):
 
 
 # Listed miss: with coefficients trained by one adapting bit a quarter the AMI decisions correlate only 0.73
-# with the sent bits, so the eye is not measured.
+# with the sent bits, so the eye is not measured. Priming both sides as in the lane leaves the same 0.73.
 @pytest.mark.xfail(strict=True, raises=ami.AmiError, reason="AMI decisions behind the slow ladder not matched")
 def test_taps_behind_a_slow_ladder_close_the_eye(lane_case):
     first = lane_case["peak_ui"] + 0.25

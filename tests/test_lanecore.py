@@ -267,7 +267,7 @@ def test_rtl_decider_matches_the_back_end():
 def primed_phase(after_peak_ui):
     from kresta import linkmodel
     pulse = linkmodel.raised_pulse(120.0)
-    prime, word = lanecore.model_words(pulse, linkmodel.DEFAULT_THRESHOLDS_MV, after_peak_ui, 0)
+    prime, word, _ = lanecore.model_words(pulse, linkmodel.DEFAULT_THRESHOLDS_MV, after_peak_ui, 0)
     return prime, word, lanecore.model_phase(prime, word, np.zeros(8, dtype=np.int64), 4 << 14)
 
 
@@ -280,6 +280,30 @@ def test_model_words_end_at_the_start_phase():
     half = primed_phase(0.75)[2]
     assert all(8 <= (int(a) - int(b)) % 128 <= 40 for a, b in zip(phase, later))
     assert all(abs((int(b) - int(a) + 64 + 64) % 128 - 64) <= 3 for a, b in zip(phase, half))
+
+
+@pytest.mark.parametrize("after_peak_ui, first_bit", [(0.25, 0), (0.8, -1), (0.1, 2)])
+def test_bits_ahead_put_the_model_word_at_the_lane_phase(after_peak_ui, first_bit):
+    from kresta import linkmodel
+    pulse = linkmodel.raised_pulse(120.0)
+    thresholds = linkmodel.DEFAULT_THRESHOLDS_MV
+    prime, word, ahead = lanecore.model_words(pulse, thresholds, after_peak_ui, 1, first_bit=first_bit)
+
+    # The model's PRBS with lane bit 0 placed after the bits ahead, sampled from the lane's first sample
+    step = 0.5 / (1 + lanecore.PPM * 1e-6)
+    bits = linkmodel.prbs7(ahead.size + 600, seed=0x35)
+    assert np.array_equal(ahead, (bits[:ahead.size] > 0).astype(np.int8))
+    peak = pulse.start_ui + int(np.argmax(pulse.values_mv)) / pulse.oversample
+    first = ahead.size + first_bit + peak + after_peak_ui
+    tau = first + (np.arange(5 * lanecore.WORD_SAMPLES) - prime.size) * step
+    x = linkmodel.quantise(linkmodel.waveform(bits, pulse, tau), thresholds, first=1)
+    assert np.array_equal(x, np.concatenate([prime.reshape(-1), word]))
+    assert np.any(prime != word)
+
+    # one UI off is a different history
+    tau += 1.0
+    assert not np.array_equal(linkmodel.quantise(linkmodel.waveform(bits, pulse, tau), thresholds, first=1),
+                              np.concatenate([prime.reshape(-1), word]))
 
 
 def test_primed_rtl_matches_the_model_phase():
