@@ -212,9 +212,11 @@ def test_missing_or_garbled_input_fails(lane_case, change):
 
 
 # LANE HOOK
-def write_ac(folder, case):
-    names = list(lanecore.AC_PAIRS)
+def write_ac(folder, case, taps=None):
     columns = {"vpad": case["pad"], **{f"vadc{k}": case["adc"] for k in range(4)}}
+    if taps is not None:
+        columns.update({name: taps[int(name[4])][int(name[5])] for name in lanecore.TAP_PAIRS})
+    names = list(columns)
     lines = ["frequency " + " ".join(f"{name} {name}" for name in names)]
     for row, frequency in enumerate(case["frequency"]):
         values = " ".join(f"{columns[name][row].real:.12e} {columns[name][row].imag:.12e}" for name in names)
@@ -247,3 +249,21 @@ def test_lane_hook_without_ac_data_fails(lane_case, tmp_path):
     lane.sent = list(lane_case["sent"])
     with pytest.raises(ami.AmiError, match="ac.txt is missing"):
         lane.ami_agreement(*hook_inputs(lane_case), lane_case["thresholds"])
+
+
+# TAP DELAY
+@pytest.mark.parametrize("lag_ps", [5.0, -3.0])
+def test_tap_delay_reads_the_centre_tap_lag(lane_case, tmp_path, lag_ps):
+    s = 2j * np.pi * lane_case["frequency"]
+    taps = np.tile(lane_case["adc"], (4, 7, 1))
+    taps[2, 3] = lane_case["adc"] * np.exp(-s * lag_ps * 1e-12)
+    write_ac(tmp_path, lane_case, taps)
+    lane = lanecore.Lane(tmp_path, 1.2)
+    assert lane.tap_delay(2) == pytest.approx(lag_ps * 1e-12, abs=0.6e-12)
+    assert lane.tap_delay(1) == pytest.approx(0.0, abs=0.6e-12)
+
+
+def test_tap_delay_without_tap_columns_fails(lane_case, tmp_path):
+    write_ac(tmp_path, lane_case)
+    with pytest.raises(Exception, match="vtap"):
+        lanecore.Lane(tmp_path, 1.2).tap_delay(0)

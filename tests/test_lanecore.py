@@ -295,7 +295,7 @@ def test_bits_ahead_put_the_model_word_at_the_lane_phase(after_peak_ui, first_bi
     assert np.array_equal(ahead, (bits[:ahead.size] > 0).astype(np.int8))
     peak = pulse.start_ui + int(np.argmax(pulse.values_mv)) / pulse.oversample
     first = ahead.size + first_bit + peak + after_peak_ui
-    tau = first + (np.arange(5 * lanecore.WORD_SAMPLES) - prime.size) * step
+    tau = first + (np.arange(prime.size + lanecore.WORD_SAMPLES) - prime.size) * step
     x = linkmodel.quantise(linkmodel.waveform(bits, pulse, tau), thresholds, first=1)
     assert np.array_equal(x, np.concatenate([prime.reshape(-1), word]))
     assert np.any(prime != word)
