@@ -110,6 +110,7 @@ struct kr_state {
     int32_t s_ave;
     int32_t history[HISTORY];  // x[-3], x[-2], x[-1]
     bool primed;
+    bool mean_found;           // the word before found a phase of its own
     int32_t previous_mean;
     int32_t previous_phi3;
     int8_t previous_bit;
@@ -185,6 +186,7 @@ void kr_reset(kr_state *state)
     for (int k = 0; k < HISTORY; ++k)
         state->history[k] = 1;
     state->primed = false;
+    state->mean_found = false;
     state->previous_mean = 0;
     state->previous_phi3 = 0;
     state->previous_bit = 1;
@@ -346,9 +348,10 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
     // STEP 2 PHASE
     int32_t mean, slope;
     int32_t angle = kr_bin_angle(counts);
-    if (crossings >= config.min_crossings && angle >= 0) {
+    bool found = crossings >= config.min_crossings && angle >= 0;
+    if (found) {
         mean = angle;
-        slope = state->primed ? wrap_fine(mean - state->previous_mean) : 0;
+        slope = state->mean_found ? wrap_fine(mean - state->previous_mean) : 0;
     } else {
         mean = state->previous_mean;
         slope = 0;
@@ -525,6 +528,7 @@ int kr_process_word(kr_state *state, const int32_t *x, kr_word_out *out)
     // WORD STATE
     std::memcpy(state->history, x + KR_WORD_SAMPLES - HISTORY, sizeof(state->history));
     state->previous_mean = mean;
+    state->mean_found = found;
     state->previous_phi3 = phi[KR_QUARTERS - 1];
     state->previous_bit = decision[count - 1];
     state->primed = true;

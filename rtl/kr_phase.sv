@@ -190,6 +190,7 @@ module kr_phase (
 
     // STAGE 3 MEAN, SLOPE AND QUARTERS
     logic [9:0]        angle, mean, last_mean;
+    logic              last_found;          // the word before found a phase of its own
     logic signed [9:0] slope;
     logic [13:0]       slow_mean;
     logic [6:0]        previous_phi;
@@ -209,7 +210,8 @@ module kr_phase (
 
     // a word without a phase keeps the mean of the word before
     assign mean = phase_found_2 ? angle + 10'd128 : last_mean;
-    assign slope = phase_found_2 && primed_2 ? $signed(mean - last_mean) : 10'sd0;
+    // A slope against a held or reset mean would tilt the quarters by up to half a UI, so it is taken as zero.
+    assign slope = phase_found_2 && last_found ? $signed(mean - last_mean) : 10'sd0;
     assign slow_phase = 10'((slow_mean + 14'd8) >> 4);
 
     always_comb begin : quarter_phase
@@ -239,6 +241,7 @@ module kr_phase (
         if (!rst_n) begin
             previous_phi <= '0;
             last_mean <= '0;
+            last_found <= 1'b0;
             slow_mean <= '0;
             out_valid <= 1'b0;
             out_freeze <= 1'b0;
@@ -252,6 +255,7 @@ module kr_phase (
             if (valid_2) begin
                 previous_phi <= phi[3];
                 last_mean <= mean;
+                last_found <= phase_found_2;
                 slow_mean <= slow_mean + 14'($signed(14'({mean, 4'd0} - slow_mean)) >>> 4);
                 out_freeze <= freeze_2;
                 out_phi <= {phi[3], phi[2], phi[1], phi[0]};

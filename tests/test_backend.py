@@ -283,6 +283,23 @@ def test_quarter_phases_follow_mean_and_slope_on_a_ramp():
     assert checked == 88
 
 
+def test_no_slope_after_a_word_without_a_phase():
+    # a quiet word between two phases must not turn their difference into a slope
+    quiet = np.full(256, 7)
+    with backend.Backend() as engine:
+        first = engine.process(alternating_word(24))
+        engine.process(quiet)
+        later = engine.process(alternating_word(88))
+        after = engine.process(alternating_word(88))
+    assert first.slope == 0 and later.slope == 0
+    assert later.phi.tolist() == [later.mean_phase // 8 + (later.mean_phase % 8 >= 4)] * 4
+    assert after.slope == 0
+    with backend.Backend() as engine:
+        engine.process(quiet)
+        assert engine.process(alternating_word(40)).slope == 0
+        assert engine.process(alternating_word(48)).slope != 0
+
+
 # R7 HELD PHASE
 def held_phase_run(raised_pulse, ppm):
     # Noise 10 mV rms and random jitter 0.5 ps rms on every sample.
@@ -320,6 +337,7 @@ class Reference:
         self.s_ave = s_ave
         self.history = [1, 1, 1]
         self.primed = False
+        self.mean_found = False
         self.means = [(0, 0), (0, 0)]  # (mean, slope) of words k-2 and k-1
         self.previous_phi3 = 0
         self.previous_bit = 1
@@ -369,9 +387,11 @@ class Reference:
             if v < 0:
                 angle = 1023 - angle
             mean = (angle + 128) % 1024
-            slope = ((mean - previous_mean + 512) % 1024 - 512) if self.primed else 0
+            slope = ((mean - previous_mean + 512) % 1024 - 512) if self.mean_found else 0
+            self.mean_found = True
         else:
             mean, slope = previous_mean, 0
+            self.mean_found = False
         self.means = [self.means[1], (mean, slope)]
         phi = [self.round_shift(mean + self.offset + self.round_shift(slope * (2 * q - 3), 3), 3) % 128
                for q in range(4)]
