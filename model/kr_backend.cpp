@@ -167,7 +167,8 @@ static bool config_valid(const kr_config *config)
         return false;
     if (config->adapt_position < 1 || config->adapt_position > KR_QUARTER_BITS - 3)
         return false;
-    if (config->min_crossings < 1 || config->min_crossings > 256)
+    // the register holds 1 to 511, and above 256 no word finds a phase
+    if (config->min_crossings < 1 || config->min_crossings > 511)
         return false;
     if (config->s_ave_init < 0 || config->s_ave_init > KR_SAVE_MAX)
         return false;

@@ -300,6 +300,34 @@ def test_no_slope_after_a_word_without_a_phase():
         assert engine.process(alternating_word(48)).slope != 0
 
 
+# Listed miss: a pattern whose period is a multiple of 8 UI gives every crossing the same bin-line
+# shift, so the phase snaps towards a bin centre (0.294 UI off on 11110000 at start 0.164 UI).
+@pytest.mark.xfail(strict=True, reason="the bin lines move with the pair index, which a period of 8 UI holds fixed")
+def test_phase_of_a_period_eight_pattern(raised_pulse):
+    bits = np.tile(np.array([1, 1, 1, 1, -1, -1, -1, -1], dtype=np.int8), 300)
+    origin = raised_pulse.crossing_offset()
+    margin = float(np.ceil(raised_pulse.stop_ui - raised_pulse.start_ui)) + 2.0
+    worst = 0.0
+    for k in range(32):
+        start = k / 32
+        times = linkmodel.sample_times(4 * 256, 0, 0.0, 0.0, 10e6, start_phase_ui=start + origin, margin_ui=margin)
+        words = linkmodel.quantise(linkmodel.waveform(bits, raised_pulse, times)).reshape(4, 256)
+        with backend.Backend() as engine:
+            means = [engine.process(word).mean_phase for word in words]
+        error = (means[-1] / 1024 + start + 0.5) % 1.0 - 0.5
+        worst = max(worst, abs(error))
+    assert worst <= 0.1, worst
+
+
+def test_min_crossings_takes_the_register_range():
+    with backend.Backend(min_crossings=511) as engine:
+        word = engine.process(ALTERNATING)
+    assert word.crossings == 127 and word.slope == 0 and word.mean_phase == 0
+    for bad in (0, 512):
+        with pytest.raises(ValueError):
+            backend.Backend(min_crossings=bad)
+
+
 # R7 HELD PHASE
 def held_phase_run(raised_pulse, ppm):
     # Noise 10 mV rms and random jitter 0.5 ps rms on every sample.
