@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification and the plan. Each finding below is a failing case worked through the plan, with the fix taken and the test or run that covers it. A second review of the plan added cases S1 to S3. A review of the first lane added L1 to L10, a review of the changed plan P1 to P5, a review of the encoder change E1, a review of the logic, model and corners work M1 to M10, and a review of the plan as changed after them Q1 to Q9. Where the covering test is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before design by reviewers who had only the specification and the plan. Each finding below is a failing case worked through the plan, with the fix taken and the test or run that covers it. A second review of the plan added cases S1 to S3. A review of the first lane added L1 to L10, a review of the changed plan P1 to P5, a review of the encoder change E1, a review of the logic, model and corners work M1 to M10, a review of the plan as changed after them Q1 to Q9, and a review of the four-bin phase that replaced the linear mean B1 to B6. Where the covering test is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -262,3 +262,33 @@ The plan was reviewed before design by reviewers who had only the specification 
      - minor
      - None in the design, because the offset is static and the model copies the estimator. The plan's sentence is corrected.
      - None needed.
+   * - B1
+     - The four-bin phase of a clean PRBS7 word (raised-cosine pulse, no noise) is off by up to 0.126 UI where the crossings sit on the sample instants, and a review probe of 1,600 words at ±200 ppm with 0.3 UIpp at 10 MHz, 10 mV of noise and 0.5 ps of random jitter held the decision phase within 0.137 and 0.126 UI of its centre (0.026 UI rms), against the 0.03 UI held-error budget. The exact circular mean of the same crossings is off by 0.121 UI, so the 3-bit crossing table sets most of it.
+     - serious
+     - None yet. Decisions stayed error-free in these runs.
+     - The R7 held-phase test in ``tests/test_backend.py`` (listed miss, ``review_r7_held_phase`` in ``signoff/pending``).
+   * - B2
+     - Against the circular mean of the same crossings the four bins alone add 0.009 UI rms and 0.021 UI worst at 120 mV (0.029 UI worst at 160 mV).
+     - minor
+     - None. It falls within B1's figure.
+     - As B1.
+   * - B3
+     - The bin lines move with bits 2..1 of the pair index, so a pattern whose period is a multiple of 8 UI gives every crossing the same shift, and the phase snaps towards a bin centre: 0.294 UI off on 11110000 with no noise, where the circular mean is 0.081 UI off. The PRBS7 rows are not affected.
+     - serious
+     - None yet.
+     - ``test_phase_of_a_period_eight_pattern`` in ``tests/test_backend.py`` (listed miss, 0.286 UI worst over 32 start phases).
+   * - B4
+     - After a word without a phase of its own (a quiet word, or the first after reset), the next word took its slope against the held or reset mean, which tilted the quarters by up to 0.19 UI.
+     - serious
+     - The slope is zero unless the word before found a phase, in the RTL and the back end alike.
+     - ``test_no_slope_after_a_word_without_a_phase`` in ``tests/test_backend.py``, and the RTL against the back end in ``tests/test_rtl.py`` and the logic bench.
+   * - B5
+     - The sum and the angle take three registers, not the plan's two, and unplaced at slow the angle stage arrives 0.04 ns late.
+     - minor
+     - Stage 3 adds no word of latency to the adaptation. The flow's timing judges the placed logic.
+     - The flow's setup slack (``logic_setup_slack``).
+   * - B6
+     - The MIN_CROSSINGS register holds 1 to 511, but the back end took only 1 to 256, so the model could not copy every register setting.
+     - minor
+     - The back end takes 1 to 511.
+     - ``test_min_crossings_takes_the_register_range`` in ``tests/test_backend.py``.
