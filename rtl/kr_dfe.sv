@@ -32,14 +32,22 @@ module kr_dfe (
 
     localparam int SLOTS = 132;
 
-    // samples m0 and m0 + 1 of slot j, with m0 = 2n + step; the one unused case of base -1 reads sample 0
-    function automatic logic [2:0] pick(input logic [776:0] codes, input int base, input logic [1:0] step);
-        case (step)
-            2'd0:    pick = codes[3 * (base < 0 ? 0 : base) +: 3];
-            2'd1:    pick = codes[3 * (base + 1) +: 3];
-            default: pick = codes[3 * (base + 2) +: 3];
-        endcase
-    endfunction
+    // BIN LEVELS
+    // A quarter in bin i has a lead of 16i + r, so its level is 64 alpha[i+4] - 16i slope[i] - r slope[i],
+    // and only the last product depends on the quarter.
+    logic [75:0]  bin_slope;                 // alpha[i+4] - alpha[i] in bits 19i+18..19i
+    logic [83:0]  bin_triple;                // three times the slope, 21 bits a bin
+    logic [103:0] bin_level;                 // at a lead of 16i, rounding constant included, 26 bits a bin
+
+    always_comb
+        for (int i = 0; i < 4; i++) begin : bin_terms
+            logic signed [18:0] slope;
+            slope = 19'($signed(alpha[18 * (i + 4) +: 18])) - 19'($signed(alpha[18 * i +: 18]));
+            bin_slope[19 * i +: 19] = slope;
+            bin_triple[21 * i +: 21] = 21'(slope) + (21'(slope) <<< 1);
+            bin_level[26 * i +: 26] = (26'($signed(alpha[18 * (i + 4) +: 18])) <<< 6) - 26'(slope) * 26'(16 * i)
+                                      + 26'sd16383;
+        end
 
     // STAGE 1 TABLES
     logic [1:0]         offset [0:3];
@@ -47,10 +55,12 @@ module kr_dfe (
 
     for (genvar q = 0; q < 4; q++) begin : builders
         kr_dfe_table table_builder (
-            .phi(in_phi[7 * q +: 7]), .alpha,
+            .phi(in_phi[7 * q +: 7]), .bin_level, .bin_slope, .bin_triple,
             .offset(offset[q]), .plus_row(plus_row[q]));
     end
 
+    // Everything below that only travels with the word loads on every clock; readers look at it only while
+    // the stage's valid is set.
     logic               valid_1, freeze_1;
     logic [776:0]       codes_1;
     logic [27:0]        phi_1;
@@ -60,33 +70,22 @@ module kr_dfe (
     logic [1:0]         offset_1 [0:3];
     logic [31:0]        plus_1 [0:3];
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
             valid_1 <= 1'b0;
-            freeze_1 <= 1'b0;
-            codes_1 <= '0;
-            phi_1 <= '0;
-            first_1 <= '0;
-            crossings_1 <= '0;
-            alpha_1 <= '0;
-            for (int q = 0; q < 4; q++) begin
-                offset_1[q] <= '0;
-                plus_1[q] <= '0;
-            end
-        end else begin
+        else
             valid_1 <= in_valid;
-            if (in_valid) begin
-                freeze_1 <= in_freeze;
-                codes_1 <= in_codes;
-                phi_1 <= in_phi;
-                first_1 <= in_first;
-                crossings_1 <= in_crossings;
-                alpha_1 <= alpha;
-                for (int q = 0; q < 4; q++) begin
-                    offset_1[q] <= offset[q];
-                    plus_1[q] <= plus_row[q];
-                end
-            end
+
+    always_ff @(posedge clk) begin
+        freeze_1 <= in_freeze;
+        codes_1 <= in_codes;
+        phi_1 <= in_phi;
+        first_1 <= in_first;
+        crossings_1 <= in_crossings;
+        alpha_1 <= alpha;
+        for (int q = 0; q < 4; q++) begin
+            offset_1[q] <= offset[q];
+            plus_1[q] <= plus_row[q];
         end
     end
 
@@ -97,33 +96,34 @@ module kr_dfe (
     assign table_first = first_1;
     assign table_offset = {offset_1[3], offset_1[2], offset_1[1], offset_1[0]};
 
-    // MIRRORED ROWS
-    // d-(c0, c1) is taken as the inverse of d+(7 - c0, 7 - c1), so a u exactly at -A decides -1.
-    logic [31:0] minus_1 [0:3];
-
-    always_comb
-        for (int q = 0; q < 4; q++)
-            for (int early = 0; early < 8; early++)
-                minus_1[q][4 * early +: 4] = 4'd8 - plus_1[q][4 * (7 - early) +: 4];
-
     // STAGE 2 SPECULATIVE DECISIONS
-    // Bit 1 of a map is the decision after a +1 (d+), bit 0 after a -1 (d-).
+    // Bit 1 of a map is the decision after a +1 (d+), bit 0 after a -1 (d-). d-(c0, c1) is taken as the
+    // inverse of d+(7 - c0, 7 - c1), so a u exactly at -A decides -1.
     logic [1:0] slot_map [0:SLOTS-1];
 
     always_comb begin : decisions
         logic [2:0] early, late;
-        logic [3:0] plus_bound, minus_bound;
+        logic [3:0] plus_bound, mirror_bound;
+        logic [203:0] span, window;
         for (int q = 0; q < 4; q++) begin
+            // samples 64q - 1 to 64q + 66, where sample -1 is never used and reads as sample 0
+            for (int m = 0; m < 68; m++)
+                span[3 * m +: 3] = codes_1[3 * (64 * q + m - 1 < 0 ? 0 : 64 * q + m - 1) +: 3];
+            case (offset_1[q])
+                2'd0:    window = span;
+                2'd1:    window = span >> 3;
+                default: window = span >> 6;
+            endcase
             for (int j = 0; j < 33; j++) begin
-                early = pick(codes_1, 64 * q - 1 + 2 * j, offset_1[q]);
-                late = pick(codes_1, 64 * q + 2 * j, offset_1[q]);
+                early = window[6 * j +: 3];
+                late = window[6 * j + 3 +: 3];
                 plus_bound = plus_1[q][4 * early +: 4];
-                minus_bound = minus_1[q][4 * early +: 4];
+                mirror_bound = plus_1[q][4 * (3'd7 - early) +: 4];
                 // an unused slot passes its predecessor through unchanged
                 if (j < first_1[2 * q +: 2])
                     slot_map[33 * q + j] = 2'b10;
                 else
-                    slot_map[33 * q + j] = {{1'b0, late} >= plus_bound, {1'b0, late} >= minus_bound};
+                    slot_map[33 * q + j] = {{1'b0, late} >= plus_bound, {1'b0, 3'd7 - late} < mirror_bound};
             end
         end
     end
@@ -181,87 +181,92 @@ module kr_dfe (
         count = 8'(SLOTS) - {4'd0, shift[3]};
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // STAGE 2 REGISTERS
+    // The decision bus and its count leave the logic, so they keep their reset and load only with a word.
+    always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             carry <= 1'b1;
             out_valid <= 1'b0;
-            out_freeze <= 1'b0;
-            out_codes <= '0;
-            out_phi <= '0;
-            out_first <= '0;
-            out_alpha <= '0;
-            out_slots <= '0;
-            out_carry <= 1'b1;
-            out_crossings <= '0;
             decision <= '0;
             decision_count <= '0;
         end else begin
             out_valid <= valid_1;
             if (valid_1) begin
                 carry <= resolved[SLOTS - 1];
-                out_freeze <= freeze_1;
-                out_codes <= codes_1;
-                out_phi <= phi_1;
-                out_first <= first_1;
-                out_alpha <= alpha_1;
-                out_slots <= resolved;
-                out_carry <= carry;
-                out_crossings <= crossings_1;
                 decision <= packed_bits;
                 decision_count <= count;
             end
         end
+
+    always_ff @(posedge clk) begin
+        out_freeze <= freeze_1;
+        out_codes <= codes_1;
+        out_phi <= phi_1;
+        out_first <= first_1;
+        out_alpha <= alpha_1;
+        out_slots <= resolved;
+        out_carry <= carry;
+        out_crossings <= crossings_1;
     end
 
 endmodule
 
 // Decision table of one quarter: for each early code, the lowest late code that decides +1 after a +1.
 module kr_dfe_table (
-    input  logic [6:0]   phi,
-    input  logic [143:0] alpha,
+    input  logic [6:0]          phi,
+    input  logic [103:0]        bin_level,
+    input  logic [75:0]         bin_slope,
+    input  logic [83:0]         bin_triple,
 
-    output logic [1:0]   offset,            // m0 = 2n + offset
-    output logic [31:0]  plus_row           // bound of early code c in bits 4c+3..4c, 0..8
+    output logic [1:0]          offset,         // m0 = 2n + offset
+    output logic [31:0]         plus_row        // bound of early code c in bits 4c+3..4c, 0..8
 );
 
-    logic [6:0]         fraction;        // weight of the later sample, 1..64
-    logic [6:0]         lead;
-    logic [1:0]         early_bin;
-    logic signed [25:0] level;
-    logic signed [10:0] above;           // lowest u that decides +1 after a +1
+    logic [5:0]          lead;               // 64 - f, f the weight of the later sample
+    logic [6:0]          fraction;
+    logic signed [10:0]  above;              // lowest u that decides +1 after a +1
+    logic signed [25:0]  level;
+    logic signed [20:0]  slope, triple;
+    logic signed [20:0]  low_part, high_part;
 
-    always_comb begin : quarter_settings
-        logic signed [18:0] alpha_early, alpha_late;
-        if (phi == 7'd0) begin
-            fraction = 7'd64;
-            offset = 2'd0;
-        end else if (phi <= 7'd64) begin
-            fraction = phi;
-            offset = 2'd1;
-        end else begin
-            fraction = phi - 7'd64;
-            offset = 2'd2;
-        end
-        lead = 7'd64 - fraction;
-        early_bin = lead[5:4];
-        alpha_early = 19'($signed(alpha[18 * early_bin +: 18]));
-        alpha_late = 19'($signed(alpha[18 * (early_bin + 4) +: 18]));
-        level = (26'(alpha_early) <<< 6) + 26'((alpha_late - alpha_early) * $signed({1'b0, fraction}));
-        above = 11'((level + 26'sd16383) >>> 14);
+    // slope times a two-bit digit of the lead
+    function automatic logic signed [20:0] multiple(input logic signed [20:0] slope, input logic signed [20:0] triple,
+                                                    input logic [1:0] digit);
+        case (digit)
+            2'd0:    multiple = '0;
+            2'd1:    multiple = slope;
+            2'd2:    multiple = slope <<< 1;
+            default: multiple = triple;
+        endcase
+    endfunction
+
+    // QUARTER SETTINGS
+    always_comb begin
+        lead = 6'(-phi);
+        fraction = 7'd64 - 7'(lead);
+        offset = phi == 7'd0 ? 2'd0 : phi <= 7'd64 ? 2'd1 : 2'd2;
+        level = $signed(bin_level[26 * lead[5:4] +: 26]);
+        slope = 21'($signed(bin_slope[19 * lead[5:4] +: 19]));
+        triple = $signed(bin_triple[21 * lead[5:4] +: 21]);
+        low_part = multiple(slope, triple, lead[1:0]);
+        high_part = multiple(slope, triple, lead[3:2]);
+        above = 11'((level - 26'(low_part) - (26'(high_part) <<< 2)) >>> 14);
     end
 
-    // u = 64 x0 + f (x1 - x0) rises with the late code, so the bound is the count of late codes below it
+    // ROW BOUNDS
+    // u = 128 c0 - 448 + 2 f d with d = c1 - c0, so u < above exactly when (2 f d - above - 64) >>> 7 is
+    // below 3 - c0. Each diagonal d needs one subtraction, and a row's bound is the length of its run of ones.
     always_comb begin : plus_table
-        logic signed [10:0] u;
-        logic [3:0] bound;
+        logic signed [11:0] shifted [-7:7];
+        logic [7:0] below;
+        for (int d = -7; d <= 7; d++)
+            shifted[d] = 12'((12'sd2 * 12'(d) * $signed({5'd0, fraction}) - 12'(above) - 12'sd64) >>> 7);
         for (int early = 0; early < 8; early++) begin
-            bound = '0;
-            for (int late = 0; late < 8; late++) begin
-                u = 11'(64 * (2 * early - 7)) + 11'($signed({1'b0, fraction}) * 11'(2 * (late - early)));
-                if (u < above)
-                    bound = bound + 4'd1;
-            end
-            plus_row[4 * early +: 4] = bound;
+            for (int late = 0; late < 8; late++)
+                below[late] = shifted[late - early] < 12'(3 - early);
+            plus_row[4 * early +: 4] = {below[7], below[3] & !below[7], below[1] & !below[3] | below[5] & !below[7],
+                                        below[0] & !below[1] | below[2] & !below[3] | below[4] & !below[5]
+                                        | below[6] & !below[7]};
         end
     end
 
