@@ -60,7 +60,11 @@ Stage 4 builds one table for each quarter. With f the quarter's fraction and A =
 
 d- is read from the same table mirrored: d-(c0, c1) is the inverse of d+(7 - c0, 7 - c1). This equals the product form except for a u exactly at -A, which decides -1 (the product form gave +1).
 
-Stage 5 selects a row by each slot's early code and compares its late code, for d+ and d-. The slot maps are resolved by a Sklansky prefix over the 132 slots with the previous word's last decision as carry-in, and packed as before.
+The builders share what depends only on alpha. A quarter in bin i has a lead 64 - f = 16i + r with r from 0 to 15, so A = 64 alpha[i+4] - (16i + r)(alpha[i+4] - alpha[i]). The level at r = 0 (with the rounding constant) and three times the slope are formed once for each bin, and a quarter subtracts two multiples of the slope selected by the two-bit digits of r. The bounds are counted along the 15 diagonals d = c1 - c0 of the table, on which u = 128 c0 - 448 + 2 f d steps by 128. One subtraction a diagonal gives (2 f d - A - 64) >>> 7, with A in units of 1/64 x, and u < A exactly when that value is below 3 - c0. Each row is then a run of ones over the late codes, and its bound is the length of the run.
+
+Stage 5 selects a row by each slot's early code and compares its late code, for d+. d- reads row 7 - c0 and compares with 7 - c1, which is the mirrored table without a second set of rows. The slot maps are resolved by a Sklansky prefix over the 132 slots with the previous word's last decision as carry-in, and packed as before.
+
+Registers that only carry a word (codes, PHI, first slots, offsets, rows, crossings, alpha and the out ports to kr_adapt) load on every clock without reset, and their readers look at them only while the stage's valid is set. The valid bits, the carry-in, and the decision bus and count, which leave the logic, keep their reset and load only with a word, so that `decision` is never unknown after reset whatever the stages ahead of it hold.
 
 The table stage passes on the coefficients that each word read. The bench's alpha after word k is the set that word k + 1 read as it entered stage 4, or the live set if no word followed, which is what the model reports after word k. kr_adapt's own alpha may already hold a later update by then.
 
@@ -233,6 +237,9 @@ We count cells as the budget does: each module alone through Yosys (`read_slang`
 | kr_dfe_table | one quarter's table builder with the eye bounds | 1,942 | 0 | first draft, not committed |
 | kr_dfe_table | one quarter's table builder (the form built) | 1,689 | 0 | bd2ec20 |
 | kr_dfe | four builders, 132 slots, prefix, packing, eye measure | 19,268 | 2,394 | bd2ec20 |
+| kr_dfe | four builders, 132 slots, prefix, packing | 17,853 | 2,340 | 3a3be50 |
+| kr_dfe | bin terms shared by the builders, bounds by diagonals, mirrored row select, word registers without enable | 16,745 | 2,340 | c09e543 |
+| kr_dfe | the same with out_codes removed | 16,073 | 1,563 | c09e543, copy not committed |
 
 Written as one masked sum, the crossing terms become a single carry-save tree in Yosys, while terms added under an `if` each keep an adder of their own. That alone took kr_phase from 18,230 to 14,462 cells before the last widths were trimmed.
 
@@ -247,6 +254,20 @@ kr_phase and kr_dfe together come to about 36,000 cells by that estimate, more t
 With the half-pair cut kr_phase would save about 3,000 cells, but the logic bench then fails (see Phase), so it is not taken.
 
 The counts ran with `yosys -p "read_slang --top MODULE rtl/kr_phase.sv rtl/kr_dfe.sv; synth -top MODULE -flatten; abc -liberty sg13g2_stdcell_typ_1p20V_25C.lib; stat"` on the commits given in the table. kr_dfe has since lost its eye measure (four slots' u, distance and comparison, and the S_AVE margin and level registers), which now sits in kr_adapt, and has not been counted again.
+
+The last form of kr_dfe is bit-exact with the one before it. Both were fed the same random words (random codes, PHI with extra weight on 0 and 64, first slots of 0 to 2, coefficients over the whole 18-bit range and in small ranges, and random gaps between words), and decisions, slots and counts agreed on 2,232 words with the draft's table builder and on 879 words with the level and sample window of the form kept (Icarus, a testbench outside the repository). The packing is the one before, unchanged. The logic bench passed on commit c09e543 (`signoff sim signoff/kresta.toml logic`, 0 failures, 0 unknown outputs). Parts counted alone on the same commit, in the same way:
+
+| part | cells |
+|---|---|
+| one table builder (its own bin terms included) | 1,361 |
+| of which the level | 541 |
+| of which the diagonals and bounds | 748 |
+| 132 slots (sample window, two row selects, two comparisons) | 7,403 |
+| Sklansky prefix and packing | 1,683 |
+
+The slots hold about 56 cells each, against about 38 for the mux4 trees that they need, and they set the size. The 8,000-cell target is not met. Packing by squeezing each quarter's unused slots out in four steps came to 321 cells more than the one-step selection kept here (17,066 cells on an uncommitted draft). Note that the Yosys count keeps a flip-flop with enable as one cell, so the registers without enable shrink the placed logic (about 2,200 multiplexers fewer) but not this count.
+
+For timing, kr_dfe was mapped with `dfflibmap` and `abc -constr` (a `sg13g2_buf_1` driver and a 10 fF load) against the slow library, and OpenSTA read the netlist with an 8 ns clock and the 5% derate, as for kr_adapt below. The worst register-to-register path runs from a quarter's offset register through the sample window, a row select, the prefix and the packing into `decision`, and arrives at 9.50 ns, a slack of -1.69 ns (unplaced, commit c09e543). The draft with four-step packing read -1.22 ns. The decision stage does not meet 8 ns at slow in this form.
 
 ### Adaptation and sequencer
 
