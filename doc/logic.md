@@ -255,7 +255,7 @@ With the half-pair cut kr_phase would save about 3,000 cells, but the logic benc
 
 The counts ran with `yosys -p "read_slang --top MODULE rtl/kr_phase.sv rtl/kr_dfe.sv; synth -top MODULE -flatten; abc -liberty sg13g2_stdcell_typ_1p20V_25C.lib; stat"` on the commits given in the table. kr_dfe has since lost its eye measure (four slots' u, distance and comparison, and the S_AVE margin and level registers), which now sits in kr_adapt, and has not been counted again.
 
-The last form of kr_dfe is bit-exact with the one before it. Both were fed the same random words (random codes, PHI with extra weight on 0 and 64, first slots of 0 to 2, coefficients over the whole 18-bit range and in small ranges, and random gaps between words), and decisions, slots and counts agreed on 2,232 words with the draft's table builder and on 879 words with the level and sample window of the form kept (Icarus, a testbench outside the repository). The packing is the one before, unchanged. The logic bench passed on commit c09e543 (`signoff sim signoff/kresta.toml logic`, 0 failures, 0 unknown outputs). Parts counted alone on the same commit, in the same way:
+The last form of kr_dfe is bit-exact with the one before it. Both were fed the same random words (random codes, PHI with extra weight on 0 and 64, first slots of 0 to 2, coefficients over the whole 18-bit range and in small ranges, and random gaps between words), and decisions, slots and counts agreed on 2,232 words with the draft's table builder and on 879 words with the level and sample window of the form kept (Icarus, a testbench outside the repository). The packing is the one before, unchanged. The logic bench passed on commit c09e543 (`signoff sim signoff/kresta.toml logic`, 0 failures, 0 unknown outputs). Parts of the first draft (the level as one product of the slope and r, and four-step packing), each counted alone in the same way, show where the cells go:
 
 | part | cells |
 |---|---|
@@ -263,7 +263,7 @@ The last form of kr_dfe is bit-exact with the one before it. Both were fed the s
 | of which the level | 541 |
 | of which the diagonals and bounds | 748 |
 | 132 slots (sample window, two row selects, two comparisons) | 7,403 |
-| Sklansky prefix and packing | 1,683 |
+| Sklansky prefix and four-step packing | 1,683 |
 
 The slots hold about 56 cells each, against about 38 for the mux4 trees that they need, and they set the size. The 8,000-cell target is not met. Packing by squeezing each quarter's unused slots out in four steps came to 321 cells more than the one-step selection kept here (17,066 cells on an uncommitted draft). Note that the Yosys count keeps a flip-flop with enable as one cell, so the registers without enable shrink the placed logic (about 2,200 multiplexers fewer) but not this count.
 
