@@ -10,12 +10,14 @@ module kr_adapt #(
     input  logic               enter_valid,     // a word enters the stage that reads alpha
     input  logic               enter_freeze,
 
+    input  logic [776:0]       table_codes,     // the word in kr_dfe's table stage
+    input  logic [27:0]        table_phi,
+    input  logic [7:0]         table_first,
+    input  logic [7:0]         table_offset,
+    input  logic [143:0]       table_alpha,     // coefficients that word read
+
     input  logic               in_valid,        // a decided word
     input  logic               in_freeze,
-    input  logic [776:0]       in_codes,
-    input  logic [27:0]        in_phi,
-    input  logic [7:0]         in_first,
-    input  logic [143:0]       in_alpha,
     input  logic [131:0]       in_slots,
     input  logic [7:0]         in_count,
 
@@ -81,27 +83,95 @@ module kr_adapt #(
             clamp_alpha = 18'(value);
     endfunction
 
-    // QUARTER SETTINGS
-    logic [6:0] fraction [0:3];   // weight of the later sample, 1..64
-    logic [1:0] offset [0:3];     // m0 = 2n + offset - 1
-    logic [1:0] early_bin [0:3];
+    // (4 - w) early + w late, for w from 0 to 4
+    function automatic logic signed [9:0] weighted(input logic [2:0] weight, input logic signed [9:0] early,
+                                                   input logic signed [9:0] late);
+        case (weight)
+            3'd0: weighted = early <<< 2;
+            3'd1: weighted = (early <<< 1) + early + late;
+            3'd2: weighted = (early + late) <<< 1;
+            3'd3: weighted = (late <<< 1) + early + late;
+            default: weighted = late <<< 2;
+        endcase
+    endfunction
 
-    always_comb begin : quarter_settings
-        logic [6:0] phi;
+    // TABLE STAGE PICKS
+    // What the adaptation needs of a word's samples is taken while the word sits in kr_dfe's table stage and
+    // registered beside its decision stage. These registers load on every clock, so they hold the decided
+    // word's values whenever in_valid is set.
+    logic [2:0]         pick_code0 [0:3];      // samples m0 and m0 + 1 of the adapting bit
+    logic [2:0]         pick_code1 [0:3];
+    logic [1:0]         pick_bin [0:3];        // early bin of the quarter
+    logic [8:0]         pick_ratio [0:3];      // far reference ratio in 1/256
+    logic [8:0]         pick_magnitude;        // sum of (|x| - 1) / 2 over the word's bits
+    logic signed [9:0]  pick_eye_sample;       // eye measure's u and A in 1/64 unit
+    logic signed [9:0]  pick_eye_level;
+
+    logic [2:0]         code0_next [0:3];
+    logic [2:0]         code1_next [0:3];
+    logic [1:0]         bin_next [0:3];
+    logic [8:0]         ratio_next [0:3];
+    logic [8:0]         magnitude_next;
+    logic signed [9:0]  eye_sample_next;
+    logic signed [9:0]  eye_level_next;
+    logic [1:0]         eye_quarter;           // the quarter whose adapting bit the eye measure takes
+
+    always_comb begin : picks
+        logic [6:0]         phi, fraction;
+        logic [6:0]         fractions [0:3];
+        logic [1:0]         offset, shift, first, eye_select, eye_bin;
+        logic [131:0]       low, high;             // magnitude bits of the nearer sample of every slot
+        logic [1:0]         term;
+        logic [2:0]         weight;
+
         for (int q = 0; q < 4; q++) begin
-            phi = in_phi[7 * q +: 7];
-            if (phi == 7'd0) begin
-                fraction[q] = 7'd64;
-                offset[q] = 2'd0;
-            end else if (phi <= 7'd64) begin
-                fraction[q] = phi;
-                offset[q] = 2'd1;
-            end else begin
-                fraction[q] = phi - 7'd64;
-                offset[q] = 2'd2;
+            phi = table_phi[7 * q +: 7];
+            offset = table_offset[2 * q +: 2];
+            first = table_first[2 * q +: 2];
+            if (phi == 7'd0)
+                fraction = 7'd64;
+            else if (phi <= 7'd64)
+                fraction = phi;
+            else
+                fraction = phi - 7'd64;
+            fractions[q] = fraction;
+
+            code0_next[q] = table_codes[3 * (64 * q + 2 * SLOT - 1 + offset) +: 3];
+            code1_next[q] = table_codes[3 * (64 * q + 2 * SLOT + offset) +: 3];
+            bin_next[q] = 2'((7'd64 - fraction) >> 4);
+            ratio_next[q] = far_ratio(fraction < 7'd32 ? fraction[5:0] : 6'(7'd64 - fraction));
+
+            // nearer sample of slot j is sample 64q + 2j + shift
+            shift = fraction >= 7'd32 ? offset : offset - 2'd1;
+            for (int j = 0; j < 33; j++) begin
+                term = j >= first ? magnitude(table_codes[3 * (64 * q + 2 * j + shift) +: 3]) : 2'd0;
+                low[33 * q + j] = term[0];
+                high[33 * q + j] = term[1];
             end
-            early_bin[q] = 2'((7'd64 - fraction[q]) >> 4);
         end
+        magnitude_next = 9'($countones(low)) + {8'($countones(high)), 1'b0};
+
+        // eye measure on one quarter a word, u = (4 - w) x0 + w x1 with w in 1/4 sample and A from alpha in
+        // 1/16 unit, both in 1/64 unit
+        eye_select = eye_quarter + 2'(in_valid);
+        eye_bin = bin_next[eye_select];
+        weight = 3'((fractions[eye_select] + 7'd8) >> 4);
+        eye_sample_next = (weighted(weight, 10'(sample_value(code0_next[eye_select])) <<< 4,
+                                       10'(sample_value(code1_next[eye_select])) <<< 4));
+        eye_level_next = weighted(weight, $signed(table_alpha[18 * eye_bin + 10 +: 8]),
+                                  $signed(table_alpha[18 * (int'(eye_bin) + 4) + 10 +: 8]));
+    end
+
+    always_ff @(posedge clk) begin
+        for (int q = 0; q < 4; q++) begin
+            pick_code0[q] <= code0_next[q];
+            pick_code1[q] <= code1_next[q];
+            pick_bin[q] <= bin_next[q];
+            pick_ratio[q] <= ratio_next[q];
+        end
+        pick_magnitude <= magnitude_next;
+        pick_eye_sample <= eye_sample_next;
+        pick_eye_level <= eye_level_next;
     end
 
     // ERROR TERMS
@@ -112,92 +182,49 @@ module kr_adapt #(
     logic [2:0]         word_count [0:7];
     logic signed [11:0] word_ratios [0:7];
     logic [2:0]         early_total, late_total, near_total;
-    logic [1:0]         eye_quarter;      // the quarter whose adapting bit the eye measure takes
 
     always_comb begin : error_terms
-        logic [2:0]         code0, code1, signed_code0, signed_code1;
-        logic               previous, current, next, early, late;
-        logic [8:0]         ratio;
-        logic [1:0]         bin;
-        logic [2:0]         weight;
-        logic signed [7:0]  alpha_early, alpha_late;
-        logic signed [11:0] early_distance, late_distance, both;
+        logic [3:0]         previous, current, next, early, late, hit;
+        logic [2:0]         signed_code0 [0:3];
+        logic [2:0]         signed_code1 [0:3];
         logic signed [12:0] distance;
-        logic [2:0]         eye_code0, eye_code1;
-        logic               eye_previous;
-        logic [6:0]         eye_fraction;
-        logic [1:0]         eye_bin;
-        logic [2:0]         quarter_code0 [0:3];
-        logic [2:0]         quarter_code1 [0:3];
-        logic [3:0]         quarter_previous;
+
+        for (int q = 0; q < 4; q++) begin
+            previous[q] = in_slots[33 * q + SLOT - 1];
+            current[q] = in_slots[33 * q + SLOT];
+            next[q] = in_slots[33 * q + SLOT + 1];
+            early[q] = current[q] != previous[q];
+            late[q] = next[q] != current[q];
+            // the code of d[n-1] x is the code or its complement
+            signed_code0[q] = previous[q] ? pick_code0[q] : ~pick_code0[q];
+            signed_code1[q] = previous[q] ? pick_code1[q] : ~pick_code1[q];
+        end
 
         for (int b = 0; b < 8; b++) begin
+            for (int q = 0; q < 4; q++)
+                hit[q] = (b < 4 ? early[q] : late[q]) && pick_bin[q] == 2'(b);
             word_codes[b] = '0;
             word_count[b] = '0;
             word_ratios[b] = '0;
-        end
-        early_total = '0;
-        late_total = '0;
-        near_total = '0;
-
-        for (int q = 0; q < 4; q++) begin
-            code0 = in_codes[3 * (64 * q + 2 * SLOT - 1 + offset[q]) +: 3];
-            code1 = in_codes[3 * (64 * q + 2 * SLOT + offset[q]) +: 3];
-            previous = in_slots[33 * q + SLOT - 1];
-            current = in_slots[33 * q + SLOT];
-            next = in_slots[33 * q + SLOT + 1];
-            early = current != previous;
-            late = next != current;
-            ratio = far_ratio(fraction[q] < 7'd32 ? fraction[q][5:0] : 6'(7'd64 - fraction[q]));
-            bin = early_bin[q];
-            // the code of d[n-1] x is the code or its complement
-            signed_code0 = previous ? code0 : ~code0;
-            signed_code1 = previous ? code1 : ~code1;
-
-            if (early) begin
-                word_codes[bin] = word_codes[bin] + 5'(signed_code0);
-                word_count[bin] = word_count[bin] + 3'd1;
-                if (!bin[1])
-                    word_ratios[bin] = word_ratios[bin] + 12'(ratio);
-                early_total = early_total + 3'd1;
+            for (int q = 0; q < 4; q++) begin
+                word_codes[b] = word_codes[b] + (hit[q] ? 5'(b < 4 ? signed_code0[q] : signed_code1[q]) : 5'd0);
+                word_count[b] = word_count[b] + 3'(hit[q]);
+                if (b == 0 || b == 1)
+                    word_ratios[b] = word_ratios[b] + (hit[q] ? 12'(pick_ratio[q]) : 12'sd0);
+                else if (b == 6 || b == 7)
+                    word_ratios[b] = word_ratios[b]
+                        + (hit[q] ? (current[q] == previous[q] ? -12'(pick_ratio[q]) : 12'(pick_ratio[q])) : 12'sd0);
+                else if (b == 4 || b == 5)
+                    word_ratios[b] = word_ratios[b]
+                        + (hit[q] ? (current[q] == previous[q] ? -12'sd1 : 12'sd1) : 12'sd0);
             end
-            if (late) begin
-                word_codes[bin + 4] = word_codes[bin + 4] + 5'(signed_code1);
-                word_count[bin + 4] = word_count[bin + 4] + 3'd1;
-                if (bin[1])
-                    word_ratios[bin + 4] = word_ratios[bin + 4] + (current == previous ? -12'(ratio) : 12'(ratio));
-                else
-                    word_ratios[bin + 4] = word_ratios[bin + 4] + (current == previous ? -12'sd1 : 12'sd1);
-                late_total = late_total + 3'd1;
-            end
-
-            quarter_code0[q] = code0;
-            quarter_code1[q] = code1;
-            quarter_previous[q] = previous;
         end
-        eye_code0 = quarter_code0[eye_quarter];
-        eye_code1 = quarter_code1[eye_quarter];
-        eye_previous = quarter_previous[eye_quarter];
-        eye_fraction = fraction[eye_quarter];
-        eye_bin = early_bin[eye_quarter];
+        early_total = 3'(early[0]) + 3'(early[1]) + 3'(early[2]) + 3'(early[3]);
+        late_total = 3'(late[0]) + 3'(late[1]) + 3'(late[2]) + 3'(late[3]);
 
-        // eye measure on one quarter a word, |u - d[n-1] A| < S_AVE/4 with weights in 1/4 sample and alpha in
-        // 1/16 unit, formed as (4 - w) early + w late to keep the adders few
-        weight = 3'((eye_fraction + 7'd8) >> 4);
-        alpha_early = $signed(in_alpha[18 * eye_bin + 10 +: 8]);
-        alpha_late = $signed(in_alpha[18 * (int'(eye_bin) + 4) + 10 +: 8]);
-        early_distance = (12'(sample_value(eye_code0)) <<< 4) + (eye_previous ? -12'(alpha_early) : 12'(alpha_early));
-        late_distance = (12'(sample_value(eye_code1)) <<< 4) + (eye_previous ? -12'(alpha_late) : 12'(alpha_late));
-        both = early_distance + late_distance;
-        case (weight)
-            3'd0: distance = 13'(early_distance) <<< 2;
-            3'd1: distance = (13'(early_distance) <<< 1) + 13'(both);
-            3'd2: distance = 13'(both) <<< 1;
-            3'd3: distance = (13'(late_distance) <<< 1) + 13'(both);
-            default: distance = 13'(late_distance) <<< 2;
-        endcase
-        if (distance < $signed({6'd0, s_ave[16:10]}) && distance > -$signed({6'd0, s_ave[16:10]}))
-            near_total = 3'd1;
+        distance = previous[eye_quarter] ? 13'(pick_eye_sample) - 13'(pick_eye_level)
+                                         : 13'(pick_eye_sample) + 13'(pick_eye_level);
+        near_total = 3'(distance < $signed({6'd0, s_ave[16:10]}) && distance > -$signed({6'd0, s_ave[16:10]}));
     end
 
     // S_AVE STEP
@@ -212,37 +239,7 @@ module kr_adapt #(
     logic signed [29:0] difference_next;
     logic [16:0]        s_ave_next;
 
-    always_comb begin : magnitude_step
-        logic [1:0] shift;
-        logic [1:0] level0 [0:31];
-        logic [2:0] level1 [0:15];
-        logic [3:0] level2 [0:7];
-        logic [4:0] level3 [0:3];
-        logic [5:0] level4 [0:1];
-        logic [7:0] quarter_sum;
-
-        magnitude_sum = 10'(in_count);
-        for (int q = 0; q < 4; q++) begin
-            // nearer sample of slot j is sample 64q + 2j + shift
-            shift = fraction[q] >= 7'd32 ? offset[q] : offset[q] - 2'd1;
-            if (offset[q] == 2'd0)
-                shift = 2'd0;
-
-            // adder tree over the 33 slots, slot 32 added last
-            for (int j = 0; j < 32; j++)
-                level0[j] = j >= in_first[2 * q +: 2] ? magnitude(in_codes[3 * (64 * q + 2 * j + shift) +: 3]) : 2'd0;
-            for (int k = 0; k < 16; k++)
-                level1[k] = 3'(level0[2 * k]) + 3'(level0[2 * k + 1]);
-            for (int k = 0; k < 8; k++)
-                level2[k] = 4'(level1[2 * k]) + 4'(level1[2 * k + 1]);
-            for (int k = 0; k < 4; k++)
-                level3[k] = 5'(level2[2 * k]) + 5'(level2[2 * k + 1]);
-            for (int k = 0; k < 2; k++)
-                level4[k] = 6'(level3[2 * k]) + 6'(level3[2 * k + 1]);
-            quarter_sum = 8'(level4[0]) + 8'(level4[1]) + 8'(magnitude(in_codes[3 * (64 * q + 64 + shift) +: 3]));
-            magnitude_sum = magnitude_sum + {1'b0, quarter_sum, 1'b0};
-        end
-    end
+    assign magnitude_sum = 10'(in_count) + {pick_magnitude, 1'b0};
 
     always_comb begin : s_ave_step
         logic signed [29:0] count_product, updated;

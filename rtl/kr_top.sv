@@ -148,8 +148,8 @@ module kr_top (
     kr_adapt #(.LATENCY(LATENCY), .DECISION_STAGES(DECISION_STAGES), .ADAPT_POSITION(ADAPT_POSITION)) adapt (
         .clk(clk_125), .rst_n(rst_125_n),
         .enter_valid(phase_valid), .enter_freeze(phase_freeze),
-        .in_valid(dfe_valid), .in_freeze(dfe_freeze), .in_codes(dfe_codes), .in_phi(dfe_phi),
-        .in_first(dfe_first), .in_alpha(dfe_alpha), .in_slots(dfe_slots), .in_count(decision_count),
+        .table_codes, .table_phi, .table_first, .table_offset, .table_alpha(next_alpha),
+        .in_valid(dfe_valid), .in_freeze(dfe_freeze), .in_slots(dfe_slots), .in_count(decision_count),
         .mu_shift, .save_shift, .override_load, .override_alpha, .override_s_ave,
         .alpha, .s_ave,
         .out_valid(report_valid), .out_s_ave(report_s_ave),
