@@ -234,30 +234,32 @@ module kr_adapt #(
     logic [9:0]         pending_sum;
     logic               pending_long, pending_short;   // count of 129 or 127
     logic               sum_valid;
-    logic signed [29:0] difference;
+    logic signed [25:0] difference;
     logic               difference_valid;
-    logic signed [29:0] difference_next;
+    logic signed [25:0] difference_next;
     logic [16:0]        s_ave_next;
 
     assign magnitude_sum = 10'(in_count) + {pick_magnitude, 1'b0};
 
+    // The difference fits 26 bits, because the magnitude sum is at most 903 and count times S_AVE under 2^25.
     always_comb begin : s_ave_step
-        logic signed [29:0] count_product, updated;
+        logic signed [25:0] count_product;
+        logic signed [18:0] updated;
 
         // count is 127, 128 or 129
-        count_product = $signed(30'(s_ave) <<< 7);
+        count_product = $signed(26'(s_ave) <<< 7);
         if (pending_long)
-            count_product = count_product + $signed(30'(s_ave));
+            count_product = count_product + $signed(26'(s_ave));
         else if (pending_short)
-            count_product = count_product - $signed(30'(s_ave));
-        difference_next = ($signed(30'(pending_sum)) <<< 14) - count_product + (30'sd1 <<< (save_shift - 4'd1));
+            count_product = count_product - $signed(26'(s_ave));
+        difference_next = ($signed(26'(pending_sum)) <<< 14) - count_product + (26'sd1 <<< (save_shift - 4'd1));
 
-        updated = $signed(30'(s_ave)) + (difference >>> save_shift);
+        updated = $signed(19'(s_ave)) + 19'(difference >>> save_shift);
         if (!difference_valid)
             s_ave_next = s_ave;
-        else if (updated[29])
+        else if (updated[18])
             s_ave_next = '0;
-        else if (updated[28:17] != '0)
+        else if (updated[17])
             s_ave_next = 17'd131071;
         else
             s_ave_next = 17'(updated);
@@ -307,7 +309,7 @@ module kr_adapt #(
     logic [20:0]         alpha_partial [0:1]; // each three bits of the count times the offset alpha
     logic signed [25:0]  product_bias;
     logic signed [25:0]  value;
-    logic signed [17:0]  value_alpha, step_alpha;
+    logic signed [17:0]  product_alpha, value_alpha, step_alpha;   // alpha of the bin, as copied
     logic signed [19:0]  step;
     logic signed [19:0]  step_next;
     logic [16:0]         partial_next [0:1];
@@ -402,6 +404,7 @@ module kr_adapt #(
             turn_ratios <= '0;
             word_turn_codes <= '0;
             turn_alpha <= '0;
+            product_alpha <= '0;
             value_alpha <= '0;
             step_alpha <= '0;
             step_bin <= '0;
@@ -521,7 +524,8 @@ module kr_adapt #(
                     product_bias <= bias_next;
                     product_bin <= turn_bin;
                     value <= value_next;
-                    value_alpha <= alpha[18 * product_bin +: 18];
+                    product_alpha <= turn_alpha;
+                    value_alpha <= product_alpha;
                     value_bin <= product_bin;
                     step <= step_next;
                     step_alpha <= value_alpha;
@@ -564,27 +568,24 @@ module kr_adapt #(
         end
 
     // WORD REPORT
-    always_ff @(posedge clk or negedge rst_n) begin
+    // The report is read only with out_valid, so it loads on every clock.
+    always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             out_valid <= 1'b0;
-            out_s_ave <= '0;
-            early_updates <= '0;
-            late_updates <= '0;
-            bin_updates <= '0;
-            eye_count <= '0;
             eye_quarter <= '0;
         end else begin
             out_valid <= in_valid;
-            if (in_valid) begin
+            if (in_valid)
                 eye_quarter <= eye_quarter + 2'd1;
-                out_s_ave <= in_freeze ? s_ave : s_ave_next;
-                early_updates <= 6'(early_total);
-                late_updates <= 6'(late_total);
-                eye_count <= 6'(near_total);
-                for (int b = 0; b < 8; b++)
-                    bin_updates[6 * b +: 6] <= 6'(word_count[b]);
-            end
         end
+
+    always_ff @(posedge clk) begin
+        out_s_ave <= in_freeze ? s_ave : s_ave_next;
+        early_updates <= 6'(early_total);
+        late_updates <= 6'(late_total);
+        eye_count <= 6'(near_total);
+        for (int b = 0; b < 8; b++)
+            bin_updates[6 * b +: 6] <= 6'(word_count[b]);
     end
 
 endmodule

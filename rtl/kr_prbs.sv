@@ -46,7 +46,7 @@ module kr_prbs (
 
     always_comb begin : check
         logic [135:0] stream;                    // history in bits 6..0, the word from bit 7 on
-        logic [128:0] error_bits, change_bits;
+        logic [128:0] error_bits, ones, zeros;
         logic active;
         stream = '0;
         for (int i = 0; i < 7; i++)
@@ -58,10 +58,12 @@ module kr_prbs (
         for (int k = 0; k < 129; k++) begin
             active = k < 127 || (k == 127 && count >= 8'd128) || (k == 128 && count >= 8'd129);
             error_bits[k] = active && (stream[7 + k] ^ stream[1 + k] ^ stream[k]);
-            change_bits[k] = active && k > 0 && stream[7 + k] != stream[6 + k];
+            // the word has a transition unless its bits are all ones or all zeros
+            ones[k] = !active || decision[k];
+            zeros[k] = !active || !decision[k];
         end
         word_errors = count_ones(error_bits);
-        transition = |change_bits;
+        transition = !(&ones) && !(&zeros);
 
         // a word carries 127, 128 or 129 bits
         for (int i = 0; i < 7; i++)
@@ -92,6 +94,10 @@ module kr_prbs (
     end
 
     // LOCK AND COUNTERS
+    logic [32:0] error_total;
+
+    assign error_total = 33'(errors) + 33'(count_errors);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             lock <= 1'b0;
@@ -111,7 +117,7 @@ module kr_prbs (
                 errors <= '0;
                 bits <= '0;
             end else if (count_valid && lock && count_transition) begin
-                errors <= (errors + 32'(count_errors) < errors) ? '1 : errors + 32'(count_errors);
+                errors <= error_total[32] ? '1 : error_total[31:0];
                 bits <= bits + 48'(count_bits);
             end
         end

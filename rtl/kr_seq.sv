@@ -73,8 +73,14 @@ module kr_seq (
         saturating = total[COUNT_BITS] ? '1 : total[COUNT_BITS-1:0];
     endfunction
 
-    logic window_end;
+    logic                  window_end;
+    logic [COUNT_BITS-1:0] updates_next [0:7];
+
     assign window_end = window_count + 16'd1 >= window;
+
+    always_comb
+        for (int b = 0; b < 8; b++)
+            updates_next[b] = saturating(updates[b], bin_updates[6 * b +: 6]);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -108,7 +114,7 @@ module kr_seq (
             timer <= timer == 16'hFFFF ? timer : timer + 16'd1;
             check_bin <= check_bin + 3'd1;
             checked_bin <= check_bin;
-            checked_total <= saturating(updates[check_bin], bin_updates[6 * check_bin +: 6]);
+            checked_total <= updates_next[check_bin];
             checked_step <= 13'($signed(alpha[18 * check_bin + 6 +: 12])) - 13'($signed(snapshot[check_bin]));
             checked_valid <= 1'b1;
             trained_bins <= trained_next;
@@ -117,9 +123,10 @@ module kr_seq (
 
             // per-window sums restart on every state change and window end
             window_count <= window_count + 16'd1;
-            eye_total <= (eye_total + 16'(eye_count) < eye_total) ? '1 : eye_total + 16'(eye_count);
+            // no saturation is needed, since a word counts at most one eye bit and a window ends by 65,535 words
+            eye_total <= eye_total + 16'(eye_count);
             for (int b = 0; b < 8; b++)
-                updates[b] <= saturating(updates[b], bin_updates[6 * b +: 6]);
+                updates[b] <= updates_next[b];
 
             case (state)
                 RESET: begin

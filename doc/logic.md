@@ -31,6 +31,8 @@ A word passes six registers on clk_125 after the word register.
 | 5 | kr_dfe | speculative decisions, resolution, packed decision bus and count |
 | 6 | kr_adapt | error sums by bin, magnitude sum, eye measure (the bin turn and the S_AVE update follow in stages of their own) |
 
+kr_adapt reads no sample of the decided word. While a word sits in kr_dfe's table stage, kr_adapt takes from it what the adaptation needs (the two samples of each adapting bit, the quarter's bin and far ratio, the magnitude sum over the word, and the eye measure's u and A) and registers these 97 bits beside the decision stage. They load on every clock, so they hold the word's values whenever the decided word is valid.
+
 Each quarter is decided in 33 slots (bits n = 32q - 2 to 32q + 30). A slot that the slip plan leaves out carries the identity map through the prefix, so the resolution needs no shifting, and the packed bus is formed afterwards by a shift of 0 to 8 slots. The word carries 127 to 129 bits, and `decision_count` says how many.
 
 A word moves on only when it is valid (enable set when it reached the word register). Every stage, the adaptation included, gives the same results whether or not words arrive back to back.
