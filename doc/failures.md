@@ -156,3 +156,4 @@ These failures were met on work that was built and run this round but is not in 
 - **Adaptation copy behind two decision stages.** kr_adapt copied a bin's sums with the word that arrived at the same clock, which holds exactly the words up to k - 2 only while the words come back to back. After a pause of two or more clocks, word k - 1 had already arrived when word k read alpha, so its terms went into the copy one turn early, while the model keeps them for the bin's next turn. A logic bench case with enable switched off for two to five clocks after five of 240 words counted 198 failed checks from word 57 on. kr_adapt now counts the words between the table stage and itself and holds the latest word's terms of the bin in turn apart until the next word reads alpha, and the same case passes. A freeze or an override also drops the terms of words still in the decision stages, as the model clears the words it has not yet taken.
 - **PRBS lock in the count's clock.** The balanced error tree still fed the lock register and the error counter in the same clock, which missed 8 ns at slow by 2.26 ns with kr_prbs alone as top. The word's error count, transition flag and bit count now go into registers of their own, and the lock and counters take them one clock later. The checker is not in the model, so the model is unchanged. The logic bench passed with it, and kr_prbs has not been through the flow again.
 - **Lane trained too briefly for one adapting bit a quarter.** With the joined reduced logic the lane at typical read an inner eye of 90.08 mV (commit e7782e3) against 112.74 mV before. The lane adapted on 400 link-model words, which suited the earlier stride of 4. On the logic bench's 14 dB channel at +200 ppm the link model's bins 6 and 7 stood at 14.1 and 7.9 mV after 400 words against 21.1 and 21.9 mV after 2,400, and settle after about 1,500 words. The lane now trains on 2,400 words, which costs about 2 CPU s.
+- **Adaptation still over its share after the table-stage picks.** Taking the adapting bits' samples, the magnitude sum and the eye measure from kr_dfe's table stage lets kr_dfe drop the word's codes from its output, but it moves no logic out of kr_adapt, which counts 10,641 cells against the 6,000 set for it (commit 6e26794). The word terms, bin sums and turn products take about 5,300 cells and S_AVE with its magnitude sum about 3,200. Not fixed.

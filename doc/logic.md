@@ -270,12 +270,42 @@ kr_adapt and kr_seq were synthesised alone with `yosys -p "read_slang --top MOD 
 
 kr_adapt is still far over the 3,000 cells that the plan gave it, and about 6,000 cells over the share that the 30,000-cell budget leaves once kr_phase and kr_dfe are counted. The first reduced form took 19,896 cells (commit 5510531). The magnitude sum adds 128 two-bit values, and the bin sums route each quarter's terms into the bin that its phase selects. Neither shrinks much without changing what S_AVE or the bins measure.
 
+The adaptation was then moved onto kr_dfe's table stage, so that kr_dfe no longer needs to carry the word's codes to its output (see Pipeline), and the small modules were trimmed. The counts below ran the same way, each module alone as top (RTL).
+
+| module | cells | flip-flops | commit |
+|---|---|---|---|
+| kr_adapt, picks from the table stage | 10,725 | | efad855 |
+| kr_adapt, S_AVE difference in 26 bits, alpha carried with the turn | 10,641 | 865 | 6e26794 |
+| kr_seq, shared update counts, eye total without saturation | 1,506 | 279 | 6e26794 |
+| kr_prbs, transition from the all-ones and all-zeros test | 1,436 | 108 | 6e26794 |
+| kr_regs, unchanged | 990 | 310 | 6e26794 |
+
+kr_adapt is still over the 6,000 cells set for it, and kr_seq, kr_prbs and kr_regs together (3,932) over their 3,500. Copies of kr_adapt on commit 6e26794 with one part taken out split its count as follows.
+
+| part of kr_adapt | cells |
+|---|---|
+| word terms, bin sums, the turn's copy and the products that depend on them | 5,310 |
+| of which the count and codes products with their copy | 2,188 |
+| S_AVE, its magnitude sum and its update | 3,231 |
+| of which the magnitude sum (132 two-bit terms picked by shift, in a module of its own) | 2,264 |
+
+The magnitude sum cannot shrink much in this form, because it adds 264 bits and picks each of its 132 terms from three samples. Taking the pick from kr_dfe's own early and late samples of each slot would save about 700 cells in kr_top, but kr_dfe does not show them. The word terms and bin sums keep the separate paths for the word that arrives with the copy and for the held word, and we have not found a cheaper form that keeps the model's order of turns.
+
 For timing, each module was mapped the same way with `dfflibmap` and `abc` against the slow library (1.08 V, 125 C), once as above and once with `abc -constr`, which lets ABC buffer and size against a `sg13g2_buf_1` driver and a 10 fF load. OpenSTA read each netlist with an 8 ns clock and `set_timing_derate -early 0.95` and `-late 1.05` and reported the worst register-to-register path. The netlists are unplaced and have no wire load, so the figures are only a guide.
 
 | module | worst slack, no buffering | worst slack, ABC buffering |
 |---|---|---|
 | kr_adapt | +0.31 ns (eye measure) | +0.69 ns |
 | kr_seq | -1.80 ns (window restart) | +3.47 ns |
+
+The same check on commit 6e26794 gave the following. kr_adapt misses without buffering through one unbuffered net of high fanout (a single gate of 3.15 ns on the path), which the flow's repair step buffers.
+
+| module | worst slack, no buffering | worst slack, ABC buffering |
+|---|---|---|
+| kr_adapt | -1.30 ns | +0.50 ns |
+| kr_seq | -1.91 ns | +3.30 ns |
+| kr_prbs | +0.09 ns | +0.10 ns |
+| kr_regs | +7.26 ns | not run |
 
 kr_seq misses without buffering only through the window restart, a single net from one gate to about 250 flip-flop enables. The first reduced form's kr_seq (commit 5510531) read -2.92 ns without buffering and +0.60 ns with it, so its 10.70 ns path was that net as well. The flow's repair step buffers such a net.
 
