@@ -13,12 +13,8 @@ module kr_dfe (
 
     output logic               out_valid,
     output logic               out_freeze,
-    output logic [776:0]       out_codes,
-    output logic [27:0]        out_phi,
-    output logic [7:0]         out_first,
-    output logic [143:0]       out_alpha,       // coefficients the word was decided with
     output logic [131:0]       out_slots,       // resolved decision of slot 33q+j, 1 for +1
-    output logic               out_carry,       // decision ahead of slot 0
+    output logic [7:0]         out_count,       // decisions the word carries, beside out_slots
     output logic [8:0]         out_crossings,
     output logic               next_valid,      // a word waits between the two stages
     output logic [143:0]       next_alpha,      // coefficients that word read
@@ -26,6 +22,7 @@ module kr_dfe (
     output logic [27:0]        table_phi,
     output logic [7:0]         table_first,
     output logic [7:0]         table_offset,    // m0 = 2n + offset of quarter q in bits 2q+1..2q
+    output logic               decision_valid,  // one clock after out_valid
     output logic [128:0]       decision,        // packed, bit k is the word's k-th decision
     output logic [7:0]         decision_count
 );
@@ -51,16 +48,18 @@ module kr_dfe (
 
     // STAGE 1 TABLES
     logic [1:0]         offset [0:3];
-    logic [31:0]        plus_row [0:3];
+    logic [31:0]        bounds [0:3];
 
     for (genvar q = 0; q < 4; q++) begin : builders
         kr_dfe_table table_builder (
             .phi(in_phi[7 * q +: 7]), .bin_level, .bin_slope, .bin_triple,
-            .offset(offset[q]), .plus_row(plus_row[q]));
+            .offset(offset[q]), .bounds(bounds[q]));
     end
 
     // Everything below that only travels with the word loads on every clock; readers look at it only while
     // the stage's valid is set.
+    localparam int GROUPS = 4;                  // offset copies a quarter
+
     logic               valid_1, freeze_1;
     logic [776:0]       codes_1;
     logic [27:0]        phi_1;
@@ -68,7 +67,8 @@ module kr_dfe (
     logic [8:0]         crossings_1;
     logic [143:0]       alpha_1;
     logic [1:0]         offset_1 [0:3];
-    logic [31:0]        plus_1 [0:3];
+    logic [31:0]        bounds_1 [0:3];
+    logic [1:0]         offset_copy [0:3][0:GROUPS-1];
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
@@ -85,9 +85,17 @@ module kr_dfe (
         alpha_1 <= alpha;
         for (int q = 0; q < 4; q++) begin
             offset_1[q] <= offset[q];
-            plus_1[q] <= plus_row[q];
+            bounds_1[q] <= bounds[q];
         end
     end
+
+    // Each group of units reads its own copy of the offset, so that no register drives every unit of a
+    // quarter. The attribute stops synthesis from merging the copies back into one.
+    (* keep *)
+    always_ff @(posedge clk)
+        for (int q = 0; q < 4; q++)
+            for (int g = 0; g < GROUPS; g++)
+                offset_copy[q][g] <= offset[q];
 
     assign next_valid = valid_1;
     assign next_alpha = alpha_1;
@@ -99,31 +107,37 @@ module kr_dfe (
     // STAGE 2 SPECULATIVE DECISIONS
     // Bit 1 of a map is the decision after a +1 (d+), bit 0 after a -1 (d-). d-(c0, c1) is taken as the
     // inverse of d+(7 - c0, 7 - c1), so a u exactly at -A decides -1.
+    // Unit j of a quarter holds samples 2j - 1 to 2j + 1 of it. Its middle sample selects the bound, and the
+    // sample beside it is compared with it. The middle sample is the late one for offsets 0 and 2 (column
+    // bounds) and the early one for offset 1 (row bounds). Offset 2 takes unit j + 1 for slot j, so the
+    // samples are never shifted by the offset.
     logic [1:0] slot_map [0:SLOTS-1];
 
     always_comb begin : decisions
-        logic [2:0] early, late;
-        logic [3:0] plus_bound, mirror_bound;
-        logic [203:0] span, window;
+        logic [203:0] span;
+        logic [2:0]   middle, side;
+        logic [3:0]   plus_bound, mirror_bound;
+        logic [1:0]   unit_map [0:33];
+        logic [1:0]   step;
         for (int q = 0; q < 4; q++) begin
             // samples 64q - 1 to 64q + 66, where sample -1 is never used and reads as sample 0
             for (int m = 0; m < 68; m++)
                 span[3 * m +: 3] = codes_1[3 * (64 * q + m - 1 < 0 ? 0 : 64 * q + m - 1) +: 3];
-            case (offset_1[q])
-                2'd0:    window = span;
-                2'd1:    window = span >> 3;
-                default: window = span >> 6;
-            endcase
+            for (int j = 0; j < 34; j++) begin
+                step = offset_copy[q][j * GROUPS / 34];
+                middle = span[6 * j + 3 +: 3];
+                side = step[0] && j < 33 ? span[6 * j + 6 +: 3] : span[6 * j +: 3];
+                plus_bound = bounds_1[q][4 * middle +: 4];
+                mirror_bound = bounds_1[q][4 * (3'd7 - middle) +: 4];
+                unit_map[j] = {{1'b0, side} >= plus_bound, {1'b0, 3'd7 - side} < mirror_bound};
+            end
             for (int j = 0; j < 33; j++) begin
-                early = window[6 * j +: 3];
-                late = window[6 * j + 3 +: 3];
-                plus_bound = plus_1[q][4 * early +: 4];
-                mirror_bound = plus_1[q][4 * (3'd7 - early) +: 4];
+                step = offset_copy[q][j * GROUPS / 34];
                 // an unused slot passes its predecessor through unchanged
                 if (j < first_1[2 * q +: 2])
                     slot_map[33 * q + j] = 2'b10;
                 else
-                    slot_map[33 * q + j] = {{1'b0, late} >= plus_bound, {1'b0, 3'd7 - late} < mirror_bound};
+                    slot_map[33 * q + j] = step[1] ? unit_map[j + 1] : unit_map[j];
             end
         end
     end
@@ -152,19 +166,39 @@ module kr_dfe (
             resolved[n] = carry ? scan[8][n][1] : scan[8][n][0];
     end
 
+    // STAGE 2 REGISTERS
+    logic [7:0] first_2;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            carry <= 1'b1;
+            out_valid <= 1'b0;
+        end else begin
+            out_valid <= valid_1;
+            if (valid_1)
+                carry <= resolved[SLOTS - 1];
+        end
+
+    always_ff @(posedge clk) begin
+        out_freeze <= freeze_1;
+        out_slots <= resolved;
+        out_count <= 8'(SLOTS) - 8'(first_1[1:0]) - 8'(first_1[3:2]) - 8'(first_1[5:4]) - 8'(first_1[7:6]);
+        out_crossings <= crossings_1;
+        first_2 <= first_1;
+    end
+
     // PACKING
     // Slot 33q + j holds bit 33q + j - shift[q], where shift[q] sums the first slots of quarters 0 to q.
     logic [128:0] packed_bits;
-    logic [7:0]   count;
 
     always_comb begin : packing
         logic [3:0] shift [0:3];
         logic [7:0] start [1:3];
         logic [3:0] offset_k;
         int quarter;
-        shift[0] = {2'd0, first_1[1:0]};
+        shift[0] = {2'd0, first_2[1:0]};
         for (int q = 1; q < 4; q++)
-            shift[q] = shift[q - 1] + {2'd0, first_1[2 * q +: 2]};
+            shift[q] = shift[q - 1] + {2'd0, first_2[2 * q +: 2]};
         for (int q = 1; q < 4; q++)
             start[q] = 8'(33 * q) - {4'd0, shift[q - 1]};
         for (int k = 0; k < 129; k++) begin
@@ -176,42 +210,28 @@ module kr_dfe (
             packed_bits[k] = 1'b0;
             for (int d = 0; d <= 8; d++)
                 if (offset_k == 4'(d) && k + d < SLOTS)
-                    packed_bits[k] = resolved[k + d];
+                    packed_bits[k] = out_slots[k + d];
         end
-        count = 8'(SLOTS) - {4'd0, shift[3]};
     end
 
-    // STAGE 2 REGISTERS
+    // STAGE 3 REGISTERS
     // The decision bus and its count leave the logic, so they keep their reset and load only with a word.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            carry <= 1'b1;
-            out_valid <= 1'b0;
+            decision_valid <= 1'b0;
             decision <= '0;
             decision_count <= '0;
         end else begin
-            out_valid <= valid_1;
-            if (valid_1) begin
-                carry <= resolved[SLOTS - 1];
+            decision_valid <= out_valid;
+            if (out_valid) begin
                 decision <= packed_bits;
-                decision_count <= count;
+                decision_count <= out_count;
             end
         end
 
-    always_ff @(posedge clk) begin
-        out_freeze <= freeze_1;
-        out_codes <= codes_1;
-        out_phi <= phi_1;
-        out_first <= first_1;
-        out_alpha <= alpha_1;
-        out_slots <= resolved;
-        out_carry <= carry;
-        out_crossings <= crossings_1;
-    end
-
 endmodule
 
-// Decision table of one quarter: for each early code, the lowest late code that decides +1 after a +1.
+// Decision table of one quarter: for each middle sample code, the two bounds that the sample beside it must reach.
 module kr_dfe_table (
     input  logic [6:0]          phi,
     input  logic [103:0]        bin_level,
@@ -219,7 +239,7 @@ module kr_dfe_table (
     input  logic [83:0]         bin_triple,
 
     output logic [1:0]          offset,         // m0 = 2n + offset
-    output logic [31:0]         plus_row        // bound of early code c in bits 4c+3..4c, 0..8
+    output logic [31:0]         bounds          // d+ bound of code c in bits 4c+3..4c, 0..8
 );
 
     logic [5:0]          lead;               // 64 - f, f the weight of the later sample
@@ -253,21 +273,35 @@ module kr_dfe_table (
         above = 11'((level - 26'(low_part) - (26'(high_part) <<< 2)) >>> 14);
     end
 
-    // ROW BOUNDS
+    // ROW AND COLUMN BOUNDS
     // u = 128 c0 - 448 + 2 f d with d = c1 - c0, so u < above exactly when (2 f d - above - 64) >>> 7 is
-    // below 3 - c0. Each diagonal d needs one subtraction, and a row's bound is the length of its run of ones.
+    // below 3 - c0. Each diagonal d needs one subtraction. u rises with both codes, so the cells below the
+    // level form a run from code 0 in every row and every column, and a bound is the length of its run.
+    function automatic logic [3:0] run_length(input logic [7:0] below);
+        run_length = {below[7], below[3] & !below[7], below[1] & !below[3] | below[5] & !below[7],
+                      below[0] & !below[1] | below[2] & !below[3] | below[4] & !below[5] | below[6] & !below[7]};
+    endfunction
+
     always_comb begin : plus_table
         logic signed [11:0] shifted [-7:7];
-        logic [7:0] below;
+        logic [7:0] row_below [0:7];
+        logic [7:0] column_below [0:7];
+        logic [3:0] row_bound [0:7];
+        logic [3:0] column_bound [0:7];
         for (int d = -7; d <= 7; d++)
             shifted[d] = 12'((12'sd2 * 12'(d) * $signed({5'd0, fraction}) - 12'(above) - 12'sd64) >>> 7);
-        for (int early = 0; early < 8; early++) begin
-            for (int late = 0; late < 8; late++)
-                below[late] = shifted[late - early] < 12'(3 - early);
-            plus_row[4 * early +: 4] = {below[7], below[3] & !below[7], below[1] & !below[3] | below[5] & !below[7],
-                                        below[0] & !below[1] | below[2] & !below[3] | below[4] & !below[5]
-                                        | below[6] & !below[7]};
+        for (int early = 0; early < 8; early++)
+            for (int late = 0; late < 8; late++) begin
+                row_below[early][late] = shifted[late - early] < 12'(3 - early);
+                column_below[late][early] = row_below[early][late];
+            end
+        for (int code = 0; code < 8; code++) begin
+            row_bound[code] = run_length(row_below[code]);
+            column_bound[code] = run_length(column_below[code]);
         end
+
+        for (int code = 0; code < 8; code++)
+            bounds[4 * code +: 4] = offset == 2'd1 ? row_bound[code] : column_bound[code];
     end
 
 endmodule

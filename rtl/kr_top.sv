@@ -111,12 +111,9 @@ module kr_top (
 
     logic [143:0] alpha /* verilator public_flat_rd */;
     logic [16:0]  s_ave /* verilator public_flat_rd */;
-    logic         dfe_valid, dfe_freeze, dfe_carry;
-    logic [776:0] dfe_codes;
-    logic [27:0]  dfe_phi;
-    logic [7:0]   dfe_first;
-    logic [143:0] dfe_alpha;
+    logic         dfe_valid, dfe_freeze;
     logic [131:0] dfe_slots;
+    logic [7:0]   dfe_count;
     logic [8:0]   dfe_crossings;
     logic         next_valid;
     logic [143:0] next_alpha;
@@ -128,12 +125,9 @@ module kr_top (
         .clk(clk_125), .rst_n(rst_125_n),
         .in_valid(phase_valid), .in_freeze(phase_freeze), .in_codes(phase_codes), .in_phi(phase_phi),
         .in_first(phase_first), .in_crossings(crossings), .alpha,
-        .out_valid(dfe_valid), .out_freeze(dfe_freeze), .out_codes(dfe_codes), .out_phi(dfe_phi),
-        .out_first(dfe_first), .out_alpha(dfe_alpha), .out_slots(dfe_slots), .out_carry(dfe_carry),
+        .out_valid(dfe_valid), .out_freeze(dfe_freeze), .out_slots(dfe_slots), .out_count(dfe_count),
         .out_crossings(dfe_crossings), .next_valid, .next_alpha,
-        .table_codes, .table_phi, .table_first, .table_offset, .decision, .decision_count);
-
-    assign decision_valid = dfe_valid;
+        .table_codes, .table_phi, .table_first, .table_offset, .decision_valid, .decision, .decision_count);
 
     // ADAPTATION
     logic         report_valid /* verilator public_flat_rd */;
@@ -149,7 +143,7 @@ module kr_top (
         .clk(clk_125), .rst_n(rst_125_n),
         .enter_valid(phase_valid), .enter_freeze(phase_freeze),
         .table_codes, .table_phi, .table_first, .table_offset, .table_alpha(next_alpha),
-        .in_valid(dfe_valid), .in_freeze(dfe_freeze), .in_slots(dfe_slots), .in_count(decision_count),
+        .in_valid(dfe_valid), .in_freeze(dfe_freeze), .in_slots(dfe_slots), .in_count(dfe_count),
         .mu_shift, .save_shift, .override_load, .override_alpha, .override_s_ave,
         .alpha, .s_ave,
         .out_valid(report_valid), .out_s_ave(report_s_ave),
@@ -177,7 +171,7 @@ module kr_top (
     // PRBS CHECK
     kr_prbs prbs (
         .clk(clk_125), .rst_n(rst_125_n),
-        .in_valid(dfe_valid), .decision, .count(decision_count), .polarity(prbs_polarity),
+        .in_valid(decision_valid), .decision, .count(decision_count), .polarity(prbs_polarity),
         .clear(counter_clear), .lock(prbs_lock), .errors(prbs_errors), .bits(prbs_bits));
 
     // REGISTER BLOCK
