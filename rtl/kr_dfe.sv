@@ -90,12 +90,19 @@ module kr_dfe (
     end
 
     // Each group of units reads its own copy of the offset, so that no register drives every unit of a
-    // quarter. The attribute stops synthesis from merging the copies back into one.
-    (* keep *)
-    always_ff @(posedge clk)
-        for (int q = 0; q < 4; q++)
-            for (int g = 0; g < GROUPS; g++)
-                offset_copy[q][g] <= offset[q];
+    // quarter. The attribute stops synthesis from merging the copies back into one, and it only holds on a
+    // process that writes a variable of its own.
+    for (genvar q = 0; q < 4; q++) begin : offset_copies
+        for (genvar g = 0; g < GROUPS; g++) begin : group
+            logic [1:0] copy;
+
+            (* keep *)
+            always_ff @(posedge clk)
+                copy <= offset[q];
+
+            assign offset_copy[q][g] = copy;
+        end
+    end
 
     assign next_valid = valid_1;
     assign next_alpha = alpha_1;
