@@ -28,8 +28,9 @@ A word passes six registers on clk_125 after the word register.
 | 2 | kr_phase | division by the reciprocal table, word mean, slope |
 | 3 | kr_phase | PHI of the four quarters, first slot of each quarter |
 | 4 | kr_dfe | bin, fraction, DFE level and decision table of each quarter |
-| 5 | kr_dfe | speculative decisions, resolution, packed decision bus and count |
+| 5 | kr_dfe | speculative decisions, resolution, decision count |
 | 6 | kr_adapt | error sums by bin, magnitude sum, eye measure (the bin turn and the S_AVE update follow in stages of their own) |
+| 6 | kr_dfe | packed decision bus, beside kr_adapt's stage 6 |
 
 kr_adapt reads no sample of the decided word. While a word sits in kr_dfe's table stage, kr_adapt takes from it what the adaptation needs (the two samples of each adapting bit, the quarter's bin and far ratio, the magnitude sum over the word, and the eye measure's u and A) and registers these 97 bits beside the decision stage. They load on every clock, so they hold the word's values whenever the decided word is valid.
 
@@ -58,15 +59,23 @@ We first took the crossings from half the pairs (m = 0 and 1 mod 4) as well, whi
 
 ## Decision
 
-Stage 4 builds one table for each quarter. With f the quarter's fraction and A = (64 - f) alpha[i] + f alpha[i+4] its DFE level, the table holds for each early code c0 the lowest late code c1 at which u = (64 - f) x0 + f x1 reaches A, or 8 if none does. Since u rises with the late code, d+ is +1 exactly when c1 is at least that bound. The comparison is made with u in units of 1/64 x and A rounded up to that unit, which is exact, ties included.
+Stage 4 builds one table for each quarter. With f the quarter's fraction and A = (64 - f) alpha[i] + f alpha[i+4] its DFE level, the table holds for each early code c0 the lowest late code c1 at which u = (64 - f) x0 + f x1 reaches A, or 8 if none does (the row bound). Since u rises with the late code, d+ is +1 exactly when c1 is at least that bound. u rises with the early code as well, so the table can also be read by columns: for each late code, the lowest early code at which u reaches A (the column bound). The comparison is made with u in units of 1/64 x and A rounded up to that unit, which is exact, ties included.
 
 d- is read from the same table mirrored: d-(c0, c1) is the inverse of d+(7 - c0, 7 - c1). This equals the product form except for a u exactly at -A, which decides -1 (the product form gave +1).
 
-The builders share what depends only on alpha. A quarter in bin i has a lead 64 - f = 16i + r with r from 0 to 15, so A = 64 alpha[i+4] - (16i + r)(alpha[i+4] - alpha[i]). The level at r = 0 (with the rounding constant) and three times the slope are formed once for each bin, and a quarter subtracts two multiples of the slope selected by the two-bit digits of r. The bounds are counted along the 15 diagonals d = c1 - c0 of the table, on which u = 128 c0 - 448 + 2 f d steps by 128. One subtraction a diagonal gives (2 f d - A - 64) >>> 7, with A in units of 1/64 x, and u < A exactly when that value is below 3 - c0. Each row is then a run of ones over the late codes, and its bound is the length of the run.
+The builders share what depends only on alpha. A quarter in bin i has a lead 64 - f = 16i + r with r from 0 to 15, so A = 64 alpha[i+4] - (16i + r)(alpha[i+4] - alpha[i]). The level at r = 0 (with the rounding constant) and three times the slope are formed once for each bin, and a quarter subtracts two multiples of the slope selected by the two-bit digits of r. The bounds are counted along the 15 diagonals d = c1 - c0 of the table, on which u = 128 c0 - 448 + 2 f d steps by 128. One subtraction a diagonal gives (2 f d - A - 64) >>> 7, with A in units of 1/64 x, and u < A exactly when that value is below 3 - c0. Each row and each column of cells below the level is then a run from code 0, and its bound is the length of the run. A quarter keeps eight bounds, the row bounds when its offset is 1 and the column bounds otherwise.
 
-Stage 5 selects a row by each slot's early code and compares its late code, for d+. d- reads row 7 - c0 and compares with 7 - c1, which is the mirrored table without a second set of rows. The slot maps are resolved by a Sklansky prefix over the 132 slots with the previous word's last decision as carry-in, and packed as before.
+Stage 5 decides each quarter in 34 units. Unit j holds samples 2j - 1 to 2j + 1 of the quarter, and its middle sample is fixed whatever the offset:
 
-Registers that only carry a word (codes, PHI, first slots, offsets, rows, crossings, alpha and the out ports to kr_adapt) load on every clock without reset, and their readers look at them only while the stage's valid is set. The valid bits, the carry-in, and the decision bus and count, which leave the logic, keep their reset and load only with a word, so that `decision` is never unknown after reset whatever the stages ahead of it hold.
+- With offset 1 the middle sample is the early one. It selects a row bound, and the sample after it is compared with that bound.
+- With offset 0 the middle sample is the late one. It selects a column bound, and the sample before it is compared with that bound.
+- Offset 2 is read as offset 0, and slot j takes unit j + 1. Unit 33 serves only this case.
+
+d- reads the bound at code 7 - m for a middle code m and compares it with 7 less the other code, which is the mirrored table without a second set of bounds. No slot shifts its samples by the offset, and each unit picks only the other sample (three bits) and, for offset 2, its map (two bits). Each group of eight or nine units reads its own copy of the quarter's offset register, and the copies carry a keep attribute so that synthesis does not merge them. The slot maps are resolved by a Sklansky prefix over the 132 slots with the previous word's last decision as carry-in.
+
+The packing has a stage of its own. Stage 5 registers the resolved slots (`out_slots`) with the count of decisions (`out_count`) for kr_adapt, and the next clock loads the packed bus and its count into `decision` and `decision_count` with `decision_valid`. kr_adapt thus sees the word at the same clock as before, and L is unchanged. The bus and the PRBS checker see it one clock later.
+
+Registers that only carry a word (codes, PHI, first slots, offsets, bounds, crossings, alpha, the resolved slots and their count) load on every clock without reset, and their readers look at them only while the stage's valid is set. The valid bits, the carry-in, and the decision bus and count, which leave the logic, keep their reset and load only with a word, so that `decision` is never unknown after reset whatever the stages ahead of it hold.
 
 The table stage passes on the coefficients that each word read. The bench's alpha after word k is the set that word k + 1 read as it entered stage 4, or the live set if no word followed, which is what the model reports after word k. kr_adapt's own alpha may already hold a later update by then.
 
@@ -146,7 +155,7 @@ Each decided bit, inverted when the polarity bit is set, is checked against b[n]
 | prdata | out | 32 | |
 | pready | out | 1 | always 1 |
 | pslverr | out | 1 | access to an unmapped address |
-| decision_valid | out | 1 | a decided word on `decision` |
+| decision_valid | out | 1 | a decided word on `decision`, one clock after kr_adapt takes it |
 | decision | out | 129 | bit k is the word's k-th decision, 1 for +1 |
 | decision_count | out | 8 | 127, 128 or 129 |
 | state | out | 3 | sequencer state |
@@ -242,6 +251,8 @@ We count cells as the budget does: each module alone through Yosys (`read_slang`
 | kr_dfe | four builders, 132 slots, prefix, packing | 17,853 | 2,340 | 3a3be50 |
 | kr_dfe | bin terms shared by the builders, bounds by diagonals, mirrored row select, word registers without enable | 16,745 | 2,340 | c09e543 |
 | kr_dfe | the same with out_codes removed | 16,073 | 1,563 | c09e543, copy not committed |
+| kr_dfe | middle-sample units with row or column bounds, packing in a stage of its own, no word ports to kr_adapt | 15,071 | 1,396 | 8053b54 |
+| kr_dfe | the same with the offset copies kept | 15,088 | 1,420 | 01c3d6e |
 
 Written as one masked sum, the crossing terms become a single carry-save tree in Yosys, while terms added under an `if` each keep an adder of their own. That alone took kr_phase from 18,230 to 14,462 cells before the last widths were trimmed.
 
@@ -270,6 +281,32 @@ The last form of kr_dfe is bit-exact with the one before it. Both were fed the s
 The slots hold about 56 cells each, against about 38 for the mux4 trees that they need, and they set the size. The 8,000-cell target is not met. Packing by squeezing each quarter's unused slots out in four steps came to 321 cells more than the one-step selection kept here (17,066 cells on an uncommitted draft). Note that the Yosys count keeps a flip-flop with enable as one cell, so the registers without enable shrink the placed logic (about 2,200 multiplexers fewer) but not this count.
 
 For timing, kr_dfe was mapped with `dfflibmap` and `abc -constr` (a `sg13g2_buf_1` driver and a 10 fF load) against the slow library, and OpenSTA read the netlist with an 8 ns clock and the 5% derate, as for kr_adapt below. The worst register-to-register path runs from a quarter's offset register through the sample window, a row select, the prefix and the packing into `decision`, and arrives at 9.50 ns, a slack of -1.69 ns (unplaced, commit c09e543). The draft with four-step packing read -1.22 ns. The decision stage does not meet 8 ns at slow in this form.
+
+### Decision slots
+
+The slot form was chosen on one quarter's 33 slots alone, each form a test module outside the repository with the quarter's bounds as inputs, counted with the command above (typical library, RTL). Every form gives the same decisions.
+
+| form of one quarter's slots | cells | cells a slot |
+|---|---|---|
+| window picked by offset, two row selects, two comparisons (the form of c09e543) | 1,873 | 57 |
+| row and mirrored row (8 - B+[7 - c0]) formed once a quarter, one 8:1 select of both | 1,775 | 54 |
+| the same, select written as two 4:1 levels and the bound as a flag and three bits | 2,515 | 76 |
+| the same, comparisons written as subtractions and the window as two 2:1 steps | 2,479 | 75 |
+| 64-bit truth tables for d+ and d-, each read by a 64:1 selection | 6,141 | 186 |
+| middle sample fixed, row or column bounds, offset 2 as a shift of one unit (34 units, built) | 1,504 | 46 |
+
+The window pick alone took 396 cells a quarter (12 a slot), and one slot's select and two comparisons without it took 40 cells. ABC maps the 8:1 selects of the bounds onto mux4 cells, but the two comparisons of a 3-bit code with a 4-bit bound take about ten cells each, and it did not map the truth tables onto mux4 trees at all. The form built fixes the middle sample, so a slot picks three bits by the offset instead of six, and needs the column bounds besides the row bounds. The column bounds and their selection by offset cost the table builder 112 cells (kr_dfe_table alone, 1,191 cells on b33971a and 1,303 on 8053b54). About 46 cells a slot remain, against the 30 that the plan gives, so the slots still take about 6,000 cells and the 8,000-cell target for kr_dfe is not met (15,088 cells on 01c3d6e).
+
+The new form was compared with the one of b33971a in a testbench outside the repository (Icarus, random codes, PHI weighted to 0 and 64, first slots 0 to 2, coefficients over the whole range and in small ranges, random gaps). Slots, counts and offsets agreed on 2,232 words (commit 8053b54), and on 879 words on 01c3d6e, as did the packed bus one clock later. The logic bench passed on 01c3d6e (`signoff sim signoff/kresta.toml logic`, failures = 0, unknown_outputs = 0, 129 CPU s), and with the fault `dfe_hypotheses_swapped` applied to a copy of 01c3d6e it counted 15,833 failed checks.
+
+Timing was taken as above (slow library, 8 ns, 5% derate, unplaced, RTL of commit 01c3d6e):
+
+| mapping | worst slack | path |
+|---|---|---|
+| `abc -constr` with buffering | +1.24 ns | a middle sample's code bit through a bound select, a comparison and the prefix into `out_slots` |
+| `abc` without buffering | -0.37 ns | the same start through the prefix into the carry-in, where a Sklansky node drives up to 64 slots |
+
+The packing now has its own clock and is not the worst path. Without buffering the prefix's wide fanout misses by 0.37 ns, which the flow's repair step is expected to buffer, as ABC does. The flow has not been run on this form.
 
 ### Adaptation and sequencer
 
