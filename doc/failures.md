@@ -158,5 +158,5 @@ These failures were met on work that was built and run this round but is not in 
 - **Lane trained too briefly for one adapting bit a quarter.** With the joined reduced logic the lane at typical read an inner eye of 90.08 mV (commit e7782e3) against 112.74 mV before. The lane adapted on 400 link-model words, which suited the earlier stride of 4. On the logic bench's 14 dB channel at +200 ppm the link model's bins 6 and 7 stood at 14.1 and 7.9 mV after 400 words against 21.1 and 21.9 mV after 2,400, and settle after about 1,500 words. The lane now trains on 2,400 words, which costs about 2 CPU s.
 - **kr_dfe over its share and late at slow.** The decision logic counts 16,745 cells against 8,000, and its decision stage arrives at 9.50 ns against 8 ns at slow with the 5% derate (unplaced). Sharing the bin terms and counting the bounds along diagonals took the table builders from about 2,200 to about 1,360 cells each, but the 132 slots stay at about 56 cells each. Not fixed. The slot lookup and the path from the offset registers through the prefix into the packing set both figures (see the logic note).
 - **Adaptation still over its share after the table-stage picks.** Taking the adapting bits' samples, the magnitude sum and the eye measure from kr_dfe's table stage lets kr_dfe drop the word's codes from its output, but it moves no logic out of kr_adapt, which counts 10,641 cells against the 6,000 set for it (commit 6e26794). The word terms, bin sums and turn products take about 5,300 cells and S_AVE with its magnitude sum about 3,200. Not fixed.
-- **Decision slots still over their share.** Fixing each unit's middle sample (row bounds for offset 1, column bounds otherwise, offset 2 as a shift of one unit) took a slot from about 56 to about 46 cells and kr_dfe from 16,073 to 15,088 cells (commit 01c3d6e), against 8,000. A shared 8:1 select of a row and its mirror saved only 5% of a quarter's slots, and 64-bit truth tables read by 64:1 selections tripled them because ABC did not map them onto mux4 cells. The two comparisons of a code with a 4-bit bound take about 20 of the 46 cells. Not fixed. The packing moved into a stage of its own, and the decision stage now meets 8 ns at slow with buffering (+1.24 ns, unplaced).
+- **Decision slots still over their share.** Fixing each unit's middle sample (row bounds for offset 1, column bounds otherwise, offset 2 as a shift of one unit) took a slot from about 56 to about 45 cells and kr_dfe from 16,073 to 15,088 cells (commit 01c3d6e), against 8,000. A shared 8:1 select of a row and its mirror saved only 5% of a quarter's slots, and 64-bit truth tables read by 64:1 selections tripled them because ABC did not map them onto mux4 cells. The two comparisons of a code with a 4-bit bound take about 20 of the 45 cells. Not fixed. The packing moved into a stage of its own, and the decision stage now meets 8 ns at slow with buffering (+1.24 ns, unplaced).
 - **Offset copies merged by synthesis.** A keep attribute on the array of offset copies, or on one process that wrote every copy, did not stop Yosys from merging the 32 copies into each quarter's own offset register (1,396 flip-flops in all). The attribute holds only on a process that writes a variable of its own, so each copy now has one (1,420 flip-flops, commit 01c3d6e).

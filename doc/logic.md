@@ -284,7 +284,7 @@ For timing, kr_dfe was mapped with `dfflibmap` and `abc -constr` (a `sg13g2_buf_
 
 ### Decision slots
 
-The slot form was chosen on one quarter's 33 slots alone, each form a test module outside the repository with the quarter's bounds as inputs, counted with the command above (typical library, RTL). Every form gives the same decisions.
+The slot form was chosen on one quarter's 33 slots alone, each form a test module outside the repository with the quarter's bounds as inputs, counted with the command above (typical library, RTL). The forms are written to give the same decisions, and only the form built was simulated against the product.
 
 | form of one quarter's slots | cells | cells a slot |
 |---|---|---|
@@ -293,9 +293,11 @@ The slot form was chosen on one quarter's 33 slots alone, each form a test modul
 | the same, select written as two 4:1 levels and the bound as a flag and three bits | 2,515 | 76 |
 | the same, comparisons written as subtractions and the window as two 2:1 steps | 2,479 | 75 |
 | 64-bit truth tables for d+ and d-, each read by a 64:1 selection | 6,141 | 186 |
-| middle sample fixed, row or column bounds, offset 2 as a shift of one unit (34 units, built) | 1,504 | 46 |
+| middle sample fixed, row or column bounds, offset 2 as a shift of one unit, both bounds of a code stored together (34 units) | 1,504 | 46 |
+| the same with eight bounds a quarter, read at codes m and 7 - m (the form built) | 1,496 | 45 |
+| the same with each comparison written as a carry | 1,558 | 47 |
 
-The window pick alone took 396 cells a quarter (12 a slot), and one slot's select and two comparisons without it took 40 cells. ABC maps the 8:1 selects of the bounds onto mux4 cells, but the two comparisons of a 3-bit code with a 4-bit bound take about ten cells each, and it did not map the truth tables onto mux4 trees at all. The form built fixes the middle sample, so a slot picks three bits by the offset instead of six, and needs the column bounds besides the row bounds. The column bounds and their selection by offset cost the table builder 112 cells (kr_dfe_table alone, 1,191 cells on b33971a and 1,303 on 8053b54). About 46 cells a slot remain, against the 30 that the plan gives, so the slots still take about 6,000 cells and the 8,000-cell target for kr_dfe is not met (15,088 cells on 01c3d6e).
+The window pick alone, as two 2:1 steps, took 396 cells a quarter (12 a slot), and one slot's select and two comparisons without it took 40 cells. ABC maps the 8:1 selects of the bounds onto 16 mux4 and 2 mux2 cells, so the two comparisons of a 3-bit code with a 4-bit bound take most of the other 22. It did not map the truth tables onto mux4 trees at all. The form built fixes the middle sample, so a slot picks three bits by the offset instead of six, and needs the column bounds besides the row bounds. The column bounds and their selection by offset cost the table builder 112 cells (kr_dfe_table alone, 1,191 cells on b33971a and 1,303 on 8053b54). About 45 cells a slot remain, against the 30 that the plan gives, so the slots still take about 6,000 cells and the 8,000-cell target for kr_dfe is not met (15,088 cells on 01c3d6e).
 
 The new form was compared with the one of b33971a in a testbench outside the repository (Icarus, random codes, PHI weighted to 0 and 64, first slots 0 to 2, coefficients over the whole range and in small ranges, random gaps). Slots, counts and offsets agreed on 2,232 words (commit 8053b54), and on 879 words on 01c3d6e, as did the packed bus one clock later. The logic bench passed on 01c3d6e (`signoff sim signoff/kresta.toml logic`, failures = 0, unknown_outputs = 0, 129 CPU s), and with the fault `dfe_hypotheses_swapped` applied to a copy of 01c3d6e it counted 15,833 failed checks.
 
@@ -305,6 +307,8 @@ Timing was taken as above (slow library, 8 ns, 5% derate, unplaced, RTL of commi
 |---|---|---|
 | `abc -constr` with buffering | +1.24 ns | a middle sample's code bit through a bound select, a comparison and the prefix into `out_slots` |
 | `abc` without buffering | -0.37 ns | the same start through the prefix into the carry-in, where a Sklansky node drives up to 64 slots |
+
+The whole kr_top was not counted. With `yosys -p "read_slang --top kr_top rtl/*.sv; synth -top kr_top -flatten; abc -liberty sg13g2_stdcell_typ_1p20V_25C.lib; stat"` on commit 01c3d6e, the generic ABC pass inside `synth` had not finished after 15 CPU minutes and was stopped, as kr_phase alone did before.
 
 The packing now has its own clock and is not the worst path. Without buffering the prefix's wide fanout misses by 0.37 ns, which the flow's repair step is expected to buffer, as ABC does. The flow has not been run on this form.
 
