@@ -158,3 +158,7 @@ These failures were met on work that was built and run this round but is not in 
 - **Lane trained too briefly for one adapting bit a quarter.** With the joined reduced logic the lane at typical read an inner eye of 90.08 mV (commit e7782e3) against 112.74 mV before. The lane adapted on 400 link-model words, which suited the earlier stride of 4. On the logic bench's 14 dB channel at +200 ppm the link model's bins 6 and 7 stood at 14.1 and 7.9 mV after 400 words against 21.1 and 21.9 mV after 2,400, and settle after about 1,500 words. The lane now trains on 2,400 words, which costs about 2 CPU s.
 - **Linear mean slipped at slow and cold.** The linear-mean kr_phase unwrapped each crossing about a prediction from two words back (that word's mean plus twice its slope). Under 0.3 UIpp at 10 MHz the prediction misses by up to 0.11 UI from the phase's curvature alone, plus about 3.6 times the mean's noise, and at slow the crossings spread about ±0.3 UI, so crossings crossed the unwrap boundary. Each one moved by a whole UI towards the prediction, the mean followed the prediction's error and the slope carried it on, so the phase walked off by half a UI (model bench ber_exponent 2.01 at slow and 3.29 at cold, worst decision phase 0.500 UI). The word phase is now the angle of a phasor of four quarter-UI crossing bins, which needs no prediction, and the model bench gave 8.06 at slow with 0 errors counted (commit 9610be0).
 - **Phasor angle over 8 ns.** The first four-bin kr_phase took the angle with a reciprocal product and a 129-entry arctangent table in stage 2, which arrived at 15.9 ns at slow on an unplaced check of that stage alone. The angle now comes from 16 ratio slices found by comparisons, for both orders of the magnitudes, and its table, unfolding, slope and held mean moved to stage 3. Stage 2 then arrived at 7.84 ns and stage 3 at 7.11 ns on the same check (commit 9610be0).
+- **kr_dfe over its share and late at slow.** The decision logic counts 16,745 cells against 8,000, and its decision stage arrives at 9.50 ns against 8 ns at slow with the 5% derate (unplaced). Sharing the bin terms and counting the bounds along diagonals took the table builders from about 2,200 to about 1,360 cells each, but the 132 slots stay at about 56 cells each. Not fixed. The slot lookup and the path from the offset registers through the prefix into the packing set both figures (see the logic note).
+- **Adaptation still over its share after the table-stage picks.** Taking the adapting bits' samples, the magnitude sum and the eye measure from kr_dfe's table stage lets kr_dfe drop the word's codes from its output, but it moves no logic out of kr_adapt, which counts 10,641 cells against the 6,000 set for it (commit 6e26794). The word terms, bin sums and turn products take about 5,300 cells and S_AVE with its magnitude sum about 3,200. Not fixed.
+- **Decision slots still over their share.** Fixing each unit's middle sample (row bounds for offset 1, column bounds otherwise, offset 2 as a shift of one unit) took a slot from about 56 to about 45 cells and kr_dfe from 16,073 to 15,088 cells (commit 01c3d6e), against 8,000. A shared 8:1 select of a row and its mirror saved only 5% of a quarter's slots, and 64-bit truth tables read by 64:1 selections tripled them because ABC did not map them onto mux4 cells. The two comparisons of a code with a 4-bit bound take about 20 of the 45 cells. Not fixed. The packing moved into a stage of its own, and the decision stage now meets 8 ns at slow with buffering (+1.24 ns, unplaced).
+- **Offset copies merged by synthesis.** A keep attribute on the array of offset copies, or on one process that wrote every copy, did not stop Yosys from merging the 32 copies into each quarter's own offset register (1,396 flip-flops in all). The attribute holds only on a process that writes a variable of its own, so each copy now has one (1,420 flip-flops, commit 01c3d6e).
