@@ -23,7 +23,7 @@ LANE_INSTANCE = ("Xlane rxp rxn ckip ckin ckqp ckqn vcc_bias vcc_fe vcc_ck vcc_a
                  "vcc_div vcc_dmx 0 rx_lane")
 NOMINAL_THRESHOLDS = [-150.0, -100.0, -50.0, 0.0, 50.0, 100.0, 150.0]
 DECISION_LATENCY = 7
-PRIME_WORDS = 8  # model words ahead of the captured ones, so the phase unwrap and slope have a history
+PRIME_WORDS = 24  # model words ahead of the captured ones, so the phase unwrap and slope have a history
 TRAINING_WORDS = 2400  # link-model words the logic adapts on before the lane
 
 CAPTURED = (
@@ -454,12 +454,13 @@ class Lane:
         codes = (np.concatenate(words[:2]) + 7) // 2
         # The model words sample at the comparators' aperture, as the AMI model does, so that their phase is
         # the one the lane's own codes show. The aperture is measured on the centre comparator's own tap,
-        # which lags the ADC input whose pulse the model words take, so the tap's lag comes off.
-        instant = sample_times[first] + getattr(self, "aperture", 0.0) - self.tap_delay(int(owners[first]))
-        after_peak = ((instant - timing["data_start"] - timing["t_peak"]) / UI) % 1.0
-        first_bit = int(np.floor((instant - timing["data_start"] - timing["t_peak"]) / UI))
-        prime, model_word, ahead = model_words(trained["pulse"], trained["thresholds"], after_peak,
-                                               int(owners[first]), first_bit=first_bit)
+        # whose pulse lags the ADC input's and at slow is also wider, so the model words take the tap's pulse.
+        instant = sample_times[first] + getattr(self, "aperture", 0.0)
+        pulse, peak = self.priming_pulse(int(owners[first]), trained["pulse"], timing["t_peak"])
+        after_peak = ((instant - timing["data_start"] - peak) / UI) % 1.0
+        first_bit = int(np.floor((instant - timing["data_start"] - peak) / UI))
+        prime, model_word, ahead = model_words(pulse, trained["thresholds"], after_peak, int(owners[first]),
+                                               first_bit=first_bit)
         decisions, y_mv, phases = rtl_decide(codes, trained["alpha"], trained["s_ave"], prime=prime)
         model_phases = model_phase(prime, model_word, trained["alpha"], trained["s_ave"])
         compared = measure.compare_with_sent(decisions, y_mv, self.sent, LEAD_IN)
@@ -472,14 +473,15 @@ class Lane:
                 "first_sample": float(sample_times[first]), "first_adc": int(owners[first]),
                 "prime_bits": ahead, "prime_samples": prime.size}
 
-    def tap_delay(self, adc_index):
-        """How much later the pulse peaks on an ADC's centre comparator tap than on ADC 0's input."""
+    def priming_pulse(self, adc_index, input_pulse, input_peak):
+        """The link-model pulse on an ADC's centre comparator tap and the time of its peak, or the ADC
+        input's without taps."""
         if self.behavioural:
-            return 0.0
+            return input_pulse, input_peak
         frequency, vectors = capture.read_wrdata(self.folder / "ac.txt", list(self.ac_pairs()), complex_values=True)
-        tap_times, tap = self.pulse((frequency.real, vectors[f"vtap{adc_index}3"]))
-        input_times, wave = self.pulse((frequency.real, vectors["vadc0"]))
-        return float(tap_times[np.argmax(tap)] - input_times[np.argmax(wave)])
+        tap = vectors[f"vtap{adc_index}3"]
+        times, wave = self.pulse((frequency.real, tap))
+        return linkmodel.pulse_from_response(frequency.real, tap, swing_mv=800.0), float(times[np.argmax(wave)])
 
     # AMI AGREEMENT
     def ami_agreement(self, result, timing, trained, thresholds):

@@ -251,19 +251,23 @@ def test_lane_hook_without_ac_data_fails(lane_case, tmp_path):
         lane.ami_agreement(*hook_inputs(lane_case), lane_case["thresholds"])
 
 
-# TAP DELAY
+# PRIMING PULSE
 @pytest.mark.parametrize("lag_ps", [5.0, -3.0])
-def test_tap_delay_reads_the_centre_tap_lag(lane_case, tmp_path, lag_ps):
+def test_priming_pulse_is_the_centre_tap_pulse(lane_case, tmp_path, lag_ps):
     s = 2j * np.pi * lane_case["frequency"]
     taps = np.tile(lane_case["adc"], (4, 7, 1))
     taps[2, 3] = lane_case["adc"] * np.exp(-s * lag_ps * 1e-12)
     write_ac(tmp_path, lane_case, taps)
     lane = lanecore.Lane(tmp_path, 1.2)
-    assert lane.tap_delay(2) == pytest.approx(lag_ps * 1e-12, abs=0.6e-12)
-    assert lane.tap_delay(1) == pytest.approx(0.0, abs=0.6e-12)
+    input_peak = lane_case["peak_ui"] * UI
+    pulse, peak = lane.priming_pulse(2, None, input_peak)
+    assert peak - input_peak == pytest.approx(lag_ps * 1e-12, abs=0.6e-12)
+    assert np.max(pulse.values_mv) == pytest.approx(np.max(lane_case["pulse"].values_mv), rel=0.02)
+    assert lane.priming_pulse(1, None, input_peak)[1] == pytest.approx(input_peak, abs=0.6e-12)
 
 
-def test_tap_delay_without_tap_columns_fails(lane_case, tmp_path):
+def test_priming_pulse_without_taps_is_the_input_pulse(lane_case, tmp_path):
     write_ac(tmp_path, lane_case)
+    assert lanecore.Lane(tmp_path, 1.2, behavioural=True).priming_pulse(0, "input", 1e-9) == ("input", 1e-9)
     with pytest.raises(Exception, match="vtap"):
-        lanecore.Lane(tmp_path, 1.2).tap_delay(0)
+        lanecore.Lane(tmp_path, 1.2).priming_pulse(0, "input", 1e-9)
