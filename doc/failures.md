@@ -157,8 +157,8 @@ These failures were met on work that was built and run this round but is not in 
 - **PRBS lock in the count's clock.** The balanced error tree still fed the lock register and the error counter in the same clock, which missed 8 ns at slow by 2.26 ns with kr_prbs alone as top. The word's error count, transition flag and bit count now go into registers of their own, and the lock and counters take them one clock later. The checker is not in the model, so the model is unchanged. The logic bench passed with it, and kr_prbs has not been through the flow again.
 - **Lane trained too briefly for one adapting bit a quarter.** With the joined reduced logic the lane at typical read an inner eye of 90.08 mV (commit e7782e3) against 112.74 mV before. The lane adapted on 400 link-model words, which suited the earlier stride of 4. On the logic bench's 14 dB channel at +200 ppm the link model's bins 6 and 7 stood at 14.1 and 7.9 mV after 400 words against 21.1 and 21.9 mV after 2,400, and settle after about 1,500 words. The lane now trains on 2,400 words, which costs about 2 CPU s.
 - **AMI model compared from reset.** With the reduced logic the lane's AMI agreement read 49.62% at fast (AMI eye 69.94 mV against the lane's 138.84 mV) and 22.28% at slow in the clean-clone run, and the same 49.62% in a single run at fast (`signoff sim signoff/kresta.toml lane --corner fast`, commit 3a3be50 with only the bench's saving of the comparison's inputs added). The lane primed the RTL with four model words, but the AMI model started from reset. Replayed on that run's saved ac sweep, codes and coefficients, the model's first word took PHI 90 90 90 90 where the RTL's took 76 76 75 75, and its second 85 83 81 80. Three more faults stood behind a plain priming of the model:
-  - The model words led their first captured word by 511.9 UI, not a whole number, so the word after them started 0.10 UI from the lane's phase while their PRBS bits could not be placed ahead of the lane's bit 0.
-  - The model words sampled the ADC input's pulse at the aperture, which is measured on the comparator's own tap, and the centre tap lags the ADC input by 5.0 ps at fast. Their phase then lay about 20/128 UI from the lane's own codes.
-  - Four words left the unwrap's reset transient in the first lane word. Primed on the tap's phase with four words, the model's PHI ran 50, 40 to 27, 50 to 71 and 96 to 10 over the priming and 93 to 63 in the first lane word, and the eyes read 62.87 mV (RTL) and 77.01 mV (AMI).
+  - The model words led their first captured word by 511.9 UI, not a whole number, so the word after them started 0.10 UI from the lane's phase, and their PRBS bits could not be placed ahead of the lane's bit 0.
+  - The model words sampled the ADC input's pulse at the aperture, which is measured on the comparator's own tap. The centre tap's pulse peaks 5.0 ps later than the ADC input's at fast and 10.0 ps later at slow, and at slow it is also wider. Taking the tap's delay alone off the instant still left the model words' PHI about 25/128 UI from the lane's own codes at slow.
+  - The unwrap's reset transient lasts several words, longer where the first priming word starts near a wrap. With eight words the AMI model's PHI at slow ran 123, 121 to 118, 111 to 102 and on to 119, 2, 14, 25 in the last priming word, and the lane at slow read an AMI eye of -124.69 mV with 20 errors against the RTL's 52.52 mV (`signoff sim signoff/kresta.toml lane --corner slow`, commit 3d74a15). The same commit read 0.00% at fast (142.55 mV from both).
 
-  The model words now lead by whole UI, sample on the centre tap's phase and number eight, and the AMI model's wave carries the same PRBS bits ahead of bit 0, whose decisions are dropped. Replayed on the same run, six to 24 priming words gave 142.55 mV from both (32 words gave the RTL 138.84 mV).
+  The model words now lead by whole UI, are made on the centre tap's own pulse and number 24, and the AMI model's wave carries the same PRBS bits ahead of bit 0, whose decisions are dropped. Decided again offline on the saved codes and ac sweeps of the two runs on commit 3d74a15, this gives 142.55 mV from both at fast (0.00%) and 64.43 mV from the RTL against 65.31 mV from the AMI model at slow (1.36%), on commit 4ccfdfc. With 12, 16 and 32 words the same replays read 0.00, 2.68 and 2.68% at fast and 15.64, 1.36 and 1.36% at slow. The lane has not been run with this commit.

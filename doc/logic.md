@@ -220,6 +220,17 @@ With the DFE's hypotheses swapped (fault `dfe_hypotheses_swapped`, the patch app
 
 The lane bench ran once on the joined logic, at typical (`signoff sim signoff/kresta.toml lane --corner typical`, commit e7782e3, extracted front end with the other cells from their schematics). It decided 240 bits without error with an inner eye of 90.08 mV, against 90.78 mV from the AMI model (0.77%), and took 1,093 CPU s. The first counted word's PHI was 82 83 84 85 from the RTL against 80 80 81 81 from the model, in 1/128 UI. The coefficients that the RTL found on the link model's words were 3.4, 17.7, 27.3, 15.5, 14.2, 9.1, 5.1 and -0.5 mV with S_AVE at 122.5 mV. The eye is about 22 mV below the 111.68 mV that the earlier adaptation (every fourth bit adapting) gave offline on saved codes of an earlier run, and the cause has not been isolated. The other corners have not been run with this form.
 
+The lane primes the RTL with 24 model words ahead of its first captured word. They are made on the pulse of the first sample's centre comparator tap, because the aperture is measured on that tap, they lead the lane's words by a whole number of UI, and their samples continue without a gap into the lane's first sample. The AMI model in the lane's comparison is primed from the same history: its wave carries the model words' PRBS bits ahead of the lane's bit 0, so that its samples meet them at the same phases, and its decisions of them are dropped. Fewer words left the unwrap's reset transient in the first lane word at slow (see the failure notes).
+
+| corner | run | RTL eye (mV) | AMI eye (mV) | ami_eye_error_pct |
+|---|---|---|---|---|
+| fast | lane bench, commit 3d74a15 (eight words on the ADC input's pulse) | 142.55 | 142.55 | 0.00 |
+| slow | lane bench, commit 3d74a15 | 52.52 | -124.69 (20 errors) | 337.44 |
+| fast | saved codes and ac sweep of the fast run, decided again on commit 4ccfdfc | 142.55 | 142.55 | 0.00 |
+| slow | saved codes and ac sweep of the slow run, decided again on commit 4ccfdfc | 64.43 | 65.31 | 1.36 |
+
+The runs are `signoff sim signoff/kresta.toml lane --corner CORNER` with the extracted front end and the other cells from their schematics, and every eye comes from the RTL's decisions or the AMI model. The lane has not been run on commit 4ccfdfc, and typical and cold have not been run with the primed comparison.
+
 ## Size
 
 We count cells as the budget does: each module alone through Yosys (`read_slang`, `synth -flatten`) and `abc -liberty` against the kit's typical library (sg13g2_stdcell_typ_1p20V_25C), with `stat` giving the total. Flip-flops stay Yosys cells in that count and are given separately. The budget for the whole logic is 30,000 cells.
