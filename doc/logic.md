@@ -224,7 +224,7 @@ The lane primes the RTL with 24 model words ahead of its first captured word. Th
 
 | corner | run | RTL eye (mV) | AMI eye (mV) | ami_eye_error_pct |
 |---|---|---|---|---|
-| fast | lane bench, commit 3d74a15 (eight words on the ADC input's pulse) | 142.55 | 142.55 | 0.00 |
+| fast | lane bench, commit 3d74a15 (eight words on the ADC input's pulse, shifted by the tap's lag) | 142.55 | 142.55 | 0.00 |
 | slow | lane bench, commit 3d74a15 | 52.52 | -124.69 (20 errors) | 337.44 |
 | fast | saved codes and ac sweep of the fast run, decided again on commit 4ccfdfc | 142.55 | 142.55 | 0.00 |
 | slow | saved codes and ac sweep of the slow run, decided again on commit 4ccfdfc | 64.43 | 65.31 | 1.36 |
