@@ -162,3 +162,9 @@ These failures were met on work that was built and run this round but is not in 
 - **Adaptation still over its share after the table-stage picks.** Taking the adapting bits' samples, the magnitude sum and the eye measure from kr_dfe's table stage lets kr_dfe drop the word's codes from its output, but it moves no logic out of kr_adapt, which counts 10,641 cells against the 6,000 set for it (commit 6e26794). The word terms, bin sums and turn products take about 5,300 cells and S_AVE with its magnitude sum about 3,200. Not fixed.
 - **Decision slots still over their share.** Fixing each unit's middle sample (row bounds for offset 1, column bounds otherwise, offset 2 as a shift of one unit) took a slot from about 56 to about 45 cells and kr_dfe from 16,073 to 15,088 cells (commit 01c3d6e), against 8,000. A shared 8:1 select of a row and its mirror saved only 5% of a quarter's slots, and 64-bit truth tables read by 64:1 selections tripled them because ABC did not map them onto mux4 cells. The two comparisons of a code with a 4-bit bound take about 20 of the 45 cells. Not fixed. The packing moved into a stage of its own, and the decision stage now meets 8 ns at slow with buffering (+1.24 ns, unplaced).
 - **Offset copies merged by synthesis.** A keep attribute on the array of offset copies, or on one process that wrote every copy, did not stop Yosys from merging the 32 copies into each quarter's own offset register (1,396 flip-flops in all). The attribute holds only on a process that writes a variable of its own, so each copy now has one (1,420 flip-flops, commit 01c3d6e).
+- **AMI model compared from reset.** With the reduced logic the lane's AMI agreement read 49.62% at fast (AMI eye 69.94 mV against the lane's 138.84 mV) and 22.28% at slow in the clean-clone run, and the same 49.62% in a single run at fast (`signoff sim signoff/kresta.toml lane --corner fast`, commit 3a3be50 with only the bench's saving of the comparison's inputs added). The lane primed the RTL with four model words, but the AMI model started from reset. Replayed on that run's saved ac sweep, codes and coefficients, the model's first word took PHI 90 90 90 90 where the RTL's took 76 76 75 75, and its second 85 83 81 80. Three more faults stood behind a plain priming of the model:
+  - The model words led their first captured word by 511.9 UI, not a whole number, so the word after them started 0.10 UI from the lane's phase, and their PRBS bits could not be placed ahead of the lane's bit 0.
+  - The model words sampled the ADC input's pulse at the aperture, which is measured on the comparator's own tap. The centre tap's pulse peaks 5.0 ps later than the ADC input's at fast and 10.0 ps later at slow, and at slow it is also wider. Taking the tap's delay alone off the instant still left the model words' PHI about 25/128 UI from the lane's own codes at slow.
+  - The unwrap's reset transient lasts several words, longer where the first priming word starts near a wrap. With eight words the AMI model's PHI at slow ran 123, 121 to 118, 111 to 102 and on to 119, 2, 14, 25 in the last priming word, and the lane at slow read an AMI eye of -124.69 mV with 20 errors against the RTL's 52.52 mV (`signoff sim signoff/kresta.toml lane --corner slow`, commit 3d74a15). The same commit read 0.00% at fast (142.55 mV from both).
+
+  The model words now lead by whole UI, are made on the centre tap's own pulse and number 24, and the AMI model's wave carries the same PRBS bits ahead of bit 0, whose decisions are dropped. Decided again offline on the saved codes and ac sweeps of the two runs on commit 3d74a15, this gives 142.55 mV from both at fast (0.00%) and 64.43 mV from the RTL against 65.31 mV from the AMI model at slow (1.36%), on commit 4ccfdfc. With 12, 16 and 32 words the same replays read 0.00, 2.68 and 2.68% at fast and 15.64, 1.36 and 1.36% at slow. The lane has not been run with this commit.
