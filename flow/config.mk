@@ -30,7 +30,16 @@ export CTS_BUF_DISTANCE = 100
 # FASTROUTE_TCL is read at floorplan, so a change to it needs a rerun from floorplan.
 export MAKE_TRACKS = $(DESIGN_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
+export PRE_DETAIL_ROUTE_TCL = $(DESIGN_DIR)/detail_route.tcl
+# Metal5 carried under 1% of the wiring, and a fifth layer enlarges every routing search.
+export MAX_ROUTING_LAYER = Metal4
 
 # FILL
 export USE_FILL = 1
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
+
+# RUN COST
+# The stage reports and the IR-drop analysis feed none of the flow's figures, so they are left out.
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
