@@ -1,20 +1,22 @@
-# The first detailed route routes every net once and then repairs only around violations, because the router's
-# own schedule rips up every net in its first three iterations. The repair rows are the router's own iterations
+# Detailed routing routes every net once and then repairs only around violations, because the router's own
+# schedule reroutes every net in its first three iterations. The repair rows are the router's own iterations
 # 3 to 64 (ripup mode 0 repairs at violations, 1 rips up every net, 2 also rips up nets near violations).
-# Later calls, such as the reroute after an antenna repair, keep the stock schedule.
 rename detailed_route stock_detailed_route
 
 proc detailed_route {args} {
+    # A later call, such as the reroute after an antenna repair, keeps the routed nets (ripup mode 3) and
+    # runs pin access again for the inserted diodes. The first call takes pin access from global routing.
     if {[info exists ::first_route_done]} {
-        return [stock_detailed_route {*}$args]
+        stock_detailed_route {*}$args -single_step_dr
+        set first_mode 3
+    } else {
+        stock_detailed_route {*}$args -single_step_dr -no_pin_access
+        set first_mode 1
+        set ::first_route_done 1
     }
-    set ::first_route_done 1
-
-    # Pin access was already run and stored by the global-routing stage.
-    stock_detailed_route {*}$args -single_step_dr -no_pin_access
 
     # INITIAL ROUTE
-    drt::step_dr 7 0 3 8 0 8 0.95 1 1
+    drt::step_dr 7 0 3 8 0 8 0.95 $first_mode 1
 
     # REPAIR
     # size, offset, maze iterations, DRC cost, marker cost, fixed-shape cost, marker decay, ripup mode
