@@ -313,6 +313,10 @@ Sign-off does not run the flow yet. The reduced logic counts about 50,000 cells 
 | MAKE_TRACKS | own script | tracks on the 0.48 x 3.78 um site (Metal1 to Metal5 at 0.48 x 0.42 um) |
 | FASTROUTE_TCL | own script | layer adjustment 0.3, Metal2 0.5 |
 | FILL_CELLS | fill_1 to fill_8 | no decap cells |
+| PRE_DETAIL_ROUTE_TCL | own script | one full routing pass, then repair only at violations (see Run cost) |
+| MAX_ROUTING_LAYER | Metal4 | Metal5 carried under 1% of the wiring, and every routing search is smaller without it |
+| SKIP_REPORT_METRICS | 1 | the stage reports feed no figure |
+| PWR_NETS_VOLTAGES, GND_NETS_VOLTAGES | empty | no IR-drop analysis, which feeds no figure |
 
 ### Constraints
 
@@ -326,7 +330,7 @@ Both clocks come from the one divider chain, so the SDC gives them aligned risin
 | APB inputs, every output | 1.6 ns on clk_125 |
 | rst_n | false path, since it reaches only the two reset synchronisers |
 
-The din delays are assumed until the deser bench measures the demux_cmos outputs, and this is listed as open. The derate is `set_timing_derate -early 0.95` and `-late 1.05` in the SDC, because the platform has no derate file, and the flow carries it into the final SDC. A module run alone as top gets one 8 ns clock on its clock port and 1.6 ns on every other input and output.
+Because the capture registers take din on the falling edge of clk_250, din has 1.0 ns from its latest change to the capture edge at 2 ns. The capture registers also reach the word registers in 2 ns, from the falling clk_250 edge at 6 ns to the rising clk_125 edge at 8 ns. The din delays are assumed until the deser bench measures the demux_cmos outputs, and this is listed as open. The derate is `set_timing_derate -early 0.95` and `-late 1.05` in the SDC, because the platform has no derate file, and the flow carries it into the final SDC. A module run alone as top gets one 8 ns clock on its clock port and 1.6 ns on every other input and output.
 
 ### Runs on modules alone
 
@@ -350,7 +354,49 @@ We also ran kr_seq at two other utilisations, with every other setting the same 
 
 kr_prbs misses setup at slow. Its worst path runs from the polarity input through the word's error count to the lock register and arrives at 10.37 ns, 8.77 ns of it after the 1.60 ns input delay, so it would miss inside kr_top as well. Because timing repair keeps working on the failing endpoints, clock-tree synthesis and global routing cost kr_prbs more CPU than kr_seq, which meets timing. The error count has since been given a register stage of its own before the lock and counters (see PRBS checker), and kr_prbs has not been through the flow again.
 
+### Run cost
+
+The flow on kr_top must stay within 180 CPU minutes with NUM_CORES = 4. Detailed routing takes most of it. The router's stock schedule rips up and reroutes every net in each of its first three iterations, whatever the violations, and it runs pin access again although the global-routing stage has already stored it. The routing script (`flow/detail_route.tcl`) therefore steps the router itself with `detailed_route -single_step_dr`, `drt::step_dr` and `drt::step_end`:
+
+- one pass routes every net (the stock iteration 0),
+- the stock iterations 3 to 64 follow in order, each repairing only around the violations, until none are left,
+- `-no_pin_access` makes the router use the access points from global routing,
+- a later call, such as the reroute after an antenna repair, runs the same schedule but keeps the routed nets in its first pass (the stock incremental mode) and runs pin access again for the inserted diodes.
+
+Note that the tool keeps the single-step mode for algorithm development and leaves it out of its help text. The violation count and the checks are the router's own in either schedule.
+
+We settled the settings on kr_seq alone as top, one run after another with `python3 flow/run.py --design kr_seq --dir build/flow/RUN`, while other jobs shared the machine. Instances are counted in the finish report without fill cells, and slacks are slow then fast. Runs 2 to 4 were made on commit 3a3be50 with the listed settings changed in the flow's configuration, before they were committed as dc30c16. Their repair table held only iterations 3 to 16, and every one of them finished within it.
+
+| run | settings | instances | CPU s: count, synth, floorplan, place, cts, grt, route, finish, timing | cpu_s | violations by iteration | setup slack | hold slack |
+|---|---|---|---|---|---|---|---|
+| 1 | stock schedule, Metal5, stage reports (commit 3a3be50) | 2,841 | 2.7, 11.7, 17.5, 74.8, 19.2, 57.7, 290.9, 40.2, 2.2 | 517.4 | 488, 74, 49, 0 | +2.18 / +4.64 ns | +0.44 / +0.18 ns |
+| 2 | own schedule, no stage reports or IR drop, Metal5 | 2,841 | 3.3, 12.7, 16.8, 46.0, 13.1, 48.0, 229.2, 32.1, 1.9 | 403.7 | 488, 42, 0 | +2.18 / +4.65 ns | +0.44 / +0.18 ns |
+| 3 | run 2 with GPL_TIMING_DRIVEN = 0 and GPL_ROUTABILITY_DRIVEN = 0 | 3,033 | 2.9, 12.7, 15.8, 33.5, 14.3, 53.9, 302.3, 27.8, 2.2 | 465.8 | 563, 90, 0 | +0.93 / +4.36 ns | +0.43 / +0.18 ns |
+| 4 | run 2 with MAX_ROUTING_LAYER = Metal4 (kept) | 2,841 | 2.2, 10.7, 12.3, 35.9, 10.7, 41.5, 208.1, 31.9, 3.1 | 356.8 | 483, 9, 0 | +2.16 / +4.64 ns | +0.44 / +0.18 ns |
+
+Run 4 cost 31% less CPU than run 1 with the same checks and the same slack. Placement without timing and routability driving saved 12 CPU s in placement but left more violations and cost 1.25 ns of setup slack, so it was dropped.
+
+The schedules were also compared on one database, by rerunning only the route stage of run 1 (Metal5) in the same way as for kr_adapt below. CPU times on the shared machine vary by about 15% between identical passes (the first pass of the same database took 87 to 99 CPU s in four reruns), so smaller differences mean nothing.
+
+| schedule | violations by iteration | CPU s by iteration |
+|---|---|---|
+| stock (run 1) | 488, 74, 49, 0 | 92, 91, 57, 4 |
+| one pass, then the stock repair iterations | 488, 42, 0 | 87, 97, 2 |
+| the same with 3 instead of 8 maze iterations in the first repair | 488, 78, 2, 2, 0 | 95, 61, 3, under 1, 62 |
+
+The first repair after the full pass costs about as much as a full pass, because nearly every routing window of a small module holds a violation. The saving is the second and third full passes. A stock `detailed_route` call on run 4's database after the full pass alone (483 violations) raised them to 735 in its three incremental passes and ended after 64 iterations with 483 (203 CPU s), so the script runs the repair iterations itself and does not hand leftover violations to a second call.
+
+We then ran kr_adapt alone as top on commit dc30c16 (`python3 flow/run.py --design kr_adapt --dir build/flow/adapt`). It counts 10,541 cells and routed to 19,928 instances, of which 6,041 are timing-repair buffers. It misses setup at slow by 1.78 ns (+3.04 ns at fast, hold +0.41 / +0.17 ns), because its worst path runs from the in_phi input through 8.87 ns of logic to turn_ratios[7] after the 1.60 ns input delay. Its CTS and global-routing stages therefore spent most of their time in timing repair that could not succeed.
+
+| stage | count | synth | floorplan | place | cts | grt | route | finish | timing | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| CPU s | 28.0 | 44.5 | 79.2 | 313.4 | 511.0 | 1,142.6 | 2,896.6 | 75.5 | 21.7 | 5,113.6 |
+
+Detailed routing went from 3,914 violations after the full pass to 311, 5 and 0 (914, 1,156, 120 and under 1 CPU s). One antenna violation was then repaired with a diode, and the reroute that followed, still on the stock schedule in that commit, took 547 CPU s in three passes for 9, 2 and 0 violations. The reroute now uses the script's schedule as well. Rerunning only the route stage of this kr_adapt run on commit 707ebae (the make target `route` with this configuration, NUM_CORES = 4, on a copy of the run's work folder without its route results) gave the same 3,914, 311, 5 and 0 violations (1,013, 1,050, 116 and under 1 CPU s), and the reroute after the same diode took 314 CPU s (pin access 35, track assignment 16, one incremental pass that left 9 violations 258, and a repair that cleared them 5). The route stage then cost 2,593 CPU s instead of 2,897, which puts the whole kr_adapt run at about 4,810 CPU s.
+
+The projection for kr_top at about 42,000 instances rests on run 4 and this kr_adapt figure. A power law through the two has an exponent of 1.34 and gives about 13,000 CPU s (217 minutes), over the budget of 180 minutes. That fit carries the 1,654 CPU s of timing repair that could not succeed in kr_adapt. If CTS and global routing had taken the same 15% share as in kr_seq, which meets timing, kr_adapt would have cost about 3,700 CPU s, and the fit (exponent 1.20) gives about 9,000 CPU s (151 minutes). The budget therefore holds only if kr_top meets timing before CTS.
+
 ### Not checked
 
 - The flow's own `make lvs` exits 0 after writing only that LVS is not supported on this platform, and `make drc` exits 0 with violations (10 on kr_regs, every one a density or fill rule such as M1.j/k), so the bench runs neither. The logic's routed layout has no DRC or LVS, and this is listed as open.
-- kr_top has not been through the flow, and the budget of 180 CPU minutes for it is still to be measured on a logic within its cell budget.
+- kr_top has not been through the flow, and its budget of 180 CPU minutes is projected from modules alone (see Run cost), not measured.
