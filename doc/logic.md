@@ -373,8 +373,9 @@ We settled the settings on kr_seq alone as top, one run after another with `pyth
 | 2 | own schedule, no stage reports or IR drop, Metal5 | 2,841 | 3.3, 12.7, 16.8, 46.0, 13.1, 48.0, 229.2, 32.1, 1.9 | 403.7 | 488, 42, 0 | +2.18 / +4.65 ns | +0.44 / +0.18 ns |
 | 3 | run 2 with GPL_TIMING_DRIVEN = 0 and GPL_ROUTABILITY_DRIVEN = 0 | 3,033 | 2.9, 12.7, 15.8, 33.5, 14.3, 53.9, 302.3, 27.8, 2.2 | 465.8 | 563, 90, 0 | +0.93 / +4.36 ns | +0.43 / +0.18 ns |
 | 4 | run 2 with MAX_ROUTING_LAYER = Metal4 (kept) | 2,841 | 2.2, 10.7, 12.3, 35.9, 10.7, 41.5, 208.1, 31.9, 3.1 | 356.8 | 483, 9, 0 | +2.16 / +4.64 ns | +0.44 / +0.18 ns |
+| 5 | run 4 as committed (commit cc9edc1) | 2,841 | 2.6, 12.7, 15.9, 42.6, 12.2, 49.6, 184.1, 28.7, 1.9 | 350.8 | 483, 9, 0 | +2.16 / +4.64 ns | +0.44 / +0.18 ns |
 
-Run 4 cost 31% less CPU than run 1 with the same checks and the same slack. Placement without timing and routability driving saved 12 CPU s in placement but left more violations and cost 1.25 ns of setup slack, so it was dropped.
+Runs 4 and 5 cost 31% and 32% less CPU than run 1 with the same checks and the same slack. Placement without timing and routability driving saved 12 CPU s in placement but left more violations and cost 1.25 ns of setup slack, so it was dropped.
 
 The schedules were also compared on one database, by rerunning only the route stage of run 1 (Metal5) in the same way as for kr_adapt below. CPU times on the shared machine vary by about 15% between identical passes (the first pass of the same database took 87 to 99 CPU s in four reruns), so smaller differences mean nothing.
 
