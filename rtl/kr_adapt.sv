@@ -103,7 +103,8 @@ module kr_adapt #(
     logic [2:0]         pick_code1 [0:3];
     logic [1:0]         pick_bin [0:3];        // early bin of the quarter
     logic [8:0]         pick_ratio [0:3];      // far reference ratio in 1/256
-    logic [8:0]         pick_magnitude;        // sum of (|x| - 1) / 2 over the word's bits
+    logic [6:0]         pick_magnitude [0:3];  // sum of (|x| - 1) / 2 over the quarter's slots 4 to 32
+    logic [3:0]         pick_edge [0:3];       // the same over the quarter's other slots
     logic signed [9:0]  pick_eye_sample;       // eye measure's u and A in 1/64 unit
     logic signed [9:0]  pick_eye_level;
 
@@ -111,7 +112,8 @@ module kr_adapt #(
     logic [2:0]         code1_next [0:3];
     logic [1:0]         bin_next [0:3];
     logic [8:0]         ratio_next [0:3];
-    logic [8:0]         magnitude_next;
+    logic [6:0]         magnitude_next [0:3];
+    logic [3:0]         edge_next [0:3];
     logic signed [9:0]  eye_sample_next;
     logic signed [9:0]  eye_level_next;
     logic [1:0]         eye_quarter;           // the quarter whose adapting bit the eye measure takes
@@ -120,9 +122,8 @@ module kr_adapt #(
         logic [6:0]         phi, fraction;
         logic [6:0]         fractions [0:3];
         logic [1:0]         offset, shift, first, eye_select, eye_bin;
-        logic [131:0]       low, high;             // magnitude bits of the nearer sample of every slot
-        logic [1:0]         term;
         logic [2:0]         weight;
+        logic [6:0]         parity_sum [0:1];
 
         for (int q = 0; q < 4; q++) begin
             phi = table_phi[7 * q +: 7];
@@ -141,15 +142,22 @@ module kr_adapt #(
             bin_next[q] = 2'((7'd64 - fraction) >> 4);
             ratio_next[q] = far_ratio(fraction < 7'd32 ? fraction[5:0] : 6'(7'd64 - fraction));
 
-            // nearer sample of slot j is sample 64q + 2j + shift
+            // The nearer sample of slot j is sample 64q + 2j + shift, so with shift = 2h + p the quarter sums
+            // samples 64q + 2i + p for i from first + h to 32 + h. Both parities of i = 4 to 32 are summed
+            // from the codes alone, and the five edge terms are kept apart, so that the phase reaches no adder.
             shift = fraction >= 7'd32 ? offset : offset - 2'd1;
-            for (int j = 0; j < 33; j++) begin
-                term = j >= first ? magnitude(table_codes[3 * (64 * q + 2 * j + shift) +: 3]) : 2'd0;
-                low[33 * q + j] = term[0];
-                high[33 * q + j] = term[1];
+            for (int p = 0; p < 2; p++) begin
+                parity_sum[p] = '0;
+                for (int i = 4; i < 33; i++)
+                    parity_sum[p] = parity_sum[p] + 7'(magnitude(table_codes[3 * (64 * q + 2 * i + p) +: 3]));
             end
+            magnitude_next[q] = shift[0] ? parity_sum[1] : parity_sum[0];
+
+            edge_next[q] = shift[1] ? 4'(magnitude(table_codes[3 * (64 * q + 66 + shift[0]) +: 3])) : 4'd0;
+            for (int i = 0; i < 4; i++)
+                edge_next[q] = edge_next[q] + (3'(i) >= 3'(first) + 3'(shift[1])
+                    ? 4'(magnitude(table_codes[3 * (64 * q + 2 * i + shift[0]) +: 3])) : 4'd0);
         end
-        magnitude_next = 9'($countones(low)) + {8'($countones(high)), 1'b0};
 
         // eye measure on one quarter a word, u = (4 - w) x0 + w x1 with w in 1/4 sample and A from alpha in
         // 1/16 unit, both in 1/64 unit
@@ -168,8 +176,9 @@ module kr_adapt #(
             pick_code1[q] <= code1_next[q];
             pick_bin[q] <= bin_next[q];
             pick_ratio[q] <= ratio_next[q];
+            pick_magnitude[q] <= magnitude_next[q];
+            pick_edge[q] <= edge_next[q];
         end
-        pick_magnitude <= magnitude_next;
         pick_eye_sample <= eye_sample_next;
         pick_eye_level <= eye_level_next;
     end
@@ -238,8 +247,16 @@ module kr_adapt #(
     logic               difference_valid;
     logic signed [25:0] difference_next;
     logic [16:0]        s_ave_next;
+    logic [3:0]         save_step;
 
-    assign magnitude_sum = 10'(in_count) + {pick_magnitude, 1'b0};
+    // The register map holds save_shift within 8 to 15, so bit 3 is taken as set to drop a level of both
+    // shifters.
+    assign save_step = {1'b1, save_shift[2:0]};
+
+    // The quarter sums are added here rather than in the table stage, which has no time left for it.
+    assign magnitude_sum = 10'(in_count) + {9'(pick_magnitude[0]) + 9'(pick_magnitude[1])
+                                            + 9'(pick_magnitude[2]) + 9'(pick_magnitude[3]) + 9'(pick_edge[0])
+                                            + 9'(pick_edge[1]) + 9'(pick_edge[2]) + 9'(pick_edge[3]), 1'b0};
 
     // The difference fits 26 bits, because the magnitude sum is at most 903 and count times S_AVE under 2^25.
     always_comb begin : s_ave_step
@@ -252,9 +269,9 @@ module kr_adapt #(
             count_product = count_product + $signed(26'(s_ave));
         else if (pending_short)
             count_product = count_product - $signed(26'(s_ave));
-        difference_next = ($signed(26'(pending_sum)) <<< 14) - count_product + (26'sd1 <<< (save_shift - 4'd1));
+        difference_next = ($signed(26'(pending_sum)) <<< 14) - count_product + (26'sd1 <<< (save_step - 4'd1));
 
-        updated = $signed(19'(s_ave)) + 19'(difference >>> save_shift);
+        updated = $signed(19'(s_ave)) + 19'(difference >>> save_step);
         if (!difference_valid)
             s_ave_next = s_ave;
         else if (updated[18])
