@@ -371,6 +371,7 @@ The adaptation was then moved onto kr_dfe's table stage, so that kr_dfe no longe
 | kr_seq, shared update counts, eye total without saturation | 1,506 | 279 | 6e26794 |
 | kr_prbs, transition from the all-ones and all-zeros test | 1,436 | 108 | 6e26794 |
 | kr_regs, unchanged | 990 | 310 | 6e26794 |
+| kr_adapt, magnitude sum by parity with edge slots apart, save_shift bit 3 taken as set | 11,210 | 892 | 0af507f |
 
 kr_adapt is still over the 6,000 cells set for it, and kr_seq, kr_prbs and kr_regs together (3,932) over their 3,500. Copies of kr_adapt on commit 6e26794 with one part taken out split its count as follows.
 
@@ -402,6 +403,26 @@ The same check on commit 6e26794 gave the following. kr_adapt misses without buf
 kr_seq misses without buffering only through the window restart, a single net from one gate to about 250 flip-flop enables. The first reduced form's kr_seq (commit 5510531) read -2.92 ns without buffering and +0.60 ns with it, so its 10.70 ns path was that net as well. The flow's repair step buffers such a net.
 
 The bin turn was given stages of its own to reach 8 ns: the copy, the partial products, the update and its shift each take a word, and the S_AVE update takes two words. Without them the update from the accumulator into alpha took 17.56 ns (commit 5510531).
+
+Inside kr_top the table-stage ports and in_slots come straight from kr_dfe's registers, so the paths from them are register-to-register paths as well. Checked with 0.4 ns of input delay on those ports, the magnitude sum missed badly. It was formed in the table stage as two counts over 132 slots, each picked by the quarter's shift, and arrived at 12.98 ns with ABC buffering and 18.91 ns without. The flow on kr_adapt alone found the same kind of path from the phase input. We changed its form without changing a result or the latency:
+
+- With shift = 2h + p, a quarter sums the samples 64q + 2i + p for i from first + h to 32 + h. Both parities of slots 4 to 32 are summed from the codes alone, and the low bit of the shift only picks one of the two sums.
+- The five edge slots (0 to 3, masked by the first slot and h, and 33, taken when h is set) form a small sum of their own.
+- The four quarter sums and the four edge sums are registered beside the decision stage and added with the word's count as the word reaches kr_adapt, where the sum waits a word for S_AVE anyway.
+- The register map keeps save_shift within 8 to 15, so kr_adapt takes its bit 3 as set, which drops a level from both S_AVE shifters.
+
+The check ran as above (slow library, 8 ns, 5% derate, unplaced, no wire load, RTL), on commit 0af507f against the merged form before it (commit c1af959).
+
+| mapping | commit | worst slack, register to register | worst slack, from kr_dfe's registers |
+|---|---|---|---|
+| `abc -constr` with buffering | c1af959 | +0.50 ns (update into `value`) | -5.20 ns (`table_phi` into the magnitude sum) |
+| `abc -constr` with buffering | 0af507f | +1.26 ns (`drop` through the word terms into `turn_ratios`) | +0.78 ns (`in_slots` through the word terms into `turn_ratios`) |
+| `abc` without buffering | c1af959 | -1.30 ns (`drop` into `turn_ratios`) | -11.11 ns (`table_phi` into the magnitude sum) |
+| `abc` without buffering | 0af507f | -3.22 ns (`drop` into the bin sums) | -3.41 ns (`in_slots` into `turn_ratios`) |
+
+With buffering every register-to-register path now meets 8 ns with more than 1 ns to spare, and the worst path from kr_dfe's registers with 0.78 ns. The S_AVE paths from save_shift, which read +0.07 ns before, now read +1.54 ns. Without buffering the word terms still miss. Their path runs through one gate (the word's collect flag, formed from `drop`, `in_valid` and `in_freeze`) that drives every bin sum, the held terms and the turn's copy, and that single net takes 5.40 ns unbuffered. The flow's repair step buffers it, as ABC does. The magnitude sum is no longer among the worst paths in either mapping.
+
+Summing both parities costs cells. kr_adapt now counts 11,210 cells with 892 flip-flops (the Yosys count above, commit 0af507f), against 10,641 on commit c1af959.
 
 ## Flow
 
