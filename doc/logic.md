@@ -418,7 +418,7 @@ The check ran as above (slow library, 8 ns, 5% derate, unplaced, no wire load, R
 | `abc -constr` with buffering | c1af959 | +0.50 ns (update into `value`) | -5.20 ns (`table_phi` into the magnitude sum) |
 | `abc -constr` with buffering | 0af507f | +1.26 ns (`drop` through the word terms into `turn_ratios`) | +0.78 ns (`in_slots` through the word terms into `turn_ratios`) |
 | `abc` without buffering | c1af959 | -1.30 ns (`drop` into `turn_ratios`) | -11.11 ns (`table_phi` into the magnitude sum) |
-| `abc` without buffering | 0af507f | -3.22 ns (`drop` into the bin sums) | -3.41 ns (`in_slots` into `turn_ratios`) |
+| `abc` without buffering | 0af507f | -3.22 ns (`drop` through the word terms into `turn_ratios`) | -3.41 ns (`in_slots` into `turn_ratios`) |
 
 With buffering every register-to-register path now meets 8 ns with more than 1 ns to spare, and the worst path from kr_dfe's registers with 0.78 ns. The S_AVE paths from save_shift, which read +0.07 ns before, now read +1.54 ns. Without buffering the word terms still miss. Their path runs through one gate (the word's collect flag, formed from `drop`, `in_valid` and `in_freeze`) that drives every bin sum, the held terms and the turn's copy, and that single net takes 5.40 ns unbuffered. The flow's repair step buffers it, as ABC does. The magnitude sum is no longer among the worst paths in either mapping.
 
