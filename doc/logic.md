@@ -272,6 +272,20 @@ The runs are `signoff sim signoff/kresta.toml lane --corner CORNER` with the ext
 
 We count cells as the budget does: each module alone through Yosys (`read_slang`, `synth -flatten`) and `abc -liberty` against the kit's typical library (sg13g2_stdcell_typ_1p20V_25C), with `stat` giving the total. Flip-flops stay Yosys cells in that count and are given separately. The budget for the whole logic is 30,000 cells.
 
+The logic as built counts 42,056 cells in the flow bench's count of kr_top (commit dd35ebc), against the budget of 30,000. By module, each counted alone:
+
+| module | cells | flip-flops | commit |
+|---|---|---|---|
+| kr_phase | 10,559 | 2,494 | 9610be0 |
+| kr_dfe | 15,088 | 1,420 | 01c3d6e |
+| kr_adapt | 11,210 | 892 | 0af507f |
+| kr_seq | 1,506 | | 6e26794 |
+| kr_prbs | 1,436 | | 6e26794 |
+| kr_regs | 990 | | 6e26794 |
+| kr_top's own registers | 1,839 | 1,695 | dee5cbe |
+
+The tables below give the forms tried on the way, in the order they were built.
+
 | module | form | cells | flip-flops | commit |
 |---|---|---|---|---|
 | kr_phase | full pairs, 6-bit tau, terms added under their crossing condition | ABC did not finish in 14.5 CPU minutes | | first draft, not committed |
@@ -453,7 +467,9 @@ The flow script (`flow/run.py`) counts the logic's cells with Yosys and then tak
 
 A missing report, a failed stage, or a line that the script cannot read makes it exit non-zero. The parsers are tested on reports from a kr_seq run, on a garbled slack and on a missing report (`tests/test_flow.py`).
 
-Sign-off does not run the flow yet. The reduced logic counts about 50,000 cells (kr_phase about 17,000 estimated before its four-bin form and 10,559 with it, kr_dfe 19,268 and kr_adapt 9,995, see Size), over the 30,000-cell limit. A flow bench on kr_top would therefore spend its whole time-out in the count before failing at the limit. The four flow rows and the cell budget are listed as open with these counts. The script, its make target and its parser tests stay, and the settings below were settled on modules alone.
+The flow bench in sign-off (`flow`, no corners) runs this script on kr_top. The logic counts 42,056 cells there (commit dd35ebc), over the 30,000-cell limit, so the script stops after the count and the four flow rows have no value. They and the cell budget are listed as open. The count takes about 6 CPU minutes on kr_top.
+
+We also ran the flow on kr_top once outside sign-off, on a scratch copy with the limit lifted (the logic of commit dd35ebc with the settings of commit dc30c16). The flow's own synthesis gave 125,171 instances, of which 62,418 are buffers in the synthesised netlist and 7,036 flip-flops, against the 42,056 cells of the count. Floorplan timing repair spent its iterations on the reset synchroniser's unbuffered fanout into every flip-flop's reset. We stopped the run in global placement after about 39 minutes of wall time, because by the growth measured on modules alone (see Run cost) a flow of that size takes several CPU hours.
 
 ### Settings
 
@@ -556,4 +572,4 @@ The projection for kr_top at about 42,000 instances rests on run 4 and this kr_a
 ### Not checked
 
 - The flow's own `make lvs` exits 0 after writing only that LVS is not supported on this platform, and `make drc` exits 0 with violations (10 on kr_regs, every one a density or fill rule such as M1.j/k), so the bench runs neither. The logic's routed layout has no DRC or LVS, and this is listed as open.
-- kr_top has not been through the flow, and its budget of 180 CPU minutes is projected from modules alone (see Run cost), not measured.
+- kr_top has not been through the whole flow. Its cost is projected from modules alone (see Run cost), and the one run on it was stopped in global placement.
