@@ -168,3 +168,4 @@ These failures were met on work that was built and run this round but is not in 
   - The unwrap's reset transient lasts several words, longer where the first priming word starts near a wrap. With eight words the AMI model's PHI at slow ran 123, 121 to 118, 111 to 102 and on to 119, 2, 14, 25 in the last priming word, and the lane at slow read an AMI eye of -124.69 mV with 20 errors against the RTL's 52.52 mV (`signoff sim signoff/kresta.toml lane --corner slow`, commit 3d74a15). The same commit read 0.00% at fast (142.55 mV from both).
 
   The model words now lead by whole UI, are made on the centre tap's own pulse and number 24, and the AMI model's wave carries the same PRBS bits ahead of bit 0, whose decisions are dropped. Decided again offline on the saved codes and ac sweeps of the two runs on commit 3d74a15, this gives 142.55 mV from both at fast (0.00%) and 64.43 mV from the RTL against 65.31 mV from the AMI model at slow (1.36%), on commit 4ccfdfc. With 12, 16 and 32 words the same replays read 0.00, 2.68 and 2.68% at fast and 15.64, 1.36 and 1.36% at slow. The lane has not been run with this commit.
+- **Flow on kr_top far over its time.** With the count's limit lifted on a scratch copy, the flow's own synthesis of kr_top (commit dd35ebc, 42,056 cells in the count) gave 125,171 instances, 62,418 of them buffers in the synthesised netlist, and floorplan timing repair iterated on the reset synchroniser's unbuffered fanout into every flip-flop's reset. The run was stopped in global placement after about 39 minutes of wall time. Not fixed: the logic is over its cell budget, so the flow bench stops after the count, and the buffers and the reset tree are still to be looked at on a logic within it.
