@@ -67,7 +67,7 @@ In the 16 mismatch samples at typical the worst threshold errors were 4.73, 2.81
 
 ### Logic and model
 
-The logic bench (`benches/logic/run.py`, RTL on Icarus and Verilator, no corner) closes the RTL around the link model and compares every word with the C++ back end. It gave 0 failed checks and 0 unknown outputs after reset. The logic and its size are described in `doc/logic.md`.
+The logic bench (`benches/logic/run.py`, RTL on Icarus and Verilator, no corner) closes the RTL around the link model and compares every word with the C++ back end. It gave 0 failed checks and 0 unknown outputs after reset. The logic and its size are described in `doc/logic.md`. The logic counts 42,056 kit cells (Yosys with the typical library, flow bench, commit dd35ebc) against its budget of 30,000, so the flow bench stops after the count and the flow's timing and routing rows are open.
 
 The model bench (`benches/model.py`) measures the front end (extracted), one ADC's thresholds and the noise at the corner and runs the IBIS-AMI model (`doc/model.md`). Its figures are model figures. The BER estimate carries no code-error term for the encoder, which is on the pending list.
 
@@ -114,6 +114,7 @@ On a fresh chip machine, from the repository root, install the Python packages o
 | `make channel` | writes `benches/ch14.sp` and `benches/ch18.sp` from the channel model |
 | `make rtl` | builds the Verilator decider of the logic, `build/rtl/libkresta_rtl.so` |
 | `make logic` | runs the logic bench (cocotb on Icarus and Verilator) through `signoff sim` |
+| `make flow DESIGN=kr_top` | counts the logic's cells with Yosys and, within the 30,000-cell budget, runs the kit's OpenROAD flow on it (`flow/run.py`) |
 | `make crossed` | runs the block decks at slow, cold and three crossed corners, outside CI (`DECKS=` picks them) |
 | `make signoff` | runs the whole sign-off, as CI does |
 
