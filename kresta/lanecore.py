@@ -23,7 +23,7 @@ LANE_INSTANCE = ("Xlane rxp rxn ckip ckin ckqp ckqn vcc_bias vcc_fe vcc_ck vcc_a
                  "vcc_div vcc_dmx 0 rx_lane")
 NOMINAL_THRESHOLDS = [-150.0, -100.0, -50.0, 0.0, 50.0, 100.0, 150.0]
 DECISION_LATENCY = 7
-PRIME_WORDS = 24  # model words ahead of the captured ones, so the phase unwrap and slope have a history
+PRIME_WORDS = 24  # model words ahead of the captured ones, so the slope and the adaptation start from a history
 TRAINING_WORDS = 2400  # link-model words the logic adapts on before the lane
 
 CAPTURED = (
