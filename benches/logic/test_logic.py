@@ -372,7 +372,7 @@ async def phase_ramp(dut):
     await lane.run(x)
     compare_with_model(record, lane, x)
     # each quarter moves 0.025 UI (3.2 steps of 1/128 UI) from the one before, give or take the slope's error.
-    # Word 0 after reset takes no slope, and the steps are judged from word 3 as before.
+    # Word 0 after reset takes no slope, so the steps are judged from word 3.
     steps = []
     for phi in lane.phases[3:]:
         steps += [(phi[q] - phi[q - 1] + 64) % 128 - 64 for q in range(1, 4)]
