@@ -14,7 +14,7 @@ kresta is the receive half of a 16 GBd NRZ port on IHP SG13G2. It is an ADC-base
 
 ## Results
 
-The front end (termination, CTLE and followers) is drawn, and every bench that carries it simulates its extraction (capacitance only). Every other block is simulated from its schematic. The figures come from the clean-clone run of `.ci/run` on commit db505aa (`signoff run` on each configuration), with the benches side by side on 8 cores.
+The front end (termination, CTLE and followers) is drawn, and every bench that carries it simulates its extraction (capacitance only). Every other block is simulated from its schematic. The figures come from the clean-clone run of `.ci/run` on commit 8c4cbe0 (`signoff run` on each configuration), with the benches side by side on 8 cores and other work on the machine.
 
 ### Lane
 
@@ -26,18 +26,18 @@ The lane bench (`benches/lane.py`) runs every block of the data path as transist
 | bits counted | 240 | 240 | 240 | 240 | at least 127 |
 | lead-in bits | 16 | 16 | 16 | 16 | at most 32 |
 | channel loss at 8 GHz, pads excluded | 14.23 dB | 14.23 dB | 14.23 dB | 14.23 dB | at least 14 dB |
-| inner eye at the decision point after the DFE (mV) | 112.74 | 53.65 | 90.12 | 139.79 | at least 75 mV at slow |
-| AMI model's inner eye on the same run (model, mV) | 113.64 | 65.18 | 94.30 | 143.50 | |
-| AMI eye (model) against the transistor eye (%) | 0.80 | 21.48 | 4.64 | 2.65 | at most 20% |
+| inner eye at the decision point after the DFE (mV) | 97.88 | 51.29 | 90.71 | 130.08 | at least 75 mV at slow |
+| AMI model's inner eye on the same run (model, mV) | 98.35 | 65.44 | 98.76 | 146.18 | |
+| AMI eye (model) against the transistor eye (%) | 0.48 | 27.58 | 8.87 | 12.37 | at most 20% |
 | ADC 0 first 1:2 outputs against its encoder codes, mismatches | 0 | 0 | 0 | 0 | |
 | capture setup at ADC 0's first 1:2 (ps) | 27.20 | 10.60 | 21.70 | 32.40 | at least 25 ps (design review L1) |
 | capture hold at ADC 0's first 1:2 (ps) | 75.20 | 78.40 | 75.90 | 73.40 | |
 | sampling phase at the first counted word (UI) | 0.268 | 0.273 | 0.270 | 0.263 | a quarter UI from the eye centre |
 | highest npn13G2 Vce at the operating point (V) | 1.306 | 1.277 | 1.293 | 1.420 | at most 1.6 V |
 | lowest tail Vce at the operating point (V) | 0.583 | 0.550 | 0.425 | 0.641 | at least 0.4 V |
-| CPU time of the lane bench (s) | 1,064 | 1,032 | 1,263 | 1,309 | at most 1,300 s (design review P4) |
+| CPU time of the lane bench (s) | 1,352 | 1,252 | 1,533 | 1,635 | at most 1,300 s (design review P4) |
 
-Every run decides its 240 counted bits without error, but the inner eye at slow misses the 75 mV row. The extraction puts 75 and 79 fF of wiring on the CTLE collectors against the 15 fF a side that the schematic assumed, so the CTLE's output pole falls and at slow the main cursor at the ADC input drops to 120.8 mV with a first post-cursor of 43.9 mV. On the schematic front end the same bench read 96.8 mV at slow (clean-clone run on commit 118b0d6). The AMI model now gives each comparator its own ladder-tap filter and samples at the comparators' measured aperture, which brings the agreement within 20% at typical, cold and fast, but at slow the transistor eye is one decision level below the model's. The capture setup at slow and cold is under the 25 ps of design review L1, whose Gray capture is not built yet. The lane's CPU time is over its 1,300 s budget at fast. Each of these stands on the pending list.
+Every run decides its 240 counted bits without error, but the inner eye at slow misses the 75 mV row. The logic is the reduced form with the four-bin phase (`doc/logic.md`), with which the typical eye fell from 112.74 to 97.88 mV against the earlier logic (clean-clone run on commit db505aa). The extraction puts 75 and 79 fF of wiring on the CTLE collectors against the 15 fF a side that the schematic assumed, so the CTLE's output pole falls and at slow the main cursor at the ADC input drops to 120.8 mV with a first post-cursor of 43.9 mV. On the schematic front end the same bench read 96.8 mV at slow (clean-clone run on commit 118b0d6). The AMI model now gives each comparator its own ladder-tap filter and samples at the comparators' measured aperture, which brings the agreement within 20% at typical, cold and fast, but at slow the transistor eye is one decision level below the model's. The capture setup at slow and cold is under the 25 ps of design review L1, whose Gray capture is not built yet. The lane's CPU time is over its 1,300 s budget at typical, cold and fast in this run, which shared the machine with other work. Each of these stands on the pending list.
 
 ### Front end
 
@@ -67,16 +67,16 @@ In the 16 mismatch samples at typical the worst threshold errors were 4.73, 2.81
 
 ### Logic and model
 
-The logic bench (`benches/logic/run.py`, RTL on Icarus and Verilator, no corner) closes the RTL around the link model and compares every word with the C++ back end. It gave 0 failed checks and 0 unknown outputs after reset. The logic and its size are described in `doc/logic.md`. The logic counts 42,056 kit cells (Yosys with the typical library, flow bench, commit dd35ebc) against its budget of 30,000, so the flow bench stops after the count and the flow's timing and routing rows are open.
+The logic bench (`benches/logic/run.py`, RTL on Icarus and Verilator, no corner) closes the RTL around the link model and compares every word with the C++ back end. It gave 0 failed checks and 0 unknown outputs after reset. The logic and its size are described in `doc/logic.md`. The logic counts 45,999 kit cells (Yosys with the typical library, flow bench, clean-clone run on commit 8c4cbe0) against its budget of 30,000, so the flow bench stops after the count and the flow's timing and routing rows are open.
 
 The model bench (`benches/model.py`) measures the front end (extracted), one ADC's thresholds and the noise at the corner and runs the IBIS-AMI model (`doc/model.md`). Its figures are model figures. The BER estimate carries no code-error term for the encoder, which is on the pending list.
 
 | figure | typical | slow | cold | fast | specification |
 |---|---|---|---|---|---|
-| convergence, worst of ±50 to ±200 ppm from two presets (us) | 0.60 | 1.78 | 0.60 | 0.55 | at most 80 us |
-| -log10 of the estimated BER at ±200 ppm with 0.3 UIpp at 10 MHz | 30.00 | 7.36 | 30.00 | 30.00 | at least 12 |
+| convergence, worst of ±50 to ±200 ppm from two presets (us) | 4.42 | 13.70 | 4.68 | 3.25 | at most 80 us |
+| -log10 of the estimated BER at ±200 ppm with 0.3 UIpp at 10 MHz | 30.00 | 8.06 | 30.00 | 30.00 | at least 12 |
 | noise assumed, rms, with 0.5 ps rms of random jitter (mV) | 0.385 | 0.432 | 0.371 | 0.366 | stated |
-| ch18 errors after convergence (stretch) | 0 | 23 | 0 | 0 | 0 |
+| ch18 errors after convergence (stretch) | 7 | 404 | 6 | 0 | 0 |
 
 The BER row is missed at slow, where the model's tap filters take the ladder's extra loss at 8 GHz on top of the front end's, in line with the transistor eye at slow. An exponent of 30 is the estimate's floor.
 

@@ -71,7 +71,9 @@ The AMI comparison runs the IBIS-AMI library with the lane's own front-end respo
 
 ### Lane on the extracted front end
 
-These runs take the drawn front end from its extraction (capacitance only, flat) and every other block from its schematic, from the clean-clone run of `.ci/run` on commit db505aa, with the bias block's repaired vbn helper, the model's tap-fitted comparators and the lane's four corners running side by side with the other benches on 8 cores.
+These runs take the drawn front end from its extraction (capacitance only, flat) and every other block from its schematic, from the clean-clone run of `.ci/run` on commit 8c4cbe0, with the bias block's repaired vbn helper, the model's tap-fitted comparators and the lane's four corners running side by side with the other benches on 8 cores.
+
+The logic in these runs is the reduced form with the four-bin phase (logic note), primed with 24 model words, and the AMI model is primed with the same words' bits. With it the inner eye read 97.88, 51.29, 90.71 and 130.08 mV, against 112.74, 53.65, 90.12 and 139.79 mV with the earlier logic in the run on commit db505aa, and every corner still decided its 240 bits without error.
 
 | figure | typical | slow | cold | fast | specification |
 |---|---|---|---|---|---|
@@ -79,16 +81,16 @@ These runs take the drawn front end from its extraction (capacitance only, flat)
 | bits counted against the bits sent | 240 | 240 | 240 | 240 | at least 127 |
 | lead-in bits | 16 | 16 | 16 | 16 | at most 32 |
 | channel loss at 8 GHz | 14.23 dB | 14.23 dB | 14.23 dB | 14.23 dB | at least 14 dB |
-| inner eye after the DFE (mV) | 112.74 | 53.65 | 90.12 | 139.79 | at least 75 mV (at slow) |
-| AMI inner eye on the same run (model, mV) | 113.64 | 65.18 | 94.30 | 143.50 | |
-| AMI eye against the transistor eye (%) | 0.80 | 21.48 | 4.64 | 2.65 | at most 20% |
+| inner eye after the DFE (mV) | 97.88 | 51.29 | 90.71 | 130.08 | at least 75 mV (at slow) |
+| AMI inner eye on the same run (model, mV) | 98.35 | 65.44 | 98.76 | 146.18 | |
+| AMI eye against the transistor eye (%) | 0.48 | 27.58 | 8.87 | 12.37 | at most 20% |
 | ADC 0 first 1:2 against encoder codes, mismatches | 0 | 0 | 0 | 0 | |
 | capture setup at ADC 0's first 1:2 (ps) | 27.20 | 10.60 | 21.70 | 32.40 | |
 | capture hold at ADC 0's first 1:2 (ps) | 75.20 | 78.40 | 75.90 | 73.40 | |
 | sampling phase at the first counted word (UI) | 0.268 | 0.273 | 0.270 | 0.263 | a quarter UI |
 | highest Vce at the operating point (V) | 1.306 | 1.277 | 1.293 | 1.420 | at most 1.6 V |
 | lowest tail Vce at the operating point (V) | 0.583 | 0.550 | 0.425 | 0.641 | at least 0.4 V |
-| CPU time of the run (s) | 1,064 | 1,032 | 1,263 | 1,309 | at most 1,300 s |
+| CPU time of the run (s) | 1,352 | 1,252 | 1,533 | 1,635 | at most 1,300 s |
 
 Every run decided its 240 counted bits without error. The inner eye at slow misses the 75 mV row, and the AMI comparison misses its 20% there while it meets it at typical, cold and fast. The extraction puts 74.9 and 78.6 fF of wiring on the CTLE outputs ctlp and ctln (6.9 fF between them), against the schematic's estimate of 15 fF a side, so the CTLE's output pole falls. At slow the main cursor at the ADC input is 120.8 mV and the first post-cursor 43.9 mV (126.8 and 38.8 mV on the schematic). An earlier floor plan with about 120 fF on each collector gave 20.13 mV at slow, and a drawing with the collector tracks over their units (57 fF a side, not in the product) about 69 mV (failure notes). The lane keeps 1,244 npn13G2 after merging on the extraction against 1,174 on the schematic, because the 80 tail units each carry their own coupling capacitors.
 
@@ -100,7 +102,7 @@ The transient takes about nine tenths of a lane run, and its cost is set by the 
 - The drivers keep their breakpoints. Without them on the data and the clocks a typical run on the schematic (the decks of be37f84 with the front-end schematic of c11942e) took 9,543 timepoints and 43,975 iterations, a third and a fifth fewer, but at fast two crossing codes of ADC 3 changed (failure notes). With only the data driver free of breakpoints a fast run kept every code and took 6% fewer timepoints and 5% fewer iterations, and it was not run at the other corners.
 - Joining identical branches and merging exact duplicates leaves 1,174 npn13G2 in the schematic lane. On the extracted front end the join finds 25 nets instead of 95 and the lane keeps 1,244 npn13G2 and 18,634 equations against 17,487. The 80 tail units of the CTLE and the followers stay apart, because each unit's emitter net carries its own coupling to its neighbours and to floating metal. Equal capacitors to the same node would not stop a join, and parallel capacitors are added into one.
 
-On the extracted front end the lane's CPU time was 1,064, 1,032, 1,263 and 1,309 s at typical, slow, cold and fast in the run on commit db505aa, and 1,299, 1,255, 1,497 and 1,558 s in the run on db275e8 while other work shared the machine, so the budget is met only on a quiet machine and `lane_cpu_budget` stays on the pending list. At cold the extracted lane's transient took 14,521 timepoints against 14,623 on the schematic (`signoff sim` on c11942e), so the step count does not explain the difference.
+On the extracted front end the lane's CPU time was 1,352, 1,252, 1,533 and 1,635 s at typical, slow, cold and fast in the run on commit 8c4cbe0 while other work shared the machine, 1,064, 1,032, 1,263 and 1,309 s in the run on commit db505aa, and 1,299, 1,255, 1,497 and 1,558 s in the run on db275e8 while other work shared the machine, so the budget is met only on a quiet machine and `lane_cpu_budget` stays on the pending list. At cold the extracted lane's transient took 14,521 timepoints against 14,623 on the schematic (`signoff sim` on c11942e), so the step count does not explain the difference.
 
 ![eye at ADC 0 input](figures/lane_eye.png)
 ![training](figures/training.png)
@@ -110,7 +112,7 @@ The figures come from the earlier typical lane run through `benches/plots.py`, a
 
 ## ADC thresholds
 
-adc bench (`benches/adc.py`), on the extracted front end with every other block from its schematic. Every column and the 16 mismatch samples come from the clean-clone run of `.ci/run` on commit db505aa. It carries the bias block, the front end with its pads, one flash ADC on its clock driver and the first 1:2 input stages on its encoder outputs. Each threshold is the zero crossing of its preamp output at the follower input between DC operating points with every master in track, and the memory test judges each small sample against the comparator's own tap difference at its clock crossing (flash ADC note).
+adc bench (`benches/adc.py`), on the extracted front end with every other block from its schematic. Every column and the 16 mismatch samples come from the clean-clone run of `.ci/run` on commit 8c4cbe0. It carries the bias block, the front end with its pads, one flash ADC on its clock driver and the first 1:2 input stages on its encoder outputs. Each threshold is the zero crossing of its preamp output at the follower input between DC operating points with every master in track, and the memory test judges each small sample against the comparator's own tap difference at its clock crossing (flash ADC note).
 
 | figure | typical | slow | cold | fast | limit |
 |---|---|---|---|---|---|

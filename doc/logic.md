@@ -272,7 +272,7 @@ The runs are `signoff sim signoff/kresta.toml lane --corner CORNER` with the ext
 
 We count cells as the budget does: each module alone through Yosys (`read_slang`, `synth -flatten`) and `abc -liberty` against the kit's typical library (sg13g2_stdcell_typ_1p20V_25C), with `stat` giving the total. Flip-flops stay Yosys cells in that count and are given separately. The budget for the whole logic is 30,000 cells.
 
-The logic as built counts 42,056 cells in the flow bench's count of kr_top (commit dd35ebc), against the budget of 30,000. By module, each counted alone:
+The logic as built counts 45,999 cells in the flow bench's count of kr_top (clean-clone run on commit 8c4cbe0), against the budget of 30,000. The same count gave 42,056 on commit dd35ebc, before kr_adapt summed both parities of the magnitude sum, although kr_adapt alone grew by only 569 cells with that change. By module, each counted alone:
 
 | module | cells | flip-flops | commit |
 |---|---|---|---|
@@ -467,7 +467,7 @@ The flow script (`flow/run.py`) counts the logic's cells with Yosys and then tak
 
 A missing report, a failed stage, or a line that the script cannot read makes it exit non-zero. The parsers are tested on reports from a kr_seq run, on a garbled slack and on a missing report (`tests/test_flow.py`).
 
-The flow bench in sign-off (`flow`, no corners) runs this script on kr_top. The logic counts 42,056 cells there (commit dd35ebc), over the 30,000-cell limit, so the script stops after the count and the four flow rows have no value. They and the cell budget are listed as open. The count takes about 6 CPU minutes on kr_top.
+The flow bench in sign-off (`flow`, no corners) runs this script on kr_top. The logic counts 45,999 cells there (clean-clone run on commit 8c4cbe0), over the 30,000-cell limit, so the script stops after the count and the four flow rows have no value. They and the cell budget are listed as open. The count takes about 6 CPU minutes on kr_top.
 
 We also ran the flow on kr_top once outside sign-off, on a scratch copy with the limit lifted (the logic of commit dd35ebc with the settings of commit dc30c16). The flow's own synthesis gave 125,171 instances, of which 62,418 are buffers in the synthesised netlist and 7,036 flip-flops, against the 42,056 cells of the count. Floorplan timing repair spent its iterations on the reset synchroniser's unbuffered fanout into every flip-flop's reset. We stopped the run in global placement after about 39 minutes of wall time, because by the growth measured on modules alone (see Run cost) a flow of that size takes several CPU hours.
 
