@@ -34,7 +34,7 @@ We chose 1/128 UI for the decision phase. Its rounding error is at most 1/256 UI
 Samples m = -3..-1 are the last three samples of the previous word. After reset they read +1 and the pair across the word boundary is not used.
 
 1. Crossings. Every pair m = -1..254 with x[m] and x[m+1] of opposite sign is a crossing, and it is counted in one of four bins of a quarter UI, centred on 1/8, 3/8, 5/8 and 7/8 UI. With tau = 64 |x[m]| / (|x[m]| + |x[m+1]|) (exact, in 1/128 UI from the pair's start) and d = -12, -4, 4 or 12 for bits 2..1 of m equal to 0, 1, 2 or 3, an even pair goes to bin 3 when tau < d, to bin 2 when tau >= 64 + d, to bin 1 when tau >= 32 + d and otherwise to bin 0. An odd pair does the same with every bin raised by 2 (modulo 4). `kr_crossing_bin` returns this bin.
-2. Phase. With the bin counts n0..n3, the phasor components are u = n0 - n2 and v = n1 - n3. With s the smaller of |u| and |v| and l the larger, the slice r is the number of i = 1..15 with 16 s >= i l, and a is its angle from the table. The angle is 255 - a when |v| > |u|, then 511 minus that when u < 0, and 1023 minus that when v < 0, and the word mean is the angle plus 128, modulo 1024 (`kr_bin_angle`). The slope is the wrapped difference from the previous word's mean, and zero for the first word. With fewer crossings than `min_crossings`, or u = v = 0, the word keeps the previous mean and a slope of zero. Quarter q takes PHI_q = mean + phase_offset + slope (2q - 3)/8, rounded to 1/128 UI.
+2. Phase. With the bin counts n0..n3, the phasor components are u = n0 - n2 and v = n1 - n3. With s the smaller of |u| and |v| and l the larger, the slice r is the number of i = 1..15 with 16 s >= i l, and a is its angle from the table. The angle is 255 - a when |v| > |u|, then 511 minus that when u < 0, and 1023 minus that when v < 0, and the word mean is the angle plus 128, modulo 1024 (`kr_bin_angle`). The slope is the wrapped difference from the previous word's mean, and zero unless the previous word found a phase of its own. With fewer crossings than `min_crossings`, or u = v = 0, the word keeps the previous mean and a slope of zero. Quarter q takes PHI_q = mean + phase_offset + slope (2q - 3)/8, rounded to 1/128 UI.
 3. Decision. Bit n of quarter q is centred at c = PHI_q + 64 + 128 n in 1/128 UI. Its samples are m0 = floor((c - 1)/64) and m0 + 1, with f = c - 64 m0 in 1..64, so the early sample sits at p0 = (64 - f)/128 UI after the crossing and lies in bin i = (64 - f) >> 4, and the late sample in bin i + 4. Then u = (64 - f) x[m0] + f x[m0+1], A = (64 - f) alpha[i] + f alpha[i+4], d+ = +1 when u >= A and d- = +1 when u > -A. The strict inequality for d- copies the logic, which reads d- from d+'s table mirrored, so a u exactly at -A decides -1.
 4. Resolution. Each bit is the map (d+, d-) of its predecessor. A Kogge-Stone scan (a Sklansky prefix in the logic, with the same result) composes the maps in log2(129) levels and the previous word's last bit is the carry-in. `kr_resolve_serial` holds the plain loop for comparison.
 5. Slip. Quarter q normally decides bits n = 32q - 1 .. 32q + 30. When PHI_q is below the previous quarter's PHI by more than half a UI the phase has wrapped forward and the quarter's first bit is dropped. When it is above by half a UI or more the quarter starts one bit earlier. A word then carries 127 or 129 bits, and `count` and `slip` say which.

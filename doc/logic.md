@@ -47,7 +47,7 @@ The word's phase is the angle of a phasor formed from its crossings, counted in 
 - The lines between bins move with the pair, by d = -12, -4, 4 or 12 of 1/128 UI for bits 2..1 of m. An even pair goes to bin 3 when tau < d, to bin 2 when tau is at least 64 + d, to bin 1 when tau is at least 32 + d, and otherwise to bin 0. An odd pair does the same with the bins raised by two. Each comparison is exact on the magnitudes, so a pair's bin is a fixed function of its six code bits.
 - Stage 1 counts each bin with one count of masked bits. Stage 2 forms u = n0 - n2 and v = n1 - n3, folds the phasor into the first octant by their signs and by which magnitude is larger, and places the smaller magnitude s over the larger l in one of 16 slices (the number of i = 1..15 with 16 s >= i l). Stage 3 reads the slice's angle, floor(1024 atan((r + 1/2) / 16) / 2 pi), from a 16-entry table, unfolds it and adds 1/8 UI, because bin 0 lies on the u axis.
 - Each angle stands for the middle of its 1/1024 UI step, so every unfolding step is a bit inversion (255 - a, 511 - a, 1023 - a) and needs no adder.
-- With fewer crossings than MIN_CROSSINGS, or with u = v = 0, the word keeps the previous mean and a slope of zero. Otherwise the slope is the change from the previous word's mean, wrapped to half a UI, and zero for the first word after reset.
+- With fewer crossings than MIN_CROSSINGS, or with u = v = 0, the word keeps the previous mean and a slope of zero. Otherwise the slope is the change from the previous word's mean, wrapped to half a UI, and zero unless that word found a phase of its own (so the first word after reset, or after a quiet word, takes no slope).
 - Quarter q takes mean + offset + slope (2q - 3) / 8, rounded to 1/128 UI, as its PHI. The first slot of each quarter follows from the wrap of PHI between quarters as before.
 
 The angle needs no prediction, so no word depends on the mean of the word before it until the slope, and a wrong mean cannot pull the next word's crossings after it. The moving bin lines spread a clean crossing that sits between two bin centres over both bins, so the angle moves smoothly between centres instead of in quarter-UI steps. With fixed lines the held-phase run on the raised-cosine pulse (R7) read 0.121 UI worst and 0.034 UI rms at +200 ppm, against 0.092 and 0.028 UI with the moving lines (C++ back end with the reciprocal and arctangent table of commit 092f103). The ratio slices of the form built give 0.100 and 0.028 UI.
