@@ -256,7 +256,8 @@ class Lane:
         post = np.interp(t_peak + UI, times, wave)
         # The transients start in the state that the operating point solves, I fully high and Q
         # low, so their own operating point converges at once from its nodeset. The data start
-        # is placed so that ADC 0's samples fall a quarter UI after the eye centre.
+        # is placed so that ADC 0's clock edge at its comparators falls a quarter UI after the pulse peak at
+        # the ADC input.
         period = sources.clock_period(ppm=PPM)
         cycle = 0
         while cycle * period + CLOCK_START + clock_delay - t_peak - UI / 4 < 100e-12:

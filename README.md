@@ -32,10 +32,12 @@ The lane bench (`benches/lane.py`) runs every block of the data path as transist
 | ADC 0 first 1:2 outputs against its encoder codes, mismatches | 0 | 0 | 0 | 0 | |
 | capture setup at ADC 0's first 1:2 (ps) | 27.20 | 10.60 | 21.70 | 32.40 | at least 25 ps (design review L1) |
 | capture hold at ADC 0's first 1:2 (ps) | 75.20 | 78.40 | 75.90 | 73.40 | |
-| sampling phase at the first counted word (UI) | 0.268 | 0.273 | 0.270 | 0.263 | a quarter UI from the eye centre |
+| ADC 0's clock edge after the pulse peak at the ADC input, first counted word (UI) | 0.268 | 0.273 | 0.270 | 0.263 | |
 | highest npn13G2 Vce at the operating point (V) | 1.306 | 1.277 | 1.293 | 1.420 | at most 1.6 V |
 | lowest tail Vce at the operating point (V) | 0.583 | 0.550 | 0.425 | 0.641 | at least 0.4 V |
 | CPU time of the lane bench (s) | 1,352 | 1,252 | 1,533 | 1,635 | at most 1,300 s (design review P4) |
+
+The comparators sample their taps 12.3 to 17.8 ps before ADC 0's clock edge (model note, "Comparator aperture"), and the centre tap's pulse peaks 5.0 ps (fast) to 10.0 ps (slow) after the ADC input's (failure notes, "AMI model compared from reset"), so the counted samples start from about 0.01 UI (fast) to 0.17 UI (slow) before the eye centre, not a quarter UI from it.
 
 Every run decides its 240 counted bits without error, but the inner eye at slow misses the 75 mV row. The logic is the reduced form with the four-bin phase (`doc/logic.md`), with which the typical eye on the extracted front end fell from 112.74 mV with the earlier logic (clean-clone run on commit db505aa) to 97.88 mV (clean-clone run on commit 8c4cbe0). The extraction puts 75 and 79 fF of wiring on the CTLE collectors against the 15 fF a side that the schematic assumed, so the CTLE's output pole falls and at slow the main cursor at the ADC input drops to 120.8 mV with a first post-cursor of 43.9 mV. On the schematic front end the same bench read 96.8 mV at slow (clean-clone run on commit 118b0d6). The AMI model now gives each comparator its own ladder-tap filter and samples at the comparators' measured aperture, which brings the agreement within 20% at typical, cold and fast, but at slow the transistor eye is one decision level below the model's. The capture setup at slow and cold is under the 25 ps of design review L1, whose Gray capture is not built yet. The lane's CPU time is over its 1,300 s budget at typical, cold and fast in this run, which shared the machine with other work. Each of these stands on the pending list.
 

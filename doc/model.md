@@ -126,7 +126,7 @@ Each 160 us run decides about 2.56 million bits (2,559,488 on ch18 at typical), 
 
 `make model SJ=0.3UI FOFF=200ppm` at typical gave no errors in 3,839,232 bits after convergence and a worst decision phase of 0.089 UI from the bit centre, with the earlier model, and was not rerun with the present one.
 
-`make ami-eye CHANNEL=ch14 FOFF=F` first runs the model from zero coefficients for 240 us at that offset, then starts `AMI_GetWave` from the means of that run's last 80 us and keeps it adapting. The first sample falls a quarter UI after the eye centre as in the lane, there is no sinusoidal jitter, the first 1,024 decisions are left out, and the count covers at least one UI of phase drift (19,971 bits at ±50 ppm, 4,971 at ±200 ppm). Each decision value is labelled by the bit sent. On commit 8ce761b at typical, with schematic block measurements, it read the following:
+`make ami-eye CHANNEL=ch14 FOFF=F` first runs the model from zero coefficients for 240 us at that offset, then starts `AMI_GetWave` from the means of that run's last 80 us and keeps it adapting. The first sample falls a quarter UI after the eye centre, there is no sinusoidal jitter, the first 1,024 decisions are left out, and the count covers at least one UI of phase drift (19,971 bits at ±50 ppm, 4,971 at ±200 ppm). Each decision value is labelled by the bit sent. On commit 8ce761b at typical, with schematic block measurements, it read the following:
 
 | offset | +50 ppm | -50 ppm | +200 ppm | -200 ppm |
 |---|---|---|---|---|
