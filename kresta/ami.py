@@ -561,9 +561,9 @@ def inner_eye(corner, channel_name="ch14", phase_ui=0.25, bits=4096, ppm=200.0, 
 
     The coefficients and S_AVE start at the finals of a run from zero at the same offset and
     jitter, and keep adapting. A PRBS7 at the driver goes through the channel to the pad at
-    SAMPLES_PER_UI points a UI, and the first sample falls phase_ui after the eye centre, the
-    lane's start phase. Each decision value after skip_bits is labelled by the bit sent. The count
-    covers at least one UI of phase drift, so every offset visits every decision phase.
+    SAMPLES_PER_UI points a UI, and the first sample falls phase_ui after the eye centre. Each
+    decision value after skip_bits is labelled by the bit sent. The count covers at least one UI
+    of phase drift, so every offset visits every decision phase.
     Returns the eye (mV), the convergence time of the run from zero (us) and the bits counted.
     """
     from scipy.signal import fftconvolve

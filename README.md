@@ -37,7 +37,7 @@ The lane bench (`benches/lane.py`) runs every block of the data path as transist
 | lowest tail Vce at the operating point (V) | 0.583 | 0.550 | 0.425 | 0.641 | at least 0.4 V |
 | CPU time of the lane bench (s) | 1,352 | 1,252 | 1,533 | 1,635 | at most 1,300 s (design review P4) |
 
-The comparators sample their taps 12.3 to 17.8 ps before ADC 0's clock edge (model note, "Comparator aperture"), and the centre tap's pulse peaks 5.0 ps (fast) to 10.0 ps (slow) after the ADC input's (failure notes, "AMI model compared from reset"), so the counted samples start from about 0.01 UI (fast) to 0.17 UI (slow) before the eye centre, not a quarter UI from it.
+In the clean-clone run on commit b2230b9 (extracted front end, the same figures as above) the lane's aperture sweep put the comparators' sampling 14.9, 17.8, 17.2 and 12.3 ps before ADC 0's clock edge at typical, slow, cold and fast (model note, "Comparator aperture"), and that run's ac sweeps put the centre tap's pulse peak 6.5, 10.0, 7.0 and 5.0 ps after the ADC input's (read on a 0.5 ps grid with the bench's own pulse routine, by a script that is not kept), so the counted samples start about 0.07, 0.17, 0.12 and 0.01 UI before the eye centre, not a quarter UI from it.
 
 Every run decides its 240 counted bits without error, but the inner eye at slow misses the 75 mV row. The logic is the reduced form with the four-bin phase (`doc/logic.md`), with which the typical eye on the extracted front end fell from 112.74 mV with the earlier logic (clean-clone run on commit db505aa) to 97.88 mV (clean-clone run on commit 8c4cbe0). The extraction puts 75 and 79 fF of wiring on the CTLE collectors against the 15 fF a side that the schematic assumed, so the CTLE's output pole falls and at slow the main cursor at the ADC input drops to 120.8 mV with a first post-cursor of 43.9 mV. On the schematic front end the same bench read 96.8 mV at slow (clean-clone run on commit 118b0d6). The AMI model now gives each comparator its own ladder-tap filter and samples at the comparators' measured aperture, which brings the agreement within 20% at typical, cold and fast, but at slow the transistor eye is one decision level below the model's. The capture setup at slow and cold is under the 25 ps of design review L1, whose Gray capture is not built yet. The lane's CPU time is over its 1,300 s budget at typical, cold and fast in this run, which shared the machine with other work. Each of these stands on the pending list.
 

@@ -63,7 +63,7 @@ The decided bits are compared with the bits sent, at the lag where the two strea
 | lowest tail Vce at the operating point | 0.58 V | 0.55 V | 0.42 V | 0.64 V | at least 0.4 V |
 | CPU time of the run | 1034 s | 1002 s | 1280 s | 1269 s | at most 1,300 s |
 
-On the schematic front end the comparators sample their taps 14.9 ps (typical) and 17.8 ps (slow) before ADC 0's clock edge, and at typical the taps lag the follower output, which is the ADC input, by 5 to 9 ps (model note, "Comparator aperture" and "Results"), so at typical the counted samples start about 0.05 to 0.11 UI before the eye centre, not a quarter UI from it.
+On the schematic front end the comparators sample their taps 14.9 ps (typical) and 17.8 ps (slow) before ADC 0's clock edge (lane runs on commit c44ab0e), and at typical the taps lag the follower output, which is the ADC input, by 5 to 9 ps (lane run at typical on commit c11942e; model note, "Comparator aperture" and "Results"), so at typical the counted samples start about 0.05 to 0.11 UI before the eye centre, not a quarter UI from it.
 
 The runs spent 30 to 53 s on the operating point and ac analysis, 20 to 22 s on the clock delay (56 s at typical, where its operating point fell back to the sparse solver), 36 to 46 s on the thresholds, about 1 s each on the link model, the decision and the AMI comparison, and 847 to 1,172 s on the transient. The operating point converged with KLU at every corner once the bandgap core and the first 1:2s' clock re-bias were started near their working state. Joining identical parallel branches (95 nets, tail units on their own emitter resistors) before merging exact duplicates leaves 1,174 npn13G2 in the flattened lane against 1,488 (counted on the netlists with `kresta/netlist.py`), with every captured code and figure the same as before. The four ADCs gave the same thresholds to 0.1 mV at each corner, as they should without the mismatch library. The capture setup at slow, 14.7 ps, is short of the 25 ps that finding L1 of the kresta design review asks for. The retimed encoder that L1 calls for was built and passed its own deck, but it is not in the lane yet (failure notes). The comparators' clock spine and the first 1:2's clock are AC-coupled and re-biased near 0.6 vcc, which brings the lowest tail at cold to 0.42 V (an encoder tail unit). With that change the eye at fast fell from 151.3 to 128.2 mV, and the cause was not isolated (flash ADC note). The RTL adapted the eight coefficients over 400 words (51 200 samples) of the link model at +200 ppm, with no model errors, before the lane was decided. At typical the coefficients were 4.8, 21.9, 50.1, 27.5, 20.3, 10.8, 3.7 and -3.0 mV with S_AVE 128.5 mV.
 
@@ -94,7 +94,7 @@ The logic in these runs is the reduced form with the four-bin phase (logic note)
 | lowest tail Vce at the operating point (V) | 0.583 | 0.550 | 0.425 | 0.641 | at least 0.4 V |
 | CPU time of the run (s) | 1,352 | 1,252 | 1,533 | 1,635 | at most 1,300 s |
 
-The comparators sample their taps 12.3 to 17.8 ps before ADC 0's clock edge (model note, "Comparator aperture"), and the centre tap's pulse peaks 5.0 ps (fast) to 10.0 ps (slow) after the ADC input's (failure notes, "AMI model compared from reset"), so the counted samples start from about 0.01 UI (fast) to 0.17 UI (slow) before the eye centre, not a quarter UI from it.
+In the clean-clone run on commit b2230b9 (extracted front end, the same figures as above) the lane's aperture sweep put the comparators' sampling 14.9, 17.8, 17.2 and 12.3 ps before ADC 0's clock edge at typical, slow, cold and fast (model note, "Comparator aperture"), and that run's ac sweeps put the centre tap's pulse peak 6.5, 10.0, 7.0 and 5.0 ps after the ADC input's (read on a 0.5 ps grid with the bench's own pulse routine, by a script that is not kept), so the counted samples start about 0.07, 0.17, 0.12 and 0.01 UI before the eye centre, not a quarter UI from it.
 
 Every run decided its 240 counted bits without error. The inner eye at slow misses the 75 mV row, and the AMI comparison misses its 20% there while it meets it at typical, cold and fast. The extraction puts 74.9 and 78.6 fF of wiring on the CTLE outputs ctlp and ctln (6.9 fF between them), against the schematic's estimate of 15 fF a side, so the CTLE's output pole falls. At slow the main cursor at the ADC input is 120.8 mV and the first post-cursor 43.9 mV (126.8 and 38.8 mV on the schematic). An earlier floor plan with about 120 fF on each collector gave 20.13 mV at slow, and a drawing with the collector tracks over their units (57 fF a side, not in the product) about 69 mV (failure notes). The lane keeps 1,244 npn13G2 after merging on the extraction against 1,174 on the schematic, because the 80 tail units each carry their own coupling capacitors.
 
